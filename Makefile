@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile : bracedclock benches, logic build and tests
+# ============================================================================
+CONFIG  := signoff/bracedclock.toml
+CORNER  ?= tt
+BLOCK   ?= dco
+PYTHON  ?= python3
+STEPS   ?= 50
+
+# make block BLOCK=div runs bench div, BLOCK=buf bench buf
+BENCH_dco  := dco
+BENCH_ldo  := ldo
+BENCH_bbpd := bbpd
+BENCH_dac  := dac
+BENCH_div  := div
+BENCH_buf  := buf
+
+.PHONY: all loop loop-steps block cosim lint synth test signoff clean
+
+all: cosim test
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+loop:
+	LOOP_STEPS_PER_CYCLE=$(STEPS) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Integration check of the loop bench at finer fixed steps
+loop-steps:
+	$(MAKE) loop STEPS=200 CORNER=$(CORNER)
+	$(MAKE) loop STEPS=400 CORNER=$(CORNER)
+
+block:
+	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco ldo bbpd dac div buf"; exit 2; }
+	signoff sim $(CONFIG) $(BENCH_$(BLOCK)) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+cosim:
+	bash rtl/build_cosim.sh build/cosim
+
+lint:
+	verilator --lint-only -Wall --top-module bc_top rtl/bc_filter.sv rtl/bc_dsm.sv rtl/bc_top.sv
+
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang rtl/bc_filter.sv rtl/bc_dsm.sv rtl/bc_top.sv; synth -top bc_top; stat"
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: lint synth
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,179 @@
+# ============================================================================
+# measure.py : edge, phase, frequency and power measurements
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file (time, value pairs per vector) into a dict of arrays.
+
+    NAMES gives the vectors in the order they were written. Every vector must share the
+    first column's time axis, which must rise strictly.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError("waveform file missing: %s" % path)
+    rows = []
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * len(names):
+                raise MeasureError("%s line %d: %d fields, expected %d"
+                                   % (path, number, len(fields), 2 * len(names)))
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError("%s line %d: not a number" % (path, number)) from None
+    if len(rows) < 2:
+        raise MeasureError("%s holds fewer than two samples" % path)
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError("%s holds a value that is not finite" % path)
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError("%s: vectors on different time axes" % path)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("%s: time does not rise strictly" % path)
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = data[:, 2 * index + 1]
+    return waves
+
+
+def _check_wave(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise strictly")
+    return time, value
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+def crossings(time, value, level, edge="rise", after=None):
+    """Times at which VALUE crosses LEVEL, linearly interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError("edge must be 'rise' or 'fall', not %r" % (edge,))
+    time, value = _check_wave(time, value)
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if after is not None:
+        times = times[times > after]
+    return times
+
+
+def frequency(edges, cycles=None):
+    """Mean frequency over the last CYCLES periods of a list of rising-edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if cycles is None:
+        cycles = edges.size - 1
+    if cycles < 1 or edges.size < cycles + 1:
+        raise MeasureError("need %s periods, have %d edges" % (cycles, edges.size))
+    span = edges[-1] - edges[-1 - cycles]
+    if span <= 0:
+        raise MeasureError("edges do not rise in time")
+    return cycles / span
+
+
+def count_between(edges, start, stop):
+    """Number of edges in [start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    if stop <= start:
+        raise MeasureError("empty window")
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+# ----------------------------------------------------------------------------
+# Phase error
+# ----------------------------------------------------------------------------
+def phase_errors(ref_edges, fb_edges, period):
+    """fb minus ref edge time for each reference edge, positive when fb is late.
+
+    Each reference edge is paired with the nearest feedback edge, which must lie within half
+    a reference period, so a slipped cycle is an error rather than a small number.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no edges to compare")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    errors = []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        error = nearest - edge
+        if abs(error) >= period / 2:
+            raise MeasureError("no feedback edge within half a period of %.4g s" % edge)
+        errors.append(error)
+    return np.array(errors)
+
+
+def worst_abs(values):
+    """Largest magnitude of a non-empty sequence."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values")
+    return float(np.max(np.abs(values)))
+
+
+# ----------------------------------------------------------------------------
+# Lock
+# ----------------------------------------------------------------------------
+def is_locked(errors, codes, bound, spread):
+    """Lock: every phase error within +-BOUND and the integral codes within SPREAD of each other."""
+    errors = np.asarray(errors, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if errors.size == 0 or codes.size == 0:
+        raise MeasureError("lock needs phase errors and codes")
+    return bool(worst_abs(errors) <= bound and (codes.max() - codes.min()) <= spread)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+def mean_power(time, voltage, current, start, stop):
+    """Mean of voltage times current over [start, stop], trapezoidal over uneven steps.
+
+    CURRENT is the current delivered by the supply (positive when it supplies power).
+    """
+    time, voltage = _check_wave(time, voltage)
+    _, current = _check_wave(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("window [%g, %g] outside the waveform" % (start, stop))
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def bits_to_code(levels, threshold):
+    """Unsigned code from bit levels given MSB first, each compared with THRESHOLD."""
+    code = 0
+    for level in levels:
+        if not math.isfinite(level):
+            raise MeasureError("bit level is not finite")
+        code = 2 * code + (1 if level > threshold else 0)
+    return code

@@ -1,0 +1,158 @@
+# ============================================================================
+# test_measure.py : known-answer tests of the measurement code
+# ============================================================================
+import numpy as np
+import pytest
+
+from measure import (MeasureError, bits_to_code, count_between, crossings, frequency,
+                     is_locked, mean_power, phase_errors, read_wrdata, worst_abs)
+
+F_DCO = 4.0e9
+T_REF = 8e-9
+
+
+def sine(freq, stop, step=0.5e-12, delay=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(2 * np.pi * freq * (time - delay))
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+def test_rising_edges_of_a_sine():
+    time, value = sine(F_DCO, 5e-9)
+    edges = crossings(time, value, 0.0, "rise")
+    assert edges.size == 20
+    assert np.allclose(edges, np.arange(20) / F_DCO, atol=1e-15)
+
+
+def test_falling_edges_are_half_a_period_later():
+    time, value = sine(F_DCO, 5e-9)
+    falls = crossings(time, value, 0.0, "fall")
+    assert np.allclose(falls[:5], (np.arange(5) + 0.5) / F_DCO, atol=1e-15)
+
+
+def test_frequency_of_a_sine():
+    time, value = sine(F_DCO, 10e-9)
+    assert frequency(crossings(time, value, 0.0)) == pytest.approx(F_DCO, rel=1e-7)
+
+
+def test_frequency_over_last_cycles():
+    edges = np.concatenate((np.arange(10) * 1e-9, 9e-9 + np.arange(1, 11) * 0.5e-9))
+    assert frequency(edges, cycles=10) == pytest.approx(2e9)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError):
+        frequency([1e-9])
+    with pytest.raises(MeasureError):
+        frequency(np.arange(5) * 1e-9, cycles=10)
+
+
+def test_bad_edge_name_fails():
+    time, value = sine(F_DCO, 1e-9)
+    with pytest.raises(MeasureError):
+        crossings(time, value, 0.0, "rising")
+
+
+def test_garbled_waveform_fails():
+    time, value = sine(F_DCO, 1e-9)
+    value[10] = np.nan
+    with pytest.raises(MeasureError):
+        crossings(time, value, 0.0)
+    with pytest.raises(MeasureError):
+        crossings(time[::-1], value, 0.0)
+    with pytest.raises(MeasureError):
+        crossings(time[:-1], value, 0.0)
+
+
+def test_count_of_tank_cycles_in_one_feedback_period():
+    time, value = sine(F_DCO, 20e-9)
+    edges = crossings(time, value, 0.0)
+    assert count_between(edges, 4e-9 + 1e-12, 12e-9 + 1e-12) == 32
+
+
+# ----------------------------------------------------------------------------
+# Phase error
+# ----------------------------------------------------------------------------
+def test_late_feedback_is_positive():
+    ref = np.arange(1, 6) * T_REF
+    assert np.allclose(phase_errors(ref, ref + 3e-12, T_REF), 3e-12)
+    assert np.allclose(phase_errors(ref, ref - 3e-12, T_REF), -3e-12)
+
+
+def test_slipped_cycle_fails():
+    ref = np.arange(1, 6) * T_REF
+    with pytest.raises(MeasureError):
+        phase_errors(ref, ref[:2], T_REF)
+
+
+def test_no_edges_fail():
+    with pytest.raises(MeasureError):
+        phase_errors([], [1e-9], T_REF)
+
+
+def test_worst_in_both_orders():
+    assert worst_abs([2e-12, -7e-12, 1e-12]) == pytest.approx(7e-12)
+    assert worst_abs([-7e-12, 2e-12, 1e-12]) == pytest.approx(7e-12)
+    assert worst_abs([1e-12, 2e-12, 7e-12]) == pytest.approx(7e-12)
+    with pytest.raises(MeasureError):
+        worst_abs([])
+
+
+def test_lock_needs_bound_and_still_code():
+    assert is_locked([1e-12, -2e-12], [128, 129], 5e-12, 2)
+    assert not is_locked([1e-12, -9e-12], [128, 129], 5e-12, 2)
+    assert not is_locked([1e-12, -2e-12], [128, 140], 5e-12, 2)
+    with pytest.raises(MeasureError):
+        is_locked([], [128], 5e-12, 2)
+
+
+# ----------------------------------------------------------------------------
+# Power and codes
+# ----------------------------------------------------------------------------
+def test_mean_power_of_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    voltage = np.full_like(time, 1.2)
+    current = np.linspace(0, 2e-3, 1001)
+    assert mean_power(time, voltage, current, 0, 1e-6) == pytest.approx(1.2e-3, rel=1e-9)
+    assert mean_power(time, voltage, current, 0.5e-6, 1e-6) == pytest.approx(1.8e-3, rel=1e-9)
+
+
+def test_power_window_outside_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        mean_power(time, time, time, 0, 2e-6)
+
+
+def test_bits_msb_first():
+    assert bits_to_code([1.2, 0, 0, 0, 0, 0, 1.2, 1.2], 0.6) == 131
+    assert bits_to_code([0, 0, 0, 0, 0, 0, 0, 1.2], 0.6) == 1
+    with pytest.raises(MeasureError):
+        bits_to_code([float("nan")], 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+def test_wrdata_reads_pairs(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
+    waves = read_wrdata(path, ["a", "b"])
+    assert list(waves["a"]) == [1, 3]
+    assert list(waves["b"]) == [2, 4]
+
+
+def test_wrdata_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+    path = tmp_path / "bad.txt"
+    path.write_text(" 0 1\n 1e-9 x\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["a"])
+    path.write_text(" 0 1\n 1e-9\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["a"])
+    path.write_text(" 0 1 0 2\n 1e-9 3 2e-9 4\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(path, ["a", "b"])
