@@ -63,3 +63,62 @@ the last two stages.
 -----------------------
 The 0.22 kohm tail resistor is only 0.6 um long, so contact resistance is about a third of it and
 sets part of the tail current. This must be revisited when the block is drawn.
+
+3. LDO and bias
+===============
+
+3.1 Miller capacitor on a non-inverting stage
+---------------------------------------------
+The first error amplifier returned its Miller capacitor from VDCO onto an NMOS gate driver, which
+does not invert, so the feedback was positive and VDCO swung between 0 and 1.1 V. The Miller path
+now goes around an inverting stage.
+
+3.2 Miller capacitor against a stage on VDD
+-------------------------------------------
+With the capacitor from VDCO onto a PMOS stage on VDD, the stage's gate was held to the quiet
+VDCO while its source moved with VDD, and the PSRR at 10 MHz read 2 to 11 dB. The capacitor was
+moved around a second stage that sits on VDD like the pass gate, so the output capacitor acts as
+the loop's second integrator.
+
+3.3 Pass device in triode
+-------------------------
+A 320 um pass device was in triode at 0.2 V of headroom (r_ds of 160 ohm) and rejected little
+ripple. It was widened to 1500 um, and VDCO carries 1.25 nF of MOS capacitance.
+
+3.4 Weak-inversion current sources
+----------------------------------
+In the kit's PSP models a weak-inversion source changes its current by 40 to 120 % per volt of
+drain voltage, even at long L. The sink on the pass gate pulled the gate away from VDD, and a bias
+taken from en put VDD ripple on every tail. The gate sink is now long and in strong inversion, and
+the amplifier's bias is taken from vref with 0.3 V of degeneration.
+
+3.5 MOS-only reference
+----------------------
+A reference that relied on process and temperature cancelling gave VDCO of 0.74 V at the fast
+process, 1.14 V and 125 C. vref is now a divided Vbe of a kit pnpMPA plus a PTAT current, which
+held VDCO within 5.5 % over every corner and crossing run (bench ldo and own runs of its deck).
+
+3.6 Beta multiplier followed VDD
+--------------------------------
+The current moved by 50 to 100 mV per volt of VDD, because the degenerated device's drain followed
+VDD, the start-up pull-down was too weak and the mirrors lacked headroom at 1.14 V and 125 C. A
+cascode on the Vbe branch, a 10 um pull-down and 16 um mirrors bring it to 13 to 24 mV per volt.
+
+3.7 vref sag and slow precharge
+-------------------------------
+Gate leakage of a MOS filter capacitor and of the amplifier's bias devices dropped 12 mV across the
+1 Mohm filter resistor, so the capacitor is a cap_cmim and only one small device loads vref. vref
+was still 2.5 % low when fast fell, so the divider impedance was halved to 12 kohm and the
+shorting switch widened to 10 um.
+
+3.8 Light-load ringing
+----------------------
+At 0.2 mA of load the phase margin was 30 degrees and VDCO rang from 1.17 V down to 0.92 V after
+enable. The gate-to-VDD capacitor was dropped, since the pass device's own 4 pF already holds its
+gate to VDD, and the compensation zero was lowered to 1.1 MHz. The margin is 23 to 38 degrees
+with no external load, so VDCO must always carry the DAC and bias currents (about 0.15 mA).
+
+3.9 Low amplifier gain
+----------------------
+A weak-inversion first stage with L of 0.5 um gave a gain of about 9 and limited the PSRR at
+100 kHz. The pair and its load were lengthened to 2 um.

@@ -1,0 +1,199 @@
+ldo bench: regulator and bias from enable, then under the DCO load
+* ============================================================================
+* ldo.sp : regulator and bias start-up, PSRR and power
+* ============================================================================
+.include sg13g2_stdcell.spice
+
+.param iload  = 3.2m
+.param en0    = 0
+.param fast0  = {vdd}
+.param boost0 = {vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* one source a block, so that each block's current is seen
+Vdd_ldo   vdd_ldo   0 DC {vdd} AC 1
+Vdd_bias  vdd_bias  0 DC {vdd} AC 1
+Vdd_logic vdd_logic 0 DC {vdd} AC 1
+
+* ----------------------------------------------------------------------------
+* Controls through kit buffers
+* ----------------------------------------------------------------------------
+* en rises at 10 ns, fast falls 1.0 us and boost 1.5 us after it
+Ven    en_in    0 PWL(0 {en0} 10n {en0} 10.04n {vdd})
+Vfast  fast_in  0 PWL(0 {fast0} 1.01u {fast0} 1.01004u 0)
+Vboost boost_in 0 PWL(0 {boost0} 1.51u {boost0} 1.51004u 0)
+Xbuf_en    en    en_in    vdd_logic 0 sg13g2_buf_1
+Xbuf_fast  fast  fast_in  vdd_logic 0 sg13g2_buf_1
+Xbuf_boost boost boost_in vdd_logic 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Blocks
+* ----------------------------------------------------------------------------
+Xbias vdd_bias vdco_bias 0 en fast boost vref vb ibias bias
+Xldo  vdd_ldo  vdco_reg  0 vref en vgood ldo
+
+* current out of the regulator and into the bias block
+Vsense_out  vdco_reg vdco      0
+Vsense_bias vdco     vdco_bias 0
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+* DCO core and DAC: a 3.2 mA sink beside 20 pF, on from the start as a worst
+* case. The tanh only lets the sink fall away below 0.2 V, so that the cold
+* start does not pull VDCO negative.
+Bload vdco 0 I = {iload} * tanh(v(vdco) / 0.1)
+Cload vdco 0 20p
+
+* diode-connected NMOS of the dco_core on ibias
+Vsense_ibias ibias ibias_load 0
+Xibias_load ibias_load ibias_load 0 0 sg13_lv_nmos w=2u l=1u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* gate wiring of the DCO pair on vb
+Cvb_load vb 0 50f
+
+.options method=trap
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Start-up and settled levels under the load
+* ----------------------------------------------------------------------------
+tran 1n 3.5u 0 2n
+
+* A failed meas keeps the value it had, so every one starts from a sentinel.
+let raw_vout = 1e9
+let raw_vdco_1us = 1e9
+let raw_vsupply = 1e9
+let raw_tgood = 1e9
+let raw_vref = 1e9
+let raw_vb = 1e9
+let raw_vb_boost = 1e9
+let raw_ibias = 1e9
+let raw_i_ldo = 1e9
+let raw_i_bias = 1e9
+let raw_i_bias_vdco = 1e9
+meas tran raw_vout        avg  v(vdco)           from=3.0u to=3.5u
+meas tran raw_vdco_1us    find v(vdco)           at=1.01u
+meas tran raw_vsupply     find v(vdd_ldo)        at=1u
+meas tran raw_tgood       when v(vgood)=0.6      rise=1
+meas tran raw_vref        avg  v(vref)           from=3.0u to=3.5u
+meas tran raw_vb          avg  v(vb)             from=3.0u to=3.5u
+meas tran raw_vb_boost    find v(vb)             at=1.5u
+meas tran raw_ibias       avg  i(Vsense_ibias)   from=3.0u to=3.5u
+meas tran raw_i_ldo       avg  i(Vdd_ldo)        from=3.0u to=3.5u
+meas tran raw_i_bias      avg  i(Vdd_bias)       from=3.0u to=3.5u
+meas tran raw_i_bias_vdco avg  i(Vsense_bias)    from=3.0u to=3.5u
+
+if raw_vout < 1e8
+  let vout_v = raw_vout
+  echo "vout_v = $&vout_v"
+else
+  echo "vout_v: measure failed"
+end
+if raw_vdco_1us < 1e8
+  let vdco_1us_v = raw_vdco_1us
+  echo "vdco_1us_v = $&vdco_1us_v"
+else
+  echo "vdco_1us_v: measure failed"
+end
+if raw_tgood < 1e8
+  let vgood_us = (raw_tgood - 10n) * 1e6
+  echo "vgood_us = $&vgood_us"
+else
+  echo "vgood_us: measure failed, vgood never rose"
+end
+if raw_vref < 1e8
+  let vref_v = raw_vref
+  echo "vref_v = $&vref_v"
+else
+  echo "vref_v: measure failed"
+end
+if raw_vb < 1e8
+  let vb_v = raw_vb
+  echo "vb_v = $&vb_v"
+else
+  echo "vb_v: measure failed"
+end
+if raw_vb_boost < 1e8
+  let vb_boost_v = raw_vb_boost
+  echo "vb_boost_v = $&vb_boost_v"
+else
+  echo "vb_boost_v: measure failed"
+end
+if raw_ibias < 1e8
+  let ibias_ua = raw_ibias * 1e6
+  echo "ibias_ua = $&ibias_ua"
+else
+  echo "ibias_ua: measure failed"
+end
+
+* The bias block's VDCO current comes from VDD through the pass device, so it
+* is counted at VDD. Supply sources read negative while they deliver.
+if raw_i_ldo < 1e8 & raw_i_bias < 1e8 & raw_i_bias_vdco < 1e8 & raw_vsupply < 1e8
+  let power_mw = -(raw_i_ldo + raw_i_bias) * raw_vsupply * 1e3
+  let bias_power_mw = (raw_i_bias_vdco - raw_i_bias) * raw_vsupply * 1e3
+  echo "power_mw = $&power_mw"
+  echo "bias_power_mw = $&bias_power_mw"
+else
+  echo "power_mw: measure failed"
+end
+
+* ----------------------------------------------------------------------------
+* PSRR, enabled and settled under the load
+* ----------------------------------------------------------------------------
+if raw_vsupply < 1e8
+  alterparam en0 = $&raw_vsupply
+end
+alterparam fast0 = 0
+alterparam boost0 = 0
+reset
+ac dec 20 10k 100meg
+
+let raw_ac_100k = 1e9
+let raw_ac_1m = 1e9
+let raw_ac_10m = 1e9
+let raw_ac_20m = 1e9
+meas ac raw_ac_100k find vdb(vdco) at=100k
+meas ac raw_ac_1m   find vdb(vdco) at=1meg
+meas ac raw_ac_10m  find vdb(vdco) at=10meg
+meas ac raw_ac_20m  find vdb(vdco) at=20meg
+if raw_ac_100k < 1e8
+  let psrr_100khz_db = -raw_ac_100k
+  echo "psrr_100khz_db = $&psrr_100khz_db"
+else
+  echo "psrr_100khz_db: measure failed"
+end
+if raw_ac_1m < 1e8
+  let psrr_1mhz_db = -raw_ac_1m
+  echo "psrr_1mhz_db = $&psrr_1mhz_db"
+else
+  echo "psrr_1mhz_db: measure failed"
+end
+if raw_ac_10m < 1e8
+  let psrr_10mhz_db = -raw_ac_10m
+  echo "psrr_10mhz_db = $&psrr_10mhz_db"
+else
+  echo "psrr_10mhz_db: measure failed"
+end
+if raw_ac_20m < 1e8
+  let psrr_20mhz_db = -raw_ac_20m
+  echo "psrr_20mhz_db = $&psrr_20mhz_db"
+else
+  echo "psrr_20mhz_db: measure failed"
+end
+
+* ----------------------------------------------------------------------------
+* Quiescent current without the load
+* ----------------------------------------------------------------------------
+* the regulator's own current: its VDD current less what leaves VDCO
+alterparam iload = 0
+reset
+op
+let iq_ma = (-i(Vdd_ldo) - i(Vsense_out)) * 1e3
+echo "iq_ma = $&iq_ma"
+.endc
+.end
