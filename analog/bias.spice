@@ -61,10 +61,11 @@ XM12 ref_top fast vref VSS sg13_lv_nmos w=10u l=0.13u
 * ----------------------------------------------------------------------------
 * Class-C gate bias off VDCO
 * ----------------------------------------------------------------------------
-* 0.30 V, or 0.54 V with XR6 shorted
-XR5 VDCO vb_tap VSS rppd w=0.5u l=80u
-XR6 vb_tap vb VSS rppd w=0.5u l=189u
-XR7 vb VSS VSS rppd w=0.5u l=115u
+* 0.65 VDCO, or 0.80 VDCO with XR6 shorted: the class-C pair needs its
+* gate near 0.8 V at the current peaks with the tail above triode
+XR5 VDCO vb_tap VSS rppd w=0.5u l=62u
+XR6 vb_tap vb VSS rppd w=0.5u l=72u
+XR7 vb VSS VSS rppd w=0.5u l=250u
 XM13 vb_tap boost vb VSS sg13_lv_nmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 4 pF, pole near 1 MHz against the divider

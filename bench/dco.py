@@ -17,7 +17,7 @@ import spicerun  # noqa: E402
 STEP = 5e-12            # fixed maximum step for every frequency run
 T_STOP = 50e-9
 T_SETTLE = 30e-9        # measurement window starts here
-LOAD = 20e-15           # div2 and outbuf inputs, each tank side
+LOAD = 28e-15           # div2 and outbuf inputs and their wires, each tank side
 IBIAS = 20e-6
 VB_RATIO = 0.65         # class-C gate bias, share of vdco
 VB_BOOST_RATIO = 0.80   # start-up gate bias, share of vdco
@@ -387,6 +387,7 @@ def main():
     print("fine_span_mhz = %.2f" % fine_span)
     print("coarse_step_mhz = %.2f" % coarse_step)
     print("medium_step_mhz = %.3f" % medium_step)
+    print("fine_span_steps = %.2f" % (fine_span / medium_step))
     print("unit_con_ff = %.3f" % units[True][0])
     print("unit_coff_ff = %.3f" % units[False][0])
     print("unit_q = %.1f" % units[True][1])

@@ -122,3 +122,50 @@ with no external load, so VDCO must always carry the DAC and bias currents (abou
 ----------------------
 A weak-inversion first stage with L of 0.5 um gave a gain of about 9 and limited the PSRR at
 100 kHz. The pair and its load were lengthened to 2 um.
+
+4. DCO core
+===========
+
+4.1 No class-C oscillation with the gate bias below threshold
+-------------------------------------------------------------
+With vb between 0.3 and 0.55 V the core did not start, or settled at a small swing. The sg13_lv
+threshold is about 0.45 V, so the current pulses need the gate near 0.8 V while the tail stays
+above about 0.15 V, and with 0.4 V a side and k below 1 the tail fell into triode. The pair was
+widened to 200 um, k set to 0.77 with 0.94 pF coupling capacitors, the tail to 2.2 mA and vb to
+0.65 VDCO. The stress still fits, because the gate-to-drain term falls as vb rises. The bias
+block's divider was changed to give 0.65 VDCO, and 0.80 VDCO while boost is high.
+
+4.2 Tail mirror filter
+----------------------
+An RC filter on the tail mirror's gate recovered slowly, because the tail device's gate-drain
+capacitance kicked the filtered node whenever the tail moved, and the tail current sagged for tens
+of ns after start-up. The filter was removed and the tail gate sits on the diode.
+
+4.3 Non-binary banks
+--------------------
+Resistors scaled by length gave parasitics that were not binary, and the medium step at the
+0111 to 1000 transition read 13 MHz instead of 5 MHz. Every bit is now made of whole units, with
+the kit resistors repeated by 2^i and the junction areas scaled by 2^i.
+
+4.4 Prop step spacing
+---------------------
+The ptrim switches' on-resistance was comparable to the divider segments and a 200 kohm string
+settled slowly, so the ptrim settings were compressed. The string is now 40 kohm with 0.8 kohm
+half-step segments and 32 um PMOS switches.
+
+4.5 Prop step measured inside one run
+-------------------------------------
+Toggling prop within one run read about 3.6 kHz off, because the amplitude was still settling
+in the window. The bench now runs two identical decks at prop 0 and prop 1, which share the time
+grid and the mismatch draw.
+
+4.6 Time steps not fixed
+------------------------
+With the default trtol 79 % of the steps fell below 5 ps, so trap's frequency error differed
+between runs. With trtol=1000 some ff runs stopped on "Timestep too small". trtol=40 gives the
+fixed 5 ps step at every corner, and the dco bench checks that the steps are fixed.
+
+4.7 Weak swing at the slow-cold crossing
+----------------------------------------
+With vb at 0.6 VDCO the amplitude at fmin was 0.13 V at ss and -40 C. Raising vb to 0.65 VDCO
+gave 0.31 V, and the stress at ff rose only to 1.395 V (bench dco).
