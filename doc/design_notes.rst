@@ -169,3 +169,73 @@ fixed 5 ps step at every corner, and the dco bench checks that the steps are fix
 ----------------------------------------
 With vb at 0.6 VDCO the amplitude at fmin was 0.13 V at ss and -40 C. Raising vb to 0.65 VDCO
 gave 0.31 V, and the stress at ff rose only to 1.395 V (bench dco).
+
+5. Dividers
+===========
+
+5.1 CML divider with a tail source would not divide
+---------------------------------------------------
+With a tail resistor or mirror, the latch outputs of div2 stuck equal. The kit NMOS threshold of
+about 0.5 V rises with source voltage, so three stacked devices under the tank's 1.0 V common
+mode left no headroom, the tail sat at 0.1 to 0.2 V and the off clock device stayed on. The clock
+pair now goes straight to VSS, and the pairs and loads set the current.
+
+5.2 Balanced state stable
+-------------------------
+div2 still stuck, and ss failed at 3.5 and 4.7 GHz, because the hold pair's gain was below one at
+the balanced point. The hold pair was widened to 6 um and the loads raised to 1.1 kohm, then
+checked with a small kick and over corners and frequencies (bench div).
+
+5.3 Short clock pulses from the input gate
+------------------------------------------
+A pass-gate latch on the gate input gave internal clock pulses down to 134 ps at ss, and a keeper
+made it worse (26 ps and one wrong count), because the latch closed on the edge that lets the
+clock-gate NAND act. gate is now sampled by a two-stage synchroniser on the rising edge of ck, so
+the enable settles in the high phase and holds through the low phase.
+
+5.4 Reset release racing the clock
+----------------------------------
+A reset released while the clock ran left the first stage's output at 0.6 V for about 300 ps and
+caused one miscount, because the small reset device loses to the first stage's precharge device.
+rst now also clears the synchroniser's first stage, so the internal clock stops high in reset and
+restarts with a full pulse. This and 5.3 take div16 to 63 transistors.
+
+6. BBPD
+=======
+
+6.1 Mid-rail reference
+----------------------
+Against a mid-rail level, the half-biased sampler input carried far less current than the
+full-swing fb input over the long decision window, and fb read as early even 100 ps late. fb is
+now compared with its own complement.
+
+6.2 Winning side stuck
+----------------------
+The winning latch node stuck near 0.45 V, because fb's complement fell after the decision and cut
+the winner's only path to ground. An always-on device between the two internal nodes holds it.
+
+6.3 Both inputs low at once
+---------------------------
+Taking the complement ahead of the delayed fb left both inputs low together, which stalled the
+latch and added 20 to 34 ps of offset. The complement is now taken after the delayed fb.
+
+6.4 Aperture delay
+------------------
+The sampler decided 45 to 50 ps after ref's mid-point, because its tail node starts near 1.05 V,
+which gave 40 to 50 ps of systematic offset. A matched delay chain on fb, an internal ref buffer, a
+4 um tail and no reset on the internal nodes bring the offset to -3.3 to -7.3 ps over the three
+corners (bench bbpd).
+
+6.5 Ref pin loaded by the decision
+----------------------------------
+The retiming flop's clock inputs on the ref pin moved ref's edge by 1.9 ps with the last
+decision. The flop is now clocked from the internal buffered clock.
+
+6.6 Offset and its spread still open
+------------------------------------
+A 0.5 fF wire load added after trimming moved the offset by about -4.5 ps at every corner, and
+the offset was not re-trimmed. Six fixed mismatch seeds at tt (own runs of the bbpd deck) gave
+sigma of about 4.7 ps, or 13 ps at 3 sigma against the 5 ps budget, from the small devices of the
+fb delay chain and the ref buffer. The loop locks around a static offset, so lock is not at risk,
+but the budget is missed and listed in signoff/pending. Comparing fb against a buffered copy of
+ref, which cancels the aperture delay by symmetry, and larger delay devices are the candidates.
