@@ -116,7 +116,18 @@ def find_preset(env, folder):
     log("fine runs %.4f and %.4f GHz at codes 64 and 192: code %d, %.1f kHz per LSB"
         % (low / 1e9, high / 1e9, code, gain / 1e3))
     medium_step = F_TARGET ** 3 / 2 * per_medium
-    return coarse, medium, code, gain, medium_step
+    return coarse, medium, code, gain, medium_step, per_coarse / per_medium
+
+
+def move_band(coarse, medium, coarse_in_medium):
+    """Carry a medium code outside 0 to 15 into the coarse bank."""
+    while medium < 0 and coarse > 0:
+        coarse -= 1
+        medium += int(np.round(coarse_in_medium))
+    while medium > 15 and coarse < 15:
+        coarse += 1
+        medium -= int(np.round(coarse_in_medium))
+    return coarse, int(np.clip(medium, 0, 15))
 
 
 # ----------------------------------------------------------------------------
@@ -276,7 +287,7 @@ def main():
            STEPS_PER_CYCLE, STEP))
 
     # preset band
-    coarse, medium, code, gain, medium_step = find_preset(env, folder / "preset")
+    coarse, medium, code, gain, medium_step, coarse_in_medium = find_preset(env, folder / "preset")
 
     # Trial runs with the filter held, on the whole deck. The tank's loads and the regulated
     # supply move the DCO from its bench, so the medium code is corrected until the DAC can
@@ -298,7 +309,7 @@ def main():
             plan["stop"] = align + T_REF
             trial = simulate_loop(env, library, plan, folder, "trial%d_edges" % attempt)
             break
-        medium = int(np.clip(medium - moved, 0, 15))
+        coarse, medium = move_band(coarse, medium - moved, coarse_in_medium)
     bands = {"coarse": coarse, "medium": medium}
     fb = edges(trial, "fb", vdd)
     fb = fb[fb > T_FIRST + DIVIDER_RELEASE * T_REF]
