@@ -34,13 +34,12 @@ LINES = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "prop", "pt1", "pt0",
 RESET_CYCLES = 1          # logic reset, reference cycles
 DIVIDER_RELEASE = 2       # div_rst released at this reference edge
 ALIGN_CYCLE = 4           # reference realigned after this edge
-SETTLE_CYCLES = 40        # acquisition, from the realigned edge to the sign test
+SETTLE_CYCLES = 28        # acquisition, from the realigned edge to the sign test
 LOCK_WINDOW = 16          # cycles judged for lock, just before the sign test
 SIGN_CYCLES = 8           # cycles run after the forced edge
 TRIALS = 3                # trial runs at most, to correct the medium code
-BAND_TRIAL_STOP = 30e-9   # a band-correcting trial stops once the tank has settled
 FINE_REACH = 48           # DAC codes that a trial's frequency error may need
-START_ERROR = 40e-12      # fb late at the first realigned edge
+START_ERROR = 30e-12      # fb late at the first realigned edge
 FORCED_EDGE = 20e-12      # forced late or early feedback edge
 LOCK_BOUND = 20e-12       # phase error bound in lock
 LOCK_SPREAD = 2           # integral code spread in lock, LSB
@@ -296,7 +295,7 @@ def main():
     for attempt in range(1, TRIALS + 1):
         last = attempt == TRIALS
         library = build_logic(folder / ("cosim_trial%d" % attempt), coarse, medium, code << 12)
-        plan = {"shifts": {}, "hold_off": 1e-6, "stop": align + T_REF if last else BAND_TRIAL_STOP,
+        plan = {"shifts": {}, "hold_off": 1e-6, "stop": align + T_REF,
                 "coarse": coarse, "medium": medium, "code": code}
         trial = simulate_loop(env, library, plan, folder, "trial%d" % attempt)
         f_trial = tank_frequency(trial, plan["stop"] - 1.5 * T_REF, plan["stop"])
@@ -306,8 +305,6 @@ def main():
             break
         moved = int(np.round((F_TARGET - f_trial) / medium_step))
         if abs(F_TARGET - f_trial) / gain <= FINE_REACH or moved == 0:
-            plan["stop"] = align + T_REF
-            trial = simulate_loop(env, library, plan, folder, "trial%d_edges" % attempt)
             break
         coarse, medium = move_band(coarse, medium - moved, coarse_in_medium)
     bands = {"coarse": coarse, "medium": medium}
