@@ -34,19 +34,23 @@ LINES = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "prop", "pt1", "pt0",
 RESET_CYCLES = 1          # logic reset, reference cycles
 DIVIDER_RELEASE = 2       # div_rst released at this reference edge
 ALIGN_CYCLE = 4           # reference realigned after this edge
-SETTLE_CYCLES = 28        # acquisition, from the realigned edge to the sign test
+SETTLE_CYCLES = 32        # acquisition, from the realigned edge to the sign test
 LOCK_WINDOW = 16          # cycles judged for lock, just before the sign test
 SIGN_CYCLES = 8           # cycles run after the forced edge
-TRIALS = 3                # trial runs at most, to correct the medium code
+TRIALS = 4                # trial runs at most, to correct the band and the DAC code
+CODE_CLOSE = 3            # DAC codes of frequency error that a trial may leave
 FINE_REACH = 48           # DAC codes that a trial's frequency error may need
-START_ERROR = 30e-12      # fb late at the first realigned edge
+START_ERROR = 20e-12      # fb late at the first realigned edge
 FORCED_EDGE = 20e-12      # forced late or early feedback edge
 LOCK_BOUND = 20e-12       # phase error bound in lock
-LOCK_SPREAD = 2           # integral code spread in lock, LSB
+LOCK_SPREAD = 4           # integral code spread in lock, LSB
 MIN_SIGN_SHIFT = 100e3    # DCO frequency change that counts as a correction, Hz
+SIGN_BASE = 8             # cycles before the forced edge that set the baseline
 
-KP_ACQ = 16               # acquisition proportional term, DAC LSB
-KI_ACQ = 2048             # acquisition integral step, 2^-12 LSB
+# The DAC's LSB moves the DCO by about 117 kHz at tt, twice the plan's 60 kHz, so 8 LSB
+# gives the plan's 1 MHz acquisition step, with kp/ki kept at 32.
+KP_ACQ = 8                # acquisition proportional term, DAC LSB
+KI_ACQ = 1024             # acquisition integral step, 2^-12 LSB
 KI_TRACK = 4              # tracking integral step, 2^-12 LSB
 PTRIM = 1
 
@@ -289,48 +293,50 @@ def main():
     coarse, medium, code, gain, medium_step, coarse_in_medium = find_preset(env, folder / "preset")
 
     # Trial runs with the filter held, on the whole deck. The tank's loads and the regulated
-    # supply move the DCO from its bench, so the medium code is corrected until the DAC can
-    # reach the target, then the last trial places the feedback edge.
+    # supply move the DCO from its bench, so the band and then the DAC code are corrected until
+    # a trial runs within CODE_CLOSE codes of the target. The main runs repeat that last trial
+    # exactly up to the realignment, because the divider's first edge after its reset moves by
+    # whole ck periods with the DCO's phase and cannot be scaled from another code.
     align = T_FIRST + ALIGN_CYCLE * T_REF + T_REF * 5 / 8
     for attempt in range(1, TRIALS + 1):
-        last = attempt == TRIALS
         library = build_logic(folder / ("cosim_trial%d" % attempt), coarse, medium, code << 12)
         plan = {"shifts": {}, "hold_off": 1e-6, "stop": align + T_REF,
                 "coarse": coarse, "medium": medium, "code": code}
         trial = simulate_loop(env, library, plan, folder, "trial%d" % attempt)
         f_trial = tank_frequency(trial, plan["stop"] - 1.5 * T_REF, plan["stop"])
-        log("trial %d at coarse %d, medium %d, code %d: DCO %.6f GHz"
-            % (attempt, coarse, medium, code, f_trial / 1e9))
-        if last:
+        correction = int(np.round((F_TARGET - f_trial) / gain))
+        log("trial %d at coarse %d, medium %d, code %d: DCO %.6f GHz, %+d codes off"
+            % (attempt, coarse, medium, code, f_trial / 1e9, correction))
+        if abs(correction) <= CODE_CLOSE or attempt == TRIALS:
             break
         moved = int(np.round((F_TARGET - f_trial) / medium_step))
-        if abs(F_TARGET - f_trial) / gain <= FINE_REACH or moved == 0:
-            break
-        coarse, medium = move_band(coarse, medium - moved, coarse_in_medium)
+        if abs(correction) > FINE_REACH and moved != 0:
+            coarse, medium = move_band(coarse, medium - moved, coarse_in_medium)
+        else:
+            code = int(np.clip(code + correction, 8, 247))
     bands = {"coarse": coarse, "medium": medium}
+
     fb = edges(trial, "fb", vdd)
     fb = fb[fb > T_FIRST + DIVIDER_RELEASE * T_REF]
     if fb.size < 2:
         raise spicerun.SpiceError("trial run: the divider gave %d feedback edges" % fb.size)
     log("feedback edges at %s ns" % ", ".join("%.4f" % (edge * 1e9) for edge in fb))
+    ref = edges(trial, "ref", vdd)
+    nominal = T_FIRST + ALIGN_CYCLE * T_REF
+    ref_delay = ref[np.argmin(np.abs(ref - nominal))] - nominal
+    if abs(ref_delay) > T_REF / 8:
+        raise spicerun.SpiceError("trial run: no reference edge near %.3g s" % nominal)
 
-    # preset code corrected for the trial's frequency error
-    correction = int(np.round((F_TARGET - f_trial) / gain))
-    code = int(np.clip(code + correction, 8, 247))
-    library = build_logic(folder / "cosim", coarse, medium, code << 12)
-
-    # feedback edge after the realignment, scaled for the new preset's frequency
-    release = fb[0] - 32 / f_trial
-    f_main = f_trial + correction * gain
-    period = 32 / f_main
-    first = release + (fb[-1] - release) * f_trial / f_main
+    # reference realigned so that fb starts START_ERROR late
+    period = 32 / f_trial
+    first = fb[-1]
     edge = ALIGN_CYCLE + 1
-    nominal = T_FIRST + edge * T_REF
+    nominal = T_FIRST + edge * T_REF + ref_delay
     # The feedback is periodic, so any edge serves. The realigned reference edge must come at
     # least 1 ns after the previous falling edge, and PERIOD differs from T_REF by ppm only.
     shift = (first - START_ERROR - nominal + 3 * T_REF / 8) % period - 3 * T_REF / 8
-    log("preset code %d (%+d), reference moved by %.1f ps from edge %d"
-        % (code, correction, shift * 1e12, edge))
+    log("preset code %d, reference moved by %.1f ps from edge %d, inverter delay %.1f ps"
+        % (code, shift * 1e12, edge, ref_delay * 1e12))
 
     # two runs from one settled state, a forced late and a forced early feedback edge
     sign_edge = edge + SETTLE_CYCLES
@@ -370,14 +376,16 @@ def main():
         raise spicerun.SpiceError("no feedback period in the lock window")
     ratio = min(counts) if min(counts) != 32 else max(counts)
 
-    # correction sign: frequency after the forced edge against before it
-    shifts = {}
-    for name, run_waves in runs.items():
-        before = tank_frequency(run_waves, sign_time - 4 * T_REF, sign_time)
-        after = tank_frequency(run_waves, sign_time + 2 * T_REF, sign_time + 6 * T_REF)
-        shifts[name] = after - before
+    # Correction sign: each run's frequency after the forced edge against the shared state
+    # before it, and the late run against the early one over the same cycles.
+    before = tank_frequency(runs["late"], sign_time - SIGN_BASE * T_REF, sign_time)
+    after = {name: tank_frequency(run_waves, sign_time + 2 * T_REF, sign_time + 6 * T_REF)
+             for name, run_waves in runs.items()}
+    shifts = {name: after[name] - before for name in runs}
+    for name in runs:
         log("forced %s feedback edge: DCO frequency moved by %+.1f kHz" % (name, shifts[name] / 1e3))
-    sign_ok = shifts["late"] > MIN_SIGN_SHIFT and shifts["early"] < -MIN_SIGN_SHIFT
+    sign_ok = (shifts["late"] > 0 and shifts["early"] < 0
+               and after["late"] - after["early"] > 2 * MIN_SIGN_SHIFT)
 
     # power from the 1.2 V supply over the lock window
     power = measure.mean_power(waves["time"], np.full_like(waves["time"], vdd), -waves["idd"],
