@@ -1,12 +1,15 @@
 # ============================================================================
 # test_measure.py : known-answer tests of the measurement code
 # ============================================================================
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import (MeasureError, bits_to_code, count_between, crossings, frequency,
                      is_locked, mean_power, phase_errors, read_wrdata, worst_abs)
 
+CASES = Path(__file__).resolve().parent / "cases"
 F_DCO = 4.0e9
 T_REF = 8e-9
 
@@ -135,24 +138,20 @@ def test_bits_msb_first():
 # ----------------------------------------------------------------------------
 # Waveform files
 # ----------------------------------------------------------------------------
-def test_wrdata_reads_pairs(tmp_path):
-    path = tmp_path / "wave.txt"
-    path.write_text(" 0 1 0 2\n 1e-9 3 1e-9 4\n")
-    waves = read_wrdata(path, ["a", "b"])
+def test_wrdata_reads_pairs():
+    waves = read_wrdata(CASES / "wrdata_two_vectors.txt", ["a", "b"])
+    assert list(waves["time"]) == [0, 1e-9]
     assert list(waves["a"]) == [1, 3]
     assert list(waves["b"]) == [2, 4]
 
 
-def test_wrdata_missing_or_garbled_fails(tmp_path):
+@pytest.mark.parametrize("case, names", [
+    ("wrdata_not_a_number.txt", ["a"]),
+    ("wrdata_short_line.txt", ["a"]),
+    ("wrdata_two_time_axes.txt", ["a", "b"]),
+    ("wrdata_two_vectors.txt", ["a"]),
+    ("missing.txt", ["a"]),
+])
+def test_wrdata_missing_or_garbled_fails(case, names):
     with pytest.raises(MeasureError):
-        read_wrdata(tmp_path / "none.txt", ["a"])
-    path = tmp_path / "bad.txt"
-    path.write_text(" 0 1\n 1e-9 x\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(path, ["a"])
-    path.write_text(" 0 1\n 1e-9\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(path, ["a"])
-    path.write_text(" 0 1 0 2\n 1e-9 3 2e-9 4\n")
-    with pytest.raises(MeasureError):
-        read_wrdata(path, ["a", "b"])
+        read_wrdata(CASES / case, names)
