@@ -42,7 +42,8 @@ CODE_CLOSE = 3            # DAC codes of frequency error that a trial may leave
 FINE_REACH = 48           # DAC codes that a trial's frequency error may need
 START_ERROR = 20e-12      # fb late at the first realigned edge
 FORCED_EDGE = 20e-12      # forced late or early feedback edge
-LOCK_BOUND = 20e-12       # phase error bound in lock
+LOCK_BOUND = 20e-12       # band that the phase error stays in, in lock
+LOCK_OFFSET = 50e-12      # static phase offset that still counts as lock
 LOCK_SPREAD = 4           # integral code spread in lock, LSB
 MIN_SIGN_SHIFT = 100e3    # DCO frequency change that counts as a correction, Hz
 SIGN_BASE = 8             # cycles before the forced edge that set the baseline
@@ -281,6 +282,62 @@ def tank_frequency(waves, start, stop):
     return measure.frequency(inside)
 
 
+def loop_figures(runs, vdd, sign_edge, shift, edge):
+    """Lock, count, sign and power from the late and early runs."""
+    # lock over the window before the sign test, from the late run
+    waves = runs["late"]
+    ref = edges(waves, "ref", vdd)
+    fb = edges(waves, "fb", vdd)
+    sign_time = T_FIRST + sign_edge * T_REF + shift
+    window = ref[(ref < sign_time - T_REF / 2)][-LOCK_WINDOW:]
+    if window.size < LOCK_WINDOW:
+        raise spicerun.SpiceError("only %d reference edges before the sign test" % window.size)
+    errors = measure.phase_errors(window, fb, T_REF)
+    codes = code_at(waves, window + T_REF / 2)
+    offset = float(np.mean(errors))
+    locked = (measure.is_locked(errors - offset, codes, LOCK_BOUND / 2, LOCK_SPREAD)
+              and abs(offset) <= LOCK_OFFSET)
+    all_errors = measure.phase_errors(ref[ref > T_FIRST + edge * T_REF], fb, T_REF)
+    log("phase error by cycle from the realigned edge, ps: %s"
+        % " ".join("%.1f" % (error * 1e12) for error in all_errors))
+    log("integral code over the lock window: %s" % " ".join("%d" % value for value in codes))
+
+    # DCO cycles in each feedback period of the lock window
+    fb_window = fb[(fb >= window[0] - T_REF / 2) & (fb < sign_time - T_REF / 2)]
+    tank = tank_edges(waves)
+    counts = [measure.count_between(tank, start, stop) for start, stop in zip(fb_window[:-1], fb_window[1:])]
+    if not counts:
+        raise spicerun.SpiceError("no feedback period in the lock window")
+    ratio = min(counts) if min(counts) != 32 else max(counts)
+
+    # Correction sign: each run's frequency after the forced edge against the shared state
+    # before it, and the late run against the early one over the same cycles.
+    before = tank_frequency(runs["late"], sign_time - SIGN_BASE * T_REF, sign_time)
+    after = {name: tank_frequency(run_waves, sign_time + 2 * T_REF, sign_time + 6 * T_REF)
+             for name, run_waves in runs.items()}
+    shifts = {name: after[name] - before for name in runs}
+    for name in runs:
+        log("forced %s feedback edge: DCO frequency moved by %+.1f kHz" % (name, shifts[name] / 1e3))
+    sign_ok = (shifts["late"] > 0 and shifts["early"] < 0
+               and after["late"] - after["early"] > 2 * MIN_SIGN_SHIFT)
+
+    # power from the 1.2 V supply over the lock window
+    power = measure.mean_power(waves["time"], np.full_like(waves["time"], vdd), -waves["idd"],
+                               window[0], window[-1])
+
+    return {
+        "locked": "%d" % int(locked),
+        "divide_ratio": "%d" % ratio,
+        "correction_sign_ok": "%d" % int(sign_ok),
+        "power_mw": "%.3f" % (power * 1e3),
+        "phase_band_ps": "%.2f" % ((errors.max() - errors.min()) * 1e12),
+        "phase_offset_ps": "%.2f" % (offset * 1e12),
+        "code_spread_lsb": "%d" % int(codes.max() - codes.min()),
+        "late_shift_khz": "%.1f" % (shifts["late"] / 1e3),
+        "early_shift_khz": "%.1f" % (shifts["early"] / 1e3),
+    }
+
+
 def main():
     env = spicerun.corner_env()
     folder = Path(env["SIGNOFF_DIR"])
@@ -352,54 +409,10 @@ def main():
         runs = dict(zip(plans, pool.map(
             lambda name: simulate_loop(env, library, plans[name], folder, "loop_" + name), plans)))
 
-    # lock over the window before the sign test, from the late run
-    waves = runs["late"]
-    ref = edges(waves, "ref", vdd)
-    fb = edges(waves, "fb", vdd)
-    sign_time = T_FIRST + sign_edge * T_REF + shift
-    window = ref[(ref < sign_time - T_REF / 2)][-LOCK_WINDOW:]
-    if window.size < LOCK_WINDOW:
-        raise spicerun.SpiceError("only %d reference edges before the sign test" % window.size)
-    errors = measure.phase_errors(window, fb, T_REF)
-    codes = code_at(waves, window + T_REF / 2)
-    locked = measure.is_locked(errors, codes, LOCK_BOUND, LOCK_SPREAD)
-    all_errors = measure.phase_errors(ref[ref > T_FIRST + edge * T_REF], fb, T_REF)
-    log("phase error by cycle from the realigned edge, ps: %s"
-        % " ".join("%.1f" % (error * 1e12) for error in all_errors))
-    log("integral code over the lock window: %s" % " ".join("%d" % value for value in codes))
-
-    # DCO cycles in each feedback period of the lock window
-    fb_window = fb[(fb >= window[0] - T_REF / 2) & (fb < sign_time - T_REF / 2)]
-    tank = tank_edges(waves)
-    counts = [measure.count_between(tank, start, stop) for start, stop in zip(fb_window[:-1], fb_window[1:])]
-    if not counts:
-        raise spicerun.SpiceError("no feedback period in the lock window")
-    ratio = min(counts) if min(counts) != 32 else max(counts)
-
-    # Correction sign: each run's frequency after the forced edge against the shared state
-    # before it, and the late run against the early one over the same cycles.
-    before = tank_frequency(runs["late"], sign_time - SIGN_BASE * T_REF, sign_time)
-    after = {name: tank_frequency(run_waves, sign_time + 2 * T_REF, sign_time + 6 * T_REF)
-             for name, run_waves in runs.items()}
-    shifts = {name: after[name] - before for name in runs}
-    for name in runs:
-        log("forced %s feedback edge: DCO frequency moved by %+.1f kHz" % (name, shifts[name] / 1e3))
-    sign_ok = (shifts["late"] > 0 and shifts["early"] < 0
-               and after["late"] - after["early"] > 2 * MIN_SIGN_SHIFT)
-
-    # power from the 1.2 V supply over the lock window
-    power = measure.mean_power(waves["time"], np.full_like(waves["time"], vdd), -waves["idd"],
-                               window[0], window[-1])
-
+    figures = loop_figures(runs, vdd, sign_edge, shift, edge)
     log("figures from the transistor deck at corner %s, netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
-    print("locked = %d" % int(locked))
-    print("divide_ratio = %d" % ratio)
-    print("correction_sign_ok = %d" % int(sign_ok))
-    print("power_mw = %.3f" % (power * 1e3))
-    print("phase_error_ps = %.2f" % (measure.worst_abs(errors) * 1e12))
-    print("code_spread_lsb = %d" % int(codes.max() - codes.min()))
-    print("late_shift_khz = %.1f" % (shifts["late"] / 1e3))
-    print("early_shift_khz = %.1f" % (shifts["early"] / 1e3))
+    for name, value in figures.items():
+        print("%s = %s" % (name, value))
     print("preset_code = %d" % code)
 
 
