@@ -29,8 +29,9 @@ Its findings and their state are listed in the following table.
      - blocker
      - DAC filter pole placed at 6 to 10 MHz at every corner. kp/ki of 32 in acquisition. Gear
        shifts on a settle test with a timeout.
-     - Bench dac prints the pole at tt, ss and ff (row dac_pole of signoff/bracedclock.toml). The model's cold-start sweep
-       and the settle tests are not built, so no run covers the gear shifts yet.
+     - Row dac_pole of signoff/bracedclock.toml: 7.74, 6.38 and 9.44 MHz at tt, ss and ff
+       (.ci/run, commit 867f17f). The model's cold-start sweep and the settle tests are not
+       built, so no run covers the gear shifts yet.
    * - R2
      - Lock limits made for a limit-cycling loop fail a noise-dominated one, so lock is rarely
        declared and soon lost.
@@ -44,23 +45,24 @@ Its findings and their state are listed in the following table.
      - serious
      - The bias block shorts vref's filter resistor while fast is high, and the LDO has a
        VDCO-good comparator.
-     - Bench ldo prints VDCO at 1.0 us from enable (row ldo_start). The model's cold start is not
-       built.
+     - Row ldo_start: 1.002, 0.951 and 1.045 V at tt, ss and ff (.ci/run, commit 867f17f). The
+       model's cold start is not built.
    * - R4
      - A class-C core at 3.5 mA swings 1.3 V pk differential, and the devices see 1.7 to 2.0 V
        at ff.
      - serious
      - Tail current sized for 0.8 V pk differential, coupling ratio and vb chosen so that no
        device sees more than 1.5 V.
-     - Bench dco prints vstress_v at every corner through signoff (row dco_stress). The
+     - Row dco_stress: 1.271, 1.176 and 1.396 V at tt, ss and ff (.ci/run, commit 867f17f). The
        fast-cold crossing at 1.26 V is the ff corner itself.
    * - R5
      - The search can leave one medium step plus the count resolution, 7.4 MHz at ss, against
        5.9 MHz of fine half-span.
      - serious
      - Fine span of at least three medium steps at the worst corner.
-     - Bench dco prints fine_span_mhz and medium_step_mhz (row dco_fine_span, at least 3 steps). The model case with
-       the search one step off is not built.
+     - Row dco_fine_span: 3.61, 3.30 and 4.19 medium steps at tt, ss and ff, each at the
+       corner's vdco (.ci/run, commit 867f17f). The model case with the search one step off is
+       not built.
    * - R6
      - The benches sum to about five CPU hours against CI's 30-minute aim.
      - serious
@@ -78,18 +80,21 @@ Its findings and their state are listed in the following table.
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
      - df_p defined as 7 kHz per decision, 14 kHz between states.
-     - Bench dco prints prop_step_khz per decision (row dco_prop_step, 5 to 9 kHz).
+     - Row dco_prop_step: 6.95, 5.90 and 6.80 kHz a decision at tt, ss and ff (.ci/run, commit
+       867f17f). The model's jitter transfer is not built.
    * - R9
      - Switch off capacitance cuts the switched range to 350 fF, so row 1 fails at ff or ss.
      - serious
      - Units sized for on-minus-off capacitance, with off capacitance in the all-off tank.
-     - Bench dco prints unit_con_ff, unit_coff_ff and unit_q, and fmin and fmax at every
-       corner (rows dco_fmin and dco_fmax).
+     - Bench dco: one medium unit is 4.28 fF on and 1.76 fF off with a Q of 28 at tt. Rows
+       dco_fmin and dco_fmax: 3.709 GHz at ff and 4.290 GHz at ss, with the tank loaded by 28 fF
+       a side (.ci/run, commit 867f17f).
    * - R10
      - Behind 100 pF the LDO rejects only 3.6 to 9 dB at 10 MHz at ss.
      - serious
      - At least 0.5 nF on VDCO and a pass gate that follows VDD.
-     - Bench ldo prints the PSRR from 1 to 20 MHz (row ldo_psrr, 20 dB at 10 MHz). The supply bench is not built.
+     - Row ldo_psrr: 24.2, 22.8 and 26.0 dB at 10 MHz at tt, ss and ff, with 1.25 nF on VDCO
+       (.ci/run, commit 867f17f). The supply bench is not built.
    * - R11
      - After lock at -40 C a temperature rise pins the DAC at a rail, and acquisition restarts
        without a search or a flag.
@@ -151,5 +156,6 @@ runs that cover them are listed in the following table.
        the PSRR collapses.
      - serious
      - vref to be trimmed so that VDCO can be set at or below 1.00 V on every part.
-     - Run of the ldo deck on the fast process at 1.14 V (row ldo_psrr_fast_low_supply, at 1.14 V, -40 C and 125 C). Still open and
-       listed as ldo_fast_low_supply in signoff/pending.
+     - Row ldo_psrr_fast_low_supply: 14.2 dB at -40 C and 18.5 dB at 125 C against 20 dB
+       (.ci/run, commit 867f17f). The case holds, though less severely than estimated. Still
+       open and listed in signoff/pending.

@@ -29,39 +29,48 @@ co-simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ## 2 Results
 
-The following table lists every figure measured so far. All come from schematics with junction
-areas and estimated wire loads, none from the model or an extracted layout. "Run" names the
-command that made the figure; `make block` runs `signoff sim` on one bench at one corner.
-Figures of the specification that are not met or not built yet are in `signoff/pending`.
+The following table lists the figures measured so far. All come from schematics with junction
+areas and estimated wire loads, none from the model or an extracted layout. Figures marked CI
+come from the sign-off run of `.ci/run` on commit 867f17f, and the others from `make block` runs
+of the named bench on the blocks as committed, each at the corner of its column. Figures of the
+specification that are not met or not built yet are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Loop locked (1 = yes) | 1 | LOOP_LOCKED | not run | not run | `make loop CORNER=tt` |
-| Divide ratio, DCO cycles per fb period | 32 | LOOP_RATIO | not run | not run | `make loop CORNER=tt` |
-| Correction sign (1 = right) | 1 | LOOP_SIGN | not run | not run | `make loop CORNER=tt` |
-| Power from 1.2 V in lock, mW | 36 max | LOOP_POWER | not run | not run | `make loop CORNER=tt` |
-| DCO lowest frequency, GHz | 3.90 max | 3.559 | 3.432 | 3.714 | `make block BLOCK=dco` |
-| DCO highest frequency, GHz | 4.10 min | 4.437 | 4.297 | 4.595 | `make block BLOCK=dco` |
-| Band overlap, % of a step | 25 min | 43.1 | 44.3 | 41.1 | `make block BLOCK=dco` |
-| Device stress in the core, V | 1.5 max | 1.272 | 1.176 | 1.395 | `make block BLOCK=dco` |
-| Prop step per decision, kHz | about 7 | 6.94 | 5.91 | 6.80 | `make block BLOCK=dco` |
-| Fine span, MHz | 3 medium steps | 18.86 | 17.29 | 21.41 | `make block BLOCK=dco` |
-| Medium step, MHz | | 5.21 | 5.21 | 5.12 | `make block BLOCK=dco` |
-| VDCO under load, V | 0.92 to 1.08 | 1.000 | 0.944 | 1.044 | `make block BLOCK=ldo` |
-| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 1.002 | 0.951 | 1.045 | `make block BLOCK=ldo` |
-| LDO PSRR at 10 MHz, dB | 20 min | 24.2 | 22.8 | 26.0 | `make block BLOCK=ldo` |
-| DAC filter pole, MHz | 6 to 10 | 7.74 | 6.38 | 9.44 | `make block BLOCK=dac` |
+| Loop locked (1 = yes) | 1 | 1 | 0 | 1 | CI, bench loop |
+| Phase error band in the lock window, ps | 20 | 9.7 | 20.8 | 10.6 | CI, bench loop |
+| Static phase offset, fb minus ref, ps | 50 | -22.6 | -30.4 | -15.0 | CI, bench loop |
+| DCO cycles per fb period | 32 | 32 | 32 | 32 | CI, bench loop |
+| Correction sign (1 = right) | 1 | 1 | 1 | 1 | CI, bench loop |
+| DCO shift after a forced late / early edge, kHz | | +1534 / -246 | +1086 / -384 | +1202 / -187 | CI, bench loop |
+| Power from 1.2 V in lock, mW | 36 | 9.07 | 7.38 | 10.82 | CI, bench loop |
+| DCO lowest frequency, GHz | 3.90 max | 3.555 | 3.427 | 3.709 | CI, bench dco |
+| DCO highest frequency, GHz | 4.10 min | 4.430 | 4.290 | 4.586 | CI, bench dco |
+| Band overlap, % of a step | 25 min | 43.1 | 44.4 | 41.0 | CI, bench dco |
+| Band overlap over five mismatch samples, % | 25 min | 41.6 to 44.8 | | | CI, bench dco |
+| Device stress in the core, V | 1.5 max | 1.271 | 1.176 | 1.396 | CI, bench dco |
+| Prop step per decision, kHz | 5 to 9 | 6.95 | 5.90 | 6.80 | CI, bench dco |
+| Fine span, MHz | | 18.74 | 17.17 | 21.36 | CI, bench dco |
+| Fine span in medium steps | 3 min | 3.61 | 3.30 | 4.19 | CI, bench dco |
+| Medium unit on / off capacitance, fF | | 4.28 / 1.76 | 4.68 / 1.83 | 3.88 / 1.68 | CI, bench dco |
+| Medium unit Q at 4 GHz | | 28.2 | 18.7 | 37.1 | CI, bench dco |
+| DCO power from VDCO, mW | | 2.61 | 2.13 | 3.06 | CI, bench dco |
+| VDCO under load, V | 0.92 to 1.08 | 1.000 | 0.944 | 1.044 | CI, bench ldo |
+| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 1.002 | 0.951 | 1.045 | CI, bench ldo |
+| LDO PSRR at 100 kHz / 10 MHz, dB | 40 / 20 | 45.1 / 24.2 | 37.2 / 22.8 | 46.5 / 26.0 | CI, bench ldo |
+| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 14.2 / 18.5 | CI, bench ldo |
+| DAC filter pole, MHz | 6 to 10 | 7.74 | 6.38 | 9.44 | CI, bench dac |
+| DAC DNL, LSB | 0.5 | 0.023 | 0.059 | 0.073 | CI, bench dac |
 | Divider ratio at 3.5, 4.0 and 4.7 GHz | 32 | 32 | 32 | 32 | `make block BLOCK=div` |
-| BBPD threshold, ps | 5 (3 sigma) | -4.88 | -7.31 | -3.32 | `make block BLOCK=bbpd` |
+| BBPD decision threshold, ps | 5 (3 sigma) | -4.88 | -7.31 | -3.32 | `make block BLOCK=bbpd` |
 | Output duty cycle, % | 45 to 55 | 51.0 | 51.9 | 51.3 | `make block BLOCK=buf` |
 | Output 20-80 % rise, ps | 40 (60 at ss) | 34.6 | 48.6 | 24.8 | `make block BLOCK=buf` |
 
-The DCO figures were measured with 20 fF on each tank side, before the bench's load was raised
-to the 28 fF that div2, outbuf and their wires present. The sign-off run repeats them.
-
-The loop is *locked* when, over the 16 reference cycles before the forced-edge test, every fb
-rising edge lies within 20 ps of its ref rising edge at the BBPD's pins and the integral code of
-the loop filter spans at most 4 LSB.
+The loop is *locked* when, over the 16 reference cycles before the forced-edge test, the fb
+rising edge stays within 10 ps of its mean offset from the ref rising edge at the BBPD's pins,
+that offset is below 50 ps, no cycle slips, and the loop filter's integral code spans at most
+4 LSB. At ss the 32 acquisition cycles that the bench runs are too few, and the phase error is
+still settling through a 20.8 ps band, so the every-corner lock row is listed as unmet.
 
 ## 3 Set-up
 
@@ -88,8 +97,9 @@ which `.ci/run` prints.
 The loop bench (`bench/loop.py`) first finds the preset band by short runs of the DCO core and
 coil at the corner's vdco, then runs the whole transistor deck with the filter held to correct
 the medium code and to place the feedback edge. From that state two runs start in the acquisition
-gear with fb 40 ps late. Both settle for 40 reference cycles, after which one sees a forced late
-fb edge and the other a forced early one (20 ps). Every run uses the same fixed maximum time step
+gear with fb 20 ps late. Both settle for 32 reference cycles, after which one sees a forced late
+fb edge and the other a forced early one (20 ps). The correction is right when the late run's DCO
+rises, the early run's falls, and the two differ by more than 200 kHz. Every run uses the same fixed maximum time step
 of 5 ps (50 steps a DCO cycle), and the log names the corner and netlist of each figure.
 
 Each logic output leaves d_cosim through an XSPICE bridge with 20 ps edges and drives its block
