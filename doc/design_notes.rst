@@ -282,7 +282,10 @@ The dividers' and detector's edges hold the whole deck's median step at about 2.
 7.5 Run time
 ------------
 A first loop bench with 40 settling cycles from a 40 ps error ran past signoff's 30-minute limit
-at tt. The settling was cut to 28 cycles from a 30 ps error, and the bench's limit raised.
+at tt. The settling was cut to 32 cycles from a 20 ps error and the bench's limit raised. In CI
+(commit 867f17f, three corners in parallel) the bench takes 35 minutes at tt, of which the two
+main runs take about 22, so it stays over its 25-minute budget and is listed in signoff/pending.
+The same shortening leaves ss unsettled in the window (note 7.9).
 
 7.6 Reference edge later than its source
 ----------------------------------------

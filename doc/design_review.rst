@@ -67,7 +67,9 @@ Its findings and their state are listed in the following table.
      - The benches sum to about five CPU hours against CI's 30-minute aim.
      - serious
      - Per-bench budgets, short loop runs, five mismatch samples at tt only.
-     - .ci/run prints each configuration's time. The loop bench's time is the largest and is printed in its own log.
+     - .ci/run prints each configuration's time: 2176 s for signoff/bracedclock.toml on commit
+       867f17f. The loop bench took 35 minutes at tt, over its 25-minute budget, and is listed in
+       signoff/pending.
    * - R7
      - Trap at 50 steps a cycle reads the tank about 1300 ppm slow, and a small change in the
        mean step moves that by more than the prop step.
@@ -75,7 +77,11 @@ Its findings and their state are listed in the following table.
      - One fixed maximum step in every bench that sets or measures the DCO frequency. The
        transistor loop starts in the acquisition gear, and its sign comes from two runs from one
        settled state.
-     - make loop-steps repeats the loop bench at 200 and 400 steps a cycle (RUN_LOOP_STEPS).
+     - make loop-steps repeats the loop bench at 200 and 400 steps a cycle. At 200 steps (tt,
+       commit b662ca9's bench, its waves judged again by the committed lock test) the count (32),
+       the sign (1) and the power (9.06 against 9.07 mW) agree, but lock does not: the error
+       still moved through a 28.6 ps band. The 400-step run has not been run. Listed in
+       signoff/pending.
    * - R8
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
