@@ -15,7 +15,7 @@ BENCH_dac  := dac
 BENCH_div  := div
 BENCH_buf  := buf
 
-.PHONY: all loop loop-steps block cosim lint synth test signoff clean
+.PHONY: all loop loop-steps loop-behav block cosim lint synth test signoff clean
 
 all: cosim test
 
@@ -29,6 +29,13 @@ loop:
 loop-steps:
 	$(MAKE) loop STEPS=200 CORNER=$(CORNER)
 	$(MAKE) loop STEPS=400 CORNER=$(CORNER)
+
+# Behavioural loop around the real logic, at tt
+loop-behav: cosim
+	rm -rf build/loop_behav && mkdir -p build/loop_behav
+	cp bench/behavioural.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/loop_behav/
+	sed 's|simulation="[^"]*"|simulation="$(CURDIR)/build/cosim/bc_cosim.so"|' bench/loop_behav.sp > build/loop_behav/loop_behav.sp
+	cd build/loop_behav && PDK=ihp-sg13g2 ngspice -b loop_behav.sp | grep -v "Reference value"
 
 block:
 	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco ldo bbpd dac div buf"; exit 2; }

@@ -1,7 +1,6 @@
 # ============================================================================
 # measure.py : edge, phase, frequency and power measurements
 # ============================================================================
-import math
 from pathlib import Path
 
 import numpy as np
@@ -168,12 +167,3 @@ def mean_power(time, voltage, current, start, stop):
     power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
     return float(np.trapezoid(power, grid) / (stop - start))
 
-
-def bits_to_code(levels, threshold):
-    """Unsigned code from bit levels given MSB first, each compared with THRESHOLD."""
-    code = 0
-    for level in levels:
-        if not math.isfinite(level):
-            raise MeasureError("bit level is not finite")
-        code = 2 * code + (1 if level > threshold else 0)
-    return code

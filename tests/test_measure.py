@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (MeasureError, bits_to_code, count_between, crossings, frequency,
+from measure import (MeasureError, count_between, crossings, frequency,
                      is_locked, mean_power, phase_errors, read_wrdata, worst_abs)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -112,7 +112,7 @@ def test_lock_needs_bound_and_still_code():
 
 
 # ----------------------------------------------------------------------------
-# Power and codes
+# Power
 # ----------------------------------------------------------------------------
 def test_mean_power_of_a_ramp():
     time = np.linspace(0, 1e-6, 1001)
@@ -126,13 +126,6 @@ def test_power_window_outside_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError):
         mean_power(time, time, time, 0, 2e-6)
-
-
-def test_bits_msb_first():
-    assert bits_to_code([1.2, 0, 0, 0, 0, 0, 1.2, 1.2], 0.6) == 131
-    assert bits_to_code([0, 0, 0, 0, 0, 0, 0, 1.2], 0.6) == 1
-    with pytest.raises(MeasureError):
-        bits_to_code([float("nan")], 0.6)
 
 
 # ----------------------------------------------------------------------------

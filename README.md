@@ -81,8 +81,9 @@ and the kit under `PDK_ROOT`. Two commands serve:
     make test               # lints and synthesises the logic and runs the measurement tests
 
 `make block BLOCK=dco|ldo|bbpd|dac|div|buf CORNER=tt|ss|ff` runs one block bench, `make
-loop-steps` repeats the loop bench at 200 and 400 steps a DCO cycle, and `.ci/run` builds
-everything and runs the whole sign-off.
+loop-steps` repeats the loop bench at 200 and 400 steps a DCO cycle, `make loop-behav` runs the
+behavioural loop around the real logic, and `.ci/run` builds everything and runs the whole
+sign-off.
 
 ## 4 Sign-off
 
