@@ -148,13 +148,13 @@ def reference_pwl(vdd, shifts):
         fall = rise + T_REF / 2
         points += [(rise - EDGE / 2, vdd), (rise + EDGE / 2, 0.0),
                    (fall - EDGE / 2, 0.0), (fall + EDGE / 2, vdd)]
-    return " ".join("%.6g %.6g" % point for point in points), cycles
+    return " ".join("%.6g %.6g" % point for point in points)
 
 
 def loop_deck(env, library, plan):
     """Whole transistor deck; PLAN holds the reference shifts, the hold release and the stop."""
     vdd = env["SIGNOFF_VDD"]
-    pwl, _ = reference_pwl(vdd, plan["shifts"])
+    pwl = reference_pwl(vdd, plan["shifts"])
     release = T_FIRST + RESET_CYCLES * T_REF - T_REF / 4
     divider = T_FIRST + DIVIDER_RELEASE * T_REF - T_REF / 4
     hold_off = plan["hold_off"]
@@ -276,10 +276,9 @@ def code_at(waves, times):
     return np.round(np.interp(times, waves["time"], waves["icode"]))
 
 
-def tank_frequency(waves, start, stop):
-    tank = tank_edges(waves)
-    inside = tank[(tank >= start) & (tank < stop)]
-    return measure.frequency(inside)
+def frequency_between(tank, start, stop):
+    """Mean frequency of the tank edges TANK that fall in [start, stop)."""
+    return measure.frequency(tank[(tank >= start) & (tank < stop)])
 
 
 def loop_figures(runs, vdd, sign_edge, shift, edge):
@@ -303,18 +302,19 @@ def loop_figures(runs, vdd, sign_edge, shift, edge):
     log("integral code over the lock window: %s" % " ".join("%d" % value for value in codes))
 
     # DCO cycles in each feedback period of the lock window
+    tank = {name: tank_edges(run_waves) for name, run_waves in runs.items()}
     fb_window = fb[(fb >= window[0] - T_REF / 2) & (fb < sign_time - T_REF / 2)]
-    tank = tank_edges(waves)
-    counts = [measure.count_between(tank, start, stop) for start, stop in zip(fb_window[:-1], fb_window[1:])]
+    counts = [measure.count_between(tank["late"], start, stop)
+              for start, stop in zip(fb_window[:-1], fb_window[1:])]
     if not counts:
         raise spicerun.SpiceError("no feedback period in the lock window")
     ratio = min(counts) if min(counts) != 32 else max(counts)
 
     # Correction sign: each run's frequency after the forced edge against the shared state
     # before it, and the late run against the early one over the same cycles.
-    before = tank_frequency(runs["late"], sign_time - SIGN_BASE * T_REF, sign_time)
-    after = {name: tank_frequency(run_waves, sign_time + 2 * T_REF, sign_time + 6 * T_REF)
-             for name, run_waves in runs.items()}
+    before = frequency_between(tank["late"], sign_time - SIGN_BASE * T_REF, sign_time)
+    after = {name: frequency_between(tank[name], sign_time + 2 * T_REF, sign_time + 6 * T_REF)
+             for name in runs}
     shifts = {name: after[name] - before for name in runs}
     for name in runs:
         log("forced %s feedback edge: DCO frequency moved by %+.1f kHz" % (name, shifts[name] / 1e3))
@@ -360,7 +360,7 @@ def main():
         plan = {"shifts": {}, "hold_off": 1e-6, "stop": align + T_REF,
                 "coarse": coarse, "medium": medium, "code": code}
         trial = simulate_loop(env, library, plan, folder, "trial%d" % attempt)
-        f_trial = tank_frequency(trial, plan["stop"] - 1.5 * T_REF, plan["stop"])
+        f_trial = frequency_between(tank_edges(trial), plan["stop"] - 1.5 * T_REF, plan["stop"])
         correction = int(np.round((F_TARGET - f_trial) / gain))
         log("trial %d at coarse %d, medium %d, code %d: DCO %.6f GHz, %+d codes off"
             % (attempt, coarse, medium, code, f_trial / 1e9, correction))
