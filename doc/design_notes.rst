@@ -3,10 +3,14 @@ Design notes
 ==============
 
 Each note records a design failure met while building the blocks and the loop, with its cause
-and its fix. Figures name the bench and corner that produced them, and all come from schematics.
+and its fix. Every figure comes from a schematic. Unless a note names another run, the figures
+of a block's section come from that block's bench deck (named under the section's title), run
+outside signoff while the block was designed, at tt unless a corner is named.
 
 1. DAC
 ======
+
+The figures below come from runs of the dac bench (bench/dac.sp).
 
 1.1 Code polarity reversed
 --------------------------
@@ -35,6 +39,8 @@ capacitance that lowered the pole, so the filter capacitor was trimmed from 20.4
 
 2. Output buffer
 ================
+
+The figures below come from runs of the buf bench (bench/buf.sp).
 
 2.1 First cut did not toggle
 ----------------------------
@@ -66,6 +72,8 @@ sets part of the tail current. This must be revisited when the block is drawn.
 
 3. LDO and bias
 ===============
+
+The figures below come from runs of the ldo bench (bench/ldo.sp).
 
 3.1 Miller capacitor on a non-inverting stage
 ---------------------------------------------
@@ -126,6 +134,8 @@ A weak-inversion first stage with L of 0.5 um gave a gain of about 9 and limited
 4. DCO core
 ===========
 
+The figures below come from runs of the dco bench (bench/dco.py).
+
 4.1 No class-C oscillation with the gate bias below threshold
 -------------------------------------------------------------
 With vb between 0.3 and 0.55 V the core did not start, or settled at a small swing. The sg13_lv
@@ -173,6 +183,8 @@ gave 0.31 V, and the stress at ff rose only to 1.395 V (bench dco).
 5. Dividers
 ===========
 
+The figures below come from runs of the div bench (bench/div.sp).
+
 5.1 CML divider with a tail source would not divide
 ---------------------------------------------------
 With a tail resistor or mirror, the latch outputs of div2 stuck equal. The kit NMOS threshold of
@@ -202,6 +214,8 @@ restarts with a full pulse. This and 5.3 take div16 to 63 transistors.
 
 6. BBPD
 =======
+
+The figures below come from runs of the bbpd bench (bench/bbpd.sp).
 
 6.1 Mid-rail reference
 ----------------------
@@ -243,7 +257,9 @@ ref, which cancels the aperture delay by symmetry, and larger delay devices are 
 7. Closed loop
 ==============
 
-The logic, the bridges and the loop's polarity were first proved on the behavioural loop
+Figures in this section come from the loop bench at tt unless a corner is named, and those of
+notes 7.5 and 7.9 from the CI run on commit 867f17f. The logic, the bridges and the loop's
+polarity were first proved on the behavioural loop
 (bench/loop_behav.sp with bench/behavioural.spice at tt): from fb 48 ps late and the DCO 1 MHz
 fast, the phase error stayed within 10 ps after 54 cycles, and a forced late and early edge moved
 the DAC code up and down. The transistor blocks then went in together rather than one at a time,

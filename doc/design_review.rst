@@ -4,8 +4,9 @@ Design review
 
 The plan was reviewed twice before and during the first build. Each finding below gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-A finding that no run covers yet says so. Runs are named by bench and corner, and every figure
-quoted comes from the schematic.
+A finding that no run covers yet says so. The figures of a failing case are the reviews' own
+arithmetic on the plan, not simulation. The figures of the last column name their run, and all of
+them come from schematics.
 
 1. Findings of the first review
 ===============================
