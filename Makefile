@@ -15,7 +15,7 @@ BENCH_dac  := dac
 BENCH_div  := div
 BENCH_buf  := buf
 
-.PHONY: all loop loop-steps loop-behav block cosim lint synth test signoff clean
+.PHONY: all requirements loop loop-steps loop-behav block cosim lint synth test signoff clean
 
 all: cosim test
 
@@ -57,7 +57,11 @@ synth:
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: lint synth
+# pinned Python packages of the benches and tests
+requirements:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: requirements lint synth
 	$(PYTHON) -m pytest -q tests
 
 signoff:
