@@ -1,6 +1,6 @@
 ldo bench: regulator and bias from enable, then under the DCO load
 * ============================================================================
-* ldo.sp : regulator and bias start-up, PSRR and power
+* ldo.sp : regulator and bias trim, start-up, PSRR and power
 * ============================================================================
 .include sg13g2_stdcell.spice
 
@@ -8,6 +8,8 @@ ldo bench: regulator and bias from enable, then under the DCO load
 .param en0    = 0
 .param fast0  = {vdd}
 .param boost0 = {vdd}
+.param code   = 4
+.csparam vsup = {vdd}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -24,14 +26,20 @@ Vdd_logic vdd_logic 0 DC {vdd} AC 1
 Ven    en_in    0 PWL(0 {en0} 10n {en0} 10.04n {vdd})
 Vfast  fast_in  0 PWL(0 {fast0} 1.01u {fast0} 1.01004u 0)
 Vboost boost_in 0 PWL(0 {boost0} 1.51u {boost0} 1.51004u 0)
-Xbuf_en    en    en_in    vdd_logic 0 sg13g2_buf_1
-Xbuf_fast  fast  fast_in  vdd_logic 0 sg13g2_buf_1
-Xbuf_boost boost boost_in vdd_logic 0 sg13g2_buf_1
+Vtrim2 trim2_in 0 {vdd*floor(code/4)}
+Vtrim1 trim1_in 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+Vtrim0 trim0_in 0 {vdd*(code - 2*floor(code/2))}
+Xbuf_en    en     en_in    vdd_logic 0 sg13g2_buf_1
+Xbuf_fast  fast   fast_in  vdd_logic 0 sg13g2_buf_1
+Xbuf_boost boost  boost_in vdd_logic 0 sg13g2_buf_1
+Xbuf_trim2 vtrim2 trim2_in vdd_logic 0 sg13g2_buf_1
+Xbuf_trim1 vtrim1 trim1_in vdd_logic 0 sg13g2_buf_1
+Xbuf_trim0 vtrim0 trim0_in vdd_logic 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-Xbias vdd_bias vdco_bias 0 en fast boost vref vb ibias bias
+Xbias vdd_bias vdco_bias 0 en fast boost vtrim2 vtrim1 vtrim0 vref vb ibias bias
 Xldo  vdd_ldo  vdco_reg  0 vref en vgood ldo
 
 * current out of the regulator and into the bias block
@@ -60,8 +68,60 @@ Cvb_load vb 0 50f
 set num_threads=1
 
 * ----------------------------------------------------------------------------
-* Start-up and settled levels under the load
+* Trim, the code that brings VDCO nearest 0.985 V
 * ----------------------------------------------------------------------------
+* Each code is an operating point with the regulator enabled and loaded.
+alterparam en0 = $&vsup
+alterparam fast0 = 0
+alterparam boost0 = 0
+let trim_vdco = vector(8)
+let trim_code = -1
+let trim_error = 1e9
+let index = 0
+while index < 8
+  alterparam code = $&index
+  reset
+  op
+  let trim_vdco[index] = v(vdco)
+  if abs(v(vdco) - 0.985) < trim_error
+    let trim_error = abs(v(vdco) - 0.985)
+    let trim_code = index
+  end
+  let index = index + 1
+end
+let vdco_code0_v = trim_vdco[0]
+let vdco_code7_v = trim_vdco[7]
+let trim_step_pct = 100 * (trim_vdco[7] - trim_vdco[0]) / 7 / trim_vdco[trim_code]
+let trim_step_min_pct = 1e9
+let trim_step_max_pct = -1e9
+let index = 0
+while index < 7
+  let step = 100 * (trim_vdco[index + 1] - trim_vdco[index]) / trim_vdco[trim_code]
+  if step < trim_step_min_pct
+    let trim_step_min_pct = step
+  end
+  if step > trim_step_max_pct
+    let trim_step_max_pct = step
+  end
+  let index = index + 1
+end
+let vdco_trim_v = trim_vdco[trim_code]
+echo "vtrim_code = $&trim_code"
+echo "vdco_trim_v = $&vdco_trim_v"
+echo "vdco_code0_v = $&vdco_code0_v"
+echo "vdco_code7_v = $&vdco_code7_v"
+echo "trim_step_pct = $&trim_step_pct"
+echo "trim_step_min_pct = $&trim_step_min_pct"
+echo "trim_step_max_pct = $&trim_step_max_pct"
+
+* ----------------------------------------------------------------------------
+* Start-up and settled levels under the load, at the chosen code
+* ----------------------------------------------------------------------------
+alterparam code = $&trim_code
+alterparam en0 = 0
+alterparam fast0 = $&vsup
+alterparam boost0 = $&vsup
+reset
 tran 1n 3.5u 0 2n
 
 * A failed meas keeps the value it had, so every one starts from a sentinel.
@@ -72,6 +132,7 @@ let raw_tgood = 1e9
 let raw_vref = 1e9
 let raw_vb = 1e9
 let raw_vb_boost = 1e9
+let raw_vdco_boost = 1e9
 let raw_ibias = 1e9
 let raw_i_ldo = 1e9
 let raw_i_bias = 1e9
@@ -82,7 +143,8 @@ meas tran raw_vsupply     find v(vdd_ldo)        at=1u
 meas tran raw_tgood       when v(vgood)=0.6      rise=1
 meas tran raw_vref        avg  v(vref)           from=3.0u to=3.5u
 meas tran raw_vb          avg  v(vb)             from=3.0u to=3.5u
-meas tran raw_vb_boost    find v(vb)             at=1.5u
+meas tran raw_vb_boost    avg  v(vb)             from=1.2u to=1.5u
+meas tran raw_vdco_boost  avg  v(vdco)           from=1.2u to=1.5u
 meas tran raw_ibias       avg  i(Vsense_ibias)   from=3.0u to=3.5u
 meas tran raw_i_ldo       avg  i(Vdd_ldo)        from=3.0u to=3.5u
 meas tran raw_i_bias      avg  i(Vdd_bias)       from=3.0u to=3.5u
@@ -112,17 +174,21 @@ if raw_vref < 1e8
 else
   echo "vref_v: measure failed"
 end
-if raw_vb < 1e8
+if raw_vb < 1e8 & raw_vout < 1e8
   let vb_v = raw_vb
+  let vb_ratio = raw_vb / raw_vout
   echo "vb_v = $&vb_v"
+  echo "vb_ratio = $&vb_ratio"
 else
-  echo "vb_v: measure failed"
+  echo "vb_ratio: measure failed"
 end
-if raw_vb_boost < 1e8
+if raw_vb_boost < 1e8 & raw_vdco_boost < 1e8
   let vb_boost_v = raw_vb_boost
+  let vb_boost_ratio = raw_vb_boost / raw_vdco_boost
   echo "vb_boost_v = $&vb_boost_v"
+  echo "vb_boost_ratio = $&vb_boost_ratio"
 else
-  echo "vb_boost_v: measure failed"
+  echo "vb_boost_ratio: measure failed"
 end
 if raw_ibias < 1e8
   let ibias_ua = raw_ibias * 1e6
