@@ -1,31 +1,45 @@
 DAC testbench
 * ============================================================================
-* dac.sp : DAC linearity, output pole and power
+* dac.sp : 9-bit DAC linearity, output pole and power
 * ============================================================================
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and code
 * ----------------------------------------------------------------------------
-VVDCO  VDCO 0 {vdco} ac 1
-VCODE  code 0 128
+VVDCO  VDCO  0 {vdco} ac 1
+VTANK  vtank 0 {vdco}
+VDRV   vdrv  0 {vdd}
+VCODE  code  0 256
 
-* Bench bits at 0 or vdd, decoded from the code voltage
-Bd7 d7 0 V = {vdd} * (floor(v(code) / 128) - 2 * floor(v(code) / 256))
-Bd6 d6 0 V = {vdd} * (floor(v(code) / 64)  - 2 * floor(v(code) / 128))
-Bd5 d5 0 V = {vdd} * (floor(v(code) / 32)  - 2 * floor(v(code) / 64))
-Bd4 d4 0 V = {vdd} * (floor(v(code) / 16)  - 2 * floor(v(code) / 32))
-Bd3 d3 0 V = {vdd} * (floor(v(code) / 8)   - 2 * floor(v(code) / 16))
-Bd2 d2 0 V = {vdd} * (floor(v(code) / 4)   - 2 * floor(v(code) / 8))
-Bd1 d1 0 V = {vdd} * (floor(v(code) / 2)   - 2 * floor(v(code) / 4))
-Bd0 d0 0 V = {vdd} * (floor(v(code))       - 2 * floor(v(code) / 2))
+* Code bits at 0 or vdd, through the kit buffers that the top level uses
+Bd8 b8 0 V = {vdd} * (floor(v(code) / 256) - 2 * floor(v(code) / 512))
+Bd7 b7 0 V = {vdd} * (floor(v(code) / 128) - 2 * floor(v(code) / 256))
+Bd6 b6 0 V = {vdd} * (floor(v(code) / 64)  - 2 * floor(v(code) / 128))
+Bd5 b5 0 V = {vdd} * (floor(v(code) / 32)  - 2 * floor(v(code) / 64))
+Bd4 b4 0 V = {vdd} * (floor(v(code) / 16)  - 2 * floor(v(code) / 32))
+Bd3 b3 0 V = {vdd} * (floor(v(code) / 8)   - 2 * floor(v(code) / 16))
+Bd2 b2 0 V = {vdd} * (floor(v(code) / 4)   - 2 * floor(v(code) / 8))
+Bd1 b1 0 V = {vdd} * (floor(v(code) / 2)   - 2 * floor(v(code) / 4))
+Bd0 b0 0 V = {vdd} * (floor(v(code))       - 2 * floor(v(code) / 2))
+Xb8 d8 b8 vdrv 0 sg13g2_buf_1
+Xb7 d7 b7 vdrv 0 sg13g2_buf_1
+Xb6 d6 b6 vdrv 0 sg13g2_buf_1
+Xb5 d5 b5 vdrv 0 sg13g2_buf_1
+Xb4 d4 b4 vdrv 0 sg13g2_buf_1
+Xb3 d3 b3 vdrv 0 sg13g2_buf_1
+Xb2 d2 b2 vdrv 0 sg13g2_buf_1
+Xb1 d1 b1 vdrv 0 sg13g2_buf_1
+Xb0 d0 b0 vdrv 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Device under test and its load
 * ----------------------------------------------------------------------------
-XDUT VDCO 0 d7 d6 d5 d4 d3 d2 d1 d0 vfine dac
+XDUT VDCO 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 vfine dac
 
-* DCO fine varactor gate
-XVAR 0 vfine 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The DCO core itself loads vfine with its fine varactor. Its tank sits at
+* the coil's DC level, and the pair, the tail and every bank are off.
+XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 dco_core
 
 * ----------------------------------------------------------------------------
 * Runs and figures
@@ -34,21 +48,23 @@ XVAR 0 vfine 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 set num_threads=1
 option method=trap
 
-* Transfer and DNL over all 255 steps
-dc VCODE 0 255 1
+* Transfer and DNL over all 511 steps
+dc VCODE 0 511 1
 let vf = v(vfine)
-if length(vf) = 256
+if length(vf) = 512
   let vref = v(VDCO)
-  let lsb_ideal = vref[0] / 256
-  let dnl = (vf[1,255] - vf[0,254]) / lsb_ideal - 1
+  let lsb_ideal = vref[0] / 512
+  let dnl = (vf[1,511] - vf[0,510]) / lsb_ideal - 1
   let dnl_max = vecmax(abs(dnl))
+  let step_min = vecmin(vf[1,511] - vf[0,510]) * 1000
   let vfine_0 = vf[0]
-  let vfine_255 = vf[255]
-  let lsb = 1000 * (vfine_255 - vfine_0) / 255
+  let vfine_511 = vf[511]
+  let lsb = 1000 * (vfine_511 - vfine_0) / 511
   echo "dnl_lsb = $&dnl_max"
+  echo "step_min_mv = $&step_min"
   echo "lsb_mv = $&lsb"
   echo "vfine_0_v = $&vfine_0"
-  echo "vfine_255_v = $&vfine_255"
+  echo "vfine_511_v = $&vfine_511"
 else
   echo "dac: transfer sweep incomplete"
 end
