@@ -1,0 +1,375 @@
+// ============================================================================
+// bc_plant.sv : real-number plant of the analog blocks
+// ============================================================================
+`timescale 1ps / 1fs
+
+module bc_plant (
+  output logic        ref_clk,
+  output logic        early,
+  output logic        fb,
+  output logic        vgood,
+  output logic [3:0]  q,
+  input  logic [3:0]  coarse,
+  input  logic [3:0]  \medium ,
+  input  logic        prop,
+  input  logic [1:0]  ptrim,
+  input  logic [8:0]  dac,
+  input  logic [2:0]  vtrim,
+  input  logic        en,
+  input  logic        fast,
+  input  logic        boost,
+  input  logic        div_gate,
+  input  logic        div_rst,
+  output real         phase_error_s,
+  output real         freq_error_hz
+);
+
+  import bc_plant_pkg::*;
+
+  // --------------------------------------------------------------------------
+  // Parameters and noise sources
+  // --------------------------------------------------------------------------
+  plant_params_t params;
+  longint unsigned seed;
+
+  rng_t rng_reference;
+  rng_t rng_dco;
+  rng_t rng_flicker;
+  rng_t rng_bbpd;
+  rng_t rng_meta;
+
+  real flicker_state [FLICKER_POLES];
+  real flicker_rho   [FLICKER_POLES];
+  real flicker_sigma [FLICKER_POLES];
+
+  // --------------------------------------------------------------------------
+  // State, visible to the harness
+  // --------------------------------------------------------------------------
+  longint     cycle;            // reference edges so far
+  real        ref_edge_s;       // time of the last reference rising edge
+  real        ref_deviation_s;  // its deviation from the ideal grid
+  real        dco_phase;        // DCO cycles since time zero
+  real        dco_frequency_hz; // mean frequency over the last window
+  real        output_error_s;   // output clock time error at the last edge
+  real        phase_at_edge;
+  real        flicker_fraction;
+  real        vdco_v;
+  real        vref_share;
+  real        dac_share;        // filtered vfine as a share of VDCO
+  real        temperature_c;
+  logic       dco_running;
+  real        dco_start_s;
+  longint     divider_count;
+  real        fb_edge_time  [FB_HISTORY];
+  logic       fb_edge_level [FB_HISTORY];
+  int         fb_edges;
+
+  // pending output events, kept in time order
+  real        event_time  [EVENTS];
+  int         event_kind  [EVENTS];
+  int         event_value [EVENTS];
+  int         events;
+
+  localparam int EVENT_FB    = 0;
+  localparam int EVENT_EARLY = 1;
+  localparam int EVENT_Q     = 2;
+
+  // --------------------------------------------------------------------------
+  // Event queue
+  // --------------------------------------------------------------------------
+  function automatic void post(real when, int kind, int value);
+    int slot;
+    if (events >= EVENTS) $fatal(1, "bc_plant: event queue full at cycle %0d", cycle);
+    slot = events;
+    while (slot > 0 && event_time[slot - 1] > when) begin
+      event_time[slot]  = event_time[slot - 1];
+      event_kind[slot]  = event_kind[slot - 1];
+      event_value[slot] = event_value[slot - 1];
+      slot--;
+    end
+    event_time[slot]  = when;
+    event_kind[slot]  = kind;
+    event_value[slot] = value;
+    events++;
+  endfunction
+
+  function automatic void pop();
+    for (int index = 1; index < events; index++) begin
+      event_time[index - 1]  = event_time[index];
+      event_kind[index - 1]  = event_kind[index];
+      event_value[index - 1] = event_value[index];
+    end
+    events--;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // fb edge history
+  // --------------------------------------------------------------------------
+  function automatic void remember_fb(real when, logic level);
+    if (fb_edges == FB_HISTORY) begin
+      for (int index = 1; index < FB_HISTORY; index++) begin
+        fb_edge_time[index - 1]  = fb_edge_time[index];
+        fb_edge_level[index - 1] = fb_edge_level[index];
+      end
+      fb_edges--;
+    end
+    fb_edge_time[fb_edges]  = when;
+    fb_edge_level[fb_edges] = level;
+    fb_edges++;
+  endfunction
+
+  // fb level at a time, from the edges known so far
+  function automatic logic fb_level_at(real when);
+    logic level = 1'b0;
+    for (int index = 0; index < fb_edges; index++)
+      if (fb_edge_time[index] <= when) level = fb_edge_level[index];
+    return level;
+  endfunction
+
+  function automatic real nearest_fb_edge(real when);
+    real distance = 1.0;
+    for (int index = 0; index < fb_edges; index++)
+      if (fb_edge_level[index] && (fb_edge_time[index] - when) * (fb_edge_time[index] - when) < distance * distance)
+        distance = fb_edge_time[index] - when;
+    return distance;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // One reference window
+  // --------------------------------------------------------------------------
+  // The controls are sampled just after each reference edge, rising and
+  // falling, and held for the half cycle that follows. The DAC filter, the
+  // regulator and the DCO phase are integrated in SUBSTEPS pieces.
+  task automatic evaluate_window(real start_s, real stop_s, logic first_half);
+    real step_s, substep_s, frequency_hz, mean_share;
+    real target_share, alpha, vdco_target, vref_target, ldo_alpha, vref_alpha;
+    real white_s, ptrim_scale, extra_hz;
+    longint count_start, count_stop, edge_count;
+    logic running_divider;
+
+    step_s    = stop_s - start_s;
+    substep_s = step_s / SUBSTEPS;
+
+    // temperature and free-running offsets
+    temperature_c = temperature_at(params, cycle);
+    extra_hz = params.fshift_hz
+             + params.dco_drift_hz_per_k * (temperature_c - params.dco_temp_c);
+    if (params.step_cycle >= 0 && cycle >= params.step_cycle) extra_hz += params.step_hz;
+
+    // prop varactor
+    case (ptrim)
+      2'd0:    ptrim_scale = 0.5;
+      2'd1:    ptrim_scale = 1.0;
+      2'd2:    ptrim_scale = 1.5;
+      default: ptrim_scale = 2.0;
+    endcase
+    if (prop) extra_hz += params.dco_prop_hz * ptrim_scale;
+
+    // flicker of the DCO frequency, one draw a reference cycle
+    if (first_half) begin
+      flicker_fraction = 0.0;
+      for (int pole = 0; pole < FLICKER_POLES; pole++) begin
+        flicker_state[pole] = flicker_rho[pole] * flicker_state[pole]
+                            + flicker_sigma[pole] * gaussian(rng_flicker);
+        flicker_fraction += flicker_state[pole];
+      end
+    end
+
+    // white frequency noise as a random walk of the DCO time
+    white_s = $sqrt(params.dco_white_c_s * step_s) * gaussian(rng_dco);
+
+    vdco_target  = en ? params.ldo_vdco_v * (1.0 + params.vtrim_step * (real'(vtrim) - params.vtrim_mid)) : 0.0;
+    vref_target  = en ? 1.0 : 0.0;
+    vref_alpha   = $exp(-substep_s / (fast ? params.vref_tau_fast_s : params.vref_tau_slow_s));
+    ldo_alpha    = $exp(-substep_s / params.ldo_tau_s);
+    target_share = params.dac_offset + params.dac_gain * real'(dac) / 512.0;
+    alpha        = $exp(-substep_s * 2.0 * PI * params.dac_pole_hz);
+    running_divider = div_gate && !div_rst;
+    if (div_rst) begin
+      if (divider_count % 16 >= 8) begin
+        post(start_s + params.div_delay_s, EVENT_FB, 0);
+        remember_fb(start_s + params.div_delay_s, 1'b0);
+      end
+      divider_count = 0;
+    end
+    post(start_s + params.div_delay_s, EVENT_Q, int'(divider_count % 16));
+
+    for (int piece = 0; piece < SUBSTEPS; piece++) begin
+      real piece_start_s = start_s + piece * substep_s;
+      real phase_before  = dco_phase;
+
+      // regulator and DAC filter
+      vref_share = vref_target + (vref_share - vref_target) * vref_alpha;
+      vdco_v     = vdco_target * vref_share + (vdco_v - vdco_target * vref_share) * ldo_alpha;
+      mean_share = target_share + (dac_share - target_share) * (1.0 - alpha) / (-$ln(alpha));
+      dac_share  = target_share + (dac_share - target_share) * alpha;
+
+      // DCO start with the boosted gate bias
+      if (vdco_v < params.dco_min_vdco_share * params.ldo_vdco_v) begin
+        dco_running = 1'b0;
+        dco_start_s = 0.0;
+      end else if (!dco_running) begin
+        dco_start_s += boost ? substep_s : substep_s * params.dco_noboost_rate;
+        if (dco_start_s >= params.dco_start_s) dco_running = 1'b1;
+      end
+
+      if (dco_running) begin
+        frequency_hz = dco_frequency(params, coarse, \medium , mean_share, vdco_v) + extra_hz;
+        frequency_hz = frequency_hz * (1.0 + flicker_fraction);
+        dco_phase   += frequency_hz * substep_s;
+      end
+
+      // divider edges inside this piece
+      if (running_divider && dco_phase > phase_before) begin
+        count_start = longint'($floor(phase_before / 2.0));
+        count_stop  = longint'($floor(dco_phase / 2.0));
+        for (longint crossing = count_start + 1; crossing <= count_stop; crossing++) begin
+          divider_count++;
+          if (divider_count % 8 == 0) begin
+            real crossing_s = piece_start_s
+                            + (2.0 * real'(crossing) - phase_before) / (dco_phase - phase_before) * substep_s;
+            post(crossing_s + params.div_delay_s, EVENT_FB, (divider_count % 16 == 8) ? 1 : 0);
+            remember_fb(crossing_s + params.div_delay_s, divider_count % 16 == 8);
+          end
+        end
+      end
+    end
+
+    // white noise enters as a phase step at the window's end
+    if (dco_running) dco_phase += white_s * dco_frequency_hz_nominal(params);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Bang-bang decision on the last reference edge
+  // --------------------------------------------------------------------------
+  task automatic decide(real edge_s, real period_s);
+    real sample_s, nearest_s;
+    logic decision;
+
+    sample_s  = edge_s + params.bbpd_threshold_s + params.bbpd_noise_s * gaussian(rng_bbpd);
+    nearest_s = nearest_fb_edge(sample_s);
+    decision  = fb_level_at(sample_s);
+    if (nearest_s * nearest_s < params.bbpd_meta_s * params.bbpd_meta_s)
+      decision = uniform(rng_meta) < 0.5;
+    else
+      void'(uniform(rng_meta));
+
+    // retimed on ref's falling edge
+    post(edge_s + period_s / 2.0 + params.bbpd_delay_s, EVENT_EARLY, int'(decision));
+  endtask
+
+  // Waits shorter than half the time precision are skipped, because Verilator
+  // loses a process that is resumed by a delay that rounds to zero.
+  task automatic wait_until(real when_s);
+    real wait_ps = (when_s - $realtime * 1e-12) * 1e12;
+    if (wait_ps >= 0.0005) #(wait_ps);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Main loop
+  // --------------------------------------------------------------------------
+  initial begin
+    string params_file;
+    real period_s, next_edge_s, falling_s, stimulus_s, pole_hz, last_phase, last_edge_s;
+
+    params = default_params();
+    if ($value$plusargs("params=%s", params_file)) load_params(params_file, params);
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    rng_reference = rng_seed(seed, 1);
+    rng_dco       = rng_seed(seed, 2);
+    rng_flicker   = rng_seed(seed, 3);
+    rng_bbpd      = rng_seed(seed, 4);
+    rng_meta      = rng_seed(seed, 5);
+
+    period_s = 1.0 / params.f_ref_hz;
+    for (int pole = 0; pole < FLICKER_POLES; pole++) begin
+      pole_hz = FLICKER_LOW_HZ * (10.0 ** (real'(pole) / FLICKER_PER_DECADE));
+      flicker_rho[pole]   = $exp(-2.0 * PI * pole_hz * period_s);
+      flicker_sigma[pole] = $sqrt(2.0 * params.dco_white_c_s * params.dco_flicker_corner_hz
+                                  * $ln(10.0) / FLICKER_PER_DECADE
+                                  * (1.0 - flicker_rho[pole] * flicker_rho[pole]));
+      flicker_state[pole] = 0.0;
+    end
+
+    ref_clk       = 1'b0;
+    early         = 1'b0;
+    fb            = 1'b0;
+    vgood         = 1'b0;
+    q             = 4'd0;
+    phase_error_s = 0.0;
+    freq_error_hz = 0.0;
+    cycle         = 0;
+    dco_phase     = 0.0;
+    vdco_v        = 0.0;
+    vref_share    = 0.0;
+    dac_share     = 0.5;
+    dco_running   = 1'b0;
+    dco_start_s   = 0.0;
+    divider_count = 0;
+    fb_edges      = 0;
+    events        = 0;
+    ref_edge_s    = 0.0;
+    temperature_c = params.dco_temp_c;
+    dco_frequency_hz = 0.0;
+    flicker_fraction = 0.0;
+    phase_at_edge = 0.0;
+    next_edge_s   = period_s;
+
+    #(next_edge_s * 1e12);
+    forever begin
+      // reference rising edge
+      last_edge_s     = ref_edge_s;
+      ref_edge_s      = next_edge_s;
+      ref_deviation_s = ref_edge_s - real'(cycle + 1) * period_s;
+      ref_clk         = 1'b1;
+      cycle++;
+
+      // a forced phase step moves the DCO, so fb comes late by step_s
+      if (params.phase_step_cycle >= 0 && cycle == params.phase_step_cycle)
+        dco_phase -= params.phase_step_s * dco_frequency_hz_nominal(params);
+
+      // next edge with white jitter and the stimulus tones
+      stimulus_s  = stimulus_at(params, cycle + 1);
+      next_edge_s = real'(cycle + 1) * period_s + params.ref_jitter_s * gaussian(rng_reference) + stimulus_s;
+      if (next_edge_s < ref_edge_s + period_s / 4.0)
+        $fatal(1, "bc_plant: reference jitter too large at cycle %0d", cycle);
+
+      #(0.001);
+      last_phase       = phase_at_edge;
+      phase_at_edge    = dco_phase;
+      dco_frequency_hz = (phase_at_edge - last_phase) / (ref_edge_s - last_edge_s);
+      falling_s        = ref_edge_s + period_s / 2.0;
+      evaluate_window(ref_edge_s, falling_s, 1'b1);
+      decide(ref_edge_s, period_s);
+
+      // true errors at this edge
+      output_error_s = ref_edge_s - phase_at_edge / dco_frequency_hz_nominal(params);
+      freq_error_hz  = dco_running ? dco_frequency_hz - dco_frequency_hz_nominal(params) : 0.0;
+      phase_error_s  = (div_gate && !div_rst) ? nearest_fb_edge(ref_edge_s) : 0.0;
+      if (phase_error_s * phase_error_s > period_s * period_s / 4.0) phase_error_s = 0.0;
+      vgood = vdco_v > params.ldo_vgood_share * params.ldo_vdco_v;
+
+      // first half, then the falling edge and the second half
+      play_until(falling_s);
+      wait_until(falling_s);
+      ref_clk = 1'b0;
+      #(0.001);
+      evaluate_window(falling_s, next_edge_s, 1'b0);
+      play_until(next_edge_s);
+      wait_until(next_edge_s);
+    end
+  end
+
+  task automatic play_until(real stop_s);
+    while (events > 0 && event_time[0] < stop_s) begin
+      wait_until(event_time[0]);
+      case (event_kind[0])
+        EVENT_FB:    fb    = event_value[0][0];
+        EVENT_EARLY: early = event_value[0][0];
+        default:     q     = event_value[0][3:0];
+      endcase
+      pop();
+    end
+  endtask
+
+endmodule

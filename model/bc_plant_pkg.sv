@@ -1,0 +1,329 @@
+// ============================================================================
+// bc_plant_pkg.sv : plant parameters, noise generators and block curves
+// ============================================================================
+`timescale 1ps / 1fs
+
+package bc_plant_pkg;
+
+  // --------------------------------------------------------------------------
+  // Sizes
+  // --------------------------------------------------------------------------
+  localparam real PI                 = 3.14159265358979323846;
+  localparam int  SUBSTEPS           = 16;
+  localparam int  FB_HISTORY         = 8;
+  localparam int  EVENTS             = 16;
+  localparam int  FINE_POINTS        = 9;
+  localparam int  STIMULUS_TONES     = 32;
+  localparam int  FLICKER_POLES      = 11;
+  localparam real FLICKER_LOW_HZ     = 1.0e3;
+  localparam real FLICKER_PER_DECADE = 2.0;
+  localparam int  REFERENCE_COARSE   = 8;
+  localparam int  REFERENCE_MEDIUM   = 8;
+
+  // --------------------------------------------------------------------------
+  // Parameters
+  // --------------------------------------------------------------------------
+  // Built-in values are the typical corner's. Their sources are given in
+  // default_params; a params file from model/fit.py replaces them.
+  typedef struct {
+    real    f_ref_hz;
+    real    ref_jitter_s;
+
+    real    dco_f_hz;                // coarse 8, medium 8, fine share 0.5, dco_vdco_v
+    real    dco_coarse_rel;          // capacitance share of one coarse LSB
+    real    dco_medium_rel;          // capacitance share of one medium LSB
+    real    dco_fine_hz [FINE_POINTS]; // offset at fine share k/8, reference band
+    real    dco_prop_hz;             // between prop states at ptrim 1
+    real    dco_push_hz_per_v;       // VDCO at a fixed DAC code
+    real    dco_vdco_v;              // VDCO of the fits
+    real    dco_drift_hz_per_k;
+    real    dco_temp_c;
+    real    dco_white_c_s;           // white FM, time variance per second
+    real    dco_flicker_corner_hz;   // 1/f^3 to 1/f^2 corner
+    real    dco_min_vdco_share;
+    real    dco_start_s;
+    real    dco_noboost_rate;
+
+    real    dac_gain;
+    real    dac_offset;
+    real    dac_pole_hz;
+
+    real    bbpd_threshold_s;        // fb minus ref at which the decision flips
+    real    bbpd_noise_s;
+    real    bbpd_meta_s;
+    real    bbpd_delay_s;
+
+    real    div_delay_s;
+
+    real    ldo_vdco_v;
+    real    ldo_tau_s;
+    real    ldo_vgood_share;
+    real    vref_tau_fast_s;
+    real    vref_tau_slow_s;
+    real    vtrim_step;
+    real    vtrim_mid;
+
+    // test conditions
+    real    fshift_hz;
+    real    step_hz;
+    longint step_cycle;
+    real    phase_step_s;
+    longint phase_step_cycle;
+    real    temp_low_c;
+    real    temp_high_c;
+    longint temp_ramp_start;
+    longint temp_ramp_cycles;
+    real    stimulus_amplitude_s;
+    longint stimulus_length;
+    longint stimulus_start;
+    int     stimulus_bins;
+    longint stimulus_bin [STIMULUS_TONES];
+  } plant_params_t;
+
+  function automatic plant_params_t default_params();
+    plant_params_t p;
+
+    // reference, the specification
+    p.f_ref_hz     = 125.0e6;
+    p.ref_jitter_s = 100.0e-15;
+
+    // DCO: the dco bench at tt (first loop's committed figures) and the
+    // architecture's frequency plan; the fine curve's shape is a tanh of the
+    // measured 18.74 MHz span until a fit replaces it
+    p.dco_f_hz       = 3.8825e9;
+    p.dco_coarse_rel = 0.02447;
+    p.dco_medium_rel = 0.002674;
+    p.dco_fine_hz[0] = -9.37e6;
+    p.dco_fine_hz[1] = -8.38e6;
+    p.dco_fine_hz[2] = -6.58e6;
+    p.dco_fine_hz[3] = -3.71e6;
+    p.dco_fine_hz[4] =  0.0;
+    p.dco_fine_hz[5] =  3.71e6;
+    p.dco_fine_hz[6] =  6.58e6;
+    p.dco_fine_hz[7] =  8.38e6;
+    p.dco_fine_hz[8] =  9.37e6;
+    p.dco_prop_hz           = 13.9e3;
+    p.dco_push_hz_per_v     = 100.0e6;
+    p.dco_vdco_v            = 1.0;
+    p.dco_drift_hz_per_k    = 72.7e3;
+    p.dco_temp_c            = 27.0;
+    p.dco_white_c_s         = 3.94e-19;
+    p.dco_flicker_corner_hz = 0.0;
+    p.dco_min_vdco_share    = 0.8;
+    p.dco_start_s           = 50.0e-9;
+    p.dco_noboost_rate      = 1.0;
+
+    // DAC, dac bench at tt
+    p.dac_gain    = 1.0;
+    p.dac_offset  = 0.0;
+    p.dac_pole_hz = 7.74e6;
+
+    // BBPD, bbpd bench at tt, noise from the architecture's budget
+    p.bbpd_threshold_s = -4.88e-12;
+    p.bbpd_noise_s     = 50.0e-15;
+    p.bbpd_meta_s      = 1.0e-15;
+    p.bbpd_delay_s     = 100.0e-12;
+
+    p.div_delay_s = 0.0;
+
+    // regulator and bias, ldo bench at tt and the first review (R3)
+    p.ldo_vdco_v      = 1.0;
+    p.ldo_tau_s       = 0.1e-6;
+    p.ldo_vgood_share = 0.9;
+    p.vref_tau_fast_s = 0.1e-6;
+    p.vref_tau_slow_s = 1.6e-6;
+    p.vtrim_step      = 0.01;
+    p.vtrim_mid       = 4.0;
+
+    p.fshift_hz            = 0.0;
+    p.step_hz              = 0.0;
+    p.step_cycle           = -1;
+    p.phase_step_s         = 0.0;
+    p.phase_step_cycle     = -1;
+    p.temp_low_c           = 27.0;
+    p.temp_high_c          = 27.0;
+    p.temp_ramp_start      = -1;
+    p.temp_ramp_cycles     = 0;
+    p.stimulus_amplitude_s = 0.0;
+    p.stimulus_length      = 1;
+    p.stimulus_start       = 0;
+    p.stimulus_bins        = 0;
+    for (int tone = 0; tone < STIMULUS_TONES; tone++) p.stimulus_bin[tone] = 0;
+    return p;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Params file
+  // --------------------------------------------------------------------------
+  // One "name value" pair a line, # starts a comment. An unknown name, a
+  // line that does not parse or a missing file stops the run.
+  function automatic void load_params(string file, inout plant_params_t p);
+    int     fd, fields, tone;
+    string  line, name;
+    real    value;
+
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "bc_plant: params file %s not found", file);
+    while ($fgets(line, fd) != 0) begin
+      if (line.len() == 0 || line.substr(0, 0) == "#" || line == "\n") continue;
+      fields = $sscanf(line, "%s %f", name, value);
+      if (fields != 2) $fatal(1, "bc_plant: %s: garbled line: %s", file, line);
+      if (name.len() > 9 && name.substr(0, 8) == "dco_fine_") begin
+        tone = name.substr(12, name.len() - 1).atoi();
+        if (name.substr(9, 11) != "hz_" || tone < 0 || tone >= FINE_POINTS)
+          $fatal(1, "bc_plant: %s: unknown parameter %s", file, name);
+        p.dco_fine_hz[tone] = value;
+        continue;
+      end
+      if (name.len() > 14 && name.substr(0, 13) == "stimulus_bin_") begin
+        tone = name.substr(13, name.len() - 1).atoi();
+        if (tone < 0 || tone >= STIMULUS_TONES)
+          $fatal(1, "bc_plant: %s: unknown parameter %s", file, name);
+        p.stimulus_bin[tone] = longint'(value);
+        if (tone + 1 > p.stimulus_bins) p.stimulus_bins = tone + 1;
+        continue;
+      end
+      case (name)
+        "f_ref_hz":              p.f_ref_hz              = value;
+        "ref_jitter_s":          p.ref_jitter_s          = value;
+        "dco_f_hz":              p.dco_f_hz              = value;
+        "dco_coarse_rel":        p.dco_coarse_rel        = value;
+        "dco_medium_rel":        p.dco_medium_rel        = value;
+        "dco_prop_hz":           p.dco_prop_hz           = value;
+        "dco_push_hz_per_v":     p.dco_push_hz_per_v     = value;
+        "dco_vdco_v":            p.dco_vdco_v            = value;
+        "dco_drift_hz_per_k":    p.dco_drift_hz_per_k    = value;
+        "dco_temp_c":            p.dco_temp_c            = value;
+        "dco_white_c_s":         p.dco_white_c_s         = value;
+        "dco_flicker_corner_hz": p.dco_flicker_corner_hz = value;
+        "dco_min_vdco_share":    p.dco_min_vdco_share    = value;
+        "dco_start_s":           p.dco_start_s           = value;
+        "dco_noboost_rate":      p.dco_noboost_rate      = value;
+        "dac_gain":              p.dac_gain              = value;
+        "dac_offset":            p.dac_offset            = value;
+        "dac_pole_hz":           p.dac_pole_hz           = value;
+        "bbpd_threshold_s":      p.bbpd_threshold_s      = value;
+        "bbpd_noise_s":          p.bbpd_noise_s          = value;
+        "bbpd_meta_s":           p.bbpd_meta_s           = value;
+        "bbpd_delay_s":          p.bbpd_delay_s          = value;
+        "div_delay_s":           p.div_delay_s           = value;
+        "ldo_vdco_v":            p.ldo_vdco_v            = value;
+        "ldo_tau_s":             p.ldo_tau_s             = value;
+        "ldo_vgood_share":       p.ldo_vgood_share       = value;
+        "vref_tau_fast_s":       p.vref_tau_fast_s       = value;
+        "vref_tau_slow_s":       p.vref_tau_slow_s       = value;
+        "vtrim_step":            p.vtrim_step            = value;
+        "vtrim_mid":             p.vtrim_mid             = value;
+        "fshift_hz":             p.fshift_hz             = value;
+        "step_hz":               p.step_hz               = value;
+        "step_cycle":            p.step_cycle            = longint'(value);
+        "phase_step_s":          p.phase_step_s          = value;
+        "phase_step_cycle":      p.phase_step_cycle      = longint'(value);
+        "temp_low_c":            p.temp_low_c            = value;
+        "temp_high_c":           p.temp_high_c           = value;
+        "temp_ramp_start":       p.temp_ramp_start       = longint'(value);
+        "temp_ramp_cycles":      p.temp_ramp_cycles      = longint'(value);
+        "stimulus_amplitude_s":  p.stimulus_amplitude_s  = value;
+        "stimulus_length":       p.stimulus_length       = longint'(value);
+        "stimulus_start":        p.stimulus_start        = longint'(value);
+        default: $fatal(1, "bc_plant: %s: unknown parameter %s", file, name);
+      endcase
+    end
+    $fclose(fd);
+    if (p.f_ref_hz <= 0.0 || p.dco_f_hz <= 0.0 || p.dac_pole_hz <= 0.0 || p.ldo_tau_s <= 0.0
+        || p.vref_tau_fast_s <= 0.0 || p.vref_tau_slow_s <= 0.0 || p.stimulus_length < 1)
+      $fatal(1, "bc_plant: %s: a frequency, time constant or length is not positive", file);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Random numbers
+  // --------------------------------------------------------------------------
+  // xorshift64* with one stream a noise source, so that a source draws the
+  // same sequence whatever the loop does.
+  typedef longint unsigned rng_t;
+
+  function automatic rng_t rng_seed(longint unsigned seed, int stream);
+    rng_t state = seed * 64'h9E3779B97F4A7C15 + longint'(stream) * 64'hBF58476D1CE4E5B9 + 64'h1;
+    for (int round = 0; round < 8; round++) begin
+      state ^= state >> 12;
+      state ^= state << 25;
+      state ^= state >> 27;
+    end
+    return state == 0 ? 64'h1 : state;
+  endfunction
+
+  function automatic real uniform(inout rng_t state);
+    longint unsigned scrambled;
+    state ^= state >> 12;
+    state ^= state << 25;
+    state ^= state >> 27;
+    scrambled = state * 64'h2545F4914F6CDD1D;
+    return (real'(scrambled >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian(inout rng_t state);
+    real first  = uniform(state);
+    real second = uniform(state);
+    return $sqrt(-2.0 * $ln(first)) * $cos(2.0 * PI * second);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // DCO curve
+  // --------------------------------------------------------------------------
+  // 1/f^2 is linear in the switched capacitance. The fine curve is held as
+  // frequency offsets in the reference band and turned into capacitance
+  // shares, which then add to the banks'.
+  function automatic real fine_share_capacitance(plant_params_t p, real share);
+    real position, weight, low, high;
+    int  index;
+    position = share * (FINE_POINTS - 1);
+    if (position < 0.0) position = 0.0;
+    if (position > FINE_POINTS - 1) position = FINE_POINTS - 1;
+    index = int'($floor(position));
+    if (index >= FINE_POINTS - 1) index = FINE_POINTS - 2;
+    weight = position - index;
+    low  = (p.dco_f_hz / (p.dco_f_hz + p.dco_fine_hz[index])) ** 2 - 1.0;
+    high = (p.dco_f_hz / (p.dco_f_hz + p.dco_fine_hz[index + 1])) ** 2 - 1.0;
+    return low + weight * (high - low);
+  endfunction
+
+  function automatic real dco_frequency(plant_params_t p, logic [3:0] coarse_code, logic [3:0] medium_code,
+                                        real fine_share, real vdco);
+    real capacitance;
+    capacitance = 1.0 + p.dco_coarse_rel * (real'(coarse_code) - REFERENCE_COARSE)
+                      + p.dco_medium_rel * (real'(medium_code) - REFERENCE_MEDIUM)
+                      + fine_share_capacitance(p, fine_share);
+    return p.dco_f_hz / $sqrt(capacitance) + p.dco_push_hz_per_v * (vdco - p.dco_vdco_v);
+  endfunction
+
+  function automatic real dco_frequency_hz_nominal(plant_params_t p);
+    return 32.0 * p.f_ref_hz;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Test conditions
+  // --------------------------------------------------------------------------
+  // Temperature holds at temp_low_c, ramps to temp_high_c and back.
+  function automatic real temperature_at(plant_params_t p, longint cycle);
+    real share;
+    if (p.temp_ramp_start < 0 || p.temp_ramp_cycles <= 0) return p.dco_temp_c;
+    if (cycle < p.temp_ramp_start) return p.temp_low_c;
+    share = real'(cycle - p.temp_ramp_start) / real'(p.temp_ramp_cycles);
+    if (share > 2.0) share = 2.0;
+    if (share > 1.0) share = 2.0 - share;
+    return p.temp_low_c + share * (p.temp_high_c - p.temp_low_c);
+  endfunction
+
+  // Tones on exact bins of a stimulus_length record, with Schroeder phases
+  // so that their sum stays near its rms.
+  function automatic real stimulus_at(plant_params_t p, longint cycle);
+    real sum = 0.0;
+    if (p.stimulus_bins == 0 || cycle < p.stimulus_start) return 0.0;
+    for (int tone = 0; tone < p.stimulus_bins; tone++)
+      sum += $sin(2.0 * PI * real'((p.stimulus_bin[tone] * (cycle - p.stimulus_start)) % p.stimulus_length)
+                  / real'(p.stimulus_length)
+                  + PI * real'(tone) * real'(tone) / real'(p.stimulus_bins));
+    return p.stimulus_amplitude_s * sum;
+  endfunction
+
+endpackage
