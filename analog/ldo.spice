@@ -62,9 +62,9 @@ XR2 zero drive VSS rppd w=1u l=140u
 * 140 mV dropout at ss
 XM15 VDCO gate VDD VDD sg13_lv_pmos w=1500u l=0.3u ng=150
 + ad=285p as=288p pd=1557u ps=1574.72u
-* 1.25 nF, PSRR at 10 MHz
-XM16 VSS VDCO VSS VSS sg13_lv_nmos w=20000u l=5u ng=2000
-+ ad=3800p as=3803p pd=20760u ps=20740.72u
+* 1.9 nF, 20 dB of PSRR at 10 MHz with 150 mV of headroom on a hot part
+XM16 VSS VDCO VSS VSS sg13_lv_nmos w=30000u l=5u ng=3000
++ ad=5700p as=5703p pd=31140u ps=31110.72u
 * 1.00 V at tt, vgood trips at 0.96 of it
 XR3 VDCO good VSS rppd w=1u l=33.25u
 XR4 good fb VSS rppd w=1u l=1.9u
