@@ -1,0 +1,683 @@
+# ============================================================================
+# pnoise.py : DCO phase-noise estimate from ISF and .noise
+# ============================================================================
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco  # noqa: E402
+import spicerun  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Estimator settings
+# ----------------------------------------------------------------------------
+OFFSET = 1e6                 # offset of the reported figure
+
+# Kicks
+KICKS = 20
+KICK_CHARGE = 0.6e-15        # about 1e-3 of the tank charge at tt
+LINEARITY_FACTOR = 2.0       # the extra kick carries this many charges
+KICK_WIDTH = 5e-12           # Gaussian sigma, one time step
+START = 39e-9                # amplitude within 0.2 % of its final value
+PERIOD_SPAN = 5e-9           # crossings that set the kicks' period
+SETTLE = 3.0e-9              # phase step within 0.3 % of its final value
+WINDOW = 2.5e-9              # crossings fitted on each side of a kick
+SPACING = 5.8e-9
+GUARD = 4 * KICK_WIDTH       # crossings this close to a kick are skipped
+MIN_SIDE_CROSSINGS = 6
+HARMONICS = 5
+LINEARITY_LIMIT = 5.0        # percent of the ISF's rms
+
+# Frozen bias points
+POINTS = 24
+LOW_FREQUENCIES = (1e4, 1e5)
+HOLD_INDUCTANCE = 1e6        # holds a node's DC value and leaves it open above 1 Hz
+SUM_TOLERANCE = 0.01
+PROBE_SHARE = 1e-3           # devices whose flicker bound passes this share get signs
+
+# Noise sources, by instance name of the core and the coil
+SOURCES = [
+    ("pair", r"^xm[12]$"),
+    ("tail", r"^xm[td]$"),
+    ("coil", r"^xcoil$"),
+    ("bias_resistors", r"^xr"),
+    ("varactor", r"^xv"),
+    ("mim_capacitors", r"^xc"),
+    ("banks_and_controls", r"^x[sip]|^xbuf$"),
+]
+OTHER = "other"
+
+BENCH_PORTS = ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine", "prop", "ptrim1", "ptrim0",
+               "coarse3", "coarse2", "coarse1", "coarse0",
+               "medium3", "medium2", "medium1", "medium0"]
+
+
+class PhaseNoiseError(spicerun.SpiceError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Crossings and kick responses
+# ----------------------------------------------------------------------------
+def rising_crossings(time, signal):
+    """Rising zero crossings of SIGNAL, by cubic inverse interpolation through four samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 4:
+        raise PhaseNoiseError("time and signal must be equal 1-D arrays of four samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise PhaseNoiseError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise PhaseNoiseError("time does not rise strictly")
+    rising = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    rising = rising[(rising >= 1) & (rising + 2 < len(signal))]
+    crossings = np.empty(len(rising))
+    for number, index in enumerate(rising):
+        volts = signal[index - 1:index + 3]
+        times = time[index - 1:index + 3]
+        crossings[number] = sum(times[i] * np.prod([-volts[j] / (volts[i] - volts[j])
+                                                    for j in range(4) if j != i])
+                                for i in range(4))
+    return crossings
+
+
+def kick_response(crossings, kick_time, settle=SETTLE, window=WINDOW, guard=GUARD):
+    """Phase of a kick in the cycle and the phase step that it leaves, both in radians.
+
+    The crossings before and after the kick are fitted together by one cubic in
+    the cycle index, for the slow drift, plus a step after the kick. Phase zero is
+    the rising zero crossing, and a positive step means earlier crossings.
+    Returns (phase, step, period).
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    index = np.arange(len(crossings))
+    before = (crossings >= kick_time - window) & (crossings < kick_time - guard)
+    after = (crossings > kick_time + settle) & (crossings <= kick_time + settle + window)
+    if np.count_nonzero(before) < MIN_SIDE_CROSSINGS or np.count_nonzero(after) < MIN_SIDE_CROSSINGS:
+        raise PhaseNoiseError("kick at %.4g s: %d crossings before and %d after, %d needed on each side"
+                              % (kick_time, np.count_nonzero(before), np.count_nonzero(after),
+                                 MIN_SIDE_CROSSINGS))
+    last = int(index[before][-1])
+    used = before | after
+    cycles = (index[used] - last) / 10.0
+    design = np.column_stack([np.ones_like(cycles), cycles, cycles ** 2, cycles ** 3,
+                              after[used].astype(float)])
+    fit = np.linalg.lstsq(design, crossings[used], rcond=None)[0]
+    period = fit[1] / 10.0
+    if not period > 0:
+        raise PhaseNoiseError("kick at %.4g s: no period in the fit" % kick_time)
+    phase = 2 * math.pi * ((kick_time - fit[0]) / period % 1.0)
+    step = -2 * math.pi * fit[4] / period
+    return phase, step, period
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity function
+# ----------------------------------------------------------------------------
+def fourier_fit(phases, values, harmonics=HARMONICS):
+    """Least-squares Fourier coefficients [c0, a1, b1, a2, b2, ...] of samples at PHASES."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1:
+        raise PhaseNoiseError("phases and values must be equal 1-D arrays")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise PhaseNoiseError("ISF samples hold a value that is not finite")
+    if len(phases) < 2 * harmonics + 3:
+        raise PhaseNoiseError("%d ISF samples for %d harmonics" % (len(phases), harmonics))
+    design = fourier_basis(phases, harmonics)
+    return np.linalg.lstsq(design, values, rcond=None)[0]
+
+
+def fourier_basis(phases, harmonics):
+    columns = [np.ones_like(phases)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    return np.column_stack(columns)
+
+
+def fourier_value(coefficients, phases):
+    phases = np.asarray(phases, dtype=float)
+    harmonics = (len(coefficients) - 1) // 2
+    return fourier_basis(np.atleast_1d(phases), harmonics) @ np.asarray(coefficients)
+
+
+def deconvolve(coefficients, width):
+    """Fourier coefficients of the ISF before smoothing by a Gaussian kick of WIDTH radians."""
+    coefficients = np.array(coefficients, dtype=float)
+    for order in range(1, (len(coefficients) - 1) // 2 + 1):
+        coefficients[2 * order - 1:2 * order + 1] /= math.exp(-0.5 * (order * width) ** 2)
+    return coefficients
+
+
+def isf_from_kicks(crossings, kick_times, charges):
+    """Sensitivity dphi/dq in rad/C at each kick, with the kicks' phases.
+
+    Returns (phases, sensitivities, periods) as arrays in kick order.
+    """
+    if len(kick_times) != len(charges):
+        raise PhaseNoiseError("%d kick times for %d charges" % (len(kick_times), len(charges)))
+    phases, sensitivities, periods = [], [], []
+    for kick_time, charge in zip(kick_times, charges):
+        if not charge > 0:
+            raise PhaseNoiseError("kick charge must be positive, got %r" % charge)
+        phase, step, period = kick_response(crossings, kick_time)
+        phases.append(phase)
+        sensitivities.append(step / charge)
+        periods.append(period)
+    return np.array(phases), np.array(sensitivities), np.array(periods)
+
+
+# ----------------------------------------------------------------------------
+# Cyclostationary combination
+# ----------------------------------------------------------------------------
+def flicker_coefficient(frequencies, densities):
+    """Flicker coefficient K (density K/f) from densities at two low frequencies.
+
+    The white floor is the same at both and cancels. A slightly negative
+    difference from rounding is clipped to zero.
+    """
+    low, high = frequencies
+    if not 0 < low < high:
+        raise PhaseNoiseError("low frequencies must rise: %r" % (frequencies,))
+    first, second = (np.asarray(value, dtype=float) for value in densities)
+    if np.any(first < 0) or np.any(second < 0):
+        raise PhaseNoiseError("negative noise density")
+    return np.maximum((first - second) / (1.0 / low - 1.0 / high), 0.0)
+
+
+def combine(sensitivity, white, flicker):
+    """White-FM and flicker coefficients of each device.
+
+    SENSITIVITY is dphi/dq (rad/C) at the frozen points, spread evenly over one
+    cycle. WHITE maps each device to its differential noise current density at
+    the points (A^2/Hz, at the oscillation frequency). FLICKER maps each device
+    to its signed flicker modulation at the points (A, so that the density is
+    modulation^2 / f). Returns {device: (a, b)} with L(f) = a/f^2 + b/f^3,
+    a in Hz and b in Hz^2.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if sensitivity.ndim != 1 or sensitivity.size < 4:
+        raise PhaseNoiseError("sensitivity needs four points or more")
+    if set(white) != set(flicker):
+        raise PhaseNoiseError("white and flicker name different devices")
+    scale = 8 * math.pi ** 2
+    result = {}
+    for device in white:
+        density = np.asarray(white[device], dtype=float)
+        modulation = np.asarray(flicker[device], dtype=float)
+        if density.shape != sensitivity.shape or modulation.shape != sensitivity.shape:
+            raise PhaseNoiseError("device %s: %s white and %s flicker points for %d sensitivity points"
+                                  % (device, density.shape, modulation.shape, sensitivity.size))
+        if np.any(density < 0) or not np.all(np.isfinite(density)) or not np.all(np.isfinite(modulation)):
+            raise PhaseNoiseError("device %s: negative or non-finite noise" % device)
+        white_fm = float(np.mean(sensitivity ** 2 * density)) / scale
+        flicker_fm = float(np.mean(sensitivity * modulation)) ** 2 / scale
+        result[device] = (white_fm, flicker_fm)
+    return result
+
+
+def level_dbc(white_fm, flicker_fm, offset=OFFSET):
+    """Single-sideband phase noise in dBc/Hz at OFFSET from a/f^2 + b/f^3."""
+    if white_fm < 0 or flicker_fm < 0 or white_fm + flicker_fm <= 0:
+        raise PhaseNoiseError("phase-noise coefficients must be positive: %g, %g" % (white_fm, flicker_fm))
+    return 10 * math.log10(white_fm / offset ** 2 + flicker_fm / offset ** 3)
+
+
+def source_of(device):
+    """Noise-source group of an instance name."""
+    for name, pattern in SOURCES:
+        if re.search(pattern, device, re.IGNORECASE):
+            return name
+    return OTHER
+
+
+def by_source(coefficients):
+    """Sum of (a, b) over the devices of each source group."""
+    groups = {}
+    for device, (white_fm, flicker_fm) in coefficients.items():
+        total = groups.setdefault(source_of(device), [0.0, 0.0])
+        total[0] += white_fm
+        total[1] += flicker_fm
+    return {name: tuple(total) for name, total in groups.items()}
+
+
+def largest_source(levels):
+    """Name of the source with the highest level in dBc/Hz."""
+    if not levels:
+        raise PhaseNoiseError("no noise sources")
+    return max(levels, key=lambda name: levels[name])
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+def read_ascii_raw(path):
+    """Names and values (points by variables) of an ascii ngspice raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise PhaseNoiseError("raw file missing: %s" % path)
+    lines = path.read_text(errors="replace").split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise PhaseNoiseError("%s is not an ascii raw file" % path) from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.strip("\n").split("\t")
+        if len(fields) < 4 or fields[1] != str(len(names)):
+            raise PhaseNoiseError("%s: garbled variable line %r" % (path, line))
+        names.append(fields[2].lower())
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) == 2 and len(numbers) % count == 0:
+            fields = fields[1:]
+        if len(fields) != 1:
+            raise PhaseNoiseError("%s: garbled value line %r" % (path, line))
+        try:
+            numbers.append(float(fields[0].split(",")[0]))
+        except ValueError:
+            raise PhaseNoiseError("%s: not a number: %r" % (path, line)) from None
+    if len(numbers) != count * points or points < 1:
+        raise PhaseNoiseError("%s: %d values for %d variables at %d points" % (path, len(numbers), count, points))
+    data = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise PhaseNoiseError("%s holds a value that is not finite" % path)
+    return names, data
+
+
+def device_densities(names, data):
+    """Noise density in V^2/Hz of each top-level instance, per frequency point.
+
+    ngspice writes each noise generator's total as onoise_<type>.<instance>...
+    and its parts as that name with a suffix, so a name that extends another
+    by an underscore is a part and is left out.
+    """
+    vectors = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if "onoise_spectrum" not in names or not vectors:
+        raise PhaseNoiseError("no noise vectors in the noise plot")
+    generators = [name for name in vectors
+                  if not any(other != name and name.startswith(other + "_") for other in vectors)]
+    densities = {}
+    for name in generators:
+        parts = name[len("onoise_"):].split(".")
+        if len(parts) < 2:
+            raise PhaseNoiseError("noise vector %s names no instance" % name)
+        instance = parts[1]
+        column = data[:, names.index(name)] ** 2
+        densities[instance] = densities.get(instance, 0.0) + column
+    total = data[:, names.index("onoise_spectrum")] ** 2
+    summed = sum(densities.values())
+    if np.any(np.abs(summed - total) > SUM_TOLERANCE * total):
+        raise PhaseNoiseError("device noise sums to %s, the total is %s" % (summed, total))
+    return densities
+
+
+def transfers(log_text):
+    """Signed low-frequency transfer of each probed instance, from the 'transfer NAME VALUE' lines."""
+    found = {}
+    for name, value in re.findall(r"^transfer (\S+) (\S+)\s*$", log_text, re.MULTILINE):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise PhaseNoiseError("transfer of %s is not a number: %r" % (name, value)) from None
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+def parse_value(word):
+    """A SPICE number with its scale suffix."""
+    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+              "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.lower())
+    if not match:
+        raise PhaseNoiseError("not a SPICE number: %r" % word)
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def coil_inductance(header_path):
+    """Sum of the inductors of subcircuit coil, from the files that the header includes."""
+    for line in Path(header_path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1].strip("\"'"))
+            if path.is_file() and re.search(r"^\.subckt\s+coil\b", path.read_text(), re.MULTILINE | re.IGNORECASE):
+                _, body = dco.subckt_lines(path.read_text(), "coil")
+                values = [parse_value(line.split()[3]) for line in body if line[0] in "lL"]
+                if not values:
+                    raise PhaseNoiseError("coil in %s has no inductor" % path)
+                return sum(values)
+    raise PhaseNoiseError("no coil subcircuit among the header's includes")
+
+
+def flat_core(ports, body):
+    """The core's element lines at the top level, named as bench nodes.
+
+    Returns (lines, inner nodes, probes), where a probe is (instance, node a,
+    node b) across a device channel or resistor that can carry flicker noise.
+    """
+    if len(ports) != len(BENCH_PORTS):
+        raise PhaseNoiseError("dco_core has %d ports, expected %d" % (len(ports), len(BENCH_PORTS)))
+    mapping = {port.lower(): node for port, node in zip(ports, BENCH_PORTS)}
+    lines, inner, probes = [], set(), []
+    for line in body:
+        words = line.split()
+        name = words[0]
+        if name[0] in "xX":
+            count = len([word for word in words[1:] if "=" not in word]) - 1
+            nodes, rest = words[1:1 + count], words[1 + count:]
+        elif name[0] in "rRcClL":
+            nodes, rest = words[1:3], words[3:]
+        else:
+            raise PhaseNoiseError("unexpected element in dco_core: %s" % name)
+        named = [mapping.get(node.lower(), "xdco.%s" % node.lower()) for node in nodes]
+        inner |= {node for node in named if node.startswith("xdco.")}
+        lines.append(" ".join([name] + named + rest))
+        model = rest[0].lower() if rest else ""
+        if name[0] in "xX" and "mos" in model and named[0] != named[2]:
+            probes.append((name.lower(), named[0], named[2]))
+        elif name[0] in "xX" and model.startswith(("rppd", "rsil", "rhigh")):
+            probes.append((name.lower(), named[0], named[1]))
+    return lines, sorted(inner), probes
+
+
+def is_schematic(body):
+    """A schematic core carries its estimated wire loads (Cw_*), an extracted one has none."""
+    return any(line.split()[0].lower().startswith("cw_") for line in body)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def kick_schedule(crossings):
+    """Kick centre times and charges, at evenly spread phases of the cycle.
+
+    CROSSINGS come from a start-up run that matches the kicked run up to its
+    first kick, so the kicks land at the phases asked for within the drift of
+    the period. The last kick doubles the charge at the first kick's phase and
+    checks linearity.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    recent = crossings[crossings >= crossings[-1] - PERIOD_SPAN]
+    if len(recent) < MIN_SIDE_CROSSINGS:
+        raise PhaseNoiseError("start-up run ends with %d crossings, %d needed" % (len(recent), MIN_SIDE_CROSSINGS))
+    period = float(np.polyfit(np.arange(len(recent)), recent, 1)[0])
+    if not period > 0:
+        raise PhaseNoiseError("start-up run shows no period")
+    cycles = math.ceil(SPACING / period)
+    times, charges = [], []
+    for number in range(KICKS + 1):
+        fraction = (number % KICKS) / KICKS
+        times.append(crossings[-1] + (1 + number * cycles + fraction) * period)
+        charges.append(KICK_CHARGE * (LINEARITY_FACTOR if number == KICKS else 1.0))
+    return times, charges
+
+
+def isf_deck(setting, env, save_nodes, times, charges, stop):
+    """The dco bench's deck, run to STOP and with the charge kicks added."""
+    deck = dco.dco_deck(setting, env, save_nodes)
+    lines = deck.split("\n")
+    tran = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
+    if len(tran) != 1:
+        raise PhaseNoiseError("the dco deck has %d .tran lines, expected one" % len(tran))
+    # Gaussian kicks from behavioural sources set no breakpoints. A pulse's
+    # breakpoints shorten the steps around it, and trap's phase error then
+    # moves by a few fs, as much as the kick itself.
+    kicks = ["* Charge kicks into tp, out of tn"]
+    for number, (time, charge) in enumerate(zip(times, charges)):
+        peak = charge / (KICK_WIDTH * math.sqrt(2 * math.pi))
+        kicks.append("Bpn%d tn tp I = %.9g * exp(-0.5 * ((time - %.15g) / %g) * ((time - %.15g) / %g))"
+                     % (number, peak, time, KICK_WIDTH, time, KICK_WIDTH))
+    lines[tran[0]:tran[0] + 1] = kicks + ["", ".tran %g %g 0 %g" % (dco.STEP, stop, dco.STEP)]
+    return "\n".join(lines)
+
+
+def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=()):
+    """One frozen bias point: tank held at AC ground, every inner node held at DC only.
+
+    With F0 the deck runs .noise at the low frequencies and at F0, otherwise it
+    runs the AC transfer of every probe.
+    """
+    vdd = env["SIGNOFF_VDD"]
+    lines = [
+        "pn bench : frozen bias point %d at %s" % (point, env["SIGNOFF_CORNER"]),
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        "* KLU gives wrong .noise results",
+        ".options sparse",
+        "",
+        "* Supplies and controls at their values in the transient",
+        "Vdrv vdrv 0 %g" % vdd,
+        "Iref vdco ibias %g" % dco.IBIAS,
+        "Vsprop sprop 0 %g" % (vdd * setting.prop),
+        "Xbuf prop sprop vdrv 0 sg13g2_buf_1",
+    ]
+    for node in BENCH_PORTS:
+        if node not in ("tp", "tn", "0", "ibias", "prop"):
+            lines.append("V%s %s 0 %.9g" % (node, node, values[node]))
+    lines += ["", "* Coil and core", "Xcoil tp tn vdco coil"] + core_lines
+    lines += [
+        "",
+        "* Tank held, differential current sensed",
+        "Vtp tp 0 dc %.9g ac %d" % (values["tp"], 1 if f0 else 0),
+        "Vtn tn 0 dc %.9g" % values["tn"],
+        "Hsp sense mid Vtp 0.5",
+        "Hsn mid 0 Vtn -0.5",
+        "",
+        "* Inner nodes held for the operating point only",
+    ]
+    for number, node in enumerate(inner):
+        lines.append("Vhold%d hold%d 0 %.9g" % (number, number, values[node]))
+        lines.append("Lhold%d hold%d %s %g" % (number, number, node, HOLD_INDUCTANCE))
+    lines += ["", "* Flicker transfer probes"]
+    for number, (_, first, second) in enumerate(probes):
+        lines.append("Iprobe%d %s %s dc 0 ac 0" % (number, first, second))
+    lines += ["", ".control", "set filetype=ascii", "op"]
+    if f0:
+        lines += [
+            "noise v(sense) Vtp dec 1 %g %g 1" % LOW_FREQUENCIES,
+            "setplot noise1",
+            "write low.raw",
+            "noise v(sense) Vtp lin 1 %.9g %.9g 1" % (f0, f0),
+            "setplot noise3",
+            "write high.raw",
+        ]
+    for number, (name, _, _) in enumerate(probes):
+        lines += [
+            "alter @iprobe%d[acmag]=1" % number,
+            "ac lin 1 %g %g" % (LOW_FREQUENCIES[0], LOW_FREQUENCIES[0]),
+            "let transfer = real(v(sense))",
+            'echo "transfer %s $&transfer"' % name,
+            "alter @iprobe%d[acmag]=0" % number,
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+def estimate(env=None, folder=None, setting=None):
+    """Phase-noise estimate of the DCO core and coil at one corner.
+
+    ENV is the corner environment of spicerun.corner_env (read from signoff's
+    variables when None), FOLDER the run folder (SIGNOFF_DIR/pn when None) and
+    SETTING a dco.Setting (coarse 8, medium 8, vfine mid-scale when None).
+
+    The ISF comes from differential charge kicks in one transient, the device
+    noise from .noise at frozen bias points over one cycle, and only the
+    differential part of each device's current into the tank is counted. The
+    result is an estimate from simulated sensitivities and device noise, never
+    a measured phase noise. Returns a dict:
+      pn_1mhz_dbc   L(1 MHz) in dBc/Hz
+      by_source     {source: L(1 MHz) in dBc/Hz} for each noise-source group
+      white_fm      a in Hz, with L(f) = a/f^2 + b/f^3
+      flicker       b in Hz^2
+      corner_hz     1/f^3 corner b/a in Hz
+      f0_hz         oscillation frequency of the transient in Hz
+      amplitude_v   differential peak amplitude in V
+      isf_rms       rms of Gamma(x) = q_max dphi/dq
+      isf           Fourier coefficients of Gamma [c0, a1, b1, ...], x = 0 at
+                    the rising zero crossing of v(tp) - v(tn)
+      isf_fit_pct   rms residual of the kicks about the fit, % of isf_rms
+      linearity_pct deviation of the double kick from the single kick at the
+                    same phase, % of isf_rms
+      corner, netlist, view ("schematic" or "extracted"), setting
+    """
+    env = env or spicerun.corner_env()
+    folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "pn")
+    setting = setting or dco.Setting(coarse=8, medium=8)
+    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
+    ports, body = dco.subckt_lines(netlist_text, "dco_core")
+    core_lines, inner, probes = flat_core(ports, body)
+    save = sorted((set(BENCH_PORTS) - {"0"}) | set(inner))
+
+    # Start-up run, then the kicked run
+    spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
+    waves = dco.read_raw(folder / "start" / "dco.raw")
+    times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
+    stop = times[-1] + SETTLE + WINDOW + 0.5e-9
+    spicerun.run(isf_deck(setting, env, save, times, charges, stop), folder / "isf", "isf")
+    waves = dco.read_raw(folder / "isf" / "dco.raw")
+    time = waves["time"]
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    crossings = rising_crossings(time, differential)
+    phases, sensitivities, periods = isf_from_kicks(crossings, times[:-1], charges[:-1])
+    _, check_step, _ = kick_response(crossings, times[-1])
+    f0 = 1.0 / float(np.median(periods))
+
+    # Frozen cycle, the last whole one before the first kick
+    ahead = crossings[crossings < times[0] - GUARD]
+    if len(ahead) < 2:
+        raise PhaseNoiseError("no whole cycle before the first kick")
+    start, period = ahead[-2], ahead[-1] - ahead[-2]
+    cycle = (time >= start) & (time <= start + period)
+    amplitude = float(np.max(differential[cycle]) - np.min(differential[cycle])) / 2
+    charge_max = amplitude / ((2 * math.pi * f0) ** 2 * coil_inductance(env["SIGNOFF_HEADER"]))
+
+    # ISF fit and linearity
+    smoothed = fourier_fit(phases, sensitivities)
+    fitted = fourier_value(smoothed, phases)
+    coefficients = deconvolve(smoothed, 2 * math.pi * f0 * KICK_WIDTH)
+    rms = math.sqrt(coefficients[0] ** 2 + 0.5 * float(np.sum(coefficients[1:] ** 2)))
+    fit_pct = 100 * float(np.sqrt(np.mean((sensitivities - fitted) ** 2))) / rms
+    linearity_pct = 100 * abs(check_step / charges[-1] - sensitivities[0]) / rms
+    if linearity_pct > LINEARITY_LIMIT:
+        raise PhaseNoiseError("double kick departs %.1f %% of the ISF's rms from the fit, "
+                              "so the kicks are not small" % linearity_pct)
+
+    # Frozen bias points, the noise of every device
+    point_phases = 2 * math.pi * np.arange(POINTS) / POINTS
+    states = []
+    for point in range(POINTS):
+        instant = start + period * point / POINTS
+        states.append({node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in save})
+
+    def run_noise(point):
+        name = "noise%02d" % point
+        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, f0=f0)
+        spicerun.run(deck, folder / name, name)
+        return (device_densities(*read_ascii_raw(folder / name / "low.raw")),
+                device_densities(*read_ascii_raw(folder / name / "high.raw")))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise = list(pool.map(run_noise, range(POINTS)))
+    devices = sorted(noise[0][1])
+    sensitivity = fourier_value(coefficients, point_phases)
+    white, flicker = {}, {}
+    for device in devices:
+        if any(sorted(result[0]) != devices or sorted(result[1]) != devices for result in noise):
+            raise PhaseNoiseError("the frozen points name different devices")
+        white[device] = np.array([result[1][device][0] for result in noise])
+        low = [np.array([result[0][device][index] for result in noise]) for index in range(2)]
+        flicker[device] = np.sqrt(flicker_coefficient(LOW_FREQUENCIES, low))
+
+    # Signs of the flicker modulation, for the devices that can matter. The
+    # others keep the unsigned modulation, which can only overstate them.
+    bounds = {device: float(np.mean(np.abs(sensitivity) * flicker[device])) ** 2 for device in devices}
+    chosen = [probe for probe in probes if bounds.get(probe[0], 0.0) >= PROBE_SHARE * sum(bounds.values())]
+
+    def run_transfer(point):
+        name = "transfer%02d" % point
+        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, probes=chosen)
+        found = transfers(spicerun.run(deck, folder / name, name))
+        missing = [probe[0] for probe in chosen if probe[0] not in found]
+        if missing:
+            raise PhaseNoiseError("point %d: no transfer for %s" % (point, ", ".join(missing)))
+        return found
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        signed = list(pool.map(run_transfer, range(POINTS)))
+    for device, first, second in chosen:
+        signs = [np.sign(signed[point][device]) * np.sign(states[point].get(first, 0.0) - states[point].get(second, 0.0))
+                 for point in range(POINTS)]
+        flicker[device] = np.array(signs) * flicker[device]
+
+    per_device = combine(sensitivity, white, flicker)
+    groups = by_source(per_device)
+    white_fm = sum(value[0] for value in per_device.values())
+    flicker_fm = sum(value[1] for value in per_device.values())
+    return {
+        "pn_1mhz_dbc": level_dbc(white_fm, flicker_fm),
+        "by_source": {name: level_dbc(*value) for name, value in groups.items() if sum(value) > 0},
+        "white_fm": white_fm,
+        "flicker": flicker_fm,
+        "corner_hz": flicker_fm / white_fm,
+        "f0_hz": f0,
+        "amplitude_v": amplitude,
+        "isf_rms": rms * charge_max,
+        "isf": [float(value) * charge_max for value in coefficients],
+        "isf_fit_pct": fit_pct,
+        "linearity_pct": linearity_pct,
+        "by_device": {device: level_dbc(*value) for device, value in per_device.items() if sum(value) > 0},
+        "corner": env["SIGNOFF_CORNER"],
+        "netlist": env["SIGNOFF_NETLIST"],
+        "view": "schematic" if is_schematic(body) else "extracted",
+        "setting": setting,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Command bench
+# ----------------------------------------------------------------------------
+def main():
+    result = estimate()
+    print("pn bench at corner %s, netlist %s (%s), coarse %d, medium %d, vfine %s"
+          % (result["corner"], result["netlist"], result["view"], result["setting"].coarse,
+             result["setting"].medium, "mid-scale" if result["setting"].vfine is None else result["setting"].vfine))
+    print("estimate from the impulse sensitivity of %d kicks and .noise at %d frozen bias points"
+          % (KICKS, POINTS))
+    print("pn_1mhz_dbc = %.2f" % result["pn_1mhz_dbc"])
+    print("white_fm_hz = %.4g" % result["white_fm"])
+    print("flicker_hz2 = %.4g" % result["flicker"])
+    print("flicker_corner_khz = %.2f" % (result["corner_hz"] / 1e3))
+    print("f0_ghz = %.4f" % (result["f0_hz"] / 1e9))
+    print("amplitude_v = %.3f" % result["amplitude_v"])
+    print("isf_rms = %.3f" % result["isf_rms"])
+    print("isf_fit_pct = %.2f" % result["isf_fit_pct"])
+    print("linearity_pct = %.2f" % result["linearity_pct"])
+    for name, level in sorted(result["by_source"].items(), key=lambda item: -item[1]):
+        print("source %-20s %8.2f dBc/Hz at 1 MHz" % (name, level))
+    for name, level in sorted(result["by_device"].items(), key=lambda item: -item[1])[:12]:
+        print("device %-20s %8.2f dBc/Hz at 1 MHz" % (name, level))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SpiceError as error:
+        print("pn bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,298 @@
+# ============================================================================
+# test_pnoise.py : known-answer tests of the phase-noise estimator
+# ============================================================================
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import pnoise
+from pnoise import PhaseNoiseError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 250e-12
+STEP = 5e-12
+
+
+def drifting_crossings(count, steps=(), start=1e-9):
+    """Crossing times with a slow cubic drift and phase steps given as (time, delay)."""
+    index = np.arange(count)
+    crossings = start + index * PERIOD + 2e-15 * index + 3e-18 * index ** 2 - 4e-21 * index ** 3
+    for time, delay in steps:
+        crossings[crossings > time] += delay
+    return crossings
+
+
+def kick_time(cycle, fraction, count=400):
+    return drifting_crossings(count)[cycle] + fraction * PERIOD
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+def test_rising_crossings_of_a_sine_on_the_bench_grid():
+    time = np.arange(0.0, 5e-9, STEP)
+    crossings = pnoise.rising_crossings(time, np.sin(2 * math.pi * (time - 7e-12) / PERIOD))
+    assert crossings.size == 20
+    assert np.allclose(crossings, 7e-12 + PERIOD * np.arange(20), atol=2e-15)
+
+
+def test_crossings_of_garbled_waves_fail():
+    time = np.arange(0.0, 1e-9, STEP)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.rising_crossings(time, np.sin(time)[:-1])
+    wave = np.sin(2 * math.pi * time / PERIOD)
+    wave[10] = np.nan
+    with pytest.raises(PhaseNoiseError):
+        pnoise.rising_crossings(time, wave)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.rising_crossings(time[::-1], wave)
+
+
+# ----------------------------------------------------------------------------
+# Kick responses
+# ----------------------------------------------------------------------------
+def test_earlier_crossings_are_a_positive_phase_step():
+    time = kick_time(100, 0.3)
+    crossings = drifting_crossings(400, [(time, -40e-15)])
+    phase, step, period = pnoise.kick_response(crossings, time)
+    assert phase == pytest.approx(0.3 * 2 * math.pi, abs=1e-4)
+    assert step == pytest.approx(2 * math.pi * 40e-15 / PERIOD, rel=2e-3)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_later_crossings_are_a_negative_phase_step():
+    time = kick_time(100, 0.8)
+    crossings = drifting_crossings(400, [(time, 20e-15)])
+    phase, step, _ = pnoise.kick_response(crossings, time)
+    assert phase == pytest.approx(0.8 * 2 * math.pi, abs=1e-4)
+    assert step == pytest.approx(-2 * math.pi * 20e-15 / PERIOD, rel=2e-3)
+
+
+def test_a_kick_at_a_crossing_reads_phase_zero():
+    time = kick_time(100, 0.0)
+    crossings = drifting_crossings(400, [(time - 1e-15, -30e-15)])
+    phase, step, _ = pnoise.kick_response(crossings, time)
+    assert min(phase, 2 * math.pi - phase) < 1e-3
+    assert step == pytest.approx(2 * math.pi * 30e-15 / PERIOD, rel=2e-3)
+
+
+def test_a_kick_without_crossings_after_it_fails():
+    crossings = drifting_crossings(120)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.kick_response(crossings, crossings[-3])
+
+
+def test_isf_of_a_cosine_from_kicks():
+    charge = 1e-15
+    slope = 2e12
+    times = [kick_time(40 + 30 * number, number / 8) for number in range(8)]
+    steps = [(time, -slope * charge * math.cos(2 * math.pi * number / 8) * PERIOD / (2 * math.pi))
+             for number, time in enumerate(times)]
+    crossings = drifting_crossings(400, steps)
+    phases, sensitivities, _ = pnoise.isf_from_kicks(crossings, times, [charge] * 8)
+    assert np.allclose(sensitivities, slope * np.cos(phases), atol=0.01 * slope)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.isf_from_kicks(crossings, times, [charge] * 7)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.isf_from_kicks(crossings, times, [-charge] * 8)
+
+
+def test_schedule_spreads_the_kicks_over_the_cycle():
+    start = drifting_crossings(160)
+    times, charges = pnoise.kick_schedule(start)
+    assert len(times) == pnoise.KICKS + 1
+    fractions = [((time - start[-1]) / PERIOD) % 1.0 for time in times]
+    assert np.allclose(sorted(fractions[:-1]), np.arange(pnoise.KICKS) / pnoise.KICKS, atol=0.01)
+    assert abs(fractions[-1] - fractions[0]) < 0.01
+    assert charges[-1] == pytest.approx(pnoise.LINEARITY_FACTOR * charges[0])
+    assert np.all(np.diff(times) > pnoise.SETTLE + pnoise.WINDOW)
+
+
+# ----------------------------------------------------------------------------
+# Fourier fit
+# ----------------------------------------------------------------------------
+def test_fourier_fit_recovers_known_harmonics():
+    phases = 2 * math.pi * np.arange(24) / 24 + 0.1
+    values = 0.3 + np.cos(phases) - 0.2 * np.sin(2 * phases)
+    coefficients = pnoise.fourier_fit(phases, values)
+    assert coefficients[:5] == pytest.approx([0.3, 1.0, 0.0, 0.0, -0.2], abs=1e-12)
+    assert pnoise.fourier_value(coefficients, [0.0])[0] == pytest.approx(1.3)
+
+
+def test_deconvolution_undoes_a_gaussian_smear():
+    width = 0.2
+    smeared = [0.5, math.exp(-0.5 * width ** 2), 0.0, 0.0, 0.3 * math.exp(-2 * width ** 2)]
+    assert pnoise.deconvolve(smeared, width) == pytest.approx([0.5, 1.0, 0.0, 0.0, 0.3])
+
+
+def test_too_few_isf_samples_fail():
+    with pytest.raises(PhaseNoiseError):
+        pnoise.fourier_fit(np.arange(6.0), np.ones(6))
+
+
+# ----------------------------------------------------------------------------
+# Combination
+# ----------------------------------------------------------------------------
+def cycle(points=48):
+    return 2 * math.pi * np.arange(points) / points
+
+
+def test_white_noise_on_a_cosine_isf():
+    # L = s_rms^2 N / (8 pi^2 f^2): s = 2e12 cos x and N = 4e-23 A^2/Hz give
+    # a = 2e24 * 4e-23 / (8 pi^2) = 1.0132 Hz, -119.94 dBc/Hz at 1 MHz
+    x = cycle()
+    sensitivity = 2e12 * np.cos(x)
+    result = pnoise.combine(sensitivity, {"xr1": np.full(x.size, 4e-23)}, {"xr1": np.zeros(x.size)})
+    white_fm, flicker_fm = result["xr1"]
+    assert white_fm == pytest.approx(2e24 * 4e-23 / (8 * math.pi ** 2), rel=1e-9)
+    assert flicker_fm == 0.0
+    assert pnoise.level_dbc(white_fm, flicker_fm) == pytest.approx(-119.945, abs=0.01)
+
+
+def test_cyclostationary_noise_weights_the_isf():
+    # Noise at the ISF's zeros costs nothing, noise at its peaks costs s_max^2
+    x = cycle()
+    sensitivity = 2e12 * np.cos(x)
+    at_peaks = np.where(np.abs(np.cos(x)) > 0.999, 1.0, 0.0)
+    at_zeros = np.where(np.abs(np.sin(x)) > 0.999, 1.0, 0.0)
+    result = pnoise.combine(sensitivity, {"peak": 4e-23 * at_peaks, "zero": 4e-23 * at_zeros},
+                            {"peak": np.zeros(x.size), "zero": np.zeros(x.size)})
+    assert result["zero"][0] == pytest.approx(0.0, abs=1e-12)
+    assert result["peak"][0] == pytest.approx(2 / x.size * 4e24 * 4e-23 / (8 * math.pi ** 2), rel=1e-9)
+
+
+def test_flicker_follows_the_isf_dc_and_the_modulation_sign():
+    x = cycle()
+    zeros = {"xm1": np.zeros(x.size)}
+    steady = pnoise.combine(0.5e12 + 2e12 * np.cos(x), zeros, {"xm1": np.full(x.size, 1e-10)})
+    assert steady["xm1"][1] == pytest.approx((0.5e12 * 1e-10) ** 2 / (8 * math.pi ** 2), rel=1e-9)
+
+    # A modulation that flips with the ISF upconverts, an unsigned one does not
+    signed = pnoise.combine(2e12 * np.cos(x), zeros, {"xm1": 1e-10 * np.sign(np.cos(x))})
+    unsigned = pnoise.combine(2e12 * np.cos(x), zeros, {"xm1": 1e-10 * np.abs(np.sign(np.cos(x)))})
+    assert signed["xm1"][1] == pytest.approx((2e12 * 1e-10 * 2 / math.pi) ** 2 / (8 * math.pi ** 2), rel=1e-2)
+    assert unsigned["xm1"][1] == pytest.approx(0.0, abs=1e-6 * signed["xm1"][1])
+
+
+def test_combination_with_garbled_inputs_fails():
+    x = cycle()
+    with pytest.raises(PhaseNoiseError):
+        pnoise.combine(np.cos(x), {"a": np.ones(x.size)}, {"b": np.ones(x.size)})
+    with pytest.raises(PhaseNoiseError):
+        pnoise.combine(np.cos(x), {"a": np.ones(x.size - 1)}, {"a": np.ones(x.size)})
+    with pytest.raises(PhaseNoiseError):
+        pnoise.combine(np.cos(x), {"a": -np.ones(x.size)}, {"a": np.ones(x.size)})
+    with pytest.raises(PhaseNoiseError):
+        pnoise.combine(np.cos(x), {"a": np.full(x.size, np.nan)}, {"a": np.ones(x.size)})
+
+
+def test_level_of_white_and_flicker_terms():
+    assert pnoise.level_dbc(6.31, 0.0) == pytest.approx(-112.0, abs=0.01)
+    assert pnoise.level_dbc(0.0, 6.31e6) == pytest.approx(-112.0, abs=0.01)
+    assert pnoise.level_dbc(6.31, 6.31e6) == pytest.approx(-108.99, abs=0.01)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.level_dbc(0.0, 0.0)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.level_dbc(-1.0, 2.0)
+
+
+def test_flicker_coefficient_from_two_frequencies():
+    densities = [3e-20 + 5e-16 / frequency for frequency in (1e4, 1e5)]
+    assert pnoise.flicker_coefficient((1e4, 1e5), densities) == pytest.approx(5e-16)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.flicker_coefficient((1e5, 1e4), densities)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.flicker_coefficient((1e4, 1e5), [-1.0, 1.0])
+
+
+# ----------------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------------
+def test_devices_fall_into_their_sources():
+    assert pnoise.source_of("xm1") == "pair"
+    assert pnoise.source_of("xmt") == "tail"
+    assert pnoise.source_of("xcoil") == "coil"
+    assert pnoise.source_of("xrb2") == "bias_resistors"
+    assert pnoise.source_of("xvf1") == "varactor"
+    assert pnoise.source_of("xsc3") == "banks_and_controls"
+    assert pnoise.source_of("xck1") == "mim_capacitors"
+    assert pnoise.source_of("xq9") == pnoise.OTHER
+
+
+def test_sources_sum_their_devices():
+    groups = pnoise.by_source({"xm1": (1.0, 2.0), "xm2": (3.0, 4.0), "xmt": (0.5, 0.0)})
+    assert groups == {"pair": (4.0, 6.0), "tail": (0.5, 0.0)}
+
+
+def test_largest_source_in_both_orders():
+    assert pnoise.largest_source({"pair": -120.0, "coil": -115.0}) == "coil"
+    assert pnoise.largest_source({"coil": -115.0, "pair": -120.0}) == "coil"
+    assert pnoise.largest_source({"tail": -110.0, "coil": -115.0}) == "tail"
+    with pytest.raises(PhaseNoiseError):
+        pnoise.largest_source({})
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+def test_noise_plot_by_instance():
+    names, data = pnoise.read_ascii_raw(CASES / "pnoise_plot.txt")
+    assert data.shape == (2, len(names))
+    densities = pnoise.device_densities(names, data)
+    assert sorted(densities) == ["xcoil", "xm1", "xrb1"]
+    assert densities["xm1"] == pytest.approx([3e-10 ** 2, 1e-10 ** 2])
+    assert densities["xcoil"] == pytest.approx([2 * 2e-11 ** 2, 2 * 2e-11 ** 2])
+
+
+def test_garbled_noise_plots_fail():
+    for name in ["pnoise_plot_short.txt", "pnoise_plot_not_a_number.txt", "pnoise_missing.txt"]:
+        with pytest.raises(PhaseNoiseError):
+            pnoise.read_ascii_raw(CASES / name)
+
+
+def test_noise_that_does_not_add_up_fails():
+    names, data = pnoise.read_ascii_raw(CASES / "pnoise_plot.txt")
+    data = data.copy()
+    data[:, names.index("onoise_spectrum")] *= 2
+    with pytest.raises(PhaseNoiseError):
+        pnoise.device_densities(names, data)
+
+
+def test_transfers_from_the_log():
+    log = "op done\ntransfer xm1 -0.25\ntransfer xrb1 54.4\n"
+    assert pnoise.transfers(log) == {"xm1": -0.25, "xrb1": 54.4}
+    with pytest.raises(PhaseNoiseError):
+        pnoise.transfers("transfer xm1 nan-ish\n")
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+def test_spice_numbers():
+    assert pnoise.parse_value("0.75n") == pytest.approx(0.75e-9)
+    assert pnoise.parse_value("2meg") == pytest.approx(2e6)
+    assert pnoise.parse_value("1.885") == pytest.approx(1.885)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.parse_value("n0.75")
+
+
+def test_core_flattened_with_probes():
+    ports = list(pnoise.BENCH_PORTS)
+    ports[3] = "VSS"
+    body = ["XM1 tp gp tail VSS sg13_lv_nmos w=200u l=0.13u",
+            "XVF1 vfine tp vfine VSS sg13_lv_nmos w=4u l=0.5u",
+            "XRB1 gp vb VSS rppd w=0.5u l=9.6u",
+            "XCT tail VSS cap_cmim w=36u l=36u",
+            "Cw_tail tail VSS 4f"]
+    lines, inner, probes = pnoise.flat_core(ports, body)
+    assert lines[0] == "XM1 tp xdco.gp xdco.tail 0 sg13_lv_nmos w=200u l=0.13u"
+    assert inner == ["xdco.gp", "xdco.tail"]
+    assert probes == [("xm1", "tp", "xdco.tail"), ("xrb1", "xdco.gp", "vb")]
+    assert pnoise.is_schematic(body)
+    assert not pnoise.is_schematic(body[:-1])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.flat_core(ports[:-1], body)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.flat_core(ports, body + ["D1 tp 0 diode"])
