@@ -1,0 +1,82 @@
+# ============================================================================
+# model.py : block fits at the corner, then the model around the logic
+# ============================================================================
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+import spicerun  # noqa: E402
+from model import cases, fit, plant  # noqa: E402
+
+START = time.monotonic()
+
+
+def stage(text):
+    print("[%6.1f s] %s" % (time.monotonic() - START, text), flush=True)
+
+
+def main():
+    env = spicerun.corner_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    view = "schematic" if "Cw_" in netlist else "extracted"
+    stage("model bench at corner %s, netlist %s (%s)" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"], view))
+
+    # Block fits
+    stage("block simulations and fits")
+    noise = (ROOT / "bench" / "pnoise.py").is_file()
+    params, sources = fit.fit_corner(env, folder / "fit", report=stage, noise=noise)
+    params["dco_temp_c"] = env["SIGNOFF_TEMP"]
+    for name in plant.PARAMETERS:
+        if name in params:
+            print("  %-22s %-14.6g %s" % (name, params[name], sources.get(name, "corner settings")))
+    if not noise:
+        print("  dco_white_c_s and dco_flicker_corner_hz keep the plant's built-in values (the "
+              "architecture's -112 dBc/Hz budget), because the phase-noise estimator is missing")
+    header = ["plant parameters fitted by model/fit.py at corner %s" % env["SIGNOFF_CORNER"],
+              "netlist %s (%s)" % (env["SIGNOFF_NETLIST"], view)]
+    params_file = folder / "model_params.txt"
+    plant.write_params(params_file, params, header)
+    stage("params written to %s" % params_file)
+
+    # Model runs
+    stage("building the logic with the plant")
+    setup = cases.Setup(plant.build(folder / "build"), folder / "runs", params, tuple(header))
+    stage("cold-start lock runs")
+    worst, worst_case, lock_failures = cases.lock_time(setup, stage)
+    stage("long locked runs")
+    locked = cases.locked_runs(setup, stage)
+    stage("temperature drift runs")
+    drift_held = cases.drift_run(setup, stage)
+    stage("frequency step run")
+    step_raised = cases.step_run(setup, stage)
+
+    # Figures
+    stage("figures from the model (real-number plant around the real logic), fitted at corner %s "
+          "to the %s netlist" % (env["SIGNOFF_CORNER"], view))
+    print("rms jitter from 10 kHz to 62.5 MHz is an estimate from the blocks' simulated noise "
+          "and 100 fs rms reference jitter, not a measured jitter")
+    print("jitter_ps = %.4f" % (locked["jitter_s"] * 1e12))
+    print("jtf_bw_mhz = %.3f" % (locked["bandwidth_hz"] / 1e6))
+    print("jtf_peaking_db = %.2f" % locked["peaking_db"])
+    if not locked["spur_found"]:
+        print("no limit-cycle or modulator tone stands above the noise, so lc_spur_dbc is the detection limit")
+    print("lc_spur_dbc = %.1f" % locked["spur_dbc"])
+    print("worst cold-start lock is run %s" % worst_case)
+    print("lock_time_us = %.2f" % (worst * 1e6))
+    print("drift_lock_held = %d" % drift_held)
+    print("false_losses = %d" % locked["losses"])
+    print("step_loss_raised = %d" % step_raised)
+    print("assertion_failures = %d" % (lock_failures + locked["failures"]))
+    stage("done")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SpiceError, plant.PlantError, cases.CaseError, ValueError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,308 @@
+# ============================================================================
+# cases.py : model runs for the loop rows and the phase-step response
+# ============================================================================
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import plant, spectrum
+
+# ----------------------------------------------------------------------------
+# Register map of the logic
+# ----------------------------------------------------------------------------
+ADDR_CONTROL = 0
+ADDR_PRESET = 1
+ADDR_INTEGRAL = 2
+CONTROL_START = 1 << 0
+CONTROL_PRESET_MODE = 1 << 2
+CONTROL_HOLD = 1 << 3
+CONTROL_GEAR_FIXED = 1 << 4
+GEAR_SHIFT = 5
+PTRIM_SHIFT = 8
+VTRIM_SHIFT = 10
+PTRIM_RESET = 1
+VTRIM_RESET = 4
+GEAR_TRACKING = 4
+
+# ----------------------------------------------------------------------------
+# Run lengths, in reference cycles
+# ----------------------------------------------------------------------------
+RATE = 125e6
+RESET_CYCLES = 4
+START_CYCLE = 8
+LOCK_RUN = 4000                 # cold start, 32 us
+LOCKED_FROM = 6000              # lock must be held from here in the long runs
+RECORD = 2 ** 16                # jitter-transfer record
+LONG_RUN = LOCKED_FROM + 2 * RECORD
+JITTER_SEGMENT = 2 ** 15
+JITTER_LOW = 10e3
+JITTER_HIGH = 62.5e6
+STIMULUS_TONES = 24
+STIMULUS_LOW = 100e3
+STIMULUS_HIGH = 20e6
+STIMULUS_AMPLITUDE = 15e-15
+DRIFT_LEG = 400_000
+STEP_CYCLE = LOCKED_FROM + 2000
+STEP_WATCH = 20_000
+STEP_HZ = 1e6
+SWEEP_POINTS = 4
+SEEDS = (1, 2, 3, 4)
+
+# Settled: phase error within this of its final mean and frequency error, as a
+# 32-cycle mean, within this of zero, from then to the end of the run
+SETTLED_PHASE = 5e-12
+SETTLED_FREQUENCY = 100e3
+SETTLED_TAIL = 500
+
+NOISELESS = {"ref_jitter_s": 0.0, "dco_white_c_s": 0.0, "dco_flicker_corner_hz": 0.0, "bbpd_noise_s": 0.0}
+
+
+class CaseError(RuntimeError):
+    pass
+
+
+def control_word(start=False, preset_mode=False, hold=False, gear=None, ptrim=PTRIM_RESET, vtrim=VTRIM_RESET):
+    word = (ptrim << PTRIM_SHIFT) | (vtrim << VTRIM_SHIFT)
+    if start:
+        word |= CONTROL_START
+    if preset_mode:
+        word |= CONTROL_PRESET_MODE
+    if hold:
+        word |= CONTROL_HOLD
+    if gear is not None:
+        word |= CONTROL_GEAR_FIXED | (gear << GEAR_SHIFT)
+    return word
+
+
+COLD_START = [(START_CYCLE, ADDR_CONTROL, control_word(start=True))]
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+def settle_cycle(trace, tail=SETTLED_TAIL):
+    """First traced cycle from which the true errors stay settled to the end, or None.
+
+    The phase error must stay within SETTLED_PHASE of its mean over the last TAIL
+    cycles, and the 32-cycle mean frequency error within SETTLED_FREQUENCY.
+    """
+    phase = np.asarray(trace["phase_error_s"], dtype=float)
+    frequency = np.asarray(trace["freq_error_hz"], dtype=float)
+    if phase.size < tail + 32 or phase.size != frequency.size:
+        raise CaseError("settling needs at least %d traced cycles" % (tail + 32))
+    final = phase[-tail:].mean()
+    mean_frequency = np.convolve(frequency, np.ones(32) / 32, mode="full")[:frequency.size]
+    good = (np.abs(phase - final) <= SETTLED_PHASE) & (np.abs(mean_frequency) <= SETTLED_FREQUENCY)
+    good[:32] = False
+    if not good[-tail:].all():
+        return None
+    bad = np.nonzero(~good)[0]
+    index = bad[-1] + 1 if bad.size else 0
+    return int(trace["cycle"][index])
+
+
+def held_lock_cycle(run):
+    """Cycle from which lock stays asserted to the end of the run, or None."""
+    if not run.lock_events or run.lock_events[-1][1] != 1:
+        return None
+    return run.lock_events[-1][0]
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+@dataclass
+class Setup:
+    executable: Path
+    folder: Path
+    params: dict
+    header: tuple
+
+
+def _run(setup, name, cycles, seed=1, extra=None, writes=COLD_START, trace_from=None, trace_to=None):
+    params = dict(setup.params)
+    params.update(extra or {})
+    return plant.run(setup.executable, setup.folder, name, params, cycles, seed, writes,
+                     trace_from, trace_to, setup.header)
+
+
+def medium_step_hz(params):
+    """Medium step at the reference band, from 1/f^2 linear in capacitance."""
+    return params["dco_f_hz"] * params["dco_medium_rel"] / 2
+
+
+def lock_time(setup, report):
+    """Worst cold-start lock time (s) over seeds and the DCO swept across one medium step.
+
+    A run that does not settle within LOCK_RUN cycles counts as LOCK_RUN cycles.
+    """
+    step = medium_step_hz(setup.params)
+    worst, worst_case, failures = 0.0, None, 0
+    for seed in SEEDS:
+        for point in range(SWEEP_POINTS):
+            shift = step * point / SWEEP_POINTS
+            name = "lock_s%d_p%d" % (seed, point)
+            run = _run(setup, name, LOCK_RUN, seed, {"fshift_hz": shift}, trace_from=0)
+            failures += run.failures
+            settled = settle_cycle(run.trace)
+            locked = held_lock_cycle(run)
+            if settled is None or locked is None:
+                cycles = LOCK_RUN
+                verdict = "not settled and locked within %d cycles" % LOCK_RUN
+            else:
+                cycles = max(settled, locked) - RESET_CYCLES
+                verdict = "settled at cycle %d, lock held from %d" % (settled, locked)
+            seconds = cycles / RATE
+            report("lock run seed %d, DCO shifted %+.3f MHz: %.2f us (%s), %d assertion failures"
+                   % (seed, shift / 1e6, seconds * 1e6, verdict, run.failures))
+            for message in run.assertions[:3]:
+                report("  " + message)
+            if seconds > worst:
+                worst, worst_case = seconds, name
+    return worst, worst_case, failures
+
+
+def _stimulus(bins):
+    values = {"stimulus_amplitude_s": STIMULUS_AMPLITUDE, "stimulus_length": RECORD,
+              "stimulus_start": LOCKED_FROM}
+    values.update({"stimulus_bin_%d" % index: int(value) for index, value in enumerate(bins)})
+    return values
+
+
+def locked_runs(setup, report, seed=1):
+    """Jitter, limit-cycle spur, jitter transfer and false losses from two long locked runs."""
+    quiet = _run(setup, "locked", LONG_RUN, seed, trace_from=LOCKED_FROM)
+    locked = held_lock_cycle(quiet)
+    if locked is None or locked > LOCKED_FROM:
+        raise CaseError("the long run was not locked from cycle %d on (lock events %s)"
+                        % (LOCKED_FROM, quiet.lock_events[:6]))
+    first_lock = next(cycle for cycle, level in quiet.lock_events if level == 1)
+    losses = sum(1 for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock)
+    locked_cycles = LONG_RUN - first_lock
+    report("long run: lock from cycle %d, %d locked cycles, %d losses, %d assertion failures"
+           % (first_lock, locked_cycles, losses, quiet.failures))
+
+    output = quiet.trace["output_error_s"]
+    if np.any(quiet.trace["gear"] != GEAR_TRACKING):
+        raise CaseError("the long run left the tracking gear")
+    jitter = spectrum.jitter_rms(output, RATE, JITTER_LOW, JITTER_HIGH, JITTER_SEGMENT)
+    spur, spur_frequency, found = spectrum.largest_spur_dbc(output, RATE, 32 * RATE)
+    report("output jitter %.1f fs rms from %d cycles; %s" % (
+        jitter * 1e15, output.size,
+        "largest tone %.1f dBc at %.3f MHz" % (spur, spur_frequency / 1e6) if found
+        else "no tone found, detection limit %.1f dBc" % spur))
+
+    bins = spectrum.tone_bins(RECORD, STIMULUS_LOW, STIMULUS_HIGH, STIMULUS_TONES, RATE)
+    driven = _run(setup, "transfer", LONG_RUN, seed, _stimulus(bins), trace_from=LOCKED_FROM)
+    if held_lock_cycle(driven) is None or held_lock_cycle(driven) > LOCKED_FROM:
+        raise CaseError("the jitter-transfer run lost lock (lock events %s)" % driven.lock_events[:6])
+    window = slice(RECORD, 2 * RECORD)
+    stimulus = driven.trace["ref_deviation_s"][window] - quiet.trace["ref_deviation_s"][window]
+    response = driven.trace["output_error_s"][window] - quiet.trace["output_error_s"][window]
+    gain = spectrum.transfer_at_bins(stimulus, response, bins)
+    frequencies = bins * RATE / RECORD
+    bandwidth, peaking = spectrum.bandwidth_and_peaking(frequencies, gain)
+    report("jitter transfer from %d tones of %.0f fs on the reference, %.0f to %.0f MHz:"
+           % (len(bins), STIMULUS_AMPLITUDE * 1e15, STIMULUS_LOW / 1e6, STIMULUS_HIGH / 1e6))
+    report("  " + ", ".join("%.3g MHz %.2f dB" % (f / 1e6, 20 * np.log10(abs(g))) for f, g in zip(frequencies, gain)))
+    return {"jitter_s": jitter, "spur_dbc": spur, "spur_found": found, "bandwidth_hz": bandwidth,
+            "peaking_db": peaking, "losses": losses, "locked_cycles": locked_cycles,
+            "failures": quiet.failures + driven.failures}
+
+
+def drift_run(setup, report, seed=1):
+    """1 when lock holds while the DCO drifts from -40 C to 125 C and back, else 0."""
+    held = 1
+    for name, low, high in [("drift_up", -40.0, 125.0), ("drift_down", 125.0, -40.0)]:
+        extra = {"temp_low_c": low, "temp_high_c": high, "temp_ramp_start": LOCKED_FROM,
+                 "temp_ramp_cycles": DRIFT_LEG}
+        cycles = LOCKED_FROM + 2 * DRIFT_LEG + 1000
+        run = _run(setup, name, cycles, seed, extra)
+        locked = held_lock_cycle(run)
+        losses = [cycle for cycle, level in run.lock_events if level == 0 and cycle >= LOCKED_FROM]
+        ok = locked is not None and locked < LOCKED_FROM and not losses
+        span = abs(high - low) * setup.params.get("dco_drift_hz_per_k", 0.0)
+        report("%s: lock at %g C, ramp to %g C and back over %d cycles (%.2f MHz of drift): %s, %d assertion failures"
+               % (name, low, high, 2 * DRIFT_LEG, span / 1e6,
+                  "lock held" if ok else "lock lost at cycles %s" % losses[:4], run.failures))
+        held = held if ok else 0
+    return held
+
+
+def step_run(setup, report, seed=1):
+    """1 when a 1 MHz step of the free-running DCO in lock raises loss of lock, else 0."""
+    cycles = STEP_CYCLE + STEP_WATCH
+    run = _run(setup, "step", cycles, seed, {"step_hz": STEP_HZ, "step_cycle": STEP_CYCLE})
+    before = [level for cycle, level in run.lock_events if cycle <= STEP_CYCLE]
+    if not before or before[-1] != 1:
+        raise CaseError("the step run was not locked when the step came (lock events %s)" % run.lock_events[:6])
+    losses = [cycle for cycle, level in run.lock_events if level == 0 and cycle > STEP_CYCLE]
+    report("step run: %.1f MHz step at cycle %d, %s" % (
+        STEP_HZ / 1e6, STEP_CYCLE, "loss of lock at cycle %d" % losses[0] if losses
+        else "no loss of lock within %d cycles" % STEP_WATCH))
+    return 1 if losses else 0
+
+
+# ----------------------------------------------------------------------------
+# Phase-step response for the loop bench
+# ----------------------------------------------------------------------------
+def phase_step_response(params_file, state, step_s, cycles, folder, executable=None, seed=1, noise=False):
+    """The model's response to a forced phase step from a given loop state.
+
+    PARAMS_FILE is a plant params file (fit.write_corner_params writes one). STATE is a
+    dict with coarse, medium (bank codes), integral (the 16-bit integral preset register:
+    DAC code times 128 plus seven fraction bits), gear (0 acquisition to 4 tracking),
+    ptrim and phase_s (fb minus ref time error to start from, s). STEP_S is added to
+    that phase (positive: fb later) at the first cycle of the response, and CYCLES is
+    its length. FOLDER is a work folder; EXECUTABLE a harness built by plant.build
+    (built into FOLDER when None). With noise False the reference jitter, DCO noise and
+    BBPD noise are off, as in a transistor transient.
+
+    The model first locks from a cold start, then loads the state through the register
+    bus in preset mode with the gear held, which restarts the divider, and then sets
+    the phase. Returns a dict of per-cycle arrays from the step on:
+      frequency_hz   DCO mean frequency over each reference cycle, Hz
+      phase_error_s  fb minus ref at each reference edge, s
+      early, dac, prop, gear
+    and restart_cycle, the harness cycle at which the response starts.
+    """
+    folder = Path(folder)
+    executable = executable or plant.build(folder / "build")
+    params = plant.read_params(params_file)
+    if not noise:
+        params.update(NOISELESS)
+    for key in ("coarse", "medium", "integral", "gear", "ptrim", "phase_s"):
+        if key not in state:
+            raise CaseError("state lacks %s" % key)
+    if not (0 <= state["gear"] <= GEAR_TRACKING and 0 <= state["ptrim"] <= 3 and cycles >= 1):
+        raise CaseError("gear, ptrim or cycles out of range")
+
+    load = LOCKED_FROM
+    writes = COLD_START + [
+        (load, ADDR_PRESET, (state["medium"] << 4) | state["coarse"]),
+        (load + 1, ADDR_INTEGRAL, state["integral"]),
+        (load + 2, ADDR_CONTROL, control_word(start=True, preset_mode=True, gear=state["gear"],
+                                              ptrim=state["ptrim"])),
+    ]
+    total = load + 64 + cycles
+    setup = Setup(executable, folder, params, ("phase-step response",))
+    first = _run(setup, "phase_probe", total, seed, writes=writes, trace_from=load)
+    restarted = np.nonzero((first.trace["cycle"] > load + 2) & (first.trace["phase_error_s"] != 0))[0]
+    if restarted.size == 0:
+        raise CaseError("the divider did not restart after the preset load")
+    start = int(first.trace["cycle"][restarted[0]]) + 1
+    phase_now = float(first.trace["phase_error_s"][restarted[0]])
+    move = state["phase_s"] - phase_now + step_s
+    run = _run(setup, "phase_step", start + cycles, seed,
+               {"phase_step_s": move, "phase_step_cycle": start}, writes=writes, trace_from=start)
+    trace = run.trace
+    return {
+        "frequency_hz": trace["freq_error_hz"] + 32 * params.get("f_ref_hz", RATE),
+        "phase_error_s": trace["phase_error_s"],
+        "early": trace["early"].astype(int),
+        "dac": trace["dac"].astype(int),
+        "prop": trace["prop"].astype(int),
+        "gear": trace["gear"].astype(int),
+        "restart_cycle": start,
+    }

@@ -1,0 +1,503 @@
+# ============================================================================
+# fit.py : plant parameters from block simulations at one corner
+# ============================================================================
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import dco  # noqa: E402
+import spicerun  # noqa: E402
+
+FINE_POINTS = 9
+FINE_RUNS = (0, 2, 6, 8)      # share k/8 of the simulated fine points besides mid-scale
+PUSH_STEP = 0.02            # VDCO step of the pushing run, V
+TEMP_LOW = -40.0
+TEMP_HIGH = 125.0
+DAC_CODES = 512
+REF_PERIOD = 8e-9
+BBPD_CYCLES = 12
+# Source skews; the drivers' unequal loads move the pin skews about 17 ps
+# earlier at tt, and the pins are what the fit reads.
+BBPD_SKEWS = np.linspace(0.0, 33e-12, BBPD_CYCLES)
+LDO_FAST_STOP = 2.5e-6
+LDO_SLOW_STOP = 8e-6
+LDO_EN_TIME = 10e-9
+LDO_LOAD = 3.2e-3           # DCO core and DAC from VDCO, as on the ldo bench
+LDO_LOOP_TAU = 20e-9        # the regulator's own response, far faster than vref's filter
+VTRIM_RESET = 4             # the logic's reset code
+WORKERS = 2
+
+
+class FitError(spicerun.SpiceError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Fits from simulated numbers (no simulator needed)
+# ----------------------------------------------------------------------------
+def bank_shares(f_base, f_low_code, f_high_code, code_span):
+    """Capacitance share of one LSB from the frequencies at two codes CODE_SPAN apart."""
+    if min(f_base, f_low_code, f_high_code) <= 0:
+        raise FitError("bank frequencies must be positive")
+    share = ((f_base / f_high_code) ** 2 - (f_base / f_low_code) ** 2) / code_span
+    if share <= 0:
+        raise FitError("a higher bank code did not lower the frequency")
+    return share
+
+
+def fine_offsets(f_base, frequencies):
+    """Offsets from the mid-scale frequency at fine shares k/8, k = 0..8, which must rise."""
+    offsets = np.asarray(frequencies, dtype=float) - f_base
+    if offsets.size != FINE_POINTS or not np.all(np.isfinite(offsets)):
+        raise FitError("the fine curve needs %d finite points" % FINE_POINTS)
+    if np.any(np.diff(offsets) <= 0):
+        raise FitError("the fine curve does not rise with vfine: %s" % offsets)
+    return offsets
+
+
+def dac_line(codes, shares):
+    """Least-squares gain and offset of vfine/VDCO = offset + gain code/512."""
+    codes = np.asarray(codes, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if codes.size < 2 or codes.size != shares.size or not np.all(np.isfinite(shares)):
+        raise FitError("the DAC transfer needs matching finite points")
+    gain, offset = np.polyfit(codes / DAC_CODES, shares, 1)
+    if gain <= 0:
+        raise FitError("the DAC output does not rise with its code")
+    return float(gain), float(offset)
+
+
+def pole_frequency(frequencies, magnitudes):
+    """-3 dB frequency of a low-pass magnitude response, interpolated in log frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    decibels = 20 * np.log10(np.asarray(magnitudes, dtype=float) / magnitudes[0])
+    below = np.nonzero(decibels < -3.0103)[0]
+    if below.size == 0 or below[0] == 0:
+        raise FitError("no -3 dB crossing in the DAC's response")
+    index = below[0]
+    x0, x1 = np.log10(frequencies[index - 1:index + 1])
+    y0, y1 = decibels[index - 1:index + 1]
+    return float(10 ** (x0 + (-3.0103 - y0) * (x1 - x0) / (y1 - y0)))
+
+
+def decision_threshold(skews, decisions):
+    """Skew (fb minus ref) at which the decision flips from early (1) to late (0).
+
+    Skews below the threshold read early. Where a few decisions disagree near it, the
+    threshold is the midpoint of the band in which they do.
+    """
+    skews = np.asarray(skews, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    if skews.size != decisions.size or skews.size < 2:
+        raise FitError("threshold needs matching skews and decisions")
+    early = skews[decisions == 1]
+    late = skews[decisions == 0]
+    if early.size == 0 or late.size == 0:
+        raise FitError("every decision was %s; the threshold lies outside %.2f to %.2f ps"
+                       % ("early" if late.size == 0 else "late", skews.min() * 1e12, skews.max() * 1e12))
+    if early.min() > late.max():
+        raise FitError("decisions are inverted: fb late reads early")
+    return float((early.max() + late.min()) / 2)
+
+
+def first_order_tau(time, value, start, final):
+    """Time constant of a rise from zero to FINAL after START, from its 63 % point."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    target = final * (1 - math.exp(-1))
+    above = np.nonzero((time > start) & (value >= target))[0]
+    if above.size == 0 or final <= 0:
+        raise FitError("the rise never reaches 63 %% of %.3f V" % final)
+    index = above[0]
+    crossing = np.interp(target, value[index - 1:index + 1], time[index - 1:index + 1])
+    return float(crossing - start)
+
+
+# ----------------------------------------------------------------------------
+# DCO
+# ----------------------------------------------------------------------------
+def _dco_runs(env):
+    vdco = env["SIGNOFF_VDCO"]
+    runs = {"base": (dco.Setting(8, 8), env),
+            "coarse_12": (dco.Setting(12, 8), env),
+            "medium_15": (dco.Setting(8, 15), env),
+            "prop": (dco.Setting(8, 8, prop=1, ptrim=1), env),
+            "push": (dco.Setting(8, 8), dict(env, SIGNOFF_VDCO=vdco + PUSH_STEP))}
+    for point in FINE_RUNS:
+        runs["fine_%d" % point] = (dco.Setting(8, 8, vfine=vdco * point / (FINE_POINTS - 1)), env)
+    return runs
+
+
+def fine_curve(shares, offsets):
+    """Offsets at the nine shares k/8 from a polynomial through the simulated points."""
+    shares = np.asarray(shares, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if shares.size < 3 or shares.size != offsets.size or not np.all(np.isfinite(offsets)):
+        raise FitError("the fine curve needs three or more matching finite points")
+    coefficients = np.polyfit(shares, offsets, shares.size - 1)
+    return np.polyval(coefficients, np.arange(FINE_POINTS) / (FINE_POINTS - 1))
+
+
+def _dco_at_temperature(env, folder, temperature):
+    """Base-setting frequency at TEMPERATURE, with the corner's models and supplies."""
+    name = "drift_%+d" % int(temperature)
+    deck = dco.dco_deck(dco.Setting(8, 8), env, ["tp", "tn"])
+    lines = deck.splitlines()
+    lines.insert(3, ".temp %g" % temperature)
+    lines.insert(4, ".options temp=%g" % temperature)
+    spicerun.run("\n".join(lines) + "\n", Path(folder) / name, name)
+    waves = dco.read_raw(Path(folder) / name / "dco.raw")
+    return dco.frequency(waves["time"], waves["v(tp)"] - waves["v(tn)"], dco.T_SETTLE, dco.T_STOP) / 1e9
+
+
+def dco_tasks(env, folder):
+    """Simulations of the DCO fit, as name -> callable returning a frequency in Hz."""
+    tasks = {}
+    for name, (setting, run_env) in _dco_runs(env).items():
+        tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
+                                dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
+    for temperature in (TEMP_LOW, TEMP_HIGH):
+        tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
+                                                _dco_at_temperature(env, folder, temperature) * 1e9)
+    return tasks
+
+
+def fit_dco(env, results, report):
+    frequency = {name[4:]: value for name, value in results.items() if name.startswith("dco ")}
+    for name in sorted(frequency):
+        report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
+    base = frequency["base"]
+    low, high = frequency["drift %+d" % TEMP_LOW], frequency["drift %+d" % TEMP_HIGH]
+    shares = [0.5] + [point / (FINE_POINTS - 1) for point in FINE_RUNS]
+    offsets = [0.0] + [frequency["fine_%d" % point] - base for point in FINE_RUNS]
+    order = np.argsort(shares)
+    fine = fine_offsets(base, base + fine_curve(np.array(shares)[order], np.array(offsets)[order]))
+
+    params = {
+        "dco_f_hz": base,
+        "dco_coarse_rel": bank_shares(base, base, frequency["coarse_12"], 4),
+        "dco_medium_rel": bank_shares(base, base, frequency["medium_15"], 7),
+        "dco_prop_hz": frequency["prop"] - base,
+        "dco_push_hz_per_v": (frequency["push"] - base) / PUSH_STEP,
+        "dco_vdco_v": env["SIGNOFF_VDCO"],
+        "dco_drift_hz_per_k": (high - low) / (TEMP_HIGH - TEMP_LOW),
+        "dco_temp_c": env["SIGNOFF_TEMP"],
+    }
+    for point, offset in enumerate(fine):
+        params["dco_fine_hz_%d" % point] = offset
+    if params["dco_prop_hz"] <= 0:
+        raise FitError("prop = 1 did not raise the frequency (%.1f Hz)" % params["dco_prop_hz"])
+
+    where = "dco core and coil at vdco %.3f V, coarse 8 medium 8 unless named" % env["SIGNOFF_VDCO"]
+    sources = {"dco_f_hz": where + ", run base",
+               "dco_coarse_rel": where + ", runs base and coarse_12",
+               "dco_medium_rel": where + ", runs base and medium_15",
+               "dco_prop_hz": where + ", runs base and prop",
+               "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
+               "dco_drift_hz_per_k": where + ", runs at %g C and %g C" % (TEMP_LOW, TEMP_HIGH)}
+    for point in range(FINE_POINTS):
+        simulated = point == FINE_POINTS // 2 or point in FINE_RUNS
+        sources["dco_fine_hz_%d" % point] = (where + (", vfine %d/8 vdco" % point if simulated else
+                                             ", between the simulated fine points, polynomial"))
+    return params, sources
+
+
+# ----------------------------------------------------------------------------
+# DAC
+# ----------------------------------------------------------------------------
+def _dac_deck(env):
+    vdd = env["SIGNOFF_VDD"]
+    vdco = env["SIGNOFF_VDCO"]
+    lines = [
+        "model fit : 9-bit DAC transfer and output pole at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        "VVDCO vdco 0 %g ac 1" % vdco,
+        "VTANK vtank 0 %g" % vdco,
+        "VDRV vdrv 0 %g" % vdd,
+        "VCODE code 0 256",
+    ]
+    for bit in range(8, -1, -1):
+        lines.append("Bd%d b%d 0 V = %g * (floor(v(code) / %d) - 2 * floor(v(code) / %d))"
+                     % (bit, bit, vdd, 2 ** bit, 2 ** (bit + 1)))
+        lines.append("Xb%d d%d b%d vdrv 0 sg13g2_buf_1" % (bit, bit, bit))
+    lines += [
+        "XDUT vdco 0 %s vfine dac" % " ".join("d%d" % bit for bit in range(8, -1, -1)),
+        "* fine varactor of the DCO core as the load, tank at the coil's DC level",
+        "XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 dco_core",
+        ".control",
+        "dc VCODE 0 511 1",
+        "wrdata transfer.txt v(vfine)",
+        "destroy all",
+        "ac dec 50 10k 1g",
+        "wrdata pole.txt mag(v(vfine))",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _columns(path, least):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError("simulation output missing: %s" % path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError("%s: %s" % (path, error)) from None
+    if data.shape[0] < least or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise FitError("%s holds %d rows, %d expected" % (path, data.shape[0], least))
+    return data[:, 0], data[:, 1]
+
+
+def dac_tasks(env, folder):
+    return {"dac": lambda: spicerun.run(_dac_deck(env), Path(folder) / "dac", "dac")}
+
+
+def fit_dac(env, folder, report):
+    folder = Path(folder) / "dac"
+    codes, vfine = _columns(folder / "transfer.txt", DAC_CODES)
+    gain, offset = dac_line(codes, vfine / env["SIGNOFF_VDCO"])
+    frequencies, magnitudes = _columns(folder / "pole.txt", 100)
+    pole = pole_frequency(frequencies, magnitudes)
+    report("dac run: vfine %.4f V at code 0, %.4f V at 511, pole %.3f MHz at code 256"
+           % (vfine[0], vfine[-1], pole / 1e6))
+    source = "dac with the core's fine varactor as load, vdco %.3f V" % env["SIGNOFF_VDCO"]
+    return ({"dac_gain": gain, "dac_offset": offset, "dac_pole_hz": pole},
+            {"dac_gain": source + ", DC sweep", "dac_offset": source + ", DC sweep",
+             "dac_pole_hz": source + ", AC from VDCO at code 256"})
+
+
+# ----------------------------------------------------------------------------
+# BBPD
+# ----------------------------------------------------------------------------
+def _bbpd_deck(env, skews):
+    vdd = env["SIGNOFF_VDD"]
+    edge = 40e-12
+    start = 1e-9
+    points = ["0 %g" % vdd]
+    for cycle, skew in enumerate(skews):
+        centre = start + cycle * REF_PERIOD + skew
+        points += ["%.12g %g" % (centre - edge / 2, vdd), "%.12g 0" % (centre + edge / 2),
+                   "%.12g 0" % (centre + REF_PERIOD / 2 - edge / 2),
+                   "%.12g %g" % (centre + REF_PERIOD / 2 + edge / 2, vdd)]
+    stop = start + len(skews) * REF_PERIOD
+    return "\n".join([
+        "model fit : BBPD decision threshold at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        "Vdut vdd 0 %g" % vdd,
+        "Vdrv vdrv 0 %g" % vdd,
+        "* ref and fb enter through kit inverters, so the sources are inverted",
+        "Vref sref 0 PULSE(%g 0 %g %g %g %g %g)" % (vdd, start - edge / 2, edge, edge, REF_PERIOD / 2 - edge, REF_PERIOD),
+        "Xiref ref sref vdrv 0 sg13g2_inv_1",
+        "Vfb sfb 0 PWL(%s)" % " ".join(points),
+        "Xifb fb sfb vdrv 0 sg13g2_inv_1",
+        "Xdut vdd 0 ref fb early bbpd",
+        "* the logic's input flop",
+        "Xiclk clk sref vdrv 0 sg13g2_inv_1",
+        "Xload q clk early vdrv vdrv 0 sg13g2_dfrbpq_1",
+        "Cw_early early 0 10f",
+        ".options method=trap",
+        ".control",
+        "tran 1p %g 0 2p" % (stop + 0.5e-9),
+        "wrdata bbpd.txt v(ref) v(fb) v(early)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _bbpd_decisions(env, folder, name, skews):
+    folder = Path(folder) / name
+    spicerun.run(_bbpd_deck(env, skews), folder, name)
+    path = folder / "bbpd.txt"
+    if not path.is_file():
+        raise FitError("simulation output missing: %s" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 1000:
+        raise FitError("%s is garbled" % path)
+    time, ref, fb, early = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    half = env["SIGNOFF_VDD"] / 2
+    ref_edges = _rising(time, ref, half)
+    fb_edges = _rising(time, fb, half)
+    if ref_edges.size < len(skews) or fb_edges.size < len(skews):
+        raise FitError("%s: %d ref and %d fb edges for %d cycles" % (name, ref_edges.size, fb_edges.size, len(skews)))
+    measured, decisions = [], []
+    for cycle in range(len(skews)):
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[cycle]))]
+        measured.append(nearest - ref_edges[cycle])
+        sample = ref_edges[cycle] + REF_PERIOD - 50e-12
+        decisions.append(int(np.interp(sample, time, early) > half))
+    return np.array(measured), np.array(decisions)
+
+
+def _rising(time, value, level):
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def bbpd_tasks(env, folder):
+    # alternate low and high skews, so that no run of equal decisions leads up to the threshold
+    half = BBPD_CYCLES // 2
+    order = np.ravel(np.column_stack((np.arange(half), np.arange(BBPD_CYCLES - 1, half - 1, -1))))
+    return {"bbpd": lambda: _bbpd_decisions(env, folder, "bbpd", BBPD_SKEWS[order])}
+
+
+def fit_bbpd(env, result, report):
+    skews, decisions = result
+    threshold = decision_threshold(skews, decisions)
+    spacing = float(np.max(np.diff(np.sort(skews))))
+    report("bbpd run: threshold %.2f ps within +-%.2f ps, from %d skews at the pins of %.1f to %.1f ps"
+           % (threshold * 1e12, spacing / 2 * 1e12, len(skews), skews.min() * 1e12, skews.max() * 1e12))
+    return ({"bbpd_threshold_s": threshold},
+            {"bbpd_threshold_s": "bbpd with kit-inverter drivers and its flop load, skews read at its pins"})
+
+
+# ----------------------------------------------------------------------------
+# Regulator and bias start
+# ----------------------------------------------------------------------------
+def _ldo_deck(env, fast, stop):
+    vdd = env["SIGNOFF_VDD"]
+    trim = [(VTRIM_RESET >> bit) & 1 for bit in (2, 1, 0)]
+    return "\n".join([
+        "model fit : regulator and bias from enable at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        "Vdd vdd 0 %g" % vdd,
+        "Vdrv vdrv 0 %g" % vdd,
+        "Ven en_in 0 PWL(0 0 %g 0 %g %g)" % (LDO_EN_TIME, LDO_EN_TIME + 40e-12, vdd),
+        "Vfast fast_in 0 %g" % (vdd if fast else 0.0),
+        "Vboost boost_in 0 %g" % vdd,
+        *["Vtrim%d trim%d_in 0 %g" % (bit, bit, vdd * level) for bit, level in zip((2, 1, 0), trim)],
+        "Xbuf_en en en_in vdrv 0 sg13g2_buf_1",
+        "Xbuf_fast fast fast_in vdrv 0 sg13g2_buf_1",
+        "Xbuf_boost boost boost_in vdrv 0 sg13g2_buf_1",
+        *["Xbuf_trim%d vtrim%d trim%d_in vdrv 0 sg13g2_buf_1" % (bit, bit, bit) for bit in (2, 1, 0)],
+        "Xbias vdd vdco 0 en fast boost vtrim2 vtrim1 vtrim0 vref vb ibias bias",
+        "Xldo vdd vdco 0 vref en vgood ldo",
+        "* DCO core and DAC as a current sink beside their capacitance, as on the ldo bench",
+        "Bload vdco 0 I = %g * tanh(v(vdco) / 0.1)" % LDO_LOAD,
+        "Cload vdco 0 20p",
+        "Xibias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "Cvb_load vb 0 50f",
+        ".options method=trap",
+        ".control",
+        "tran 2n %g 0 5n" % stop,
+        "wrdata ldo.txt v(vdco) v(vgood)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _ldo_run(env, folder, fast, stop):
+    name = "ldo_fast" if fast else "ldo_slow"
+    folder = Path(folder) / name
+    spicerun.run(_ldo_deck(env, fast, stop), folder, name)
+    path = folder / "ldo.txt"
+    if not path.is_file():
+        raise FitError("simulation output missing: %s" % path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 4 or data.shape[0] < 100:
+        raise FitError("%s is garbled" % path)
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def ldo_tasks(env, folder):
+    return {"ldo fast": lambda: _ldo_run(env, folder, True, LDO_FAST_STOP),
+            "ldo slow": lambda: _ldo_run(env, folder, False, LDO_SLOW_STOP)}
+
+
+def fit_ldo(env, results, report):
+    time, vdco, vgood = results["ldo fast"]
+    slow_time, slow_vdco, _ = results["ldo slow"]
+    final = float(np.mean(vdco[time > LDO_FAST_STOP - 0.3e-6]))
+    good = np.nonzero(vgood > env["SIGNOFF_VDD"] / 2)[0]
+    if good.size == 0:
+        raise FitError("vgood never rose within %g us" % (LDO_FAST_STOP * 1e6))
+    vgood_share = float(vdco[good[0]]) / final
+    tau_fast = first_order_tau(time, vdco, LDO_EN_TIME, final)
+    if slow_vdco[-1] >= final * (1 - math.exp(-1)):
+        tau_slow = first_order_tau(slow_time, slow_vdco, LDO_EN_TIME, final)
+    else:
+        # not at 63 % by the run's end, so the time constant comes from the share reached
+        tau_slow = (slow_time[-1] - LDO_EN_TIME) / -math.log(1 - max(slow_vdco[-1], 1e-3) / final)
+    report("ldo runs: VDCO %.4f V, vgood at %.3f us (VDCO %.3f V), 63 %% at %.3f us with fast and %.3f us without"
+           % (final, (time[good[0]] - LDO_EN_TIME) * 1e6, vdco[good[0]], tau_fast * 1e6, tau_slow * 1e6))
+    source = "ldo and bias from enable, vtrim %d, 3.2 mA load" % VTRIM_RESET
+    return ({"ldo_vdco_v": final, "ldo_vgood_share": vgood_share, "ldo_tau_s": LDO_LOOP_TAU,
+             "vref_tau_fast_s": max(tau_fast - LDO_LOOP_TAU, LDO_LOOP_TAU),
+             "vref_tau_slow_s": max(tau_slow - LDO_LOOP_TAU, LDO_LOOP_TAU), "vtrim_mid": VTRIM_RESET},
+            {"ldo_vdco_v": source + ", fast high", "ldo_vgood_share": source + ", fast high",
+             "vref_tau_fast_s": source + ", fast high, 63 % rise",
+             "vref_tau_slow_s": source + ", fast low, share reached after %.0f us" % (LDO_SLOW_STOP * 1e6)})
+
+
+# ----------------------------------------------------------------------------
+# DCO noise, from the phase-noise estimator
+# ----------------------------------------------------------------------------
+def fit_noise(env, folder, report):
+    import pnoise
+    result = pnoise.estimate(env, Path(folder) / "pn")
+    f0 = result["f0_hz"]
+    white = result["white_fm"] / f0 ** 2
+    report("pn estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz, 1/f^3 corner %.3g Hz (%s)"
+           % (result["pn_1mhz_dbc"], f0 / 1e9, result["corner_hz"], result["view"]))
+    source = "phase-noise estimate (impulse sensitivity and .noise), an estimate, %s" % result["view"]
+    return ({"dco_white_c_s": white, "dco_flicker_corner_hz": max(result["corner_hz"], 0.0)},
+            {"dco_white_c_s": source, "dco_flicker_corner_hz": source})
+
+
+# ----------------------------------------------------------------------------
+# Every fit at the corner
+# ----------------------------------------------------------------------------
+def fit_corner(env=None, folder=None, report=print, noise=True, workers=WORKERS):
+    """Plant parameters from block simulations at signoff's corner.
+
+    ENV is spicerun.corner_env() when None and FOLDER its SIGNOFF_DIR/fit. The DAC,
+    BBPD, regulator and DCO simulations share WORKERS ngspice processes, and the
+    phase-noise estimate (NOISE true) runs after them with its own two. Returns
+    (params, sources): the values by plant parameter name and, for each, the
+    simulation it came from. Parameters left out keep the plant's built-in values.
+    """
+    env = env or spicerun.corner_env()
+    folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "fit")
+    tasks = {}
+    for make in (dac_tasks, bbpd_tasks, ldo_tasks, dco_tasks):
+        tasks.update(make(env, folder))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    params, sources = {}, {}
+    for values, origins in (fit_dac(env, folder, report), fit_bbpd(env, results["bbpd"], report),
+                            fit_ldo(env, results, report), fit_dco(env, results, report)):
+        params.update(values)
+        sources.update(origins)
+    if noise:
+        values, origins = fit_noise(env, folder, report)
+        params.update(values)
+        sources.update(origins)
+    return params, sources
+
+
+def write_corner_params(path, env=None, folder=None, noise=True):
+    """Fit at signoff's corner and write the plant's params file to PATH; returns the params."""
+    sys.path.insert(0, str(ROOT))
+    from model import plant
+    env = env or spicerun.corner_env()
+    params, _ = fit_corner(env, folder, report=lambda text: None, noise=noise)
+    plant.write_params(path, params, ["plant parameters fitted by model/fit.py at corner %s"
+                                      % env["SIGNOFF_CORNER"], "netlist %s" % env["SIGNOFF_NETLIST"]])
+    return params
