@@ -17,6 +17,7 @@ import spicerun  # noqa: E402
 # Estimator settings
 # ----------------------------------------------------------------------------
 OFFSET = 1e6                 # offset of the reported figure
+F_TARGET = 4.0e9             # carrier that the figure is referred to
 
 # Kicks
 KICKS = 20
@@ -510,6 +511,79 @@ def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=
 # ----------------------------------------------------------------------------
 # Estimate
 # ----------------------------------------------------------------------------
+def kicked_run(env, folder, setting, save):
+    """Start-up run, then the kicked run. Returns (waves, crossings, kick times, charges)."""
+    spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
+    waves = dco.read_raw(folder / "start" / "dco.raw")
+    times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
+    stop = times[-1] + SETTLE + WINDOW + 0.5e-9
+    spicerun.run(isf_deck(setting, env, save, times, charges, stop), folder / "isf", "isf")
+    waves = dco.read_raw(folder / "isf" / "dco.raw")
+    crossings = rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"])
+    return waves, crossings, times, charges
+
+
+def frozen_states(waves, crossings, first_kick, save):
+    """Node voltages at POINTS even phases of the last whole cycle before the first kick."""
+    ahead = crossings[crossings < first_kick - GUARD]
+    if len(ahead) < 2:
+        raise PhaseNoiseError("no whole cycle before the first kick")
+    start, period = ahead[-2], ahead[-1] - ahead[-2]
+    states = []
+    for point in range(POINTS):
+        instant = start + period * point / POINTS
+        states.append({node: float(np.interp(instant, waves["time"], waves["v(%s)" % node])) for node in save})
+    cycle = (waves["time"] >= start) & (waves["time"] <= start + period)
+    differential = waves["v(tp)"][cycle] - waves["v(tn)"][cycle]
+    return states, float(np.max(differential) - np.min(differential)) / 2
+
+
+def device_noise(env, folder, setting, states, core_lines, inner, f0):
+    """White density at F0 and flicker modulation of every device at every point."""
+    def run(point):
+        name = "noise%02d" % point
+        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, f0=f0)
+        spicerun.run(deck, folder / name, name)
+        return (device_densities(*read_ascii_raw(folder / name / "low.raw")),
+                device_densities(*read_ascii_raw(folder / name / "high.raw")))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise = list(pool.map(run, range(POINTS)))
+    devices = sorted(noise[0][1])
+    if any(sorted(low) != devices or sorted(high) != devices for low, high in noise):
+        raise PhaseNoiseError("the frozen points name different devices")
+    white, flicker = {}, {}
+    for device in devices:
+        white[device] = np.array([high[device][0] for _, high in noise])
+        low = [np.array([densities[device][index] for densities, _ in noise]) for index in range(2)]
+        flicker[device] = np.sqrt(flicker_coefficient(LOW_FREQUENCIES, low))
+    return white, flicker
+
+
+def flicker_signs(env, folder, setting, states, core_lines, inner, probes):
+    """Sign of each probe's flicker modulation at every point.
+
+    The sign is that of the low-frequency transfer into the tank times that of
+    the device's current, taken from the voltage across it.
+    """
+    def run(point):
+        name = "transfer%02d" % point
+        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, probes=probes)
+        found = transfers(spicerun.run(deck, folder / name, name))
+        missing = [probe[0] for probe in probes if probe[0] not in found]
+        if missing:
+            raise PhaseNoiseError("point %d: no transfer for %s" % (point, ", ".join(missing)))
+        return found
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(run, range(POINTS)))
+    signs = {}
+    for device, first, second in probes:
+        across = [states[point].get(first, 0.0) - states[point].get(second, 0.0) for point in range(POINTS)]
+        signs[device] = np.sign([found[point][device] for point in range(POINTS)]) * np.sign(across)
+    return signs
+
+
 def estimate(env=None, folder=None, setting=None):
     """Phase-noise estimate of the DCO core and coil at one corner.
 
@@ -522,117 +596,67 @@ def estimate(env=None, folder=None, setting=None):
     differential part of each device's current into the tank is counted. The
     result is an estimate from simulated sensitivities and device noise, never
     a measured phase noise. Returns a dict:
-      pn_1mhz_dbc   L(1 MHz) in dBc/Hz
-      by_source     {source: L(1 MHz) in dBc/Hz} for each noise-source group
-      white_fm      a in Hz, with L(f) = a/f^2 + b/f^3
-      flicker       b in Hz^2
-      corner_hz     1/f^3 corner b/a in Hz
-      f0_hz         oscillation frequency of the transient in Hz
-      amplitude_v   differential peak amplitude in V
-      isf_rms       rms of Gamma(x) = q_max dphi/dq
-      isf           Fourier coefficients of Gamma [c0, a1, b1, ...], x = 0 at
-                    the rising zero crossing of v(tp) - v(tn)
-      isf_fit_pct   rms residual of the kicks about the fit, % of isf_rms
-      linearity_pct deviation of the double kick from the single kick at the
-                    same phase, % of isf_rms
+      pn_1mhz_dbc       L(1 MHz) in dBc/Hz at the oscillation frequency f0
+      pn_1mhz_4ghz_dbc  the same referred to 4.0 GHz by 20 log10(4.0 GHz / f0)
+      by_source         {source: L(1 MHz) in dBc/Hz at f0} for each source group
+      by_device         {instance: L(1 MHz) in dBc/Hz at f0}
+      white_fm          a in Hz, with L(f) = a/f^2 + b/f^3 at f0
+      flicker           b in Hz^2
+      corner_hz         1/f^3 corner b/a in Hz
+      f0_hz             oscillation frequency of the kicked run in Hz
+      amplitude_v       differential peak amplitude in V
+      isf_rms           rms of Gamma(x) = q_max dphi/dq
+      isf               Fourier coefficients of Gamma [c0, a1, b1, ...], x = 0
+                        at the rising zero crossing of v(tp) - v(tn)
+      isf_fit_pct       rms residual of the kicks about the fit, % of isf_rms
+      linearity_pct     deviation of the double kick from the single kick at
+                        the same phase, % of isf_rms
       corner, netlist, view ("schematic" or "extracted"), setting
     """
     env = env or spicerun.corner_env()
     folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "pn")
     setting = setting or dco.Setting(coarse=8, medium=8)
-    netlist_text = Path(env["SIGNOFF_NETLIST"]).read_text()
-    ports, body = dco.subckt_lines(netlist_text, "dco_core")
+    ports, body = dco.subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
     core_lines, inner, probes = flat_core(ports, body)
     save = sorted((set(BENCH_PORTS) - {"0"}) | set(inner))
 
-    # Start-up run, then the kicked run
-    spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
-    waves = dco.read_raw(folder / "start" / "dco.raw")
-    times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
-    stop = times[-1] + SETTLE + WINDOW + 0.5e-9
-    spicerun.run(isf_deck(setting, env, save, times, charges, stop), folder / "isf", "isf")
-    waves = dco.read_raw(folder / "isf" / "dco.raw")
-    time = waves["time"]
-    differential = waves["v(tp)"] - waves["v(tn)"]
-    crossings = rising_crossings(time, differential)
+    # Impulse sensitivity
+    waves, crossings, times, charges = kicked_run(env, folder, setting, save)
     phases, sensitivities, periods = isf_from_kicks(crossings, times[:-1], charges[:-1])
     _, check_step, _ = kick_response(crossings, times[-1])
     f0 = 1.0 / float(np.median(periods))
-
-    # Frozen cycle, the last whole one before the first kick
-    ahead = crossings[crossings < times[0] - GUARD]
-    if len(ahead) < 2:
-        raise PhaseNoiseError("no whole cycle before the first kick")
-    start, period = ahead[-2], ahead[-1] - ahead[-2]
-    cycle = (time >= start) & (time <= start + period)
-    amplitude = float(np.max(differential[cycle]) - np.min(differential[cycle])) / 2
-    charge_max = amplitude / ((2 * math.pi * f0) ** 2 * coil_inductance(env["SIGNOFF_HEADER"]))
-
-    # ISF fit and linearity
     smoothed = fourier_fit(phases, sensitivities)
-    fitted = fourier_value(smoothed, phases)
     coefficients = deconvolve(smoothed, 2 * math.pi * f0 * KICK_WIDTH)
     rms = math.sqrt(coefficients[0] ** 2 + 0.5 * float(np.sum(coefficients[1:] ** 2)))
-    fit_pct = 100 * float(np.sqrt(np.mean((sensitivities - fitted) ** 2))) / rms
+    fit_pct = 100 * float(np.sqrt(np.mean((sensitivities - fourier_value(smoothed, phases)) ** 2))) / rms
     linearity_pct = 100 * abs(check_step / charges[-1] - sensitivities[0]) / rms
     if linearity_pct > LINEARITY_LIMIT:
-        raise PhaseNoiseError("double kick departs %.1f %% of the ISF's rms from the fit, "
+        raise PhaseNoiseError("the double kick departs %.1f %% of the ISF's rms from the single one, "
                               "so the kicks are not small" % linearity_pct)
 
-    # Frozen bias points, the noise of every device
-    point_phases = 2 * math.pi * np.arange(POINTS) / POINTS
-    states = []
-    for point in range(POINTS):
-        instant = start + period * point / POINTS
-        states.append({node: float(np.interp(instant, time, waves["v(%s)" % node])) for node in save})
+    # Device noise at the frozen points
+    states, amplitude = frozen_states(waves, crossings, times[0], save)
+    white, flicker = device_noise(env, folder, setting, states, core_lines, inner, f0)
+    sensitivity = fourier_value(coefficients, 2 * math.pi * np.arange(POINTS) / POINTS)
 
-    def run_noise(point):
-        name = "noise%02d" % point
-        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, f0=f0)
-        spicerun.run(deck, folder / name, name)
-        return (device_densities(*read_ascii_raw(folder / name / "low.raw")),
-                device_densities(*read_ascii_raw(folder / name / "high.raw")))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        noise = list(pool.map(run_noise, range(POINTS)))
-    devices = sorted(noise[0][1])
-    sensitivity = fourier_value(coefficients, point_phases)
-    white, flicker = {}, {}
-    for device in devices:
-        if any(sorted(result[0]) != devices or sorted(result[1]) != devices for result in noise):
-            raise PhaseNoiseError("the frozen points name different devices")
-        white[device] = np.array([result[1][device][0] for result in noise])
-        low = [np.array([result[0][device][index] for result in noise]) for index in range(2)]
-        flicker[device] = np.sqrt(flicker_coefficient(LOW_FREQUENCIES, low))
-
-    # Signs of the flicker modulation, for the devices that can matter. The
-    # others keep the unsigned modulation, which can only overstate them.
-    bounds = {device: float(np.mean(np.abs(sensitivity) * flicker[device])) ** 2 for device in devices}
+    # Flicker signs, for the devices that can matter. The others keep the
+    # unsigned modulation, which can only overstate them.
+    bounds = {device: float(np.mean(np.abs(sensitivity) * modulation)) ** 2 for device, modulation in flicker.items()}
     chosen = [probe for probe in probes if bounds.get(probe[0], 0.0) >= PROBE_SHARE * sum(bounds.values())]
+    for device, signs in flicker_signs(env, folder, setting, states, core_lines, inner, chosen).items():
+        flicker[device] = signs * flicker[device]
 
-    def run_transfer(point):
-        name = "transfer%02d" % point
-        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, probes=chosen)
-        found = transfers(spicerun.run(deck, folder / name, name))
-        missing = [probe[0] for probe in chosen if probe[0] not in found]
-        if missing:
-            raise PhaseNoiseError("point %d: no transfer for %s" % (point, ", ".join(missing)))
-        return found
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        signed = list(pool.map(run_transfer, range(POINTS)))
-    for device, first, second in chosen:
-        signs = [np.sign(signed[point][device]) * np.sign(states[point].get(first, 0.0) - states[point].get(second, 0.0))
-                 for point in range(POINTS)]
-        flicker[device] = np.array(signs) * flicker[device]
-
+    # Combination
     per_device = combine(sensitivity, white, flicker)
-    groups = by_source(per_device)
     white_fm = sum(value[0] for value in per_device.values())
     flicker_fm = sum(value[1] for value in per_device.values())
+    level = level_dbc(white_fm, flicker_fm)
+    charge_max = amplitude / ((2 * math.pi * f0) ** 2 * coil_inductance(env["SIGNOFF_HEADER"]))
     return {
-        "pn_1mhz_dbc": level_dbc(white_fm, flicker_fm),
-        "by_source": {name: level_dbc(*value) for name, value in groups.items() if sum(value) > 0},
+        "pn_1mhz_dbc": level,
+        "pn_1mhz_4ghz_dbc": level + 20 * math.log10(F_TARGET / f0),
+        "by_source": {name: level_dbc(*value) for name, value in by_source(per_device).items() if sum(value) > 0},
+        "by_device": {device: level_dbc(*value) for device, value in per_device.items() if sum(value) > 0},
         "white_fm": white_fm,
         "flicker": flicker_fm,
         "corner_hz": flicker_fm / white_fm,
@@ -642,7 +666,6 @@ def estimate(env=None, folder=None, setting=None):
         "isf": [float(value) * charge_max for value in coefficients],
         "isf_fit_pct": fit_pct,
         "linearity_pct": linearity_pct,
-        "by_device": {device: level_dbc(*value) for device, value in per_device.items() if sum(value) > 0},
         "corner": env["SIGNOFF_CORNER"],
         "netlist": env["SIGNOFF_NETLIST"],
         "view": "schematic" if is_schematic(body) else "extracted",
@@ -655,12 +678,14 @@ def estimate(env=None, folder=None, setting=None):
 # ----------------------------------------------------------------------------
 def main():
     result = estimate()
+    setting = result["setting"]
     print("pn bench at corner %s, netlist %s (%s), coarse %d, medium %d, vfine %s"
-          % (result["corner"], result["netlist"], result["view"], result["setting"].coarse,
-             result["setting"].medium, "mid-scale" if result["setting"].vfine is None else result["setting"].vfine))
-    print("estimate from the impulse sensitivity of %d kicks and .noise at %d frozen bias points"
-          % (KICKS, POINTS))
-    print("pn_1mhz_dbc = %.2f" % result["pn_1mhz_dbc"])
+          % (result["corner"], result["netlist"], result["view"], setting.coarse, setting.medium,
+             "mid-scale" if setting.vfine is None else "%g V" % setting.vfine))
+    print("estimate from the impulse sensitivity of %d charge kicks and .noise at %d frozen bias points, "
+          "referred to 4.0 GHz from %.4f GHz" % (KICKS + 1, POINTS, result["f0_hz"] / 1e9))
+    print("pn_1mhz_dbc = %.2f" % result["pn_1mhz_4ghz_dbc"])
+    print("pn_f0_1mhz_dbc = %.2f" % result["pn_1mhz_dbc"])
     print("white_fm_hz = %.4g" % result["white_fm"])
     print("flicker_hz2 = %.4g" % result["flicker"])
     print("flicker_corner_khz = %.2f" % (result["corner_hz"] / 1e3))
@@ -669,10 +694,11 @@ def main():
     print("isf_rms = %.3f" % result["isf_rms"])
     print("isf_fit_pct = %.2f" % result["isf_fit_pct"])
     print("linearity_pct = %.2f" % result["linearity_pct"])
+    print("largest source: %s" % largest_source(result["by_source"]))
     for name, level in sorted(result["by_source"].items(), key=lambda item: -item[1]):
-        print("source %-20s %8.2f dBc/Hz at 1 MHz" % (name, level))
+        print("source %-20s %8.2f dBc/Hz at 1 MHz from f0" % (name, level))
     for name, level in sorted(result["by_device"].items(), key=lambda item: -item[1])[:12]:
-        print("device %-20s %8.2f dBc/Hz at 1 MHz" % (name, level))
+        print("device %-20s %8.2f dBc/Hz at 1 MHz from f0" % (name, level))
 
 
 if __name__ == "__main__":
