@@ -48,11 +48,12 @@ cosim:
 	bash rtl/build_cosim.sh build/cosim
 
 lint:
-	verilator --lint-only -Wall --top-module bc_top rtl/bc_filter.sv rtl/bc_dsm.sv rtl/bc_top.sv
+	verilator --lint-only -Wall --top-module bc_top -f rtl/bc_files.f
+	verilator --lint-only -Wall --top-module bc_cosim -f rtl/bc_files.f rtl/bc_cosim.sv
 
 synth:
 	mkdir -p build/synth
-	yosys -q -l build/synth/yosys.log -p "read_slang rtl/bc_filter.sv rtl/bc_dsm.sv rtl/bc_top.sv; synth -top bc_top; stat"
+	yosys -q -l build/synth/yosys.log -p "read_slang $$(tr '\n' ' ' < rtl/bc_files.f); synth -top bc_top; stat"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,105 +1,208 @@
 // ============================================================================
-// bc_filter.sv : geared proportional-integral loop filter
+// bc_filter.sv : geared proportional-integral filter with settle test
 // ============================================================================
 
 module bc_filter (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        early,
+
+  // control
+  input  logic        run,
+  input  logic        load,
+  input  logic [24:0] load_value,
   input  logic        hold,
   input  logic [2:0]  gear,
+  input  logic        early,
+
+  // gains
   input  logic [1:0]  ptrim,
-  input  logic [19:0] integral_preset,
-  input  logic [5:0]  kp_acq,
-  input  logic [11:0] ki_acq,
-  input  logic [11:0] ki_track,
-  output logic [7:0]  integral_code,
-  output logic [11:0] fraction_next,
-  output logic [7:0]  code_next,
-  output logic        prop
+  input  logic [9:0]  acquisition_step,
+  input  logic [2:0]  acquisition_ratio,
+  input  logic [7:0]  tracking_step,
+  input  logic [15:0] dac_gain,
+  input  logic [3:0]  settle_band,
+
+  output logic [16:0] level,
+  output logic [20:0] dac_value,
+  output logic        prop,
+  output logic        settled
 );
 
-  localparam logic [2:0]  GEAR_TRACK   = 3'd4;
-  localparam logic [19:0] INTEGRAL_MAX = 20'hfffff;
+  localparam logic [2:0]  GEAR_TRACK       = 3'd4;
+  localparam logic [24:0] INTEGRAL_MAX     = 25'h1ffffff;
+  localparam logic [24:0] PROPORTIONAL_MIN = 25'd16;
+  localparam int unsigned SETTLE_WINDOW    = 16;
+  localparam int unsigned SETTLE_PASSES    = 3;
 
-  logic [19:0] integral;
-  logic [19:0] integral_next;
+  logic [24:0] integral;
   logic        tracking;
-  logic [5:0]  kp_gear;
-  logic [11:0] ki_gear;
-  logic [12:0] ki_trim;
-  logic [12:0] step;
-  logic [21:0] sum;
-  logic [9:0]  code_sum;
+  logic        moving;
+  logic [2:0]  ptrim_factor;
+  logic [25:0] acquisition_product;
+  logic [24:0] acquisition_proportional;
+  logic [26:0] tracking_product;
+  logic [24:0] tracking_integral;
+  logic [24:0] gear_proportional;
+  logic [24:0] gear_integral;
+  logic [24:0] proportional_step;
+  logic [24:0] integral_step;
+  logic [26:0] integral_sum;
+  logic [24:0] integral_next;
+  logic [26:0] value_sum;
+  logic [24:0] value_next;
 
-  assign tracking = gear >= GEAR_TRACK;
+  assign tracking = gear == GEAR_TRACK;
+  assign moving   = run && !hold;
 
-  // gains of the gear
-  always_comb begin
-    kp_gear = kp_acq >> {gear[1:0], 1'b0};
-    ki_gear = ki_acq >> {gear[1:0], 1'b0};
-    step    = tracking ? ki_trim : {1'b0, ki_gear};
+  // ---------------------------------------------------------------------------
+  // Gains from the DAC gain
+  // ---------------------------------------------------------------------------
+  // acquisition_step is in 2^-8 MHz and dac_gain in 2^-8 codes per MHz, so
+  // their product is already in 2^-16 codes. tracking_step is in 2^-20 MHz
+  // and ptrim scales it by (ptrim + 1) / 2.
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      acquisition_proportional <= '0;
+      tracking_integral        <= 25'd1;
+    end else begin
+      acquisition_proportional <= acquisition_product[25] ? INTEGRAL_MAX
+                                                          : acquisition_product[24:0];
+      tracking_integral        <= tracking_product < 27'h2000 ? 25'd1
+                                                              : 25'(tracking_product >> 13);
+    end
   end
 
-  // tracking step scaled by 0.5, 1, 1.5 or 2
+  assign acquisition_product = acquisition_step * dac_gain;
+  assign ptrim_factor        = {1'b0, ptrim} + 3'd1;
+  assign tracking_product    = tracking_step * ptrim_factor * dac_gain;
+
+  // Every gear below tracking keeps a proportional term of at least one
+  // fraction LSB ahead of the modulator, and an integral step of at least one.
   always_comb begin
-    case (ptrim)
-      2'd0:    ki_trim = {2'b00, ki_track[11:1]};
-      2'd1:    ki_trim = {1'b0, ki_track};
-      2'd2:    ki_trim = {1'b0, ki_track} + {2'b00, ki_track[11:1]};
-      default: ki_trim = {ki_track, 1'b0};
-    endcase
+    gear_proportional = acquisition_proportional >> {gear[1:0], 1'b0};
+    if (gear_proportional < PROPORTIONAL_MIN)
+      gear_proportional = PROPORTIONAL_MIN;
+    gear_integral = gear_proportional >> acquisition_ratio;
+    if (gear_integral == '0)
+      gear_integral = 25'd1;
+
+    if (tracking) begin
+      proportional_step = '0;
+      integral_step     = tracking_integral;
+    end else begin
+      proportional_step = gear_proportional;
+      integral_step     = gear_integral;
+    end
   end
 
-  // integral step, early lowers the frequency
+  // ---------------------------------------------------------------------------
+  // Integral, early lowers the frequency
+  // ---------------------------------------------------------------------------
   always_comb begin
     if (early)
-      sum = {2'b00, integral} - {9'd0, step};
+      integral_sum = {2'b00, integral} - {2'b00, integral_step};
     else
-      sum = {2'b00, integral} + {9'd0, step};
+      integral_sum = {2'b00, integral} + {2'b00, integral_step};
 
-    if (hold)
+    if (!moving)
       integral_next = integral;
-    else if (sum[21])
+    else if (integral_sum[26])
       integral_next = '0;
-    else if (sum[20])
+    else if (integral_sum[25])
       integral_next = INTEGRAL_MAX;
     else
-      integral_next = sum[19:0];
+      integral_next = integral_sum[24:0];
   end
 
-  // proportional term through the DAC code
+  // proportional term in the fraction bits, ahead of the modulator
   always_comb begin
-    code_sum = {2'b00, integral_next[19:12]};
-    if (!tracking && !hold) begin
+    value_sum = {2'b00, integral_next};
+    if (moving && !tracking) begin
       if (early)
-        code_sum = code_sum - {4'd0, kp_gear};
+        value_sum = value_sum - {2'b00, proportional_step};
       else
-        code_sum = code_sum + {4'd0, kp_gear};
+        value_sum = value_sum + {2'b00, proportional_step};
     end
 
-    if (code_sum[9])
-      code_next = 8'd0;
-    else if (code_sum[8])
-      code_next = 8'd255;
+    if (value_sum[26])
+      value_next = '0;
+    else if (value_sum[25])
+      value_next = INTEGRAL_MAX;
     else
-      code_next = code_sum[7:0];
+      value_next = value_sum[24:0];
   end
+
+  assign dac_value = 21'(value_next >> 4);
+  assign level     = integral[24:8];
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
-      integral <= integral_preset;
+      integral <= load_value;
+      prop     <= 1'b0;
+    end else if (load) begin
+      integral <= load_value;
       prop     <= 1'b0;
     end else begin
       integral <= integral_next;
       if (!tracking)
         prop <= 1'b0;
-      else if (!hold)
+      else if (moving)
         prop <= !early;
     end
   end
 
-  assign integral_code = integral[19:12];
-  assign fraction_next = integral_next[11:0];
+  // ---------------------------------------------------------------------------
+  // Settle test
+  // ---------------------------------------------------------------------------
+  // A window passes when the decisions changed sign at least twice and their
+  // sum stayed within the band, which bounds the integral's movement.
+  logic [2:0]        gear_last;
+  logic [3:0]        window_cycle;
+  logic [4:0]        sign_changes;
+  logic [4:0]        sign_changes_next;
+  logic signed [5:0] decision_sum;
+  logic signed [5:0] decision_sum_next;
+  logic [5:0]        sum_magnitude;
+  logic [1:0]        passes;
+  logic              early_last;
+  logic              window_pass;
+
+  always_comb begin
+    decision_sum_next = decision_sum + (early ? -6'sd1 : 6'sd1);
+    sign_changes_next = sign_changes;
+    if (early != early_last && window_cycle != 4'd0)
+      sign_changes_next = sign_changes + 5'd1;
+    sum_magnitude = decision_sum_next < 0 ? 6'(-decision_sum_next) : 6'(decision_sum_next);
+    window_pass   = sign_changes_next >= 5'd2 && sum_magnitude <= {2'b00, settle_band};
+  end
+
+  always_ff @(posedge clk) begin
+    settled <= 1'b0;
+    if (!rst_n || !moving || gear != gear_last) begin
+      gear_last    <= gear;
+      window_cycle <= '0;
+      sign_changes <= '0;
+      decision_sum <= '0;
+      passes       <= '0;
+      early_last   <= early;
+    end else begin
+      early_last   <= early;
+      window_cycle <= window_cycle + 4'd1;
+      sign_changes <= sign_changes_next;
+      decision_sum <= decision_sum_next;
+
+      if (window_cycle == 4'(SETTLE_WINDOW - 1)) begin
+        sign_changes <= '0;
+        decision_sum <= '0;
+        passes       <= '0;
+        if (window_pass) begin
+          if (passes == 2'(SETTLE_PASSES - 1))
+            settled <= 1'b1;
+          else
+            passes <= passes + 2'd1;
+        end
+      end
+    end
+  end
 
 endmodule

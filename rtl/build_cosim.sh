@@ -2,7 +2,7 @@
 # ============================================================================
 # build_cosim.sh : build the d_cosim library of the loop logic
 # ============================================================================
-# Usage: rtl/build_cosim.sh OUTDIR [verilator options, e.g. -GINTEGRAL_PRESET=454656]
+# Usage: rtl/build_cosim.sh OUTDIR
 set -euo pipefail
 
 fail() {
@@ -10,11 +10,11 @@ fail() {
   exit 1
 }
 
-[ $# -ge 1 ] || fail "usage: $0 OUTDIR [verilator options]"
+[ $# -eq 1 ] || fail "usage: $0 OUTDIR"
 outdir=$1
-shift
 
 rtl=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+root=$(dirname "$rtl")
 vlnggen=${VLNGGEN:-/usr/local/share/ngspice/scripts/vlnggen}
 
 command -v ngspice >/dev/null || fail "ngspice not found"
@@ -32,11 +32,18 @@ rm -f "$outdir"/inputs.h "$outdir"/outputs.h "$outdir"/inouts.h
 # wrapper enters through a link of that name. Verilator still reads it as
 # SystemVerilog.
 ln -s "$rtl/bc_cosim.sv" "$outdir/bc_cosim.v"
-sources=("$rtl/bc_filter.sv" "$rtl/bc_dsm.sv" "$rtl/bc_top.sv" "bc_cosim.v")
+sources=()
+while read -r source; do
+  [ -n "$source" ] || continue
+  [ -f "$root/$source" ] || fail "$source listed in rtl/bc_files.f not found"
+  sources+=("$root/$source")
+done < "$rtl/bc_files.f"
+[ ${#sources[@]} -gt 0 ] || fail "rtl/bc_files.f lists no sources"
+sources+=("bc_cosim.v")
 
 # vlnggen exits with status 0 even when Verilator fails, so the log is checked
 log="$outdir/build.log"
-(cd "$outdir" && ngspice "$vlnggen" -- --top-module bc_cosim -Wall "$@" "${sources[@]}") \
+(cd "$outdir" && ngspice "$vlnggen" -- --top-module bc_cosim -Wall "${sources[@]}") \
   >"$log" 2>&1 || { cat "$log" >&2; fail "vlnggen failed"; }
 
 if grep -qE '%Error|%Warning|error:|Error [0-9]' "$log"; then

@@ -1,0 +1,661 @@
+// ============================================================================
+// bc_rtl_tb.sv : self-checking cases of the logic around the plant
+// ============================================================================
+`timescale 1ps / 1fs
+
+module bc_rtl_tb;
+
+  import bc_plant_pkg::*;
+
+  // Register map
+  localparam logic [2:0] ADDR_CONTROL  = 3'd0;
+  localparam logic [2:0] ADDR_PRESET   = 3'd1;
+  localparam logic [2:0] ADDR_INTEGRAL = 3'd2;
+  localparam logic [2:0] ADDR_GAIN     = 3'd3;
+  localparam logic [2:0] ADDR_TRACK    = 3'd4;
+  localparam logic [2:0] ADDR_DAC_GAIN = 3'd5;
+  localparam logic [2:0] ADDR_LOCK     = 3'd6;
+  localparam logic [2:0] ADDR_STATUS   = 3'd7;
+
+  localparam logic [15:0] CONTROL_START      = 16'h0001;
+  localparam logic [15:0] CONTROL_STOP       = 16'h0002;
+  localparam logic [15:0] CONTROL_PRESET     = 16'h0004;
+  localparam logic [15:0] CONTROL_HOLD       = 16'h0008;
+  localparam logic [15:0] CONTROL_GEAR_FIXED = 16'h0010;
+  localparam logic [15:0] CONTROL_DEFAULTS   = 16'h1100;
+
+  localparam logic [2:0] GEAR_TRACK = 3'd4;
+  localparam logic [2:0] GEAR_NONE  = 3'd7;
+  localparam real        TARGET_HZ  = 4.0e9;
+
+  // --------------------------------------------------------------------------
+  // Logic and plant
+  // --------------------------------------------------------------------------
+  logic        ref_clk, early, fb, fb_logic, vgood;
+  logic [3:0]  q;
+  logic        rst_n;
+  logic [2:0]  addr;
+  logic [15:0] wdata;
+  logic        we;
+  logic [15:0] rdata;
+  logic [3:0]  coarse, medium_bank;
+  logic        prop;
+  logic [1:0]  ptrim;
+  logic [8:0]  dac;
+  logic [2:0]  vtrim;
+  logic        en, fast, boost, div_gate, div_rst;
+  logic        lock;
+  logic [2:0]  gear;
+  real         phase_error_s, freq_error_hz;
+
+  bc_top dut (
+    .ref_clk  (ref_clk),
+    .rst_n    (rst_n),
+    .early    (early),
+    .fb       (fb_logic),
+    .q        (q),
+    .vgood    (vgood),
+    .addr     (addr),
+    .wdata    (wdata),
+    .we       (we),
+    .rdata    (rdata),
+    .coarse   (coarse),
+    .\medium  (medium_bank),
+    .prop     (prop),
+    .ptrim    (ptrim),
+    .dac      (dac),
+    .vtrim    (vtrim),
+    .en       (en),
+    .fast     (fast),
+    .boost    (boost),
+    .div_gate (div_gate),
+    .div_rst  (div_rst),
+    .lock     (lock),
+    .gear     (gear)
+  );
+
+  bc_plant plant (
+    .ref_clk       (ref_clk),
+    .early         (early),
+    .fb            (fb),
+    .vgood         (vgood),
+    .q             (q),
+    .coarse        (coarse),
+    .\medium       (medium_bank),
+    .prop          (prop),
+    .ptrim         (ptrim),
+    .dac           (dac),
+    .vtrim         (vtrim),
+    .en            (en),
+    .fast          (fast),
+    .boost         (boost),
+    .div_gate      (div_gate),
+    .div_rst       (div_rst),
+    .phase_error_s (phase_error_s),
+    .freq_error_hz (freq_error_hz)
+  );
+
+  // --------------------------------------------------------------------------
+  // fb into the logic
+  // --------------------------------------------------------------------------
+  // With skew_fb set, every fb edge reaches the logic moved from the
+  // detector's decision point onto ref's edge and then by up to skew_ps
+  // either way, while the plant's own detector still sees the true edge.
+  logic   skew_fb;
+  real    skew_ps;
+  real    last_ref_ps;
+  longint fb_after_ref, fb_before_ref;
+
+  initial begin
+    skew_fb       = 1'b0;
+    skew_ps       = 0.0;
+    last_ref_ps   = 0.0;
+    fb_after_ref  = 0;
+    fb_before_ref = 0;
+  end
+
+  always @(posedge ref_clk) last_ref_ps = $realtime;
+
+  always @(fb) begin
+    if (!skew_fb) begin
+      fb_logic = fb;
+    end else begin
+      fork
+        begin
+          automatic logic level    = fb;
+          automatic real  delay_ps = -plant.params.bbpd_threshold_s * 1.0e12
+                                   + skew_ps * (real'($urandom_range(2000, 0)) / 1000.0 - 1.0);
+          #(delay_ps);
+          fb_logic = level;
+        end
+      join_none
+    end
+  end
+
+  always @(posedge fb_logic) begin
+    if (skew_fb && dut.lockdet.active) begin
+      if ($realtime - last_ref_ps < 4000.0) fb_after_ref++;
+      else fb_before_ref++;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Checks
+  // --------------------------------------------------------------------------
+  string case_name;
+  int    failures;
+  int    checks;
+
+  function automatic void check(bit condition, string what);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("FAIL %s at cycle %0d: %s", case_name, plant.cycle, what);
+    end
+  endfunction
+
+  function automatic void note(string what);
+    $display("%s: %s", case_name, what);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Bus, driven on ref's falling edge
+  // --------------------------------------------------------------------------
+  task automatic write(input logic [2:0] address, input logic [15:0] data);
+    @(negedge ref_clk);
+    addr  <= address;
+    wdata <= data;
+    we    <= 1'b1;
+    @(negedge ref_clk);
+    addr  <= ADDR_STATUS;
+    wdata <= 16'd0;
+    we    <= 1'b0;
+  endtask
+
+  task automatic read(input logic [2:0] address, output logic [15:0] data);
+    @(negedge ref_clk);
+    addr <= address;
+    we   <= 1'b0;
+    #(1.0);
+    data = rdata;
+    addr <= ADDR_STATUS;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  // waits for lock; the cycle of lock, or -1 after limit cycles
+  task automatic wait_lock(input int limit, output longint lock_cycle);
+    lock_cycle = -1;
+    for (int cycle = 0; cycle < limit; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (lock) begin
+        lock_cycle = plant.cycle;
+        return;
+      end
+    end
+  endtask
+
+  task automatic reset_logic();
+    rst_n = 1'b0;
+    cycles(4);
+    @(negedge ref_clk);
+    rst_n = 1'b1;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Monitors in every case
+  // --------------------------------------------------------------------------
+  logic       lock_last;
+  logic [3:0] coarse_last, medium_last;
+  logic       lock_ever;
+  longint     lock_losses;
+  longint     window_count_errors;
+
+  initial begin
+    lock_last           = 1'b0;
+    lock_ever           = 1'b0;
+    lock_losses         = 0;
+    window_count_errors = 0;
+  end
+
+  always @(posedge ref_clk) begin
+    #(0.01);
+    if (rst_n) begin
+      // no bank switch in lock (S1)
+      if (lock && lock_last && (coarse != coarse_last || medium_bank != medium_last))
+        check(1'b0, "a bank switched while locked");
+
+      // every gear below tracking keeps a proportional term (T1)
+      if (dut.filter.run && gear < GEAR_TRACK)
+        check(dut.filter.proportional_step >= 25'd16,
+              $sformatf("gear %0d proportional step %0d below one fraction LSB",
+                        gear, dut.filter.proportional_step));
+
+      if (lock) lock_ever = 1'b1;
+      if (lock_last && !lock) lock_losses++;
+      lock_last   = lock;
+      coarse_last = coarse;
+      medium_last = medium_bank;
+    end
+  end
+
+  // per-cycle trace, with +trace
+  logic trace;
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge ref_clk) begin
+    #(0.02);
+    if (trace && rst_n)
+      $display("trace %0d phase %0d gear %0d lock %0d coarse %0d medium %0d dac %0d level %0d early %0d prop %0d fb-ref %.2f ps df %.1f kHz",
+               plant.cycle, dut.phase, gear, lock, coarse, medium_bank, dac, dut.level, early, prop,
+               phase_error_s * 1.0e12, freq_error_hz / 1.0e3);
+  end
+
+  // Windows of the lock detector in tracking (S2), read a nanosecond after
+  // ref's falling edge, once the capture has settled
+  always @(negedge ref_clk) begin
+    #(1000.0);
+    if (rst_n && dut.lockdet.active && dut.lockdet.window_end && !dut.lockdet.count_exact) begin
+      window_count_errors++;
+      if (trace) $display("count error at cycle %0d: %0d wraps in the window", plant.cycle,
+                          8'(dut.lockdet.wraps - dut.lockdet.window_wraps));
+    end
+  end
+
+  // The first medium count can be forced, to model a count that reads high.
+  logic        force_count;
+  logic [11:0] forced_count;
+  initial force_count = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (force_count && dut.search.job == 4'd2 && dut.search.bit_index == 2'd3
+        && dut.search.count_state == 3'd4) begin
+      force dut.search.count = forced_count;
+      @(negedge ref_clk);
+      release dut.search.count;
+      force_count = 1'b0;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Plant helpers
+  // --------------------------------------------------------------------------
+  // DCO frequency at a code with the DAC and the regulator settled, from the
+  // plant's own curve
+  function automatic real plant_frequency(logic [3:0] coarse_code, logic [3:0] medium_code, int dac_code);
+    real share, vdco;
+    share = plant.params.dac_offset + plant.params.dac_gain * real'(dac_code) / 512.0;
+    vdco  = plant.params.ldo_vdco_v
+          * (1.0 + plant.params.vtrim_step * (real'(dut.vtrim) - plant.params.vtrim_mid));
+    return dco_frequency(plant.params, coarse_code, medium_code, share, vdco)
+         + plant.params.fshift_hz;
+  endfunction
+
+  // mean frequency error over a number of cycles, from the plant's windows
+  task automatic mean_frequency_error(input int count, output real mean_hz, output real worst_phase_s);
+    real sum = 0.0;
+    worst_phase_s = 0.0;
+    for (int cycle = 0; cycle < count; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      sum += freq_error_hz;
+      if (phase_error_s * phase_error_s > worst_phase_s * worst_phase_s) worst_phase_s = phase_error_s;
+    end
+    mean_hz = sum / count;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Cases
+  // --------------------------------------------------------------------------
+  // Cold start to lock, then lock held with the banks still
+  task automatic case_cold_start();
+    longint     lock_cycle;
+    real        mean_hz, worst_phase_s;
+    logic [15:0] status;
+    logic [2:0] gear_seen;
+    logic [3:0] coarse_locked, medium_locked;
+
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+
+    // gears in order
+    gear_seen = GEAR_NONE;
+    lock_cycle = -1;
+    for (int cycle = 0; cycle < 8000 && lock_cycle < 0; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (gear != gear_seen && gear != GEAR_NONE) begin
+        check(gear_seen == GEAR_NONE ? gear == 3'd0 : gear == gear_seen + 3'd1,
+              $sformatf("gear %0d followed gear %0d", gear, gear_seen));
+        note($sformatf("gear %0d at cycle %0d, frequency error %.1f kHz", gear, plant.cycle,
+                       freq_error_hz / 1.0e3));
+        gear_seen = gear;
+      end
+      if (lock) lock_cycle = plant.cycle;
+    end
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    if (lock_cycle < 0) return;
+    note($sformatf("lock at cycle %0d (%.2f us), coarse %0d medium %0d dac %0d", lock_cycle,
+                   real'(lock_cycle) / plant.params.f_ref_hz * 1.0e6, coarse, medium_bank, dac));
+
+    read(ADDR_STATUS, status);
+    check(status[0] && !status[1] && !status[2], $sformatf("status %04h after lock", status));
+
+    coarse_locked = coarse;
+    medium_locked = medium_bank;
+    mean_frequency_error(1024, mean_hz, worst_phase_s);
+    note($sformatf("over 1024 locked cycles: mean frequency error %.2f kHz, worst phase error %.2f ps",
+                   mean_hz / 1.0e3, worst_phase_s * 1.0e12));
+    check(lock, "lock lost in the 1024 cycles after lock");
+    check(lock_losses == 0, "lock lost at least once");
+    check(coarse == coarse_locked && medium_bank == medium_locked, "banks moved after lock");
+    check(mean_hz * mean_hz < 20.0e3 * 20.0e3, "mean frequency error above 20 kHz in lock");
+    check(worst_phase_s * worst_phase_s < 30.0e-12 * 30.0e-12, "phase error above 30 ps in lock");
+  endtask
+
+  // The DCO cannot reach the target: the flag rises and lock never does
+  task automatic case_no_target();
+    logic [15:0] status;
+    logic        flagged = 1'b0;
+
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    for (int cycle = 0; cycle < 3000 && !flagged; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      flagged = dut.calibration_failed;
+    end
+    check(flagged, "calibration failure not flagged within 3000 cycles");
+    read(ADDR_STATUS, status);
+    check(status[1], $sformatf("status %04h lacks the calibration failure bit", status));
+    note($sformatf("flagged at cycle %0d with coarse %0d medium %0d", plant.cycle, coarse, medium_bank));
+    cycles(2000);
+    check(!lock_ever, "lock asserted although the target is out of range");
+    check(gear == GEAR_NONE, $sformatf("gear %0d after a failed calibration", gear));
+  endtask
+
+  // A 1 MHz step in lock must raise loss of lock (T3)
+  task automatic case_step_in_lock();
+    longint      lock_cycle, step_cycle, relock_cycle;
+    logic [15:0] status;
+    int          lost_after = -1;
+
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    if (lock_cycle < 0) return;
+    cycles(512);
+    check(lock && lock_losses == 0, "lock not held for 512 cycles before the step");
+
+    step_cycle = plant.cycle + 1;
+    plant.params.step_hz    = 1.0e6;
+    plant.params.step_cycle = step_cycle;
+    for (int cycle = 0; cycle < 2048 && lost_after < 0; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (!lock) lost_after = cycle;
+    end
+    check(lost_after >= 0, "lock held for 2048 cycles after a 1 MHz step");
+    note($sformatf("loss of lock %0d cycles after the step", lost_after));
+    cycles(2);
+    read(ADDR_STATUS, status);
+    check(status[2], $sformatf("status %04h lacks the sticky loss-of-lock bit", status));
+
+    wait_lock(8000, relock_cycle);
+    check(relock_cycle >= 0, "no relock within 8000 cycles after the rerun search");
+    read(ADDR_STATUS, status);
+    check(!status[1], $sformatf("status %04h flags calibration failure after one loss", status));
+    note($sformatf("relocked at cycle %0d", relock_cycle));
+  endtask
+
+  // fb on either side of ref's edge, so the count must be captured away
+  // from it (S2)
+  task automatic case_fb_jitter();
+    longint lock_cycle;
+
+    skew_fb = 1'b1;
+    skew_ps = 2.5;
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    cycles(2048);
+    note($sformatf("in tracking fb reached the logic after ref's edge %0d times, before it %0d times",
+                   fb_after_ref, fb_before_ref));
+    check(fb_after_ref > 200 && fb_before_ref > 200, "fb did not fall either side of ref's edge");
+    check(window_count_errors == 0, $sformatf("%0d windows with a count error in tracking",
+                                               window_count_errors));
+    check(lock && lock_losses == 0, "lock not held over 2048 cycles with fb on ref's edge");
+  endtask
+
+  // The first medium count reads one count above the target although the
+  // DCO sits 1.6 medium steps below it, so the binary search keeps bit 3
+  // wrongly. The code chosen from the counts must still be within half a
+  // step and one count of the target (T2).
+  task automatic case_medium_high();
+    longint lock_cycle;
+    real    step_hz, shift_hz, allowed_hz, chosen_hz, binary_hz;
+
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+
+    // placed once the coarse search is over
+    wait (dut.search.job == 4'd2);
+    step_hz  = plant_frequency(coarse, 4'd7, 256) - plant_frequency(coarse, 4'd8, 256);
+    shift_hz = TARGET_HZ - 1.6 * step_hz - plant_frequency(coarse, 4'd8, 256);
+    plant.params.fshift_hz += shift_hz;
+    allowed_hz = 0.5 * step_hz + 2.0 * plant.params.f_ref_hz / 128.0;
+
+    forced_count = 12'd513;
+    force_count  = 1'b1;
+    wait (dut.search.job == 4'd4);
+    chosen_hz = plant_frequency(coarse, medium_bank, 256) - TARGET_HZ;
+    binary_hz = plant_frequency(coarse, dut.search.decided, 256) - TARGET_HZ;
+    note($sformatf("binary search kept %0d (%.2f MHz off), code %0d chosen (%.2f MHz off, %.2f allowed)",
+                   dut.search.decided, binary_hz / 1.0e6, medium_bank, chosen_hz / 1.0e6,
+                   allowed_hz / 1.0e6));
+    check(dut.search.decided[3], "the forced count did not keep medium bit 3");
+    check(binary_hz * binary_hz > allowed_hz * allowed_hz, "the binary search alone was close enough, so the case proves nothing");
+    check(chosen_hz * chosen_hz <= allowed_hz * allowed_hz,
+          $sformatf("medium %0d chosen, %.2f MHz from the target", medium_bank, chosen_hz / 1.0e6));
+
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock after the search");
+  endtask
+
+  // Gains at both ends of the DAC gain register (T1, T7)
+  task automatic case_gain_ends();
+    logic [15:0] gains [2] = '{16'h0100, 16'hffff};
+    logic [1:0]  trims [2] = '{2'd0, 2'd3};
+    real         codes_per_hz, proportional_hz, integral_hz, prop_hz, scale;
+    int unsigned expected;
+
+    reset_logic();
+    foreach (gains[g]) begin
+      foreach (trims[t]) begin
+        codes_per_hz = real'(gains[g]) / 256.0 / 1.0e6;
+        scale        = (real'(trims[t]) + 1.0) / 2.0;
+        prop_hz      = 0.5 * plant.params.dco_prop_hz * scale;
+        write(ADDR_DAC_GAIN, gains[g]);
+        write(ADDR_CONTROL, CONTROL_STOP | (16'(trims[t]) << 8) | 16'h1000);
+        cycles(3);
+        for (int level = 0; level <= 4; level++) begin
+          write(ADDR_CONTROL, CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED
+                              | 16'(level << 5) | (16'(trims[t]) << 8) | 16'h1000);
+          for (int cycle = 0; cycle < 300 && gear != 3'(level); cycle++) begin
+            @(posedge ref_clk);
+            #(0.01);
+          end
+          cycles(2);
+          #(0.01);
+          check(gear == 3'(level), $sformatf("gear %0d after a preset start in gear %0d", gear, level));
+          proportional_hz = real'(dut.filter.proportional_step) / 65536.0 / codes_per_hz;
+          integral_hz     = real'(dut.filter.integral_step) / 65536.0 / codes_per_hz;
+          if (level < 4) begin
+            expected = (256 * int'(gains[g])) >> (2 * level);
+            if (expected < 16) expected = 16;
+            check(dut.filter.proportional_step == 25'(expected),
+                  $sformatf("gain %04h gear %0d: proportional step %0d, expected %0d",
+                            gains[g], level, dut.filter.proportional_step, expected));
+            check(dut.filter.proportional_step >= 25'd16,
+                  $sformatf("gain %04h gear %0d: proportional term under one fraction LSB", gains[g], level));
+            check(dut.filter.integral_step >= 25'd1
+                  && dut.filter.proportional_step >= 32 * dut.filter.integral_step,
+                  $sformatf("gain %04h gear %0d: ratio %0d / %0d below 32", gains[g], level,
+                            dut.filter.proportional_step, dut.filter.integral_step));
+          end else begin
+            check(prop_hz >= 128.0 * integral_hz,
+                  $sformatf("gain %04h ptrim %0d: prop step %.1f Hz, integral step %.2f Hz, ratio below 128",
+                            gains[g], trims[t], prop_hz, integral_hz));
+            expected = (48 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
+            if (expected < 1) expected = 1;
+            check(dut.filter.integral_step == 25'(expected),
+                  $sformatf("gain %04h ptrim %0d: integral step %0d, expected %0d",
+                            gains[g], trims[t], dut.filter.integral_step, expected));
+          end
+          if (level == 0 || level == 4)
+            note($sformatf("gain %04h ptrim %0d gear %0d: proportional %.1f kHz, integral %.3f kHz",
+                           gains[g], trims[t], level, proportional_hz / 1.0e3, integral_hz / 1.0e3));
+        end
+      end
+    end
+  endtask
+
+  // Register writes, read back, and analog settings that act only while idle
+  task automatic case_registers();
+    logic [15:0] value;
+    logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
+                                  16'h0630, 16'h0800, 16'h6840, 16'h8070};
+
+    reset_logic();
+    for (int address = 0; address < 8; address++) begin
+      read(3'(address), value);
+      check(value == expected[address], $sformatf("register %0d reads %04h after reset, expected %04h",
+                                                  address, value, expected[address]));
+    end
+
+    // in idle the outputs follow their registers
+    write(ADDR_PRESET, 16'h005a);
+    write(ADDR_INTEGRAL, 16'h6180);
+    write(ADDR_CONTROL, 16'h1a00);
+    cycles(2);
+    check(coarse == 4'd10 && medium_bank == 4'd5, "banks do not follow the preset register in idle");
+    check(dac == 9'd195, $sformatf("dac %0d in idle, expected the preset's 195", dac));
+    check(vtrim == 3'd6 && ptrim == 2'd2, "trims do not follow the control register in idle");
+    check(!en && div_rst && !div_gate, "analog side not off in idle");
+
+    // a preset start skips the sequencer
+    write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
+    for (int cycle = 0; cycle < 300 && dut.seq.state != 4'd6; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      check(dut.seq.state == 4'd1 || dut.seq.state == 4'd5 || dut.seq.state == 4'd6,
+            $sformatf("sequencer state %0d after a preset start", dut.seq.state));
+      check(en && !boost, "regulator or DCO start controls wrong after a preset start");
+    end
+    cycles(2);
+    #(0.01);
+    check(gear == 3'd0 && coarse == 4'd10 && medium_bank == 4'd5, "preset start not in gear 0 on the presets");
+    check(!div_rst && div_gate, "divider not running after a preset start");
+
+    // writes while running wait for idle
+    write(ADDR_PRESET, 16'h0033);
+    write(ADDR_CONTROL, 16'h0800 | CONTROL_PRESET | CONTROL_GEAR_FIXED);
+    cycles(20);
+    check(coarse == 4'd10 && medium_bank == 4'd5, "a preset write moved the banks while running");
+    check(vtrim == 3'd6 && ptrim == 2'd2, "a trim write acted while running");
+    read(ADDR_PRESET, value);
+    check(value == 16'h5a33, $sformatf("preset register reads %04h, expected 5a33", value));
+
+    // hold freezes the DAC
+    write(ADDR_CONTROL, 16'h1a00 | CONTROL_PRESET | CONTROL_GEAR_FIXED | CONTROL_HOLD);
+    cycles(2);
+    value = 16'(dac);
+    for (int cycle = 0; cycle < 32; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      check(16'(dac) == value, "dac moved under hold");
+    end
+
+    // stop, then the new settings act
+    write(ADDR_CONTROL, 16'h0800 | CONTROL_STOP);
+    cycles(3);
+    #(0.01);
+    check(!en && coarse == 4'd3 && medium_bank == 4'd3, "banks did not take the new presets in idle");
+    check(vtrim == 3'd2 && ptrim == 2'd0, "trims did not take the new setting in idle");
+
+    // sticky status bits clear by writing ones
+    force dut.seq.vgood_timeout = 1'b1;
+    cycles(1);
+    release dut.seq.vgood_timeout;
+    write(ADDR_STATUS, 16'h0008);
+    read(ADDR_STATUS, value);
+    check(!value[3], "vgood timeout not cleared by a write of one");
+  endtask
+
+  // Start directly in the acquisition gear from presets, as the transistor
+  // loop does
+  task automatic case_preset_start();
+    longint lock_cycle;
+    int     best_coarse, best_medium;
+    real    best_error, error_hz, slope_hz, integral_code;
+
+    reset_logic();
+    best_error = 1.0e12;
+    for (int c = 0; c < 16; c++)
+      for (int m = 0; m < 16; m++) begin
+        error_hz = plant_frequency(4'(c), 4'(m), 256) - TARGET_HZ;
+        if (error_hz * error_hz < best_error * best_error) begin
+          best_error  = error_hz;
+          best_coarse = c;
+          best_medium = m;
+        end
+      end
+    slope_hz      = (plant_frequency(4'(best_coarse), 4'(best_medium), 288)
+                   - plant_frequency(4'(best_coarse), 4'(best_medium), 224)) / 64.0;
+    integral_code = 256.0 - best_error / slope_hz;
+    note($sformatf("presets coarse %0d medium %0d integral %.2f", best_coarse, best_medium, integral_code));
+
+    write(ADDR_PRESET, 16'((best_medium << 4) | best_coarse));
+    write(ADDR_INTEGRAL, 16'(int'(integral_code * 128.0)));
+    write(ADDR_DAC_GAIN, 16'(int'(256.0e6 / slope_hz)));
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START | CONTROL_PRESET);
+    wait_lock(3000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 3000 cycles of a preset start");
+    check(dut.seq.relocked == 1'b0, "the preset start needed a band search");
+    note($sformatf("lock at cycle %0d", lock_cycle));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Run one case
+  // --------------------------------------------------------------------------
+  initial begin
+    rst_n     = 1'b0;
+    addr      = ADDR_STATUS;
+    wdata     = 16'd0;
+    we        = 1'b0;
+    failures  = 0;
+    checks    = 0;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "bc_rtl_tb: +case=NAME missing");
+
+    case (case_name)
+      "cold_start":    case_cold_start();
+      "no_target":     case_no_target();
+      "step_in_lock":  case_step_in_lock();
+      "fb_jitter":     case_fb_jitter();
+      "medium_high":   case_medium_high();
+      "gain_ends":     case_gain_ends();
+      "registers":     case_registers();
+      "preset_start":  case_preset_start();
+      default: $fatal(1, "bc_rtl_tb: unknown case %s", case_name);
+    endcase
+
+    $display("result %s checks=%0d failures=%0d cycles=%0d", case_name, checks, failures, plant.cycle);
+    $finish;
+  end
+
+endmodule

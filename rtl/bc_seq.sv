@@ -1,0 +1,301 @@
+// ============================================================================
+// bc_seq.sv : start-up sequencer, gears and relock
+// ============================================================================
+
+module bc_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+
+  // commands
+  input  logic       start,
+  input  logic       stop,
+  input  logic       preset_mode,
+  input  logic       hold,
+  input  logic       gear_fixed,
+  input  logic [2:0] gear_set,
+  input  logic       clear_lock_lost,
+  input  logic       clear_vgood_timeout,
+
+  // from the analog side and the other blocks
+  input  logic       vgood,
+  input  logic       search_done,
+  input  logic       search_failed,
+  input  logic       search_div_gate,
+  input  logic       search_div_rst,
+  input  logic       settled,
+  input  logic       lock,
+  input  logic       lock_lost_event,
+
+  // analog controls
+  output logic       en,
+  output logic       fast,
+  output logic       boost,
+  output logic       div_gate,
+  output logic       div_rst,
+
+  // to the other blocks
+  output logic       search_start,
+  output logic       follow_presets,
+  output logic       use_search_preset,
+  output logic       filter_load,
+  output logic       filter_run,
+  output logic       dac_park,
+  output logic       lock_active,
+  output logic [2:0] gear,
+
+  // status
+  output logic [2:0] phase,
+  output logic       calibration_failed,
+  output logic       lock_lost,
+  output logic       vgood_timeout
+);
+
+  // step lengths in reference cycles
+  localparam logic [10:0] REGULATOR_CYCLES   = 11'd192;
+  localparam logic [10:0] SHORT_CYCLES       = 11'd64;
+  localparam logic [10:0] BOOST_CYCLES       = 11'd32;
+  localparam logic [10:0] CLASS_C_CYCLES     = 11'd32;
+  localparam logic [10:0] RESTART_CYCLES     = 11'd6;
+  localparam logic [10:0] RESTART_RELEASE    = 11'd3;
+  localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
+  localparam logic [10:0] GEAR_CYCLES        = 11'd128;
+  localparam logic [10:0] LOCK_CYCLES        = 11'd1024;
+
+  localparam logic [2:0] GEAR_TRACK = 3'd4;
+  localparam logic [2:0] GEAR_NONE  = 3'd7;
+
+  typedef enum logic [3:0] {
+    STATE_IDLE,
+    STATE_REGULATOR,
+    STATE_BOOST,
+    STATE_CLASS_C,
+    STATE_SEARCH,
+    STATE_RESTART,
+    STATE_GEARS,
+    STATE_TRACK,
+    STATE_FAILED
+  } state_t;
+
+  state_t      state;
+  logic [10:0] cycle;
+  logic [2:0]  gear_in_hand;
+  logic        relocked;
+  logic        preset_run;
+  logic        vgood_seen;
+  logic [1:0]  vgood_sync;
+  logic        gear_timeout;
+  logic        lock_failure;
+  logic        div_gate_early;
+  logic        div_rst_early;
+
+  // regulator good, from the analog side
+  always_ff @(posedge clk) begin
+    if (!rst_n)
+      vgood_sync <= '0;
+    else
+      vgood_sync <= {vgood_sync[0], vgood};
+  end
+
+  assign gear_timeout = gear_in_hand == 3'd0 ? cycle == ACQUISITION_CYCLES - 11'd1
+                                             : cycle == GEAR_CYCLES - 11'd1;
+  assign lock_failure = lock_lost_event || (state == STATE_TRACK && !lock && !hold
+                                            && cycle == LOCK_CYCLES - 11'd1);
+
+  // ---------------------------------------------------------------------------
+  // State
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk) begin
+    search_start <= 1'b0;
+
+    if (!rst_n) begin
+      state              <= STATE_IDLE;
+      cycle              <= '0;
+      gear_in_hand       <= '0;
+      relocked           <= 1'b0;
+      preset_run         <= 1'b0;
+      vgood_seen         <= 1'b0;
+      use_search_preset  <= 1'b0;
+      calibration_failed <= 1'b0;
+      lock_lost          <= 1'b0;
+      vgood_timeout      <= 1'b0;
+    end else begin
+      if (clear_lock_lost)     lock_lost     <= 1'b0;
+      if (clear_vgood_timeout) vgood_timeout <= 1'b0;
+
+      if (stop) begin
+        state             <= STATE_IDLE;
+        use_search_preset <= 1'b0;
+      end else if (start) begin
+        cycle              <= '0;
+        relocked           <= 1'b0;
+        calibration_failed <= 1'b0;
+        use_search_preset  <= 1'b0;
+        preset_run <= preset_mode;
+        vgood_seen <= 1'b0;
+        if (preset_mode) begin
+          if (vgood_sync[1])
+            state <= STATE_RESTART;
+          else
+            state <= STATE_REGULATOR;
+          gear_in_hand <= gear_set > GEAR_TRACK ? GEAR_TRACK : gear_set;
+        end else begin
+          state        <= STATE_REGULATOR;
+          gear_in_hand <= '0;
+        end
+      end else begin
+        case (state)
+          // The filter stays shorted for a while after vgood, because vgood
+          // trips short of the final VDCO and the slow filter would leave the
+          // search counting on a drifting supply.
+          STATE_REGULATOR: begin
+            cycle <= cycle + 11'd1;
+            if (vgood_sync[1] && !vgood_seen) begin
+              vgood_seen <= 1'b1;
+              cycle      <= '0;
+            end
+            if ((vgood_seen && cycle == SHORT_CYCLES - 11'd1)
+                || (!vgood_seen && cycle == REGULATOR_CYCLES - 11'd1)) begin
+              if (!vgood_seen)
+                vgood_timeout <= 1'b1;
+              if (preset_run)
+                state <= STATE_RESTART;
+              else
+                state <= STATE_BOOST;
+              cycle <= '0;
+            end
+          end
+
+          // DCO start with the boosted gate bias, then class-C
+          STATE_BOOST: begin
+            cycle <= cycle + 11'd1;
+            if (cycle == BOOST_CYCLES - 11'd1) begin
+              state <= STATE_CLASS_C;
+              cycle <= '0;
+            end
+          end
+          STATE_CLASS_C: begin
+            cycle <= cycle + 11'd1;
+            if (cycle == CLASS_C_CYCLES - 11'd1) begin
+              state        <= STATE_SEARCH;
+              search_start <= 1'b1;
+            end
+          end
+
+          STATE_SEARCH: begin
+            if (search_failed) begin
+              state              <= STATE_FAILED;
+              calibration_failed <= 1'b1;
+            end else if (search_done) begin
+              state             <= STATE_RESTART;
+              cycle             <= '0;
+              gear_in_hand      <= '0;
+              use_search_preset <= 1'b1;
+            end
+          end
+
+          // divider restart, released on ref's falling edge
+          STATE_RESTART: begin
+            cycle <= cycle + 11'd1;
+            if (cycle == RESTART_CYCLES - 11'd1) begin
+              cycle <= '0;
+              if (gear_in_hand == GEAR_TRACK)
+                state <= STATE_TRACK;
+              else
+                state <= STATE_GEARS;
+            end
+          end
+
+          STATE_GEARS: begin
+            if (!hold && !gear_fixed) begin
+              cycle <= cycle + 11'd1;
+              if (settled || gear_timeout) begin
+                cycle        <= '0;
+                gear_in_hand <= gear_in_hand + 3'd1;
+                if (gear_in_hand == GEAR_TRACK - 3'd1)
+                  state <= STATE_TRACK;
+              end
+            end
+          end
+
+          STATE_TRACK: begin
+            if (!hold && !lock)
+              cycle <= cycle + 11'd1;
+            if (lock_failure) begin
+              lock_lost <= 1'b1;
+              cycle     <= '0;
+              if (relocked) begin
+                state              <= STATE_FAILED;
+                calibration_failed <= 1'b1;
+              end else begin
+                relocked          <= 1'b1;
+                state             <= STATE_SEARCH;
+                use_search_preset <= 1'b0;
+                search_start      <= 1'b1;
+              end
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Outputs
+  // ---------------------------------------------------------------------------
+  always_comb begin
+    div_rst_early  = 1'b1;
+    div_gate_early = 1'b0;
+    case (state)
+      STATE_SEARCH: begin
+        div_rst_early  = search_div_rst;
+        div_gate_early = search_div_gate;
+      end
+      STATE_RESTART: begin
+        div_rst_early  = cycle < RESTART_RELEASE;
+        div_gate_early = cycle >= RESTART_RELEASE;
+      end
+      STATE_GEARS, STATE_TRACK: begin
+        div_rst_early  = 1'b0;
+        div_gate_early = 1'b1;
+      end
+      default: ;
+    endcase
+  end
+
+  // The divider is released on ref's falling edge, so that its first fb edge,
+  // eight 2 GHz cycles later, lands near ref's next rising edge.
+  always_ff @(negedge clk) begin
+    if (!rst_n) begin
+      div_rst  <= 1'b1;
+      div_gate <= 1'b0;
+    end else begin
+      div_rst  <= div_rst_early;
+      div_gate <= div_gate_early;
+    end
+  end
+
+  assign en                = state != STATE_IDLE;
+  assign fast              = state == STATE_REGULATOR;
+  assign boost             = state == STATE_BOOST;
+  assign follow_presets    = state == STATE_IDLE;
+  assign filter_load       = state == STATE_IDLE || state == STATE_RESTART;
+  assign filter_run        = state == STATE_GEARS || state == STATE_TRACK;
+  assign dac_park          = state == STATE_IDLE || state == STATE_SEARCH || state == STATE_RESTART;
+  assign lock_active       = state == STATE_TRACK && !hold;
+  assign gear              = filter_run ? gear_in_hand : GEAR_NONE;
+
+  always_comb begin
+    case (state)
+      STATE_IDLE:                                      phase = 3'd0;
+      STATE_REGULATOR, STATE_BOOST, STATE_CLASS_C:     phase = 3'd1;
+      STATE_SEARCH:                                    phase = 3'd2;
+      STATE_RESTART:                                   phase = 3'd3;
+      STATE_GEARS:                                     phase = 3'd4;
+      STATE_TRACK:                                     phase = lock ? 3'd6 : 3'd5;
+      default:                                         phase = 3'd7;
+    endcase
+  end
+
+endmodule
