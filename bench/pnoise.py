@@ -639,12 +639,13 @@ def estimate(env=None, folder=None, setting=None):
     white, flicker = device_noise(env, folder, setting, states, core_lines, inner, f0)
     sensitivity = fourier_value(coefficients, 2 * math.pi * np.arange(POINTS) / POINTS)
 
-    # Flicker signs, for the devices that can matter. The others keep the
-    # unsigned modulation, which can only overstate them.
+    # Flicker signs, for the devices that can matter. The others take the
+    # ISF's own sign, which gives their upper bound.
     bounds = {device: float(np.mean(np.abs(sensitivity) * modulation)) ** 2 for device, modulation in flicker.items()}
     chosen = [probe for probe in probes if bounds.get(probe[0], 0.0) >= PROBE_SHARE * sum(bounds.values())]
-    for device, signs in flicker_signs(env, folder, setting, states, core_lines, inner, chosen).items():
-        flicker[device] = signs * flicker[device]
+    signs = flicker_signs(env, folder, setting, states, core_lines, inner, chosen)
+    for device in flicker:
+        flicker[device] = signs.get(device, np.sign(sensitivity)) * flicker[device]
 
     # Combination
     per_device = combine(sensitivity, white, flicker)

@@ -108,6 +108,8 @@ def test_schedule_spreads_the_kicks_over_the_cycle():
     assert abs(fractions[-1] - fractions[0]) < 0.01
     assert charges[-1] == pytest.approx(pnoise.LINEARITY_FACTOR * charges[0])
     assert np.all(np.diff(times) > pnoise.SETTLE + pnoise.WINDOW)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.kick_schedule(start[:3])
 
 
 # ----------------------------------------------------------------------------
@@ -296,3 +298,48 @@ def test_core_flattened_with_probes():
         pnoise.flat_core(ports[:-1], body)
     with pytest.raises(PhaseNoiseError):
         pnoise.flat_core(ports, body + ["D1 tp 0 diode"])
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+def bench_env(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text('* tt\n.temp 27\n.include "%s"\n' % (Path(__file__).resolve().parent.parent / "analog" / "coil.spice"))
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": 1.2, "SIGNOFF_TEMP": 27.0, "SIGNOFF_VDCO": 1.0}
+
+
+def test_coil_inductance_from_the_header(tmp_path):
+    assert pnoise.coil_inductance(bench_env(tmp_path)["SIGNOFF_HEADER"]) == pytest.approx(1.5e-9)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no includes\n")
+    with pytest.raises(PhaseNoiseError):
+        pnoise.coil_inductance(empty)
+
+
+def test_kicked_deck_has_gaussian_kicks_and_one_run(tmp_path):
+    deck = pnoise.isf_deck(pnoise.dco.Setting(8, 8), bench_env(tmp_path), ["tp", "tn"],
+                           [40e-9, 46e-9], [1e-15, 2e-15], 50e-9)
+    kicks = [line for line in deck.splitlines() if line.startswith("Bpn")]
+    assert len(kicks) == 2
+    assert kicks[1].startswith("Bpn1 tn tp I = %.9g * exp(" % (2e-15 / (pnoise.KICK_WIDTH * math.sqrt(2 * math.pi))))
+    assert [line for line in deck.splitlines() if line.startswith(".tran")] == [".tran 5e-12 5e-08 0 5e-12"]
+
+
+def test_frozen_decks_hold_the_tank_and_avoid_klu(tmp_path):
+    env = bench_env(tmp_path)
+    values = {node: 0.5 for node in pnoise.BENCH_PORTS if node != "0"}
+    values["xdco.tail"] = 0.2
+    core = ["XMT xdco.tail ibias 0 0 sg13_lv_nmos w=4u l=0.5u"]
+    noise = pnoise.frozen_deck(env, pnoise.dco.Setting(8, 8), values, core, ["xdco.tail"], 3, f0=3.9e9)
+    transfer = pnoise.frozen_deck(env, pnoise.dco.Setting(8, 8), values, core, ["xdco.tail"], 3,
+                                  probes=[("xmt", "xdco.tail", "0")])
+    for deck in (noise, transfer):
+        assert ".options sparse" in deck.splitlines()
+        assert "Lhold0 hold0 xdco.tail 1e+06" in deck.splitlines()
+    assert "Vtp tp 0 dc 0.5 ac 1" in noise.splitlines()
+    assert "Vtp tp 0 dc 0.5 ac 0" in transfer.splitlines()
+    assert "noise v(sense) Vtp lin 1 3.9e+09 3.9e+09 1" in noise.splitlines()
+    assert 'echo "transfer xmt $&transfer"' in transfer.splitlines()
+    assert "noise" not in " ".join(line for line in transfer.splitlines() if not line.startswith("*"))
