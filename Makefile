@@ -47,6 +47,11 @@ block:
 cosim:
 	bash rtl/build_cosim.sh build/cosim
 
+# Logic bench around the plant, and the reset test
+.PHONY: rtl
+rtl:
+	signoff sim $(CONFIG) rtl --corner tt
+
 lint:
 	verilator --lint-only -Wall --top-module bc_top -f rtl/bc_files.f
 	verilator --lint-only -Wall --top-module bc_cosim -f rtl/bc_files.f rtl/bc_cosim.sv
