@@ -15,7 +15,7 @@ BENCH_dac  := dac
 BENCH_div  := div
 BENCH_buf  := buf
 
-.PHONY: all requirements loop loop-steps loop-behav block cosim lint synth test signoff clean
+.PHONY: all requirements loop loop-steps loop-behav block cosim lint synth test signoff clean model
 
 all: cosim test
 
@@ -36,6 +36,10 @@ loop-behav: cosim
 	cp bench/behavioural.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/loop_behav/
 	sed 's|simulation="[^"]*"|simulation="$(CURDIR)/build/cosim/bc_cosim.so"|' bench/loop_behav.sp > build/loop_behav/loop_behav.sp
 	cd build/loop_behav && PDK=ihp-sg13g2 ngspice -b loop_behav.sp | grep -v "Reference value"
+
+# Real-number model around the logic, fitted to the blocks at CORNER
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 block:
 	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco ldo bbpd dac div buf"; exit 2; }

@@ -32,6 +32,9 @@ module bc_plant (
   plant_params_t params;
   longint unsigned seed;
 
+  // Lint counts neither the harness's hierarchical reads nor the generators'
+  // inout use, so it is off for these declarations.
+  /* verilator lint_off UNUSEDSIGNAL */
   rng_t rng_reference;
   rng_t rng_dco;
   rng_t rng_flicker;
@@ -51,6 +54,7 @@ module bc_plant (
   real        dco_phase;        // DCO cycles since time zero
   real        dco_frequency_hz; // mean frequency over the last window
   real        output_error_s;   // output clock time error at the last edge
+  /* verilator lint_on UNUSEDSIGNAL */
   real        phase_at_edge;
   real        flicker_fraction;
   real        vdco_v;
@@ -144,7 +148,7 @@ module bc_plant (
     real step_s, substep_s, frequency_hz, mean_share;
     real target_share, alpha, vdco_target, vref_target, ldo_alpha, vref_alpha;
     real white_s, ptrim_scale, extra_hz;
-    longint count_start, count_stop, edge_count;
+    longint count_start, count_stop;
     logic running_divider;
 
     step_s    = stop_s - start_s;

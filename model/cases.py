@@ -288,7 +288,9 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
     total = load + 64 + cycles
     setup = Setup(executable, folder, params, ("phase-step response",))
     first = _run(setup, "phase_probe", total, seed, writes=writes, trace_from=load)
-    restarted = np.nonzero((first.trace["cycle"] > load + 2) & (first.trace["phase_error_s"] != 0))[0]
+    # the first valid phase after the divider's reset in the restart
+    phase = first.trace["phase_error_s"]
+    restarted = np.nonzero((first.trace["cycle"][1:] > load + 2) & (phase[:-1] == 0) & (phase[1:] != 0))[0] + 1
     if restarted.size == 0:
         raise CaseError("the divider did not restart after the preset load")
     start = int(first.trace["cycle"][restarted[0]]) + 1

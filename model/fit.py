@@ -21,6 +21,7 @@ TEMP_HIGH = 125.0
 DAC_CODES = 512
 REF_PERIOD = 8e-9
 BBPD_CYCLES = 12
+BBPD_STEPS = ("4p", "3p", "1.5p")
 # Source skews; the drivers' unequal loads move the pin skews about 17 ps
 # earlier at tt, and the pins are what the fit reads.
 BBPD_SKEWS = np.linspace(0.0, 33e-12, BBPD_CYCLES)
@@ -278,7 +279,7 @@ def fit_dac(env, folder, report):
 # ----------------------------------------------------------------------------
 # BBPD
 # ----------------------------------------------------------------------------
-def _bbpd_deck(env, skews):
+def _bbpd_deck(env, skews, step):
     vdd = env["SIGNOFF_VDD"]
     edge = 40e-12
     start = 1e-9
@@ -296,19 +297,27 @@ def _bbpd_deck(env, skews):
         ".include %s" % spicerun.STDCELL_SPICE,
         "Vdut vdd 0 %g" % vdd,
         "Vdrv vdrv 0 %g" % vdd,
-        "* ref and fb enter through kit inverters, so the sources are inverted",
-        "Vref sref 0 PULSE(%g 0 %g %g %g %g %g)" % (vdd, start - edge / 2, edge, edge, REF_PERIOD / 2 - edge, REF_PERIOD),
+        "* ref and fb enter through kit inverters, so the sources are inverted. The",
+        "* sources' 1 kohm and 20 fF round their corners, because close breakpoints of",
+        "* the two sources stopped the run with a time step too small.",
+        "Vref vref 0 PULSE(%g 0 %g %g %g %g %g)" % (vdd, start - edge / 2, edge, edge, REF_PERIOD / 2 - edge, REF_PERIOD),
+        "Rref vref sref 1k",
+        "Cref sref 0 20f",
         "Xiref ref sref vdrv 0 sg13g2_inv_1",
-        "Vfb sfb 0 PWL(%s)" % " ".join(points),
+        "Vfb vfb 0 PWL(%s)" % " ".join(points),
+        "Rfb vfb sfb 1k",
+        "Cfb sfb 0 20f",
         "Xifb fb sfb vdrv 0 sg13g2_inv_1",
         "Xdut vdd 0 ref fb early bbpd",
         "* the logic's input flop",
         "Xiclk clk sref vdrv 0 sg13g2_inv_1",
         "Xload q clk early vdrv vdrv 0 sg13g2_dfrbpq_1",
         "Cw_early early 0 10f",
-        ".options method=trap",
+        "* Gear, because trap at this step rang the drivers' supply into a time step",
+        "* too small at some skews. No frequency is read from this run.",
+        ".options method=gear",
         ".control",
-        "tran 1p %g 0 2p" % (stop + 0.5e-9),
+        "tran 1p %g 0 %s" % (stop + 0.5e-9, step),
         "wrdata bbpd.txt v(ref) v(fb) v(early)",
         ".endc",
         ".end",
@@ -318,7 +327,16 @@ def _bbpd_deck(env, skews):
 
 def _bbpd_decisions(env, folder, name, skews):
     folder = Path(folder) / name
-    spicerun.run(_bbpd_deck(env, skews), folder, name)
+    # Some maximum steps stop this deck with a time step too small at a
+    # reference edge, and which ones differs by corner, so the next is tried.
+    for step in BBPD_STEPS:
+        try:
+            spicerun.run(_bbpd_deck(env, skews, step), folder, name)
+            break
+        except spicerun.SpiceError:
+            log = (folder / (name + ".log")).read_text(errors="replace")
+            if "Timestep too small" not in log or step == BBPD_STEPS[-1]:
+                raise
     path = folder / "bbpd.txt"
     if not path.is_file():
         raise FitError("simulation output missing: %s" % path)
