@@ -39,7 +39,8 @@ POINTS = 24
 LOW_FREQUENCIES = (1e4, 1e5)
 HOLD_INDUCTANCE = 1e6        # holds a node's DC value and leaves it open above 1 Hz
 SUM_TOLERANCE = 0.01
-PROBE_SHARE = 1e-3           # devices whose flicker bound passes this share get signs
+RESIDUAL_SHARE = 0.01        # unprobed flicker bounds, share of the white term
+LOW_OFFSET = 1e4             # at the lowest offset of the jitter band
 
 # Noise sources, by instance name of the core and the coil
 SOURCES = [
@@ -220,6 +221,27 @@ def combine(sensitivity, white, flicker):
         flicker_fm = float(np.mean(sensitivity * modulation)) ** 2 / scale
         result[device] = (white_fm, flicker_fm)
     return result
+
+
+def choose_probes(sensitivity, flicker, probes, white_fm):
+    """Probes whose flicker sign is needed, largest bound first.
+
+    A device's flicker term is at most (mean |s| |m|)^2 / (8 pi^2). Probes are
+    taken until the bounds left add up to no more than RESIDUAL_SHARE of the
+    white term at LOW_OFFSET.
+    """
+    scale = 8 * math.pi ** 2
+    bounds = {device: float(np.mean(np.abs(sensitivity) * np.abs(modulation))) ** 2 / scale
+              for device, modulation in flicker.items()}
+    ranked = sorted(probes, key=lambda probe: -bounds.get(probe[0], 0.0))
+    left = sum(bounds.get(probe[0], 0.0) for probe in ranked)
+    chosen = []
+    for probe in ranked:
+        if left <= RESIDUAL_SHARE * white_fm * LOW_OFFSET:
+            break
+        chosen.append(probe)
+        left -= bounds.get(probe[0], 0.0)
+    return chosen
 
 
 def level_dbc(white_fm, flicker_fm, offset=OFFSET):
@@ -641,8 +663,8 @@ def estimate(env=None, folder=None, setting=None):
 
     # Flicker signs, for the devices that can matter. The others take the
     # ISF's own sign, which gives their upper bound.
-    bounds = {device: float(np.mean(np.abs(sensitivity) * modulation)) ** 2 for device, modulation in flicker.items()}
-    chosen = [probe for probe in probes if bounds.get(probe[0], 0.0) >= PROBE_SHARE * sum(bounds.values())]
+    white_only = combine(sensitivity, white, {device: np.zeros(POINTS) for device in white})
+    chosen = choose_probes(sensitivity, flicker, probes, sum(value[0] for value in white_only.values()))
     signs = flicker_signs(env, folder, setting, states, core_lines, inner, chosen)
     for device in flicker:
         flicker[device] = signs.get(device, np.sign(sensitivity)) * flicker[device]

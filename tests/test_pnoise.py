@@ -343,3 +343,15 @@ def test_frozen_decks_hold_the_tank_and_avoid_klu(tmp_path):
     assert "noise v(sense) Vtp lin 1 3.9e+09 3.9e+09 1" in noise.splitlines()
     assert 'echo "transfer xmt $&transfer"' in transfer.splitlines()
     assert "noise" not in " ".join(line for line in transfer.splitlines() if not line.startswith("*"))
+
+
+def test_probes_are_chosen_until_the_bounds_left_are_small():
+    x = cycle()
+    sensitivity = 2e12 * np.cos(x)
+    flicker = {"xm1": np.full(x.size, 1e-9), "xrb1": np.full(x.size, 1e-11), "xsc0": np.full(x.size, 1e-14)}
+    probes = [("xsc0", "a", "b"), ("xrb1", "c", "d"), ("xm1", "tp", "xdco.tail")]
+    bound = {name: (np.mean(np.abs(sensitivity)) * value[0]) ** 2 / (8 * math.pi ** 2) for name, value in flicker.items()}
+    white_fm = bound["xrb1"] / (pnoise.RESIDUAL_SHARE * pnoise.LOW_OFFSET) * 1.01
+    assert pnoise.choose_probes(sensitivity, flicker, probes, white_fm) == [probes[2]]
+    assert pnoise.choose_probes(sensitivity, flicker, probes, white_fm / 2) == [probes[2], probes[1]]
+    assert pnoise.choose_probes(sensitivity, flicker, probes[::-1], white_fm / 2) == [probes[2], probes[1]]
