@@ -137,13 +137,17 @@ module bc_lockdet (
         spread_low   <= level;
         spread_high  <= level;
 
+        // the imbalance block starts with lock
         if (!lock) begin
-          if (!window_good)
+          if (!window_good) begin
             good_windows <= '0;
-          else if (good_windows == 3'(LOCK_WINDOWS - 1))
-            lock <= 1'b1;
-          else
+          end else if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
+            lock        <= 1'b1;
+            block_cycle <= '0;
+            block_sum   <= '0;
+          end else begin
             good_windows <= good_windows + 3'd1;
+          end
         end
       end
 

@@ -55,11 +55,10 @@ module bc_seq (
   localparam logic [10:0] SHORT_CYCLES       = 11'd64;
   localparam logic [10:0] BOOST_CYCLES       = 11'd32;
   localparam logic [10:0] CLASS_C_CYCLES     = 11'd32;
-  localparam logic [10:0] RESTART_CYCLES     = 11'd6;
-  localparam logic [10:0] RESTART_RELEASE    = 11'd3;
+  localparam logic [10:0] RESTART_CYCLES     = 11'd2;
   localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
   localparam logic [10:0] GEAR_CYCLES        = 11'd128;
-  localparam logic [10:0] LOCK_CYCLES        = 11'd1024;
+  localparam logic [10:0] LOCK_CYCLES        = 11'd768;
 
   localparam logic [2:0] GEAR_TRACK = 3'd4;
   localparam logic [2:0] GEAR_NONE  = 3'd7;
@@ -84,7 +83,8 @@ module bc_seq (
   logic        vgood_seen;
   logic [1:0]  vgood_sync;
   logic        gear_timeout;
-  logic        lock_failure;
+  logic        lock_timeout;
+  logic        reacquired;
   logic        div_gate_early;
   logic        div_rst_early;
 
@@ -98,8 +98,8 @@ module bc_seq (
 
   assign gear_timeout = gear_in_hand == 3'd0 ? cycle == ACQUISITION_CYCLES - 11'd1
                                              : cycle == GEAR_CYCLES - 11'd1;
-  assign lock_failure = lock_lost_event || (state == STATE_TRACK && !lock && !hold
-                                            && cycle == LOCK_CYCLES - 11'd1);
+  assign lock_timeout = state == STATE_TRACK && !lock && !hold && !gear_fixed
+                        && cycle == LOCK_CYCLES - 11'd1;
 
   // ---------------------------------------------------------------------------
   // State
@@ -112,6 +112,7 @@ module bc_seq (
       cycle              <= '0;
       gear_in_hand       <= '0;
       relocked           <= 1'b0;
+      reacquired         <= 1'b0;
       preset_run         <= 1'b0;
       vgood_seen         <= 1'b0;
       use_search_preset  <= 1'b0;
@@ -128,10 +129,11 @@ module bc_seq (
       end else if (start) begin
         cycle              <= '0;
         relocked           <= 1'b0;
+        reacquired         <= 1'b0;
         calibration_failed <= 1'b0;
         use_search_preset  <= 1'b0;
-        preset_run <= preset_mode;
-        vgood_seen <= 1'b0;
+        preset_run         <= preset_mode;
+        vgood_seen         <= 1'b0;
         if (preset_mode) begin
           if (vgood_sync[1])
             state <= STATE_RESTART;
@@ -193,7 +195,8 @@ module bc_seq (
             end
           end
 
-          // divider restart, released on ref's falling edge
+          // divider held for a cycle, then released on ref's falling edge
+          // so that its first fb edge comes with the next rising edge
           STATE_RESTART: begin
             cycle <= cycle + 11'd1;
             if (cycle == RESTART_CYCLES - 11'd1) begin
@@ -217,10 +220,20 @@ module bc_seq (
             end
           end
 
+          // A first lock timeout restarts the divider and the acquisition
+          // gear from the same preset and bands; a loss of lock or a second
+          // timeout reruns the search.
           STATE_TRACK: begin
             if (!hold && !lock)
               cycle <= cycle + 11'd1;
-            if (lock_failure) begin
+            if (lock)
+              reacquired <= 1'b0;
+            if (lock_timeout && !reacquired) begin
+              reacquired   <= 1'b1;
+              state        <= STATE_RESTART;
+              gear_in_hand <= '0;
+              cycle        <= '0;
+            end else if (lock_lost_event || lock_timeout) begin
               lock_lost <= 1'b1;
               cycle     <= '0;
               if (relocked) begin
@@ -253,8 +266,8 @@ module bc_seq (
         div_gate_early = search_div_gate;
       end
       STATE_RESTART: begin
-        div_rst_early  = cycle < RESTART_RELEASE;
-        div_gate_early = cycle >= RESTART_RELEASE;
+        div_rst_early  = cycle == '0;
+        div_gate_early = cycle != '0;
       end
       STATE_GEARS, STATE_TRACK: begin
         div_rst_early  = 1'b0;

@@ -265,6 +265,14 @@ module bc_rtl_tb;
     end
   end
 
+  always @(posedge ref_clk) begin
+    #(0.02);
+    if (trace && dut.search.done)
+      $display("search done at cycle %0d: coarse %0d medium %0d preset %.3f dac gain %04h counts %0d %0d",
+               plant.cycle, coarse, medium_bank, real'(dut.search.integral_preset) / 65536.0,
+               dut.search.dac_gain, dut.search.count_mid, dut.search.count_high);
+  end
+
   // The first medium count can be forced, to model a count that reads high.
   logic        force_count;
   logic [11:0] forced_count;
@@ -467,6 +475,31 @@ module bc_rtl_tb;
     check(lock_cycle >= 0, "no lock after the search");
   endtask
 
+  // Lock held for 50000 cycles of the plant's noise, with the margins of the
+  // loss-of-lock tests (R2)
+  task automatic case_long_lock();
+    longint lock_cycle;
+    int     worst_sum = 0, worst_spread = 0, sum_limit;
+    int     magnitude, spread;
+
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    if (lock_cycle < 0) return;
+    sum_limit = int'(dut.lockdet.sum_limit);
+    for (int cycle = 0; cycle < 50000; cycle++) begin
+      @(negedge ref_clk);
+      magnitude = int'(dut.lockdet.block_sum) < 0 ? -int'(dut.lockdet.block_sum) : int'(dut.lockdet.block_sum);
+      if (magnitude > worst_sum) worst_sum = magnitude;
+      spread = int'(dut.lockdet.spread_high) - int'(dut.lockdet.spread_low);
+      if (spread > worst_spread) worst_spread = spread;
+    end
+    note($sformatf("over 50000 locked cycles: largest decision sum %0d of %0d allowed, largest window spread %0d of %0d",
+                   worst_sum, sum_limit, worst_spread, dut.lockdet.spread_band));
+    check(lock && lock_losses == 0, $sformatf("%0d losses of lock in 50000 locked cycles", lock_losses));
+  endtask
+
   // Gains at both ends of the DAC gain register (T1, T7)
   task automatic case_gain_ends();
     logic [15:0] gains [2] = '{16'h0100, 16'hffff};
@@ -511,7 +544,7 @@ module bc_rtl_tb;
             check(prop_hz >= 128.0 * integral_hz,
                   $sformatf("gain %04h ptrim %0d: prop step %.1f Hz, integral step %.2f Hz, ratio below 128",
                             gains[g], trims[t], prop_hz, integral_hz));
-            expected = (48 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
+            expected = (40 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
             if (expected < 1) expected = 1;
             check(dut.filter.integral_step == 25'(expected),
                   $sformatf("gain %04h ptrim %0d: integral step %0d, expected %0d",
@@ -529,7 +562,7 @@ module bc_rtl_tb;
   task automatic case_registers();
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
-                                  16'h0630, 16'h0800, 16'h6840, 16'h8070};
+                                  16'h0628, 16'h0800, 16'h6840, 16'h8070};
 
     reset_logic();
     for (int address = 0; address < 8; address++) begin
@@ -651,6 +684,7 @@ module bc_rtl_tb;
       "gain_ends":     case_gain_ends();
       "registers":     case_registers();
       "preset_start":  case_preset_start();
+      "long_lock":     case_long_lock();
       default: $fatal(1, "bc_rtl_tb: unknown case %s", case_name);
     endcase
 

@@ -35,6 +35,7 @@ CASES = [
     ("gain_ends", 6),
     ("registers", 7),
     ("preset_start", 8),
+    ("long_lock", 9),
 ]
 
 JOBS = 2
