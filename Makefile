@@ -15,7 +15,7 @@ BENCH_dac  := dac
 BENCH_div  := div
 BENCH_buf  := buf
 
-.PHONY: all requirements loop loop-steps loop-behav block cosim lint synth test signoff clean model
+.PHONY: all requirements loop loop-steps loop-full loop-behav block cosim lint synth test signoff clean model
 
 all: cosim test
 
@@ -23,19 +23,21 @@ all: cosim test
 # Benches
 # ----------------------------------------------------------------------------
 loop:
-	LOOP_STEPS_PER_CYCLE=$(STEPS) signoff sim $(CONFIG) loop --corner $(CORNER)
+	LOOP_STEPS_PER_CYCLE=$(STEPS) signoff sim $(CONFIG) loop --corner $(CORNER) \
+	  --out build/signoff/loop_$(CORNER)_$(STEPS)
 
 # Integration check of the loop bench at finer fixed steps
 loop-steps:
 	$(MAKE) loop STEPS=200 CORNER=$(CORNER)
 	$(MAKE) loop STEPS=400 CORNER=$(CORNER)
 
-# Behavioural loop around the real logic, at tt
-loop-behav: cosim
-	rm -rf build/loop_behav && mkdir -p build/loop_behav
-	cp bench/behavioural.spice $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/loop_behav/
-	sed 's|simulation="[^"]*"|simulation="$(CURDIR)/build/cosim/bc_cosim.so"|' bench/loop_behav.sp > build/loop_behav/loop_behav.sp
-	cd build/loop_behav && PDK=ihp-sg13g2 ngspice -b loop_behav.sp | grep -v "Reference value"
+# Settle of the whole transistor deck from a phase error, outside CI
+loop-full:
+	LOOP_MODE=full signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_full_$(CORNER)
+
+# Settling run alone: phase-domain DCO and dividers around the real logic
+loop-behav:
+	LOOP_STAGES=settle signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_behav_$(CORNER)
 
 # Real-number model around the logic, fitted to the blocks at CORNER
 model:

@@ -1,115 +1,121 @@
 * ============================================================================
-* behavioural.spice : bench models of the DAC, DCO, divider and BBPD
+* behavioural.spice : phase-domain DCO, dividers and bench DAC and BBPD
 * ============================================================================
 
-* ----------------------------------------------------------------------------
-* dac_behav : 8-bit DAC referred to VDCO, single-pole output
-* ----------------------------------------------------------------------------
-.subckt dac_behav VDCO VSS d7 d6 d5 d4 d3 d2 d1 d0 vfine
-+ vdd=1.2 rout=1k fpole=7meg vpreset=0.5 tpreset=0
-* The output holds vpreset until tpreset, so that the filter starts charged to
-* the preset code that the logic loads in its first clocked reset cycle.
-Bsum  vraw VSS V = time < {tpreset} ? {vpreset} : V(VDCO,VSS) / 256 / {vdd} * (
-+       128 * V(d7,VSS) + 64 * V(d6,VSS) + 32 * V(d5,VSS) + 16 * V(d4,VSS)
-+     +   8 * V(d3,VSS) +  4 * V(d2,VSS) +  2 * V(d1,VSS) +      V(d0,VSS))
-
-* output filter
-Rout  vraw  vfine {rout}
-Cout  vfine VSS   {1 / (6.2832 * fpole * rout)}
-
-* switch gate loads
-Cd7   d7 VSS 2f
-Cd6   d6 VSS 2f
-Cd5   d5 VSS 2f
-Cd4   d4 VSS 2f
-Cd3   d3 VSS 2f
-Cd2   d2 VSS 2f
-Cd1   d1 VSS 2f
-Cd0   d0 VSS 2f
-.ends
+* The first five subcircuits stand in for the transistor leaves of the same
+* names and ports, so a deck can include analog/top.spice unchanged. They
+* draw no 4 GHz waveform. The tank pair carries the DCO's frequency offset
+* from fnom instead, V(tp,tn) in MHz, and div16 integrates it into the
+* feedback phase. Their parameters are global, set by the deck:
+*
+*   fnom          DCO frequency that puts fb at f_ref, Hz
+*   dco_f0        DCO frequency at dco_v0, dco_vdco0, prop 0 and ptrim 01, Hz
+*   dco_v0        vfine of the fit's centre, V
+*   dco_k1        fine gain at dco_v0, Hz/V
+*   dco_k2        fine curvature, Hz/V^2
+*   dco_kvdco     pushing at a fixed vfine, Hz/V
+*   dco_vdco0     VDCO of the fit, V
+*   dco_kprop     step between the prop states at ptrim 01, Hz
+*   dco_idd       current from VDCO at dco_vdco0, A
+*   div_latency   reset release to the first fb rising edge, s
+*   vdd           logic supply, V
 
 * ----------------------------------------------------------------------------
-* dco_behav : DCO as an integrated phase deviation
+* dco_core : fitted frequency offset on the tank pair
 * ----------------------------------------------------------------------------
-* The phase is kept as its deviation from fnom in cycles, so that it stays
-* small and keeps its precision over a long run. kdac gives 60 kHz a DAC LSB
-* at VDCO 1.0 V and kprop 7 kHz a decision at ptrim 01.
-.subckt dco_behav tp tn VDCO VSS vfine prop ptrim1 ptrim0
-+ vdd=1.2 fnom=4g f0=4g kdac=15.36meg vfine0=0.5 kprop=7k theta0=0 swing=0.4
-* deviation from fnom in MHz
-Bdev  dev VSS V = ({f0} - {fnom} + {kdac} * (V(vfine,VSS) - {vfine0})
-+     + {kprop} * (2 * V(prop,VSS) / {vdd} - 1)
-+     * (1 + 2 * V(ptrim1,VSS) / {vdd} + V(ptrim0,VSS) / {vdd}) / 2) * 1e-6
+.subckt dco_core tp tn VDCO VSS vb ibias vfine prop ptrim1 ptrim0
++ coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0
+* offset from fnom in MHz, ptrim scales prop by 0.5, 1, 1.5 or 2
+Bdev  dev VSS V = ({dco_f0} - {fnom}
++     + {dco_k1} * (V(vfine,VSS) - {dco_v0})
++     + {dco_k2} * (V(vfine,VSS) - {dco_v0}) * (V(vfine,VSS) - {dco_v0})
++     + {dco_kvdco} * (V(VDCO,VSS) - {dco_vdco0})
++     + {dco_kprop} * V(prop,VSS) / {vdd}
++     * (1 + V(ptrim0,VSS) / {vdd} + 2 * V(ptrim1,VSS) / {vdd}) / 2) * 1e-6
+Btp   tp VSS V =  0.5 * V(dev,VSS)
+Btn   tn VSS V = -0.5 * V(dev,VSS)
 
-* phase deviation in cycles
-Aint  dev theta integ
-.model integ int (in_offset=0 gain=1e6 out_lower_limit=-1e6 out_upper_limit=1e6
-+                 limit_range=1e-3 out_ic={theta0})
+* supply current of the core, resistive about the fit
+Bidd  VDCO VSS I = {dco_idd} * V(VDCO,VSS) / {dco_vdco0}
 
-* tank voltages
-Btp   tp VSS V = V(VDCO,VSS) + {swing} * sin(6.283185307179586 * ({fnom} * time + V(theta,VSS)))
-Btn   tn VSS V = V(VDCO,VSS) - {swing} * sin(6.283185307179586 * ({fnom} * time + V(theta,VSS)))
+* tail mirror's diode on ibias, as in the core
+XMD   ibias ibias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 
-* control gate loads
-Cprop prop   VSS 2f
-Cpt1  ptrim1 VSS 2f
-Cpt0  ptrim0 VSS 2f
-.ends
-
-* ----------------------------------------------------------------------------
-* div32_behav : divide-by-32 of the tank to fb
-* ----------------------------------------------------------------------------
-.subckt div32_behav VDD VSS tp tn fb vdd=1.2 count0=0
-Aclk  [%vd(tp tn)] [ck] tank_to_d
-.model tank_to_d adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
-
-Adiv  ck fbd divide
-.model divide d_fdiv (div_factor=32 high_cycles=16 i_count={count0}
-+                     rise_delay=1p fall_delay=1p)
-
-Afb   [fbd] [fb] d_to_fb
-.model d_to_fb dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
-.ends
+* fine varactor and control gate loads
+Cvf   vfine VSS 30f
+Cvb   vb    VSS 5f
+Cprop prop  VSS 2f
+Cpt1  ptrim1 VSS 40f
+Cpt0  ptrim0 VSS 40f
+Cc3   coarse3 VSS 8f
+Cc2   coarse2 VSS 4f
+Cc1   coarse1 VSS 2f
+Cc0   coarse0 VSS 1f
+Cm3   medium3 VSS 8f
+Cm2   medium2 VSS 4f
+Cm1   medium1 VSS 2f
+Cm0   medium0 VSS 1f
+.ends dco_core
 
 * ----------------------------------------------------------------------------
-* bbpd_behav : race integrator sampled after ref rise, retimed on ref fall
+* coil : nothing to model in the phase domain
 * ----------------------------------------------------------------------------
-* A flop fed straight from bridges would see fb and ref only on the 5 ps time
-* grid and call every tie early. The edges are compared instead by the area
-* between them, which the solver integrates closely on smooth edges, so the
-* sign of race is the order of the two edges to well under 1 ps. Both are
-* squashed smoothly to their middle first, so that the slow tails of the kit
-* inverter's edge do not move the comparison off the 50 % crossings.
-.subckt bbpd_behav VDD VSS ref fb early vdd=1.2 tresolve=1n
-* 1 mV a ps of lead, cleared while both are low
-Brace VSS race I = 1u / 0.6 * 0.3 * (tanh((V(fb,VSS) - 0.5 * {vdd}) / 0.2)
-+                                   - tanh((V(ref,VSS) - 0.5 * {vdd}) / 0.2))
-+     - V(race,VSS) / 100k / (1 + exp((V(fb,VSS) - 0.2 * {vdd}) / 0.02))
-+                          / (1 + exp((V(ref,VSS) - 0.2 * {vdd}) / 0.02))
-Crace race VSS 1f
-* DC path for the operating point
-Rrace race VSS 1g
+.subckt coil tp tn ct
+Rpair tp tn 1g
+.ends coil
 
-Aref  [ref] [refd] ref_to_d
-.model ref_to_d adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Alead [race] [leadd] race_to_d
-.model race_to_d adc_bridge (in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+* ----------------------------------------------------------------------------
+* div2 : halves the frequency offset
+* ----------------------------------------------------------------------------
+.subckt div2 VDD VSS tp tn ck ckb
+Bck   ck  VSS V =  0.5 * V(tp,tn)
+Bckb  ckb VSS V = -0.5 * V(tp,tn)
+.ends div2
 
-* latch resolution time, then the sample and the retiming flop
-Adel  refd refdel resolve
-.model resolve d_buffer (rise_delay={tresolve} fall_delay={tresolve})
-Ainv  refd refbd refinv
-.model refinv d_inverter (rise_delay=1p fall_delay=1p)
+* ----------------------------------------------------------------------------
+* div16 : feedback phase integrated from the 2 GHz clock's offset
+* ----------------------------------------------------------------------------
+* The phase in fb cycles is the voltage on Cphase, which the reset switch
+* clears with a 10 ps time constant. The first rising edge comes at the
+* fitted latency after the release, and fb is held low until the phase has
+* passed the falling half of the cycle before it, so the release gives no
+* runt pulse. q[3:0] only matter to the band search, which reads them while
+* the divider is gated, and they are held low here.
+.subckt div16 VDD VSS ck ckb rst gate q3 q2 q1 q0 fb
+Brun  run VSS V = 0.25 * (1 - tanh((V(rst,VSS) - 0.5 * {vdd}) / 0.05))
++                      * (1 + tanh((V(gate,VSS) - 0.5 * {vdd}) / 0.05))
+Gacc  VSS phase cur = V(run,VSS) * (0.5 * {fnom} + 1e6 * V(ck,VSS)) / 16 * 1n
+Cphase phase VSS 1n
+Sclear phase VSS rst VSS clear
+.model clear sw (vt={0.5 * vdd} vh=0 ron=0.01 roff=1e15)
 
-Asamp leadd   refdel NULL NULL sampled NULL sampler
-Aret  sampled refbd  NULL NULL earlyd  NULL sampler
-.model sampler d_dff (clk_delay=10p set_delay=10p reset_delay=10p
-+                     rise_delay=1p fall_delay=1p ic=0)
+* The shape's edge takes about 140 ps, so that the solver's step control
+* follows it through the kit buffer, which gives the edge its real slope.
+Bshape fbi VSS V = 0.5 * {vdd} * (1 + tanh(20 * sin(6.283185307179586
++     * (V(phase,VSS) - {div_latency} * {fnom} / 32))))
++     * 0.5 * (1 + tanh(40 * (V(phase,VSS) - {div_latency} * {fnom} / 32 + 0.4)))
+Xout  fb fbi VDD VSS sg13g2_buf_1
 
-Aout  [earlyd] [early] d_to_early
-.model d_to_early dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+Rq3   q3 VSS 1k
+Rq2   q2 VSS 1k
+Rq1   q1 VSS 1k
+Rq0   q0 VSS 1k
+Cck   ck  VSS 5f
+Cckb  ckb VSS 5f
+.ends div16
 
-* input loads
-Cref  ref VSS 3f
-Cfb   fb  VSS 3f
-.ends
+* ----------------------------------------------------------------------------
+* outbuf : clk_out held low, the settling run reports nothing from it
+* ----------------------------------------------------------------------------
+.subckt outbuf VDD VSS tp tn out
+Rout  out VSS 1k
+.ends outbuf
+
+* ----------------------------------------------------------------------------
+* phase_buf : control buffer in front of the phase-domain blocks
+* ----------------------------------------------------------------------------
+* The settling run puts this in place of the kit buffers that drive only the
+* DCO and dividers above, because those buffers take a third of its time.
+.subckt phase_buf X A VDD VSS
+Bx    X VSS V = V(VDD,VSS) * 0.5 * (1 + tanh((V(A,VSS) - 0.5 * V(VDD,VSS)) / 0.03))
+.ends phase_buf

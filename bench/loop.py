@@ -1,9 +1,11 @@
 # ============================================================================
-# loop.py : closed loop on transistors with the logic in d_cosim
+# loop.py : closed loop, settling run and transistor run
 # ============================================================================
 import os
+import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,406 +21,940 @@ import spicerun  # noqa: E402
 # ----------------------------------------------------------------------------
 F_TARGET = 4.0e9
 T_REF = 8e-9
-T_FIRST = 4e-9            # first reference rising edge
+F_FB = 1.0 / T_REF
 STEPS_PER_CYCLE = int(os.environ.get("LOOP_STEPS_PER_CYCLE", "50"))
 STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
-EDGE = 30e-12             # reference source edge, ahead of the kit inverter
+DAC_CODES = 512
 BRIDGE_EDGE = 20e-12
-LATCH_OPEN = 0.1e-9       # preset latches open, after the logic's first outputs
+WORKERS = 2               # ngspice runs at once
 
-# Bridged logic outputs, in d_cosim's output order, observation bits last
-LINES = ["d7", "d6", "d5", "d4", "d3", "d2", "d1", "d0", "prop", "pt1", "pt0",
-         "c3", "c2", "c1", "c0", "m3", "m2", "m1", "m0", "en", "fast", "boost", "gate", "drst",
-         "i7", "i6", "i5", "i4", "i3", "i2", "i1", "i0"]
+# reference
+T_FIRST = 2e-9            # first rising edge
+T_SETUP = 2e-9            # period of the set-up cycles
+ALIGN_MARGIN = 0.5e-9     # alignment stop after the expected first fb edge
+REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
 
-RESET_CYCLES = 1          # logic reset, reference cycles
-DIVIDER_RELEASE = 2       # div_rst released at this reference edge
-ALIGN_CYCLE = 4           # reference realigned after this edge
-SETTLE_CYCLES = 32        # acquisition, from the realigned edge to the sign test
-LOCK_WINDOW = 16          # cycles judged for lock, just before the sign test
-SIGN_CYCLES = 8           # cycles run after the forced edge
-TRIALS = 4                # trial runs at most, to correct the band and the DAC code
-CODE_CLOSE = 3            # DAC codes of frequency error that a trial may leave
-FINE_REACH = 48           # DAC codes that a trial's frequency error may need
-START_ERROR = 20e-12      # fb late at the first realigned edge
-FORCED_EDGE = 20e-12      # forced late or early feedback edge
-LOCK_BOUND = 20e-12       # band that the phase error stays in, in lock
-LOCK_OFFSET = 50e-12      # static phase offset that still counts as lock
-LOCK_SPREAD = 4           # integral code spread in lock, LSB
-MIN_SIGN_SHIFT = 100e3    # DCO frequency change that counts as a correction, Hz
-SIGN_BASE = 8             # cycles before the forced edge that set the baseline
+# fits
+FIT_STOP = 36e-9
+FIT_SETTLE = 20e-9        # frequency window starts here
+FIT_RELEASE = 18e-9       # divider reset released in the fit runs
+FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
+FIT_VDCO_STEP = 0.02      # pushing run, V above the corner's vdco
+VB_RATIO = dco.VB_RATIO
+VB_BOOST_RATIO = dco.VB_BOOST_RATIO
 
-# The DAC's LSB moves the DCO by about 117 kHz at tt, twice the plan's 60 kHz, so 8 LSB
-# gives the plan's 1 MHz acquisition step, with kp/ki kept at 32.
-KP_ACQ = 8                # acquisition proportional term, DAC LSB
-KI_ACQ = 1024             # acquisition integral step, 2^-12 LSB
-KI_TRACK = 4              # tracking integral step, 2^-12 LSB
+# settling run
+SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "900"))
+SETTLE_MAX_STEP = 500e-12
+AFTER_LOCK = 8            # cycles run on after the logic asserts lock
+GUARD_STEP = 20e-12       # breakpoint spacing around each reference edge
+GUARD_SPAN = 120e-12
+GUARDS = int(round(2 * GUARD_SPAN / (4 * GUARD_STEP)))
+WINDOW = 64               # cycles in one lock window
+WINDOWS = 4
+AVERAGE = 16              # DAC codes averaged for one integral estimate
+# The lock detector allows the integral 64/256 LSB. The 16-cycle means of the
+# modulated DAC code add up to 1/16 LSB each way.
+SPREAD_BAND = 64 / 256 + 2 / AVERAGE
+START_ERROR = 100e-12     # fb late at the first realigned edge
+
+# transistor run
+RUN_CYCLES = 10           # realigned reference cycles
+FORCED_AT = 4             # realigned edge that comes 20 ps early or late
+FORCED_EDGE = 20e-12
+MIN_SIGN_SHIFT = 200e3    # late minus early DCO frequency, Hz
+
+# registers, addresses and the fields that the bench writes
+ADDR_CONTROL = 0
+ADDR_PRESET = 1
+ADDR_INTEGRAL = 2
+ADDR_DAC_GAIN = 5
+CONTROL_START = 1 << 0
+CONTROL_PRESET_MODE = 1 << 2
+CONTROL_HOLD = 1 << 3
+CONTROL_GEAR_FIXED = 1 << 4
+GEAR_SHIFT = 5
+PTRIM_SHIFT = 8
+VTRIM_SHIFT = 10
+INTEGRAL_FRACTION_BITS = 7
 PTRIM = 1
+VTRIM = 4
+GEAR_ACQUISITION = 0
+GEAR_TRACKING = 4
 
 ROOT = spicerun.ROOT
 TOP = ROOT / "analog" / "top.spice"
+BEHAVIOURAL = ROOT / "bench" / "behavioural.spice"
+PHASE_DOMAIN_CELLS = ("dco_core", "coil", "div2", "div16", "outbuf")
+PHASE_DOMAIN_BUFFERS = ("Xb_c3", "Xb_c2", "Xb_c1", "Xb_c0", "Xb_m3", "Xb_m2", "Xb_m1", "Xb_m0",
+                        "Xb_prop", "Xb_pt1", "Xb_pt0", "Xb_gate", "Xb_rst")
+
+# d_cosim pins, first = most significant bit
+LOGIC_INPUTS = (["ref", "rst_n", "early", "fb", "q3", "q2", "q1", "q0", "vgood", "we",
+                 "a2", "a1", "a0"] + ["w%d" % bit for bit in range(15, -1, -1)])
+LOGIC_OUTPUTS = (["d%d" % bit for bit in range(8, -1, -1)] + ["prop", "pt1", "pt0"]
+                 + ["c3", "c2", "c1", "c0", "m3", "m2", "m1", "m0", "vt2", "vt1", "vt0"]
+                 + ["en", "fast", "boost", "gate", "drst", "lock", "g2", "g1", "g0"])
+BUS_LINES = ["rst_n", "we", "a2", "a1", "a0"] + ["w%d" % bit for bit in range(15, -1, -1)]
+ANALOG_INPUTS = ["ref", "early", "fb", "q3", "q2", "q1", "q0", "vgood"]
+
+STARTED = time.monotonic()
 
 
 def log(message):
-    print("loop: %s" % message, flush=True)
+    print("loop: [%5.1f min] %s" % ((time.monotonic() - STARTED) / 60, message), flush=True)
+
+
+class LoopError(RuntimeError):
+    pass
 
 
 # ----------------------------------------------------------------------------
 # Logic library
 # ----------------------------------------------------------------------------
-def build_logic(folder, coarse, medium, integral):
-    """Verilator build of the logic with these presets; path of the library."""
-    args = ["bash", str(ROOT / "rtl" / "build_cosim.sh"), str(folder),
-            "-GCOARSE_PRESET=%d" % coarse, "-GMEDIUM_PRESET=%d" % medium,
-            "-GINTEGRAL_PRESET=%d" % integral, "-GKP_ACQ=%d" % KP_ACQ,
-            "-GKI_ACQ=%d" % KI_ACQ, "-GKI_TRACK=%d" % KI_TRACK]
-    result = subprocess.run(args, capture_output=True, text=True)
+def build_logic(folder):
+    result = subprocess.run(["bash", str(ROOT / "rtl" / "build_cosim.sh"), str(folder)],
+                            capture_output=True, text=True)
     if result.returncode != 0:
-        raise spicerun.SpiceError("logic build failed: %s" % result.stderr.strip()[-400:])
+        raise LoopError("logic build failed: %s" % result.stderr.strip()[-400:])
     library = Path(result.stdout.strip().splitlines()[-1])
     if not library.is_file():
-        raise spicerun.SpiceError("logic build gave no library")
+        raise LoopError("logic build gave no library")
     return library
 
 
 # ----------------------------------------------------------------------------
-# Preset band from short DCO runs
+# Register writes
 # ----------------------------------------------------------------------------
-def find_preset(env, folder):
-    """Coarse, medium and DAC code nearest F_TARGET, and the DCO gain in Hz per LSB.
+def control_word(gear, fixed, hold=False, start=True):
+    word = CONTROL_PRESET_MODE | gear << GEAR_SHIFT | PTRIM << PTRIM_SHIFT | VTRIM << VTRIM_SHIFT
+    if start:
+        word |= CONTROL_START
+    if fixed:
+        word |= CONTROL_GEAR_FIXED
+    if hold:
+        word |= CONTROL_HOLD
+    return word
 
-    1/f^2 is linear in the switched capacitance, so three corner runs place the bands and two
-    runs inside the chosen band give the DAC code.
+
+def integral_word(code):
+    """Integral register from a DAC code with its fraction."""
+    word = int(round(code * (1 << INTEGRAL_FRACTION_BITS)))
+    if not 0 <= word < 1 << 16:
+        raise LoopError("integral preset %.3f outside the DAC" % code)
+    return word
+
+
+def dac_gain_word(gain_hz):
+    """DAC-gain register, codes per MHz with eight fraction bits."""
+    if gain_hz <= 0:
+        raise LoopError("fine tuning does not raise the frequency")
+    return int(round(256 * 1e6 / gain_hz))
+
+
+def preset_writes(state, gear, fixed):
+    return [(ADDR_PRESET, state["coarse"] | state["medium"] << 4),
+            (ADDR_INTEGRAL, integral_word(state["code"])),
+            (ADDR_DAC_GAIN, dac_gain_word(state["gain"])),
+            (ADDR_CONTROL, control_word(gear, fixed))]
+
+
+def bus_file(path, edges, writes, tail=None):
+    """d_source file: reset through the first edge, then one write a cycle.
+
+    EDGES are the reference rising edges. Each value changes half a period after an edge, so
+    the logic reads it at the next one. TAIL is one more (time, write), which goes idle one
+    set-up period later.
     """
-    vdco = env["SIGNOFF_VDCO"]
+    def row(when, reset, write):
+        fields = ["%.15g" % when, "0s" if reset else "1s"]
+        if write is None:
+            fields += ["0s"] * 20
+        else:
+            address, data = write
+            fields.append("1s")
+            fields += ["1s" if address >> bit & 1 else "0s" for bit in (2, 1, 0)]
+            fields += ["1s" if data >> bit & 1 else "0s" for bit in range(15, -1, -1)]
+        return " ".join(fields)
 
-    def frequency(coarse, medium, code):
-        setting = dco.Setting(coarse=coarse, medium=medium, vfine=vdco * code / 256.0)
-        name = "preset_c%d_m%d_d%d" % (coarse, medium, code)
-        return dco.simulate(setting, env, folder, name)["freq_ghz"] * 1e9
-
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        base, coarse_full, medium_full = pool.map(
-            lambda codes: frequency(*codes), [(0, 0, 128), (15, 0, 128), (0, 15, 128)])
-    inverse = lambda f: 1.0 / f ** 2
-    per_coarse = (inverse(coarse_full) - inverse(base)) / 15
-    per_medium = (inverse(medium_full) - inverse(base)) / 15
-    if per_coarse <= 0 or per_medium <= 0:
-        raise spicerun.SpiceError("banks do not lower the frequency")
-    need = inverse(F_TARGET) - inverse(base)
-    coarse = int(np.clip(np.floor(need / per_coarse), 0, 15))
-    medium = int(np.clip(np.round((need - coarse * per_coarse) / per_medium), 0, 15))
-    log("bands from runs at %.4f, %.4f and %.4f GHz: coarse %d, medium %d"
-        % (base / 1e9, coarse_full / 1e9, medium_full / 1e9, coarse, medium))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(lambda code: frequency(coarse, medium, code), [64, 192])
-    gain = (high - low) / 128
-    if gain <= 0:
-        raise spicerun.SpiceError("fine tuning does not raise the frequency")
-    code = int(np.clip(np.round(64 + (F_TARGET - low) / gain), 8, 247))
-    log("fine runs %.4f and %.4f GHz at codes 64 and 192: code %d, %.1f kHz per LSB"
-        % (low / 1e9, high / 1e9, code, gain / 1e3))
-    medium_step = F_TARGET ** 3 / 2 * per_medium
-    return coarse, medium, code, gain, medium_step, per_coarse / per_medium
-
-
-def move_band(coarse, medium, coarse_in_medium):
-    """Carry a medium code outside 0 to 15 into the coarse bank."""
-    while medium < 0 and coarse > 0:
-        coarse -= 1
-        medium += int(np.round(coarse_in_medium))
-    while medium > 15 and coarse < 15:
-        coarse += 1
-        medium -= int(np.round(coarse_in_medium))
-    return coarse, int(np.clip(medium, 0, 15))
+    middle = lambda index: (edges[index] + edges[index + 1]) / 2
+    lines = [row(0.0, True, None)]
+    for index, write in enumerate(writes):
+        lines.append(row(middle(index), False, write))
+    lines.append(row(middle(len(writes)), False, None))
+    if tail is not None:
+        when, write = tail
+        if when <= middle(len(writes)):
+            raise LoopError("the last bus write must come after the set-up writes")
+        lines.append(row(when, False, write))
+        lines.append(row(when + T_REF, False, None))
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
-# Transistor deck
+# Deck pieces shared by both runs
 # ----------------------------------------------------------------------------
-def reference_pwl(vdd, shifts):
-    """Inverted reference for the kit inverter; SHIFTS maps an edge index to its offset."""
-    points = [(0.0, vdd)]
-    offset = 0.0
-    cycles = max(shifts) + SETTLE_CYCLES + SIGN_CYCLES + 4 if shifts else 64
-    for edge in range(cycles):
-        offset = shifts.get(edge, offset)
-        rise = T_FIRST + edge * T_REF + offset
-        fall = rise + T_REF / 2
-        points += [(rise - EDGE / 2, vdd), (rise + EDGE / 2, 0.0),
-                   (fall - EDGE / 2, 0.0), (fall + EDGE / 2, vdd)]
-    return " ".join("%.6g %.6g" % point for point in points)
+def subckt_names(text):
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.append(words[1].lower())
+    return names
 
 
-def loop_deck(env, library, plan):
-    """Whole transistor deck; PLAN holds the reference shifts, the hold release and the stop."""
+def netlist_without(text, drop):
+    """Netlist text with the subcircuits named in DROP left out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() in drop:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if head == ".ends" and skipping:
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def levels_of(state, vdd):
+    """Level of every bridged line while the logic is in reset, through the operating point."""
+    code = int(round(state["code"]))
+    levels = {"prop": 0, "pt1": PTRIM >> 1 & 1, "pt0": PTRIM & 1, "en": 1, "fast": 0,
+              "boost": 0, "gate": 0, "drst": 1, "lock": 0, "g2": 1, "g1": 1, "g0": 1}
+    for bit in range(9):
+        levels["d%d" % bit] = code >> bit & 1
+    for bit in range(4):
+        levels["c%d" % bit] = state["coarse"] >> bit & 1
+        levels["m%d" % bit] = state["medium"] >> bit & 1
+    for bit in range(3):
+        levels["vt%d" % bit] = VTRIM >> bit & 1
+    return levels
+
+
+def logic_lines(env, library, state, bus, latch_open):
     vdd = env["SIGNOFF_VDD"]
-    pwl = reference_pwl(vdd, plan["shifts"])
-    release = T_FIRST + RESET_CYCLES * T_REF - T_REF / 4
-    divider = T_FIRST + DIVIDER_RELEASE * T_REF - T_REF / 4
-    hold_off = plan["hold_off"]
-    levels = preset_levels(plan["coarse"], plan["medium"], plan["code"])
-    latches = ["Alat_%s %s_d open_d NULL NULL %s_q NULL preset%d" % (name, name, name, levels[name])
-               for name in LINES]
-    return "\n".join([
-        "loop bench : transistor loop at %s" % env["SIGNOFF_CORNER"],
-        ".include %s" % env["SIGNOFF_HEADER"],
-        ".include %s" % env["SIGNOFF_NETLIST"],
-        ".include %s" % spicerun.STDCELL_SPICE,
-        ".include %s" % TOP,
-        ".options method=trap trtol=40",
-        "",
-        "* Supplies, the IP's own and the bench's",
-        "Vdd  VDD  0 %g" % vdd,
-        "Vbench vbench 0 %g" % vdd,
-        "",
-        "* Reference through a kit inverter",
-        "Vref refsrc 0 PWL(%s)" % pwl,
-        "Xrinv ref refsrc vbench 0 sg13g2_inv_1",
-        "",
-        "* Logic controls from the bench",
-        "Vrst  rst_n 0 PWL(0 0 %g 0 %g %g)" % (release, release + EDGE, vdd),
-        "Vhold hold  0 PWL(0 %g %.9g %g %.9g 0)" % (vdd, hold_off, vdd, hold_off + EDGE),
-        "Vdrst drst_set 0 PWL(0 %g %.9g %g %.9g 0)" % (vdd, divider, vdd, divider + EDGE),
-        "Ain   [ref rst_n early hold drst_set] [ref_d rst_d early_d hold_d drst_set_d] to_logic",
-        ".model to_logic adc_bridge (in_low=%g in_high=%g rise_delay=1p fall_delay=1p)"
-        % (vdd / 2, vdd / 2),
-        "Alo   lo tie_low",
-        "Ahi   hi tie_high",
-        ".model tie_low  d_pulldown (load=1f)",
-        ".model tie_high d_pullup   (load=1f)",
-        "",
-        "* d_in: ref_clk rst_n early gear[2:0] ptrim_set[1:0] hold en fast boost gate div_rst",
-        "Alogic [ref_d rst_d early_d lo lo lo %s %s hold_d hi lo lo hi drst_set_d]"
-        % ("hi" if PTRIM & 2 else "lo", "hi" if PTRIM & 1 else "lo"),
-        "+      [%s] logic" % " ".join(name + "_d" for name in LINES),
+    levels = levels_of(state, vdd)
+    lines = [
+        "* Logic in d_cosim, the bus played from a file",
+        "Ain [%s] [%s] to_logic" % (" ".join(ANALOG_INPUTS), " ".join(n + "_d" for n in ANALOG_INPUTS)),
+        ".model to_logic adc_bridge (in_low=%g in_high=%g rise_delay=1p fall_delay=1p)" % (vdd / 2, vdd / 2),
+        "Abus [%s] bus" % " ".join(n + "_d" for n in BUS_LINES),
+        '.model bus d_source (input_file="%s")' % bus,
+        "Alogic [%s]" % " ".join(n + "_d" for n in LOGIC_INPUTS),
+        "+      [%s] logic" % " ".join(n + "_l" for n in LOGIC_OUTPUTS),
         '.model logic d_cosim (simulation="%s" delay=20p)' % library,
         "",
-        "* Preset levels through the operating point",
-        "* d_cosim drives its outputs only after its first event, so each line passes a latch",
-        "* that holds the preset level until it opens at %g s." % LATCH_OPEN,
-        "Vopen open 0 PWL(0 0 %g 0 %.9g %g)" % (LATCH_OPEN, LATCH_OPEN + EDGE, vdd),
+        "* d_cosim drives its outputs only after its first event, and the logic sits idle",
+        "* until the start write. Each line passes a latch that holds its preset level",
+        "* through the operating point and the writes, until it opens at %.4g s." % latch_open,
+        "Vopen open 0 PWL(0 0 %.15g 0 %.15g %g)" % (latch_open, latch_open + 10e-12, vdd),
         "Aopen [open] [open_d] to_logic",
-        *latches,
+    ]
+    for name in LOGIC_OUTPUTS:
+        lines.append("Alat_%s %s_l open_d NULL NULL %s_q NULL preset%d" % (name, name, name, levels[name]))
+    lines += [
         ".model preset0 d_dlatch (data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
         " rise_delay=1p fall_delay=1p ic=0)",
         ".model preset1 d_dlatch (data_delay=1p enable_delay=1p set_delay=1p reset_delay=1p"
         " rise_delay=1p fall_delay=1p ic=1)",
         "",
         "* Bridges with 20 ps edges into the IP's buffers",
-        "Aout  [%s]" % " ".join(name + "_q" for name in LINES[:-8]),
-        "+     [%s] from_logic" % " ".join(LINES[:-8]),
-        "Aobs  [%s] [%s] from_logic" % (" ".join(name + "_q" for name in LINES[-8:]), " ".join(LINES[-8:])),
+        "Aout [%s]" % " ".join(n + "_q" for n in LOGIC_OUTPUTS),
+        "+    [%s] from_logic" % " ".join(LOGIC_OUTPUTS),
         ".model from_logic dac_bridge (out_low=0 out_high=%g t_rise=%g t_fall=%g)"
         % (vdd, BRIDGE_EDGE, BRIDGE_EDGE),
-        "Bicode icode 0 V = (128 * V(i7) + 64 * V(i6) + 32 * V(i5) + 16 * V(i4)",
-        "+                  + 8 * V(i3) + 4 * V(i2) + 2 * V(i1) + V(i0)) / %g" % vdd,
+        "Bdcode dcode 0 V = (%s) / %g" % (" + ".join("%d * V(d%d)" % (1 << bit, bit) for bit in range(9)), vdd),
+        "Bgear  gear  0 V = (4 * V(g2) + 2 * V(g1) + V(g0)) / %g" % vdd,
+        "Bbank  bank  0 V = (%s) / %g" % (" + ".join(
+            ["%d * V(c%d)" % (16 << bit, bit) for bit in range(4)]
+            + ["%d * V(m%d)" % (1 << bit, bit) for bit in range(4)]), vdd),
         "",
-        "* The IP, its 150 fF clock spine and the logic's q inputs",
+        "* The IP, its clock spine and the logic's q inputs",
         "X1 VDD 0 ref clk_out fb early vgood q3 q2 q1 q0",
-        "+  en fast boost c3 c2 c1 c0 m3 m2 m1 m0 prop pt1 pt0",
-        "+  d7 d6 d5 d4 d3 d2 d1 d0 gate drst bracedclock",
+        "+  en fast boost vt2 vt1 vt0 c3 c2 c1 c0 m3 m2 m1 m0 prop pt1 pt0",
+        "+  d8 d7 d6 d5 d4 d3 d2 d1 d0 gate drst bracedclock",
         "Cspine clk_out 0 150f",
         "Cq3 q3 0 2f",
         "Cq2 q2 0 2f",
         "Cq1 q1 0 2f",
         "Cq0 q0 0 2f",
+        "Clock lock 0 2f",
+    ]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Fits of the DCO and dividers
+# ----------------------------------------------------------------------------
+def fit_deck(env, coarse, medium, vfine, vdco, prop):
+    """DCO core, coil, dividers and output buffer with their real loads, at a fixed VDCO."""
+    vdd = env["SIGNOFF_VDD"]
+    bank = []
+    for name, value in (("coarse", coarse), ("medium", medium)):
+        for bit in range(3, -1, -1):
+            bank.append("V%s%d %s%d 0 %g" % (name, bit, name, bit, vdd * (value >> bit & 1)))
+    return "\n".join([
+        "loop bench : DCO and divider fit at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        ".options method=trap trtol=40",
         "",
-        "* Start-up kick across the tank",
-        "Ikick x1.tp x1.tn PULSE(0 1m 50p 10p 10p 100p 1)",
+        "* Supplies and bias",
+        "Vdco vdco 0 %.6f" % vdco,
+        "Vdd vdd 0 %g" % vdd,
+        "Iref vdco ibias 20u",
+        "Vb vb 0 PWL(0 %g 2n %g 5n %g)" % (VB_BOOST_RATIO * vdco, VB_BOOST_RATIO * vdco, VB_RATIO * vdco),
+        "Vfine vfine 0 %.6f" % vfine,
+        *bank,
+        "Vptrim1 ptrim1 0 %g" % (vdd * (PTRIM >> 1 & 1)),
+        "Vptrim0 ptrim0 0 %g" % (vdd * (PTRIM & 1)),
+        "Vprop sprop 0 %g" % (vdd * prop),
+        "Xbprop prop sprop vdd 0 sg13g2_buf_1",
+        "Vrst srst 0 PWL(0 %g %.15g %g %.15g 0)" % (vdd, FIT_RELEASE, vdd, FIT_RELEASE + BRIDGE_EDGE),
+        "Xbrst rst srst vdd 0 sg13g2_buf_1",
+        "Vgate gate 0 %g" % vdd,
         "",
-        ".tran %g %g 0 %g" % (STEP, plan["stop"], STEP),
+        "* Tank, dividers and output as in the top level",
+        "Xdco tp tn vdco 0 vb ibias vfine prop ptrim1 ptrim0 coarse3 coarse2 coarse1 coarse0"
+        " medium3 medium2 medium1 medium0 dco_core",
+        "Xcoil tp tn vdco coil",
+        "Xdiv2 vdd 0 tp tn ck ckb div2",
+        "Xdiv16 vdd 0 ck ckb rst gate q3 q2 q1 q0 fb div16",
+        "Xout vdd 0 tp tn clk_out outbuf",
+        "Cw_tp tp 0 6f",
+        "Cw_tn tn 0 6f",
+        "Cw_fb fb 0 8f",
+        "Xbbpd_in fbl fb vdd 0 sg13g2_inv_1",
+        "Cspine clk_out 0 150f",
+        "",
+        "* Start-up kick",
+        "Ikick tp tn PULSE(0 1m 50p 10p 10p 100p 1)",
+        "",
+        ".tran %g %g 0 %g" % (STEP, FIT_STOP, STEP),
         ".control",
-        "set num_threads=1",
-        "save v(ref) v(fb) v(x1.tp) v(x1.tn) i(Vdd) v(icode)",
         "run",
-        "wrdata waves.txt v(ref) v(fb) v(x1.tp) v(x1.tn) i(Vdd) v(icode)",
+        "meas tran idco avg i(Vdco) from=%g to=%g" % (FIT_SETTLE, FIT_STOP),
+        "wrdata fit.txt v(tp) v(tn) v(fb) v(rst)",
         ".endc",
         ".end",
         "",
     ])
 
 
-def preset_levels(coarse, medium, code):
-    """Level of each bridged line while the logic sits in reset with its presets."""
-    levels = {"prop": 0, "pt1": PTRIM >> 1 & 1, "pt0": PTRIM & 1,
-              "en": 1, "fast": 0, "boost": 0, "gate": 1, "drst": 1}
-    for bit in range(8):
-        levels["d%d" % bit] = code >> bit & 1
-        levels["i%d" % bit] = code >> bit & 1
-    for bit in range(4):
-        levels["c%d" % bit] = coarse >> bit & 1
-        levels["m%d" % bit] = medium >> bit & 1
-    return levels
+def fit_run(env, folder, name, coarse, medium, vfine, vdco, prop):
+    text = spicerun.run(fit_deck(env, coarse, medium, vfine, vdco, prop), folder / name, name)
+    waves = measure.read_wrdata(folder / name / "fit.txt", ["tp", "tn", "fb", "rst"])
+    time_axis = waves["time"]
+    steps = np.diff(time_axis[time_axis >= FIT_SETTLE])
+    if np.count_nonzero(steps < 0.999 * STEP) > 2:
+        raise LoopError("%s: steps below %g s in the window" % (name, STEP))
+    frequency = dco.frequency(time_axis, waves["tp"] - waves["tn"], FIT_SETTLE, FIT_STOP)
+    vdd = env["SIGNOFF_VDD"]
+    release = measure.crossings(time_axis, waves["rst"], vdd / 2, "fall")
+    fb = measure.crossings(time_axis, waves["fb"], vdd / 2, "rise", after=FIT_RELEASE)
+    if release.size != 1 or fb.size < 2:
+        raise LoopError("%s: divider gave %d edges after %d releases" % (name, fb.size, release.size))
+    count = measure.count_between(measure.crossings(time_axis, waves["tp"] - waves["tn"], 0.0),
+                                  fb[0], fb[1])
+    return {"frequency": frequency, "latency": fb[0] - release[0], "count": count,
+            "idd": -spicerun.measured(text, "idco")}
 
 
-WAVES = ["ref", "fb", "tp", "tn", "idd", "icode"]
+def fit_blocks(env, folder):
+    """Bands, fine gain, pushing, prop step, supply current and divider latency at the corner."""
+    vdco = env["SIGNOFF_VDCO"]
+
+    # bands from the core alone, 1/f^2 linear in the switched capacitance
+    def core(codes):
+        coarse, medium = codes
+        setting = dco.Setting(coarse=coarse, medium=medium, vfine=vdco / 2)
+        return dco.simulate(setting, env, folder, "band_c%d_m%d" % codes)["freq_ghz"] * 1e9
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        base, coarse_full, medium_full = pool.map(core, [(0, 0), (15, 0), (0, 15)])
+    inverse = lambda f: 1.0 / f ** 2
+    per_coarse = (inverse(coarse_full) - inverse(base)) / 15
+    per_medium = (inverse(medium_full) - inverse(base)) / 15
+    if per_coarse <= 0 or per_medium <= 0:
+        raise LoopError("banks do not lower the frequency")
+    need = inverse(F_TARGET) - inverse(base)
+    coarse = int(np.clip(np.floor(need / per_coarse), 0, 15))
+    medium = int(np.clip(np.round((need - coarse * per_coarse) / per_medium), 0, 15))
+    log("core alone at mid-code: %.4f, %.4f and %.4f GHz at banks 0/0, 15/0 and 0/15,"
+        " so coarse %d, medium %d" % (base / 1e9, coarse_full / 1e9, medium_full / 1e9, coarse, medium))
+
+    # fine gain, prop step and pushing with the real loads
+    low, high = FIT_CODES
+    runs = {"low": (low, vdco, 0), "high": (high, vdco, 0), "prop": (low, vdco, 1),
+            "push": (low, vdco + FIT_VDCO_STEP, 0)}
+
+    def loaded(name):
+        code, supply, prop = runs[name]
+        return fit_run(env, folder, "fit_" + name, coarse, medium, supply * code / DAC_CODES,
+                       supply, prop)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        result = dict(zip(runs, pool.map(loaded, runs)))
+    for name, value in result.items():
+        log("fit run %-4s: DCO %.6f GHz, divider latency %.1f ps, %d DCO cycles a period,"
+            " %.3f mA from VDCO" % (name, value["frequency"] / 1e9, value["latency"] * 1e12,
+                                     value["count"], value["idd"] * 1e3))
+    v_low = vdco * low / DAC_CODES
+    v_high = vdco * high / DAC_CODES
+    k1 = (result["high"]["frequency"] - result["low"]["frequency"]) / (v_high - v_low)
+    if k1 <= 0:
+        raise LoopError("fine tuning does not raise the frequency")
+    # vfine follows VDCO in the loop, but the pushing run keeps it fixed
+    kvdco = (result["push"]["frequency"] - result["low"]["frequency"]) / FIT_VDCO_STEP
+    kprop = result["prop"]["frequency"] - result["low"]["frequency"]
+    fits = {
+        "coarse": coarse, "medium": medium, "vdco0": vdco, "v0": v_low,
+        "f0": result["low"]["frequency"], "k1": k1, "k2": 0.0, "kvdco": kvdco, "kprop": kprop,
+        "idd": result["low"]["idd"], "latency": result["low"]["latency"],
+        "gain": k1 * vdco / DAC_CODES,
+    }
+    log("fits at %s: f0 %.6f GHz at vfine %.4f V, fine %.2f MHz/V (%.1f kHz a code),"
+        " pushing %.1f MHz/V, prop %.2f kHz between states, latency %.1f ps"
+        % (env["SIGNOFF_CORNER"], fits["f0"] / 1e9, v_low, k1 / 1e6, fits["gain"] / 1e3,
+           kvdco / 1e6, kprop / 1e3, fits["latency"] * 1e12))
+    return fits
 
 
-def simulate_loop(env, library, plan, folder, name):
-    spicerun.run(loop_deck(env, library, plan), folder / name, name)
-    return measure.read_wrdata(folder / name / "waves.txt", WAVES)
+def preset_code(fits, vdco):
+    """DAC code, with its fraction, that puts the fitted DCO on F_TARGET at this VDCO."""
+    vfine = fits["v0"] + (F_TARGET - fits["f0"] - fits["kvdco"] * (vdco - fits["vdco0"])) / fits["k1"]
+    code = vfine / vdco * DAC_CODES
+    if not 16 <= code <= DAC_CODES - 16:
+        raise LoopError("preset code %.1f is outside the DAC's range" % code)
+    return code
 
 
 # ----------------------------------------------------------------------------
-# Figures
+# Loop deck, for the settling run and the transistor run
 # ----------------------------------------------------------------------------
-def edges(waves, name, vdd):
-    return measure.crossings(waves["time"], waves[name], vdd / 2, "rise")
+def loop_timing(fits, cycles, forced_at=None):
+    """Set-up edges, divider release, alignment stop and end of a loop run."""
+    edges = T_FIRST + T_SETUP * np.arange(24)
+    # start write read at edge 4, divider released on the fall after edge 8
+    release = edges[8] + T_SETUP / 2
+    # the old reference stops in a low phase, three quarters into a set-up cycle
+    earliest = release + fits["latency"] + ALIGN_MARGIN
+    align = T_FIRST + (np.ceil((earliest - T_FIRST) / T_SETUP - 0.75) + 0.75) * T_SETUP
+    first = align + T_REF
+    stop = first + cycles * T_REF + T_REF
+    return {"edges": edges, "release": release, "align": align, "first": first, "stop": stop,
+            "cycles": cycles, "forced_at": forced_at}
 
 
-def tank_edges(waves):
-    return measure.crossings(waves["time"], waves["tp"] - waves["tn"], 0.0, "rise")
+def phase_domain_top():
+    """The top level with a behavioural buffer on each line that only drives the phase-domain cells."""
+    lines = TOP.read_text().splitlines()
+    found = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] in PHASE_DOMAIN_BUFFERS:
+            if words[-1] != "sg13g2_buf_1":
+                raise LoopError("top level: %s is not a kit buffer" % words[0])
+            lines[index] = line.rsplit("sg13g2_buf_1", 1)[0] + "phase_buf"
+            found.add(words[0])
+    missing = sorted(set(PHASE_DOMAIN_BUFFERS) - found)
+    if missing:
+        raise LoopError("top level lacks the buffers %s" % ", ".join(missing))
+    return "\n".join(lines) + "\n"
 
 
-def code_at(waves, times):
-    return np.round(np.interp(times, waves["time"], waves["icode"]))
+def setup_pwl(stop, vdd):
+    """Set-up reference up to STOP, in full digits so that no edge is rounded."""
+    points = [(0.0, 0.0)]
+    edge = T_FIRST
+    while edge + T_SETUP / 2 + REF_EDGE < stop:
+        fall = edge + T_SETUP / 2
+        points += [(edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, vdd),
+                   (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
+        edge += T_SETUP
+    return " ".join("%.15g %.15g" % point for point in points)
 
 
-def frequency_between(tank, start, stop):
-    """Mean frequency of the tank edges TANK that fall in [start, stop)."""
-    return measure.frequency(tank[(tank >= start) & (tank < stop)])
+def loop_deck(env, library, state, fits, timing, target_error, force, phase_domain):
+    """Loop deck. The reference is realigned on fb's first edge so that fb lags it by
+    TARGET_ERROR, and FORCE moves the realigned edge timing["forced_at"] earlier."""
+    vdd = env["SIGNOFF_VDD"]
+    align = timing["align"]
+    known = timing["edges"][int(np.floor((align - T_FIRST) / T_SETUP))]
+    pulse = lambda delay: "PULSE(0 %g %.15g %g %g %.15g %.15g)" % (
+        vdd, delay, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF)
+    if phase_domain:
+        title = "settling run, DCO and dividers in the phase domain"
+        cells = ["cells_phase_domain.spice", "phase_domain_top.spice"]
+        parameters = [
+            ".param fnom=%.15g vdd=%g" % (F_TARGET, vdd),
+            ".param dco_f0=%.15g dco_v0=%.9g dco_k1=%.9g dco_k2=%.9g"
+            % (fits["f0"], fits["v0"], fits["k1"], fits["k2"]),
+            ".param dco_kvdco=%.9g dco_vdco0=%.9g dco_kprop=%.9g dco_idd=%.9g"
+            % (fits["kvdco"], fits["vdco0"], fits["kprop"], fits["idd"]),
+            ".param div_latency=%.9g" % fits["latency"],
+            ".include %s" % BEHAVIOURAL,
+        ]
+        options = ".options method=trap xtrtol=7"
+        tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], SETTLE_MAX_STEP)
+        finish = [
+            "* ends %d cycles after the logic asserts lock, or at the cycle limit" % AFTER_LOCK,
+            "delete all",
+            "stop when v(lock) > %g" % (vdd / 2),
+            "resume",
+            "let now = time[length(time) - 1]",
+            "if now < %.15g" % (timing["stop"] - T_REF),
+            "  delete all",
+            "  let end_time = now + %.15g" % (AFTER_LOCK * T_REF),
+            "  stop when time = $&end_time",
+            "  resume",
+            "end",
+            "write run.raw v(ref) v(fb) v(early) v(dcode) v(lock) v(gear) v(bank) v(x1.vdco)"
+            " v(x1.xdco.dev)",
+        ]
+        tank = ["* Breakpoints every %g ps within %g ps of each reference edge, so that the" % (GUARD_STEP * 1e12, GUARD_SPAN * 1e12),
+                "* solver resolves a phase-domain fb edge that falls there as closely as the BBPD does",
+                *["Vguard%d guard%d 0 PULSE(0 1 %.15g %g %g %g %.15g)" % (
+                    index, index, T_REF, GUARD_STEP, GUARD_STEP, GUARD_STEP, T_REF) for index in range(GUARDS)],
+                *["Rguard%d guard%d 0 1meg" % (index, index) for index in range(GUARDS)],
+                ""]
+        guards = []
+        for index in range(GUARDS):
+            guards += [
+                "let guard_delay = locked_delay + %.15g" % (-GUARD_SPAN + 4 * GUARD_STEP * index),
+                "let guard_delay = guard_delay - %.15g * floor(guard_delay / %.15g)" % (T_REF, T_REF),
+                "alter @vguard%d[pulse] = [ 0 1 $&guard_delay %g %g %g %.15g ]"
+                % (index, GUARD_STEP, GUARD_STEP, GUARD_STEP, T_REF)]
+        finish = guards + finish
+    else:
+        title = "transistor run, every block as transistors"
+        cells = [env["SIGNOFF_NETLIST"], str(TOP)]
+        parameters = []
+        options = ".options method=trap trtol=40"
+        tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], STEP)
+        finish = [
+            "delete all",
+            "resume",
+            "write run.raw v(ref) v(fb) v(x1.tp) v(x1.tn) i(vdd) v(dcode) v(clk_out) v(early)"
+            " v(x1.vdco) v(gear)",
+        ]
+        tank = ["* Start-up kick across the tank", "Ikick x1.tp x1.tn PULSE(0 1m 50p 10p 10p 100p 1)", ""]
+    return "\n".join([
+        "loop bench : %s, at %s" % (title, env["SIGNOFF_CORNER"]),
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % cells[0],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        *parameters,
+        ".include %s" % cells[1],
+        options,
+        "",
+        "* Supply",
+        "Vdd VDD 0 %g" % vdd,
+        "",
+        "* Reference, inverted ahead of a kit inverter. Vsetup runs through the set-up cycles.",
+        "* Once fb's first edge is known, the control section gives Vlocked and Vforced their",
+        "* delays, fb's lag and the forced step apart, and the times at which each takes over.",
+        "* Every hand-over falls in a low phase of both sources.",
+        "Vsetup setup 0 PWL(%s)" % setup_pwl(align, vdd),
+        "Vlocked locked 0 %s" % pulse(0.0),
+        *(["Vforced forced 0 %s" % pulse(0.0)] if force else ["Vforced forced 0 0"]),
+        "Vfrom_locked from_locked 0 1",
+        "Vfrom_forced from_forced 0 1",
+        "Bref refsrc 0 V = %g - (time < %.15g ? V(setup) : 0)" % (vdd, align),
+        "+   - (time >= V(from_locked) && time < V(from_forced) ? V(locked) : 0)",
+        "+   - (time >= V(from_forced) ? V(forced) : 0)",
+        "Xrinv ref refsrc VDD 0 sg13g2_inv_1",
+        "",
+        *logic_lines(env, library, state, "bus.txt", timing["edges"][4] + T_SETUP * 0.75),
+        "",
+        *tank,
+        tran,
+        ".control",
+        "set filetype=binary",
+        "stop when time = %.15g" % align,
+        "run",
+        "meas tran fb_first when v(fb)=%g rise=1 from=%.15g" % (vdd / 2, timing["release"]),
+        "meas tran ref_known when v(ref)=%g rise=1 from=%.15g" % (vdd / 2, known - T_SETUP / 4),
+        "let inverter = ref_known - %.15g" % known,
+        "* source edges, as a phase within the period, and the first one in lock",
+        "let target = fb_first - %.15g - inverter" % target_error,
+        "let target_phase = target - %.15g * floor(target / %.15g)" % (T_REF, T_REF),
+        "let first_edge = target + %.15g * (0 - floor((target - %.15g) / %.15g))"
+        % (T_REF, timing["first"], T_REF),
+        "let forced_phase = target_phase + %.15g" % (-force),
+        "let forced_phase = forced_phase - %.15g * floor(forced_phase / %.15g)" % (T_REF, T_REF),
+        "let locked_delay = target_phase - %g" % (REF_EDGE / 2),
+        "let locked_delay = locked_delay - %.15g * floor(locked_delay / %.15g)" % (T_REF, T_REF),
+        "let forced_delay = forced_phase - %g" % (REF_EDGE / 2),
+        "let forced_delay = forced_delay - %.15g * floor(forced_delay / %.15g)" % (T_REF, T_REF),
+        "let locked_from = first_edge - %.15g" % (T_REF / 4),
+        "let forced_from = first_edge + %.15g" % (((timing["forced_at"] or 0) - 0.25) * T_REF),
+        'echo "align_fb_first = $&fb_first"',
+        'echo "align_inverter = $&inverter"',
+        'echo "align_first_edge = $&first_edge"',
+        "alter @vlocked[pulse] = [ 0 %g $&locked_delay %g %g %.15g %.15g ]"
+        % (vdd, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF),
+        *(["alter @vforced[pulse] = [ 0 %g $&forced_delay %g %g %.15g %.15g ]"
+           % (vdd, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF)] if force else []),
+        "alter vfrom_locked = $&locked_from",
+        *(["alter vfrom_forced = $&forced_from"] if force else []),
+        *finish,
+        "rusage all",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
-def loop_figures(runs, vdd, sign_edge, shift, edge):
-    """Lock, count, sign and power from the late and early runs."""
-    # lock over the window before the sign test, from the late run
-    waves = runs["late"]
-    ref = edges(waves, "ref", vdd)
-    fb = edges(waves, "fb", vdd)
-    sign_time = T_FIRST + sign_edge * T_REF + shift
-    window = ref[(ref < sign_time - T_REF / 2)][-LOCK_WINDOW:]
-    if window.size < LOCK_WINDOW:
-        raise spicerun.SpiceError("only %d reference edges before the sign test" % window.size)
-    errors = measure.phase_errors(window, fb, T_REF)
-    codes = code_at(waves, window + T_REF / 2)
-    offset = float(np.mean(errors))
-    locked = (measure.is_locked(errors - offset, codes, LOCK_BOUND / 2, LOCK_SPREAD)
-              and abs(offset) <= LOCK_OFFSET)
-    all_errors = measure.phase_errors(ref[ref > T_FIRST + edge * T_REF], fb, T_REF)
-    log("phase error by cycle from the realigned edge, ps: %s"
-        % " ".join("%.1f" % (error * 1e12) for error in all_errors))
-    log("integral code over the lock window: %s" % " ".join("%d" % value for value in codes))
+def check_log(text, deck):
+    """spicerun's checks, except that a stop of the transient is no failure.
 
-    # DCO cycles in each feedback period of the lock window
-    tank = {name: tank_edges(run_waves) for name, run_waves in runs.items()}
-    fb_window = fb[(fb >= window[0] - T_REF / 2) & (fb < sign_time - T_REF / 2)]
-    counts = [measure.count_between(tank["late"], start, stop)
-              for start, stop in zip(fb_window[:-1], fb_window[1:])]
+    This ngspice reports each stop of a transient as an interrupted run after a
+    convergence message, so a stop is told from a failure by the log's order: every
+    such message must be followed by the interruption and then by a resumed run. The
+    caller also checks that the waves reach their end.
+    """
+    blocks = text.split("Too many iterations without convergence")
+    for block in blocks[1:]:
+        if not block.lstrip().startswith("run simulation interrupted") or "Doing analysis" not in block:
+            raise LoopError("%s: the transient failed to converge" % deck)
+    for pattern in spicerun.FATAL_PATTERNS:
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            raise LoopError("%s: %s" % (deck, text[match.start():text.find("\n", match.start())].strip()))
+
+
+def loop_run(env, library, state, fits, timing, target_error, force, phase_domain, gear, fixed, folder):
+    """One loop run in FOLDER; waves and the alignment it made."""
+    folder.mkdir(parents=True, exist_ok=True)
+    writes = preset_writes(state, gear, fixed)
+    writes[-1] = (ADDR_CONTROL, control_word(gear, fixed, hold=True))
+    release_hold = timing["first"] + T_REF * 1.5
+    bus_file(folder / "bus.txt", timing["edges"], writes,
+             tail=(release_hold, (ADDR_CONTROL, control_word(gear, fixed, start=False))))
+    if phase_domain:
+        netlist = netlist_without(Path(env["SIGNOFF_NETLIST"]).read_text(), PHASE_DOMAIN_CELLS)
+        (folder / "cells_phase_domain.spice").write_text(netlist)
+        (folder / "phase_domain_top.spice").write_text(phase_domain_top())
+    text = spicerun.run(loop_deck(env, library, state, fits, timing, target_error, force, phase_domain),
+                        folder, "run", check=False)
+    check_log(text, folder / "run.sp")
+    alignment = {key: spicerun.measured(text, "align_" + key) for key in ("fb_first", "inverter", "first_edge")}
+    waves = dco.read_raw(folder / "run.raw")
+    if not phase_domain and waves["time"][-1] < timing["stop"] - 2 * STEP:
+        raise LoopError("%s ended at %.4g s, before %.4g s" % (folder / "run.sp", waves["time"][-1], timing["stop"]))
+    return waves, alignment
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+def settling_run(env, library, fits, folder):
+    vdd = env["SIGNOFF_VDD"]
+    state = {"coarse": fits["coarse"], "medium": fits["medium"], "code": preset_code(fits, fits["vdco0"]),
+             "gain": fits["gain"]}
+    timing = loop_timing(fits, SETTLE_CYCLES)
+    log("settling run: at most %d cycles from coarse %d, medium %d, DAC code %.2f, fb %.0f ps late,"
+        " acquisition gear" % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"],
+                               START_ERROR * 1e12))
+    waves, alignment = loop_run(env, library, state, fits, timing, START_ERROR, 0.0, True,
+                                GEAR_ACQUISITION, False, folder / "settle")
+    log("settling run: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
+        % (alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
+    return state, settle_figures(waves, timing, vdd)
+
+
+def settle_figures(waves, timing, vdd):
+    time_axis = waves["time"]
+    ref = measure.crossings(time_axis, waves["v(ref)"], vdd / 2, "rise",
+                            after=timing["first"] - T_REF / 4)
+    fb = measure.crossings(time_axis, waves["v(fb)"], vdd / 2, "rise")
+    ref = ref[ref < time_axis[-1] - T_REF]
+    if ref.size < WINDOWS * WINDOW:
+        raise measure.MeasureError("settling run holds only %d realigned reference edges" % ref.size)
+    sample = lambda name, at: np.interp(at, time_axis, waves[name])
+    decisions = (sample("v(early)", ref - T_REF / 8) > vdd / 2).astype(int)
+    middle = ref + T_REF / 2
+    codes = np.round(sample("v(dcode)", middle))
+    gears = np.round(sample("v(gear)", middle)).astype(int)
+    lock = sample("v(lock)", middle) > vdd / 2
+    banks = np.round(sample("v(bank)", middle)).astype(int)
+    errors = measure.phase_errors(ref, fb, T_REF)
+
+    # gear history and the fixed band
+    changes = [0] + [index for index in range(1, gears.size) if gears[index] != gears[index - 1]]
+    log("settling run, gear by realigned edge: %s" % ", ".join(
+        "%d from %d" % (gears[index], index) for index in changes))
+    if np.any(banks != banks[0]):
+        raise LoopError("the banks moved during the settling run, off the fitted band")
+    log("settling run, phase error every 16th edge, ps: %s"
+        % " ".join("%.1f" % (error * 1e12) for error in errors[::16]))
+
+    # the four windows before the logic's lock, or the last four when it never locks
+    asserted = np.nonzero(lock)[0]
+    end = int(asserted[0]) if asserted.size else ref.size
+    start = end - WINDOWS * WINDOW
+    if start < 0:
+        raise measure.MeasureError("lock asserted %d edges after the realignment, before four windows"
+                                   % end)
+    windows = []
+    for number in range(WINDOWS):
+        span = slice(start + number * WINDOW, start + (number + 1) * WINDOW)
+        windows.append(measure.lock_window(decisions[span], codes[span], fb, ref[span], T_REF, AVERAGE))
+        log("settling run, lock window %d (edges %d to %d): %d early and %d late decisions,"
+            " integral spread %.3f LSB, %d fb edges in %d cycles, phase error %.2f ps mean"
+            % (number + 1, span.start, span.stop - 1, windows[-1]["early"], windows[-1]["late"],
+               windows[-1]["spread"], windows[-1]["fb_count"], windows[-1]["cycles"],
+               errors[span].mean() * 1e12))
+    if not asserted.size and time_axis[-1] < timing["stop"] - T_REF:
+        raise LoopError("settling run ended at %.4g s, before lock and before its limit" % time_axis[-1])
+    if asserted.size and ref.size - end < AFTER_LOCK - 2:
+        raise LoopError("settling run ended %d edges after lock, expected %d" % (ref.size - end, AFTER_LOCK))
+    held = bool(asserted.size) and bool(np.all(lock[end:]))
+    tracking = bool(np.all(gears[start:end] == GEAR_TRACKING))
+    locked = measure.judge_lock(windows, WINDOWS, SPREAD_BAND) and held and tracking
+    log("settling run: logic's lock output %s, windows in the tracking gear %s"
+        % ("asserted at edge %d and held to the end" % end if held else
+           "not asserted and held" if not asserted.size else "asserted at edge %d but dropped" % end,
+           "yes" if tracking else "no"))
+
+    # settled state, over the last window
+    last = slice(max(ref.size - WINDOW, 0), ref.size)
+    code = float(np.mean(sample("v(dcode)", middle[last])))
+    vdco = float(np.mean(sample("v(x1.vdco)", ref[last])))
+    log("settling run, last %d edges: phase error %.2f ps mean, %.2f to %.2f ps, DAC code %.3f mean,"
+        " VDCO %.4f V" % (last.stop - last.start, errors[last].mean() * 1e12, errors[last].min() * 1e12,
+                          errors[last].max() * 1e12, code, vdco))
+    return {"locked": locked, "windows": windows, "phase_error": float(errors[last].mean()),
+            "code": code, "logic_lock": held, "lock_edge": end, "vdco": vdco}
+
+
+# ----------------------------------------------------------------------------
+# Transistor run
+# ----------------------------------------------------------------------------
+def transistor_runs(env, library, state, fits, settled_error, folder, cycles=RUN_CYCLES, forced_at=FORCED_AT):
+    timing = loop_timing(fits, cycles, forced_at)
+    runs = {"late": FORCED_EDGE, "early": -FORCED_EDGE}
+
+    def one(name):
+        return loop_run(env, library, state, fits, timing, settled_error, runs[name], False,
+                        GEAR_ACQUISITION, True, folder / ("transistor_" + name))
+
+    log("transistor runs: %d cycles each from DAC code %.3f and a phase error of %.2f ps,"
+        " acquisition gear held" % (cycles, state["code"], settled_error * 1e12))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(zip(runs, pool.map(one, runs)))
+    for name, (_, alignment) in results.items():
+        log("transistor run %s: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
+            % (name, alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["shift"] * 1e12))
+    return {name: waves for name, (waves, _) in results.items()}, timing
+
+
+# ----------------------------------------------------------------------------
+# Figures of the transistor run
+# ----------------------------------------------------------------------------
+def realigned_edges(waves, timing, vdd):
+    ref = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise",
+                            after=timing["first"] - T_REF / 4)
+    if ref.size < timing["cycles"]:
+        raise measure.MeasureError("transistor run holds %d realigned reference edges, expected %d"
+                                   % (ref.size, timing["cycles"]))
+    return ref[:timing["cycles"]]
+
+
+def cycle_frequencies(tank, fb_edges):
+    """DCO frequency over each feedback period, from the tank's rising crossings."""
+    frequencies = []
+    for start, stop in zip(fb_edges[:-1], fb_edges[1:]):
+        inside = tank[(tank >= start) & (tank < stop)]
+        frequencies.append(measure.frequency(inside))
+    return np.array(frequencies)
+
+
+def duty_and_swing(time_axis, value, start, stop, vdd):
+    rise = measure.crossings(time_axis, value, vdd / 2, "rise", after=start)
+    fall = measure.crossings(time_axis, value, vdd / 2, "fall", after=start)
+    rise, fall = rise[rise < stop], fall[fall < stop]
+    if rise.size < 3 or fall.size < 3:
+        raise measure.MeasureError("clk_out has too few edges for a duty cycle")
+    high = [fall[fall > edge][0] - edge for edge in rise[:-1] if np.any(fall > edge)]
+    period = np.diff(rise).mean()
+    inside = (time_axis >= start) & (time_axis <= stop)
+    return 100 * float(np.mean(high)) / period, float(np.ptp(value[inside]))
+
+
+def transistor_figures(runs, timing, vdd):
+    """Count, sign, power, response and output clock from the late and early runs."""
+    figures, responses = {}, {}
+    tank = {}
+    for name, waves in runs.items():
+        time_axis = waves["time"]
+        ref = realigned_edges(waves, timing, vdd)
+        fb = measure.crossings(time_axis, waves["v(fb)"], vdd / 2, "rise", after=ref[0] - T_REF / 2)
+        errors = measure.phase_errors(ref, fb, T_REF)
+        tank[name] = measure.crossings(time_axis, waves["v(x1.tp)"] - waves["v(x1.tn)"], 0.0, "rise")
+        fb = fb[fb < ref[-1] + T_REF / 2]
+        counts = [measure.count_between(tank[name], start, stop) for start, stop in zip(fb[:-1], fb[1:])]
+        responses[name] = {"ref": ref, "fb": fb, "errors": errors, "counts": counts,
+                           "frequency": cycle_frequencies(tank[name], fb)}
+        log("transistor run %s: phase error by realigned edge, ps: %s"
+            % (name, " ".join("%.1f" % (error * 1e12) for error in errors)))
+        log("transistor run %s: DCO cycles by fb period: %s" % (name, " ".join(map(str, counts))))
+        log("transistor run %s: DCO frequency by fb period, MHz from 4 GHz: %s"
+            % (name, " ".join("%+.3f" % ((f - F_TARGET) / 1e6) for f in responses[name]["frequency"])))
+
+    counts = responses["late"]["counts"] + responses["early"]["counts"]
     if not counts:
-        raise spicerun.SpiceError("no feedback period in the lock window")
-    ratio = min(counts) if min(counts) != 32 else max(counts)
+        raise measure.MeasureError("no feedback period in the transistor runs")
+    figures["divide_ratio"] = min(counts) if min(counts) != 32 else max(counts)
 
-    # Correction sign: each run's frequency after the forced edge against the shared state
-    # before it, and the late run against the early one over the same cycles.
-    before = frequency_between(tank["late"], sign_time - SIGN_BASE * T_REF, sign_time)
-    after = {name: frequency_between(tank[name], sign_time + 2 * T_REF, sign_time + 6 * T_REF)
+    # sign, from the frequency after the forced edge against the shared cycles before it
+    forced = responses["late"]["ref"][timing["forced_at"]]
+    before = frequency_between(tank["late"], responses["late"]["ref"][1], forced)
+    after = {name: frequency_between(tank[name], forced + 2 * T_REF, responses[name]["ref"][-1])
              for name in runs}
     shifts = {name: after[name] - before for name in runs}
     for name in runs:
-        log("forced %s feedback edge: DCO frequency moved by %+.1f kHz" % (name, shifts[name] / 1e3))
-    sign_ok = (shifts["late"] > 0 and shifts["early"] < 0
-               and after["late"] - after["early"] > 2 * MIN_SIGN_SHIFT)
+        log("transistor run %s: forced %s fb edge moved the DCO by %+.1f kHz"
+            % (name, name, shifts[name] / 1e3))
+    figures["correction_sign_ok"] = int(shifts["late"] > 0 and shifts["early"] < 0
+                                        and after["late"] - after["early"] > MIN_SIGN_SHIFT)
+    figures["late_shift_khz"] = shifts["late"] / 1e3
+    figures["early_shift_khz"] = shifts["early"] / 1e3
 
-    # power from the 1.2 V supply over the lock window
-    power = measure.mean_power(waves["time"], np.full_like(waves["time"], vdd), -waves["idd"],
-                               window[0], window[-1])
-
-    return {
-        "locked": "%d" % int(locked),
-        "divide_ratio": "%d" % ratio,
-        "correction_sign_ok": "%d" % int(sign_ok),
-        "power_mw": "%.3f" % (power * 1e3),
-        "phase_band_ps": "%.2f" % ((errors.max() - errors.min()) * 1e12),
-        "phase_offset_ps": "%.2f" % (offset * 1e12),
-        "code_spread_lsb": "%d" % int(codes.max() - codes.min()),
-        "late_shift_khz": "%.1f" % (shifts["late"] / 1e3),
-        "early_shift_khz": "%.1f" % (shifts["early"] / 1e3),
-    }
+    # power from the 1.2 V supply, ahead of the forced edge
+    waves = runs["late"]
+    ref = responses["late"]["ref"]
+    figures["power_mw"] = 1e3 * measure.mean_power(
+        waves["time"], np.full_like(waves["time"], vdd), -waves["i(vdd)"], ref[0], forced)
+    figures["clk_out_duty_pct"], figures["clk_out_swing_v"] = duty_and_swing(
+        waves["time"], waves["v(clk_out)"], ref[0], ref[-1], vdd)
+    return figures, responses
 
 
+def frequency_between(tank, start, stop):
+    return measure.frequency(tank[(tank >= start) & (tank < stop)])
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+def model_fits(env, folder):
+    """The model's own block fits at the corner, without the noise estimate, as a params file."""
+    sys.path.insert(0, str(ROOT))
+    from model import fit, plant
+    params, _ = fit.fit_corner(env, folder, report=lambda text: log("model fit: %s" % text),
+                               noise=False, workers=1)
+    params["dco_temp_c"] = env["SIGNOFF_TEMP"]
+    path = folder / "model_params.txt"
+    plant.write_params(path, params, ["plant parameters fitted by model/fit.py at corner %s"
+                                      % env["SIGNOFF_CORNER"], "netlist %s" % env["SIGNOFF_NETLIST"]])
+    return path
+
+
+def model_responses(params_file, state, settled_error, cycles, folder):
+    """The model's DCO frequency, cycle by cycle, after a forced late and a forced early edge."""
+    sys.path.insert(0, str(ROOT))
+    from model import cases, plant
+    executable = plant.build(folder / "build")
+    model_state = {"coarse": state["coarse"], "medium": state["medium"],
+                   "integral": integral_word(state["code"]), "gear": GEAR_ACQUISITION,
+                   "ptrim": PTRIM, "phase_s": settled_error}
+    responses = {}
+    for name, step in (("late", FORCED_EDGE), ("early", -FORCED_EDGE)):
+        result = cases.phase_step_response(params_file, model_state, step, cycles, folder / name,
+                                           executable=executable)
+        responses[name] = np.asarray(result["frequency_hz"], dtype=float)
+        log("model %s: DCO frequency by cycle from the step, MHz from 4 GHz: %s"
+            % (name, " ".join("%+.3f" % ((f - F_TARGET) / 1e6) for f in responses[name])))
+    return responses
+
+
+def response_error_pct(model, transistor):
+    """RMS of the model's late-minus-early frequency response against the transistors',
+    as a share of the transistors' RMS response."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.size != transistor.size or model.size == 0:
+        raise measure.MeasureError("responses of %d and %d cycles" % (model.size, transistor.size))
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasureError("a response holds a value that is not finite")
+    scale = np.sqrt(np.mean(transistor ** 2))
+    if scale == 0:
+        raise measure.MeasureError("the transistors did not respond to the step")
+    return 100 * float(np.sqrt(np.mean((model - transistor) ** 2)) / scale)
+
+
+# ----------------------------------------------------------------------------
+# Sign-off run
+# ----------------------------------------------------------------------------
 def main():
     env = spicerun.corner_env()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = env["SIGNOFF_VDD"]
-    log("corner %s, netlist %s, header %s, %d steps a DCO cycle (fixed maximum step %.3g s)"
-        % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_HEADER"],
-           STEPS_PER_CYCLE, STEP))
+    netlist = env["SIGNOFF_NETLIST"]
+    stages = os.environ.get("LOOP_STAGES", "all")
+    log("corner %s, netlist %s (schematic), header %s, %d steps a DCO cycle (%.3g s fixed step)"
+        % (env["SIGNOFF_CORNER"], netlist, env["SIGNOFF_HEADER"], STEPS_PER_CYCLE, STEP))
 
-    # preset band
-    coarse, medium, code, gain, medium_step, coarse_in_medium = find_preset(env, folder / "preset")
+    log("stage 1: logic library and fits of the DCO and dividers")
+    library = build_logic(folder / "cosim")
+    fits = fit_blocks(env, folder / "fits")
 
-    # Trial runs with the filter held, on the whole deck. The tank's loads and the regulated
-    # supply move the DCO from its bench, so the band and then the DAC code are corrected until
-    # a trial runs within CODE_CLOSE codes of the target. The main runs repeat that last trial
-    # exactly up to the realignment, because the divider's first edge after its reset moves by
-    # whole ck periods with the DCO's phase and cannot be scaled from another code.
-    align = T_FIRST + ALIGN_CYCLE * T_REF + T_REF * 5 / 8
-    for attempt in range(1, TRIALS + 1):
-        library = build_logic(folder / ("cosim_trial%d" % attempt), coarse, medium, code << 12)
-        plan = {"shifts": {}, "hold_off": 1e-6, "stop": align + T_REF,
-                "coarse": coarse, "medium": medium, "code": code}
-        trial = simulate_loop(env, library, plan, folder, "trial%d" % attempt)
-        f_trial = frequency_between(tank_edges(trial), plan["stop"] - 1.5 * T_REF, plan["stop"])
-        correction = int(np.round((F_TARGET - f_trial) / gain))
-        log("trial %d at coarse %d, medium %d, code %d: DCO %.6f GHz, %+d codes off"
-            % (attempt, coarse, medium, code, f_trial / 1e9, correction))
-        if abs(correction) <= CODE_CLOSE or attempt == TRIALS:
-            break
-        moved = int(np.round((F_TARGET - f_trial) / medium_step))
-        if abs(correction) > FINE_REACH and moved != 0:
-            coarse, medium = move_band(coarse, medium - moved, coarse_in_medium)
-        else:
-            code = int(np.clip(code + correction, 8, 247))
-    bands = {"coarse": coarse, "medium": medium}
+    log("stage 2: settling run, with the model's own block fits alongside")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_params = pool.submit(model_fits, env, folder / "model_fit") if stages == "all" else None
+        state, settled = settling_run(env, library, fits, folder)
+        params_file = model_params.result() if model_params else None
+    state = dict(state, code=settled["code"])
+    log("figures of the settling run: behavioural DCO and dividers fitted at %s, transistor BBPD, DAC,"
+        " LDO and bias from %s, logic in d_cosim" % (env["SIGNOFF_CORNER"], netlist))
+    print("locked = %d" % int(settled["locked"]))
+    print("logic_lock = %d" % int(settled["logic_lock"]))
+    print("lock_edge = %d" % settled["lock_edge"])
+    print("settled_phase_error_ps = %.2f" % (settled["phase_error"] * 1e12))
+    print("settled_code = %.3f" % settled["code"])
+    if stages != "all":
+        return
 
-    fb = edges(trial, "fb", vdd)
-    fb = fb[fb > T_FIRST + DIVIDER_RELEASE * T_REF]
-    if fb.size < 2:
-        raise spicerun.SpiceError("trial run: the divider gave %d feedback edges" % fb.size)
-    log("feedback edges at %s ns" % ", ".join("%.4f" % (edge * 1e9) for edge in fb))
-    ref = edges(trial, "ref", vdd)
-    nominal = T_FIRST + ALIGN_CYCLE * T_REF
-    ref_delay = ref[np.argmin(np.abs(ref - nominal))] - nominal
-    if abs(ref_delay) > T_REF / 8:
-        raise spicerun.SpiceError("trial run: no reference edge near %.3g s" % nominal)
+    log("stage 3: transistor runs, every block as transistors from %s" % netlist)
+    runs, timing = transistor_runs(env, library, state, fits, settled["phase_error"], folder)
+    figures, responses = transistor_figures(runs, timing, vdd)
 
-    # reference realigned so that fb starts START_ERROR late
-    period = 32 / f_trial
-    first = fb[-1]
-    edge = ALIGN_CYCLE + 1
-    nominal = T_FIRST + edge * T_REF + ref_delay
-    # The feedback is periodic, so any edge serves. The realigned reference edge must come at
-    # least 1 ns after the previous falling edge, and PERIOD differs from T_REF by ppm only.
-    shift = (first - START_ERROR - nominal + 3 * T_REF / 8) % period - 3 * T_REF / 8
-    log("preset code %d, reference moved by %.1f ps from edge %d, inverter delay %.1f ps"
-        % (code, shift * 1e12, edge, ref_delay * 1e12))
+    log("stage 4: the model's response to the same steps")
+    after = RUN_CYCLES - FORCED_AT - 1
+    model = model_responses(params_file, state, settled["phase_error"], after, folder / "model_step")
+    forced = timing["forced_at"]
+    transistor = responses["late"]["frequency"][forced:forced + after] \
+        - responses["early"]["frequency"][forced:forced + after]
+    model_error = response_error_pct(model["late"] - model["early"], transistor)
+    log("late minus early DCO frequency by cycle from the step, kHz: transistors %s, model %s"
+        % (" ".join("%+.1f" % (value / 1e3) for value in transistor),
+           " ".join("%+.1f" % (value / 1e3) for value in model["late"] - model["early"])))
 
-    # two runs from one settled state, a forced late and a forced early feedback edge
-    sign_edge = edge + SETTLE_CYCLES
-    stop = T_FIRST + (sign_edge + SIGN_CYCLES) * T_REF + T_REF / 2
-    hold_off = T_FIRST + edge * T_REF + shift - T_REF / 4
-    plans = {
-        "late": {"shifts": {edge: shift, sign_edge: shift - FORCED_EDGE}, "hold_off": hold_off,
-                 "stop": stop, "code": code, **bands},
-        "early": {"shifts": {edge: shift, sign_edge: shift + FORCED_EDGE}, "hold_off": hold_off,
-                  "stop": stop, "code": code, **bands},
-    }
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = dict(zip(plans, pool.map(
-            lambda name: simulate_loop(env, library, plans[name], folder, "loop_" + name), plans)))
-
-    figures = loop_figures(runs, vdd, sign_edge, shift, edge)
-    log("figures from the transistor deck at corner %s, netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
-    for name, value in figures.items():
-        print("%s = %s" % (name, value))
-    print("preset_code = %d" % code)
+    log("figures of the transistor run at corner %s, netlist %s (schematic)" % (env["SIGNOFF_CORNER"], netlist))
+    print("divide_ratio = %d" % figures["divide_ratio"])
+    print("correction_sign_ok = %d" % figures["correction_sign_ok"])
+    print("power_mw = %.3f" % figures["power_mw"])
+    print("clk_out_duty_pct = %.2f" % figures["clk_out_duty_pct"])
+    print("clk_out_swing_v = %.3f" % figures["clk_out_swing_v"])
+    print("late_shift_khz = %.1f" % figures["late_shift_khz"])
+    print("early_shift_khz = %.1f" % figures["early_shift_khz"])
+    log("model against the transistor run: the real-number model fitted at %s" % env["SIGNOFF_CORNER"])
+    print("model_error_pct = %.1f" % model_error)
+    log("done")
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (spicerun.SpiceError, measure.MeasureError) as error:
+        if os.environ.get("LOOP_MODE") == "full":
+            import loop_full
+            loop_full.main()
+        else:
+            main()
+    except (RuntimeError, ValueError) as error:
         print("loop: failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -140,18 +140,6 @@ def worst_abs(values):
 
 
 # ----------------------------------------------------------------------------
-# Lock
-# ----------------------------------------------------------------------------
-def is_locked(errors, codes, bound, spread):
-    """Lock: every phase error within +-BOUND and the integral codes within SPREAD of each other."""
-    errors = np.asarray(errors, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if errors.size == 0 or codes.size == 0:
-        raise MeasureError("lock needs phase errors and codes")
-    return bool(worst_abs(errors) <= bound and (codes.max() - codes.min()) <= spread)
-
-
-# ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
 def mean_power(time, voltage, current, start, stop):
@@ -167,3 +155,38 @@ def mean_power(time, voltage, current, start, stop):
     power = np.interp(grid, time, voltage) * np.interp(grid, time, current)
     return float(np.trapezoid(power, grid) / (stop - start))
 
+
+
+# ----------------------------------------------------------------------------
+# Lock windows
+# ----------------------------------------------------------------------------
+def integral_spread(codes, average):
+    """Spread of the AVERAGE-cycle means of a modulated DAC code, in LSB."""
+    codes = np.asarray(codes, dtype=float)
+    if average < 1 or codes.size < average or not np.all(np.isfinite(codes)):
+        raise MeasureError("need %d finite codes or more, have %d" % (average, codes.size))
+    means = np.convolve(codes, np.ones(average) / average, mode="valid")
+    return float(means.max() - means.min())
+
+
+def lock_window(decisions, codes, fb_edges, ref_edges, period, average):
+    """Decision counts, integral spread and fb count over the reference edges of one window.
+
+    DECISIONS holds 1 for early and 0 for late, one a reference edge. The fb count takes the
+    feedback edges within half a period of the window's first and last reference edges.
+    """
+    decisions = np.asarray(decisions)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if decisions.size != ref_edges.size or np.any((decisions != 0) & (decisions != 1)):
+        raise MeasureError("one decision of 0 or 1 is needed for each reference edge")
+    count = count_between(fb_edges, ref_edges[0] - period / 2, ref_edges[-1] + period / 2)
+    return {"early": int(np.count_nonzero(decisions == 1)), "late": int(np.count_nonzero(decisions == 0)),
+            "spread": integral_spread(codes, average), "fb_count": count, "cycles": int(ref_edges.size)}
+
+
+def judge_lock(windows, count, band):
+    """Lock: COUNT windows, each with both decision signs, a spread within BAND and an exact count."""
+    if len(windows) != count:
+        raise MeasureError("lock needs %d windows, have %d" % (count, len(windows)))
+    return all(window["early"] > 0 and window["late"] > 0 and window["spread"] <= band
+               and window["fb_count"] == window["cycles"] for window in windows)

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (MeasureError, count_between, crossings, frequency,
-                     is_locked, mean_power, phase_errors, read_wrdata, worst_abs)
+from measure import (MeasureError, count_between, crossings, frequency, integral_spread,
+                     judge_lock, lock_window, mean_power, phase_errors, read_wrdata, worst_abs)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_DCO = 4.0e9
@@ -103,14 +103,6 @@ def test_worst_in_both_orders():
         worst_abs([])
 
 
-def test_lock_needs_bound_and_still_code():
-    assert is_locked([1e-12, -2e-12], [128, 129], 5e-12, 2)
-    assert not is_locked([1e-12, -9e-12], [128, 129], 5e-12, 2)
-    assert not is_locked([1e-12, -2e-12], [128, 140], 5e-12, 2)
-    with pytest.raises(MeasureError):
-        is_locked([], [128], 5e-12, 2)
-
-
 # ----------------------------------------------------------------------------
 # Power
 # ----------------------------------------------------------------------------
@@ -148,3 +140,67 @@ def test_wrdata_reads_pairs():
 def test_wrdata_missing_or_garbled_fails(case, names):
     with pytest.raises(MeasureError):
         read_wrdata(CASES / case, names)
+
+
+# ----------------------------------------------------------------------------
+# Lock windows
+# ----------------------------------------------------------------------------
+def locked_window(cycles=64):
+    ref = 10e-9 + T_REF * np.arange(cycles)
+    fb = ref + 3e-12
+    decisions = np.arange(cycles) % 2
+    codes = np.where(np.arange(cycles) % 4 == 0, 201, 200)
+    return decisions, codes, fb, ref
+
+
+def test_dithered_code_has_no_spread():
+    codes = np.where(np.arange(64) % 4 == 0, 201, 200)
+    assert integral_spread(codes, 16) == pytest.approx(0.0)
+
+
+def test_ramp_spread_in_both_orders():
+    ramp = np.repeat(np.arange(200, 204), 16)
+    assert integral_spread(ramp, 16) == pytest.approx(3.0)
+    assert integral_spread(ramp[::-1], 16) == pytest.approx(3.0)
+
+
+def test_spread_of_too_few_codes_fails():
+    with pytest.raises(MeasureError):
+        integral_spread([200] * 8, 16)
+    with pytest.raises(MeasureError):
+        integral_spread([200] * 15 + [np.nan], 16)
+
+
+def test_window_counts_decisions_and_feedback_edges():
+    window = lock_window(*locked_window(), T_REF, 16)
+    assert (window["early"], window["late"]) == (32, 32)
+    assert window["fb_count"] == 64 and window["cycles"] == 64
+    assert window["spread"] == pytest.approx(0.0)
+
+
+def test_window_sees_a_missing_feedback_edge():
+    decisions, codes, fb, ref = locked_window()
+    assert lock_window(decisions, codes, np.delete(fb, 30), ref, T_REF, 16)["fb_count"] == 63
+
+
+def test_garbled_decisions_fail():
+    decisions, codes, fb, ref = locked_window()
+    with pytest.raises(MeasureError):
+        lock_window(decisions[:-1], codes, fb, ref, T_REF, 16)
+    decisions[5] = 2
+    with pytest.raises(MeasureError):
+        lock_window(decisions, codes, fb, ref, T_REF, 16)
+
+
+def test_lock_needs_every_window():
+    good = lock_window(*locked_window(), T_REF, 16)
+    assert judge_lock([good] * 4, 4, 0.375)
+    one_sided = dict(good, early=64, late=0)
+    assert not judge_lock([good, good, one_sided, good], 4, 0.375)
+    assert not judge_lock([one_sided, good, good, good], 4, 0.375)
+    moving = dict(good, spread=0.5)
+    assert not judge_lock([good, good, good, moving], 4, 0.375)
+    slipped = dict(good, fb_count=63)
+    assert not judge_lock([slipped, good, good, good], 4, 0.375)
+    with pytest.raises(MeasureError):
+        judge_lock([good] * 3, 4, 0.375)
