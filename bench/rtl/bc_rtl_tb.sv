@@ -161,11 +161,15 @@ module bc_rtl_tb;
   // --------------------------------------------------------------------------
   // Bus, driven on ref's falling edge
   // --------------------------------------------------------------------------
+  longint write_cycle;
+
   task automatic write(input logic [2:0] address, input logic [15:0] data);
     @(negedge ref_clk);
     addr  <= address;
     wdata <= data;
     we    <= 1'b1;
+    @(posedge ref_clk);
+    write_cycle = plant.cycle;
     @(negedge ref_clk);
     addr  <= ADDR_STATUS;
     wdata <= 16'd0;
@@ -560,6 +564,8 @@ module bc_rtl_tb;
 
   // Register writes, read back, and analog settings that act only while idle
   task automatic case_registers();
+    longint      release_cycle, gear_cycle;
+    real         release_ps;
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
                                   16'h0628, 16'h0800, 16'h6840, 16'h8070};
@@ -594,6 +600,26 @@ module bc_rtl_tb;
     #(0.01);
     check(gear == 3'd0 && coarse == 4'd10 && medium_bank == 4'd5, "preset start not in gear 0 on the presets");
     check(!div_rst && div_gate, "divider not running after a preset start");
+
+    // With vgood high a preset start releases the divider on the falling
+    // edge two cycles after the write, and the filter takes its first
+    // decision three cycles after it.
+    fork
+      write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
+      begin
+        @(negedge div_rst);
+        release_cycle = plant.cycle;
+        release_ps    = $realtime - last_ref_ps;
+        wait (gear == 3'd0);
+        gear_cycle = plant.cycle;
+      end
+    join
+    cycles(2);
+    note($sformatf("preset start: write at cycle %0d, divider released %.0f ps into cycle %0d, gear 0 from cycle %0d",
+                   write_cycle, release_ps, release_cycle, gear_cycle));
+    check(release_cycle == write_cycle + 2 && release_ps > 3000.0 && release_ps < 5000.0,
+          "divider not released on the falling edge two cycles after the start write");
+    check(gear_cycle == write_cycle + 3, "filter not running three cycles after the start write");
 
     // writes while running wait for idle
     write(ADDR_PRESET, 16'h0033);

@@ -95,19 +95,56 @@ which `.ci/run` prints.
 
 ## 5 The closed-loop bench
 
-The loop bench (`bench/loop.py`) first finds the preset band by short runs of the DCO core and
-coil at the corner's vdco, then runs the whole transistor deck with the filter held to correct
-the medium code and to place the feedback edge. From that state two runs start in the acquisition
-gear with fb 20 ps late. Both settle for 32 reference cycles, after which one sees a forced late
-fb edge and the other a forced early one (20 ps). The correction is right when the late run's DCO
-rises, the early run's falls, and the two differ by more than 200 kHz. Every run uses the same fixed maximum time step
-of 5 ps (50 steps a DCO cycle), and the log names the corner and netlist of each figure.
+The loop bench (`bench/loop.py`) takes the specification's two-run form at every corner. It first
+fits the DCO and dividers at the corner: three runs of the core alone choose the coarse and
+medium codes nearest 4.0 GHz, and four runs of the core, coil, div2, div16 and outbuf with their
+real loads give the fine gain, the pushing, the prop step, the supply current and the divider's
+latency from reset. Every frequency run uses the same fixed step of 5 ps (50 steps a DCO cycle).
 
-Each logic output leaves d_cosim through an XSPICE bridge with 20 ps edges and drives its block
-through the kit's sg13g2_buf_1. The reference enters through the kit's sg13g2_inv_1. d_cosim drives
-its outputs only after its first event, so the bench holds each bridged line at its preset level
-through the operating point with an XSPICE latch that opens at 0.1 ns, and starts the tank with a
-1 mA, 100 ps differential kick.
+The settling run keeps the BBPD, DAC, LDO and bias as transistors and the logic in d_cosim, and
+replaces the DCO and dividers by the phase-domain models of `bench/behavioural.spice`. These
+integrate the fitted frequency into fb's phase, so no 4 GHz waveform is drawn. The kit buffers that
+drive only those models are behavioural in this run. The bench plays its register writes through
+an XSPICE d_source: the preset bands, the integral preset, the DAC gain and a start in preset
+mode in the acquisition gear. The reference is realigned once fb's first edge is known, so fb
+starts 100 ps late. The logic then shifts gear on its own settle tests, and the run ends 8 cycles
+after the logic asserts lock, or at 900 cycles.
+
+The transistor run starts from the settled bands, integral code and phase error with every block
+as transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles
+start from one state. At the fifth realigned edge one sees the reference 20 ps early (a late fb
+edge) and the other 20 ps late. A third run of the same state and steps goes through the
+real-number model (`model/`), fitted by its own block simulations at the corner.
+
+### 5.1 Lock judgement
+
+The settling run is locked when the four 64-cycle windows that end at the logic's lock assertion
+each meet all of the following, and the logic holds lock to the end of the run:
+
+- both BBPD decisions appear (early is sampled 1 ns before each reference edge),
+- the integral spread stays within 0.375 LSB, taken over the 16-cycle means of the modulated DAC
+  code (the detector's own band of 64/256 LSB plus the means' 1/16 LSB either way),
+- exactly 64 fb rising edges fall in the window,
+- the logic is in the tracking gear throughout.
+
+### 5.2 Figures
+
+The bench prints the figures in the following table. Each log line names its run, corner and
+netlist.
+
+| Figure | Run | Definition |
+|---|---|---|
+| locked | settling | 1 when the lock judgement of section 5.1 holds |
+| logic_lock | settling | 1 when the logic's own lock output is asserted and held |
+| divide_ratio | transistor | DCO cycles in each fb period, 32 unless any period differs |
+| correction_sign_ok | transistor | 1 when the late run's DCO rises and the early run's falls after the step, and they differ by more than 200 kHz |
+| power_mw | transistor | mean power from the 1.2 V supply over the realigned cycles before the step |
+| clk_out_duty_pct, clk_out_swing_v | transistor | duty cycle and swing of clk_out on its 150 fF spine |
+| model_error_pct | transistor and model | 100 rms(r_model - r_tr) / rms(r_tr), where r(k) is the late run's minus the early run's mean DCO frequency over each of the five cycles from the step |
+
+`make loop-full CORNER=...` runs the whole transistor deck instead from the preset code for 48
+acquisition cycles before the step, outside CI. `make loop-steps` repeats the bench at 200 and
+400 steps a DCO cycle, and `make loop-behav` runs the fits and the settling run alone.
 
 ## 6 Layout of the repository
 
@@ -119,3 +156,123 @@ through the operating point with an XSPICE latch that opens at 0.1 ns, and start
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code |
 | `doc/` | design notes and the design review |
+
+## 7 Register map
+
+The logic is set up and observed through eight 16-bit registers on a bus that is synchronous to
+ref_clk. A write is taken on a rising edge of ref_clk while `we` is high, and `rdata` shows the
+register at `addr` without waiting for a clock. Start and stop act one cycle after their write, on
+the fields written with them. The bank codes, the trims and the integral preset reach the analog
+side only while the logic is idle, so a write made while it runs takes effect after the next stop.
+Gains and lock settings act at once.
+
+### 7.1 Registers
+
+The eight registers are listed in the following table.
+
+| Address | Name | Reset | Contents |
+|---|---|---|---|
+| 0 | CONTROL | 0x1100 | commands, preset start, hold, fixed gear, ptrim, vtrim, and the sequencer's phase |
+| 1 | PRESET | 0x0088 | coarse and medium presets, and the codes in use |
+| 2 | INTEGRAL | 0x8000 | integral preset, 9 integer and 7 fraction bits |
+| 3 | GAIN | 0x1500 | acquisition step and ratio |
+| 4 | TRACK | 0x0628 | tracking integral step and settle band |
+| 5 | DAC_GAIN | 0x0800 | DAC gain, loaded by the calibration |
+| 6 | LOCK | 0x6840 | lock and loss-of-lock settings |
+| 7 | STATUS | | lock, flags, gear and integral code, read only but for clearing |
+
+The fields are listed in the following table. Every field not named here reads 0.
+
+| Register | Bits | Field | Function |
+|---|---|---|---|
+| CONTROL | 0 | start | 1 starts the calibration from cold, or a preset start when preset is 1; reads 0 |
+| CONTROL | 1 | stop | 1 with start 0 returns the logic to idle; reads 0 |
+| CONTROL | 2 | preset | start from PRESET and INTEGRAL, skipping the DCO start and the band search |
+| CONTROL | 3 | hold | freezes the integral, the proportional term, the modulator and the gear and lock timers |
+| CONTROL | 4 | gear_fixed | keeps the gear of a preset start and stops the lock timeout |
+| CONTROL | 7:5 | gear | gear of a preset start: 0 acquisition, 1 to 3 intermediate, 4 tracking |
+| CONTROL | 9:8 | ptrim | prop step of 0.5, 1, 1.5 or 2 times nominal, with the tracking integral step scaled alike |
+| CONTROL | 12:10 | vtrim | VDCO trim, about 1 % a step |
+| CONTROL | 15:13 | phase | read only: 0 idle, 1 regulator or DCO start, 2 band search, 3 divider restart, 4 gears, 5 tracking, 6 locked, 7 failed |
+| PRESET | 3:0 | coarse | coarse code while idle and for a preset start |
+| PRESET | 7:4 | medium | medium code while idle and for a preset start |
+| PRESET | 11:8 | coarse in use | read only |
+| PRESET | 15:12 | medium in use | read only |
+| INTEGRAL | 15:0 | integral | DAC code times 128; the DAC shows its integer part while idle |
+| GAIN | 9:0 | acquisition step | proportional step of the acquisition gear in units of 1/256 MHz, 1.0 MHz at reset |
+| GAIN | 12:10 | acquisition ratio | the integral step is the proportional step divided by 2 to this power, 32 at reset |
+| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 38 Hz at reset |
+| TRACK | 11:8 | settle band | largest decision sum in a 16-cycle settle window |
+| DAC_GAIN | 15:0 | DAC gain | fine codes per MHz with 8 fraction bits; 0x0800 is 125 kHz per LSB, and values below 0x0100 act as 0x0100 |
+| LOCK | 7:0 | spread band | largest integral spread in a 64-cycle lock window, in 1/256 LSB |
+| LOCK | 11:8 | imbalance limit | largest decision sum over an imbalance block while locked, in sixteenths of the block |
+| LOCK | 13:12 | block | imbalance block of 256 times 2 to this power cycles, 1024 at reset |
+| LOCK | 15:14 | rail guard | loss of lock within 8 times this many codes of either DAC rail |
+| STATUS | 0 | lock | read only |
+| STATUS | 1 | calibration failure | sticky, cleared by the next start |
+| STATUS | 2 | lock lost | sticky, cleared by writing 1 |
+| STATUS | 3 | vgood timeout | sticky, cleared by writing 1 |
+| STATUS | 6:4 | gear | read only, 7 out of a gear |
+| STATUS | 15:7 | integral code | read only |
+
+Every step of the loop filter is computed from DAC_GAIN, in units of 2^-16 of a DAC code: the
+acquisition proportional step is the product of the acquisition step and DAC_GAIN, each gear below
+tracking divides it by four and keeps at least 16 units, which is one LSB of the modulator's 12
+fraction bits, and the tracking integral step is the tracking step times (ptrim + 1) times
+DAC_GAIN divided by 2^13, at least one unit.
+
+### 7.2 Calibration from cold
+
+The start-up runs the steps listed in the following table. A count gates the 2 GHz clock into
+div16 for N reference cycles after 8 settling cycles with the divider held in reset, waits 2 cycles
+for the divider to stop, and reads 16 times the fb rises plus q[3:0], less 16 when q[3] is high,
+because fb follows q[3]. The wrap counter is clocked by fb and is captured on ref's falling edge.
+
+| Step | Reference cycles |
+|---|---|
+| Regulator and bias start with fast high, until 64 cycles after vgood, or 192 cycles when vgood does not come (vgood timeout) | 64 after vgood |
+| DCO start with boost, then class-C bias | 32 + 32 |
+| Coarse binary search with medium 8 and the DAC at 256, counts of 32 | 4 x 43 |
+| Medium binary search, counts of 32, 64, 128 and 128 | 396 |
+| Nearest code of each bank from its last two counts, one code apart | 2 to 16 each |
+| Check count of 128 at DAC 256, then counts of 128 at DAC 384 and 128 | 3 x 139 |
+| DAC gain of 33554 / (count at 384 minus count at 128), loaded into DAC_GAIN | 17 |
+| Integral preset of 256 + (2048 minus check count) x DAC_GAIN x 500 / 2^16 | 2 |
+| Divider restart, released on ref's falling edge | 2 |
+| Acquisition gear to its settle test, or 384 cycles | |
+| Gears 1 to 3 to their settle tests, or 128 cycles each | |
+| Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises | 256 at least |
+
+A settle test passes when three 16-cycle windows in a row each hold at least two sign changes of
+the decisions and a decision sum within the settle band. Calibration fails, with STATUS bit 1 and
+the logic held, when a bank's nearest code falls outside 0 to 15, when the DAC gain count is not
+positive, or when the preset leaves the DAC's range. While locked, a window without exactly 64 fb
+rises, an integral code within the rail guard, or a decision imbalance over a block drops lock and
+sets STATUS bit 2. The first such loss reruns the band search, and a second one sets the
+calibration failure. When the tracking gear has not locked within 768 cycles, the divider and the
+acquisition gear are restarted from the same preset once, and a second timeout counts as a loss.
+No bank code changes while lock is asserted.
+
+### 7.3 Write sequences
+
+After rst_n is released, a bench starts from cold and calibrates with one write.
+
+| Cycle | Address | Data | Effect |
+|---|---|---|---|
+| 0 | 0 CONTROL | 0x1101 | start from cold with vtrim 4 and ptrim 1 |
+
+A bench that starts directly in the acquisition gear from presets plays the following writes on
+consecutive rising edges of ref_clk. The DAC_GAIN write may be left out when the reset value
+suits.
+
+| Cycle | Address | Data | Effect |
+|---|---|---|---|
+| 0 | 1 PRESET | 16 x medium + coarse | banks show the presets from cycle 1 |
+| 1 | 2 INTEGRAL | 128 x integral code | DAC shows the integer part from cycle 2 |
+| 2 | 5 DAC_GAIN | 256 x 10^6 / (DAC gain in Hz per LSB) | gains of every gear |
+| 3 | 0 CONTROL | 0x1105 | preset start in gear 0 with vtrim 4 and ptrim 1; add 0x0010 to keep the gear, or gear x 32 for another gear |
+
+With vgood high for two cycles before the CONTROL write, en is high from the next cycle, the
+divider is released on the falling edge two cycles after the write, fb's first edge comes with the
+rising edge three cycles after it, and the filter acts on its first decision one cycle later. With
+vgood low, the regulator start of section 7.2 runs first.
