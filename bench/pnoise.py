@@ -583,26 +583,33 @@ def device_noise(env, folder, setting, states, core_lines, inner, f0):
 
 
 def flicker_signs(env, folder, setting, states, core_lines, inner, probes):
-    """Sign of each probe's flicker modulation at every point.
-
-    The sign is that of the low-frequency transfer into the tank times that of
-    the device's current, taken from the voltage across it.
-    """
+    """Sign of each probe's flicker modulation at every point, from its AC transfers."""
     def run(point):
         name = "transfer%02d" % point
         deck = frozen_deck(env, setting, states[point], core_lines, inner, point, probes=probes)
-        found = transfers(spicerun.run(deck, folder / name, name))
-        missing = [probe[0] for probe in probes if probe[0] not in found]
-        if missing:
-            raise PhaseNoiseError("point %d: no transfer for %s" % (point, ", ".join(missing)))
-        return found
+        return transfers(spicerun.run(deck, folder / name, name))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = list(pool.map(run, range(POINTS)))
+    return modulation_signs(found, states, probes)
+
+
+def modulation_signs(found, states, probes):
+    """Sign of the low-frequency transfer into the tank times that of the device's current.
+
+    FOUND holds each point's transfers by instance and STATES its node
+    voltages. A device's current flows from its first probe node to its second
+    when the voltage across them is positive.
+    """
+    if len(found) != len(states):
+        raise PhaseNoiseError("%d points of transfers for %d states" % (len(found), len(states)))
     signs = {}
     for device, first, second in probes:
-        across = [states[point].get(first, 0.0) - states[point].get(second, 0.0) for point in range(POINTS)]
-        signs[device] = np.sign([found[point][device] for point in range(POINTS)]) * np.sign(across)
+        missing = [point for point, values in enumerate(found) if device not in values]
+        if missing:
+            raise PhaseNoiseError("no transfer for %s at point %d" % (device, missing[0]))
+        across = [state.get(first, 0.0) - state.get(second, 0.0) for state in states]
+        signs[device] = np.sign([values[device] for values in found]) * np.sign(across)
     return signs
 
 

@@ -355,3 +355,32 @@ def test_probes_are_chosen_until_the_bounds_left_are_small():
     assert pnoise.choose_probes(sensitivity, flicker, probes, white_fm) == [probes[2]]
     assert pnoise.choose_probes(sensitivity, flicker, probes, white_fm / 2) == [probes[2], probes[1]]
     assert pnoise.choose_probes(sensitivity, flicker, probes[::-1], white_fm / 2) == [probes[2], probes[1]]
+
+
+def test_modulation_signs_follow_transfer_and_current():
+    states = [{"tp": 1.2, "xdco.tail": 0.2}, {"tp": 0.1, "xdco.tail": 0.2}]
+    probes = [("xm1", "tp", "xdco.tail"), ("xmt", "xdco.tail", "0")]
+    found = [{"xm1": -0.5, "xmt": 0.4}, {"xm1": -0.5, "xmt": -0.4}]
+    signs = pnoise.modulation_signs(found, states, probes)
+    assert list(signs["xm1"]) == [-1.0, 1.0]
+    assert list(signs["xmt"]) == [1.0, -1.0]
+    with pytest.raises(PhaseNoiseError):
+        pnoise.modulation_signs([{"xm1": 1.0}, {"xm1": 1.0}], states, probes)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.modulation_signs(found[:1], states, probes)
+
+
+def test_frozen_points_start_at_the_rising_crossing():
+    time = np.arange(0.0, 10e-9, STEP)
+    swing = 0.25 * np.sin(2 * math.pi * (time - 3e-12) / PERIOD)
+    waves = {"time": time, "v(tp)": 1.0 + swing, "v(tn)": 1.0 - swing, "v(xdco.tail)": 0.2 + 0.1 * swing}
+    crossings = pnoise.rising_crossings(time, waves["v(tp)"] - waves["v(tn)"])
+    states, amplitude = pnoise.frozen_states(waves, crossings, 8e-9, ["tp", "tn", "xdco.tail"])
+    assert len(states) == pnoise.POINTS
+    assert amplitude == pytest.approx(0.5, rel=2e-3)
+    quarter = pnoise.POINTS // 4
+    assert states[0]["tp"] - states[0]["tn"] == pytest.approx(0.0, abs=2e-3)
+    assert states[quarter]["tp"] - states[quarter]["tn"] == pytest.approx(0.5, rel=2e-3)
+    assert states[3 * quarter]["tp"] - states[3 * quarter]["tn"] == pytest.approx(-0.5, rel=2e-3)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.frozen_states(waves, crossings, 0.3e-9, ["tp"])
