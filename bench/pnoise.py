@@ -37,7 +37,7 @@ LINEARITY_LIMIT = 5.0        # percent of the ISF's rms
 # Frozen bias points
 POINTS = 24
 LOW_FREQUENCIES = (1e4, 1e5)
-HOLD_INDUCTANCE = 1e6        # holds a node's DC value and leaves it open above 1 Hz
+HOLD_INDUCTANCE = 1e6        # sets a node's DC value, open at the noise frequencies
 SUM_TOLERANCE = 0.01
 RESIDUAL_SHARE = 0.01        # unprobed flicker bounds, share of the white term
 LOW_OFFSET = 1e4             # at the lowest offset of the jitter band
@@ -391,8 +391,9 @@ def flat_core(ports, body):
     Returns (lines, inner nodes, probes), where a probe is (instance, node a,
     node b) across a device channel or resistor that can carry flicker noise.
     """
-    if len(ports) != len(BENCH_PORTS):
-        raise PhaseNoiseError("dco_core has %d ports, expected %d" % (len(ports), len(BENCH_PORTS)))
+    named_ports = ["0" if port.lower() == "vss" else port.lower() for port in ports]
+    if named_ports != BENCH_PORTS:
+        raise PhaseNoiseError("dco_core ports are %s, expected %s" % (" ".join(ports), " ".join(BENCH_PORTS)))
     mapping = {port.lower(): node for port, node in zip(ports, BENCH_PORTS)}
     lines, inner, probes = [], set(), []
     for line in body:
@@ -433,6 +434,8 @@ def kick_schedule(crossings):
     checks linearity.
     """
     crossings = np.asarray(crossings, dtype=float)
+    if crossings.size < MIN_SIDE_CROSSINGS:
+        raise PhaseNoiseError("start-up run shows %d crossings, so the DCO has not started" % crossings.size)
     recent = crossings[crossings >= crossings[-1] - PERIOD_SPAN]
     if len(recent) < MIN_SIDE_CROSSINGS:
         raise PhaseNoiseError("start-up run ends with %d crossings, %d needed" % (len(recent), MIN_SIDE_CROSSINGS))
@@ -557,7 +560,10 @@ def frozen_states(waves, crossings, first_kick, save):
         states.append({node: float(np.interp(instant, waves["time"], waves["v(%s)" % node])) for node in save})
     cycle = (waves["time"] >= start) & (waves["time"] <= start + period)
     differential = waves["v(tp)"][cycle] - waves["v(tn)"][cycle]
-    return states, float(np.max(differential) - np.min(differential)) / 2
+    amplitude = float(np.max(differential) - np.min(differential)) / 2
+    if amplitude < dco.MIN_AMPLITUDE:
+        raise PhaseNoiseError("no oscillation before the first kick, %.3f V pk" % amplitude)
+    return states, amplitude
 
 
 def device_noise(env, folder, setting, states, core_lines, inner, f0):

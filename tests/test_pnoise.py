@@ -110,6 +110,8 @@ def test_schedule_spreads_the_kicks_over_the_cycle():
     assert np.all(np.diff(times) > pnoise.SETTLE + pnoise.WINDOW)
     with pytest.raises(PhaseNoiseError):
         pnoise.kick_schedule(start[:3])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.kick_schedule([])
 
 
 # ----------------------------------------------------------------------------
@@ -297,6 +299,8 @@ def test_core_flattened_with_probes():
     with pytest.raises(PhaseNoiseError):
         pnoise.flat_core(ports[:-1], body)
     with pytest.raises(PhaseNoiseError):
+        pnoise.flat_core([ports[1], ports[0]] + ports[2:], body)
+    with pytest.raises(PhaseNoiseError):
         pnoise.flat_core(ports, body + ["D1 tp 0 diode"])
 
 
@@ -384,3 +388,6 @@ def test_frozen_points_start_at_the_rising_crossing():
     assert states[3 * quarter]["tp"] - states[3 * quarter]["tn"] == pytest.approx(-0.5, rel=2e-3)
     with pytest.raises(PhaseNoiseError):
         pnoise.frozen_states(waves, crossings, 0.3e-9, ["tp"])
+    quiet = dict(waves, **{"v(tp)": 1.0 + 0.1 * swing, "v(tn)": 1.0 - 0.1 * swing})
+    with pytest.raises(PhaseNoiseError):
+        pnoise.frozen_states(quiet, crossings, 8e-9, ["tp"])
