@@ -31,7 +31,7 @@ module bc_search (
   output logic        dac_gain_load
 );
 
-  // Count lengths and DAC codes
+  // count lengths and parked codes
   localparam int unsigned SETTLE_CYCLES = 8;
   localparam int unsigned DRAIN_CYCLES  = 2;
   localparam logic [8:0]  DAC_MID       = 9'd256;
@@ -39,12 +39,14 @@ module bc_search (
   localparam logic [8:0]  DAC_LOW       = 9'd128;
   localparam logic [3:0]  BANK_MID      = 4'd8;
 
-  // 2^25 / 1000, codes per MHz in 8.8 for one count of 128 cycles over 256 codes
+  // One count of a 128-cycle gate is 1.953125 MHz of DCO frequency. Over the
+  // 256 codes between the two gain counts, a difference of one count is
+  // 131.072 codes per MHz, which is 33554 in the 8.8 format of DAC_GAIN.
   localparam logic [15:0] GAIN_NUMERATOR = 16'd33554;
 
-  // Preset offset per count of error, in 2^-16 codes per unit of DAC gain:
-  // 1.953125 MHz a count times 2^16 / 256.
-  localparam logic [9:0]  PRESET_SCALE = 10'd500;
+  // 1.953125 MHz times 2^16 / 256: preset offset in 2^-16 codes for one count
+  // of error and one unit of DAC gain
+  localparam logic [9:0]  PRESET_SCALE   = 10'd500;
 
   typedef enum logic [3:0] {
     JOB_COARSE,
@@ -79,7 +81,7 @@ module bc_search (
   logic        too_fast;
   logic        count_ready;
 
-  // SAR state
+  // binary search
   logic [1:0]  bit_index;
   logic [3:0]  decided;
   logic [3:0]  trial;
@@ -111,8 +113,8 @@ module bc_search (
   // ---------------------------------------------------------------------------
   // Count of one gated window
   // ---------------------------------------------------------------------------
-  // fb follows q[3], so it rises as the divider passes 8 and every rise
-  // after reset adds 16 to the count once q[3] is discounted.
+  // fb follows q[3], so it rises as the divider passes 8. Every rise since
+  // reset stands for 16 counts once a high q[3] is taken off.
   always_comb begin
     count  = {wraps - wraps_start, 4'd0} + {8'd0, q} - (q[3] ? 12'd16 : 12'd0);
     target = {1'b0, count_cycles, 4'd0};
@@ -219,17 +221,17 @@ module bc_search (
       integral_preset    <= {DAC_MID, 16'd0};
       dac_gain           <= '0;
     end else if (start) begin
-      job       <= JOB_COARSE;
-      coarse    <= BANK_MID;
-      medium_bank    <= BANK_MID;
-      dac_park  <= DAC_MID;
-      bit_index <= 2'd3;
-      decided   <= '0;
+      job         <= JOB_COARSE;
+      coarse      <= BANK_MID;
+      medium_bank <= BANK_MID;
+      dac_park    <= DAC_MID;
+      bit_index   <= 2'd3;
+      decided     <= '0;
     end else begin
       case (job)
         JOB_IDLE: begin
           if (follow_presets) begin
-            coarse <= coarse_preset;
+            coarse      <= coarse_preset;
             medium_bank <= medium_preset;
           end
         end
@@ -279,13 +281,13 @@ module bc_search (
               job    <= JOB_IDLE;
               failed <= 1'b1;
             end else if (job == JOB_COARSE_NEAREST) begin
-              job       <= JOB_MEDIUM;
-              coarse    <= nearest[3:0];
-              medium_bank    <= BANK_MID;
-              bit_index <= 2'd3;
-              decided   <= '0;
+              job         <= JOB_MEDIUM;
+              coarse      <= nearest[3:0];
+              medium_bank <= BANK_MID;
+              bit_index   <= 2'd3;
+              decided     <= '0;
             end else begin
-              job    <= JOB_CHECK;
+              job         <= JOB_CHECK;
               medium_bank <= nearest[3:0];
             end
           end
@@ -362,10 +364,11 @@ module bc_search (
 
   assign division_shifted = {division_remainder, quotient[15]};
   assign count_error      = 13'sd2048 - $signed({1'b0, count_mid});
-  assign nearest    = $signed({2'b00, job == JOB_COARSE_NEAREST ? coarse : medium_bank}) + shift;
-  assign preset_sum = $signed({16'd0, DAC_MID, 16'd0}) + 41'(preset_offset);
+  assign nearest          = $signed({2'b00, job == JOB_COARSE_NEAREST ? coarse : medium_bank}) + shift;
+  assign preset_sum       = $signed({16'd0, DAC_MID, 16'd0}) + 41'(preset_offset);
 
-  // counts per code; one count at least, so that a flat bank still rounds
+  // Counts per code, at least one, so that a bank that hardly moves the
+  // frequency still rounds to a code and fails at its end.
   function automatic logic signed [13:0] nearest_step(
     input logic [11:0] count_a,
     input logic [11:0] count_b,

@@ -41,13 +41,58 @@ CASES = [
 JOBS = 2
 CASE_TIMEOUT_S = 900
 RESULT = re.compile(r"^result (\S+) checks=(\d+) failures=(\d+) cycles=(\d+)$", re.M)
+RESULT_START = re.compile(r"^result ", re.M)
 RESET_RESULT = re.compile(r"^reset_unknown = (\d+)$", re.M)
+RESET_START = re.compile(r"^reset_unknown", re.M)
 
 
 class BenchError(Exception):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Reading the logs
+# ----------------------------------------------------------------------------
+def parse_case(text, name):
+    """Checks, failures and cycles from the one result line of a case's log."""
+    if len(RESULT_START.findall(text)) != 1:
+        raise BenchError(f"case {name}: expected one result line")
+    match = RESULT.search(text)
+    if match is None:
+        raise BenchError(f"case {name}: garbled result line")
+    if match.group(1) != name:
+        raise BenchError(f"case {name}: result line names case {match.group(1)}")
+    return int(match.group(2)), int(match.group(3)), int(match.group(4))
+
+
+def parse_reset(text):
+    """Unknown output bits from the reset test's log."""
+    if len(RESET_START.findall(text)) != 1:
+        raise BenchError("reset test: expected one reset_unknown line")
+    match = RESET_RESULT.search(text)
+    if match is None:
+        raise BenchError("reset test: garbled reset_unknown line")
+    return int(match.group(1))
+
+
+def total_failures(outcomes):
+    """Failed checks over every case; a case that ran no check or did not run
+    counts as one failure. Returns the total and the cases that did not run."""
+    failures = 0
+    missing = []
+    for name, outcome in outcomes:
+        if outcome is None:
+            failures += 1
+            missing.append(name)
+            continue
+        checks, failed, _ = outcome
+        failures += failed if checks > 0 else max(failed, 1)
+    return failures, missing
+
+
+# ----------------------------------------------------------------------------
+# Building and running
+# ----------------------------------------------------------------------------
 def rtl_sources():
     if not RTL_LIST.is_file():
         raise BenchError(f"{RTL_LIST} not found")
@@ -92,10 +137,12 @@ def run_case(binary, work, name, seed):
     except subprocess.TimeoutExpired:
         return name, None, f"timed out after {CASE_TIMEOUT_S} s"
     text = log.read_text()
-    match = RESULT.search(text)
-    if code != 0 or match is None or match.group(1) != name:
-        return name, None, f"exit code {code} and no result line, see {log}"
-    return name, (int(match.group(2)), int(match.group(3)), int(match.group(4))), text
+    if code != 0:
+        return name, None, f"exit code {code}, see {log}"
+    try:
+        return name, parse_case(text, name), text
+    except BenchError as error:
+        return name, None, f"{error}, see {log}"
 
 
 def reset_test(work, sources):
@@ -109,13 +156,10 @@ def reset_test(work, sources):
     if run(["vvp", "-n", str(image)], work, log) != 0:
         raise BenchError("Icarus reset test did not finish")
     text = log.read_text()
-    match = RESET_RESULT.search(text)
-    if match is None:
-        raise BenchError(f"no reset_unknown line in {log}")
     for line in text.splitlines():
         if line.startswith(("register", "unknown")):
             print(f"reset test: {line}")
-    return int(match.group(1))
+    return parse_reset(text)
 
 
 def main():
@@ -130,15 +174,11 @@ def main():
     sources = rtl_sources()
     binary = build(work, sources)
 
-    failures = 0
-    crashed = []
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         results = list(pool.map(lambda case: run_case(binary, work, *case), CASES))
     for name, outcome, text in results:
         if outcome is None:
             print(f"case {name}: did not run: {text}")
-            failures += 1
-            crashed.append(name)
             continue
         checks, failed, cycles = outcome
         for line in text.splitlines():
@@ -146,16 +186,14 @@ def main():
                 print(f"  {line}")
         verdict = "pass" if failed == 0 and checks > 0 else "MISS"
         print(f"case {name}: {verdict}, {checks} checks, {failed} failed, {cycles} reference cycles")
-        if checks == 0:
-            failed = max(failed, 1)
-        failures += failed
+    failures, missing = total_failures([(name, outcome) for name, outcome, _ in results])
 
     unknown = reset_test(work, sources)
     print(f"failures = {failures}")
-    print(f"cases = {len(CASES) - len(crashed)}")
+    print(f"cases = {len(CASES) - len(missing)}")
     print(f"reset_unknown = {unknown}")
-    if crashed:
-        raise BenchError("cases that did not run: " + ", ".join(crashed))
+    if missing:
+        raise BenchError("cases that did not run: " + ", ".join(missing))
 
 
 if __name__ == "__main__":
