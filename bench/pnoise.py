@@ -106,6 +106,8 @@ def kick_response(crossings, kick_time, settle=SETTLE, window=WINDOW, guard=GUAR
                                  MIN_SIDE_CROSSINGS))
     last = int(index[before][-1])
     used = before | after
+
+    # Cycles counted in tens keep the cubic's columns of similar size
     cycles = (index[used] - last) / 10.0
     design = np.column_stack([np.ones_like(cycles), cycles, cycles ** 2, cycles ** 3,
                               after[used].astype(float)])
