@@ -26,10 +26,14 @@ loop:
 	LOOP_STEPS_PER_CYCLE=$(STEPS) signoff sim $(CONFIG) loop --corner $(CORNER) \
 	  --out build/signoff/loop_$(CORNER)_$(STEPS)
 
-# Integration check of the loop bench at finer fixed steps
+# Integration check: the transistor run again at finer fixed steps, from the state that
+# make loop settled at this corner
 loop-steps:
-	$(MAKE) loop STEPS=200 CORNER=$(CORNER)
-	$(MAKE) loop STEPS=400 CORNER=$(CORNER)
+	for steps in 200 400; do \
+	  LOOP_STAGES=transistor LOOP_STEPS_PER_CYCLE=$$steps \
+	  LOOP_STATE=$(CURDIR)/build/signoff/loop_$(CORNER)_50/spec/loop/$(CORNER)/settled_state.json \
+	  signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_steps_$(CORNER)_$$steps || exit 1; \
+	done
 
 # Settle of the whole transistor deck from a phase error, outside CI
 loop-full:

@@ -1,6 +1,7 @@
 # ============================================================================
 # loop.py : closed loop, settling run and transistor run
 # ============================================================================
+import json
 import os
 import re
 import subprocess
@@ -31,7 +32,7 @@ WORKERS = 2               # ngspice runs at once
 # reference
 T_FIRST = 2e-9            # first rising edge
 T_SETUP = 2e-9            # period of the set-up cycles
-ALIGN_MARGIN = 0.5e-9     # alignment stop after the expected first fb edge
+ALIGN_MARGIN = 1.0e-9     # alignment stop after the expected first fb edge
 REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
 
 # fits
@@ -438,8 +439,10 @@ def preset_code(fits, vdco):
 def loop_timing(fits, cycles, forced_at=None):
     """Set-up edges, divider release, alignment stop and end of a loop run."""
     edges = T_FIRST + T_SETUP * np.arange(24)
-    # start write read at edge 4, divider released on the fall after edge 8
-    release = edges[8] + T_SETUP / 2
+    # The start write is read at edge 4 and acted on at edge 5, and the logic releases the
+    # divider a few cycles later. The control section finds the release, and this is its
+    # latest time.
+    release = edges[10] + T_SETUP / 2
     # the old reference stops in a low phase, three quarters into a set-up cycle
     earliest = release + fits["latency"] + ALIGN_MARGIN
     align = T_FIRST + (np.ceil((earliest - T_FIRST) / T_SETUP - 0.75) + 0.75) * T_SETUP
@@ -551,8 +554,9 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         ".include %s" % cells[1],
         options,
         "",
-        "* Supply",
+        "* Supplies, the IP's own and the reference driver's",
         "Vdd VDD 0 %g" % vdd,
+        "Vbench vbench 0 %g" % vdd,
         "",
         "* Reference, inverted ahead of a kit inverter. Vsetup runs through the set-up cycles.",
         "* Once fb's first edge is known, the control section gives Vlocked and Vforced their",
@@ -566,9 +570,9 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         "Bref refsrc 0 V = %g - (time < %.15g ? V(setup) : 0)" % (vdd, align),
         "+   - (time >= V(from_locked) && time < V(from_forced) ? V(locked) : 0)",
         "+   - (time >= V(from_forced) ? V(forced) : 0)",
-        "Xrinv ref refsrc VDD 0 sg13g2_inv_1",
+        "Xrinv ref refsrc vbench 0 sg13g2_inv_1",
         "",
-        *logic_lines(env, library, state, "bus.txt", timing["edges"][4] + T_SETUP * 0.75),
+        *logic_lines(env, library, state, "bus.txt", timing["edges"][5] + T_SETUP * 0.75),
         "",
         *tank,
         tran,
@@ -576,7 +580,8 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         "set filetype=binary",
         "stop when time = %.15g" % align,
         "run",
-        "meas tran fb_first when v(fb)=%g rise=1 from=%.15g" % (vdd / 2, timing["release"]),
+        "meas tran release when v(drst)=%g fall=1" % (vdd / 2),
+        "meas tran fb_first when v(fb)=%g rise=1 from=$&release" % (vdd / 2),
         "meas tran ref_known when v(ref)=%g rise=1 from=%.15g" % (vdd / 2, known - T_SETUP / 4),
         "let inverter = ref_known - %.15g" % known,
         "* source edges, as a phase within the period, and the first one in lock",
@@ -902,23 +907,33 @@ def main():
 
     log("stage 1: logic library and fits of the DCO and dividers")
     library = build_logic(folder / "cosim")
-    fits = fit_blocks(env, folder / "fits")
+    if stages == "transistor":
+        # an integration check from a state that an earlier run of this bench settled
+        saved = json.loads(Path(os.environ["LOOP_STATE"]).read_text())
+        fits, state, settled = saved["fits"], saved["state"], saved["settled"]
+        params_file = Path(saved["model_params"])
+        log("state read from %s, settled at %s" % (os.environ["LOOP_STATE"], saved["corner"]))
+    else:
+        fits = fit_blocks(env, folder / "fits")
 
-    log("stage 2: settling run, with the model's own block fits alongside")
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        model_params = pool.submit(model_fits, env, folder / "model_fit") if stages == "all" else None
-        state, settled = settling_run(env, library, fits, folder)
-        params_file = model_params.result() if model_params else None
-    state = dict(state, code=settled["code"])
-    log("figures of the settling run: behavioural DCO and dividers fitted at %s, transistor BBPD, DAC,"
-        " LDO and bias from %s, logic in d_cosim" % (env["SIGNOFF_CORNER"], netlist))
-    print("locked = %d" % int(settled["locked"]))
-    print("logic_lock = %d" % int(settled["logic_lock"]))
-    print("lock_edge = %d" % settled["lock_edge"])
-    print("settled_phase_error_ps = %.2f" % (settled["phase_error"] * 1e12))
-    print("settled_code = %.3f" % settled["code"])
-    if stages != "all":
-        return
+        log("stage 2: settling run, with the model's own block fits alongside")
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            model_params = pool.submit(model_fits, env, folder / "model_fit") if stages == "all" else None
+            state, settled = settling_run(env, library, fits, folder)
+            params_file = model_params.result() if model_params else None
+        state = dict(state, code=settled["code"])
+        log("figures of the settling run: behavioural DCO and dividers fitted at %s, transistor BBPD,"
+            " DAC, LDO and bias from %s, logic in d_cosim" % (env["SIGNOFF_CORNER"], netlist))
+        print("locked = %d" % int(settled["locked"]))
+        print("logic_lock = %d" % int(settled["logic_lock"]))
+        print("lock_edge = %d" % settled["lock_edge"])
+        print("settled_phase_error_ps = %.2f" % (settled["phase_error"] * 1e12))
+        print("settled_code = %.3f" % settled["code"])
+        if stages != "all":
+            return
+        (folder / "settled_state.json").write_text(json.dumps({
+            "corner": env["SIGNOFF_CORNER"], "fits": fits, "state": state, "model_params": str(params_file),
+            "settled": {key: value for key, value in settled.items() if key != "windows"}}, indent=1))
 
     log("stage 3: transistor runs, every block as transistors from %s" % netlist)
     runs, timing = transistor_runs(env, library, state, fits, settled["phase_error"], folder)
