@@ -294,6 +294,8 @@ def read_ascii_raw(path):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise PhaseNoiseError("%s is not an ascii raw file" % path) from None
+    if "Flags: real" not in lines:
+        raise PhaseNoiseError("%s does not hold a real plot" % path)
     names = []
     for line in lines[start:start + count]:
         fields = line.strip("\n").split("\t")
@@ -310,7 +312,7 @@ def read_ascii_raw(path):
         if len(fields) != 1:
             raise PhaseNoiseError("%s: garbled value line %r" % (path, line))
         try:
-            numbers.append(float(fields[0].split(",")[0]))
+            numbers.append(float(fields[0]))
         except ValueError:
             raise PhaseNoiseError("%s: not a number: %r" % (path, line)) from None
     if len(numbers) != count * points or points < 1:
@@ -322,7 +324,10 @@ def read_ascii_raw(path):
 
 
 def device_densities(names, data):
-    """Noise density in V^2/Hz of each top-level instance, per frequency point.
+    """Noise density of each top-level instance, per frequency point.
+
+    The sense output is 1 V per A of differential tank current, so its V^2/Hz
+    are the A^2/Hz of that current.
 
     ngspice writes each noise generator's total as onoise_<type>.<instance>...
     and its parts as that name with a suffix, so a name that extends another
