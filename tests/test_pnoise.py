@@ -251,7 +251,8 @@ def test_noise_plot_by_instance():
 
 
 def test_garbled_noise_plots_fail():
-    for name in ["pnoise_plot_short.txt", "pnoise_plot_not_a_number.txt", "pnoise_missing.txt"]:
+    for name in ["pnoise_plot_short.txt", "pnoise_plot_not_a_number.txt", "pnoise_plot_complex.txt",
+                 "pnoise_missing.txt"]:
         with pytest.raises(PhaseNoiseError):
             pnoise.read_ascii_raw(CASES / name)
 
