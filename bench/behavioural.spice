@@ -3,7 +3,7 @@
 * ============================================================================
 
 * The first five subcircuits stand in for the transistor leaves of the same
-* names and ports, so a deck can include analog/top.spice unchanged. They
+* names without the suffix, with the same ports, in a copy of analog/top.spice. They
 * draw no 4 GHz waveform. The tank pair carries the DCO's frequency offset
 * from fnom instead, V(tp,tn) in MHz, and div16 integrates it into the
 * feedback phase. Their parameters are global, set by the deck:
@@ -21,9 +21,9 @@
 *   vdd           logic supply, V
 
 * ----------------------------------------------------------------------------
-* dco_core : fitted frequency offset on the tank pair
+* dco_core_phase : fitted frequency offset on the tank pair
 * ----------------------------------------------------------------------------
-.subckt dco_core tp tn VDCO VSS vb ibias vfine prop ptrim1 ptrim0
+.subckt dco_core_phase tp tn VDCO VSS vb ibias vfine prop ptrim1 ptrim0
 + coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0
 * offset from fnom in MHz, ptrim scales prop by 0.5, 1, 1.5 or 2
 Bdev  dev VSS V = ({dco_f0} - {fnom}
@@ -55,25 +55,25 @@ Cm3   medium3 VSS 8f
 Cm2   medium2 VSS 4f
 Cm1   medium1 VSS 2f
 Cm0   medium0 VSS 1f
-.ends dco_core
+.ends dco_core_phase
 
 * ----------------------------------------------------------------------------
-* coil : nothing to model in the phase domain
+* coil_phase : nothing to model in the phase domain
 * ----------------------------------------------------------------------------
-.subckt coil tp tn ct
+.subckt coil_phase tp tn ct
 Rpair tp tn 1g
-.ends coil
+.ends coil_phase
 
 * ----------------------------------------------------------------------------
-* div2 : halves the frequency offset
+* div2_phase : halves the frequency offset
 * ----------------------------------------------------------------------------
-.subckt div2 VDD VSS tp tn ck ckb
+.subckt div2_phase VDD VSS tp tn ck ckb
 Bck   ck  VSS V =  0.5 * V(tp,tn)
 Bckb  ckb VSS V = -0.5 * V(tp,tn)
-.ends div2
+.ends div2_phase
 
 * ----------------------------------------------------------------------------
-* div16 : feedback phase integrated from the 2 GHz clock's offset
+* div16_phase : feedback phase integrated from the 2 GHz clock's offset
 * ----------------------------------------------------------------------------
 * The phase in fb cycles is the voltage on Cphase, which the reset switch
 * clears with a 10 ps time constant. The first rising edge comes at the
@@ -81,7 +81,7 @@ Bckb  ckb VSS V = -0.5 * V(tp,tn)
 * passed the falling half of the cycle before it, so the release gives no
 * runt pulse. q[3:0] only matter to the band search, which reads them while
 * the divider is gated, and they are held low here.
-.subckt div16 VDD VSS ck ckb rst gate q3 q2 q1 q0 fb
+.subckt div16_phase VDD VSS ck ckb rst gate q3 q2 q1 q0 fb
 Brun  run VSS V = 0.25 * (1 - tanh((V(rst,VSS) - 0.5 * {vdd}) / 0.05))
 +                      * (1 + tanh((V(gate,VSS) - 0.5 * {vdd}) / 0.05))
 Gacc  VSS phase cur = V(run,VSS) * (0.5 * {fnom} + 1e6 * V(ck,VSS)) / 16 * 1n
@@ -102,14 +102,14 @@ Rq1   q1 VSS 1k
 Rq0   q0 VSS 1k
 Cck   ck  VSS 5f
 Cckb  ckb VSS 5f
-.ends div16
+.ends div16_phase
 
 * ----------------------------------------------------------------------------
-* outbuf : clk_out held low, the settling run reports nothing from it
+* outbuf_phase : clk_out held low, the settling run reports nothing from it
 * ----------------------------------------------------------------------------
-.subckt outbuf VDD VSS tp tn out
+.subckt outbuf_phase VDD VSS tp tn out
 Rout  out VSS 1k
-.ends outbuf
+.ends outbuf_phase
 
 * ----------------------------------------------------------------------------
 * phase_buf : control buffer in front of the phase-domain blocks

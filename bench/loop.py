@@ -453,19 +453,31 @@ def loop_timing(fits, cycles, forced_at=None):
 
 
 def phase_domain_top():
-    """The top level with a behavioural buffer on each line that only drives the phase-domain cells."""
-    lines = TOP.read_text().splitlines()
+    """The top level with the phase-domain stand-ins in place of the DCO, coil, dividers and
+    output buffer, and a behavioural buffer on each line that only drives them."""
+    lines = []
+    for line in TOP.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
     found = set()
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0] in PHASE_DOMAIN_BUFFERS:
-            if words[-1] != "sg13g2_buf_1":
-                raise LoopError("top level: %s is not a kit buffer" % words[0])
-            lines[index] = line.rsplit("sg13g2_buf_1", 1)[0] + "phase_buf"
-            found.add(words[0])
-    missing = sorted(set(PHASE_DOMAIN_BUFFERS) - found)
+        if not words:
+            continue
+        if words[0] in PHASE_DOMAIN_BUFFERS and words[-1] == "sg13g2_buf_1":
+            words[-1] = "phase_buf"
+        elif words[0].startswith("X") and words[-1] in PHASE_DOMAIN_CELLS:
+            words[-1] += "_phase"
+        else:
+            continue
+        lines[index] = " ".join(words)
+        found.add(words[0])
+    expected = set(PHASE_DOMAIN_BUFFERS) | {"Xdco", "Xcoil", "Xdiv2", "Xdiv16", "Xout"}
+    missing = sorted(expected - found)
     if missing:
-        raise LoopError("top level lacks the buffers %s" % ", ".join(missing))
+        raise LoopError("top level lacks the instances %s" % ", ".join(missing))
     return "\n".join(lines) + "\n"
 
 

@@ -79,14 +79,15 @@ def test_netlist_without_drops_whole_subcircuits():
     assert "R2" not in text and "R1 a b 1k" in text
 
 
-def test_phase_domain_top_swaps_only_the_named_buffers():
+def test_phase_domain_top_swaps_only_the_named_instances():
     text = loop.phase_domain_top()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] in loop.PHASE_DOMAIN_BUFFERS:
-            assert words[-1] == "phase_buf"
-        elif words and words[0].startswith("Xb_"):
-            assert words[-1] == "sg13g2_buf_1"
+    ends = {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("X")}
+    for name in loop.PHASE_DOMAIN_BUFFERS:
+        assert ends[name] == "phase_buf"
+    assert ends["Xb_d8"] == "sg13g2_buf_1" and ends["Xb_en"] == "sg13g2_buf_1"
+    assert ends["Xdco"] == "dco_core_phase" and ends["Xdiv16"] == "div16_phase"
+    assert ends["Xcoil"] == "coil_phase" and ends["Xout"] == "outbuf_phase"
+    assert ends["Xldo"] == "ldo" and ends["Xbbpd"] == "bbpd"
 
 
 def test_a_stop_is_no_failure_but_a_lost_run_is():
