@@ -50,7 +50,7 @@ def main():
     stage("long locked runs")
     locked = cases.locked_runs(setup, stage)
     stage("temperature drift runs")
-    drift_held = cases.drift_run(setup, stage)
+    drift_held, drift_failures = cases.drift_run(setup, stage)
     stage("frequency step run")
     step_raised = cases.step_run(setup, stage)
 
@@ -70,7 +70,7 @@ def main():
     print("drift_lock_held = %d" % drift_held)
     print("false_losses = %d" % locked["losses"])
     print("step_loss_raised = %d" % step_raised)
-    print("assertion_failures = %d" % (lock_failures + locked["failures"]))
+    print("assertion_failures = %d" % (lock_failures + locked["failures"] + drift_failures))
     stage("done")
 
 

@@ -9,7 +9,7 @@ package bc_plant_pkg;
   // Sizes
   // --------------------------------------------------------------------------
   localparam real PI                 = 3.14159265358979323846;
-  localparam int  SUBSTEPS           = 16;
+  localparam int  SUBSTEPS           = 8;
   localparam int  FB_HISTORY         = 8;
   localparam int  EVENTS             = 16;
   localparam int  FINE_POINTS        = 9;
@@ -87,51 +87,51 @@ package bc_plant_pkg;
     p.f_ref_hz     = 125.0e6;
     p.ref_jitter_s = 100.0e-15;
 
-    // DCO: the dco bench at tt (first loop's committed figures) and the
-    // architecture's frequency plan; the fine curve's shape is a tanh of the
-    // measured 18.74 MHz span until a fit replaces it
-    p.dco_f_hz       = 3.8825e9;
-    p.dco_coarse_rel = 0.02447;
-    p.dco_medium_rel = 0.002674;
-    p.dco_fine_hz[0] = -9.37e6;
-    p.dco_fine_hz[1] = -8.38e6;
-    p.dco_fine_hz[2] = -6.58e6;
-    p.dco_fine_hz[3] = -3.71e6;
-    p.dco_fine_hz[4] =  0.0;
-    p.dco_fine_hz[5] =  3.71e6;
-    p.dco_fine_hz[6] =  6.58e6;
-    p.dco_fine_hz[7] =  8.38e6;
-    p.dco_fine_hz[8] =  9.37e6;
-    p.dco_prop_hz           = 13.9e3;
-    p.dco_push_hz_per_v     = 100.0e6;
+    // Blocks: the model bench's fits at tt (model/fit.py on the schematics of
+    // the DCO core, DAC, BBPD, regulator and bias, and the phase-noise
+    // estimate). A params file from a fit at another corner replaces them.
+    p.dco_f_hz              = 3.88329e9;
+    p.dco_coarse_rel        = 0.0250134;
+    p.dco_medium_rel        = 0.0024669;
+    p.dco_fine_hz[0]        = -3.18289e6;
+    p.dco_fine_hz[1]        = -2.86817e6;
+    p.dco_fine_hz[2]        = -2.44493e6;
+    p.dco_fine_hz[3]        = -1.86285e6;
+    p.dco_fine_hz[4]        =  0.0;
+    p.dco_fine_hz[5]        =  4.85887e6;
+    p.dco_fine_hz[6]        =  11.9112e6;
+    p.dco_fine_hz[7]        =  15.2832e6;
+    p.dco_fine_hz[8]        =  15.4982e6;
+    p.dco_prop_hz           = 13895.3;
+    p.dco_push_hz_per_v     = 12.2037e6;
     p.dco_vdco_v            = 1.0;
-    p.dco_drift_hz_per_k    = 72.7e3;
+    p.dco_drift_hz_per_k    = 72702.3;
     p.dco_temp_c            = 27.0;
-    p.dco_white_c_s         = 3.94e-19;
-    p.dco_flicker_corner_hz = 0.0;
+    p.dco_white_c_s         = 2.28445e-19;
+    p.dco_flicker_corner_hz = 7998.34;
+
+    // DCO start, not fitted: a margin on the class-C core's start with boost
     p.dco_min_vdco_share    = 0.8;
     p.dco_start_s           = 50.0e-9;
     p.dco_noboost_rate      = 1.0;
 
-    // DAC, dac bench at tt
-    p.dac_gain    = 1.0;
-    p.dac_offset  = 0.0;
-    p.dac_pole_hz = 7.74e6;
+    p.dac_gain    = 1.00004;
+    p.dac_offset  = -6.83767e-5;
+    p.dac_pole_hz = 7.48701e6;
 
-    // BBPD, bbpd bench at tt, noise from the architecture's budget
-    p.bbpd_threshold_s = -4.88e-12;
+    // BBPD threshold fitted; noise from the architecture's budget
+    p.bbpd_threshold_s = -3.53728e-12;
     p.bbpd_noise_s     = 50.0e-15;
     p.bbpd_meta_s      = 1.0e-15;
     p.bbpd_delay_s     = 100.0e-12;
 
     p.div_delay_s = 0.0;
 
-    // regulator and bias, ldo bench at tt and the first review (R3)
-    p.ldo_vdco_v      = 1.0;
-    p.ldo_tau_s       = 0.1e-6;
-    p.ldo_vgood_share = 0.9;
-    p.vref_tau_fast_s = 0.1e-6;
-    p.vref_tau_slow_s = 1.6e-6;
+    p.ldo_vdco_v      = 0.988727;
+    p.ldo_tau_s       = 20.0e-9;
+    p.ldo_vgood_share = 0.961278;
+    p.vref_tau_fast_s = 2.93477e-7;
+    p.vref_tau_slow_s = 1.03431e-5;
     p.vtrim_step      = 0.01;
     p.vtrim_mid       = 4.0;
 
@@ -175,7 +175,7 @@ package bc_plant_pkg;
         p.dco_fine_hz[tone] = value;
         continue;
       end
-      if (name.len() > 14 && name.substr(0, 13) == "stimulus_bin_") begin
+      if (name.len() > 13 && name.substr(0, 12) == "stimulus_bin_") begin
         tone = name.substr(13, name.len() - 1).atoi();
         if (tone < 0 || tone >= STIMULUS_TONES)
           $fatal(1, "bc_plant: %s: unknown parameter %s", file, name);

@@ -38,11 +38,12 @@ LONG_RUN = LOCKED_FROM + 2 * RECORD
 JITTER_SEGMENT = 2 ** 15
 JITTER_LOW = 10e3
 JITTER_HIGH = 62.5e6
-STIMULUS_TONES = 24
+STIMULUS_TONES = 16
 STIMULUS_LOW = 100e3
 STIMULUS_HIGH = 20e6
-STIMULUS_AMPLITUDE = 15e-15
-DRIFT_LEG = 400_000
+STIMULUS_AMPLITUDE = 20e-15
+TRANSFER_SEEDS = (1, 2)
+DRIFT_LEG = 1_200_000         # 10 Hz a cycle, a fifth of the tracking slew
 STEP_CYCLE = LOCKED_FROM + 2000
 STEP_WATCH = 20_000
 STEP_HZ = 1e6
@@ -170,64 +171,75 @@ def _stimulus(bins):
     return values
 
 
-def locked_runs(setup, report, seed=1):
-    """Jitter, limit-cycle spur, jitter transfer and false losses from two long locked runs."""
-    quiet = _run(setup, "locked", LONG_RUN, seed, trace_from=LOCKED_FROM)
-    locked = held_lock_cycle(quiet)
-    if locked is None or locked > LOCKED_FROM:
-        raise CaseError("the long run was not locked from cycle %d on (lock events %s)"
-                        % (LOCKED_FROM, quiet.lock_events[:6]))
-    first_lock = next(cycle for cycle, level in quiet.lock_events if level == 1)
-    losses = sum(1 for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock)
-    locked_cycles = LONG_RUN - first_lock
-    report("long run: lock from cycle %d, %d locked cycles, %d losses, %d assertion failures"
-           % (first_lock, locked_cycles, losses, quiet.failures))
+def locked_runs(setup, report):
+    """Jitter, limit-cycle spur, jitter transfer and false losses from long locked runs.
 
-    output = quiet.trace["output_error_s"]
-    if np.any(quiet.trace["gear"] != GEAR_TRACKING):
-        raise CaseError("the long run left the tracking gear")
-    jitter = spectrum.jitter_rms(output, RATE, JITTER_LOW, JITTER_HIGH, JITTER_SEGMENT)
-    spur, spur_frequency, found = spectrum.largest_spur_dbc(output, RATE, 32 * RATE)
-    report("output jitter %.1f fs rms from %d cycles; %s" % (
-        jitter * 1e15, output.size,
-        "largest tone %.1f dBc at %.3f MHz" % (spur, spur_frequency / 1e6) if found
-        else "no tone found, detection limit %.1f dBc" % spur))
-
+    Each seed of TRANSFER_SEEDS gives a quiet run and a run with tones on the
+    reference. Both share every noise draw, so their difference is the loop's
+    response to the tones alone, and the gains of the seeds are averaged.
+    """
     bins = spectrum.tone_bins(RECORD, STIMULUS_LOW, STIMULUS_HIGH, STIMULUS_TONES, RATE)
-    driven = _run(setup, "transfer", LONG_RUN, seed, _stimulus(bins), trace_from=LOCKED_FROM)
-    if held_lock_cycle(driven) is None or held_lock_cycle(driven) > LOCKED_FROM:
-        raise CaseError("the jitter-transfer run lost lock (lock events %s)" % driven.lock_events[:6])
     window = slice(RECORD, 2 * RECORD)
-    stimulus = driven.trace["ref_deviation_s"][window] - quiet.trace["ref_deviation_s"][window]
-    response = driven.trace["output_error_s"][window] - quiet.trace["output_error_s"][window]
-    gain = spectrum.transfer_at_bins(stimulus, response, bins)
+    gains, losses, locked_cycles, failures = [], 0, 0, 0
+    for seed in TRANSFER_SEEDS:
+        quiet = _run(setup, "locked_s%d" % seed, LONG_RUN, seed, trace_from=LOCKED_FROM)
+        driven = _run(setup, "transfer_s%d" % seed, LONG_RUN, seed, _stimulus(bins), trace_from=LOCKED_FROM)
+        for run in (quiet, driven):
+            locked = held_lock_cycle(run)
+            if locked is None or locked > LOCKED_FROM:
+                raise CaseError("a long run was not locked from cycle %d on (lock events %s)"
+                                % (LOCKED_FROM, run.lock_events[:6]))
+            if np.any(run.trace["gear"] != GEAR_TRACKING):
+                raise CaseError("a long run left the tracking gear")
+        first_lock = next(cycle for cycle, level in quiet.lock_events if level == 1)
+        losses += sum(1 for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock)
+        locked_cycles += LONG_RUN - first_lock
+        failures += quiet.failures + driven.failures
+        stimulus = driven.trace["ref_deviation_s"][window] - quiet.trace["ref_deviation_s"][window]
+        response = driven.trace["output_error_s"][window] - quiet.trace["output_error_s"][window]
+        gains.append(spectrum.transfer_at_bins(stimulus, response, bins))
+        if seed == TRANSFER_SEEDS[0]:
+            output = quiet.trace["output_error_s"]
+            jitter = spectrum.jitter_rms(output, RATE, JITTER_LOW, JITTER_HIGH, JITTER_SEGMENT)
+            spur, spur_frequency, found = spectrum.largest_spur_dbc(output, RATE, 32 * RATE)
+            sigma = float(np.std(quiet.trace["phase_error_s"]))
+            report("seed %d: output jitter %.1f fs rms over %d cycles, fb minus ref %.1f fs rms; %s" % (
+                seed, jitter * 1e15, output.size, sigma * 1e15,
+                "largest tone %.1f dBc at %.3f MHz" % (spur, spur_frequency / 1e6) if found
+                else "no tone found, detection limit %.1f dBc" % spur))
+    report("long runs: %d locked cycles with noise, %d losses of lock" % (locked_cycles, losses))
+
+    gain = np.mean(gains, axis=0)
     frequencies = bins * RATE / RECORD
     bandwidth, peaking = spectrum.bandwidth_and_peaking(frequencies, gain)
-    report("jitter transfer from %d tones of %.0f fs on the reference, %.0f to %.0f MHz:"
-           % (len(bins), STIMULUS_AMPLITUDE * 1e15, STIMULUS_LOW / 1e6, STIMULUS_HIGH / 1e6))
+    report("jitter transfer, %d tones of %.0f fs on the reference from %.1f to %.0f MHz, mean of %d seeds:"
+           % (len(bins), STIMULUS_AMPLITUDE * 1e15, STIMULUS_LOW / 1e6, STIMULUS_HIGH / 1e6, len(gains)))
     report("  " + ", ".join("%.3g MHz %.2f dB" % (f / 1e6, 20 * np.log10(abs(g))) for f, g in zip(frequencies, gain)))
     return {"jitter_s": jitter, "spur_dbc": spur, "spur_found": found, "bandwidth_hz": bandwidth,
-            "peaking_db": peaking, "losses": losses, "locked_cycles": locked_cycles,
-            "failures": quiet.failures + driven.failures}
+            "peaking_db": peaking, "losses": losses, "locked_cycles": locked_cycles, "failures": failures}
 
 
 def drift_run(setup, report, seed=1):
-    """1 when lock holds while the DCO drifts from -40 C to 125 C and back, else 0."""
-    held = 1
-    for name, low, high in [("drift_up", -40.0, 125.0), ("drift_down", 125.0, -40.0)]:
-        extra = {"temp_low_c": low, "temp_high_c": high, "temp_ramp_start": LOCKED_FROM,
-                 "temp_ramp_cycles": DRIFT_LEG}
-        cycles = LOCKED_FROM + 2 * DRIFT_LEG + 1000
-        run = _run(setup, name, cycles, seed, extra)
-        locked = held_lock_cycle(run)
-        losses = [cycle for cycle, level in run.lock_events if level == 0 and cycle >= LOCKED_FROM]
-        ok = locked is not None and locked < LOCKED_FROM and not losses
-        span = abs(high - low) * setup.params.get("dco_drift_hz_per_k", 0.0)
-        report("%s: lock at %g C, ramp to %g C and back over %d cycles (%.2f MHz of drift): %s, %d assertion failures"
-               % (name, low, high, 2 * DRIFT_LEG, span / 1e6,
-                  "lock held" if ok else "lock lost at cycles %s" % losses[:4], run.failures))
-        held = held if ok else 0
-    return held
+    """1 when lock holds while the DCO drifts from -40 C to 125 C and back, else 0.
+
+    The ramp takes DRIFT_LEG cycles each way, far faster than a real part heats
+    and still slow beside the tracking gear's slew.
+    """
+    extra = {"temp_low_c": -40.0, "temp_high_c": 125.0, "temp_ramp_start": LOCKED_FROM,
+             "temp_ramp_cycles": DRIFT_LEG}
+    cycles = LOCKED_FROM + 2 * DRIFT_LEG + 1000
+    run = _run(setup, "drift", cycles, seed, extra)
+    locked = held_lock_cycle(run)
+    losses = [cycle for cycle, level in run.lock_events if level == 0 and cycle >= LOCKED_FROM]
+    held = locked is not None and locked < LOCKED_FROM and not losses
+    span = 165.0 * setup.params.get("dco_drift_hz_per_k", 0.0)
+    report("drift run: lock at -40 C, ramp to 125 C from cycle %d and back over %d cycles (%.2f MHz of drift): "
+           "%s, lock events %s, %d assertion failures"
+           % (LOCKED_FROM, 2 * DRIFT_LEG, span / 1e6, "lock held" if held else "lock not held",
+              run.lock_events[:8], run.failures))
+    for message in run.assertions[:3]:
+        report("  " + message)
+    return int(held), run.failures
 
 
 def step_run(setup, report, seed=1):

@@ -14,13 +14,13 @@ import dco  # noqa: E402
 import spicerun  # noqa: E402
 
 FINE_POINTS = 9
-FINE_RUNS = (0, 2, 6, 8)      # share k/8 of the simulated fine points besides mid-scale
+FINE_RUNS = (0, 2, 3, 5, 6, 8)   # fine points k/8 besides mid-scale; 1 and 7 are interpolated
 PUSH_STEP = 0.02            # VDCO step of the pushing run, V
 TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
 DAC_CODES = 512
 REF_PERIOD = 8e-9
-BBPD_CYCLES = 12
+BBPD_CYCLES = 10
 BBPD_STEPS = ("4p", "3p", "1.5p")
 # Source skews; the drivers' unequal loads move the pin skews about 17 ps
 # earlier at tt, and the pins are what the fit reads.
@@ -134,14 +134,14 @@ def _dco_runs(env):
     return runs
 
 
-def fine_curve(shares, offsets):
-    """Offsets at the nine shares k/8 from a polynomial through the simulated points."""
-    shares = np.asarray(shares, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    if shares.size < 3 or shares.size != offsets.size or not np.all(np.isfinite(offsets)):
-        raise FitError("the fine curve needs three or more matching finite points")
-    coefficients = np.polyfit(shares, offsets, shares.size - 1)
-    return np.polyval(coefficients, np.arange(FINE_POINTS) / (FINE_POINTS - 1))
+def fill_fine(base, simulated):
+    """Frequencies at all nine fine points, the missing ones linear in capacitance
+    (1/f^2) between their simulated neighbours, as the plant interpolates."""
+    points = sorted(simulated)
+    if points[0] != 0 or points[-1] != FINE_POINTS - 1:
+        raise FitError("the fine curve needs both ends")
+    capacitance = np.interp(np.arange(FINE_POINTS), points, [(base / simulated[point]) ** 2 for point in points])
+    return base / np.sqrt(capacitance)
 
 
 def _dco_at_temperature(env, folder, temperature):
@@ -174,10 +174,8 @@ def fit_dco(env, results, report):
         report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
     base = frequency["base"]
     low, high = frequency["drift %+d" % TEMP_LOW], frequency["drift %+d" % TEMP_HIGH]
-    shares = [0.5] + [point / (FINE_POINTS - 1) for point in FINE_RUNS]
-    offsets = [0.0] + [frequency["fine_%d" % point] - base for point in FINE_RUNS]
-    order = np.argsort(shares)
-    fine = fine_offsets(base, base + fine_curve(np.array(shares)[order], np.array(offsets)[order]))
+    fine = fine_offsets(base, fill_fine(base, {point: frequency.get("fine_%d" % point, base)
+                                               for point in FINE_RUNS + (FINE_POINTS // 2,)}))
 
     params = {
         "dco_f_hz": base,
@@ -202,9 +200,9 @@ def fit_dco(env, results, report):
                "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
                "dco_drift_hz_per_k": where + ", runs at %g C and %g C" % (TEMP_LOW, TEMP_HIGH)}
     for point in range(FINE_POINTS):
-        simulated = point == FINE_POINTS // 2 or point in FINE_RUNS
-        sources["dco_fine_hz_%d" % point] = (where + (", vfine %d/8 vdco" % point if simulated else
-                                             ", between the simulated fine points, polynomial"))
+        simulated = point in FINE_RUNS or point == FINE_POINTS // 2
+        sources["dco_fine_hz_%d" % point] = where + (", vfine %d/8 vdco" % point if simulated
+                                                     else ", linear in capacitance between its neighbours")
     return params, sources
 
 

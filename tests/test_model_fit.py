@@ -107,3 +107,14 @@ def test_first_order_rise():
     assert first_order_tau(time, value, start, 1.0) == pytest.approx(tau, rel=0.01)
     with pytest.raises(FitError):
         first_order_tau(time, 0.5 * value, start, 1.0)
+
+
+def test_missing_fine_points_are_linear_in_capacitance():
+    from model.fit import fill_fine
+    shares = np.arange(9) / 8
+    truth = 4e9 / np.sqrt(1 + 0.01 * (0.5 - shares))
+    simulated = {point: truth[point] for point in (0, 2, 3, 4, 5, 6, 8)}
+    filled = fill_fine(4e9, simulated)
+    assert filled == pytest.approx(truth, rel=1e-12)
+    with pytest.raises(FitError):
+        fill_fine(4e9, {point: truth[point] for point in (2, 4, 8)})
