@@ -64,6 +64,7 @@ module bc_plant (
   logic       dco_running;
   real        dco_start_s;
   longint     divider_count;
+  longint     div2_edge;        // last div2 edge counted, in DCO cycles over two
   real        fb_edge_time  [FB_HISTORY];
   logic       fb_edge_level [FB_HISTORY];
   int         fb_edges;
@@ -204,7 +205,10 @@ module bc_plant (
 
       // regulator and DAC filter
       vref_share = vref_target + (vref_share - vref_target) * vref_alpha;
-      vdco_v     = vdco_target * vref_share + (vdco_v - vdco_target * vref_share) * ldo_alpha;
+      if (en)
+        vdco_v = vdco_target * vref_share + (vdco_v - vdco_target * vref_share) * ldo_alpha;
+      else
+        vdco_v = vdco_v > params.ldo_droop_v_per_s * substep_s ? vdco_v - params.ldo_droop_v_per_s * substep_s : 0.0;
       mean_share = target_share + (dac_share - target_share) * (1.0 - alpha) / (-$ln(alpha));
       dac_share  = target_share + (dac_share - target_share) * alpha;
 
@@ -223,10 +227,13 @@ module bc_plant (
         dco_phase   += frequency_hz * substep_s;
       end
 
-      // divider edges inside this piece
-      if (running_divider && dco_phase > phase_before) begin
-        count_start = longint'($floor(phase_before / 2.0));
-        count_stop  = longint'($floor(dco_phase / 2.0));
+      // divider edges inside this piece; a div2 edge is counted once even when
+      // a forced phase step takes the phase back over it
+      count_stop = longint'($floor(dco_phase / 2.0));
+      if (!running_divider) div2_edge = count_stop;
+      if (running_divider && count_stop > div2_edge) begin
+        count_start = div2_edge;
+        div2_edge   = count_stop;
         for (longint crossing = count_start + 1; crossing <= count_stop; crossing++) begin
           divider_count++;
           if (divider_count % 8 == 0) begin
@@ -310,6 +317,7 @@ module bc_plant (
     dco_running   = 1'b0;
     dco_start_s   = 0.0;
     divider_count = 0;
+    div2_edge     = 0;
     fb_edges      = 0;
     events        = 0;
     ref_edge_s    = 0.0;

@@ -57,6 +57,7 @@ package bc_plant_pkg;
 
     real    ldo_vdco_v;
     real    ldo_tau_s;
+    real    ldo_droop_v_per_s;       // VDCO's fall with the regulator off
     real    ldo_vgood_share;
     real    vref_tau_fast_s;
     real    vref_tau_slow_s;
@@ -129,6 +130,9 @@ package bc_plant_pkg;
 
     p.ldo_vdco_v      = 0.988727;
     p.ldo_tau_s       = 20.0e-9;
+
+    // not fitted: the DCO's 3.2 mA on the regulator's 1.9 nF output capacitor
+    p.ldo_droop_v_per_s = 1.7e6;
     p.ldo_vgood_share = 0.961278;
     p.vref_tau_fast_s = 2.93477e-7;
     p.vref_tau_slow_s = 1.03431e-5;
@@ -209,6 +213,7 @@ package bc_plant_pkg;
         "div_delay_s":           p.div_delay_s           = value;
         "ldo_vdco_v":            p.ldo_vdco_v            = value;
         "ldo_tau_s":             p.ldo_tau_s             = value;
+        "ldo_droop_v_per_s":     p.ldo_droop_v_per_s     = value;
         "ldo_vgood_share":       p.ldo_vgood_share       = value;
         "vref_tau_fast_s":       p.vref_tau_fast_s       = value;
         "vref_tau_slow_s":       p.vref_tau_slow_s       = value;
@@ -231,7 +236,8 @@ package bc_plant_pkg;
     end
     $fclose(fd);
     if (p.f_ref_hz <= 0.0 || p.dco_f_hz <= 0.0 || p.dac_pole_hz <= 0.0 || p.ldo_tau_s <= 0.0
-        || p.vref_tau_fast_s <= 0.0 || p.vref_tau_slow_s <= 0.0 || p.stimulus_length < 1)
+        || p.vref_tau_fast_s <= 0.0 || p.vref_tau_slow_s <= 0.0 || p.stimulus_length < 1
+        || p.ldo_droop_v_per_s < 0.0)
       $fatal(1, "bc_plant: %s: a frequency, time constant or length is not positive", file);
   endfunction
 

@@ -15,6 +15,7 @@ ADDR_CONTROL = 0
 ADDR_PRESET = 1
 ADDR_INTEGRAL = 2
 CONTROL_START = 1 << 0
+CONTROL_STOP = 1 << 1
 CONTROL_PRESET_MODE = 1 << 2
 CONTROL_HOLD = 1 << 3
 CONTROL_GEAR_FIXED = 1 << 4
@@ -272,8 +273,10 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
     BBPD noise are off, as in a transistor transient.
 
     The model first locks from a cold start, then loads the state through the register
-    bus in preset mode with the gear held, which restarts the divider, and then sets
-    the phase. Returns a dict of per-cycle arrays from the step on:
+    bus: it stops the logic for one cycle, so that the banks take their presets, and
+    starts it in preset mode with the gear held, which restarts the divider. A second
+    run with the same seed then moves the DCO's phase so that fb sits at phase_s plus
+    step_s on the first edge after the restart. Returns a dict of per-cycle arrays from the step on:
       frequency_hz   DCO mean frequency over each reference cycle, Hz
       phase_error_s  fb minus ref at each reference edge, s
       early, dac, prop, gear
@@ -290,11 +293,14 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
     if not (0 <= state["gear"] <= GEAR_TRACKING and 0 <= state["ptrim"] <= 3 and cycles >= 1):
         raise CaseError("gear, ptrim or cycles out of range")
 
+    # The banks follow their presets only while the logic is idle, so it is
+    # stopped for one cycle, in which the regulator barely droops.
     load = LOCKED_FROM
     writes = COLD_START + [
         (load, ADDR_PRESET, (state["medium"] << 4) | state["coarse"]),
         (load + 1, ADDR_INTEGRAL, state["integral"]),
-        (load + 2, ADDR_CONTROL, control_word(start=True, preset_mode=True, gear=state["gear"],
+        (load + 2, ADDR_CONTROL, control_word(ptrim=state["ptrim"]) | CONTROL_STOP),
+        (load + 3, ADDR_CONTROL, control_word(start=True, preset_mode=True, gear=state["gear"],
                                               ptrim=state["ptrim"])),
     ]
     total = load + 64 + cycles
@@ -302,7 +308,7 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
     first = _run(setup, "phase_probe", total, seed, writes=writes, trace_from=load)
     # the first valid phase after the divider's reset in the restart
     phase = first.trace["phase_error_s"]
-    restarted = np.nonzero((first.trace["cycle"][1:] > load + 2) & (phase[:-1] == 0) & (phase[1:] != 0))[0] + 1
+    restarted = np.nonzero((first.trace["cycle"][1:] > load + 3) & (phase[:-1] == 0) & (phase[1:] != 0))[0] + 1
     if restarted.size == 0:
         raise CaseError("the divider did not restart after the preset load")
     start = int(first.trace["cycle"][restarted[0]]) + 1
@@ -311,8 +317,12 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
     run = _run(setup, "phase_step", start + cycles, seed,
                {"phase_step_s": move, "phase_step_cycle": start}, writes=writes, trace_from=start)
     trace = run.trace
+    frequency = trace["freq_error_hz"] + 32 * params.get("f_ref_hz", RATE)
+
+    # the forced step itself is no frequency, so it is taken out of the first cycle's mean
+    frequency[0] += move * 32 * params.get("f_ref_hz", RATE) ** 2
     return {
-        "frequency_hz": trace["freq_error_hz"] + 32 * params.get("f_ref_hz", RATE),
+        "frequency_hz": frequency,
         "phase_error_s": trace["phase_error_s"],
         "early": trace["early"].astype(int),
         "dac": trace["dac"].astype(int),

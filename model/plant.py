@@ -33,7 +33,7 @@ PARAMETERS = [
     "dac_gain", "dac_offset", "dac_pole_hz",
     "bbpd_threshold_s", "bbpd_noise_s", "bbpd_meta_s", "bbpd_delay_s",
     "div_delay_s",
-    "ldo_vdco_v", "ldo_tau_s", "ldo_vgood_share", "vref_tau_fast_s", "vref_tau_slow_s",
+    "ldo_vdco_v", "ldo_tau_s", "ldo_droop_v_per_s", "ldo_vgood_share", "vref_tau_fast_s", "vref_tau_slow_s",
     "vtrim_step", "vtrim_mid",
     "fshift_hz", "step_hz", "step_cycle", "phase_step_s", "phase_step_cycle",
     "temp_low_c", "temp_high_c", "temp_ramp_start", "temp_ramp_cycles",
