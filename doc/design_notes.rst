@@ -332,3 +332,39 @@ static offset does not unlock a clock generator, so lock is now judged on the ba
 stays in (10 ps about its mean) with the offset bounded at 50 ps and printed. The offset itself
 is listed against the BBPD's budget. At ss the 32 acquisition cycles leave the error still moving
 through a 20.8 ps band, so the every-corner lock row stays unmet.
+
+8. Phase-noise estimator
+========================
+
+The figures below come from runs of the estimator (bench/pnoise.py) on the DCO core and coil at
+the middle band (coarse 8, medium 8, fine varactor at mid-scale), each at the corner named.
+
+8.1 Pulse kicks gave a false phase step
+---------------------------------------
+With PULSE sources as the charge kicks, the ISF scattered by 2 to 5 % and a doubled kick read
+10 to 17 % non-linear. The pulses' breakpoints shortened the time steps around each kick, which
+moved trap's own phase error by a few fs. The kicks are now Gaussian behavioural currents that set
+no breakpoints, and the fit corrects for their known width.
+
+8.2 Kick phases clustered
+-------------------------
+Kicks placed from an assumed 4 GHz period left a gap from 40 to 198 degrees of the cycle, because
+the core runs at 3.75 to 4.04 GHz in the middle band. A first run now measures the period up to the
+first kick, and the kicks land within about 1 degree of their target phases.
+
+8.3 A delay rounded onto a time step
+------------------------------------
+A kick delay printed with six digits fell on a time step and stopped the run with "Timestep too
+small". Times are now written at full precision.
+
+8.4 Transfer runs read the noise source
+---------------------------------------
+The low-frequency transfers that give each device's flicker sign read -0.26 A/A too much, because
+the 1 V AC of the noise deck's input source stayed on in them. The noise and transfer runs now
+use separate decks.
+
+8.5 Unprobed devices understated
+--------------------------------
+A device whose flicker modulation was not probed could be understated by an unsigned estimate.
+Such devices are now bounded with the ISF's own sign, and devices are probed until the bounds that
+remain stay within 1 % of the white term at 10 kHz.
