@@ -12,6 +12,7 @@ module bc_filter (
   input  logic [24:0] load_value,
   input  logic        hold,
   input  logic [2:0]  gear,
+  input  logic        slew,
   input  logic        early,
 
   // gains
@@ -89,6 +90,10 @@ module bc_filter (
     if (tracking) begin
       proportional_step = '0;
       integral_step     = tracking_integral;
+    end else if (slew) begin
+      proportional_step = acquisition_proportional > (INTEGRAL_MAX >> 2) ? INTEGRAL_MAX
+                                                                        : acquisition_proportional << 2;
+      integral_step     = '0;
     end else begin
       proportional_step = gear_proportional;
       integral_step     = gear_integral;
@@ -114,7 +119,10 @@ module bc_filter (
       integral_next = integral_sum[24:0];
   end
 
-  // proportional term in the fraction bits, ahead of the modulator
+  // Proportional term in the fraction bits, ahead of the modulator. The prop
+  // varactor follows the decisions in every gear, so that the integral
+  // settles around the varactor's mean and the hand-over to tracking does
+  // not move the frequency by half a prop step.
   always_comb begin
     value_sum = {2'b00, integral_next};
     if (moving && !tracking) begin
@@ -144,9 +152,9 @@ module bc_filter (
       prop     <= 1'b0;
     end else begin
       integral <= integral_next;
-      if (!tracking)
+      if (!run)
         prop <= 1'b0;
-      else if (moving)
+      else if (!hold)
         prop <= !early;
     end
   end
@@ -178,7 +186,7 @@ module bc_filter (
 
   always_ff @(posedge clk) begin
     settled <= 1'b0;
-    if (!rst_n || !moving || gear != gear_last) begin
+    if (!rst_n || !moving || slew || gear != gear_last) begin
       gear_last    <= gear;
       window_cycle <= '0;
       sign_changes <= '0;

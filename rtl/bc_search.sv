@@ -40,9 +40,9 @@ module bc_search (
   localparam logic [3:0]  BANK_MID      = 4'd8;
 
   // One count of a 128-cycle gate is 1.953125 MHz of DCO frequency. Over the
-  // 256 codes between the two gain counts, a difference of one count is
-  // 131.072 codes per MHz, which is 33554 in the 8.8 format of DAC_GAIN.
-  localparam logic [15:0] GAIN_NUMERATOR = 16'd33554;
+  // 128 codes between two gain counts, a difference of one count is 65.536
+  // codes per MHz, which is 16777 in the 8.8 format of DAC_GAIN.
+  localparam logic [15:0] GAIN_NUMERATOR = 16'd16777;
 
   // 1.953125 MHz times 2^16 / 256: preset offset in 2^-16 codes for one count
   // of error and one unit of DAC gain
@@ -293,7 +293,7 @@ module bc_search (
           end
         end
 
-        // frequency at mid-code, then the DAC gain over the middle half
+        // frequency at mid-code, then a quarter of the range either side
         JOB_CHECK: begin
           if (count_ready) begin
             count_mid <= count;
@@ -308,9 +308,12 @@ module bc_search (
             job        <= JOB_LOW;
           end
         end
+        // The steeper half sets the gain, so that the tracking step stays
+        // small enough where the varactor's curve is steepest.
         JOB_LOW: begin
           if (count_ready) begin
-            gain_counts        <= $signed({1'b0, count_high}) - $signed({1'b0, count});
+            gain_counts        <= max13($signed({1'b0, count_high}) - $signed({1'b0, count_mid}),
+                                        $signed({1'b0, count_mid}) - $signed({1'b0, count}));
             dac_park           <= DAC_MID;
             quotient           <= GAIN_NUMERATOR;
             division_remainder <= '0;
@@ -380,6 +383,10 @@ module bc_search (
     if (code_b < code_a)
       difference = -difference;
     return difference < 1 ? 14'sd1 : difference;
+  endfunction
+
+  function automatic logic signed [12:0] max13(input logic signed [12:0] a, input logic signed [12:0] b);
+    return a > b ? a : b;
   endfunction
 
   function automatic logic signed [13:0] abs14(input logic signed [13:0] value);

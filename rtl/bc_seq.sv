@@ -18,6 +18,7 @@ module bc_seq (
 
   // from the analog side and the other blocks
   input  logic       vgood,
+  input  logic       early,
   input  logic       search_done,
   input  logic       search_failed,
   input  logic       search_div_gate,
@@ -42,6 +43,7 @@ module bc_seq (
   output logic       dac_park,
   output logic       lock_active,
   output logic [2:0] gear,
+  output logic       slew,
 
   // status
   output logic [2:0] phase,
@@ -59,6 +61,9 @@ module bc_seq (
   localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
   localparam logic [10:0] GEAR_CYCLES        = 11'd128;
   localparam logic [10:0] LOCK_CYCLES        = 11'd768;
+
+  localparam logic [10:0] SLEW_CYCLES        = 11'd96;
+  localparam logic [1:0]  MAX_RESTARTS       = 2'd2;
 
   localparam logic [2:0] GEAR_TRACK = 3'd4;
   localparam logic [2:0] GEAR_NONE  = 3'd7;
@@ -83,8 +88,10 @@ module bc_seq (
   logic        vgood_seen;
   logic [1:0]  vgood_sync;
   logic        gear_timeout;
-  logic        lock_timeout;
-  logic        reacquired;
+  logic        stalled;
+  logic [1:0]  restarts;
+  logic [10:0] slew_cycle;
+  logic        early_last;
   logic        div_gate_early;
   logic        div_rst_early;
 
@@ -98,8 +105,9 @@ module bc_seq (
 
   assign gear_timeout = gear_in_hand == 3'd0 ? cycle == ACQUISITION_CYCLES - 11'd1
                                              : cycle == GEAR_CYCLES - 11'd1;
-  assign lock_timeout = state == STATE_TRACK && !lock && !hold && !gear_fixed
-                        && cycle == LOCK_CYCLES - 11'd1;
+  assign stalled = !hold && !gear_fixed
+                   && ((state == STATE_GEARS && gear_in_hand == 3'd0 && gear_timeout && !settled)
+                       || (state == STATE_TRACK && !lock && cycle == LOCK_CYCLES - 11'd1));
 
   // ---------------------------------------------------------------------------
   // State
@@ -112,7 +120,10 @@ module bc_seq (
       cycle              <= '0;
       gear_in_hand       <= '0;
       relocked           <= 1'b0;
-      reacquired         <= 1'b0;
+      restarts           <= '0;
+      slew               <= 1'b0;
+      slew_cycle         <= '0;
+      early_last         <= 1'b0;
       preset_run         <= 1'b0;
       vgood_seen         <= 1'b0;
       use_search_preset  <= 1'b0;
@@ -120,16 +131,19 @@ module bc_seq (
       lock_lost          <= 1'b0;
       vgood_timeout      <= 1'b0;
     end else begin
+      early_last <= early;
       if (clear_lock_lost)     lock_lost     <= 1'b0;
       if (clear_vgood_timeout) vgood_timeout <= 1'b0;
 
       if (stop) begin
         state             <= STATE_IDLE;
+        slew              <= 1'b0;
         use_search_preset <= 1'b0;
       end else if (start) begin
         cycle              <= '0;
         relocked           <= 1'b0;
-        reacquired         <= 1'b0;
+        restarts           <= '0;
+        slew               <= 1'b0;
         calibration_failed <= 1'b0;
         use_search_preset  <= 1'b0;
         preset_run         <= preset_mode;
@@ -200,7 +214,9 @@ module bc_seq (
           STATE_RESTART: begin
             cycle <= cycle + 11'd1;
             if (cycle == RESTART_CYCLES - 11'd1) begin
-              cycle <= '0;
+              cycle      <= '0;
+              slew       <= gear_in_hand == 3'd0;
+              slew_cycle <= '0;
               if (gear_in_hand == GEAR_TRACK)
                 state <= STATE_TRACK;
               else
@@ -208,7 +224,17 @@ module bc_seq (
             end
           end
 
+          // The acquisition gear opens with a slew, four times its
+          // proportional step and the integral held, until the decisions
+          // first change sign, so that a restart's phase error is taken out
+          // without winding up the integral. The first two decisions still
+          // come from before the restart.
           STATE_GEARS: begin
+            if (slew && !hold) begin
+              slew_cycle <= slew_cycle + 11'd1;
+              if ((slew_cycle >= 11'd2 && early != early_last) || slew_cycle == SLEW_CYCLES - 11'd1)
+                slew <= 1'b0;
+            end
             if (!hold && !gear_fixed) begin
               cycle <= cycle + 11'd1;
               if (settled || gear_timeout) begin
@@ -220,36 +246,39 @@ module bc_seq (
             end
           end
 
-          // A first lock timeout restarts the divider and the acquisition
-          // gear from the same preset and bands; a loss of lock or a second
-          // timeout reruns the search.
           STATE_TRACK: begin
             if (!hold && !lock)
               cycle <= cycle + 11'd1;
             if (lock)
-              reacquired <= 1'b0;
-            if (lock_timeout && !reacquired) begin
-              reacquired   <= 1'b1;
-              state        <= STATE_RESTART;
-              gear_in_hand <= '0;
-              cycle        <= '0;
-            end else if (lock_lost_event || lock_timeout) begin
-              lock_lost <= 1'b1;
-              cycle     <= '0;
-              if (relocked) begin
-                state              <= STATE_FAILED;
-                calibration_failed <= 1'b1;
-              end else begin
-                relocked          <= 1'b1;
-                state             <= STATE_SEARCH;
-                use_search_preset <= 1'b0;
-                search_start      <= 1'b1;
-              end
-            end
+              restarts <= '0;
           end
 
           default: ;
         endcase
+
+        // An acquisition gear or a tracking gear that does not settle in
+        // time restarts the divider and the acquisition gear from the same
+        // preset and bands, twice at most. A loss of lock or a third stall
+        // reruns the search, and a second failure ends in the failed state.
+        if (stalled && restarts != MAX_RESTARTS) begin
+          restarts     <= restarts + 2'd1;
+          state        <= STATE_RESTART;
+          gear_in_hand <= '0;
+          cycle        <= '0;
+        end else if (stalled || (state == STATE_TRACK && lock_lost_event)) begin
+          lock_lost <= 1'b1;
+          restarts  <= '0;
+          cycle     <= '0;
+          if (relocked) begin
+            state              <= STATE_FAILED;
+            calibration_failed <= 1'b1;
+          end else begin
+            relocked          <= 1'b1;
+            state             <= STATE_SEARCH;
+            use_search_preset <= 1'b0;
+            search_start      <= 1'b1;
+          end
+        end
       end
     end
   end

@@ -56,6 +56,7 @@ module bc_top (
   logic        filter_run;
   logic        dac_park;
   logic        lock_active;
+  logic        slew;
   logic [2:0]  phase;
   logic        calibration_failed;
   logic        lock_lost;
@@ -134,6 +135,7 @@ module bc_top (
     .clear_lock_lost     (clear_lock_lost),
     .clear_vgood_timeout (clear_vgood_timeout),
     .vgood               (vgood),
+    .early               (early),
     .search_done         (search_done),
     .search_failed       (search_failed),
     .search_div_gate     (search_div_gate),
@@ -154,6 +156,7 @@ module bc_top (
     .dac_park            (dac_park),
     .lock_active         (lock_active),
     .gear                (gear),
+    .slew                (slew),
     .phase               (phase),
     .calibration_failed  (calibration_failed),
     .lock_lost           (lock_lost),
@@ -191,6 +194,7 @@ module bc_top (
     .load_value        (load_value),
     .hold              (hold),
     .gear              (gear),
+    .slew              (slew),
     .early             (early),
     .ptrim             (ptrim),
     .acquisition_step  (acquisition_step),

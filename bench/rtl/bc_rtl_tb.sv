@@ -504,6 +504,37 @@ module bc_rtl_tb;
     check(lock && lock_losses == 0, $sformatf("%0d losses of lock in 50000 locked cycles", lock_losses));
   endtask
 
+  // The integral is put within a rail's guard while locked, which must drop
+  // lock and rerun the search (R11). After the relock the same at the other
+  // rail is a second loss, which sets the calibration failure.
+  task automatic case_rail_guard();
+    longint      lock_cycle;
+    logic [15:0] status;
+    logic [24:0] rails [2] = '{25'h1f90000, 25'h0060000};
+
+    reset_logic();
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    foreach (rails[rail]) begin
+      wait_lock(8000, lock_cycle);
+      check(lock_cycle >= 0, $sformatf("no lock before rail %0d", rail));
+      if (lock_cycle < 0) return;
+      cycles(300);
+
+      @(negedge ref_clk);
+      force dut.filter.integral = rails[rail];
+      @(negedge ref_clk);
+      release dut.filter.integral;
+      cycles(2);
+      #(0.01);
+      check(!lock, $sformatf("lock held with the integral at code %0d", rails[rail] >> 16));
+      read(ADDR_STATUS, status);
+      note($sformatf("integral put at code %0d: status %04h", rails[rail] >> 16, status));
+      check(status[2], "loss of lock not flagged");
+      check(status[1] == (rail == 1), $sformatf("calibration failure flag %0d after loss %0d",
+                                                status[1], rail + 1));
+    end
+  endtask
+
   // Gains at both ends of the DAC gain register (T1, T7)
   task automatic case_gain_ends();
     logic [15:0] gains [2] = '{16'h0100, 16'hffff};
@@ -529,6 +560,21 @@ module bc_rtl_tb;
           end
           cycles(2);
           #(0.01);
+
+          // the acquisition gear opens with its slew
+          if (level == 0) begin
+            expected = 1024 * int'(gains[g]);
+            if (expected > 25'h1ffffff) expected = 25'h1ffffff;
+            check(dut.slew, "no slew at the start of the acquisition gear");
+            check(dut.filter.proportional_step == 25'(expected) && dut.filter.integral_step == '0,
+                  $sformatf("gain %04h slew: steps %0d and %0d, expected %0d and 0", gains[g],
+                            dut.filter.proportional_step, dut.filter.integral_step, expected));
+            for (int cycle = 0; cycle < 120 && dut.slew; cycle++) begin
+              @(posedge ref_clk);
+              #(0.01);
+            end
+            check(!dut.slew, "slew longer than 120 cycles");
+          end
           check(gear == 3'(level), $sformatf("gear %0d after a preset start in gear %0d", gear, level));
           proportional_hz = real'(dut.filter.proportional_step) / 65536.0 / codes_per_hz;
           integral_hz     = real'(dut.filter.integral_step) / 65536.0 / codes_per_hz;
@@ -548,7 +594,7 @@ module bc_rtl_tb;
             check(prop_hz >= 128.0 * integral_hz,
                   $sformatf("gain %04h ptrim %0d: prop step %.1f Hz, integral step %.2f Hz, ratio below 128",
                             gains[g], trims[t], prop_hz, integral_hz));
-            expected = (40 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
+            expected = (36 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
             if (expected < 1) expected = 1;
             check(dut.filter.integral_step == 25'(expected),
                   $sformatf("gain %04h ptrim %0d: integral step %0d, expected %0d",
@@ -568,7 +614,7 @@ module bc_rtl_tb;
     real         release_ps;
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
-                                  16'h0628, 16'h0800, 16'h6840, 16'h8070};
+                                  16'h0624, 16'h0800, 16'h6a40, 16'h8070};
 
     reset_logic();
     for (int address = 0; address < 8; address++) begin
@@ -711,6 +757,7 @@ module bc_rtl_tb;
       "registers":     case_registers();
       "preset_start":  case_preset_start();
       "long_lock":     case_long_lock();
+      "rail_guard":    case_rail_guard();
       default: $fatal(1, "bc_rtl_tb: unknown case %s", case_name);
     endcase
 

@@ -36,6 +36,7 @@ CASES = [
     ("registers", 7),
     ("preset_start", 8),
     ("long_lock", 9),
+    ("rail_guard", 10),
 ]
 
 JOBS = 2

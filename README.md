@@ -176,9 +176,9 @@ The eight registers are listed in the following table.
 | 1 | PRESET | 0x0088 | coarse and medium presets, and the codes in use |
 | 2 | INTEGRAL | 0x8000 | integral preset, 9 integer and 7 fraction bits |
 | 3 | GAIN | 0x1500 | acquisition step and ratio |
-| 4 | TRACK | 0x0628 | tracking integral step and settle band |
+| 4 | TRACK | 0x0624 | tracking integral step and settle band |
 | 5 | DAC_GAIN | 0x0800 | DAC gain, loaded by the calibration |
-| 6 | LOCK | 0x6840 | lock and loss-of-lock settings |
+| 6 | LOCK | 0x6a40 | lock and loss-of-lock settings |
 | 7 | STATUS | | lock, flags, gear and integral code, read only but for clearing |
 
 The fields are listed in the following table. Every field not named here reads 0.
@@ -189,7 +189,7 @@ The fields are listed in the following table. Every field not named here reads 0
 | CONTROL | 1 | stop | 1 with start 0 returns the logic to idle; reads 0 |
 | CONTROL | 2 | preset | start from PRESET and INTEGRAL, skipping the DCO start and the band search |
 | CONTROL | 3 | hold | freezes the integral, the proportional term, the modulator and the gear and lock timers |
-| CONTROL | 4 | gear_fixed | keeps the gear of a preset start and stops the lock timeout |
+| CONTROL | 4 | gear_fixed | keeps the gear of a preset start and stops the acquisition and lock timeouts |
 | CONTROL | 7:5 | gear | gear of a preset start: 0 acquisition, 1 to 3 intermediate, 4 tracking |
 | CONTROL | 9:8 | ptrim | prop step of 0.5, 1, 1.5 or 2 times nominal, with the tracking integral step scaled alike |
 | CONTROL | 12:10 | vtrim | VDCO trim, about 1 % a step |
@@ -201,7 +201,7 @@ The fields are listed in the following table. Every field not named here reads 0
 | INTEGRAL | 15:0 | integral | DAC code times 128; the DAC shows its integer part while idle |
 | GAIN | 9:0 | acquisition step | proportional step of the acquisition gear in units of 1/256 MHz, 1.0 MHz at reset |
 | GAIN | 12:10 | acquisition ratio | the integral step is the proportional step divided by 2 to this power, 32 at reset |
-| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 38 Hz at reset |
+| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 34 Hz at reset |
 | TRACK | 11:8 | settle band | largest decision sum in a 16-cycle settle window |
 | DAC_GAIN | 15:0 | DAC gain | fine codes per MHz with 8 fraction bits; 0x0800 is 125 kHz per LSB, and values below 0x0100 act as 0x0100 |
 | LOCK | 7:0 | spread band | largest integral spread in a 64-cycle lock window, in 1/256 LSB |
@@ -215,11 +215,12 @@ The fields are listed in the following table. Every field not named here reads 0
 | STATUS | 6:4 | gear | read only, 7 out of a gear |
 | STATUS | 15:7 | integral code | read only |
 
-Every step of the loop filter is computed from DAC_GAIN, in units of 2^-16 of a DAC code: the
-acquisition proportional step is the product of the acquisition step and DAC_GAIN, each gear below
+Every step of the loop filter is computed from DAC_GAIN, in units of 2^-16 of a DAC code. The
+acquisition proportional step is the product of the acquisition step and DAC_GAIN. Each gear below
 tracking divides it by four and keeps at least 16 units, which is one LSB of the modulator's 12
-fraction bits, and the tracking integral step is the tracking step times (ptrim + 1) times
-DAC_GAIN divided by 2^13, at least one unit.
+fraction bits. The tracking integral step is the tracking step times (ptrim + 1) times DAC_GAIN
+divided by 2^13, at least one unit. The prop output follows the decisions in every gear, so the
+tracking gear takes over the proportional term without a frequency step.
 
 ### 7.2 Calibration from cold
 
@@ -236,10 +237,10 @@ because fb follows q[3]. The wrap counter is clocked by fb and is captured on re
 | Medium binary search, counts of 32, 64, 128 and 128 | 396 |
 | Nearest code of each bank from its last two counts, one code apart | 2 to 16 each |
 | Check count of 128 at DAC 256, then counts of 128 at DAC 384 and 128 | 3 x 139 |
-| DAC gain of 33554 / (count at 384 minus count at 128), loaded into DAC_GAIN | 17 |
+| DAC gain of 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, loaded into DAC_GAIN | 17 |
 | Integral preset of 256 + (2048 minus check count) x DAC_GAIN x 500 / 2^16 | 2 |
 | Divider restart, released on ref's falling edge | 2 |
-| Acquisition gear to its settle test, or 384 cycles | |
+| Acquisition gear, opened by a slew with four times its proportional step and the integral held until the decisions first change sign (96 cycles at most), to its settle test, or 384 cycles | |
 | Gears 1 to 3 to their settle tests, or 128 cycles each | |
 | Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises | 256 at least |
 
@@ -249,9 +250,11 @@ the logic held, when a bank's nearest code falls outside 0 to 15, when the DAC g
 positive, or when the preset leaves the DAC's range. While locked, a window without exactly 64 fb
 rises, an integral code within the rail guard, or a decision imbalance over a block drops lock and
 sets STATUS bit 2. The first such loss reruns the band search, and a second one sets the
-calibration failure. When the tracking gear has not locked within 768 cycles, the divider and the
-acquisition gear are restarted from the same preset once, and a second timeout counts as a loss.
-No bank code changes while lock is asserted.
+calibration failure. When the acquisition gear does not settle within 384 cycles or the tracking
+gear does not lock within 768 cycles, the divider and the acquisition gear are restarted from the
+same preset and bands, twice at most, and a third such stall counts as a loss. The steeper half
+sets the DAC gain so that the tracking step stays small enough where the varactor's curve is
+steepest. No bank code changes while lock is asserted.
 
 ### 7.3 Write sequences
 
@@ -269,10 +272,11 @@ suits.
 |---|---|---|---|
 | 0 | 1 PRESET | 16 x medium + coarse | banks show the presets from cycle 1 |
 | 1 | 2 INTEGRAL | 128 x integral code | DAC shows the integer part from cycle 2 |
-| 2 | 5 DAC_GAIN | 256 x 10^6 / (DAC gain in Hz per LSB) | gains of every gear |
+| 2 | 5 DAC_GAIN | 256 x 10^6 / (DAC gain in Hz per LSB at the steepest code) | gains of every gear |
 | 3 | 0 CONTROL | 0x1105 | preset start in gear 0 with vtrim 4 and ptrim 1; add 0x0010 to keep the gear, or gear x 32 for another gear |
 
 With vgood high for two cycles before the CONTROL write, en is high from the next cycle, the
 divider is released on the falling edge two cycles after the write, fb's first edge comes with the
-rising edge three cycles after it, and the filter acts on its first decision one cycle later. With
-vgood low, the regulator start of section 7.2 runs first.
+rising edge three cycles after it, and the filter acts on its first decision one cycle later, in
+the slew of section 7.2 when the gear is 0. With vgood low, the regulator start of section 7.2
+runs first.
