@@ -4,42 +4,79 @@
 
 .subckt div2 VDD VSS tp tn ck ckb
 
-* The clock pairs have no tail source, because the tank common mode at VDCO
-* leaves no headroom for one. The pairs and loads set the current.
+* ----------------------------------------------------------------------------
+* Clock preamplifier
+* ----------------------------------------------------------------------------
+* The tank swings only 0.18 V a side in its lowest band at ss, too little to
+* steer latch clock devices that sit on the tank's common mode. The tank is
+* therefore AC-coupled into an NMOS pair with a tail source, biased at
+* 0.75 VDD where the tail keeps its headroom, and the pair's full switching
+* gives the latches a clock with its own, lower common mode.
+XCIP   tp    gip              cap_cmim     w=7u   l=7u                     $ 75 fF, 0.8 of the tank swing reaches the gate
+XCIN   tn    gin              cap_cmim     w=7u   l=7u                     $ matches XCIP
+XRIP   gip   vcm   VSS        rppd         w=0.5u l=40u                    $ 20 kohm, 2 ns against XCIP
+XRIN   gin   vcm   VSS        rppd         w=0.5u l=40u                    $ matches XRIP
+XRC1   VDD   vcm   VSS        rppd         w=0.5u l=20u                    $ vcm at 0.75 VDD
+XRC2   vcm   VSS   VSS        rppd         w=0.5u l=60u                    $ vcm at 0.75 VDD
+XCVC   VSS   vcm   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vcm against the pair
+XRREF  VDD   nbias VSS        rppd         w=0.5u l=12u                    $ 80 uA reference at ss
+XMREF  nbias nbias VSS   VSS  sg13_lv_nmos w=2u   l=0.3u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
+XMTL   ntail nbias VSS   VSS  sg13_lv_nmos w=16u  l=0.3u ng=2 ad=3.04p   as=5.44p   pd=17.52u ps=34.72u  $ 8 times XMREF, 0.5 to 0.8 mA
+XMIP   clkn  gip   ntail VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 ad=1.52p  as=2.72p   pd=9.52u  ps=18.72u  $ switches fully with 0.15 V a side at ss
+XMIN   clkp  gin   ntail VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 ad=1.52p  as=2.72p   pd=9.52u  ps=18.72u  $ matches XMIP
+XRLP   VDD   clkp  VSS        rppd         w=1u   l=4u                     $ 1.2 kohm, 0.6 V pp a side
+XRLN   VDD   clkn  VSS        rppd         w=1u   l=4u                     $ matches XRLP
+
+* latch clocks, biased near threshold by a replica of one clock device
+XCKP   clkp  ckp              cap_cmim     w=7u   l=7u                     $ 75 fF into 14 fF of clock gates
+XCKN   clkn  ckn              cap_cmim     w=7u   l=7u                     $ matches XCKP
+XRKP   ckp   vck   VSS        rppd         w=0.5u l=40u                    $ 20 kohm, 2 ns against XCKP
+XRKN   ckn   vck   VSS        rppd         w=0.5u l=40u                    $ matches XRKP
+XRVK   VDD   vck   VSS        rppd         w=0.5u l=10u                    $ 110 uA into the replica at ss
+XMVK   vck   vck   VSS   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p  pd=5.48u  ps=5.48u   $ 0.4 of a clock device
+XCVK   VSS   vck   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vck
+
+* ----------------------------------------------------------------------------
+* Divider latches
+* ----------------------------------------------------------------------------
 
 * master latch, tracks while tp is high
 XMA1   an    bn    sa1   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ track speed at 4.7 GHz, ss
 XMA2   ap    bp    sa1   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ track speed at 4.7 GHz, ss
 XMA3   an    ap    sa2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ hold gain above 1 at ss, 125 C
 XMA4   ap    an    sa2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ hold gain above 1 at ss, 125 C
-XMA5   sa1   tp    VSS   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u   $ 10 fF a side on the tank
-XMA6   sa2   tn    VSS   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u   $ 10 fF a side on the tank
-XRA1   VDD   ap    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.75 V pp a side at tt
-XRA2   VDD   an    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.75 V pp a side at tt
+XMA5   sa1   ckp   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
+XMA6   sa2   ckn   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
+XRA1   VDD   ap    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
+XRA2   VDD   an    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
 
 * slave latch, tracks while tn is high
 XMB1   bn    ap    sb1   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ track speed at 4.7 GHz, ss
 XMB2   bp    an    sb1   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ track speed at 4.7 GHz, ss
 XMB3   bn    bp    sb2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ hold gain above 1 at ss, 125 C
 XMB4   bp    bn    sb2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ hold gain above 1 at ss, 125 C
-XMB5   sb1   tn    VSS   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u   $ 10 fF a side on the tank
-XMB6   sb2   tp    VSS   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u   $ 10 fF a side on the tank
-XRB1   VDD   bp    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.75 V pp a side at tt
-XRB2   VDD   bn    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.75 V pp a side at tt
+XMB5   sb1   ckn   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
+XMB6   sb2   ckp   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
+XRB1   VDD   bp    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
+XRB2   VDD   bn    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
 
-* CML to CMOS, self-biased inverters
+* CML to CMOS, a self-biased inverter and two more stages
 XCKB   bp    cp               cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
 XRKB   cp    xp    VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
 XMKB1  xp    cp    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at 2.35 GHz, ss
 XMKB2  xp    cp    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
-XMKB3  ckb   xp    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ full swing into div16 at ss
-XMKB4  ckb   xp    VDD   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ full swing into div16 at ss
+XMKB3  yp    xp    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at ss and -40 C, where the first stage sits near both thresholds
+XMKB4  yp    xp    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
+XMKB5  ck    yp    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ full swing into div16 at ss
+XMKB6  ck    yp    VDD   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ full swing into div16 at ss
 XCK    bn    cn               cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
 XRK    cn    xn    VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
 XMK1   xn    cn    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at 2.35 GHz, ss
 XMK2   xn    cn    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
-XMK3   ck    xn    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ full swing into div16 at ss
-XMK4   ck    xn    VDD   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ full swing into div16 at ss
+XMK3   yn    xn    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ as XMKB3
+XMK4   yn    xn    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ as XMKB4
+XMK5   ckb   yn    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ as XMKB5
+XMK6   ckb   yn    VDD   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ as XMKB6
 
 * wire loads
 Cw_tp        tp    VSS        1f
@@ -50,6 +87,15 @@ Cw_bp        bp    VSS        1.5f
 Cw_bn        bn    VSS        1.5f
 Cw_xp        xp    VSS        1f
 Cw_xn        xn    VSS        1f
+Cw_yp        yp    VSS        1f
+Cw_yn        yn    VSS        1f
+Cw_gip       gip   VSS        1f
+Cw_gin       gin   VSS        1f
+Cw_clkp      clkp  VSS        2f
+Cw_clkn      clkn  VSS        2f
+Cw_ckp       ckp   VSS        1f
+Cw_ckn       ckn   VSS        1f
+Cw_ntail     ntail VSS        1f
 Cw_ck        ck    VSS        3f
 Cw_ckb       ckb   VSS        3f
 .ends div2

@@ -7,33 +7,61 @@
 Cw_tp   tp   VSS 3f      $ 30 um run from the tank
 Cw_tn   tn   VSS 3f      $ 30 um run from the tank
 
-* CML buffer
-XM1  on  tp  tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u         $ about 8 fF on the tank, full switching at 0.4 V pk
-XM2  op  tn  tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u         $ matches XM1 so both tank sides see one load
-XR1  VDD on  VSS rppd w=1u l=3.5u                                                                $ 0.97 kohm, 0.6 V swing at ss with a 30 ps pole
-XR2  VDD op  VSS rppd w=1u l=3.5u                                                                $ matches XR1
-XR3  tail VSS VSS rppd w=1u l=0.6u                                                               $ 0.22 kohm, about 0.8 mA tail at tt
-Cw_tail tail VSS 2f
-Cw_on   on   VSS 3f
-Cw_op   op   VSS 3f
+* ----------------------------------------------------------------------------
+* CML buffer, two stages
+* ----------------------------------------------------------------------------
+* The tank swings only 0.18 V a side in its lowest band at ss and sits at
+* VDCO, so it is AC-coupled into a first pair biased at 0.75 VDD with a tail
+* source. A second, DC-coupled pair gives the CMOS stage 0.5 V pp a side.
+XCIP  tp    gip              cap_cmim     w=7u   l=7u                                                $ 75 fF, 0.8 of the tank swing reaches the gate
+XCIN  tn    gin              cap_cmim     w=7u   l=7u                                                $ matches XCIP
+XRIP  gip   vcm   VSS        rppd         w=0.5u l=40u                                               $ 20 kohm, 2 ns against XCIP
+XRIN  gin   vcm   VSS        rppd         w=0.5u l=40u                                               $ matches XRIP
+XRC1  VDD   vcm   VSS        rppd         w=0.5u l=20u                                               $ vcm at 0.75 VDD
+XRC2  vcm   VSS   VSS        rppd         w=0.5u l=60u                                               $ vcm at 0.75 VDD
+XCVC  VSS   vcm   VSS   VSS  sg13_lv_nmos w=10u  l=5u   ng=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u $ 0.7 pF, holds vcm against the pair
+XRREF VDD   nbias VSS        rppd         w=0.5u l=12u                                               $ 80 uA reference at ss
+XMREF nbias nbias VSS   VSS  sg13_lv_nmos w=2u   l=0.3u ng=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XMT1  tail1 nbias VSS   VSS  sg13_lv_nmos w=16u  l=0.3u ng=2 ad=3.04p  as=5.44p  pd=17.52u ps=34.72u $ 8 times XMREF
+XM1   o1n   gip   tail1 VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 ad=1.52p as=2.72p  pd=9.52u  ps=18.72u $ 16 fF through XCIP, switches with 0.15 V a side
+XM2   o1p   gin   tail1 VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 ad=1.52p as=2.72p  pd=9.52u  ps=18.72u $ matches XM1
+XR1   VDD   o1n   VSS        rppd         w=1u   l=4u                                                $ 1.2 kohm, output near 0.85 V sets the second pair
+XR2   VDD   o1p   VSS        rppd         w=1u   l=4u                                                $ matches XR1
+XMT2  tail2 nbias VSS   VSS  sg13_lv_nmos w=24u  l=0.3u ng=4 ad=4.08p  as=5.44p  pd=26.04u ps=35.36u $ 12 times XMREF
+XM3   on    o1p   tail2 VSS  sg13_lv_nmos w=16u  l=0.13u ng=4 ad=2.72p as=3.4p   pd=18.04u ps=22.72u $ drives 20 fF through XC1
+XM4   op    o1n   tail2 VSS  sg13_lv_nmos w=16u  l=0.13u ng=4 ad=2.72p as=3.4p   pd=18.04u ps=22.72u $ matches XM3
+XR3   VDD   on    VSS        rppd         w=1u   l=2u                                                $ 0.64 kohm, 30 ps pole
+XR4   VDD   op    VSS        rppd         w=1u   l=2u                                                $ matches XR3
+Cw_gip   gip   VSS 1f
+Cw_gin   gin   VSS 1f
+Cw_tail1 tail1 VSS 2f
+Cw_o1n   o1n   VSS 2f
+Cw_o1p   o1p   VSS 2f
+Cw_tail2 tail2 VSS 2f
+Cw_on    on    VSS 3f
+Cw_op    op    VSS 3f
 
+* ----------------------------------------------------------------------------
 * CML to CMOS
+* ----------------------------------------------------------------------------
 XC1  on  in  cap_cmim w=12u l=12u                                                                $ 0.2 pF, keeps 90 % of the swing at in
-XM3  x1  in  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ drives a copy of itself, fanout one
-XM4  x1  in  VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ ratio 2.7 puts the trip point near mid-rail
-XR4  x1  in  VSS rppd w=0.5u l=40u                                                               $ 21 kohm, biases in at the trip point
+XM5  x1  in  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ drives a copy of itself, fanout one
+XM6  x1  in  VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ ratio 2.7 puts the trip point near mid-rail
+XR5  x1  in  VSS rppd w=0.5u l=40u                                                               $ 21 kohm, biases in at the trip point
 Cw_in   in   VSS 1f
 Cw_x1   x1   VSS 1f
 
+* ----------------------------------------------------------------------------
 * Tapered inverter chain
-XM5  x2  x1  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ copy of XM3, gain before the taper
-XM6  x2  x1  VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ copy of XM4, same trip point
-XM7  x3  x2  VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u       $ taper 1.7
-XM8  x3  x2  VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u         $ taper 1.7
-XM9  x4  x3  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u         $ taper 1.7
-XM10 x4  x3  VDD VDD sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u      $ ratio 2.5 trims the duty cycle at ss
-XM11 out x4  VSS VSS sg13_lv_nmos w=13u l=0.13u ng=8 ad=2.47p as=2.958p pd=16.04u ps=19.89u      $ 50 ps edges on 150 fF at ss
-XM12 out x4  VDD VDD sg13_lv_pmos w=28u l=0.13u ng=8 ad=5.32p as=6.37p pd=31.04u ps=38.64u       $ rise equals fall at tt
+* ----------------------------------------------------------------------------
+XM7  x2  x1  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ copy of XM5, gain before the taper
+XM8  x2  x1  VDD VDD sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ copy of XM6, same trip point
+XM9  x3  x2  VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u       $ taper 1.7
+XM10 x3  x2  VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u         $ taper 1.7
+XM11 x4  x3  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u         $ taper 1.7
+XM12 x4  x3  VDD VDD sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u      $ ratio 2.5 trims the duty cycle at ss
+XM13 out x4  VSS VSS sg13_lv_nmos w=13u l=0.13u ng=8 ad=2.47p as=2.958p pd=16.04u ps=19.89u      $ 50 ps edges on 150 fF at ss
+XM14 out x4  VDD VDD sg13_lv_pmos w=28u l=0.13u ng=8 ad=5.32p as=6.37p pd=31.04u ps=38.64u       $ rise equals fall at tt
 Cw_x2   x2   VSS 1.5f
 Cw_x3   x3   VSS 1.5f
 Cw_x4   x4   VSS 1.5f

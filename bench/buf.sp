@@ -1,146 +1,210 @@
-outbuf bench
+buf bench: output buffer on the DCO tank in three bands
 * ============================================================================
-* buf.sp : output buffer duty cycle, edges, power and load
+* buf.sp : output buffer duty cycle, edges and power on the DCO tank
 * ============================================================================
-.param vdd=1.2 vdco=1.0
-.param apk=0.4 rsrc=50
+.include sg13g2_stdcell.spice
 
-* Supplies, one for each copy
-Vsup4   vdd4   0 {vdd}
-Vsup36  vdd36  0 {vdd}
-Vsup445 vdd445 0 {vdd}
+* Bands by code: highest, middle and lowest frequency
+.param cband = 8
+.param mband = 8
 
-* Tank drive, 0.4 V pk a side
-Vp4   sp4   0 sin({vdco} {apk} 4g)
-Vn4   sn4   0 sin({vdco} {-apk} 4g)
-Vp36  sp36  0 sin({vdco} {apk} 3.6g)
-Vn36  sn36  0 sin({vdco} {-apk} 3.6g)
-Vp445 sp445 0 sin({vdco} {apk} 4.45g)
-Vn445 sn445 0 sin({vdco} {-apk} 4.45g)
-Rp4   sp4   tp4   {rsrc}
-Rn4   sn4   tn4   {rsrc}
-Rp36  sp36  tp36  {rsrc}
-Rn36  sn36  tn36  {rsrc}
-Rp445 sp445 tp445 {rsrc}
-Rn445 sn445 tn445 {rsrc}
+* ----------------------------------------------------------------------------
+* Supplies and controls
+* ----------------------------------------------------------------------------
+Vdd    vdd    0 {vdd}
+Vbuf   vddb   0 {vdd}
+Vdco   vdco   0 {vdco}
+Vone   one    0 {vdd}
+Vzero  zero   0 0
 
-* Buffers on the clock spine
-Xbuf4     vdd4   0 tp4   tn4   out4   outbuf
-Xbuf36    vdd36  0 tp36  tn36  out36  outbuf
-Xbuf445   vdd445 0 tp445 tn445 out445 outbuf
-Cspine4   out4   0 150f
-Cspine36  out36  0 150f
-Cspine445 out445 0 150f
+* bank codes, static
+Vc3 coarse3 0 {vdd*floor(cband/8)}
+Vc2 coarse2 0 {vdd*(floor(cband/4) - 2*floor(cband/8))}
+Vc1 coarse1 0 {vdd*(floor(cband/2) - 2*floor(cband/4))}
+Vc0 coarse0 0 {vdd*(cband - 2*floor(cband/2))}
+Vm3 medium3 0 {vdd*floor(mband/8)}
+Vm2 medium2 0 {vdd*(floor(mband/4) - 2*floor(mband/8))}
+Vm1 medium1 0 {vdd*(floor(mband/2) - 2*floor(mband/4))}
+Vm0 medium0 0 {vdd*(mband - 2*floor(mband/2))}
 
+* div_rst falls at 1 ns, div_gate stays open
+Vrst  rst_in  0 PWL(0 {vdd} 1n {vdd} 1.04n 0)
+Vgate gate_in 0 {vdd}
+Xb_rst  rst  rst_in  vdd 0 sg13g2_buf_1
+Xb_gate gate gate_in vdd 0 sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Oscillator at the corner's vdco
+* ----------------------------------------------------------------------------
+* bias in its class-C state, DAC at mid-code
+Xbias vdd vdco 0 one zero zero one zero zero vref vb ibias bias
+Xdac  vdco 0 one zero zero zero zero zero zero zero zero vfine dac
+Xdco  tp tn vdco 0 vb ibias vfine zero zero one
++     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 dco_core
+Xcoil tp tn vdco coil
+
+* The tank starts from a 0.1 V differential initial condition, because a
+* balanced operating point never leaves its equilibrium in a noiseless run.
+.ic v(tp)={vdco + 0.05} v(tn)={vdco - 0.05}
+
+* ----------------------------------------------------------------------------
+* Dividers, output buffer and their loads as in the top level
+* ----------------------------------------------------------------------------
+X2   vdd   0 tp tn ck ckb div2
+X16  vdd   0 ck ckb rst gate q3 q2 q1 q0 fb div16
+Xout vddb  0 tp tn clk_out outbuf
+Cspine clk_out 0 150f
+Cw_tp  tp  0 6f
+Cw_tn  tn  0 6f
+Cw_fb  fb  0 8f
+
+* detector with ref low, and the logic's inputs
+Xbbpd vdd 0 zero fb early bbpd
+XLF   fb_l fb vdd 0 sg13g2_inv_1
+XL3   q3_l q3 vdd 0 sg13g2_inv_1
+XL2   q2_l q2 vdd 0 sg13g2_inv_1
+XL1   q1_l q1 vdd 0 sg13g2_inv_1
+XL0   q0_l q0 vdd 0 sg13g2_inv_1
+
+* trtol 40 keeps every step at the 5 ps maximum
+.options method=trap trtol=40
 .control
 set num_threads=1
-option method=trap
-* The coupling cap settles in about 15 ns at ss, so the last 2 ns are measured.
-tran 5p 30n 0 5p
+let fail = 0
+let duty_min = 1e9
+let duty_max = -1e9
+let rise_max = -1e9
+let fall_max = -1e9
 
-* Thresholds
-let vsup  = v(vdd4)[0]
-let vmid  = 0.5*vsup
-let vlow  = 0.2*vsup
-let vhigh = 0.8*vsup
-let tw    = 28n
-echo "buf run: vdd $&vsup V, settled output measured after 28 ns"
+* ----------------------------------------------------------------------------
+* Duty cycle and edges in each band
+* ----------------------------------------------------------------------------
+* Four cycles are measured from 16 ns, once the coupling capacitor into the
+* CML-to-CMOS stage has settled.
+foreach band 0 8 15
+  alterparam cband = $band
+  alterparam mband = $band
+  reset
+  tran 5p 19n 0 5p
+  let vsup = v(vddb)[0]
+  let vmid = 0.5*vsup
+  let vlow = 0.2*vsup
+  let vhigh = 0.8*vsup
+  let tw = 16n
 
-* Duty cycle at 4.0 GHz
-let t4_rise  = -1
-let t4_fall  = -1
-let t4_next  = -1
-meas tran t4_rise when v(out4)=$&vmid rise=1 td=$&tw
-meas tran t4_fall when v(out4)=$&vmid fall=1 td=$&t4_rise
-meas tran t4_next when v(out4)=$&vmid rise=1 td=$&t4_fall
+  let trise = vector(5)
+  let tfall = vector(4)
+  let rise20 = vector(4)
+  let rise80 = vector(4)
+  let fall80 = vector(4)
+  let fall20 = vector(4)
+  let missing = 0
+  let t1 = -1
+  meas tran t1 when v(clk_out)=$&vmid rise=1 td=$&tw > /dev/null
+  if t1 < 0
+    let missing = 1
+  else
+    foreach edge 1 2 3 4 5
+      let index = $edge - 1
+      let tr = -1
+      meas tran tr when v(clk_out)=$&vmid rise=$edge td=$&tw > /dev/null
+      let trise[index] = tr
+      if tr < 0
+        let missing = 1
+      end
+    end
+    foreach edge 1 2 3 4
+      let index = $edge - 1
+      let tf = -1
+      let r20 = -1
+      let r80 = -1
+      let f80 = -1
+      let f20 = -1
+      meas tran tf  when v(clk_out)=$&vmid  fall=$edge td=$&t1 > /dev/null
+      meas tran r20 when v(clk_out)=$&vlow  rise=$edge td=$&tw > /dev/null
+      meas tran f80 when v(clk_out)=$&vhigh fall=$edge td=$&tw > /dev/null
+      if r20 > 0
+        meas tran r80 when v(clk_out)=$&vhigh rise=1 td=$&r20 > /dev/null
+      end
+      if f80 > 0
+        meas tran f20 when v(clk_out)=$&vlow fall=1 td=$&f80 > /dev/null
+      end
+      let tfall[index] = tf
+      let rise20[index] = r20
+      let rise80[index] = r80
+      let fall80[index] = f80
+      let fall20[index] = f20
+      if tf < 0 or r20 < 0 or r80 < 0 or f80 < 0 or f20 < 0
+        let missing = 1
+      end
+    end
+  end
 
-* Edges at 4.0 GHz
-let t4_r20 = -1
-let t4_r80 = -1
-let t4_f80 = -1
-let t4_f20 = -1
-meas tran t4_r20 when v(out4)=$&vlow rise=1 td=$&tw
-meas tran t4_r80 when v(out4)=$&vhigh rise=1 td=$&t4_r20
-meas tran t4_f80 when v(out4)=$&vhigh fall=1 td=$&tw
-meas tran t4_f20 when v(out4)=$&vlow fall=1 td=$&t4_f80
-
-* Supply current at 4.0 GHz
-let i4_avg = 1
-meas tran i4_avg avg i(vsup4) from=28n to=30n
-
-* Duty cycle at 3.6 GHz
-let t36_rise = -1
-let t36_fall = -1
-let t36_next = -1
-meas tran t36_rise when v(out36)=$&vmid rise=1 td=$&tw
-meas tran t36_fall when v(out36)=$&vmid fall=1 td=$&t36_rise
-meas tran t36_next when v(out36)=$&vmid rise=1 td=$&t36_fall
-
-* Duty cycle at 4.45 GHz
-let t445_rise = -1
-let t445_fall = -1
-let t445_next = -1
-meas tran t445_rise when v(out445)=$&vmid rise=1 td=$&tw
-meas tran t445_fall when v(out445)=$&vmid fall=1 td=$&t445_rise
-meas tran t445_next when v(out445)=$&vmid rise=1 td=$&t445_fall
-
-* Input capacitance of tp at 4.0 GHz, from the fundamental
-let omega  = 2*pi*4e9
-let vp_sin = v(tp4)*sin(omega*time)
-let vp_cos = v(tp4)*cos(omega*time)
-let ip_sin = -i(vp4)*sin(omega*time)
-let ip_cos = -i(vp4)*cos(omega*time)
-let c4_vs = 0
-let c4_vc = 0
-let c4_is = 0
-let c4_ic = 0
-meas tran c4_vs integ vp_sin from=28n to=30n
-meas tran c4_vc integ vp_cos from=28n to=30n
-meas tran c4_is integ ip_sin from=28n to=30n
-meas tran c4_ic integ ip_cos from=28n to=30n
-
-* Figures, each printed only from its own measures
-if t4_rise > 0 and t4_fall > 0 and t4_next > 0
-  let duty_pct = 100*(t4_fall - t4_rise)/(t4_next - t4_rise)
-  echo "duty_pct = $&duty_pct"
-else
-  echo "duty_pct = failed"
+  if missing = 1
+    echo "buf: clk_out edges missing in band $band"
+    let fail = 1
+  else
+    let period = (trise[4] - trise[0])/4
+    let high = mean(tfall - trise[0,3])
+    let duty = 100*high/period
+    let rise = 1e12*mean(rise80 - rise20)
+    let fall = 1e12*mean(fall20 - fall80)
+    let out_ghz = 1e-9/period
+    if $band = 0
+      let duty_high_pct = duty
+      let rise_high_ps = rise
+      let fall_high_ps = fall
+      let out_high_ghz = out_ghz
+      print duty_high_pct rise_high_ps fall_high_ps out_high_ghz
+    end
+    if $band = 8
+      let duty_mid_pct = duty
+      let rise_mid_ps = rise
+      let fall_mid_ps = fall
+      let out_mid_ghz = out_ghz
+      print duty_mid_pct rise_mid_ps fall_mid_ps out_mid_ghz
+      let isupply = 1
+      let tstart = trise[0]
+      let tstop = trise[4]
+      meas tran isupply avg i(vbuf) from=$&tstart to=$&tstop > /dev/null
+      if isupply < 0
+        let power_mw = -1e3*isupply*vsup
+        print power_mw
+      else
+        echo "buf: supply current missing"
+        let fail = 1
+      end
+    end
+    if $band = 15
+      let duty_low_pct = duty
+      let rise_low_ps = rise
+      let fall_low_ps = fall
+      let out_low_ghz = out_ghz
+      print duty_low_pct rise_low_ps fall_low_ps out_low_ghz
+    end
+    if duty < duty_min
+      let duty_min = duty
+    end
+    if duty > duty_max
+      let duty_max = duty
+    end
+    if rise > rise_max
+      let rise_max = rise
+    end
+    if fall > fall_max
+      let fall_max = fall
+    end
+  end
 end
-if t4_r20 > 0 and t4_r80 > 0
-  let rise_ps = 1e12*(t4_r80 - t4_r20)
-  echo "rise_ps = $&rise_ps"
+
+if fail = 0
+  let duty_min_pct = duty_min
+  let duty_max_pct = duty_max
+  let rise_max_ps = rise_max
+  let fall_max_ps = fall_max
+  print duty_min_pct duty_max_pct rise_max_ps fall_max_ps
 else
-  echo "rise_ps = failed"
-end
-if t4_f80 > 0 and t4_f20 > 0
-  let fall_ps = 1e12*(t4_f20 - t4_f80)
-  echo "fall_ps = $&fall_ps"
-else
-  echo "fall_ps = failed"
-end
-if i4_avg < 0
-  let power_mw = -1e3*i4_avg*vsup
-  echo "power_mw = $&power_mw"
-else
-  echo "power_mw = failed"
-end
-if t36_rise > 0 and t36_fall > 0 and t36_next > 0
-  let duty_pct_3p6 = 100*(t36_fall - t36_rise)/(t36_next - t36_rise)
-  echo "duty_pct_3p6 = $&duty_pct_3p6"
-else
-  echo "duty_pct_3p6 = failed"
-end
-if t445_rise > 0 and t445_fall > 0 and t445_next > 0
-  let duty_pct_4p45 = 100*(t445_fall - t445_rise)/(t445_next - t445_rise)
-  echo "duty_pct_4p45 = $&duty_pct_4p45"
-else
-  echo "duty_pct_4p45 = failed"
-end
-if c4_vs ne 0 or c4_vc ne 0
-  let cin_ff = 1e15*(c4_ic*c4_vs - c4_is*c4_vc)/(omega*(c4_vs^2 + c4_vc^2))
-  echo "cin_ff = $&cin_ff"
-else
-  echo "cin_ff = failed"
+  echo "buf: a measurement failed, no worst-case figures"
 end
 .endc
 .end
