@@ -77,8 +77,8 @@ module bc_regs (
   localparam logic [15:0] DAC_GAIN_RESET = 16'h0800;
   localparam logic [15:0] LOCK_RESET     = 16'h6a40;
 
-  // Values below 1.0 codes per MHz would leave the acquisition gear's
-  // smallest steps at zero, so they act as 1.0.
+  // Below 1.0 code per MHz the smallest steps of the intermediate gears
+  // would round to zero, so smaller values act as 1.0.
   localparam logic [15:0] DAC_GAIN_MIN = 16'h0100;
 
   logic [12:0] control;
@@ -103,7 +103,7 @@ module bc_regs (
       dac_gain_register <= DAC_GAIN_RESET;
       lock_settings     <= LOCK_RESET;
     end else begin
-      if (write_control) control <= {wdata[12:2], 2'b00};
+      if (write_control)               control       <= {wdata[12:2], 2'b00};
       if (we && addr == ADDR_PRESET)   preset        <= wdata[7:0];
       if (we && addr == ADDR_INTEGRAL) integral      <= wdata;
       if (we && addr == ADDR_GAIN)     gain          <= wdata[12:0];
@@ -118,7 +118,7 @@ module bc_regs (
     end
   end
 
-  // Commands act a cycle after their write, on the fields it wrote
+  // commands, a cycle after their write
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       start <= 1'b0;

@@ -61,12 +61,11 @@ module bc_seq (
   localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
   localparam logic [10:0] GEAR_CYCLES        = 11'd128;
   localparam logic [10:0] LOCK_CYCLES        = 11'd768;
-
   localparam logic [10:0] SLEW_CYCLES        = 11'd96;
-  localparam logic [1:0]  MAX_RESTARTS       = 2'd2;
 
-  localparam logic [2:0] GEAR_TRACK = 3'd4;
-  localparam logic [2:0] GEAR_NONE  = 3'd7;
+  localparam logic [1:0]  MAX_RESTARTS = 2'd2;
+  localparam logic [2:0]  GEAR_TRACK   = 3'd4;
+  localparam logic [2:0]  GEAR_NONE    = 3'd7;
 
   typedef enum logic [3:0] {
     STATE_IDLE,
@@ -103,11 +102,12 @@ module bc_seq (
       vgood_sync <= {vgood_sync[0], vgood};
   end
 
+  // gear timeouts and stalls
   assign gear_timeout = gear_in_hand == 3'd0 ? cycle == ACQUISITION_CYCLES - 11'd1
                                              : cycle == GEAR_CYCLES - 11'd1;
-  assign stalled = !hold && !gear_fixed
-                   && ((state == STATE_GEARS && gear_in_hand == 3'd0 && gear_timeout && !settled)
-                       || (state == STATE_TRACK && !lock && cycle == LOCK_CYCLES - 11'd1));
+  assign stalled      = !hold && !gear_fixed
+                        && ((state == STATE_GEARS && gear_in_hand == 3'd0 && gear_timeout && !settled)
+                            || (state == STATE_TRACK && !lock && cycle == LOCK_CYCLES - 11'd1));
 
   // ---------------------------------------------------------------------------
   // State
@@ -215,7 +215,7 @@ module bc_seq (
             cycle <= cycle + 11'd1;
             if (cycle == RESTART_CYCLES - 11'd1) begin
               cycle      <= '0;
-              slew       <= gear_in_hand == 3'd0;
+              slew       <= gear_in_hand == 3'd0 && !gear_fixed;
               slew_cycle <= '0;
               if (gear_in_hand == GEAR_TRACK)
                 state <= STATE_TRACK;
@@ -318,25 +318,25 @@ module bc_seq (
     end
   end
 
-  assign en                = state != STATE_IDLE;
-  assign fast              = state == STATE_REGULATOR;
-  assign boost             = state == STATE_BOOST;
-  assign follow_presets    = state == STATE_IDLE;
-  assign filter_load       = state == STATE_IDLE || state == STATE_RESTART;
-  assign filter_run        = state == STATE_GEARS || state == STATE_TRACK;
-  assign dac_park          = state == STATE_IDLE || state == STATE_SEARCH || state == STATE_RESTART;
-  assign lock_active       = state == STATE_TRACK && !hold;
-  assign gear              = filter_run ? gear_in_hand : GEAR_NONE;
+  assign en             = state != STATE_IDLE;
+  assign fast           = state == STATE_REGULATOR;
+  assign boost          = state == STATE_BOOST;
+  assign follow_presets = state == STATE_IDLE;
+  assign filter_load    = state == STATE_IDLE || state == STATE_RESTART;
+  assign filter_run     = state == STATE_GEARS || state == STATE_TRACK;
+  assign dac_park       = state == STATE_IDLE || state == STATE_SEARCH || state == STATE_RESTART;
+  assign lock_active    = state == STATE_TRACK && !hold;
+  assign gear           = filter_run ? gear_in_hand : GEAR_NONE;
 
   always_comb begin
     case (state)
-      STATE_IDLE:                                      phase = 3'd0;
-      STATE_REGULATOR, STATE_BOOST, STATE_CLASS_C:     phase = 3'd1;
-      STATE_SEARCH:                                    phase = 3'd2;
-      STATE_RESTART:                                   phase = 3'd3;
-      STATE_GEARS:                                     phase = 3'd4;
-      STATE_TRACK:                                     phase = lock ? 3'd6 : 3'd5;
-      default:                                         phase = 3'd7;
+      STATE_IDLE:                                  phase = 3'd0;
+      STATE_REGULATOR, STATE_BOOST, STATE_CLASS_C: phase = 3'd1;
+      STATE_SEARCH:                                phase = 3'd2;
+      STATE_RESTART:                               phase = 3'd3;
+      STATE_GEARS:                                 phase = 3'd4;
+      STATE_TRACK:                                 phase = lock ? 3'd6 : 3'd5;
+      default:                                     phase = 3'd7;
     endcase
   end
 

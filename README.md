@@ -189,7 +189,7 @@ The fields are listed in the following table. Every field not named here reads 0
 | CONTROL | 1 | stop | 1 with start 0 returns the logic to idle; reads 0 |
 | CONTROL | 2 | preset | start from PRESET and INTEGRAL, skipping the DCO start and the band search |
 | CONTROL | 3 | hold | freezes the integral, the proportional term, the modulator and the gear and lock timers |
-| CONTROL | 4 | gear_fixed | keeps the gear of a preset start and stops the acquisition and lock timeouts |
+| CONTROL | 4 | gear_fixed | keeps the gear of a preset start without the acquisition slew, and stops the gear and lock timeouts |
 | CONTROL | 7:5 | gear | gear of a preset start: 0 acquisition, 1 to 3 intermediate, 4 tracking |
 | CONTROL | 9:8 | ptrim | prop step of 0.5, 1, 1.5 or 2 times nominal, with the tracking integral step scaled alike |
 | CONTROL | 12:10 | vtrim | VDCO trim, about 1 % a step |
@@ -210,7 +210,7 @@ The fields are listed in the following table. Every field not named here reads 0
 | LOCK | 15:14 | rail guard | loss of lock within 8 times this many codes of either DAC rail |
 | STATUS | 0 | lock | read only |
 | STATUS | 1 | calibration failure | sticky, cleared by the next start |
-| STATUS | 2 | lock lost | sticky, cleared by writing 1 |
+| STATUS | 2 | lock lost | sticky, set when a loss of lock or a third stall reruns the search, cleared by writing 1 |
 | STATUS | 3 | vgood timeout | sticky, cleared by writing 1 |
 | STATUS | 6:4 | gear | read only, 7 out of a gear |
 | STATUS | 15:7 | integral code | read only |
