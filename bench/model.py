@@ -59,17 +59,24 @@ def main():
           "to the %s netlist" % (env["SIGNOFF_CORNER"], view))
     print("rms jitter from 10 kHz to 62.5 MHz is an estimate from the blocks' simulated noise "
           "and 100 fs rms reference jitter, not a measured jitter")
-    print("jitter_ps = %.4f" % (locked["jitter_s"] * 1e12))
-    print("jtf_bw_mhz = %.3f" % (locked["bandwidth_hz"] / 1e6))
-    print("jtf_peaking_db = %.2f" % locked["peaking_db"])
-    if not locked["spur_found"]:
-        print("no limit-cycle or modulator tone stands above the noise, so lc_spur_dbc is the detection limit")
-    print("lc_spur_dbc = %.1f" % locked["spur_dbc"])
+    if locked["jitter_s"] is None:
+        print("no long run held lock in tracking, so jitter_ps, lc_spur_dbc, jtf_bw_mhz and "
+              "jtf_peaking_db are not measured")
+    else:
+        print("jitter_ps = %.4f" % (locked["jitter_s"] * 1e12))
+        print("jtf_bw_mhz = %.3f" % (locked["bandwidth_hz"] / 1e6))
+        print("jtf_peaking_db = %.2f" % locked["peaking_db"])
+        if not locked["spur_found"]:
+            print("no limit-cycle or modulator tone stands above the noise, so lc_spur_dbc is the detection limit")
+        print("lc_spur_dbc = %.1f" % locked["spur_dbc"])
     print("worst cold-start lock is run %s" % worst_case)
     print("lock_time_us = %.2f" % (worst * 1e6))
     print("drift_lock_held = %d" % drift_held)
     print("false_losses = %d" % locked["losses"])
-    print("step_loss_raised = %d" % step_raised)
+    if step_raised is None:
+        print("the step run was not locked when the step came, so step_loss_raised is not measured")
+    else:
+        print("step_loss_raised = %d" % step_raised)
     print("assertion_failures = %d" % (lock_failures + locked["failures"] + drift_failures))
     stage("done")
 

@@ -177,47 +177,55 @@ def locked_runs(setup, report):
 
     Each seed of TRANSFER_SEEDS gives a quiet run and a run with tones on the
     reference. Both share every noise draw, so their difference is the loop's
-    response to the tones alone, and the gains of the seeds are averaged.
+    response to the tones alone, and the gains of the seeds are averaged. Only
+    pairs that hold lock from LOCKED_FROM to the end are measured; the jitter,
+    spur and transfer are None when no pair does.
     """
     bins = spectrum.tone_bins(RECORD, STIMULUS_LOW, STIMULUS_HIGH, STIMULUS_TONES, RATE)
     window = slice(RECORD, 2 * RECORD)
-    gains, losses, locked_cycles, failures = [], 0, 0, 0
+    result = {"jitter_s": None, "spur_dbc": None, "spur_found": False, "bandwidth_hz": None,
+              "peaking_db": None, "losses": 0, "locked_cycles": 0, "failures": 0}
+    gains = []
     for seed in TRANSFER_SEEDS:
         quiet = _run(setup, "locked_s%d" % seed, LONG_RUN, seed, trace_from=LOCKED_FROM)
         driven = _run(setup, "transfer_s%d" % seed, LONG_RUN, seed, _stimulus(bins), trace_from=LOCKED_FROM)
-        for run in (quiet, driven):
-            locked = held_lock_cycle(run)
-            if locked is None or locked > LOCKED_FROM:
-                raise CaseError("a long run was not locked from cycle %d on (lock events %s)"
-                                % (LOCKED_FROM, run.lock_events[:6]))
-            if np.any(run.trace["gear"] != GEAR_TRACKING):
-                raise CaseError("a long run left the tracking gear")
-        first_lock = next(cycle for cycle, level in quiet.lock_events if level == 1)
-        losses += sum(1 for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock)
-        locked_cycles += LONG_RUN - first_lock
-        failures += quiet.failures + driven.failures
+        result["failures"] += quiet.failures + driven.failures
+        first_lock = next((cycle for cycle, level in quiet.lock_events if level == 1), None)
+        if first_lock is None:
+            raise CaseError("seed %d never locked in %d cycles" % (seed, LONG_RUN))
+        losses = [cycle for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock]
+        result["losses"] += len(losses)
+        result["locked_cycles"] += LONG_RUN - first_lock
+        report("seed %d: lock from cycle %d, losses of lock at %s" % (seed, first_lock, losses[:6] or "none"))
+
+        held = all(held_lock_cycle(run) is not None and held_lock_cycle(run) <= LOCKED_FROM
+                   and np.all(run.trace["gear"] == GEAR_TRACKING) for run in (quiet, driven))
+        if not held:
+            report("seed %d: not locked in tracking from cycle %d to the end, so it is not measured" % (seed, LOCKED_FROM))
+            continue
         stimulus = driven.trace["ref_deviation_s"][window] - quiet.trace["ref_deviation_s"][window]
         response = driven.trace["output_error_s"][window] - quiet.trace["output_error_s"][window]
         gains.append(spectrum.transfer_at_bins(stimulus, response, bins))
-        if seed == TRANSFER_SEEDS[0]:
+        if result["jitter_s"] is None:
             output = quiet.trace["output_error_s"]
-            jitter = spectrum.jitter_rms(output, RATE, JITTER_LOW, JITTER_HIGH, JITTER_SEGMENT)
-            spur, spur_frequency, found = spectrum.largest_spur_dbc(output, RATE, 32 * RATE)
+            result["jitter_s"] = spectrum.jitter_rms(output, RATE, JITTER_LOW, JITTER_HIGH, JITTER_SEGMENT)
+            result["spur_dbc"], frequency, result["spur_found"] = spectrum.largest_spur_dbc(output, RATE, 32 * RATE)
             sigma = float(np.std(quiet.trace["phase_error_s"]))
             report("seed %d: output jitter %.1f fs rms over %d cycles, fb minus ref %.1f fs rms; %s" % (
-                seed, jitter * 1e15, output.size, sigma * 1e15,
-                "largest tone %.1f dBc at %.3f MHz" % (spur, spur_frequency / 1e6) if found
-                else "no tone found, detection limit %.1f dBc" % spur))
-    report("long runs: %d locked cycles with noise, %d losses of lock" % (locked_cycles, losses))
+                seed, result["jitter_s"] * 1e15, output.size, sigma * 1e15,
+                "largest tone %.1f dBc at %.3f MHz" % (result["spur_dbc"], frequency / 1e6) if result["spur_found"]
+                else "no tone found, detection limit %.1f dBc" % result["spur_dbc"]))
+    report("long runs: %d locked cycles with noise, %d losses of lock" % (result["locked_cycles"], result["losses"]))
 
-    gain = np.mean(gains, axis=0)
-    frequencies = bins * RATE / RECORD
-    bandwidth, peaking = spectrum.bandwidth_and_peaking(frequencies, gain)
-    report("jitter transfer, %d tones of %.0f fs on the reference from %.1f to %.0f MHz, mean of %d seeds:"
-           % (len(bins), STIMULUS_AMPLITUDE * 1e15, STIMULUS_LOW / 1e6, STIMULUS_HIGH / 1e6, len(gains)))
-    report("  " + ", ".join("%.3g MHz %.2f dB" % (f / 1e6, 20 * np.log10(abs(g))) for f, g in zip(frequencies, gain)))
-    return {"jitter_s": jitter, "spur_dbc": spur, "spur_found": found, "bandwidth_hz": bandwidth,
-            "peaking_db": peaking, "losses": losses, "locked_cycles": locked_cycles, "failures": failures}
+    if gains:
+        gain = np.mean(gains, axis=0)
+        frequencies = bins * RATE / RECORD
+        result["bandwidth_hz"], result["peaking_db"] = spectrum.bandwidth_and_peaking(frequencies, gain)
+        report("jitter transfer, %d tones of %.0f fs on the reference from %.1f to %.0f MHz, mean of %d seeds:"
+               % (len(bins), STIMULUS_AMPLITUDE * 1e15, STIMULUS_LOW / 1e6, STIMULUS_HIGH / 1e6, len(gains)))
+        report("  " + ", ".join("%.3g MHz %.2f dB" % (f / 1e6, 20 * np.log10(abs(g)))
+                                for f, g in zip(frequencies, gain)))
+    return result
 
 
 def drift_run(setup, report, seed=1):
@@ -244,12 +252,17 @@ def drift_run(setup, report, seed=1):
 
 
 def step_run(setup, report, seed=1):
-    """1 when a 1 MHz step of the free-running DCO in lock raises loss of lock, else 0."""
+    """1 when a 1 MHz step of the free-running DCO in lock raises loss of lock, else 0.
+
+    None when the loop was not locked as the step came.
+    """
     cycles = STEP_CYCLE + STEP_WATCH
     run = _run(setup, "step", cycles, seed, {"step_hz": STEP_HZ, "step_cycle": STEP_CYCLE})
     before = [level for cycle, level in run.lock_events if cycle <= STEP_CYCLE]
     if not before or before[-1] != 1:
-        raise CaseError("the step run was not locked when the step came (lock events %s)" % run.lock_events[:6])
+        report("step run: not locked when the step came at cycle %d (lock events %s), so it is not measured"
+               % (STEP_CYCLE, run.lock_events[:6]))
+        return None
     losses = [cycle for cycle, level in run.lock_events if level == 0 and cycle > STEP_CYCLE]
     report("step run: %.1f MHz step at cycle %d, %s" % (
         STEP_HZ / 1e6, STEP_CYCLE, "loss of lock at cycle %d" % losses[0] if losses

@@ -180,10 +180,10 @@ def run(executable, folder, name, params, cycles, seed=1, writes=(), trace_from=
     script = folder / "script.txt"
     write_script(script, writes)
     trace_file = folder / "trace.txt"
-    arguments = [str(executable), "+params=%s" % params_file, "+seed=%d" % seed, "+cycles=%d" % cycles,
-                 "+script=%s" % script]
+    arguments = [str(Path(executable).resolve()), "+params=%s" % params_file.resolve(), "+seed=%d" % seed, "+cycles=%d" % cycles,
+                 "+script=%s" % script.resolve()]
     if trace_from is not None:
-        arguments += ["+trace=%s" % trace_file, "+trace_from=%d" % trace_from,
+        arguments += ["+trace=%s" % trace_file.resolve(), "+trace_from=%d" % trace_from,
                       "+trace_to=%d" % (cycles if trace_to is None else trace_to)]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
