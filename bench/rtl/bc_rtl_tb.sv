@@ -551,9 +551,31 @@ module bc_rtl_tb;
         write(ADDR_DAC_GAIN, gains[g]);
         write(ADDR_CONTROL, CONTROL_STOP | (16'(trims[t]) << 8) | 16'h1000);
         cycles(3);
+
+        // a free acquisition gear opens with its slew
+        write(ADDR_CONTROL, CONTROL_START | CONTROL_PRESET | (16'(trims[t]) << 8) | 16'h1000);
+        for (int cycle = 0; cycle < 300 && gear != 3'd0; cycle++) begin
+          @(posedge ref_clk);
+          #(0.01);
+        end
+        cycles(2);
+        #(0.01);
+        expected = 1024 * int'(gains[g]);
+        if (expected > 25'h1ffffff) expected = 25'h1ffffff;
+        check(dut.slew, "no slew at the start of the acquisition gear");
+        check(dut.filter.proportional_step == 25'(expected) && dut.filter.integral_step == '0,
+              $sformatf("gain %04h slew: steps %0d and %0d, expected %0d and 0", gains[g],
+                        dut.filter.proportional_step, dut.filter.integral_step, expected));
+        for (int cycle = 0; cycle < 120 && dut.slew; cycle++) begin
+          @(posedge ref_clk);
+          #(0.01);
+        end
+        check(!dut.slew, "slew longer than 120 cycles");
+
         for (int level = 0; level <= 4; level++) begin
           write(ADDR_CONTROL, CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED
                               | 16'(level << 5) | (16'(trims[t]) << 8) | 16'h1000);
+          cycles(3);
           for (int cycle = 0; cycle < 300 && gear != 3'(level); cycle++) begin
             @(posedge ref_clk);
             #(0.01);
@@ -561,20 +583,9 @@ module bc_rtl_tb;
           cycles(2);
           #(0.01);
 
-          // the acquisition gear opens with its slew
-          if (level == 0) begin
-            expected = 1024 * int'(gains[g]);
-            if (expected > 25'h1ffffff) expected = 25'h1ffffff;
-            check(dut.slew, "no slew at the start of the acquisition gear");
-            check(dut.filter.proportional_step == 25'(expected) && dut.filter.integral_step == '0,
-                  $sformatf("gain %04h slew: steps %0d and %0d, expected %0d and 0", gains[g],
-                            dut.filter.proportional_step, dut.filter.integral_step, expected));
-            for (int cycle = 0; cycle < 120 && dut.slew; cycle++) begin
-              @(posedge ref_clk);
-              #(0.01);
-            end
-            check(!dut.slew, "slew longer than 120 cycles");
-          end
+          // a fixed gear runs without the acquisition slew
+          check(!dut.slew, $sformatf("slew in the fixed gear %0d", level));
+
           check(gear == 3'(level), $sformatf("gear %0d after a preset start in gear %0d", gear, level));
           proportional_hz = real'(dut.filter.proportional_step) / 65536.0 / codes_per_hz;
           integral_hz     = real'(dut.filter.integral_step) / 65536.0 / codes_per_hz;
