@@ -31,7 +31,7 @@ XPI0 g0 d0 VDCO VDCO sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2
 * ----------------------------------------------------------------------------
 * Bit switches
 * ----------------------------------------------------------------------------
-* Ron 122 ohm (N) and 124 ohm (P) at tt, 1:320 of the 39.5 kohm leg,
+* Ron 122 ohm (N) and 124 ohm (P) at tt, 1:290 of the 35.4 kohm leg,
 * 189 and 182 ohm at ss. P is 2.5 times N for equal Ron.
 XNS8 s8 g8 VSS  VSS  sg13_lv_nmos w=8u  l=0.13u ng=4 ad=1.36p as=2.04p pd=1.36u ps=6.04u
 XPS8 s8 g8 VDCO VDCO sg13_lv_pmos w=20u l=0.13u ng=8 ad=3.4p  as=4.25p pd=2.72u ps=8.4u
@@ -55,47 +55,47 @@ XPS0 s0 g0 VDCO VDCO sg13_lv_pmos w=20u l=0.13u ng=8 ad=3.4p  as=4.25p pd=2.72u 
 * ----------------------------------------------------------------------------
 * R-2R ladder
 * ----------------------------------------------------------------------------
-* Unit 19.7 kohm, 2 um wide for matching, 13 uW at mid-code (tt).
+* Unit 17.7 kohm, 2 um wide for matching, 14 uW at mid-code (tt).
 * Each 2R leg is two units in series, with the MSB leg next to the output.
-XRL8A s8 m8 VSS rppd w=2u l=152u
-XRL8B m8 n8 VSS rppd w=2u l=152u
-XRL7A s7 m7 VSS rppd w=2u l=152u
-XRL7B m7 n7 VSS rppd w=2u l=152u
-XRL6A s6 m6 VSS rppd w=2u l=152u
-XRL6B m6 n6 VSS rppd w=2u l=152u
-XRL5A s5 m5 VSS rppd w=2u l=152u
-XRL5B m5 n5 VSS rppd w=2u l=152u
-XRL4A s4 m4 VSS rppd w=2u l=152u
-XRL4B m4 n4 VSS rppd w=2u l=152u
-XRL3A s3 m3 VSS rppd w=2u l=152u
-XRL3B m3 n3 VSS rppd w=2u l=152u
-XRL2A s2 m2 VSS rppd w=2u l=152u
-XRL2B m2 n2 VSS rppd w=2u l=152u
-XRL1A s1 m1 VSS rppd w=2u l=152u
-XRL1B m1 n1 VSS rppd w=2u l=152u
-XRL0A s0 m0 VSS rppd w=2u l=152u
-XRL0B m0 n0 VSS rppd w=2u l=152u
+XRL8A s8 m8 VSS rppd w=2u l=136u
+XRL8B m8 n8 VSS rppd w=2u l=136u
+XRL7A s7 m7 VSS rppd w=2u l=136u
+XRL7B m7 n7 VSS rppd w=2u l=136u
+XRL6A s6 m6 VSS rppd w=2u l=136u
+XRL6B m6 n6 VSS rppd w=2u l=136u
+XRL5A s5 m5 VSS rppd w=2u l=136u
+XRL5B m5 n5 VSS rppd w=2u l=136u
+XRL4A s4 m4 VSS rppd w=2u l=136u
+XRL4B m4 n4 VSS rppd w=2u l=136u
+XRL3A s3 m3 VSS rppd w=2u l=136u
+XRL3B m3 n3 VSS rppd w=2u l=136u
+XRL2A s2 m2 VSS rppd w=2u l=136u
+XRL2B m2 n2 VSS rppd w=2u l=136u
+XRL1A s1 m1 VSS rppd w=2u l=136u
+XRL1B m1 n1 VSS rppd w=2u l=136u
+XRL0A s0 m0 VSS rppd w=2u l=136u
+XRL0B m0 n0 VSS rppd w=2u l=136u
 
 * Series units are 0.5 um longer (65 ohm, half the switch Ron), so that a
 * leg with its switch stays exactly twice the series R. Without it the
 * MSB carry reads about 0.5 LSB of DNL at tt.
-XRS7 n7 n8 VSS rppd w=2u l=152.5u
-XRS6 n6 n7 VSS rppd w=2u l=152.5u
-XRS5 n5 n6 VSS rppd w=2u l=152.5u
-XRS4 n4 n5 VSS rppd w=2u l=152.5u
-XRS3 n3 n4 VSS rppd w=2u l=152.5u
-XRS2 n2 n3 VSS rppd w=2u l=152.5u
-XRS1 n1 n2 VSS rppd w=2u l=152.5u
-XRS0 n0 n1 VSS rppd w=2u l=152.5u
+XRS7 n7 n8 VSS rppd w=2u l=136.5u
+XRS6 n6 n7 VSS rppd w=2u l=136.5u
+XRS5 n5 n6 VSS rppd w=2u l=136.5u
+XRS4 n4 n5 VSS rppd w=2u l=136.5u
+XRS3 n3 n4 VSS rppd w=2u l=136.5u
+XRS2 n2 n3 VSS rppd w=2u l=136.5u
+XRS1 n1 n2 VSS rppd w=2u l=136.5u
+XRS0 n0 n1 VSS rppd w=2u l=136.5u
 
 * Termination
-XRTA n0 t0  VSS rppd w=2u l=152u
-XRTB t0 VSS VSS rppd w=2u l=152u
+XRTA n0 t0  VSS rppd w=2u l=136u
+XRTB t0 VSS VSS rppd w=2u l=136u
 
 * ----------------------------------------------------------------------------
 * Output filter
 * ----------------------------------------------------------------------------
-* Pole 7.7 MHz at tt with the ladder's own 19.7 kohm and the fine
+* Pole 7.8 MHz at tt with the ladder's own 17.7 kohm and the fine
 * varactor's channels, centred so that the rppd and MIM spreads keep it
 * within 6 to 10 MHz at ss and ff (R1).
 XRF n8    vfine VSS rppd     w=1u  l=38u

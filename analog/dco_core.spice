@@ -36,8 +36,9 @@ XCT tail VSS cap_cmim w=36u l=36u
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* 0.5 pF sets the all-off tank to 4.44 GHz at tt
-XCFIX tp tn cap_cmim w=18.2u l=18.2u
+* 0.48 pF sets the all-off tank to 4.4 GHz at tt, with the three fine
+* pairs' minimum capacitance and the bank drivers' load counted
+XCFIX tp tn cap_cmim w=17.9u l=17.9u
 
 * ----------------------------------------------------------------------------
 * Coarse bank
@@ -107,7 +108,8 @@ Cw_bc0 bc0 VSS 2f
 * Medium bank
 * ----------------------------------------------------------------------------
 * A unit is 8.6 fF of MIM a side for 2.7 fF on minus off, with a 2 um
-* switch and the same 40 kOhm resistors. Fine span covers 3 units, R5.
+* switch and the same 40 kOhm resistors. The fine span covers more than 3
+* units (R5).
 
 * medium3, 8 units
 XCM3P tp am3 cap_cmim w=6.72u l=6.72u
@@ -168,12 +170,46 @@ Cw_bm0 bm0 VSS 0.5f
 * ----------------------------------------------------------------------------
 * Fine varactor
 * ----------------------------------------------------------------------------
-* Inversion mode with the gate on the tank, so a higher vfine raises the
-* frequency. 4 um by 0.5 um spans 3.3 medium steps at ss with VDCO at 0.92 V, R5
-XVF1 vfine tp vfine VSS sg13_lv_nmos w=4u l=0.5u ng=4 rfmode=1
-+ ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XVF2 vfine tn vfine VSS sg13_lv_nmos w=4u l=0.5u ng=4 rfmode=1
-+ ad=0.76p as=1.06p pd=5.52u ps=8.12u
+* Inversion mode with the channel on vfine, so a higher vfine raises the
+* frequency. One pair turns over within about 0.4 V of vfine, so three
+* equal pairs with their gates at VDCO, 0.7 VDCO and 0.4 VDCO spread the
+* turn-over across the DAC's range. The steepest slope is then about 1.3
+* times the mean instead of 2.2, which keeps a DAC step at or below
+* 160 kHz with a span of 40 MHz or more near 4.0 GHz at every corner.
+
+* Gates on the tank
+XVA1 vfine tp vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
++ ad=0.608p as=0.848p pd=4.42u ps=6.50u
+XVA2 vfine tn vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
++ ad=0.608p as=0.848p pd=4.42u ps=6.50u
+
+* Gates at 0.7 VDCO, coupled through 8 times their largest capacitance
+XVB1 vfine gbp vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
++ ad=0.608p as=0.848p pd=4.42u ps=6.50u
+XVB2 vfine gbn vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
++ ad=0.608p as=0.848p pd=4.42u ps=6.50u
+XCVB1 tp gbp cap_cmim w=13u l=13u
+XCVB2 tn gbn cap_cmim w=13u l=13u
+XRVB1 gbp vtb VSS rppd w=0.5u l=38.6u
+XRVB2 gbn vtb VSS rppd w=0.5u l=38.6u
+
+* Gates at 0.4 VDCO
+XVC1 vfine gcp vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
++ ad=0.608p as=0.848p pd=4.42u ps=6.50u
+XVC2 vfine gcn vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
++ ad=0.608p as=0.848p pd=4.42u ps=6.50u
+XCVC1 tp gcp cap_cmim w=13u l=13u
+XCVC2 tn gcn cap_cmim w=13u l=13u
+XRVC1 gcp vtc VSS rppd w=0.5u l=38.6u
+XRVC2 gcn vtc VSS rppd w=0.5u l=38.6u
+
+* Tap divider of 40 kOhm. The 20 kOhm gate feeds load each tank side by
+* about 1 % of its Q.
+XRT1 VDCO vtb VSS rppd w=0.5u l=23u
+XRT2 vtb  vtc VSS rppd w=0.5u l=23u
+XRT3 vtc  VSS VSS rppd w=0.5u l=30.9u
+XCTB vtb  VSS     cap_cmim w=13u l=13u
+XCTC vtc  VSS     cap_cmim w=13u l=13u
 
 * ----------------------------------------------------------------------------
 * Proportional varactor
@@ -219,7 +255,13 @@ Cw_gp    gp    VSS 2f
 Cw_gn    gn    VSS 2f
 Cw_tail  tail  VSS 4f
 Cw_ibias ibias VSS 2f
-Cw_vfine vfine VSS 3f
+Cw_vfine vfine VSS 8f
+Cw_gbp   gbp   VSS 2f
+Cw_gbn   gbn   VSS 2f
+Cw_gcp   gcp   VSS 2f
+Cw_gcn   gcn   VSS 2f
+Cw_vtb   vtb   VSS 2f
+Cw_vtc   vtc   VSS 2f
 Cw_vp    vp    VSS 1f
 Cw_rtop  rtop  VSS 2f
 Cw_propb propb VSS 1f

@@ -3,6 +3,7 @@
 # ============================================================================
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,13 +22,31 @@ LOAD = 28e-15           # div2 and outbuf inputs and their wires, each tank side
 IBIAS = 20e-6
 VB_RATIO = 0.65         # class-C gate bias, share of vdco
 VB_BOOST_RATIO = 0.80   # start-up gate bias, share of vdco
-T_BOOST = 2e-9          # boost held
-T_RAMP = 3e-9           # then ramped down to the class-C level
-KICK = 1e-3             # differential start-up kick, 100 ps long
+VTRIM_CODE = 4          # mid-scale vref trim, vb does not depend on it
 MIN_AMPLITUDE = 0.1     # differential, below this the core has not started
 F_UNIT = 4e9            # unit capacitance and Q frequency
+JOBS = 2                # ngspice runs at once
+
+# The tank starts from its own thermal noise instead of a kick: sqrt(kT/C)
+# of the 1.1 pF tank is 61 uV, split over the two sides.
+THERMAL_START = 61e-6
+
+# Fine curve: vfine held low, ramped to vdco, held high
+RAMP_LOW_START = 20e-9
+RAMP_LOW_END = 35e-9
+RAMP_HIGH_START = 115e-9
+RAMP_HIGH_END = 120e-9
+RAMP_STOP = 130e-9
+RAMP_WINDOW_CYCLES = 16
+DAC_CODES = 512
+TARGET = 4.0e9           # the band nearest this carries the fine curve
+
+# Start-up run: the core starts on the boosted gate bias
+START_STOP = 60e-9
+START_SHARE = 0.9       # of the final amplitude
 
 BANK_BITS = 4
+LEVEL_NODES = {0: "bit_low", 1: "bit_high"}
 
 
 @dataclass(frozen=True)
@@ -69,6 +88,11 @@ def subckt_lines(netlist_text, name):
     raise spicerun.SpiceError("subcircuit %s has no .ends" % name)
 
 
+def has_subckt(netlist_text, name):
+    pattern = r"^\s*\.subckt\s+%s\s" % re.escape(name)
+    return re.search(pattern, netlist_text, re.MULTILINE | re.IGNORECASE) is not None
+
+
 def devices(body):
     """(instance, [terminal nodes]) for every element of a subcircuit body."""
     found = []
@@ -95,58 +119,112 @@ def bits(value, prefix):
         [(value >> bit) & 1 for bit in range(BANK_BITS - 1, -1, -1)]
 
 
-def dco_deck(setting, env, save_nodes):
+def core_bits(setting):
+    """(port, level) of every control bit of the core, in port order."""
+    found = [("prop", setting.prop), ("ptrim1", (setting.ptrim >> 1) & 1), ("ptrim0", setting.ptrim & 1)]
+    for bank, value in [("coarse", setting.coarse), ("medium", setting.medium)]:
+        found += list(zip(*bits(value, bank)))
+    return found
+
+
+def core_nodes(setting):
+    """Bench nodes on the core's ports, in port order."""
+    return ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine"] + [name for name, _ in core_bits(setting)]
+
+
+def bias_lines(env, boost):
+    """The bias block on its own supplies, its controls through kit buffers."""
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    ports, _ = subckt_lines(netlist, "bias")
+    vdd = env["SIGNOFF_VDD"]
+    levels = {"en": 1, "fast": 0, "boost": int(boost)}
+    for bit in range(3):
+        levels["vtrim%d" % bit] = (VTRIM_CODE >> bit) & 1
+    nodes = {"vdd": "vdd_bias", "vdco": "vdco_bias", "vss": "0",
+             "vref": "vref", "vb": "vb", "ibias": "ibias"}
+    unknown = [port for port in ports if port.lower() not in nodes and port.lower() not in levels]
+    if unknown:
+        raise spicerun.SpiceError("bias block has ports the dco bench cannot drive: %s"
+                                  % ", ".join(unknown))
+    # The static controls share one kit buffer for each level
+    lines = [
+        "* Bias block: class-C gate bias and tail reference",
+        "Vdd_bias vdd_bias 0 %g" % vdd,
+        "Vdco_bias vdco_bias 0 %g" % env["SIGNOFF_VDCO"],
+        "Vhigh_in high_in 0 %g" % vdd,
+        "Xbuf_high %s high_in vdrv 0 sg13g2_buf_1" % LEVEL_NODES[1],
+        "Xbuf_low %s 0 vdrv 0 sg13g2_buf_1" % LEVEL_NODES[0],
+    ]
+    nodes.update({name: LEVEL_NODES[level] for name, level in levels.items()})
+    lines.append("Xbias %s bias" % " ".join(nodes[port.lower()] for port in ports))
+    lines.append("Cw_vref vref 0 5f")
+    return lines
+
+
+def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
+    """Deck of one DCO run, whose core starts from thermal noise with no kick.
+
+    The gate bias and tail reference come from the bias block when the
+    netlist holds one, and from ideal sources otherwise. With RAMP, vfine is
+    held at 0, ramped to vdco and held there. With BOOST, the bias block
+    holds its start-up gate bias for the whole run.
+    """
     # trtol 40 keeps every step at the 5 ps maximum. Steps cut by the error
     # estimate would change trap's 1300 ppm frequency error between runs (R7).
     vdco = env["SIGNOFF_VDCO"]
     vdd = env["SIGNOFF_VDD"]
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    with_bias = has_subckt(netlist, "bias")
+    stop = stop or (RAMP_STOP if ramp else T_STOP)
     vfine = vdco / 2 if setting.vfine is None else setting.vfine
-    vb_op = VB_RATIO * vdco
-    vb_boost = VB_BOOST_RATIO * vdco
     lines = [
-        "dco bench : one DCO core with coil at %s" % env["SIGNOFF_CORNER"],
+        "dco bench : one DCO core with coil at %s, %s" % (
+            env["SIGNOFF_CORNER"], "bias block" if with_bias else "ideal gate bias"),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         ".include %s" % spicerun.STDCELL_SPICE,
         ".options method=trap trtol=40",
         "",
-        "* Supplies and bias",
+        "* Supplies",
         "Vdco vdco 0 %g" % vdco,
         "Vdrv vdrv 0 %g" % vdd,
-        "Iref vdco ibias %g" % IBIAS,
-        "Vb vb 0 PWL(0 %g %g %g %g %g)" % (vb_boost, T_BOOST, vb_boost, T_BOOST + T_RAMP, vb_op),
-        "Vfine vfine 0 %g" % vfine,
         "",
-        "* Control bits, DC",
     ]
-    ports = ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine", "prop", "ptrim1", "ptrim0"]
-    for bank, value in [("coarse", setting.coarse), ("medium", setting.medium)]:
-        names, levels = bits(value, bank)
-        for name, level in zip(names, levels):
-            lines.append("V%s %s 0 %g" % (name, name, vdd * level))
-        ports += names
-    for bit in (1, 0):
-        lines.append("Vptrim%d ptrim%d 0 %g" % (bit, bit, vdd * ((setting.ptrim >> bit) & 1)))
+    if with_bias:
+        lines += bias_lines(env, boost)
+    else:
+        ratio = VB_BOOST_RATIO if boost else VB_RATIO
+        lines += ["* Ideal gate bias and tail reference",
+                  "Iref vdco ibias %g" % IBIAS,
+                  "Vb vb 0 %g" % (ratio * vdco)]
     lines.append("")
-    lines.append("* prop through a kit buffer")
-    lines.append("Vprop sprop 0 %g" % (vdd * setting.prop))
+    if ramp:
+        lines.append("Vfine vfine 0 PWL(0 0 %g 0 %g %g)" % (RAMP_LOW_END, RAMP_HIGH_START, vdco))
+    else:
+        lines.append("Vfine vfine 0 %g" % vfine)
+    # Every core bit has its own kit buffer as on the top level, because the
+    # bank switches' gates carry the tank's ripple and would couple through
+    # a shared driver.
+    lines += ["", "* Control bits through kit buffers"]
+    for name, level in core_bits(setting):
+        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * level))
+        lines.append("Xbuf_%s %s %s_in vdrv 0 sg13g2_buf_1" % (name, name, name))
     lines += [
-        "Xbuf prop sprop vdrv 0 sg13g2_buf_1",
         "",
         "* Core, coil and the div2 and outbuf inputs",
-        "Xdco %s dco_core" % " ".join(ports),
+        "Xdco %s dco_core" % " ".join(core_nodes(setting)),
         "Xcoil tp tn vdco coil",
         "Cload_p tp 0 %g" % LOAD,
         "Cload_n tn 0 %g" % LOAD,
         "",
-        "* Start-up kick",
-        "Ikick tp tn PULSE(0 %g 50p 10p 10p 100p 1)" % KICK,
+        "* Thermal start",
+        ".ic v(tp)=%.9g v(tn)=%.9g" % (vdco + THERMAL_START / 2, vdco - THERMAL_START / 2),
         "",
-        ".tran %g %g 0 %g" % (STEP, T_STOP, STEP),
+        ".tran %g %g 0 %g" % (STEP, stop, STEP),
         ".control",
         "set filetype=binary",
         "run",
-        "meas tran idco avg i(Vdco) from=%g to=%g" % (T_SETTLE, T_STOP),
+        "meas tran idco avg i(Vdco) from=%g to=%g" % (stop - (T_STOP - T_SETTLE), stop),
         "write dco.raw time %s" % " ".join("v(%s)" % node for node in save_nodes),
         ".endc",
         ".end",
@@ -175,29 +253,79 @@ def read_raw(path):
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-def frequency(time, signal, start, stop):
-    """Frequency from a straight-line fit to rising zero crossings in [start, stop]."""
+def crossings(time, signal, start, stop):
+    """Rising zero-crossing times of SIGNAL in [start, stop]."""
     inside = (time >= start) & (time <= stop)
     t = time[inside]
     v = signal[inside]
     rising = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     rising = rising[(rising >= 1) & (rising + 2 < len(v))]
-    if len(rising) < 20:
-        raise spicerun.SpiceError("only %d cycles between %g and %g s" % (len(rising), start, stop))
     # Cubic inverse interpolation through four points, so the grid's phase
     # against the waveform leaves no beat in the crossing times.
-    crossings = np.empty(len(rising))
+    found = np.empty(len(rising))
     for number, index in enumerate(rising):
         volts = v[index - 1:index + 3]
         times = t[index - 1:index + 3]
-        crossings[number] = sum(times[i] * np.prod([-volts[j] / (volts[i] - volts[j])
-                                                    for j in range(4) if j != i])
-                                for i in range(4))
-    index = np.arange(len(crossings))
-    period = np.polyfit(index, crossings, 1)[0]
+        found[number] = sum(times[i] * np.prod([-volts[j] / (volts[i] - volts[j])
+                                                for j in range(4) if j != i])
+                            for i in range(4))
+    return found
+
+
+def frequency(time, signal, start, stop):
+    """Frequency from a straight-line fit to rising zero crossings in [start, stop]."""
+    found = crossings(time, signal, start, stop)
+    if len(found) < 20:
+        raise spicerun.SpiceError("only %d cycles between %g and %g s" % (len(found), start, stop))
+    index = np.arange(len(found))
+    period = np.polyfit(index, found, 1)[0]
     if period <= 0:
         raise spicerun.SpiceError("no period between %g and %g s" % (start, stop))
     return 1.0 / period
+
+
+def frequency_track(time, signal, start, stop, cycles=RAMP_WINDOW_CYCLES):
+    """Window centre times and frequencies, windows of CYCLES overlapping by half."""
+    found = crossings(time, signal, start, stop)
+    if len(found) < 4 * cycles:
+        raise spicerun.SpiceError("only %d cycles between %g and %g s" % (len(found), start, stop))
+    centres, values = [], []
+    for first in range(0, len(found) - cycles, cycles // 2):
+        window = found[first:first + cycles + 1]
+        period = np.polyfit(np.arange(len(window)), window, 1)[0]
+        if period <= 0:
+            raise spicerun.SpiceError("no period near %g s" % window[0])
+        centres.append(np.mean(window))
+        values.append(1.0 / period)
+    return np.array(centres), np.array(values)
+
+
+def steepest_slope(volts, freqs):
+    """Largest df/dv between neighbouring points of a curve, and where it is."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 3 or volts.size != freqs.size or not np.all(np.isfinite(freqs)):
+        raise spicerun.SpiceError("fine curve needs three or more finite points")
+    steps = np.diff(volts)
+    if np.any(steps <= 0):
+        raise spicerun.SpiceError("fine curve voltages do not rise")
+    slopes = np.diff(freqs) / steps
+    worst = int(np.argmax(slopes))
+    return float(slopes[worst]), float((volts[worst] + volts[worst + 1]) / 2)
+
+
+def start_time(time, signal, share=START_SHARE):
+    """First time the cycle-peak envelope reaches SHARE of its final value."""
+    found = crossings(time, signal, time[0], time[-1])
+    if len(found) < 12:
+        raise spicerun.SpiceError("no oscillation: %d cycles" % len(found))
+    peaks = np.array([np.max(signal[(time >= first) & (time < second)])
+                      for first, second in zip(found[:-1], found[1:])])
+    final = np.mean(peaks[-5:])
+    if final < MIN_AMPLITUDE:
+        raise spicerun.SpiceError("no oscillation: %.3f V pk at the end" % final)
+    reached = np.nonzero(peaks >= share * final)[0]
+    return float(found[reached[0]]), float(final)
 
 
 def stress(waves, device_nodes, start):
@@ -216,11 +344,9 @@ def stress(waves, device_nodes, start):
     return worst, where
 
 
-def bench_nodes(ports, body):
+def bench_nodes(ports, body, setting):
     """Core devices with their terminals named as bench nodes."""
-    bench_ports = ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine", "prop", "ptrim1", "ptrim0",
-                   "coarse3", "coarse2", "coarse1", "coarse0",
-                   "medium3", "medium2", "medium1", "medium0"]
+    bench_ports = core_nodes(setting)
     if len(ports) != len(bench_ports):
         raise spicerun.SpiceError("dco_core has %d ports, expected %d" % (len(ports), len(bench_ports)))
     mapping = {port.lower(): node for port, node in zip(ports, bench_ports)}
@@ -230,24 +356,34 @@ def bench_nodes(ports, body):
     return named
 
 
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_core(setting, env, folder, name, ramp=False, boost=False, stop=None):
+    """One run, returning the waves, the core's devices and its power in mW."""
+    ports, body = subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
+    device_nodes = bench_nodes(ports, body, setting)
+    save = sorted({node for _, nodes in device_nodes for node in nodes if node != "0"})
+    log = spicerun.run(dco_deck(setting, env, save, ramp, boost, stop), Path(folder) / name, name)
+    power = -spicerun.measured(log, "idco") * env["SIGNOFF_VDCO"] * 1e3
+    waves = read_raw(Path(folder) / name / "dco.raw")
+    # The ramp's corners are breakpoints, so its check starts after the last one
+    window = waves["time"] >= (RAMP_HIGH_END if ramp else (stop or T_STOP) - (T_STOP - T_SETTLE))
+    if np.count_nonzero(np.diff(waves["time"][window]) < 0.999 * STEP) > 2:
+        raise spicerun.SpiceError("%s: steps below %g s in the window" % (name, STEP))
+    return waves, device_nodes, power
+
+
 def simulate(setting, env=None, folder=None, name="dco"):
     """Run one DCO setting; frequency in GHz, amplitude, stress and power."""
     env = env or spicerun.corner_env()
     folder = Path(folder or env["SIGNOFF_DIR"])
-    ports, body = subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
-    device_nodes = bench_nodes(ports, body)
-    save = sorted({node for _, nodes in device_nodes for node in nodes if node != "0"})
-    log = spicerun.run(dco_deck(setting, env, save), folder / name, name)
-    power = -spicerun.measured(log, "idco") * env["SIGNOFF_VDCO"] * 1e3
-    waves = read_raw(folder / name / "dco.raw")
+    waves, device_nodes, power = run_core(setting, env, folder, name)
     time = waves["time"]
     differential = waves["v(tp)"] - waves["v(tn)"]
     result = {"power_mw": power}
     result["vstress_v"], result["vstress_device"] = stress(waves, device_nodes, T_SETTLE)
     window = time >= T_SETTLE
-    steps = np.diff(time[window])
-    if np.count_nonzero(steps < 0.999 * STEP) > 2:
-        raise spicerun.SpiceError("%s: steps below %g s in the window" % (name, STEP))
     result["amplitude_v"] = float(np.max(differential[window]) - np.min(differential[window])) / 2
     if result["amplitude_v"] < MIN_AMPLITUDE:
         raise spicerun.SpiceError("%s: no oscillation, %.3f V pk" % (name, result["amplitude_v"]))
@@ -260,6 +396,31 @@ def dco_frequency(coarse, medium, vfine=None, prop=0, ptrim=1, env=None, folder=
     setting = Setting(coarse=coarse, medium=medium, vfine=vfine, prop=prop, ptrim=ptrim)
     name = "dco_c%d_m%d" % (coarse, medium)
     return simulate(setting, env, folder, name)["freq_ghz"]
+
+
+def fine_curve(coarse, medium, env, folder, name="fine_curve"):
+    """Frequency against vfine over the DAC's range, from one slow ramp.
+
+    Returns the frequencies in MHz at vfine 0 and vdco, the curve as
+    (volts, MHz) and the largest stress.
+    """
+    vdco = env["SIGNOFF_VDCO"]
+    waves, device_nodes, _ = run_core(Setting(coarse, medium), env, folder, name, ramp=True)
+    time = waves["time"]
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    low = frequency(time, differential, RAMP_LOW_START, RAMP_LOW_END) / 1e6
+    high = frequency(time, differential, RAMP_HIGH_END, RAMP_STOP) / 1e6
+    centres, values = frequency_track(time, differential, RAMP_LOW_END, RAMP_HIGH_START)
+    volts = vdco * (centres - RAMP_LOW_END) / (RAMP_HIGH_START - RAMP_LOW_END)
+    worst, _ = stress(waves, device_nodes, RAMP_LOW_START)
+    return low, high, (volts, values / 1e6), worst
+
+
+def start_up(env, folder, name="start"):
+    """Time for the core to reach 90 % of its swing on the boosted gate bias."""
+    waves, device_nodes, _ = run_core(Setting(8, 8), env, folder, name, boost=True, stop=START_STOP)
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    return start_time(waves["time"], differential)
 
 
 # ----------------------------------------------------------------------------
@@ -335,30 +496,62 @@ def unit_figures(env, folder):
 
 
 # ----------------------------------------------------------------------------
-# Signoff run
+# Signoff runs
 # ----------------------------------------------------------------------------
+def nearest_band(points, target):
+    """Coarse and medium codes whose frequency comes nearest TARGET.
+
+    POINTS holds three (coarse, medium, frequency) runs at one vfine. 1/f^2
+    is linear in the tank capacitance and both banks are binary, so three
+    runs fix it.
+    """
+    if len(points) != 3:
+        raise spicerun.SpiceError("band estimate needs three runs, got %d" % len(points))
+    matrix = np.array([[1.0, coarse, medium] for coarse, medium, _ in points])
+    inverse_square = np.array([1.0 / freq ** 2 for _, _, freq in points])
+    if abs(np.linalg.det(matrix)) < 1e-9:
+        raise spicerun.SpiceError("band estimate runs do not fix both banks")
+    base, per_coarse, per_medium = np.linalg.solve(matrix, inverse_square)
+    if per_coarse <= 0 or per_medium <= 0:
+        raise spicerun.SpiceError("bank codes do not lower the frequency")
+    codes = [(coarse, medium) for coarse in range(2 ** BANK_BITS) for medium in range(2 ** BANK_BITS)]
+    return min(codes, key=lambda code: abs((base + per_coarse * code[0] + per_medium * code[1]) ** -0.5
+                                          - target))
+
+
 def main():
     env = spicerun.corner_env()
     folder = Path(env["SIGNOFF_DIR"])
     vdco = env["SIGNOFF_VDCO"]
     low, high = 0.0, vdco
-    print("dco bench at corner %s, netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
+    print("dco bench at corner %s, schematic netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
+    print("gate bias and tail reference from the bias block, tank started from thermal noise")
 
     # Higher codes add capacitance, so code 0111 sits above 1000 in frequency.
     runs = {
-        "fmin": Setting(15, 15, vfine=low),
-        "fmax": Setting(0, 0, vfine=high),
         "coarse_low_top": Setting(8, 0),
         "coarse_high_bottom": Setting(7, 15),
         "coarse_high_top": Setting(7, 0),
+        "fmin": Setting(15, 15, vfine=low),
+        "fmax": Setting(0, 0, vfine=high),
         "medium_low_top": Setting(8, 8, vfine=high),
         "medium_high_bottom": Setting(8, 7, vfine=low),
         "medium_high_top": Setting(8, 7, vfine=high),
         "prop_low": Setting(8, 8, prop=0, ptrim=1),
         "prop_high": Setting(8, 8, prop=1, ptrim=1),
     }
-    results = {key: simulate(setting, env, folder, key) for key, setting in runs.items()}
-    f = {key: value["freq_ghz"] * 1e3 for key, value in results.items()}
+    with ThreadPoolExecutor(JOBS) as pool:
+        jobs = {key: pool.submit(simulate, setting, env, folder, key) for key, setting in runs.items()}
+        results = {key: job.result() for key, job in jobs.items()}
+        f = {key: value["freq_ghz"] * 1e3 for key, value in results.items()}
+
+        # The fine curve is taken in the band that the search picks for 4.0 GHz
+        band = nearest_band([(runs[key].coarse, runs[key].medium, f[key] * 1e6)
+                             for key in ("coarse_low_top", "coarse_high_bottom", "coarse_high_top")],
+                            TARGET)
+        curve_job = pool.submit(fine_curve, band[0], band[1], env, folder)
+        units = unit_figures(env, folder)
+        fine_low, fine_high, (volts, freqs), curve_stress = curve_job.result()
 
     # Overlap of adjacent bands at the 0111 to 1000 transition of each bank. A
     # coarse band spans its medium codes with vfine at mid-scale, and a medium
@@ -374,10 +567,10 @@ def main():
         raise spicerun.SpiceError("bank steps not positive: coarse %g, medium %g MHz"
                                   % (coarse_step, medium_step))
     overlap = min(coarse_overlap / coarse_step, medium_overlap / medium_step) * 100
-    fine_span = f["medium_high_top"] - f["medium_high_bottom"]
-
-    units = unit_figures(env, folder)
-    stress_v = max(value["vstress_v"] for value in results.values())
+    medium_fine_span = f["medium_high_top"] - f["medium_high_bottom"]
+    fine_span = fine_high - fine_low
+    slope, where = steepest_slope(volts, freqs)
+    stress_v = max([value["vstress_v"] for value in results.values()] + [curve_stress])
 
     print("fmin_ghz = %.4f" % (f["fmin"] / 1e3))
     print("fmax_ghz = %.4f" % (f["fmax"] / 1e3))
@@ -385,9 +578,12 @@ def main():
     print("vstress_v = %.3f" % stress_v)
     print("prop_step_khz = %.2f" % ((f["prop_high"] - f["prop_low"]) / 2 * 1e3))
     print("fine_span_mhz = %.2f" % fine_span)
+    print("fine_lsb_khz = %.1f" % (slope * vdco / DAC_CODES * 1e3))
+    print("fine_steepest_v = %.3f" % where)
+    print("fine_centre_ghz = %.4f" % (np.interp(vdco / 2, volts, freqs) / 1e3))
     print("coarse_step_mhz = %.2f" % coarse_step)
     print("medium_step_mhz = %.3f" % medium_step)
-    print("fine_span_steps = %.2f" % (fine_span / medium_step))
+    print("fine_span_steps = %.2f" % (medium_fine_span / medium_step))
     print("unit_con_ff = %.3f" % units[True][0])
     print("unit_coff_ff = %.3f" % units[False][0])
     print("unit_q = %.1f" % units[True][1])
@@ -397,11 +593,28 @@ def main():
         print("run %s: %.2f MHz, %.3f V pk, stress %.3f V on %s" % (
             key, f[key], results[key]["amplitude_v"], results[key]["vstress_v"],
             results[key]["vstress_device"]))
+    print("run fine_curve at coarse %d, medium %d: %.2f to %.2f MHz, steepest %.1f MHz/V at %.3f V"
+          % (band[0], band[1], fine_low, fine_high, slope, where))
+    for volt, value in zip(volts[::4], freqs[::4]):
+        print("  vfine %.3f V: %.3f MHz" % (volt, value))
+
+
+def main_start():
+    env = spicerun.corner_env()
+    print("dco start-up at corner %s, %g C, schematic netlist %s" % (
+        env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], env["SIGNOFF_NETLIST"]))
+    print("boosted gate bias from the bias block, tank started from thermal noise, no kick")
+    when, amplitude = start_up(env, Path(env["SIGNOFF_DIR"]))
+    print("start_ns = %.2f" % (when * 1e9))
+    print("start_amplitude_v = %.3f" % amplitude)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] == ["start"]:
+            main_start()
+        else:
+            main()
     except spicerun.SpiceError as error:
         print("dco bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import spicerun
-from dco import frequency, stress
+from dco import frequency, frequency_track, nearest_band, start_time, steepest_slope, stress
 
 STEP = 5e-12
 
@@ -44,3 +44,91 @@ def test_a_dead_tank_fails():
     time = np.arange(0.0, 30e-9, STEP)
     with pytest.raises(spicerun.SpiceError):
         frequency(time, np.zeros_like(time), 5e-9, 30e-9)
+
+
+def chirp(start_freq, rate, stop, amplitude=0.4):
+    """Sine whose frequency rises by RATE Hz a second from START_FREQ."""
+    time = np.arange(0.0, stop, STEP)
+    return time, amplitude * np.sin(2 * np.pi * (start_freq * time + 0.5 * rate * time ** 2) + 0.3)
+
+
+def test_frequency_track_follows_a_chirp():
+    rate = 40e6 / 100e-9
+    time, value = chirp(3.9e9, rate, 120e-9)
+    centres, freqs = frequency_track(time, value, 10e-9, 110e-9)
+    assert freqs == pytest.approx(3.9e9 + rate * centres, rel=2e-6)
+
+
+def test_frequency_track_tells_apart_a_falling_chirp():
+    rate = 40e6 / 100e-9
+    time, value = chirp(3.95e9, -rate, 120e-9)
+    centres, freqs = frequency_track(time, value, 10e-9, 110e-9)
+    assert np.all(np.diff(freqs) < 0)
+
+
+def test_frequency_track_needs_enough_cycles():
+    time, value = chirp(3.9e9, 0.0, 30e-9)
+    with pytest.raises(spicerun.SpiceError):
+        frequency_track(time, value, 5e-9, 15e-9)
+
+
+def test_steepest_slope_in_both_orders():
+    volts = np.linspace(0.0, 1.0, 11)
+    gentle = 10.0 * volts
+    steep = gentle + np.where(volts > 0.65, 8.0, 0.0)
+    early = gentle + np.where(volts > 0.25, 3.0, 0.0)
+    for curve, slope, where in ((steep + early - gentle, 90.0, 0.65), (early + steep - gentle, 90.0, 0.65)):
+        found, at = steepest_slope(volts, curve)
+        assert found == pytest.approx(slope)
+        assert at == pytest.approx(where)
+    found, at = steepest_slope(volts, early)
+    assert found == pytest.approx(40.0)
+    assert at == pytest.approx(0.25)
+
+
+def test_steepest_slope_rejects_a_garbled_curve():
+    with pytest.raises(spicerun.SpiceError):
+        steepest_slope([0.0, 0.5], [1.0, 2.0])
+    with pytest.raises(spicerun.SpiceError):
+        steepest_slope([0.0, 0.5, 0.4], [1.0, 2.0, 3.0])
+    with pytest.raises(spicerun.SpiceError):
+        steepest_slope([0.0, 0.5, 1.0], [1.0, float("nan"), 3.0])
+
+
+def test_start_time_of_a_growing_tank():
+    time = np.arange(0.0, 60e-9, STEP)
+    envelope = 0.5 * (1 - np.exp(-time / 5e-9))
+    value = envelope * np.sin(2 * np.pi * 4e9 * time)
+    when, final = start_time(time, value)
+    assert final == pytest.approx(0.5, rel=1e-2)
+    assert when == pytest.approx(5e-9 * np.log(10), abs=0.3e-9)
+
+
+def test_start_time_of_a_dead_tank_fails():
+    time = np.arange(0.0, 60e-9, STEP)
+    value = 1e-3 * np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(spicerun.SpiceError):
+        start_time(time, value)
+
+
+def band_frequency(coarse, medium):
+    """1/f^2 linear in the codes, 3.6 to 4.45 GHz over the banks."""
+    return (1 / 4.45e9 ** 2 + coarse * 2.6e-21 + medium * 0.26e-21) ** -0.5
+
+
+def test_nearest_band_finds_the_code_nearest_the_target():
+    points = [(8, 0, band_frequency(8, 0)), (7, 15, band_frequency(7, 15)), (7, 0, band_frequency(7, 0))]
+    codes = [(c, m) for c in range(16) for m in range(16)]
+    expected = min(codes, key=lambda code: abs(band_frequency(*code) - 4.0e9))
+    assert nearest_band(points, 4.0e9) == expected
+    assert nearest_band(points[::-1], 4.0e9) == expected
+    assert nearest_band(points, 3.7e9)[0] > expected[0]
+
+
+def test_nearest_band_rejects_runs_that_fix_no_bank():
+    with pytest.raises(spicerun.SpiceError):
+        nearest_band([(8, 0, 4.0e9), (8, 0, 4.0e9), (7, 0, 4.05e9)], 4.0e9)
+    with pytest.raises(spicerun.SpiceError):
+        nearest_band([(8, 0, 4.0e9), (7, 0, 4.05e9)], 4.0e9)
+    with pytest.raises(spicerun.SpiceError):
+        nearest_band([(8, 0, 4.05e9), (7, 15, 3.9e9), (7, 0, 4.0e9)], 4.0e9)

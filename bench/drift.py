@@ -1,0 +1,170 @@
+# ============================================================================
+# drift.py : DCO drift over temperature behind the LDO and bias
+# ============================================================================
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dco  # noqa: E402
+import spicerun  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+TEMPS = (-40.0, 125.0)
+TRIM_TEMP = 27.0
+TRIM_TARGET = 0.985     # VDCO that the trim aims at, as on the ldo bench
+COARSE = 8
+MEDIUM = 8
+DAC_CODE = 256
+DAC_BITS = 9
+T_STOP = 80e-9          # longer than the dco bench, so that VDCO settles
+T_SETTLE = 50e-9
+MAX_VDCO_MOVE = 0.5e-3  # over the window, else the supply has not settled
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False):
+    """Bias, LDO, DAC and core at fixed codes, with the coil and the tank's loads."""
+    vdd = env["SIGNOFF_VDD"]
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    ports, _ = dco.subckt_lines(netlist, "bias")
+    levels = {"en": 1, "fast": 0, "boost": 0}
+    for bit in range(3):
+        levels["vtrim%d" % bit] = (vtrim >> bit) & 1
+    for bank, value in [("coarse", COARSE), ("medium", MEDIUM)]:
+        names, values = dco.bits(value, bank)
+        levels.update(zip(names, values))
+    levels.update({"ptrim1": 0, "ptrim0": 1, "prop": 0})
+    for bit in range(DAC_BITS):
+        levels["d%d" % bit] = (DAC_CODE >> bit) & 1
+    bias_nodes = {"vdd": "vdd", "vdco": "vdco", "vss": "0", "vref": "vref", "vb": "vb", "ibias": "ibias"}
+    bias_nodes.update({name: name for name in levels})
+    unknown = [port for port in ports if port.lower() not in bias_nodes]
+    if unknown:
+        raise spicerun.SpiceError("bias block has ports the drift bench cannot drive: %s"
+                                  % ", ".join(unknown))
+    lines = [
+        "drift bench : bias, LDO, DAC and DCO core at %s, %g C" % (env["SIGNOFF_CORNER"], temperature),
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        ".include %s" % spicerun.STDCELL_SPICE,
+        ".temp %g" % temperature,
+        ".options method=trap trtol=40",
+        "",
+        "* Supply and control bits through kit buffers",
+        "Vdd vdd 0 %g" % vdd,
+    ]
+    for name, level in levels.items():
+        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * level))
+        lines.append("Xbuf_%s %s %s_in vdd 0 sg13g2_buf_1" % (name, name, name))
+    dac_bits = " ".join("d%d" % bit for bit in range(DAC_BITS - 1, -1, -1))
+    lines += [
+        "",
+        "* Blocks",
+        "Xbias %s bias" % " ".join(bias_nodes[port.lower()] for port in ports),
+        "Xldo vdd vdco 0 vref en vgood ldo",
+        "Xdac vdco 0 %s vfine dac" % dac_bits,
+        "Xdco tp tn vdco 0 vb ibias vfine prop ptrim1 ptrim0 coarse3 coarse2 coarse1 coarse0"
+        " medium3 medium2 medium1 medium0 dco_core",
+        "Xcoil tp tn vdco coil",
+        "",
+        "* div2 and outbuf inputs, the logic's vgood input and top-level wires",
+        "Cload_p tp 0 %g" % dco.LOAD,
+        "Cload_n tn 0 %g" % dco.LOAD,
+        "Cvgood vgood 0 3f",
+        "Cw_vfine vfine 0 5f",
+        "Cw_vb vb 0 5f",
+        "Cw_vref vref 0 5f",
+        "",
+    ]
+    if trim_search:
+        lines += [".control", "set num_threads=1"]
+        for code in range(8):
+            for bit in range(3):
+                lines.append("alter Vvtrim%d_in dc = %g" % (bit, vdd * ((code >> bit) & 1)))
+            lines += ["op", 'echo "vdco_code%d = $&v(vdco)"' % code, "destroy all"]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+    lines += [
+        "* Thermal start",
+        ".ic v(tp)=%.9g v(tn)=%.9g" % (env["SIGNOFF_VDCO"] + dco.THERMAL_START / 2,
+                                       env["SIGNOFF_VDCO"] - dco.THERMAL_START / 2),
+        ".tran %g %g 0 %g" % (dco.STEP, T_STOP, dco.STEP),
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write dco.raw time %s" % " ".join("v(%s)" % node for node in save_nodes),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def trim_code(env, folder):
+    """vtrim code whose operating point puts VDCO nearest the target at 27 C."""
+    log = spicerun.run(drift_deck(env, TRIM_TEMP, 0, [], trim_search=True), Path(folder) / "trim", "trim")
+    values = [spicerun.measured(log, "vdco_code%d" % code) for code in range(8)]
+    best = int(np.argmin([abs(value - TRIM_TARGET) for value in values]))
+    return best, values[best]
+
+
+def run_at(env, folder, temperature, vtrim):
+    """Frequency in GHz and the mean VDCO at TEMPERATURE."""
+    name = "drift_%+d" % int(temperature)
+    spicerun.run(drift_deck(env, temperature, vtrim, ["tp", "tn", "vdco", "vfine"]),
+                 Path(folder) / name, name)
+    waves = dco.read_raw(Path(folder) / name / "dco.raw")
+    time = waves["time"]
+    window = time >= T_SETTLE
+    if np.count_nonzero(np.diff(time[window]) < 0.999 * dco.STEP) > 2:
+        raise spicerun.SpiceError("%s: steps below %g s in the window" % (name, dco.STEP))
+    supply = waves["v(vdco)"][window]
+    half = len(supply) // 2
+    move = abs(np.mean(supply[half:]) - np.mean(supply[:half]))
+    if move > MAX_VDCO_MOVE:
+        raise spicerun.SpiceError("%s: VDCO still moves by %.2f mV in the window" % (name, move * 1e3))
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    amplitude = float(np.max(differential[window]) - np.min(differential[window])) / 2
+    if amplitude < dco.MIN_AMPLITUDE:
+        raise spicerun.SpiceError("%s: no oscillation, %.3f V pk" % (name, amplitude))
+    freq = dco.frequency(time, differential, T_SETTLE, T_STOP) / 1e9
+    return freq, float(np.mean(supply)), float(np.mean(waves["v(vfine)"][window])), amplitude
+
+
+def main():
+    env = spicerun.corner_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    print("drift bench at corner %s, schematic netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
+    print("bias, LDO, DAC and DCO core at coarse %d, medium %d, DAC code %d" % (COARSE, MEDIUM, DAC_CODE))
+    vtrim, trimmed = trim_code(env, folder)
+    print("vtrim code %d, VDCO %.4f V at %g C before the core starts" % (vtrim, trimmed, TRIM_TEMP))
+    with ThreadPoolExecutor(len(TEMPS)) as pool:
+        jobs = {temp: pool.submit(run_at, env, folder, temp, vtrim) for temp in TEMPS}
+        results = {temp: job.result() for temp, job in jobs.items()}
+    for temp in TEMPS:
+        freq, supply, fine, amplitude = results[temp]
+        print("run at %+g C: %.4f GHz, VDCO %.4f V, vfine %.4f V, %.3f V pk" % (
+            temp, freq, supply, fine, amplitude))
+    low, high = results[TEMPS[0]][0], results[TEMPS[1]][0]
+    print("freq_cold_ghz = %.4f" % low)
+    print("freq_hot_ghz = %.4f" % high)
+    print("drift_mhz = %.2f" % ((high - low) * 1e3))
+    print("vdco_drift_mv = %.2f" % ((results[TEMPS[1]][1] - results[TEMPS[0]][1]) * 1e3))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SpiceError as error:
+        print("drift bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
