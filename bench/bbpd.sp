@@ -44,10 +44,16 @@ Xifb  fb   sfb  vdrv 0 sg13g2_inv_1
 * Device under test
 Xdut  vdd 0 ref fb early bbpd
 
-* Load, the logic's input flop on its own copy of the reference
-Xiclk clk  sref vdrv 0 sg13g2_inv_1
-Xload q    clk early vdrv vdrv 0 sg13g2_dfrbpq_1
+* Loads as in the top level
+* fb also clocks the logic's wrap counter, and early enters the logic through
+* an input buffer beside the flop that samples it on its own copy of ref.
+Cw_ref   ref   0 8f
+Cw_fb    fb    0 8f
 Cw_early early 0 10f
+Xlfb   fb_logic    fb    vdrv 0 sg13g2_buf_1
+Xlear  early_logic early vdrv 0 sg13g2_buf_1
+Xiclk  clk  sref vdrv 0 sg13g2_inv_1
+Xload  q    clk early vdrv vdrv 0 sg13g2_dfrbpq_1
 
 .options method=trap
 .control
