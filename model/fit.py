@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 import dco  # noqa: E402
+import drift  # noqa: E402
 import spicerun  # noqa: E402
 
 FINE_POINTS = 9
@@ -144,27 +145,20 @@ def fill_fine(base, simulated):
     return base / np.sqrt(capacitance)
 
 
-def _dco_at_temperature(env, folder, temperature):
-    """Base-setting frequency at TEMPERATURE, with the corner's models and supplies."""
-    name = "drift_%+d" % int(temperature)
-    deck = dco.dco_deck(dco.Setting(8, 8), env, ["tp", "tn"])
-    lines = deck.splitlines()
-    lines.insert(3, ".temp %g" % temperature)
-    lines.insert(4, ".options temp=%g" % temperature)
-    spicerun.run("\n".join(lines) + "\n", Path(folder) / name, name)
-    waves = dco.read_raw(Path(folder) / name / "dco.raw")
-    return dco.frequency(waves["time"], waves["v(tp)"] - waves["v(tn)"], dco.T_SETTLE, dco.T_STOP) / 1e9
-
-
 def dco_tasks(env, folder):
-    """Simulations of the DCO fit, as name -> callable returning a frequency in Hz."""
+    """Simulations of the DCO fit, as name -> callable returning a frequency in Hz.
+
+    The drift runs are the drift bench's own: bias, regulator, DAC and core at
+    the vtrim code that the bench picks, at -40 C and 125 C.
+    """
     tasks = {}
     for name, (setting, run_env) in _dco_runs(env).items():
         tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
                                 dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
+    vtrim, _ = drift.trim_code(env, Path(folder) / "drift")
     for temperature in (TEMP_LOW, TEMP_HIGH):
         tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
-                                                _dco_at_temperature(env, folder, temperature) * 1e9)
+                                                drift.run_at(env, Path(folder) / "drift", temperature, vtrim)[0] * 1e9)
     return tasks
 
 
@@ -198,7 +192,8 @@ def fit_dco(env, results, report):
                "dco_medium_rel": where + ", runs base and medium_15",
                "dco_prop_hz": where + ", runs base and prop",
                "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
-               "dco_drift_hz_per_k": where + ", runs at %g C and %g C" % (TEMP_LOW, TEMP_HIGH)}
+               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C"
+                                     % (TEMP_LOW, TEMP_HIGH)}
     for point in range(FINE_POINTS):
         simulated = point in FINE_RUNS or point == FINE_POINTS // 2
         sources["dco_fine_hz_%d" % point] = where + (", vfine %d/8 vdco" % point if simulated
