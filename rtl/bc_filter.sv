@@ -91,8 +91,8 @@ module bc_filter (
       proportional_step = '0;
       integral_step     = tracking_integral;
     end else if (slew) begin
-      proportional_step = acquisition_proportional > (INTEGRAL_MAX >> 2) ? INTEGRAL_MAX
-                                                                        : acquisition_proportional << 2;
+      proportional_step = acquisition_proportional > (INTEGRAL_MAX >> 3) ? INTEGRAL_MAX
+                                                                        : acquisition_proportional << 3;
       integral_step     = '0;
     end else begin
       proportional_step = gear_proportional;

@@ -32,12 +32,13 @@ module bc_search (
 );
 
   // count lengths and parked codes
-  localparam int unsigned SETTLE_CYCLES = 8;
-  localparam int unsigned DRAIN_CYCLES  = 2;
-  localparam logic [8:0]  DAC_MID       = 9'd256;
-  localparam logic [8:0]  DAC_HIGH      = 9'd384;
-  localparam logic [8:0]  DAC_LOW       = 9'd128;
-  localparam logic [3:0]  BANK_MID      = 4'd8;
+  localparam int unsigned SETTLE_CYCLES     = 4;
+  localparam int unsigned DAC_SETTLE_CYCLES = 8;
+  localparam int unsigned DRAIN_CYCLES      = 2;
+  localparam logic [8:0]  DAC_MID           = 9'd256;
+  localparam logic [8:0]  DAC_HIGH          = 9'd384;
+  localparam logic [8:0]  DAC_LOW           = 9'd128;
+  localparam logic [3:0]  BANK_MID          = 4'd8;
 
   // One count of a 128-cycle gate is 1.953125 MHz of DCO frequency. Over the
   // 128 codes between two gain counts, a difference of one count is 65.536
@@ -75,6 +76,7 @@ module bc_search (
 
   logic [7:0]  cycle;
   logic [7:0]  count_cycles;
+  logic [7:0]  settle_last;
   logic [7:0]  wraps_start;
   logic [11:0] count;
   logic [12:0] target;
@@ -137,6 +139,11 @@ module bc_search (
     endcase
   end
 
+  // A bank switch settles within the tank's own time, and a DAC step needs
+  // its filter to settle, so only the two gain counts wait the longer time.
+  assign settle_last = job == JOB_HIGH || job == JOB_LOW ? 8'(DAC_SETTLE_CYCLES - 1)
+                                                         : 8'(SETTLE_CYCLES - 1);
+
   // divider control
   assign div_rst  = count_state == COUNT_SETTLE || count_state == COUNT_OFF;
   assign div_gate = count_state == COUNT_OPEN;
@@ -154,7 +161,7 @@ module bc_search (
         end
         COUNT_SETTLE: begin
           cycle <= cycle + 8'd1;
-          if (cycle == 8'(SETTLE_CYCLES - 1)) begin
+          if (cycle == settle_last) begin
             count_state <= COUNT_OPEN;
             cycle       <= '0;
             wraps_start <= wraps;

@@ -60,8 +60,8 @@ module bc_seq (
   localparam logic [10:0] RESTART_CYCLES     = 11'd2;
   localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
   localparam logic [10:0] GEAR_CYCLES        = 11'd128;
-  localparam logic [10:0] LOCK_CYCLES        = 11'd768;
-  localparam logic [10:0] SLEW_CYCLES        = 11'd96;
+  localparam logic [10:0] LOCK_CYCLES        = 11'd800;
+  localparam logic [10:0] SLEW_CYCLES        = 11'd192;
 
   localparam logic [1:0]  MAX_RESTARTS = 2'd2;
   localparam logic [2:0]  GEAR_TRACK   = 3'd4;
@@ -102,11 +102,13 @@ module bc_seq (
       vgood_sync <= {vgood_sync[0], vgood};
   end
 
-  // gear timeouts and stalls
+  // Gear timeouts and stalls. The lock timeout falls between the lock
+  // detector's 64-cycle window ends, so that it never meets a lock just
+  // being declared.
   assign gear_timeout = gear_in_hand == 3'd0 ? cycle == ACQUISITION_CYCLES - 11'd1
                                              : cycle == GEAR_CYCLES - 11'd1;
   assign stalled      = !hold && !gear_fixed
-                        && ((state == STATE_GEARS && gear_in_hand == 3'd0 && gear_timeout && !settled)
+                        && ((state == STATE_GEARS && gear_in_hand == 3'd0 && gear_timeout && !settled && !slew)
                             || (state == STATE_TRACK && !lock && cycle == LOCK_CYCLES - 11'd1));
 
   // ---------------------------------------------------------------------------
@@ -224,18 +226,19 @@ module bc_seq (
             end
           end
 
-          // The acquisition gear opens with a slew, four times its
+          // The acquisition gear opens with a slew, eight times its
           // proportional step and the integral held, until the decisions
           // first change sign, so that a restart's phase error is taken out
           // without winding up the integral. The first two decisions still
-          // come from before the restart.
+          // come from before the restart, and the gear's timer waits for the
+          // slew to end.
           STATE_GEARS: begin
             if (slew && !hold) begin
               slew_cycle <= slew_cycle + 11'd1;
               if ((slew_cycle >= 11'd2 && early != early_last) || slew_cycle == SLEW_CYCLES - 11'd1)
                 slew <= 1'b0;
             end
-            if (!hold && !gear_fixed) begin
+            if (!hold && !gear_fixed && !slew) begin
               cycle <= cycle + 11'd1;
               if (settled || gear_timeout) begin
                 cycle        <= '0;

@@ -262,6 +262,10 @@ module bc_rtl_tb;
   // ref's falling edge, once the capture has settled
   always @(negedge ref_clk) begin
     #(1000.0);
+    if (trace && rst_n && dut.lockdet.active && dut.lockdet.window_end)
+      $display("window at cycle %0d: count %0d both signs %0d spread %0d good %0d", plant.cycle,
+               dut.lockdet.count_exact, dut.lockdet.both_signs, dut.lockdet.spread_ok,
+               dut.lockdet.good_windows);
     if (rst_n && dut.lockdet.active && dut.lockdet.window_end && !dut.lockdet.count_exact) begin
       window_count_errors++;
       if (trace) $display("count error at cycle %0d: %0d wraps in the window", plant.cycle,
@@ -560,17 +564,17 @@ module bc_rtl_tb;
         end
         cycles(2);
         #(0.01);
-        expected = 1024 * int'(gains[g]);
+        expected = 2048 * int'(gains[g]);
         if (expected > 25'h1ffffff) expected = 25'h1ffffff;
         check(dut.slew, "no slew at the start of the acquisition gear");
         check(dut.filter.proportional_step == 25'(expected) && dut.filter.integral_step == '0,
               $sformatf("gain %04h slew: steps %0d and %0d, expected %0d and 0", gains[g],
                         dut.filter.proportional_step, dut.filter.integral_step, expected));
-        for (int cycle = 0; cycle < 120 && dut.slew; cycle++) begin
+        for (int cycle = 0; cycle < 200 && dut.slew; cycle++) begin
           @(posedge ref_clk);
           #(0.01);
         end
-        check(!dut.slew, "slew longer than 120 cycles");
+        check(!dut.slew, "slew longer than 200 cycles");
 
         for (int level = 0; level <= 4; level++) begin
           write(ADDR_CONTROL, CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED

@@ -240,7 +240,7 @@ because fb follows q[3]. The wrap counter is clocked by fb and is captured on re
 | DAC gain of 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, loaded into DAC_GAIN | 17 |
 | Integral preset of 256 + (2048 minus check count) x DAC_GAIN x 500 / 2^16 | 2 |
 | Divider restart, released on ref's falling edge | 2 |
-| Acquisition gear, opened by a slew with four times its proportional step and the integral held until the decisions first change sign (96 cycles at most), to its settle test, or 384 cycles | |
+| Acquisition gear, opened by a slew with eight times its proportional step and the integral held until the decisions first change sign (192 cycles at most), then to its settle test, or 384 cycles | |
 | Gears 1 to 3 to their settle tests, or 128 cycles each | |
 | Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises | 256 at least |
 
@@ -251,7 +251,7 @@ positive, or when the preset leaves the DAC's range. While locked, a window with
 rises, an integral code within the rail guard, or a decision imbalance over a block drops lock and
 sets STATUS bit 2. The first such loss reruns the band search, and a second one sets the
 calibration failure. When the acquisition gear does not settle within 384 cycles or the tracking
-gear does not lock within 768 cycles, the divider and the acquisition gear are restarted from the
+gear does not lock within 800 cycles, the divider and the acquisition gear are restarted from the
 same preset and bands, twice at most, and a third such stall counts as a loss. The steeper half
 sets the DAC gain so that the tracking step stays small enough where the varactor's curve is
 steepest. No bank code changes while lock is asserted.
