@@ -225,18 +225,19 @@ tracking gear takes over the proportional term without a frequency step.
 ### 7.2 Calibration from cold
 
 The start-up runs the steps listed in the following table. A count gates the 2 GHz clock into
-div16 for N reference cycles after 8 settling cycles with the divider held in reset, waits 2 cycles
-for the divider to stop, and reads 16 times the fb rises plus q[3:0], less 16 when q[3] is high,
-because fb follows q[3]. The wrap counter is clocked by fb and is captured on ref's falling edge.
+div16 for N reference cycles after 4 settling cycles with the divider held in reset (8 when the DAC
+has moved), waits 2 cycles for the divider to stop, and reads 16 times the fb rises plus q[3:0],
+less 16 when q[3] is high, because fb follows q[3]. The wrap counter is clocked by fb and is
+captured on ref's falling edge.
 
 | Step | Reference cycles |
 |---|---|
 | Regulator and bias start with fast high, until 64 cycles after vgood, or 192 cycles when vgood does not come (vgood timeout) | 64 after vgood |
 | DCO start with boost, then class-C bias | 32 + 32 |
-| Coarse binary search with medium 8 and the DAC at 256, counts of 32 | 4 x 43 |
-| Medium binary search, counts of 32, 64, 128 and 128 | 396 |
+| Coarse binary search with medium 8 and the DAC at 256, counts of 32 | 4 x 39 |
+| Medium binary search, counts of 32, 64, 128 and 128 | 380 |
 | Nearest code of each bank from its last two counts, one code apart | 2 to 16 each |
-| Check count of 128 at DAC 256, then counts of 128 at DAC 384 and 128 | 3 x 139 |
+| Check count of 128 at DAC 256, then counts of 128 at DAC 384 and 128 | 135 + 2 x 139 |
 | DAC gain of 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, loaded into DAC_GAIN | 17 |
 | Integral preset of 256 + (2048 minus check count) x DAC_GAIN x 500 / 2^16 | 2 |
 | Divider restart, released on ref's falling edge | 2 |
