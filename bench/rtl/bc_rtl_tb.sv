@@ -7,14 +7,11 @@ module bc_rtl_tb;
 
   import bc_plant_pkg::*;
 
-  // Register map
+  // register addresses and control bits
   localparam logic [2:0] ADDR_CONTROL  = 3'd0;
   localparam logic [2:0] ADDR_PRESET   = 3'd1;
   localparam logic [2:0] ADDR_INTEGRAL = 3'd2;
-  localparam logic [2:0] ADDR_GAIN     = 3'd3;
-  localparam logic [2:0] ADDR_TRACK    = 3'd4;
   localparam logic [2:0] ADDR_DAC_GAIN = 3'd5;
-  localparam logic [2:0] ADDR_LOCK     = 3'd6;
   localparam logic [2:0] ADDR_STATUS   = 3'd7;
 
   localparam logic [15:0] CONTROL_START      = 16'h0001;
@@ -565,7 +562,7 @@ module bc_rtl_tb;
         cycles(2);
         #(0.01);
         expected = 2048 * int'(gains[g]);
-        if (expected > 25'h1ffffff) expected = 25'h1ffffff;
+        if (expected > 32'h1ffffff) expected = 32'h1ffffff;
         check(dut.slew, "no slew at the start of the acquisition gear");
         check(dut.filter.proportional_step == 25'(expected) && dut.filter.integral_step == '0,
               $sformatf("gain %04h slew: steps %0d and %0d, expected %0d and 0", gains[g],
