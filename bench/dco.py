@@ -15,37 +15,37 @@ import spicerun  # noqa: E402
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-STEP = 5e-12            # fixed maximum step for every frequency run
-T_STOP = 50e-9
-T_SETTLE = 30e-9        # measurement window starts here
-LOAD = 28e-15           # div2 and outbuf inputs and their wires, each tank side
-IBIAS = 20e-6
-VB_RATIO = 0.65         # class-C gate bias, share of vdco
-VB_BOOST_RATIO = 0.80   # start-up gate bias, share of vdco
-VTRIM_CODE = 4          # mid-scale vref trim, vb does not depend on it
-MIN_AMPLITUDE = 0.1     # differential, below this the core has not started
-F_UNIT = 4e9            # unit capacitance and Q frequency
-JOBS = 2                # ngspice runs at once
+STEP           = 5e-12   # fixed maximum step for every frequency run
+T_STOP         = 50e-9
+T_SETTLE       = 30e-9   # measurement window starts here
+LOAD           = 28e-15  # div2 and outbuf inputs and their wires, each tank side
+IBIAS          = 20e-6
+VB_RATIO       = 0.65    # class-C gate bias, share of vdco
+VB_BOOST_RATIO = 0.80    # start-up gate bias, share of vdco
+VTRIM_CODE     = 4       # mid-scale vref trim, vb does not depend on it
+MIN_AMPLITUDE  = 0.1     # differential, below this the core has not started
+F_UNIT         = 4e9     # unit capacitance and Q frequency
+JOBS           = 2       # ngspice runs at once
 
 # The tank starts from its own thermal noise instead of a kick: sqrt(kT/C)
 # of the 1.1 pF tank is 61 uV, split over the two sides.
 THERMAL_START = 61e-6
 
 # Fine curve: vfine held low, ramped to vdco, held high
-RAMP_LOW_START = 20e-9
-RAMP_LOW_END = 35e-9
-RAMP_HIGH_START = 115e-9
-RAMP_HIGH_END = 120e-9
-RAMP_STOP = 130e-9
+RAMP_LOW_START     = 20e-9
+RAMP_LOW_END       = 35e-9
+RAMP_HIGH_START    = 115e-9
+RAMP_HIGH_END      = 120e-9
+RAMP_STOP          = 130e-9
 RAMP_WINDOW_CYCLES = 16
-DAC_CODES = 512
-TARGET = 4.0e9           # the band nearest this carries the fine curve
+DAC_CODES          = 512
+TARGET             = 4.0e9   # the band nearest this carries the fine curve
 
 # Start-up run: the core starts on the boosted gate bias
-START_STOP = 60e-9
-START_SHARE = 0.9       # of the final amplitude
+START_STOP  = 60e-9
+START_SHARE = 0.9    # of the final amplitude
 
-BANK_BITS = 4
+BANK_BITS   = 4
 LEVEL_NODES = {0: "bit_low", 1: "bit_high"}
 
 

@@ -14,16 +14,17 @@ import spicerun  # noqa: E402
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-TEMPS = (-40.0, 125.0)
-TRIM_TEMP = 27.0
-TRIM_TARGET = 0.985     # VDCO that the trim aims at, as on the ldo bench
-COARSE = 8
-MEDIUM = 8
-DAC_CODE = 256
-DAC_BITS = 9
-T_STOP = 80e-9          # longer than the dco bench, so that VDCO settles
-T_SETTLE = 50e-9
-MAX_VDCO_MOVE = 0.5e-3  # over the window, else the supply has not settled
+TEMPS         = (-40.0, 125.0)
+TRIM_TEMP     = 27.0
+TRIM_TARGET   = 0.985           # VDCO that the trim aims at, as on the ldo bench
+COARSE        = 8
+MEDIUM        = 8
+DAC_CODE      = 256
+DAC_BITS      = 9
+T_STOP        = 80e-9           # longer than the dco bench, so that VDCO settles
+T_SETTLE      = 50e-9
+MAX_VDCO_MOVE = 0.5e-3          # over the window, else the supply has not settled
+THERMAL_PULSE = 0.67e-6         # A for 100 ps, the kT/C charge of the 1.1 pF tank
 
 
 # ----------------------------------------------------------------------------
@@ -91,10 +92,11 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False):
             lines += ["op", 'echo "vdco_code%d = $&v(vdco)"' % code, "destroy all"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+    # VDCO is the regulator's here, so an .ic on the tank would fight the coil.
+    # The tank's kT/C charge goes in as a 100 ps pulse instead.
     lines += [
         "* Thermal start",
-        ".ic v(tp)=%.9g v(tn)=%.9g" % (env["SIGNOFF_VDCO"] + dco.THERMAL_START / 2,
-                                       env["SIGNOFF_VDCO"] - dco.THERMAL_START / 2),
+        "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % THERMAL_PULSE,
         ".tran %g %g 0 %g" % (dco.STEP, T_STOP, dco.STEP),
         ".control",
         "set filetype=binary",
@@ -147,7 +149,7 @@ def main():
     print("drift bench at corner %s, schematic netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
     print("bias, LDO, DAC and DCO core at coarse %d, medium %d, DAC code %d" % (COARSE, MEDIUM, DAC_CODE))
     vtrim, trimmed = trim_code(env, folder)
-    print("vtrim code %d, VDCO %.4f V at %g C before the core starts" % (vtrim, trimmed, TRIM_TEMP))
+    print("vtrim code %d, VDCO %.4f V at the %g C operating point" % (vtrim, trimmed, TRIM_TEMP))
     with ThreadPoolExecutor(len(TEMPS)) as pool:
         jobs = {temp: pool.submit(run_at, env, folder, temp, vtrim) for temp in TEMPS}
         results = {temp: job.result() for temp, job in jobs.items()}
