@@ -278,18 +278,20 @@ module bc_rtl_tb;
                dut.search.dac_gain, dut.search.count_mid, dut.search.count_high);
   end
 
-  // The first medium count can be forced, to model a count that reads high.
-  logic        force_count;
-  logic [11:0] forced_count;
-  initial force_count = 1'b0;
+  // A count of the search can be forced once for each job: the first medium
+  // count (job 2, bit 3), the check count (job 4) and the gain counts at
+  // DAC 384 and 128 (jobs 5 and 6).
+  logic [15:0] forced_jobs;
+  logic [11:0] forced_counts [16];
+  initial forced_jobs = '0;
 
   always @(negedge ref_clk) begin
-    if (force_count && dut.search.job == 4'd2 && dut.search.bit_index == 2'd3
-        && dut.search.count_state == 3'd4) begin
-      force dut.search.count = forced_count;
+    if (forced_jobs[dut.search.job] && dut.search.count_state == 3'd4
+        && (dut.search.job != 4'd2 || dut.search.bit_index == 2'd3)) begin
+      force dut.search.count = forced_counts[dut.search.job];
+      forced_jobs[dut.search.job] = 1'b0;
       @(negedge ref_clk);
       release dut.search.count;
-      force_count = 1'b0;
     end
   end
 
@@ -463,14 +465,15 @@ module bc_rtl_tb;
     plant.params.fshift_hz += shift_hz;
     allowed_hz = 0.5 * step_hz + 2.0 * plant.params.f_ref_hz / 128.0;
 
-    forced_count = 12'd513;
-    force_count  = 1'b1;
+    forced_counts[2] = 12'd513;
+    forced_jobs[2]   = 1'b1;
     wait (dut.search.job == 4'd4);
     chosen_hz = plant_frequency(coarse, medium_bank, 256) - TARGET_HZ;
     binary_hz = plant_frequency(coarse, dut.search.decided, 256) - TARGET_HZ;
     note($sformatf("binary search kept %0d (%.2f MHz off), code %0d chosen (%.2f MHz off, %.2f allowed)",
                    dut.search.decided, binary_hz / 1.0e6, medium_bank, chosen_hz / 1.0e6,
                    allowed_hz / 1.0e6));
+    check(forced_jobs == '0, "the first medium count was not forced");
     check(dut.search.decided[3], "the forced count did not keep medium bit 3");
     check(binary_hz * binary_hz > allowed_hz * allowed_hz, "the binary search alone was close enough, so the case proves nothing");
     check(chosen_hz * chosen_hz <= allowed_hz * allowed_hz,
@@ -534,6 +537,32 @@ module bc_rtl_tb;
       check(status[1] == (rail == 1), $sformatf("calibration failure flag %0d after loss %0d",
                                                 status[1], rail + 1));
     end
+  endtask
+
+  // The counts show a DAC that moves the DCO by one count over its middle
+  // half while the check count reads three counts slow, so the preset would
+  // leave the DAC's range: the flag rises and lock never does.
+  task automatic case_preset_range();
+    logic [15:0] status;
+    logic        flagged = 1'b0;
+
+    reset_logic();
+    forced_counts[4] = 12'd2045;
+    forced_counts[5] = 12'd2046;
+    forced_counts[6] = 12'd2045;
+    forced_jobs      = 16'h0070;
+    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    for (int cycle = 0; cycle < 3000 && !flagged; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      flagged = dut.calibration_failed;
+    end
+    check(forced_jobs == '0, "the check and gain counts were not all forced");
+    check(flagged, "calibration failure not flagged for a preset outside the DAC's range");
+    read(ADDR_STATUS, status);
+    note($sformatf("flagged at cycle %0d, status %04h", plant.cycle, status));
+    cycles(1000);
+    check(!lock_ever, "lock asserted after a failed calibration");
   endtask
 
   // Gains at both ends of the DAC gain register (T1, T7)
@@ -762,6 +791,7 @@ module bc_rtl_tb;
     case (case_name)
       "cold_start":    case_cold_start();
       "no_target":     case_no_target();
+      "preset_range":  case_preset_range();
       "step_in_lock":  case_step_in_lock();
       "fb_jitter":     case_fb_jitter();
       "medium_high":   case_medium_high();

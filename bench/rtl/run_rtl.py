@@ -37,6 +37,7 @@ CASES = [
     ("preset_start", 8),
     ("long_lock", 9),
     ("rail_guard", 10),
+    ("preset_range", 11),
 ]
 
 JOBS = 2
