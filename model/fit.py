@@ -15,19 +15,17 @@ import drift  # noqa: E402
 import spicerun  # noqa: E402
 
 FINE_POINTS = 9
-FINE_RUNS = (0, 2, 3, 5, 6, 8)   # fine points k/8 besides mid-scale; 1 and 7 are interpolated
 PUSH_STEP = 0.02            # VDCO step of the pushing run, V
 TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
 DAC_CODES = 512
 REF_PERIOD = 8e-9
-BBPD_CYCLES = 10
+BBPD_CYCLES = 8
 BBPD_STEPS = ("4p", "3p", "1.5p")
-# Source skews; the drivers' unequal loads move the pin skews about 17 ps
-# earlier at tt, and the pins are what the fit reads.
-BBPD_SKEWS = np.linspace(0.0, 33e-12, BBPD_CYCLES)
+# Source skews; the drivers' unequal loads and their RC move the pin skews
+# about 26 ps earlier at tt, and the pins are what the fit reads.
+BBPD_SKEWS = np.linspace(10e-12, 34e-12, BBPD_CYCLES)
 LDO_FAST_STOP = 2.5e-6
-LDO_SLOW_STOP = 8e-6
 LDO_EN_TIME = 10e-9
 LDO_LOAD = 3.2e-3           # DCO core and DAC from VDCO, as on the ldo bench
 LDO_LOOP_TAU = 20e-9        # the regulator's own response, far faster than vref's filter
@@ -125,24 +123,22 @@ def first_order_tau(time, value, start, final):
 # ----------------------------------------------------------------------------
 def _dco_runs(env):
     vdco = env["SIGNOFF_VDCO"]
-    runs = {"base": (dco.Setting(8, 8), env),
+    return {"base": (dco.Setting(8, 8), env),
             "coarse_12": (dco.Setting(12, 8), env),
             "medium_15": (dco.Setting(8, 15), env),
             "prop": (dco.Setting(8, 8, prop=1, ptrim=1), env),
             "push": (dco.Setting(8, 8), dict(env, SIGNOFF_VDCO=vdco + PUSH_STEP))}
-    for point in FINE_RUNS:
-        runs["fine_%d" % point] = (dco.Setting(8, 8, vfine=vdco * point / (FINE_POINTS - 1)), env)
-    return runs
 
 
-def fill_fine(base, simulated):
-    """Frequencies at all nine fine points, the missing ones linear in capacitance
-    (1/f^2) between their simulated neighbours, as the plant interpolates."""
-    points = sorted(simulated)
-    if points[0] != 0 or points[-1] != FINE_POINTS - 1:
-        raise FitError("the fine curve needs both ends")
-    capacitance = np.interp(np.arange(FINE_POINTS), points, [(base / simulated[point]) ** 2 for point in points])
-    return base / np.sqrt(capacitance)
+def fine_table(vdco, low_mhz, high_mhz, volts, mhz):
+    """Offsets in Hz at vfine = k/8 vdco, k = 0..8, from the mid-scale point of a
+    ramped curve (volts, MHz) and its two held ends."""
+    volts = np.concatenate(([0.0], np.asarray(volts, dtype=float), [vdco]))
+    mhz = np.concatenate(([low_mhz], np.asarray(mhz, dtype=float), [high_mhz]))
+    if volts.size < 5 or not np.all(np.isfinite(mhz)) or np.any(np.diff(volts) <= 0):
+        raise FitError("the fine curve needs rising voltages and finite frequencies")
+    points = np.interp(vdco * np.arange(FINE_POINTS) / (FINE_POINTS - 1), volts, mhz) * 1e6
+    return points - points[FINE_POINTS // 2]
 
 
 def dco_tasks(env, folder):
@@ -155,6 +151,7 @@ def dco_tasks(env, folder):
     for name, (setting, run_env) in _dco_runs(env).items():
         tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
                                 dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
+    tasks["dco fine"] = lambda: dco.fine_curve(8, 8, env, folder)
     vtrim, _ = drift.trim_code(env, Path(folder) / "drift")
     for temperature in (TEMP_LOW, TEMP_HIGH):
         tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
@@ -163,13 +160,16 @@ def dco_tasks(env, folder):
 
 
 def fit_dco(env, results, report):
-    frequency = {name[4:]: value for name, value in results.items() if name.startswith("dco ")}
+    frequency = {name[4:]: value for name, value in results.items()
+                 if name.startswith("dco ") and name != "dco fine"}
     for name in sorted(frequency):
         report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
     base = frequency["base"]
     low, high = frequency["drift %+d" % TEMP_LOW], frequency["drift %+d" % TEMP_HIGH]
-    fine = fine_offsets(base, fill_fine(base, {point: frequency.get("fine_%d" % point, base)
-                                               for point in FINE_RUNS + (FINE_POINTS // 2,)}))
+    low_mhz, high_mhz, (volts, mhz), _ = results["dco fine"]
+    report("dco fine ramp: %.4f MHz at vfine 0, %.4f MHz at vdco, %d points between"
+           % (low_mhz, high_mhz, len(volts)))
+    fine = fine_offsets(base, base + fine_table(env["SIGNOFF_VDCO"], low_mhz, high_mhz, volts, mhz))
 
     params = {
         "dco_f_hz": base,
@@ -195,9 +195,7 @@ def fit_dco(env, results, report):
                "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C"
                                      % (TEMP_LOW, TEMP_HIGH)}
     for point in range(FINE_POINTS):
-        simulated = point in FINE_RUNS or point == FINE_POINTS // 2
-        sources["dco_fine_hz_%d" % point] = where + (", vfine %d/8 vdco" % point if simulated
-                                                     else ", linear in capacitance between its neighbours")
+        sources["dco_fine_hz_%d" % point] = where + ", fine ramp at vfine %d/8 vdco" % point
     return params, sources
 
 
@@ -426,33 +424,23 @@ def _ldo_run(env, folder, fast, stop):
 
 
 def ldo_tasks(env, folder):
-    return {"ldo fast": lambda: _ldo_run(env, folder, True, LDO_FAST_STOP),
-            "ldo slow": lambda: _ldo_run(env, folder, False, LDO_SLOW_STOP)}
+    return {"ldo fast": lambda: _ldo_run(env, folder, True, LDO_FAST_STOP)}
 
 
 def fit_ldo(env, results, report):
     time, vdco, vgood = results["ldo fast"]
-    slow_time, slow_vdco, _ = results["ldo slow"]
     final = float(np.mean(vdco[time > LDO_FAST_STOP - 0.3e-6]))
     good = np.nonzero(vgood > env["SIGNOFF_VDD"] / 2)[0]
     if good.size == 0:
         raise FitError("vgood never rose within %g us" % (LDO_FAST_STOP * 1e6))
     vgood_share = float(vdco[good[0]]) / final
     tau_fast = first_order_tau(time, vdco, LDO_EN_TIME, final)
-    if slow_vdco[-1] >= final * (1 - math.exp(-1)):
-        tau_slow = first_order_tau(slow_time, slow_vdco, LDO_EN_TIME, final)
-    else:
-        # not at 63 % by the run's end, so the time constant comes from the share reached
-        tau_slow = (slow_time[-1] - LDO_EN_TIME) / -math.log(1 - max(slow_vdco[-1], 1e-3) / final)
-    report("ldo runs: VDCO %.4f V, vgood at %.3f us (VDCO %.3f V), 63 %% at %.3f us with fast and %.3f us without"
-           % (final, (time[good[0]] - LDO_EN_TIME) * 1e6, vdco[good[0]], tau_fast * 1e6, tau_slow * 1e6))
-    source = "ldo and bias from enable, vtrim %d, 3.2 mA load" % VTRIM_RESET
+    report("ldo run: VDCO %.4f V, vgood at %.3f us (VDCO %.3f V), 63 %% at %.3f us with fast high"
+           % (final, (time[good[0]] - LDO_EN_TIME) * 1e6, vdco[good[0]], tau_fast * 1e6))
+    source = "ldo and bias from enable, vtrim %d, 3.2 mA load, fast high" % VTRIM_RESET
     return ({"ldo_vdco_v": final, "ldo_vgood_share": vgood_share, "ldo_tau_s": LDO_LOOP_TAU,
-             "vref_tau_fast_s": max(tau_fast - LDO_LOOP_TAU, LDO_LOOP_TAU),
-             "vref_tau_slow_s": max(tau_slow - LDO_LOOP_TAU, LDO_LOOP_TAU), "vtrim_mid": VTRIM_RESET},
-            {"ldo_vdco_v": source + ", fast high", "ldo_vgood_share": source + ", fast high",
-             "vref_tau_fast_s": source + ", fast high, 63 % rise",
-             "vref_tau_slow_s": source + ", fast low, share reached after %.0f us" % (LDO_SLOW_STOP * 1e6)})
+             "vref_tau_fast_s": max(tau_fast - LDO_LOOP_TAU, LDO_LOOP_TAU), "vtrim_mid": VTRIM_RESET},
+            {"ldo_vdco_v": source, "ldo_vgood_share": source, "vref_tau_fast_s": source + ", 63 % rise"})
 
 
 # ----------------------------------------------------------------------------

@@ -109,12 +109,13 @@ def test_first_order_rise():
         first_order_tau(time, 0.5 * value, start, 1.0)
 
 
-def test_missing_fine_points_are_linear_in_capacitance():
-    from model.fit import fill_fine
-    shares = np.arange(9) / 8
-    truth = 4e9 / np.sqrt(1 + 0.01 * (0.5 - shares))
-    simulated = {point: truth[point] for point in (0, 2, 3, 4, 5, 6, 8)}
-    filled = fill_fine(4e9, simulated)
-    assert filled == pytest.approx(truth, rel=1e-12)
+def test_fine_table_from_a_ramped_curve():
+    from model.fit import fine_table
+    volts = np.linspace(0.05, 0.95, 50)
+    offsets = fine_table(1.0, 3880.0, 3920.0, volts, 3880.0 + 40.0 * volts)
+    assert offsets[4] == 0.0
+    assert offsets[0] == pytest.approx(-20e6, rel=1e-6)
+    assert offsets[8] == pytest.approx(20e6, rel=1e-6)
+    assert offsets[2] == pytest.approx(-10e6, rel=1e-6)
     with pytest.raises(FitError):
-        fill_fine(4e9, {point: truth[point] for point in (2, 4, 8)})
+        fine_table(1.0, 3880.0, 3920.0, volts[::-1], 3880.0 + 40.0 * volts)
