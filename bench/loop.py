@@ -27,7 +27,7 @@ STEPS_PER_CYCLE = int(os.environ.get("LOOP_STEPS_PER_CYCLE", "50"))
 STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
 DAC_CODES = 512
 BRIDGE_EDGE = 20e-12
-WORKERS = 2               # ngspice runs at once
+WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))   # ngspice runs at once
 
 # reference
 T_FIRST = 2e-9            # first rising edge
@@ -45,7 +45,7 @@ VB_RATIO = dco.VB_RATIO
 VB_BOOST_RATIO = dco.VB_BOOST_RATIO
 
 # settling run
-SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "900"))
+SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
 SETTLE_MAX_STEP = 500e-12
 AFTER_LOCK = 8            # cycles run on after the logic asserts lock
 GUARD_STEP = 20e-12       # breakpoint spacing around each reference edge

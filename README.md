@@ -108,7 +108,7 @@ drive only those models are behavioural in this run. The bench plays its registe
 an XSPICE d_source: the preset bands, the integral preset, the DAC gain and a start in preset
 mode in the acquisition gear. The reference is realigned once fb's first edge is known, so fb
 starts 100 ps late. The logic then shifts gear on its own settle tests, and the run ends 8 cycles
-after the logic asserts lock, or at 900 cycles.
+after the logic asserts lock, or at 1600 cycles.
 
 The transistor run starts from the settled bands, integral code and phase error with every block
 as transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles
