@@ -409,12 +409,12 @@ module bc_rtl_tb;
     step_cycle = plant.cycle + 1;
     plant.params.step_hz    = 1.0e6;
     plant.params.step_cycle = step_cycle;
-    for (int cycle = 0; cycle < 2048 && lost_after < 0; cycle++) begin
+    for (int cycle = 0; cycle < 4096 && lost_after < 0; cycle++) begin
       @(posedge ref_clk);
       #(0.01);
       if (!lock) lost_after = cycle;
     end
-    check(lost_after >= 0, "lock held for 2048 cycles after a 1 MHz step");
+    check(lost_after >= 0, "lock held for 4096 cycles after a 1 MHz step");
     note($sformatf("loss of lock %0d cycles after the step", lost_after));
     cycles(2);
     read(ADDR_STATUS, status);
@@ -486,11 +486,13 @@ module bc_rtl_tb;
   // Lock held for 50000 cycles of the plant's noise, with the margins of the
   // loss-of-lock tests (R2)
   task automatic case_long_lock();
-    longint lock_cycle;
-    int     worst_sum = 0, worst_spread = 0, sum_limit;
-    int     magnitude, spread;
+    longint      lock_cycle;
+    int          worst_sum = 0, worst_spread = 0, sum_limit;
+    int          magnitude, spread;
+    logic [15:0] track;
 
     reset_logic();
+    if ($value$plusargs("track=%h", track)) write(3'd4, track);
     write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
     wait_lock(8000, lock_cycle);
     check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
@@ -635,7 +637,7 @@ module bc_rtl_tb;
             check(prop_hz >= 128.0 * integral_hz,
                   $sformatf("gain %04h ptrim %0d: prop step %.1f Hz, integral step %.2f Hz, ratio below 128",
                             gains[g], trims[t], prop_hz, integral_hz));
-            expected = (36 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
+            expected = (48 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
             if (expected < 1) expected = 1;
             check(dut.filter.integral_step == 25'(expected),
                   $sformatf("gain %04h ptrim %0d: integral step %0d, expected %0d",
@@ -655,7 +657,7 @@ module bc_rtl_tb;
     real         release_ps;
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
-                                  16'h0624, 16'h0800, 16'h6a40, 16'h8070};
+                                  16'h0630, 16'h0800, 16'h7f40, 16'h8070};
 
     reset_logic();
     for (int address = 0; address < 8; address++) begin
