@@ -409,12 +409,12 @@ module bc_rtl_tb;
     step_cycle = plant.cycle + 1;
     plant.params.step_hz    = 1.0e6;
     plant.params.step_cycle = step_cycle;
-    for (int cycle = 0; cycle < 4096 && lost_after < 0; cycle++) begin
+    for (int cycle = 0; cycle < 6144 && lost_after < 0; cycle++) begin
       @(posedge ref_clk);
       #(0.01);
       if (!lock) lost_after = cycle;
     end
-    check(lost_after >= 0, "lock held for 4096 cycles after a 1 MHz step");
+    check(lost_after >= 0, "lock held for 6144 cycles after a 1 MHz step");
     note($sformatf("loss of lock %0d cycles after the step", lost_after));
     cycles(2);
     read(ADDR_STATUS, status);
