@@ -19,7 +19,11 @@ module bc_rtl_tb;
   localparam logic [15:0] CONTROL_PRESET     = 16'h0004;
   localparam logic [15:0] CONTROL_HOLD       = 16'h0008;
   localparam logic [15:0] CONTROL_GEAR_FIXED = 16'h0010;
-  localparam logic [15:0] CONTROL_DEFAULTS   = 16'h1100;
+  localparam logic [15:0] CONTROL_RESET      = 16'h1100;
+
+  // trims of the cases' starts, +control=HEX to try others
+  logic [15:0] start_control;
+  initial if (!$value$plusargs("control=%h", start_control)) start_control = CONTROL_RESET;
 
   localparam logic [2:0] GEAR_TRACK = 3'd4;
   localparam logic [2:0] GEAR_NONE  = 3'd7;
@@ -334,7 +338,7 @@ module bc_rtl_tb;
     logic [3:0] coarse_locked, medium_locked;
 
     reset_logic();
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
 
     // gears in order
     gear_seen = GEAR_NONE;
@@ -377,7 +381,7 @@ module bc_rtl_tb;
     logic        flagged = 1'b0;
 
     reset_logic();
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
     for (int cycle = 0; cycle < 3000 && !flagged; cycle++) begin
       @(posedge ref_clk);
       #(0.01);
@@ -399,7 +403,7 @@ module bc_rtl_tb;
     int          lost_after = -1;
 
     reset_logic();
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
     wait_lock(8000, lock_cycle);
     check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
     if (lock_cycle < 0) return;
@@ -435,7 +439,7 @@ module bc_rtl_tb;
     skew_fb = 1'b1;
     skew_ps = 2.5;
     reset_logic();
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
     wait_lock(8000, lock_cycle);
     check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
     cycles(2048);
@@ -456,7 +460,7 @@ module bc_rtl_tb;
     real    step_hz, shift_hz, allowed_hz, chosen_hz, binary_hz;
 
     reset_logic();
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
 
     // placed once the coarse search is over
     wait (dut.search.job == 4'd2);
@@ -493,7 +497,7 @@ module bc_rtl_tb;
 
     reset_logic();
     if ($value$plusargs("track=%h", track)) write(3'd4, track);
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
     wait_lock(8000, lock_cycle);
     check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
     if (lock_cycle < 0) return;
@@ -519,7 +523,7 @@ module bc_rtl_tb;
     logic [24:0] rails [2] = '{25'h1f90000, 25'h0060000};
 
     reset_logic();
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
     foreach (rails[rail]) begin
       wait_lock(8000, lock_cycle);
       check(lock_cycle >= 0, $sformatf("no lock before rail %0d", rail));
@@ -553,7 +557,7 @@ module bc_rtl_tb;
     forced_counts[5] = 12'd2046;
     forced_counts[6] = 12'd2045;
     forced_jobs      = 16'h0070;
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
     for (int cycle = 0; cycle < 3000 && !flagged; cycle++) begin
       @(posedge ref_clk);
       #(0.01);
@@ -771,7 +775,7 @@ module bc_rtl_tb;
     write(ADDR_PRESET, 16'((best_medium << 4) | best_coarse));
     write(ADDR_INTEGRAL, 16'(int'(integral_code * 128.0)));
     write(ADDR_DAC_GAIN, 16'(int'(256.0e6 / slope_hz)));
-    write(ADDR_CONTROL, CONTROL_DEFAULTS | CONTROL_START | CONTROL_PRESET);
+    write(ADDR_CONTROL, start_control | CONTROL_START | CONTROL_PRESET);
     wait_lock(3000, lock_cycle);
     check(lock_cycle >= 0, "no lock within 3000 cycles of a preset start");
     check(dut.seq.relocked == 1'b0, "the preset start needed a band search");
