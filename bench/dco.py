@@ -27,9 +27,9 @@ MIN_AMPLITUDE  = 0.1     # differential, below this the core has not started
 F_UNIT         = 4e9     # unit capacitance and Q frequency
 JOBS           = 2       # ngspice runs at once
 
-# The tank starts from its own thermal noise instead of a kick: sqrt(kT/C)
-# of the 1.1 pF tank is 61 uV, split over the two sides.
-THERMAL_START = 61e-6
+# The tank starts from its own thermal noise instead of a kick. Its kT/C
+# charge, sqrt(kT C) = 67 aC for 1.1 pF, goes in as a 100 ps pulse.
+THERMAL_PULSE = 0.67e-6
 
 # Fine curve: vfine held low, ramped to vdco, held high
 RAMP_LOW_START     = 20e-9
@@ -218,7 +218,7 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
         "Cload_n tn 0 %g" % LOAD,
         "",
         "* Thermal start",
-        ".ic v(tp)=%.9g v(tn)=%.9g" % (vdco + THERMAL_START / 2, vdco - THERMAL_START / 2),
+        "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % THERMAL_PULSE,
         "",
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
         ".control",

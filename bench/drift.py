@@ -24,7 +24,6 @@ DAC_BITS      = 9
 T_STOP        = 80e-9           # longer than the dco bench, so that VDCO settles
 T_SETTLE      = 50e-9
 MAX_VDCO_MOVE = 0.5e-3          # over the window, else the supply has not settled
-THERMAL_PULSE = 0.67e-6         # A for 100 ps, the kT/C charge of the 1.1 pF tank
 
 
 # ----------------------------------------------------------------------------
@@ -92,11 +91,9 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False):
             lines += ["op", 'echo "vdco_code%d = $&v(vdco)"' % code, "destroy all"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
-    # VDCO is the regulator's here, so an .ic on the tank would fight the coil.
-    # The tank's kT/C charge goes in as a 100 ps pulse instead.
     lines += [
         "* Thermal start",
-        "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % THERMAL_PULSE,
+        "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % dco.THERMAL_PULSE,
         ".tran %g %g 0 %g" % (dco.STEP, T_STOP, dco.STEP),
         ".control",
         "set filetype=binary",
