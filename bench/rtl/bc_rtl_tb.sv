@@ -641,7 +641,7 @@ module bc_rtl_tb;
             check(prop_hz >= 128.0 * integral_hz,
                   $sformatf("gain %04h ptrim %0d: prop step %.1f Hz, integral step %.2f Hz, ratio below 128",
                             gains[g], trims[t], prop_hz, integral_hz));
-            expected = (48 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
+            expected = (44 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
             if (expected < 1) expected = 1;
             check(dut.filter.integral_step == 25'(expected),
                   $sformatf("gain %04h ptrim %0d: integral step %0d, expected %0d",
@@ -661,7 +661,7 @@ module bc_rtl_tb;
     real         release_ps;
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
-                                  16'h0630, 16'h0800, 16'h7f40, 16'h8070};
+                                  16'h062c, 16'h0800, 16'h7f40, 16'h8070};
 
     reset_logic();
     for (int address = 0; address < 8; address++) begin
