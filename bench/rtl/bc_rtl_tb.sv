@@ -492,7 +492,7 @@ module bc_rtl_tb;
   task automatic case_long_lock();
     longint      lock_cycle;
     int          worst_sum = 0, worst_spread = 0, sum_limit;
-    int          magnitude, spread;
+    int          magnitude, spread, lock_cycles;
     logic [15:0] track;
 
     reset_logic();
@@ -502,16 +502,17 @@ module bc_rtl_tb;
     check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
     if (lock_cycle < 0) return;
     sum_limit = int'(dut.lockdet.sum_limit);
-    for (int cycle = 0; cycle < 50000; cycle++) begin
+    if (!$value$plusargs("lock_cycles=%d", lock_cycles)) lock_cycles = 50000;
+    for (int cycle = 0; cycle < lock_cycles; cycle++) begin
       @(negedge ref_clk);
       magnitude = int'(dut.lockdet.block_sum) < 0 ? -int'(dut.lockdet.block_sum) : int'(dut.lockdet.block_sum);
       if (magnitude > worst_sum) worst_sum = magnitude;
       spread = int'(dut.lockdet.spread_high) - int'(dut.lockdet.spread_low);
       if (spread > worst_spread) worst_spread = spread;
     end
-    note($sformatf("over 50000 locked cycles: largest decision sum %0d of %0d allowed, largest window spread %0d of %0d",
-                   worst_sum, sum_limit, worst_spread, dut.lockdet.spread_band));
-    check(lock && lock_losses == 0, $sformatf("%0d losses of lock in 50000 locked cycles", lock_losses));
+    note($sformatf("over %0d locked cycles: largest decision sum %0d of %0d allowed, largest window spread %0d of %0d",
+                   lock_cycles, worst_sum, sum_limit, worst_spread, dut.lockdet.spread_band));
+    check(lock && lock_losses == 0, $sformatf("%0d losses of lock in %0d locked cycles", lock_losses, lock_cycles));
   endtask
 
   // The integral is put within a rail's guard while locked, which must drop
