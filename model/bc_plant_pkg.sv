@@ -89,39 +89,40 @@ package bc_plant_pkg;
     p.ref_jitter_s = 100.0e-15;
 
     // Blocks: the model bench's fits at tt (model/fit.py on the schematics of
-    // the DCO core, DAC, BBPD, regulator and bias, and the phase-noise
-    // estimate). A params file from a fit at another corner replaces them.
-    p.dco_f_hz              = 3.88329e9;
-    p.dco_coarse_rel        = 0.0250134;
-    p.dco_medium_rel        = 0.0024669;
-    p.dco_fine_hz[0]        = -3.18289e6;
-    p.dco_fine_hz[1]        = -2.86817e6;
-    p.dco_fine_hz[2]        = -2.44493e6;
-    p.dco_fine_hz[3]        = -1.86285e6;
-    p.dco_fine_hz[4]        =  0.0;
-    p.dco_fine_hz[5]        =  4.85887e6;
-    p.dco_fine_hz[6]        =  11.9112e6;
-    p.dco_fine_hz[7]        =  15.2832e6;
-    p.dco_fine_hz[8]        =  15.4982e6;
-    p.dco_prop_hz           = 13895.3;
-    p.dco_push_hz_per_v     = 12.2037e6;
+    // the DCO core, DAC, BBPD, regulator and bias, the drift bench's runs and
+    // the phase-noise estimate). vref_tau_slow_s comes from an earlier fit of
+    // the regulator with fast low. A params file from a fit replaces them.
+    p.dco_f_hz              = 3.88197e+09;
+    p.dco_coarse_rel        = 0.0247222;
+    p.dco_medium_rel        = 0.00239417;
+    p.dco_fine_hz[0]        = -26.5942e6;
+    p.dco_fine_hz[1]        = -21.4083e6;
+    p.dco_fine_hz[2]        = -14.1161e6;
+    p.dco_fine_hz[3]        =  -7.51292e6;
+    p.dco_fine_hz[4]        =   0.0;
+    p.dco_fine_hz[5]        =   6.81288e6;
+    p.dco_fine_hz[6]        =  12.9095e6;
+    p.dco_fine_hz[7]        =  16.549e6;
+    p.dco_fine_hz[8]        =  17.0901e6;
+    p.dco_prop_hz           = 13346.3;
+    p.dco_push_hz_per_v     = -1.10831e+07;
     p.dco_vdco_v            = 1.0;
-    p.dco_drift_hz_per_k    = 72702.3;
+    p.dco_drift_hz_per_k    = -11513.6;
     p.dco_temp_c            = 27.0;
-    p.dco_white_c_s         = 2.28445e-19;
-    p.dco_flicker_corner_hz = 7998.34;
+    p.dco_white_c_s         = 1.75431e-19;
+    p.dco_flicker_corner_hz = 541898;
 
     // DCO start, not fitted: a margin on the class-C core's start with boost
     p.dco_min_vdco_share    = 0.8;
     p.dco_start_s           = 50.0e-9;
     p.dco_noboost_rate      = 1.0;
 
-    p.dac_gain    = 1.00004;
-    p.dac_offset  = -6.83767e-5;
-    p.dac_pole_hz = 7.48701e6;
+    p.dac_gain    = 1.00005;
+    p.dac_offset  = -7.91503e-05;
+    p.dac_pole_hz = 7.89691e+06;
 
     // BBPD threshold fitted; noise from the architecture's budget
-    p.bbpd_threshold_s = -3.53728e-12;
+    p.bbpd_threshold_s = -7.47366e-12;
     p.bbpd_noise_s     = 50.0e-15;
     p.bbpd_meta_s      = 1.0e-15;
     p.bbpd_delay_s     = 100.0e-12;
@@ -129,15 +130,15 @@ package bc_plant_pkg;
     p.div_delay_s = 0.0;
 
     p.ldo_vdco_v      = 0.988727;
-    p.ldo_tau_s       = 20.0e-9;
-
-    // not fitted: the DCO's 3.2 mA on the regulator's 1.9 nF output capacitor
-    p.ldo_droop_v_per_s = 1.7e6;
+    p.ldo_tau_s       = 2e-08;
     p.ldo_vgood_share = 0.961278;
-    p.vref_tau_fast_s = 2.93477e-7;
+    p.vref_tau_fast_s = 2.93477e-07;
     p.vref_tau_slow_s = 1.03431e-5;
     p.vtrim_step      = 0.01;
     p.vtrim_mid       = 4.0;
+
+    // not fitted: the DCO's 3.2 mA on the regulator's 1.9 nF output capacitor
+    p.ldo_droop_v_per_s = 1.7e6;
 
     p.fshift_hz            = 0.0;
     p.step_hz              = 0.0;
