@@ -39,6 +39,7 @@ module bc_search (
   localparam logic [8:0]  DAC_HIGH          = 9'd384;
   localparam logic [8:0]  DAC_LOW           = 9'd128;
   localparam logic [3:0]  BANK_MID          = 4'd8;
+  localparam logic [3:0]  CENTRE_SHIFTS     = 4'd3;
 
   // One count of a 128-cycle gate is 1.953125 MHz of DCO frequency. Over the
   // 128 codes between two gain counts, a difference of one count is 65.536
@@ -60,7 +61,9 @@ module bc_search (
     JOB_DIVIDE,
     JOB_PRESET,
     JOB_OFFSET,
-    JOB_IDLE
+    JOB_IDLE,
+    JOB_CENTRE,
+    JOB_RECHECK
   } job_t;
 
   typedef enum logic [2:0] {
@@ -97,6 +100,7 @@ module bc_search (
   logic signed [13:0] step;
   logic signed [5:0]  shift;
   logic signed [5:0]  nearest;
+  logic signed [5:0]  centred;
   logic [3:0]         nearest_iterations;
 
   // gain and preset
@@ -141,8 +145,8 @@ module bc_search (
 
   // A bank switch settles within the tank's own time, and a DAC step needs
   // its filter to settle, so only the two gain counts wait the longer time.
-  assign settle_last = job == JOB_HIGH || job == JOB_LOW ? 8'(DAC_SETTLE_CYCLES - 1)
-                                                         : 8'(SETTLE_CYCLES - 1);
+  assign settle_last = job == JOB_HIGH || job == JOB_LOW || job == JOB_RECHECK ? 8'(DAC_SETTLE_CYCLES - 1)
+                                                                              : 8'(SETTLE_CYCLES - 1);
 
   // divider control
   assign div_rst  = count_state == COUNT_SETTLE || count_state == COUNT_OFF;
@@ -189,7 +193,7 @@ module bc_search (
 
   function automatic logic job_counting(job_t value);
     return value == JOB_COARSE || value == JOB_MEDIUM || value == JOB_CHECK
-        || value == JOB_HIGH || value == JOB_LOW;
+        || value == JOB_HIGH || value == JOB_LOW || value == JOB_RECHECK;
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -322,10 +326,40 @@ module bc_search (
             gain_counts        <= max13($signed({1'b0, count_high}) - $signed({1'b0, count_mid}),
                                         $signed({1'b0, count_mid}) - $signed({1'b0, count}));
             dac_park           <= DAC_MID;
-            quotient           <= GAIN_NUMERATOR;
-            division_remainder <= '0;
-            division_bit       <= 5'd16;
-            job                <= JOB_DIVIDE;
+            remainder          <= $signed({2'b00, count_high}) + $signed({2'b00, count}) - 14'sd4096;
+            shift              <= '0;
+            nearest_iterations <= '0;
+            job                <= JOB_CENTRE;
+          end
+        end
+
+        // The fine curve need not be centred on code 256, so the medium code
+        // moves by whole steps until the target sits nearest the middle of
+        // the frequencies counted at codes 128 and 384, three steps at most.
+        // The remainder holds twice the offset of that middle, in counts.
+        JOB_CENTRE: begin
+          nearest_iterations <= nearest_iterations + 4'd1;
+          if (abs14(remainder) > step && nearest_iterations != CENTRE_SHIFTS) begin
+            if (remainder > 0) begin
+              remainder <= remainder - 2 * step;
+              shift     <= shift + 6'sd1;
+            end else begin
+              remainder <= remainder + 2 * step;
+              shift     <= shift - 6'sd1;
+            end
+          end else if (centred == $signed({2'b00, medium_bank})) begin
+            start_division();
+          end else begin
+            medium_bank <= centred[3:0];
+            job         <= JOB_RECHECK;
+          end
+        end
+
+        // frequency at mid-code on the moved medium code
+        JOB_RECHECK: begin
+          if (count_ready) begin
+            count_mid <= count;
+            start_division();
           end
         end
 
@@ -374,6 +408,7 @@ module bc_search (
 
   assign division_shifted = {division_remainder, quotient[15]};
   assign count_error      = 13'sd2048 - $signed({1'b0, count_mid});
+  assign centred          = clamp_code($signed({2'b00, medium_bank}) + shift);
   assign nearest          = $signed({2'b00, job == JOB_COARSE_NEAREST ? coarse : medium_bank}) + shift;
   assign preset_sum       = $signed({16'd0, DAC_MID, 16'd0}) + 41'(preset_offset);
 
@@ -390,6 +425,17 @@ module bc_search (
     if (code_b < code_a)
       difference = -difference;
     return difference < 1 ? 14'sd1 : difference;
+  endfunction
+
+  task automatic start_division();
+    quotient           <= GAIN_NUMERATOR;
+    division_remainder <= '0;
+    division_bit       <= 5'd16;
+    job                <= JOB_DIVIDE;
+  endtask
+
+  function automatic logic signed [5:0] clamp_code(input logic signed [5:0] code);
+    return code < 0 ? 6'sd0 : code > 15 ? 6'sd15 : code;
   endfunction
 
   function automatic logic signed [12:0] max13(input logic signed [12:0] a, input logic signed [12:0] b);

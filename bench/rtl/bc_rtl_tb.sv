@@ -283,8 +283,8 @@ module bc_rtl_tb;
   end
 
   // A count of the search can be forced once for each job: the first medium
-  // count (job 2, bit 3), the check count (job 4) and the gain counts at
-  // DAC 384 and 128 (jobs 5 and 6).
+  // count (job 2, bit 3), the check count (job 4), the gain counts at DAC 384
+  // and 128 (jobs 5 and 6) and the check count after centring (job 12).
   logic [15:0] forced_jobs;
   logic [11:0] forced_counts [16];
   initial forced_jobs = '0;
@@ -547,24 +547,27 @@ module bc_rtl_tb;
   endtask
 
   // The counts show a DAC that moves the DCO by one count over its middle
-  // half while the check count reads three counts slow, so the preset would
-  // leave the DAC's range: the flag rises and lock never does.
+  // half while the check count reads three counts slow, also after any
+  // centring, so the preset would leave the DAC's range: the flag rises and
+  // lock never does.
   task automatic case_preset_range();
     logic [15:0] status;
     logic        flagged = 1'b0;
 
     reset_logic();
-    forced_counts[4] = 12'd2045;
-    forced_counts[5] = 12'd2046;
-    forced_counts[6] = 12'd2045;
-    forced_jobs      = 16'h0070;
+    forced_counts[4]  = 12'd2045;
+    forced_counts[5]  = 12'd2046;
+    forced_counts[6]  = 12'd2045;
+    forced_counts[12] = 12'd2045;
+    forced_jobs       = 16'h1070;
     write(ADDR_CONTROL, start_control | CONTROL_START);
     for (int cycle = 0; cycle < 3000 && !flagged; cycle++) begin
       @(posedge ref_clk);
       #(0.01);
       flagged = dut.calibration_failed;
     end
-    check(forced_jobs == '0, "the check and gain counts were not all forced");
+    check(forced_jobs[6:4] == '0, "the check and gain counts were not all forced");
+    forced_jobs = '0;
     check(flagged, "calibration failure not flagged for a preset outside the DAC's range");
     read(ADDR_STATUS, status);
     note($sformatf("flagged at cycle %0d, status %04h", plant.cycle, status));

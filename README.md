@@ -239,6 +239,7 @@ captured on ref's falling edge.
 | Nearest code of each bank from its last two counts, one code apart | 2 to 16 each |
 | Check count of 128 at DAC 256, then counts of 128 at DAC 384 and 128 | 135 + 2 x 139 |
 | DAC gain of 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, loaded into DAC_GAIN | 17 |
+| Medium code moved by up to three steps so that the target sits nearest the middle of the counts at 128 and 384, then a new check count of 128 at DAC 256 when it moved | 2 to 4, and 139 |
 | Integral preset of 256 + (2048 minus check count) x DAC_GAIN x 500 / 2^16 | 2 |
 | Divider restart, released on ref's falling edge | 2 |
 | Acquisition gear, opened by a slew with eight times its proportional step and the integral held until the decisions first change sign (192 cycles at most), then to its settle test, or 384 cycles | |
@@ -255,7 +256,9 @@ calibration failure. When the acquisition gear does not settle within 384 cycles
 gear does not lock within 800 cycles, the divider and the acquisition gear are restarted from the
 same preset and bands, twice at most, and a third such stall counts as a loss. The steeper half
 sets the DAC gain so that the tracking step stays small enough where the varactor's curve is
-steepest. No bank code changes while lock is asserted.
+steepest. The fine curve need not be centred on code 256, so the medium code is moved until the
+target lies nearest the middle of the counted fine range, which leaves the DAC room for the
+temperature drift on both sides. No bank code changes while lock is asserted.
 
 ### 7.3 Write sequences
 
