@@ -173,9 +173,9 @@ Cw_bm0 bm0 VSS 0.5f
 * Inversion mode with the channel on vfine, so a higher vfine raises the
 * frequency. One pair turns over within about 0.4 V of vfine, so three
 * equal pairs with their gates at VDCO, 0.7 VDCO and 0.4 VDCO spread the
-* turn-over across the DAC's range. The steepest slope is then about 1.3
-* times the mean instead of 2.2, which keeps a DAC step at or below
-* 160 kHz with a span of 40 MHz or more near 4.0 GHz at every corner.
+* turn-over across the DAC's range. The steepest slope is then about 1.5
+* times the mean instead of 3, which keeps a DAC step at or below 160 kHz
+* with a span of 40 MHz or more near 4.0 GHz at every corner.
 
 * Gates on the tank
 XVA1 vfine tp vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
@@ -183,7 +183,7 @@ XVA1 vfine tp vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
 XVA2 vfine tn vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
 + ad=0.608p as=0.848p pd=4.42u ps=6.50u
 
-* Gates at 0.7 VDCO, coupled through 8 times their largest capacitance
+* Gates at 0.7 VDCO, coupled through 9 times their largest capacitance
 XVB1 vfine gbp vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
 + ad=0.608p as=0.848p pd=4.42u ps=6.50u
 XVB2 vfine gbn vfine VSS sg13_lv_nmos w=3.2u l=0.5u ng=4 rfmode=1
