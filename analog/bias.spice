@@ -107,9 +107,9 @@ XR5 VDCO vb_tap VSS rppd w=0.5u l=62u
 XR6 vb_tap vb VSS rppd w=0.5u l=72u
 XR7 vb VSS VSS rppd w=0.5u l=250u
 * Boost switch, a PMOS with 0.8 VDCO of gate drive from an inverter on VDCO.
-* 0.3 kohm at ss and -40 C against the 36 kohm of XR6.
-XM13 vb_tap boost_n vb VDCO sg13_lv_pmos w=4u l=0.13u
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 1.1 kohm at ss and -40 C against the 36 kohm of XR6.
+XM13 vb_tap boost_n vb VDCO sg13_lv_pmos w=8u l=0.13u ng=2
++ ad=1.36p as=2.72p pd=9.36u ps=18.72u
 XM21 boost_n boost VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 + ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM22 boost_n boost VDCO VDCO sg13_lv_pmos w=1u l=0.13u

@@ -1,6 +1,6 @@
 buf bench: output buffer on the DCO tank in three bands
 * ============================================================================
-* buf.sp : output buffer duty cycle, edges and power on the DCO tank
+* buf.sp : output buffer on the DCO tank in three bands
 * ============================================================================
 .include sg13g2_stdcell.spice
 
@@ -43,9 +43,10 @@ Xdco  tp tn vdco 0 vb ibias vfine zero zero one
 +     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 dco_core
 Xcoil tp tn vdco coil
 
-* The tank starts from a 0.1 V differential initial condition, because a
+* The tank starts from a 40 mV differential initial condition, because a
 * balanced operating point never leaves its equilibrium in a noiseless run.
-.ic v(tp)={vdco + 0.05} v(tn)={vdco - 0.05}
+* A 0.1 V step stalled the fine varactor's model at ss and -40 C.
+.ic v(tp)={vdco + 0.02} v(tn)={vdco - 0.02}
 
 * ----------------------------------------------------------------------------
 * Dividers, output buffer and their loads as in the top level
@@ -79,18 +80,19 @@ let fall_max = -1e9
 * ----------------------------------------------------------------------------
 * Duty cycle and edges in each band
 * ----------------------------------------------------------------------------
-* Four cycles are measured from 16 ns, once the coupling capacitor into the
-* CML-to-CMOS stage has settled.
+* Four cycles are measured from 22 ns, once the tank's amplitude and the
+* coupling capacitor into the CML-to-CMOS stage have settled (the duty cycle
+* at ss still moved by 1 % between 16 and 22 ns).
 foreach band 0 8 15
   alterparam cband = $band
   alterparam mband = $band
   reset
-  tran 5p 19n 0 5p
+  tran 5p 25n 0 5p
   let vsup = v(vddb)[0]
   let vmid = 0.5*vsup
   let vlow = 0.2*vsup
   let vhigh = 0.8*vsup
-  let tw = 16n
+  let tw = 22n
 
   let trise = vector(5)
   let tfall = vector(4)

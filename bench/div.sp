@@ -1,6 +1,6 @@
 div bench: div2 and div16 on the DCO tank in three bands
 * ============================================================================
-* div.sp : divider chain on the DCO tank, ratio, power and gate hold
+* div.sp : divider chain on the DCO tank in three bands
 * ============================================================================
 .include sg13g2_stdcell.spice
 
@@ -44,9 +44,10 @@ Xdco  tp tn vdco 0 vb ibias vfine zero zero one
 +     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 dco_core
 Xcoil tp tn vdco coil
 
-* The tank starts from a 0.1 V differential initial condition, because a
+* The tank starts from a 40 mV differential initial condition, because a
 * balanced operating point never leaves its equilibrium in a noiseless run.
-.ic v(tp)={vdco + 0.05} v(tn)={vdco - 0.05}
+* A 0.1 V step stalled the fine varactor's model at ss and -40 C.
+.ic v(tp)={vdco + 0.02} v(tn)={vdco - 0.02}
 
 * ----------------------------------------------------------------------------
 * Dividers, output buffer and their loads as in the top level
