@@ -368,3 +368,65 @@ use separate decks.
 A device whose flicker modulation was not probed could be understated by an unsigned estimate.
 Such devices are now bounded with the ISF's own sign, and devices are probed until the bounds that
 remain stay within 1 % of the white term at 10 kHz.
+
+9. Logic
+========
+
+The figures below come from the rtl bench (bench/rtl/run_rtl.py) around the real-number plant
+with its built-in parameters, which are the tt fits of the model bench.
+
+9.1 A reserved word as a port
+-----------------------------
+The port named medium did not compile, because medium is a SystemVerilog keyword. bc_top keeps
+the name as the escaped identifier ``\medium``, and the plant and the testbenches use it too.
+
+9.2 Start ignored the preset bit
+--------------------------------
+A start written together with the preset bit ran a normal cold start, because the start pulse read
+the register's old value. Commands now act one cycle after their write.
+
+9.3 Lock lost as soon as it was declared
+----------------------------------------
+The decision-imbalance sum had built up during acquisition and tripped loss of lock in the first
+cycles of lock. The imbalance block now restarts when lock is declared.
+
+9.4 Tracking entered one prop step off
+--------------------------------------
+prop was held low in every gear below tracking, so the hand-over to tracking shifted the DCO by half
+a prop step. prop now follows the decisions in every gear, and tracking starts within 2.5 kHz at tt
+against the 6.95 kHz step.
+
+9.5 Acquisition rang from late restart phases
+---------------------------------------------
+From divider restart phases of 300 to 500 ps the acquisition gear rang instead of settling. It now
+opens with a slew at eight times its step, with the integral held, until the decisions first
+change sign, and a stalled acquisition restarts at most twice.
+
+9.6 Lock timeout on a window end
+--------------------------------
+The lock timeout could expire in the same cycle that lock was declared. It was set to 800 cycles,
+away from the 64-cycle window ends.
+
+9.7 DAC gain read as half the steepest slope
+--------------------------------------------
+The DAC gain counted over codes 128 to 384 was half the steepest slope of the fitted fine curve,
+which broke the prop-to-integral ratio of 128. The gain is now taken from the steeper of the two
+128-code halves.
+
+9.8 False loss of lock from flicker at ss
+-----------------------------------------
+With the slow corner's flicker noise the decisions drifted far enough from balance to trip loss
+of lock in long locked runs. The imbalance is now taken over blocks of 2048 cycles with a limit of
+15/16, and the tracking integral step was raised to 44 (2^-12 LSB).
+
+9.9 Fine curve off centre
+-------------------------
+The fine curve of the tt fit spans -3 to +15 MHz about code 256, so a preset from the counts left
+little room on one side. The search now moves the medium code by up to three steps so that the
+lock point lies near the middle of the counted fine range, and checks the moved code with a new
+128-cycle count.
+
+9.10 Feedback edges 500 ps off in the plant
+-------------------------------------------
+An early plant counted one 2 GHz edge twice in the divider, so fb jumped by 500 ps and the
+wrap count read one high. The plant's divider now counts each edge once.
