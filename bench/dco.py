@@ -173,8 +173,9 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
     # estimate would change trap's 1300 ppm frequency error between runs (R7).
     vdco = env["SIGNOFF_VDCO"]
     vdd = env["SIGNOFF_VDD"]
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    with_bias = has_subckt(netlist, "bias")
+    # A missing netlist still fails, at ngspice's .include
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    with_bias = netlist.is_file() and has_subckt(netlist.read_text(), "bias")
     stop = stop or (RAMP_STOP if ramp else T_STOP)
     vfine = vdco / 2 if setting.vfine is None else setting.vfine
     lines = [
