@@ -36,13 +36,10 @@ ALIGN_MARGIN = 1.0e-9     # alignment stop after the expected first fb edge
 REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
 
 # fits
-FIT_STOP = 36e-9
+FIT_STOP = 40e-9
 FIT_SETTLE = 20e-9        # frequency window starts here
 FIT_RELEASE = 18e-9       # divider reset released in the fit runs
 FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
-FIT_VDCO_STEP = 0.02      # pushing run, V above the corner's vdco
-VB_RATIO = dco.VB_RATIO
-VB_BOOST_RATIO = dco.VB_BOOST_RATIO
 
 # settling run
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
@@ -289,64 +286,59 @@ def logic_lines(env, library, state, bus, latch_open):
 # ----------------------------------------------------------------------------
 # Fits of the DCO and dividers
 # ----------------------------------------------------------------------------
-def fit_deck(env, coarse, medium, vfine, vdco, prop):
-    """DCO core, coil, dividers and output buffer with their real loads, at a fixed VDCO."""
+def fit_deck(env, coarse, medium, code, vtrim, prop):
+    """The whole top level with the logic's lines held at fixed codes, the divider released
+    at FIT_RELEASE and the reference idle, so that the fit sees every load and supply of the
+    transistor run at the same fixed step."""
     vdd = env["SIGNOFF_VDD"]
-    bank = []
-    for name, value in (("coarse", coarse), ("medium", medium)):
-        for bit in range(3, -1, -1):
-            bank.append("V%s%d %s%d 0 %g" % (name, bit, name, bit, vdd * (value >> bit & 1)))
+    levels = {"en": 1, "fast": 0, "boost": 0, "gate": 1, "prop": prop, "pt1": PTRIM >> 1 & 1,
+              "pt0": PTRIM & 1}
+    for bit in range(9):
+        levels["d%d" % bit] = code >> bit & 1
+    for bit in range(4):
+        levels["c%d" % bit] = coarse >> bit & 1
+        levels["m%d" % bit] = medium >> bit & 1
+    for bit in range(3):
+        levels["vt%d" % bit] = vtrim >> bit & 1
     return "\n".join([
-        "loop bench : DCO and divider fit at %s" % env["SIGNOFF_CORNER"],
+        "loop bench : DCO and divider fit on the whole top level at %s" % env["SIGNOFF_CORNER"],
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         ".include %s" % spicerun.STDCELL_SPICE,
+        ".include %s" % TOP,
         ".options method=trap trtol=40",
         "",
-        "* Supplies and bias",
-        "Vdco vdco 0 %.6f" % vdco,
-        "Vdd vdd 0 %g" % vdd,
-        "Iref vdco ibias 20u",
-        "Vb vb 0 PWL(0 %g 2n %g 5n %g)" % (VB_BOOST_RATIO * vdco, VB_BOOST_RATIO * vdco, VB_RATIO * vdco),
-        "Vfine vfine 0 %.6f" % vfine,
-        *bank,
-        "Vptrim1 ptrim1 0 %g" % (vdd * (PTRIM >> 1 & 1)),
-        "Vptrim0 ptrim0 0 %g" % (vdd * (PTRIM & 1)),
-        "Vprop sprop 0 %g" % (vdd * prop),
-        "Xbprop prop sprop vdd 0 sg13g2_buf_1",
-        "Vrst srst 0 PWL(0 %g %.15g %g %.15g 0)" % (vdd, FIT_RELEASE, vdd, FIT_RELEASE + BRIDGE_EDGE),
-        "Xbrst rst srst vdd 0 sg13g2_buf_1",
-        "Vgate gate 0 %g" % vdd,
+        "* Supplies, fixed codes and an idle reference",
+        "Vdd VDD 0 %g" % vdd,
+        "Vref ref 0 0",
+        *["V%s %s 0 %g" % (name, name, vdd * level) for name, level in levels.items()],
+        "Vdrst drst 0 PWL(0 %g %.15g %g %.15g 0)" % (vdd, FIT_RELEASE, vdd, FIT_RELEASE + BRIDGE_EDGE),
         "",
-        "* Tank, dividers and output as in the top level",
-        "Xdco tp tn vdco 0 vb ibias vfine prop ptrim1 ptrim0 coarse3 coarse2 coarse1 coarse0"
-        " medium3 medium2 medium1 medium0 dco_core",
-        "Xcoil tp tn vdco coil",
-        "Xdiv2 vdd 0 tp tn ck ckb div2",
-        "Xdiv16 vdd 0 ck ckb rst gate q3 q2 q1 q0 fb div16",
-        "Xout vdd 0 tp tn clk_out outbuf",
-        "Cw_tp tp 0 6f",
-        "Cw_tn tn 0 6f",
-        "Cw_fb fb 0 8f",
-        "Xbbpd_in fbl fb vdd 0 sg13g2_inv_1",
+        "X1 VDD 0 ref clk_out fb early vgood q3 q2 q1 q0",
+        "+  en fast boost vt2 vt1 vt0 c3 c2 c1 c0 m3 m2 m1 m0 prop pt1 pt0",
+        "+  d8 d7 d6 d5 d4 d3 d2 d1 d0 gate drst bracedclock",
         "Cspine clk_out 0 150f",
+        "Cq3 q3 0 2f",
+        "Cq2 q2 0 2f",
+        "Cq1 q1 0 2f",
+        "Cq0 q0 0 2f",
         "",
         "* Start-up kick",
-        "Ikick tp tn PULSE(0 1m 50p 10p 10p 100p 1)",
+        "Ikick x1.tp x1.tn PULSE(0 1m 50p 10p 10p 100p 1)",
         "",
         ".tran %g %g 0 %g" % (STEP, FIT_STOP, STEP),
         ".control",
         "run",
-        "meas tran idco avg i(Vdco) from=%g to=%g" % (FIT_SETTLE, FIT_STOP),
-        "wrdata fit.txt v(tp) v(tn) v(fb) v(rst)",
+        "meas tran vdco_mean avg v(x1.vdco) from=%g to=%g" % (FIT_SETTLE, FIT_STOP),
+        "wrdata fit.txt v(x1.tp) v(x1.tn) v(fb) v(x1.rst_b)",
         ".endc",
         ".end",
         "",
     ])
 
 
-def fit_run(env, folder, name, coarse, medium, vfine, vdco, prop):
-    text = spicerun.run(fit_deck(env, coarse, medium, vfine, vdco, prop), folder / name, name)
+def fit_run(env, folder, name, coarse, medium, code, vtrim, prop):
+    text = spicerun.run(fit_deck(env, coarse, medium, code, vtrim, prop), folder / name, name)
     waves = measure.read_wrdata(folder / name / "fit.txt", ["tp", "tn", "fb", "rst"])
     time_axis = waves["time"]
     steps = np.diff(time_axis[time_axis >= FIT_SETTLE])
@@ -360,67 +352,71 @@ def fit_run(env, folder, name, coarse, medium, vfine, vdco, prop):
         raise LoopError("%s: divider gave %d edges after %d releases" % (name, fb.size, release.size))
     count = measure.count_between(measure.crossings(time_axis, waves["tp"] - waves["tn"], 0.0),
                                   fb[0], fb[1])
-    return {"frequency": frequency, "latency": fb[0] - release[0], "count": count,
-            "idd": -spicerun.measured(text, "idco")}
+    vdco = spicerun.measured(text, "vdco_mean")
+    return {"frequency": frequency, "latency": fb[0] - release[0], "count": count, "vdco": vdco,
+            "vfine": vdco * code / DAC_CODES}
 
 
 def fit_blocks(env, folder):
-    """Bands, fine gain, pushing, prop step, supply current and divider latency at the corner."""
+    """Bands from the core alone, then fine gain, pushing, prop step and divider latency from
+    the whole top level."""
     vdco = env["SIGNOFF_VDCO"]
 
     # bands from the core alone, 1/f^2 linear in the switched capacitance
     def core(codes):
         coarse, medium = codes
         setting = dco.Setting(coarse=coarse, medium=medium, vfine=vdco / 2)
-        return dco.simulate(setting, env, folder, "band_c%d_m%d" % codes)["freq_ghz"] * 1e9
+        return dco.simulate(setting, env, folder, "band_c%d_m%d" % codes)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         base, coarse_full, medium_full = pool.map(core, [(0, 0), (15, 0), (0, 15)])
-    inverse = lambda f: 1.0 / f ** 2
+    frequency = lambda result: result["freq_ghz"] * 1e9
+    inverse = lambda result: 1.0 / frequency(result) ** 2
     per_coarse = (inverse(coarse_full) - inverse(base)) / 15
     per_medium = (inverse(medium_full) - inverse(base)) / 15
     if per_coarse <= 0 or per_medium <= 0:
         raise LoopError("banks do not lower the frequency")
-    need = inverse(F_TARGET) - inverse(base)
+    need = 1.0 / F_TARGET ** 2 - inverse(base)
     coarse = int(np.clip(np.floor(need / per_coarse), 0, 15))
     medium = int(np.clip(np.round((need - coarse * per_coarse) / per_medium), 0, 15))
-    log("core alone at mid-code: %.4f, %.4f and %.4f GHz at banks 0/0, 15/0 and 0/15,"
-        " so coarse %d, medium %d" % (base / 1e9, coarse_full / 1e9, medium_full / 1e9, coarse, medium))
+    log("core alone at mid-code: %.4f, %.4f and %.4f GHz at banks 0/0, 15/0 and 0/15, so coarse %d,"
+        " medium %d" % (frequency(base) / 1e9, frequency(coarse_full) / 1e9, frequency(medium_full) / 1e9,
+                        coarse, medium))
 
-    # fine gain, prop step and pushing with the real loads
     low, high = FIT_CODES
-    runs = {"low": (low, vdco, 0), "high": (high, vdco, 0), "prop": (low, vdco, 1),
-            "push": (low, vdco + FIT_VDCO_STEP, 0)}
+    runs = {"low": (low, VTRIM, 0), "high": (high, VTRIM, 0), "prop": (low, VTRIM, 1),
+            "push": (low, VTRIM + 1, 0)}
 
-    def loaded(name):
-        code, supply, prop = runs[name]
-        return fit_run(env, folder, "fit_" + name, coarse, medium, supply * code / DAC_CODES,
-                       supply, prop)
+    def whole(name):
+        code, vtrim, prop = runs[name]
+        return fit_run(env, folder, "fit_" + name, coarse, medium, code, vtrim, prop)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        result = dict(zip(runs, pool.map(loaded, runs)))
+        result = dict(zip(runs, pool.map(whole, runs)))
     for name, value in result.items():
-        log("fit run %-4s: DCO %.6f GHz, divider latency %.1f ps, %d DCO cycles a period,"
-            " %.3f mA from VDCO" % (name, value["frequency"] / 1e9, value["latency"] * 1e12,
-                                     value["count"], value["idd"] * 1e3))
-    v_low = vdco * low / DAC_CODES
-    v_high = vdco * high / DAC_CODES
-    k1 = (result["high"]["frequency"] - result["low"]["frequency"]) / (v_high - v_low)
+        log("fit run %-4s: DCO %.6f GHz at VDCO %.4f V and vfine %.4f V, divider latency %.1f ps,"
+            " %d DCO cycles a period" % (name, value["frequency"] / 1e9, value["vdco"], value["vfine"],
+                                         value["latency"] * 1e12, value["count"]))
+    k1 = (result["high"]["frequency"] - result["low"]["frequency"]) / (result["high"]["vfine"] - result["low"]["vfine"])
     if k1 <= 0:
         raise LoopError("fine tuning does not raise the frequency")
-    # vfine follows VDCO in the loop, but the pushing run keeps it fixed
-    kvdco = (result["push"]["frequency"] - result["low"]["frequency"]) / FIT_VDCO_STEP
-    kprop = result["prop"]["frequency"] - result["low"]["frequency"]
+    # the vtrim step moves VDCO and, through the DAC, vfine with it
+    push_vdco = result["push"]["vdco"] - result["low"]["vdco"]
+    if abs(push_vdco) < 1e-3:
+        raise LoopError("the vtrim step moved VDCO by only %.2g V" % push_vdco)
+    kvdco = ((result["push"]["frequency"] - result["low"]["frequency"])
+             - k1 * (result["push"]["vfine"] - result["low"]["vfine"])) / push_vdco
     fits = {
-        "coarse": coarse, "medium": medium, "vdco0": vdco, "v0": v_low,
-        "f0": result["low"]["frequency"], "k1": k1, "k2": 0.0, "kvdco": kvdco, "kprop": kprop,
-        "idd": result["low"]["idd"], "latency": result["low"]["latency"],
-        "gain": k1 * vdco / DAC_CODES,
+        "coarse": coarse, "medium": medium, "vdco0": result["low"]["vdco"], "v0": result["low"]["vfine"],
+        "f0": result["low"]["frequency"], "k1": k1, "k2": 0.0, "kvdco": kvdco,
+        "kprop": result["prop"]["frequency"] - result["low"]["frequency"],
+        "idd": base["power_mw"] * 1e-3 / vdco, "latency": result["low"]["latency"],
+        "gain": k1 * result["low"]["vdco"] / DAC_CODES,
     }
-    log("fits at %s: f0 %.6f GHz at vfine %.4f V, fine %.2f MHz/V (%.1f kHz a code),"
+    log("fits at %s: f0 %.6f GHz at vfine %.4f V and VDCO %.4f V, fine %.2f MHz/V (%.1f kHz a code),"
         " pushing %.1f MHz/V, prop %.2f kHz between states, latency %.1f ps"
-        % (env["SIGNOFF_CORNER"], fits["f0"] / 1e9, v_low, k1 / 1e6, fits["gain"] / 1e3,
-           kvdco / 1e6, kprop / 1e3, fits["latency"] * 1e12))
+        % (env["SIGNOFF_CORNER"], fits["f0"] / 1e9, fits["v0"], fits["vdco0"], k1 / 1e6, fits["gain"] / 1e3,
+           kvdco / 1e6, fits["kprop"] / 1e3, fits["latency"] * 1e12))
     return fits
 
 
@@ -548,7 +544,9 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         title = "transistor run, every block as transistors"
         cells = [env["SIGNOFF_NETLIST"], str(TOP)]
         parameters = []
-        options = ".options method=trap trtol=40"
+        # xtrtol keeps the XSPICE bridges from tightening the step control, so that this run
+        # takes the fits' fixed step and reads the tank with the same integration error
+        options = ".options method=trap trtol=40 xtrtol=40"
         tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], STEP)
         finish = [
             "delete all",
