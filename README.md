@@ -97,9 +97,13 @@ which `.ci/run` prints.
 
 The loop bench (`bench/loop.py`) takes the specification's two-run form at every corner. It first
 fits the DCO and dividers at the corner: three runs of the core alone choose the coarse and
-medium codes nearest 4.0 GHz, and four runs of the core, coil, div2, div16 and outbuf with their
-real loads give the fine gain, the pushing, the prop step, the supply current and the divider's
-latency from reset. Every frequency run uses the same fixed step of 5 ps (50 steps a DCO cycle).
+medium codes nearest 4.0 GHz, and four runs of the whole top level with the logic's lines held at
+fixed codes give the fine gain, the pushing (through one vtrim step), the prop step and the
+divider's latency from reset. The fits are taken on the whole top level because the core with
+its loads alone ran 17.6 MHz above it at tt, with a 7 % smaller swing. Every frequency run, the
+transistor run included, uses the same fixed step of 5 ps (50 steps a DCO cycle). The XSPICE
+bridges would otherwise tighten the transistor run's step control and read the tank with a
+different integration error, so that run sets `xtrtol=40`.
 
 The settling run keeps the BBPD, DAC, LDO and bias as transistors and the logic in d_cosim, and
 replaces the DCO and dividers by the phase-domain models of `bench/behavioural.spice`. These
