@@ -49,8 +49,10 @@ def main():
     worst, worst_case, lock_failures = cases.lock_time(setup, stage)
     stage("long locked runs")
     locked = cases.locked_runs(setup, stage)
-    stage("temperature drift runs")
-    drift_held, drift_failures = cases.drift_run(setup, stage)
+    drift_held, drift_failures = None, 0
+    if "dco_drift_hz_per_k" in params:
+        stage("temperature drift runs")
+        drift_held, drift_failures = cases.drift_run(setup, stage)
     stage("frequency step run")
     step_raised = cases.step_run(setup, stage)
 
@@ -71,7 +73,10 @@ def main():
         print("lc_spur_dbc = %.1f" % locked["spur_dbc"])
     print("worst cold-start lock is run %s" % worst_case)
     print("lock_time_us = %.2f" % (worst * 1e6))
-    print("drift_lock_held = %d" % drift_held)
+    if drift_held is None:
+        print("the DCO drift was not fitted, so drift_lock_held is not measured")
+    else:
+        print("drift_lock_held = %d" % drift_held)
     print("false_losses = %d" % locked["losses"])
     if step_raised is None:
         print("the step run was not locked when the step came, so step_loss_raised is not measured")

@@ -152,20 +152,31 @@ def dco_tasks(env, folder):
         tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
                                 dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
     tasks["dco fine"] = lambda: dco.fine_curve(8, 8, env, folder)
-    vtrim, _ = drift.trim_code(env, Path(folder) / "drift")
+    try:
+        vtrim, _ = drift.trim_code(env, Path(folder) / "drift")
+    except spicerun.SpiceError as error:
+        tasks["dco drift failed"] = lambda error=error: str(error)
+        return tasks
     for temperature in (TEMP_LOW, TEMP_HIGH):
         tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
-                                                drift.run_at(env, Path(folder) / "drift", temperature, vtrim)[0] * 1e9)
+                                                _drift_at(env, folder, temperature, vtrim))
     return tasks
+
+
+def _drift_at(env, folder, temperature, vtrim):
+    """Frequency in Hz from the drift bench's run, or its error as text."""
+    try:
+        return drift.run_at(env, Path(folder) / "drift", temperature, vtrim)[0] * 1e9
+    except spicerun.SpiceError as error:
+        return str(error)
 
 
 def fit_dco(env, results, report):
     frequency = {name[4:]: value for name, value in results.items()
-                 if name.startswith("dco ") and name != "dco fine"}
+                 if name.startswith("dco ") and name != "dco fine" and not isinstance(value, str)}
     for name in sorted(frequency):
         report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
     base = frequency["base"]
-    low, high = frequency["drift %+d" % TEMP_LOW], frequency["drift %+d" % TEMP_HIGH]
     low_mhz, high_mhz, (volts, mhz), _ = results["dco fine"]
     report("dco fine ramp: %.4f MHz at vfine 0, %.4f MHz at vdco, %d points between"
            % (low_mhz, high_mhz, len(volts)))
@@ -178,9 +189,14 @@ def fit_dco(env, results, report):
         "dco_prop_hz": frequency["prop"] - base,
         "dco_push_hz_per_v": (frequency["push"] - base) / PUSH_STEP,
         "dco_vdco_v": env["SIGNOFF_VDCO"],
-        "dco_drift_hz_per_k": (high - low) / (TEMP_HIGH - TEMP_LOW),
         "dco_temp_c": env["SIGNOFF_TEMP"],
     }
+    failed = [value for name, value in results.items() if name.startswith("dco drift") and isinstance(value, str)]
+    if failed:
+        report("drift bench's runs failed, so the drift is not fitted: %s" % "; ".join(failed))
+    else:
+        low, high = frequency["drift %+d" % TEMP_LOW], frequency["drift %+d" % TEMP_HIGH]
+        params["dco_drift_hz_per_k"] = (high - low) / (TEMP_HIGH - TEMP_LOW)
     for point, offset in enumerate(fine):
         params["dco_fine_hz_%d" % point] = offset
     if params["dco_prop_hz"] <= 0:
