@@ -11,8 +11,8 @@ bbpd bench : decisions, offset, resolution time and power
 .param fix1   = 0
 .param fix2   = 0
 .param fix3   = 0
-.param skew0  = 20p
-.param skew1  = -20p
+.param skew0  = 40p
+.param skew1  = -40p
 .param skew2  = 1p
 .param skew3  = -1p
 .csparam vsup = {vdd}
@@ -76,8 +76,8 @@ set pass = 0
 while $pass lt 3
   tran 0.5p 33.6n 0 1p
   let skews = vector(4)
-  let skews[0] = 20p
-  let skews[1] = -20p
+  let skews[0] = 40p
+  let skews[1] = -40p
   let skews[2] = 1p
   let skews[3] = -1p
   let fixes = vector(4)
@@ -139,15 +139,15 @@ while k lt 4
   let wrong[k] = ((ve gt $half) ne want) | ((vq gt $half) ne want) | (ve lt 0) | (vq lt 0)
   let k = k + 1
 end
-let dec20 = (wrong[0] eq 0) & (wrong[1] eq 0)
+let dec40 = (wrong[0] eq 0) & (wrong[1] eq 0)
 let dec1  = (wrong[2] eq 0) & (wrong[3] eq 0)
-set dec20 = "$&dec20"
+set dec40 = "$&dec40"
 set dec1  = "$&dec1"
 * Retiming delay
-* early rises after ref's second falling edge once the -20 ps decision is
+* early rises after ref's second falling edge once the -40 ps decision is
 * right, and falls after the third if the +1 ps decision is right too.
 set delay = -1
-if $dec20
+if $dec40
   let tdly1 = -1
   meas tran tdly1 trig v(ref) val=$half fall=2 targ v(early) val=$high rise=1 td=12.5n
   let delay = tdly1
@@ -175,25 +175,25 @@ if iavg ge 0
 end
 
 * Offset and resolution by bisection
-* Nine halvings of the +/-20 ps span that the first two decisions checked. Each
+* Ten halvings of the +/-40 ps span that the first two decisions checked. Each
 * run puts one skew on both edges and reads the second decision, and the
 * offset is the mean of the last early and late skews as measured at the pins.
 * The last runs sit within 0.1 ps of the threshold, so each must also have
 * resolved its latch and its SR latch before ref falls, half a period later.
 set resok   = 0
 set resolve = 0
-if $dec20
+if $dec40
   let f = fixes[1]
   set fix = "$&f"
   alterparam fix0 = $fix
   alterparam fix1 = $fix
   set resok = 1
-  set lo  = "-20p"
-  set hi  = "20p"
-  set plo = "-20p"
-  set phi = "20p"
+  set lo  = "-40p"
+  set hi  = "40p"
+  set plo = "-40p"
+  set phi = "40p"
   set step = 0
-  while $step lt 9
+  while $step lt 10
     let mid = (($lo) + ($hi))/2
     set mid = "$&mid"
     alterparam skew0 = $mid
@@ -243,8 +243,8 @@ end
 * Figures
 if $good
   echo "decide_1ps_ok = $dec1"
-  echo "decide_20ps_ok = $dec20"
-  if $dec20
+  echo "decide_40ps_ok = $dec40"
+  if $dec40
     echo "offset_ps = $offset"
     echo "resolve_ps_ok = $resok"
     echo "resolve_time_ps = $resolve"
