@@ -430,3 +430,52 @@ lock point lies near the middle of the counted fine range, and checks the moved 
 -------------------------------------------
 An early plant counted one 2 GHz edge twice in the divider, so fb jumped by 500 ps and the
 wrap count read one high. The plant's divider now counts each edge once.
+
+10. Fine range and 9-bit DAC
+============================
+
+The figures below come from the dco, dac and drift benches (bench/dco.py, bench/dac.sp,
+bench/drift.py) run through ``signoff sim`` at the corner named, on schematics with the bias block
+in place.
+
+10.1 One varactor pair too steep
+--------------------------------
+A single fine varactor pair swept its whole range within about 0.4 V of vfine, with its steepest
+slope three times its mean, so a 40 MHz span would have put one DAC step near 290 kHz against
+160 kHz. The fine varactor is now three equal pairs whose gates sit at VDCO, 0.7 VDCO and
+0.4 VDCO, the lower two AC-coupled through 256 fF and fed from an rppd divider off VDCO. The span
+near 4.0 GHz is 46.3, 42.6 and 50.1 MHz at tt, ss and ff, with a steepest step of 132, 118 and
+145 kHz an LSB.
+
+10.2 Shared bit buffers in the bench
+------------------------------------
+With one buffer driving several bank bits, the tank ripple on the switches' gates coupled into
+the prop string and the prop step read 253 kHz. Every control bit now has its own sg13g2_buf_1, as
+on the top level, and the step reads 6.67 kHz at tt. The real buffers also lower the frequency by
+about 9 MHz against ideal sources.
+
+10.3 Tank start forced current into VDCO
+----------------------------------------
+An initial condition on the tank at the nominal vdco drove current through the coil's centre tap
+into the regulated VDCO, which then fell by 1.2 mV/ns. The tank benches now start from its kT/C
+charge, a 0.67 uA pulse of 100 ps, with no initial condition.
+
+10.4 DAC pole pulled down by the larger varactor
+------------------------------------------------
+The three varactor pairs load the DAC's filter more, and the pole fell to 6.00 MHz at ss. The
+ladder's unit resistor was lowered from 19.7 to 17.7 kohm, and the pole reads 7.90, 6.55 and
+9.54 MHz at tt, ss and ff.
+
+10.5 Drift behind the regulator
+-------------------------------
+The bare core drifts by +12 MHz from -40 to 125 C at a fixed 1.0 V. With the LDO and bias in place
+it drifts by -1.9 MHz (3.8824 to 3.8805 GHz at coarse 8, medium 8, DAC code 256, tt), because the
+bias block's tail reference is PTAT and the swing grows from 0.45 to 0.73 V pk. The model takes
+the measured figure.
+
+10.6 Stress at the fast-hot crossing
+------------------------------------
+At ff, 125 C, VDD 1.14 V and vdco 1.08 V the PTAT tail reference lets the tank swing 1.24 V pk in
+the highest band, and XM2 sees 1.66 V against the 1.5 V limit (1.55 V at coarse 8, medium 8). The
+case is open: the tail reference must be flatter over temperature, or the swing limited, and
+either must be checked against start-up at ss and -40 C.
