@@ -764,7 +764,7 @@ def transistor_runs(env, library, state, fits, settled_error, folder, cycles=RUN
         results = dict(zip(runs, pool.map(one, runs)))
     for name, (_, alignment) in results.items():
         log("transistor run %s: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
-            % (name, alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["shift"] * 1e12))
+            % (name, alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
     return {name: waves for name, (waves, _) in results.items()}, timing
 
 
