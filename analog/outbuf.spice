@@ -61,7 +61,7 @@ XM10 x3  x2  VDD VDD sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u p
 XM11 x4  x3  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u         $ taper 1.7
 XM12 x4  x3  VDD VDD sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u      $ ratio 2.5 trims the duty cycle at ss
 XM13 out x4  VSS VSS sg13_lv_nmos w=13u l=0.13u ng=8 ad=2.47p as=2.958p pd=16.04u ps=19.89u      $ 50 ps edges on 150 fF at ss
-XM14 out x4  VDD VDD sg13_lv_pmos w=28u l=0.13u ng=8 ad=5.32p as=6.37p pd=31.04u ps=38.64u       $ rise equals fall at tt
+XM14 out x4  VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u       $ centres the duty cycle between ss at 4.3 GHz and tt
 Cw_x2   x2   VSS 1.5f
 Cw_x3   x3   VSS 1.5f
 Cw_x4   x4   VSS 1.5f
