@@ -479,3 +479,52 @@ At ff, 125 C, VDD 1.14 V and vdco 1.08 V the PTAT tail reference lets the tank s
 the highest band, and XM2 sees 1.66 V against the 1.5 V limit (1.55 V at coarse 8, medium 8). The
 case is open: the tail reference must be flatter over temperature, or the swing limited, and
 either must be checked against start-up at ss and -40 C.
+
+11. Bias trim, dividers and buffer on the core's own tank
+=========================================================
+
+The figures below come from the ldo, div, buf and bbpd benches run through ``signoff sim`` at the
+corner named, on schematics.
+
+11.1 vref drift beyond the trim
+-------------------------------
+vref fell by 6.4 % from -40 to 125 C, more than eight 1 % trim steps could correct. The PTAT share
+was raised and the divider rescaled, and the trim scales the whole bottom resistor so that the
+temperature balance holds at every code. vref now stays within 0.5 % over the range (dc sweeps of
+the bias block over temperature at tt).
+
+11.2 Rejection lost once trimmed
+--------------------------------
+Trimming VDCO up to 0.985 V left the pass device less headroom, and the rejection at 10 MHz fell
+to 19.0 dB at ss and 18.4 dB at ff, 125 C and 1.14 V. The capacitor on VDCO was raised from 1.25 to
+1.9 nF, and the rejection at 10 MHz reads 28.7, 23.0 and 29.9 dB at tt, ss and ff, and 22.1 and
+25.3 dB at ff on 1.14 V at 125 and -40 C.
+
+11.3 div2 on the core's own swing
+---------------------------------
+Driven by the tank in its lowest band at ss (0.18 V a side), div2 ran at 1.30 GHz instead of
+1.72 GHz, because its clock devices on the tank lost their current contrast. div2 now has an
+AC-coupled CML preamplifier with a tail source, latch clocks biased near threshold by a replica,
+6 um clock devices and a three-stage CMOS converter. It divides by 32 in every band at every corner.
+
+11.4 Output buffer gain near one
+--------------------------------
+At ss the output never reached 80 % of VDD, because the resistor-tailed pair had a gain near one
+at 0.17 to 0.33 V a side. The buffer now has two AC-coupled CML stages with tail sources. The ss
+highest band then showed a 42 % duty cycle, which a 32 um output PMOS (from 28 um) corrected.
+
+11.5 A long PMOS finger
+-----------------------
+A first PMOS-input preamplifier drawn as one 64 um finger gave about a tenth of its expected
+current. Fingers of 20 um or less behave as expected, and an NMOS preamplifier replaced it.
+
+11.6 A tank crossing next to an fb edge
+---------------------------------------
+Counting tank crossings between fb edges read 31.5 at tt, because a crossing fell within one step
+of an fb edge. The div bench now divides the fb period by the interpolated tank period.
+
+11.7 Tank load in the dco bench
+-------------------------------
+The new div2 and outbuf inputs load each tank side with 18.1 and 18.7 fF at tt, against 11.6 and
+12.1 fF before, so the dco bench's load capacitor per side was raised from 28 to 43 fF, with the
+6 fF wire. The inputs' conductance (105 and 114 uS a side) is not in the dco bench.
