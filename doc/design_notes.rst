@@ -528,3 +528,50 @@ of an fb edge. The div bench now divides the fb period by the interpolated tank 
 The new div2 and outbuf inputs load each tank side with 18.1 and 18.7 fF at tt, against 11.6 and
 12.1 fF before, so the dco bench's load capacitor per side was raised from 28 to 43 fF, with the
 6 fF wire. The inputs' conductance (105 and 114 uS a side) is not in the dco bench.
+
+12. Real-number model
+=====================
+
+The figures below come from the model bench (bench/model.py) run through ``signoff sim`` at the
+corner named: the model around the real logic, fitted to the schematics at that corner.
+
+12.1 A process lost on a zero delay
+-----------------------------------
+Verilator dropped a plant process when a computed edge delay rounded to zero. The plant now skips
+waits shorter than 0.5 fs.
+
+12.2 Divider release missed
+---------------------------
+The logic releases the divider on ref's falling edge, and the plant sampled the controls on rising
+edges only, so the release came a cycle late. The plant now samples its controls on both edges.
+
+12.3 Detector fit stopped at a reference edge
+---------------------------------------------
+The BBPD fit deck stopped with "Timestep too small" at some maximum steps. The fit's sources are
+now rounded by 1 kohm and 20 fF, the deck integrates with gear, and a short chain of maximum steps
+is tried in a fixed order.
+
+12.4 A div2 edge counted twice
+------------------------------
+A forced phase step counted one div2 edge twice and put fb a div2 period off. Each edge is now
+counted once.
+
+12.5 VDCO collapsed with the regulator off
+------------------------------------------
+VDCO fell to zero the moment en dropped, which no real regulator output does. It now droops at the
+load current over the output capacitor.
+
+12.6 Fine curve from a polynomial
+---------------------------------
+A polynomial fit of the fine curve oscillated between its points, and one stimulus file name was
+read off by one. The fine curve is now the dco bench's single vfine ramp, read point by point.
+
+12.7 Acquisition timed out on the old fine curve
+------------------------------------------------
+With the first loop's 17 MHz, strongly bent fine curve, acquisition often timed out into tracking
+with about 1 MHz of error. The 40 MHz fine range cured this at tt and ff.
+
+12.8 Bank presets load only while idle
+--------------------------------------
+The logic accepts bank presets only while calibration is idle, so the phase-step case stops the
+logic for one cycle before starting it from its presets.
