@@ -30,24 +30,34 @@ Its findings and their state are listed in the following table.
      - blocker
      - DAC filter pole placed at 6 to 10 MHz at every corner. kp/ki of 32 in acquisition. Gear
        shifts on a settle test with a timeout.
-     - Row dac_pole of signoff/bracedclock.toml: 7.74, 6.38 and 9.44 MHz at tt, ss and ff
-       (.ci/run, commit 867f17f). The model's cold-start sweep and the settle tests are not
-       built, so no run covers the gear shifts yet.
+     - Row dac_pole: 7.90, 6.55 and 9.54 MHz at tt, ss and ff (bench dac). The gears shift on
+       settle tests with timeouts in the logic. The model's cold-start sweep across one medium
+       step with four seeds (bench model, row lock_time) gives 17.4 us at tt and 14.7 us at ff,
+       and at ss 10 of 16 starts do not hold lock within 32 us, so the row is listed in
+       signoff/pending. The assertion that tracking starts below the prop step (row
+       model_assertions) holds at tt and ff and fails 5 times at ss. Figures from signoff sim
+       runs of the named benches during this build.
    * - R2
      - Lock limits made for a limit-cycling loop fail a noise-dominated one, so lock is rarely
        declared and soon lost.
      - blocker
      - Lock judged on the integral code's spread and an exact count. Thresholds from the seeded
        model at the noisiest corner.
-     - Not covered yet. The lock detector and the model are not built.
+     - The lock detector needs both decision signs in each of four 64-cycle windows, an integral
+       spread within its band and an exact count, and drops lock on a count error, the rail guard
+       or a decision imbalance over 2048 cycles. Row model_false_losses: no false loss over at
+       least 2.7e5 locked cycles at each corner (bench model). The rtl bench's long-lock case
+       replays noisy decisions for 5e4 cycles (row rtl_failures, 0 failures).
    * - R3
      - The vref filter leaves VDCO at 0.47 V when the 1 us start count ends, so the coarse
        search runs 17 to 39 MHz low.
      - serious
      - The bias block shorts vref's filter resistor while fast is high, and the LDO has a
        VDCO-good comparator.
-     - Row ldo_start: 1.002, 0.951 and 1.045 V at tt, ss and ff (.ci/run, commit 867f17f). The
-       model's cold start is not built.
+     - Row ldo_start: VDCO 1.0 us after enable 0.989, 0.990 and 0.987 V at tt, ss and ff, and
+       0.987 V at ss and -40 C (row ldo_start_slow_cold), with the vref filter's shorting switch
+       now a transmission gate (bench ldo). The model's cold start uses the fitted regulator
+       start (vgood after 0.37 us at tt).
    * - R4
      - A class-C core at 3.5 mA swings 1.3 V pk differential, and the devices see 1.7 to 2.0 V
        at ff.
@@ -61,16 +71,17 @@ Its findings and their state are listed in the following table.
        5.9 MHz of fine half-span.
      - serious
      - Fine span of at least three medium steps at the worst corner.
-     - Row dco_fine_span: 3.61, 3.30 and 4.19 medium steps at tt, ss and ff, each at the
-       corner's vdco (.ci/run, commit 867f17f). The model case with the search one step off is
-       not built.
+     - Row dco_fine_span: 8.27, 7.09 and 9.77 medium steps at tt, ss and ff, and row
+       dco_fine_span_mhz: 46.3, 42.6 and 50.1 MHz against 40 (bench dco). The model's sweep
+       across one medium step is part of row lock_time. The rtl bench has a case in which the
+       first medium count reads one high.
    * - R6
      - The benches sum to about five CPU hours against CI's 30-minute aim.
      - serious
      - Per-bench budgets, short loop runs, five mismatch samples at tt only.
-     - .ci/run prints each configuration's time: 2176 s for signoff/bracedclock.toml on commit
-       867f17f. The loop bench took 35 minutes at tt, over its 25-minute budget, and is listed in
-       signoff/pending.
+     - .ci/run prints each configuration's wall time and core-minutes. The dco bench (8.5 to 10
+       minutes a corner) and the model bench (12 to 18 minutes a corner) are over their budgets
+       and are listed in signoff/pending.
    * - R7
      - Trap at 50 steps a cycle reads the tank about 1300 ppm slow, and a small change in the
        mean step moves that by more than the prop step.
@@ -78,17 +89,17 @@ Its findings and their state are listed in the following table.
      - One fixed maximum step in every bench that sets or measures the DCO frequency. The
        transistor loop starts in the acquisition gear, and its sign comes from two runs from one
        settled state.
-     - make loop-steps repeats the loop bench at 200 and 400 steps a cycle. At 200 steps (tt,
-       commit b662ca9's bench, its waves judged again by the committed lock test) the count (32),
-       the sign (1) and the power (9.06 against 9.07 mW) agree, but lock does not: the error
-       still moved through a 28.6 ps band. The 400-step run has not been run. Listed in
-       signoff/pending.
+     - The loop bench's transistor run and its fits use one fixed step of 5 ps. make loop-steps
+       repeats the transistor run at 200 and 400 steps a cycle; its result is recorded in the
+       README's section 2.
    * - R8
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
      - df_p defined as 7 kHz per decision, 14 kHz between states.
-     - Row dco_prop_step: 6.95, 5.90 and 6.80 kHz a decision at tt, ss and ff (.ci/run, commit
-       867f17f). The model's jitter transfer is not built.
+     - Row dco_prop_step: 6.67, 5.50 and 6.51 kHz a decision at tt, ss and ff (bench dco). The
+       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 0.97 MHz and 1.19 dB at tt,
+       1.45 MHz and 0.67 dB at ff, and 0.43 MHz and 3.87 dB at ss, where the row is listed in
+       signoff/pending.
    * - R9
      - Switch off capacitance cuts the switched range to 350 fF, so row 1 fails at ff or ss.
      - serious
@@ -100,14 +111,18 @@ Its findings and their state are listed in the following table.
      - Behind 100 pF the LDO rejects only 3.6 to 9 dB at 10 MHz at ss.
      - serious
      - At least 0.5 nF on VDCO and a pass gate that follows VDD.
-     - Row ldo_psrr: 24.2, 22.8 and 26.0 dB at 10 MHz at tt, ss and ff, with 1.25 nF on VDCO
-       (.ci/run, commit 867f17f). The supply bench is not built.
+     - Row ldo_psrr: 28.7, 23.0 and 29.9 dB at 10 MHz at tt, ss and ff with 1.9 nF on VDCO (bench
+       ldo). The supply bench is not built.
    * - R11
      - After lock at -40 C a temperature rise pins the DAC at a rail, and acquisition restarts
        without a search or a flag.
      - serious
      - Band tracking with a guard near each rail, and a new search on loss of lock.
-     - Not covered yet. Band tracking, the lock detector and the model are not built.
+     - Band tracking was dropped (second review, S1). A loss of lock reruns the band search and a
+       second loss sets the calibration failure (rtl bench, row rtl_failures). Row
+       model_drift_lock: lock holds through a -40 to 125 C ramp and back at tt and ff (bench
+       model); at ss the drift bench's trim deck stops with a singular matrix, so the drift is
+       not measured there and the row is listed in signoff/pending.
 
 No finding has been run at the crossings of corners (slow and cold, fast and hot at the low
 supply) except where the table says so.
@@ -135,34 +150,137 @@ runs that cover them are listed in the following table.
      - serious
      - Band tracking must not switch a bank in lock. The fine range is to cover the whole
        temperature drift from any search result, so the banks stay put once locked.
-     - Not built yet. Listed as band_tracking in signoff/pending, with the drift run in the
-       model.
+     - No bank switches while locked (logic, and the model's assertion of row model_assertions).
+       The fine span is 42.6 MHz or more at every corner (row dco_fine_span_mhz), and the drift
+       behind the LDO and bias is -1.9 MHz from -40 to 125 C at tt (bench drift). Row
+       model_drift_lock holds at tt and ff and is not measured at ss.
    * - S2
      - In lock the fb edge sits on the ref edge, so the ref-clocked lock detector samples the
        fb-clocked wrap counter while it changes and reads N-1, N or N+1.
      - serious
      - The running count is captured on ref's falling edge, half a period from fb's edge, with
        that path constrained. A logic case has fb jitter either side of ref's edge.
-     - Not built yet. Listed as lock_detector in signoff/pending.
+     - The running count is captured on ref's falling edge. The rtl bench's case with fb
+       jittering either side of ref's edge passes, and the planted fault that captures on the
+       rising edge (tests/faults/count_on_rising_edge.patch) fails it with 14 to 19 windows that
+       count wrong. The flow's constraint on that path waits for the flow.
    * - S3
      - The search may leave 7.2 MHz (119 LSB), which acquisition at 0.5 LSB a cycle removes
        only after about 1,500 cycles, against 400 budgeted.
      - serious
      - After the search, take the nearer medium code and preset the integral from the count.
        The lock-time run sweeps the DCO across one medium step and reports the worst.
-     - Not built yet (search and model). Listed as search_preset in signoff/pending.
+     - The logic takes the nearest medium code from the counts, checks it with a 128-cycle count
+       and presets the integral from it. In the rtl bench's case the binary search alone ends
+       8.04 MHz off and the chosen code 3.01 MHz off. Row lock_time sweeps the DCO across one
+       medium step (bench model).
    * - S4
      - Tracking can start 1 MHz off, and both the integral spread and the whole-wrap count
        miss it, so lock is declared about 145 us early.
      - serious
      - Lock also needs both decision signs in each of several successive windows, and the
        lock time is taken from the model's true phase and frequency error.
-     - Not built yet. Listed as lock_criteria in signoff/pending.
+     - Lock needs both decision signs in each of four 64-cycle windows, and lock_time is taken
+       from the model's true phase and frequency error (bench model).
    * - S5
      - A fast part at 1.14 V with VDCO near 1.08 V leaves the pass device little headroom and
        the PSRR collapses.
      - serious
      - vref to be trimmed so that VDCO can be set at or below 1.00 V on every part.
-     - Row ldo_psrr_fast_low_supply: 14.2 dB at -40 C and 18.5 dB at 125 C against 20 dB
-       (.ci/run, commit 867f17f). The case holds, though less severely than estimated. Still
-       open and listed in signoff/pending.
+     - vtrim sets VDCO to 0.989, 0.983 and 0.987 V at tt, ss and ff (row ldo_trim), and row
+       ldo_psrr_fast_low_supply reads 25.3 dB at -40 C and 22.1 dB at 125 C on the fast process
+       at 1.14 V (bench ldo). Met.
+
+3. Findings of the review of revision 2 and the first loop
+==========================================================
+
+A third review read the revised plan against the specification, and the first loop's netlists,
+benches and CI log as a designer would. Its findings, their state and the runs that cover them are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The intermediate gears shift an integer proportional term to zero, so they run
+       integral-only, never settle, and cold-start lock takes about 24 us.
+     - blocker
+     - Every gear below tracking adds its proportional term in the 12 fraction bits ahead of the
+       delta-sigma modulator, at least one fraction LSB.
+     - rtl bench, cases with the DAC-gain register at both ends of its range: every gear below
+       tracking has a non-zero proportional term (row rtl_failures, 0 failures). Row lock_time:
+       see R1.
+   * - T2
+     - A 32-cycle first medium count can keep a wrong bit, the best code is never tried, and the
+       DAC runs out of range after a cool-down, so a good part flags calibration failure.
+     - serious
+     - Nearest medium code from the counts, checked by a 128-cycle count, integral preset from
+       it. Fine span of at least 40 MHz at every corner.
+     - rtl bench case with a first medium count one high: the chosen code ends 3.01 MHz off.
+       Row dco_fine_span_mhz: 46.3, 42.6 and 50.1 MHz at tt, ss and ff (bench dco). The model
+       sweeps the DCO across one medium step (row lock_time) and ramps -40 to 125 C after lock
+       (row model_drift_lock, not measured at ss).
+   * - T3
+     - Only whole fb wraps are counted in lock, so a 1 MHz step slips the loop for about 8 ms
+       with lock still asserted.
+     - serious
+     - Loss of lock also on a decision imbalance over a window. Writes to analog settings act
+       only while calibration is idle.
+     - rtl bench case with a 1 MHz step in lock: lock drops 2111 to 2175 cycles after the step.
+       Row model_step_loss: 1 at tt, ss and ff, and row model_false_losses: 0 at every corner
+       (bench model). The rtl bench's register case checks that analog writes wait for idle.
+   * - T4
+     - The whole transistor deck costs 0.44 core-minutes a cycle, so the loop bench cannot fit
+       its budget and CI exceeds 200 core-minutes.
+     - serious
+     - Two-run loop bench: a settling run with behavioural DCO and dividers in phase, then ten
+       cycles on transistors. make loop-full keeps the whole-deck settle outside CI.
+     - .ci/run prints each configuration's wall time and core-minutes. The loop bench's time and
+       the make loop-full figures are in the README's section 2.
+   * - T5
+     - The div and buf benches drove 0.4 V pk a side, but the core swings only 0.26 to 0.32 V,
+       so the divider and duty-cycle figures were unsupported.
+     - serious
+     - div and buf benches on the DCO core and coil in the lowest, middle and highest bands,
+       with gain in the CML stages. The loop bench measures clk_out.
+     - Rows div_ratio_min and div_ratio_max: 32 in every band at every corner. Rows buf_duty_min,
+       buf_duty_max, buf_rise and buf_rise_slow: 53.4 to 54.3 %, 46.0 to 51.2 % and 52.3 to
+       52.6 % with 32.2, 51.8 and 23.4 ps rise at tt, ss and ff (benches div and buf). At ss and
+       -40 C the core stops oscillating in class C, so neither block sees a clock there; listed
+       in signoff/pending.
+   * - T6
+     - The boost and vref precharge switches have too little gate drive at ss and -40 C, which
+       the benches hid with an ideal vb and a tank kick.
+     - serious
+     - Boost switch a PMOS from VDCO and precharge switch a transmission gate. The dco bench
+       starts the core from the bias block without a kick.
+     - Rows ldo_vb and ldo_vb_boost: 0.650 and 0.798 to 0.799 of VDCO at tt, ss and ff, and
+       0.797 at ss and -40 C (row ldo_vb_boost_slow_cold). Row dco_start: the core starts from
+       the boosted bias in 5.3 to 10.9 ns at every corner, at -40 and 125 C (bench dcostart).
+   * - T7
+     - The tracking integral step left the prop-to-integral ratio at 52 to 61, so peaking
+       reaches 2 dB.
+     - serious
+     - Every gain scaled from a DAC-gain register that the search loads.
+     - rtl bench cases at both ends of the gain register's range. The ratio at the steepest code
+       is about 160 at tt and 135 at ss, estimated from the model's fitted curves, not measured
+       on transistors (listed in signoff/pending). Row jtf_peaking: see R8.
+   * - T8
+     - The output buffer's CMOS part runs on raw VDD, so 20 mV pp of ripple gives 1.3 to 2 ps pp
+       at clk_out.
+     - serious
+     - The buffer's CMOS part on a regulated rail, or shown insensitive.
+     - Not covered yet. It waits for the supply bench, which is not built.
+   * - T9
+     - The first loop bench called a transient that passed through its window locked.
+     - serious
+     - Lock in the settling run judged as the lock detector judges it, once the transient has
+       died.
+     - Bench loop, figure locked, defined in the README's section 5.1; its figures by corner are
+       in the README's section 2.
