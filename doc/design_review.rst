@@ -2,11 +2,13 @@
 Design review
 ===============
 
-The plan was reviewed twice before and during the first build. Each finding below gives the
+The plan was reviewed three times, before and during the build. Each finding below gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A finding that no run covers yet says so. The figures of a failing case are the reviews' own
-arithmetic on the plan, not simulation. The figures of the last column name their run, and all of
-them come from schematics.
+arithmetic on the plan, not simulation. The figures of the last column name their bench and come
+from schematics, except those of benches model and rtl, which come from the real-number model
+fitted to the schematics at each corner. They are signoff sim runs of the named bench made
+during the build; the CI figures are in the README's section 2.
 
 1. Findings of the first review
 ===============================
@@ -195,8 +197,8 @@ runs that cover them are listed in the following table.
 ==========================================================
 
 A third review read the revised plan against the specification, and the first loop's netlists,
-benches and CI log as a designer would. Its findings, their state and the runs that cover them are
-listed in the following table.
+benches and CI log as a designer would. Its findings, their state and the runs that cover them
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
