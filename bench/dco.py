@@ -1,6 +1,7 @@
 # ============================================================================
 # dco.py : DCO core and coil testbench, range, banks and steps
 # ============================================================================
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +19,7 @@ import spicerun  # noqa: E402
 STEP           = 5e-12   # fixed maximum step for every frequency run
 T_STOP         = 50e-9
 T_SETTLE       = 30e-9   # measurement window starts here
-LOAD           = 28e-15  # div2 and outbuf inputs and their wires, each tank side
+LOAD           = 43e-15  # div2 18 fF, outbuf 19 fF and 6 fF of wire, each tank side
 IBIAS          = 20e-6
 VB_RATIO       = 0.65    # class-C gate bias, share of vdco
 VB_BOOST_RATIO = 0.80    # start-up gate bias, share of vdco
@@ -520,6 +521,25 @@ def nearest_band(points, target):
                                           - target))
 
 
+def band_overlap(f):
+    """Smallest overlap of adjacent bands, percent of a step, from the band-edge runs in MHz.
+
+    Overlap is taken at the 0111 to 1000 transition of each bank. A coarse band spans its
+    medium codes with vfine at mid-scale, and a medium band spans the fine varactor. Band A
+    is code 0111 and band B is code 1000 (lower in frequency):
+      overlap = f_top(B) - f_bottom(A)
+      step    = f_top(A) - f_top(B)
+    """
+    coarse_step = f["coarse_high_top"] - f["coarse_low_top"]
+    coarse_overlap = f["coarse_low_top"] - f["coarse_high_bottom"]
+    medium_step = f["medium_high_top"] - f["medium_low_top"]
+    medium_overlap = f["medium_low_top"] - f["medium_high_bottom"]
+    if coarse_step <= 0 or medium_step <= 0:
+        raise spicerun.SpiceError("bank steps not positive: coarse %g, medium %g MHz"
+                                  % (coarse_step, medium_step))
+    return min(coarse_overlap / coarse_step, medium_overlap / medium_step) * 100
+
+
 def main():
     env = spicerun.corner_env()
     folder = Path(env["SIGNOFF_DIR"])
@@ -541,10 +561,19 @@ def main():
         "prop_low": Setting(8, 8, prop=0, ptrim=1),
         "prop_high": Setting(8, 8, prop=1, ptrim=1),
     }
+    # A mismatch sample judges only the overlap, so it runs only the band-edge runs.
+    sample = os.environ.get("SIGNOFF_SEED", "")
+    if sample:
+        print("mismatch sample %s: band-edge runs only" % sample)
+        runs = {key: setting for key, setting in runs.items() if key.startswith(("coarse", "medium"))}
+
     with ThreadPoolExecutor(JOBS) as pool:
         jobs = {key: pool.submit(simulate, setting, env, folder, key) for key, setting in runs.items()}
         results = {key: job.result() for key, job in jobs.items()}
         f = {key: value["freq_ghz"] * 1e3 for key, value in results.items()}
+        if sample:
+            print("overlap_pct = %.1f" % band_overlap(f))
+            return
 
         # The fine curve is taken in the band that the search picks for 4.0 GHz
         band = nearest_band([(runs[key].coarse, runs[key].medium, f[key] * 1e6)
@@ -554,20 +583,9 @@ def main():
         units = unit_figures(env, folder)
         fine_low, fine_high, (volts, freqs), curve_stress = curve_job.result()
 
-    # Overlap of adjacent bands at the 0111 to 1000 transition of each bank. A
-    # coarse band spans its medium codes with vfine at mid-scale, and a medium
-    # band spans the fine varactor. Band A is code 0111 and band B is code 1000
-    # (lower in frequency):
-    #   overlap = f_top(B) - f_bottom(A)
-    #   step    = f_top(A) - f_top(B)
     coarse_step = f["coarse_high_top"] - f["coarse_low_top"]
-    coarse_overlap = f["coarse_low_top"] - f["coarse_high_bottom"]
     medium_step = f["medium_high_top"] - f["medium_low_top"]
-    medium_overlap = f["medium_low_top"] - f["medium_high_bottom"]
-    if coarse_step <= 0 or medium_step <= 0:
-        raise spicerun.SpiceError("bank steps not positive: coarse %g, medium %g MHz"
-                                  % (coarse_step, medium_step))
-    overlap = min(coarse_overlap / coarse_step, medium_overlap / medium_step) * 100
+    overlap = band_overlap(f)
     medium_fine_span = f["medium_high_top"] - f["medium_high_bottom"]
     fine_span = fine_high - fine_low
     slope, where = steepest_slope(volts, freqs)

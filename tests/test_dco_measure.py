@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import spicerun
-from dco import frequency, frequency_track, nearest_band, start_time, steepest_slope, stress
+from dco import band_overlap, frequency, frequency_track, nearest_band, start_time, steepest_slope, stress
 
 STEP = 5e-12
 
@@ -132,3 +132,38 @@ def test_nearest_band_rejects_runs_that_fix_no_bank():
         nearest_band([(8, 0, 4.0e9), (7, 0, 4.05e9)], 4.0e9)
     with pytest.raises(spicerun.SpiceError):
         nearest_band([(8, 0, 4.05e9), (7, 15, 3.9e9), (7, 0, 4.0e9)], 4.0e9)
+
+
+def band_edges(coarse_overlap, medium_overlap):
+    """Band-edge frequencies in MHz with steps of 50 and 5 MHz and the given overlaps."""
+    return {"coarse_low_top": 4000.0, "coarse_high_top": 4050.0,
+            "coarse_high_bottom": 4000.0 - coarse_overlap,
+            "medium_low_top": 4000.0, "medium_high_top": 4005.0,
+            "medium_high_bottom": 4000.0 - medium_overlap}
+
+
+def test_band_overlap_known_answer():
+    assert band_overlap(band_edges(20.0, 2.0)) == pytest.approx(40.0)
+
+
+def test_band_overlap_takes_the_smaller_bank_in_both_orders():
+    assert band_overlap(band_edges(10.0, 2.0)) == pytest.approx(20.0)
+    assert band_overlap(band_edges(20.0, 1.0)) == pytest.approx(20.0)
+
+
+def test_band_overlap_gap_is_negative():
+    assert band_overlap(band_edges(-5.0, 2.0)) == pytest.approx(-10.0)
+
+
+def test_band_overlap_rejects_a_reversed_bank():
+    edges = band_edges(20.0, 2.0)
+    edges["medium_high_top"] = 3990.0
+    with pytest.raises(spicerun.SpiceError):
+        band_overlap(edges)
+
+
+def test_band_overlap_rejects_a_missing_run():
+    edges = band_edges(20.0, 2.0)
+    del edges["coarse_high_bottom"]
+    with pytest.raises(KeyError):
+        band_overlap(edges)
