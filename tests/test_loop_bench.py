@@ -99,3 +99,22 @@ def test_a_stop_is_no_failure_but_a_lost_run_is():
                        "\nrun simulation interrupted\n", "deck")
     with pytest.raises(loop.LoopError):
         loop.check_log(stop + "Error: no such vector\n", "deck")
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors
+# ----------------------------------------------------------------------------
+def test_response_error_known_answers():
+    transistor = np.array([0.0, 400e3, 900e3, 1.3e6, 1.6e6])
+    assert loop.response_error_pct(transistor, transistor) == pytest.approx(0.0)
+    assert loop.response_error_pct(2 * transistor, transistor) == pytest.approx(100.0)
+    assert loop.response_error_pct(-transistor, transistor) == pytest.approx(200.0)
+
+
+def test_response_error_of_a_missing_or_flat_response_fails():
+    with pytest.raises(loop.measure.MeasureError):
+        loop.response_error_pct([1.0, 2.0], [1.0, 2.0, 3.0])
+    with pytest.raises(loop.measure.MeasureError):
+        loop.response_error_pct([1.0, 2.0], [0.0, 0.0])
+    with pytest.raises(loop.measure.MeasureError):
+        loop.response_error_pct([1.0, np.nan], [1.0, 2.0])
