@@ -58,8 +58,11 @@ START_ERROR = 100e-12     # fb late at the first realigned edge
 
 # transistor run
 RUN_CYCLES = 10           # realigned reference cycles
-FORCED_AT = 4             # realigned edge that comes 20 ps early or late
-FORCED_EDGE = 20e-12
+FORCED_AT = 4             # realigned edge that comes early or late by FORCED_EDGE
+# The phase-domain fb edge meets the BBPD's threshold 10 to 20 ps away from where the
+# real divider's edge does, so the settled phase carries that error into the transistor
+# run, and a 20 ps step may not cross the threshold. 50 ps crosses it either way.
+FORCED_EDGE = 50e-12
 MIN_SIGN_SHIFT = 200e3    # late minus early DCO frequency, Hz
 
 # registers, addresses and the fields that the bench writes

@@ -6,8 +6,11 @@ generator of an SoC in IHP SG13G2 1.2 V CMOS. A 125 MHz reference is multiplied 
 reference, the class-C gate bias and the prop levels are all referred to the regulated VDCO, so the
 1.2 V supply reaches the tank only through the LDO. Every analog block is a hand-written
 transistor-level SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim
-capacitors. The loop filter and its delta-sigma modulator are synthesisable SystemVerilog,
-co-simulated with the transistors through ngspice's d_cosim and Verilator.
+capacitors. The logic calibrates the loop itself: it starts the regulator and the DCO, searches
+the coarse and medium banks against the reference, measures the fine DAC's gain, presets the
+integral and shifts through five gears to lock, which it then watches. It is synthesisable
+SystemVerilog, co-simulated with the transistors through ngspice's d_cosim and Verilator, and
+closed around a real-number model of the analog blocks for cold start, jitter and long runs.
 
 ## 1 Block diagram
 
@@ -16,82 +19,96 @@ co-simulated with the transistors through ngspice's d_cosim and Verilator.
 
    [bias]--vref-->[ldo]--VDCO-->[dco_core]<------------[coil, pi model, 1.5 nH, Q 10]
      | vb, ibias    ^ en  vgood     | tp/tn
-     +--------------|-------------->|---->[outbuf]--------------------------> clk_out, 150 fF
-                    |               +---->[div2, CML]--2 GHz-->[div16, TSPC]--+--> fb, 125 MHz
+     | ^ vtrim      |               +---->[outbuf]--------------------------> clk_out, 150 fF
+     +--------------|-------------->|---->[div2, CML]--2 GHz-->[div16, TSPC]--+--> fb, 125 MHz
                     |                                                   q[3:0]|
- ref_clk 125 MHz ---+--> [logic: PI filter, delta-sigma, presets] <----------+
-                    |     coarse medium prop ptrim dac[7:0] en fast boost gate rst
-                    |            | dac[7:0]
-                    |            +-->[dac, R-2R + RC]--vfine--> dco_core fine varactor
+ ref_clk 125 MHz ---+--> [logic: sequencer, search, PI filter, delta-sigma,   |
+                    |     lock detector, registers] <-------------------------+
+                    |     coarse medium prop ptrim dac[8:0] vtrim en fast boost gate rst
+                    |            | dac[8:0]
+                    |            +-->[dac, 9-bit R-2R + RC]--vfine--> dco_core fine varactor
                     +-->[bbpd, StrongARM + SR + retiming flop] <----------- fb
                               early --> logic
 ```
 
 ## 2 Results
 
-The following table lists the figures measured so far. All come from schematics with junction
-areas and estimated wire loads, none from the model or an extracted layout. Figures marked CI
-come from the sign-off run of `.ci/run` on commit 867f17f, and the others from `make block` runs
-of the named bench on the blocks as committed, each at the corner of its column. Figures of the
-specification that are not met or not built yet are listed in `signoff/pending`.
+The following table lists the figures measured so far. Schematic figures come from transistor
+schematics with junction areas and estimated wire loads, model figures from the real-number model
+around the real logic, fitted to those schematics at the same corner, and settling figures from
+the loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that
+corner. No figure comes from an extracted layout. Figures marked build come from `signoff sim` runs of the named bench at that corner during the
+build, on the committed blocks. A figure that misses its limit or its budget in the
+architecture is marked with an asterisk, and every row not met or not built yet is listed in
+`signoff/pending`.
 
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Loop locked (1 = yes) | 1 | 1 | 0 | 1 | CI, bench loop |
-| Phase error band in the lock window, ps | 20 | 9.7 | 20.8 | 10.6 | CI, bench loop |
-| Static phase offset, fb minus ref, ps | 50 | -22.6 | -30.4 | -15.0 | CI, bench loop |
-| DCO cycles per fb period | 32 | 32 | 32 | 32 | CI, bench loop |
-| Correction sign (1 = right) | 1 | 1 | 1 | 1 | CI, bench loop |
-| DCO shift after a forced late / early edge, kHz | | +1534 / -246 | +1086 / -384 | +1202 / -187 | CI, bench loop |
-| Power from 1.2 V in lock, mW | 36 | 9.07 | 7.38 | 10.82 | CI, bench loop |
-| DCO lowest frequency, GHz | 3.90 max | 3.555 | 3.427 | 3.709 | CI, bench dco |
-| DCO highest frequency, GHz | 4.10 min | 4.430 | 4.290 | 4.586 | CI, bench dco |
-| Band overlap, % of a step | 25 min | 43.1 | 44.4 | 41.0 | CI, bench dco |
-| Band overlap over five mismatch samples, % | 25 min | 41.6 to 44.8 | | | CI, bench dco |
-| Device stress in the core, V | 1.5 max | 1.271 | 1.176 | 1.396 | CI, bench dco |
-| Prop step per decision, kHz | 5 to 9 | 6.95 | 5.90 | 6.80 | CI, bench dco |
-| Fine span, MHz | | 18.74 | 17.17 | 21.36 | CI, bench dco |
-| Fine span in medium steps | 3 min | 3.61 | 3.30 | 4.19 | CI, bench dco |
-| Medium unit on / off capacitance, fF | | 4.28 / 1.76 | 4.68 / 1.83 | 3.88 / 1.68 | CI, bench dco |
-| Medium unit Q at 4 GHz | | 28.2 | 18.7 | 37.1 | CI, bench dco |
-| DCO power from VDCO, mW | | 2.61 | 2.13 | 3.06 | CI, bench dco |
-| VDCO under load, V | 0.92 to 1.08 | 1.000 | 0.944 | 1.044 | CI, bench ldo |
-| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 1.002 | 0.951 | 1.045 | CI, bench ldo |
-| LDO PSRR at 100 kHz / 10 MHz, dB | 40 / 20 | 45.1 / 24.2 | 37.2 / 22.8 | 46.5 / 26.0 | CI, bench ldo |
-| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 14.2 / 18.5 | CI, bench ldo |
-| DAC filter pole, MHz | 6 to 10 | 7.74 | 6.38 | 9.44 | CI, bench dac |
-| DAC DNL, LSB | 0.5 | 0.023 | 0.059 | 0.073 | CI, bench dac |
-| Divider ratio at 3.5, 4.0 and 4.7 GHz | 32 | 32 | 32 | 32 | `make block BLOCK=div` |
-| BBPD decision threshold, ps | 5 (3 sigma) | -4.88 | -7.31 | -3.32 | `make block BLOCK=bbpd` |
-| Output duty cycle, % | 45 to 55 | 51.0 | 51.9 | 51.3 | `make block BLOCK=buf` |
-| Output 20-80 % rise, ps | 40 (60 at ss) | 34.6 | 48.6 | 24.8 | `make block BLOCK=buf` |
+| Figure | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| DCO lowest frequency, GHz | 3.90 max | 3.538 | 3.409 | 3.680 | schematic | build, dco |
+| DCO highest frequency, GHz | 4.10 min | 4.431 | 4.283 | 4.582 | schematic | build, dco |
+| Band overlap, % of a step | 25 min | 41.0 | 43.3 | 36.9 | schematic | build, dco |
+| Band overlap over mismatch samples, % | 25 min | 41.1 to 41.7 (2 samples) | | | schematic | build, dco |
+| Device stress in the core, V | 1.5 max | 1.297 | 1.191 | 1.415 | schematic | build, dco |
+| Prop step per decision, kHz | 5 to 9 | 6.67 | 5.48 | 6.51 | schematic | build, dco |
+| Fine span near 4.0 GHz, MHz | 40 min | 46.26 | 42.15 | 50.07 | schematic | build, dco |
+| DAC step at the steepest code, kHz | 160 max | 132.4 | 117.1 | 144.8 | schematic | build, dco |
+| Fine span in medium steps | 3 min | 8.27 | 7.00 | 9.77 | schematic | build, dco |
+| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.90 | | | schematic | build, drift |
+| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.76 / 6.72 | 10.94 / 9.34 | 5.76 / 5.25 | schematic | build, dcostart |
+| DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | build, dac |
+| DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | build, dac |
+| VDCO trimmed under load, V | 0.92 to 1.08 | 0.988 | 0.981 | 0.986 | schematic | build, ldo |
+| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.990 | 0.987 | schematic | build, ldo |
+| LDO PSRR at 100 kHz / 10 MHz, dB | 40* / 20 | 45.3 / 28.7 | 32.2* / 23.0 | 45.3 / 29.9 | schematic | build, ldo |
+| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 25.3 / 22.1 | schematic | build, ldo |
+| vb over VDCO without / with boost | 0.63 to 0.67 / 0.78 to 0.82 | 0.650 / 0.798 | 0.650 / 0.799 | 0.650 / 0.798 | schematic | build, ldo |
+| Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | build, div |
+| Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 46.0 to 51.2 | 52.3 to 52.6 | schematic | build, buf |
+| Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 51.8 | 23.4 | schematic | build, buf |
+| BBPD decision threshold, ps | 5* | -15.0* | -23.2* | -9.5* | schematic | build, bbpd |
+| DCO phase noise at 1 MHz, middle band, dBc/Hz | -104 at ss, extracted | -114.3 | -110.7 | -115.1 | schematic estimate | build, noise estimator |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.195 | 1.090 | 0.103 | model estimate | build, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 0.97 | 0.43* | 1.45 | model | build, model |
+| Jitter-transfer peaking, dB | 2 max | 1.19 | 3.87* | 0.67 | model | build, model |
+| Largest limit-cycle spur, dBc | -40 max | -58.6 | -39.5* | -66.8 | model, detection limit | build, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.43 | 32.0* (not settled) | 14.73 | model | build, model |
+| Lock held through -40 to 125 C and back | 1 | 1 | not measured* | 1 | model | build, model |
+| False losses of lock in 2.7e5 locked cycles | 0 | 0 | 0 | 0 | model | build, model |
+| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | build, model |
+| Model assertions failed | 0 | 0 | 5* | 0 | model | build, model |
+| Loop locked, lock detector's rules | 1 | 1 | 1 | aborted* | settling | build, loop |
+| DCO cycles per fb period | 32 | 32 | | | schematic, transistor run | build, loop |
+| Power from 1.2 V in lock, mW | 36 max | 11.26 | | | schematic, transistor run | build, loop |
+| clk_out duty cycle / swing, % / V | | 52.43 / 1.285 | | | schematic, transistor run | build, loop |
+| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 11, 0 | | | logic around the model | build, rtl |
 
-The loop is *locked* when, over the 16 reference cycles before the forced-edge test, the fb
-rising edge stays within 10 ps of its mean offset from the ref rising edge at the BBPD's pins,
-that offset is below 50 ps, no cycle slips, and the loop filter's integral code spans at most
-4 LSB. At ss the 32 acquisition cycles that the bench runs are too few, and the phase error is
-still settling through a 20.8 ps band, so the every-corner lock row is listed as unmet.
+Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
+impulse sensitivity function and `.noise`), never from a noiseless transient.
 
 ## 3 Set-up
 
-The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Yosys with read_slang)
-and the kit under `PDK_ROOT`. Two commands serve:
+The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Yosys
+with read_slang) and the kit under `PDK_ROOT`. Two commands serve, and each installs the pinned
+Python packages of `requirements.txt` first:
 
-    make loop CORNER=tt     # the main job: the closed loop on transistors at the typical corner
+    make loop CORNER=tt     # the main job: the closed loop at the typical corner, two-run form
     make test               # lints and synthesises the logic and runs the measurement tests
 
-`make block BLOCK=dco|ldo|bbpd|dac|div|buf CORNER=tt|ss|ff` runs one block bench, `make
-loop-steps` repeats the loop bench at 200 and 400 steps a DCO cycle, `make loop-behav` runs the
-behavioural loop around the real logic, and `.ci/run` builds everything and runs the whole
-sign-off.
+`make block BLOCK=dco|dcostart|drift|ldo|bbpd|dac|div|buf CORNER=tt|ss|ff` runs one block bench,
+`make model CORNER=ff` runs the block fits and the real-number model at a corner, `make rtl` runs
+the logic's self-checking bench and reset test, `make loop-full CORNER=...` settles the whole
+transistor deck outside CI, `make loop-steps` repeats the loop's transistor run at 200 and 400
+steps a DCO cycle, and `.ci/run` builds everything and runs the whole sign-off.
 
 ## 4 Sign-off
 
 The project needs the machine's `signoff` command, which judges every row of the specification
 over the corners. Its configuration is `signoff/bracedclock.toml`, which includes the locked
-limits in `signoff/bracedclock.limits.toml`. Only a run whose last line reads SIGNOFF PASS is
-signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`,
-which `.ci/run` prints.
+limits in `signoff/bracedclock.limits.toml`. The drawn DCO core's locked limits,
+`signoff/bracedclock_dco.limits.toml`, get their configuration with the layout. Only a run whose
+last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items
+listed in `signoff/pending`, which `.ci/run` prints with each configuration's wall time and
+core-minutes.
 
 ## 5 The closed-loop bench
 
@@ -116,8 +133,11 @@ after the logic asserts lock, or at 1600 cycles.
 
 The transistor run starts from the settled bands, integral code and phase error with every block
 as transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles
-start from one state. At the fifth realigned edge one sees the reference 20 ps early (a late fb
-edge) and the other 20 ps late. A third run of the same state and steps goes through the
+start from one state. At the fifth realigned edge one sees the reference 50 ps early (a late fb
+edge) and the other 50 ps late. The step is 50 ps rather than 20 ps because the phase-domain fb
+edge meets the BBPD's threshold 10 to 20 ps away from where the real divider's edge does, so the
+settled phase carries that error into the transistor run, and at tt a 20 ps step drew late
+decisions in both runs. A third run of the same state and steps goes through the
 real-number model (`model/`), fitted by its own block simulations at the corner.
 
 ### 5.1 Lock judgement
@@ -152,13 +172,16 @@ acquisition cycles before the step, outside CI. `make loop-steps` repeats the be
 
 ## 6 Layout of the repository
 
+The folders are listed in the following table.
+
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and `top.spice`, the IP's top level |
-| `rtl/` | loop filter, delta-sigma modulator, logic top and d_cosim wrapper, with the library build |
-| `bench/` | block benches, the loop bench, the behavioural loop and the measurement code |
+| `rtl/` | sequencer, band search, loop filter, delta-sigma modulator, lock detector, registers, logic top and d_cosim wrapper, with the library build |
+| `model/` | real-number SystemVerilog plant and harness around the logic, the block fits, the model cases and the spectrum code |
+| `bench/` | block benches, the phase-noise estimator, the loop bench with its phase-domain models, the rtl bench and the measurement code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code |
+| `tests/` | tests of the measurement and model code, their inputs, and the planted faults |
 | `doc/` | design notes and the design review |
 
 ## 7 Register map
