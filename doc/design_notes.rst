@@ -575,3 +575,60 @@ with about 1 MHz of error. The 40 MHz fine range cured this at tt and ff.
 --------------------------------------
 The logic accepts bank presets only while calibration is idle, so the phase-step case stops the
 logic for one cycle before starting it from its presets.
+
+13. Two-run loop bench
+======================
+
+The figures below come from the loop bench (bench/loop.py) run through ``signoff sim`` at the
+corner named.
+
+13.1 The header's coil replaced a stand-in
+------------------------------------------
+The settling run's first phase-domain tank was a subcircuit named coil, and the sign-off header,
+which includes the real coil model first, replaced it. The real coil shorted VDCO (about 0.02 V and
+26 mA) into the tank's frequency sources. The phase-domain cells now have names of their own
+(dco_core_phase, coil_phase, div2_phase, div16_phase, outbuf_phase).
+
+13.2 Large solver steps moved fb's edges
+----------------------------------------
+With a 500 ps maximum step the phase-domain divider placed single fb edges up to 270 ps off, and
+the loop showed a false -35 ps offset. The settling run now adds solver timepoints 20 ps apart
+within 120 ps of every reference edge.
+
+13.3 Whole deck slower than the core's fit
+------------------------------------------
+The whole top level ran 17.6 MHz below the DCO core with its loads at the same codes at tt, with
+a 7 % different swing, and separate runs ruled out the bias block, the LDO and the DAC. The fits
+are now taken on the whole top level with the logic's lines held at fixed codes, and the settled
+code then lands 1.2 MHz from 4.0 GHz on transistors, which is the fine curve's extrapolation from
+codes 256 and 384.
+
+13.4 XSPICE tightened the step
+------------------------------
+XSPICE parts set ngspice's step tolerance to 1, so the transistor run took about 96 steps a DCO
+cycle instead of 50 and read the tank with another integration error than the fits. The
+transistor run sets ``xtrtol=40``, which also makes it about 2.4 times faster.
+
+13.5 A stop read as a failure
+-----------------------------
+ngspice reports a run stopped by its control section in the same words as one that failed to
+converge. The bench tells the two apart by the order of the log lines, and the check is tested.
+
+13.6 Settling run ended short of lock
+-------------------------------------
+The first tt settling run sat at -11.4 ps with only early decisions up to its 900-cycle limit, on
+older fits. The limit was raised to 1600 cycles, and later runs locked at edges 625 (tt) and 781
+(ss) of the settling run.
+
+13.7 Sign lost between the two runs
+-----------------------------------
+At tt both transistor runs moved the DCO by +393 kHz after a 20 ps forced edge, because the
+phase-domain fb edge meets the BBPD's threshold 10 to 20 ps away from where the real divider's
+edge does, so the settled phase is not the transistors' own lock point. The forced edge was raised
+to 50 ps, and the late and early runs then move by +392.8 and -166.1 kHz. The cause stays open,
+and it also leaves the model's response 58.3 % from the transistors' at tt.
+
+13.8 Settling run aborted at ff
+-------------------------------
+At ff (-40 C) the settling run stopped with "simulation aborted" at 1.78 us. The cause has not
+been found, so ff has no loop figures.
