@@ -34,11 +34,11 @@ Its findings and their state are listed in the following table.
        shifts on a settle test with a timeout.
      - Row dac_pole: 7.90, 6.55 and 9.54 MHz at tt, ss and ff (bench dac). The gears shift on
        settle tests with timeouts in the logic. The model's cold-start sweep across one medium
-       step with four seeds (bench model, row lock_time) gives 17.4 us at tt and 14.7 us at ff,
-       and at ss 10 of 16 starts do not hold lock within 32 us, so the row is listed in
+       step with four seeds (bench model, row lock_time) gives 16.96 us at tt and 15.61 us at ff,
+       and at ss 8 of 16 starts do not hold lock within 32 us, so the row is listed in
        signoff/pending. The assertion that tracking starts below the prop step (row
-       model_assertions) holds at tt and ff and fails 5 times at ss. Figures from signoff sim
-       runs of the named benches during this build.
+       model_assertions) holds at tt and ff and fails at ss. Figures from the CI run of the
+       README's section 2.
    * - R2
      - Lock limits made for a limit-cycling loop fail a noise-dominated one, so lock is rarely
        declared and soon lost.
@@ -73,10 +73,10 @@ Its findings and their state are listed in the following table.
        5.9 MHz of fine half-span.
      - serious
      - Fine span of at least three medium steps at the worst corner.
-     - Row dco_fine_span: 8.27, 7.09 and 9.77 medium steps at tt, ss and ff, and row
-       dco_fine_span_mhz: 46.3, 42.6 and 50.1 MHz against 40 (bench dco). The model's sweep
-       across one medium step is part of row lock_time. The rtl bench has a case in which the
-       first medium count reads one high.
+     - Row dco_fine_span: 8.11, 7.00 and 9.57 medium steps at tt, ss and ff, and row
+       dco_fine_span_mhz: 45.60, 42.15 and 49.35 MHz against 40 (bench dco, CI run). The model's
+       sweep across one medium step is part of row lock_time. The rtl bench has a case in which
+       the first medium count reads one high.
    * - R6
      - The benches sum to about five CPU hours against CI's 30-minute aim.
      - serious
@@ -98,10 +98,10 @@ Its findings and their state are listed in the following table.
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
      - df_p defined as 7 kHz per decision, 14 kHz between states.
-     - Row dco_prop_step: 6.67, 5.50 and 6.51 kHz a decision at tt, ss and ff (bench dco). The
-       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 0.97 MHz and 1.19 dB at tt,
-       1.45 MHz and 0.67 dB at ff, and 0.43 MHz and 3.87 dB at ss, where the row is listed in
-       signoff/pending.
+     - Row dco_prop_step: 6.65, 5.48 and 6.50 kHz a decision at tt, ss and ff (bench dco). The
+       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 1.01 MHz and 1.11 dB at tt,
+       1.61 MHz and 0.69 dB at ff, and 0.258 MHz and 1.54 dB at ss, where the bandwidth row is
+       listed in signoff/pending (CI run).
    * - R9
      - Switch off capacitance cuts the switched range to 350 fF, so row 1 fails at ff or ss.
      - serious
@@ -153,9 +153,9 @@ runs that cover them are listed in the following table.
      - Band tracking must not switch a bank in lock. The fine range is to cover the whole
        temperature drift from any search result, so the banks stay put once locked.
      - No bank switches while locked (logic, and the model's assertion of row model_assertions).
-       The fine span is 42.6 MHz or more at every corner (row dco_fine_span_mhz), and the drift
-       behind the LDO and bias is -1.9 MHz from -40 to 125 C at tt (bench drift). Row
-       model_drift_lock holds at tt and ff and is not measured at ss.
+       The fine span is 42.15 MHz or more at every corner (row dco_fine_span_mhz), and the drift
+       behind the LDO and bias is -1.38 MHz from -40 to 125 C at tt (bench drift). Row
+       model_drift_lock holds at tt and ff and is not measured at ss (CI run).
    * - S2
      - In lock the fb edge sits on the ref edge, so the ref-clocked lock detector samples the
        fb-clocked wrap counter while it changes and reads N-1, N or N+1.
@@ -224,10 +224,10 @@ are listed in the following table.
      - serious
      - Nearest medium code from the counts, checked by a 128-cycle count, integral preset from
        it. Fine span of at least 40 MHz at every corner.
-     - rtl bench case with a first medium count one high: the chosen code ends 3.01 MHz off.
-       Row dco_fine_span_mhz: 46.3, 42.6 and 50.1 MHz at tt, ss and ff (bench dco). The model
-       sweeps the DCO across one medium step (row lock_time) and ramps -40 to 125 C after lock
-       (row model_drift_lock, not measured at ss).
+     - rtl bench case with a first medium count one high: the chosen code ends 3.01 MHz off. Row
+       dco_fine_span_mhz: 45.60, 42.15 and 49.35 MHz at tt, ss and ff (bench dco, CI run). The
+       model sweeps the DCO across one medium step (row lock_time) and ramps -40 to 125 C after
+       lock (row model_drift_lock, not measured at ss).
    * - T3
      - Only whole fb wraps are counted in lock, so a 1 MHz step slips the loop for about 8 ms
        with lock still asserted.

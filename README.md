@@ -35,52 +35,59 @@ closed around a real-number model of the analog blocks for cold start, jitter an
 
 The following table lists the figures measured so far. Schematic figures come from transistor
 schematics with junction areas and estimated wire loads, model figures from the real-number model
-around the real logic, fitted to those schematics at the same corner, and settling figures from
-the loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that
-corner. No figure comes from an extracted layout. Figures marked build come from `signoff sim` runs of the named bench at that corner during the
-build, on the committed blocks. A figure that misses its limit or its budget in the
-architecture is marked with an asterisk, and every row not met or not built yet is listed in
-`signoff/pending`.
+around the real logic, fitted to those schematics at the same corner, and settling figures from the
+loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that corner. No
+figure comes from an extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on
+a clean clone of commit 46d09b7, which differs from the landed tree only in `signoff/pending` and
+the documents, and those marked build from `signoff sim` runs of the named bench at that corner
+during the build. A figure that misses its limit or its budget in the architecture is marked with
+an asterisk, and every row not met or not built yet is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency, GHz | 3.90 max | 3.538 | 3.409 | 3.680 | schematic | build, dco |
-| DCO highest frequency, GHz | 4.10 min | 4.431 | 4.283 | 4.582 | schematic | build, dco |
-| Band overlap, % of a step | 25 min | 41.0 | 43.3 | 36.9 | schematic | build, dco |
-| Band overlap over mismatch samples, % | 25 min | 41.1 to 41.7 (2 samples) | | | schematic | build, dco |
-| Device stress in the core, V | 1.5 max | 1.297 | 1.191 | 1.415 | schematic | build, dco |
-| Prop step per decision, kHz | 5 to 9 | 6.67 | 5.48 | 6.51 | schematic | build, dco |
-| Fine span near 4.0 GHz, MHz | 40 min | 46.26 | 42.15 | 50.07 | schematic | build, dco |
-| DAC step at the steepest code, kHz | 160 max | 132.4 | 117.1 | 144.8 | schematic | build, dco |
-| Fine span in medium steps | 3 min | 8.27 | 7.00 | 9.77 | schematic | build, dco |
-| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.90 | | | schematic | build, drift |
-| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.76 / 6.72 | 10.94 / 9.34 | 5.76 / 5.25 | schematic | build, dcostart |
-| DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | build, dac |
-| DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | build, dac |
-| VDCO trimmed under load, V | 0.92 to 1.08 | 0.988 | 0.981 | 0.986 | schematic | build, ldo |
-| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.990 | 0.987 | schematic | build, ldo |
-| LDO PSRR at 100 kHz / 10 MHz, dB | 40* / 20 | 45.3 / 28.7 | 32.2* / 23.0 | 45.3 / 29.9 | schematic | build, ldo |
-| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 25.3 / 22.1 | schematic | build, ldo |
-| vb over VDCO without / with boost | 0.63 to 0.67 / 0.78 to 0.82 | 0.650 / 0.798 | 0.650 / 0.799 | 0.650 / 0.798 | schematic | build, ldo |
-| Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | build, div |
-| Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 46.0 to 51.2 | 52.3 to 52.6 | schematic | build, buf |
-| Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 51.8 | 23.4 | schematic | build, buf |
+| DCO lowest frequency, GHz | 3.90 max | 3.529 | 3.409 | 3.670 | schematic | CI, dco |
+| DCO highest frequency, GHz | 4.10 min | 4.417 | 4.283 | 4.566 | schematic | CI, dco |
+| Band overlap, % of a step | 25 min | 41.2 | 43.3 | 37.2 | schematic | CI, dco |
+| Band overlap over five mismatch samples, % | 25 min | 40.0 to 41.8 | | | schematic | CI, dco |
+| Device stress in the core, V | 1.5 max | 1.291 | 1.191 | 1.410 | schematic | CI, dco |
+| Prop step per decision, kHz | 5 to 9 | 6.65 | 5.48 | 6.50 | schematic | CI, dco |
+| Fine span near 4.0 GHz, MHz | 40 min | 45.60 | 42.15 | 49.35 | schematic | CI, dco |
+| DAC step at the steepest code, kHz | 160 max | 131.4 | 117.1 | 144.1 | schematic | CI, dco |
+| Fine span in medium steps | 3 min | 8.11 | 7.00 | 9.57 | schematic | CI, dco |
+| DCO power from VDCO, mW | | 2.73 | 2.35 | 3.17 | schematic | CI, dco |
+| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.38 | | | schematic | CI, drift |
+| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.79 / 6.75 | 10.97 / 9.37 | 5.78 / 5.27 | schematic | CI, dcostart |
+| DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | CI, dac |
+| DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | CI, dac |
+| vtrim code chosen, VDCO trimmed, V | 0.97 to 1.00* | 4, 0.989 | 5, 0.983 | 2, 0.987 | schematic | CI, ldo |
+| VDCO under load, V | 0.92 to 1.08 | 0.988 | 0.981 | 0.986 | schematic | CI, ldo |
+| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.990 (0.987 at -40 C) | 0.987 | schematic | CI, ldo |
+| LDO PSRR at 100 kHz / 10 MHz, dB | 40* / 20 | 45.3 / 28.7 | 32.2* / 23.0 | 45.3 / 29.9 | schematic | CI, ldo |
+| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 25.3 / 22.1 | schematic | CI, ldo |
+| vb over VDCO without / with boost | 0.63 to 0.67 / 0.78 to 0.82 | 0.650 / 0.798 | 0.650 / 0.799 | 0.650 / 0.798 | schematic | CI, ldo |
+| Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | CI, div |
+| Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 46.0 to 51.2 | 52.3 to 52.6 | schematic | CI, buf |
+| Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 51.8 | 23.4 | schematic | CI, buf |
 | BBPD decision threshold, ps | 5* | -15.0* | -23.2* | -9.5* | schematic | build, bbpd |
 | DCO phase noise at 1 MHz, middle band, dBc/Hz | -104 at ss, extracted | -114.3 | -110.7 | -115.1 | schematic estimate | build, noise estimator |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.195 | 1.090 | 0.103 | model estimate | build, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 0.97 | 0.43* | 1.45 | model | build, model |
-| Jitter-transfer peaking, dB | 2 max | 1.19 | 3.87* | 0.67 | model | build, model |
-| Largest limit-cycle spur, dBc | -40 max | -58.6 | -39.5* | -66.8 | model, detection limit | build, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.43 | 32.0* (not settled) | 14.73 | model | build, model |
-| Lock held through -40 to 125 C and back | 1 | 1 | not measured* | 1 | model | build, model |
-| False losses of lock in 2.7e5 locked cycles | 0 | 0 | 0 | 0 | model | build, model |
-| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | build, model |
-| Model assertions failed | 0 | 0 | 5* | 0 | model | build, model |
-| Loop locked, lock detector's rules | 1 | 1 | 1 | aborted* | settling | build, loop |
-| DCO cycles per fb period | 32 | 32 | | | schematic, transistor run | build, loop |
-| Power from 1.2 V in lock, mW | 36 max | 11.26 | | | schematic, transistor run | build, loop |
-| clk_out duty cycle / swing, % / V | | 52.43 / 1.285 | | | schematic, transistor run | build, loop |
-| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 11, 0 | | | logic around the model | build, rtl |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.183 | 1.044 | 0.106 | model estimate | CI, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.01 | 0.26* | 1.61 | model | CI, model |
+| Jitter-transfer peaking, dB | 2 max | 1.11 | 1.54 | 0.69 | model | CI, model |
+| Largest limit-cycle spur, dBc | -40 max | -59.4 | -40.0 | -66.4 | model, detection limit | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 16.96 | 32.0* (not settled) | 15.61 | model | CI, model |
+| Lock held through -40 to 125 C and back | 1 | 1 | not measured* | 1 | model | CI, model |
+| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
+| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
+| Model assertions failed | 0 | 0 | 9* | 0 | model | CI, model |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 583) | 1 (edge 671) | 1 (edge 622) | settling | CI, loop |
+| Settled phase error, fb minus ref, ps | | -8.26 | -9.60 | -6.24 | settling | CI, loop |
+| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
+| DCO shift after a forced late / early edge of 50 ps, kHz | | +835 / -409 | +766 / -187 | +595 / -711 | schematic, transistor run | CI, loop |
+| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 11.31 | 9.11 | 13.84 | schematic, transistor run | CI, loop |
+| clk_out duty cycle, %, and swing, V | | 53.92, 1.287 | 53.31, 1.115 | 52.48, 1.353 | schematic, transistor run | CI, loop |
+| Model against transistors, phase-step response, % | 20 max | 66.1* | 76.5* | 61.6* | model and transistor run | CI, loop |
+| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 11, 0 | | | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
 impulse sensitivity function and `.noise`), never from a noiseless transient.
