@@ -630,5 +630,6 @@ and it also leaves the model's response 58.3 % from the transistors' at tt.
 
 13.8 Settling run aborted at ff
 -------------------------------
-At ff (-40 C) the settling run stopped with "simulation aborted" at 1.78 us. The cause has not
-been found, so ff has no loop figures.
+A build run of the settling run at ff (-40 C) stopped with "simulation aborted" at 1.78 us. In the
+CI run, whose fits had moved with the dco bench's larger tank load (section 11.7), the ff settling
+run locked at edge 622. The cause of the abort was not found.
