@@ -179,8 +179,7 @@ def locked_runs(setup, report):
     reference. Both share every noise draw, so their difference is the loop's
     response to the tones alone, and the gains of the seeds are averaged. Only
     pairs that hold lock from LOCKED_FROM to the end are measured; the jitter,
-    spur and transfer are None when no pair does, and a seed that never locks
-    adds no locked cycles, so false losses are counted only over seeds that locked.
+    spur and transfer are None when no pair does.
     """
     bins = spectrum.tone_bins(RECORD, STIMULUS_LOW, STIMULUS_HIGH, STIMULUS_TONES, RATE)
     window = slice(RECORD, 2 * RECORD)
@@ -193,8 +192,7 @@ def locked_runs(setup, report):
         result["failures"] += quiet.failures + driven.failures
         first_lock = next((cycle for cycle, level in quiet.lock_events if level == 1), None)
         if first_lock is None:
-            report("seed %d: never locked in %d cycles, so it is not measured" % (seed, LONG_RUN))
-            continue
+            raise CaseError("seed %d never locked in %d cycles" % (seed, LONG_RUN))
         losses = [cycle for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock]
         result["losses"] += len(losses)
         result["locked_cycles"] += LONG_RUN - first_lock
