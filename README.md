@@ -92,6 +92,11 @@ an asterisk, and every row not met or not built yet is listed in `signoff/pendin
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
 impulse sensitivity function and `.noise`), never from a noiseless transient.
 
+That CI run took 4154 s of wall time and 416 core-minutes on eight cores, of which the sign-off
+took 4121 s (benches 3242 s, planted faults 879 s), over the aim of about 45 minutes and 200
+core-minutes. `make loop-full` and `make loop-steps` have not been run yet, so no whole-deck settle
+or step-size comparison is recorded.
+
 ## 3 Set-up
 
 The project needs the machine's EDA tools on PATH (ngspice 45, Verilator, Icarus Verilog, Yosys
