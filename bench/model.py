@@ -26,9 +26,10 @@ def main():
     stage("model bench at corner %s, netlist %s (%s)" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"], view))
 
     # Block fits
-    stage("block simulations and fits")
+    stage("block simulations and fits, and the logic built with the plant")
     noise = (ROOT / "bench" / "pnoise.py").is_file()
-    params, sources = fit.fit_corner(env, folder / "fit", report=stage, noise=noise)
+    built = {"build": lambda: plant.build(folder / "build", jobs=1)}
+    params, sources = fit.fit_corner(env, folder / "fit", report=stage, noise=noise, also=built)
     params["dco_temp_c"] = env["SIGNOFF_TEMP"]
     for name in plant.PARAMETERS:
         if name in params:
@@ -42,11 +43,16 @@ def main():
     plant.write_params(params_file, params, header)
     stage("params written to %s" % params_file)
 
+    model_figures(built["build"], params, header, folder, env["SIGNOFF_CORNER"], view)
+    stage("done")
+
+
+def model_figures(executable, params, header, folder, corner, view):
+    """Model runs around the logic with fitted PARAMS, and the bench's figures."""
     # Model runs
-    stage("building the logic with the plant")
-    setup = cases.Setup(plant.build(folder / "build"), folder / "runs", params, tuple(header))
+    setup = cases.Setup(executable, folder / "runs", params, tuple(header))
     stage("cold-start lock runs")
-    worst, worst_case, lock_failures = cases.lock_time(setup, stage)
+    worst, worst_case, lock_failures, unsettled = cases.lock_time(setup, stage)
     stage("long locked runs")
     locked = cases.locked_runs(setup, stage)
     drift_held, drift_failures = None, 0
@@ -58,7 +64,7 @@ def main():
 
     # Figures
     stage("figures from the model (real-number plant around the real logic), fitted at corner %s "
-          "to the %s netlist" % (env["SIGNOFF_CORNER"], view))
+          "to the %s netlist" % (corner, view))
     print("rms jitter from 10 kHz to 62.5 MHz is an estimate from the blocks' simulated noise "
           "and 100 fs rms reference jitter, not a measured jitter")
     if locked["jitter_s"] is None:
@@ -72,18 +78,23 @@ def main():
             print("no limit-cycle or modulator tone stands above the noise, so lc_spur_dbc is the detection limit")
         print("lc_spur_dbc = %.1f" % locked["spur_dbc"])
     print("worst cold-start lock is run %s" % worst_case)
+    if unsettled:
+        print("%d of %d cold starts did not settle and hold lock within %d cycles, so lock_time_us "
+              "is the run's length" % (unsettled, len(cases.SEEDS) * cases.SWEEP_POINTS, cases.LOCK_RUN))
     print("lock_time_us = %.2f" % (worst * 1e6))
     if drift_held is None:
         print("the DCO drift was not fitted, so drift_lock_held is not measured")
     else:
         print("drift_lock_held = %d" % drift_held)
-    print("false_losses = %d" % locked["losses"])
+    if locked["locked_cycles"] == 0:
+        print("no long run locked in %d cycles, so false_losses is not measured" % cases.LONG_RUN)
+    else:
+        print("false_losses = %d" % locked["losses"])
     if step_raised is None:
         print("the step run was not locked when the step came, so step_loss_raised is not measured")
     else:
         print("step_loss_raised = %d" % step_raised)
     print("assertion_failures = %d" % (lock_failures + locked["failures"] + drift_failures))
-    stage("done")
 
 
 if __name__ == "__main__":

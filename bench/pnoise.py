@@ -26,9 +26,9 @@ LINEARITY_FACTOR = 2.0       # the extra kick carries this many charges
 KICK_WIDTH = 5e-12           # Gaussian sigma, one time step
 START = 39e-9                # amplitude within 0.2 % of its final value
 PERIOD_SPAN = 5e-9           # crossings that set the kicks' period
-SETTLE = 3.0e-9              # phase step within 0.3 % of its final value
+SETTLE = 2.0e-9              # each phase step within 1.5 %, the ISF's rms within 0.1 % at tt
 WINDOW = 2.5e-9              # crossings fitted on each side of a kick
-SPACING = 5.8e-9
+SPACING = 4.8e-9
 GUARD = 4 * KICK_WIDTH       # crossings this close to a kick are skipped
 MIN_SIDE_CROSSINGS = 6
 HARMONICS = 5
@@ -447,13 +447,22 @@ def kick_schedule(crossings):
     if len(recent) < MIN_SIDE_CROSSINGS:
         raise PhaseNoiseError("start-up run ends with %d crossings, %d needed" % (len(recent), MIN_SIDE_CROSSINGS))
     period = float(np.polyfit(np.arange(len(recent)), recent, 1)[0])
+    return kicks_from(crossings[-1], period)
+
+
+def kicks_from(origin, period):
+    """Kick times and charges from ORIGIN on, spread in phase by a known PERIOD.
+
+    Any ORIGIN spreads the kicks evenly over the cycle; the phases themselves
+    are read from the kicked run.
+    """
     if not period > 0:
-        raise PhaseNoiseError("start-up run shows no period")
+        raise PhaseNoiseError("no period for the kicks")
     cycles = math.ceil(SPACING / period)
     times, charges = [], []
     for number in range(KICKS + 1):
         fraction = (number % KICKS) / KICKS
-        times.append(crossings[-1] + (1 + number * cycles + fraction) * period)
+        times.append(origin + (1 + number * cycles + fraction) * period)
         charges.append(KICK_CHARGE * (LINEARITY_FACTOR if number == KICKS else 1.0))
     return times, charges
 
@@ -543,11 +552,17 @@ def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=
 # ----------------------------------------------------------------------------
 # Estimate
 # ----------------------------------------------------------------------------
-def kicked_run(env, folder, setting, save):
-    """Start-up run, then the kicked run. Returns (waves, crossings, kick times, charges)."""
-    spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
-    waves = dco.read_raw(folder / "start" / "dco.raw")
-    times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
+def kicked_run(env, folder, setting, save, period=None):
+    """The kicked run, with a start-up run first unless the PERIOD is known.
+
+    Returns (waves, crossings, kick times, charges).
+    """
+    if period is None:
+        spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
+        waves = dco.read_raw(folder / "start" / "dco.raw")
+        times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
+    else:
+        times, charges = kicks_from(START, period)
     stop = times[-1] + SETTLE + WINDOW + 0.5e-9
     spicerun.run(isf_deck(setting, env, save, times, charges, stop), folder / "isf", "isf")
     waves = dco.read_raw(folder / "isf" / "dco.raw")
@@ -573,7 +588,7 @@ def frozen_states(waves, crossings, first_kick, save):
     return states, amplitude
 
 
-def device_noise(env, folder, setting, states, core_lines, inner, f0):
+def device_noise(env, folder, setting, states, core_lines, inner, f0, workers=2):
     """White density at F0 and flicker modulation of every device at every point."""
     def run(point):
         name = "noise%02d" % point
@@ -582,7 +597,7 @@ def device_noise(env, folder, setting, states, core_lines, inner, f0):
         return (device_densities(*read_ascii_raw(folder / name / "low.raw")),
                 device_densities(*read_ascii_raw(folder / name / "high.raw")))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         noise = list(pool.map(run, range(POINTS)))
     devices = sorted(noise[0][1])
     if any(sorted(low) != devices or sorted(high) != devices for low, high in noise):
@@ -595,14 +610,14 @@ def device_noise(env, folder, setting, states, core_lines, inner, f0):
     return white, flicker
 
 
-def flicker_signs(env, folder, setting, states, core_lines, inner, probes):
+def flicker_signs(env, folder, setting, states, core_lines, inner, probes, workers=2):
     """Sign of each probe's flicker modulation at every point, from its AC transfers."""
     def run(point):
         name = "transfer%02d" % point
         deck = frozen_deck(env, setting, states[point], core_lines, inner, point, probes=probes)
         return transfers(spicerun.run(deck, folder / name, name))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         found = list(pool.map(run, range(POINTS)))
     return modulation_signs(found, states, probes)
 
@@ -626,12 +641,14 @@ def modulation_signs(found, states, probes):
     return signs
 
 
-def estimate(env=None, folder=None, setting=None):
+def estimate(env=None, folder=None, setting=None, workers=2, period=None):
     """Phase-noise estimate of the DCO core and coil at one corner.
 
     ENV is the corner environment of spicerun.corner_env (read from signoff's
     variables when None), FOLDER the run folder (SIGNOFF_DIR/pn when None) and
-    SETTING a dco.Setting (coarse 8, medium 8, vfine mid-scale when None).
+    SETTING a dco.Setting (coarse 8, medium 8, vfine mid-scale when None). The
+    frozen points run WORKERS at a time. PERIOD is the DCO period at SETTING
+    from a run of the dco bench, which spares the start-up run.
 
     The ISF comes from differential charge kicks in one transient, the device
     noise from .noise at frozen bias points over one cycle, and only the
@@ -663,7 +680,7 @@ def estimate(env=None, folder=None, setting=None):
     save = sorted((set(BENCH_PORTS) - {"0"}) | set(inner))
 
     # Impulse sensitivity
-    waves, crossings, times, charges = kicked_run(env, folder, setting, save)
+    waves, crossings, times, charges = kicked_run(env, folder, setting, save, period)
     phases, sensitivities, periods = isf_from_kicks(crossings, times[:-1], charges[:-1])
     _, check_step, _ = kick_response(crossings, times[-1])
     f0 = 1.0 / float(np.median(periods))
@@ -678,14 +695,14 @@ def estimate(env=None, folder=None, setting=None):
 
     # Device noise at the frozen points
     states, amplitude = frozen_states(waves, crossings, times[0], save)
-    white, flicker = device_noise(env, folder, setting, states, core_lines, inner, f0)
+    white, flicker = device_noise(env, folder, setting, states, core_lines, inner, f0, workers)
     sensitivity = fourier_value(coefficients, 2 * math.pi * np.arange(POINTS) / POINTS)
 
     # Flicker signs, for the devices that can matter. The others take the
     # ISF's own sign, which gives their upper bound.
     white_only = combine(sensitivity, white, {device: np.zeros(POINTS) for device in white})
     chosen = choose_probes(sensitivity, flicker, probes, sum(value[0] for value in white_only.values()))
-    signs = flicker_signs(env, folder, setting, states, core_lines, inner, chosen)
+    signs = flicker_signs(env, folder, setting, states, core_lines, inner, chosen, workers)
     for device in flicker:
         flicker[device] = signs.get(device, np.sign(sensitivity)) * flicker[device]
 

@@ -138,9 +138,11 @@ def lock_time(setup, report):
     """Worst cold-start lock time (s) over seeds and the DCO swept across one medium step.
 
     A run that does not settle within LOCK_RUN cycles counts as LOCK_RUN cycles.
+    Returns the worst time, its run's name, the assertion failures and the
+    number of runs that did not settle.
     """
     step = medium_step_hz(setup.params)
-    worst, worst_case, failures = 0.0, None, 0
+    worst, worst_case, failures, unsettled = 0.0, None, 0, 0
     for seed in SEEDS:
         for point in range(SWEEP_POINTS):
             shift = step * point / SWEEP_POINTS
@@ -151,6 +153,7 @@ def lock_time(setup, report):
             locked = held_lock_cycle(run)
             if settled is None or locked is None:
                 cycles = LOCK_RUN
+                unsettled += 1
                 verdict = "not settled and locked within %d cycles" % LOCK_RUN
             else:
                 cycles = max(settled, locked) - RESET_CYCLES
@@ -162,7 +165,7 @@ def lock_time(setup, report):
                 report("  " + message)
             if seconds > worst:
                 worst, worst_case = seconds, name
-    return worst, worst_case, failures
+    return worst, worst_case, failures, unsettled
 
 
 def _stimulus(bins):
@@ -179,12 +182,14 @@ def locked_runs(setup, report):
     reference. Both share every noise draw, so their difference is the loop's
     response to the tones alone, and the gains of the seeds are averaged. Only
     pairs that hold lock from LOCKED_FROM to the end are measured; the jitter,
-    spur and transfer are None when no pair does.
+    spur and transfer are None when no pair does. A seed that never locks adds
+    no locked cycles, so the false losses count only over seeds that locked,
+    and "never_locked" lists those seeds.
     """
     bins = spectrum.tone_bins(RECORD, STIMULUS_LOW, STIMULUS_HIGH, STIMULUS_TONES, RATE)
     window = slice(RECORD, 2 * RECORD)
     result = {"jitter_s": None, "spur_dbc": None, "spur_found": False, "bandwidth_hz": None,
-              "peaking_db": None, "losses": 0, "locked_cycles": 0, "failures": 0}
+              "peaking_db": None, "losses": 0, "locked_cycles": 0, "failures": 0, "never_locked": []}
     gains = []
     for seed in TRANSFER_SEEDS:
         quiet = _run(setup, "locked_s%d" % seed, LONG_RUN, seed, trace_from=LOCKED_FROM)
@@ -192,7 +197,9 @@ def locked_runs(setup, report):
         result["failures"] += quiet.failures + driven.failures
         first_lock = next((cycle for cycle, level in quiet.lock_events if level == 1), None)
         if first_lock is None:
-            raise CaseError("seed %d never locked in %d cycles" % (seed, LONG_RUN))
+            result["never_locked"].append(seed)
+            report("seed %d: never locked in %d cycles, so it is not measured" % (seed, LONG_RUN))
+            continue
         losses = [cycle for cycle, level in quiet.lock_events if level == 0 and cycle > first_lock]
         result["losses"] += len(losses)
         result["locked_cycles"] += LONG_RUN - first_lock

@@ -144,22 +144,19 @@ def fine_table(vdco, low_mhz, high_mhz, volts, mhz):
 def dco_tasks(env, folder):
     """Simulations of the DCO fit, as name -> callable returning a frequency in Hz.
 
-    The drift runs are the drift bench's own: bias, regulator, DAC and core at
-    the vtrim code that the bench picks, at -40 C and 125 C.
+    The drift runs are the drift bench's own deck (bias, regulator, DAC and core)
+    at -40 C and 125 C, with vtrim at the logic's reset code as in the model's
+    runs. The drift bench's trim search is left out, because a recovered
+    singular-matrix warning in one of its operating points voids it at ss.
     """
     tasks = {}
     for name, (setting, run_env) in _dco_runs(env).items():
         tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
                                 dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
     tasks["dco fine"] = lambda: dco.fine_curve(8, 8, env, folder)
-    try:
-        vtrim, _ = drift.trim_code(env, Path(folder) / "drift")
-    except spicerun.SpiceError as error:
-        tasks["dco drift failed"] = lambda error=error: str(error)
-        return tasks
     for temperature in (TEMP_LOW, TEMP_HIGH):
         tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
-                                                _drift_at(env, folder, temperature, vtrim))
+                                                _drift_at(env, folder, temperature, VTRIM_RESET))
     return tasks
 
 
@@ -208,8 +205,8 @@ def fit_dco(env, results, report):
                "dco_medium_rel": where + ", runs base and medium_15",
                "dco_prop_hz": where + ", runs base and prop",
                "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
-               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C"
-                                     % (TEMP_LOW, TEMP_HIGH)}
+               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C, vtrim %d"
+                                     % (TEMP_LOW, TEMP_HIGH, VTRIM_RESET)}
     for point in range(FINE_POINTS):
         sources["dco_fine_hz_%d" % point] = where + ", fine ramp at vfine %d/8 vdco" % point
     return params, sources
@@ -462,9 +459,19 @@ def fit_ldo(env, results, report):
 # ----------------------------------------------------------------------------
 # DCO noise, from the phase-noise estimator
 # ----------------------------------------------------------------------------
-def fit_noise(env, folder, report):
+def noise_tasks(env, folder):
+    """The base DCO run and, with its period, the phase-noise estimate, as one task."""
     import pnoise
-    result = pnoise.estimate(env, Path(folder) / "pn")
+
+    def chain():
+        setting, run_env = _dco_runs(env)["base"]
+        base = dco.simulate(setting, run_env, folder, "base")["freq_ghz"] * 1e9
+        # one ngspice run at a time, because the estimate shares the fit's workers
+        return base, pnoise.estimate(env, Path(folder) / "pn", setting, workers=1, period=1 / base)
+    return {"pn": chain}
+
+
+def fit_noise(env, result, report):
     f0 = result["f0_hz"]
     white = result["white_fm"] / f0 ** 2
     report("pn estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz, 1/f^3 corner %.3g Hz (%s)"
@@ -477,34 +484,62 @@ def fit_noise(env, folder, report):
 # ----------------------------------------------------------------------------
 # Every fit at the corner
 # ----------------------------------------------------------------------------
-def fit_corner(env=None, folder=None, report=print, noise=True, workers=WORKERS):
-    """Plant parameters from block simulations at signoff's corner.
+# Longest first, so that no worker waits alone on a long run at the end
+ORDER = ["pn", "dco fine", "dco drift -40", "dco drift +125"]
 
-    ENV is spicerun.corner_env() when None and FOLDER its SIGNOFF_DIR/fit. The DAC,
-    BBPD, regulator and DCO simulations share WORKERS ngspice processes, and the
-    phase-noise estimate (NOISE true) runs after them with its own two. Returns
-    (params, sources): the values by plant parameter name and, for each, the
-    simulation it came from. Parameters left out keep the plant's built-in values.
-    """
-    env = env or spicerun.corner_env()
-    folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "fit")
+
+def fit_tasks(env, folder, noise=True):
+    """Every simulation of the fit, as name -> callable, longest first."""
     tasks = {}
-    for make in (dac_tasks, bbpd_tasks, ldo_tasks, dco_tasks):
+    makers = (dac_tasks, bbpd_tasks, ldo_tasks, dco_tasks) + ((noise_tasks,) if noise else ())
+    for make in makers:
         tasks.update(make(env, folder))
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
-        results = {name: future.result() for name, future in futures.items()}
-
-    params, sources = {}, {}
-    for values, origins in (fit_dac(env, folder, report), fit_bbpd(env, results["bbpd"], report),
-                            fit_ldo(env, results, report), fit_dco(env, results, report)):
-        params.update(values)
-        sources.update(origins)
     if noise:
-        values, origins = fit_noise(env, folder, report)
+        del tasks["dco base"]
+    first = [name for name in ORDER if name in tasks]
+    return {name: tasks[name] for name in first + [name for name in tasks if name not in first]}
+
+
+def fit_results(env, folder, results, report):
+    """(params, sources) from the results of fit_tasks."""
+    params, sources = {}, {}
+    results = dict(results)
+    noise = None
+    if "pn" in results:
+        results["dco base"], noise = results.pop("pn")
+    if "dco base" not in results:
+        raise FitError("the fit has no base DCO run")
+    parts = [fit_dac(env, folder, report), fit_bbpd(env, results["bbpd"], report),
+             fit_ldo(env, results, report), fit_dco(env, results, report)]
+    if noise is not None:
+        parts.append(fit_noise(env, noise, report))
+    for values, origins in parts:
         params.update(values)
         sources.update(origins)
     return params, sources
+
+
+def fit_corner(env=None, folder=None, report=print, noise=True, workers=WORKERS, also=None):
+    """Plant parameters from block simulations at signoff's corner.
+
+    ENV is spicerun.corner_env() when None and FOLDER its SIGNOFF_DIR/fit. The DAC,
+    BBPD, regulator, DCO and (NOISE true) phase-noise simulations share WORKERS
+    ngspice processes. ALSO holds further name -> callable jobs, which the
+    workers take first and whose results are put back into it by name. Returns (params,
+    sources): the values by plant parameter name and, for each, the simulation
+    it came from. Parameters left out keep the plant's built-in values.
+    """
+    env = env or spicerun.corner_env()
+    folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "fit")
+    tasks = fit_tasks(env, folder, noise)
+    extra = dict(also or {})
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        others = {name: pool.submit(task) for name, task in extra.items()}
+        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+        for name, future in others.items():
+            also[name] = future.result()
+    return fit_results(env, folder, results, report)
 
 
 def write_corner_params(path, env=None, folder=None, noise=True):

@@ -101,8 +101,8 @@ def rtl_sources():
     return sources
 
 
-def build(folder):
-    """Verilate the logic with the plant and harness; returns the executable."""
+def build(folder, jobs=2):
+    """Verilate the logic with the plant and harness with JOBS compilers; returns the executable."""
     folder = Path(folder)
     if shutil.which("verilator") is None:
         raise PlantError("verilator not on PATH")
@@ -116,7 +116,7 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as stream:
         result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, MAKEFLAGS="-j2"))
+                                env=dict(os.environ, MAKEFLAGS="-j%d" % jobs))
     executable = objects / "model_sim"
     if result.returncode != 0 or not executable.is_file():
         raise PlantError("Verilator build failed, see %s:\n%s" % (log, log.read_text()[-3000:]))

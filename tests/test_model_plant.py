@@ -109,3 +109,42 @@ def test_phase_step_state_must_be_complete(tmp_path):
     plant.write_params(params, {"dco_f_hz": 3.9e9})
     with pytest.raises(cases.CaseError):
         cases.phase_step_response(params, {"coarse": 6}, 20e-12, 32, tmp_path, executable=Path("/bin/true"))
+
+
+# ----------------------------------------------------------------------------
+# Runs that never lock
+# ----------------------------------------------------------------------------
+def unlocked_run(cycles, trace_from):
+    length = cycles - (trace_from or 0)
+    trace = {name: np.zeros(length) for name in plant.TRACE_COLUMNS}
+    trace["cycle"] = np.arange(trace_from or 0, cycles)
+    trace["phase_error_s"] = 100e-12 * np.cos(trace["cycle"] / 7.0)
+    trace["freq_error_hz"] = np.full(length, 3e6)
+    return plant.Run(cycles, 0, [], [], trace, "")
+
+
+@pytest.fixture
+def never_locks(monkeypatch):
+    def fake(setup, name, cycles, seed=1, extra=None, writes=cases.COLD_START, trace_from=None, trace_to=None):
+        return unlocked_run(cycles, trace_from)
+    monkeypatch.setattr(cases, "_run", fake)
+    return cases.Setup(Path("/bin/true"), Path("."), {"dco_f_hz": 3.9e9, "dco_medium_rel": 2.4e-3}, ())
+
+
+def test_long_runs_that_never_lock_are_not_measured(never_locks):
+    result = cases.locked_runs(never_locks, lambda text: None)
+    assert result["never_locked"] == list(cases.TRANSFER_SEEDS)
+    assert result["locked_cycles"] == 0 and result["losses"] == 0
+    assert result["jitter_s"] is None and result["spur_dbc"] is None and result["peaking_db"] is None
+
+
+def test_cold_starts_that_never_settle_count_the_run_length(never_locks):
+    worst, _, failures, unsettled = cases.lock_time(never_locks, lambda text: None)
+    assert worst == pytest.approx(cases.LOCK_RUN / cases.RATE)
+    assert unsettled == len(cases.SEEDS) * cases.SWEEP_POINTS and failures == 0
+
+
+def test_drift_and_step_runs_without_lock(never_locks):
+    held, failures = cases.drift_run(never_locks, lambda text: None)
+    assert held == 0 and failures == 0
+    assert cases.step_run(never_locks, lambda text: None) is None

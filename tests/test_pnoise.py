@@ -114,6 +114,20 @@ def test_schedule_spreads_the_kicks_over_the_cycle():
         pnoise.kick_schedule([])
 
 
+def test_kicks_from_a_known_period():
+    origin = 39e-9
+    times, charges = pnoise.kicks_from(origin, PERIOD)
+    slots = (np.array(times) - origin) / PERIOD * pnoise.KICKS
+    assert np.allclose(slots, np.round(slots), atol=1e-4)
+    assert sorted(np.round(slots[:-1]).astype(int) % pnoise.KICKS) == list(range(pnoise.KICKS))
+    assert times[0] > origin and np.all(np.diff(times) > pnoise.SETTLE + pnoise.WINDOW + pnoise.GUARD)
+    assert np.all(np.diff(times) < pnoise.SPACING + 2 * PERIOD)
+    assert charges[-1] == pytest.approx(pnoise.LINEARITY_FACTOR * charges[0])
+    for period in (0.0, -PERIOD, float("nan")):
+        with pytest.raises(PhaseNoiseError):
+            pnoise.kicks_from(origin, period)
+
+
 # ----------------------------------------------------------------------------
 # Fourier fit
 # ----------------------------------------------------------------------------
