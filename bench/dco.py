@@ -4,9 +4,11 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
+from time import monotonic
 
 import numpy as np
 
@@ -17,8 +19,8 @@ import spicerun  # noqa: E402
 # Bench settings
 # ----------------------------------------------------------------------------
 STEP           = 5e-12   # fixed maximum step for every frequency run
-T_STOP         = 50e-9
-T_SETTLE       = 30e-9   # measurement window starts here
+T_STOP         = 35e-9
+T_SETTLE       = 25e-9   # measurement window starts here
 LOAD           = 43e-15  # div2 18 fF, outbuf 19 fF and 6 fF of wire, each tank side
 IBIAS          = 20e-6
 VB_RATIO       = 0.65    # class-C gate bias, share of vdco
@@ -27,6 +29,10 @@ VTRIM_CODE     = 4       # mid-scale vref trim, vb does not depend on it
 MIN_AMPLITUDE  = 0.1     # differential, below this the core has not started
 F_UNIT         = 4e9     # unit capacitance and Q frequency
 JOBS           = 2       # ngspice runs at once
+
+# The window ends at 35 ns. The slowest settling, ss in the lowest band, still
+# reads 0.35 MHz below a 30 to 50 ns window, the other bands 0.2 MHz or less,
+# and the band steps, overlap and prop step agree within 0.1 %.
 
 # The tank starts from its own thermal noise instead of a kick. Its kT/C
 # charge, sqrt(kT C) = 67 aC for 1.1 pF, goes in as a 100 ps pulse.
@@ -42,8 +48,11 @@ RAMP_WINDOW_CYCLES = 16
 DAC_CODES          = 512
 TARGET             = 4.0e9   # the band nearest this carries the fine curve
 
-# Start-up run: the core starts on the boosted gate bias
-START_STOP  = 60e-9
+# Start-up run: the core starts on the boosted gate bias. Every corner starts
+# within 11 ns, so a 30 ns run settles and a slow start is run again for
+# the whole 520 ns, past the 500 ns limit.
+START_STOPS = (30e-9, 520e-9)
+START_HOLD  = 15e-9  # settled swing after the start, else the run is too short
 START_SHARE = 0.9    # of the final amplitude
 
 BANK_BITS   = 4
@@ -420,9 +429,21 @@ def fine_curve(coarse, medium, env, folder, name="fine_curve"):
 
 def start_up(env, folder, name="start"):
     """Time for the core to reach 90 % of its swing on the boosted gate bias."""
-    waves, device_nodes, _ = run_core(Setting(8, 8), env, folder, name, boost=True, stop=START_STOP)
-    differential = waves["v(tp)"] - waves["v(tn)"]
-    return start_time(waves["time"], differential)
+    for stop in START_STOPS:
+        waves, device_nodes, _ = run_core(Setting(8, 8), env, folder, name, boost=True, stop=stop)
+        differential = waves["v(tp)"] - waves["v(tn)"]
+        try:
+            when, amplitude = start_time(waves["time"], differential)
+        except spicerun.SpiceError as error:
+            if stop == START_STOPS[-1]:
+                raise
+            print("start-up run of %g ns too short: %s" % (stop * 1e9, error))
+            continue
+        if when <= stop - START_HOLD:
+            return when, amplitude
+        print("start-up run of %g ns too short: 90 %% at %.2f ns" % (stop * 1e9, when * 1e9))
+    raise spicerun.SpiceError("no settled swing %g ns after the start within %g ns"
+                              % (START_HOLD * 1e9, START_STOPS[-1] * 1e9))
 
 
 # ----------------------------------------------------------------------------
@@ -498,6 +519,34 @@ def unit_figures(env, folder):
 
 
 # ----------------------------------------------------------------------------
+# Run queue
+# ----------------------------------------------------------------------------
+def run_queue(tasks, jobs, follow=None, log=print):
+    """Run TASKS (name: callable) JOBS at a time in order, and return their results.
+
+    FOLLOW is (names, make). Once every task in NAMES is done, make(results)
+    returns (name, callable), which runs next, ahead of the tasks still queued.
+    """
+    started = monotonic()
+    queue = list(tasks.items())
+    results, running, followed = {}, {}, follow is None
+    with ThreadPoolExecutor(jobs) as pool:
+        while queue or running:
+            while queue and len(running) < jobs:
+                name, task = queue.pop(0)
+                running[pool.submit(task)] = name
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for job in done:
+                name = running.pop(job)
+                results[name] = job.result()
+                log("stage %s done at %.0f s" % (name, monotonic() - started), flush=True)
+            if not followed and set(follow[0]) <= set(results):
+                queue.insert(0, follow[1](results))
+                followed = True
+    return results
+
+
+# ----------------------------------------------------------------------------
 # Signoff runs
 # ----------------------------------------------------------------------------
 def nearest_band(points, target):
@@ -567,21 +616,31 @@ def main():
         print("mismatch sample %s: band-edge runs only" % sample)
         runs = {key: setting for key, setting in runs.items() if key.startswith(("coarse", "medium"))}
 
-    with ThreadPoolExecutor(JOBS) as pool:
-        jobs = {key: pool.submit(simulate, setting, env, folder, key) for key, setting in runs.items()}
-        results = {key: job.result() for key, job in jobs.items()}
-        f = {key: value["freq_ghz"] * 1e3 for key, value in results.items()}
-        if sample:
-            print("overlap_pct = %.1f" % band_overlap(f))
-            return
+    # The fine curve is the longest run, so it starts as soon as the coarse
+    # band-edge runs have picked its band, ahead of the runs still queued.
+    band_runs = ("coarse_low_top", "coarse_high_bottom", "coarse_high_top")
 
-        # The fine curve is taken in the band that the search picks for 4.0 GHz
-        band = nearest_band([(runs[key].coarse, runs[key].medium, f[key] * 1e6)
-                             for key in ("coarse_low_top", "coarse_high_bottom", "coarse_high_top")],
-                            TARGET)
-        curve_job = pool.submit(fine_curve, band[0], band[1], env, folder)
-        units = unit_figures(env, folder)
-        fine_low, fine_high, (volts, freqs), curve_stress = curve_job.result()
+    def band_of(done):
+        return nearest_band([(runs[key].coarse, runs[key].medium, done[key]["freq_ghz"] * 1e9)
+                             for key in band_runs], TARGET)
+
+    def curve_task(done):
+        band = band_of(done)
+        return "fine_curve", partial(fine_curve, band[0], band[1], env, folder)
+
+    tasks = {key: partial(simulate, setting, env, folder, key) for key, setting in runs.items()}
+    if not sample:
+        tasks["units"] = partial(unit_figures, env, folder)
+    results = run_queue(tasks, JOBS, None if sample else (band_runs, curve_task))
+    f = {key: results[key]["freq_ghz"] * 1e3 for key in runs}
+    if sample:
+        print("overlap_pct = %.1f" % band_overlap(f))
+        return
+
+    band = band_of(results)
+    units = results["units"]
+    fine_low, fine_high, (volts, freqs), curve_stress = results["fine_curve"]
+    results = {key: results[key] for key in runs}
 
     coarse_step = f["coarse_high_top"] - f["coarse_low_top"]
     medium_step = f["medium_high_top"] - f["medium_low_top"]
@@ -619,11 +678,13 @@ def main():
 
 
 def main_start():
+    started = monotonic()
     env = spicerun.corner_env()
     print("dco start-up at corner %s, %g C, schematic netlist %s" % (
         env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], env["SIGNOFF_NETLIST"]))
     print("boosted gate bias from the bias block, tank started from thermal noise, no kick")
     when, amplitude = start_up(env, Path(env["SIGNOFF_DIR"]))
+    print("start-up run done at %.0f s" % (monotonic() - started))
     print("start_ns = %.2f" % (when * 1e9))
     print("start_amplitude_v = %.3f" % amplitude)
 

@@ -1,11 +1,15 @@
 # ============================================================================
 # test_dco_measure.py : known-answer tests of the dco bench's measurements
 # ============================================================================
+from functools import partial
+
 import numpy as np
 import pytest
 
+import dco
 import spicerun
-from dco import band_overlap, frequency, frequency_track, nearest_band, start_time, steepest_slope, stress
+from dco import (band_overlap, frequency, frequency_track, nearest_band, run_queue, start_time, steepest_slope,
+                 stress)
 
 STEP = 5e-12
 
@@ -167,3 +171,70 @@ def test_band_overlap_rejects_a_missing_run():
     del edges["coarse_high_bottom"]
     with pytest.raises(KeyError):
         band_overlap(edges)
+
+
+def test_run_queue_starts_the_follow_up_ahead_of_the_queue():
+    order = []
+
+    def task(name):
+        order.append(name)
+        return name.upper()
+
+    tasks = {name: partial(task, name) for name in ["a", "b", "c", "d"]}
+    results = run_queue(tasks, 1, (["a"], lambda done: ("late", partial(task, done["a"] + "x"))),
+                        log=lambda *args, **kwargs: None)
+    assert order == ["a", "Ax", "b", "c", "d"]
+    assert results["late"] == "AX"
+    assert results["d"] == "D"
+
+
+def test_run_queue_raises_a_failed_task():
+    def broken():
+        raise spicerun.SpiceError("no oscillation")
+
+    with pytest.raises(spicerun.SpiceError):
+        run_queue({"a": broken, "b": lambda: 1}, 2, log=lambda *args, **kwargs: None)
+
+
+def growing_tank(stop, rise):
+    """Differential tank waves whose envelope rises with time constant RISE."""
+    time = np.arange(0.0, stop, STEP)
+    value = 0.5 * (1 - np.exp(-time / rise)) * np.sin(2 * np.pi * 4e9 * time)
+    return {"time": time, "v(tp)": value / 2, "v(tn)": -value / 2}
+
+
+def test_a_slow_start_is_run_again_for_longer(monkeypatch, tmp_path):
+    stops = []
+
+    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
+        stops.append(stop)
+        return growing_tank(stop, 8e-9), [], 0.0
+
+    monkeypatch.setattr(dco, "run_core", fake_run)
+    when, final = dco.start_up({}, tmp_path)
+    assert stops == list(dco.START_STOPS)
+    assert when == pytest.approx(8e-9 * np.log(10), abs=0.3e-9)
+
+
+def test_a_fast_start_needs_one_short_run(monkeypatch, tmp_path):
+    stops = []
+
+    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
+        stops.append(stop)
+        return growing_tank(stop, 2e-9), [], 0.0
+
+    monkeypatch.setattr(dco, "run_core", fake_run)
+    when, final = dco.start_up({}, tmp_path)
+    assert stops == [dco.START_STOPS[0]]
+    assert when == pytest.approx(2e-9 * np.log(10), abs=0.3e-9)
+
+
+def test_a_tank_that_never_starts_fails(monkeypatch, tmp_path):
+    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
+        time = np.arange(0.0, stop, STEP)
+        value = 1e-3 * np.sin(2 * np.pi * 4e9 * time)
+        return {"time": time, "v(tp)": value, "v(tn)": -value}, [], 0.0
+
+    monkeypatch.setattr(dco, "run_core", fake_run)
+    with pytest.raises(spicerun.SpiceError):
+        dco.start_up({}, tmp_path)
