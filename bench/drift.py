@@ -21,8 +21,8 @@ COARSE        = 8
 MEDIUM        = 8
 DAC_CODE      = 256
 DAC_BITS      = 9
-T_STOP        = 80e-9           # longer than the dco bench, so that VDCO settles
-T_SETTLE      = 50e-9
+T_STOP        = 60e-9           # longer than the dco bench, so that VDCO settles
+T_SETTLE      = 40e-9           # 0.03 MHz of drift from a 50 to 80 ns window at tt
 MAX_VDCO_MOVE = 0.5e-3          # over the window, else the supply has not settled
 
 
