@@ -150,6 +150,18 @@ def fourier_value(coefficients, phases):
     return fourier_basis(np.atleast_1d(phases), harmonics) @ np.asarray(coefficients)
 
 
+def linearity_deviation(coefficients, rms, phase, sensitivity):
+    """Departure of the double kick's SENSITIVITY from the fitted ISF at its own PHASE,
+    in percent of the ISF's RMS.
+
+    The double kick is read at its measured phase, because the period drifts
+    between the scheduling run and the kicked one.
+    """
+    if not rms > 0:
+        raise PhaseNoiseError("the ISF's rms must be positive")
+    return 100 * abs(sensitivity - float(fourier_value(coefficients, phase)[0])) / rms
+
+
 def deconvolve(coefficients, width):
     """Fourier coefficients of the ISF before smoothing by a Gaussian kick of WIDTH radians."""
     coefficients = np.array(coefficients, dtype=float)
@@ -668,8 +680,8 @@ def estimate(env=None, folder=None, setting=None, workers=2, period=None):
       isf               Fourier coefficients of Gamma [c0, a1, b1, ...], x = 0
                         at the rising zero crossing of v(tp) - v(tn)
       isf_fit_pct       rms residual of the kicks about the fit, % of isf_rms
-      linearity_pct     deviation of the double kick from the single kick at
-                        the same phase, % of isf_rms
+      linearity_pct     deviation of the double kick from the fitted ISF at
+                        its phase, % of isf_rms
       corner, netlist, view ("schematic" or "extracted"), setting
     """
     env = env or spicerun.corner_env()
@@ -682,13 +694,13 @@ def estimate(env=None, folder=None, setting=None, workers=2, period=None):
     # Impulse sensitivity
     waves, crossings, times, charges = kicked_run(env, folder, setting, save, period)
     phases, sensitivities, periods = isf_from_kicks(crossings, times[:-1], charges[:-1])
-    _, check_step, _ = kick_response(crossings, times[-1])
+    check_phase, check_step, _ = kick_response(crossings, times[-1])
     f0 = 1.0 / float(np.median(periods))
     smoothed = fourier_fit(phases, sensitivities)
     coefficients = deconvolve(smoothed, 2 * math.pi * f0 * KICK_WIDTH)
     rms = math.sqrt(coefficients[0] ** 2 + 0.5 * float(np.sum(coefficients[1:] ** 2)))
     fit_pct = 100 * float(np.sqrt(np.mean((sensitivities - fourier_value(smoothed, phases)) ** 2))) / rms
-    linearity_pct = 100 * abs(check_step / charges[-1] - sensitivities[0]) / rms
+    linearity_pct = linearity_deviation(smoothed, rms, check_phase, check_step / charges[-1])
     if linearity_pct > LINEARITY_LIMIT:
         raise PhaseNoiseError("the double kick departs %.1f %% of the ISF's rms from the single one, "
                               "so the kicks are not small" % linearity_pct)

@@ -114,6 +114,18 @@ def test_schedule_spreads_the_kicks_over_the_cycle():
         pnoise.kick_schedule([])
 
 
+def test_double_kick_read_at_its_own_phase():
+    coefficients = [0.0, 2.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    rms = math.sqrt(2.0)
+    on_curve = pnoise.linearity_deviation(coefficients, rms, 0.6, 2.0 * math.cos(0.6))
+    assert on_curve == pytest.approx(0.0, abs=1e-9)
+    off = pnoise.linearity_deviation(coefficients, rms, 0.6, 2.0 * math.cos(0.6) + 0.1 * rms)
+    assert off == pytest.approx(10.0)
+    assert pnoise.linearity_deviation(coefficients, rms, 0.4, 2.0 * math.cos(0.6)) > 5.0
+    with pytest.raises(PhaseNoiseError):
+        pnoise.linearity_deviation(coefficients, 0.0, 0.6, 1.0)
+
+
 def test_kicks_from_a_known_period():
     origin = 39e-9
     times, charges = pnoise.kicks_from(origin, PERIOD)
