@@ -26,9 +26,11 @@ LINEARITY_FACTOR = 2.0       # the extra kick carries this many charges
 KICK_WIDTH = 5e-12           # Gaussian sigma, one time step
 START = 39e-9                # amplitude within 0.2 % of its final value
 PERIOD_SPAN = 5e-9           # crossings that set the kicks' period
-SETTLE = 2.0e-9              # each phase step within 1.5 %, the ISF's rms within 0.1 % at tt
+SETTLE = 3.0e-9              # phase step within 0.3 % of its final value
 WINDOW = 2.5e-9              # crossings fitted on each side of a kick
-SPACING = 4.8e-9
+# A 2 ns settle (4.8 ns spacing) kept the ISF's rms within 0.1 % but moved the
+# flicker corner by 8 % at tt and 17 % at ss, so the spacing stays.
+SPACING = 5.8e-9
 GUARD = 4 * KICK_WIDTH       # crossings this close to a kick are skipped
 MIN_SIDE_CROSSINGS = 6
 HARMONICS = 5
