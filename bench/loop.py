@@ -36,7 +36,7 @@ ALIGN_MARGIN = 1.0e-9     # alignment stop after the expected first fb edge
 REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
 
 # fits
-FIT_STOP = 40e-9
+FIT_STOP = 32e-9
 FIT_SETTLE = 20e-9        # frequency window starts here
 FIT_RELEASE = 18e-9       # divider reset released in the fit runs
 FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
@@ -44,6 +44,7 @@ FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 # settling run
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
 SETTLE_MAX_STEP = 500e-12
+PROBE_CYCLES = 2          # realigned cycles of the probe run
 AFTER_LOCK = 8            # cycles run on after the logic asserts lock
 GUARD_STEP = 20e-12       # breakpoint spacing around each reference edge
 GUARD_SPAN = 120e-12
@@ -54,7 +55,6 @@ AVERAGE = 16              # DAC codes averaged for one integral estimate
 # The lock detector allows the integral 64/256 LSB. The 16-cycle means of the
 # modulated DAC code add up to 1/16 LSB each way.
 SPREAD_BAND = 64 / 256 + 2 / AVERAGE
-START_ERROR = 100e-12     # fb late at the first realigned edge
 
 # transistor run
 RUN_CYCLES = 10           # realigned reference cycles
@@ -63,7 +63,12 @@ FORCED_AT = 4             # realigned edge that comes early or late by FORCED_ED
 # real divider's edge does, so the settled phase carries that error into the transistor
 # run, and a 20 ps step may not cross the threshold. 50 ps crosses it either way.
 FORCED_EDGE = 50e-12
+MODEL_LEAD = 3            # model cycles traced ahead of the response
 MIN_SIGN_SHIFT = 200e3    # late minus early DCO frequency, Hz
+
+# plant of the real-number model
+PLANT_FINE_POINTS = 9
+PLANT_REFERENCE_BAND = 8  # coarse and medium codes of the plant's reference band
 
 # registers, addresses and the fields that the bench writes
 ADDR_CONTROL = 0
@@ -360,19 +365,15 @@ def fit_run(env, folder, name, coarse, medium, code, vtrim, prop):
             "vfine": vdco * code / DAC_CODES}
 
 
-def fit_blocks(env, folder):
+def fit_blocks(env, folder, pool=None, bands=None):
     """Bands from the core alone, then fine gain, pushing, prop step and divider latency from
-    the whole top level."""
-    vdco = env["SIGNOFF_VDCO"]
-
-    # bands from the core alone, 1/f^2 linear in the switched capacitance
-    def core(codes):
-        coarse, medium = codes
-        setting = dco.Setting(coarse=coarse, medium=medium, vfine=vdco / 2)
-        return dco.simulate(setting, env, folder, "band_c%d_m%d" % codes)
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        base, coarse_full, medium_full = pool.map(core, [(0, 0), (15, 0), (0, 15)])
+    the whole top level. BANDS are the core-alone runs' futures when they were queued on POOL
+    ahead of other work."""
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=WORKERS) as own:
+            return fit_blocks(env, folder, own)
+    bands = bands or queue_band_runs(env, folder, pool)
+    base, coarse_full, medium_full = [future.result() for future in bands]
     frequency = lambda result: result["freq_ghz"] * 1e9
     inverse = lambda result: 1.0 / frequency(result) ** 2
     per_coarse = (inverse(coarse_full) - inverse(base)) / 15
@@ -394,8 +395,7 @@ def fit_blocks(env, folder):
         code, vtrim, prop = runs[name]
         return fit_run(env, folder, "fit_" + name, coarse, medium, code, vtrim, prop)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        result = dict(zip(runs, pool.map(whole, runs)))
+    result = dict(zip(runs, pool.map(whole, runs)))
     for name, value in result.items():
         log("fit run %-4s: DCO %.6f GHz at VDCO %.4f V and vfine %.4f V, divider latency %.1f ps,"
             " %d DCO cycles a period" % (name, value["frequency"] / 1e9, value["vdco"], value["vfine"],
@@ -413,14 +413,28 @@ def fit_blocks(env, folder):
         "coarse": coarse, "medium": medium, "vdco0": result["low"]["vdco"], "v0": result["low"]["vfine"],
         "f0": result["low"]["frequency"], "k1": k1, "k2": 0.0, "kvdco": kvdco,
         "kprop": result["prop"]["frequency"] - result["low"]["frequency"],
-        "idd": base["power_mw"] * 1e-3 / vdco, "latency": result["low"]["latency"],
+        "idd": base["power_mw"] * 1e-3 / env["SIGNOFF_VDCO"], "latency": result["low"]["latency"],
         "gain": k1 * result["low"]["vdco"] / DAC_CODES,
+        "push_fixed_code": (result["push"]["frequency"] - result["low"]["frequency"]) / push_vdco,
+        "band_inverse": [inverse(base), per_coarse, per_medium],
     }
     log("fits at %s: f0 %.6f GHz at vfine %.4f V and VDCO %.4f V, fine %.2f MHz/V (%.1f kHz a code),"
         " pushing %.1f MHz/V, prop %.2f kHz between states, latency %.1f ps"
         % (env["SIGNOFF_CORNER"], fits["f0"] / 1e9, fits["v0"], fits["vdco0"], k1 / 1e6, fits["gain"] / 1e3,
            kvdco / 1e6, fits["kprop"] / 1e3, fits["latency"] * 1e12))
     return fits
+
+
+def queue_band_runs(env, folder, pool):
+    """The three core-alone runs at mid-code, as futures on POOL."""
+    vdco = env["SIGNOFF_VDCO"]
+
+    def core(codes):
+        coarse, medium = codes
+        setting = dco.Setting(coarse=coarse, medium=medium, vfine=vdco / 2)
+        return dco.simulate(setting, env, folder, "band_c%d_m%d" % codes)
+
+    return [pool.submit(core, codes) for codes in [(0, 0), (15, 0), (0, 15)]]
 
 
 def preset_code(fits, vdco):
@@ -670,16 +684,52 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def settling_run(env, library, fits, folder):
+def operating_vdco(env, library, state, fits, timing, folder):
+    """VDCO at the operating point of the settling deck, with the DAC at the preset code."""
+    folder.mkdir(parents=True, exist_ok=True)
+    bus_file(folder / "bus.txt", timing["edges"], preset_writes(state, GEAR_TRACKING, False))
+    (folder / "cells_phase_domain.spice").write_text(
+        netlist_without(Path(env["SIGNOFF_NETLIST"]).read_text(), PHASE_DOMAIN_CELLS))
+    (folder / "phase_domain_top.spice").write_text(phase_domain_top())
+    deck = loop_deck(env, library, state, fits, timing, 0.0, 0.0, True)
+    deck = deck[:deck.index(".control")] + "\n".join([
+        ".control", "op", "let vdco_op = v(x1.vdco)", 'echo "op_vdco = $&vdco_op"', ".endc", ".end", ""])
+    return spicerun.measured(spicerun.run(deck, folder, "op"), "op_vdco")
+
+
+def settling_run(env, library, fits, threshold, folder):
+    """Settling run from the preset in the tracking gear, with fb at the BBPD's threshold.
+
+    The preset code puts the phase-domain DCO on 4.0 GHz at the deck's own operating VDCO,
+    because the tracking gear's integral step would take hundreds of cycles to remove the
+    few tens of kHz that the regulator's load shifts it by.
+    """
     vdd = env["SIGNOFF_VDD"]
     state = {"coarse": fits["coarse"], "medium": fits["medium"], "code": preset_code(fits, fits["vdco0"]),
              "gain": fits["gain"]}
     timing = loop_timing(fits, SETTLE_CYCLES)
-    log("settling run: at most %d cycles from coarse %d, medium %d, DAC code %.2f, fb %.0f ps late,"
-        " acquisition gear" % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"],
-                               START_ERROR * 1e12))
-    waves, alignment = loop_run(env, library, state, fits, timing, START_ERROR, 0.0, True,
-                                GEAR_ACQUISITION, False, folder / "settle")
+    vdco = operating_vdco(env, library, state, fits, timing, folder / "settle_op")
+    state["code"] = preset_code(fits, vdco)
+    log("settling run: at most %d cycles from coarse %d, medium %d, DAC code %.3f (4.0 GHz at the"
+        " operating VDCO %.4f V), fb %.2f ps late at the BBPD's threshold, tracking gear"
+        % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"], vdco, threshold * 1e12))
+
+    # The phase-domain fb moves by a constant few tens of ps when the deck stops to
+    # realign the reference, so a short run of the same deck measures the move first.
+    probe = loop_timing(fits, PROBE_CYCLES)
+    waves, _ = loop_run(env, library, state, fits, probe, threshold, 0.0, True, GEAR_TRACKING, False,
+                        folder / "settle_probe")
+    ref = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise", after=probe["first"] - T_REF / 4)
+    fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
+    if ref.size < 1:
+        raise LoopError("the probe run has no realigned reference edge")
+    moved = float(measure.phase_errors(ref[:1], fb, T_REF)[0]) - threshold
+    if abs(moved) > T_REF / 8:
+        raise LoopError("the realignment moved fb by %.1f ps" % (moved * 1e12))
+    log("settling run: the realignment moves the phase-domain fb by %+.2f ps in a %d-cycle probe run,"
+        " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (threshold - moved) * 1e12))
+    waves, alignment = loop_run(env, library, state, fits, timing, threshold - moved, 0.0, True,
+                                GEAR_TRACKING, False, folder / "settle")
     log("settling run: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
         % (alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
     return state, settle_figures(waves, timing, vdd)
@@ -860,34 +910,156 @@ def frequency_between(tank, start, stop):
 # ----------------------------------------------------------------------------
 # Model against transistors
 # ----------------------------------------------------------------------------
-def model_fits(env, folder):
-    """The model's own block fits at the corner, without the noise estimate, as a params file."""
+def plant_share(dac, code):
+    """The plant's fine share at a DAC code, through the DAC fit."""
+    return dac["dac_offset"] + dac["dac_gain"] * code / DAC_CODES
+
+
+def plant_frequency(params, coarse, medium, share):
+    """The plant's DCO frequency at its own VDCO, as model/bc_plant_pkg.sv computes it."""
+    base = params["dco_f_hz"]
+    fine = np.array([params["dco_fine_hz_%d" % point] for point in range(PLANT_FINE_POINTS)])
+    position = float(np.clip(share * (PLANT_FINE_POINTS - 1), 0, PLANT_FINE_POINTS - 1))
+    index = min(int(np.floor(position)), PLANT_FINE_POINTS - 2)
+    knots = (base / (base + fine[index:index + 2])) ** 2 - 1.0
+    capacitance = (1.0 + params["dco_coarse_rel"] * (coarse - PLANT_REFERENCE_BAND)
+                   + params["dco_medium_rel"] * (medium - PLANT_REFERENCE_BAND)
+                   + knots[0] + (position - index) * (knots[1] - knots[0]))
+    return base / np.sqrt(capacitance)
+
+
+def plant_dco(fits, dac):
+    """Plant DCO parameters that pass through the two whole-top fit points.
+
+    The bank shares come from the core-alone runs, and the fine curve is a straight
+    line in the plant's reference band, so that the plant meets the frequencies of the
+    low and high fit runs at their DAC codes and bands.
+    """
+    inverse_base, per_coarse, per_medium = fits["band_inverse"]
+    reference = inverse_base + PLANT_REFERENCE_BAND * (per_coarse + per_medium)
+    params = {"dco_coarse_rel": per_coarse / reference, "dco_medium_rel": per_medium / reference}
+    low, high = FIT_CODES
+    shares = (plant_share(dac, low), plant_share(dac, high))
+    targets = np.array([fits["f0"], fits["f0"] + fits["k1"] * fits["vdco0"] * (high - low) / DAC_CODES])
+    if not shares[1] > shares[0] or not targets[1] > targets[0]:
+        raise LoopError("the fit points do not rise with the DAC code")
+
+    def frequencies(unknowns):
+        base, slope = unknowns
+        trial = dict(params, dco_f_hz=base)
+        for point in range(PLANT_FINE_POINTS):
+            trial["dco_fine_hz_%d" % point] = slope * (point / (PLANT_FINE_POINTS - 1) - 0.5)
+        return trial, np.array([plant_frequency(trial, fits["coarse"], fits["medium"], share)
+                                for share in shares])
+
+    # Newton's method from the straight-line guess, with a numerical Jacobian
+    capacitance = 1.0 + params["dco_coarse_rel"] * (fits["coarse"] - PLANT_REFERENCE_BAND) \
+        + params["dco_medium_rel"] * (fits["medium"] - PLANT_REFERENCE_BAND)
+    unknowns = np.array([targets[0] * np.sqrt(capacitance),
+                         (targets[1] - targets[0]) / (shares[1] - shares[0]) * capacitance ** 1.5])
+    for _ in range(20):
+        trial, values = frequencies(unknowns)
+        error = values - targets
+        if np.max(np.abs(error)) < 1.0:
+            break
+        jacobian = np.empty((2, 2))
+        for column, delta in enumerate((1e3, 1e3)):
+            moved = unknowns.copy()
+            moved[column] += delta
+            jacobian[:, column] = (frequencies(moved)[1] - values) / delta
+        unknowns = unknowns - np.linalg.solve(jacobian, error)
+    else:
+        raise LoopError("the plant's DCO did not meet the fit points: %s Hz off" % error)
+    if unknowns[1] <= 0:
+        raise LoopError("the plant's fine curve does not rise")
+    params.update({name: value for name, value in trial.items() if name.startswith("dco_")})
+    params.update({"dco_prop_hz": fits["kprop"], "dco_push_hz_per_v": fits["push_fixed_code"],
+                   "dco_vdco_v": fits["vdco0"], "ldo_vdco_v": fits["vdco0"]})
+    return params
+
+
+def model_parameters(env, fits, folder, results):
+    """The plant's params file from this bench's fits and the model's DAC and BBPD runs."""
     sys.path.insert(0, str(ROOT))
     from model import fit, plant
-    params, _ = fit.fit_corner(env, folder, report=lambda text: log("model fit: %s" % text),
-                               noise=False, workers=1)
+    report = lambda text: log("model fit: %s" % text)
+    dac, _ = fit.fit_dac(env, folder, report)
+    bbpd, _ = fit.fit_bbpd(env, results["bbpd"], report)
+    params = dict(dac, **bbpd)
+    params.update(plant_dco(fits, dac))
     params["dco_temp_c"] = env["SIGNOFF_TEMP"]
     path = folder / "model_params.txt"
-    plant.write_params(path, params, ["plant parameters fitted by model/fit.py at corner %s"
-                                      % env["SIGNOFF_CORNER"], "netlist %s" % env["SIGNOFF_NETLIST"]])
-    return path
+    plant.write_params(path, params, [
+        "plant parameters at corner %s, netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]),
+        "DCO from the loop bench's whole-top and core-alone fit runs, DAC and BBPD from model/fit.py's runs",
+        "drift, noise, start-up and regulator dynamics are the plant's built-in values"])
+    log("model parameters: DCO bands, fine line, prop, pushing and VDCO from this bench's fit runs,"
+        " DAC transfer and pole and BBPD threshold from the model's dac and bbpd runs, drift, noise,"
+        " DCO and regulator start and BBPD and divider delays set to the plant's built-in values")
+    log("model parameters: %.4f MHz at coarse %d, medium %d and DAC codes %d and %d, fine line %.3f MHz"
+        " across the reference band" % (
+            plant_frequency(params, fits["coarse"], fits["medium"], plant_share(dac, FIT_CODES[0])) / 1e6,
+            fits["coarse"], fits["medium"], FIT_CODES[0], FIT_CODES[1],
+            (params["dco_fine_hz_8"] - params["dco_fine_hz_0"]) / 1e6))
+    return path, params
 
 
-def model_responses(params_file, state, settled_error, cycles, folder):
-    """The model's DCO frequency, cycle by cycle, after a forced late and a forced early edge."""
+def model_block_tasks(env, folder):
+    """The model's DAC and BBPD runs, as name -> callable."""
     sys.path.insert(0, str(ROOT))
-    from model import cases, plant
-    executable = plant.build(folder / "build")
+    from model import fit
+    tasks = dict(fit.dac_tasks(env, folder))
+    tasks.update(fit.bbpd_tasks(env, folder))
+    return tasks
+
+
+def forced_index(late_errors, early_errors):
+    """First edge at which the late and the early run's phase errors part."""
+    late = np.asarray(late_errors, dtype=float)
+    early = np.asarray(early_errors, dtype=float)
+    if late.size != early.size or late.size == 0 or not np.all(np.isfinite(late - early)):
+        raise measure.MeasureError("phase errors of %d and %d edges" % (late.size, early.size))
+    parted = np.nonzero(np.abs(late - early) > FORCED_EDGE / 2)[0]
+    if parted.size == 0:
+        raise measure.MeasureError("the late and early runs never part")
+    if late[parted[0]] < early[parted[0]]:
+        raise measure.MeasureError("the forced late edge came early")
+    return int(parted[0])
+
+
+def build_harness(folder):
+    sys.path.insert(0, str(ROOT))
+    from model import plant
+    return plant.build(folder / "build")
+
+
+def model_responses(executable, params_file, state, settled_error, cycles, folder):
+    """The model's DCO frequency over the CYCLES reference cycles that start at the forced
+    edge, after a forced late and a forced early edge."""
+    sys.path.insert(0, str(ROOT))
+    from model import cases
     model_state = {"coarse": state["coarse"], "medium": state["medium"],
                    "integral": integral_word(state["code"]), "gear": GEAR_ACQUISITION,
                    "ptrim": PTRIM, "phase_s": settled_error}
-    responses = {}
+    # The harness moves the DCO's phase on the edge that opens its trace, so the step shows
+    # on the next edge. Each traced frequency is the mean over the cycle that ends at its
+    # edge, so the cycle that starts at the forced edge is the one after it.
+    results = {}
     for name, step in (("late", FORCED_EDGE), ("early", -FORCED_EDGE)):
-        result = cases.phase_step_response(params_file, model_state, step, cycles, folder / name,
-                                           executable=executable)
-        responses[name] = np.asarray(result["frequency_hz"], dtype=float)
-        log("model %s: DCO frequency by cycle from the step, MHz from 4 GHz: %s"
-            % (name, " ".join("%+.3f" % ((f - F_TARGET) / 1e6) for f in responses[name])))
+        results[name] = cases.phase_step_response(params_file, model_state, step, cycles + MODEL_LEAD,
+                                                  folder / name, executable=executable)
+    forced = forced_index(results["late"]["phase_error_s"], results["early"]["phase_error_s"])
+    responses = {}
+    for name, result in results.items():
+        frequency = np.asarray(result["frequency_hz"], dtype=float)[forced + 1:forced + 1 + cycles]
+        if frequency.size != cycles:
+            raise measure.MeasureError("model %s holds %d cycles after its forced edge %d, expected %d"
+                                       % (name, frequency.size, forced, cycles))
+        responses[name] = frequency
+        log("model %s: phase error by edge from the load, ps: %s"
+            % (name, " ".join("%.1f" % (error * 1e12) for error in result["phase_error_s"])))
+        log("model %s: DCO frequency by cycle from the forced edge (edge %d), MHz from 4 GHz: %s"
+            % (name, forced, " ".join("%+.3f" % ((f - F_TARGET) / 1e6) for f in frequency)))
     return responses
 
 
@@ -918,22 +1090,33 @@ def main():
     log("corner %s, netlist %s (schematic), header %s, %d steps a DCO cycle (%.3g s fixed step)"
         % (env["SIGNOFF_CORNER"], netlist, env["SIGNOFF_HEADER"], STEPS_PER_CYCLE, STEP))
 
-    log("stage 1: logic library and fits of the DCO and dividers")
-    library = build_logic(folder / "cosim")
     if stages == "transistor":
         # an integration check from a state that an earlier run of this bench settled
+        log("stage 1: logic library")
+        library = build_logic(folder / "cosim")
         saved = json.loads(Path(os.environ["LOOP_STATE"]).read_text())
         fits, state, settled = saved["fits"], saved["state"], saved["settled"]
         params_file = Path(saved["model_params"])
+        executable = (Path(saved["model_executable"]) if "model_executable" in saved
+                      else build_harness(folder / "model_step"))
         log("state read from %s, settled at %s" % (os.environ["LOOP_STATE"], saved["corner"]))
     else:
-        fits = fit_blocks(env, folder / "fits")
+        log("stage 1: logic library, fits of the DCO and dividers, and the model's DAC and BBPD runs")
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            logic = pool.submit(build_logic, folder / "cosim")
+            bands = queue_band_runs(env, folder / "fits", pool)
+            blocks = {name: pool.submit(task) for name, task
+                      in model_block_tasks(env, folder / "model_fit").items()}
+            fits = fit_blocks(env, folder / "fits", pool, bands)
+            library = logic.result()
+            blocks = {name: future.result() for name, future in blocks.items()}
+        params_file, params = model_parameters(env, fits, folder / "model_fit", blocks)
 
-        log("stage 2: settling run, with the model's own block fits alongside")
+        log("stage 2: settling run, with the model's harness built alongside")
         with ThreadPoolExecutor(max_workers=1) as pool:
-            model_params = pool.submit(model_fits, env, folder / "model_fit") if stages == "all" else None
-            state, settled = settling_run(env, library, fits, folder)
-            params_file = model_params.result() if model_params else None
+            harness = pool.submit(build_harness, folder / "model_step") if stages == "all" else None
+            state, settled = settling_run(env, library, fits, params["bbpd_threshold_s"], folder)
+            executable = harness.result() if harness else None
         state = dict(state, code=settled["code"])
         log("figures of the settling run: behavioural DCO and dividers fitted at %s, transistor BBPD,"
             " DAC, LDO and bias from %s, logic in d_cosim" % (env["SIGNOFF_CORNER"], netlist))
@@ -946,6 +1129,7 @@ def main():
             return
         (folder / "settled_state.json").write_text(json.dumps({
             "corner": env["SIGNOFF_CORNER"], "fits": fits, "state": state, "model_params": str(params_file),
+            "model_executable": str(executable),
             "settled": {key: value for key, value in settled.items() if key != "windows"}}, indent=1))
 
     log("stage 3: transistor runs, every block as transistors from %s" % netlist)
@@ -954,8 +1138,12 @@ def main():
 
     log("stage 4: the model's response to the same steps")
     after = RUN_CYCLES - FORCED_AT - 1
-    model = model_responses(params_file, state, settled["phase_error"], after, folder / "model_step")
-    forced = timing["forced_at"]
+    model = model_responses(executable, params_file, state, settled["phase_error"], after,
+                            folder / "model_step")
+    forced = forced_index(responses["late"]["errors"], responses["early"]["errors"])
+    if forced != timing["forced_at"]:
+        raise measure.MeasureError("the transistor runs part at edge %d, not at the forced edge %d"
+                                   % (forced, timing["forced_at"]))
     transistor = responses["late"]["frequency"][forced:forced + after] \
         - responses["early"]["frequency"][forced:forced + after]
     model_error = response_error_pct(model["late"] - model["early"], transistor)

@@ -118,3 +118,69 @@ def test_response_error_of_a_missing_or_flat_response_fails():
         loop.response_error_pct([1.0, 2.0], [0.0, 0.0])
     with pytest.raises(loop.measure.MeasureError):
         loop.response_error_pct([1.0, np.nan], [1.0, 2.0])
+
+
+def test_forced_edge_is_where_the_runs_part():
+    late = [-8e-12, -9e-12, -10e-12, 40e-12, 38e-12]
+    early = [-8e-12, -9e-12, -10e-12, -60e-12, -61e-12]
+    assert loop.forced_index(late, early) == 3
+    assert loop.forced_index(late[1:], early[1:]) == 2
+
+
+def test_forced_edge_swapped_missing_or_garbled_fails():
+    late = [-8e-12, 40e-12, 38e-12]
+    early = [-8e-12, -60e-12, -61e-12]
+    with pytest.raises(loop.measure.MeasureError):
+        loop.forced_index(early, late)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.forced_index(late, late)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.forced_index(late, early[:2])
+    with pytest.raises(loop.measure.MeasureError):
+        loop.forced_index([np.nan, 40e-12, 38e-12], early)
+
+
+# ----------------------------------------------------------------------------
+# Plant parameters from the fits
+# ----------------------------------------------------------------------------
+IDEAL_DAC = {"dac_gain": 1.0, "dac_offset": 0.0}
+
+
+def reference_params(base, fine_span):
+    params = {"dco_f_hz": base, "dco_coarse_rel": 0.025, "dco_medium_rel": 0.0025}
+    for point in range(9):
+        params["dco_fine_hz_%d" % point] = fine_span * (point / 8 - 0.5)
+    return params
+
+
+def test_plant_frequency_known_answers():
+    params = reference_params(4e9, 0.0)
+    assert loop.plant_frequency(params, 8, 8, 0.5) == pytest.approx(4e9)
+    # three coarse codes above the reference add 7.5 % capacitance
+    assert loop.plant_frequency(params, 11, 8, 0.3) == pytest.approx(4e9 / np.sqrt(1.075))
+    params = reference_params(4e9, 16e6)
+    assert loop.plant_frequency(params, 8, 8, 0.75) == pytest.approx(4e9 + 4e6)
+    assert loop.plant_frequency(params, 8, 8, 0.25) == pytest.approx(4e9 - 4e6)
+
+
+def band_fits(f0, k1):
+    base, per_coarse, per_medium = 1 / 4.4e9 ** 2, 2.5e-21, 2.5e-22
+    return {"f0": f0, "k1": k1, "vdco0": 0.99, "kprop": 14e3, "push_fixed_code": -1.5e6,
+            "coarse": 6, "medium": 4, "band_inverse": [base, per_coarse, per_medium]}
+
+
+def test_plant_dco_meets_both_fit_points():
+    for k1 in (55e6, 110e6):
+        fits = band_fits(3.9926e9, k1)
+        params = loop.plant_dco(fits, IDEAL_DAC)
+        low = loop.plant_frequency(params, 6, 4, 0.5)
+        high = loop.plant_frequency(params, 6, 4, 0.75)
+        assert low == pytest.approx(3.9926e9, abs=2.0)
+        assert high - low == pytest.approx(k1 * 0.99 / 4, abs=4.0)
+    assert params["dco_prop_hz"] == 14e3 and params["dco_push_hz_per_v"] == -1.5e6
+    assert params["dco_vdco_v"] == params["ldo_vdco_v"] == 0.99
+
+
+def test_plant_dco_of_a_falling_fine_curve_fails():
+    with pytest.raises(loop.LoopError):
+        loop.plant_dco(band_fits(3.9926e9, -55e6), IDEAL_DAC)

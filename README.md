@@ -125,32 +125,44 @@ core-minutes.
 ## 5 The closed-loop bench
 
 The loop bench (`bench/loop.py`) takes the specification's two-run form at every corner. It first
-fits the DCO and dividers at the corner: three runs of the core alone choose the coarse and
-medium codes nearest 4.0 GHz, and four runs of the whole top level with the logic's lines held at
-fixed codes give the fine gain, the pushing (through one vtrim step), the prop step and the
-divider's latency from reset. The fits are taken on the whole top level because the core with
-its loads alone ran 17.6 MHz above it at tt, with a 7 % smaller swing. Every frequency run, the
-transistor run included, uses the same fixed step of 5 ps (50 steps a DCO cycle). The XSPICE
-bridges would otherwise tighten the transistor run's step control and read the tank with a
+fits the DCO and dividers at the corner: three runs of the core alone choose the coarse and medium
+codes nearest 4.0 GHz, and four runs of the whole top level with the logic's lines held at fixed
+codes give the fine gain, the pushing (through one vtrim step), the prop step and the divider's
+latency from reset. Each whole-top run lasts 32 ns and reads the frequency from 20 ns on. The tank's
+frequency still drifts by a few kHz a nanosecond there, so the prop step is taken between two runs
+with the same drift rather than within one run. The fits are taken on the whole top level because
+the core with its loads alone ran 17.6 MHz above it at tt, with a 7 % smaller swing. Every frequency
+run, the transistor run included, uses the same fixed step of 5 ps (50 steps a DCO cycle). The
+XSPICE bridges would otherwise tighten the transistor run's step control and read the tank with a
 different integration error, so that run sets `xtrtol=40`.
 
 The settling run keeps the BBPD, DAC, LDO and bias as transistors and the logic in d_cosim, and
 replaces the DCO and dividers by the phase-domain models of `bench/behavioural.spice`. These
 integrate the fitted frequency into fb's phase, so no 4 GHz waveform is drawn. The kit buffers that
-drive only those models are behavioural in this run. The bench plays its register writes through
-an XSPICE d_source: the preset bands, the integral preset, the DAC gain and a start in preset
-mode in the acquisition gear. The reference is realigned once fb's first edge is known, so fb
-starts 100 ps late. The logic then shifts gear on its own settle tests, and the run ends 8 cycles
-after the logic asserts lock, or at 1600 cycles.
+drive only those models are behavioural in this run. The bench plays its register writes through an
+XSPICE d_source: the preset bands, the integral preset, the DAC gain and a start in preset mode in
+the tracking gear. The start-up, the band search and the gear sequence are covered by the model and
+rtl benches, so this run starts where they end, which cuts it from about 600 edges to 260. The
+integral preset puts the phase-domain DCO on 4.0 GHz at the VDCO of the deck's own operating point,
+because the tracking gear's integral step would need hundreds of cycles to remove the few tens of
+kHz that the regulator's load moves it by. The reference is realigned once fb's first edge is known,
+so that fb starts at the BBPD threshold of the model's bbpd run. The phase-domain fb moves by a
+constant amount (about 40 ps at tt) when the deck stops for the realignment, so a two-cycle probe
+run of the same deck measures the move first and the reference is placed to make up for it. The run
+ends 8 cycles after the logic asserts lock, or at 1600 cycles. A tracking gear that does not lock
+restarts the acquisition gear on its own, so a bad start still shows as a late lock.
 
-The transistor run starts from the settled bands, integral code and phase error with every block
-as transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles
-start from one state. At the fifth realigned edge one sees the reference 50 ps early (a late fb
-edge) and the other 50 ps late. The step is 50 ps rather than 20 ps because the phase-domain fb
-edge meets the BBPD's threshold 10 to 20 ps away from where the real divider's edge does, so the
-settled phase carries that error into the transistor run, and at tt a 20 ps step drew late
-decisions in both runs. A third run of the same state and steps goes through the
-real-number model (`model/`), fitted by its own block simulations at the corner.
+The transistor run starts from the settled bands, integral code and phase error with every block as
+transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
+from one state. At the fifth realigned edge one sees the reference 50 ps early (a late fb edge) and
+the other 50 ps late. The step is 50 ps rather than 20 ps because the phase-domain fb edge meets the
+BBPD's threshold 10 to 20 ps away from where the real divider's edge does, so the settled phase
+carries that error into the transistor run, and at tt a 20 ps step drew late decisions in both runs.
+A third run of the same state and steps goes through the real-number model (`model/`). Its DCO is
+set from this bench's fit runs, so that it passes through the low and high fit points, with the bank
+shares of the core-alone runs, a straight fine line, and the fitted prop step, pushing and VDCO. The
+DAC transfer and pole and the BBPD threshold come from the model's own dac and bbpd runs. A 10-cycle
+step cannot see the drift, noise and start-up terms, which keep the plant's built-in values.
 
 ### 5.1 Lock judgement
 
@@ -176,7 +188,12 @@ netlist.
 | correction_sign_ok | transistor | 1 when the late run's DCO rises and the early run's falls after the step, and they differ by more than 200 kHz |
 | power_mw | transistor | mean power from the 1.2 V supply over the realigned cycles before the step |
 | clk_out_duty_pct, clk_out_swing_v | transistor | duty cycle and swing of clk_out on its 150 fF spine |
-| model_error_pct | transistor and model | 100 rms(r_model - r_tr) / rms(r_tr), where r(k) is the late run's minus the early run's mean DCO frequency over each of the five cycles from the step |
+| model_error_pct | transistor and model | 100 rms(r_model - r_tr) / rms(r_tr), where r(k) is the late run's minus the early run's mean DCO frequency over the k-th of the five reference cycles that start at the forced edge |
+
+The forced edge is the first edge at which the late and early runs' phase errors part, in the
+transistor runs and in the model alike. The transistors' cycle k runs from fb edge k to the next
+one. The model's harness moves the DCO's phase on the first edge of its trace, so its step shows
+one edge later, and the harness reports each cycle's mean frequency at the edge that ends it.
 
 `make loop-full CORNER=...` runs the whole transistor deck instead from the preset code for 48
 acquisition cycles before the step, outside CI. `make loop-steps` repeats the bench at 200 and
