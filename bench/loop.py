@@ -714,7 +714,7 @@ def settling_run(env, library, fits, threshold, folder):
         " operating VDCO %.4f V), fb %.2f ps late at the BBPD's threshold, tracking gear"
         % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"], vdco, threshold * 1e12))
 
-    # The phase-domain fb moves by a constant few tens of ps when the deck stops to
+    # The phase-domain fb moves by a few tens of ps when the deck stops to
     # realign the reference, so a short run of the same deck measures the move first.
     probe = loop_timing(fits, PROBE_CYCLES)
     waves, _ = loop_run(env, library, state, fits, probe, threshold, 0.0, True, GEAR_TRACKING, False,

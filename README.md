@@ -146,11 +146,11 @@ rtl benches, so this run starts where they end, which cuts it from about 600 edg
 integral preset puts the phase-domain DCO on 4.0 GHz at the VDCO of the deck's own operating point,
 because the tracking gear's integral step would need hundreds of cycles to remove the few tens of
 kHz that the regulator's load moves it by. The reference is realigned once fb's first edge is known,
-so that fb starts at the BBPD threshold of the model's bbpd run. The phase-domain fb moves by a
-constant amount (about 40 ps at tt) when the deck stops for the realignment, so a two-cycle probe
-run of the same deck measures the move first and the reference is placed to make up for it. The run
-ends 8 cycles after the logic asserts lock, or at 1600 cycles. A tracking gear that does not lock
-restarts the acquisition gear on its own, so a bad start still shows as a late lock.
+so that fb starts at the BBPD threshold of the model's bbpd run. The phase-domain fb moves by about
+40 ps at tt when the deck stops for the realignment, so a two-cycle probe run of the same deck
+measures the move first and the reference is placed to make up for it. The run ends 8 cycles after
+the logic asserts lock, or at 1600 cycles. A tracking gear that does not lock restarts the
+acquisition gear on its own, so a bad start still shows as a late lock.
 
 The transistor run starts from the settled bands, integral code and phase error with every block as
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
