@@ -59,13 +59,9 @@ Cw_tp  tp  0 6f
 Cw_tn  tn  0 6f
 Cw_fb  fb  0 8f
 
-* detector with ref low, and the logic's inputs
-Xbbpd vdd 0 zero fb early bbpd
-XLF   fb_l fb vdd 0 sg13g2_inv_1
-XL3   q3_l q3 vdd 0 sg13g2_inv_1
-XL2   q2_l q2 vdd 0 sg13g2_inv_1
-XL1   q1_l q1 vdd 0 sg13g2_inv_1
-XL0   q0_l q0 vdd 0 sg13g2_inv_1
+* The detector and the logic's inputs are left out. They load only div16's
+* outputs on an ideal supply, so clk_out does not see them (the figures at tt
+* agree within 0.001 %), and they cost a sixth of the run.
 
 * trtol 40 keeps every step at the 5 ps maximum
 .options method=trap trtol=40
