@@ -460,15 +460,15 @@ def fit_ldo(env, results, report):
 # DCO noise, from the phase-noise estimator
 # ----------------------------------------------------------------------------
 def noise_tasks(env, folder):
-    """The base DCO run and, with its period, the phase-noise estimate, as one task."""
-    import pnoise
+    """The phase-noise estimate, with its own start-up run.
 
-    def chain():
-        setting, run_env = _dco_runs(env)["base"]
-        base = dco.simulate(setting, run_env, folder, "base")["freq_ghz"] * 1e9
-        # one ngspice run at a time, because the estimate shares the fit's workers
-        return base, pnoise.estimate(env, Path(folder) / "pn", setting, workers=1, period=1 / base)
-    return {"pn": chain}
+    Kicks scheduled from the base run's period instead land at other phases,
+    and the flicker corner then moved by 8 % at tt, within the estimate's
+    scatter but not the same figure, so the start-up run stays.
+    """
+    import pnoise
+    # one ngspice run at a time, because the estimate shares the fit's workers
+    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn", workers=1)}
 
 
 def fit_noise(env, result, report):
@@ -494,8 +494,6 @@ def fit_tasks(env, folder, noise=True):
     makers = (dac_tasks, bbpd_tasks, ldo_tasks, dco_tasks) + ((noise_tasks,) if noise else ())
     for make in makers:
         tasks.update(make(env, folder))
-    if noise:
-        del tasks["dco base"]
     first = [name for name in ORDER if name in tasks]
     return {name: tasks[name] for name in first + [name for name in tasks if name not in first]}
 
@@ -503,16 +501,10 @@ def fit_tasks(env, folder, noise=True):
 def fit_results(env, folder, results, report):
     """(params, sources) from the results of fit_tasks."""
     params, sources = {}, {}
-    results = dict(results)
-    noise = None
-    if "pn" in results:
-        results["dco base"], noise = results.pop("pn")
-    if "dco base" not in results:
-        raise FitError("the fit has no base DCO run")
     parts = [fit_dac(env, folder, report), fit_bbpd(env, results["bbpd"], report),
              fit_ldo(env, results, report), fit_dco(env, results, report)]
-    if noise is not None:
-        parts.append(fit_noise(env, noise, report))
+    if "pn" in results:
+        parts.append(fit_noise(env, results["pn"], report))
     for values, origins in parts:
         params.update(values)
         sources.update(origins)
