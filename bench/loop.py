@@ -45,6 +45,10 @@ FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
 SETTLE_MAX_STEP = 500e-12
 PROBE_CYCLES = 2          # realigned cycles of the probe run
+# A start in the tracking gear with fb at the BBPD's threshold locked at edge 257 at tt
+# but not within 800 edges at ss, so the run starts in the acquisition gear.
+SETTLE_GEAR = 0
+START_ERROR = 100e-12     # fb late at the first realigned edge
 AFTER_LOCK = 8            # cycles run on after the logic asserts lock
 GUARD_STEP = 20e-12       # breakpoint spacing around each reference edge
 GUARD_SPAN = 120e-12
@@ -684,52 +688,64 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def operating_vdco(env, library, state, fits, timing, folder):
-    """VDCO at the operating point of the settling deck, with the DAC at the preset code."""
+def operating_point(env, library, state, fits, timing, folder):
+    """VDCO, vfine and the phase-domain DCO's offset from 4.0 GHz (Hz) at the operating point
+    of the settling deck, with the DAC at the preset code's integer part."""
     folder.mkdir(parents=True, exist_ok=True)
-    bus_file(folder / "bus.txt", timing["edges"], preset_writes(state, GEAR_TRACKING, False))
+    bus_file(folder / "bus.txt", timing["edges"], preset_writes(state, SETTLE_GEAR, False))
     (folder / "cells_phase_domain.spice").write_text(
         netlist_without(Path(env["SIGNOFF_NETLIST"]).read_text(), PHASE_DOMAIN_CELLS))
     (folder / "phase_domain_top.spice").write_text(phase_domain_top())
     deck = loop_deck(env, library, state, fits, timing, 0.0, 0.0, True)
-    deck = deck[:deck.index(".control")] + "\n".join([
-        ".control", "op", "let vdco_op = v(x1.vdco)", 'echo "op_vdco = $&vdco_op"', ".endc", ".end", ""])
-    return spicerun.measured(spicerun.run(deck, folder, "op"), "op_vdco")
+    names = {"vdco": "v(x1.vdco)", "vfine": "v(x1.vfine)", "dev": "v(x1.xdco.dev)"}
+    lines = [".control", "op"]
+    for name, vector in names.items():
+        lines += ["let op_%s = %s" % (name, vector), 'echo "op_%s = $&op_%s"' % (name, name)]
+    deck = deck[:deck.index(".control")] + "\n".join(lines + [".endc", ".end", ""])
+    text = spicerun.run(deck, folder, "op")
+    point = {name: spicerun.measured(text, "op_" + name) for name in names}
+    point["dev"] *= 1e6
+    return point
 
 
-def settling_run(env, library, fits, threshold, folder):
-    """Settling run from the preset in the tracking gear, with fb at the BBPD's threshold.
-
-    The preset code puts the phase-domain DCO on 4.0 GHz at the deck's own operating VDCO,
-    because the tracking gear's integral step would take hundreds of cycles to remove the
-    few tens of kHz that the regulator's load shifts it by.
-    """
+def settling_run(env, library, fits, folder):
+    """Settling run from the preset, with the preset code put on 4.0 GHz at the deck's own
+    operating point and fb START_ERROR late at the first realigned edge."""
     vdd = env["SIGNOFF_VDD"]
     state = {"coarse": fits["coarse"], "medium": fits["medium"], "code": preset_code(fits, fits["vdco0"]),
              "gain": fits["gain"]}
     timing = loop_timing(fits, SETTLE_CYCLES)
-    vdco = operating_vdco(env, library, state, fits, timing, folder / "settle_op")
-    state["code"] = preset_code(fits, vdco)
-    log("settling run: at most %d cycles from coarse %d, medium %d, DAC code %.3f (4.0 GHz at the"
-        " operating VDCO %.4f V), fb %.2f ps late at the BBPD's threshold, tracking gear"
-        % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"], vdco, threshold * 1e12))
+    # The DAC's output is a share of VDCO, so vfine over the code gives its gain a code.
+    point = operating_point(env, library, state, fits, timing, folder / "settle_op")
+    code = int(round(state["code"]))
+    if point["vfine"] <= 0:
+        raise LoopError("the DAC gave no vfine at code %d" % code)
+    # prop is low at the operating point and high for about half the cycles in lock
+    state["code"] = code - (point["dev"] + fits["kprop"] / 2) / (fits["k1"] * point["vfine"] / code)
+    if not 16 <= state["code"] <= DAC_CODES - 16:
+        raise LoopError("preset code %.1f is outside the DAC's range" % state["code"])
+    log("settling run: operating point at DAC code %d: VDCO %.4f V, vfine %.4f V, phase-domain DCO"
+        " %+.1f kHz from 4.0 GHz" % (code, point["vdco"], point["vfine"], point["dev"] / 1e3))
+    log("settling run: at most %d cycles from coarse %d, medium %d, DAC code %.3f, fb %.2f ps late,"
+        " gear %d" % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"], START_ERROR * 1e12,
+                      SETTLE_GEAR))
 
     # The phase-domain fb moves by a few tens of ps when the deck stops to
     # realign the reference, so a short run of the same deck measures the move first.
     probe = loop_timing(fits, PROBE_CYCLES)
-    waves, _ = loop_run(env, library, state, fits, probe, threshold, 0.0, True, GEAR_TRACKING, False,
+    waves, _ = loop_run(env, library, state, fits, probe, START_ERROR, 0.0, True, SETTLE_GEAR, False,
                         folder / "settle_probe")
     ref = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise", after=probe["first"] - T_REF / 4)
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
     if ref.size < 1:
         raise LoopError("the probe run has no realigned reference edge")
-    moved = float(measure.phase_errors(ref[:1], fb, T_REF)[0]) - threshold
+    moved = float(measure.phase_errors(ref[:1], fb, T_REF)[0]) - START_ERROR
     if abs(moved) > T_REF / 8:
         raise LoopError("the realignment moved fb by %.1f ps" % (moved * 1e12))
     log("settling run: the realignment moves the phase-domain fb by %+.2f ps in a %d-cycle probe run,"
-        " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (threshold - moved) * 1e12))
-    waves, alignment = loop_run(env, library, state, fits, timing, threshold - moved, 0.0, True,
-                                GEAR_TRACKING, False, folder / "settle")
+        " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (START_ERROR - moved) * 1e12))
+    waves, alignment = loop_run(env, library, state, fits, timing, START_ERROR - moved, 0.0, True,
+                                SETTLE_GEAR, False, folder / "settle")
     log("settling run: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
         % (alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
     return state, settle_figures(waves, timing, vdd)
@@ -1115,7 +1131,7 @@ def main():
         log("stage 2: settling run, with the model's harness built alongside")
         with ThreadPoolExecutor(max_workers=1) as pool:
             harness = pool.submit(build_harness, folder / "model_step") if stages == "all" else None
-            state, settled = settling_run(env, library, fits, params["bbpd_threshold_s"], folder)
+            state, settled = settling_run(env, library, fits, folder)
             executable = harness.result() if harness else None
         state = dict(state, code=settled["code"])
         log("figures of the settling run: behavioural DCO and dividers fitted at %s, transistor BBPD,"

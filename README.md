@@ -141,16 +141,15 @@ replaces the DCO and dividers by the phase-domain models of `bench/behavioural.s
 integrate the fitted frequency into fb's phase, so no 4 GHz waveform is drawn. The kit buffers that
 drive only those models are behavioural in this run. The bench plays its register writes through an
 XSPICE d_source: the preset bands, the integral preset, the DAC gain and a start in preset mode in
-the tracking gear. The start-up, the band search and the gear sequence are covered by the model and
-rtl benches, so this run starts where they end, which cuts it from about 600 edges to 260. The
-integral preset puts the phase-domain DCO on 4.0 GHz at the VDCO of the deck's own operating point,
-because the tracking gear's integral step would need hundreds of cycles to remove the few tens of
-kHz that the regulator's load moves it by. The reference is realigned once fb's first edge is known,
-so that fb starts at the BBPD threshold of the model's bbpd run. The phase-domain fb moves by about
-40 ps at tt when the deck stops for the realignment, so a two-cycle probe run of the same deck
-measures the move first and the reference is placed to make up for it. The run ends 8 cycles after
-the logic asserts lock, or at 1600 cycles. A tracking gear that does not lock restarts the
-acquisition gear on its own, so a bad start still shows as a late lock.
+the acquisition gear. The integral preset puts the phase-domain DCO on 4.0 GHz, with prop high half
+the time, at the deck's own operating point. The reference is realigned once fb's first edge is
+known, so that fb starts 100 ps late. The phase-domain fb moves by a few tens of ps when the deck
+stops for the realignment (+46 ps at tt, -9 ps at ss), so a two-cycle probe run of the same deck
+measures the move first and the reference is placed to make up for it. The logic then shifts gear on
+its own settle tests, and the run ends 8 cycles after the logic asserts lock, or at 1600 cycles. A
+start in the tracking gear with fb at the BBPD threshold locked at edge 257 at tt, but did not lock
+within 800 edges at ss, where the CI run's acquisition start had settled 0.3 codes (28 kHz) below
+the code that the deck's operating point gives, so the run still starts in the acquisition gear.
 
 The transistor run starts from the settled bands, integral code and phase error with every block as
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
