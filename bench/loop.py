@@ -1116,6 +1116,19 @@ def main():
         executable = (Path(saved["model_executable"]) if "model_executable" in saved
                       else build_harness(folder / "model_step"))
         log("state read from %s, settled at %s" % (os.environ["LOOP_STATE"], saved["corner"]))
+        steps = saved.get("steps_per_cycle", 50)
+        if steps != STEPS_PER_CYCLE:
+            # Trap's frequency error falls with the step, so a state settled at another step is
+            # not a lock point here. The low fit run again at this step moves the DAC code by
+            # the frequency change.
+            refit = fit_run(env, folder / "fits", "fit_low", fits["coarse"], fits["medium"],
+                            FIT_CODES[0], VTRIM, 0)
+            shift = refit["frequency"] - fits["f0"]
+            state = dict(state, code=state["code"] - shift / fits["gain"])
+            fits = dict(fits, f0=refit["frequency"], latency=refit["latency"])
+            log("low fit run at %d steps a cycle: DCO %+.3f MHz from the run at %d steps, divider latency"
+                " %.1f ps, so the DAC code moves to %.3f" % (STEPS_PER_CYCLE, shift / 1e6, steps,
+                                                             refit["latency"] * 1e12, state["code"]))
     else:
         log("stage 1: logic library, fits of the DCO and dividers, and the model's DAC and BBPD runs")
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -1144,7 +1157,8 @@ def main():
         if stages != "all":
             return
         (folder / "settled_state.json").write_text(json.dumps({
-            "corner": env["SIGNOFF_CORNER"], "fits": fits, "state": state, "model_params": str(params_file),
+            "corner": env["SIGNOFF_CORNER"], "steps_per_cycle": STEPS_PER_CYCLE, "fits": fits, "state": state,
+            "model_params": str(params_file),
             "model_executable": str(executable),
             "settled": {key: value for key, value in settled.items() if key != "windows"}}, indent=1))
 
