@@ -881,7 +881,7 @@ def transistor_figures(runs, timing, vdd):
         errors = measure.phase_errors(ref, fb, T_REF)
         tank[name] = measure.crossings(time_axis, waves["v(x1.tp)"] - waves["v(x1.tn)"], 0.0, "rise")
         fb = fb[fb < ref[-1] + T_REF / 2]
-        counts = [measure.count_between(tank[name], start, stop) for start, stop in zip(fb[:-1], fb[1:])]
+        counts = measure.cycles_per_period(tank[name], fb)
         responses[name] = {"ref": ref, "fb": fb, "errors": errors, "counts": counts,
                            "frequency": cycle_frequencies(tank[name], fb)}
         log("transistor run %s: phase error by realigned edge, ps: %s"

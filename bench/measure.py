@@ -106,6 +106,30 @@ def count_between(edges, start, stop):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
+def cycles_per_period(edges, marks):
+    """Edges of a fast clock in each interval between slow MARKS, with every window moved so
+    that its ends fall half a fast period from the fast edges on average.
+
+    A divided clock's edge can sit within a few ps of a fast edge, and then solver noise in its
+    delay moves a fast edge across a window's end and reads 31 and 33 for a steady 32. Only a
+    delay change of half a fast period, a real slip, moves the count here.
+    """
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.size < 2 or np.any(np.diff(marks) <= 0):
+        raise MeasureError("need at least two rising marks")
+    if edges.size < 2 or edges[0] > marks[0] or edges[-1] < marks[-1]:
+        raise MeasureError("the fast edges do not cover the marks")
+    index = np.searchsorted(edges, marks, side="right") - 1
+    index = np.clip(index, 0, edges.size - 2)
+    period = edges[index + 1] - edges[index]
+    phase = 2 * np.pi * (marks - edges[index]) / period
+    mean_phase = np.angle(np.mean(np.exp(1j * phase))) % (2 * np.pi)
+    shift = (mean_phase / (2 * np.pi) - 0.5) * np.median(period)
+    starts = marks - shift
+    return [count_between(edges, start, stop) for start, stop in zip(starts[:-1], starts[1:])]
+
+
 # ----------------------------------------------------------------------------
 # Phase error
 # ----------------------------------------------------------------------------

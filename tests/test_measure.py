@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (MeasureError, count_between, crossings, frequency, integral_spread,
+from measure import (MeasureError, count_between, crossings, cycles_per_period, frequency, integral_spread,
                      judge_lock, lock_window, mean_power, phase_errors, read_wrdata, worst_abs)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -204,3 +204,47 @@ def test_lock_needs_every_window():
     assert not judge_lock([slipped, good, good, good], 4, 0.375)
     with pytest.raises(MeasureError):
         judge_lock([good] * 3, 4, 0.375)
+
+
+# ----------------------------------------------------------------------------
+# Fast cycles per divided period
+# ----------------------------------------------------------------------------
+def divided_marks(periods, ratio=32, jitter=1.5e-12, offset=0.2e-12, slip_at=None):
+    """Marks RATIO fast edges apart, close to a fast edge, with alternating delay noise."""
+    fast = np.arange(periods * ratio + 3 * ratio) / F_DCO
+    positions = ratio + ratio * np.arange(periods + 1)
+    if slip_at is not None:
+        positions[slip_at:] -= 1
+    noise = jitter * (-1.0) ** np.arange(periods + 1)
+    return fast, fast[positions] + offset + noise
+
+
+def test_cycles_steady_near_an_edge():
+    fast, marks = divided_marks(12)
+    assert count_between(fast, marks[0], marks[1]) != 32 or count_between(fast, marks[1], marks[2]) != 32
+    assert cycles_per_period(fast, marks) == [32] * 12
+
+
+def test_cycles_show_a_real_slip():
+    fast, marks = divided_marks(12, slip_at=5)
+    counts = cycles_per_period(fast, marks)
+    assert counts.count(31) == 1 and counts.count(32) == 11
+    assert counts[4] == 31
+
+
+def test_cycles_show_an_extra_cycle():
+    fast = np.arange(20 * 32) / F_DCO
+    positions = 32 + 32 * np.arange(11)
+    positions[6:] += 1
+    counts = cycles_per_period(fast, fast[positions] + 100e-12)
+    assert counts[5] == 33 and counts.count(32) == 9
+
+
+def test_cycles_reject_bad_input():
+    fast, marks = divided_marks(4)
+    with pytest.raises(MeasureError):
+        cycles_per_period(fast, marks[:1])
+    with pytest.raises(MeasureError):
+        cycles_per_period(fast, marks[::-1])
+    with pytest.raises(MeasureError):
+        cycles_per_period(fast[40:], marks)
