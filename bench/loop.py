@@ -69,6 +69,7 @@ FORCED_AT = 4             # realigned edge that comes early or late by FORCED_ED
 FORCED_EDGE = 50e-12
 MODEL_LEAD = 3            # model cycles traced ahead of the response
 MIN_SIGN_SHIFT = 200e3    # late minus early DCO frequency, Hz
+SIGN_BEFORE = 3           # shared cycles before the forced edge that the shifts start from
 
 # plant of the real-number model
 PLANT_FINE_POINTS = 9
@@ -895,9 +896,10 @@ def transistor_figures(runs, timing, vdd):
         raise measure.MeasureError("no feedback period in the transistor runs")
     figures["divide_ratio"] = min(counts) if min(counts) != 32 else max(counts)
 
-    # sign, from the frequency after the forced edge against the shared cycles before it
+    # sign, from the frequency after the forced edge against the shared cycles just before it
     forced = responses["late"]["ref"][timing["forced_at"]]
-    before = frequency_between(tank["late"], responses["late"]["ref"][1], forced)
+    first = max(1, timing["forced_at"] - SIGN_BEFORE)
+    before = frequency_between(tank["late"], responses["late"]["ref"][first], forced)
     after = {name: frequency_between(tank[name], forced + 2 * T_REF, responses[name]["ref"][-1])
              for name in runs}
     shifts = {name: after[name] - before for name in runs}
