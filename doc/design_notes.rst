@@ -633,3 +633,82 @@ and it also leaves the model's response 58.3 % from the transistors' at tt.
 A build run of the settling run at ff (-40 C) stopped with "simulation aborted" at 1.78 us. In the
 CI run, whose fits had moved with the dco bench's larger tank load (section 11.7), the ff settling
 run locked at edge 622. The cause of the abort was not found.
+
+14. Run time, step size and the model's harness
+===============================================
+
+The benches were cut to fit the CI run's time. The figures below come from ``signoff sim`` runs
+of the bench named at the corner named, and from ``make loop-full`` and ``make loop-steps`` runs at
+commit 10c6ac3.
+
+14.1 A model run that never locked stopped the bench
+----------------------------------------------------
+With the DAC's filter capacitor ten times too large, every corner's model bench stopped on its
+first long run ("seed 1 never locked"), and no row was printed. A run that never locks is now
+reported, and the bench goes on to print every figure that does not need lock.
+
+14.2 The ss drift runs were thrown away
+---------------------------------------
+The drift runs of the model's fit searched for a trim code, and one of their operating points at
+ss printed a recovered "singular matrix" warning at the DAC's ladder, which the run wrapper treats
+as a failure. The search was dropped and the runs use vtrim 4, the logic's reset code, so the ss
+drift is measured (-7462 Hz/K, bench model at ss) and lock holds through the ramp there.
+
+14.3 The ss phase-noise estimate stopped on its linearity check
+---------------------------------------------------------------
+Kicks scheduled from the dco run's period drifted 0.15 rad in phase over the transient, so the
+double kick departed 12 % from twice the single one. The double kick is now read against the
+fitted ISF at its own measured phase. Shorter settling (2 ns) and spacing (4.8 ns) between kicks
+kept the ISF within 0.1 % but moved the flicker corner by 8 % at tt and 17 % at ss, so they were
+not taken.
+
+14.4 The model answered two cycles late
+---------------------------------------
+The model's late-minus-early response to the forced edge came two reference cycles after the
+transistors' (bench loop at tt, CI run of commit 46d09b7). The model is now stepped on the first
+edge at which the late and early transistor runs part, and its model_error_pct fell from 66.1 to
+6.7 % at tt (bench loop at tt, commit 22b8395).
+
+14.5 A tracking-gear start did not lock at ss
+---------------------------------------------
+Starting the settling run in the tracking gear locked at edge 257 at tt, but not within 800 edges
+at ss, where the decisions kept a one-in-three pattern while the phase drifted from -7 to -11 ps.
+The settling run starts in the acquisition gear again. The phase-domain fb also jumps when the
+deck stops to realign the reference (+44 to +46 ps at tt, -9.4 ps at ss), so a two-cycle probe run
+now measures the jump and the reference is placed to make up for it.
+
+14.6 A short fit run moved the divider's latency
+------------------------------------------------
+A 30 ns whole-top fit run with the divider released at 12 ns read a latency 11.3 ps shorter than
+the 40 ns run. The fit runs are 32 ns with the release kept at 18 ns, and agree with the 40 ns runs
+within 8 kHz (f0), 0.1 % (fine gain), 0.2 % (prop step) and 0.1 ps (latency) at tt.
+
+14.7 The step-size check started off frequency
+----------------------------------------------
+``make loop-steps`` at 200 steps a DCO cycle started from the state settled at 50 steps, and the
+DCO ran 4.4 MHz faster (+4.63 against +0.25 MHz in the first fb period), because trap's frequency
+error falls with the step. Every decision of both runs was late, and both moved the DCO by
+-713 kHz. The transistor stage now repeats the low fit run at its own step and moves the DAC code
+by the frequency change before it runs.
+
+14.8 A steady divider read 31 and 33
+------------------------------------
+In the whole-deck settle at ss the cycle count read 31 and 33 DCO cycles in two fb periods of the
+late run while the phase error moved smoothly, because fb's edge sat 5 ps after a rising tank
+edge. The count's windows are now moved half a DCO period from the tank's edges on average, and
+read 32 in every period of the three corners' runs.
+
+14.9 The sign read a long settle's slewing
+------------------------------------------
+The shifts after the forced edges were taken against the frequency from the first realigned edge
+to the forced one. Over the whole-deck settle's 48 cycles that average holds the acquisition
+slewing, and at ss it read -80 and -1458 kHz. The reference is now the three cycles just before
+the forced edge, which leaves the loop bench's own ten-cycle runs unchanged.
+
+14.10 Shorter DCO runs
+----------------------
+The dco bench's frequency runs were cut from 50 to 35 ns with the window from 25 ns, and the drift
+bench's from 80 to 60 ns. At a fixed 5 ps step a shorter run is the start of the longer one, so the
+cut was checked on the CI run's raw files at tt, ss and ff, and new runs matched those figures
+(frequencies within 0.2 MHz except fmin at ss, 0.35 MHz low against a 491 MHz margin, prop step
+within 0.03 kHz, stress within 2 mV).
