@@ -183,8 +183,8 @@ netlist.
 |---|---|---|
 | locked | settling | 1 when the lock judgement of section 5.1 holds |
 | logic_lock | settling | 1 when the logic's own lock output is asserted and held |
-| divide_ratio | transistor | DCO cycles in each fb period, 32 unless any period differs |
-| correction_sign_ok | transistor | 1 when the late run's DCO rises and the early run's falls after the step, and they differ by more than 200 kHz |
+| divide_ratio | transistor | DCO cycles in each fb period, 32 unless any period differs, counted between points half a DCO period from the tank's rising edges on average |
+| correction_sign_ok | transistor | 1 when the late run's DCO rises and the early run's falls after the step, against the three cycles before it, and they differ by more than 200 kHz |
 | power_mw | transistor | mean power from the 1.2 V supply over the realigned cycles before the step |
 | clk_out_duty_pct, clk_out_swing_v | transistor | duty cycle and swing of clk_out on its 150 fF spine |
 | model_error_pct | transistor and model | 100 rms(r_model - r_tr) / rms(r_tr), where r(k) is the late run's minus the early run's mean DCO frequency over the k-th of the five reference cycles that start at the forced edge |
@@ -195,8 +195,10 @@ one. The model's harness moves the DCO's phase on the first edge of its trace, s
 one edge later, and the harness reports each cycle's mean frequency at the edge that ends it.
 
 `make loop-full CORNER=...` runs the whole transistor deck instead from the preset code for 48
-acquisition cycles before the step, outside CI. `make loop-steps` repeats the bench at 200 and
-400 steps a DCO cycle, and `make loop-behav` runs the fits and the settling run alone.
+acquisition cycles before the step, outside CI. `make loop-steps` repeats the transistor runs at
+200 and 400 steps a DCO cycle from the state that `make loop` settled at 50. Trap's frequency
+error falls with the step, so it first repeats the low fit run at the new step and moves the DAC
+code by the frequency change. `make loop-behav` runs the fits and the settling run alone.
 
 ## 6 Layout of the repository
 
