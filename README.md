@@ -38,24 +38,27 @@ schematics with junction areas and estimated wire loads, model figures from the 
 around the real logic, fitted to those schematics at the same corner, and settling figures from the
 loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that corner. No
 figure comes from an extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on
-a clean clone of commit 46d09b7, which differs from the landed tree only in `signoff/pending` and
-the documents, and those marked build from `signoff sim` runs of the named bench at that corner
-during the build. A figure that misses its limit or its budget in the architecture is marked with
-an asterisk, and every row not met or not built yet is listed in `signoff/pending`.
+a clean clone of commit a638353, and those marked build from `signoff sim` runs of the named bench
+at that corner during the build. Later commits changed the loop bench's cycle count and sign
+reference (design notes, sections 14.8 and 14.9) and the documents. Recounted from that run's
+waveforms, every fb period of its transistor runs still holds 32 DCO cycles, and the sign's
+reference is unchanged for a forced edge at the fifth realigned edge. A figure that misses its limit or its budget in the
+architecture is marked with an asterisk, and every row not met or not built yet is listed in
+`signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency, GHz | 3.90 max | 3.529 | 3.409 | 3.670 | schematic | CI, dco |
+| DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.409 | 3.670 | schematic | CI, dco |
 | DCO highest frequency, GHz | 4.10 min | 4.417 | 4.283 | 4.566 | schematic | CI, dco |
 | Band overlap, % of a step | 25 min | 41.2 | 43.3 | 37.2 | schematic | CI, dco |
 | Band overlap over five mismatch samples, % | 25 min | 40.0 to 41.8 | | | schematic | CI, dco |
-| Device stress in the core, V | 1.5 max | 1.291 | 1.191 | 1.410 | schematic | CI, dco |
-| Prop step per decision, kHz | 5 to 9 | 6.65 | 5.48 | 6.50 | schematic | CI, dco |
+| Device stress in the core, V | 1.5 max | 1.292 | 1.191 | 1.410 | schematic | CI, dco |
+| Prop step per decision, kHz | 5 to 9 | 6.63 | 5.47 | 6.49 | schematic | CI, dco |
 | Fine span near 4.0 GHz, MHz | 40 min | 45.60 | 42.15 | 49.35 | schematic | CI, dco |
 | DAC step at the steepest code, kHz | 160 max | 131.4 | 117.1 | 144.1 | schematic | CI, dco |
-| Fine span in medium steps | 3 min | 8.11 | 7.00 | 9.57 | schematic | CI, dco |
-| DCO power from VDCO, mW | | 2.73 | 2.35 | 3.17 | schematic | CI, dco |
-| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.38 | | | schematic | CI, drift |
+| Fine span in medium steps | 3 min | 8.11 | 6.99 | 9.57 | schematic | CI, dco |
+| DCO power from VDCO, mW | | 2.74 | 2.37 | 3.19 | schematic | CI, dco |
+| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.36 | | | schematic | CI, drift |
 | DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.79 / 6.75 | 10.97 / 9.37 | 5.78 / 5.27 | schematic | CI, dcostart |
 | DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | CI, dac |
 | DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | CI, dac |
@@ -70,32 +73,60 @@ an asterisk, and every row not met or not built yet is listed in `signoff/pendin
 | Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 51.8 | 23.4 | schematic | CI, buf |
 | BBPD decision threshold, ps | 5* | -15.0* | -23.2* | -9.5* | schematic | build, bbpd |
 | DCO phase noise at 1 MHz, middle band, dBc/Hz | -104 at ss, extracted | -114.3 | -110.7 | -115.1 | schematic estimate | build, noise estimator |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.183 | 1.044 | 0.106 | model estimate | CI, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.01 | 0.26* | 1.61 | model | CI, model |
-| Jitter-transfer peaking, dB | 2 max | 1.11 | 1.54 | 0.69 | model | CI, model |
-| Largest limit-cycle spur, dBc | -40 max | -59.4 | -40.0 | -66.4 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 16.96 | 32.0* (not settled) | 15.61 | model | CI, model |
-| Lock held through -40 to 125 C and back | 1 | 1 | not measured* | 1 | model | CI, model |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.185 | 1.038 | 0.104 | model estimate | CI, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.02 | 0.27* | 1.41 | model | CI, model |
+| Jitter-transfer peaking, dB | 2 max | 1.26 | 2.25* | 0.76 | model | CI, model |
+| Largest limit-cycle spur, dBc | -40 max | -59.2 | -39.8* | -66.7 | model, detection limit | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 16.94 | 32.0* (15 not settled) | 14.84 | model | CI, model |
+| Lock held through -40 to 125 C and back | 1 | 1 | 1 | 1 | model | CI, model |
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
-| Model assertions failed | 0 | 0 | 9* | 0 | model | CI, model |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 583) | 1 (edge 671) | 1 (edge 622) | settling | CI, loop |
-| Settled phase error, fb minus ref, ps | | -8.26 | -9.60 | -6.24 | settling | CI, loop |
+| Model assertions failed | 0 | 0 | 8* | 1* | model | CI, model |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 548) | 1 (edge 834) | 1 (edge 689) | settling | CI, loop |
+| Settled phase error, fb minus ref, ps | | -8.85 | -5.38 | -6.26 | settling | CI, loop |
 | DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
-| DCO shift after a forced late / early edge of 50 ps, kHz | | +835 / -409 | +766 / -187 | +595 / -711 | schematic, transistor run | CI, loop |
+| DCO shift after a forced late / early edge of 50 ps, kHz | | +845 / -393 | +766 / -187 | +592 / -712 | schematic, transistor run | CI, loop |
 | Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
 | Power from 1.2 V in lock, mW | 36 max at tt | 11.31 | 9.11 | 13.84 | schematic, transistor run | CI, loop |
 | clk_out duty cycle, %, and swing, V | | 53.92, 1.287 | 53.31, 1.115 | 52.48, 1.353 | schematic, transistor run | CI, loop |
-| Model against transistors, phase-step response, % | 20 max | 66.1* | 76.5* | 61.6* | model and transistor run | CI, loop |
+| Model against transistors, phase-step response, % | 20 max | 6.8 | 28.0* | 6.8 | model and transistor run | CI, loop |
 | Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 11, 0 | | | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
-impulse sensitivity function and `.noise`), never from a noiseless transient.
+impulse sensitivity function and `.noise`), never from a noiseless transient. The planted faults
+were both caught in that run: the DAC filter capacitor ten times too large by row model_drift_lock
+at every corner, and the count taken on ref's rising edge by row rtl_failures.
 
-That CI run took 4154 s of wall time and 416 core-minutes on eight cores, of which the sign-off
-took 4121 s (benches 3242 s, planted faults 879 s), over the aim of about 45 minutes and 200
-core-minutes. `make loop-full` and `make loop-steps` have not been run yet, so no whole-deck settle
-or step-size comparison is recorded.
+That CI run took 3379 s of wall time and 342 core-minutes on eight cores, of which the sign-off
+took 3340 s (benches 2695 s, planted faults 645 s), over the aim of about 45 minutes and 200
+core-minutes. The loop bench (34 to 38 minutes a corner) sets the benches' time.
+
+`make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
+transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
+or early and runs 8 cycles more. In none of the three runs had the phase settled by the forced
+edge: it slewed through zero to -31 ps (tt), -47 ps (ss) and -26 ps (ff) and was turning back, so
+the figures over the 16 cycles before the forced edge describe acquisition, not lock. The count and
+sign were recomputed from the same runs' waveforms with the measurement of commit c04e02a (windows
+half a DCO period from the tank's edges, and the three cycles before the forced edge as the sign's
+reference), because the run's own figures at ss read 31 cycles and a wrong sign through the two
+measurement errors described in the design notes, sections 14.8 and 14.9.
+
+| Figure, whole-deck settle | tt | ss | ff |
+|---|---|---|---|
+| Phase error over the 16 cycles before the forced edge, mean and range, ps | -18.3, 12.9 | -38.5, 15.4 | -13.9, 11.9 |
+| Early and late decisions in those cycles | 10, 6 | 16, 0 | 10, 6 |
+| DCO cycles per fb period, recomputed | 32 | 32 (31 as printed) | 32 |
+| Shift after the forced late / early edge, recomputed, kHz | +470 / -993 | +1108 / -270 | +152 / -1383 |
+| Shift as printed, kHz | +933 / -530 | -80 / -1458 | +761 / -775 |
+| Correction sign, recomputed | 1 | 1 (0 as printed) | 1 |
+| Power from 1.2 V, mW | 11.32 | 9.20 | 13.83 |
+| clk_out duty cycle, %, and swing, V | 53.92, 1.288 | 53.35, 1.116 | 52.48, 1.354 |
+
+`make loop-steps` first ran at commit 10c6ac3 from the 50-step state, and at 200 steps a DCO
+cycle the DCO then ran 4.4 MHz fast, so both transistor runs drew only late decisions (design
+notes, section 14.7). With the refit, the low fit run reads the DCO 4.351 MHz higher at 200 steps
+and 4.569 MHz higher at 400 than at 50 (1090 and 1140 ppm), and the divider's latency 24.6 and
+25.8 ps shorter, on the CI run's tt state.
 
 ## 3 Set-up
 
