@@ -34,10 +34,12 @@ Its findings and their state are listed in the following table.
        shifts on a settle test with a timeout.
      - Row dac_pole: 7.90, 6.55 and 9.54 MHz at tt, ss and ff (bench dac). The gears shift on
        settle tests with timeouts in the logic. The model's cold-start sweep across one medium
-       step with four seeds (bench model, row lock_time) gives 16.96 us at tt and 15.61 us at ff,
-       and at ss 8 of 16 starts do not hold lock within 32 us, so the row is listed in
+       step with four seeds (bench model, row lock_time) gives 16.94 us at tt and 14.84 us at ff,
+       and at ss 15 of 16 starts do not hold lock within 32 us, so the row is listed in
        signoff/pending. The assertion that tracking starts below the prop step (row
-       model_assertions) holds at tt and ff and fails at ss. Figures from the CI run of the
+       model_assertions) holds at tt and fails at ss (8) and ff (1). With the filter capacitor
+       ten times too large (planted fault dac_filter_cap_x10) the model loses lock in the
+       temperature ramp at every corner (row model_drift_lock). Figures from the CI run of the
        README's section 2.
    * - R2
      - Lock limits made for a limit-cycling loop fail a noise-dominated one, so lock is rarely
@@ -81,9 +83,10 @@ Its findings and their state are listed in the following table.
      - The benches sum to about five CPU hours against CI's 30-minute aim.
      - serious
      - Per-bench budgets, short loop runs, five mismatch samples at tt only.
-     - .ci/run prints each configuration's wall time and core-minutes. The dco bench (8.5 to 10
-       minutes a corner) and the model bench (12 to 18 minutes a corner) are over their budgets
-       and are listed in signoff/pending.
+     - .ci/run prints each configuration's wall time and core-minutes. The CI run of the
+       README's section 2 took 3379 s and 342 core-minutes on eight cores. The loop bench (34 to
+       38 minutes a corner), the model bench (18 to 19) and the dco, div and buf benches are over
+       their budgets and are listed in signoff/pending.
    * - R7
      - Trap at 50 steps a cycle reads the tank about 1300 ppm slow, and a small change in the
        mean step moves that by more than the prop step.
@@ -92,16 +95,17 @@ Its findings and their state are listed in the following table.
        transistor loop starts in the acquisition gear, and its sign comes from two runs from one
        settled state.
      - The loop bench's transistor run and its fits use one fixed step of 5 ps. make loop-steps
-       repeats the transistor run at 200 and 400 steps a cycle; its result is recorded in the
-       README's section 2.
+       repeats the transistor run at 200 and 400 steps a cycle after refitting the low run at that
+       step. The refit reads the whole top level 1090 ppm (200 steps) and 1140 ppm (400 steps)
+       faster than at 50. Its result is recorded in the README's section 2.
    * - R8
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
      - df_p defined as 7 kHz per decision, 14 kHz between states.
-     - Row dco_prop_step: 6.65, 5.48 and 6.50 kHz a decision at tt, ss and ff (bench dco). The
-       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 1.01 MHz and 1.11 dB at tt,
-       1.61 MHz and 0.69 dB at ff, and 0.258 MHz and 1.54 dB at ss, where the bandwidth row is
-       listed in signoff/pending (CI run).
+     - Row dco_prop_step: 6.63, 5.47 and 6.49 kHz a decision at tt, ss and ff (bench dco). The
+       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 1.02 MHz and 1.26 dB at tt,
+       1.41 MHz and 0.76 dB at ff, and 0.274 MHz and 2.25 dB at ss, where both rows are listed in
+       signoff/pending (CI run).
    * - R9
      - Switch off capacitance cuts the switched range to 350 fF, so row 1 fails at ff or ss.
      - serious
@@ -154,8 +158,8 @@ runs that cover them are listed in the following table.
        temperature drift from any search result, so the banks stay put once locked.
      - No bank switches while locked (logic, and the model's assertion of row model_assertions).
        The fine span is 42.15 MHz or more at every corner (row dco_fine_span_mhz), and the drift
-       behind the LDO and bias is -1.38 MHz from -40 to 125 C at tt (bench drift). Row
-       model_drift_lock holds at tt and ff and is not measured at ss (CI run).
+       behind the LDO and bias is -1.36 MHz from -40 to 125 C at tt (bench drift). Row
+       model_drift_lock holds at tt, ss and ff (CI run).
    * - S2
      - In lock the fb edge sits on the ref edge, so the ref-clocked lock detector samples the
        fb-clocked wrap counter while it changes and reads N-1, N or N+1.
@@ -227,7 +231,7 @@ are listed in the following table.
      - rtl bench case with a first medium count one high: the chosen code ends 3.01 MHz off. Row
        dco_fine_span_mhz: 45.60, 42.15 and 49.35 MHz at tt, ss and ff (bench dco, CI run). The
        model sweeps the DCO across one medium step (row lock_time) and ramps -40 to 125 C after
-       lock (row model_drift_lock, not measured at ss).
+       lock (row model_drift_lock, held at every corner).
    * - T3
      - Only whole fb wraps are counted in lock, so a 1 MHz step slips the loop for about 8 ms
        with lock still asserted.
