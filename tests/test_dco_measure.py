@@ -203,28 +203,27 @@ def growing_tank(stop, rise):
     return {"time": time, "v(tp)": value / 2, "v(tn)": -value / 2}
 
 
-def test_a_slow_start_is_run_again_for_longer(monkeypatch, tmp_path):
+def start_with_rise(monkeypatch, tmp_path, rise):
+    """Start-up time and the run lengths asked for, on a tank growing with time constant RISE."""
     stops = []
 
     def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
         stops.append(stop)
-        return growing_tank(stop, 8e-9), [], 0.0
+        return growing_tank(stop, rise), [], 0.0
 
     monkeypatch.setattr(dco, "run_core", fake_run)
-    when, final = dco.start_up({}, tmp_path)
+    when, _ = dco.start_up({}, tmp_path)
+    return when, stops
+
+
+def test_a_slow_start_is_run_again_for_longer(monkeypatch, tmp_path):
+    when, stops = start_with_rise(monkeypatch, tmp_path, 8e-9)
     assert stops == list(dco.START_STOPS)
     assert when == pytest.approx(8e-9 * np.log(10), abs=0.3e-9)
 
 
 def test_a_fast_start_needs_one_short_run(monkeypatch, tmp_path):
-    stops = []
-
-    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
-        stops.append(stop)
-        return growing_tank(stop, 2e-9), [], 0.0
-
-    monkeypatch.setattr(dco, "run_core", fake_run)
-    when, final = dco.start_up({}, tmp_path)
+    when, stops = start_with_rise(monkeypatch, tmp_path, 2e-9)
     assert stops == [dco.START_STOPS[0]]
     assert when == pytest.approx(2e-9 * np.log(10), abs=0.3e-9)
 
