@@ -97,7 +97,9 @@ Its findings and their state are listed in the following table.
      - The loop bench's transistor run and its fits use one fixed step of 5 ps. make loop-steps
        repeats the transistor run at 200 and 400 steps a cycle after refitting the low run at that
        step. The refit reads the whole top level 1090 ppm (200 steps) and 1140 ppm (400 steps)
-       faster than at 50. Its result is recorded in the README's section 2.
+       faster than at 50. At 200 steps the count, the sign and the late-minus-early response from
+       the second cycle on agree with the 50-step run within 3 %, and the first cycle's response
+       is 117 kHz smaller (README's section 2). The 400-step runs were stopped unfinished.
    * - R8
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
