@@ -99,7 +99,9 @@ at every corner, and the count taken on ref's rising edge by row rtl_failures.
 
 That CI run took 3379 s of wall time and 342 core-minutes on eight cores, of which the sign-off
 took 3340 s (benches 2695 s, planted faults 645 s), over the aim of about 45 minutes and 200
-core-minutes. The loop bench (34 to 38 minutes a corner) sets the benches' time.
+core-minutes. The loop bench (34 to 38 minutes a corner) sets the benches' time. A second CI run,
+of commit ae9f411, printed the same figures and ended SIGNOFF OPEN in 3705 s and 330 core-minutes,
+with two `make loop-steps` runs sharing the machine.
 
 `make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
 transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
