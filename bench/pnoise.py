@@ -566,17 +566,11 @@ def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=
 # ----------------------------------------------------------------------------
 # Estimate
 # ----------------------------------------------------------------------------
-def kicked_run(env, folder, setting, save, period=None):
-    """The kicked run, with a start-up run first unless the PERIOD is known.
-
-    Returns (waves, crossings, kick times, charges).
-    """
-    if period is None:
-        spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
-        waves = dco.read_raw(folder / "start" / "dco.raw")
-        times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
-    else:
-        times, charges = kicks_from(START, period)
+def kicked_run(env, folder, setting, save):
+    """Start-up run, then the kicked run. Returns (waves, crossings, kick times, charges)."""
+    spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
+    waves = dco.read_raw(folder / "start" / "dco.raw")
+    times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
     stop = times[-1] + SETTLE + WINDOW + 0.5e-9
     spicerun.run(isf_deck(setting, env, save, times, charges, stop), folder / "isf", "isf")
     waves = dco.read_raw(folder / "isf" / "dco.raw")
@@ -655,14 +649,13 @@ def modulation_signs(found, states, probes):
     return signs
 
 
-def estimate(env=None, folder=None, setting=None, workers=2, period=None):
+def estimate(env=None, folder=None, setting=None, workers=2):
     """Phase-noise estimate of the DCO core and coil at one corner.
 
     ENV is the corner environment of spicerun.corner_env (read from signoff's
     variables when None), FOLDER the run folder (SIGNOFF_DIR/pn when None) and
     SETTING a dco.Setting (coarse 8, medium 8, vfine mid-scale when None). The
-    frozen points run WORKERS at a time. PERIOD is the DCO period at SETTING
-    from a run of the dco bench, which spares the start-up run.
+    frozen points run WORKERS at a time.
 
     The ISF comes from differential charge kicks in one transient, the device
     noise from .noise at frozen bias points over one cycle, and only the
@@ -694,7 +687,7 @@ def estimate(env=None, folder=None, setting=None, workers=2, period=None):
     save = sorted((set(BENCH_PORTS) - {"0"}) | set(inner))
 
     # Impulse sensitivity
-    waves, crossings, times, charges = kicked_run(env, folder, setting, save, period)
+    waves, crossings, times, charges = kicked_run(env, folder, setting, save)
     phases, sensitivities, periods = isf_from_kicks(crossings, times[:-1], charges[:-1])
     check_phase, check_step, _ = kick_response(crossings, times[-1])
     f0 = 1.0 / float(np.median(periods))
