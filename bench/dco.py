@@ -19,7 +19,7 @@ import spicerun  # noqa: E402
 # Bench settings
 # ----------------------------------------------------------------------------
 STEP           = 5e-12   # fixed maximum step for every frequency run
-T_STOP         = 35e-9
+T_STOP         = 35e-9   # thermal start, as in the other benches' runs
 T_SETTLE       = 25e-9   # measurement window starts here
 LOAD           = 43e-15  # div2 18 fF, outbuf 19 fF and 6 fF of wire, each tank side
 IBIAS          = 20e-6
@@ -38,6 +38,30 @@ JOBS           = 2       # ngspice runs at once
 # charge, sqrt(kT C) = 67 aC for 1.1 pF, goes in as a 100 ps pulse.
 THERMAL_PULSE = 0.67e-6
 
+# The bench's own runs start from a 0.3 pC kick, which leaves about 0.45 V pk
+# across the tank, so the swing is up 9 ns sooner than from thermal noise. The
+# bias then settles with a time constant of about 5 ns in every band, mostly on
+# the tail mirror's gate, and moves the frequency by up to 1.5 MHz.
+KICK_PULSE = 3e-3
+
+
+@dataclass(frozen=True)
+class Window:
+    """Start, length and measured window of one frequency run."""
+    kick: bool
+    settle: float
+    stop: float
+
+
+# Band edges and fmin are read 6 to 12 ns after the kick, where the overlap
+# and the coarse step agree with a 20 to 30 ns window within 0.05 %, but the
+# swing still overshoots by up to 7 %. The prop step, fmax, the stress, the
+# swing and the power wait until 15 ns, where the prop step reads 0.5 % and
+# the stress 3 mV from settled.
+THERMAL = Window(kick=False, settle=T_SETTLE, stop=T_STOP)
+SETTLED = Window(kick=True, settle=15e-9, stop=25e-9)
+EDGE    = Window(kick=True, settle=6e-9, stop=12e-9)
+
 # Fine curve: vfine held low, ramped to vdco, held high
 RAMP_LOW_START     = 20e-9
 RAMP_LOW_END       = 35e-9
@@ -46,6 +70,26 @@ RAMP_HIGH_END      = 120e-9
 RAMP_STOP          = 130e-9
 RAMP_WINDOW_CYCLES = 16
 DAC_CODES          = 512
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """Times of a fine-curve run, and the cycles in each window of its track."""
+    kick: bool
+    low_start: float
+    low_end: float
+    high_start: float
+    high_end: float
+    stop: float
+    cycles: int
+
+
+# The bench's own ramp runs 1.33 times as fast after a kick, with 12 cycles
+# a track window, so a window still spans 50 mV of vfine. A ramp twice as
+# fast read the steepest step 2.4 kHz higher at ff.
+SLOW_RAMP = Ramp(False, RAMP_LOW_START, RAMP_LOW_END, RAMP_HIGH_START, RAMP_HIGH_END, RAMP_STOP,
+                 RAMP_WINDOW_CYCLES)
+FAST_RAMP = Ramp(True, 12e-9, 20e-9, 80e-9, 84e-9, 92e-9, 12)
 TARGET             = 4.0e9   # the band nearest this carries the fine curve
 
 # Start-up run: the core starts on the boosted gate bias. Every corner starts
@@ -156,14 +200,14 @@ def bias_lines(env, boost):
     if unknown:
         raise spicerun.SpiceError("bias block has ports the dco bench cannot drive: %s"
                                   % ", ".join(unknown))
-    # The static controls share one kit buffer for each level
+    # The static controls share one kit driver for each level
     lines = [
         "* Bias block: class-C gate bias and tail reference",
         "Vdd_bias vdd_bias 0 %g" % vdd,
         "Vdco_bias vdco_bias 0 %g" % env["SIGNOFF_VDCO"],
         "Vhigh_in high_in 0 %g" % vdd,
-        "Xbuf_high %s high_in vdrv 0 sg13g2_buf_1" % LEVEL_NODES[1],
-        "Xbuf_low %s 0 vdrv 0 sg13g2_buf_1" % LEVEL_NODES[0],
+        "Xdrv_high %s 0 vdrv 0 sg13g2_inv_1" % LEVEL_NODES[1],
+        "Xdrv_low %s high_in vdrv 0 sg13g2_inv_1" % LEVEL_NODES[0],
     ]
     nodes.update({name: LEVEL_NODES[level] for name, level in levels.items()})
     lines.append("Xbias %s bias" % " ".join(nodes[port.lower()] for port in ports))
@@ -171,13 +215,16 @@ def bias_lines(env, boost):
     return lines
 
 
-def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
+def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=False, sweep=SLOW_RAMP,
+             settle=None):
     """Deck of one DCO run, whose core starts from thermal noise with no kick.
 
     The gate bias and tail reference come from the bias block when the
     netlist holds one, and from ideal sources otherwise. With RAMP, vfine is
-    held at 0, ramped to vdco and held there. With BOOST, the bias block
-    holds its start-up gate bias for the whole run.
+    held at 0, ramped to vdco and held there at the times of SWEEP. With
+    BOOST, the bias block holds its start-up gate bias for the whole run.
+    With KICK, the tank starts from a set swing instead of thermal noise.
+    The power is averaged from SETTLE, 10 ns before STOP when None.
     """
     # trtol 40 keeps every step at the 5 ps maximum. Steps cut by the error
     # estimate would change trap's 1300 ppm frequency error between runs (R7).
@@ -186,7 +233,8 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
     # A missing netlist still fails, at ngspice's .include
     netlist = Path(env["SIGNOFF_NETLIST"])
     with_bias = netlist.is_file() and has_subckt(netlist.read_text(), "bias")
-    stop = stop or (RAMP_STOP if ramp else T_STOP)
+    stop = stop or (sweep.stop if ramp else T_STOP)
+    settle = stop - (T_STOP - T_SETTLE) if settle is None else settle
     vfine = vdco / 2 if setting.vfine is None else setting.vfine
     lines = [
         "dco bench : one DCO core with coil at %s, %s" % (
@@ -210,16 +258,18 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
                   "Vb vb 0 %g" % (ratio * vdco)]
     lines.append("")
     if ramp:
-        lines.append("Vfine vfine 0 PWL(0 0 %g 0 %g %g)" % (RAMP_LOW_END, RAMP_HIGH_START, vdco))
+        lines.append("Vfine vfine 0 PWL(0 0 %g 0 %g %g)" % (sweep.low_end, sweep.high_start, vdco))
     else:
         lines.append("Vfine vfine 0 %g" % vfine)
-    # Every core bit has its own kit buffer as on the top level, because the
-    # bank switches' gates carry the tank's ripple and would couple through
-    # a shared driver.
-    lines += ["", "* Control bits through kit buffers"]
+    # Every core bit has its own driver as on the top level, because the bank
+    # switches' gates carry the tank's ripple and would couple through a shared
+    # one. The logic's static sg13g2_buf_1 drives through its output stage,
+    # which is an sg13g2_inv_1, so an inverter on the inverted level stands in
+    # with half the devices.
+    lines += ["", "* Control bits through the buffers' output stage"]
     for name, level in core_bits(setting):
-        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * level))
-        lines.append("Xbuf_%s %s %s_in vdrv 0 sg13g2_buf_1" % (name, name, name))
+        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)))
+        lines.append("Xdrv_%s %s %s_in vdrv 0 sg13g2_inv_1" % (name, name, name))
     lines += [
         "",
         "* Core, coil and the div2 and outbuf inputs",
@@ -228,14 +278,14 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None):
         "Cload_p tp 0 %g" % LOAD,
         "Cload_n tn 0 %g" % LOAD,
         "",
-        "* Thermal start",
-        "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % THERMAL_PULSE,
+        *(["* Start from a set swing", "Ikick tn tp PULSE(0 %g 0 10p 10p 90p 1)" % KICK_PULSE] if kick else
+          ["* Thermal start", "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % THERMAL_PULSE]),
         "",
         ".tran %g %g 0 %g" % (STEP, stop, STEP),
         ".control",
         "set filetype=binary",
         "run",
-        "meas tran idco avg i(Vdco) from=%g to=%g" % (stop - (T_STOP - T_SETTLE), stop),
+        "meas tran idco avg i(Vdco) from=%g to=%g" % (settle, stop),
         "write dco.raw time %s" % " ".join("v(%s)" % node for node in save_nodes),
         ".endc",
         ".end",
@@ -370,35 +420,40 @@ def bench_nodes(ports, body, setting):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_core(setting, env, folder, name, ramp=False, boost=False, stop=None):
+def run_core(setting, env, folder, name, ramp=False, boost=False, stop=None, kick=False, settle=None,
+             sweep=SLOW_RAMP):
     """One run, returning the waves, the core's devices and its power in mW."""
     ports, body = subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
     device_nodes = bench_nodes(ports, body, setting)
     save = sorted({node for _, nodes in device_nodes for node in nodes if node != "0"})
-    log = spicerun.run(dco_deck(setting, env, save, ramp, boost, stop), Path(folder) / name, name)
+    stop = stop or (sweep.stop if ramp else T_STOP)
+    settle = stop - (T_STOP - T_SETTLE) if settle is None else settle
+    deck = dco_deck(setting, env, save, ramp, boost, stop, kick, sweep, settle)
+    log = spicerun.run(deck, Path(folder) / name, name)
     power = -spicerun.measured(log, "idco") * env["SIGNOFF_VDCO"] * 1e3
     waves = read_raw(Path(folder) / name / "dco.raw")
     # The ramp's corners are breakpoints, so its check starts after the last one
-    window = waves["time"] >= (RAMP_HIGH_END if ramp else (stop or T_STOP) - (T_STOP - T_SETTLE))
+    window = waves["time"] >= (sweep.high_end if ramp else settle)
     if np.count_nonzero(np.diff(waves["time"][window]) < 0.999 * STEP) > 2:
         raise spicerun.SpiceError("%s: steps below %g s in the window" % (name, STEP))
     return waves, device_nodes, power
 
 
-def simulate(setting, env=None, folder=None, name="dco"):
+def simulate(setting, env=None, folder=None, name="dco", window=THERMAL):
     """Run one DCO setting; frequency in GHz, amplitude, stress and power."""
     env = env or spicerun.corner_env()
     folder = Path(folder or env["SIGNOFF_DIR"])
-    waves, device_nodes, power = run_core(setting, env, folder, name)
+    waves, device_nodes, power = run_core(setting, env, folder, name, stop=window.stop, kick=window.kick,
+                                          settle=window.settle)
     time = waves["time"]
     differential = waves["v(tp)"] - waves["v(tn)"]
     result = {"power_mw": power}
-    result["vstress_v"], result["vstress_device"] = stress(waves, device_nodes, T_SETTLE)
-    window = time >= T_SETTLE
-    result["amplitude_v"] = float(np.max(differential[window]) - np.min(differential[window])) / 2
+    result["vstress_v"], result["vstress_device"] = stress(waves, device_nodes, window.settle)
+    inside = time >= window.settle
+    result["amplitude_v"] = float(np.max(differential[inside]) - np.min(differential[inside])) / 2
     if result["amplitude_v"] < MIN_AMPLITUDE:
         raise spicerun.SpiceError("%s: no oscillation, %.3f V pk" % (name, result["amplitude_v"]))
-    result["freq_ghz"] = frequency(time, differential, T_SETTLE, T_STOP) / 1e9
+    result["freq_ghz"] = frequency(time, differential, window.settle, window.stop) / 1e9
     return result
 
 
@@ -409,21 +464,22 @@ def dco_frequency(coarse, medium, vfine=None, prop=0, ptrim=1, env=None, folder=
     return simulate(setting, env, folder, name)["freq_ghz"]
 
 
-def fine_curve(coarse, medium, env, folder, name="fine_curve"):
+def fine_curve(coarse, medium, env, folder, name="fine_curve", sweep=SLOW_RAMP):
     """Frequency against vfine over the DAC's range, from one slow ramp.
 
     Returns the frequencies in MHz at vfine 0 and vdco, the curve as
     (volts, MHz) and the largest stress.
     """
     vdco = env["SIGNOFF_VDCO"]
-    waves, device_nodes, _ = run_core(Setting(coarse, medium), env, folder, name, ramp=True)
+    waves, device_nodes, _ = run_core(Setting(coarse, medium), env, folder, name, ramp=True, kick=sweep.kick,
+                                      sweep=sweep)
     time = waves["time"]
     differential = waves["v(tp)"] - waves["v(tn)"]
-    low = frequency(time, differential, RAMP_LOW_START, RAMP_LOW_END) / 1e6
-    high = frequency(time, differential, RAMP_HIGH_END, RAMP_STOP) / 1e6
-    centres, values = frequency_track(time, differential, RAMP_LOW_END, RAMP_HIGH_START)
-    volts = vdco * (centres - RAMP_LOW_END) / (RAMP_HIGH_START - RAMP_LOW_END)
-    worst, _ = stress(waves, device_nodes, RAMP_LOW_START)
+    low = frequency(time, differential, sweep.low_start, sweep.low_end) / 1e6
+    high = frequency(time, differential, sweep.high_end, sweep.stop) / 1e6
+    centres, values = frequency_track(time, differential, sweep.low_end, sweep.high_start, sweep.cycles)
+    volts = vdco * (centres - sweep.low_end) / (sweep.high_start - sweep.low_end)
+    worst, _ = stress(waves, device_nodes, sweep.low_start)
     return low, high, (volts, values / 1e6), worst
 
 
@@ -595,7 +651,7 @@ def main():
     vdco = env["SIGNOFF_VDCO"]
     low, high = 0.0, vdco
     print("dco bench at corner %s, schematic netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
-    print("gate bias and tail reference from the bias block, tank started from thermal noise")
+    print("gate bias and tail reference from the bias block, tank started from a 0.3 pC kick")
 
     # Higher codes add capacitance, so code 0111 sits above 1000 in frequency.
     runs = {
@@ -610,8 +666,13 @@ def main():
         "prop_low": Setting(8, 8, prop=0, ptrim=1),
         "prop_high": Setting(8, 8, prop=1, ptrim=1),
     }
-    # A mismatch sample judges only the overlap, so it runs only the band-edge runs.
+    # A mismatch sample judges only the overlap, so it runs only the band-edge
+    # runs, all in the short window. The coarse runs also pick the fine
+    # curve's band, whose neighbour can lie within 0.2 MHz as near 4.0 GHz,
+    # so outside a sample they wait for the long window as the prop step does.
     sample = os.environ.get("SIGNOFF_SEED", "")
+    settled = ("coarse_low_top", "coarse_high_bottom", "coarse_high_top", "fmax", "prop_low", "prop_high")
+    windows = {key: SETTLED if key in settled and not sample else EDGE for key in runs}
     if sample:
         print("mismatch sample %s: band-edge runs only" % sample)
         runs = {key: setting for key, setting in runs.items() if key.startswith(("coarse", "medium"))}
@@ -626,9 +687,9 @@ def main():
 
     def curve_task(done):
         band = band_of(done)
-        return "fine_curve", partial(fine_curve, band[0], band[1], env, folder)
+        return "fine_curve", partial(fine_curve, band[0], band[1], env, folder, sweep=FAST_RAMP)
 
-    tasks = {key: partial(simulate, setting, env, folder, key) for key, setting in runs.items()}
+    tasks = {key: partial(simulate, setting, env, folder, key, windows[key]) for key, setting in runs.items()}
     if not sample:
         tasks["units"] = partial(unit_figures, env, folder)
     results = run_queue(tasks, JOBS, None if sample else (band_runs, curve_task))
@@ -648,7 +709,8 @@ def main():
     medium_fine_span = f["medium_high_top"] - f["medium_high_bottom"]
     fine_span = fine_high - fine_low
     slope, where = steepest_slope(volts, freqs)
-    stress_v = max([value["vstress_v"] for value in results.values()] + [curve_stress])
+    # The short runs' swing still overshoots, so their stress is printed but not judged
+    stress_v = max([results[key]["vstress_v"] for key in runs if windows[key] is SETTLED] + [curve_stress])
 
     print("fmin_ghz = %.4f" % (f["fmin"] / 1e3))
     print("fmax_ghz = %.4f" % (f["fmax"] / 1e3))
@@ -668,9 +730,9 @@ def main():
     print("amplitude_v = %.3f" % results["prop_low"]["amplitude_v"])
     print("power_mw = %.3f" % results["prop_low"]["power_mw"])
     for key in runs:
-        print("run %s: %.2f MHz, %.3f V pk, stress %.3f V on %s" % (
-            key, f[key], results[key]["amplitude_v"], results[key]["vstress_v"],
-            results[key]["vstress_device"]))
+        print("run %s, %g to %g ns: %.2f MHz, %.3f V pk, stress %.3f V on %s" % (
+            key, windows[key].settle * 1e9, windows[key].stop * 1e9, f[key], results[key]["amplitude_v"],
+            results[key]["vstress_v"], results[key]["vstress_device"]))
     print("run fine_curve at coarse %d, medium %d: %.2f to %.2f MHz, steepest %.1f MHz/V at %.3f V"
           % (band[0], band[1], fine_low, fine_high, slope, where))
     for volt, value in zip(volts[::4], freqs[::4]):

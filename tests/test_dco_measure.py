@@ -237,3 +237,68 @@ def test_a_tank_that_never_starts_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(dco, "run_core", fake_run)
     with pytest.raises(spicerun.SpiceError):
         dco.start_up({}, tmp_path)
+
+
+def two_tone_tank(stop, change, before, after):
+    """Differential tank waves at BEFORE Hz up to CHANGE and AFTER Hz from there."""
+    time = np.arange(0.0, stop, STEP)
+    phase = 2 * np.pi * np.where(time < change, before * time, before * change + after * (time - change))
+    value = 0.5 * np.sin(phase)
+    return {"time": time, "v(tp)": value / 2, "v(tn)": -value / 2}
+
+
+def window_frequency(monkeypatch, tmp_path, window):
+    """Frequency that simulate reads in WINDOW from a tank that steps from 3.9 to 4.0 GHz at 13 ns."""
+    asked = {}
+
+    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None, kick=False, settle=None,
+                 sweep=None):
+        asked.update(stop=stop, kick=kick, settle=settle)
+        return two_tone_tank(stop, 13e-9, 3.9e9, 4.0e9), [], 1.0
+
+    monkeypatch.setattr(dco, "run_core", fake_run)
+    result = dco.simulate(dco.Setting(8, 8), {"SIGNOFF_CORNER": "tt"}, tmp_path, "window", window)
+    return result["freq_ghz"], asked
+
+
+def test_the_short_window_reads_before_the_step(monkeypatch, tmp_path):
+    freq, asked = window_frequency(monkeypatch, tmp_path, dco.EDGE)
+    assert freq == pytest.approx(3.9, rel=1e-6)
+    assert asked == {"stop": dco.EDGE.stop, "kick": True, "settle": dco.EDGE.settle}
+
+
+def test_the_long_window_reads_after_the_step(monkeypatch, tmp_path):
+    freq, asked = window_frequency(monkeypatch, tmp_path, dco.SETTLED)
+    assert freq == pytest.approx(4.0, rel=1e-6)
+    assert asked["kick"] is True
+
+
+def deck_lines(tmp_path, **options):
+    env = {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
+           "SIGNOFF_VDD": 1.2, "SIGNOFF_VDCO": 1.0}
+    return dco.dco_deck(dco.Setting(coarse=8, medium=1, prop=1, ptrim=1), env, ["tp", "tn"], **options).split("\n")
+
+
+def test_each_bit_drives_through_an_inverter_on_its_inverted_level(tmp_path):
+    lines = deck_lines(tmp_path)
+    assert "Vcoarse3_in coarse3_in 0 0" in lines
+    assert "Vcoarse0_in coarse0_in 0 1.2" in lines
+    assert "Vmedium0_in medium0_in 0 0" in lines
+    assert "Vprop_in prop_in 0 0" in lines
+    assert "Vptrim1_in ptrim1_in 0 1.2" in lines
+    assert "Xdrv_coarse3 coarse3 coarse3_in vdrv 0 sg13g2_inv_1" in lines
+    assert len([line for line in lines if line.startswith("Xdrv_")]) == 3 + 2 * dco.BANK_BITS
+
+
+def test_only_a_kicked_deck_has_the_kick(tmp_path):
+    thermal = deck_lines(tmp_path)
+    kicked = deck_lines(tmp_path, kick=True)
+    assert any(line.startswith("Ithermal ") for line in thermal)
+    assert not any(line.startswith("Ikick ") for line in thermal)
+    assert "Ikick tn tp PULSE(0 %g 0 10p 10p 90p 1)" % dco.KICK_PULSE in kicked
+    assert not any(line.startswith("Ithermal ") for line in kicked)
+
+
+def test_the_power_window_follows_the_settle_time(tmp_path):
+    lines = deck_lines(tmp_path, kick=True, stop=25e-9, settle=15e-9)
+    assert "meas tran idco avg i(Vdco) from=1.5e-08 to=2.5e-08" in lines
