@@ -25,12 +25,24 @@ T_STOP        = 60e-9           # longer than the dco bench, so that VDCO settle
 T_SETTLE      = 40e-9           # 0.03 MHz of drift from a 50 to 80 ns window at tt
 MAX_VDCO_MOVE = 0.5e-3          # over the window, else the supply has not settled
 
+# The bench's own runs start from the dco bench's kick, which brings the
+# swing up about 6 ns sooner than thermal noise. At 125 C vfine and VDCO
+# still settle with a time constant of about 20 ns, so the window keeps its
+# place after the start and only its end moves in. That moves the drift by
+# 0.003 MHz and the VDCO drift by 0.05 mV at tt.
+KICK_STOP     = 50e-9
+KICK_SETTLE   = 35e-9
+
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False):
-    """Bias, LDO, DAC and core at fixed codes, with the coil and the tank's loads."""
+def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=False, stop=T_STOP):
+    """Bias, LDO, DAC and core at fixed codes, with the coil and the tank's loads.
+
+    With KICK the tank starts from the dco bench's set swing instead of
+    thermal noise.
+    """
     vdd = env["SIGNOFF_VDD"]
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     ports, _ = dco.subckt_lines(netlist, "bias")
@@ -57,12 +69,12 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False):
         ".temp %g" % temperature,
         ".options method=trap trtol=40",
         "",
-        "* Supply and control bits through kit buffers",
+        "* Supply, and control bits through the output stage of the logic's buffers",
         "Vdd vdd 0 %g" % vdd,
     ]
     for name, level in levels.items():
-        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * level))
-        lines.append("Xbuf_%s %s %s_in vdd 0 sg13g2_buf_1" % (name, name, name))
+        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)))
+        lines.append("Xdrv_%s %s %s_in vdd 0 sg13g2_inv_1" % (name, name, name))
     dac_bits = " ".join("d%d" % bit for bit in range(DAC_BITS - 1, -1, -1))
     lines += [
         "",
@@ -87,14 +99,14 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False):
         lines += [".control", "set num_threads=1"]
         for code in range(8):
             for bit in range(3):
-                lines.append("alter Vvtrim%d_in dc = %g" % (bit, vdd * ((code >> bit) & 1)))
+                lines.append("alter Vvtrim%d_in dc = %g" % (bit, vdd * (1 - ((code >> bit) & 1))))
             lines += ["op", 'echo "vdco_code%d = $&v(vdco)"' % code, "destroy all"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
     lines += [
-        "* Thermal start",
-        "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % dco.THERMAL_PULSE,
-        ".tran %g %g 0 %g" % (dco.STEP, T_STOP, dco.STEP),
+        *(["* Start from a set swing", "Ikick tn tp PULSE(0 %g 0 10p 10p 90p 1)" % dco.KICK_PULSE] if kick else
+          ["* Thermal start", "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % dco.THERMAL_PULSE]),
+        ".tran %g %g 0 %g" % (dco.STEP, stop, dco.STEP),
         ".control",
         "set filetype=binary",
         "run",
@@ -117,14 +129,15 @@ def trim_code(env, folder):
     return best, values[best]
 
 
-def run_at(env, folder, temperature, vtrim):
-    """Frequency in GHz and the mean VDCO at TEMPERATURE."""
+def run_at(env, folder, temperature, vtrim, kick=False):
+    """Frequency in GHz and the mean VDCO at TEMPERATURE, after a kick with KICK."""
     name = "drift_%+d" % int(temperature)
-    spicerun.run(drift_deck(env, temperature, vtrim, ["tp", "tn", "vdco", "vfine"]),
+    stop, settle = (KICK_STOP, KICK_SETTLE) if kick else (T_STOP, T_SETTLE)
+    spicerun.run(drift_deck(env, temperature, vtrim, ["tp", "tn", "vdco", "vfine"], kick=kick, stop=stop),
                  Path(folder) / name, name)
     waves = dco.read_raw(Path(folder) / name / "dco.raw")
     time = waves["time"]
-    window = time >= T_SETTLE
+    window = time >= settle
     if np.count_nonzero(np.diff(time[window]) < 0.999 * dco.STEP) > 2:
         raise spicerun.SpiceError("%s: steps below %g s in the window" % (name, dco.STEP))
     supply = waves["v(vdco)"][window]
@@ -136,7 +149,7 @@ def run_at(env, folder, temperature, vtrim):
     amplitude = float(np.max(differential[window]) - np.min(differential[window])) / 2
     if amplitude < dco.MIN_AMPLITUDE:
         raise spicerun.SpiceError("%s: no oscillation, %.3f V pk" % (name, amplitude))
-    freq = dco.frequency(time, differential, T_SETTLE, T_STOP) / 1e9
+    freq = dco.frequency(time, differential, settle, stop) / 1e9
     return freq, float(np.mean(supply)), float(np.mean(waves["v(vfine)"][window])), amplitude
 
 
@@ -145,10 +158,11 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     print("drift bench at corner %s, schematic netlist %s" % (env["SIGNOFF_CORNER"], env["SIGNOFF_NETLIST"]))
     print("bias, LDO, DAC and DCO core at coarse %d, medium %d, DAC code %d" % (COARSE, MEDIUM, DAC_CODE))
+    print("tank started from the dco bench's kick, frequency from %g to %g ns" % (KICK_SETTLE * 1e9, KICK_STOP * 1e9))
     vtrim, trimmed = trim_code(env, folder)
     print("vtrim code %d, VDCO %.4f V at the %g C operating point" % (vtrim, trimmed, TRIM_TEMP))
     with ThreadPoolExecutor(len(TEMPS)) as pool:
-        jobs = {temp: pool.submit(run_at, env, folder, temp, vtrim) for temp in TEMPS}
+        jobs = {temp: pool.submit(run_at, env, folder, temp, vtrim, True) for temp in TEMPS}
         results = {temp: job.result() for temp, job in jobs.items()}
     for temp in TEMPS:
         freq, supply, fine, amplitude = results[temp]
