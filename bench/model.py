@@ -1,6 +1,7 @@
 # ============================================================================
 # model.py : block fits at the corner, then the model around the logic
 # ============================================================================
+import resource
 import sys
 import time
 from pathlib import Path
@@ -15,7 +16,10 @@ START = time.monotonic()
 
 
 def stage(text):
-    print("[%6.1f s] %s" % (time.monotonic() - START, text), flush=True)
+    """TEXT after the elapsed time and the CPU time of the bench and its simulators."""
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print("[%6.1f s, %6.1f CPU-s] %s" % (time.monotonic() - START, used, text), flush=True)
 
 
 def main():

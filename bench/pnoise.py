@@ -2,9 +2,10 @@
 # pnoise.py : DCO phase-noise estimate from ISF and .noise
 # ============================================================================
 import math
+import os
 import re
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,8 @@ KICK_CHARGE = 0.6e-15        # about 1e-3 of the tank charge at tt
 LINEARITY_FACTOR = 2.0       # the extra kick carries this many charges
 KICK_WIDTH = 5e-12           # Gaussian sigma, one time step
 START = 39e-9                # amplitude within 0.2 % of its final value
+PAUSE = 36e-9                # start-up read here, before the first kick's window
+UNSET = 1.0                  # kick time held before the pause, far past the run
 PERIOD_SPAN = 5e-9           # crossings that set the kicks' period
 SETTLE = 3.0e-9              # phase step within 0.3 % of its final value
 WINDOW = 2.5e-9              # crossings fitted on each side of a kick
@@ -446,13 +449,13 @@ def is_schematic(body):
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def kick_schedule(crossings):
+def kick_schedule(crossings, start=None):
     """Kick centre times and charges, at evenly spread phases of the cycle.
 
-    CROSSINGS come from a start-up run that matches the kicked run up to its
-    first kick, so the kicks land at the phases asked for within the drift of
-    the period. The last kick doubles the charge at the first kick's phase and
-    checks linearity.
+    CROSSINGS come from the kicked run's own start-up, so the kicks land at the
+    phases asked for within the drift of the period. With START, the origin is
+    the last crossing before START, counted on from the last one seen. The last
+    kick doubles the charge at the first kick's phase and checks linearity.
     """
     crossings = np.asarray(crossings, dtype=float)
     if crossings.size < MIN_SIDE_CROSSINGS:
@@ -461,7 +464,10 @@ def kick_schedule(crossings):
     if len(recent) < MIN_SIDE_CROSSINGS:
         raise PhaseNoiseError("start-up run ends with %d crossings, %d needed" % (len(recent), MIN_SIDE_CROSSINGS))
     period = float(np.polyfit(np.arange(len(recent)), recent, 1)[0])
-    return kicks_from(crossings[-1], period)
+    origin = crossings[-1]
+    if start is not None and period > 0:
+        origin += math.floor((start - origin) / period) * period
+    return kicks_from(origin, period)
 
 
 def kicks_from(origin, period):
@@ -481,34 +487,102 @@ def kicks_from(origin, period):
     return times, charges
 
 
-def isf_deck(setting, env, save_nodes, times, charges, stop):
-    """The dco bench's deck, run to STOP and with the charge kicks added."""
-    deck = dco.dco_deck(setting, env, save_nodes)
-    lines = deck.split("\n")
+def isf_deck(setting, env, charges, stop):
+    """The dco bench's deck to STOP, with charge kicks timed by held node voltages.
+
+    Source Vkick<n> holds kick n's time, far past the run until the pause sets
+    it. The deck has no .control section, because the run is driven through a pipe.
+    """
+    lines = dco.dco_deck(setting, env, []).split("\n")
     tran = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
-    if len(tran) != 1:
-        raise PhaseNoiseError("the dco deck has %d .tran lines, expected one" % len(tran))
+    control = [index for index, line in enumerate(lines) if line.lower() in (".control", ".endc")]
+    if len(tran) != 1 or len(control) != 2 or control[0] < tran[0]:
+        raise PhaseNoiseError("the dco deck has %d .tran lines and %d .control marks, expected one .tran "
+                              "before one .control section" % (len(tran), len(control)))
+    del lines[control[0]:control[1] + 1]
+
     # Gaussian kicks from behavioural sources set no breakpoints. A pulse's
     # breakpoints shorten the steps around it, and trap's phase error then
     # moves by a few fs, as much as the kick itself.
     kicks = ["* Charge kicks into tp, out of tn"]
-    for number, (time, charge) in enumerate(zip(times, charges)):
+    for number, charge in enumerate(charges):
         peak = charge / (KICK_WIDTH * math.sqrt(2 * math.pi))
-        kicks.append("Bpn%d tn tp I = %.9g * exp(-0.5 * ((time - %.15g) / %g) * ((time - %.15g) / %g))"
-                     % (number, peak, time, KICK_WIDTH, time, KICK_WIDTH))
+        kicks.append("Vkick%d kick%d 0 %g" % (number, number, UNSET))
+        kicks.append("Bpn%d tn tp I = %.9g * exp(-0.5 * ((time - v(kick%d)) / %g) * ((time - v(kick%d)) / %g))"
+                     % (number, peak, number, KICK_WIDTH, number, KICK_WIDTH))
     lines[tran[0]:tran[0] + 1] = kicks + ["", ".tran %g %g 0 %g" % (dco.STEP, stop, dco.STEP)]
     return "\n".join(lines)
 
 
-def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=()):
-    """One frozen bias point: tank held at AC ground, every inner node held at DC only.
+class Pipe:
+    """ngspice in pipe mode, driven one command group at a time, its transcript as the log."""
 
-    With F0 the deck runs .noise at the low frequencies and at F0, otherwise it
-    runs the AC transfer of every probe.
+    MARK = "@@pnoise-done"
+
+    def __init__(self, deck_text, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if not spicerun.KIT_SPICEINIT.is_file():
+            raise PhaseNoiseError("kit .spiceinit missing: %s" % spicerun.KIT_SPICEINIT)
+        (folder / ".spiceinit").write_text(spicerun.KIT_SPICEINIT.read_text() + "\nset num_threads=1\n")
+        self.deck = folder / (name + ".sp")
+        self.deck.write_text(deck_text)
+        self.log = open(folder / (name + ".log"), "w")
+        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spicerun.PDK_ROOT))
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            self.log.close()
+            raise PhaseNoiseError("ngspice did not start: %s" % error) from None
+
+    def send(self, *commands):
+        """Run COMMANDS, returning their output; a fatal message or an early exit raises."""
+        try:
+            self.process.stdin.write("".join(command + "\n" for command in commands) + "echo %s\n" % self.MARK)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise PhaseNoiseError("%s: ngspice has exited" % self.deck) from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            output.append(line)
+        else:
+            raise PhaseNoiseError("%s: ngspice exited during %s" % (self.deck, "; ".join(commands)))
+        text = "".join(output)
+        for pattern in spicerun.FATAL_PATTERNS:
+            match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+            if match:
+                raise PhaseNoiseError("%s: %s" % (self.deck, text[match.start():text.find("\n", match.start())].strip()))
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+        self.log.write(self.process.stdout.read())
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+
+def frozen_deck(env, setting, states, core_lines, inner, f0=None, probes=()):
+    """The frozen bias points in one deck: tank held at AC ground, every inner node
+    held at DC only, the hold sources altered from point to point.
+
+    With F0 each point runs .noise at the low frequencies and at F0, otherwise
+    the AC transfer of every probe.
     """
     vdd = env["SIGNOFF_VDD"]
+    values = states[0]
     lines = [
-        "pn bench : frozen bias point %d at %s" % (point, env["SIGNOFF_CORNER"]),
+        "pn bench : %d frozen bias points at %s" % (len(states), env["SIGNOFF_CORNER"]),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         ".include %s" % spicerun.STDCELL_SPICE,
@@ -521,9 +595,8 @@ def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=
         "Vsprop sprop 0 %g" % (vdd * setting.prop),
         "Xbuf prop sprop vdrv 0 sg13g2_buf_1",
     ]
-    for node in BENCH_PORTS:
-        if node not in ("tp", "tn", "0", "ibias", "prop"):
-            lines.append("V%s %s 0 %.9g" % (node, node, values[node]))
+    held = [node for node in BENCH_PORTS if node not in ("tp", "tn", "0", "ibias", "prop")]
+    lines += ["V%s %s 0 %.9g" % (node, node, values[node]) for node in held]
     lines += ["", "* Coil and core", "Xcoil tp tn vdco coil"] + core_lines
     lines += [
         "",
@@ -541,24 +614,33 @@ def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=
     lines += ["", "* Flicker transfer probes"]
     for number, (_, first, second) in enumerate(probes):
         lines.append("Iprobe%d %s %s dc 0 ac 0" % (number, first, second))
-    lines += ["", ".control", "set filetype=ascii", "op"]
-    if f0:
-        lines += [
-            "noise v(sense) Vtp dec 1 %g %g 1" % LOW_FREQUENCIES,
-            "setplot noise1",
-            "write low.raw",
-            "noise v(sense) Vtp lin 1 %.9g %.9g 1" % (f0, f0),
-            "setplot noise3",
-            "write high.raw",
-        ]
-    for number, (name, _, _) in enumerate(probes):
-        lines += [
-            "alter @iprobe%d[acmag]=1" % number,
-            "ac lin 1 %g %g" % (LOW_FREQUENCIES[0], LOW_FREQUENCIES[0]),
-            "let transfer = real(v(sense))",
-            'echo "transfer %s $&transfer"' % name,
-            "alter @iprobe%d[acmag]=0" % number,
-        ]
+
+    sources = [("v" + node, node) for node in held + ["tp", "tn"]]
+    sources += [("vhold%d" % number, node) for number, node in enumerate(inner)]
+    lines += ["", ".control", "set filetype=ascii"]
+    for point, values in enumerate(states):
+        lines.append('echo "frozen point %d"' % point)
+        lines += ["alter %s dc = %.9g" % (source, values[node]) for source, node in sources]
+        lines.append("op")
+        if f0:
+            # Plots are numbered afresh after destroy, so every point writes noise1 and noise3
+            lines += [
+                "noise v(sense) Vtp dec 1 %g %g 1" % LOW_FREQUENCIES,
+                "setplot noise1",
+                "write low%02d.raw" % point,
+                "noise v(sense) Vtp lin 1 %.9g %.9g 1" % (f0, f0),
+                "setplot noise3",
+                "write high%02d.raw" % point,
+            ]
+        for number, (name, _, _) in enumerate(probes):
+            lines += [
+                "alter @iprobe%d[acmag]=1" % number,
+                "ac lin 1 %g %g" % (LOW_FREQUENCIES[0], LOW_FREQUENCIES[0]),
+                "let transfer = real(v(sense))",
+                'echo "transfer %s $&transfer"' % name,
+                "alter @iprobe%d[acmag]=0" % number,
+            ]
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -567,13 +649,35 @@ def frozen_deck(env, setting, values, core_lines, inner, point, f0=None, probes=
 # Estimate
 # ----------------------------------------------------------------------------
 def kicked_run(env, folder, setting, save):
-    """Start-up run, then the kicked run. Returns (waves, crossings, kick times, charges)."""
-    spicerun.run(isf_deck(setting, env, ["tp", "tn"], [], [], START), folder / "start", "start")
-    waves = dco.read_raw(folder / "start" / "dco.raw")
-    times, charges = kick_schedule(rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"]))
-    stop = times[-1] + SETTLE + WINDOW + 0.5e-9
-    spicerun.run(isf_deck(setting, env, save, times, charges, stop), folder / "isf", "isf")
-    waves = dco.read_raw(folder / "isf" / "dco.raw")
+    """One kicked run, paused after its start-up to schedule the kicks.
+
+    Returns (waves, crossings, kick times, charges).
+    """
+    charges = [KICK_CHARGE] * KICKS + [KICK_CHARGE * LINEARITY_FACTOR]
+    # The run's end is set at the pause, so the deck's own only bounds it
+    bound = START + (KICKS + 2) * (SPACING + 1e-9) + SETTLE + WINDOW
+    folder = Path(folder) / "isf"
+    pipe = Pipe(isf_deck(setting, env, charges, bound), folder, "isf")
+    try:
+        pipe.send("set filetype=binary", "stop when time > %g" % PAUSE, "run", "delete all",
+                  "write start.raw time v(tp) v(tn)")
+        start = dco.read_raw(folder / "start.raw")
+        if start["time"][-1] < PAUSE:
+            raise PhaseNoiseError("the kicked run ended at %g s, before its pause" % start["time"][-1])
+        times, _ = kick_schedule(rising_crossings(start["time"], start["v(tp)"] - start["v(tn)"]), START)
+        stop = times[-1] + SETTLE + WINDOW + 0.5e-9
+        if stop > bound:
+            raise PhaseNoiseError("the kicks need %g s, the deck runs to %g s" % (stop, bound))
+        pipe.send(*["alter vkick%d dc = %.15g" % (number, time) for number, time in enumerate(times)],
+                  "stop when time > %.15g" % stop, "resume", "delete all",
+                  "write dco.raw time %s" % " ".join("v(%s)" % node for node in save))
+    finally:
+        code = pipe.close()
+    if code != 0:
+        raise PhaseNoiseError("ngspice exited %d on %s" % (code, pipe.deck))
+    waves = dco.read_raw(folder / "dco.raw")
+    if waves["time"][-1] < stop:
+        raise PhaseNoiseError("the kicked run ended at %g s, before its last kick settled" % waves["time"][-1])
     crossings = rising_crossings(waves["time"], waves["v(tp)"] - waves["v(tn)"])
     return waves, crossings, times, charges
 
@@ -596,17 +700,27 @@ def frozen_states(waves, crossings, first_kick, save):
     return states, amplitude
 
 
-def device_noise(env, folder, setting, states, core_lines, inner, f0, workers=2):
-    """White density at F0 and flicker modulation of every device at every point."""
-    def run(point):
-        name = "noise%02d" % point
-        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, f0=f0)
-        spicerun.run(deck, folder / name, name)
-        return (device_densities(*read_ascii_raw(folder / name / "low.raw")),
-                device_densities(*read_ascii_raw(folder / name / "high.raw")))
+def frozen_runs(env, folder, setting, states, core_lines, inner, f0=None, probes=()):
+    """Every frozen point in one run of frozen_deck.
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        noise = list(pool.map(run, range(POINTS)))
+    With F0 the (low, high) densities of every device are returned by point,
+    otherwise the probes' transfers by point.
+    """
+    name = "noise" if f0 else "transfer"
+    folder = Path(folder) / name
+    log = spicerun.run(frozen_deck(env, setting, states, core_lines, inner, f0, probes), folder, name)
+    chunks = re.split(r"^frozen point \d+\s*$", log, flags=re.MULTILINE)[1:]
+    if len(chunks) != len(states):
+        raise PhaseNoiseError("%s: %d of %d frozen points ran" % (folder, len(chunks), len(states)))
+    if not f0:
+        return [transfers(chunk) for chunk in chunks]
+    return [(device_densities(*read_ascii_raw(folder / ("low%02d.raw" % point))),
+             device_densities(*read_ascii_raw(folder / ("high%02d.raw" % point)))) for point in range(len(states))]
+
+
+def device_noise(noise):
+    """White density at f0 and flicker modulation of every device at every point,
+    from the (low, high) densities of each point."""
     devices = sorted(noise[0][1])
     if any(sorted(low) != devices or sorted(high) != devices for low, high in noise):
         raise PhaseNoiseError("the frozen points name different devices")
@@ -616,18 +730,6 @@ def device_noise(env, folder, setting, states, core_lines, inner, f0, workers=2)
         low = [np.array([densities[device][index] for densities, _ in noise]) for index in range(2)]
         flicker[device] = np.sqrt(flicker_coefficient(LOW_FREQUENCIES, low))
     return white, flicker
-
-
-def flicker_signs(env, folder, setting, states, core_lines, inner, probes, workers=2):
-    """Sign of each probe's flicker modulation at every point, from its AC transfers."""
-    def run(point):
-        name = "transfer%02d" % point
-        deck = frozen_deck(env, setting, states[point], core_lines, inner, point, probes=probes)
-        return transfers(spicerun.run(deck, folder / name, name))
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        found = list(pool.map(run, range(POINTS)))
-    return modulation_signs(found, states, probes)
 
 
 def modulation_signs(found, states, probes):
@@ -649,13 +751,13 @@ def modulation_signs(found, states, probes):
     return signs
 
 
-def estimate(env=None, folder=None, setting=None, workers=2):
+def estimate(env=None, folder=None, setting=None):
     """Phase-noise estimate of the DCO core and coil at one corner.
 
     ENV is the corner environment of spicerun.corner_env (read from signoff's
     variables when None), FOLDER the run folder (SIGNOFF_DIR/pn when None) and
     SETTING a dco.Setting (coarse 8, medium 8, vfine mid-scale when None). The
-    frozen points run WORKERS at a time.
+    kicked run and the frozen points run one after the other, one ngspice each.
 
     The ISF comes from differential charge kicks in one transient, the device
     noise from .noise at frozen bias points over one cycle, and only the
@@ -702,14 +804,15 @@ def estimate(env=None, folder=None, setting=None, workers=2):
 
     # Device noise at the frozen points
     states, amplitude = frozen_states(waves, crossings, times[0], save)
-    white, flicker = device_noise(env, folder, setting, states, core_lines, inner, f0, workers)
+    white, flicker = device_noise(frozen_runs(env, folder, setting, states, core_lines, inner, f0=f0))
     sensitivity = fourier_value(coefficients, 2 * math.pi * np.arange(POINTS) / POINTS)
 
     # Flicker signs, for the devices that can matter. The others take the
     # ISF's own sign, which gives their upper bound.
     white_only = combine(sensitivity, white, {device: np.zeros(POINTS) for device in white})
     chosen = choose_probes(sensitivity, flicker, probes, sum(value[0] for value in white_only.values()))
-    signs = flicker_signs(env, folder, setting, states, core_lines, inner, chosen, workers)
+    found = frozen_runs(env, folder, setting, states, core_lines, inner, probes=chosen)
+    signs = modulation_signs(found, states, chosen)
     for device in flicker:
         flicker[device] = signs.get(device, np.sign(sensitivity)) * flicker[device]
 

@@ -3,6 +3,7 @@
 # ============================================================================
 import math
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,6 +32,16 @@ LDO_LOAD = 3.2e-3           # DCO core and DAC from VDCO, as on the ldo bench
 LDO_LOOP_TAU = 20e-9        # the regulator's own response, far faster than vref's filter
 VTRIM_RESET = 4             # the logic's reset code
 WORKERS = 2
+
+# Fine ramp: vfine held at 0, ramped to vdco and held there. The low hold is
+# the dco bench's, the ramp half as long.
+FINE_LOW = (20e-9, 35e-9)
+FINE_RAMP_END = 75e-9
+FINE_HIGH = (80e-9, 90e-9)
+
+# Drift runs: the drift bench's deck, stopped 10 ns earlier
+DRIFT_STOP = 50e-9
+DRIFT_SETTLE = 35e-9
 
 
 class FitError(spicerun.SpiceError):
@@ -141,6 +152,64 @@ def fine_table(vdco, low_mhz, high_mhz, volts, mhz):
     return points - points[FINE_POINTS // 2]
 
 
+def fine_deck(env):
+    """The dco bench's ramp deck at coarse 8, medium 8, with the fit's own ramp."""
+    vdco = env["SIGNOFF_VDCO"]
+    lines = dco.dco_deck(dco.Setting(8, 8), env, ["tp", "tn"], ramp=True, stop=FINE_HIGH[1]).split("\n")
+    ramp = [index for index, line in enumerate(lines) if line.startswith("Vfine vfine 0 PWL(")]
+    if len(ramp) != 1:
+        raise FitError("the dco bench's ramp deck has %d vfine ramps, expected one" % len(ramp))
+    lines[ramp[0]] = "Vfine vfine 0 PWL(0 0 %g 0 %g %g)" % (FINE_LOW[1], FINE_RAMP_END, vdco)
+    return "\n".join(lines)
+
+
+def fine_ramp(env, folder, name="fine_ramp"):
+    """Frequencies in MHz at vfine 0 and vdco and the ramped curve as (volts, MHz)."""
+    spicerun.run(fine_deck(env), Path(folder) / name, name)
+    waves = dco.read_raw(Path(folder) / name / "dco.raw")
+    time = waves["time"]
+    if np.count_nonzero(np.diff(time[time >= FINE_HIGH[0]]) < 0.999 * dco.STEP) > 2:
+        raise FitError("%s: steps below %g s in the high window" % (name, dco.STEP))
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    low = dco.frequency(time, differential, *FINE_LOW) / 1e6
+    high = dco.frequency(time, differential, *FINE_HIGH) / 1e6
+    centres, values = dco.frequency_track(time, differential, FINE_LOW[1], FINE_RAMP_END)
+    volts = env["SIGNOFF_VDCO"] * (centres - FINE_LOW[1]) / (FINE_RAMP_END - FINE_LOW[1])
+    return low, high, (volts, values / 1e6)
+
+
+def drift_deck(env, temperature, vtrim):
+    """The drift bench's deck at TEMPERATURE, run to DRIFT_STOP."""
+    lines = drift.drift_deck(env, temperature, vtrim, ["tp", "tn", "vdco"]).split("\n")
+    tran = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
+    if len(tran) != 1:
+        raise FitError("the drift bench's deck has %d .tran lines, expected one" % len(tran))
+    lines[tran[0]] = ".tran %g %g 0 %g" % (dco.STEP, DRIFT_STOP, dco.STEP)
+    return "\n".join(lines)
+
+
+def drift_run(env, folder, temperature, vtrim):
+    """Frequency in Hz of the drift bench's deck at TEMPERATURE, from DRIFT_SETTLE to DRIFT_STOP."""
+    name = "drift_%+d" % int(temperature)
+    folder = Path(folder) / name
+    spicerun.run(drift_deck(env, temperature, vtrim), folder, name)
+    waves = dco.read_raw(folder / "dco.raw")
+    time = waves["time"]
+    window = time >= DRIFT_SETTLE
+    if np.count_nonzero(np.diff(time[window]) < 0.999 * dco.STEP) > 2:
+        raise FitError("%s: steps below %g s in the window" % (name, dco.STEP))
+    supply = waves["v(vdco)"][window]
+    half = len(supply) // 2
+    move = abs(np.mean(supply[half:]) - np.mean(supply[:half]))
+    if move > drift.MAX_VDCO_MOVE:
+        raise FitError("%s: VDCO still moves by %.2f mV in the window" % (name, move * 1e3))
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    amplitude = float(np.max(differential[window]) - np.min(differential[window])) / 2
+    if amplitude < dco.MIN_AMPLITUDE:
+        raise FitError("%s: no oscillation, %.3f V pk" % (name, amplitude))
+    return dco.frequency(time, differential, DRIFT_SETTLE, DRIFT_STOP)
+
+
 def dco_tasks(env, folder):
     """Simulations of the DCO fit, as name -> callable returning a frequency in Hz.
 
@@ -153,7 +222,7 @@ def dco_tasks(env, folder):
     for name, (setting, run_env) in _dco_runs(env).items():
         tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
                                 dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
-    tasks["dco fine"] = lambda: dco.fine_curve(8, 8, env, folder)
+    tasks["dco fine"] = lambda: fine_ramp(env, folder)
     for temperature in (TEMP_LOW, TEMP_HIGH):
         tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
                                                 _drift_at(env, folder, temperature, VTRIM_RESET))
@@ -161,9 +230,9 @@ def dco_tasks(env, folder):
 
 
 def _drift_at(env, folder, temperature, vtrim):
-    """Frequency in Hz from the drift bench's run, or its error as text."""
+    """Frequency in Hz from the drift run, or its error as text."""
     try:
-        return drift.run_at(env, Path(folder) / "drift", temperature, vtrim)[0] * 1e9
+        return drift_run(env, Path(folder) / "drift", temperature, vtrim)
     except spicerun.SpiceError as error:
         return str(error)
 
@@ -174,7 +243,7 @@ def fit_dco(env, results, report):
     for name in sorted(frequency):
         report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
     base = frequency["base"]
-    low_mhz, high_mhz, (volts, mhz), _ = results["dco fine"]
+    low_mhz, high_mhz, (volts, mhz) = results["dco fine"]
     report("dco fine ramp: %.4f MHz at vfine 0, %.4f MHz at vdco, %d points between"
            % (low_mhz, high_mhz, len(volts)))
     fine = fine_offsets(base, base + fine_table(env["SIGNOFF_VDCO"], low_mhz, high_mhz, volts, mhz))
@@ -205,8 +274,9 @@ def fit_dco(env, results, report):
                "dco_medium_rel": where + ", runs base and medium_15",
                "dco_prop_hz": where + ", runs base and prop",
                "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
-               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C, vtrim %d"
-                                     % (TEMP_LOW, TEMP_HIGH, VTRIM_RESET)}
+               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C, vtrim %d, "
+                                     "%g to %g ns" % (TEMP_LOW, TEMP_HIGH, VTRIM_RESET, DRIFT_SETTLE * 1e9,
+                                                      DRIFT_STOP * 1e9)}
     for point in range(FINE_POINTS):
         sources["dco_fine_hz_%d" % point] = where + ", fine ramp at vfine %d/8 vdco" % point
     return params, sources
@@ -460,15 +530,14 @@ def fit_ldo(env, results, report):
 # DCO noise, from the phase-noise estimator
 # ----------------------------------------------------------------------------
 def noise_tasks(env, folder):
-    """The phase-noise estimate, with its own start-up run.
+    """The phase-noise estimate.
 
-    Kicks scheduled from the base run's period instead land at other phases,
-    and the flicker corner then moved by 8 % at tt, within the estimate's
-    scatter but not the same figure, so the start-up run stays.
+    Its kicked run pauses after its start-up and schedules the kicks from its
+    own crossings. Kicks scheduled from the base run's period instead landed at
+    other phases, and the flicker corner then moved by 8 % at tt.
     """
     import pnoise
-    # one ngspice run at a time, because the estimate shares the fit's workers
-    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn", workers=1)}
+    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn")}
 
 
 def fit_noise(env, result, report):
@@ -525,9 +594,16 @@ def fit_corner(env=None, folder=None, report=print, noise=True, workers=WORKERS,
     folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "fit")
     tasks = fit_tasks(env, folder, noise)
     extra = dict(also or {})
+
+    def timed(name, task):
+        begin = time.monotonic()
+        result = task()
+        report("fit run %s took %.1f s" % (name, time.monotonic() - begin))
+        return result
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        others = {name: pool.submit(task) for name, task in extra.items()}
-        futures = {name: pool.submit(task) for name, task in tasks.items()}
+        others = {name: pool.submit(timed, name, task) for name, task in extra.items()}
+        futures = {name: pool.submit(timed, name, task) for name, task in tasks.items()}
         results = {name: future.result() for name, future in futures.items()}
         for name, future in others.items():
             also[name] = future.result()

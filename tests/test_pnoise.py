@@ -349,29 +349,42 @@ def test_coil_inductance_from_the_header(tmp_path):
         pnoise.coil_inductance(empty)
 
 
-def test_kicked_deck_has_gaussian_kicks_and_one_run(tmp_path):
-    deck = pnoise.isf_deck(pnoise.dco.Setting(8, 8), bench_env(tmp_path), ["tp", "tn"],
-                           [40e-9, 46e-9], [1e-15, 2e-15], 50e-9)
-    kicks = [line for line in deck.splitlines() if line.startswith("Bpn")]
+def test_kicked_deck_has_gaussian_kicks_timed_by_held_nodes(tmp_path):
+    deck = pnoise.isf_deck(pnoise.dco.Setting(8, 8), bench_env(tmp_path), [1e-15, 2e-15], 50e-9)
+    lines = deck.splitlines()
+    kicks = [line for line in lines if line.startswith("Bpn")]
     assert len(kicks) == 2
     assert kicks[1].startswith("Bpn1 tn tp I = %.9g * exp(" % (2e-15 / (pnoise.KICK_WIDTH * math.sqrt(2 * math.pi))))
-    assert [line for line in deck.splitlines() if line.startswith(".tran")] == [".tran 5e-12 5e-08 0 5e-12"]
+    assert "(time - v(kick1))" in kicks[1]
+    assert "Vkick1 kick1 0 %g" % pnoise.UNSET in lines
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 5e-12 5e-08 0 5e-12"]
+    assert ".control" not in lines and ".endc" not in lines
+
+
+def test_schedule_from_a_paused_start_counts_on_to_the_start():
+    start = drifting_crossings(160)
+    late = pnoise.kick_schedule(start)[0]
+    early = pnoise.kick_schedule(start[:-12], start[-1] + 0.5 * PERIOD)[0]
+    assert np.allclose(early, late, atol=1e-3 * PERIOD)
+    assert pnoise.kick_schedule(start[:-12], start[-13] + 0.5 * PERIOD)[0][0] < late[0] - 10 * PERIOD
 
 
 def test_frozen_decks_hold_the_tank_and_avoid_klu(tmp_path):
     env = bench_env(tmp_path)
-    values = {node: 0.5 for node in pnoise.BENCH_PORTS if node != "0"}
-    values["xdco.tail"] = 0.2
+    states = [{node: 0.5 for node in pnoise.BENCH_PORTS if node != "0"}]
+    states[0]["xdco.tail"] = 0.2
     core = ["XMT xdco.tail ibias 0 0 sg13_lv_nmos w=4u l=0.5u"]
-    noise = pnoise.frozen_deck(env, pnoise.dco.Setting(8, 8), values, core, ["xdco.tail"], 3, f0=3.9e9)
-    transfer = pnoise.frozen_deck(env, pnoise.dco.Setting(8, 8), values, core, ["xdco.tail"], 3,
+    noise = pnoise.frozen_deck(env, pnoise.dco.Setting(8, 8), states, core, ["xdco.tail"], f0=3.9e9)
+    transfer = pnoise.frozen_deck(env, pnoise.dco.Setting(8, 8), states, core, ["xdco.tail"],
                                   probes=[("xmt", "xdco.tail", "0")])
     for deck in (noise, transfer):
         assert ".options sparse" in deck.splitlines()
         assert "Lhold0 hold0 xdco.tail 1e+06" in deck.splitlines()
+        assert "alter vhold0 dc = 0.2" in deck.splitlines()
     assert "Vtp tp 0 dc 0.5 ac 1" in noise.splitlines()
     assert "Vtp tp 0 dc 0.5 ac 0" in transfer.splitlines()
     assert "noise v(sense) Vtp lin 1 3.9e+09 3.9e+09 1" in noise.splitlines()
+    assert "write high00.raw" in noise.splitlines()
     assert 'echo "transfer xmt $&transfer"' in transfer.splitlines()
     assert "noise" not in " ".join(line for line in transfer.splitlines() if not line.startswith("*"))
 
@@ -418,3 +431,67 @@ def test_frozen_points_start_at_the_rising_crossing():
     quiet = dict(waves, **{"v(tp)": 1.0 + 0.1 * swing, "v(tn)": 1.0 - 0.1 * swing})
     with pytest.raises(PhaseNoiseError):
         pnoise.frozen_states(quiet, crossings, 8e-9, ["tp"])
+
+
+# ----------------------------------------------------------------------------
+# Paused runs and frozen points
+# ----------------------------------------------------------------------------
+RC_DECK = """pipe test : a kick into an RC node
+Vkick0 kick0 0 1
+R1 a 0 1k
+C1 a 0 1p
+B1 0 a I = 1e-3 * exp(-0.5 * ((time - v(kick0)) / 10p) * ((time - v(kick0)) / 10p))
+.options method=trap
+.tran 1p 3n 0 1p
+.end
+"""
+
+
+def test_paused_run_takes_the_kick_time_set_at_the_pause(tmp_path):
+    pipe = pnoise.Pipe(RC_DECK, tmp_path, "rc")
+    try:
+        pipe.send("set filetype=binary", "stop when time > 1n", "run", "delete all", "write start.raw time v(a)")
+        pipe.send("alter vkick0 dc = 1.8e-9", "resume", "write end.raw time v(a)")
+    finally:
+        assert pipe.close() == 0
+    start = pnoise.dco.read_raw(tmp_path / "start.raw")
+    end = pnoise.dco.read_raw(tmp_path / "end.raw")
+    assert 1e-9 < start["time"][-1] < 1.01e-9 and np.max(np.abs(start["v(a)"])) < 1e-9
+    assert end["time"][-1] == pytest.approx(3e-9)
+    peak = end["time"][np.argmax(end["v(a)"])]
+    assert 1.8e-9 < peak < 1.9e-9
+    assert "condition met" in (tmp_path / "rc.log").read_text()
+
+
+def test_paused_run_with_an_error_fails(tmp_path):
+    pipe = pnoise.Pipe(RC_DECK, tmp_path, "rc")
+    try:
+        with pytest.raises(PhaseNoiseError):
+            pipe.send("alter vnothere dc = 1")
+    finally:
+        pipe.close()
+
+
+def test_frozen_points_share_one_run(tmp_path, monkeypatch):
+    env = bench_env(tmp_path)
+    states = [{node: 0.5 + 0.1 * point for node in pnoise.BENCH_PORTS + ["xdco.tail"] if node != "0"}
+              for point in range(2)]
+    core = ["XMT xdco.tail ibias 0 0 sg13_lv_nmos w=4u l=0.5u"]
+    probes = [("xmt", "xdco.tail", "0")]
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        return "frozen point 0\ntransfer xmt 0.5\nfrozen point 1\ntransfer xmt -0.25\n"
+
+    monkeypatch.setattr(pnoise.spicerun, "run", fake_run)
+    found = pnoise.frozen_runs(env, tmp_path, pnoise.dco.Setting(8, 8), states, core, ["xdco.tail"], probes=probes)
+    assert found == [{"xmt": 0.5}, {"xmt": -0.25}]
+    lines = decks[0].splitlines()
+    assert "alter vtp dc = 0.6" in lines and "alter vhold0 dc = 0.6" in lines
+    assert lines.count("op") == 2 and lines.count("destroy all") == 2
+    assert not any(line.startswith("noise") for line in lines)
+
+    monkeypatch.setattr(pnoise.spicerun, "run", lambda deck, folder, name: "frozen point 0\ntransfer xmt 0.5\n")
+    with pytest.raises(PhaseNoiseError):
+        pnoise.frozen_runs(env, tmp_path, pnoise.dco.Setting(8, 8), states, core, ["xdco.tail"], probes=probes)
