@@ -33,16 +33,6 @@ LDO_LOOP_TAU = 20e-9        # the regulator's own response, far faster than vref
 VTRIM_RESET = 4             # the logic's reset code
 WORKERS = 2
 
-# Fine ramp: vfine held at 0, ramped to vdco and held there. The low hold is
-# the dco bench's, the ramp half as long.
-FINE_LOW = (20e-9, 35e-9)
-FINE_RAMP_END = 75e-9
-FINE_HIGH = (80e-9, 90e-9)
-
-# Drift runs: the drift bench's deck, stopped 10 ns earlier
-DRIFT_STOP = 50e-9
-DRIFT_SETTLE = 35e-9
-
 
 class FitError(spicerun.SpiceError):
     pass
@@ -152,77 +142,20 @@ def fine_table(vdco, low_mhz, high_mhz, volts, mhz):
     return points - points[FINE_POINTS // 2]
 
 
-def fine_deck(env):
-    """The dco bench's ramp deck at coarse 8, medium 8, with the fit's own ramp."""
-    vdco = env["SIGNOFF_VDCO"]
-    lines = dco.dco_deck(dco.Setting(8, 8), env, ["tp", "tn"], ramp=True, stop=FINE_HIGH[1]).split("\n")
-    ramp = [index for index, line in enumerate(lines) if line.startswith("Vfine vfine 0 PWL(")]
-    if len(ramp) != 1:
-        raise FitError("the dco bench's ramp deck has %d vfine ramps, expected one" % len(ramp))
-    lines[ramp[0]] = "Vfine vfine 0 PWL(0 0 %g 0 %g %g)" % (FINE_LOW[1], FINE_RAMP_END, vdco)
-    return "\n".join(lines)
-
-
-def fine_ramp(env, folder, name="fine_ramp"):
-    """Frequencies in MHz at vfine 0 and vdco and the ramped curve as (volts, MHz)."""
-    spicerun.run(fine_deck(env), Path(folder) / name, name)
-    waves = dco.read_raw(Path(folder) / name / "dco.raw")
-    time = waves["time"]
-    if np.count_nonzero(np.diff(time[time >= FINE_HIGH[0]]) < 0.999 * dco.STEP) > 2:
-        raise FitError("%s: steps below %g s in the high window" % (name, dco.STEP))
-    differential = waves["v(tp)"] - waves["v(tn)"]
-    low = dco.frequency(time, differential, *FINE_LOW) / 1e6
-    high = dco.frequency(time, differential, *FINE_HIGH) / 1e6
-    centres, values = dco.frequency_track(time, differential, FINE_LOW[1], FINE_RAMP_END)
-    volts = env["SIGNOFF_VDCO"] * (centres - FINE_LOW[1]) / (FINE_RAMP_END - FINE_LOW[1])
-    return low, high, (volts, values / 1e6)
-
-
-def drift_deck(env, temperature, vtrim):
-    """The drift bench's deck at TEMPERATURE, run to DRIFT_STOP."""
-    lines = drift.drift_deck(env, temperature, vtrim, ["tp", "tn", "vdco"]).split("\n")
-    tran = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
-    if len(tran) != 1:
-        raise FitError("the drift bench's deck has %d .tran lines, expected one" % len(tran))
-    lines[tran[0]] = ".tran %g %g 0 %g" % (dco.STEP, DRIFT_STOP, dco.STEP)
-    return "\n".join(lines)
-
-
-def drift_run(env, folder, temperature, vtrim):
-    """Frequency in Hz of the drift bench's deck at TEMPERATURE, from DRIFT_SETTLE to DRIFT_STOP."""
-    name = "drift_%+d" % int(temperature)
-    folder = Path(folder) / name
-    spicerun.run(drift_deck(env, temperature, vtrim), folder, name)
-    waves = dco.read_raw(folder / "dco.raw")
-    time = waves["time"]
-    window = time >= DRIFT_SETTLE
-    if np.count_nonzero(np.diff(time[window]) < 0.999 * dco.STEP) > 2:
-        raise FitError("%s: steps below %g s in the window" % (name, dco.STEP))
-    supply = waves["v(vdco)"][window]
-    half = len(supply) // 2
-    move = abs(np.mean(supply[half:]) - np.mean(supply[:half]))
-    if move > drift.MAX_VDCO_MOVE:
-        raise FitError("%s: VDCO still moves by %.2f mV in the window" % (name, move * 1e3))
-    differential = waves["v(tp)"] - waves["v(tn)"]
-    amplitude = float(np.max(differential[window]) - np.min(differential[window])) / 2
-    if amplitude < dco.MIN_AMPLITUDE:
-        raise FitError("%s: no oscillation, %.3f V pk" % (name, amplitude))
-    return dco.frequency(time, differential, DRIFT_SETTLE, DRIFT_STOP)
-
-
 def dco_tasks(env, folder):
     """Simulations of the DCO fit, as name -> callable returning a frequency in Hz.
 
-    The drift runs are the drift bench's own deck (bias, regulator, DAC and core)
-    at -40 C and 125 C, with vtrim at the logic's reset code as in the model's
-    runs. The drift bench's trim search is left out, because a recovered
-    singular-matrix warning in one of its operating points voids it at ss.
+    The fine curve is the dco bench's own ramp after its kick. The drift runs
+    are the drift bench's own runs after its kick (bias, regulator, DAC and
+    core) at -40 C and 125 C, with vtrim at the logic's reset code as in the
+    model's runs. The drift bench's trim search is left out, because a
+    recovered singular-matrix warning in one of its operating points voids it at ss.
     """
     tasks = {}
     for name, (setting, run_env) in _dco_runs(env).items():
         tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
                                 dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
-    tasks["dco fine"] = lambda: fine_ramp(env, folder)
+    tasks["dco fine"] = lambda: dco.fine_curve(8, 8, env, folder, sweep=dco.FAST_RAMP)
     for temperature in (TEMP_LOW, TEMP_HIGH):
         tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
                                                 _drift_at(env, folder, temperature, VTRIM_RESET))
@@ -230,9 +163,9 @@ def dco_tasks(env, folder):
 
 
 def _drift_at(env, folder, temperature, vtrim):
-    """Frequency in Hz from the drift run, or its error as text."""
+    """Frequency in Hz from the drift bench's run, or its error as text."""
     try:
-        return drift_run(env, Path(folder) / "drift", temperature, vtrim)
+        return drift.run_at(env, Path(folder) / "drift", temperature, vtrim, kick=True)[0] * 1e9
     except spicerun.SpiceError as error:
         return str(error)
 
@@ -243,7 +176,7 @@ def fit_dco(env, results, report):
     for name in sorted(frequency):
         report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
     base = frequency["base"]
-    low_mhz, high_mhz, (volts, mhz) = results["dco fine"]
+    low_mhz, high_mhz, (volts, mhz), _ = results["dco fine"]
     report("dco fine ramp: %.4f MHz at vfine 0, %.4f MHz at vdco, %d points between"
            % (low_mhz, high_mhz, len(volts)))
     fine = fine_offsets(base, base + fine_table(env["SIGNOFF_VDCO"], low_mhz, high_mhz, volts, mhz))
@@ -275,10 +208,10 @@ def fit_dco(env, results, report):
                "dco_prop_hz": where + ", runs base and prop",
                "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
                "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C, vtrim %d, "
-                                     "%g to %g ns" % (TEMP_LOW, TEMP_HIGH, VTRIM_RESET, DRIFT_SETTLE * 1e9,
-                                                      DRIFT_STOP * 1e9)}
+                                     "%g to %g ns after a kick" % (TEMP_LOW, TEMP_HIGH, VTRIM_RESET,
+                                                                  drift.KICK_SETTLE * 1e9, drift.KICK_STOP * 1e9)}
     for point in range(FINE_POINTS):
-        sources["dco_fine_hz_%d" % point] = where + ", fine ramp at vfine %d/8 vdco" % point
+        sources["dco_fine_hz_%d" % point] = where + ", fine ramp after a kick at vfine %d/8 vdco" % point
     return params, sources
 
 

@@ -120,29 +120,3 @@ def test_fine_table_from_a_ramped_curve():
     with pytest.raises(FitError):
         fine_table(1.0, 3880.0, 3920.0, volts[::-1], 3880.0 + 40.0 * volts)
 
-
-# ----------------------------------------------------------------------------
-# Fit decks
-# ----------------------------------------------------------------------------
-def deck_env(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias vdd vdco vss en fast boost vtrim2 vtrim1 vtrim0 vref vb ibias\n.ends bias\n")
-    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": 1.2, "SIGNOFF_TEMP": 27.0, "SIGNOFF_VDCO": 1.0}
-
-
-def test_fine_deck_ramps_over_the_fit_window(tmp_path):
-    from model import fit
-    lines = fit.fine_deck(deck_env(tmp_path)).splitlines()
-    ramps = [line for line in lines if line.startswith("Vfine ")]
-    assert ramps == ["Vfine vfine 0 PWL(0 0 %g 0 %g 1)" % (fit.FINE_LOW[1], fit.FINE_RAMP_END)]
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 5e-12 %g 0 5e-12" % fit.FINE_HIGH[1]]
-    assert fit.FINE_LOW[1] < fit.FINE_RAMP_END < fit.FINE_HIGH[0] < fit.FINE_HIGH[1]
-
-
-def test_drift_deck_stops_early_at_its_temperature(tmp_path):
-    from model import fit
-    lines = fit.drift_deck(deck_env(tmp_path), 125.0, 4).splitlines()
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 5e-12 %g 0 5e-12" % fit.DRIFT_STOP]
-    assert ".temp 125" in lines
-    assert fit.DRIFT_SETTLE < fit.DRIFT_STOP
