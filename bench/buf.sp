@@ -27,12 +27,6 @@ Vm2 medium2 0 {vdd*(floor(mband/4) - 2*floor(mband/8))}
 Vm1 medium1 0 {vdd*(floor(mband/2) - 2*floor(mband/4))}
 Vm0 medium0 0 {vdd*(mband - 2*floor(mband/2))}
 
-* div_rst falls at 1 ns, div_gate stays open
-Vrst  rst_in  0 PWL(0 {vdd} 1n {vdd} 1.04n 0)
-Vgate gate_in 0 {vdd}
-Xb_rst  rst  rst_in  vdd 0 sg13g2_buf_1
-Xb_gate gate gate_in vdd 0 sg13g2_buf_1
-
 * ----------------------------------------------------------------------------
 * Oscillator at the corner's vdco
 * ----------------------------------------------------------------------------
@@ -49,19 +43,18 @@ Xcoil tp tn vdco coil
 .ic v(tp)={vdco + 0.02} v(tn)={vdco - 0.02}
 
 * ----------------------------------------------------------------------------
-* Dividers, output buffer and their loads as in the top level
+* Output buffer, div2 and their loads as in the top level
 * ----------------------------------------------------------------------------
 X2   vdd   0 tp tn ck ckb div2
-X16  vdd   0 ck ckb rst gate q3 q2 q1 q0 fb div16
 Xout vddb  0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Cw_tp  tp  0 6f
 Cw_tn  tn  0 6f
-Cw_fb  fb  0 8f
 
-* The detector and the logic's inputs are left out. They load only div16's
-* outputs on an ideal supply, so clk_out does not see them (the figures at tt
-* agree within 0.001 %), and they cost a sixth of the run.
+* div16, and with it the detector and the logic's inputs, is left out. It
+* hangs only on div2's outputs on an ideal supply, so clk_out hardly sees it
+* (at tt the duty cycles agree within 0.003 %, the edges within 0.04 ps and
+* the power within 0.4 %), and it cost 30 % of the run.
 
 * trtol 40 keeps every step at the 5 ps maximum
 .options method=trap trtol=40
@@ -77,13 +70,15 @@ let fall_max = -1e9
 * Duty cycle and edges in each band
 * ----------------------------------------------------------------------------
 * Four cycles are measured from 22 ns, once the tank's amplitude and the
-* coupling capacitor into the CML-to-CMOS stage have settled (the duty cycle
-* at ss still moved by 1 % between 16 and 22 ns).
+* coupling capacitor into the CML-to-CMOS stage have mostly settled. At ss in
+* the highest band the duty cycle still falls, from 46.03 % at 22 ns to
+* 45.86 % at 28 ns. The run stops 0.5 ns after the last edge that the lowest
+* band needs at ss.
 foreach band 0 8 15
   alterparam cband = $band
   alterparam mband = $band
   reset
-  tran 5p 25n 0 5p
+  tran 5p 24n 0 5p
   let vsup = v(vddb)[0]
   let vmid = 0.5*vsup
   let vlow = 0.2*vsup
