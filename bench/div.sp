@@ -28,9 +28,10 @@ Vm2 medium2 0 {vdd*(floor(mband/4) - 2*floor(mband/8))}
 Vm1 medium1 0 {vdd*(floor(mband/2) - 2*floor(mband/4))}
 Vm0 medium0 0 {vdd*(mband - 2*floor(mband/2))}
 
-* div_rst falls at 1 ns, div_gate shuts at 26 ns after the other bands' runs end
+* div_rst falls at 1 ns, div_gate shuts at tgate, in the middle band only
+.param tgate = 100n
 Vrst  rst_in  0 PWL(0 {vdd} 1n {vdd} 1.04n 0)
-Vgate gate_in 0 PWL(0 {vdd} 26n {vdd} 26.04n 0)
+Vgate gate_in 0 PWL(0 {vdd} {tgate} {vdd} {tgate + 40p} 0)
 Xb_rst  rst  rst_in  vdd 0 sg13g2_buf_1
 Xb_gate gate gate_in vdd 0 sg13g2_buf_1
 
@@ -80,13 +81,24 @@ let ratio_max = -1e9
 * Ratio in each band
 * ----------------------------------------------------------------------------
 * band codes: coarse and medium 0 (highest), 8 (middle), 15 (lowest)
+* Each run stops about 1.5 ns after its third fb edge at ss. The middle band
+* goes on to the hold check, with the gate shut at 25 ns.
 foreach band 0 8 15
   alterparam cband = $band
   alterparam mband = $band
-  reset
   if $band = 8
-    tran 5p 33.5n 0 5p
+    alterparam tgate = 25n
   else
+    alterparam tgate = 100n
+  end
+  reset
+  if $band = 0
+    tran 5p 22n 0 5p
+  end
+  if $band = 8
+    tran 5p 32.5n 0 5p
+  end
+  if $band = 15
     tran 5p 27n 0 5p
   end
   let vmid = 0.5*v(vdd)[0]
@@ -99,7 +111,8 @@ foreach band 0 8 15
   let tf3 = -1
   meas tran tf1 when v(fb)=$&vmid rise=1 from=2n > /dev/null
   meas tran tf3 when v(fb)=$&vmid rise=3 from=2n > /dev/null
-  if $band = 8 and tf3 > 26n
+  echo "div: band $band, fb rises at $&tf1 and $&tf3 s"
+  if $band = 8 and tf3 > 25n
     echo "div: third fb edge after the gate shut"
     let tf3 = -1
   end
@@ -209,8 +222,8 @@ foreach band 0 8 15
     foreach bit 0 1 2 3
       let qa = -99
       let qb = -99
-      meas tran qa find v(q$bit) at=27.5n > /dev/null
-      meas tran qb find v(q$bit) at=33n > /dev/null
+      meas tran qa find v(q$bit) at=26.5n > /dev/null
+      meas tran qb find v(q$bit) at=32n > /dev/null
       if qa < -50 or qb < -50
         let qhold = 0
       end
@@ -241,7 +254,7 @@ foreach band 0 8 15
     let ckhigh = v(x16.cki) gt vmid
     let ckrise = (ckhigh[1,nsample-1] - ckhigh[0,nsample-2]) gt 0
     let tsample = time[1,nsample-1]
-    let counted = (tsample gt tcount) * (tsample lt 27.5n)
+    let counted = (tsample gt tcount) * (tsample lt 26.5n)
     let nedge = floor(mean(ckrise*counted)*(nsample - 1) + 0.5)
     let q_count_ok = 0
     if trel < 0 or tfirst < 0
