@@ -556,7 +556,8 @@ class Pipe:
         for pattern in spicerun.FATAL_PATTERNS:
             match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
             if match:
-                raise PhaseNoiseError("%s: %s" % (self.deck, text[match.start():text.find("\n", match.start())].strip()))
+                line = text[match.start():text.find("\n", match.start())]
+                raise PhaseNoiseError("%s: %s" % (self.deck, line.strip()))
         return text
 
     def close(self):
