@@ -29,8 +29,8 @@ MAX_VDCO_MOVE = 0.5e-3          # over the window, else the supply has not settl
 # swing up about 6 ns sooner than thermal noise. At 125 C vfine and VDCO
 # still settle with a time constant of about 20 ns, so the window keeps its
 # place after the start and only its end moves in. That moves the drift by
-# 0.003 MHz and the VDCO drift by 0.05 mV at tt.
-KICK_STOP     = 50e-9
+# 0.003 MHz and the VDCO drift by 0.1 mV at tt.
+KICK_STOP     = 45e-9
 KICK_SETTLE   = 35e-9
 
 
@@ -55,8 +55,13 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
     levels.update({"ptrim1": 0, "ptrim0": 1, "prop": 0})
     for bit in range(DAC_BITS):
         levels["d%d" % bit] = (DAC_CODE >> bit) & 1
+    # The core's bits have their own drivers, as on the dco bench, and so does
+    # vtrim, which the trim search alters. The other static controls share
+    # one driver for each level, as on the dco bench's bias block.
+    shared = {"en", "fast", "boost"} | {"d%d" % bit for bit in range(DAC_BITS)}
+    node = {name: dco.LEVEL_NODES[level] if name in shared else name for name, level in levels.items()}
     bias_nodes = {"vdd": "vdd", "vdco": "vdco", "vss": "0", "vref": "vref", "vb": "vb", "ibias": "ibias"}
-    bias_nodes.update({name: name for name in levels})
+    bias_nodes.update(node)
     unknown = [port for port in ports if port.lower() not in bias_nodes]
     if unknown:
         raise spicerun.SpiceError("bias block has ports the drift bench cannot drive: %s"
@@ -71,16 +76,20 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
         "",
         "* Supply, and control bits through the output stage of the logic's buffers",
         "Vdd vdd 0 %g" % vdd,
+        "Vhigh_in high_in 0 %g" % vdd,
+        "Xdrv_high %s 0 vdd 0 sg13g2_inv_1" % dco.LEVEL_NODES[1],
+        "Xdrv_low %s high_in vdd 0 sg13g2_inv_1" % dco.LEVEL_NODES[0],
     ]
     for name, level in levels.items():
-        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)))
-        lines.append("Xdrv_%s %s %s_in vdd 0 sg13g2_inv_1" % (name, name, name))
-    dac_bits = " ".join("d%d" % bit for bit in range(DAC_BITS - 1, -1, -1))
+        if name not in shared:
+            lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)))
+            lines.append("Xdrv_%s %s %s_in vdd 0 sg13g2_inv_1" % (name, name, name))
+    dac_bits = " ".join(node["d%d" % bit] for bit in range(DAC_BITS - 1, -1, -1))
     lines += [
         "",
         "* Blocks",
         "Xbias %s bias" % " ".join(bias_nodes[port.lower()] for port in ports),
-        "Xldo vdd vdco 0 vref en vgood ldo",
+        "Xldo vdd vdco 0 vref %s vgood ldo" % node["en"],
         "Xdac vdco 0 %s vfine dac" % dac_bits,
         "Xdco tp tn vdco 0 vb ibias vfine prop ptrim1 ptrim0 coarse3 coarse2 coarse1 coarse0"
         " medium3 medium2 medium1 medium0 dco_core",

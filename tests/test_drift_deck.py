@@ -17,17 +17,23 @@ def env(tmp_path):
             "SIGNOFF_VDD": 1.2, "SIGNOFF_VDCO": 1.0}
 
 
-def test_each_control_drives_through_an_inverter_on_its_inverted_level(env):
+def test_core_and_trim_bits_drive_through_their_own_inverter_on_the_inverted_level(env):
     lines = drift.drift_deck(env, 27.0, 4, ["tp"]).split("\n")
-    assert "Ven_in en_in 0 0" in lines
-    assert "Vboost_in boost_in 0 1.2" in lines
     assert "Vvtrim2_in vtrim2_in 0 0" in lines
     assert "Vvtrim0_in vtrim0_in 0 1.2" in lines
     assert "Vcoarse3_in coarse3_in 0 0" in lines
-    assert "Vd8_in d8_in 0 0" in lines
-    assert "Vd7_in d7_in 0 1.2" in lines
-    assert "Xdrv_d8 d8 d8_in vdd 0 sg13g2_inv_1" in lines
+    assert "Vcoarse0_in coarse0_in 0 1.2" in lines
+    assert "Xdrv_coarse3 coarse3 coarse3_in vdd 0 sg13g2_inv_1" in lines
     assert not any("sg13g2_buf_1" in line for line in lines)
+
+
+def test_dac_and_enable_bits_share_one_driver_for_each_level(env):
+    lines = drift.drift_deck(env, 27.0, 4, ["tp"]).split("\n")
+    assert "Xdrv_high bit_high 0 vdd 0 sg13g2_inv_1" in lines
+    assert "Xdrv_low bit_low high_in vdd 0 sg13g2_inv_1" in lines
+    assert "Xdac vdco 0 bit_high %s vfine dac" % " ".join(["bit_low"] * 8) in lines
+    assert "Xldo vdd vdco 0 vref bit_high vgood ldo" in lines
+    assert not any(line.startswith(("Vd8_in", "Ven_in", "Xdrv_d")) for line in lines)
 
 
 def test_the_trim_search_alters_the_inverted_levels(env):
