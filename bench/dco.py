@@ -40,8 +40,8 @@ THERMAL_PULSE = 0.67e-6
 
 # The bench's own runs start from a 0.3 pC kick, which leaves about 0.45 V pk
 # across the tank, so the swing is up 9 ns sooner than from thermal noise. The
-# bias then settles with a time constant of about 5 ns in every band, mostly on
-# the tail mirror's gate, and moves the frequency by up to 1.5 MHz.
+# bias then settles with a time constant of about 5 ns in every band (the tail
+# mirror's gate moves by 6 mV at tt) and moves the frequency by up to 1.5 MHz.
 KICK_PULSE = 3e-3
 
 
@@ -70,6 +70,7 @@ RAMP_HIGH_END      = 120e-9
 RAMP_STOP          = 130e-9
 RAMP_WINDOW_CYCLES = 16
 DAC_CODES          = 512
+TARGET             = 4.0e9   # the band nearest this carries the fine curve
 
 
 @dataclass(frozen=True)
@@ -90,7 +91,6 @@ class Ramp:
 SLOW_RAMP = Ramp(False, RAMP_LOW_START, RAMP_LOW_END, RAMP_HIGH_START, RAMP_HIGH_END, RAMP_STOP,
                  RAMP_WINDOW_CYCLES)
 FAST_RAMP = Ramp(True, 12e-9, 20e-9, 80e-9, 84e-9, 92e-9, 12)
-TARGET             = 4.0e9   # the band nearest this carries the fine curve
 
 # Start-up run: the core starts on the boosted gate bias. Every corner starts
 # within 11 ns, so a 30 ns run settles and a slow start is run again for
@@ -217,7 +217,7 @@ def bias_lines(env, boost):
 
 def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=False, sweep=SLOW_RAMP,
              settle=None):
-    """Deck of one DCO run, whose core starts from thermal noise with no kick.
+    """Deck of one DCO run, whose core starts from thermal noise unless KICK.
 
     The gate bias and tail reference come from the bias block when the
     netlist holds one, and from ideal sources otherwise. With RAMP, vfine is
