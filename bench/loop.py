@@ -454,20 +454,28 @@ def preset_code(fits, vdco):
 # ----------------------------------------------------------------------------
 # Loop deck, for the settling run and the transistor run
 # ----------------------------------------------------------------------------
-def loop_timing(fits, cycles, forced_at=None):
-    """Set-up edges, divider release, alignment stop and end of a loop run."""
+def loop_timing(fits, cycles, forced_at=None, short=False):
+    """Set-up edges, divider release, alignment stop and end of a loop run. SHORT cuts the
+    set-up's margins for the transistor runs."""
     edges = T_FIRST + T_SETUP * np.arange(24)
     # The start write is read at edge 4 and acted on at edge 5, and the logic releases the
-    # divider a few cycles later. The control section finds the release, and this is its
-    # latest time.
-    release = edges[10] + T_SETUP / 2
-    # the old reference stops in a low phase, three quarters into a set-up cycle
+    # divider on the falling edge after edge 6. The control section finds the release, and
+    # this is its latest time.
+    release = edges[7 if short else 10] + T_SETUP / 2
+    # The old reference stops in a low phase, three quarters into a set-up cycle. The new
+    # one takes over a quarter period ahead of its first edge, which is at FIRST or within
+    # a period after it.
     earliest = release + fits["latency"] + ALIGN_MARGIN
     align = T_FIRST + (np.ceil((earliest - T_FIRST) / T_SETUP - 0.75) + 0.75) * T_SETUP
-    first = align + T_REF
+    first = align + (T_REF / 2 if short else T_REF)
     stop = first + cycles * T_REF + T_REF
     return {"edges": edges, "release": release, "align": align, "first": first, "stop": stop,
             "cycles": cycles, "forced_at": forced_at}
+
+
+def run_length(timing):
+    """Transistor run's length from its first realigned edge."""
+    return (timing["cycles"] - 1) * T_REF + T_REF / 2
 
 
 def phase_domain_top():
@@ -571,7 +579,10 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         options = ".options method=trap trtol=40 xtrtol=40"
         tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], STEP)
         finish = [
+            "* ends half a period after the last realigned edge",
             "delete all",
+            "let end_time = first_edge + %.15g" % run_length(timing),
+            "stop when time = $&end_time",
             "resume",
             "write run.raw v(ref) v(fb) v(x1.tp) v(x1.tn) i(vdd) v(dcode) v(clk_out) v(early)"
             " v(x1.vdco) v(gear)",
@@ -681,8 +692,9 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
     check_log(text, folder / "run.sp")
     alignment = {key: spicerun.measured(text, "align_" + key) for key in ("fb_first", "inverter", "first_edge")}
     waves = dco.read_raw(folder / "run.raw")
-    if not phase_domain and waves["time"][-1] < timing["stop"] - 2 * STEP:
-        raise LoopError("%s ended at %.4g s, before %.4g s" % (folder / "run.sp", waves["time"][-1], timing["stop"]))
+    end = alignment["first_edge"] + run_length(timing)
+    if not phase_domain and waves["time"][-1] < end - 2 * STEP:
+        raise LoopError("%s ended at %.4g s, before %.4g s" % (folder / "run.sp", waves["time"][-1], end))
     return waves, alignment
 
 
@@ -821,7 +833,10 @@ def settle_figures(waves, timing, vdd):
 # Transistor run
 # ----------------------------------------------------------------------------
 def transistor_runs(env, library, state, fits, settled_error, folder, cycles=RUN_CYCLES, forced_at=FORCED_AT):
-    timing = loop_timing(fits, cycles, forced_at)
+    # The settling run keeps the longer set-up, with which its deck has run at every corner.
+    # With the shorter one its transient stopped at tt on a time step of 6e-22 s, 0.35 to
+    # 0.39 ns after a realigned reference edge, in three runs.
+    timing = loop_timing(fits, cycles, forced_at, short=True)
     runs = {"late": FORCED_EDGE, "early": -FORCED_EDGE}
 
     def one(name):

@@ -202,15 +202,19 @@ the code that the deck's operating point gives, so the run still starts in the a
 
 The transistor run starts from the settled bands, integral code and phase error with every block as
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
-from one state. At the fifth realigned edge one sees the reference 50 ps early (a late fb edge) and
-the other 50 ps late. The step is 50 ps rather than 20 ps because the phase-domain fb edge meets the
-BBPD's threshold 10 to 20 ps away from where the real divider's edge does, so the settled phase
-carries that error into the transistor run, and at tt a 20 ps step drew late decisions in both runs.
-A third run of the same state and steps goes through the real-number model (`model/`). Its DCO is
-set from this bench's fit runs, so that it passes through the low and high fit points, with the bank
-shares of the core-alone runs, a straight fine line, and the fitted prop step, pushing and VDCO. The
-DAC transfer and pole and the BBPD threshold come from the model's own dac and bbpd runs. A 10-cycle
-step cannot see the drift, noise and start-up terms, which keep the plant's built-in values.
+from one state. Each plays the logic's writes on a 2 ns set-up reference, realigns the reference
+once fb's first edge is known, so that the first realigned edge falls 27.5 to 35.5 ns after the
+start, and stops half a period after its tenth realigned edge. The settling run keeps a set-up
+10 ns longer, because its deck stopped at tt on a vanishing time step with the shorter one. At the
+fifth realigned edge one sees the reference 50 ps early (a late fb edge) and the other 50 ps late.
+The step is 50 ps rather than 20 ps because the phase-domain fb edge meets the BBPD's threshold 10
+to 20 ps away from where the real divider's edge does, so the settled phase carries that error into
+the transistor run, and at tt a 20 ps step drew late decisions in both runs. A third run of the
+same state and steps goes through the real-number model (`model/`). Its DCO is set from this
+bench's fit runs, so that it passes through the low and high fit points, with the bank shares of the
+core-alone runs, a straight fine line, and the fitted prop step, pushing and VDCO. The DAC transfer
+and pole and the BBPD threshold come from the model's own dac and bbpd runs. A 10-cycle step cannot
+see the drift, noise and start-up terms, which keep the plant's built-in values.
 
 ### 5.1 Lock judgement
 
