@@ -712,3 +712,83 @@ bench's from 80 to 60 ns. At a fixed 5 ps step a shorter run is the start of the
 cut was checked on the CI run's raw files at tt, ss and ff, and new runs matched those figures
 (frequencies within 0.2 MHz except fmin at ss, 0.35 MHz low against a 491 MHz margin, prop step
 within 0.03 kHz, stress within 2 mV).
+
+15. Second cut of the run time
+==============================
+
+The block, model and loop benches were cut again. Each change was run at tt with the old and the
+new settings, and the figures below come from those ``signoff sim`` build runs at the commits
+named.
+
+15.1 Early windows moved the fine curve's band
+----------------------------------------------
+The dco bench's runs now start from a 0.3 pC kick across the tank. Reading the coarse runs 6 to
+12 ns after the kick moved the band of the fine curve at tt from coarse 6, medium 3 to coarse 5,
+medium 13, because the two bands lie 0.9 MHz apart in their distance from 4.0 GHz. The coarse
+runs, fmax and the prop runs keep a window of 15 to 25 ns, and only fmin, the medium band edges
+and the mismatch samples' runs use the short one (commit 6f3b3cd).
+
+15.2 The short runs overstated the stress
+-----------------------------------------
+The tank's swing overshoots by about 7 % early in a kicked run, so the short runs read 1.426 V of
+stress at ff against 1.410 V settled. The stress is judged on the long runs and the fine curve
+only, and now reads 1.413 V at ff (commit 6f3b3cd).
+
+15.3 A fast vfine ramp raised the LSB
+-------------------------------------
+A ramp twice as fast with 8-cycle windows read the steepest DAC step at ff as 146.5 kHz against
+144.1 kHz. A ramp 1.33 times as fast with 12-cycle windows reads 145.0 kHz and was taken.
+
+15.4 New mismatch draws
+-----------------------
+The core's control bits are now driven by sg13g2_inv_1, the output stage of the logic's
+sg13g2_buf_1, fed the inverted level. The netlist's device count changed, so each fixed seed draws
+a different mismatch sample. The overlap over the five samples reads 40.3 to 41.8 %, and on the
+first new draw the old thermal start with the 25 to 35 ns window reads 40.28 % against 40.3 %.
+
+15.5 The phase-noise estimate in one paused run
+-----------------------------------------------
+The estimate's start-up run and kicked run were merged: ngspice pauses at 36 ns, the kicks are
+placed from the run's own crossings and the run resumes. Its 24 frozen points run as one
+``.noise`` run and one transfer run of the chosen probes. The frozen points in a single run with
+every probe's transfer took 106 CPU-seconds, because each ``ac`` recomputes the operating point,
+so the probes' transfers have their own run (11 CPU-seconds). Taking the base frequency from the
+kicked run's start-up moved it by 27 kHz, twice the 13 kHz prop step that is read against it,
+so the base run stays. Twelve frozen points moved the flicker corner by +15 % at tt and +65 % at ff, so 24 stay.
+The estimate reads -114.07 dBc/Hz at 1 MHz at tt against -114.02 before (commit 4290e07).
+
+15.6 A loss of lock at ss after the fits moved
+----------------------------------------------
+With the new fits the model's ss long run with seed 1 lost lock 1921 cycles after lock was
+declared (bench model at ss, commit 878bf6f). The tracking gear was entered with about -12 kHz of
+frequency error against a 5.47 kHz prop step, every decision read late while fb drifted from -5 to
++148 ps, and the decision-imbalance rule fired. The CI fit of commit ae9f411 drew no such loss.
+The cause is the slow ss tracking gear that also sets lock_time and the tracking-entry assertions
+at ss. No single reset value of ptrim meets the rows at all three corners (ptrim 2 gives 2.06 MHz
+of bandwidth at tt and 2.66 at ff, above 2 MHz, and still one ss loss), so the loop needs its gain
+set per corner or from its own decisions. This is listed in the pending list.
+
+15.7 The settling deck stopped on a tiny time step
+--------------------------------------------------
+A settling run with its set-up 10 ns shorter stopped with "timestep too small" at 1.53, 4.77 and
+0.63 us in three tt build runs, each time 0.35 to 0.39 ns after a realigned reference edge, and at
+the same point on a rerun. The cause was not found. Only the transistor runs take the shorter
+set-up, which cut their time steps by 17 % (commit 878bf6f).
+
+15.8 The guards around the reference edges stay
+-----------------------------------------------
+Of the settling run's 105 time steps a reference cycle, 63 fall in the guard windows around each
+reference edge. Without the guard breakpoints the phase-domain fb edge was stepped over in 500 ps
+steps, and the run locked at edge 797 instead of 548 with a phase band of -38 to +19 ps. Guards at
+30 or 40 ps spacing ran no faster. The prop step cannot be read within the low fit run by switching
+prop halfway, because that run's own frequency moves by 7 to 28 kHz between the two halves.
+
+15.9 The model's DAC pole at ss
+-------------------------------
+The model takes its DAC pole from an AC run from VDCO at code 256, the MSB's short path. The ss
+loop's step in the loop bench (code 315 to 293, bits 1 to 4) crosses the R-2R ladder and reaches
+0.042, 0.265 and 0.474 of its step over the first three reference cycles on the DAC's own bench
+with the fine varactor as its load, against 0.148, 0.387 and 0.559 for the fitted 6.55 MHz pole,
+and the transistor loop's late-minus-early response follows the DAC (0.046, 0.269, 0.473). This
+is why the model leads the transistors at ss (model_error_pct 27.3 %). The DAC fit must take its
+pole from a step on the middle bits; that change is pending.
