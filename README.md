@@ -38,26 +38,23 @@ schematics with junction areas and estimated wire loads, model figures from the 
 around the real logic, fitted to those schematics at the same corner, and settling figures from the
 loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that corner. No
 figure comes from an extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on
-a clean clone of commit a638353, and those marked build from `signoff sim` runs of the named bench
-at that corner during the build. Later commits changed the loop bench's cycle count and sign
-reference (design notes, sections 14.8 and 14.9) and the documents. Recounted from that run's
-waveforms, every fb period of its transistor runs still holds 32 DCO cycles, and the sign's
-reference is unchanged for a forced edge at the fifth realigned edge. A figure that misses its limit or its budget in the
+a clean clone of commit a932ce5, and those marked build from `signoff sim` runs of the named bench
+at that corner during the build. A figure that misses its limit or its budget in the
 architecture is marked with an asterisk, and every row not met or not built yet is listed in
 `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.409 | 3.670 | schematic | CI, dco |
+| DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.408 | 3.670 | schematic | CI, dco |
 | DCO highest frequency, GHz | 4.10 min | 4.417 | 4.283 | 4.566 | schematic | CI, dco |
 | Band overlap, % of a step | 25 min | 41.2 | 43.3 | 37.2 | schematic | CI, dco |
-| Band overlap over five mismatch samples, % | 25 min | 40.0 to 41.8 | | | schematic | CI, dco |
-| Device stress in the core, V | 1.5 max | 1.292 | 1.191 | 1.410 | schematic | CI, dco |
-| Prop step per decision, kHz | 5 to 9 | 6.63 | 5.47 | 6.49 | schematic | CI, dco |
-| Fine span near 4.0 GHz, MHz | 40 min | 45.60 | 42.15 | 49.35 | schematic | CI, dco |
-| DAC step at the steepest code, kHz | 160 max | 131.4 | 117.1 | 144.1 | schematic | CI, dco |
-| Fine span in medium steps | 3 min | 8.11 | 6.99 | 9.57 | schematic | CI, dco |
-| DCO power from VDCO, mW | | 2.74 | 2.37 | 3.19 | schematic | CI, dco |
+| Band overlap over five mismatch samples, % | 25 min | 40.3 to 41.8 | | | schematic | CI, dco |
+| Device stress in the core, V | 1.5 max | 1.295 | 1.194 | 1.413 | schematic | CI, dco |
+| Prop step per decision, kHz | 5 to 9 | 6.60 | 5.47 | 6.55 | schematic | CI, dco |
+| Fine span near 4.0 GHz, MHz | 40 min | 45.62 | 42.21 | 49.33 | schematic | CI, dco |
+| DAC step at the steepest code, kHz | 160 max | 131.9 | 117.4 | 145.0 | schematic | CI, dco |
+| Fine span in medium steps | 3 min | 8.04 | 6.93 | 9.49 | schematic | CI, dco |
+| DCO power from VDCO, mW | | 2.73 | 2.37 | 3.20 | schematic | CI, dco |
 | DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.36 | | | schematic | CI, drift |
 | DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.79 / 6.75 | 10.97 / 9.37 | 5.78 / 5.27 | schematic | CI, dcostart |
 | DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | CI, dac |
@@ -72,36 +69,37 @@ architecture is marked with an asterisk, and every row not met or not built yet 
 | Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 46.0 to 51.2 | 52.3 to 52.6 | schematic | CI, buf |
 | Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 51.8 | 23.4 | schematic | CI, buf |
 | BBPD decision threshold, ps | 5* | -15.0* | -23.2* | -9.5* | schematic | build, bbpd |
-| DCO phase noise at 1 MHz, middle band, dBc/Hz | -104 at ss, extracted | -114.3 | -110.7 | -115.1 | schematic estimate | build, noise estimator |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.185 | 1.038 | 0.104 | model estimate | CI, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.02 | 0.27* | 1.41 | model | CI, model |
-| Jitter-transfer peaking, dB | 2 max | 1.26 | 2.25* | 0.76 | model | CI, model |
-| Largest limit-cycle spur, dBc | -40 max | -59.2 | -39.8* | -66.7 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 16.94 | 32.0* (15 not settled) | 14.84 | model | CI, model |
+| DCO phase noise at 1 MHz, coarse 8 and medium 8, referred to 4.0 GHz, dBc/Hz | -104 at ss, extracted | -113.8 | -110.5 | -116.9 | schematic estimate | CI, model |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.182 | 1.044 | 0.103 | model estimate | CI, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.05 | 0.27* | 1.59 | model | CI, model |
+| Jitter-transfer peaking, dB | 2 max | 1.32 | 2.57* | 0.84 | model | CI, model |
+| Largest limit-cycle spur, dBc | -40 max | -59.0 | -39.9* | -66.6 | model, detection limit | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.11 | 32.0* (9 not settled) | 14.82 | model | CI, model |
 | Lock held through -40 to 125 C and back | 1 | 1 | 1 | 1 | model | CI, model |
-| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
+| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 1* | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
-| Model assertions failed | 0 | 0 | 8* | 1* | model | CI, model |
+| Model assertions failed | 0 | 0 | 9* | 1* | model | CI, model |
 | Loop locked, lock detector's rules, settling run | 1 | 1 (edge 548) | 1 (edge 834) | 1 (edge 689) | settling | CI, loop |
-| Settled phase error, fb minus ref, ps | | -8.85 | -5.38 | -6.26 | settling | CI, loop |
+| Settled phase error, fb minus ref, ps | | -8.85 | -5.38 | -6.25 | settling | CI, loop |
 | DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
-| DCO shift after a forced late / early edge of 50 ps, kHz | | +845 / -393 | +766 / -187 | +592 / -712 | schematic, transistor run | CI, loop |
+| DCO shift after a forced late / early edge of 50 ps, kHz | | +825 / -416 | +747 / -218 | +834 / -444 | schematic, transistor run | CI, loop |
 | Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 11.31 | 9.11 | 13.84 | schematic, transistor run | CI, loop |
-| clk_out duty cycle, %, and swing, V | | 53.92, 1.287 | 53.31, 1.115 | 52.48, 1.353 | schematic, transistor run | CI, loop |
-| Model against transistors, phase-step response, % | 20 max | 6.8 | 28.0* | 6.8 | model and transistor run | CI, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 11.28 | 9.07 | 13.84 | schematic, transistor run | CI, loop |
+| clk_out duty cycle, %, and swing, V | | 53.92, 1.287 | 53.31, 1.116 | 52.48, 1.354 | schematic, transistor run | CI, loop |
+| Model against transistors, phase-step response, % | 20 max | 7.6 | 27.3* | 10.0 | model and transistor run | CI, loop |
 | Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 11, 0 | | | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
-impulse sensitivity function and `.noise`), never from a noiseless transient. The planted faults
-were both caught in that run: the DAC filter capacitor ten times too large by row model_drift_lock
-at every corner, and the count taken on ref's rising edge by row rtl_failures.
+impulse sensitivity function and `.noise`), never from a noiseless transient. The phase noise is
+the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0 GHz.
+The planted faults were both caught in that run: the DAC filter capacitor ten times too large by
+row model_drift_lock at every corner, and the count taken on ref's rising edge by row rtl_failures.
 
-That CI run took 3379 s of wall time and 342 core-minutes on eight cores, of which the sign-off
-took 3340 s (benches 2695 s, planted faults 645 s), over the aim of about 45 minutes and 200
-core-minutes. The loop bench (34 to 38 minutes a corner) sets the benches' time. A second CI run,
-of commit ae9f411, printed the same figures and ended SIGNOFF OPEN in 3705 s and 330 core-minutes,
-with two `make loop-steps` runs sharing the machine.
+That CI run took 3055 s of wall time and 293.8 core-minutes on eight cores, of which the sign-off
+took 3006 s (benches 2564 s, planted faults 440 s), over the aim of about 45 minutes and 200
+core-minutes. The loop bench (35 to 40 minutes a corner under CI's load, 13 to 15 of them in its
+fits) sets the benches' time. The run of commit a638353, before the second cut of the benches
+(design notes, section 15), took 3379 s and 342 core-minutes.
 
 `make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
 transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
@@ -129,10 +127,10 @@ cycle the DCO then ran 4.4 MHz fast, so both transistor runs drew only late deci
 notes, section 14.7). With the refit (commit 3bfe0e1), it ran again at tt on the tt state of the CI
 run of commit a638353. The low fit run reads the DCO 4.351 MHz higher at 200 steps and 4.569 MHz
 higher at 400 than at 50 (1090 and 1140 ppm), and the divider's latency 24.6 and 25.8 ps shorter.
-The 200-step transistor runs agree with the CI run's 50-step runs as the following table shows. The
+The 200-step transistor runs agree with that CI run's 50-step runs as the following table shows. The
 400-step transistor runs were stopped unfinished, so the sweep lacks its finest point.
 
-| Figure, transistor runs at tt | 50 steps (CI) | 200 steps |
+| Figure, transistor runs at tt | 50 steps (CI, commit a638353) | 200 steps |
 |---|---|---|
 | DCO cycles per fb period | 32 | 32 |
 | Correction sign | 1 | 1 |
