@@ -75,18 +75,19 @@ Its findings and their state are listed in the following table.
        5.9 MHz of fine half-span.
      - serious
      - Fine span of at least three medium steps at the worst corner.
-     - Row dco_fine_span: 8.11, 7.00 and 9.57 medium steps at tt, ss and ff, and row
-       dco_fine_span_mhz: 45.60, 42.15 and 49.35 MHz against 40 (bench dco, CI run). The model's
+     - Row dco_fine_span: 8.04, 6.93 and 9.49 medium steps at tt, ss and ff, and row
+       dco_fine_span_mhz: 45.62, 42.21 and 49.33 MHz against 40 (bench dco, CI run of commit
+       a932ce5). The model's
        sweep across one medium step is part of row lock_time. The rtl bench has a case in which
        the first medium count reads one high.
    * - R6
      - The benches sum to about five CPU hours against CI's 30-minute aim.
      - serious
      - Per-bench budgets, short loop runs, five mismatch samples at tt only.
-     - .ci/run prints each configuration's wall time and core-minutes. The CI run of the
-       README's section 2 took 3379 s and 342 core-minutes on eight cores. The loop bench (34 to
-       38 minutes a corner), the model bench (18 to 19) and the dco, div and buf benches are over
-       their budgets and are listed in signoff/pending.
+     - .ci/run prints each configuration's wall time and core-minutes. The CI run of commit
+       a932ce5 took 3055 s and 293.8 core-minutes on eight cores (3379 s and 342 before the second
+       cut of the benches). The loop bench (35 to 40 minutes a corner), the model bench (16 to 17)
+       and the div and buf benches are over their budgets and are listed in signoff/pending.
    * - R7
      - Trap at 50 steps a cycle reads the tank about 1300 ppm slow, and a small change in the
        mean step moves that by more than the prop step.
@@ -104,10 +105,10 @@ Its findings and their state are listed in the following table.
      - A prop step quoted between states is half the gain that the loop analysis assumes.
      - serious
      - df_p defined as 7 kHz per decision, 14 kHz between states.
-     - Row dco_prop_step: 6.63, 5.47 and 6.49 kHz a decision at tt, ss and ff (bench dco). The
-       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 1.02 MHz and 1.26 dB at tt,
-       1.41 MHz and 0.76 dB at ff, and 0.274 MHz and 2.25 dB at ss, where both rows are listed in
-       signoff/pending (CI run).
+     - Row dco_prop_step: 6.60, 5.47 and 6.55 kHz a decision at tt, ss and ff (bench dco). The
+       model's jitter transfer (rows jtf_bandwidth and jtf_peaking): 1.05 MHz and 1.32 dB at tt,
+       1.59 MHz and 0.84 dB at ff, and 0.272 MHz and 2.57 dB at ss, where both rows are listed in
+       signoff/pending (CI run of commit a932ce5).
    * - R9
      - Switch off capacitance cuts the switched range to 350 fF, so row 1 fails at ff or ss.
      - serious
@@ -159,9 +160,9 @@ runs that cover them are listed in the following table.
      - Band tracking must not switch a bank in lock. The fine range is to cover the whole
        temperature drift from any search result, so the banks stay put once locked.
      - No bank switches while locked (logic, and the model's assertion of row model_assertions).
-       The fine span is 42.15 MHz or more at every corner (row dco_fine_span_mhz), and the drift
+       The fine span is 42.21 MHz or more at every corner (row dco_fine_span_mhz), and the drift
        behind the LDO and bias is -1.36 MHz from -40 to 125 C at tt (bench drift). Row
-       model_drift_lock holds at tt, ss and ff (CI run).
+       model_drift_lock holds at tt, ss and ff (CI run of commit a932ce5).
    * - S2
      - In lock the fb edge sits on the ref edge, so the ref-clocked lock detector samples the
        fb-clocked wrap counter while it changes and reads N-1, N or N+1.
@@ -231,8 +232,8 @@ are listed in the following table.
      - Nearest medium code from the counts, checked by a 128-cycle count, integral preset from
        it. Fine span of at least 40 MHz at every corner.
      - rtl bench case with a first medium count one high: the chosen code ends 3.01 MHz off. Row
-       dco_fine_span_mhz: 45.60, 42.15 and 49.35 MHz at tt, ss and ff (bench dco, CI run). The
-       model sweeps the DCO across one medium step (row lock_time) and ramps -40 to 125 C after
+       dco_fine_span_mhz: 45.62, 42.21 and 49.33 MHz at tt, ss and ff (bench dco, CI run of commit
+       a932ce5). The model sweeps the DCO across one medium step (row lock_time) and ramps -40 to 125 C after
        lock (row model_drift_lock, held at every corner).
    * - T3
      - Only whole fb wraps are counted in lock, so a 1 MHz step slips the loop for about 8 ms
@@ -241,8 +242,9 @@ are listed in the following table.
      - Loss of lock also on a decision imbalance over a window. Writes to analog settings act
        only while calibration is idle.
      - rtl bench case with a 1 MHz step in lock: lock drops 2111 to 2175 cycles after the step.
-       Row model_step_loss: 1 at tt, ss and ff, and row model_false_losses: 0 at every corner
-       (bench model). The rtl bench's register case checks that analog writes wait for idle.
+       Row model_step_loss: 1 at tt, ss and ff, and row model_false_losses: 0 at tt and ff and 1
+       at ss, where the slow tracking gear lost lock in a long run and the row is listed in
+       signoff/pending (bench model, CI run of commit a932ce5). The rtl bench's register case checks that analog writes wait for idle.
    * - T4
      - The whole transistor deck costs 0.44 core-minutes a cycle, so the loop bench cannot fit
        its budget and CI exceeds 200 core-minutes.
