@@ -792,3 +792,26 @@ with the fine varactor as its load, against 0.148, 0.387 and 0.559 for the fitte
 and the transistor loop's late-minus-early response follows the DAC (0.046, 0.269, 0.473). This
 is why the model leads the transistors at ss (model_error_pct 27.3 %). The DAC fit must take its
 pole from a step on the middle bits; that change is pending.
+
+15.10 The slow corner's tracking gear
+-------------------------------------
+Two causes were found for the ss model rows, in cases-only runs of the model on the parameters
+that the CI run of commit a932ce5 fitted at each corner. First, vref's filter is released 64 cycles
+after vgood, at about 96 % of its final value, and its slow settling (10.3 us in the plant) moves
+VDCO through the gears. With the ss pushing of -57.8 MHz/V the DCO then drifts by about 100 Hz a
+reference cycle at tracking entry and 42 Hz a cycle at 30 us, as fast as the tracking integral can
+slew at ptrim 1, so cold starts stall and long one-sign runs of decisions fire the imbalance rule.
+Second, at ptrim 1 the ss loop is noise-dominated: fb minus ref is 0.97 ps rms against 0.20 ps at
+tt, the lag-1 correlation of the decisions is 0.72 (0.43 at tt, 0.26 at ff), and the BBPD's gain
+falls about five times, which sets the bandwidth, peaking and spur at ss.
+
+In a copy of the logic, holding vref's filter shorted through the DCO start and the band search
+brought 15 of the 16 ss cold starts to lock in 15.0 to 18.9 us and removed the false loss. Adding
+a prop gain that starts at ptrim 3 through the gears and drops to the register's value once the
+lag-1 correlation over the first 4096 locked cycles falls below 0.38 met every model row at tt,
+ss and ff on those parameters: bandwidth 1.05, 1.55 and 1.54 MHz, peaking 1.11, 0.93 and
+0.84 dB, lock time 14.96, 16.97 and 14.52 us, no loss and no failed assertion. The rtl bench
+passed it (11 cases). A servo that starts at ptrim 1 and steps up could not be used, because ff at
+ptrim 1 and tt at ptrim 3 show the same correlation with bandwidths two times apart. The threshold
+sits about 3.3 standard deviations from the ss mean, and the change is not yet in the logic, because
+the loop bench's settling run and the planted DAC fault have not been run with it.
