@@ -814,4 +814,8 @@ ss and ff on those parameters: bandwidth 1.05, 1.55 and 1.54 MHz, peaking 1.11, 
 passed it (11 cases). A servo that starts at ptrim 1 and steps up could not be used, because ff at
 ptrim 1 and tt at ptrim 3 show the same correlation with bandwidths two times apart. The threshold
 sits about 3.3 standard deviations from the ss mean, and the change is not yet in the logic, because
-the loop bench's settling run and the planted DAC fault have not been run with it.
+its ptrim choice still has to be run through the loop bench. With the DAC filter fault applied,
+the model with this logic still loses the drift case at tt, ss and ff (model_drift_lock 0), so the
+fault stays caught. The loop bench's settling run with it stopped at ss on a time step of
+6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
+found first.
