@@ -819,4 +819,4 @@ the model with this logic still loses the drift case at tt, ss and ff (model_dri
 fault stays caught. The loop bench's settling run with it stopped at ss on a time step of
 6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
-settled phase of -7.86 ps (build runs of the loop bench on a copy of commit 3215e15).
+settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
