@@ -103,6 +103,20 @@ BANK_BITS   = 4
 LEVEL_NODES = {0: "bit_low", 1: "bit_high"}
 
 
+def level_drivers(vdd, supply):
+    """One driver for each logic level, shared by the static controls."""
+    return ["Vhigh_in high_in 0 %g" % vdd,
+            "Xdrv_high %s 0 %s 0 sg13g2_inv_1" % (LEVEL_NODES[1], supply),
+            "Xdrv_low %s high_in %s 0 sg13g2_inv_1" % (LEVEL_NODES[0], supply)]
+
+
+def bit_driver(name, level, vdd, supply):
+    """Control bit NAME at LEVEL through the output stage of the logic's sg13g2_buf_1,
+    an sg13g2_inv_1, so its input carries the inverted level."""
+    return ["V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)),
+            "Xdrv_%s %s %s_in %s 0 sg13g2_inv_1" % (name, name, name, supply)]
+
+
 @dataclass(frozen=True)
 class Setting:
     """Codes of one DCO run, with vfine in volts (None for mid-scale)."""
@@ -205,9 +219,7 @@ def bias_lines(env, boost):
         "* Bias block: class-C gate bias and tail reference",
         "Vdd_bias vdd_bias 0 %g" % vdd,
         "Vdco_bias vdco_bias 0 %g" % env["SIGNOFF_VDCO"],
-        "Vhigh_in high_in 0 %g" % vdd,
-        "Xdrv_high %s 0 vdrv 0 sg13g2_inv_1" % LEVEL_NODES[1],
-        "Xdrv_low %s high_in vdrv 0 sg13g2_inv_1" % LEVEL_NODES[0],
+        *level_drivers(vdd, "vdrv"),
     ]
     nodes.update({name: LEVEL_NODES[level] for name, level in levels.items()})
     lines.append("Xbias %s bias" % " ".join(nodes[port.lower()] for port in ports))
@@ -268,8 +280,7 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=
     # with half the devices.
     lines += ["", "* Control bits through the buffers' output stage"]
     for name, level in core_bits(setting):
-        lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)))
-        lines.append("Xdrv_%s %s %s_in vdrv 0 sg13g2_inv_1" % (name, name, name))
+        lines += bit_driver(name, level, vdd, "vdrv")
     lines += [
         "",
         "* Core, coil and the div2 and outbuf inputs",

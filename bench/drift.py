@@ -76,14 +76,11 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
         "",
         "* Supply, and control bits through the output stage of the logic's buffers",
         "Vdd vdd 0 %g" % vdd,
-        "Vhigh_in high_in 0 %g" % vdd,
-        "Xdrv_high %s 0 vdd 0 sg13g2_inv_1" % dco.LEVEL_NODES[1],
-        "Xdrv_low %s high_in vdd 0 sg13g2_inv_1" % dco.LEVEL_NODES[0],
+        *dco.level_drivers(vdd, "vdd"),
     ]
     for name, level in levels.items():
         if name not in shared:
-            lines.append("V%s_in %s_in 0 %g" % (name, name, vdd * (1 - level)))
-            lines.append("Xdrv_%s %s %s_in vdd 0 sg13g2_inv_1" % (name, name, name))
+            lines += dco.bit_driver(name, level, vdd, "vdd")
     dac_bits = " ".join(node["d%d" % bit] for bit in range(DAC_BITS - 1, -1, -1))
     lines += [
         "",
