@@ -2,7 +2,7 @@ bbpd bench : decisions, offset, resolution time and power
 * ============================================================================
 * bbpd.sp : bang-bang phase detector testbench
 * ============================================================================
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 .param period = 8n
 .param start  = 1n

@@ -2,7 +2,7 @@ DAC testbench
 * ============================================================================
 * dac.sp : 9-bit DAC linearity, output pole and power
 * ============================================================================
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and code

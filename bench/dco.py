@@ -253,7 +253,7 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=
             env["SIGNOFF_CORNER"], "bias block" if with_bias else "ideal gate bias"),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
-        ".include %s" % spicerun.STDCELL_SPICE,
+        spicerun.STDCELL_INCLUDE,
         ".options method=trap trtol=40",
         "",
         "* Supplies",

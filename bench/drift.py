@@ -70,7 +70,7 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
         "drift bench : bias, LDO, DAC and DCO core at %s, %g C" % (env["SIGNOFF_CORNER"], temperature),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
-        ".include %s" % spicerun.STDCELL_SPICE,
+        spicerun.STDCELL_INCLUDE,
         ".temp %g" % temperature,
         ".options method=trap trtol=40",
         "",

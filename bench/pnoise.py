@@ -522,13 +522,11 @@ class Pipe:
     def __init__(self, deck_text, folder, name):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        if not spicerun.KIT_SPICEINIT.is_file():
-            raise PhaseNoiseError("kit .spiceinit missing: %s" % spicerun.KIT_SPICEINIT)
-        (folder / ".spiceinit").write_text(spicerun.KIT_SPICEINIT.read_text() + "\nset num_threads=1\n")
+        (folder / ".spiceinit").write_text(spicerun.kit_spiceinit())
         self.deck = folder / (name + ".sp")
         self.deck.write_text(deck_text)
         self.log = open(folder / (name + ".log"), "w")
-        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spicerun.PDK_ROOT))
+        environment = spicerun.kit_env()
         try:
             self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=folder, env=environment,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -586,7 +584,7 @@ def frozen_deck(env, setting, states, core_lines, inner, f0=None, probes=()):
         "pn bench : %d frozen bias points at %s" % (len(states), env["SIGNOFF_CORNER"]),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
-        ".include %s" % spicerun.STDCELL_SPICE,
+        spicerun.STDCELL_INCLUDE,
         "* KLU gives wrong .noise results",
         ".options sparse",
         "",

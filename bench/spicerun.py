@@ -8,9 +8,10 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT_SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+KIT = "ihp-sg13g2"
+
+# The kit's own sourcepath finds the cells by name under PDK_ROOT
+STDCELL_INCLUDE = ".include sg13g2_stdcell.spice"
 
 # ngspice prints these on a run that must not be trusted
 FATAL_PATTERNS = [
@@ -26,6 +27,32 @@ FATAL_PATTERNS = [
 
 class SpiceError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Kit
+# ----------------------------------------------------------------------------
+def kit_root():
+    """PDK_ROOT, which must hold the IHP SG13G2 kit; there is no fallback path."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT unset: the %s kit is reached only through it" % KIT)
+    if not (Path(root) / KIT).is_dir():
+        raise SpiceError("PDK_ROOT=%s holds no %s kit" % (root, KIT))
+    return Path(root)
+
+
+def kit_spiceinit():
+    """The kit's .spiceinit with one ngspice thread, for a deck's own folder."""
+    path = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SpiceError("kit .spiceinit missing: %s" % path)
+    return path.read_text() + "\nset num_threads=1\n"
+
+
+def kit_env():
+    """Environment in which the kit's .spiceinit resolves its paths."""
+    return dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root()))
 
 
 # ----------------------------------------------------------------------------
@@ -55,15 +82,13 @@ def run(deck_text, folder, name, extra_init=(), check=True):
     """Write DECK_TEXT as FOLDER/NAME.sp, run ngspice in batch and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if not KIT_SPICEINIT.is_file():
-        raise SpiceError("kit .spiceinit missing: %s" % KIT_SPICEINIT)
-    init = KIT_SPICEINIT.read_text() + "\nset num_threads=1\n" + "".join(line + "\n" for line in extra_init)
+    init = kit_spiceinit() + "".join(line + "\n" for line in extra_init)
     (folder / ".spiceinit").write_text(init)
 
     deck = folder / (name + ".sp")
     deck.write_text(deck_text)
     log = folder / (name + ".log")
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    env = kit_env()
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice not on PATH")
     with open(log, "w") as stream:
