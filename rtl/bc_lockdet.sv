@@ -20,11 +20,21 @@ module bc_lockdet (
 
   output logic [7:0]  wraps,
   output logic        lock,
-  output logic        lock_lost
+  output logic        lock_lost,
+  output logic        lock_block_held
 );
 
   localparam int unsigned WINDOW_CYCLES = 64;
   localparam int unsigned LOCK_WINDOWS  = 4;
+
+  // Largest decision sum over the four lock windows. A loop that still slews
+  // with 20 early and 44 late decisions a window sums to 96. In the model at
+  // ss (the plant fitted by the model bench at ss on commit aa301c7, cold
+  // starts of seeds 1 to 4 and long locked runs of seeds 1 and 2) the locked
+  // loop's own 256-cycle sums have a median of 96, so the limit cannot sit
+  // above the noise. 64 lengthened the mean lock time by 1.2 us at ss and
+  // 0.5 us at tt with no false loss; 48 took the worst at tt to 19.2 us.
+  localparam logic [8:0]  BALANCE_LIMIT = 9'd64;
 
   // ---------------------------------------------------------------------------
   // Wrap counter and its capture
@@ -62,6 +72,12 @@ module bc_lockdet (
   logic [16:0] spread_low;
   logic [16:0] spread_high;
   logic [2:0]  good_windows;
+  logic signed [7:0] window_sum;
+  logic signed [7:0] window_sum_next;
+  logic signed [7:0] window_sums [LOCK_WINDOWS - 1];
+  logic signed [9:0] lock_sum;
+  logic [8:0]        lock_sum_magnitude;
+  logic              lock_balanced;
 
   logic        window_end;
   logic        count_exact;
@@ -82,6 +98,15 @@ module bc_lockdet (
   assign spread_ok   = max17(spread_high, level) - min17(spread_low, level) <= {9'd0, spread_band};
   assign window_good = count_exact && both_signs && spread_ok;
   assign at_rail     = code < guard || code > 9'd511 - guard;
+
+  // A tracking loop that still slews passes every window test, because its
+  // integral moves a few steps a window and both signs still appear, but its
+  // decisions lean one way over the lock windows.
+  assign window_sum_next    = window_sum + (early ? -8'sd1 : 8'sd1);
+  assign lock_sum           = 10'(window_sum_next) + 10'(window_sums[0]) + 10'(window_sums[1])
+                              + 10'(window_sums[2]);
+  assign lock_sum_magnitude = lock_sum < 0 ? 9'(-lock_sum) : 9'(lock_sum);
+  assign lock_balanced      = lock_sum_magnitude <= BALANCE_LIMIT;
 
   // ---------------------------------------------------------------------------
   // Decision imbalance over a block
@@ -104,7 +129,8 @@ module bc_lockdet (
   assign balanced       = sum_magnitude <= sum_limit;
 
   always_ff @(posedge clk) begin
-    lock_lost <= 1'b0;
+    lock_lost       <= 1'b0;
+    lock_block_held <= 1'b0;
     if (!rst_n || !active) begin
       window_cycle <= '0;
       window_wraps <= wraps;
@@ -113,6 +139,10 @@ module bc_lockdet (
       spread_low   <= level;
       spread_high  <= level;
       good_windows <= '0;
+      window_sum   <= '0;
+      window_sums[0] <= '0;
+      window_sums[1] <= '0;
+      window_sums[2] <= '0;
       lock         <= 1'b0;
       block_cycle  <= '0;
       block_sum    <= '0;
@@ -122,12 +152,14 @@ module bc_lockdet (
       seen_late    <= seen_late || !early;
       spread_low   <= min17(spread_low, level);
       spread_high  <= max17(spread_high, level);
+      window_sum   <= window_sum_next;
 
       block_cycle <= block_cycle + 11'd1;
       block_sum   <= block_sum_next;
       if (block_cycle >= block_last) begin
-        block_cycle <= '0;
-        block_sum   <= '0;
+        block_cycle     <= '0;
+        block_sum       <= '0;
+        lock_block_held <= lock && balanced;
       end
 
       if (window_end) begin
@@ -136,11 +168,17 @@ module bc_lockdet (
         seen_late    <= 1'b0;
         spread_low   <= level;
         spread_high  <= level;
+        window_sum   <= '0;
+        window_sums[0] <= window_sum_next;
+        window_sums[1] <= window_sums[0];
+        window_sums[2] <= window_sums[1];
 
         // the imbalance block starts with lock
         if (!lock) begin
           if (!window_good) begin
             good_windows <= '0;
+          end else if (good_windows == 3'(LOCK_WINDOWS - 1) && !lock_balanced) begin
+            good_windows <= 3'(LOCK_WINDOWS - 1);
           end else if (good_windows == 3'(LOCK_WINDOWS - 1)) begin
             lock        <= 1'b1;
             block_cycle <= '0;

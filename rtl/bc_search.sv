@@ -8,11 +8,13 @@ module bc_search (
 
   // control
   input  logic        start,
+  input  logic        run,
   input  logic        follow_presets,
   input  logic [3:0]  coarse_preset,
   input  logic [3:0]  medium_preset,
   output logic        done,
   output logic        failed,
+  output logic        counted,
 
   // divider as a counter
   input  logic [3:0]  q,
@@ -112,6 +114,8 @@ module bc_search (
   logic [13:0]        division_shifted;
   logic signed [12:0] count_error;
   logic [4:0]         division_bit;
+  logic               division_for_preset;
+  logic [12:0]        divisor;
   logic signed [29:0] error_product;
   logic signed [39:0] preset_offset;
   logic signed [40:0] preset_sum;
@@ -153,7 +157,7 @@ module bc_search (
   assign div_gate = count_state == COUNT_OPEN;
 
   always_ff @(posedge clk) begin
-    if (!rst_n || !job_counting(job) || start) begin
+    if (!rst_n || !job_counting(job) || start || !run) begin
       count_state <= COUNT_OFF;
       cycle       <= '0;
       wraps_start <= '0;
@@ -204,6 +208,7 @@ module bc_search (
   always_ff @(posedge clk) begin
     done          <= 1'b0;
     failed        <= 1'b0;
+    counted       <= 1'b0;
     dac_gain_load <= 1'b0;
 
     if (!rst_n) begin
@@ -227,6 +232,7 @@ module bc_search (
       quotient           <= '0;
       division_remainder <= '0;
       division_bit       <= '0;
+      division_for_preset <= 1'b0;
       error_product      <= '0;
       preset_offset      <= '0;
       integral_preset    <= {DAC_MID, 16'd0};
@@ -238,14 +244,15 @@ module bc_search (
       dac_park    <= DAC_MID;
       bit_index   <= 2'd3;
       decided     <= '0;
+    end else if (!run || job == JOB_IDLE) begin
+      // a stop or start during the search ends it at once
+      job <= JOB_IDLE;
+      if (follow_presets) begin
+        coarse      <= coarse_preset;
+        medium_bank <= medium_preset;
+      end
     end else begin
       case (job)
-        JOB_IDLE: begin
-          if (follow_presets) begin
-            coarse      <= coarse_preset;
-            medium_bank <= medium_preset;
-          end
-        end
 
         // binary search, higher codes add capacitance
         JOB_COARSE, JOB_MEDIUM: begin
@@ -363,25 +370,30 @@ module bc_search (
           end
         end
 
-        // restoring division, one quotient bit a cycle
+        // Restoring division, one quotient bit a cycle. The first pass
+        // gives the gain for the preset, the second the loaded DAC_GAIN.
         JOB_DIVIDE: begin
           if (gain_counts <= 0) begin
             job    <= JOB_IDLE;
             failed <= 1'b1;
           end else if (division_bit != 5'd0) begin
             division_bit <= division_bit - 5'd1;
-            if (division_shifted >= 14'(gain_counts)) begin
-              division_remainder <= 13'(division_shifted - 14'(gain_counts));
+            if (division_shifted >= {1'b0, divisor}) begin
+              division_remainder <= 13'(division_shifted - {1'b0, divisor});
               quotient           <= {quotient[14:0], 1'b1};
             end else begin
               division_remainder <= division_shifted[12:0];
               quotient           <= {quotient[14:0], 1'b0};
             end
+          end else if (division_for_preset) begin
+            error_product       <= 30'(count_error) * 30'($signed({1'b0, quotient}));
+            division_for_preset <= 1'b0;
+            quotient            <= GAIN_NUMERATOR;
+            division_remainder  <= '0;
+            division_bit        <= 5'd16;
           end else begin
-            dac_gain      <= quotient;
-            dac_gain_load <= 1'b1;
-            error_product <= 30'(count_error) * 30'($signed({1'b0, quotient}));
-            job           <= JOB_PRESET;
+            dac_gain <= quotient;
+            job      <= JOB_PRESET;
           end
         end
 
@@ -398,6 +410,7 @@ module bc_search (
           end else begin
             integral_preset <= preset_sum[24:0];
             done            <= 1'b1;
+            dac_gain_load   <= 1'b1;
           end
         end
 
@@ -407,6 +420,11 @@ module bc_search (
   end
 
   assign division_shifted = {division_remainder, quotient[15]};
+
+  // Each count may be one off, so the measured difference may read one under
+  // the DCO's own. The loaded gain divides by one count more, which keeps the
+  // tracking step's ratio to the prop step at or above its design value.
+  assign divisor = division_for_preset ? 13'(gain_counts) : 13'(gain_counts) + 13'd1;
   assign count_error      = 13'sd2048 - $signed({1'b0, count_mid});
   assign centred          = clamp_code($signed({2'b00, medium_bank}) + shift);
   assign nearest          = $signed({2'b00, job == JOB_COARSE_NEAREST ? coarse : medium_bank}) + shift;
@@ -428,10 +446,12 @@ module bc_search (
   endfunction
 
   task automatic start_division();
-    quotient           <= GAIN_NUMERATOR;
-    division_remainder <= '0;
-    division_bit       <= 5'd16;
-    job                <= JOB_DIVIDE;
+    quotient            <= GAIN_NUMERATOR;
+    division_remainder  <= '0;
+    division_bit        <= 5'd16;
+    division_for_preset <= 1'b1;
+    counted             <= 1'b1;
+    job                 <= JOB_DIVIDE;
   endtask
 
   function automatic logic signed [5:0] clamp_code(input logic signed [5:0] code);

@@ -21,11 +21,13 @@ module bc_seq (
   input  logic       early,
   input  logic       search_done,
   input  logic       search_failed,
+  input  logic       search_counted,
   input  logic       search_div_gate,
   input  logic       search_div_rst,
   input  logic       settled,
   input  logic       lock,
   input  logic       lock_lost_event,
+  input  logic       lock_block_held,
 
   // analog controls
   output logic       en,
@@ -36,6 +38,7 @@ module bc_seq (
 
   // to the other blocks
   output logic       search_start,
+  output logic       search_run,
   output logic       follow_presets,
   output logic       use_search_preset,
   output logic       filter_load,
@@ -84,6 +87,8 @@ module bc_seq (
   logic [2:0]  gear_in_hand;
   logic        relocked;
   logic        preset_run;
+  logic        dco_start;
+  logic        counts_over;
   logic        vgood_seen;
   logic [1:0]  vgood_sync;
   logic        gear_timeout;
@@ -127,6 +132,8 @@ module bc_seq (
       slew_cycle         <= '0;
       early_last         <= 1'b0;
       preset_run         <= 1'b0;
+      dco_start          <= 1'b0;
+      counts_over        <= 1'b0;
       vgood_seen         <= 1'b0;
       use_search_preset  <= 1'b0;
       calibration_failed <= 1'b0;
@@ -150,11 +157,18 @@ module bc_seq (
         use_search_preset  <= 1'b0;
         preset_run         <= preset_mode;
         vgood_seen         <= 1'b0;
+        counts_over        <= 1'b0;
+
+        // A core that was off may not start without boost, so every start
+        // from idle passes through the DCO start, a preset start included.
+        dco_start <= !en || !preset_mode;
         if (preset_mode) begin
-          if (vgood_sync[1])
-            state <= STATE_RESTART;
-          else
+          if (!vgood_sync[1])
             state <= STATE_REGULATOR;
+          else if (!en)
+            state <= STATE_BOOST;
+          else
+            state <= STATE_RESTART;
           gear_in_hand <= gear_set > GEAR_TRACK ? GEAR_TRACK : gear_set;
         end else begin
           state        <= STATE_REGULATOR;
@@ -175,10 +189,10 @@ module bc_seq (
                 || (!vgood_seen && cycle == REGULATOR_CYCLES - 11'd1)) begin
               if (!vgood_seen)
                 vgood_timeout <= 1'b1;
-              if (preset_run)
-                state <= STATE_RESTART;
-              else
+              if (dco_start)
                 state <= STATE_BOOST;
+              else
+                state <= STATE_RESTART;
               cycle <= '0;
             end
           end
@@ -194,12 +208,19 @@ module bc_seq (
           STATE_CLASS_C: begin
             cycle <= cycle + 11'd1;
             if (cycle == CLASS_C_CYCLES - 11'd1) begin
-              state        <= STATE_SEARCH;
-              search_start <= 1'b1;
+              cycle <= '0;
+              if (preset_run) begin
+                state <= STATE_RESTART;
+              end else begin
+                state        <= STATE_SEARCH;
+                search_start <= 1'b1;
+              end
             end
           end
 
           STATE_SEARCH: begin
+            if (search_counted)
+              counts_over <= 1'b1;
             if (search_failed) begin
               state              <= STATE_FAILED;
               calibration_failed <= 1'b1;
@@ -249,11 +270,17 @@ module bc_seq (
             end
           end
 
+          // The lock timeout starts again at lock and under hold. After
+          // one imbalance block held in lock, a later loss counts as a first.
           STATE_TRACK: begin
-            if (!hold && !lock)
+            if (hold || lock)
+              cycle <= '0;
+            else
               cycle <= cycle + 11'd1;
             if (lock)
               restarts <= '0;
+            if (lock && lock_block_held)
+              relocked <= 1'b0;
           end
 
           default: ;
@@ -277,6 +304,7 @@ module bc_seq (
             calibration_failed <= 1'b1;
           end else begin
             relocked          <= 1'b1;
+            counts_over       <= 1'b0;
             state             <= STATE_SEARCH;
             use_search_preset <= 1'b0;
             search_start      <= 1'b1;
@@ -322,8 +350,12 @@ module bc_seq (
   end
 
   assign en             = state != STATE_IDLE;
-  assign fast           = state == STATE_REGULATOR;
+  // The vref filter and the tail gate filter stay bypassed from en through
+  // the search's last count, so that neither sags into the counts.
+  assign fast           = state == STATE_REGULATOR || state == STATE_BOOST || state == STATE_CLASS_C
+                          || (state == STATE_SEARCH && !counts_over);
   assign boost          = state == STATE_BOOST;
+  assign search_run     = state == STATE_SEARCH;
   assign follow_presets = state == STATE_IDLE;
   assign filter_load    = state == STATE_IDLE || state == STATE_RESTART;
   assign filter_run     = state == STATE_GEARS || state == STATE_TRACK;

@@ -50,6 +50,8 @@ module bc_top (
 
   // sequencer
   logic        search_start;
+  logic        search_run;
+  logic        search_counted;
   logic        follow_presets;
   logic        use_search_preset;
   logic        filter_load;
@@ -80,6 +82,7 @@ module bc_top (
   logic [8:0]  park_code;
   logic [7:0]  wraps;
   logic        lock_lost_event;
+  logic        lock_block_held;
 
   bc_regs regs (
     .clk                 (ref_clk),
@@ -138,17 +141,20 @@ module bc_top (
     .early               (early),
     .search_done         (search_done),
     .search_failed       (search_failed),
+    .search_counted      (search_counted),
     .search_div_gate     (search_div_gate),
     .search_div_rst      (search_div_rst),
     .settled             (settled),
     .lock                (lock),
     .lock_lost_event     (lock_lost_event),
+    .lock_block_held     (lock_block_held),
     .en                  (en),
     .fast                (fast),
     .boost               (boost),
     .div_gate            (div_gate),
     .div_rst             (div_rst),
     .search_start        (search_start),
+    .search_run          (search_run),
     .follow_presets      (follow_presets),
     .use_search_preset   (use_search_preset),
     .filter_load         (filter_load),
@@ -167,11 +173,13 @@ module bc_top (
     .clk               (ref_clk),
     .rst_n             (rst_n),
     .start             (search_start),
+    .run               (search_run),
     .follow_presets    (follow_presets),
     .coarse_preset     (coarse_preset),
     .medium_preset     (medium_preset),
     .done              (search_done),
     .failed            (search_failed),
+    .counted           (search_counted),
     .q                 (q),
     .wraps             (wraps),
     .div_gate          (search_div_gate),
@@ -234,7 +242,8 @@ module bc_top (
     .rail_guard      (rail_guard),
     .wraps           (wraps),
     .lock            (lock),
-    .lock_lost       (lock_lost_event)
+    .lock_lost       (lock_lost_event),
+    .lock_block_held (lock_block_held)
   );
 
   // Trims follow their register only while idle, so that a write in lock

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_run_rtl.py : known-answer tests of the rtl bench's log reading
 # ============================================================================
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "rtl"))
 
-from run_rtl import BenchError, parse_case, parse_reset, total_failures  # noqa: E402
+from run_rtl import BENCH, CASES, BenchError, parse_case, parse_reset, total_failures  # noqa: E402
 
 CASE_LOG = """cold_start: lock at cycle 1819
 FAIL cold_start at cycle 2000: lock lost
@@ -77,6 +78,16 @@ def test_case_that_did_not_run_counts_as_a_failure():
 
 def test_case_without_checks_counts_as_a_failure():
     assert total_failures([("cold_start", (0, 0, 100))]) == (1, [])
+
+
+# ----------------------------------------------------------------------------
+# Case list
+# ----------------------------------------------------------------------------
+def test_every_listed_case_is_dispatched_by_the_bench_and_back():
+    dispatched = set(re.findall(r'^\s*"(\w+)":\s*case_\w+\(\);', BENCH.read_text(), re.M))
+    names = [name for name, _ in CASES]
+    assert len(names) == len(set(names))
+    assert dispatched == set(names)
 
 
 # ----------------------------------------------------------------------------

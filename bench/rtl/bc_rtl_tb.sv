@@ -12,6 +12,7 @@ module bc_rtl_tb;
   localparam logic [2:0] ADDR_PRESET   = 3'd1;
   localparam logic [2:0] ADDR_INTEGRAL = 3'd2;
   localparam logic [2:0] ADDR_DAC_GAIN = 3'd5;
+  localparam logic [2:0] ADDR_LOCK     = 3'd6;
   localparam logic [2:0] ADDR_STATUS   = 3'd7;
 
   localparam logic [15:0] CONTROL_START      = 16'h0001;
@@ -218,8 +219,13 @@ module bc_rtl_tb;
   logic       lock_ever;
   longint     lock_losses;
   longint     window_count_errors;
+  longint     fast_errors;
+  longint     balance_blocks;
+  longint     first_blocked_cycle;
 
   initial begin
+    fast_errors         = 0;
+    balance_blocks      = 0;
     lock_last           = 1'b0;
     lock_ever           = 1'b0;
     lock_losses         = 0;
@@ -238,6 +244,17 @@ module bc_rtl_tb;
         check(dut.filter.proportional_step >= 25'd16,
               $sformatf("gear %0d proportional step %0d below one fraction LSB",
                         gear, dut.filter.proportional_step));
+
+      // fast from en through the search's counts, and never with the loop running
+      if ((dut.seq.state inside {4'd1, 4'd2, 4'd3}
+           || (dut.seq.state == 4'd4 && dut.search.count_state != 3'd0)) && !fast) begin
+        fast_errors++;
+        if (fast_errors <= 3) $display("%s: fast low in state %0d at cycle %0d", case_name, dut.seq.state, plant.cycle);
+      end
+      if (gear != GEAR_NONE && fast) begin
+        fast_errors++;
+        if (fast_errors <= 3) $display("%s: fast high in gear %0d at cycle %0d", case_name, gear, plant.cycle);
+      end
 
       if (lock) lock_ever = 1'b1;
       if (lock_last && !lock) lock_losses++;
@@ -267,6 +284,11 @@ module bc_rtl_tb;
       $display("window at cycle %0d: count %0d both signs %0d spread %0d good %0d", plant.cycle,
                dut.lockdet.count_exact, dut.lockdet.both_signs, dut.lockdet.spread_ok,
                dut.lockdet.good_windows);
+    if (rst_n && dut.lockdet.active && dut.lockdet.window_end && dut.lockdet.window_good && !lock
+        && dut.lockdet.good_windows == 3'd3 && !dut.lockdet.lock_balanced) begin
+      if (balance_blocks == 0) first_blocked_cycle = plant.cycle;
+      balance_blocks++;
+    end
     if (rst_n && dut.lockdet.active && dut.lockdet.window_end && !dut.lockdet.count_exact) begin
       window_count_errors++;
       if (trace) $display("count error at cycle %0d: %0d wraps in the window", plant.cycle,
@@ -294,6 +316,20 @@ module bc_rtl_tb;
         && (dut.search.job != 4'd2 || dut.search.bit_index == 2'd3)) begin
       force dut.search.count = forced_counts[dut.search.job];
       forced_jobs[dut.search.job] = 1'b0;
+      @(negedge ref_clk);
+      release dut.search.count;
+    end
+  end
+
+  // A count of the gain measurement can be moved by a few counts from what
+  // the plant gives: offset_counts[5] at DAC 384 and [6] at DAC 128.
+  int offset_counts [16];
+  initial foreach (offset_counts[job]) offset_counts[job] = 0;
+
+  always @(negedge ref_clk) begin
+    if (offset_counts[dut.search.job] != 0 && dut.search.count_state == 3'd4) begin
+      automatic logic [11:0] measured = dut.search.count;
+      force dut.search.count = 12'(int'(measured) + offset_counts[dut.search.job]);
       @(negedge ref_clk);
       release dut.search.count;
     end
@@ -645,7 +681,7 @@ module bc_rtl_tb;
             check(prop_hz >= 128.0 * integral_hz,
                   $sformatf("gain %04h ptrim %0d: prop step %.1f Hz, integral step %.2f Hz, ratio below 128",
                             gains[g], trims[t], prop_hz, integral_hz));
-            expected = (44 * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
+            expected = (int'(dut.tracking_step) * (int'(trims[t]) + 1) * int'(gains[g])) >> 13;
             if (expected < 1) expected = 1;
             check(dut.filter.integral_step == 25'(expected),
                   $sformatf("gain %04h ptrim %0d: integral step %0d, expected %0d",
@@ -665,7 +701,7 @@ module bc_rtl_tb;
     real         release_ps;
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
-                                  16'h062c, 16'h0800, 16'h7f40, 16'h8070};
+                                  16'h0625, 16'h0800, 16'h7f40, 16'h8070};
 
     reset_logic();
     for (int address = 0; address < 8; address++) begin
@@ -684,14 +720,14 @@ module bc_rtl_tb;
     check(vtrim == 3'd6 && ptrim == 2'd2, "trims do not follow the control register in idle");
     check(!en && div_rst && !div_gate, "analog side not off in idle");
 
-    // a preset start skips the sequencer
+    // a preset start from idle skips the search but not the DCO start
     write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
-    for (int cycle = 0; cycle < 300 && dut.seq.state != 4'd6; cycle++) begin
+    for (int cycle = 0; cycle < 400 && dut.seq.state != 4'd6; cycle++) begin
       @(posedge ref_clk);
       #(0.01);
-      check(dut.seq.state == 4'd1 || dut.seq.state == 4'd5 || dut.seq.state == 4'd6,
+      check(dut.seq.state inside {4'd1, 4'd2, 4'd3, 4'd5, 4'd6},
             $sformatf("sequencer state %0d after a preset start", dut.seq.state));
-      check(en && !boost, "regulator or DCO start controls wrong after a preset start");
+      check(en && boost == (dut.seq.state == 4'd2), "regulator or DCO start controls wrong after a preset start");
     end
     cycles(2);
     #(0.01);
@@ -751,6 +787,27 @@ module bc_rtl_tb;
     write(ADDR_STATUS, 16'h0008);
     read(ADDR_STATUS, value);
     check(!value[3], "vgood timeout not cleared by a write of one");
+
+    // With vgood high, as in the transistor loop, a preset start from idle
+    // runs boost and class C and releases the divider 66 cycles after it.
+    force dut.vgood = 1'b1;
+    cycles(3);
+    fork
+      write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
+      begin
+        @(negedge div_rst);
+        release_cycle = plant.cycle;
+        release_ps    = $realtime - last_ref_ps;
+        wait (gear == 3'd0);
+        gear_cycle = plant.cycle;
+      end
+    join
+    release dut.vgood;
+    note($sformatf("preset start from idle: write at cycle %0d, divider released %.0f ps into cycle %0d, gear 0 from cycle %0d",
+                   write_cycle, release_ps, release_cycle, gear_cycle));
+    check(release_cycle == write_cycle + 66 && release_ps > 3000.0 && release_ps < 5000.0,
+          "divider not released on the falling edge 66 cycles after a preset start from idle");
+    check(gear_cycle == write_cycle + 67, "filter not running 67 cycles after a preset start from idle");
   endtask
 
   // Start directly in the acquisition gear from presets, as the transistor
@@ -787,6 +844,374 @@ module bc_rtl_tb;
   endtask
 
   // --------------------------------------------------------------------------
+  // fast, boost and the lock timeout
+  // --------------------------------------------------------------------------
+  // Watches fast from the first cycle that meets the trigger (en high, or the
+  // search state after a loss) until lock: it must be high from there
+  // through the last count of the search and low from a few cycles later.
+  task automatic watch_fast(input string what, input bit after_loss, input int limit,
+                            output longint lock_cycle);
+    longint start_cycle = -1, fall_cycle = -1, last_count = -1;
+    bit     rose_again = 1'b0;
+
+    lock_cycle = -1;
+    for (int cycle = 0; cycle < limit && lock_cycle < 0; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (start_cycle < 0 && (after_loss ? dut.seq.state == 4'd4 : en)) begin
+        start_cycle = plant.cycle;
+        check(fast, $sformatf("%s: fast low as the step starts", what));
+      end
+      if (start_cycle >= 0) begin
+        if (fall_cycle < 0 && !fast) fall_cycle = plant.cycle;
+        if (fall_cycle >= 0 && fast) rose_again = 1'b1;
+        if (dut.search.count_state != 3'd0) last_count = plant.cycle;
+      end
+      if (lock) lock_cycle = plant.cycle;
+    end
+    note($sformatf("%s: fast from cycle %0d to %0d, last count ends at cycle %0d, lock at %0d",
+                   what, start_cycle, fall_cycle, last_count, lock_cycle));
+    check(start_cycle >= 0 && lock_cycle >= 0, $sformatf("%s: no start or no lock", what));
+    check(last_count > start_cycle, $sformatf("%s: no search count seen", what));
+    check(fall_cycle > last_count && fall_cycle <= last_count + 8,
+          $sformatf("%s: fast fell at cycle %0d, last count at %0d", what, fall_cycle, last_count));
+    check(!rose_again && !fast, $sformatf("%s: fast rose again before lock", what));
+  endtask
+
+  // fast held over a cold start's calibration and over the rerun after a loss
+  task automatic case_fast_held();
+    longint lock_cycle, relock_cycle;
+
+    reset_logic();
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    watch_fast("cold start", 1'b0, 8000, lock_cycle);
+    if (lock_cycle < 0) return;
+    cycles(512);
+    check(lock && !fast, "not locked with fast low 512 cycles after lock");
+
+    plant.params.step_hz    = 1.0e6;
+    plant.params.step_cycle = plant.cycle + 1;
+    for (int cycle = 0; cycle < 6144 && lock; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+    end
+    check(!lock, "lock held for 6144 cycles after a 1 MHz step");
+    watch_fast("search after the loss", 1'b1, 8000, relock_cycle);
+    cycles(256);
+    check(lock && !fast, "not locked with fast low 256 cycles after the relock");
+  endtask
+
+  // Presets of the band nearest the target, as a bench that starts from
+  // presets computes them from the plant's curve
+  task automatic write_best_presets(output logic [3:0] coarse_code, output logic [3:0] medium_code,
+                                    output logic [15:0] gain_word);
+    real best_error, error_hz, slope_hz, integral_code;
+
+    best_error = 1.0e12;
+    coarse_code = '0;
+    medium_code = '0;
+    for (int c = 0; c < 16; c++)
+      for (int m = 0; m < 16; m++) begin
+        error_hz = plant_frequency(4'(c), 4'(m), 256) - TARGET_HZ;
+        if (error_hz * error_hz < best_error * best_error) begin
+          best_error  = error_hz;
+          coarse_code = 4'(c);
+          medium_code = 4'(m);
+        end
+      end
+    slope_hz      = (plant_frequency(coarse_code, medium_code, 288)
+                   - plant_frequency(coarse_code, medium_code, 224)) / 64.0;
+    integral_code = 256.0 - best_error / slope_hz;
+    gain_word     = 16'(int'(256.0e6 / slope_hz));
+    write(ADDR_PRESET, 16'({medium_code, coarse_code}));
+    write(ADDR_INTEGRAL, 16'(int'(integral_code * 128.0)));
+    write(ADDR_DAC_GAIN, gain_word);
+  endtask
+
+  // A preset start from idle on a core that starts only with boost (U6)
+  task automatic case_preset_boost();
+    longint      lock_cycle, boost_cycles = 0, class_c_cycles = 0, running_cycle = -1;
+    logic [3:0]  coarse_code, medium_code;
+    logic [15:0] gain_word, status;
+
+    reset_logic();
+    check(plant.params.dco_noboost_rate == 0.0, "the plant's core starts without boost");
+    write_best_presets(coarse_code, medium_code, gain_word);
+    write(ADDR_CONTROL, start_control | CONTROL_START | CONTROL_PRESET);
+    for (int cycle = 0; cycle < 600 && dut.seq.state != 4'd5; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (boost) boost_cycles++;
+      if (dut.seq.state == 4'd3) class_c_cycles++;
+      if (running_cycle < 0 && plant.dco_running) running_cycle = plant.cycle;
+      if (dut.seq.state != 4'd5) check(en && fast, "en or fast low during the start");
+      else check(!fast, "fast still high at the divider restart");
+    end
+    note($sformatf("boost %0d cycles, class C %0d cycles, core running from cycle %0d, divider restart at cycle %0d",
+                   boost_cycles, class_c_cycles, running_cycle, plant.cycle));
+    check(boost_cycles == 32 && class_c_cycles == 32, "the preset start did not pass through boost and class C");
+    check(running_cycle >= 0 && plant.dco_running, "the core did not start");
+    check(coarse == coarse_code && medium_bank == medium_code, "bands are not the presets");
+
+    wait_lock(3000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 3000 cycles of a preset start");
+    check(!dut.seq.relocked && dut.search.job == 4'd10, "the preset start ran a band search");
+    read(ADDR_STATUS, status);
+    check(status[2:0] == 3'b001, $sformatf("status %04h after the preset start", status));
+    read(ADDR_DAC_GAIN, status);
+    check(status == gain_word, "DAC_GAIN changed by a preset start");
+    note($sformatf("lock at cycle %0d", lock_cycle));
+  endtask
+
+  // Two losses of lock 10^4 cycles apart each rerun the search and relock,
+  // because the first relock held lock for a whole imbalance block (U7)
+  task automatic case_relock_twice();
+    longint      lock_cycle, loss_cycle [2], relock_cycle;
+    logic [15:0] status;
+    real         steps [2] = '{1.0e6, 0.0};
+
+    reset_logic();
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    if (lock_cycle < 0) return;
+    cycles(512);
+
+    foreach (steps[loss]) begin
+      if (loss == 1) begin
+        // the second step comes 10^4 cycles after the first loss
+        cycles(int'(loss_cycle[0] + 10000 - plant.cycle));
+        check(!dut.seq.relocked, "the relock bit still set 10^4 cycles after the loss");
+      end
+      plant.params.step_hz    = steps[loss];
+      plant.params.step_cycle = plant.cycle + 1;
+      loss_cycle[loss] = -1;
+      for (int cycle = 0; cycle < 6144 && loss_cycle[loss] < 0; cycle++) begin
+        @(posedge ref_clk);
+        #(0.01);
+        if (!lock) loss_cycle[loss] = plant.cycle;
+      end
+      check(loss_cycle[loss] >= 0, $sformatf("no loss of lock %0d", loss + 1));
+      if (loss_cycle[loss] < 0) return;
+      write(ADDR_STATUS, 16'h0004);
+      wait_lock(8000, relock_cycle);
+      check(relock_cycle >= 0, $sformatf("no relock after loss %0d", loss + 1));
+      read(ADDR_STATUS, status);
+      note($sformatf("loss %0d at cycle %0d, relock at cycle %0d, status %04h", loss + 1,
+                     loss_cycle[loss], relock_cycle, status));
+      check(status[0] && !status[1], $sformatf("status %04h after relock %0d", status, loss + 1));
+    end
+    cycles(2048 + 64);
+    check(lock && !dut.seq.relocked, "relock bit not cleared one imbalance block after the second relock");
+  endtask
+
+  // Hold set and released in lock. Hold drops lock without the sticky bit,
+  // freezes the loop, and the lock timeout starts again at its release.
+  task automatic case_hold_in_lock();
+    longint      lock_cycle, relock_cycle, release_cycle, restart_cycle = -1;
+    logic [15:0] status;
+    logic [8:0]  held_dac;
+    bit          searched = 1'b0;
+
+    reset_logic();
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    if (lock_cycle < 0) return;
+    cycles(300);
+    check(dut.seq.cycle == '0, $sformatf("lock timeout at %0d in lock", dut.seq.cycle));
+
+    write(ADDR_CONTROL, start_control | CONTROL_HOLD);
+    cycles(2);
+    #(0.01);
+    held_dac = dac;
+    check(!lock, "lock held under hold");
+    for (int cycle = 0; cycle < 1000; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (dac != held_dac || dut.seq.cycle != '0 || dut.seq.state != 4'd7) begin
+        check(1'b0, $sformatf("under hold: dac %0d, lock timeout %0d, state %0d", dac, dut.seq.cycle, dut.seq.state));
+        break;
+      end
+    end
+    read(ADDR_STATUS, status);
+    check(status[2:0] == 3'b000, $sformatf("status %04h under hold", status));
+
+    // The phase has wandered under hold, so the tracking gear may stall and
+    // restart the divider, but only after a whole lock timeout.
+    write(ADDR_CONTROL, start_control);
+    release_cycle = write_cycle;
+    relock_cycle = -1;
+    for (int cycle = 0; cycle < 4000 && relock_cycle < 0; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (restart_cycle < 0 && dut.seq.state == 4'd5) restart_cycle = plant.cycle;
+      if (dut.seq.state == 4'd4) searched = 1'b1;
+      if (lock) relock_cycle = plant.cycle;
+    end
+    note($sformatf("lock at cycle %0d, hold released at cycle %0d, first divider restart at cycle %0d, lock again at cycle %0d",
+                   lock_cycle, release_cycle, restart_cycle, relock_cycle));
+    check(relock_cycle >= 0 && !searched, "no lock without a search after hold was released");
+    check(restart_cycle < 0 || restart_cycle >= release_cycle + 799,
+          "the lock timeout ran out less than 800 cycles after the release of hold");
+    read(ADDR_STATUS, status);
+    check(status[2:0] == 3'b001, $sformatf("status %04h after the release", status));
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Search stopped in each step
+  // --------------------------------------------------------------------------
+  // A stop written in each step of the search must return the search to
+  // idle at once and leave DAC_GAIN as written (U8). A preset start then
+  // runs on the presets and the written gain.
+  task automatic case_stop_in_search();
+    logic [3:0]  jobs [6] = '{4'd0, 4'd2, 4'd4, 4'd5, 4'd6, 4'd7};
+    logic [3:0]  coarse_code, medium_code;
+    logic [15:0] gain_word, value;
+    longint      lock_cycle;
+    bit          moved;
+
+    reset_logic();
+    write_best_presets(coarse_code, medium_code, gain_word);
+    foreach (jobs[step]) begin
+      write(ADDR_CONTROL, start_control | CONTROL_START);
+      for (int cycle = 0; cycle < 3000; cycle++) begin
+        @(posedge ref_clk);
+        #(0.01);
+        if (dut.search.job == jobs[step]
+            && (jobs[step] == 4'd7 ? dut.search.division_bit == 5'd8 : dut.search.count_state == 3'd2))
+          break;
+      end
+      check(dut.search.job == jobs[step], $sformatf("search step %0d not reached", jobs[step]));
+      write(ADDR_CONTROL, start_control | CONTROL_STOP);
+      cycles(2);
+      #(0.01);
+      check(dut.search.job == 4'd10 && dut.search.count_state == 3'd0 && !en && div_rst && !div_gate,
+            $sformatf("stop in search step %0d: job %0d, en %0d", jobs[step], dut.search.job, en));
+      check(coarse == coarse_code && medium_bank == medium_code,
+            $sformatf("stop in search step %0d: bands %0d %0d, not the presets", jobs[step], coarse, medium_bank));
+      moved = 1'b0;
+      for (int cycle = 0; cycle < 400; cycle++) begin
+        @(posedge ref_clk);
+        #(0.01);
+        if (dut.search.job != 4'd10 || dut.search.dac_gain_load) moved = 1'b1;
+      end
+      read(ADDR_DAC_GAIN, value);
+      check(!moved && value == gain_word, $sformatf("stop in search step %0d: search ran on, DAC_GAIN %04h",
+                                                    jobs[step], value));
+    end
+
+    write(ADDR_CONTROL, start_control | CONTROL_START | CONTROL_PRESET);
+    wait_lock(3000, lock_cycle);
+    read(ADDR_DAC_GAIN, value);
+    note($sformatf("preset start after the stops: bands %0d %0d, DAC_GAIN %04h, lock at cycle %0d",
+                   coarse, medium_bank, value, lock_cycle));
+    check(lock_cycle >= 0, "no lock after the preset start");
+    check(coarse == coarse_code && medium_bank == medium_code && value == gain_word,
+          "preset start not on the presets and the written DAC_GAIN");
+  endtask
+
+  // --------------------------------------------------------------------------
+  // DAC gain count one off
+  // --------------------------------------------------------------------------
+  // Steepest slope of the plant's fine curve, Hz per code
+  function automatic real steepest_slope_hz();
+    real slope, steepest = 0.0;
+    for (int code = 0; code < 504; code += 8) begin
+      slope = (plant_frequency(coarse, medium_bank, code + 8) - plant_frequency(coarse, medium_bank, code)) / 8.0;
+      if (slope > steepest) steepest = slope;
+    end
+    return steepest;
+  endfunction
+
+  // Both gain counts moved so that the steeper half reads one count under
+  // or over the plant's (U9). The tracking ratio must stay at 128 or more.
+  task automatic gain_count_off(input int offset);
+    longint      lock_cycle;
+    logic [15:0] value;
+    real         prop_hz, integral_hz, ratio, upper, lower;
+
+    reset_logic();
+    offset_counts[5] = offset;
+    offset_counts[6] = -offset;
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait (dut.search.job == 4'd7);
+    upper = (plant_frequency(coarse, medium_bank, 384) - plant_frequency(coarse, medium_bank, 256))
+            / (2.0 * plant.params.f_ref_hz / 128.0);
+    lower = (plant_frequency(coarse, medium_bank, 256) - plant_frequency(coarse, medium_bank, 128))
+            / (2.0 * plant.params.f_ref_hz / 128.0);
+    note($sformatf("counts moved by %0d: count difference %0d, the plant's %.2f and %.2f counts",
+                   offset, dut.search.gain_counts, upper, lower));
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    read(ADDR_DAC_GAIN, value);
+    prop_hz     = 0.5 * plant.params.dco_prop_hz * (real'(dut.ptrim) + 1.0) / 2.0;
+    integral_hz = real'(dut.filter.tracking_integral) / 65536.0 * steepest_slope_hz();
+    ratio       = prop_hz / integral_hz;
+    note($sformatf("DAC_GAIN %04h, tracking step %.2f Hz at the steepest code, prop step %.0f Hz, ratio %.1f, lock at %.2f us",
+                   value, integral_hz, prop_hz, ratio, real'(lock_cycle) / plant.params.f_ref_hz * 1.0e6));
+    check(ratio >= 128.0, $sformatf("ratio %.1f below 128 with the gain counts moved by %0d", ratio, offset));
+    offset_counts[5] = 0;
+    offset_counts[6] = 0;
+  endtask
+
+  task automatic case_gain_count_low();
+    gain_count_off(-1);
+  endtask
+
+  task automatic case_gain_count_high();
+    gain_count_off(1);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Lock of a slewing tracking loop
+  // --------------------------------------------------------------------------
+  // The logic's decisions are taken over after a hold in lock: first 20
+  // early and 44 late in every 64-cycle window, as in a tracking loop that
+  // still slews, then early and late in turn. Every window test passes on
+  // both, but lock must wait for the balanced decisions (U12).
+  task automatic case_slew_lock();
+    longint lock_cycle, balanced_cycle, relock_cycle = -1;
+    int     good_windows = 0;
+
+    reset_logic();
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    if (lock_cycle < 0) return;
+    cycles(512);
+    write(ADDR_CONTROL, start_control | CONTROL_HOLD);
+    cycles(4);
+
+    // five early in every sixteen cycles
+    @(negedge ref_clk);
+    force dut.early = 1'b0;
+    write(ADDR_CONTROL, start_control);
+    for (int cycle = 0; cycle < 12 * 64; cycle++) begin
+      @(negedge ref_clk);
+      force dut.early = cycle % 16 < 5;
+      #(1000.0);
+      if (dut.lockdet.window_end && dut.lockdet.window_good) good_windows++;
+      if (lock) relock_cycle = plant.cycle;
+    end
+    note($sformatf("20 early and 44 late decisions a window: %0d of 12 windows passed the window tests, lock %s",
+                   good_windows, relock_cycle < 0 ? "not declared" : $sformatf("at cycle %0d", relock_cycle)));
+    check(good_windows >= 8, "the window tests alone did not pass on the leaning decisions, so the case proves nothing");
+    check(relock_cycle < 0, "lock declared while the decisions lean one way in every window");
+
+    balanced_cycle = plant.cycle;
+    for (int cycle = 0; cycle < 8 * 64 && relock_cycle < 0; cycle++) begin
+      @(negedge ref_clk);
+      force dut.early = cycle % 2 == 0;
+      #(1000.0);
+      if (lock) relock_cycle = plant.cycle;
+    end
+    release dut.early;
+    note($sformatf("balanced decisions from cycle %0d, lock at cycle %0d", balanced_cycle, relock_cycle));
+    check(relock_cycle >= 0, "lock not declared within eight windows of balanced decisions");
+  endtask
+
+  // --------------------------------------------------------------------------
   // Run one case
   // --------------------------------------------------------------------------
   initial begin
@@ -810,9 +1235,18 @@ module bc_rtl_tb;
       "preset_start":  case_preset_start();
       "long_lock":     case_long_lock();
       "rail_guard":    case_rail_guard();
+      "fast_held":       case_fast_held();
+      "preset_boost":    case_preset_boost();
+      "relock_twice":    case_relock_twice();
+      "hold_in_lock":    case_hold_in_lock();
+      "stop_in_search":  case_stop_in_search();
+      "gain_count_low":  case_gain_count_low();
+      "gain_count_high": case_gain_count_high();
+      "slew_lock":       case_slew_lock();
       default: $fatal(1, "bc_rtl_tb: unknown case %s", case_name);
     endcase
 
+    check(fast_errors == 0, $sformatf("fast wrong in %0d cycles", fast_errors));
     $display("result %s checks=%0d failures=%0d cycles=%0d", case_name, checks, failures, plant.cycle);
     $finish;
   end

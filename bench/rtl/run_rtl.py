@@ -38,6 +38,14 @@ CASES = [
     ("long_lock", 9),
     ("rail_guard", 10),
     ("preset_range", 11),
+    ("fast_held", 12),
+    ("preset_boost", 13),
+    ("relock_twice", 14),
+    ("hold_in_lock", 15),
+    ("stop_in_search", 16),
+    ("gain_count_low", 17),
+    ("gain_count_high", 18),
+    ("slew_lock", 19),
 ]
 
 JOBS = 2

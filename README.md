@@ -284,7 +284,7 @@ The eight registers are listed in the following table.
 | 1 | PRESET | 0x0088 | coarse and medium presets, and the codes in use |
 | 2 | INTEGRAL | 0x8000 | integral preset, 9 integer and 7 fraction bits |
 | 3 | GAIN | 0x1500 | acquisition step and ratio |
-| 4 | TRACK | 0x062c | tracking integral step and settle band |
+| 4 | TRACK | 0x0625 | tracking integral step and settle band |
 | 5 | DAC_GAIN | 0x0800 | DAC gain, loaded by the calibration |
 | 6 | LOCK | 0x7f40 | lock and loss-of-lock settings |
 | 7 | STATUS | | lock, flags, gear and integral code, read only but for clearing |
@@ -295,8 +295,8 @@ The fields are listed in the following table. Every field not named here reads 0
 |---|---|---|---|
 | CONTROL | 0 | start | 1 starts the calibration from cold, or a preset start when preset is 1; reads 0 |
 | CONTROL | 1 | stop | 1 with start 0 returns the logic to idle; reads 0 |
-| CONTROL | 2 | preset | start from PRESET and INTEGRAL, skipping the DCO start and the band search |
-| CONTROL | 3 | hold | freezes the integral, the proportional term, the modulator and the gear and lock timers |
+| CONTROL | 2 | preset | start from PRESET and INTEGRAL, skipping the band search, and the DCO start unless en is low |
+| CONTROL | 3 | hold | freezes the integral, the proportional term, the modulator and the gear timers, and drops lock without setting lock lost |
 | CONTROL | 4 | gear_fixed | keeps the gear of a preset start without the acquisition slew, and stops the gear and lock timeouts |
 | CONTROL | 7:5 | gear | gear of a preset start: 0 acquisition, 1 to 3 intermediate, 4 tracking |
 | CONTROL | 9:8 | ptrim | prop step of 0.5, 1, 1.5 or 2 times nominal, with the tracking integral step scaled alike |
@@ -309,16 +309,16 @@ The fields are listed in the following table. Every field not named here reads 0
 | INTEGRAL | 15:0 | integral | DAC code times 128; the DAC shows its integer part while idle |
 | GAIN | 9:0 | acquisition step | proportional step of the acquisition gear in units of 1/256 MHz, 1.0 MHz at reset |
 | GAIN | 12:10 | acquisition ratio | the integral step is the proportional step divided by 2 to this power, 32 at reset |
-| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 42 Hz at reset |
+| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 35.3 Hz at reset |
 | TRACK | 11:8 | settle band | largest decision sum in a 16-cycle settle window |
-| DAC_GAIN | 15:0 | DAC gain | fine codes per MHz with 8 fraction bits; 0x0800 is 125 kHz per LSB, and values below 0x0100 act as 0x0100 |
+| DAC_GAIN | 15:0 | DAC gain | fine codes per MHz with 8 fraction bits, loaded only when a search completes; 0x0800 is 125 kHz per LSB, and values below 0x0100 act as 0x0100 |
 | LOCK | 7:0 | spread band | largest integral spread in a 64-cycle lock window, in 1/256 LSB |
 | LOCK | 11:8 | imbalance limit | largest decision sum over an imbalance block while locked, in sixteenths of the block |
 | LOCK | 13:12 | block | imbalance block of 256 times 2 to this power cycles, 2048 at reset |
 | LOCK | 15:14 | rail guard | loss of lock within 8 times this many codes of either DAC rail |
 | STATUS | 0 | lock | read only |
 | STATUS | 1 | calibration failure | sticky, cleared by the next start |
-| STATUS | 2 | lock lost | sticky, set when a loss of lock or a third stall reruns the search, cleared by writing 1 |
+| STATUS | 2 | lock lost | sticky, set when a loss of lock or a third stall reruns the search (never by hold), cleared by writing 1 |
 | STATUS | 3 | vgood timeout | sticky, cleared by writing 1 |
 | STATUS | 6:4 | gear | read only, 7 out of a gear |
 | STATUS | 15:7 | integral code | read only |
@@ -340,33 +340,44 @@ captured on ref's falling edge.
 
 | Step | Reference cycles |
 |---|---|
-| Regulator and bias start with fast high, until 64 cycles after vgood, or 192 cycles when vgood does not come (vgood timeout) | 64 after vgood |
+| Regulator and bias start, until 64 cycles after vgood, or 192 cycles when vgood does not come (vgood timeout) | 64 after vgood |
 | DCO start with boost, then class-C bias | 32 + 32 |
 | Coarse binary search with medium 8 and the DAC at 256, counts of 32 | 4 x 39 |
 | Medium binary search, counts of 32, 64, 128 and 128 | 380 |
 | Nearest code of each bank from its last two counts, one code apart | 2 to 16 each |
 | Check count of 128 at DAC 256, then counts of 128 at DAC 384 and 128 | 135 + 2 x 139 |
-| DAC gain of 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, loaded into DAC_GAIN | 17 |
+| 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, for the preset, and by one count more for DAC_GAIN | 34 |
 | Medium code moved by up to three steps so that the target sits nearest the middle of the counts at 128 and 384, then a new check count of 128 at DAC 256 when it moved | 2 to 4, and 139 |
-| Integral preset of 256 + (2048 minus check count) x DAC_GAIN x 500 / 2^16 | 2 |
+| Integral preset of 256 + (2048 minus check count) x (16777 / count difference) x 500 / 2^16, and DAC_GAIN loaded | 2 |
 | Divider restart, released on ref's falling edge | 2 |
 | Acquisition gear, opened by a slew with eight times its proportional step and the integral held until the decisions first change sign (192 cycles at most), then to its settle test, or 384 cycles | |
 | Gears 1 to 3 to their settle tests, or 128 cycles each | |
-| Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises | 256 at least |
+| Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises, and their decisions sum to at most 64 either way | 256 at least |
 
 A settle test passes when three 16-cycle windows in a row each hold at least two sign changes of
 the decisions and a decision sum within the settle band. Calibration fails, with STATUS bit 1 and
 the logic held, when a bank's nearest code falls outside 0 to 15, when the DAC gain count is not
 positive, or when the preset leaves the DAC's range. While locked, a window without exactly 64 fb
 rises, an integral code within the rail guard, or a decision imbalance over a block drops lock and
-sets STATUS bit 2. The first such loss reruns the band search, and a second one sets the
-calibration failure. When the acquisition gear does not settle within 384 cycles or the tracking
+sets STATUS bit 2. The first such loss reruns the band search. A second one sets the calibration
+failure when it comes before the relocked loop has held lock for one imbalance block, and counts as
+a first one after that. When the acquisition gear does not settle within 384 cycles or the tracking
 gear does not lock within 800 cycles, the divider and the acquisition gear are restarted from the
-same preset and bands, twice at most, and a third such stall counts as a loss. The steeper half
-sets the DAC gain so that the tracking step stays small enough where the varactor's curve is
-steepest. The fine curve need not be centred on code 256, so the medium code is moved until the
-target lies nearest the middle of the counted fine range, which leaves the DAC room for the
-temperature drift on both sides. No bank code changes while lock is asserted.
+same preset and bands, twice at most, and a third such stall counts as a loss. The lock timeout
+starts again at lock and while hold is set. Hold drops lock without setting STATUS bit 2, because
+it is a commanded freeze that reruns nothing, and lock is qualified afresh after its release.
+
+The steeper half sets the DAC gain so that the tracking step stays small enough where the
+varactor's curve is steepest. Each count may read one count off, so DAC_GAIN takes one count more
+than the measured difference, and the tracking step's ratio to the prop step stays at or above its
+value with exact counts. The fine curve need not be centred on code 256, so the medium code is
+moved until the target lies nearest the middle of the counted fine range, which leaves the DAC room
+for the temperature drift on both sides. No bank code changes while lock is asserted.
+
+fast is high from the cycle that raises en through the end of the search's last count, and from the
+start of every rerun search through its last count. It shorts vref's filter and bypasses the tail
+gate's filter, so neither sags into the counts. For a preset start fast ends with the class-C bias.
+A stop or a start written during the search returns the search to idle at once.
 
 ### 7.3 Write sequences
 
@@ -387,8 +398,10 @@ suits.
 | 2 | 5 DAC_GAIN | 256 x 10^6 / (DAC gain in Hz per LSB at the steepest code) | gains of every gear |
 | 3 | 0 CONTROL | 0x1105 | preset start in gear 0 with vtrim 4 and ptrim 1; add 0x0010 to keep the gear, or gear x 32 for another gear |
 
-With vgood high for two cycles before the CONTROL write, en is high from the next cycle, the
-divider is released on the falling edge two cycles after the write, fb's first edge comes with the
-rising edge three cycles after it, and the filter acts on its first decision one cycle later, in
-the slew of section 7.2 when the gear is 0. With vgood low, the regulator start of section 7.2
-runs first.
+Every start that finds en low runs the DCO start of section 7.2, a preset start included, because
+a core that was off may not start without boost. With vgood high for two cycles before the CONTROL
+write, en, fast and boost are high from the next cycle, and the divider is released on the falling
+edge 66 cycles after the write. With en already high it is released on the falling edge two cycles
+after the write. fb's first edge comes with the next rising edge, and the filter acts on its first
+decision one cycle later, in the slew of section 7.2 when the gear is 0. With vgood low, the
+regulator start of section 7.2 runs first.
