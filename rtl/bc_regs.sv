@@ -73,7 +73,7 @@ module bc_regs (
   localparam logic [7:0]  PRESET_RESET   = 8'h88;
   localparam logic [15:0] INTEGRAL_RESET = 16'h8000;
   localparam logic [12:0] GAIN_RESET     = 13'h1500;
-  localparam logic [11:0] TRACK_RESET    = 12'h625;
+  localparam logic [11:0] TRACK_RESET    = 12'h62c;
   localparam logic [15:0] DAC_GAIN_RESET = 16'h0800;
   localparam logic [15:0] LOCK_RESET     = 16'h7f40;
 

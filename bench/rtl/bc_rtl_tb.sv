@@ -701,7 +701,7 @@ module bc_rtl_tb;
     real         release_ps;
     logic [15:0] value;
     logic [15:0] expected [8] = '{16'h1100, 16'h8888, 16'h8000, 16'h1500,
-                                  16'h0625, 16'h0800, 16'h7f40, 16'h8070};
+                                  16'h062c, 16'h0800, 16'h7f40, 16'h8070};
 
     reset_logic();
     for (int address = 0; address < 8; address++) begin

@@ -284,7 +284,7 @@ The eight registers are listed in the following table.
 | 1 | PRESET | 0x0088 | coarse and medium presets, and the codes in use |
 | 2 | INTEGRAL | 0x8000 | integral preset, 9 integer and 7 fraction bits |
 | 3 | GAIN | 0x1500 | acquisition step and ratio |
-| 4 | TRACK | 0x0625 | tracking integral step and settle band |
+| 4 | TRACK | 0x062c | tracking integral step and settle band |
 | 5 | DAC_GAIN | 0x0800 | DAC gain, loaded by the calibration |
 | 6 | LOCK | 0x7f40 | lock and loss-of-lock settings |
 | 7 | STATUS | | lock, flags, gear and integral code, read only but for clearing |
@@ -309,7 +309,7 @@ The fields are listed in the following table. Every field not named here reads 0
 | INTEGRAL | 15:0 | integral | DAC code times 128; the DAC shows its integer part while idle |
 | GAIN | 9:0 | acquisition step | proportional step of the acquisition gear in units of 1/256 MHz, 1.0 MHz at reset |
 | GAIN | 12:10 | acquisition ratio | the integral step is the proportional step divided by 2 to this power, 32 at reset |
-| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 35.3 Hz at reset |
+| TRACK | 7:0 | tracking step | tracking integral step at ptrim 1 in units of 2^-20 MHz (0.954 Hz), 42 Hz at reset |
 | TRACK | 11:8 | settle band | largest decision sum in a 16-cycle settle window |
 | DAC_GAIN | 15:0 | DAC gain | fine codes per MHz with 8 fraction bits, loaded only when a search completes; 0x0800 is 125 kHz per LSB, and values below 0x0100 act as 0x0100 |
 | LOCK | 7:0 | spread band | largest integral spread in a 64-cycle lock window, in 1/256 LSB |
