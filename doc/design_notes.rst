@@ -820,3 +820,46 @@ fault stays caught. The loop bench's settling run with it stopped at ss on a tim
 6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
 settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
+
+16. Logic repairs of the second review
+======================================
+
+The logic was changed for fast, the preset start, the relock rule, the search's stop, the DAC
+gain and the lock test. The figures below are model figures from build runs of the rtl bench and
+cases-only runs of the model, with the logic of commit 4b786c0. At ss and ff they use the plant
+parameters that ``signoff sim`` model runs fitted on the netlists of commit aa301c7, and at tt the
+plant's built-in tt parameters.
+
+16.1 The gain count's margin at ss
+----------------------------------
+DAC_GAIN was 16777 divided by the larger count difference, about 7.8 counts in the steeper half.
+Each count may read one count off, so the difference may read up to one count under the DCO's
+own, and the tracking step then grows by up to 1/7. DAC_GAIN now divides by one count more than
+the measured difference, which keeps the ratio at or above its value with exact counts, and the
+preset still uses the measured difference. With both gain counts moved one count down, the ratio
+of prop step to tracking step at the steepest code is 154.8 on the rtl bench's tt plant and 146.7
+on the ff fit, and 179.3 and 212.0 (ff, tt) with both moved up. On the ss fit it is 115.5, because
+that fit's prop step (5.47 kHz) was taken at 3.745 GHz, and even exact counts give 125.8 there.
+Referred to 4.0 GHz (1.22 times, as in the review of the model) the ss figure is about 141. A
+tracking step lowered to 35.3 Hz met 128 on the ss fit (137.5), but the ss model's jitter-transfer
+measurement then stopped on a lowest tone of -2.0 dB, so the step stays at 42 Hz until the model's
+prop step is fitted at 4.0 GHz.
+
+16.2 A decision-sum limit cannot sit above the locked noise
+-----------------------------------------------------------
+In the model the locked loop's decisions lean one way for long stretches, because the integral
+follows the DCO's flicker. The sums over 256 locked cycles have a median of 44 and 52 at tt (seeds
+1 and 2) and 96 at ss (seed 1), with 95th percentiles of 134 to 256, so the ss settling run's 96
+is typical of a locked loop at ss. The limit was chosen by lock time instead. Over the 16 cold
+starts of the lock-time case and the two long locked runs, no limit, 96, 64 and 48 gave worst lock
+times of 16.17, 16.17, 16.68 and 19.15 us at tt and mean lock times of 19.49, 19.81, 20.65 and
+21.47 us at ss, with no false loss at either corner. 64 was taken. The rtl case slew_lock drives
+the settling run's 20 early and 44 late decisions a window into the logic, which passes every
+window test but is not declared locked.
+
+16.3 A long hold in lock ends in a stall
+----------------------------------------
+Under hold the DCO runs on a frozen integral and its phase wanders. After 1000 held cycles on the
+rtl bench's plant the tracking gear did not lock within its 800-cycle timeout, so the divider and
+the acquisition gear restarted and lock returned 1455 cycles after the release, without a search.
+The lock timeout now starts again at the release, so the stall comes only after a whole timeout.

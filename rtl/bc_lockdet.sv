@@ -29,11 +29,12 @@ module bc_lockdet (
 
   // Largest decision sum over the four lock windows. A loop that still slews
   // with 20 early and 44 late decisions a window sums to 96. In the model at
-  // ss (the plant fitted by the model bench at ss on commit aa301c7, cold
-  // starts of seeds 1 to 4 and long locked runs of seeds 1 and 2) the locked
-  // loop's own 256-cycle sums have a median of 96, so the limit cannot sit
-  // above the noise. 64 lengthened the mean lock time by 1.2 us at ss and
-  // 0.5 us at tt with no false loss; 48 took the worst at tt to 19.2 us.
+  // ss (the plant fitted by the model bench at ss on commit aa301c7) the
+  // locked loop's own 256-cycle sums have a median of 96 in seed 1's long
+  // run, so the limit cannot sit above the noise. Over the cold starts of
+  // seeds 1 to 4 and the long runs of seeds 1 and 2, 64 lengthened the mean
+  // lock time by 1.2 us at ss and 0.5 us at tt with no false loss, and 48
+  // took the worst at tt to 19.2 us.
   localparam logic [8:0]  BALANCE_LIMIT = 9'd64;
 
   // ---------------------------------------------------------------------------
