@@ -321,20 +321,6 @@ module bc_rtl_tb;
     end
   end
 
-  // A count of the gain measurement can be moved by a few counts from what
-  // the plant gives: offset_counts[5] at DAC 384 and [6] at DAC 128.
-  int offset_counts [16];
-  initial foreach (offset_counts[job]) offset_counts[job] = 0;
-
-  always @(negedge ref_clk) begin
-    if (offset_counts[dut.search.job] != 0 && dut.search.count_state == 3'd4) begin
-      automatic logic [11:0] measured = dut.search.count;
-      force dut.search.count = 12'(int'(measured) + offset_counts[dut.search.job]);
-      @(negedge ref_clk);
-      release dut.search.count;
-    end
-  end
-
   // --------------------------------------------------------------------------
   // Plant helpers
   // --------------------------------------------------------------------------
@@ -1124,24 +1110,31 @@ module bc_rtl_tb;
     return steepest;
   endfunction
 
-  // Both gain counts moved so that the steeper half reads one count under
-  // or over the plant's (U9). The tracking ratio must stay at 128 or more.
+  // The two gain counts are forced so that each half reads one count under
+  // the lower whole count of the plant's own difference, or one over the
+  // upper, which is the worst a count one off can do after the counts' own
+  // rounding (U9). The tracking ratio must stay at 128 or more.
   task automatic gain_count_off(input int offset);
     longint      lock_cycle;
     logic [15:0] value;
-    real         prop_hz, integral_hz, ratio, upper, lower;
+    real         prop_hz, integral_hz, ratio, upper, lower, count_hz;
+    int          upper_counts, lower_counts;
 
     reset_logic();
-    offset_counts[5] = offset;
-    offset_counts[6] = -offset;
     write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait (dut.search.job == 4'd5);
+    count_hz = 2.0 * plant.params.f_ref_hz / 128.0;
+    upper = (plant_frequency(coarse, medium_bank, 384) - plant_frequency(coarse, medium_bank, 256)) / count_hz;
+    lower = (plant_frequency(coarse, medium_bank, 256) - plant_frequency(coarse, medium_bank, 128)) / count_hz;
+    upper_counts = offset < 0 ? $floor(upper) + offset : $ceil(upper) + offset;
+    lower_counts = offset < 0 ? $floor(lower) + offset : $ceil(lower) + offset;
+    forced_counts[5] = 12'(int'(dut.search.count_mid) + upper_counts);
+    forced_counts[6] = 12'(int'(dut.search.count_mid) - lower_counts);
+    forced_jobs[6:5] = 2'b11;
     wait (dut.search.job == 4'd7);
-    upper = (plant_frequency(coarse, medium_bank, 384) - plant_frequency(coarse, medium_bank, 256))
-            / (2.0 * plant.params.f_ref_hz / 128.0);
-    lower = (plant_frequency(coarse, medium_bank, 256) - plant_frequency(coarse, medium_bank, 128))
-            / (2.0 * plant.params.f_ref_hz / 128.0);
-    note($sformatf("counts moved by %0d: count difference %0d, the plant's %.2f and %.2f counts",
-                   offset, dut.search.gain_counts, upper, lower));
+    note($sformatf("gain counts forced to differences of %0d and %0d against the plant's %.2f and %.2f, difference %0d taken",
+                   upper_counts, lower_counts, upper, lower, dut.search.gain_counts));
+    check(forced_jobs[6:5] == 2'b00, "the gain counts were not forced");
     wait_lock(8000, lock_cycle);
     check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
     read(ADDR_DAC_GAIN, value);
@@ -1151,8 +1144,6 @@ module bc_rtl_tb;
     note($sformatf("DAC_GAIN %04h, tracking step %.2f Hz at the steepest code, prop step %.0f Hz, ratio %.1f, lock at %.2f us",
                    value, integral_hz, prop_hz, ratio, real'(lock_cycle) / plant.params.f_ref_hz * 1.0e6));
     check(ratio >= 128.0, $sformatf("ratio %.1f below 128 with the gain counts moved by %0d", ratio, offset));
-    offset_counts[5] = 0;
-    offset_counts[6] = 0;
   endtask
 
   task automatic case_gain_count_low();
