@@ -821,8 +821,8 @@ fault stays caught. The loop bench's settling run with it stopped at ss on a tim
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
 settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
 
-16. Logic repairs of the second review
-======================================
+16. Logic repairs for start-up, relock and lock
+===============================================
 
 The logic was changed for fast, the preset start, the relock rule, the search's stop, the DAC
 gain and the lock test. The figures below are model figures from build runs of the rtl bench and
@@ -833,18 +833,19 @@ plant's built-in tt parameters.
 16.1 The gain count's margin at ss
 ----------------------------------
 DAC_GAIN was 16777 divided by the larger count difference, about 7.8 counts in the steeper half.
-Each count may read one count off, so the difference may read up to one count under the DCO's
-own, and the tracking step then grows by up to 1/7. DAC_GAIN now divides by one count more than
-the measured difference, which keeps the ratio at or above its value with exact counts, and the
-preset still uses the measured difference. The rtl cases force each half one count under the lower
-whole count of the plant's own difference (6 for 7.89), or one over the upper. The ratio of prop
-step to tracking step at the steepest code is then 136.2 low and 189.2 high on the rtl bench's tt
-plant, where the old divisor gives 113.5 low, and 129.1 and 179.3 on the ff fit. On the ss fit it
-is 115.5 and 160.4, because that fit's prop step (5.47 kHz) was taken at 3.745 GHz, and even exact
-counts give 125.8 there. Referred to 4.0 GHz (1.22 times, as in the review of the model) the low
-ss figure is about 141. A tracking step lowered to 35.3 Hz met 128 on the ss fit (137.5), but the
-ss model's jitter-transfer measurement then stopped on a lowest tone of -2.0 dB, so the step stays
-at 42 Hz until the model's prop step is fitted at 4.0 GHz.
+Each count may read one count off, so the difference may read up to one count under the DCO's own,
+and the tracking step then grows by up to 1/7. DAC_GAIN now divides by one count more than the
+measured difference, which keeps the ratio at or above its value with exact counts, and the preset
+still uses the measured difference. The rtl cases (commit 68a8715) force each half one count under
+the lower whole count of the plant's own difference (6 for 7.89), or one over the upper. The ratio
+of prop step to tracking step at the steepest code is then 136.2 low and 189.2 high on the rtl
+bench's tt plant, where the old divisor gives 113.5 low, and 129.1 and 179.3 on the ff fit. On the
+ss fit it is 115.5 and 160.4, because that fit's prop step (5.47 kHz) was taken at 3.745 GHz, and
+exact counts would give about 126 there (estimate). Referred to 4.0 GHz, where a fixed capacitance
+moves the frequency 1.22 times as far, the low ss figure is about 141. A tracking step lowered to
+35.3 Hz met 128 on the ss fit (137.5), but the ss model's jitter-transfer measurement then stopped
+on a lowest tone of -2.0 dB, so the step stays at 42 Hz until the model's prop step is fitted at 4.0
+GHz.
 
 16.2 A decision-sum limit cannot sit above the locked noise
 -----------------------------------------------------------
