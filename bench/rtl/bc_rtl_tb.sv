@@ -1056,6 +1056,7 @@ module bc_rtl_tb;
     logic [15:0] gain_word, value;
     longint      lock_cycle;
     bit          moved;
+    int          loads;
 
     reset_logic();
     write_best_presets(coarse_code, medium_code, gain_word);
@@ -1086,6 +1087,27 @@ module bc_rtl_tb;
       check(!moved && value == gain_word, $sformatf("stop in search step %0d: search ran on, DAC_GAIN %04h",
                                                     jobs[step], value));
     end
+
+    // a new cold start during the medium search starts the search afresh
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait (dut.search.job == 4'd2 && dut.search.count_state == 3'd2);
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    cycles(2);
+    #(0.01);
+    check(dut.search.job == 4'd10 && dut.seq.state == 4'd1,
+          $sformatf("start in the medium search: job %0d, state %0d", dut.search.job, dut.seq.state));
+    loads = 0;
+    for (int cycle = 0; cycle < 3000 && !dut.search.done; cycle++) begin
+      @(posedge ref_clk);
+      #(0.01);
+      if (dut.search.dac_gain_load) loads++;
+    end
+    @(posedge ref_clk);
+    #(0.01);
+    check(dut.search.done || dut.seq.state == 4'd5, "the search after the second start did not complete");
+    check(loads == 1, $sformatf("DAC_GAIN loaded %0d times by one completed search", loads));
+    write(ADDR_CONTROL, start_control | CONTROL_STOP);
+    write(ADDR_DAC_GAIN, gain_word);
 
     write(ADDR_CONTROL, start_control | CONTROL_START | CONTROL_PRESET);
     wait_lock(3000, lock_cycle);
