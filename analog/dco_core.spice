@@ -2,7 +2,7 @@
 * dco_core.spice : class-C LC DCO core with switched banks
 * ============================================================================
 .subckt dco_core tp tn VDCO VSS vb ibias vfine prop ptrim1 ptrim0 coarse3 coarse2
-+ coarse1 coarse0 medium3 medium2 medium1 medium0
++ coarse1 coarse0 medium3 medium2 medium1 medium0 fast
 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
@@ -24,11 +24,32 @@ XRB2 gn vb VSS rppd w=0.5u l=9.6u
 * ----------------------------------------------------------------------------
 * Tail source
 * ----------------------------------------------------------------------------
-* Mirror of 110 from 20 uA, 2.2 mA gives 0.84 V pk at fmax and ff, R4
-XMD ibias ibias VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
-+ ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMT tail ibias VSS VSS sg13_lv_nmos w=440u l=0.5u ng=44
+* Diode of two tail fingers, a mirror of 22 from 130 uA. It has five
+* times the area of a 4 um diode, so 7 dB less flicker before the filter.
+XMD ibias ibias VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2
++ ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* 2.9 mA sets the swing a side near 0.56 V at tt, R4
+XMT tail tg VSS VSS sg13_lv_nmos w=440u l=0.5u ng=44
 + ad=83.6p as=86.6p pd=456.7u ps=477.3u
+
+* Gate filter, 4 MOhm and 20 pF, pole near 2 kHz
+* The resistor's own noise current into the capacitor falls below the
+* filtered diode's flicker only for a large R times C squared, so both are
+* large. Gate leakage of XMT (0.5 nA at ff and 125 C) drops 2 mV across it.
+* MIM, because a MOS capacitor of this size would leak tens of nA.
+XRF1 ibias rf1 VSS rppd w=0.5u l=1923u
+XRF2 rf1   rf2 VSS rppd w=0.5u l=1923u
+XRF3 rf2   rf3 VSS rppd w=0.5u l=1923u
+XRF4 rf3   tg  VSS rppd w=0.5u l=1923u
+XCF1 tg VSS cap_cmim w=82u l=82u
+XCF2 tg VSS cap_cmim w=82u l=82u
+
+* Bypass while fast is high, through start and calibration. NMOS, because
+* the gate sits at 0.28 to 0.44 V, so fast at VDD gives it 0.7 V or more.
+* 10 um keeps the bypassed time constant near 40 ns at ss and -40 C, and
+* its charge moves the gate by well under 1 mV at release.
+XSF ibias fast tg VSS sg13_lv_nmos w=10u l=0.13u ng=2
++ ad=1.7p as=3.4p pd=10.68u ps=21.36u
 
 * Tail capacitor, 1.9 pF holds the tail node over a cycle
 XCT tail VSS cap_cmim w=36u l=36u
@@ -254,7 +275,12 @@ Cw_tn    tn    VSS 8f
 Cw_gp    gp    VSS 2f
 Cw_gn    gn    VSS 2f
 Cw_tail  tail  VSS 4f
-Cw_ibias ibias VSS 2f
+Cw_ibias ibias VSS 4f
+Cw_tg    tg    VSS 4f
+Cw_rf1   rf1   VSS 2f
+Cw_rf2   rf2   VSS 2f
+Cw_rf3   rf3   VSS 2f
+Cw_fast  fast  VSS 2f
 Cw_vfine vfine VSS 8f
 Cw_gbp   gbp   VSS 2f
 Cw_gbn   gbn   VSS 2f

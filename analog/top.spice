@@ -51,7 +51,7 @@ Xldo   VDD VDCO VSS vref en_b vgood ldo
 * Oscillator and fine DAC
 * ----------------------------------------------------------------------------
 Xdco   tp tn VDCO VSS vb ibias vfine prop_b ptrim1_b ptrim0_b
-+      coarse3_b coarse2_b coarse1_b coarse0_b medium3_b medium2_b medium1_b medium0_b dco_core
++      coarse3_b coarse2_b coarse1_b coarse0_b medium3_b medium2_b medium1_b medium0_b fast_b dco_core
 Xcoil  tp tn VDCO coil
 Xdac   VDCO VSS d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b vfine dac
 

@@ -24,7 +24,7 @@
 * dco_core_phase : fitted frequency offset on the tank pair
 * ----------------------------------------------------------------------------
 .subckt dco_core_phase tp tn VDCO VSS vb ibias vfine prop ptrim1 ptrim0
-+ coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0
++ coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 fast
 * offset from fnom in MHz, ptrim scales prop by 0.5, 1, 1.5 or 2
 Bdev  dev VSS V = ({dco_f0} - {fnom}
 +     + {dco_k1} * (V(vfine,VSS) - {dco_v0})

@@ -39,7 +39,7 @@ XDUT VDCO 0 d8 d7 d6 d5 d4 d3 d2 d1 d0 vfine dac
 
 * The DCO core itself loads vfine with its fine varactor. Its tank sits at
 * the coil's DC level, and the pair, the tail and every bank are off.
-XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 dco_core
+XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 0 dco_core
 
 * ----------------------------------------------------------------------------
 * Runs and figures

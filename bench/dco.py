@@ -22,7 +22,7 @@ STEP           = 5e-12   # fixed maximum step for every frequency run
 T_STOP         = 35e-9   # thermal start, as in the other benches' runs
 T_SETTLE       = 25e-9   # measurement window starts here
 LOAD           = 43e-15  # div2 18 fF, outbuf 19 fF and 6 fF of wire, each tank side
-IBIAS          = 20e-6
+IBIAS          = 130e-6
 VB_RATIO       = 0.65    # class-C gate bias, share of vdco
 VB_BOOST_RATIO = 0.80    # start-up gate bias, share of vdco
 VTRIM_CODE     = 4       # mid-scale vref trim, vb does not depend on it
@@ -92,9 +92,10 @@ SLOW_RAMP = Ramp(False, RAMP_LOW_START, RAMP_LOW_END, RAMP_HIGH_START, RAMP_HIGH
                  RAMP_WINDOW_CYCLES)
 FAST_RAMP = Ramp(True, 12e-9, 20e-9, 80e-9, 84e-9, 92e-9, 12)
 
-# Start-up run: the core starts on the boosted gate bias. Every corner starts
-# within 11 ns, so a 30 ns run settles and a slow start is run again for
-# the whole 520 ns, past the 500 ns limit.
+# Start-up run: the core starts on the boosted gate bias with the tail
+# filter bypassed, as in the start sequence. Every corner starts within
+# 11 ns, so a 30 ns run settles and a slow start is run again for the whole
+# 520 ns, past the 500 ns limit.
 START_STOPS = (30e-9, 520e-9)
 START_HOLD  = 15e-9  # settled swing after the start, else the run is too short
 START_SHARE = 0.9    # of the final amplitude
@@ -125,6 +126,7 @@ class Setting:
     vfine: float = None
     prop: int = 0
     ptrim: int = 1
+    fast: int = 0
 
 
 # ----------------------------------------------------------------------------
@@ -192,7 +194,7 @@ def core_bits(setting):
     found = [("prop", setting.prop), ("ptrim1", (setting.ptrim >> 1) & 1), ("ptrim0", setting.ptrim & 1)]
     for bank, value in [("coarse", setting.coarse), ("medium", setting.medium)]:
         found += list(zip(*bits(value, bank)))
-    return found
+    return found + [("fast", setting.fast)]
 
 
 def core_nodes(setting):
@@ -497,7 +499,7 @@ def fine_curve(coarse, medium, env, folder, name="fine_curve", sweep=SLOW_RAMP):
 def start_up(env, folder, name="start"):
     """Time for the core to reach 90 % of its swing on the boosted gate bias."""
     for stop in START_STOPS:
-        waves, device_nodes, _ = run_core(Setting(8, 8), env, folder, name, boost=True, stop=stop)
+        waves, device_nodes, _ = run_core(Setting(8, 8, fast=1), env, folder, name, boost=True, stop=stop)
         differential = waves["v(tp)"] - waves["v(tn)"]
         try:
             when, amplitude = start_time(waves["time"], differential)

@@ -42,7 +42,7 @@ Xb_gate gate gate_in vdd 0 sg13g2_buf_1
 Xbias vdd vdco 0 one zero zero one zero zero vref vb ibias bias
 Xdac  vdco 0 one zero zero zero zero zero zero zero zero vfine dac
 Xdco  tp tn vdco 0 vb ibias vfine zero zero one
-+     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 dco_core
++     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 zero dco_core
 Xcoil tp tn vdco coil
 
 * The tank starts from a 40 mV differential initial condition, because a

@@ -89,7 +89,7 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
         "Xldo vdd vdco 0 vref %s vgood ldo" % node["en"],
         "Xdac vdco 0 %s vfine dac" % dac_bits,
         "Xdco tp tn vdco 0 vb ibias vfine prop ptrim1 ptrim0 coarse3 coarse2 coarse1 coarse0"
-        " medium3 medium2 medium1 medium0 dco_core",
+        " medium3 medium2 medium1 medium0 %s dco_core" % node["fast"],
         "Xcoil tp tn vdco coil",
         "",
         "* div2 and outbuf inputs, the logic's vgood input and top-level wires",

@@ -57,8 +57,8 @@ Cload vdco 0 20p
 
 * diode-connected NMOS of the dco_core on ibias
 Vsense_ibias ibias ibias_load 0
-Xibias_load ibias_load ibias_load 0 0 sg13_lv_nmos w=2u l=1u
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xibias_load ibias_load ibias_load 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
++ ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 * gate wiring of the DCO pair on vb
 Cvb_load vb 0 50f

@@ -61,7 +61,7 @@ OTHER = "other"
 
 BENCH_PORTS = ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine", "prop", "ptrim1", "ptrim0",
                "coarse3", "coarse2", "coarse1", "coarse0",
-               "medium3", "medium2", "medium1", "medium0"]
+               "medium3", "medium2", "medium1", "medium0", "fast"]
 
 
 class PhaseNoiseError(spicerun.SpiceError):

@@ -238,7 +238,7 @@ def _dac_deck(env):
     lines += [
         "XDUT vdco 0 %s vfine dac" % " ".join("d%d" % bit for bit in range(8, -1, -1)),
         "* fine varactor of the DCO core as the load, tank at the coil's DC level",
-        "XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 dco_core",
+        "XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 0 dco_core",
         ".control",
         "dc VCODE 0 511 1",
         "wrdata transfer.txt v(vfine)",
@@ -414,7 +414,7 @@ def _ldo_deck(env, fast, stop):
         "* DCO core and DAC as a current sink beside their capacitance, as on the ldo bench",
         "Bload vdco 0 I = %g * tanh(v(vdco) / 0.1)" % LDO_LOAD,
         "Cload vdco 0 20p",
-        "Xibias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u",
         "Cvb_load vb 0 50f",
         ".options method=trap",
         ".control",

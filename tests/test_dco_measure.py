@@ -286,8 +286,22 @@ def test_each_bit_drives_through_an_inverter_on_its_inverted_level(tmp_path):
     assert "Vmedium0_in medium0_in 0 0" in lines
     assert "Vprop_in prop_in 0 0" in lines
     assert "Vptrim1_in ptrim1_in 0 1.2" in lines
+    assert "Vfast_in fast_in 0 1.2" in lines
     assert "Xdrv_coarse3 coarse3 coarse3_in vdrv 0 sg13g2_inv_1" in lines
-    assert len([line for line in lines if line.startswith("Xdrv_")]) == 3 + 2 * dco.BANK_BITS
+    assert len([line for line in lines if line.startswith("Xdrv_")]) == 4 + 2 * dco.BANK_BITS
+
+
+def test_the_start_up_run_bypasses_the_tail_filter(monkeypatch, tmp_path):
+    asked = []
+
+    def run_core(setting, *args, **options):
+        asked.append(setting)
+        raise dco.spicerun.SpiceError("stop")
+
+    monkeypatch.setattr(dco, "run_core", run_core)
+    with pytest.raises(dco.spicerun.SpiceError):
+        dco.start_up({}, tmp_path)
+    assert asked[0].fast == 1
 
 
 def test_only_a_kicked_deck_has_the_kick(tmp_path):
