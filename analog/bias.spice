@@ -126,8 +126,8 @@ XM15 mirror gate_n VSS VSS sg13_lv_nmos w=20u l=2u ng=2
 + ad=3.8p as=6.8p pd=20.76u ps=41.44u
 XM16 mirror mirror VDCO VDCO sg13_lv_pmos w=8u l=2u
 + ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 6.5 times XM16. The core's diode of two tail fingers then sets the tail
-* current of the old narrow diode at tt, within 5 % at ss and ff.
+* 6.5 times XM16 into the core's diode of two tail fingers, 2.7 mA of
+* tail at tt
 XM17 ibias mirror VDCO VDCO sg13_lv_pmos w=52u l=2u ng=4
 + ad=9.88p as=14.3p pd=53.04u ps=80.24u
 

@@ -28,15 +28,15 @@ XRB2 gn vb VSS rppd w=0.5u l=9.6u
 * times the area of a 4 um diode, so 7 dB less flicker before the filter.
 XMD ibias ibias VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2
 + ad=3.8p as=6.8p pd=20.76u ps=41.36u
-* 2.9 mA sets the swing a side near 0.56 V at tt, R4
+* 2.7 mA at tt, 0.55 V pk differential at coarse 8 and medium 8, R4
 XMT tail tg VSS VSS sg13_lv_nmos w=440u l=0.5u ng=44
 + ad=83.6p as=86.6p pd=456.7u ps=477.3u
 
-* Gate filter, 4 MOhm and 20 pF, pole near 2 kHz
-* The resistor's own noise current into the capacitor falls below the
-* filtered diode's flicker only for a large R times C squared, so both are
-* large. Gate leakage of XMT (0.5 nA at ff and 125 C) drops 2 mV across it.
-* MIM, because a MOS capacitor of this size would leak tens of nA.
+* Gate filter, 4 MOhm and 20 pF, pole at 1.5 kHz at ss and -40 C
+* Above the pole the resistor's noise current into the capacitor sets the
+* gate noise, and it falls as R times C squared grows, so both are large.
+* XMT's gate leakage (0.5 nA at ff and 125 C) drops 2 mV across them. The
+* capacitor is MIM, because a MOS one of 20 pF would leak tens of nA.
 XRF1 ibias rf1 VSS rppd w=0.5u l=1923u
 XRF2 rf1   rf2 VSS rppd w=0.5u l=1923u
 XRF3 rf2   rf3 VSS rppd w=0.5u l=1923u
@@ -46,8 +46,8 @@ XCF2 tg VSS cap_cmim w=82u l=82u
 
 * Bypass while fast is high, through start and calibration. NMOS, because
 * the gate sits at 0.28 to 0.44 V, so fast at VDD gives it 0.7 V or more.
-* 10 um keeps the bypassed time constant near 40 ns at ss and -40 C, and
-* its charge moves the gate by well under 1 mV at release.
+* 10 um gives a bypassed time constant of 10 ns at ss and -40 C, and its
+* charge moves the gate by 0.25 mV at release.
 XSF ibias fast tg VSS sg13_lv_nmos w=10u l=0.13u ng=2
 + ad=1.7p as=3.4p pd=10.68u ps=21.36u
 

@@ -820,3 +820,98 @@ fault stays caught. The loop bench's settling run with it stopped at ss on a tim
 6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
 settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
+
+16. Tail mirror and its gate filter
+===================================
+
+The tail mirror's diode is two fingers of the tail device (10 by 0.5 um each), so the mirror is 22,
+and the bias block supplies 130 uA. The tail gate is filtered by 4 MOhm of rppd and 20 pF of MIM,
+and an NMOS switch driven by fast shorts the resistor through start-up and calibration. The figures
+below come from ``signoff sim`` build runs at commit 92e7096 (schematic), from direct calls of the
+phase-noise estimator of bench/pnoise.py on the same netlist and corner headers (schematic
+estimate), and from operating points of the core and the bias block.
+
+16.1 The matched diode lowered the tail current
+-----------------------------------------------
+At 100 uA the two-finger diode sits 20 mV below the 4 um diode at 20 uA, because the narrow device
+has a higher threshold, so the old mirror ran near 121 instead of 110. With the bias block's ibias
+mirror at six times, the core's current at its operating point fell by 7 % at tt, 9 % at ff and
+17 % at ss and -40 C. XM17 is 6.5 times XM16, which gives -1 % at tt, +3 % at ss and -4 % at ff.
+The new mirror follows the bias block's PTAT current exactly, so the swing spreads more over
+temperature than before. The dcostart bench's settled swing at -40 and 125 C reads 0.454 and
+0.803 V at tt against 0.496 and 0.758 V before, and 0.282 and 0.543 V at ss against 0.332 and
+0.525 V.
+
+16.2 A MOS filter capacitor leaks
+---------------------------------
+A 20 by 20 um sg13_lv_nmos capacitor at 0.5 V draws 0.8 nA at ss and 125 C and 15 nA at ff, 125 C
+and 1.14 V, so 20 pF of it would drop tens of mV across the filter's resistor. The capacitor is
+MIM. Only the tail device's own gate current (0.06 nA at ss and 125 C, 0.47 nA at ff, 125 C and
+1.14 V, with 0.2 V on its drain) crosses the resistor, which moves the gate by 2 mV at most.
+
+16.3 The filter resistor's noise and the estimator
+--------------------------------------------------
+Above the filter's pole the resistor's thermal current into the capacitor sets the gate noise, at
+sqrt(4kT/R) / (2 pi f C). It falls below the diode's flicker only when R C squared is large, so
+both elements are large. At ss and 125 C the gate noise at 100 kHz is about 4.6 nV/rtHz from the
+resistors, against 17.6 nV/rtHz from the two-finger diode unfiltered and 39 nV/rtHz from the old
+4 um diode. The estimator fits each device as white plus flicker noise from ``.noise`` at 10 and
+100 kHz. The resistors' noise, white but filtered, falls as 1/f^4 in phase noise, and the fit reads
+it as flicker and extrapolates it as 1/f^3, which overstates it by about 10 dB at 100 kHz and
+20 dB at 1 MHz. The four resistors (XRF1 to XRF4) are nevertheless the largest flicker term of the
+estimate at ss and tt. The estimate by source before and after the change is listed in the
+following table, in dBc/Hz at the oscillation frequency, with the corner in kHz.
+
+=================================== ========= ========= ========= ========= ========= =========
+Figure                              ss before ss after  tt before tt after  ff before ff after
+=================================== ========= ========= ========= ========= ========= =========
+L(100 kHz), all sources             -84.10    -90.55    -88.34    -93.12    -94.33    -96.02
+L(1 MHz), all sources               -111.08   -113.37   -114.07   -115.10   -116.82   -116.54
+L(1 MHz) referred to 4.0 GHz        -110.50   -112.79   -113.78   -114.81   -116.85   -116.58
+Tail mirror, L(100 kHz)             -84.60    -102.14   -89.18    -104.17   -97.04    -105.55
+Filter resistors, L(100 kHz)                  -93.82              -97.45              -105.52
+Tail mirror, L(1 MHz)               -114.43   -126.37   -118.63   -126.13   -124.27   -125.90
+Filter resistors, L(1 MHz)                    -123.82             -127.45             -135.52
+1/f^3 corner                        795.9     113.1     438.0     68.7      94.0      14.4
+=================================== ========= ========= ========= ========= ========= =========
+
+The tail mirror's rows hold XMD and XMT. At ff the white term rose by 15 %, because the swing is
+5 % lower, so L(1 MHz) is 0.3 dB higher there.
+
+16.4 Band and DAC steps with the filter
+---------------------------------------
+An RC filter tried on the first core sagged after every tail movement, because the tail device's
+gate-drain capacitance kicked the filtered node (section 4.2). With 20 pF on the gate the kick is
+small. The tailstep bench (bench/tailstep.py) steps coarse 8 to 12 and then vfine by 128 codes at
+ss and -40 C, with fast held high and held low. With fast high the gate moves by at most 0.25 mV
+and is within 0.11 mV of its value before the step after the search's 8-cycle settle (64 ns).
+With fast low it moves by the same amount and returns as slowly as the filter's 105 us time
+constant allows, and the frequency counted in the 24 ns after the settle differs from the
+bypassed run's by 1.8 kHz after the band step and 8.9 kHz after the DAC step. The release of fast
+steps the gate by 0.29 mV, which the filter returns over its time constant. With the bias block
+enabled at 5 ns and fast high, the gate settles within 0.5 mV of the diode 262 ns later. The
+filter's pole is 1.52 kHz with fast low and 15.6 MHz with fast high.
+
+16.5 The loop model and the drift with the quieter core
+-------------------------------------------------------
+The model bench fits the new estimate at each corner. Its ss figures moved from the CI run of
+commit a932ce5 to the build run of commit 92e7096 as listed in the following table. The cold
+starts at ss still stall in the slow tracking gear of section 15.10.
+
+=================================== ================ ================
+Figure at ss                        Commit a932ce5   Commit 92e7096
+=================================== ================ ================
+Flicker corner of the estimate, kHz 796              113
+Jitter, ps rms                      1.044            0.230
+Jitter-transfer bandwidth, MHz      0.272            0.750
+Jitter-transfer peaking, dB         2.57             1.63
+Limit-cycle spur, dBc               -39.9            -56.4
+False losses of lock                1                0
+Cold starts not locked within 32 us 9 of 16          15 of 16
+Failed assertions                   9                9
+=================================== ================ ================
+
+At tt the model gives 0.135 ps, 1.365 MHz, 0.88 dB and a lock time of 15.56 us, and at ff 0.104 ps,
+1.642 MHz, 0.89 dB and 15.86 us. Because the tail now follows the bias block's PTAT current, the
+drift bench's frequency change from -40 to 125 C at tt grew from -1.36 MHz (CI run of commit
+a932ce5) to -4.97 MHz (build run of commit 92e7096), well inside the 40 MHz fine span.
