@@ -47,7 +47,7 @@ XCF2 tg VSS cap_cmim w=82u l=82u
 * Bypass while fast is high, through start and calibration. NMOS, because
 * the gate sits at 0.28 to 0.44 V, so fast at VDD gives it 0.7 V or more.
 * 10 um gives a bypassed time constant of 10 ns at ss and -40 C, and its
-* charge moves the gate by 0.25 mV at release.
+* charge moves the gate by 0.3 mV at release.
 XSF ibias fast tg VSS sg13_lv_nmos w=10u l=0.13u ng=2
 + ad=1.7p as=3.4p pd=10.68u ps=21.36u
 
