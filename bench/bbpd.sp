@@ -254,5 +254,8 @@ if $good
 else
   echo "bbpd bench: a pin-skew or level measure failed, no figures"
 end
+
+* CPU time of this run
+shell python3 $ROOT/bench/cpu_time.py deck
 .endc
 .end

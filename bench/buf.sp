@@ -199,5 +199,8 @@ if fail = 0
 else
   echo "buf: a measurement failed, no worst-case figures"
 end
+
+* CPU time of this run
+shell python3 $ROOT/bench/cpu_time.py deck
 .endc
 .end

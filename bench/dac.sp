@@ -107,6 +107,9 @@ if pwr > 0
 else
   echo "dac: power run failed"
 end
+
+* CPU time of this run
+shell python3 $ROOT/bench/cpu_time.py deck
 .endc
 
 .end

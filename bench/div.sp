@@ -276,5 +276,8 @@ if fail = 0
 else
   echo "div: a measurement failed, no ratio_min or ratio_max"
 end
+
+* CPU time of this run
+shell python3 $ROOT/bench/cpu_time.py deck
 .endc
 .end

@@ -261,5 +261,8 @@ reset
 op
 let iq_ma = (-i(Vdd_ldo) - i(Vsense_out)) * 1e3
 echo "iq_ma = $&iq_ma"
+
+* CPU time of this run
+shell python3 $ROOT/bench/cpu_time.py deck
 .endc
 .end
