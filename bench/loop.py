@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -45,10 +46,11 @@ FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
 SETTLE_MAX_STEP = 500e-12
 PROBE_CYCLES = 2          # realigned cycles of the probe run
-# A start in the tracking gear with fb at the BBPD's threshold locked at edge 257 at tt
-# but not within 800 edges at ss, so the run starts in the acquisition gear.
-SETTLE_GEAR = 0
-START_ERROR = 100e-12     # fb late at the first realigned edge
+# Settling start by corner: "tracking" starts in the tracking gear with fb at the
+# BBPD's threshold, "acquisition" in the acquisition gear with fb START_ERROR late.
+# LOOP_SETTLE_START overrides it.
+SETTLE_STARTS = {"tt": "tracking", "ss": "acquisition", "ff": "tracking"}
+START_ERROR = 100e-12     # fb late at the first realigned edge, acquisition start
 AFTER_LOCK = 8            # cycles run on after the logic asserts lock
 GUARD_STEP = 20e-12       # breakpoint spacing around each reference edge
 GUARD_SPAN = 120e-12
@@ -112,8 +114,15 @@ ANALOG_INPUTS = ["ref", "early", "fb", "q3", "q2", "q1", "q0", "vgood"]
 STARTED = time.monotonic()
 
 
+def cpu_minutes():
+    """CPU time of this bench so far, its finished ngspice runs and builds included."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(part.ru_utime + part.ru_stime for part in usage) / 60
+
+
 def log(message):
-    print("loop: [%5.1f min] %s" % ((time.monotonic() - STARTED) / 60, message), flush=True)
+    print("loop: [%5.1f min, %5.1f CPU-min] %s" % ((time.monotonic() - STARTED) / 60, cpu_minutes(), message),
+          flush=True)
 
 
 class LoopError(RuntimeError):
@@ -205,6 +214,21 @@ def bus_file(path, edges, writes, tail=None):
 # ----------------------------------------------------------------------------
 # Deck pieces shared by both runs
 # ----------------------------------------------------------------------------
+def subckt_ports(text, name):
+    """Port names of subcircuit NAME in a netlist, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise LoopError("no subcircuit %s in the netlist" % name)
+
+
 def subckt_names(text):
     names = []
     for line in text.splitlines():
@@ -478,11 +502,23 @@ def run_length(timing):
     return (timing["cycles"] - 1) * T_REF + T_REF / 2
 
 
-def phase_domain_top():
-    """The top level with the phase-domain stand-ins in place of the DCO, coil, dividers and
-    output buffer, and a behavioural buffer on each line that only drives them."""
+def phase_domain_top(netlist=None, top=None):
+    """The top level (TOP's text when None) with the phase-domain stand-ins in place of the
+    DCO, coil, dividers and output buffer, and a behavioural buffer on each line that only
+    drives them.
+
+    The DCO's nodes are passed by port name from NETLIST (analog/dco_core.spice when None),
+    so a core port that the stand-in does not model is left off its instance.
+    """
+    netlist = netlist if netlist is not None else (ROOT / "analog" / "dco_core.spice").read_text()
+    top = top if top is not None else TOP.read_text()
+    core_ports = subckt_ports(netlist, "dco_core")
+    phase_ports = subckt_ports(BEHAVIOURAL.read_text(), "dco_core_phase")
+    missing = sorted(set(phase_ports) - set(core_ports))
+    if missing:
+        raise LoopError("dco_core lacks the ports %s of its phase-domain stand-in" % ", ".join(missing))
     lines = []
-    for line in TOP.read_text().splitlines():
+    for line in top.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
@@ -494,6 +530,11 @@ def phase_domain_top():
             continue
         if words[0] in PHASE_DOMAIN_BUFFERS and words[-1] == "sg13g2_buf_1":
             words[-1] = "phase_buf"
+        elif words[0] == "Xdco" and words[-1] == "dco_core":
+            if len(words) != len(core_ports) + 2:
+                raise LoopError("Xdco has %d nodes, dco_core %d ports" % (len(words) - 2, len(core_ports)))
+            nodes = dict(zip(core_ports, words[1:-1]))
+            words = [words[0]] + [nodes[port] for port in phase_ports] + ["dco_core_phase"]
         elif words[0].startswith("X") and words[-1] in PHASE_DOMAIN_CELLS:
             words[-1] += "_phase"
         else:
@@ -684,9 +725,9 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
     bus_file(folder / "bus.txt", timing["edges"], writes,
              tail=(release_hold, (ADDR_CONTROL, control_word(gear, fixed, start=False))))
     if phase_domain:
-        netlist = netlist_without(Path(env["SIGNOFF_NETLIST"]).read_text(), PHASE_DOMAIN_CELLS)
-        (folder / "cells_phase_domain.spice").write_text(netlist)
-        (folder / "phase_domain_top.spice").write_text(phase_domain_top())
+        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+        (folder / "cells_phase_domain.spice").write_text(netlist_without(netlist, PHASE_DOMAIN_CELLS))
+        (folder / "phase_domain_top.spice").write_text(phase_domain_top(netlist))
     text = spicerun.run(loop_deck(env, library, state, fits, timing, target_error, force, phase_domain),
                         folder, "run", check=False)
     check_log(text, folder / "run.sp")
@@ -701,14 +742,14 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
 # ----------------------------------------------------------------------------
 # Settling run
 # ----------------------------------------------------------------------------
-def operating_point(env, library, state, fits, timing, folder):
+def operating_point(env, library, state, fits, timing, gear, folder):
     """VDCO, vfine and the phase-domain DCO's offset from 4.0 GHz (Hz) at the operating point
     of the settling deck, with the DAC at the preset code's integer part."""
     folder.mkdir(parents=True, exist_ok=True)
-    bus_file(folder / "bus.txt", timing["edges"], preset_writes(state, SETTLE_GEAR, False))
-    (folder / "cells_phase_domain.spice").write_text(
-        netlist_without(Path(env["SIGNOFF_NETLIST"]).read_text(), PHASE_DOMAIN_CELLS))
-    (folder / "phase_domain_top.spice").write_text(phase_domain_top())
+    bus_file(folder / "bus.txt", timing["edges"], preset_writes(state, gear, False))
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    (folder / "cells_phase_domain.spice").write_text(netlist_without(netlist, PHASE_DOMAIN_CELLS))
+    (folder / "phase_domain_top.spice").write_text(phase_domain_top(netlist))
     deck = loop_deck(env, library, state, fits, timing, 0.0, 0.0, True)
     names = {"vdco": "v(x1.vdco)", "vfine": "v(x1.vfine)", "dev": "v(x1.xdco.dev)"}
     lines = [".control", "op"]
@@ -721,15 +762,26 @@ def operating_point(env, library, state, fits, timing, folder):
     return point
 
 
-def settling_run(env, library, fits, folder):
+def settle_start(corner, threshold):
+    """Gear and fb's lag at the first realigned edge for the settling run at CORNER."""
+    start = os.environ.get("LOOP_SETTLE_START") or SETTLE_STARTS.get(corner, "acquisition")
+    if start == "tracking":
+        return start, GEAR_TRACKING, threshold
+    if start == "acquisition":
+        return start, GEAR_ACQUISITION, START_ERROR
+    raise LoopError("unknown settling start %r" % start)
+
+
+def settling_run(env, library, fits, threshold, folder):
     """Settling run from the preset, with the preset code put on 4.0 GHz at the deck's own
-    operating point and fb START_ERROR late at the first realigned edge."""
+    operating point, from the corner's start (settle_start)."""
     vdd = env["SIGNOFF_VDD"]
+    start, gear, start_error = settle_start(env["SIGNOFF_CORNER"], threshold)
     state = {"coarse": fits["coarse"], "medium": fits["medium"], "code": preset_code(fits, fits["vdco0"]),
              "gain": fits["gain"]}
     timing = loop_timing(fits, SETTLE_CYCLES)
     # The DAC's output is a share of VDCO, so vfine over the code gives its gain a code.
-    point = operating_point(env, library, state, fits, timing, folder / "settle_op")
+    point = operating_point(env, library, state, fits, timing, gear, folder / "settle_op")
     code = int(round(state["code"]))
     if point["vfine"] <= 0:
         raise LoopError("the DAC gave no vfine at code %d" % code)
@@ -739,26 +791,26 @@ def settling_run(env, library, fits, folder):
         raise LoopError("preset code %.1f is outside the DAC's range" % state["code"])
     log("settling run: operating point at DAC code %d: VDCO %.4f V, vfine %.4f V, phase-domain DCO"
         " %+.1f kHz from 4.0 GHz" % (code, point["vdco"], point["vfine"], point["dev"] / 1e3))
-    log("settling run: at most %d cycles from coarse %d, medium %d, DAC code %.3f, fb %.2f ps late,"
-        " gear %d" % (SETTLE_CYCLES, state["coarse"], state["medium"], state["code"], START_ERROR * 1e12,
-                      SETTLE_GEAR))
+    log("settling run: %s start, at most %d cycles from coarse %d, medium %d, DAC code %.3f, fb %.2f ps"
+        " late, gear %d" % (start, SETTLE_CYCLES, state["coarse"], state["medium"], state["code"],
+                            start_error * 1e12, gear))
 
     # The phase-domain fb moves by a few tens of ps when the deck stops to
     # realign the reference, so a short run of the same deck measures the move first.
     probe = loop_timing(fits, PROBE_CYCLES)
-    waves, _ = loop_run(env, library, state, fits, probe, START_ERROR, 0.0, True, SETTLE_GEAR, False,
+    waves, _ = loop_run(env, library, state, fits, probe, start_error, 0.0, True, gear, False,
                         folder / "settle_probe")
     ref = measure.crossings(waves["time"], waves["v(ref)"], vdd / 2, "rise", after=probe["first"] - T_REF / 4)
     fb = measure.crossings(waves["time"], waves["v(fb)"], vdd / 2, "rise")
     if ref.size < 1:
         raise LoopError("the probe run has no realigned reference edge")
-    moved = float(measure.phase_errors(ref[:1], fb, T_REF)[0]) - START_ERROR
+    moved = float(measure.phase_errors(ref[:1], fb, T_REF)[0]) - start_error
     if abs(moved) > T_REF / 8:
         raise LoopError("the realignment moved fb by %.1f ps" % (moved * 1e12))
     log("settling run: the realignment moves the phase-domain fb by %+.2f ps in a %d-cycle probe run,"
-        " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (START_ERROR - moved) * 1e12))
-    waves, alignment = loop_run(env, library, state, fits, timing, START_ERROR - moved, 0.0, True,
-                                SETTLE_GEAR, False, folder / "settle")
+        " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (start_error - moved) * 1e12))
+    waves, alignment = loop_run(env, library, state, fits, timing, start_error - moved, 0.0, True,
+                                gear, False, folder / "settle")
     log("settling run: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
         % (alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
     return state, settle_figures(waves, timing, vdd)
@@ -1161,7 +1213,7 @@ def main():
         log("stage 2: settling run, with the model's harness built alongside")
         with ThreadPoolExecutor(max_workers=1) as pool:
             harness = pool.submit(build_harness, folder / "model_step") if stages == "all" else None
-            state, settled = settling_run(env, library, fits, folder)
+            state, settled = settling_run(env, library, fits, params["bbpd_threshold_s"], folder)
             executable = harness.result() if harness else None
         state = dict(state, code=settled["code"])
         log("figures of the settling run: behavioural DCO and dividers fitted at %s, transistor BBPD,"
