@@ -72,9 +72,15 @@ set fix3 = 0
 
 * Pin skew calibration
 * Two passes, each correcting the four edges by the error left at the pins.
+* They end 1 ns after the fourth edge, which is all that they measure, and
+* the third run goes on to the decisions.
 set pass = 0
 while $pass lt 3
-  tran 0.5p 33.6n 0 1p
+  if $pass lt 2
+    tran 0.5p 26n 0 1p
+  else
+    tran 0.5p 33.6n 0 1p
+  end
   let skews = vector(4)
   let skews[0] = 40p
   let skews[1] = -40p
@@ -180,6 +186,7 @@ end
 * offset is the mean of the last early and late skews as measured at the pins.
 * The last runs sit within 0.1 ps of the threshold, so each must also have
 * resolved its latch and its SR latch before ref falls, half a period later.
+* early is read 1.5 ns after that fall, about twice its retiming delay at ss.
 set resok   = 0
 set resolve = 0
 if $dec40
@@ -199,13 +206,13 @@ if $dec40
     alterparam skew0 = $mid
     alterparam skew1 = $mid
     reset
-    tran 0.5p 17n 0 1p
+    tran 0.5p 14.6n 0 1p
     let ve = -1
     let vh = -1
     let vs = -1
     let tr = -1
     let tf = -1
-    meas tran ve find v(early) at=16.95n
+    meas tran ve find v(early) at=14.5n
     meas tran tr when v(ref)=$half rise=2
     meas tran tf when v(fb)=$half rise=2
     let tfall = tr + 4n - 100p
