@@ -820,3 +820,37 @@ fault stays caught. The loop bench's settling run with it stopped at ss on a tim
 6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
 settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
+
+16. Third cut of the run time
+=============================
+
+The loop bench's settling start and the bbpd bench were cut. The figures below come from
+``signoff sim`` build runs of the bench and corner named, on a machine shared with other runs at
+a load of six to ten on eight cores, so their CPU times read higher than on an idle machine.
+
+16.1 A tracking-gear start at ss slewed through its lock windows
+----------------------------------------------------------------
+Started in the tracking gear with fb at the BBPD bench's threshold (-5.79 ps), the ss settling run
+was declared locked at edge 257, but the mean phase error of its four lock windows moved from
+-5.86 to -7.47, -9.29 and -11.17 ps, with 55, 56, 58 and 35 of the 64 decisions late (build run
+of commit e955e54 with the fit runs cut to 26 ns and this start at ss). The deck's decisions
+balance near -11.3 ps there, 5.5 ps from the bench's threshold, and the tracking gear slews at
+about one prop step, so the run had not settled when the lock detector's present rules declared
+lock. The ss run keeps the acquisition start. At ff the same start held -6.1 to -6.6 ps from the
+first window and locked at edge 257, against 689 from the acquisition start. At tt it moved from
+-7.9 to -9.5 ps over the first 160 edges, held -9.44 to -9.52 ps through its lock windows and
+locked at edge 385, against 548 (build runs of commit 5a7a034). Those two corners start in the
+tracking gear. Note that this start sits at the BBPD bench's threshold, so at tt and ff it settles
+only the 0.1 to 2 ps between that threshold and the deck's lock point.
+
+16.2 The settling run stopped on a tiny time step after shorter fits
+--------------------------------------------------------------------
+With the whole-top fit runs cut from 32 to 26 ns and the core-alone band runs read 6 to 12 ns
+after a kick, the ss settling run from the acquisition start stopped with "timestep too small"
+(6.25e-22 s) at 2.97 us, about 0.4 ns after realigned edge 366 (build run of commit e955e54 with
+those cuts), the failure of section 15.7. Read from the same 32 ns runs at ss, the shorter window
+moved f0 by -17 kHz, the fine gain by -0.09 %, the prop step by -0.12 % and the pushing's
+magnitude by -0.9 %, with the same latency. At tt its own runs against those of commit aa301c7
+moved them by +3 kHz, -0.1 %, -0.1 % and -0.3 %. The band runs kept their codes at tt and ss,
+but the early window read the ss core's power 4.6 % high (2.571 against 2.459 mW). Because the cause of the time-step failure is not found, the fit and
+band runs keep their lengths, with which the settling deck has run at every corner.
