@@ -845,12 +845,14 @@ only the 0.1 to 2 ps between that threshold and the deck's lock point.
 
 16.2 The settling run stopped on a tiny time step after shorter fits
 --------------------------------------------------------------------
-With the whole-top fit runs cut from 32 to 26 ns and the core-alone band runs read 6 to 12 ns
-after a kick, the ss settling run from the acquisition start stopped with "timestep too small"
-(6.25e-22 s) at 2.97 us, about 0.4 ns after realigned edge 366 (build run of commit e955e54 with
-those cuts), the failure of section 15.7. Read from the same 32 ns runs at ss, the shorter window
-moved f0 by -17 kHz, the fine gain by -0.09 %, the prop step by -0.12 % and the pushing's
-magnitude by -0.9 %, with the same latency. At tt its own runs against those of commit aa301c7
-moved them by +3 kHz, -0.1 %, -0.1 % and -0.3 %. The band runs kept their codes at tt and ss,
-but the early window read the ss core's power 4.6 % high (2.571 against 2.459 mW). Because the cause of the time-step failure is not found, the fit and
-band runs keep their lengths, with which the settling deck has run at every corner.
+With the whole-top fit runs cut from 32 to 26 ns and the core-alone band runs read 6 to 12 ns after
+a kick, the ss settling run from the acquisition start stopped with "timestep too small" (6.25e-22
+s) at 2.97 us, about 0.4 ns after realigned edge 366 (build run of commit e955e54 with those cuts),
+the failure of section 15.7. Read from the same 32 ns runs at ss, the shorter window moved f0 by
+-17 kHz, the fine gain by -0.09 %, the prop step by -0.12 % and the pushing's magnitude by -0.9 %,
+with the same latency. At tt its own runs against those of commit aa301c7 moved them by +3 kHz,
+-0.1 %, -0.1 % and -0.3 %. The band runs kept their codes at tt and ss, but the early window read
+the ss core's power 4.6 % high (2.571 against 2.459 mW). Because the cause of the time-step failure
+is not found, the fit and band runs keep their lengths, with which the settling deck has run at
+every corner. The failing deck rerun with itl4 raised from 10 to 40 stopped at the same time point
+after the same 83075 time points, so the failure is not the transient iteration limit.
