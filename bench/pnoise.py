@@ -63,6 +63,34 @@ BENCH_PORTS = ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine", "prop", "ptrim1"
                "coarse3", "coarse2", "coarse1", "coarse0",
                "medium3", "medium2", "medium1", "medium0"]
 
+# Ports whose source noise reaches the core, with the block that drives each
+NOISE_PORTS = [
+    ("ibias", "A", "bias"),
+    ("vb",    "V", "bias"),
+    ("vfine", "V", "dac"),
+    ("vdco",  "V", "ldo"),
+]
+PORT_OFFSETS = (1e5, 1e6)    # offsets of the by-source figures
+SETTING = dco.Setting(coarse=8, medium=8)
+
+# Port steps, in the order taken, with the settle before each window. The
+# tail mirror's gate settles an ibias step with a 5.6 ns time constant and a
+# vb step has a slower tail of about 20 ns, so 30 ns leaves about 1 % at tt.
+PORT_STEPS = [
+    ("ibias", 1e-6, 30e-9),
+    ("vb",    0.02, 30e-9),
+    ("vdco",  0.02, 15e-9),
+]
+PORT_START = 30e-9           # kicked start settled within 1 % of the ibias step
+PORT_WINDOW = 7e-9           # 26 cycles or more at every corner
+PORT_EDGE = 100e-12
+FINE_SPAN = 0.06             # V either side of mid-scale for the fine slope
+
+# Port noise deck
+DAC_MID_CODE = 256
+VTRIM_CODE = 4               # the logic's reset code, as in the model's runs
+NOISE_SCALE = 1e-6           # summing nodes in MHz, so their DC stays small
+
 
 class PhaseNoiseError(spicerun.SpiceError):
     pass
@@ -767,6 +795,7 @@ def estimate(env=None, folder=None, setting=None):
       pn_1mhz_4ghz_dbc  the same referred to 4.0 GHz by 20 log10(4.0 GHz / f0)
       by_source         {source: L(1 MHz) in dBc/Hz at f0} for each source group
       by_device         {instance: L(1 MHz) in dBc/Hz at f0}
+      source_terms      {source: (a, b)} of each source group
       white_fm          a in Hz, with L(f) = a/f^2 + b/f^3 at f0
       flicker           b in Hz^2
       corner_hz         1/f^3 corner b/a in Hz
@@ -782,7 +811,7 @@ def estimate(env=None, folder=None, setting=None):
     """
     env = env or spicerun.corner_env()
     folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "pn")
-    setting = setting or dco.Setting(coarse=8, medium=8)
+    setting = setting or SETTING
     ports, body = dco.subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
     core_lines, inner, probes = flat_core(ports, body)
     save = sorted((set(BENCH_PORTS) - {"0"}) | set(inner))
@@ -825,6 +854,7 @@ def estimate(env=None, folder=None, setting=None):
         "pn_1mhz_dbc": level,
         "pn_1mhz_4ghz_dbc": level + 20 * math.log10(F_TARGET / f0),
         "by_source": {name: level_dbc(*value) for name, value in by_source(per_device).items() if sum(value) > 0},
+        "source_terms": {name: value for name, value in by_source(per_device).items() if sum(value) > 0},
         "by_device": {device: level_dbc(*value) for device, value in per_device.items() if sum(value) > 0},
         "white_fm": white_fm,
         "flicker": flicker_fm,
@@ -843,18 +873,406 @@ def estimate(env=None, folder=None, setting=None):
 
 
 # ----------------------------------------------------------------------------
+# Port sensitivities
+# ----------------------------------------------------------------------------
+def port_schedule():
+    """Baseline window and, for each of PORT_STEPS, (port, step, step time, window).
+
+    Windows are (start, stop) in seconds; each step is read against the
+    window before it, so the steps add up.
+    """
+    baseline = (PORT_START - PORT_WINDOW, PORT_START)
+    steps, time = [], PORT_START
+    for port, step, settle in PORT_STEPS:
+        if not PORT_WINDOW < settle:
+            raise PhaseNoiseError("port %s: a %g s settle leaves no window" % (port, settle))
+        steps.append((port, step, time, (time + settle - PORT_WINDOW, time + settle)))
+        time += settle
+    return baseline, steps
+
+
+def step_sensitivities(baseline, frequencies, steps):
+    """Hz per unit of each port from the frequency of the BASELINE window and
+    the FREQUENCIES of the windows after each of STEPS, in order."""
+    if len(frequencies) != len(steps):
+        raise PhaseNoiseError("%d step frequencies for %d steps" % (len(frequencies), len(steps)))
+    values = [baseline] + list(frequencies)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise PhaseNoiseError("step frequencies must be positive: %s" % values)
+    found = {}
+    for index, (port, step) in enumerate(steps):
+        if not step or not math.isfinite(step):
+            raise PhaseNoiseError("port %s: step %r" % (port, step))
+        if port in found:
+            raise PhaseNoiseError("port %s is stepped twice" % port)
+        found[port] = (values[index + 1] - values[index]) / step
+    return found
+
+
+def fine_sensitivity(volts, mhz, vfine):
+    """Hz per V of vfine at VFINE, from the fine ramp's (volts, MHz) track.
+
+    A straight line through the track within FINE_SPAN of VFINE gives the slope.
+    """
+    volts = np.asarray(volts, dtype=float)
+    mhz = np.asarray(mhz, dtype=float)
+    if volts.ndim != 1 or volts.shape != mhz.shape:
+        raise PhaseNoiseError("the fine track needs equal 1-D voltage and frequency arrays")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(mhz))):
+        raise PhaseNoiseError("the fine track holds a value that is not finite")
+    near = np.abs(volts - vfine) <= FINE_SPAN
+    if np.count_nonzero(near) < 3 or volts[near].min() > vfine or volts[near].max() < vfine:
+        raise PhaseNoiseError("the fine track has %d points within %g V either side of %g V"
+                              % (np.count_nonzero(near), FINE_SPAN, vfine))
+    return float(np.polyfit(volts[near], mhz[near], 1)[0]) * 1e6
+
+
+def sensitivity_deck(setting, env):
+    """The core and coil on ideal ports, kicked into oscillation, with each of
+    PORT_STEPS taken in turn after its own settle."""
+    vdco = env["SIGNOFF_VDCO"]
+    vdd = env["SIGNOFF_VDD"]
+    baseline, steps = port_schedule()
+    stop = steps[-1][3][1]
+    levels = {"ibias": dco.IBIAS, "vb": dco.VB_RATIO * vdco, "vdco": vdco}
+    unknown = [port for port, _, _, _ in steps if port not in levels]
+    if unknown:
+        raise PhaseNoiseError("no ideal source for port %s" % ", ".join(unknown))
+    sources = {}
+    for port, step, time, _ in steps:
+        level = levels[port]
+        sources[port] = "PWL(0 %.9g %.9g %.9g %.9g %.9g)" % (level, time, level, time + PORT_EDGE, level + step)
+    for port, level in levels.items():
+        sources.setdefault(port, "%.9g" % level)
+    vfine = vdco / 2 if setting.vfine is None else setting.vfine
+
+    lines = [
+        "pn bench : core sensitivity to its ports at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        spicerun.STDCELL_INCLUDE,
+        ".options method=trap trtol=40",
+        "",
+        "* Ideal ports, stepped one after the other",
+        "Vdco vdco 0 %s" % sources["vdco"],
+        "Vdrv vdrv 0 %g" % vdd,
+        "Iref vdco ibias %s" % sources["ibias"],
+        "Vb vb 0 %s" % sources["vb"],
+        "Vfine vfine 0 %.9g" % vfine,
+        "",
+        "* Control bits through the buffers' output stage",
+    ]
+    for name, level in dco.core_bits(setting):
+        lines += dco.bit_driver(name, level, vdd, "vdrv")
+    lines += [
+        "",
+        "* Core, coil and the div2 and outbuf inputs",
+        "Xdco %s dco_core" % " ".join(dco.core_nodes(setting)),
+        "Xcoil tp tn vdco coil",
+        "Cload_p tp 0 %g" % dco.LOAD,
+        "Cload_n tn 0 %g" % dco.LOAD,
+        "Ikick tn tp PULSE(0 %g 0 10p 10p 90p 1)" % dco.KICK_PULSE,
+        "",
+        ".tran %g %.9g 0 %g" % (dco.STEP, stop, dco.STEP),
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write ports.raw time v(tp) v(tn)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def port_sensitivities(env, folder, setting):
+    """Hz per A of ibias and Hz per V of vb and VDCO, at SETTING, from one run.
+
+    Returns ({port: sensitivity}, frequency of the baseline window in Hz).
+    """
+    folder = Path(folder) / "ports"
+    spicerun.run(sensitivity_deck(setting, env), folder, "ports")
+    waves = dco.read_raw(folder / "ports.raw")
+    time = waves["time"]
+    differential = waves["v(tp)"] - waves["v(tn)"]
+    baseline, steps = port_schedule()
+    for _, _, _, (start, stop) in steps:
+        inside = (time >= start) & (time <= stop)
+        if time[-1] < stop:
+            raise PhaseNoiseError("the port run ended at %g s, before its window to %g s" % (time[-1], stop))
+        if np.count_nonzero(np.diff(time[inside]) < 0.999 * dco.STEP) > 2:
+            raise PhaseNoiseError("the port run cut its steps below %g s in %g to %g s" % (dco.STEP, start, stop))
+    base = dco.frequency(time, differential, *baseline)
+    frequencies = [dco.frequency(time, differential, *window) for _, _, _, window in steps]
+    return step_sensitivities(base, frequencies, [(port, step) for port, step, _, _ in steps]), base
+
+
+# ----------------------------------------------------------------------------
+# Port noise
+# ----------------------------------------------------------------------------
+def block_nodes(ports, levels, nodes, block):
+    """Instance nodes of BLOCK's PORTS, from signal NODES and control LEVELS (0 or 1)."""
+    named = []
+    for port in ports:
+        key = port.lower()
+        if key in nodes:
+            named.append(nodes[key])
+        elif key in levels:
+            named.append("high" if levels[key] else "0")
+        else:
+            raise PhaseNoiseError("the %s block has a port the pn bench cannot drive: %s" % (block, port))
+    return named
+
+
+def port_probe(port):
+    """Expression of a port's value in the noise deck: ibias is the current into the core."""
+    return "i(Vsense_ibias)" if port == "ibias" else "v(%s)" % port
+
+
+def port_noise_deck(env, setting, sensitivities):
+    """Bias, DAC and regulator wired as on the top level, with the core and coil
+    as their load, and one noiseless summing node a port plus one for all of them.
+
+    Each summing node is a port's value times its SENSITIVITY in MHz, so its
+    noise is the core's frequency noise from that port.
+    """
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    vdd = env["SIGNOFF_VDD"]
+    missing = [port for port, _, _ in NOISE_PORTS if port not in sensitivities]
+    if missing:
+        raise PhaseNoiseError("no sensitivity for port %s" % ", ".join(missing))
+    for port, value in sensitivities.items():
+        if not math.isfinite(value):
+            raise PhaseNoiseError("port %s: sensitivity %r" % (port, value))
+    controls = {"en": 1, "fast": 0, "boost": 0}
+    controls.update({"vtrim%d" % bit: (VTRIM_CODE >> bit) & 1 for bit in range(3)})
+    bits = {"d%d" % bit: (DAC_MID_CODE >> bit) & 1 for bit in range(9)}
+    supplies = {"vdd": "vdd", "vdco": "vdco", "vss": "0"}
+    instances = []
+    for block, nodes, levels in [
+            ("bias", dict(supplies, vref="vref", vb="vb", ibias="ibias_bias"), controls),
+            ("ldo", dict(supplies, vref="vref", vgood="vgood"), {"en": 1}),
+            ("dac", dict(supplies, vfine="vfine"), bits)]:
+        ports, _ = dco.subckt_lines(netlist, block)
+        instances.append("X%s %s %s" % (block, " ".join(block_nodes(ports, levels, nodes, block)), block))
+
+    lines = [
+        "pn bench : bias, DAC and regulator noise into the core's ports at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        spicerun.STDCELL_INCLUDE,
+        "* KLU gives wrong .noise results, and the noise analysis's own operating",
+        "* point needs more than the default 100 iterations. rshunt keeps the DAC's",
+        "* ladder nodes from a singular first iteration.",
+        ".options sparse itl1=1000 rshunt=1e12",
+        "",
+        "* Supply and controls",
+        "Vdd vdd 0 dc %g ac 1" % vdd,
+        "Vhigh high 0 %g" % vdd,
+        "",
+        "* Bias, regulator and DAC at mid-code",
+        *instances,
+        "Vsense_ibias ibias_bias ibias 0",
+        "",
+        "* Core and coil as the load, with the top level's wires",
+        *["V%s %s 0 %g" % (name, name, vdd * level) for name, level in dco.core_bits(setting)],
+        "Xdco %s dco_core" % " ".join(dco.core_nodes(setting)),
+        "Xcoil tp tn vdco coil",
+        "Cload_p tp 0 %g" % dco.LOAD,
+        "Cload_n tn 0 %g" % dco.LOAD,
+        "Cw_vfine vfine 0 5f",
+        "Cw_vb vb 0 5f",
+        "Cw_vref vref 0 5f",
+        "",
+        "* Frequency noise in MHz, one node a port and their sum",
+    ]
+    terms = []
+    for port, _, _ in NOISE_PORTS:
+        term = "%.9g * %s" % (sensitivities[port] * NOISE_SCALE, port_probe(port))
+        terms.append(term)
+        lines.append("Bf_%s f_%s 0 V = %s" % (port, port, term))
+    lines.append("Bf_sum f_sum 0 V = %s" % " + ".join(terms))
+    lines += ["", ".control", "set filetype=ascii", "op",
+              "print v(vdco) v(vb) v(vfine) i(vsense_ibias)"]
+    for output in [port for port, _, _ in NOISE_PORTS] + ["sum"]:
+        lines += ["noise v(f_%s) Vdd dec 1 %g %g 1" % (output, PORT_OFFSETS[0], PORT_OFFSETS[-1]),
+                  "setplot noise1",
+                  "write f_%s.raw" % output,
+                  "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def densities_at(names, data, offsets=PORT_OFFSETS):
+    """Density of each instance at each of OFFSETS, in the summing node's units squared."""
+    if "frequency" not in names:
+        raise PhaseNoiseError("noise plot has no frequency")
+    frequency = data[:, names.index("frequency")]
+    rows = []
+    for offset in offsets:
+        found = np.nonzero(np.abs(frequency - offset) <= 1e-6 * offset)[0]
+        if found.size != 1:
+            raise PhaseNoiseError("noise plot has %d points at %g Hz" % (found.size, offset))
+        rows.append(int(found[0]))
+    return {instance: values[rows] for instance, values in device_densities(names, data).items()}
+
+
+def port_noise(env, folder, setting, sensitivities):
+    """Frequency noise of the core from the bias, DAC and regulator, in Hz^2/Hz
+    at PORT_OFFSETS.
+
+    Returns {"ports": {port: {block: densities}}, "sum": {block: densities},
+    "vdco_v": the regulator's output}. The sum is the coherent one, so a source
+    that reaches the core through two ports is counted once, with its sign.
+    The core's and coil's own noise in this deck is left out, because the
+    impulse sensitivity estimate counts it.
+    """
+    folder = Path(folder) / "port_noise"
+    log = spicerun.run(port_noise_deck(env, setting, sensitivities), folder, "port_noise")
+    blocks = sorted({block for _, _, block in NOISE_PORTS})
+    found = {}
+    for output in [port for port, _, _ in NOISE_PORTS] + ["sum"]:
+        densities = densities_at(*read_ascii_raw(folder / ("f_%s.raw" % output)))
+        unknown = [name for name in densities if name not in ["x" + block for block in blocks] + ["xdco", "xcoil"]]
+        if unknown:
+            raise PhaseNoiseError("noise from an instance the pn bench does not know: %s" % ", ".join(unknown))
+        found[output] = {block: densities.get("x" + block, np.zeros(len(PORT_OFFSETS))) / NOISE_SCALE ** 2
+                         for block in blocks}
+    return {"ports": {port: found[port] for port, _, _ in NOISE_PORTS}, "sum": found["sum"],
+            "vdco_v": spicerun.measured(log, "v(vdco)")}
+
+
+# ----------------------------------------------------------------------------
+# Sum with the core
+# ----------------------------------------------------------------------------
+def frequency_noise_level(density, offset):
+    """L(OFFSET) in dBc/Hz from a frequency-noise DENSITY in Hz^2/Hz, S_f / (2 f^2)."""
+    if not density > 0 or not math.isfinite(density) or not offset > 0:
+        raise PhaseNoiseError("frequency noise %r Hz^2/Hz at %r Hz" % (density, offset))
+    return 10 * math.log10(density / (2 * offset ** 2))
+
+
+def white_and_flicker(densities, offsets=PORT_OFFSETS):
+    """Coefficients (a, b) of L(f) = a/f^2 + b/f^3 from frequency-noise DENSITIES
+    (Hz^2/Hz) at two OFFSETS, with S_f = 2a + 2b/f.
+
+    The line through both points is taken when both terms come out positive.
+    Otherwise a single term is taken that stays at or above both points.
+    """
+    low, high = offsets
+    if not 0 < low < high:
+        raise PhaseNoiseError("offsets must rise: %r" % (offsets,))
+    first, second = (float(value) for value in densities)
+    if not (math.isfinite(first) and math.isfinite(second)) or first < 0 or second < 0:
+        raise PhaseNoiseError("frequency noise must be finite and positive: %r" % (densities,))
+    flicker = (first - second) / (1 / low - 1 / high)
+    white = second - flicker / high
+    if flicker < 0:
+        white, flicker = max(first, second), 0.0
+    elif white < 0:
+        white, flicker = 0.0, max(first * low, second * high)
+    return white / 2, flicker / 2
+
+
+def with_ports(core, sensitivities, noise, offsets=PORT_OFFSETS):
+    """The core's estimate with the ports' frequency noise added.
+
+    CORE is estimate()'s result, SENSITIVITIES the port sensitivities and NOISE
+    port_noise()'s result. White and flicker terms, the level at 1 MHz and the
+    corner become those of the sum; the core's own are kept under core_*.
+    Returns a new dict with, at OFFSETS in dBc/Hz from f0:
+      sources_at   {source: levels}, the core's groups, each port and the ports' sum
+      blocks_at    {block: levels} in the ports' sum
+      total_at     levels of the core and the ports together
+    """
+    for key in ("white_fm", "flicker", "by_source", "f0_hz"):
+        if key not in core:
+            raise PhaseNoiseError("the core estimate has no %s" % key)
+    sums = {block: np.asarray(values, dtype=float) for block, values in noise["sum"].items()}
+    ports_sum = sum(sums.values())
+    if np.shape(ports_sum) != (len(offsets),):
+        raise PhaseNoiseError("port noise at %s offsets, expected %d" % (np.shape(ports_sum), len(offsets)))
+    white, flicker = white_and_flicker(ports_sum, offsets)
+
+    result = dict(core)
+    result.update({"core_white_fm": core["white_fm"], "core_flicker": core["flicker"],
+                   "core_corner_hz": core["flicker"] / core["white_fm"],
+                   "core_pn_1mhz_dbc": core["pn_1mhz_dbc"],
+                   "port_sensitivities": dict(sensitivities), "port_white_fm": white, "port_flicker": flicker,
+                   "ldo_vdco_v": noise["vdco_v"]})
+    core_terms = {name: value for name, value in core.get("source_terms", {}).items()}
+    sources = {name: [level_dbc(*terms, offset) for offset in offsets] for name, terms in core_terms.items()}
+    for port, _, block in NOISE_PORTS:
+        total = sum(np.asarray(values, dtype=float) for values in noise["ports"][port].values())
+        sources["port %s" % port] = [frequency_noise_level(value, offset) for value, offset in zip(total, offsets)]
+    sources["ports together"] = [frequency_noise_level(value, offset) for value, offset in zip(ports_sum, offsets)]
+    result["sources_at"] = sources
+    result["blocks_at"] = {block: [frequency_noise_level(value, offset) if value > 0 else -math.inf
+                                   for value, offset in zip(values, offsets)] for block, values in sums.items()}
+    result["total_at"] = [10 * math.log10(core["white_fm"] / offset ** 2 + core["flicker"] / offset ** 3
+                                          + value / (2 * offset ** 2)) for value, offset in zip(ports_sum, offsets)]
+    result["white_fm"] = core["white_fm"] + white
+    result["flicker"] = core["flicker"] + flicker
+    result["corner_hz"] = result["flicker"] / result["white_fm"]
+    level = level_dbc(result["white_fm"], result["flicker"])
+    result["pn_1mhz_4ghz_dbc"] = core["pn_1mhz_4ghz_dbc"] - core["pn_1mhz_dbc"] + level
+    result["pn_1mhz_dbc"] = level
+    return result
+
+
+def estimate_with_ports(env=None, folder=None, setting=None):
+    """estimate() with the ports added, every run its own: the kicked and frozen
+    runs, the port steps, the fine ramp and the port noise deck."""
+    env = env or spicerun.corner_env()
+    folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "pn")
+    setting = setting or SETTING
+    core = estimate(env, folder, setting)
+    sensitivities, _ = port_sensitivities(env, folder, setting)
+    _, _, (volts, mhz), _ = dco.fine_curve(setting.coarse, setting.medium, env, folder, sweep=dco.FAST_RAMP)
+    vfine = env["SIGNOFF_VDCO"] / 2 if setting.vfine is None else setting.vfine
+    sensitivities["vfine"] = fine_sensitivity(volts, mhz, vfine)
+    return with_ports(core, sensitivities, port_noise(env, folder, setting, sensitivities))
+
+
+def offset_name(offset):
+    return "%g MHz" % (offset / 1e6) if offset >= 1e6 else "%g kHz" % (offset / 1e3)
+
+
+def port_lines(result):
+    """Text lines of the port sensitivities and of the phase noise by source at PORT_OFFSETS."""
+    units = {port: unit for port, unit, _ in NOISE_PORTS}
+    offsets = " ".join("%8s" % offset_name(offset) for offset in PORT_OFFSETS)
+    lines = ["sensitivity %-6s %12.5g Hz/%s" % (port, result["port_sensitivities"][port], units[port])
+             for port in units]
+    lines.append("regulator output in the port noise deck %.4f V" % result["ldo_vdco_v"])
+    lines.append("%-30s %s   dBc/Hz from f0, estimate" % ("source", offsets))
+    for name, levels in sorted(result["sources_at"].items(), key=lambda item: -item[1][-1]):
+        lines.append("%-30s %s" % (name, " ".join("%8.2f" % level for level in levels)))
+    for block, levels in sorted(result["blocks_at"].items()):
+        lines.append("%-30s %s" % ("ports' sum, %s block" % block, " ".join("%8.2f" % level for level in levels)))
+    lines.append("%-30s %s" % ("core and ports", " ".join("%8.2f" % level for level in result["total_at"])))
+    single = {name: levels[-1] for name, levels in result["sources_at"].items() if name != "ports together"}
+    lines.append("largest source at %s: %s" % (offset_name(PORT_OFFSETS[-1]), largest_source(single)))
+    lines.append("1/f^3 corner of the sum %.1f kHz (core alone %.1f kHz)"
+                 % (result["corner_hz"] / 1e3, result["core_corner_hz"] / 1e3))
+    return lines
+
+
+# ----------------------------------------------------------------------------
 # Command bench
 # ----------------------------------------------------------------------------
 def main():
-    result = estimate()
+    result = estimate_with_ports()
     setting = result["setting"]
     print("pn bench at corner %s, netlist %s (%s), coarse %d, medium %d, vfine %s"
           % (result["corner"], result["netlist"], result["view"], setting.coarse, setting.medium,
              "mid-scale" if setting.vfine is None else "%g V" % setting.vfine))
     print("estimate from the impulse sensitivity of %d charge kicks and .noise at %d frozen bias points, "
+          "with the bias, DAC and regulator noise through the core's ports, "
           "referred to 4.0 GHz from %.4f GHz" % (KICKS + 1, POINTS, result["f0_hz"] / 1e9))
     print("pn_1mhz_dbc = %.2f" % result["pn_1mhz_4ghz_dbc"])
     print("pn_f0_1mhz_dbc = %.2f" % result["pn_1mhz_dbc"])
+    print("pn_core_f0_1mhz_dbc = %.2f" % result["core_pn_1mhz_dbc"])
     print("white_fm_hz = %.4g" % result["white_fm"])
     print("flicker_hz2 = %.4g" % result["flicker"])
     print("flicker_corner_khz = %.2f" % (result["corner_hz"] / 1e3))
@@ -863,9 +1281,8 @@ def main():
     print("isf_rms = %.3f" % result["isf_rms"])
     print("isf_fit_pct = %.2f" % result["isf_fit_pct"])
     print("linearity_pct = %.2f" % result["linearity_pct"])
-    print("largest source: %s" % largest_source(result["by_source"]))
-    for name, level in sorted(result["by_source"].items(), key=lambda item: -item[1]):
-        print("source %-20s %8.2f dBc/Hz at 1 MHz from f0" % (name, level))
+    for line in port_lines(result):
+        print(line)
     for name, level in sorted(result["by_device"].items(), key=lambda item: -item[1])[:12]:
         print("device %-20s %8.2f dBc/Hz at 1 MHz from f0" % (name, level))
 

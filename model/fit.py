@@ -463,22 +463,38 @@ def fit_ldo(env, results, report):
 # DCO noise, from the phase-noise estimator
 # ----------------------------------------------------------------------------
 def noise_tasks(env, folder):
-    """The phase-noise estimate.
+    """The phase-noise estimate and the core's sensitivity to its ports.
 
     Its kicked run pauses after its start-up and schedules the kicks from its
     own crossings. Kicks scheduled from the base run's period instead landed at
     other phases, and the flicker corner then moved by 8 % at tt.
     """
     import pnoise
-    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn")}
+    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn"),
+            "pn ports": lambda: pnoise.port_sensitivities(env, Path(folder) / "pn", pnoise.SETTING)}
 
 
-def fit_noise(env, result, report):
+def fit_noise(env, folder, results, report):
+    """White and flicker terms of the core and its ports' noise together.
+
+    The slope of vfine is read from the fine ramp at mid-scale, at the same
+    codes as the estimate, so the ports need one run of their own.
+    """
+    import pnoise
+    sensitivities, _ = results["pn ports"]
+    _, _, (volts, mhz), _ = results["dco fine"]
+    sensitivities = dict(sensitivities, vfine=pnoise.fine_sensitivity(volts, mhz, env["SIGNOFF_VDCO"] / 2))
+    noise = pnoise.port_noise(env, Path(folder) / "pn", pnoise.SETTING, sensitivities)
+    result = pnoise.with_ports(results["pn"], sensitivities, noise)
     f0 = result["f0_hz"]
     white = result["white_fm"] / f0 ** 2
-    report("pn estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz, 1/f^3 corner %.3g Hz (%s)"
-           % (result["pn_1mhz_dbc"], f0 / 1e9, result["corner_hz"], result["view"]))
-    source = "phase-noise estimate (impulse sensitivity and .noise), an estimate, %s" % result["view"]
+    report("pn estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz with the ports (core alone %.2f), 1/f^3 corner "
+           "%.3g Hz (%s)" % (result["pn_1mhz_dbc"], f0 / 1e9, result["core_pn_1mhz_dbc"], result["corner_hz"],
+                             result["view"]))
+    for line in pnoise.port_lines(result):
+        report("pn " + line)
+    source = ("phase-noise estimate (impulse sensitivity and .noise, with the bias, DAC and regulator noise "
+              "through the core's ports), an estimate, %s" % result["view"])
     return ({"dco_white_c_s": white, "dco_flicker_corner_hz": max(result["corner_hz"], 0.0)},
             {"dco_white_c_s": source, "dco_flicker_corner_hz": source})
 
@@ -506,7 +522,7 @@ def fit_results(env, folder, results, report):
     parts = [fit_dac(env, folder, report), fit_bbpd(env, results["bbpd"], report),
              fit_ldo(env, results, report), fit_dco(env, results, report)]
     if "pn" in results:
-        parts.append(fit_noise(env, results["pn"], report))
+        parts.append(fit_noise(env, folder, results, report))
     for values, origins in parts:
         params.update(values)
         sources.update(origins)

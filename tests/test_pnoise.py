@@ -495,3 +495,259 @@ def test_frozen_points_share_one_run(tmp_path, monkeypatch):
     monkeypatch.setattr(pnoise.spicerun, "run", lambda deck, folder, name: "frozen point 0\ntransfer xmt 0.5\n")
     with pytest.raises(PhaseNoiseError):
         pnoise.frozen_runs(env, tmp_path, pnoise.dco.Setting(8, 8), states, core, ["xdco.tail"], probes=probes)
+
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+ANALOG = Path(__file__).resolve().parent.parent / "analog"
+
+
+def port_env(tmp_path):
+    env = bench_env(tmp_path)
+    Path(env["SIGNOFF_NETLIST"]).write_text("".join((ANALOG / ("%s.spice" % block)).read_text()
+                                                    for block in ["dco_core", "bias", "ldo", "dac"]))
+    return env
+
+
+def test_steps_read_against_the_window_before():
+    steps = [("ibias", 1e-6), ("vb", 0.02), ("vdco", -0.02)]
+    frequencies = [4.0e9 - 1.2e6, 4.0e9 - 1.2e6 - 1.0e6, 4.0e9 - 1.2e6 - 1.0e6 - 0.15e6]
+    found = pnoise.step_sensitivities(4.0e9, frequencies, steps)
+    assert found["ibias"] == pytest.approx(-1.2e12, rel=1e-9)
+    assert found["vb"] == pytest.approx(-5.0e7, rel=1e-9)
+    assert found["vdco"] == pytest.approx(7.5e6, rel=1e-9)
+
+
+def test_garbled_steps_fail():
+    steps = [("ibias", 1e-6), ("vb", 0.02)]
+    for baseline, frequencies, bad_steps in [(4e9, [4e9], steps),
+                                             (4e9, [4e9, float("nan")], steps),
+                                             (0.0, [4e9, 4e9], steps),
+                                             (4e9, [4e9, 4e9], [("ibias", 1e-6), ("vb", 0.0)]),
+                                             (4e9, [4e9, 4e9], [("ibias", 1e-6), ("ibias", 1e-6)])]:
+        with pytest.raises(PhaseNoiseError):
+            pnoise.step_sensitivities(baseline, frequencies, bad_steps)
+
+
+def test_schedule_windows_end_at_the_next_step():
+    baseline, steps = pnoise.port_schedule()
+    assert baseline == pytest.approx((pnoise.PORT_START - pnoise.PORT_WINDOW, pnoise.PORT_START))
+    assert [port for port, _, _, _ in steps] == [port for port, _, _ in pnoise.PORT_STEPS]
+    for (_, _, time, window), (_, _, next_time, _) in zip(steps, steps[1:]):
+        assert window[1] == pytest.approx(next_time)
+        assert window[0] > time
+    assert steps[0][2] == pytest.approx(pnoise.PORT_START)
+
+
+def test_sensitivity_deck_steps_each_port_once(tmp_path):
+    env = port_env(tmp_path)
+    deck = pnoise.sensitivity_deck(pnoise.SETTING, env)
+    lines = deck.splitlines()
+    _, steps = pnoise.port_schedule()
+    sources = {"ibias": "Iref vdco ibias ", "vb": "Vb vb 0 ", "vdco": "Vdco vdco 0 "}
+    levels = {"ibias": 20e-6, "vb": 0.65, "vdco": 1.0}
+    for port, step, time, _ in steps:
+        line = next(line for line in lines if line.startswith(sources[port]))
+        words = line[line.index("PWL(") + 4:line.index(")")].split()
+        values = [float(word) for word in words]
+        assert values[0:4] == pytest.approx([0, levels[port], time, levels[port]])
+        assert values[4:6] == pytest.approx([time + pnoise.PORT_EDGE, levels[port] + step])
+    assert "Vfine vfine 0 0.5" in lines
+    assert sum(line.startswith(".tran ") for line in lines) == 1
+    assert float(next(line for line in lines if line.startswith(".tran ")).split()[2]) == pytest.approx(steps[-1][3][1])
+
+
+def test_fine_slope_at_mid_scale():
+    volts = np.linspace(0.2, 0.8, 25)
+    mhz = 3900 + 60 * (volts - 0.5) + 200 * (volts - 0.5) ** 2
+    assert pnoise.fine_sensitivity(volts, mhz, 0.5) == pytest.approx(60e6, rel=1e-9)
+    assert pnoise.fine_sensitivity(volts, 3900 - 40 * volts, 0.5) == pytest.approx(-40e6, rel=1e-9)
+
+
+def test_fine_slope_of_a_garbled_track_fails():
+    volts = np.linspace(0.2, 0.8, 25)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.fine_sensitivity(volts, np.full(24, 3900.0), 0.5)
+    mhz = 3900 + 60 * volts
+    mhz[12] = np.nan
+    with pytest.raises(PhaseNoiseError):
+        pnoise.fine_sensitivity(volts, mhz, 0.5)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.fine_sensitivity(volts[volts < 0.45], 3900 + 60 * volts[volts < 0.45], 0.5)
+
+
+def test_frequency_noise_level():
+    assert pnoise.frequency_noise_level(2.0, 1e6) == pytest.approx(-120.0, abs=1e-9)
+    assert pnoise.frequency_noise_level(2.0, 1e5) == pytest.approx(-100.0, abs=1e-9)
+    for density in [0.0, -1.0, float("nan")]:
+        with pytest.raises(PhaseNoiseError):
+            pnoise.frequency_noise_level(density, 1e6)
+
+
+def test_white_and_flicker_from_two_offsets():
+    white, flicker = 10.0, 1e6
+    densities = [2 * white + 2 * flicker / offset for offset in pnoise.PORT_OFFSETS]
+    assert pnoise.white_and_flicker(densities) == pytest.approx((white, flicker), rel=1e-9)
+    assert pnoise.white_and_flicker([20.0, 20.0]) == pytest.approx((10.0, 0.0))
+
+
+def test_white_and_flicker_stay_above_a_shaped_spectrum():
+    # Falling faster than 1/f, as behind a pole: flicker alone, held at 100 kHz
+    white, flicker = pnoise.white_and_flicker([100.0, 1.0])
+    assert white == 0 and flicker == pytest.approx(100.0 * 1e5 / 2)
+    # Rising: white alone, held at the higher point
+    assert pnoise.white_and_flicker([1.0, 2.0]) == pytest.approx((1.0, 0.0))
+
+
+def test_white_and_flicker_of_garbled_densities_fail():
+    for densities, offsets in [([1.0, -1.0], (1e5, 1e6)), ([float("nan"), 1.0], (1e5, 1e6)),
+                               ([1.0, 1.0], (1e6, 1e5))]:
+        with pytest.raises(PhaseNoiseError):
+            pnoise.white_and_flicker(densities, offsets)
+
+
+def core_result():
+    return {"white_fm": 100.0, "flicker": 1e7, "f0_hz": 4e9, "pn_1mhz_dbc": 10 * math.log10(1.1e-10),
+            "pn_1mhz_4ghz_dbc": 10 * math.log10(1.1e-10), "by_source": {"pair": -100.0},
+            "source_terms": {"pair": (60.0, 0.0), "tail": (40.0, 1e7)}}
+
+
+def port_result():
+    zero = np.zeros(2)
+    return {"ports": {"ibias": {"bias": np.array([120.0, 60.0]), "dac": zero, "ldo": zero},
+                      "vb": {"bias": np.array([2.0, 2.0]), "dac": zero, "ldo": np.array([1.0, 1.0])},
+                      "vfine": {"bias": zero, "dac": np.array([40.0, 40.0]), "ldo": np.array([1.0, 1.0])},
+                      "vdco": {"bias": zero, "dac": zero, "ldo": np.array([1.0, 1.0])}},
+            "sum": {"bias": np.array([60.0, 60.0]), "dac": np.array([40.0, 40.0]), "ldo": zero},
+            "vdco_v": 0.99}
+
+
+def test_ports_add_to_the_core():
+    sensitivities = {"ibias": -1e12, "vb": -6e7, "vfine": 6e7, "vdco": 7e6}
+    result = pnoise.with_ports(core_result(), sensitivities, port_result())
+    # Ports' sum is 100 Hz^2/Hz at both offsets: 50 Hz of white term, no flicker
+    assert result["port_white_fm"] == pytest.approx(50.0)
+    assert result["port_flicker"] == pytest.approx(0.0)
+    assert result["white_fm"] == pytest.approx(150.0)
+    assert result["flicker"] == pytest.approx(1e7)
+    assert result["corner_hz"] == pytest.approx(1e7 / 150.0)
+    assert result["core_corner_hz"] == pytest.approx(1e5)
+    assert result["pn_1mhz_dbc"] == pytest.approx(10 * math.log10(150 / 1e12 + 1e7 / 1e18))
+    assert result["pn_1mhz_4ghz_dbc"] == pytest.approx(result["pn_1mhz_dbc"])
+    assert result["core_pn_1mhz_dbc"] == pytest.approx(10 * math.log10(1.1e-10))
+    assert result["total_at"][0] == pytest.approx(10 * math.log10(100 / 1e10 + 1e7 / 1e15 + 100 / 2e10))
+    assert result["total_at"][1] == pytest.approx(10 * math.log10(150 / 1e12 + 1e7 / 1e18))
+    sources = result["sources_at"]
+    assert sources["pair"] == pytest.approx([10 * math.log10(60 / 1e10), 10 * math.log10(60 / 1e12)])
+    assert sources["port ibias"] == pytest.approx([10 * math.log10(120 / 2e10), 10 * math.log10(60 / 2e12)])
+    assert sources["port vb"] == pytest.approx([10 * math.log10(3 / 2e10), 10 * math.log10(3 / 2e12)])
+    assert sources["ports together"] == pytest.approx([10 * math.log10(100 / 2e10), 10 * math.log10(100 / 2e12)])
+    assert result["blocks_at"]["dac"] == pytest.approx([10 * math.log10(40 / 2e10), 10 * math.log10(40 / 2e12)])
+    assert result["blocks_at"]["ldo"] == [-math.inf, -math.inf]
+    assert result["port_sensitivities"] == sensitivities
+
+
+def test_ports_with_garbled_inputs_fail():
+    sensitivities = {"ibias": -1e12, "vb": -6e7, "vfine": 6e7, "vdco": 7e6}
+    core = core_result()
+    del core["flicker"]
+    with pytest.raises(PhaseNoiseError):
+        pnoise.with_ports(core, sensitivities, port_result())
+    noise = port_result()
+    noise["sum"]["bias"] = np.array([60.0, 60.0, 60.0])
+    noise["sum"]["dac"] = np.array([40.0, 40.0, 40.0])
+    noise["sum"]["ldo"] = np.zeros(3)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.with_ports(core_result(), sensitivities, noise)
+    noise = port_result()
+    noise["sum"]["bias"] = np.array([-160.0, 60.0])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.with_ports(core_result(), sensitivities, noise)
+
+
+def test_port_noise_deck_sums_every_port_with_its_sign(tmp_path):
+    env = port_env(tmp_path)
+    sensitivities = {"ibias": -1.25e12, "vb": -6e7, "vfine": 6.5e7, "vdco": 7e6}
+    deck = pnoise.port_noise_deck(env, pnoise.SETTING, sensitivities)
+    lines = deck.splitlines()
+    assert any(line.startswith(".options sparse") for line in lines)
+    assert "Bf_ibias f_ibias 0 V = -1250000 * i(Vsense_ibias)" in lines
+    assert "Bf_vb f_vb 0 V = -60 * v(vb)" in lines
+    total = next(line for line in lines if line.startswith("Bf_sum "))
+    assert total == ("Bf_sum f_sum 0 V = -1250000 * i(Vsense_ibias) + -60 * v(vb) + 65 * v(vfine) + 7 * v(vdco)")
+    assert "Vsense_ibias ibias_bias ibias 0" in lines
+    assert any(line.startswith("Xbias vdd vdco 0 high 0 0 ") and line.endswith(" vref vb ibias_bias bias")
+               for line in lines)
+    assert "Xdac vdco 0 high 0 0 0 0 0 0 0 0 vfine dac" in lines
+    assert sum(line.startswith("noise v(f_") for line in lines) == 5
+
+
+def test_port_noise_deck_with_a_missing_port_fails(tmp_path):
+    env = port_env(tmp_path)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": -6e7, "vdco": 7e6})
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": float("nan"), "vfine": 1.0, "vdco": 1.0})
+    netlist = Path(env["SIGNOFF_NETLIST"])
+    netlist.write_text(netlist.read_text().replace(".subckt dac VDCO VSS", ".subckt dac VDCO VSS vextra"))
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": -6e7, "vfine": 1.0, "vdco": 7e6})
+
+
+def write_noise_raw(path, frequencies, columns):
+    """An ascii noise plot with COLUMNS {vector: densities in V/sqrt(Hz)} and their total."""
+    names = ["frequency", "inoise_spectrum"] + list(columns) + ["onoise_spectrum"]
+    total = np.sqrt(sum(np.asarray(values) ** 2 for values in columns.values()))
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             "No. Variables: %d" % len(names), "No. Points: %d" % len(frequencies), "Variables:"]
+    lines += ["\t%d\t%s\tvoltage-density" % (index, name) for index, name in enumerate(names)]
+    lines.append("Values:")
+    for row, frequency in enumerate(frequencies):
+        values = [frequency, 1.0] + [columns[name][row] for name in columns] + [total[row]]
+        lines.append(" %d\t%.15e" % (row, values[0]))
+        lines += ["\t%.15e" % value for value in values[1:]]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def test_port_noise_by_block_in_hertz(tmp_path, monkeypatch):
+    env = port_env(tmp_path)
+    sensitivities = {"ibias": -1e12, "vb": -6e7, "vfine": 6e7, "vdco": 7e6}
+
+    def fake_run(deck, folder, name, extra=None):
+        # Summing nodes are in MHz: 2e-6 MHz is 2 Hz
+        for output in ["ibias", "vb", "vfine", "vdco", "sum"]:
+            write_noise_raw(Path(folder) / ("f_%s.raw" % output), [1e5, 1e6],
+                            {"onoise_n.xbias.xm15.nsg13_lv_nmos": [2e-6, 1e-6],
+                             "onoise_n.xdco.xmd.nsg13_lv_nmos": [5e-6, 5e-6],
+                             "onoise_n.xdac.xr1.nr": [0.0, 3e-6]})
+        return "v(vdco) = 9.8e-01\n"
+
+    monkeypatch.setattr(pnoise.spicerun, "run", fake_run)
+    noise = pnoise.port_noise(env, tmp_path, pnoise.SETTING, sensitivities)
+    assert noise["vdco_v"] == pytest.approx(0.98)
+    assert noise["sum"]["bias"] == pytest.approx([4.0, 1.0])
+    assert noise["sum"]["dac"] == pytest.approx([0.0, 9.0])
+    assert noise["sum"]["ldo"] == pytest.approx([0.0, 0.0])
+    assert noise["ports"]["vb"]["bias"] == pytest.approx([4.0, 1.0])
+
+    def stranger_run(deck, folder, name, extra=None):
+        for output in ["ibias", "vb", "vfine", "vdco", "sum"]:
+            write_noise_raw(Path(folder) / ("f_%s.raw" % output), [1e5, 1e6],
+                            {"onoise_n.xother.xm1.nsg13_lv_nmos": [2e-6, 1e-6]})
+        return "v(vdco) = 9.8e-01\n"
+
+    monkeypatch.setattr(pnoise.spicerun, "run", stranger_run)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise(env, tmp_path, pnoise.SETTING, sensitivities)
+
+    def off_grid_run(deck, folder, name, extra=None):
+        for output in ["ibias", "vb", "vfine", "vdco", "sum"]:
+            write_noise_raw(Path(folder) / ("f_%s.raw" % output), [1e5, 2e6],
+                            {"onoise_n.xbias.xm1.nsg13_lv_nmos": [2e-6, 1e-6]})
+        return "v(vdco) = 9.8e-01\n"
+
+    monkeypatch.setattr(pnoise.spicerun, "run", off_grid_run)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise(env, tmp_path, pnoise.SETTING, sensitivities)
