@@ -74,15 +74,26 @@ PORT_OFFSETS = (1e5, 1e6)    # offsets of the by-source figures
 SETTING = dco.Setting(coarse=8, medium=8)
 
 # Port steps, in the order taken, with the settle before each window. The
-# tail mirror's gate settles an ibias step with a 5.6 ns time constant and a
-# vb step has a slower tail of about 20 ns, so 30 ns leaves about 1 % at tt.
+# tail mirror's gate settles an ibias step with a 5.6 ns time constant. A
+# VDCO step dips the frequency by up to 4 MHz, 40 times its final step at
+# ss, and recovers with a 4 ns time constant, so it needs 35 ns. A vb step
+# has a tail of about 20 ns that would run on into a later window, so it
+# comes last.
 PORT_STEPS = [
     ("ibias", 1e-6, 30e-9),
-    ("vb",    0.02, 30e-9),
-    ("vdco",  0.02, 15e-9),
+    ("vdco",  0.05, 35e-9),
+    ("vb",    0.02, 40e-9),
 ]
+# The VDCO step nearly cancels at ss (about +0.1 MHz), so its settling is
+# judged against 25 kHz, 0.5 MHz/V. That is under 2 % of the vb and vfine
+# sensitivities through which the regulator's noise also reaches the core.
+SETTLE_FLOORS = {"vdco": 25e3}
 PORT_START = 30e-9           # kicked start settled within 1 % of the ibias step
 PORT_WINDOW = 7e-9           # 26 cycles or more at every corner
+# A window half a window earlier may read no more than this share of the
+# step apart, so a response slower than the run (a filter inside the core,
+# say) fails instead of giving a low sensitivity.
+PORT_SETTLE_LIMIT = 0.05
 PORT_EDGE = 100e-12
 FINE_SPAN = 0.06             # V either side of mid-scale for the fine slope
 
@@ -1004,7 +1015,37 @@ def port_sensitivities(env, folder, setting):
             raise PhaseNoiseError("the port run cut its steps below %g s in %g to %g s" % (dco.STEP, start, stop))
     base = dco.frequency(time, differential, *baseline)
     frequencies = [dco.frequency(time, differential, *window) for _, _, _, window in steps]
+    earlier = [dco.frequency(time, differential, start - PORT_WINDOW / 2, stop - PORT_WINDOW / 2)
+               for _, _, _, (start, stop) in steps]
+    check_settled([port for port, _, _, _ in steps], base, frequencies, earlier)
     return step_sensitivities(base, frequencies, [(port, step) for port, step, _, _ in steps]), base
+
+
+def check_settled(ports, baseline, frequencies, earlier):
+    """Fail on a step whose window still moves by more than PORT_SETTLE_LIMIT of
+    its change and by more than the port's floor in SETTLE_FLOORS."""
+    shares = settling_shares(baseline, frequencies, earlier)
+    values = [baseline] + list(frequencies)
+    for index, (port, share) in enumerate(zip(ports, shares)):
+        moved = share * abs(values[index + 1] - values[index])
+        if share > PORT_SETTLE_LIMIT and moved > SETTLE_FLOORS.get(port, 0.0):
+            raise PhaseNoiseError("the core's response to the %s step still moved by %.1f %% of the step "
+                                  "(%.1f kHz) in its window" % (port, 100 * share, moved / 1e3))
+
+
+def settling_shares(baseline, frequencies, earlier):
+    """How far each step's window is from one half a window EARLIER, as a share
+    of the step's own frequency change."""
+    if not len(frequencies) == len(earlier):
+        raise PhaseNoiseError("%d windows and %d earlier windows" % (len(frequencies), len(earlier)))
+    values = [baseline] + list(frequencies)
+    shares = []
+    for index, previous in enumerate(earlier):
+        change = values[index + 1] - values[index]
+        if not change or not math.isfinite(previous):
+            raise PhaseNoiseError("step %d moved the frequency by %r" % (index, change))
+        shares.append(abs(values[index + 1] - previous) / abs(change))
+    return shares
 
 
 # ----------------------------------------------------------------------------

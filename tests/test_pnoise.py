@@ -751,3 +751,22 @@ def test_port_noise_by_block_in_hertz(tmp_path, monkeypatch):
     monkeypatch.setattr(pnoise.spicerun, "run", off_grid_run)
     with pytest.raises(PhaseNoiseError):
         pnoise.port_noise(env, tmp_path, pnoise.SETTING, sensitivities)
+
+
+def test_settling_share_of_each_step():
+    shares = pnoise.settling_shares(4.0e9, [4.0e9 - 1e6, 4.0e9 - 3e6], [4.0e9 - 0.98e6, 4.0e9 - 2.8e6])
+    assert shares == pytest.approx([0.02, 0.1])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.settling_shares(4.0e9, [4.0e9, 4.0e9 - 3e6], [4.0e9, 4.0e9 - 2.8e6])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.settling_shares(4.0e9, [4.0e9 - 1e6], [4.0e9, 4.0e9])
+
+
+def test_an_unsettled_step_fails_unless_under_its_floor():
+    # ibias settled within 2 %, VDCO's small step moved 20 kHz, under its floor
+    frequencies = [4.0e9 - 1.2e6, 4.0e9 - 1.2e6 + 0.1e6]
+    pnoise.check_settled(["ibias", "vdco"], 4.0e9, frequencies, [4.0e9 - 1.176e6, 4.0e9 - 1.2e6 + 0.08e6])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.check_settled(["ibias", "vdco"], 4.0e9, frequencies, [4.0e9 - 1.1e6, 4.0e9 - 1.2e6 + 0.08e6])
+    with pytest.raises(PhaseNoiseError):
+        pnoise.check_settled(["ibias", "vdco"], 4.0e9, frequencies, [4.0e9 - 1.176e6, 4.0e9 - 1.2e6 + 0.06e6])
