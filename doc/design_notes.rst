@@ -820,3 +820,63 @@ fault stays caught. The loop bench's settling run with it stopped at ss on a tim
 6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
 settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
+
+16. Phase noise through the core's ports
+========================================
+
+The phase-noise estimate now counts the bias block, the DAC and the regulator. The core's
+sensitivity to ibias, VDCO and vb comes from one kicked run on ideal ports, in which the three are
+stepped in turn, and its sensitivity to vfine from the slope of the model bench's fine ramp at
+mid-scale. The three blocks run in one ``.noise`` deck, wired as on the top level with the core and
+coil as their load, and a noiseless node sums each port's value times its sensitivity, so a source
+that reaches the core through two ports (the regulator through VDCO, vb and vfine) is counted once
+and with its sign. The figures below are schematic estimates from build runs of the model bench at
+commit 3125e4e.
+
+The core's sensitivities to its ports are given below.
+
+=========  ==============  ==============  ==============
+Port       tt              ss              ff
+=========  ==============  ==============  ==============
+ibias      -1.194 MHz/uA   -1.285 MHz/uA   -0.825 MHz/uA
+vb         -56.3 MHz/V     -77.7 MHz/V     -62.6 MHz/V
+vfine      +61.6 MHz/V     +53.1 MHz/V     +66.4 MHz/V
+VDCO       +9.6 MHz/V      +1.3 MHz/V      +22.1 MHz/V
+=========  ==============  ==============  ==============
+
+16.1 The tail reference sets the phase noise
+--------------------------------------------
+The bias block's ibias output carries about 10 pA/sqrt(Hz) at 100 kHz and 6.7 pA/sqrt(Hz) at
+1 MHz at tt. The tail mirror copies it 110 times into the pair, and the swing's load turns the
+current into frequency at -1.19 MHz per uA. The ibias port alone then gives -81.3 dBc/Hz at
+100 kHz and -105.0 dBc/Hz at 1 MHz from the carrier at tt, against -114.1 dBc/Hz at 1 MHz for the
+core's own devices. The sums at each corner are listed below, in dBc/Hz from the carrier (f0).
+
+=====================  ================  ================  ================
+Source                 tt, 100k / 1M     ss, 100k / 1M     ff, 100k / 1M
+=====================  ================  ================  ================
+core's own devices     -88.3 / -114.1    -84.1 / -111.1    -94.3 / -116.8
+port ibias             -81.3 / -105.0    -80.7 / -104.6    -84.9 / -108.4
+port vb                -94.1 / -119.9    -89.4 / -114.9    -94.6 / -121.5
+port vfine             -95.4 / -116.5    -94.8 / -115.5    -96.2 / -118.3
+port VDCO              -107.0 / -128.6   -122.8 / -143.7   -101.2 / -124.6
+ports together         -81.3 / -104.7    -80.3 / -104.5    -84.8 / -107.9
+core and ports         -80.5 / -104.2    -78.8 / -103.7    -84.3 / -107.4
+=====================  ================  ================  ================
+
+Referred to 4.0 GHz, the ss estimate is -103.1 dBc/Hz against the -104 dBc/Hz limit, and the
+1/f^3 corner of the sum is 179, 298 and 130 kHz at tt, ss and ff against 200 kHz. With these
+terms the model's loop at tt reads 2.24 ps rms of jitter, a 0.165 MHz bandwidth and 4.18 dB of
+peaking, and at ss 5.30 ps, 0.237 MHz and 14.8 dB. The tail reference's noise must be filtered
+before it reaches the tail's gate (the quiet tail mirror of the architecture's budget). A filter
+inside the core slows the ibias step, and the port run then fails on its settling check until the
+filter is bypassed for the step or its transfer is taken into the sum.
+
+16.2 The regulator's paths nearly cancel
+----------------------------------------
+The regulator's noise reaches the core through VDCO, through vb (0.65 of VDCO by the bias block's
+divider) and through vfine (half of VDCO at mid-code), and the vb and vfine terms have opposite
+signs. Summed with their signs they give -130.1 dBc/Hz at 1 MHz at tt, against -121.4 and
+-118.8 dBc/Hz for the regulator's vb and vfine paths counted alone. At ss the core's own VDCO sensitivity falls to about
++1 MHz/V, after a 4 MHz dip that recovers within 35 ns, so the port run steps VDCO by 50 mV and
+judges its settling against a 25 kHz floor.
