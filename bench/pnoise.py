@@ -1001,6 +1001,9 @@ def port_sensitivities(env, folder, setting):
 
     Returns ({port: sensitivity}, frequency of the baseline window in Hz).
     """
+    # The model bench's push run cannot stand in for VDCO, because the bias
+    # block moves vb with it and vfine follows VDCO there, while the noise deck
+    # counts those paths itself. The fine ramp already gives vfine.
     folder = Path(folder) / "ports"
     spicerun.run(sensitivity_deck(setting, env), folder, "ports")
     waves = dco.read_raw(folder / "ports.raw")
@@ -1168,6 +1171,8 @@ def port_noise(env, folder, setting, sensitivities):
     The core's and coil's own noise in this deck is left out, because the
     impulse sensitivity estimate counts it.
     """
+    # One deck for the three blocks, so that the regulator's and the tail
+    # reference's noise add with their signs across the ports
     folder = Path(folder) / "port_noise"
     log = spicerun.run(port_noise_deck(env, setting, sensitivities), folder, "port_noise")
     blocks = sorted({block for _, _, block in NOISE_PORTS})
@@ -1241,9 +1246,9 @@ def with_ports(core, sensitivities, noise, offsets=PORT_OFFSETS):
                    "core_pn_1mhz_dbc": core["pn_1mhz_dbc"],
                    "port_sensitivities": dict(sensitivities), "port_white_fm": white, "port_flicker": flicker,
                    "ldo_vdco_v": noise["vdco_v"]})
-    core_terms = {name: value for name, value in core.get("source_terms", {}).items()}
-    sources = {name: [level_dbc(*terms, offset) for offset in offsets] for name, terms in core_terms.items()}
-    for port, _, block in NOISE_PORTS:
+    sources = {name: [level_dbc(*terms, offset) for offset in offsets]
+               for name, terms in core.get("source_terms", {}).items()}
+    for port, _, _ in NOISE_PORTS:
         total = sum(np.asarray(values, dtype=float) for values in noise["ports"][port].values())
         sources["port %s" % port] = [frequency_noise_level(value, offset) for value, offset in zip(total, offsets)]
     sources["ports together"] = [frequency_noise_level(value, offset) for value, offset in zip(ports_sum, offsets)]

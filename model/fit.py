@@ -478,7 +478,8 @@ def fit_noise(env, folder, results, report):
     """White and flicker terms of the core and its ports' noise together.
 
     The slope of vfine is read from the fine ramp at mid-scale, at the same
-    codes as the estimate, so the ports need one run of their own.
+    codes as the estimate, so only ibias, VDCO and vb are stepped in a run of
+    their own.
     """
     import pnoise
     sensitivities, _ = results["pn ports"]
