@@ -1,6 +1,7 @@
 # ============================================================================
 # pnoise.py : DCO phase-noise estimate from ISF and .noise
 # ============================================================================
+import dataclasses
 import math
 import os
 import re
@@ -12,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dco  # noqa: E402
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -71,16 +73,26 @@ NOISE_PORTS = [
     ("vdco",  "V", "ldo"),
 ]
 PORT_OFFSETS = (1e5, 1e6)    # offsets of the by-source figures
+NOISE_OUTPUTS = [port for port, _, _ in NOISE_PORTS] + ["ibias_open", "sum"]
 SETTING = dco.Setting(coarse=8, medium=8)
 
-# Port steps, in the order taken, with the settle before each window. The
-# tail mirror's gate settles an ibias step with a 5.6 ns time constant. A
-# VDCO step dips the frequency by up to 4 MHz, 40 times its final step at
+# Core's fast port. In lock it is low and the tail gate sits behind its RC
+# filter, so the kicked run, the frozen points and the port noise decks hold it
+# low. The port step run holds it high, because through the filter an ibias
+# step would reach the tail gate with a time constant near 80 us, and the
+# bypass gives the same DC sensitivity.
+LOCK_FAST = 0
+STEP_FAST = 1
+
+# Port steps, in the order taken, with the settle before each window. With
+# fast high the tail gate follows an ibias step through the bypass switch
+# and the diode, a pole at 9.1 MHz at tt and 6.0 MHz at ss (17 and 26 ns),
+# so the ibias step gets 140 ns, 5.3 time constants at ss. A VDCO step dips the frequency by up to 4 MHz, 40 times its final step at
 # ss, and recovers with a 4 ns time constant, so it needs 35 ns. A vb step
 # has a tail of about 20 ns that would run on into a later window, so it
 # comes last.
 PORT_STEPS = [
-    ("ibias", 1e-6, 30e-9),
+    ("ibias", 1e-6, 140e-9),
     ("vdco",  0.05, 35e-9),
     ("vb",    0.02, 40e-9),
 ]
@@ -101,6 +113,11 @@ FINE_SPAN = 0.06             # V either side of mid-scale for the fine slope
 DAC_MID_CODE = 256
 VTRIM_CODE = 4               # the logic's reset code, as in the model's runs
 NOISE_SCALE = 1e-6           # summing nodes in MHz, so their DC stays small
+
+# Tail gate filter
+TAIL_GATE = "tg"             # the core's filtered tail gate node
+FILTER_REFERENCE = 1.0       # Hz, far below the filter's pole, read as DC
+FILTER_PHASE_LIMIT = 0.01    # rad, largest phase of the transfer read as DC
 
 
 class PhaseNoiseError(spicerun.SpiceError):
@@ -797,6 +814,9 @@ def estimate(env=None, folder=None, setting=None):
     SETTING a dco.Setting (coarse 8, medium 8, vfine mid-scale when None). The
     kicked run and the frozen points run one after the other, one ngspice each.
 
+    The core's fast port is held low, as in lock, whatever SETTING says, and
+    the frozen points hold it at the kicked run's level.
+
     The ISF comes from differential charge kicks in one transient, the device
     noise from .noise at frozen bias points over one cycle, and only the
     differential part of each device's current into the tank is counted. The
@@ -822,7 +842,7 @@ def estimate(env=None, folder=None, setting=None):
     """
     env = env or spicerun.corner_env()
     folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "pn")
-    setting = setting or SETTING
+    setting = dataclasses.replace(setting or SETTING, fast=LOCK_FAST)
     ports, body = dco.subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
     core_lines, inner, probes = flat_core(ports, body)
     save = sorted((set(BENCH_PORTS) - {"0"}) | set(inner))
@@ -940,7 +960,8 @@ def fine_sensitivity(volts, mhz, vfine):
 
 def sensitivity_deck(setting, env):
     """The core and coil on ideal ports, kicked into oscillation, with each of
-    PORT_STEPS taken in turn after its own settle."""
+    PORT_STEPS taken in turn after its own settle, and the core's fast port high."""
+    setting = dataclasses.replace(setting, fast=STEP_FAST)
     vdco = env["SIGNOFF_VDCO"]
     vdd = env["SIGNOFF_VDD"]
     baseline, steps = port_schedule()
@@ -1073,21 +1094,19 @@ def port_probe(port):
     return "i(Vsense_ibias)" if port == "ibias" else "v(%s)" % port
 
 
-def port_noise_deck(env, setting, sensitivities):
-    """Bias, DAC and regulator wired as on the top level, with the core and coil
-    as their load, and one noiseless summing node a port plus one for all of them.
+def port_circuit(env, setting, title, supply_ac):
+    """Lines of a deck with the bias, DAC and regulator wired as on the top level
+    and the core and coil as their load, with the core's fast port low.
 
-    Each summing node is a port's value times its SENSITIVITY in MHz, so its
-    noise is the core's frequency noise from that port.
+    Vdd carries an AC magnitude of 1 with SUPPLY_AC, as the noise analysis's input.
     """
+    setting = dataclasses.replace(setting, fast=LOCK_FAST)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     vdd = env["SIGNOFF_VDD"]
-    missing = [port for port, _, _ in NOISE_PORTS if port not in sensitivities]
-    if missing:
-        raise PhaseNoiseError("no sensitivity for port %s" % ", ".join(missing))
-    for port, value in sensitivities.items():
-        if not math.isfinite(value):
-            raise PhaseNoiseError("port %s: sensitivity %r" % (port, value))
+    _, body = dco.subckt_lines(netlist, "dco_core")
+    inner = {node.lower() for _, nodes in dco.devices(body) for node in nodes}
+    if TAIL_GATE not in inner:
+        raise PhaseNoiseError("dco_core has no tail gate node %s" % TAIL_GATE)
     controls = {"en": 1, "fast": 0, "boost": 0}
     controls.update({"vtrim%d" % bit: (VTRIM_CODE >> bit) & 1 for bit in range(3)})
     bits = {"d%d" % bit: (DAC_MID_CODE >> bit) & 1 for bit in range(9)}
@@ -1100,8 +1119,8 @@ def port_noise_deck(env, setting, sensitivities):
         ports, _ = dco.subckt_lines(netlist, block)
         instances.append("X%s %s %s" % (block, " ".join(block_nodes(ports, levels, nodes, block)), block))
 
-    lines = [
-        "pn bench : bias, DAC and regulator noise into the core's ports at %s" % env["SIGNOFF_CORNER"],
+    return [
+        "%s at %s" % (title, env["SIGNOFF_CORNER"]),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
@@ -1111,14 +1130,14 @@ def port_noise_deck(env, setting, sensitivities):
         ".options sparse itl1=1000 rshunt=1e12",
         "",
         "* Supply and controls",
-        "Vdd vdd 0 dc %g ac 1" % vdd,
+        "Vdd vdd 0 dc %g%s" % (vdd, " ac 1" if supply_ac else ""),
         "Vhigh high 0 %g" % vdd,
         "",
         "* Bias, regulator and DAC at mid-code",
         *instances,
         "Vsense_ibias ibias_bias ibias 0",
         "",
-        "* Core and coil as the load, with the top level's wires",
+        "* Core and coil as the load, with the top level's wires, fast low as in lock",
         *["V%s %s 0 %g" % (name, name, vdd * level) for name, level in dco.core_bits(setting)],
         "Xdco %s dco_core" % " ".join(dco.core_nodes(setting)),
         "Xcoil tp tn vdco coil",
@@ -1127,18 +1146,108 @@ def port_noise_deck(env, setting, sensitivities):
         "Cw_vfine vfine 0 5f",
         "Cw_vb vb 0 5f",
         "Cw_vref vref 0 5f",
-        "",
-        "* Frequency noise in MHz, one node a port and their sum",
     ]
-    terms = []
+
+
+def tail_filter_deck(env, setting):
+    """The port circuit with a test current into the core's ibias port, and the
+    tail gate and the port current written from DC to the highest offset."""
+    gate = "v(xdco.%s)" % TAIL_GATE
+    lines = port_circuit(env, setting, "pn bench : tail gate filter seen from the ibias port", False)
+    lines += [
+        "",
+        "* Test current beside the bias block's output",
+        "Itest 0 ibias_bias dc 0 ac 1",
+        "",
+        ".control",
+        "op",
+        "ac dec 1 %g %g" % (FILTER_REFERENCE, PORT_OFFSETS[-1]),
+        "wrdata tail_filter.txt real(%s) imag(%s) real(i(vsense_ibias)) imag(i(vsense_ibias))" % (gate, gate),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def tail_filter(frequencies, gate, current, offsets=PORT_OFFSETS, reference=FILTER_REFERENCE):
+    """Transfer from the current into the core's ibias port to its tail gate,
+    from complex AC values of the GATE voltage and the port CURRENT at FREQUENCIES.
+
+    Returns (DC transfer in V/A, read at REFERENCE, and |H|^2 at OFFSETS
+    relative to it).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gate = np.asarray(gate, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    if frequencies.ndim != 1 or gate.shape != frequencies.shape or current.shape != frequencies.shape:
+        raise PhaseNoiseError("the tail filter needs equal 1-D frequency, gate and current arrays")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
+        raise PhaseNoiseError("the tail filter's AC values hold a value that is not finite")
+    if frequencies.size < 2 or frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise PhaseNoiseError("the tail filter's frequencies must be positive and rise")
+    rows = []
+    for frequency in (reference,) + tuple(offsets):
+        found = np.nonzero(np.abs(frequencies - frequency) <= 1e-6 * frequency)[0]
+        if found.size != 1:
+            raise PhaseNoiseError("the tail filter has %d points at %g Hz" % (found.size, frequency))
+        if current[found[0]] == 0:
+            raise PhaseNoiseError("no port current at %g Hz in the tail filter's run" % frequency)
+        rows.append(int(found[0]))
+    transfer = gate[rows] / current[rows]
+    phase = abs(float(np.angle(transfer[0])))
+    if not transfer[0].real > 0 or phase > FILTER_PHASE_LIMIT:
+        raise PhaseNoiseError("the tail gate's transfer at %g Hz is %.4g%+.4gj V/A, not a positive DC value"
+                              % (reference, transfer[0].real, transfer[0].imag))
+    return float(transfer[0].real), np.abs(transfer[1:] / transfer[0].real) ** 2
+
+
+def read_tail_filter(path):
+    """Frequencies, tail gate voltage and port current of tail_filter_deck's output."""
+    try:
+        waves = measure.read_wrdata(path, ["gate_re", "gate_im", "current_re", "current_im"])
+    except measure.MeasureError as error:
+        raise PhaseNoiseError(str(error)) from None
+    return (waves["time"], waves["gate_re"] + 1j * waves["gate_im"],
+            waves["current_re"] + 1j * waves["current_im"])
+
+
+def port_noise_deck(env, setting, sensitivities, gate_transfer):
+    """The port circuit with one noiseless summing node a port plus one for all of them.
+
+    Each summing node is a port's value times its SENSITIVITY in MHz, so its
+    noise is the core's frequency noise from that port. GATE_TRANSFER is the
+    tail gate's DC transfer from the ibias port current, in V/A.
+    """
+    missing = [port for port, _, _ in NOISE_PORTS if port not in sensitivities]
+    if missing:
+        raise PhaseNoiseError("no sensitivity for port %s" % ", ".join(missing))
+    for port, value in sensitivities.items():
+        if not math.isfinite(value):
+            raise PhaseNoiseError("port %s: sensitivity %r" % (port, value))
+    if not gate_transfer > 0 or not math.isfinite(gate_transfer):
+        raise PhaseNoiseError("tail gate transfer %r V/A" % gate_transfer)
+    lines = port_circuit(env, setting, "pn bench : bias, DAC and regulator noise into the core's ports", True)
+
+    # In lock the bias block's current reaches the tail only through the gate
+    # filter, so the ibias node reads the core's tail gate, scaled by the
+    # port's sensitivity over the gate's DC transfer. Its noise is then the
+    # port current's times the filter's |H(f)|^2 relative to DC, with its
+    # phase kept for the coherent sum. The diode's and the filter resistors'
+    # own noise at the gate belongs to Xdco and stays out, because the frozen
+    # points count it. The unfiltered node is kept for the record.
+    terms = {port: "%.9g * %s" % (sensitivities[port] * NOISE_SCALE, port_probe(port))
+             for port, _, _ in NOISE_PORTS}
+    terms["ibias"] = "%.9g * v(xdco.%s)" % (sensitivities["ibias"] * NOISE_SCALE / gate_transfer, TAIL_GATE)
+    lines += ["", "* Frequency noise in MHz, one node a port and their sum"]
     for port, _, _ in NOISE_PORTS:
-        term = "%.9g * %s" % (sensitivities[port] * NOISE_SCALE, port_probe(port))
-        terms.append(term)
-        lines.append("Bf_%s f_%s 0 V = %s" % (port, port, term))
-    lines.append("Bf_sum f_sum 0 V = %s" % " + ".join(terms))
+        lines.append("Bf_%s f_%s 0 V = %s" % (port, port, terms[port]))
+    lines.append("Bf_ibias_open f_ibias_open 0 V = %.9g * %s"
+                 % (sensitivities["ibias"] * NOISE_SCALE, port_probe("ibias")))
+    lines.append("Bf_sum f_sum 0 V = %s" % " + ".join("v(f_%s)" % port for port, _, _ in NOISE_PORTS))
     lines += ["", ".control", "set filetype=ascii", "op",
               "print v(vdco) v(vb) v(vfine) i(vsense_ibias)"]
-    for output in [port for port, _, _ in NOISE_PORTS] + ["sum"]:
+    for output in NOISE_OUTPUTS:
         lines += ["noise v(f_%s) Vdd dec 1 %g %g 1" % (output, PORT_OFFSETS[0], PORT_OFFSETS[-1]),
                   "setplot noise1",
                   "write f_%s.raw" % output,
@@ -1163,9 +1272,11 @@ def densities_at(names, data, offsets=PORT_OFFSETS):
 
 def port_noise(env, folder, setting, sensitivities):
     """Frequency noise of the core from the bias, DAC and regulator, in Hz^2/Hz
-    at PORT_OFFSETS.
+    at PORT_OFFSETS, with the core's fast port low.
 
     Returns {"ports": {port: {block: densities}}, "sum": {block: densities},
+    "ibias_open": {block: densities} of the ibias port before the tail gate
+    filter, "tail_filter": (DC transfer in V/A, |H|^2 at PORT_OFFSETS),
     "vdco_v": the regulator's output}. The sum is the coherent one, so a source
     that reaches the core through two ports is counted once, with its sign.
     The core's and coil's own noise in this deck is left out, because the
@@ -1174,10 +1285,12 @@ def port_noise(env, folder, setting, sensitivities):
     # One deck for the three blocks, so that the regulator's and the tail
     # reference's noise add with their signs across the ports
     folder = Path(folder) / "port_noise"
-    log = spicerun.run(port_noise_deck(env, setting, sensitivities), folder, "port_noise")
+    spicerun.run(tail_filter_deck(env, setting), folder, "tail_filter")
+    gate_transfer, gains = tail_filter(*read_tail_filter(folder / "tail_filter.txt"))
+    log = spicerun.run(port_noise_deck(env, setting, sensitivities, gate_transfer), folder, "port_noise")
     blocks = sorted({block for _, _, block in NOISE_PORTS})
     found = {}
-    for output in [port for port, _, _ in NOISE_PORTS] + ["sum"]:
+    for output in NOISE_OUTPUTS:
         densities = densities_at(*read_ascii_raw(folder / ("f_%s.raw" % output)))
         unknown = [name for name in densities if name not in ["x" + block for block in blocks] + ["xdco", "xcoil"]]
         if unknown:
@@ -1185,6 +1298,7 @@ def port_noise(env, folder, setting, sensitivities):
         found[output] = {block: densities.get("x" + block, np.zeros(len(PORT_OFFSETS))) / NOISE_SCALE ** 2
                          for block in blocks}
     return {"ports": {port: found[port] for port, _, _ in NOISE_PORTS}, "sum": found["sum"],
+            "ibias_open": found["ibias_open"], "tail_filter": (gate_transfer, gains),
             "vdco_v": spicerun.measured(log, "v(vdco)")}
 
 
@@ -1230,6 +1344,8 @@ def with_ports(core, sensitivities, noise, offsets=PORT_OFFSETS):
       sources_at   {source: levels}, the core's groups, each port and the ports' sum
       blocks_at    {block: levels} in the ports' sum
       total_at     levels of the core and the ports together
+      ibias_open_at  levels of the ibias port without the tail gate filter
+    and tail_filter_gain, the filter's |H|^2 relative to DC at OFFSETS.
     """
     for key in ("white_fm", "flicker", "by_source", "f0_hz"):
         if key not in core:
@@ -1239,13 +1355,23 @@ def with_ports(core, sensitivities, noise, offsets=PORT_OFFSETS):
     if np.shape(ports_sum) != (len(offsets),):
         raise PhaseNoiseError("port noise at %s offsets, expected %d" % (np.shape(ports_sum), len(offsets)))
     white, flicker = white_and_flicker(ports_sum, offsets)
+    for key in ("ibias_open", "tail_filter"):
+        if key not in noise:
+            raise PhaseNoiseError("the port noise has no %s" % key)
+    gate_transfer, gains = noise["tail_filter"]
+    gains = np.asarray(gains, dtype=float)
+    if gains.shape != (len(offsets),) or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise PhaseNoiseError("tail filter gains %r at %d offsets" % (gains, len(offsets)))
+    open_sum = sum(np.asarray(values, dtype=float) for values in noise["ibias_open"].values())
 
     result = dict(core)
     result.update({"core_white_fm": core["white_fm"], "core_flicker": core["flicker"],
                    "core_corner_hz": core["flicker"] / core["white_fm"],
                    "core_pn_1mhz_dbc": core["pn_1mhz_dbc"],
                    "port_sensitivities": dict(sensitivities), "port_white_fm": white, "port_flicker": flicker,
-                   "ldo_vdco_v": noise["vdco_v"]})
+                   "ldo_vdco_v": noise["vdco_v"], "tail_gate_transfer": gate_transfer,
+                   "tail_filter_gain": [float(gain) for gain in gains],
+                   "ibias_open_at": [frequency_noise_level(value, offset) for value, offset in zip(open_sum, offsets)]})
     sources = {name: [level_dbc(*terms, offset) for offset in offsets]
                for name, terms in core.get("source_terms", {}).items()}
     for port, _, _ in NOISE_PORTS:
@@ -1291,11 +1417,17 @@ def port_lines(result):
     lines = ["sensitivity %-6s %12.5g Hz/%s" % (port, result["port_sensitivities"][port], units[port])
              for port in units]
     lines.append("regulator output in the port noise deck %.4f V" % result["ldo_vdco_v"])
+    lines.append("tail gate %.4g kOhm from the ibias port at DC, filter %s dB at %s, fast low"
+                 % (result["tail_gate_transfer"] / 1e3,
+                    " and ".join("%.2f" % (10 * math.log10(gain)) for gain in result["tail_filter_gain"]),
+                    " and ".join(offset_name(offset) for offset in PORT_OFFSETS)))
     lines.append("%-30s %s   dBc/Hz from f0, estimate" % ("source", offsets))
     for name, levels in sorted(result["sources_at"].items(), key=lambda item: -item[1][-1]):
         lines.append("%-30s %s" % (name, " ".join("%8.2f" % level for level in levels)))
     for block, levels in sorted(result["blocks_at"].items()):
         lines.append("%-30s %s" % ("ports' sum, %s block" % block, " ".join("%8.2f" % level for level in levels)))
+    lines.append("%-30s %s" % ("port ibias without the filter", " ".join("%8.2f" % level
+                                                                    for level in result["ibias_open_at"])))
     lines.append("%-30s %s" % ("core and ports", " ".join("%8.2f" % level for level in result["total_at"])))
     single = {name: levels[-1] for name, levels in result["sources_at"].items() if name != "ports together"}
     lines.append("largest source at %s: %s" % (offset_name(PORT_OFFSETS[-1]), largest_source(single)))

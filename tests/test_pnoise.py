@@ -1,6 +1,7 @@
 # ============================================================================
 # test_pnoise.py : known-answer tests of the phase-noise estimator
 # ============================================================================
+import dataclasses
 import math
 from pathlib import Path
 
@@ -546,7 +547,7 @@ def test_sensitivity_deck_steps_each_port_once(tmp_path):
     lines = deck.splitlines()
     _, steps = pnoise.port_schedule()
     sources = {"ibias": "Iref vdco ibias ", "vb": "Vb vb 0 ", "vdco": "Vdco vdco 0 "}
-    levels = {"ibias": 20e-6, "vb": 0.65, "vdco": 1.0}
+    levels = {"ibias": pnoise.dco.IBIAS, "vb": 0.65, "vdco": 1.0}
     for port, step, time, _ in steps:
         line = next(line for line in lines if line.startswith(sources[port]))
         words = line[line.index("PWL(") + 4:line.index(")")].split()
@@ -554,6 +555,10 @@ def test_sensitivity_deck_steps_each_port_once(tmp_path):
         assert values[0:4] == pytest.approx([0, levels[port], time, levels[port]])
         assert values[4:6] == pytest.approx([time + pnoise.PORT_EDGE, levels[port] + step])
     assert "Vfine vfine 0 0.5" in lines
+    # fast high through the inverting driver, so the ibias step bypasses the tail filter
+    assert "Vfast_in fast_in 0 0" in lines
+    assert "Xdrv_fast fast fast_in vdrv 0 sg13g2_inv_1" in lines
+    assert next(line for line in lines if line.startswith("Xdco ")).split()[-2] == "fast"
     assert sum(line.startswith(".tran ") for line in lines) == 1
     assert float(next(line for line in lines if line.startswith(".tran ")).split()[2]) == pytest.approx(steps[-1][3][1])
 
@@ -620,6 +625,8 @@ def port_result():
                       "vfine": {"bias": zero, "dac": np.array([40.0, 40.0]), "ldo": np.array([1.0, 1.0])},
                       "vdco": {"bias": zero, "dac": zero, "ldo": np.array([1.0, 1.0])}},
             "sum": {"bias": np.array([60.0, 60.0]), "dac": np.array([40.0, 40.0]), "ldo": zero},
+            "ibias_open": {"bias": np.array([4e5, 2e7]), "dac": zero, "ldo": zero},
+            "tail_filter": (600.0, np.array([3e-4, 3e-6])),
             "vdco_v": 0.99}
 
 
@@ -646,6 +653,10 @@ def test_ports_add_to_the_core():
     assert result["blocks_at"]["dac"] == pytest.approx([10 * math.log10(40 / 2e10), 10 * math.log10(40 / 2e12)])
     assert result["blocks_at"]["ldo"] == [-math.inf, -math.inf]
     assert result["port_sensitivities"] == sensitivities
+    assert result["ibias_open_at"] == pytest.approx([10 * math.log10(4e5 / 2e10), 10 * math.log10(2e7 / 2e12)])
+    assert result["tail_filter_gain"] == pytest.approx([3e-4, 3e-6])
+    assert result["tail_gate_transfer"] == pytest.approx(600.0)
+    assert "port ibias without the filter" not in sources
 
 
 def test_ports_with_garbled_inputs_fail():
@@ -664,35 +675,63 @@ def test_ports_with_garbled_inputs_fail():
     noise["sum"]["bias"] = np.array([-160.0, 60.0])
     with pytest.raises(PhaseNoiseError):
         pnoise.with_ports(core_result(), sensitivities, noise)
+    for key, value in [("tail_filter", None), ("ibias_open", None), ("tail_filter", (600.0, np.array([3e-4]))),
+                       ("tail_filter", (600.0, np.array([3e-4, float("nan")]))),
+                       ("tail_filter", (600.0, np.array([3e-4, 0.0])))]:
+        noise = port_result()
+        if value is None:
+            del noise[key]
+        else:
+            noise[key] = value
+        with pytest.raises(PhaseNoiseError):
+            pnoise.with_ports(core_result(), sensitivities, noise)
 
 
 def test_port_noise_deck_sums_every_port_with_its_sign(tmp_path):
     env = port_env(tmp_path)
     sensitivities = {"ibias": -1.25e12, "vb": -6e7, "vfine": 6.5e7, "vdco": 7e6}
-    deck = pnoise.port_noise_deck(env, pnoise.SETTING, sensitivities)
+    deck = pnoise.port_noise_deck(env, pnoise.SETTING, sensitivities, 625.0)
     lines = deck.splitlines()
     assert any(line.startswith(".options sparse") for line in lines)
-    assert "Bf_ibias f_ibias 0 V = -1250000 * i(Vsense_ibias)" in lines
+    # The ibias term reads the filtered tail gate: -1.25 MHz/uA over 625 V/A
+    assert "Bf_ibias f_ibias 0 V = -2000 * v(xdco.tg)" in lines
+    assert "Bf_ibias_open f_ibias_open 0 V = -1250000 * i(Vsense_ibias)" in lines
     assert "Bf_vb f_vb 0 V = -60 * v(vb)" in lines
     total = next(line for line in lines if line.startswith("Bf_sum "))
-    assert total == ("Bf_sum f_sum 0 V = -1250000 * i(Vsense_ibias) + -60 * v(vb) + 65 * v(vfine) + 7 * v(vdco)")
+    assert total == "Bf_sum f_sum 0 V = v(f_ibias) + v(f_vb) + v(f_vfine) + v(f_vdco)"
+    assert "Vdd vdd 0 dc 1.2 ac 1" in lines
+    assert "Vfast fast 0 0" in lines
     assert "Vsense_ibias ibias_bias ibias 0" in lines
     assert any(line.startswith("Xbias vdd vdco 0 high 0 0 ") and line.endswith(" vref vb ibias_bias bias")
                for line in lines)
     assert "Xdac vdco 0 high 0 0 0 0 0 0 0 0 vfine dac" in lines
-    assert sum(line.startswith("noise v(f_") for line in lines) == 5
+    assert sum(line.startswith("noise v(f_") for line in lines) == 6
+    # fast low as in lock, even when the setting asks for it high
+    fast = pnoise.port_noise_deck(env, dataclasses.replace(pnoise.SETTING, fast=1), sensitivities, 625.0)
+    assert "Vfast fast 0 0" in fast.splitlines()
 
 
 def test_port_noise_deck_with_a_missing_port_fails(tmp_path):
     env = port_env(tmp_path)
+    good = {"ibias": -1e12, "vb": -6e7, "vfine": 1.0, "vdco": 7e6}
     with pytest.raises(PhaseNoiseError):
-        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": -6e7, "vdco": 7e6})
+        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": -6e7, "vdco": 7e6}, 600.0)
     with pytest.raises(PhaseNoiseError):
-        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": float("nan"), "vfine": 1.0, "vdco": 1.0})
+        pnoise.port_noise_deck(env, pnoise.SETTING, dict(good, vb=float("nan")), 600.0)
+    for transfer in (0.0, -600.0, float("nan"), float("inf")):
+        with pytest.raises(PhaseNoiseError):
+            pnoise.port_noise_deck(env, pnoise.SETTING, good, transfer)
     netlist = Path(env["SIGNOFF_NETLIST"])
-    netlist.write_text(netlist.read_text().replace(".subckt dac VDCO VSS", ".subckt dac VDCO VSS vextra"))
+    text = netlist.read_text()
+    netlist.write_text(text.replace(".subckt dac VDCO VSS", ".subckt dac VDCO VSS vextra"))
     with pytest.raises(PhaseNoiseError):
-        pnoise.port_noise_deck(env, pnoise.SETTING, {"ibias": -1e12, "vb": -6e7, "vfine": 1.0, "vdco": 7e6})
+        pnoise.port_noise_deck(env, pnoise.SETTING, good, 600.0)
+    # A core without the filtered tail gate
+    netlist.write_text(text.replace(" tg ", " tgate "))
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise_deck(env, pnoise.SETTING, good, 600.0)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.tail_filter_deck(env, pnoise.SETTING)
 
 
 def write_noise_raw(path, frequencies, columns):
@@ -715,9 +754,15 @@ def test_port_noise_by_block_in_hertz(tmp_path, monkeypatch):
     env = port_env(tmp_path)
     sensitivities = {"ibias": -1e12, "vb": -6e7, "vfine": 6e7, "vdco": 7e6}
 
+    decks = {}
+
     def fake_run(deck, folder, name, extra=None):
+        decks[name] = deck
+        if name == "tail_filter":
+            write_filter(Path(folder) / "tail_filter.txt", 625.0, 1.8e3)
+            return ""
         # Summing nodes are in MHz: 2e-6 MHz is 2 Hz
-        for output in ["ibias", "vb", "vfine", "vdco", "sum"]:
+        for output in ["ibias", "vb", "vfine", "vdco", "ibias_open", "sum"]:
             write_noise_raw(Path(folder) / ("f_%s.raw" % output), [1e5, 1e6],
                             {"onoise_n.xbias.xm15.nsg13_lv_nmos": [2e-6, 1e-6],
                              "onoise_n.xdco.xmd.nsg13_lv_nmos": [5e-6, 5e-6],
@@ -731,9 +776,18 @@ def test_port_noise_by_block_in_hertz(tmp_path, monkeypatch):
     assert noise["sum"]["dac"] == pytest.approx([0.0, 9.0])
     assert noise["sum"]["ldo"] == pytest.approx([0.0, 0.0])
     assert noise["ports"]["vb"]["bias"] == pytest.approx([4.0, 1.0])
+    assert noise["ibias_open"]["bias"] == pytest.approx([4.0, 1.0])
+    assert noise["tail_filter"][0] == pytest.approx(625.0, rel=1e-6)
+    assert noise["tail_filter"][1] == pytest.approx([1 / (1 + (1e5 / 1.8e3) ** 2), 1 / (1 + (1e6 / 1.8e3) ** 2)])
+    line = next(line for line in decks["port_noise"].splitlines() if line.startswith("Bf_ibias f_ibias "))
+    assert line.endswith(" * v(xdco.tg)") and float(line.split()[5]) == pytest.approx(-1600.0, rel=1e-6)
+    assert list(decks) == ["tail_filter", "port_noise"]
 
     def stranger_run(deck, folder, name, extra=None):
-        for output in ["ibias", "vb", "vfine", "vdco", "sum"]:
+        if name == "tail_filter":
+            write_filter(Path(folder) / "tail_filter.txt", 625.0, 1.8e3)
+            return ""
+        for output in ["ibias", "vb", "vfine", "vdco", "ibias_open", "sum"]:
             write_noise_raw(Path(folder) / ("f_%s.raw" % output), [1e5, 1e6],
                             {"onoise_n.xother.xm1.nsg13_lv_nmos": [2e-6, 1e-6]})
         return "v(vdco) = 9.8e-01\n"
@@ -743,7 +797,10 @@ def test_port_noise_by_block_in_hertz(tmp_path, monkeypatch):
         pnoise.port_noise(env, tmp_path, pnoise.SETTING, sensitivities)
 
     def off_grid_run(deck, folder, name, extra=None):
-        for output in ["ibias", "vb", "vfine", "vdco", "sum"]:
+        if name == "tail_filter":
+            write_filter(Path(folder) / "tail_filter.txt", 625.0, 1.8e3)
+            return ""
+        for output in ["ibias", "vb", "vfine", "vdco", "ibias_open", "sum"]:
             write_noise_raw(Path(folder) / ("f_%s.raw" % output), [1e5, 2e6],
                             {"onoise_n.xbias.xm1.nsg13_lv_nmos": [2e-6, 1e-6]})
         return "v(vdco) = 9.8e-01\n"
@@ -751,6 +808,11 @@ def test_port_noise_by_block_in_hertz(tmp_path, monkeypatch):
     monkeypatch.setattr(pnoise.spicerun, "run", off_grid_run)
     with pytest.raises(PhaseNoiseError):
         pnoise.port_noise(env, tmp_path, pnoise.SETTING, sensitivities)
+
+    # The filter's run that wrote nothing
+    monkeypatch.setattr(pnoise.spicerun, "run", lambda deck, folder, name, extra=None: "")
+    with pytest.raises(PhaseNoiseError):
+        pnoise.port_noise(env, tmp_path / "empty", pnoise.SETTING, sensitivities)
 
 
 def test_settling_share_of_each_step():
@@ -770,3 +832,99 @@ def test_an_unsettled_step_fails_unless_under_its_floor():
         pnoise.check_settled(["ibias", "vdco"], 4.0e9, frequencies, [4.0e9 - 1.1e6, 4.0e9 - 1.2e6 + 0.08e6])
     with pytest.raises(PhaseNoiseError):
         pnoise.check_settled(["ibias", "vdco"], 4.0e9, frequencies, [4.0e9 - 1.176e6, 4.0e9 - 1.2e6 + 0.06e6])
+
+
+# ----------------------------------------------------------------------------
+# Tail gate filter
+# ----------------------------------------------------------------------------
+FILTER_FREQUENCIES = np.array([1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6])
+
+
+def first_order(resistance, pole, frequencies=FILTER_FREQUENCIES, current=1.0 + 0.0j):
+    """Gate voltage of a first-order RC behind RESISTANCE, its pole at POLE, fed with CURRENT."""
+    return resistance * current / (1 + 1j * frequencies / pole)
+
+
+def write_filter(path, resistance, pole, frequencies=FILTER_FREQUENCIES):
+    """tail_filter_deck's wrdata output for a first-order RC, a scale column before each vector."""
+    gate = first_order(resistance, pole, frequencies, 0.8 - 0.1j)
+    current = np.full(frequencies.shape, 0.8 - 0.1j)
+    rows = [" ".join("%.12e %.12e" % (frequency, value) for value in
+                     (gate[row].real, gate[row].imag, current[row].real, current[row].imag))
+            for row, frequency in enumerate(frequencies)]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def test_first_order_filter_relative_to_dc():
+    # 600 Ohm behind a 2 kHz pole: |H|^2 = 1 / (1 + (f / 2 kHz)^2)
+    gate = first_order(600.0, 2e3)
+    transfer, gains = pnoise.tail_filter(FILTER_FREQUENCIES, gate, np.ones(FILTER_FREQUENCIES.size))
+    assert transfer == pytest.approx(600.0, rel=1e-6)
+    assert gains == pytest.approx([1 / (1 + 50.0 ** 2), 1 / (1 + 500.0 ** 2)], rel=1e-6)
+    # A port current that splits off the test current does not change H
+    current = np.full(FILTER_FREQUENCIES.size, 0.7 + 0.2j)
+    transfer, gains = pnoise.tail_filter(FILTER_FREQUENCIES, first_order(600.0, 2e3, current=current), current)
+    assert transfer == pytest.approx(600.0, rel=1e-6)
+    assert gains == pytest.approx([1 / (1 + 50.0 ** 2), 1 / (1 + 500.0 ** 2)], rel=1e-6)
+
+
+def test_filter_read_from_its_wrdata_file(tmp_path):
+    write_filter(tmp_path / "tail_filter.txt", 600.0, 2e3)
+    transfer, gains = pnoise.tail_filter(*pnoise.read_tail_filter(tmp_path / "tail_filter.txt"))
+    assert transfer == pytest.approx(600.0, rel=1e-6)
+    assert 10 * math.log10(gains[0]) == pytest.approx(-10 * math.log10(1 + 50.0 ** 2), abs=1e-5)
+
+
+def test_garbled_filter_inputs_fail(tmp_path):
+    gate = first_order(600.0, 2e3)
+    ones = np.ones(FILTER_FREQUENCIES.size)
+    for frequencies, values, current in [
+            (FILTER_FREQUENCIES[:-1], gate, ones),                         # unequal arrays
+            (FILTER_FREQUENCIES, np.where(ones > 0, np.nan, 0) * gate, ones),  # not finite
+            (FILTER_FREQUENCIES[::-1], gate, ones),                        # falling frequencies
+            (FILTER_FREQUENCIES * 2, gate, ones),                          # no point at DC or the offsets
+            (FILTER_FREQUENCIES, gate, np.zeros(FILTER_FREQUENCIES.size)),  # no port current
+            (FILTER_FREQUENCIES, -gate, ones),                             # negative DC transfer
+            (FILTER_FREQUENCIES, first_order(600.0, 20.0), ones)]:         # pole below the DC point
+        with pytest.raises(PhaseNoiseError):
+            pnoise.tail_filter(frequencies, values, current)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.read_tail_filter(tmp_path / "missing.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("1 600 1 0 1 1 1 0\n10 600 10 0\n")
+    with pytest.raises(PhaseNoiseError):
+        pnoise.read_tail_filter(short)
+    word = tmp_path / "word.txt"
+    word.write_text("1 600 1 0 1 1 1 0\n10 600 10 x 10 1 10 0\n")
+    with pytest.raises(PhaseNoiseError):
+        pnoise.read_tail_filter(word)
+
+
+def test_filter_deck_drives_a_test_current_with_fast_low(tmp_path):
+    env = port_env(tmp_path)
+    lines = pnoise.tail_filter_deck(env, dataclasses.replace(pnoise.SETTING, fast=1)).splitlines()
+    assert "Itest 0 ibias_bias dc 0 ac 1" in lines
+    assert "Vdd vdd 0 dc 1.2" in lines
+    assert "Vfast fast 0 0" in lines
+    assert "ac dec 1 1 1e+06" in lines
+    assert ("wrdata tail_filter.txt real(v(xdco.tg)) imag(v(xdco.tg)) real(i(vsense_ibias)) imag(i(vsense_ibias))"
+            in lines)
+    assert not any(line.startswith("noise") for line in lines)
+
+
+def test_kicked_run_holds_fast_low(tmp_path, monkeypatch):
+    env = port_env(tmp_path)
+    env["SIGNOFF_HEADER"] = bench_env(tmp_path)["SIGNOFF_HEADER"]
+    seen = []
+
+    def stop(env, folder, setting, save):
+        seen.append(setting)
+        raise PhaseNoiseError("stopped")
+
+    monkeypatch.setattr(pnoise, "kicked_run", stop)
+    with pytest.raises(PhaseNoiseError):
+        pnoise.estimate(env, tmp_path, dataclasses.replace(pnoise.SETTING, fast=1))
+    assert seen[0].fast == 0
+    deck = pnoise.isf_deck(seen[0], env, [1e-15], 50e-9).splitlines()
+    assert "Vfast_in fast_in 0 1.2" in deck
