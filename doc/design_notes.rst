@@ -880,3 +880,78 @@ signs. Summed with their signs they give -130.1 dBc/Hz at 1 MHz at tt, against -
 -118.8 dBc/Hz for the regulator's vb and vfine paths counted alone. At ss the core's own VDCO sensitivity falls to about
 +1 MHz/V, after a 4 MHz dip that recovers within 35 ns, so the port run steps VDCO by 50 mV and
 judges its settling against a 25 kHz floor.
+
+16.3 The tail gate filter in the estimate
+-----------------------------------------
+In lock the core's fast port is low, and the tail gate (tg) sits behind its 4 MOhm and 20 pF filter,
+so the bias block's ibias noise reaches the tail only through it. The kicked run, the frozen points
+and the port noise deck hold fast low. The port step run holds it high, because through the filter
+the gate follows an ibias step with a pole at 1.8 kHz at tt and 1.5 kHz at ss (86 and 107 us). With
+the bypass the pole moves to 9.1 and 6.0 MHz (17 and 26 ns) and the DC sensitivity is the same, so
+the ibias step is given 140 ns before its window. These poles come from AC runs of the core alone on
+an ideal 130 uA at commit 56e0f91 (schematic).
+
+The port noise deck's ibias node reads the tail gate, scaled by the ibias sensitivity over the
+gate's DC transfer from the port current. That transfer comes from an AC run of the same circuit
+with a test current beside the bias block's output, read at 1 Hz. The ibias term's noise is then
+the port current's noise times the filter's \|H(f)\|^2 relative to DC, and its phase is kept in the
+coherent sum. The diode's and the filter resistors' own noise at the gate is left out with the rest
+of the core's noise, because the frozen points count it. The filter falls faster than one pole
+above 100 kHz, because the long rppd resistors carry their own capacitance. The gate also carries
+noise of the three blocks that does not come through the port current, so the ibias term reads
+2.7 dB above the current's noise times \|H\|^2 at 100 kHz and 23 dB above it at 1 MHz at tt, still
+more than 20 dB under the sum. The filter and the ibias port are given below, in dB and in dBc/Hz
+from the carrier (schematic estimates, build runs of the model bench at commit 56e0f91).
+
+==========================  ================  ================  ================
+Quantity                    tt, 100k / 1M     ss, 100k / 1M     ff, 100k / 1M
+==========================  ================  ================  ================
+DC transfer from ibias      605 Ohm           736 Ohm           510 Ohm
+filter \|H\|^2              -34.9 / -63.1     -36.8 / -66.2     -33.0 / -60.2
+port ibias without filter   -82.5 / -105.9    -82.8 / -106.3    -84.9 / -108.3
+port ibias through filter   -114.7 / -145.5   -114.6 / -142.3   -116.0 / -149.7
+==========================  ================  ================  ================
+
+The sums by source from the same runs are listed below, referred to 4.0 GHz in dBc/Hz.
+
+=====================  ================  ================  ================
+Source                 tt, 100k / 1M     ss, 100k / 1M     ff, 100k / 1M
+=====================  ================  ================  ================
+core's own devices     -92.8 / -114.8    -90.0 / -112.8    -96.1 / -116.6
+port ibias             -114.5 / -145.2   -114.1 / -141.7   -116.0 / -149.7
+port vb                -93.9 / -119.9    -89.6 / -115.0    -94.5 / -121.6
+port vfine             -95.1 / -116.3    -94.1 / -114.8    -96.0 / -118.3
+port VDCO              -107.1 / -128.8   -131.7 / -152.6   -101.9 / -125.4
+ports together         -96.4 / -117.6    -92.1 / -117.3    -96.9 / -117.8
+core and ports         -91.2 / -113.0    -87.9 / -111.5    -93.4 / -114.1
+=====================  ================  ================  ================
+
+The ss estimate is -111.5 dBc/Hz at 1 MHz against the -104 dBc/Hz limit, and the 1/f^3 corner of the
+sum is 58, 166 and 20 kHz at tt, ss and ff. The ibias sensitivity is -0.170, -0.168 and -0.134
+MHz/uA, about a seventh of section 16's, as the tail mirror's ratio fell from 110 to 22.
+
+The frozen points read each device's low-frequency noise at 10 and 100 kHz and extend it as 1/f,
+which overstates noise that falls faster behind the filter. By that fit the four filter resistors
+give -97.4 dBc/Hz at 100 kHz from the carrier at tt and -93.8 at ss. Their density read at 100 kHz
+itself, from the same runs' frozen-point files, gives -107.4 and -103.8, so the core's own figure at
+100 kHz errs high by about 1.7 dB at tt and 2.4 dB at ss, and the corner with it.
+
+With these terms the model's loop reads the figures below (model, same runs).
+
+=====================  ==========  ==========  ==========
+Figure                 tt          ss          ff
+=====================  ==========  ==========  ==========
+jitter, ps rms         0.181       0.332       0.146
+JTF bandwidth, MHz     1.006       0.638       1.21
+JTF peaking, dB        1.01        2.16        0.81
+spur, dBc              -60.5       -51.5       -63.0
+lock time, us          15.82       32.00       15.82
+false losses           0           0           0
+failed assertions      0           9           0
+=====================  ==========  ==========  ==========
+
+At ss 14 of the 16 cold starts do not settle and hold lock within 32 us. Of the 9 failed
+assertions, 5 are cold starts' tracking entries with a mean frequency error of 5.5 to 11.6 kHz in
+magnitude against a 5.39 kHz prop step, the slow ss tracking gear of section 15.10, and 4 come from
+the long locked runs, whose log does not name them. Lock holds through the drift case and a 1 MHz
+step raises loss of lock at every corner. The spur figures are detection limits.
