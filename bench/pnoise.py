@@ -79,18 +79,18 @@ SETTING = dco.Setting(coarse=8, medium=8)
 # Core's fast port. In lock it is low and the tail gate sits behind its RC
 # filter, so the kicked run, the frozen points and the port noise decks hold it
 # low. The port step run holds it high, because through the filter an ibias
-# step would reach the tail gate with a time constant near 80 us, and the
-# bypass gives the same DC sensitivity.
+# step would reach the tail gate with a time constant of 87 us at tt and
+# 107 us at ss, and the bypass gives the same DC sensitivity.
 LOCK_FAST = 0
 STEP_FAST = 1
 
 # Port steps, in the order taken, with the settle before each window. With
 # fast high the tail gate follows an ibias step through the bypass switch
 # and the diode, a pole at 9.1 MHz at tt and 6.0 MHz at ss (17 and 26 ns),
-# so the ibias step gets 140 ns, 5.3 time constants at ss. A VDCO step dips the frequency by up to 4 MHz, 40 times its final step at
-# ss, and recovers with a 4 ns time constant, so it needs 35 ns. A vb step
-# has a tail of about 20 ns that would run on into a later window, so it
-# comes last.
+# so the ibias step gets 140 ns, 5.3 time constants at ss. A VDCO step dips
+# the frequency by up to 4 MHz, 40 times its final step at ss, and recovers
+# with a 4 ns time constant, so it needs 35 ns. A vb step has a tail of about
+# 20 ns that would run on into a later window, so it comes last.
 PORT_STEPS = [
     ("ibias", 1e-6, 140e-9),
     ("vdco",  0.05, 35e-9),
