@@ -34,7 +34,7 @@ RELEASE_STOP  = 160e-9
 
 # en rises with fast high, and the gate must settle before the DCO start
 ENABLE        = 5e-9
-ENABLE_STOP   = 600e-9
+ENABLE_STOP   = 400e-9
 ENABLE_BAND   = 0.5e-3
 
 
@@ -214,12 +214,15 @@ def main():
                 print("fast%d_%s_%s = %.4f" % (fast, label, key, value))
 
     # The sag is the fast-low gate against the bypassed one at the same time
+    errors = []
     for label, step in (("band", BAND_STEP), ("dac", DAC_STEP)):
         settle = step + SETTLE_CYCLES * T_REF
         sag = gate_at(runs["fast0"], settle) - gate_at(runs["fast1"], settle)
         error = figures(runs["fast0"], step)["freq_mhz"] - figures(runs["fast1"], step)["freq_mhz"]
+        errors.append(abs(error))
         print("%s_sag_mv = %.4f" % (label, sag * 1e3))
         print("%s_count_error_mhz = %.4f" % (label, error))
+    print("count_error_khz = %.3f" % (max(errors) * 1e3))
     for key, value in release_figures(runs["release"]).items():
         print("release_%s = %.4f" % (key, value))
 
