@@ -73,7 +73,6 @@ SIGN_BEFORE = 3           # shared cycles before the forced edge that the shifts
 
 # plant of the real-number model
 PLANT_FINE_POINTS = 9
-PLANT_REFERENCE_BAND = 8  # coarse and medium codes of the plant's reference band
 
 # registers, addresses and the fields that the bench writes
 ADDR_CONTROL = 0
@@ -955,8 +954,8 @@ def plant_frequency(params, coarse, medium, share):
     position = float(np.clip(share * (PLANT_FINE_POINTS - 1), 0, PLANT_FINE_POINTS - 1))
     index = min(int(np.floor(position)), PLANT_FINE_POINTS - 2)
     knots = (base / (base + fine[index:index + 2])) ** 2 - 1.0
-    capacitance = (1.0 + params["dco_coarse_rel"] * (coarse - PLANT_REFERENCE_BAND)
-                   + params["dco_medium_rel"] * (medium - PLANT_REFERENCE_BAND)
+    capacitance = (1.0 + params["dco_coarse_rel"] * (coarse - params["dco_ref_coarse"])
+                   + params["dco_medium_rel"] * (medium - params["dco_ref_medium"])
                    + knots[0] + (position - index) * (knots[1] - knots[0]))
     return base / np.sqrt(capacitance)
 
@@ -969,8 +968,9 @@ def plant_dco(fits, dac):
     low and high fit runs at their DAC codes and bands.
     """
     inverse_base, per_coarse, per_medium = fits["band_inverse"]
-    reference = inverse_base + PLANT_REFERENCE_BAND * (per_coarse + per_medium)
-    params = {"dco_coarse_rel": per_coarse / reference, "dco_medium_rel": per_medium / reference}
+    reference = inverse_base + fits["coarse"] * per_coarse + fits["medium"] * per_medium
+    params = {"dco_coarse_rel": per_coarse / reference, "dco_medium_rel": per_medium / reference,
+              "dco_ref_coarse": fits["coarse"], "dco_ref_medium": fits["medium"]}
     low, high = FIT_CODES
     shares = (plant_share(dac, low), plant_share(dac, high))
     targets = np.array([fits["f0"], fits["f0"] + fits["k1"] * fits["vdco0"] * (high - low) / DAC_CODES])
@@ -986,10 +986,7 @@ def plant_dco(fits, dac):
                                 for share in shares])
 
     # Newton's method from the straight-line guess, with a numerical Jacobian
-    capacitance = 1.0 + params["dco_coarse_rel"] * (fits["coarse"] - PLANT_REFERENCE_BAND) \
-        + params["dco_medium_rel"] * (fits["medium"] - PLANT_REFERENCE_BAND)
-    unknowns = np.array([targets[0] * np.sqrt(capacitance),
-                         (targets[1] - targets[0]) / (shares[1] - shares[0]) * capacitance ** 1.5])
+    unknowns = np.array([targets[0], (targets[1] - targets[0]) / (shares[1] - shares[0])])
     for _ in range(20):
         trial, values = frequencies(unknowns)
         error = values - targets
@@ -1072,11 +1069,10 @@ def model_responses(executable, params_file, state, settled_error, cycles, folde
     sys.path.insert(0, str(ROOT))
     from model import cases
     model_state = {"coarse": state["coarse"], "medium": state["medium"],
-                   "integral": integral_word(state["code"]), "gear": GEAR_ACQUISITION,
-                   "ptrim": PTRIM, "phase_s": settled_error}
-    # The harness moves the DCO's phase on the edge that opens its trace, so the step shows
-    # on the next edge. Each traced frequency is the mean over the cycle that ends at its
-    # edge, so the cycle that starts at the forced edge is the one after it.
+                   "integral": integral_word(state["code"]), "dac_gain": dac_gain_word(state["gain"]),
+                   "gear": GEAR_ACQUISITION, "ptrim": PTRIM, "phase_s": settled_error}
+    # Each traced frequency is the mean over the cycle that ends at its edge, so the cycle
+    # that starts at the forced edge is the one after it.
     results = {}
     for name, step in (("late", FORCED_EDGE), ("early", -FORCED_EDGE)):
         results[name] = cases.phase_step_response(params_file, model_state, step, cycles + MODEL_LEAD,

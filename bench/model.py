@@ -43,12 +43,27 @@ def main():
               "architecture's -112 dBc/Hz budget), because the phase-noise estimator is missing")
     header = ["plant parameters fitted by model/fit.py at corner %s" % env["SIGNOFF_CORNER"],
               "netlist %s (%s)" % (env["SIGNOFF_NETLIST"], view)]
+    lock_point(params)
     params_file = folder / "model_params.txt"
     plant.write_params(params_file, params, header)
     stage("params written to %s" % params_file)
 
     model_figures(built["build"], params, header, folder, env["SIGNOFF_CORNER"], view)
     stage("done")
+
+
+def lock_point(params):
+    """The prop step and the pushing where the loop runs, at 4.0 GHz on the fitted curves."""
+    base = params["dco_f_hz"]
+    capacitance = (base / fit.TARGET_HZ) ** 2
+    prop_share = (base / (base + params["dco_prop_hz"])) ** 2 - 1
+    push_share = -2 * params["dco_push_hz_per_v"] / base
+    prop = base / (capacitance + prop_share) ** 0.5 - fit.TARGET_HZ
+    push = base / (capacitance + push_share * 0.001) ** 0.5 - fit.TARGET_HZ
+    print("DCO fitted in band coarse %d, medium %d (%.4f GHz at mid-scale) at VDCO %.4f V (vtrim %d); at "
+          "%.1f GHz the prop step is %.2f kHz between states at ptrim 1 and the pushing %.2f MHz/V"
+          % (params["dco_ref_coarse"], params["dco_ref_medium"], base / 1e9, params["dco_vdco_v"],
+             params["vtrim_mid"], fit.TARGET_HZ / 1e9, prop / 1e3, push * 1e3 / 1e6))
 
 
 def model_figures(executable, params, header, folder, corner, view):
@@ -78,6 +93,13 @@ def model_figures(executable, params, header, folder, corner, view):
         print("jitter_ps = %.4f" % (locked["jitter_s"] * 1e12))
         print("jtf_bw_mhz = %.3f" % (locked["bandwidth_hz"] / 1e6))
         print("jtf_peaking_db = %.2f" % locked["peaking_db"])
+        linear = locked["linear"]
+        print("jitter transfer, tones on the reference against the linearised loop (sigma %.1f fs at the BBPD, "
+              "prop %.2f kHz, integral ratio %.1f, %d cycle of delay and the DAC's step): bandwidth %.3f "
+              "against %.3f MHz, peaking %.2f against %.2f dB"
+              % (linear["sigma_s"] * 1e15, linear["prop_hz"] / 1e3, linear["ratio"], cases.LOOP_DELAY,
+                 locked["bandwidth_hz"] / 1e6, linear["bandwidth_hz"] / 1e6, locked["peaking_db"],
+                 linear["peaking_db"]))
         if not locked["spur_found"]:
             print("no limit-cycle or modulator tone stands above the noise, so lc_spur_dbc is the detection limit")
         print("lc_spur_dbc = %.1f" % locked["spur_dbc"])

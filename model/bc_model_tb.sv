@@ -165,12 +165,7 @@ module bc_model_tb;
     #(0.002);
     error_sum = error_sum - error_window[5'(plant.cycle % 32)] + freq_error_hz;
     error_window[5'(plant.cycle % 32)] = freq_error_hz;
-    case (ptrim)
-      2'd0:    prop_step_hz = 0.25 * plant.params.dco_prop_hz;
-      2'd1:    prop_step_hz = 0.5 * plant.params.dco_prop_hz;
-      2'd2:    prop_step_hz = 0.75 * plant.params.dco_prop_hz;
-      default: prop_step_hz = plant.params.dco_prop_hz;
-    endcase
+    prop_step_hz = plant.prop_half_step_hz;
     frequency_settled = (error_sum / 32.0) * (error_sum / 32.0) < prop_step_hz * prop_step_hz;
   end
 
@@ -226,6 +221,10 @@ module bc_model_tb;
               freq_error_hz, early, prop, dac, coarse, medium_bank, gear, lock, vgood, rdata);
     if (plant.cycle >= cycles) begin
       if (trace_fd != 0) $fclose(trace_fd);
+      // loop gains at the end, for the linearised jitter transfer
+      $display("tracking integral step %0d", logic_top.filter.tracking_integral);
+      $display("prop half step hz %.6e", plant.prop_half_step_hz);
+      $display("dac code step hz %.6e", plant.code_step_hz);
       $display("cycles %0d", plant.cycle);
       $display("assertion failures %0d", failures);
       $finish;

@@ -60,6 +60,8 @@ module bc_plant (
   real        vdco_v;
   real        vref_share;
   real        dac_share;        // filtered vfine as a share of VDCO
+  real        prop_half_step_hz; // half the prop step at the present codes and ptrim
+  real        code_step_hz;      // one DAC code at the present codes
   real        temperature_c;
   logic       dco_running;
   real        dco_start_s;
@@ -68,6 +70,8 @@ module bc_plant (
   real        fb_edge_time  [FB_HISTORY];
   logic       fb_edge_level [FB_HISTORY];
   int         fb_edges;
+  real        dac_time  [DAC_HISTORY]; // DAC targets, newest last, for the DAC's delay
+  real        dac_value [DAC_HISTORY];
 
   // pending output events, kept in time order
   real        event_time  [EVENTS];
@@ -139,6 +143,22 @@ module bc_plant (
     return distance;
   endfunction
 
+  function automatic void remember_dac(real when, real share);
+    for (int index = 1; index < DAC_HISTORY; index++) begin
+      dac_time[index - 1]  = dac_time[index];
+      dac_value[index - 1] = dac_value[index];
+    end
+    dac_time[DAC_HISTORY - 1]  = when;
+    dac_value[DAC_HISTORY - 1] = share;
+  endfunction
+
+  function automatic real dac_target_at(real when);
+    real share = dac_value[0];
+    for (int index = 0; index < DAC_HISTORY; index++)
+      if (dac_time[index] <= when) share = dac_value[index];
+    return share;
+  endfunction
+
   // --------------------------------------------------------------------------
   // One reference window
   // --------------------------------------------------------------------------
@@ -148,7 +168,7 @@ module bc_plant (
   task automatic evaluate_window(real start_s, real stop_s, logic first_half);
     real step_s, substep_s, frequency_hz, mean_share;
     real target_share, alpha, vdco_target, vref_target, ldo_alpha, vref_alpha;
-    real white_s, ptrim_scale, extra_hz;
+    real white_s, ptrim_scale, prop_units, extra_hz;
     longint count_start, count_stop;
     logic running_divider;
 
@@ -168,7 +188,7 @@ module bc_plant (
       2'd2:    ptrim_scale = 1.5;
       default: ptrim_scale = 2.0;
     endcase
-    if (prop) extra_hz += params.dco_prop_hz * ptrim_scale;
+    prop_units = prop ? ptrim_scale : 0.0;
 
     // flicker of the DCO frequency, one draw a reference cycle
     if (first_half) begin
@@ -187,7 +207,7 @@ module bc_plant (
     vref_target  = en ? 1.0 : 0.0;
     vref_alpha   = $exp(-substep_s / (fast ? params.vref_tau_fast_s : params.vref_tau_slow_s));
     ldo_alpha    = $exp(-substep_s / params.ldo_tau_s);
-    target_share = params.dac_offset + params.dac_gain * real'(dac) / 512.0;
+    remember_dac(start_s, params.dac_offset + params.dac_gain * real'(dac) / 512.0);
     alpha        = $exp(-substep_s * 2.0 * PI * params.dac_pole_hz);
     running_divider = div_gate && !div_rst;
     if (div_rst) begin
@@ -209,6 +229,7 @@ module bc_plant (
         vdco_v = vdco_target * vref_share + (vdco_v - vdco_target * vref_share) * ldo_alpha;
       else
         vdco_v = vdco_v > params.ldo_droop_v_per_s * substep_s ? vdco_v - params.ldo_droop_v_per_s * substep_s : 0.0;
+      target_share = dac_target_at(piece_start_s + substep_s / 2.0 - params.dac_delay_s);
       mean_share = target_share + (dac_share - target_share) * (1.0 - alpha) / (-$ln(alpha));
       dac_share  = target_share + (dac_share - target_share) * alpha;
 
@@ -222,7 +243,7 @@ module bc_plant (
       end
 
       if (dco_running) begin
-        frequency_hz = dco_frequency(params, coarse, \medium , mean_share, vdco_v) + extra_hz;
+        frequency_hz = dco_frequency(params, coarse, \medium , mean_share, vdco_v, prop_units) + extra_hz;
         frequency_hz = frequency_hz * (1.0 + flicker_fraction);
         dco_phase   += frequency_hz * substep_s;
       end
@@ -244,6 +265,13 @@ module bc_plant (
           end
         end
       end
+    end
+
+    if (first_half) begin
+      prop_half_step_hz = (dco_frequency(params, coarse, \medium , dac_share, vdco_v, ptrim_scale)
+                         - dco_frequency(params, coarse, \medium , dac_share, vdco_v, 0.0)) / 2.0;
+      code_step_hz = dco_frequency(params, coarse, \medium , dac_share + params.dac_gain / 512.0, vdco_v, 0.0)
+                   - dco_frequency(params, coarse, \medium , dac_share, vdco_v, 0.0);
     end
 
     // white noise enters as a phase step at the window's end
@@ -314,6 +342,12 @@ module bc_plant (
     vdco_v        = 0.0;
     vref_share    = 0.0;
     dac_share     = 0.5;
+    prop_half_step_hz = params.dco_prop_hz / 2.0;
+    code_step_hz      = 0.0;
+    for (int index = 0; index < DAC_HISTORY; index++) begin
+      dac_time[index]  = 0.0;
+      dac_value[index] = 0.5;
+    end
     dco_running   = 1'b0;
     dco_start_s   = 0.0;
     divider_count = 0;

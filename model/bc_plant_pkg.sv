@@ -17,8 +17,7 @@ package bc_plant_pkg;
   localparam int  FLICKER_POLES      = 11;
   localparam real FLICKER_LOW_HZ     = 1.0e3;
   localparam real FLICKER_PER_DECADE = 2.0;
-  localparam int  REFERENCE_COARSE   = 8;
-  localparam int  REFERENCE_MEDIUM   = 8;
+  localparam int  DAC_HISTORY        = 8;
 
   // --------------------------------------------------------------------------
   // Parameters
@@ -29,12 +28,14 @@ package bc_plant_pkg;
     real    f_ref_hz;
     real    ref_jitter_s;
 
-    real    dco_f_hz;                // coarse 8, medium 8, fine share 0.5, dco_vdco_v
+    real    dco_f_hz;                // reference band, fine share 0.5, dco_vdco_v
+    int     dco_ref_coarse;          // reference band
+    int     dco_ref_medium;
     real    dco_coarse_rel;          // capacitance share of one coarse LSB
     real    dco_medium_rel;          // capacitance share of one medium LSB
     real    dco_fine_hz [FINE_POINTS]; // offset at fine share k/8, reference band
-    real    dco_prop_hz;             // between prop states at ptrim 1
-    real    dco_push_hz_per_v;       // VDCO at a fixed DAC code
+    real    dco_prop_hz;             // between prop states at ptrim 1, reference band
+    real    dco_push_hz_per_v;       // VDCO at a fixed DAC code, reference band
     real    dco_vdco_v;              // VDCO of the fits
     real    dco_drift_hz_per_k;
     real    dco_temp_c;
@@ -47,6 +48,7 @@ package bc_plant_pkg;
     real    dac_gain;
     real    dac_offset;
     real    dac_pole_hz;
+    real    dac_delay_s;             // ahead of the pole
 
     real    bbpd_threshold_s;        // fb minus ref at which the decision flips
     real    bbpd_noise_s;
@@ -93,6 +95,8 @@ package bc_plant_pkg;
     // the phase-noise estimate). vref_tau_slow_s comes from an earlier fit of
     // the regulator with fast low. A params file from a fit replaces them.
     p.dco_f_hz              = 3.88197e+09;
+    p.dco_ref_coarse        = 8;
+    p.dco_ref_medium        = 8;
     p.dco_coarse_rel        = 0.0247222;
     p.dco_medium_rel        = 0.00239417;
     p.dco_fine_hz[0]        = -26.5942e6;
@@ -120,6 +124,7 @@ package bc_plant_pkg;
     p.dac_gain    = 1.00005;
     p.dac_offset  = -7.91503e-05;
     p.dac_pole_hz = 7.89691e+06;
+    p.dac_delay_s = 0.0;
 
     // BBPD threshold fitted; noise from the architecture's budget
     p.bbpd_threshold_s = -7.47366e-12;
@@ -192,6 +197,8 @@ package bc_plant_pkg;
         "f_ref_hz":              p.f_ref_hz              = value;
         "ref_jitter_s":          p.ref_jitter_s          = value;
         "dco_f_hz":              p.dco_f_hz              = value;
+        "dco_ref_coarse":        p.dco_ref_coarse        = int'(value);
+        "dco_ref_medium":        p.dco_ref_medium        = int'(value);
         "dco_coarse_rel":        p.dco_coarse_rel        = value;
         "dco_medium_rel":        p.dco_medium_rel        = value;
         "dco_prop_hz":           p.dco_prop_hz           = value;
@@ -207,6 +214,7 @@ package bc_plant_pkg;
         "dac_gain":              p.dac_gain              = value;
         "dac_offset":            p.dac_offset            = value;
         "dac_pole_hz":           p.dac_pole_hz           = value;
+        "dac_delay_s":           p.dac_delay_s           = value;
         "bbpd_threshold_s":      p.bbpd_threshold_s      = value;
         "bbpd_noise_s":          p.bbpd_noise_s          = value;
         "bbpd_meta_s":           p.bbpd_meta_s           = value;
@@ -240,6 +248,10 @@ package bc_plant_pkg;
         || p.vref_tau_fast_s <= 0.0 || p.vref_tau_slow_s <= 0.0 || p.stimulus_length < 1
         || p.ldo_droop_v_per_s < 0.0)
       $fatal(1, "bc_plant: %s: a frequency, time constant or length is not positive", file);
+    if (p.dco_ref_coarse < 0 || p.dco_ref_coarse > 15 || p.dco_ref_medium < 0 || p.dco_ref_medium > 15)
+      $fatal(1, "bc_plant: %s: reference band outside the banks' codes", file);
+    if (p.dac_delay_s < 0.0 || p.dac_delay_s > (DAC_HISTORY - 2) / 2.0 / p.f_ref_hz)
+      $fatal(1, "bc_plant: %s: dac_delay_s outside 0 to %0d half cycles", file, DAC_HISTORY - 2);
   endfunction
 
   // --------------------------------------------------------------------------
@@ -277,9 +289,10 @@ package bc_plant_pkg;
   // --------------------------------------------------------------------------
   // DCO curve
   // --------------------------------------------------------------------------
-  // 1/f^2 is linear in the switched capacitance. The fine curve is held as
-  // frequency offsets in the reference band and turned into capacitance
-  // shares, which then add to the banks'.
+  // 1/f^2 is linear in the switched capacitance. The fine curve, the prop
+  // step and the pushing are held as frequency offsets in the reference band
+  // and turned into capacitance shares, which then add to the banks', so a
+  // fixed capacitance moves the frequency as f^3 across the bands.
   function automatic real fine_share_capacitance(plant_params_t p, real share);
     real position, weight, low, high;
     int  index;
@@ -294,13 +307,19 @@ package bc_plant_pkg;
     return low + weight * (high - low);
   endfunction
 
+  function automatic real prop_share_capacitance(plant_params_t p, real prop_units);
+    return prop_units * ((p.dco_f_hz / (p.dco_f_hz + p.dco_prop_hz)) ** 2 - 1.0);
+  endfunction
+
   function automatic real dco_frequency(plant_params_t p, logic [3:0] coarse_code, logic [3:0] medium_code,
-                                        real fine_share, real vdco);
+                                        real fine_share, real vdco, real prop_units);
     real capacitance;
-    capacitance = 1.0 + p.dco_coarse_rel * (real'(coarse_code) - REFERENCE_COARSE)
-                      + p.dco_medium_rel * (real'(medium_code) - REFERENCE_MEDIUM)
-                      + fine_share_capacitance(p, fine_share);
-    return p.dco_f_hz / $sqrt(capacitance) + p.dco_push_hz_per_v * (vdco - p.dco_vdco_v);
+    capacitance = 1.0 + p.dco_coarse_rel * (real'(coarse_code) - p.dco_ref_coarse)
+                      + p.dco_medium_rel * (real'(medium_code) - p.dco_ref_medium)
+                      + fine_share_capacitance(p, fine_share)
+                      + prop_share_capacitance(p, prop_units)
+                      - 2.0 * p.dco_push_hz_per_v / p.dco_f_hz * (vdco - p.dco_vdco_v);
+    return p.dco_f_hz / $sqrt(capacitance);
   endfunction
 
   function automatic real dco_frequency_hz_nominal(plant_params_t p);

@@ -14,6 +14,7 @@ from model import plant, spectrum
 ADDR_CONTROL = 0
 ADDR_PRESET = 1
 ADDR_INTEGRAL = 2
+ADDR_DAC_GAIN = 5
 CONTROL_START = 1 << 0
 CONTROL_STOP = 1 << 1
 CONTROL_PRESET_MODE = 1 << 2
@@ -57,6 +58,12 @@ SETTLED_PHASE = 5e-12
 SETTLED_FREQUENCY = 100e3
 SETTLED_TAIL = 500
 
+# Linearised loop: a decision at one edge moves prop and the DAC code at the
+# next, so the phase answers one cycle later than the integration alone.
+LOOP_DELAY = 1
+DAC_PATH_CYCLES = 64
+INTEGRAL_FRACTION = 2.0 ** -16
+
 NOISELESS = {"ref_jitter_s": 0.0, "dco_white_c_s": 0.0, "dco_flicker_corner_hz": 0.0, "bbpd_noise_s": 0.0}
 
 
@@ -77,7 +84,16 @@ def control_word(start=False, preset_mode=False, hold=False, gear=None, ptrim=PT
     return word
 
 
-COLD_START = [(START_CYCLE, ADDR_CONTROL, control_word(start=True))]
+def trim_code(params):
+    """vtrim code of the regulator's fit, which the model's runs write."""
+    code = params.get("vtrim_mid", VTRIM_RESET)
+    if code != int(code) or not 0 <= code <= 7:
+        raise CaseError("vtrim_mid %r is not a vtrim code" % (code,))
+    return int(code)
+
+
+def cold_start(params):
+    return [(START_CYCLE, ADDR_CONTROL, control_word(start=True, vtrim=trim_code(params)))]
 
 
 # ----------------------------------------------------------------------------
@@ -122,9 +138,10 @@ class Setup:
     header: tuple
 
 
-def _run(setup, name, cycles, seed=1, extra=None, writes=COLD_START, trace_from=None, trace_to=None):
+def _run(setup, name, cycles, seed=1, extra=None, writes=None, trace_from=None, trace_to=None):
     params = dict(setup.params)
     params.update(extra or {})
+    writes = cold_start(params) if writes is None else writes
     return plant.run(setup.executable, setup.folder, name, params, cycles, seed, writes,
                      trace_from, trace_to, setup.header)
 
@@ -189,7 +206,8 @@ def locked_runs(setup, report):
     bins = spectrum.tone_bins(RECORD, STIMULUS_LOW, STIMULUS_HIGH, STIMULUS_TONES, RATE)
     window = slice(RECORD, 2 * RECORD)
     result = {"jitter_s": None, "spur_dbc": None, "spur_found": False, "bandwidth_hz": None,
-              "peaking_db": None, "losses": 0, "locked_cycles": 0, "failures": 0, "never_locked": []}
+              "peaking_db": None, "losses": 0, "locked_cycles": 0, "failures": 0, "never_locked": [],
+              "linear": None}
     gains = []
     for seed in TRANSFER_SEEDS:
         quiet = _run(setup, "locked_s%d" % seed, LONG_RUN, seed, trace_from=LOCKED_FROM)
@@ -222,6 +240,12 @@ def locked_runs(setup, report):
                 seed, result["jitter_s"] * 1e15, output.size, sigma * 1e15,
                 "largest tone %.1f dBc at %.3f MHz" % (result["spur_dbc"], frequency / 1e6) if result["spur_found"]
                 else "no tone found, detection limit %.1f dBc" % result["spur_dbc"]))
+            result["linear"] = linear_transfer(setup.params, sigma, quiet.gains)
+            report("seed %d: linearised loop from sigma %.1f fs at the BBPD, prop %.2f kHz and integral %.2f Hz a "
+                   "decision (ratio %.1f), %d cycle of delay and the DAC's own step: bandwidth %.3f MHz, "
+                   "peaking %.2f dB" % (seed, sigma * 1e15, result["linear"]["prop_hz"] / 1e3,
+                                        result["linear"]["integral_hz"], result["linear"]["ratio"], LOOP_DELAY,
+                                        result["linear"]["bandwidth_hz"] / 1e6, result["linear"]["peaking_db"]))
     report("long runs: %d locked cycles with noise, %d losses of lock" % (result["locked_cycles"], result["losses"]))
 
     if gains:
@@ -233,6 +257,26 @@ def locked_runs(setup, report):
         report("  " + ", ".join("%.3g MHz %.2f dB" % (f / 1e6, 20 * np.log10(abs(g)))
                                 for f, g in zip(frequencies, gain)))
     return result
+
+
+def linear_transfer(params, sigma_s, gains):
+    """Bandwidth and peaking of the linearised loop at the state where a run ended.
+
+    SIGMA_S is fb minus ref at the BBPD, GAINS the run's loop gains: the prop
+    varactor's half step, the tracking integral step in 2^-16 codes and one DAC
+    code at the locked code, both through the plant's own curves.
+    """
+    prop = gains["prop_half_step_hz"]
+    integral = gains["tracking_integral"] * INTEGRAL_FRACTION * gains["code_step_hz"]
+    if prop <= 0 or integral <= 0:
+        raise CaseError("loop gains not positive: prop %.3g Hz, integral %.3g Hz" % (prop, integral))
+    period = 1.0 / params.get("f_ref_hz", RATE)
+    tau = 1.0 / (2 * np.pi * params["dac_pole_hz"])
+    means = spectrum.step_means(params.get("dac_delay_s", 0.0), tau, period, DAC_PATH_CYCLES)
+    bandwidth, peaking = spectrum.linear_bandwidth_and_peaking(
+        sigma_s, prop, integral, LOOP_DELAY, 1 / period, 32 / period, spectrum.step_response_path(means))
+    return {"bandwidth_hz": bandwidth, "peaking_db": peaking, "prop_hz": prop, "integral_hz": integral,
+            "ratio": prop / integral, "sigma_s": sigma_s}
 
 
 def drift_run(setup, report, seed=1):
@@ -285,19 +329,21 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
 
     PARAMS_FILE is a plant params file (fit.write_corner_params writes one). STATE is a
     dict with coarse, medium (bank codes), integral (the 16-bit integral preset register:
-    DAC code times 128 plus seven fraction bits), gear (0 acquisition to 4 tracking),
-    ptrim and phase_s (fb minus ref time error to start from, s). STEP_S is added to
-    that phase (positive: fb later) at the first cycle of the response, and CYCLES is
-    its length. FOLDER is a work folder; EXECUTABLE a harness built by plant.build
-    (built into FOLDER when None). With noise False the reference jitter, DCO noise and
-    BBPD noise are off, as in a transistor transient.
+    DAC code times 128 plus seven fraction bits), dac_gain (the DAC-gain register: codes
+    per MHz with eight fraction bits), gear (0 acquisition to 4 tracking), ptrim and
+    phase_s (fb minus ref time error to start from, s). The first edge of the response
+    has fb at phase_s plus STEP_S (positive: fb later), and CYCLES is its length.
+    FOLDER is a work folder; EXECUTABLE a harness built by plant.build (built into FOLDER
+    when None). With noise False the reference jitter, DCO noise and BBPD noise are off,
+    as in a transistor transient.
 
     The model first locks from a cold start, then loads the state through the register
     bus: it stops the logic for one cycle, so that the banks take their presets, and
-    starts it in preset mode with the gear held, which restarts the divider. A second
-    run with the same seed then moves the DCO's phase so that fb sits at phase_s plus
-    step_s on the first edge after the restart. Returns a dict of per-cycle arrays from the step on:
-      frequency_hz   DCO mean frequency over each reference cycle, Hz
+    starts it in preset mode with the gear fixed, which restarts the divider. A second
+    run with the same seed then moves the DCO's phase on the first edge after the
+    restart, so that fb sits at phase_s plus step_s on the edge after it. Returns a dict
+    of per-cycle arrays from that edge on:
+      frequency_hz   DCO mean frequency over the reference cycle that ends at each edge, Hz
       phase_error_s  fb minus ref at each reference edge, s
       early, dac, prop, gear
     and restart_cycle, the harness cycle at which the response starts.
@@ -307,40 +353,50 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
     params = plant.read_params(params_file)
     if not noise:
         params.update(NOISELESS)
-    for key in ("coarse", "medium", "integral", "gear", "ptrim", "phase_s"):
+    for key in ("coarse", "medium", "integral", "dac_gain", "gear", "ptrim", "phase_s"):
         if key not in state:
             raise CaseError("state lacks %s" % key)
     if not (0 <= state["gear"] <= GEAR_TRACKING and 0 <= state["ptrim"] <= 3 and cycles >= 1):
         raise CaseError("gear, ptrim or cycles out of range")
+    if not 1 <= state["dac_gain"] <= 0xFFFF:
+        raise CaseError("DAC-gain register %r out of range" % (state["dac_gain"],))
 
     # The banks follow their presets only while the logic is idle, so it is
     # stopped for one cycle, in which the regulator barely droops.
     load = LOCKED_FROM
-    writes = COLD_START + [
+    vtrim = trim_code(params)
+    writes = cold_start(params) + [
         (load, ADDR_PRESET, (state["medium"] << 4) | state["coarse"]),
         (load + 1, ADDR_INTEGRAL, state["integral"]),
-        (load + 2, ADDR_CONTROL, control_word(ptrim=state["ptrim"]) | CONTROL_STOP),
-        (load + 3, ADDR_CONTROL, control_word(start=True, preset_mode=True, gear=state["gear"],
-                                              ptrim=state["ptrim"])),
+        (load + 2, ADDR_DAC_GAIN, state["dac_gain"]),
+        (load + 3, ADDR_CONTROL, control_word(ptrim=state["ptrim"], vtrim=vtrim) | CONTROL_STOP),
+        (load + 4, ADDR_CONTROL, control_word(start=True, preset_mode=True, gear=state["gear"],
+                                              ptrim=state["ptrim"], vtrim=vtrim)),
     ]
     total = load + 64 + cycles
     setup = Setup(executable, folder, params, ("phase-step response",))
     first = _run(setup, "phase_probe", total, seed, writes=writes, trace_from=load)
-    # the first valid phase after the divider's reset in the restart
+
+    # The step moves the DCO on the first edge with a valid phase after the
+    # restart. The fb edge of that cycle has already passed, so the step shows
+    # on the next edge, where the response starts.
     phase = first.trace["phase_error_s"]
-    restarted = np.nonzero((first.trace["cycle"][1:] > load + 3) & (phase[:-1] == 0) & (phase[1:] != 0))[0] + 1
+    restarted = np.nonzero((first.trace["cycle"][1:] > load + 4) & (phase[:-1] == 0) & (phase[1:] != 0))[0] + 1
     if restarted.size == 0:
         raise CaseError("the divider did not restart after the preset load")
-    start = int(first.trace["cycle"][restarted[0]]) + 1
-    phase_now = float(first.trace["phase_error_s"][restarted[0]])
-    move = state["phase_s"] - phase_now + step_s
+    moved_at = int(first.trace["cycle"][restarted[0]])
+    start = moved_at + 1
+    move = state["phase_s"] + step_s - float(phase[restarted[0] + 1])
     run = _run(setup, "phase_step", start + cycles, seed,
-               {"phase_step_s": move, "phase_step_cycle": start}, writes=writes, trace_from=start)
+               {"phase_step_s": move, "phase_step_cycle": moved_at}, writes=writes, trace_from=start)
     trace = run.trace
+    landed = float(trace["phase_error_s"][0])
+    if abs(landed - state["phase_s"] - step_s) > 0.5e-12:
+        raise CaseError("the step put fb at %.2f ps on the first edge of the response, not %.2f ps"
+                        % (landed * 1e12, (state["phase_s"] + step_s) * 1e12))
+    if np.any(trace["gear"] != state["gear"]):
+        raise CaseError("the gear left %d during the response" % state["gear"])
     frequency = trace["freq_error_hz"] + 32 * params.get("f_ref_hz", RATE)
-
-    # the forced step itself is no frequency, so it is taken out of the first cycle's mean
-    frequency[0] += move * 32 * params.get("f_ref_hz", RATE) ** 2
     return {
         "frequency_hz": frequency,
         "phase_error_s": trace["phase_error_s"],

@@ -4,19 +4,45 @@
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 import dco  # noqa: E402
 import drift  # noqa: E402
 import spicerun  # noqa: E402
+from model.spectrum import step_means  # noqa: E402
 
 FINE_POINTS = 9
 PUSH_STEP = 0.02            # VDCO step of the pushing run, V
+TARGET_HZ = 4.0e9           # the DCO is fitted in the band nearest this
+TRIM_TARGET = 0.985         # VDCO that the ldo bench's trim aims at
+TRIM_CODES = 8
+# Three kicked runs fix 1/f^2 against both banks, and the band nearest the
+# target is read from them.
+BAND_RUNS = {"band_c8_m8": (8, 8), "band_c12_m8": (12, 8), "band_c8_m15": (8, 15)}
+# Thermal starts on the fitted band, with and without the boosted gate bias
+START_BOOST_STOP = 30e-9
+START_PLAIN_STOP = 40e-9
+# Divider delay: an ideal tank whose frequency steps, so that the delay and
+# the counted crossing separate
+DIV_F_LOW = 3.9e9
+DIV_F_HIGH = 4.1e9
+DIV_RELEASE = 2e-9
+DIV_SWITCH = 20e-9
+DIV_STOP = 34e-9
+DIV_STEP = 5e-12
+DIV_RATIO = 32
+# DAC step on bits 1 to 4, as the loop's tracking steps cross the ladder
+DAC_STEP_FROM = 315
+DAC_STEP_TO = 293
+DAC_STEP_AT = 10e-9
+DAC_STEP_STOP = 110e-9
+DAC_STEP_CYCLES = 12
 TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
 DAC_CODES = 512
@@ -30,7 +56,6 @@ LDO_FAST_STOP = 2.5e-6
 LDO_EN_TIME = 10e-9
 LDO_LOAD = 3.2e-3           # DCO core and DAC from VDCO, as on the ldo bench
 LDO_LOOP_TAU = 20e-9        # the regulator's own response, far faster than vref's filter
-VTRIM_RESET = 4             # the logic's reset code
 WORKERS = 2
 
 
@@ -120,17 +145,68 @@ def first_order_tau(time, value, start, final):
 
 
 # ----------------------------------------------------------------------------
-# DCO
+# Regulator trim
 # ----------------------------------------------------------------------------
-def _dco_runs(env):
-    vdco = env["SIGNOFF_VDCO"]
-    return {"base": (dco.Setting(8, 8), env),
-            "coarse_12": (dco.Setting(12, 8), env),
-            "medium_15": (dco.Setting(8, 15), env),
-            "prop": (dco.Setting(8, 8, prop=1, ptrim=1), env),
-            "push": (dco.Setting(8, 8), dict(env, SIGNOFF_VDCO=vdco + PUSH_STEP))}
+def _regulator_lines(env, trim_code, en_source, fast):
+    """Bias block and regulator under the DCO and DAC load, as on the ldo bench."""
+    vdd = env["SIGNOFF_VDD"]
+    trim = [(trim_code >> bit) & 1 for bit in (2, 1, 0)]
+    return [
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        spicerun.STDCELL_INCLUDE,
+        "Vdd vdd 0 %g" % vdd,
+        "Vdrv vdrv 0 %g" % vdd,
+        "Ven en_in 0 %s" % en_source,
+        "Vfast fast_in 0 %g" % (vdd if fast else 0.0),
+        "Vboost boost_in 0 %g" % (vdd if fast else 0.0),
+        *["Vtrim%d trim%d_in 0 %g" % (bit, bit, vdd * level) for bit, level in zip((2, 1, 0), trim)],
+        "Xbuf_en en en_in vdrv 0 sg13g2_buf_1",
+        "Xbuf_fast fast fast_in vdrv 0 sg13g2_buf_1",
+        "Xbuf_boost boost boost_in vdrv 0 sg13g2_buf_1",
+        *["Xbuf_trim%d vtrim%d trim%d_in vdrv 0 sg13g2_buf_1" % (bit, bit, bit) for bit in (2, 1, 0)],
+        "Xbias vdd vdco 0 en fast boost vtrim2 vtrim1 vtrim0 vref vb ibias bias",
+        "Xldo vdd vdco 0 vref en vgood ldo",
+        "* DCO core and DAC as a current sink beside their capacitance, as on the ldo bench",
+        "Bload vdco 0 I = %g * tanh(v(vdco) / 0.1)" % LDO_LOAD,
+        "Cload vdco 0 20p",
+        "Xibias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+        "Cvb_load vb 0 50f",
+    ]
 
 
+def _trim_deck(env):
+    vdd = env["SIGNOFF_VDD"]
+    lines = ["model fit : regulator trim at %s" % env["SIGNOFF_CORNER"],
+             *_regulator_lines(env, 0, "%g" % vdd, False), ".control"]
+    for code in range(TRIM_CODES):
+        for bit in range(3):
+            lines.append("alter Vtrim%d dc = %g" % (bit, vdd * ((code >> bit) & 1)))
+        lines += ["op", 'echo "vdco_code%d = $&v(vdco)"' % code, "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def trim_choice(values, target=TRIM_TARGET):
+    """Code whose VDCO comes nearest TARGET, its VDCO and the mean step as a share of it."""
+    values = np.asarray(values, dtype=float)
+    if values.size != TRIM_CODES or not np.all(np.isfinite(values)):
+        raise FitError("the trim needs %d finite VDCO values" % TRIM_CODES)
+    if np.any(np.diff(values) <= 0):
+        raise FitError("VDCO does not rise with the trim code: %s" % values)
+    code = int(np.argmin(np.abs(values - target)))
+    return code, float(values[code]), float((values[-1] - values[0]) / (TRIM_CODES - 1) / values[code])
+
+
+def trim_tasks(env, folder):
+    def run():
+        log = spicerun.run(_trim_deck(env), Path(folder) / "trim", "trim")
+        return [spicerun.measured(log, "vdco_code%d" % code) for code in range(TRIM_CODES)]
+    return {"trim": run}
+
+
+# ----------------------------------------------------------------------------
+# DCO, in the band nearest the target at the trimmed VDCO
+# ----------------------------------------------------------------------------
 def fine_table(vdco, low_mhz, high_mhz, volts, mhz):
     """Offsets in Hz at vfine = k/8 vdco, k = 0..8, from the mid-scale point of a
     ramped curve (volts, MHz) and its two held ends."""
@@ -142,24 +218,149 @@ def fine_table(vdco, low_mhz, high_mhz, volts, mhz):
     return points - points[FINE_POINTS // 2]
 
 
-def dco_tasks(env, folder):
-    """Simulations of the DCO fit, as name -> callable returning a frequency in Hz.
+def band_fit(points, target=TARGET_HZ):
+    """Band nearest TARGET and the capacitance shares of one coarse and one medium LSB there.
 
-    The fine curve is the dco bench's own ramp after its kick. The drift runs
-    are the drift bench's own runs after its kick (bias, regulator, DAC and
-    core) at -40 C and 125 C, with vtrim at the logic's reset code as in the
-    model's runs. The drift bench's trim search is left out, because a
-    recovered singular-matrix warning in one of its operating points voids it at ss.
+    POINTS holds three (coarse, medium, Hz) runs; 1/f^2 is linear in both banks' codes.
     """
-    tasks = {}
-    for name, (setting, run_env) in _dco_runs(env).items():
-        tasks["dco " + name] = (lambda setting=setting, run_env=run_env, name=name:
-                                dco.simulate(setting, run_env, folder, name)["freq_ghz"] * 1e9)
-    tasks["dco fine"] = lambda: dco.fine_curve(8, 8, env, folder, sweep=dco.FAST_RAMP)
-    for temperature in (TEMP_LOW, TEMP_HIGH):
-        tasks["dco drift %+d" % temperature] = (lambda temperature=temperature:
-                                                _drift_at(env, folder, temperature, VTRIM_RESET))
-    return tasks
+    coarse, medium = dco.nearest_band(points, target)
+    matrix = np.array([[1.0, c, m] for c, m, _ in points])
+    base, per_coarse, per_medium = np.linalg.solve(matrix, [1.0 / f ** 2 for _, _, f in points])
+    reference = base + per_coarse * coarse + per_medium * medium
+    return coarse, medium, per_coarse / reference, per_medium / reference
+
+
+def dco_env(env, vdco):
+    return dict(env, SIGNOFF_VDCO=vdco)
+
+
+def _dco_run(env, folder, name, setting, window):
+    result = dco.simulate(setting, env, folder, name, window)
+    return result["freq_ghz"] * 1e9, result["amplitude_v"]
+
+
+def band_tasks(env, folder, trimmed):
+    return {"dco " + name: (lambda codes=codes, name=name: _dco_run(
+        dco_env(env, trimmed), folder, name, dco.Setting(*codes), dco.EDGE)) for name, codes in BAND_RUNS.items()}
+
+
+def lock_point_tasks(env, folder, trimmed, band):
+    """Runs at the fitted band and trimmed VDCO, as name -> callable."""
+    at = dco_env(env, trimmed)
+    pushed = dco_env(env, trimmed + PUSH_STEP)
+    coarse, medium = band
+    return {
+        "dco base": lambda: _dco_run(at, folder, "base", dco.Setting(coarse, medium), dco.SETTLED),
+        "dco prop": lambda: _dco_run(at, folder, "prop", dco.Setting(coarse, medium, prop=1, ptrim=1),
+                                     dco.SETTLED),
+        "dco push": lambda: _dco_run(pushed, folder, "push", dco.Setting(coarse, medium), dco.SETTLED),
+        "dco fine": lambda: dco.fine_curve(coarse, medium, at, folder, sweep=dco.FAST_RAMP),
+        "start boost": lambda: _start(at, folder, "start_boost", band, True, START_BOOST_STOP),
+        "start plain": lambda: _start(at, folder, "start_plain", band, False, START_PLAIN_STOP),
+    }
+
+
+def _start(env, folder, name, band, boost, stop):
+    """Time to 90 % of the swing from thermal noise, or None when the run ends first."""
+    waves, _, _ = dco.run_core(dco.Setting(*band), env, folder, name, boost=boost, stop=stop)
+    try:
+        when, _ = dco.start_time(waves["time"], waves["v(tp)"] - waves["v(tn)"])
+    except spicerun.SpiceError:
+        return None
+    return when if when <= stop - dco.START_HOLD / 3 else None
+
+
+def start_fit(boost_s, plain_s, plain_stop):
+    """dco_start_s and dco_noboost_rate from the two start runs.
+
+    Without boost the start counts at the rate boost_s / plain_s. A core that has
+    not started by the end of its run without boost gets the rate 0, so the plant's
+    core then starts only on boost.
+    """
+    if boost_s is None or boost_s <= 0:
+        raise FitError("the core did not start on the boosted gate bias")
+    if plain_s is None:
+        return boost_s, 0.0
+    if plain_s < boost_s * 0.5 or plain_s > plain_stop:
+        raise FitError("start without boost at %.3g s against %.3g s with it" % (plain_s, boost_s))
+    return boost_s, min(1.0, boost_s / plain_s)
+
+
+def fit_dco(env, results, report, trimmed, band_shares):
+    coarse, medium, coarse_rel, medium_rel = band_shares
+    frequency = {name: results["dco " + name][0] for name in ("base", "prop", "push")}
+    for name in BAND_RUNS:
+        report("dco run %s at VDCO %.4f V, 6 to 12 ns after a kick: %.4f MHz"
+               % (name, trimmed, results["dco " + name][0] / 1e6))
+    for name in sorted(frequency):
+        report("dco run %s at coarse %d, medium %d, VDCO %.4f V%s: %.4f MHz" % (
+            name, coarse, medium, trimmed + (PUSH_STEP if name == "push" else 0.0),
+            ", prop 1" if name == "prop" else "", frequency[name] / 1e6))
+    base = frequency["base"]
+    low_mhz, high_mhz, (volts, mhz), _ = results["dco fine"]
+    report("dco fine ramp at coarse %d, medium %d: %.4f MHz at vfine 0, %.4f MHz at VDCO, %d points between"
+           % (coarse, medium, low_mhz, high_mhz, len(volts)))
+    fine = fine_offsets(base, base + fine_table(trimmed, low_mhz, high_mhz, volts, mhz))
+    start_s, noboost_rate = start_fit(results["start boost"], results["start plain"], START_PLAIN_STOP)
+    report("dco start from thermal noise: %.2f ns with boost, %s without" % (
+        start_s * 1e9, "%.2f ns" % (results["start plain"] * 1e9) if results["start plain"]
+        else "none within %g ns, so the plant's core starts only on boost" % (START_PLAIN_STOP * 1e9)))
+
+    params = {
+        "dco_f_hz": base,
+        "dco_ref_coarse": coarse,
+        "dco_ref_medium": medium,
+        "dco_coarse_rel": coarse_rel,
+        "dco_medium_rel": medium_rel,
+        "dco_prop_hz": frequency["prop"] - base,
+        "dco_push_hz_per_v": (frequency["push"] - base) / PUSH_STEP,
+        "dco_vdco_v": trimmed,
+        "dco_temp_c": env["SIGNOFF_TEMP"],
+        "dco_start_s": start_s,
+        "dco_noboost_rate": noboost_rate,
+    }
+    failed = [value for name, value in results.items() if name.startswith("dco drift") and isinstance(value, str)]
+    if failed:
+        report("drift bench's runs failed, so the drift is not fitted: %s" % "; ".join(failed))
+    else:
+        low, high = results["dco drift %+d" % TEMP_LOW], results["dco drift %+d" % TEMP_HIGH]
+        params["dco_drift_hz_per_k"] = (high - low) / (TEMP_HIGH - TEMP_LOW)
+    for point, offset in enumerate(fine):
+        params["dco_fine_hz_%d" % point] = offset
+    if params["dco_prop_hz"] <= 0:
+        raise FitError("prop = 1 did not raise the frequency (%.1f Hz)" % params["dco_prop_hz"])
+
+    where = "band c%d m%d, VDCO %.4f V" % (coarse, medium, trimmed)
+    settled = "%g to %g ns after a kick" % (dco.SETTLED.settle * 1e9, dco.SETTLED.stop * 1e9)
+    sources = {"dco_f_hz": "%s, run base %s" % (where, settled),
+               "dco_ref_coarse": "band nearest %.1f GHz from runs %s" % (TARGET_HZ / 1e9, ", ".join(BAND_RUNS)),
+               "dco_ref_medium": "band nearest %.1f GHz from runs %s" % (TARGET_HZ / 1e9, ", ".join(BAND_RUNS)),
+               "dco_coarse_rel": "%s, from runs %s" % (where, ", ".join(BAND_RUNS)),
+               "dco_medium_rel": "%s, from runs %s" % (where, ", ".join(BAND_RUNS)),
+               "dco_prop_hz": "%s, runs base and prop %s; a capacitance share" % (where, settled),
+               "dco_push_hz_per_v": "%s, runs base and push (VDCO +%g V) %s; a capacitance share"
+                                    % (where, PUSH_STEP, settled),
+               "dco_vdco_v": "trim code's VDCO, run trim",
+               "dco_start_s": "%s, run start_boost from thermal noise, 90 %% of the swing" % where,
+               "dco_noboost_rate": "%s, runs start_boost and start_plain (%g ns) from thermal noise"
+                                   % (where, START_PLAIN_STOP * 1e9),
+               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at coarse %d, medium %d, "
+                                     "%g C and %g C, vtrim %d, %g to %g ns after a kick"
+                                     % (drift.COARSE, drift.MEDIUM, TEMP_LOW, TEMP_HIGH, results["trim code"],
+                                        drift.KICK_SETTLE * 1e9, drift.KICK_STOP * 1e9)}
+    for point in range(FINE_POINTS):
+        sources["dco_fine_hz_%d" % point] = "%s, fine ramp after a kick at vfine %d/8 VDCO" % (where, point)
+    return params, sources
+
+
+def drift_tasks(env, folder, trim_code):
+    """The drift bench's own runs after its kick (bias, regulator, DAC and core) at
+    -40 C and 125 C, at the trim code. The drift bench's trim search is left out,
+    because a recovered singular-matrix warning in one of its operating points
+    voids it at ss; the code comes from the fit's own trim run."""
+    return {"dco drift %+d" % temperature: (lambda temperature=temperature:
+                                            _drift_at(env, folder, temperature, trim_code))
+            for temperature in (TEMP_LOW, TEMP_HIGH)}
 
 
 def _drift_at(env, folder, temperature, vtrim):
@@ -170,75 +371,137 @@ def _drift_at(env, folder, temperature, vtrim):
         return str(error)
 
 
-def fit_dco(env, results, report):
-    frequency = {name[4:]: value for name, value in results.items()
-                 if name.startswith("dco ") and name != "dco fine" and not isinstance(value, str)}
-    for name in sorted(frequency):
-        report("dco run %s: %.4f MHz" % (name, frequency[name] / 1e6))
-    base = frequency["base"]
-    low_mhz, high_mhz, (volts, mhz), _ = results["dco fine"]
-    report("dco fine ramp: %.4f MHz at vfine 0, %.4f MHz at vdco, %d points between"
-           % (low_mhz, high_mhz, len(volts)))
-    fine = fine_offsets(base, base + fine_table(env["SIGNOFF_VDCO"], low_mhz, high_mhz, volts, mhz))
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+def tank_phase(time, f_low=DIV_F_LOW, f_high=DIV_F_HIGH, switch=DIV_SWITCH):
+    """Cycles of the ideal tank at TIME; its frequency steps at SWITCH."""
+    time = np.asarray(time, dtype=float)
+    return f_low * time + (f_high - f_low) * np.maximum(time - switch, 0.0)
 
-    params = {
-        "dco_f_hz": base,
-        "dco_coarse_rel": bank_shares(base, base, frequency["coarse_12"], 4),
-        "dco_medium_rel": bank_shares(base, base, frequency["medium_15"], 7),
-        "dco_prop_hz": frequency["prop"] - base,
-        "dco_push_hz_per_v": (frequency["push"] - base) / PUSH_STEP,
-        "dco_vdco_v": env["SIGNOFF_VDCO"],
-        "dco_temp_c": env["SIGNOFF_TEMP"],
-    }
-    failed = [value for name, value in results.items() if name.startswith("dco drift") and isinstance(value, str)]
-    if failed:
-        report("drift bench's runs failed, so the drift is not fitted: %s" % "; ".join(failed))
-    else:
-        low, high = frequency["drift %+d" % TEMP_LOW], frequency["drift %+d" % TEMP_HIGH]
-        params["dco_drift_hz_per_k"] = (high - low) / (TEMP_HIGH - TEMP_LOW)
-    for point, offset in enumerate(fine):
-        params["dco_fine_hz_%d" % point] = offset
-    if params["dco_prop_hz"] <= 0:
-        raise FitError("prop = 1 did not raise the frequency (%.1f Hz)" % params["dco_prop_hz"])
 
-    where = "dco core and coil at vdco %.3f V, coarse 8 medium 8 unless named" % env["SIGNOFF_VDCO"]
-    sources = {"dco_f_hz": where + ", run base",
-               "dco_coarse_rel": where + ", runs base and coarse_12",
-               "dco_medium_rel": where + ", runs base and medium_15",
-               "dco_prop_hz": where + ", runs base and prop",
-               "dco_push_hz_per_v": where + ", runs base and push (vdco +%g V)" % PUSH_STEP,
-               "dco_drift_hz_per_k": "drift bench's bias, regulator, DAC and core at %g C and %g C, vtrim %d, "
-                                     "%g to %g ns after a kick" % (TEMP_LOW, TEMP_HIGH, VTRIM_RESET,
-                                                                  drift.KICK_SETTLE * 1e9, drift.KICK_STOP * 1e9)}
-    for point in range(FINE_POINTS):
-        sources["dco_fine_hz_%d" % point] = where + ", fine ramp after a kick at vfine %d/8 vdco" % point
-    return params, sources
+def divider_delay(fb_edges, phase=tank_phase, ratio=DIV_RATIO):
+    """Delay from the counted tank crossing to each fb edge, from fb's rising edges.
+
+    The edges' crossings sit RATIO cycles apart, phase(t - delay) = ratio m + c. The
+    tank's frequency step separates the delay from c, so the delay is the one that
+    puts every edge's crossing on that grid.
+    """
+    edges = np.asarray(fb_edges, dtype=float)
+    if edges.size < 4 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise FitError("the divider delay needs four or more rising fb edges")
+    counts = np.round((phase(edges) - phase(edges[0])) / ratio)
+    if np.any(np.diff(counts) != 1):
+        raise FitError("fb edges are not %d tank cycles apart" % ratio)
+
+    def spread(delay):
+        residual = phase(edges - delay) - ratio * counts
+        return float(np.std(residual))
+
+    period = 1.0 / max(DIV_F_LOW, DIV_F_HIGH)
+    candidates = np.arange(0.0, 40 * period, period / 50)
+    spreads = np.array([spread(delay) for delay in candidates])
+    best = candidates[int(np.argmin(spreads))]
+    fine = np.linspace(best - period / 50, best + period / 50, 201)
+    best = fine[int(np.argmin([spread(delay) for delay in fine]))]
+    if spread(best) > 0.02:
+        raise FitError("no delay puts the fb edges on one crossing grid (spread %.3f cycles)" % spread(best))
+    return float(best)
+
+
+def _div_deck(env, vdco, side_amplitude):
+    vdd = env["SIGNOFF_VDD"]
+    phase = "(%g * time + %g * max(time - %g, 0))" % (DIV_F_LOW, DIV_F_HIGH - DIV_F_LOW, DIV_SWITCH)
+    return "\n".join([
+        "model fit : divider delay on an ideal tank at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        spicerun.STDCELL_INCLUDE,
+        ".options method=trap",
+        "Vdd vdd 0 %g" % vdd,
+        "* tank at the fitted swing about VDCO, its frequency stepped at %g ns" % (DIV_SWITCH * 1e9),
+        "Btp tp 0 V = %g + %g * sin(2 * pi * %s)" % (vdco, side_amplitude, phase),
+        "Btn tn 0 V = %g - %g * sin(2 * pi * %s)" % (vdco, side_amplitude, phase),
+        "Vgate gate_in 0 %g" % vdd,
+        "Vrst rst_in 0 PWL(0 %g %g %g %g 0)" % (vdd, DIV_RELEASE, vdd, DIV_RELEASE + 40e-12),
+        "Xb_gate gate gate_in vdd 0 sg13g2_buf_1",
+        "Xb_rst rst rst_in vdd 0 sg13g2_buf_1",
+        "Xdiv2 vdd 0 tp tn ck ckb div2",
+        "Xdiv16 vdd 0 ck ckb rst gate q3 q2 q1 q0 fb div16",
+        "* the detector and the logic's inputs as loads",
+        "Vref ref 0 0",
+        "Xbbpd vdd 0 ref fb early bbpd",
+        "Cw_fb fb 0 8f",
+        "Cw_early early 0 10f",
+        *["Cq%d q%d 0 3f" % (bit, bit) for bit in range(4)],
+        ".control",
+        "set num_threads=1",
+        "tran %g %g 0 %g" % (DIV_STEP, DIV_STOP, DIV_STEP),
+        "wrdata div.txt v(fb)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def div_tasks(env, folder, trimmed, amplitude):
+    def run():
+        name = "div"
+        spicerun.run(_div_deck(env, trimmed, amplitude / 2), Path(folder) / name, name)
+        time, fb = _columns(Path(folder) / name / "div.txt", 1000)
+        edges = _rising(time, fb, env["SIGNOFF_VDD"] / 2)
+        return edges[edges > DIV_RELEASE]
+    return {"div": run}
+
+
+def fit_div(results, report, amplitude):
+    edges = results["div"]
+    delay = divider_delay(edges)
+    report("div run: %d fb edges on an ideal tank of %.3f V pk a side stepped from %.2f to %.2f GHz, "
+           "delay %.1f ps from the counted crossing" % (edges.size, amplitude / 2, DIV_F_LOW / 1e9,
+                                                       DIV_F_HIGH / 1e9, delay * 1e12))
+    return ({"div_delay_s": delay},
+            {"div_delay_s": "div2 and div16 on an ideal tank at the base run's swing and the trimmed VDCO, "
+                            "loaded by the bbpd"})
 
 
 # ----------------------------------------------------------------------------
 # DAC
 # ----------------------------------------------------------------------------
-def _dac_deck(env):
+def varactor_load_line(env):
+    """The DCO core as the DAC's load: its tank at the coil's DC level, vfine on the
+    DAC and every other port at ground, so the pair, the tail and every bank are off."""
+    ports, _ = dco.subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
+    nodes = {"tp": "vtank", "tn": "vtank", "vdco": "vtank", "vfine": "vfine"}
+    return "XDCO %s dco_core" % " ".join(nodes.get(port.lower(), "0") for port in ports)
+
+
+def _dac_head(env, title, code_lines):
     vdd = env["SIGNOFF_VDD"]
     vdco = env["SIGNOFF_VDCO"]
-    lines = [
-        "model fit : 9-bit DAC transfer and output pole at %s" % env["SIGNOFF_CORNER"],
+    return [
+        "model fit : 9-bit DAC %s at %s" % (title, env["SIGNOFF_CORNER"]),
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
         "VVDCO vdco 0 %g ac 1" % vdco,
         "VTANK vtank 0 %g" % vdco,
         "VDRV vdrv 0 %g" % vdd,
-        "VCODE code 0 256",
-    ]
-    for bit in range(8, -1, -1):
-        lines.append("Bd%d b%d 0 V = %g * (floor(v(code) / %d) - 2 * floor(v(code) / %d))"
-                     % (bit, bit, vdd, 2 ** bit, 2 ** (bit + 1)))
-        lines.append("Xb%d d%d b%d vdrv 0 sg13g2_buf_1" % (bit, bit, bit))
-    lines += [
+        *code_lines,
+        *["Xb%d d%d b%d vdrv 0 sg13g2_buf_1" % (bit, bit, bit) for bit in range(8, -1, -1)],
         "XDUT vdco 0 %s vfine dac" % " ".join("d%d" % bit for bit in range(8, -1, -1)),
-        "* fine varactor of the DCO core as the load, tank at the coil's DC level",
-        "XDCO vtank vtank vtank 0 0 0 vfine 0 0 0 0 0 0 0 0 0 0 0 dco_core",
+        "* fine varactor of the DCO core as the load",
+        varactor_load_line(env),
+    ]
+
+
+def _dac_deck(env):
+    vdd = env["SIGNOFF_VDD"]
+    code = ["VCODE code 0 256"]
+    for bit in range(8, -1, -1):
+        code.append("Bd%d b%d 0 V = %g * (floor(v(code) / %d) - 2 * floor(v(code) / %d))"
+                    % (bit, bit, vdd, 2 ** bit, 2 ** (bit + 1)))
+    return "\n".join(_dac_head(env, "transfer and output pole", code) + [
         ".control",
         "dc VCODE 0 511 1",
         "wrdata transfer.txt v(vfine)",
@@ -248,8 +511,28 @@ def _dac_deck(env):
         ".endc",
         ".end",
         "",
-    ]
-    return "\n".join(lines)
+    ])
+
+
+def _dac_step_deck(env):
+    """The code steps from DAC_STEP_FROM to DAC_STEP_TO on the bit lines themselves,
+    so that no intermediate code appears."""
+    vdd = env["SIGNOFF_VDD"]
+    code = []
+    for bit in range(8, -1, -1):
+        before = vdd * ((DAC_STEP_FROM >> bit) & 1)
+        after = vdd * ((DAC_STEP_TO >> bit) & 1)
+        code.append("Vd%d b%d 0 PWL(0 %g %g %g %g %g)" % (bit, bit, before, DAC_STEP_AT, before,
+                                                          DAC_STEP_AT + 20e-12, after))
+    return "\n".join(_dac_head(env, "step on bits 1 to 4", code) + [
+        ".options method=trap",
+        ".control",
+        "tran 20p %g 0 20p" % DAC_STEP_STOP,
+        "wrdata step.txt v(vfine)",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
 def _columns(path, least):
@@ -265,22 +548,87 @@ def _columns(path, least):
     return data[:, 0], data[:, 1]
 
 
+def cycle_means(time, share, start, period, cycles):
+    """Means of a sampled response over CYCLES periods from START, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    share = np.asarray(share, dtype=float)
+    if time.size != share.size or time.size < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(share)):
+        raise FitError("the step response needs rising times and finite values")
+    if time[0] > start or time[-1] < start + cycles * period:
+        raise FitError("the step response does not cover %d cycles from %g s" % (cycles, start))
+    means = []
+    for cycle in range(cycles):
+        low, high = start + cycle * period, start + (cycle + 1) * period
+        inside = (time > low) & (time < high)
+        points = np.concatenate(([low], time[inside], [high]))
+        values = np.interp(points, time, share)
+        means.append(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / period))
+    return np.array(means)
+
+
+def delay_and_pole(means, period):
+    """Delay and pole frequency whose per-cycle step means come nearest MEANS.
+
+    A coarse grid over 0 to two cycles of delay and 20 kHz to 200 MHz of pole is
+    narrowed twice around its best point.
+    """
+    means = np.asarray(means, dtype=float)
+    if means.size < 3 or not np.all(np.isfinite(means)):
+        raise FitError("the DAC's step needs three or more finite cycle means")
+    if means[-1] < 0.02 or means[-1] > 1.2:
+        raise FitError("the DAC's step reached %.3f of its final value" % means[-1])
+    delays = np.linspace(0.0, 2 * period, 161)
+    poles = np.geomspace(20e3, 200e6, 241)
+    for _ in range(3):
+        grid_delay, grid_pole = np.meshgrid(delays, poles, indexing="ij")
+        model = step_means(grid_delay, 1 / (2 * np.pi * grid_pole), period, means.size)
+        error = np.sum((model - means) ** 2, axis=-1)
+        row, column = np.unravel_index(int(np.argmin(error)), error.shape)
+        delay, pole = delays[row], poles[column]
+        delay_span = 3 * (delays[1] - delays[0])
+        pole_span = (poles[1] / poles[0]) ** 3
+        delays = np.linspace(max(0.0, delay - delay_span), delay + delay_span, 61)
+        poles = np.geomspace(pole / pole_span, pole * pole_span, 61)
+    if delay > 1.99 * period or not 20.5e3 < pole < 195e6:
+        raise FitError("the DAC's step fit sits on the edge of its range (%.3g s, %.3g Hz)" % (delay, pole))
+    return float(delay), float(pole)
+
+
 def dac_tasks(env, folder):
-    return {"dac": lambda: spicerun.run(_dac_deck(env), Path(folder) / "dac", "dac")}
+    return {"dac": lambda: spicerun.run(_dac_deck(env), Path(folder) / "dac", "dac"),
+            "dac step": lambda: spicerun.run(_dac_step_deck(env), Path(folder) / "dac_step", "dac_step")}
 
 
 def fit_dac(env, folder, report):
-    folder = Path(folder) / "dac"
-    codes, vfine = _columns(folder / "transfer.txt", DAC_CODES)
+    folder = Path(folder)
+    codes, vfine = _columns(folder / "dac" / "transfer.txt", DAC_CODES)
     gain, offset = dac_line(codes, vfine / env["SIGNOFF_VDCO"])
-    frequencies, magnitudes = _columns(folder / "pole.txt", 100)
-    pole = pole_frequency(frequencies, magnitudes)
-    report("dac run: vfine %.4f V at code 0, %.4f V at 511, pole %.3f MHz at code 256"
-           % (vfine[0], vfine[-1], pole / 1e6))
-    source = "dac with the core's fine varactor as load, vdco %.3f V" % env["SIGNOFF_VDCO"]
-    return ({"dac_gain": gain, "dac_offset": offset, "dac_pole_hz": pole},
+    frequencies, magnitudes = _columns(folder / "dac" / "pole.txt", 100)
+    ac_pole = pole_frequency(frequencies, magnitudes)
+
+    time, step = _columns(folder / "dac_step" / "step.txt", 1000)
+    before = float(np.mean(step[(time > DAC_STEP_AT - 1e-9) & (time < DAC_STEP_AT)]))
+    after = float(vfine[DAC_STEP_TO])
+    if abs(after - before) < 1e-4:
+        raise FitError("the DAC's step from code %d to %d moved vfine by %.3g V"
+                       % (DAC_STEP_FROM, DAC_STEP_TO, after - before))
+    means = cycle_means(time, (step - before) / (after - before), DAC_STEP_AT, REF_PERIOD, DAC_STEP_CYCLES)
+    delay, pole = delay_and_pole(means, REF_PERIOD)
+    fitted = step_means(delay, 1 / (2 * np.pi * pole), REF_PERIOD, DAC_STEP_CYCLES)
+    single = step_means(0.0, 1 / (2 * np.pi * ac_pole), REF_PERIOD, DAC_STEP_CYCLES)
+    report("dac run: vfine %.4f V at code 0, %.4f V at 511, AC pole %.3f MHz from VDCO at code 256"
+           % (vfine[0], vfine[-1], ac_pole / 1e6))
+    report("dac step %d to %d: %.2f ns of delay and a %.3f MHz pole; cycle means %s, fitted %s, "
+           "AC pole alone %s" % (DAC_STEP_FROM, DAC_STEP_TO, delay * 1e9, pole / 1e6,
+                                 " ".join("%.3f" % value for value in means[:4]),
+                                 " ".join("%.3f" % value for value in fitted[:4]),
+                                 " ".join("%.3f" % value for value in single[:4])))
+    source = "dac with the core's fine varactor as load, VDCO %.4f V" % env["SIGNOFF_VDCO"]
+    step_source = source + ", step from code %d to %d (bits 1 to 4), %d cycle means" % (
+        DAC_STEP_FROM, DAC_STEP_TO, DAC_STEP_CYCLES)
+    return ({"dac_gain": gain, "dac_offset": offset, "dac_pole_hz": pole, "dac_delay_s": delay},
             {"dac_gain": source + ", DC sweep", "dac_offset": source + ", DC sweep",
-             "dac_pole_hz": source + ", AC from VDCO at code 256"})
+             "dac_pole_hz": step_source, "dac_delay_s": step_source})
 
 
 # ----------------------------------------------------------------------------
@@ -391,31 +739,12 @@ def fit_bbpd(env, result, report):
 # ----------------------------------------------------------------------------
 # Regulator and bias start
 # ----------------------------------------------------------------------------
-def _ldo_deck(env, fast, stop):
+def _ldo_deck(env, trim_code, fast, stop):
     vdd = env["SIGNOFF_VDD"]
-    trim = [(VTRIM_RESET >> bit) & 1 for bit in (2, 1, 0)]
+    enable = "PWL(0 0 %g 0 %g %g)" % (LDO_EN_TIME, LDO_EN_TIME + 40e-12, vdd)
     return "\n".join([
         "model fit : regulator and bias from enable at %s" % env["SIGNOFF_CORNER"],
-        ".include %s" % env["SIGNOFF_HEADER"],
-        ".include %s" % env["SIGNOFF_NETLIST"],
-        spicerun.STDCELL_INCLUDE,
-        "Vdd vdd 0 %g" % vdd,
-        "Vdrv vdrv 0 %g" % vdd,
-        "Ven en_in 0 PWL(0 0 %g 0 %g %g)" % (LDO_EN_TIME, LDO_EN_TIME + 40e-12, vdd),
-        "Vfast fast_in 0 %g" % (vdd if fast else 0.0),
-        "Vboost boost_in 0 %g" % vdd,
-        *["Vtrim%d trim%d_in 0 %g" % (bit, bit, vdd * level) for bit, level in zip((2, 1, 0), trim)],
-        "Xbuf_en en en_in vdrv 0 sg13g2_buf_1",
-        "Xbuf_fast fast fast_in vdrv 0 sg13g2_buf_1",
-        "Xbuf_boost boost boost_in vdrv 0 sg13g2_buf_1",
-        *["Xbuf_trim%d vtrim%d trim%d_in vdrv 0 sg13g2_buf_1" % (bit, bit, bit) for bit in (2, 1, 0)],
-        "Xbias vdd vdco 0 en fast boost vtrim2 vtrim1 vtrim0 vref vb ibias bias",
-        "Xldo vdd vdco 0 vref en vgood ldo",
-        "* DCO core and DAC as a current sink beside their capacitance, as on the ldo bench",
-        "Bload vdco 0 I = %g * tanh(v(vdco) / 0.1)" % LDO_LOAD,
-        "Cload vdco 0 20p",
-        "Xibias_load ibias ibias 0 0 sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u",
-        "Cvb_load vb 0 50f",
+        *_regulator_lines(env, trim_code, enable, fast),
         ".options method=trap",
         ".control",
         "tran 2n %g 0 5n" % stop,
@@ -426,10 +755,10 @@ def _ldo_deck(env, fast, stop):
     ])
 
 
-def _ldo_run(env, folder, fast, stop):
+def _ldo_run(env, folder, trim_code, fast, stop):
     name = "ldo_fast" if fast else "ldo_slow"
     folder = Path(folder) / name
-    spicerun.run(_ldo_deck(env, fast, stop), folder, name)
+    spicerun.run(_ldo_deck(env, trim_code, fast, stop), folder, name)
     path = folder / "ldo.txt"
     if not path.is_file():
         raise FitError("simulation output missing: %s" % path)
@@ -439,24 +768,31 @@ def _ldo_run(env, folder, fast, stop):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def ldo_tasks(env, folder):
-    return {"ldo fast": lambda: _ldo_run(env, folder, True, LDO_FAST_STOP)}
+def ldo_tasks(env, folder, trim_code):
+    return {"ldo fast": lambda: _ldo_run(env, folder, trim_code, True, LDO_FAST_STOP)}
 
 
 def fit_ldo(env, results, report):
     time, vdco, vgood = results["ldo fast"]
+    code, trimmed, step = trim_choice(results["trim"])
+    report("trim run: VDCO %s V at codes 0 to 7, code %d nearest %.3f V, steps of %.2f %%"
+           % (" ".join("%.4f" % value for value in results["trim"]), code, TRIM_TARGET, step * 100))
     final = float(np.mean(vdco[time > LDO_FAST_STOP - 0.3e-6]))
     good = np.nonzero(vgood > env["SIGNOFF_VDD"] / 2)[0]
     if good.size == 0:
         raise FitError("vgood never rose within %g us" % (LDO_FAST_STOP * 1e6))
     vgood_share = float(vdco[good[0]]) / final
     tau_fast = first_order_tau(time, vdco, LDO_EN_TIME, final)
-    report("ldo run: VDCO %.4f V, vgood at %.3f us (VDCO %.3f V), 63 %% at %.3f us with fast high"
-           % (final, (time[good[0]] - LDO_EN_TIME) * 1e6, vdco[good[0]], tau_fast * 1e6))
-    source = "ldo and bias from enable, vtrim %d, 3.2 mA load, fast high" % VTRIM_RESET
+    report("ldo run at vtrim %d: VDCO %.4f V, vgood at %.3f us (VDCO %.3f V), 63 %% at %.3f us with fast high"
+           % (code, final, (time[good[0]] - LDO_EN_TIME) * 1e6, vdco[good[0]], tau_fast * 1e6))
+    source = "ldo and bias from enable, vtrim %d, 3.2 mA load, fast high" % code
+    trim_source = "ldo and bias operating points at the eight trim codes, 3.2 mA load"
     return ({"ldo_vdco_v": final, "ldo_vgood_share": vgood_share, "ldo_tau_s": LDO_LOOP_TAU,
-             "vref_tau_fast_s": max(tau_fast - LDO_LOOP_TAU, LDO_LOOP_TAU), "vtrim_mid": VTRIM_RESET},
-            {"ldo_vdco_v": source, "ldo_vgood_share": source, "vref_tau_fast_s": source + ", 63 % rise"})
+             "vref_tau_fast_s": max(tau_fast - LDO_LOOP_TAU, LDO_LOOP_TAU), "vtrim_mid": code,
+             "vtrim_step": step},
+            {"ldo_vdco_v": source, "ldo_vgood_share": source, "vref_tau_fast_s": source + ", 63 % rise",
+             "vtrim_mid": trim_source + ", the code nearest %.3f V" % TRIM_TARGET,
+             "vtrim_step": trim_source + ", mean step"})
 
 
 # ----------------------------------------------------------------------------
@@ -486,25 +822,87 @@ def fit_noise(env, result, report):
 # ----------------------------------------------------------------------------
 # Every fit at the corner
 # ----------------------------------------------------------------------------
-# Longest first, so that no worker waits alone on a long run at the end
-ORDER = ["pn", "dco fine", "dco drift -40", "dco drift +125"]
+# Longest first among the runs that are ready, so that no worker waits alone
+# on a long run at the end
+ORDER = ["trim", "pn", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine",
+         "dco drift -40", "dco drift +125", "start plain", "div", "bbpd", "start boost",
+         "dco base", "dco prop", "dco push"]
 
 
-def fit_tasks(env, folder, noise=True):
-    """Every simulation of the fit, as name -> callable, longest first."""
-    tasks = {}
-    makers = (dac_tasks, bbpd_tasks, ldo_tasks, dco_tasks) + ((noise_tasks,) if noise else ())
-    for make in makers:
-        tasks.update(make(env, folder))
-    first = [name for name in ORDER if name in tasks]
-    return {name: tasks[name] for name in first + [name for name in tasks if name not in first]}
+def fit_stages(env, folder, noise=True):
+    """The fit's simulations in stages. Each stage takes the results so far and
+    returns name -> callable for the runs that it makes ready."""
+    first = {}
+    for make in (bbpd_tasks, trim_tasks) + ((noise_tasks,) if noise else ()):
+        first.update(make(env, folder))
+
+    def after_trim(results):
+        code, trimmed, _ = trim_choice(results["trim"])
+        results["trim code"], results["trimmed"] = code, trimmed
+        tasks = dict(band_tasks(env, folder, trimmed))
+        tasks.update(dac_tasks(dco_env(env, trimmed), folder))
+        tasks.update(drift_tasks(env, folder, code))
+        tasks.update(ldo_tasks(env, folder, code))
+        return tasks
+
+    def after_band(results):
+        points = [(codes[0], codes[1], results["dco " + name][0]) for name, codes in BAND_RUNS.items()]
+        results["band"] = band_fit(points)
+        return lock_point_tasks(env, folder, results["trimmed"], results["band"][:2])
+
+    def after_base(results):
+        return div_tasks(env, folder, results["trimmed"], results["dco base"][1])
+
+    return [((), lambda results: first), (("trim",), after_trim),
+            (tuple("dco " + name for name in BAND_RUNS), after_band), (("dco base",), after_base)]
+
+
+def run_stages(stages, workers, report, extra=None):
+    """Run the stages' simulations WORKERS at a time; returns every result by name.
+
+    A stage opens once the runs it waits for are done. EXTRA holds further name ->
+    callable jobs, taken first.
+    """
+    rank = {name: index for index, name in enumerate(ORDER)}
+    results, waiting, running = {}, list(stages), {}
+    ready = list((extra or {}).items())
+
+    def timed(name, task):
+        begin = time.monotonic()
+        result = task()
+        report("fit run %s took %.1f s" % (name, time.monotonic() - begin))
+        return result
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        while True:
+            for stage in [stage for stage in waiting if all(name in results for name in stage[0])]:
+                waiting.remove(stage)
+                opened = sorted(stage[1](results).items(), key=lambda item: rank.get(item[0], len(rank)))
+                ready += opened
+            if extra:
+                ready.sort(key=lambda item: (item[0] not in extra, rank.get(item[0], len(rank))))
+            else:
+                ready.sort(key=lambda item: rank.get(item[0], len(rank)))
+            while ready and len(running) < workers:
+                name, task = ready.pop(0)
+                running[pool.submit(timed, name, task)] = name
+            if not running:
+                break
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for future in done:
+                results[running.pop(future)] = future.result()
+    if waiting:
+        raise FitError("fit stages never opened: %s" % ", ".join(", ".join(stage[0]) for stage in waiting))
+    return results
 
 
 def fit_results(env, folder, results, report):
-    """(params, sources) from the results of fit_tasks."""
+    """(params, sources) from the results of the fit's stages."""
     params, sources = {}, {}
-    parts = [fit_dac(env, folder, report), fit_bbpd(env, results["bbpd"], report),
-             fit_ldo(env, results, report), fit_dco(env, results, report)]
+    parts = [fit_dac(dco_env(env, results["trimmed"]), folder, report), fit_bbpd(env, results["bbpd"], report),
+             fit_ldo(env, results, report),
+             fit_dco(env, results, report, results["trimmed"], results["band"]),
+             fit_div(results, report, results["dco base"][1])]
     if "pn" in results:
         parts.append(fit_noise(env, results["pn"], report))
     for values, origins in parts:
@@ -517,29 +915,18 @@ def fit_corner(env=None, folder=None, report=print, noise=True, workers=WORKERS,
     """Plant parameters from block simulations at signoff's corner.
 
     ENV is spicerun.corner_env() when None and FOLDER its SIGNOFF_DIR/fit. The DAC,
-    BBPD, regulator, DCO and (NOISE true) phase-noise simulations share WORKERS
-    ngspice processes. ALSO holds further name -> callable jobs, which the
+    BBPD, regulator, DCO, divider and (NOISE true) phase-noise simulations share
+    WORKERS ngspice processes. ALSO holds further name -> callable jobs, which the
     workers take first and whose results are put back into it by name. Returns (params,
     sources): the values by plant parameter name and, for each, the simulation
     it came from. Parameters left out keep the plant's built-in values.
     """
     env = env or spicerun.corner_env()
     folder = Path(folder or Path(env["SIGNOFF_DIR"]) / "fit")
-    tasks = fit_tasks(env, folder, noise)
     extra = dict(also or {})
-
-    def timed(name, task):
-        begin = time.monotonic()
-        result = task()
-        report("fit run %s took %.1f s" % (name, time.monotonic() - begin))
-        return result
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        others = {name: pool.submit(timed, name, task) for name, task in extra.items()}
-        futures = {name: pool.submit(timed, name, task) for name, task in tasks.items()}
-        results = {name: future.result() for name, future in futures.items()}
-        for name, future in others.items():
-            also[name] = future.result()
+    results = run_stages(fit_stages(env, folder, noise), workers, report, extra)
+    for name in extra:
+        also[name] = results.pop(name)
     return fit_results(env, folder, results, report)
 
 

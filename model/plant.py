@@ -26,11 +26,11 @@ TRACE_COLUMNS = ["cycle", "ref_deviation_s", "output_error_s", "phase_error_s", 
 # Parameter names of the plant, as its params file spells them
 PARAMETERS = [
     "f_ref_hz", "ref_jitter_s",
-    "dco_f_hz", "dco_coarse_rel", "dco_medium_rel",
+    "dco_f_hz", "dco_ref_coarse", "dco_ref_medium", "dco_coarse_rel", "dco_medium_rel",
     *["dco_fine_hz_%d" % index for index in range(9)],
     "dco_prop_hz", "dco_push_hz_per_v", "dco_vdco_v", "dco_drift_hz_per_k", "dco_temp_c",
     "dco_white_c_s", "dco_flicker_corner_hz", "dco_min_vdco_share", "dco_start_s", "dco_noboost_rate",
-    "dac_gain", "dac_offset", "dac_pole_hz",
+    "dac_gain", "dac_offset", "dac_pole_hz", "dac_delay_s",
     "bbpd_threshold_s", "bbpd_noise_s", "bbpd_meta_s", "bbpd_delay_s",
     "div_delay_s",
     "ldo_vdco_v", "ldo_tau_s", "ldo_droop_v_per_s", "ldo_vgood_share", "vref_tau_fast_s", "vref_tau_slow_s",
@@ -134,6 +134,7 @@ class Run:
     assertions: list       # assertion messages
     trace: dict            # column name -> array
     log: str
+    gains: dict            # loop gains at the end: tracking integral step, prop half step, DAC code step
 
 
 def write_script(path, writes):
@@ -197,4 +198,23 @@ def run(executable, folder, name, params, cycles, seed=1, writes=(), trace_from=
     events = [(int(cycle), int(level)) for level, cycle in re.findall(r"^lock (\d) at cycle (\d+)$", log, re.MULTILINE)]
     assertions = re.findall(r"^assertion \w+ failed.*$", log, re.MULTILINE)
     trace = read_trace(trace_file) if trace_from is not None else {}
-    return Run(int(finished.group(1)), int(failures.group(1)), events, assertions, trace, log)
+    return Run(int(finished.group(1)), int(failures.group(1)), events, assertions, trace, log, loop_gains(log))
+
+
+GAIN_LINES = {"tracking_integral": r"^tracking integral step (\d+)$",
+              "prop_half_step_hz": r"^prop half step hz (\S+)$",
+              "code_step_hz": r"^dac code step hz (\S+)$"}
+
+
+def loop_gains(log):
+    """The loop gains that the harness prints at the end of a run; a missing or garbled one raises."""
+    gains = {}
+    for name, pattern in GAIN_LINES.items():
+        found = re.search(pattern, log, re.MULTILINE)
+        try:
+            gains[name] = float(found.group(1))
+        except (AttributeError, ValueError):
+            raise PlantError("run log lacks a readable %s line" % name.replace("_", " ")) from None
+        if not np.isfinite(gains[name]):
+            raise PlantError("run log gives %s as %s" % (name, found.group(1)))
+    return gains

@@ -199,3 +199,67 @@ def tone_bins(length, low_hz, high_hz, count, rate_hz):
         raise SpectrumError("record of %d samples cannot hold %d distinct tones from %g Hz"
                             % (length, count, low_hz))
     return bins
+
+
+# ----------------------------------------------------------------------------
+# Linearised jitter transfer
+# ----------------------------------------------------------------------------
+def linear_jitter_transfer(frequencies, sigma_s, prop_hz, integral_hz, delay_cycles, rate_hz, carrier_hz,
+                           integral_path=None):
+    """Reference-to-output jitter transfer of the bang-bang loop, linearised at the BBPD.
+
+    The open loop is A(z) = K z^-D (prop + integral G(z) / (1 - z^-1)) (T / f0) / (z - 1)
+    with K = sqrt(2 / pi) / sigma, where PROP_HZ and INTEGRAL_HZ are the frequency
+    moves of one decision and G(z) is INTEGRAL_PATH, the integral's per-cycle response
+    through the DAC (1 when None).
+    """
+    frequencies = _series(frequencies, "frequencies", least=3)
+    rate_hz = _rate(rate_hz)
+    for name, value in (("sigma_s", sigma_s), ("prop_hz", prop_hz), ("carrier_hz", carrier_hz)):
+        if not np.isfinite(value) or value <= 0:
+            raise SpectrumError("%s must be positive, not %r" % (name, value))
+    if not np.isfinite(integral_hz) or integral_hz < 0:
+        raise SpectrumError("integral_hz must not be negative, not %r" % (integral_hz,))
+    if delay_cycles != int(delay_cycles) or delay_cycles < 0:
+        raise SpectrumError("delay_cycles must be a whole number of cycles, not %r" % (delay_cycles,))
+    if np.any(frequencies <= 0) or np.any(frequencies >= rate_hz / 2):
+        raise SpectrumError("frequencies must lie between 0 and half the rate")
+    z = np.exp(2j * np.pi * frequencies / rate_hz)
+    path = np.ones_like(z) if integral_path is None else integral_path(z)
+    gain = np.sqrt(2 / np.pi) / sigma_s
+    open_loop = (gain * z ** -int(delay_cycles) * (prop_hz + integral_hz * path / (1 - 1 / z))
+                 / (rate_hz * carrier_hz) / (z - 1))
+    return open_loop / (1 + open_loop)
+
+
+def step_means(delay, tau, period, cycles):
+    """Per-cycle means of a unit step through DELAY and a pole of time constant TAU.
+
+    DELAY and TAU may be arrays of the same shape; the cycles are the last axis.
+    """
+    delay = np.asarray(delay, dtype=float)[..., None]
+    tau = np.asarray(tau, dtype=float)[..., None]
+    low = np.maximum(np.arange(cycles) * period, delay)
+    high = np.maximum(np.arange(1, cycles + 1) * period, delay)
+    area = (high - low) - tau * (np.exp(-(low - delay) / tau) - np.exp(-(high - delay) / tau))
+    return area / period
+
+
+def step_response_path(means):
+    """G(z) of a path whose per-cycle mean response to a unit step is MEANS, settled at 1 after them."""
+    means = _series(means, "means", least=1)
+    steps = np.diff(np.concatenate(([0.0], means, [1.0])))
+
+    def path(z):
+        powers = np.power.outer(1 / z, np.arange(steps.size))
+        return powers @ steps
+    return path
+
+
+def linear_bandwidth_and_peaking(sigma_s, prop_hz, integral_hz, delay_cycles, rate_hz, carrier_hz,
+                                 integral_path=None, low_hz=1e3, points=2000):
+    """-3 dB bandwidth (Hz) and peaking (dB) of linear_jitter_transfer on a dense log grid."""
+    frequencies = np.geomspace(low_hz, rate_hz / 2 * 0.999, points)
+    transfer = linear_jitter_transfer(frequencies, sigma_s, prop_hz, integral_hz, delay_cycles, rate_hz,
+                                      carrier_hz, integral_path)
+    return bandwidth_and_peaking(frequencies, transfer)

@@ -147,7 +147,8 @@ IDEAL_DAC = {"dac_gain": 1.0, "dac_offset": 0.0}
 
 
 def reference_params(base, fine_span):
-    params = {"dco_f_hz": base, "dco_coarse_rel": 0.025, "dco_medium_rel": 0.0025}
+    params = {"dco_f_hz": base, "dco_coarse_rel": 0.025, "dco_medium_rel": 0.0025,
+              "dco_ref_coarse": 8, "dco_ref_medium": 8}
     for point in range(9):
         params["dco_fine_hz_%d" % point] = fine_span * (point / 8 - 0.5)
     return params
@@ -179,6 +180,7 @@ def test_plant_dco_meets_both_fit_points():
         assert high - low == pytest.approx(k1 * 0.99 / 4, abs=4.0)
     assert params["dco_prop_hz"] == 14e3 and params["dco_push_hz_per_v"] == -1.5e6
     assert params["dco_vdco_v"] == params["ldo_vdco_v"] == 0.99
+    assert (params["dco_ref_coarse"], params["dco_ref_medium"]) == (6, 4)
 
 
 def test_plant_dco_of_a_falling_fine_curve_fails():

@@ -11,8 +11,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
-from model.fit import (FitError, bank_shares, dac_line, decision_threshold,  # noqa: E402
-                       fine_offsets, first_order_tau, pole_frequency)
+from model.fit import (FitError, band_fit, bank_shares, cycle_means, dac_line,  # noqa: E402
+                       decision_threshold, delay_and_pole, divider_delay, fine_offsets,
+                       first_order_tau, pole_frequency, start_fit, tank_phase, trim_choice)
+from model.spectrum import step_means  # noqa: E402
 
 
 # ----------------------------------------------------------------------------
@@ -120,3 +122,97 @@ def test_fine_table_from_a_ramped_curve():
     with pytest.raises(FitError):
         fine_table(1.0, 3880.0, 3920.0, volts[::-1], 3880.0 + 40.0 * volts)
 
+
+
+# ----------------------------------------------------------------------------
+# Lock point: trim, band and start
+# ----------------------------------------------------------------------------
+def test_trim_code_nearest_the_target():
+    values = 0.952 + 0.01 * np.arange(8)
+    code, vdco, step = trim_choice(values)
+    assert code == 3 and vdco == pytest.approx(0.982) and step == pytest.approx(0.01 / 0.982)
+    assert trim_choice(values, target=0.951)[0] == 0
+
+
+@pytest.mark.parametrize("values", [np.linspace(0.9, 1.0, 7), np.r_[np.linspace(0.9, 1.0, 7), 0.95],
+                                    np.r_[np.linspace(0.9, 1.0, 7), np.nan]])
+def test_short_falling_or_garbled_trim_fails(values):
+    with pytest.raises(FitError):
+        trim_choice(values)
+
+
+def test_band_nearest_the_target_and_its_shares():
+    base, per_coarse, per_medium = 1 / 4.6e9 ** 2, 1.6e-21, 1.3e-22
+    def frequency(coarse, medium):
+        return (base + per_coarse * coarse + per_medium * medium) ** -0.5
+    points = [(c, m, frequency(c, m)) for c, m in ((8, 8), (12, 8), (8, 15))]
+    coarse, medium, coarse_rel, medium_rel = band_fit(points)
+    codes = [(c, m) for c in range(16) for m in range(16)]
+    assert (coarse, medium) == min(codes, key=lambda code: abs(frequency(*code) - 4e9))
+    reference = base + per_coarse * coarse + per_medium * medium
+    assert coarse_rel == pytest.approx(per_coarse / reference)
+    assert medium_rel == pytest.approx(per_medium / reference)
+
+
+def test_start_rate_without_boost():
+    assert start_fit(10e-9, 40e-9, 60e-9) == pytest.approx((10e-9, 0.25))
+    # a core that has not started without boost starts only on boost
+    assert start_fit(10e-9, None, 60e-9) == (10e-9, 0.0)
+    with pytest.raises(FitError):
+        start_fit(None, 40e-9, 60e-9)
+
+
+# ----------------------------------------------------------------------------
+# Divider delay
+# ----------------------------------------------------------------------------
+def fb_edges(delay, offset=0.3, count=5):
+    time = np.linspace(0, 60e-9, 600001)
+    phase = tank_phase(time)
+    return np.array([np.interp(32 * m + offset, phase, time) for m in range(1, count + 1)]) + delay
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.41e-9, 1.37e-9])
+def test_divider_delay_known_answer(delay):
+    assert divider_delay(fb_edges(delay)) == pytest.approx(delay, abs=0.5e-12)
+
+
+def test_divider_delay_from_garbled_edges_fails():
+    edges = fb_edges(1e-9)
+    with pytest.raises(FitError):
+        divider_delay(edges[:3])
+    with pytest.raises(FitError):
+        divider_delay(np.delete(edges, 2))
+    with pytest.raises(FitError):
+        divider_delay(np.r_[edges[:-1], np.nan])
+
+
+# ----------------------------------------------------------------------------
+# DAC step
+# ----------------------------------------------------------------------------
+def test_cycle_means_of_a_ramp():
+    time = np.linspace(0, 40e-9, 401)
+    means = cycle_means(time, time / 8e-9, 0.0, 8e-9, 4)
+    assert means == pytest.approx([0.5, 1.5, 2.5, 3.5])
+    with pytest.raises(FitError):
+        cycle_means(time, time, 0.0, 8e-9, 6)
+
+
+def test_step_means_of_a_bare_pole():
+    tau, period = 20e-9, 8e-9
+    expected = [1 - tau / period * (math.exp(-k * period / tau) - math.exp(-(k + 1) * period / tau))
+                for k in range(3)]
+    assert step_means(0.0, tau, period, 3) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("delay, pole", [(4.05e-9, 6.4e6), (0.0, 9.5e6), (1.2e-9, 0.65e6)])
+def test_delay_and_pole_known_answer(delay, pole):
+    means = step_means(delay, 1 / (2 * np.pi * pole), 8e-9, 12)
+    found_delay, found_pole = delay_and_pole(means, 8e-9)
+    assert found_delay == pytest.approx(delay, abs=0.2e-9)
+    assert found_pole == pytest.approx(pole, rel=0.03)
+
+
+@pytest.mark.parametrize("means", [[0.1, 0.2], [0.1, np.nan, 0.3], [0.0, 0.0, 0.001]])
+def test_garbled_dac_step_fails(means):
+    with pytest.raises(FitError):
+        delay_and_pole(means, 8e-9)

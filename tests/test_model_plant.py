@@ -109,6 +109,29 @@ def test_phase_step_state_must_be_complete(tmp_path):
     plant.write_params(params, {"dco_f_hz": 3.9e9})
     with pytest.raises(cases.CaseError):
         cases.phase_step_response(params, {"coarse": 6}, 20e-12, 32, tmp_path, executable=Path("/bin/true"))
+    state = {"coarse": 6, "medium": 4, "integral": 0x8000, "gear": 0, "ptrim": 1, "phase_s": -5e-12}
+    with pytest.raises(cases.CaseError):
+        cases.phase_step_response(params, state, 20e-12, 32, tmp_path, executable=Path("/bin/true"))
+    with pytest.raises(cases.CaseError):
+        cases.phase_step_response(params, dict(state, dac_gain=0), 20e-12, 32, tmp_path,
+                                  executable=Path("/bin/true"))
+
+
+def test_loop_gains_from_a_run_log():
+    log = "tracking integral step 2741\nprop half step hz 5.469e+03\ndac code step hz 1.07e+05\ncycles 10\n"
+    gains = plant.loop_gains(log)
+    assert gains == {"tracking_integral": 2741, "prop_half_step_hz": 5469.0, "code_step_hz": 1.07e5}
+    for broken in (log.replace("2741", "x"), log.replace("prop half", "prop"), log.replace("1.07e+05", "nan")):
+        with pytest.raises(plant.PlantError):
+            plant.loop_gains(broken)
+
+
+def test_trim_code_of_the_runs():
+    assert cases.trim_code({}) == cases.VTRIM_RESET
+    assert cases.cold_start({"vtrim_mid": 6})[0][2] >> cases.VTRIM_SHIFT == 6
+    for code in (2.5, 8, -1):
+        with pytest.raises(cases.CaseError):
+            cases.trim_code({"vtrim_mid": code})
 
 
 # ----------------------------------------------------------------------------
@@ -120,12 +143,12 @@ def unlocked_run(cycles, trace_from):
     trace["cycle"] = np.arange(trace_from or 0, cycles)
     trace["phase_error_s"] = 100e-12 * np.cos(trace["cycle"] / 7.0)
     trace["freq_error_hz"] = np.full(length, 3e6)
-    return plant.Run(cycles, 0, [], [], trace, "")
+    return plant.Run(cycles, 0, [], [], trace, "", {})
 
 
 @pytest.fixture
 def never_locks(monkeypatch):
-    def fake(setup, name, cycles, seed=1, extra=None, writes=cases.COLD_START, trace_from=None, trace_to=None):
+    def fake(setup, name, cycles, seed=1, extra=None, writes=None, trace_from=None, trace_to=None):
         return unlocked_run(cycles, trace_from)
     monkeypatch.setattr(cases, "_run", fake)
     return cases.Setup(Path("/bin/true"), Path("."), {"dco_f_hz": 3.9e9, "dco_medium_rel": 2.4e-3}, ())

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.spectrum import (SpectrumError, bandwidth_and_peaking, integrated_rms,  # noqa: E402
-                            jitter_rms, largest_spur_dbc, psd, spurs, tone_bins,
+                            jitter_rms, largest_spur_dbc, linear_bandwidth_and_peaking,
+                            linear_jitter_transfer, psd, spurs, step_response_path, tone_bins,
                             transfer_at_bins)
 
 RATE = 125e6
@@ -188,3 +189,49 @@ def test_transfer_rejects_garbled_input():
         transfer_at_bins(stimulus, stimulus, [bins[0] + 1])
     with pytest.raises(SpectrumError):
         bandwidth_and_peaking([1e5, 2e5, 3e5], [1.0, 0.9, 0.8])
+
+
+# ----------------------------------------------------------------------------
+# Linearised jitter transfer
+# ----------------------------------------------------------------------------
+def proportional_loop_gain(sigma, prop):
+    return np.sqrt(2 / np.pi) / sigma * prop / (RATE * CARRIER)
+
+
+def test_proportional_loop_known_answer():
+    # With no delay and no integral H = g / (z - 1 + g), whose -3 dB point solves
+    # |exp(jw) - (1 - g)| = g sqrt(2).
+    sigma, prop = 0.3e-12, 40e3
+    g = proportional_loop_gain(sigma, prop)
+    w = np.arccos((1 + (1 - g) ** 2 - 2 * g ** 2) / (2 * (1 - g)))
+    bandwidth, peaking = linear_bandwidth_and_peaking(sigma, prop, 0.0, 0, RATE, CARRIER)
+    assert bandwidth == pytest.approx(w / (2 * np.pi) * RATE, rel=1e-3)
+    assert peaking == pytest.approx(0.0, abs=1e-6)
+
+
+def test_transfer_is_one_at_low_frequency_and_delay_adds_peaking():
+    frequencies = np.geomspace(1e3, 60e6, 500)
+    quick = linear_jitter_transfer(frequencies, 0.3e-12, 7e3, 7e3 / 128, 0, RATE, CARRIER)
+    assert abs(quick[0]) == pytest.approx(1.0, abs=1e-3)
+    _, flat = linear_bandwidth_and_peaking(0.3e-12, 7e3, 7e3 / 128, 0, RATE, CARRIER)
+    _, delayed = linear_bandwidth_and_peaking(0.3e-12, 7e3, 7e3 / 128, 2, RATE, CARRIER)
+    assert delayed > flat
+
+
+def test_a_path_that_settles_at_once_changes_nothing():
+    frequencies = np.geomspace(1e4, 50e6, 50)
+    bare = linear_jitter_transfer(frequencies, 0.3e-12, 7e3, 50.0, 1, RATE, CARRIER)
+    path = linear_jitter_transfer(frequencies, 0.3e-12, 7e3, 50.0, 1, RATE, CARRIER, step_response_path([1.0]))
+    assert path == pytest.approx(bare)
+    # a path one cycle late is the integral term times z^-1
+    late = step_response_path([0.0, 1.0])
+    z = np.exp(2j * np.pi * frequencies / RATE)
+    assert late(z) == pytest.approx(1 / z)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 7e3, 50.0, 1), (np.nan, 7e3, 50.0, 1), (0.3e-12, -7e3, 50.0, 1),
+                                       (0.3e-12, 7e3, -1.0, 1), (0.3e-12, 7e3, 50.0, 1.5),
+                                       (0.3e-12, 7e3, np.nan, 1)])
+def test_missing_or_garbled_loop_inputs_fail(arguments):
+    with pytest.raises(SpectrumError):
+        linear_bandwidth_and_peaking(*arguments, RATE, CARRIER)
