@@ -370,9 +370,11 @@ module bc_plant (
       ref_clk         = 1'b1;
       cycle++;
 
-      // a forced phase step moves the DCO, so fb comes late by step_s
+      // A forced phase step moves the DCO, so fb comes late by step_s. The
+      // phase moves at the last cycle's frequency, because the acquisition can
+      // run megahertz off and the nominal one would miss by a picosecond.
       if (params.phase_step_cycle >= 0 && cycle == params.phase_step_cycle)
-        dco_phase -= params.phase_step_s * dco_frequency_hz_nominal(params);
+        dco_phase -= params.phase_step_s * dco_frequency_hz;
 
       // next edge with white jitter and the stimulus tones
       stimulus_s  = stimulus_at(params, cycle + 1);

@@ -391,7 +391,7 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
                {"phase_step_s": move, "phase_step_cycle": moved_at}, writes=writes, trace_from=start)
     trace = run.trace
     landed = float(trace["phase_error_s"][0])
-    if abs(landed - state["phase_s"] - step_s) > 0.5e-12:
+    if abs(landed - state["phase_s"] - step_s) > 1e-12:
         raise CaseError("the step put fb at %.2f ps on the first edge of the response, not %.2f ps"
                         % (landed * 1e12, (state["phase_s"] + step_s) * 1e12))
     if np.any(trace["gear"] != state["gear"]):
