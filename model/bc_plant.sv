@@ -60,6 +60,7 @@ module bc_plant (
   real        vdco_v;
   real        vref_share;
   real        dac_share;        // filtered vfine as a share of VDCO
+  real        dac_bit_level [DAC_BITS]; // each bit after its own path, 0 to 1
   real        prop_half_step_hz; // half the prop step at the present codes and ptrim
   real        code_step_hz;      // one DAC code at the present codes
   real        temperature_c;
@@ -70,8 +71,8 @@ module bc_plant (
   real        fb_edge_time  [FB_HISTORY];
   logic       fb_edge_level [FB_HISTORY];
   int         fb_edges;
-  real        dac_time  [DAC_HISTORY]; // DAC targets, newest last, for the DAC's delay
-  real        dac_value [DAC_HISTORY];
+  real        dac_time [DAC_HISTORY]; // DAC codes, newest last, for the bits' delays
+  int         dac_code [DAC_HISTORY];
 
   // pending output events, kept in time order
   real        event_time  [EVENTS];
@@ -143,20 +144,26 @@ module bc_plant (
     return distance;
   endfunction
 
-  function automatic void remember_dac(real when, real share);
+  function automatic void remember_dac(real when, int code);
     for (int index = 1; index < DAC_HISTORY; index++) begin
-      dac_time[index - 1]  = dac_time[index];
-      dac_value[index - 1] = dac_value[index];
+      dac_time[index - 1] = dac_time[index];
+      dac_code[index - 1] = dac_code[index];
     end
-    dac_time[DAC_HISTORY - 1]  = when;
-    dac_value[DAC_HISTORY - 1] = share;
+    dac_time[DAC_HISTORY - 1] = when;
+    dac_code[DAC_HISTORY - 1] = code;
   endfunction
 
-  function automatic real dac_target_at(real when);
-    real share = dac_value[0];
+  function automatic int dac_code_at(real when);
+    int code = dac_code[0];
     for (int index = 0; index < DAC_HISTORY; index++)
-      if (dac_time[index] <= when) share = dac_value[index];
-    return share;
+      if (dac_time[index] <= when) code = dac_code[index];
+    return code;
+  endfunction
+
+  function automatic real dac_share_of(real levels [DAC_BITS]);
+    real sum = 0.0;
+    for (int place = 0; place < DAC_BITS; place++) sum += levels[place] * real'(1 << place);
+    return params.dac_offset + params.dac_gain * sum / 512.0;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -167,7 +174,9 @@ module bc_plant (
   // regulator and the DCO phase are integrated in SUBSTEPS pieces.
   task automatic evaluate_window(real start_s, real stop_s, logic first_half);
     real step_s, substep_s, frequency_hz, mean_share;
-    real target_share, alpha, vdco_target, vref_target, ldo_alpha, vref_alpha;
+    real target, vdco_target, vref_target, ldo_alpha, vref_alpha;
+    real bit_alpha [DAC_BITS];
+    real bit_mean [DAC_BITS];
     real white_s, ptrim_scale, prop_units, extra_hz;
     longint count_start, count_stop;
     logic running_divider;
@@ -207,8 +216,9 @@ module bc_plant (
     vref_target  = en ? 1.0 : 0.0;
     vref_alpha   = $exp(-substep_s / (fast ? params.vref_tau_fast_s : params.vref_tau_slow_s));
     ldo_alpha    = $exp(-substep_s / params.ldo_tau_s);
-    remember_dac(start_s, params.dac_offset + params.dac_gain * real'(dac) / 512.0);
-    alpha        = $exp(-substep_s * 2.0 * PI * params.dac_pole_hz);
+    remember_dac(start_s, int'(dac));
+    for (int place = 0; place < DAC_BITS; place++)
+      bit_alpha[place] = $exp(-substep_s * 2.0 * PI * params.dac_bit_pole_hz[place]);
     running_divider = div_gate && !div_rst;
     if (div_rst) begin
       if (divider_count % 16 >= 8) begin
@@ -229,9 +239,14 @@ module bc_plant (
         vdco_v = vdco_target * vref_share + (vdco_v - vdco_target * vref_share) * ldo_alpha;
       else
         vdco_v = vdco_v > params.ldo_droop_v_per_s * substep_s ? vdco_v - params.ldo_droop_v_per_s * substep_s : 0.0;
-      target_share = dac_target_at(piece_start_s + substep_s / 2.0 - params.dac_delay_s);
-      mean_share = target_share + (dac_share - target_share) * (1.0 - alpha) / (-$ln(alpha));
-      dac_share  = target_share + (dac_share - target_share) * alpha;
+      // each bit reaches vfine through its own delay and pole
+      for (int place = 0; place < DAC_BITS; place++) begin
+        target = real'((dac_code_at(piece_start_s + substep_s / 2.0 - params.dac_bit_delay_s[place]) >> place) & 1);
+        bit_mean[place] = target + (dac_bit_level[place] - target) * (1.0 - bit_alpha[place]) / (-$ln(bit_alpha[place]));
+        dac_bit_level[place] = target + (dac_bit_level[place] - target) * bit_alpha[place];
+      end
+      mean_share = dac_share_of(bit_mean);
+      dac_share  = dac_share_of(dac_bit_level);
 
       // DCO start with the boosted gate bias
       if (vdco_v < params.dco_min_vdco_share * params.ldo_vdco_v) begin
@@ -345,9 +360,10 @@ module bc_plant (
     prop_half_step_hz = params.dco_prop_hz / 2.0;
     code_step_hz      = 0.0;
     for (int index = 0; index < DAC_HISTORY; index++) begin
-      dac_time[index]  = 0.0;
-      dac_value[index] = 0.5;
+      dac_time[index] = 0.0;
+      dac_code[index] = 256;
     end
+    for (int place = 0; place < DAC_BITS; place++) dac_bit_level[place] = place == DAC_BITS - 1 ? 1.0 : 0.0;
     dco_running   = 1'b0;
     dco_start_s   = 0.0;
     divider_count = 0;

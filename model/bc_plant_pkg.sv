@@ -18,6 +18,7 @@ package bc_plant_pkg;
   localparam real FLICKER_LOW_HZ     = 1.0e3;
   localparam real FLICKER_PER_DECADE = 2.0;
   localparam int  DAC_HISTORY        = 8;
+  localparam int  DAC_BITS           = 9;
 
   // --------------------------------------------------------------------------
   // Parameters
@@ -47,8 +48,8 @@ package bc_plant_pkg;
 
     real    dac_gain;
     real    dac_offset;
-    real    dac_pole_hz;
-    real    dac_delay_s;             // ahead of the pole
+    real    dac_bit_pole_hz [DAC_BITS]; // each bit's path through the ladder and the filter
+    real    dac_bit_delay_s [DAC_BITS]; // ahead of its pole
 
     real    bbpd_threshold_s;        // fb minus ref at which the decision flips
     real    bbpd_noise_s;
@@ -123,8 +124,10 @@ package bc_plant_pkg;
 
     p.dac_gain    = 1.00005;
     p.dac_offset  = -7.91503e-05;
-    p.dac_pole_hz = 7.89691e+06;
-    p.dac_delay_s = 0.0;
+    for (int place = 0; place < DAC_BITS; place++) begin
+      p.dac_bit_pole_hz[place] = 7.89691e+06;
+      p.dac_bit_delay_s[place] = 0.0;
+    end
 
     // BBPD threshold fitted; noise from the architecture's budget
     p.bbpd_threshold_s = -7.47366e-12;
@@ -185,6 +188,14 @@ package bc_plant_pkg;
         p.dco_fine_hz[tone] = value;
         continue;
       end
+      if (name.len() > 16 && (name.substr(0, 14) == "dac_bit_pole_hz" || name.substr(0, 14) == "dac_bit_delay_s")) begin
+        tone = name.substr(16, name.len() - 1).atoi();
+        if (name.substr(15, 15) != "_" || tone < 0 || tone >= DAC_BITS)
+          $fatal(1, "bc_plant: %s: unknown parameter %s", file, name);
+        if (name.substr(8, 8) == "p") p.dac_bit_pole_hz[tone] = value;
+        else p.dac_bit_delay_s[tone] = value;
+        continue;
+      end
       if (name.len() > 13 && name.substr(0, 12) == "stimulus_bin_") begin
         tone = name.substr(13, name.len() - 1).atoi();
         if (tone < 0 || tone >= STIMULUS_TONES)
@@ -213,8 +224,6 @@ package bc_plant_pkg;
         "dco_noboost_rate":      p.dco_noboost_rate      = value;
         "dac_gain":              p.dac_gain              = value;
         "dac_offset":            p.dac_offset            = value;
-        "dac_pole_hz":           p.dac_pole_hz           = value;
-        "dac_delay_s":           p.dac_delay_s           = value;
         "bbpd_threshold_s":      p.bbpd_threshold_s      = value;
         "bbpd_noise_s":          p.bbpd_noise_s          = value;
         "bbpd_meta_s":           p.bbpd_meta_s           = value;
@@ -244,14 +253,17 @@ package bc_plant_pkg;
       endcase
     end
     $fclose(fd);
-    if (p.f_ref_hz <= 0.0 || p.dco_f_hz <= 0.0 || p.dac_pole_hz <= 0.0 || p.ldo_tau_s <= 0.0
+    if (p.f_ref_hz <= 0.0 || p.dco_f_hz <= 0.0 || p.ldo_tau_s <= 0.0
         || p.vref_tau_fast_s <= 0.0 || p.vref_tau_slow_s <= 0.0 || p.stimulus_length < 1
         || p.ldo_droop_v_per_s < 0.0)
       $fatal(1, "bc_plant: %s: a frequency, time constant or length is not positive", file);
     if (p.dco_ref_coarse < 0 || p.dco_ref_coarse > 15 || p.dco_ref_medium < 0 || p.dco_ref_medium > 15)
       $fatal(1, "bc_plant: %s: reference band outside the banks' codes", file);
-    if (p.dac_delay_s < 0.0 || p.dac_delay_s > (DAC_HISTORY - 2) / 2.0 / p.f_ref_hz)
-      $fatal(1, "bc_plant: %s: dac_delay_s outside 0 to %0d half cycles", file, DAC_HISTORY - 2);
+    for (int place = 0; place < DAC_BITS; place++)
+      if (p.dac_bit_pole_hz[place] <= 0.0 || p.dac_bit_delay_s[place] < 0.0
+          || p.dac_bit_delay_s[place] > (DAC_HISTORY - 2) / 2.0 / p.f_ref_hz)
+        $fatal(1, "bc_plant: %s: DAC bit %0d needs a positive pole and a delay of 0 to %0d half cycles",
+               file, place, DAC_HISTORY - 2);
   endfunction
 
   // --------------------------------------------------------------------------

@@ -264,15 +264,16 @@ def linear_transfer(params, sigma_s, gains):
 
     SIGMA_S is fb minus ref at the BBPD, GAINS the run's loop gains: the prop
     varactor's half step, the tracking integral step in 2^-16 codes and one DAC
-    code at the locked code, both through the plant's own curves.
+    code at the locked code, both through the plant's own curves. The modulator
+    dithers the lowest bit, so the integral reaches the DCO through bit 0's path.
     """
     prop = gains["prop_half_step_hz"]
     integral = gains["tracking_integral"] * INTEGRAL_FRACTION * gains["code_step_hz"]
     if prop <= 0 or integral <= 0:
         raise CaseError("loop gains not positive: prop %.3g Hz, integral %.3g Hz" % (prop, integral))
     period = 1.0 / params.get("f_ref_hz", RATE)
-    tau = 1.0 / (2 * np.pi * params["dac_pole_hz"])
-    means = spectrum.step_means(params.get("dac_delay_s", 0.0), tau, period, DAC_PATH_CYCLES)
+    tau = 1.0 / (2 * np.pi * params["dac_bit_pole_hz_0"])
+    means = spectrum.step_means(params["dac_bit_delay_s_0"], tau, period, DAC_PATH_CYCLES)
     bandwidth, peaking = spectrum.linear_bandwidth_and_peaking(
         sigma_s, prop, integral, LOOP_DELAY, 1 / period, 32 / period, spectrum.step_response_path(means))
     return {"bandwidth_hz": bandwidth, "peaking_db": peaking, "prop_hz": prop, "integral_hz": integral,

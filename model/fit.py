@@ -37,12 +37,14 @@ DIV_SWITCH = 20e-9
 DIV_STOP = 34e-9
 DIV_STEP = 5e-12
 DIV_RATIO = 32
-# DAC step on bits 1 to 4, as the loop's tracking steps cross the ladder
-DAC_STEP_FROM = 315
-DAC_STEP_TO = 293
+# DAC steps: every other bit alone from code 341 (101010101), and a step on
+# bits 1 to 4 as in the loop bench's ss response, which checks the bits' sum
+DAC_STEPS = {"bit8": (85, 341), "bit6": (277, 341), "bit4": (325, 341), "bit2": (337, 341), "bit0": (340, 341),
+             "middle": (315, 293)}
 DAC_STEP_AT = 10e-9
-DAC_STEP_STOP = 110e-9
-DAC_STEP_CYCLES = 12
+DAC_STEP_CYCLES = 8
+DAC_STEP_STOP = 75e-9
+DAC_BITS = 9
 TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
 DAC_CODES = 512
@@ -468,15 +470,15 @@ def fit_div(results, report, amplitude):
 # ----------------------------------------------------------------------------
 # DAC
 # ----------------------------------------------------------------------------
-def varactor_load_line(env):
+def varactor_load_line(env, name="XDCO", vfine="vfine"):
     """The DCO core as the DAC's load: its tank at the coil's DC level, vfine on the
     DAC and every other port at ground, so the pair, the tail and every bank are off."""
     ports, _ = dco.subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
-    nodes = {"tp": "vtank", "tn": "vtank", "vdco": "vtank", "vfine": "vfine"}
-    return "XDCO %s dco_core" % " ".join(nodes.get(port.lower(), "0") for port in ports)
+    nodes = {"tp": "vtank", "tn": "vtank", "vdco": "vtank", "vfine": vfine}
+    return "%s %s dco_core" % (name, " ".join(nodes.get(port.lower(), "0") for port in ports))
 
 
-def _dac_head(env, title, code_lines):
+def _dac_head(env, title):
     vdd = env["SIGNOFF_VDD"]
     vdco = env["SIGNOFF_VDCO"]
     return [
@@ -484,15 +486,22 @@ def _dac_head(env, title, code_lines):
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
+        "* An LSB is under 2 mV, so the solver's tolerances are tightened",
+        ".options reltol=1e-4 vntol=1e-9",
         "VVDCO vdco 0 %g ac 1" % vdco,
         "VTANK vtank 0 %g" % vdco,
         "VDRV vdrv 0 %g" % vdd,
-        *code_lines,
-        *["Xb%d d%d b%d vdrv 0 sg13g2_buf_1" % (bit, bit, bit) for bit in range(8, -1, -1)],
-        "XDUT vdco 0 %s vfine dac" % " ".join("d%d" % bit for bit in range(8, -1, -1)),
-        "* fine varactor of the DCO core as the load",
-        varactor_load_line(env),
     ]
+
+
+def _dac_unit(env, suffix, code_lines):
+    """Bit buffers, the DAC and its varactor load, with every node named by SUFFIX."""
+    bits = " ".join("d%d%s" % (bit, suffix) for bit in range(8, -1, -1))
+    return [*code_lines,
+            *["Xb%d%s d%d%s b%d%s vdrv 0 sg13g2_buf_1" % (bit, suffix, bit, suffix, bit, suffix)
+              for bit in range(8, -1, -1)],
+            "XDUT%s vdco 0 %s vfine%s dac" % (suffix, bits, suffix),
+            varactor_load_line(env, "XDCO" + suffix, "vfine" + suffix)]
 
 
 def _dac_deck(env):
@@ -501,7 +510,8 @@ def _dac_deck(env):
     for bit in range(8, -1, -1):
         code.append("Bd%d b%d 0 V = %g * (floor(v(code) / %d) - 2 * floor(v(code) / %d))"
                     % (bit, bit, vdd, 2 ** bit, 2 ** (bit + 1)))
-    return "\n".join(_dac_head(env, "transfer and output pole", code) + [
+    return "\n".join(_dac_head(env, "transfer and output pole") + ["* fine varactor of the DCO core as the load"]
+                     + _dac_unit(env, "", code) + [
         ".control",
         "dc VCODE 0 511 1",
         "wrdata transfer.txt v(vfine)",
@@ -514,21 +524,23 @@ def _dac_deck(env):
     ])
 
 
-def _dac_step_deck(env):
-    """The code steps from DAC_STEP_FROM to DAC_STEP_TO on the bit lines themselves,
-    so that no intermediate code appears."""
+def _dac_steps_deck(env):
+    """One DAC, each with the core's varactor as its load, for every step of DAC_STEPS.
+    The codes step on the bit lines themselves, so that no intermediate code appears."""
     vdd = env["SIGNOFF_VDD"]
-    code = []
-    for bit in range(8, -1, -1):
-        before = vdd * ((DAC_STEP_FROM >> bit) & 1)
-        after = vdd * ((DAC_STEP_TO >> bit) & 1)
-        code.append("Vd%d b%d 0 PWL(0 %g %g %g %g %g)" % (bit, bit, before, DAC_STEP_AT, before,
-                                                          DAC_STEP_AT + 20e-12, after))
-    return "\n".join(_dac_head(env, "step on bits 1 to 4", code) + [
+    lines = _dac_head(env, "steps")
+    for name, (before, after) in DAC_STEPS.items():
+        code = []
+        for bit in range(8, -1, -1):
+            low, high = vdd * ((before >> bit) & 1), vdd * ((after >> bit) & 1)
+            code.append("Vd%d_%s b%d_%s 0 PWL(0 %g %g %g %g %g)" % (bit, name, bit, name, low, DAC_STEP_AT, low,
+                                                                  DAC_STEP_AT + 20e-12, high))
+        lines += ["* step %s, code %d to %d" % (name, before, after)] + _dac_unit(env, "_" + name, code)
+    return "\n".join(lines + [
         ".options method=trap",
         ".control",
-        "tran 20p %g 0 20p" % DAC_STEP_STOP,
-        "wrdata step.txt v(vfine)",
+        "tran 100p %g 0 100p" % DAC_STEP_STOP,
+        "wrdata steps.txt %s" % " ".join("v(vfine_%s)" % name for name in DAC_STEPS),
         ".endc",
         ".end",
         "",
@@ -596,7 +608,41 @@ def delay_and_pole(means, period):
 
 def dac_tasks(env, folder):
     return {"dac": lambda: spicerun.run(_dac_deck(env), Path(folder) / "dac", "dac"),
-            "dac step": lambda: spicerun.run(_dac_step_deck(env), Path(folder) / "dac_step", "dac_step")}
+            "dac steps": lambda: spicerun.run(_dac_steps_deck(env), Path(folder) / "dac_steps", "dac_steps")}
+
+
+def _step_columns(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError("simulation output missing: %s" % path)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise FitError("%s: %s" % (path, error)) from None
+    if data.shape[1] != 2 * len(DAC_STEPS) or data.shape[0] < 200 or not np.all(np.isfinite(data)):
+        raise FitError("%s is garbled" % path)
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(DAC_STEPS)}
+
+
+def bit_paths(fitted):
+    """Delay and pole of every bit from those of the bits stepped, by linear
+    interpolation in the bit's place along the ladder."""
+    places = sorted(fitted)
+    if len(places) < 2:
+        raise FitError("the DAC's bit paths need two stepped bits or more")
+    delays = np.interp(range(DAC_BITS), places, [fitted[place][0] for place in places])
+    poles = np.interp(range(DAC_BITS), places, [fitted[place][1] for place in places])
+    return [(float(delay), float(pole)) for delay, pole in zip(delays, poles)]
+
+
+def code_step_means(paths, before, after, cycles):
+    """Per-cycle means of a code step through each bit's own delay and pole, as a share of the step."""
+    moves = [((after >> bit) & 1) - ((before >> bit) & 1) for bit in range(DAC_BITS)]
+    total = sum(move * 2 ** bit for bit, move in enumerate(moves))
+    if total == 0:
+        raise FitError("codes %d and %d are equal" % (before, after))
+    return sum(move * 2 ** bit * step_means(delay, 1 / (2 * np.pi * pole), REF_PERIOD, cycles)
+               for bit, (move, (delay, pole)) in enumerate(zip(moves, paths))) / total
 
 
 def fit_dac(env, folder, report):
@@ -605,30 +651,40 @@ def fit_dac(env, folder, report):
     gain, offset = dac_line(codes, vfine / env["SIGNOFF_VDCO"])
     frequencies, magnitudes = _columns(folder / "dac" / "pole.txt", 100)
     ac_pole = pole_frequency(frequencies, magnitudes)
-
-    time, step = _columns(folder / "dac_step" / "step.txt", 1000)
-    before = float(np.mean(step[(time > DAC_STEP_AT - 1e-9) & (time < DAC_STEP_AT)]))
-    after = float(vfine[DAC_STEP_TO])
-    if abs(after - before) < 1e-4:
-        raise FitError("the DAC's step from code %d to %d moved vfine by %.3g V"
-                       % (DAC_STEP_FROM, DAC_STEP_TO, after - before))
-    means = cycle_means(time, (step - before) / (after - before), DAC_STEP_AT, REF_PERIOD, DAC_STEP_CYCLES)
-    delay, pole = delay_and_pole(means, REF_PERIOD)
-    fitted = step_means(delay, 1 / (2 * np.pi * pole), REF_PERIOD, DAC_STEP_CYCLES)
-    single = step_means(0.0, 1 / (2 * np.pi * ac_pole), REF_PERIOD, DAC_STEP_CYCLES)
     report("dac run: vfine %.4f V at code 0, %.4f V at 511, AC pole %.3f MHz from VDCO at code 256"
            % (vfine[0], vfine[-1], ac_pole / 1e6))
-    report("dac step %d to %d: %.2f ns of delay and a %.3f MHz pole; cycle means %s, fitted %s, "
-           "AC pole alone %s" % (DAC_STEP_FROM, DAC_STEP_TO, delay * 1e9, pole / 1e6,
-                                 " ".join("%.3f" % value for value in means[:4]),
-                                 " ".join("%.3f" % value for value in fitted[:4]),
-                                 " ".join("%.3f" % value for value in single[:4])))
+
+    time, steps = _step_columns(folder / "dac_steps" / "steps.txt")
+    measured, fitted = {}, {}
+    for name, (before, after) in DAC_STEPS.items():
+        start = float(np.mean(steps[name][(time > DAC_STEP_AT - 1e-9) & (time < DAC_STEP_AT)]))
+        move = float(vfine[after] - vfine[before])
+        if abs(move) < 0.2 * vfine[-1] / DAC_CODES:
+            raise FitError("the DAC's step %s from code %d to %d moved vfine by %.3g V" % (name, before, after, move))
+        measured[name] = cycle_means(time, (steps[name] - start) / move, DAC_STEP_AT, REF_PERIOD, DAC_STEP_CYCLES)
+        if name.startswith("bit"):
+            fitted[int(name[3:])] = delay_and_pole(measured[name], REF_PERIOD)
+            report("dac step %s (code %d to %d): %.2f ns of delay and a %.3f MHz pole, cycle means %s"
+                   % (name, before, after, fitted[int(name[3:])][0] * 1e9, fitted[int(name[3:])][1] / 1e6,
+                      " ".join("%.3f" % value for value in measured[name][:4])))
+    paths = bit_paths(fitted)
+    before, after = DAC_STEPS["middle"]
+    model = code_step_means(paths, before, after, DAC_STEP_CYCLES)
+    single = step_means(0.0, 1 / (2 * np.pi * ac_pole), REF_PERIOD, DAC_STEP_CYCLES)
+    report("dac step %d to %d (bits 1 to 4): cycle means %s, the bits' paths give %s, the AC pole alone %s"
+           % (before, after, " ".join("%.3f" % value for value in measured["middle"][:4]),
+              " ".join("%.3f" % value for value in model[:4]), " ".join("%.3f" % value for value in single[:4])))
+
     source = "dac with the core's fine varactor as load, VDCO %.4f V" % env["SIGNOFF_VDCO"]
-    step_source = source + ", step from code %d to %d (bits 1 to 4), %d cycle means" % (
-        DAC_STEP_FROM, DAC_STEP_TO, DAC_STEP_CYCLES)
-    return ({"dac_gain": gain, "dac_offset": offset, "dac_pole_hz": pole, "dac_delay_s": delay},
-            {"dac_gain": source + ", DC sweep", "dac_offset": source + ", DC sweep",
-             "dac_pole_hz": step_source, "dac_delay_s": step_source})
+    params = {"dac_gain": gain, "dac_offset": offset}
+    sources = {"dac_gain": source + ", DC sweep", "dac_offset": source + ", DC sweep"}
+    for bit, (delay, pole) in enumerate(paths):
+        params["dac_bit_delay_s_%d" % bit] = delay
+        params["dac_bit_pole_hz_%d" % bit] = pole
+        origin = ("%s, step of bit %d alone, %d cycle means" % (source, bit, DAC_STEP_CYCLES) if bit in fitted
+                  else "%s, between the steps of bits %d and %d" % (source, bit - 1, bit + 1))
+        sources["dac_bit_delay_s_%d" % bit] = sources["dac_bit_pole_hz_%d" % bit] = origin
+    return params, sources
 
 
 # ----------------------------------------------------------------------------
@@ -824,7 +880,7 @@ def fit_noise(env, result, report):
 # ----------------------------------------------------------------------------
 # Longest first among the runs that are ready, so that no worker waits alone
 # on a long run at the end
-ORDER = ["trim", "pn", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine",
+ORDER = ["trim", "pn", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine", "dac steps",
          "dco drift -40", "dco drift +125", "start plain", "div", "bbpd", "start boost",
          "dco base", "dco prop", "dco push"]
 

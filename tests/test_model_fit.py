@@ -11,8 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
-from model.fit import (FitError, band_fit, bank_shares, cycle_means, dac_line,  # noqa: E402
-                       decision_threshold, delay_and_pole, divider_delay, fine_offsets,
+from model.fit import (FitError, band_fit, bank_shares, bit_paths, code_step_means,  # noqa: E402
+                       cycle_means, dac_line, decision_threshold, delay_and_pole, divider_delay, fine_offsets,
                        first_order_tau, pole_frequency, start_fit, tank_phase, trim_choice)
 from model.spectrum import step_means  # noqa: E402
 
@@ -216,3 +216,25 @@ def test_delay_and_pole_known_answer(delay, pole):
 def test_garbled_dac_step_fails(means):
     with pytest.raises(FitError):
         delay_and_pole(means, 8e-9)
+
+
+def test_bit_paths_between_the_stepped_bits():
+    paths = bit_paths({8: (0.0, 6e6), 6: (2e-9, 7e6), 0: (8e-9, 8e6)})
+    assert len(paths) == 9
+    assert paths[7] == pytest.approx((1e-9, 6.5e6))
+    assert paths[3] == pytest.approx((5e-9, 7.5e6))
+    with pytest.raises(FitError):
+        bit_paths({4: (1e-9, 7e6)})
+
+
+def test_a_code_step_is_the_weighted_sum_of_its_bits():
+    fast, slow = (0.0, 8e6), (4e-9, 6e6)
+    paths = [slow] * 8 + [fast]
+    # 255 to 256 moves the MSB up by 256 and the rest down by 255
+    means = code_step_means(paths, 255, 256, 6)
+    expected = 256 * step_means(0.0, 1 / (2 * np.pi * 8e6), 8e-9, 6) \
+        - 255 * step_means(4e-9, 1 / (2 * np.pi * 6e6), 8e-9, 6)
+    assert means == pytest.approx(expected)
+    assert code_step_means([slow] * 9, 315, 293, 6) == pytest.approx(step_means(4e-9, 1 / (2 * np.pi * 6e6), 8e-9, 6))
+    with pytest.raises(FitError):
+        code_step_means(paths, 300, 300, 6)

@@ -16,7 +16,7 @@ from model import cases, plant  # noqa: E402
 # Params files
 # ----------------------------------------------------------------------------
 def test_params_round_trip(tmp_path):
-    values = {"dco_f_hz": 3.9e9, "dac_pole_hz": 7.5e6, "step_cycle": 8000}
+    values = {"dco_f_hz": 3.9e9, "dac_bit_pole_hz_3": 7.5e6, "step_cycle": 8000}
     path = tmp_path / "params.txt"
     plant.write_params(path, values, ["fitted at tt"])
     assert path.read_text().startswith("# fitted at tt\n")
