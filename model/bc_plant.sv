@@ -154,10 +154,9 @@ module bc_plant (
   endfunction
 
   function automatic int dac_code_at(real when);
-    int code = dac_code[0];
-    for (int index = 0; index < DAC_HISTORY; index++)
-      if (dac_time[index] <= when) code = dac_code[index];
-    return code;
+    for (int index = DAC_HISTORY - 1; index > 0; index--)
+      if (dac_time[index] <= when) return dac_code[index];
+    return dac_code[0];
   endfunction
 
   function automatic real dac_share_of(real levels [DAC_BITS]);
@@ -176,6 +175,7 @@ module bc_plant (
     real step_s, substep_s, frequency_hz, mean_share;
     real target, vdco_target, vref_target, ldo_alpha, vref_alpha;
     real bit_alpha [DAC_BITS];
+    real bit_weight [DAC_BITS];
     real bit_mean [DAC_BITS];
     real white_s, ptrim_scale, prop_units, extra_hz;
     longint count_start, count_stop;
@@ -217,8 +217,10 @@ module bc_plant (
     vref_alpha   = $exp(-substep_s / (fast ? params.vref_tau_fast_s : params.vref_tau_slow_s));
     ldo_alpha    = $exp(-substep_s / params.ldo_tau_s);
     remember_dac(start_s, int'(dac));
-    for (int place = 0; place < DAC_BITS; place++)
-      bit_alpha[place] = $exp(-substep_s * 2.0 * PI * params.dac_bit_pole_hz[place]);
+    for (int place = 0; place < DAC_BITS; place++) begin
+      bit_alpha[place]  = $exp(-substep_s * 2.0 * PI * params.dac_bit_pole_hz[place]);
+      bit_weight[place] = (1.0 - bit_alpha[place]) / (-$ln(bit_alpha[place]));
+    end
     running_divider = div_gate && !div_rst;
     if (div_rst) begin
       if (divider_count % 16 >= 8) begin
@@ -242,7 +244,7 @@ module bc_plant (
       // each bit reaches vfine through its own delay and pole
       for (int place = 0; place < DAC_BITS; place++) begin
         target = real'((dac_code_at(piece_start_s + substep_s / 2.0 - params.dac_bit_delay_s[place]) >> place) & 1);
-        bit_mean[place] = target + (dac_bit_level[place] - target) * (1.0 - bit_alpha[place]) / (-$ln(bit_alpha[place]));
+        bit_mean[place] = target + (dac_bit_level[place] - target) * bit_weight[place];
         dac_bit_level[place] = target + (dac_bit_level[place] - target) * bit_alpha[place];
       end
       mean_share = dac_share_of(bit_mean);
