@@ -820,3 +820,140 @@ fault stays caught. The loop bench's settling run with it stopped at ss on a tim
 6.25e-22 s at 0.89 us, the failure of section 15.7, so the settling deck's time-step hazard must be
 found first. At tt the same run locked at edge 772 against 548 with the present logic, with a
 settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd40f with the studied logic).
+
+16. The model fitted at the lock point
+======================================
+
+The model's DCO is fitted in the band nearest 4.0 GHz at the VDCO of the trim code that the ldo
+bench chooses, and the prop step and the pushing enter the plant as shares of the tank's
+capacitance. The figures below come from ``signoff sim`` runs of the model bench at the corner
+named, on schematics, at the commits named.
+
+16.1 Pushing fitted 60 mV from the lock point
+---------------------------------------------
+At coarse 8, medium 8 and the corner's vdco of 0.92 V the ss core read -57.8 MHz/V of pushing and
+a prop step of 10.94 kHz at 3.744 GHz. At the trimmed VDCO (vtrim 5, 0.9825 V) in the band nearest
+4.0 GHz (coarse 3, medium 9) it reads -1.04 MHz/V and 12.35 kHz, so vref's slow settling no longer
+moves the ss DCO by about 100 Hz a cycle. The fits at the lock point are listed below (commit
+8dd56f4 at ss and tt, 1350f8d at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - VDCO
+     - vtrim
+     - Prop step at 4.0 GHz
+     - Pushing at 4.0 GHz
+   * - ss
+     - coarse 3, medium 9
+     - 0.9825 V
+     - 5
+     - 12.30 kHz
+     - -1.03 MHz/V
+   * - tt
+     - coarse 6, medium 2
+     - 0.9887 V
+     - 4
+     - 14.03 kHz
+     - -0.79 MHz/V
+   * - ff
+     - coarse 8, medium 11
+     - 0.9867 V
+     - 2
+     - 14.11 kHz
+     - -1.86 MHz/V
+
+16.2 One DAC pole led the transistors
+-------------------------------------
+The AC pole at code 256 follows the MSB's short path. A bit further down the R-2R ladder reaches
+vfine later, because each series rppd and its substrate capacitance form a section of a delay
+line. Steps of single bits on the DAC bench with the fine varactor as load read 1.36, 2.57, 3.99,
+5.48 and 6.86 ns of delay for bits 8, 6, 4, 2 and 0 at ss, each ahead of a 6.4 to 6.7 MHz pole,
+and 1.19 to 6.04 ns at tt. The plant now gives every bit its own delay and pole, interpolated for
+the odd bits. On the step from code 315 to 293 the bits' paths give cycle means of 0.037, 0.276
+and 0.483 at ss against 0.042, 0.266 and 0.473 simulated, where the AC pole alone gave 0.148,
+0.386 and 0.558.
+
+16.3 One delay for every bit stalled the ss acquisition
+-------------------------------------------------------
+A first plant gave every bit the 4.37 ns delay fitted to the step on bits 1 to 4. At ss the
+acquisition gear then rang at ±9 codes about code 258, where the MSB toggles, never passed its
+settle test and restarted every 460 cycles, so 15 of the 16 cold starts did not lock (commit
+be32549). With its own delay on each bit, 12 of the 16 ss cold starts lock in 15.5 to 21.6 us.
+
+16.4 The acquisition still restarts at some ss codes
+----------------------------------------------------
+Four of the 16 ss cold starts (seed 1 at +4.29 MHz, seed 2 at +2.86 MHz, seed 4 at +2.86 and
++4.29 MHz) do not settle within 32 us (commit 8dd56f4). In seed 1 at +4.29 MHz the acquisition
+gear holds the phase at -5.8 ps with 3.9 ps rms and no frequency error about DAC code 220, where
+bits 5 to 7 carry with different delays, yet its settle test does not pass, and the logic restarts
+every 455 cycles. The acquisition's settle test, or its gains, must allow for the DAC's delays.
+
+16.5 The divider's delay after a restart
+----------------------------------------
+The divider's delay from the counted tank crossing to fb, fitted on an ideal tank whose frequency
+steps from 3.9 to 4.1 GHz, is 1.050 ns at ss, 0.799 ns at tt and 0.578 ns at ff. Every restart
+of the divider therefore puts fb about that much late, 628 ps at ss in one run, and the
+acquisition must first pull it in. Without the delay the ss cold starts locked sooner (worst
+24.5 against 26.4 us, in cases-only runs with the first plant's single DAC pole on the parameters
+of the ss run of commit be32549).
+
+16.6 A forced phase step missed by a picosecond
+-----------------------------------------------
+The phase-step harness moved the DCO's phase at the nominal 4.0 GHz, while the acquisition after a
+preset start ran 7.3 MHz fast, so fb landed 1.09 ps off the asked phase. The step now moves the
+phase at the DCO's frequency over the last cycle and lands within 0.4 ps. The harness also loads
+the DAC-gain register that the transistor run writes, and its step now shows on the first traced
+edge. With the reset value instead of 9.4 codes a MHz, the late-minus-early response at ss was
+15 to 20 % smaller.
+
+16.7 Tones against the linearised loop
+--------------------------------------
+The linearised loop (section 5 of the architecture, with the model's own sigma at the BBPD, prop
+step, integral ratio, one cycle of delay and bit 0's path through the DAC) and the tones on the
+reference agree within 25 % except for the ss bandwidth (0.358 against 0.487 MHz) and the
+peaking at tt (0.62 against 1.20 dB) and ff (0.51 against 0.81 dB). At ss the error at the BBPD is dominated by slow flicker wander
+(decisions' lag-1 correlation 0.70), so its density at the threshold is 2.1 to 2.2 times that of
+a Gaussian of the same sigma. A gain taken from that density gives 0.65 MHz, so the tones lie
+between the two linear estimates. At tt the tones near the peak scatter by about 0.5 dB from one
+to the next (0.46, 0.46, 1.08, 0.59 and 0.29 dB from 0.1 to 0.4 MHz, two seeds), and the peaking
+is their largest, while the linear curve is smooth. The same holds at ff.
+
+16.8 Run time of the model bench
+--------------------------------
+The fits at the lock point add a trim run, three 12 ns band runs, the DAC's step run, two start
+runs and the divider run, and drop the two 35 ns bank runs. Their costs and the cuts that pay for
+them are listed below, from the runs of section 16.1 and build runs at ss of the same commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Seconds of one simulator
+     - Effect on the figures
+   * - base, prop and push, 15 to 25 ns after a kick instead of 25 to 35 ns after a thermal start
+     - 14 to 19 each
+     - base 74 kHz lower and prop step 0.7 % lower at ss
+   * - three band runs, 6 to 12 ns after a kick, in place of two 35 ns bank runs
+     - 5 to 11 each
+     - the bank shares come from the band runs (overlap and coarse step within 0.05 %, section 15.1)
+   * - DAC steps, six DACs in one run at a 100 ps maximum step instead of 20 ps
+     - 21 to 22
+     - every printed delay, pole and cycle mean unchanged at ss
+   * - start without boost, 40 ns
+     - 20 to 27
+     - none, the ss, tt and ff cores start within 7.3 ns
+   * - divider, 34 ns on an ideal tank
+     - 23 to 25
+     - none, four fb edges fix the delay within 1 ps
+
+The bench took 481, 516 and 499 CPU-seconds at ss, tt and ff at a load of about eight, against
+385 at ss for the head it started from at a load of about three. The phase-noise run (77 to
+121 s), the drift bench's two runs (40 to 46 s each) and the fine ramp (42 to 53 s) remain the
+longest. The model's own runs take about 50 s of it and are not shortened. The 16 cold starts of
+4000 cycles (1.6 times the 20 us limit) take 2 s. Each long run needs 6000 cycles to lock and two
+records of 2^16 cycles, because the jitter from 10 kHz is read in segments of 2^15 cycles and the
+lowest tone, at 0.1 MHz, needs 2^16 cycles to sit on its own bin; the four take 16 s. The drift
+run's 2.4 million cycles set its ramp rate, which is the test itself, and take about 30 s.
