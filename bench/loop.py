@@ -1024,7 +1024,7 @@ def model_parameters(env, fits, folder, results):
         "DCO from the loop bench's whole-top and core-alone fit runs, DAC and BBPD from model/fit.py's runs",
         "drift, noise, start-up and regulator dynamics are the plant's built-in values"])
     log("model parameters: DCO bands, fine line, prop, pushing and VDCO from this bench's fit runs,"
-        " DAC transfer and pole and BBPD threshold from the model's dac and bbpd runs, drift, noise,"
+        " DAC transfer and bit paths and BBPD threshold from the model's dac and bbpd runs, drift, noise,"
         " DCO and regulator start and BBPD and divider delays set to the plant's built-in values")
     log("model parameters: %.4f MHz at coarse %d, medium %d and DAC codes %d and %d, fine line %.3f MHz"
         " across the reference band" % (

@@ -269,7 +269,7 @@ def _start(env, folder, name, band, boost, stop):
         when, _ = dco.start_time(waves["time"], waves["v(tp)"] - waves["v(tn)"])
     except spicerun.SpiceError:
         return None
-    return when if when <= stop - dco.START_HOLD / 3 else None
+    return when if when <= stop - dco.START_HOLD else None
 
 
 def start_fit(boost_s, plain_s, plain_stop):
