@@ -874,7 +874,10 @@ line. Steps of single bits on the DAC bench with the fine varactor as load read 
 and 1.19 to 6.04 ns at tt. The plant now gives every bit its own delay and pole, interpolated for
 the odd bits. On the step from code 315 to 293 the bits' paths give cycle means of 0.037, 0.276
 and 0.483 at ss against 0.042, 0.266 and 0.473 simulated, where the AC pole alone gave 0.148,
-0.386 and 0.558.
+0.386 and 0.558. The loop bench's late-minus-early response at ss then reads +0.0, +93.5, +589.4,
++1026.1 and +1368.1 kHz in the model against +4.8, +93.6, +573.2, +1016.1 and +1353.4 kHz on
+transistors, and model_error_pct falls from 27.3 to 1.4 % (build run of bench loop at ss, commit
+9e92b9e).
 
 16.3 One delay for every bit stalled the ss acquisition
 -------------------------------------------------------
