@@ -791,7 +791,7 @@ loop's step in the loop bench (code 315 to 293, bits 1 to 4) crosses the R-2R la
 with the fine varactor as its load, against 0.148, 0.387 and 0.559 for the fitted 6.55 MHz pole,
 and the transistor loop's late-minus-early response follows the DAC (0.046, 0.269, 0.473). This
 is why the model leads the transistors at ss (model_error_pct 27.3 %). The DAC fit must take its
-pole from a step on the middle bits; that change is pending.
+pole from a step on the middle bits, which section 16.2 does.
 
 15.10 The slow corner's tracking gear
 -------------------------------------
@@ -960,3 +960,10 @@ longest. The model's own runs take about 50 s of it and are not shortened. The 1
 records of 2^16 cycles, because the jitter from 10 kHz is read in segments of 2^15 cycles and the
 lowest tone, at 0.1 MHz, needs 2^16 cycles to sit on its own bin; the four take 16 s. The drift
 run's 2.4 million cycles set its ramp rate, which is the test itself, and take about 30 s.
+
+16.9 The DAC filter fault with the bit paths
+--------------------------------------------
+With the planted DAC filter fault (capacitor ten times too large) the bit steps read poles of
+0.758 to 0.765 MHz at ss with the same delays, and on those fits all 16 ss cold starts miss lock
+and lock is not held through the drift run (cases-only build run on the ss fits of commit
+8dd56f4), so the fault stays caught.
