@@ -877,7 +877,9 @@ and 0.483 at ss against 0.042, 0.266 and 0.473 simulated, where the AC pole alon
 0.386 and 0.558. The loop bench's late-minus-early response at ss then reads +0.0, +93.5, +589.4,
 +1026.1 and +1368.1 kHz in the model against +4.8, +93.6, +573.2, +1016.1 and +1353.4 kHz on
 transistors, and model_error_pct falls from 27.3 to 1.4 % (build run of bench loop at ss, commit
-9e92b9e).
+9e92b9e). At tt and ff it reads 8.3 and 11.6 % (7.6 and 10.0 % before), where the model's response
+in the first cycle after the step is 130 and 69 kHz larger than the transistors' (build runs of
+bench loop, commits c9c3c48 and a62044a).
 
 16.3 One delay for every bit stalled the ss acquisition
 -------------------------------------------------------
