@@ -60,6 +60,9 @@ module bc_plant (
   real        vdco_v;
   real        vref_share;
   real        dac_share;        // filtered vfine as a share of VDCO
+  real        dac_bit_level [DAC_BITS]; // each bit after its own path, 0 to 1
+  real        prop_half_step_hz; // half the prop step at the present codes and ptrim
+  real        code_step_hz;      // one DAC code at the present codes
   real        temperature_c;
   logic       dco_running;
   real        dco_start_s;
@@ -68,6 +71,8 @@ module bc_plant (
   real        fb_edge_time  [FB_HISTORY];
   logic       fb_edge_level [FB_HISTORY];
   int         fb_edges;
+  real        dac_time [DAC_HISTORY]; // DAC codes, newest last, for the bits' delays
+  int         dac_code [DAC_HISTORY];
 
   // pending output events, kept in time order
   real        event_time  [EVENTS];
@@ -139,6 +144,27 @@ module bc_plant (
     return distance;
   endfunction
 
+  function automatic void remember_dac(real when, int code);
+    for (int index = 1; index < DAC_HISTORY; index++) begin
+      dac_time[index - 1] = dac_time[index];
+      dac_code[index - 1] = dac_code[index];
+    end
+    dac_time[DAC_HISTORY - 1] = when;
+    dac_code[DAC_HISTORY - 1] = code;
+  endfunction
+
+  function automatic int dac_code_at(real when);
+    for (int index = DAC_HISTORY - 1; index > 0; index--)
+      if (dac_time[index] <= when) return dac_code[index];
+    return dac_code[0];
+  endfunction
+
+  function automatic real dac_share_of(real levels [DAC_BITS]);
+    real sum = 0.0;
+    for (int place = 0; place < DAC_BITS; place++) sum += levels[place] * real'(1 << place);
+    return params.dac_offset + params.dac_gain * sum / 512.0;
+  endfunction
+
   // --------------------------------------------------------------------------
   // One reference window
   // --------------------------------------------------------------------------
@@ -147,8 +173,11 @@ module bc_plant (
   // regulator and the DCO phase are integrated in SUBSTEPS pieces.
   task automatic evaluate_window(real start_s, real stop_s, logic first_half);
     real step_s, substep_s, frequency_hz, mean_share;
-    real target_share, alpha, vdco_target, vref_target, ldo_alpha, vref_alpha;
-    real white_s, ptrim_scale, extra_hz;
+    real target, vdco_target, vref_target, ldo_alpha, vref_alpha;
+    real bit_alpha [DAC_BITS];
+    real bit_weight [DAC_BITS];
+    real bit_mean [DAC_BITS];
+    real white_s, ptrim_scale, prop_units, extra_hz;
     longint count_start, count_stop;
     logic running_divider;
 
@@ -168,7 +197,7 @@ module bc_plant (
       2'd2:    ptrim_scale = 1.5;
       default: ptrim_scale = 2.0;
     endcase
-    if (prop) extra_hz += params.dco_prop_hz * ptrim_scale;
+    prop_units = prop ? ptrim_scale : 0.0;
 
     // flicker of the DCO frequency, one draw a reference cycle
     if (first_half) begin
@@ -187,8 +216,11 @@ module bc_plant (
     vref_target  = en ? 1.0 : 0.0;
     vref_alpha   = $exp(-substep_s / (fast ? params.vref_tau_fast_s : params.vref_tau_slow_s));
     ldo_alpha    = $exp(-substep_s / params.ldo_tau_s);
-    target_share = params.dac_offset + params.dac_gain * real'(dac) / 512.0;
-    alpha        = $exp(-substep_s * 2.0 * PI * params.dac_pole_hz);
+    remember_dac(start_s, int'(dac));
+    for (int place = 0; place < DAC_BITS; place++) begin
+      bit_alpha[place]  = $exp(-substep_s * 2.0 * PI * params.dac_bit_pole_hz[place]);
+      bit_weight[place] = (1.0 - bit_alpha[place]) / (-$ln(bit_alpha[place]));
+    end
     running_divider = div_gate && !div_rst;
     if (div_rst) begin
       if (divider_count % 16 >= 8) begin
@@ -209,8 +241,14 @@ module bc_plant (
         vdco_v = vdco_target * vref_share + (vdco_v - vdco_target * vref_share) * ldo_alpha;
       else
         vdco_v = vdco_v > params.ldo_droop_v_per_s * substep_s ? vdco_v - params.ldo_droop_v_per_s * substep_s : 0.0;
-      mean_share = target_share + (dac_share - target_share) * (1.0 - alpha) / (-$ln(alpha));
-      dac_share  = target_share + (dac_share - target_share) * alpha;
+      // each bit reaches vfine through its own delay and pole
+      for (int place = 0; place < DAC_BITS; place++) begin
+        target = real'((dac_code_at(piece_start_s + substep_s / 2.0 - params.dac_bit_delay_s[place]) >> place) & 1);
+        bit_mean[place] = target + (dac_bit_level[place] - target) * bit_weight[place];
+        dac_bit_level[place] = target + (dac_bit_level[place] - target) * bit_alpha[place];
+      end
+      mean_share = dac_share_of(bit_mean);
+      dac_share  = dac_share_of(dac_bit_level);
 
       // DCO start with the boosted gate bias
       if (vdco_v < params.dco_min_vdco_share * params.ldo_vdco_v) begin
@@ -222,7 +260,7 @@ module bc_plant (
       end
 
       if (dco_running) begin
-        frequency_hz = dco_frequency(params, coarse, \medium , mean_share, vdco_v) + extra_hz;
+        frequency_hz = dco_frequency(params, coarse, \medium , mean_share, vdco_v, prop_units) + extra_hz;
         frequency_hz = frequency_hz * (1.0 + flicker_fraction);
         dco_phase   += frequency_hz * substep_s;
       end
@@ -244,6 +282,13 @@ module bc_plant (
           end
         end
       end
+    end
+
+    if (first_half) begin
+      prop_half_step_hz = (dco_frequency(params, coarse, \medium , dac_share, vdco_v, ptrim_scale)
+                         - dco_frequency(params, coarse, \medium , dac_share, vdco_v, 0.0)) / 2.0;
+      code_step_hz = dco_frequency(params, coarse, \medium , dac_share + params.dac_gain / 512.0, vdco_v, 0.0)
+                   - dco_frequency(params, coarse, \medium , dac_share, vdco_v, 0.0);
     end
 
     // white noise enters as a phase step at the window's end
@@ -314,6 +359,13 @@ module bc_plant (
     vdco_v        = 0.0;
     vref_share    = 0.0;
     dac_share     = 0.5;
+    prop_half_step_hz = params.dco_prop_hz / 2.0;
+    code_step_hz      = 0.0;
+    for (int index = 0; index < DAC_HISTORY; index++) begin
+      dac_time[index] = 0.0;
+      dac_code[index] = 256;
+    end
+    for (int place = 0; place < DAC_BITS; place++) dac_bit_level[place] = place == DAC_BITS - 1 ? 1.0 : 0.0;
     dco_running   = 1'b0;
     dco_start_s   = 0.0;
     divider_count = 0;
@@ -336,9 +388,11 @@ module bc_plant (
       ref_clk         = 1'b1;
       cycle++;
 
-      // a forced phase step moves the DCO, so fb comes late by step_s
+      // A forced phase step moves the DCO, so fb comes late by step_s. The
+      // phase moves at the last cycle's frequency, because the acquisition can
+      // run megahertz off and the nominal one would miss by a picosecond.
       if (params.phase_step_cycle >= 0 && cycle == params.phase_step_cycle)
-        dco_phase -= params.phase_step_s * dco_frequency_hz_nominal(params);
+        dco_phase -= params.phase_step_s * dco_frequency_hz;
 
       // next edge with white jitter and the stimulus tones
       stimulus_s  = stimulus_at(params, cycle + 1);
