@@ -191,12 +191,12 @@ def test_plant_dco_of_a_falling_fine_curve_fails():
 def test_phase_domain_dco_takes_its_nodes_by_port_name():
     core = (loop.ROOT / "analog" / "dco_core.spice").read_text()
     ports = loop.subckt_ports(core, "dco_core")
-    extra = core.replace(" ".join(ports[-2:]), " ".join(ports[-2:]) + " fast", 1)
-    assert loop.subckt_ports(extra, "dco_core") == ports + ["fast"]
-    top = loop.TOP.read_text().replace(" medium0_b dco_core", " medium0_b fast_b dco_core", 1)
+    extra = core.replace(" ".join(ports[-2:]), " ".join(ports[-2:]) + " spare", 1)
+    assert loop.subckt_ports(extra, "dco_core") == ports + ["spare"]
+    top = loop.TOP.read_text().replace(" dco_core\n", " spare_b dco_core\n", 1)
     text = loop.phase_domain_top(extra, top)
     line = [line.split() for line in text.splitlines() if line.startswith("Xdco")][0]
-    assert line[-1] == "dco_core_phase" and "fast_b" not in line
+    assert line[-1] == "dco_core_phase" and "spare_b" not in line
     assert len(line) - 2 == len(loop.subckt_ports(loop.BEHAVIOURAL.read_text(), "dco_core_phase"))
 
 
