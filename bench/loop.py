@@ -32,9 +32,24 @@ WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))   # ngspice runs at once
 
 # reference
 T_FIRST = 2e-9            # first rising edge
-T_SETUP = 2e-9            # period of the set-up cycles
+T_START = 0.2e-9          # period of the set-up cycles up to the divider release
+T_SETUP = 2e-9            # period of the set-up cycles from the release
 ALIGN_MARGIN = 1.0e-9     # alignment stop after the expected first fb edge
 REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
+
+# Set-up edges. The start write is read at edge 4 and acted on at edge 5. A preset start that
+# finds en low runs bc_seq's boost and class-C steps (BOOST_CYCLES + CLASS_C_CYCLES) first, then
+# restarts the divider and releases it on the falling edge after the restart's second edge.
+# Up to that edge the reference runs at T_START, which the kit inverter still passes at full
+# count at ss (0.06 to 0.76 V swing at 1.14 V), because the latches keep the logic's lines from
+# the analog side. From it on the set-up runs at T_SETUP, so that the reference inverter settles
+# before the edge on which its delay is measured, and edge RELEASE_EDGE falls at 16 ns, where the
+# earlier logic's edge 7 fell, which keeps the alignment and the runs' length unchanged.
+PRESET_START_CYCLES = 64
+START_EDGE = 5
+RESTART_EDGE = START_EDGE + PRESET_START_CYCLES
+RELEASE_EDGE = RESTART_EDGE + 1
+SETUP_EDGES = RELEASE_EDGE + 18
 
 # fits
 FIT_STOP = 32e-9
@@ -281,8 +296,9 @@ def logic_lines(env, library, state, bus, latch_open):
         '.model logic d_cosim (simulation="%s" delay=20p)' % library,
         "",
         "* d_cosim drives its outputs only after its first event, and the logic sits idle",
-        "* until the start write. Each line passes a latch that holds its preset level",
-        "* through the operating point and the writes, until it opens at %.4g s." % latch_open,
+        "* until the start write and then raises fast and boost for its preset start. Each",
+        "* line passes a latch that holds its preset level through the operating point, the",
+        "* writes and the preset start, until it opens in the restart at %.4g s." % latch_open,
         "Vopen open 0 PWL(0 0 %.15g 0 %.15g %g)" % (latch_open, latch_open + 10e-12, vdd),
         "Aopen [open] [open_d] to_logic",
     ]
@@ -477,22 +493,36 @@ def preset_code(fits, vdco):
 # ----------------------------------------------------------------------------
 # Loop deck, for the settling run and the transistor run
 # ----------------------------------------------------------------------------
+def setup_edges():
+    """Rising edges of the set-up reference."""
+    index = np.arange(SETUP_EDGES)
+    return (T_FIRST + T_START * np.minimum(index, RELEASE_EDGE)
+            + T_SETUP * np.maximum(index - RELEASE_EDGE, 0))
+
+
 def loop_timing(fits, cycles, forced_at=None, short=False):
-    """Set-up edges, divider release, alignment stop and end of a loop run. SHORT cuts the
-    set-up's margins for the transistor runs."""
-    edges = T_FIRST + T_SETUP * np.arange(24)
-    # The start write is read at edge 4 and acted on at edge 5, and the logic releases the
-    # divider on the falling edge after edge 6. The control section finds the release, and
-    # this is its latest time.
-    release = edges[7 if short else 10] + T_SETUP / 2
+    """Set-up edges, divider release, latch opening, alignment stop and end of a loop run.
+    SHORT cuts the set-up's margins for the transistor runs."""
+    edges = setup_edges()
+    release = edges[RELEASE_EDGE] + T_SETUP / 2
+    # The latches open in the restart, after fast and boost have fallen and ahead of the
+    # release, so that no line but the divider's moves at the release.
+    latch_open = edges[RELEASE_EDGE] + T_SETUP / 4
+    # The control section finds the release. The settling run places its alignment as if the
+    # release came three set-up cycles late, with which its deck has run at every corner.
+    latest = release + (0 if short else 3 * T_SETUP)
     # The old reference stops in a low phase, three quarters into a set-up cycle. The new
     # one takes over a quarter period ahead of its first edge, which is at FIRST or within
     # a period after it.
-    earliest = release + fits["latency"] + ALIGN_MARGIN
-    align = T_FIRST + (np.ceil((earliest - T_FIRST) / T_SETUP - 0.75) + 0.75) * T_SETUP
+    earliest = latest + fits["latency"] + ALIGN_MARGIN
+    anchor = edges[RELEASE_EDGE]
+    align = anchor + (np.ceil((earliest - anchor) / T_SETUP - 0.75) + 0.75) * T_SETUP
+    if align + T_SETUP / 4 > edges[-1]:
+        raise LoopError("the alignment at %.4g s falls beyond the set-up edges" % align)
     first = align + (T_REF / 2 if short else T_REF)
     stop = first + cycles * T_REF + T_REF
-    return {"edges": edges, "release": release, "align": align, "first": first, "stop": stop,
+    return {"edges": edges, "release": release, "latch_open": latch_open, "align": align,
+            "known": float(edges[edges < align][-1]), "first": first, "stop": stop,
             "cycles": cycles, "forced_at": forced_at}
 
 
@@ -547,15 +577,17 @@ def phase_domain_top(netlist=None, top=None):
     return "\n".join(lines) + "\n"
 
 
-def setup_pwl(stop, vdd):
-    """Set-up reference up to STOP, in full digits so that no edge is rounded."""
+def setup_pwl(edges, stop, vdd):
+    """Set-up reference on EDGES up to STOP, each high for half the period that it starts,
+    in full digits so that no edge is rounded."""
     points = [(0.0, 0.0)]
-    edge = T_FIRST
-    while edge + T_SETUP / 2 + REF_EDGE < stop:
-        fall = edge + T_SETUP / 2
+    periods = np.append(np.diff(edges), T_SETUP)
+    for edge, period in zip(edges, periods):
+        fall = edge + period / 2
+        if fall + REF_EDGE >= stop:
+            break
         points += [(edge - REF_EDGE / 2, 0.0), (edge + REF_EDGE / 2, vdd),
                    (fall - REF_EDGE / 2, vdd), (fall + REF_EDGE / 2, 0.0)]
-        edge += T_SETUP
     return " ".join("%.15g %.15g" % point for point in points)
 
 
@@ -564,7 +596,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
     TARGET_ERROR, and FORCE moves the realigned edge timing["forced_at"] earlier."""
     vdd = env["SIGNOFF_VDD"]
     align = timing["align"]
-    known = timing["edges"][int(np.floor((align - T_FIRST) / T_SETUP))]
+    known = timing["known"]
     pulse = lambda delay: "PULSE(0 %g %.15g %g %g %.15g %.15g)" % (
         vdd, delay, REF_EDGE, REF_EDGE, T_REF / 2 - REF_EDGE, T_REF)
     if phase_domain:
@@ -645,7 +677,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         "* Once fb's first edge is known, the control section gives Vlocked and Vforced their",
         "* delays, fb's lag and the forced step apart, and the times at which each takes over.",
         "* Every hand-over falls in a low phase of both sources.",
-        "Vsetup setup 0 PWL(%s)" % setup_pwl(align, vdd),
+        "Vsetup setup 0 PWL(%s)" % setup_pwl(timing["edges"], align, vdd),
         "Vlocked locked 0 %s" % pulse(0.0),
         *(["Vforced forced 0 %s" % pulse(0.0)] if force else ["Vforced forced 0 0"]),
         "Vfrom_locked from_locked 0 1",
@@ -655,7 +687,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         "+   - (time >= V(from_forced) ? V(forced) : 0)",
         "Xrinv ref refsrc vbench 0 sg13g2_inv_1",
         "",
-        *logic_lines(env, library, state, "bus.txt", timing["edges"][5] + T_SETUP * 0.75),
+        *logic_lines(env, library, state, "bus.txt", timing["latch_open"]),
         "",
         *tank,
         tran,
@@ -680,6 +712,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         "let forced_delay = forced_delay - %.15g * floor(forced_delay / %.15g)" % (T_REF, T_REF),
         "let locked_from = first_edge - %.15g" % (T_REF / 4),
         "let forced_from = first_edge + %.15g" % (((timing["forced_at"] or 0) - 0.25) * T_REF),
+        'echo "align_release = $&release"',
         'echo "align_fb_first = $&fb_first"',
         'echo "align_inverter = $&inverter"',
         'echo "align_first_edge = $&first_edge"',
@@ -715,10 +748,21 @@ def check_log(text, deck):
             raise LoopError("%s: %s" % (deck, text[match.start():text.find("\n", match.start())].strip()))
 
 
+def check_release(release, timing):
+    """A divider release away from the falling edge after RELEASE_EDGE means that the logic
+    took another path or lost a set-up edge, so the alignment does not hold."""
+    if abs(release - timing["release"]) > T_SETUP / 4:
+        raise LoopError("the logic released the divider at %.4g s, expected %.4g s after set-up edge %d"
+                        % (release, timing["release"], RELEASE_EDGE))
+
+
 def loop_run(env, library, state, fits, timing, target_error, force, phase_domain, gear, fixed, folder):
     """One loop run in FOLDER; waves and the alignment it made."""
     folder.mkdir(parents=True, exist_ok=True)
     writes = preset_writes(state, gear, fixed)
+    if len(writes) + 1 != START_EDGE:
+        raise LoopError("%d set-up writes put the start at edge %d, not %d"
+                        % (len(writes), len(writes) + 1, START_EDGE))
     writes[-1] = (ADDR_CONTROL, control_word(gear, fixed, hold=True))
     release_hold = timing["first"] + T_REF * 1.5
     bus_file(folder / "bus.txt", timing["edges"], writes,
@@ -730,7 +774,9 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
     text = spicerun.run(loop_deck(env, library, state, fits, timing, target_error, force, phase_domain),
                         folder, "run", check=False)
     check_log(text, folder / "run.sp")
-    alignment = {key: spicerun.measured(text, "align_" + key) for key in ("fb_first", "inverter", "first_edge")}
+    alignment = {key: spicerun.measured(text, "align_" + key)
+                 for key in ("release", "fb_first", "inverter", "first_edge")}
+    check_release(alignment["release"], timing)
     waves = dco.read_raw(folder / "run.raw")
     end = alignment["first_edge"] + run_length(timing)
     if not phase_domain and waves["time"][-1] < end - 2 * STEP:
