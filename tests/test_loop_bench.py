@@ -1,6 +1,8 @@
 # ============================================================================
 # test_loop_bench.py : register, bus and netlist helpers of the loop bench
 # ============================================================================
+import re
+
 import numpy as np
 import pytest
 
@@ -58,6 +60,95 @@ def test_bus_tail_before_the_writes_fails(tmp_path):
     edges = 2e-9 + 2e-9 * np.arange(8)
     with pytest.raises(loop.LoopError):
         loop.bus_file(tmp_path / "bus.txt", edges, [(1, 0x66)], tail=(3e-9, (0, 0)))
+
+
+def test_start_write_is_read_one_edge_ahead_of_the_start_edge(tmp_path):
+    edges = loop.setup_edges()
+    writes = loop.preset_writes({"coarse": 6, "medium": 4, "code": 300.5, "gain": 110e3}, 0, True)
+    loop.bus_file(tmp_path / "bus.txt", edges, writes)
+    rows = [line.split() for line in (tmp_path / "bus.txt").read_text().splitlines()]
+    control = [float(row[0]) for row in rows if row[2] == "1s" and row[3:6] == ["0s", "0s", "0s"]]
+    assert len(control) == 1 and len(writes) + 1 == loop.START_EDGE
+    assert edges[loop.START_EDGE - 2] < control[0] < edges[loop.START_EDGE - 1]
+
+
+# ----------------------------------------------------------------------------
+# Set-up timing
+# ----------------------------------------------------------------------------
+def seq_cycles(name):
+    text = (loop.ROOT / "rtl" / "bc_seq.sv").read_text()
+    match = re.search(r"localparam logic \[10:0\] %s\s*= 11'd(\d+);" % name, text)
+    assert match, "bc_seq has no %s" % name
+    return int(match.group(1))
+
+
+def test_preset_start_cycles_are_the_sequencer_boost_and_class_c():
+    assert loop.PRESET_START_CYCLES == seq_cycles("BOOST_CYCLES") + seq_cycles("CLASS_C_CYCLES")
+    assert loop.RELEASE_EDGE - loop.RESTART_EDGE == seq_cycles("RESTART_CYCLES") - 1
+
+
+def test_setup_edges_are_fast_up_to_the_release():
+    edges = loop.setup_edges()
+    assert edges.size == loop.SETUP_EDGES and edges[0] == loop.T_FIRST
+    gaps = np.diff(edges)
+    assert gaps[:loop.RELEASE_EDGE] == pytest.approx(loop.T_START)
+    assert gaps[loop.RELEASE_EDGE:] == pytest.approx(loop.T_SETUP)
+
+
+@pytest.mark.parametrize("latency", [3.5e-9, 4.2e-9, 5.9e-9])
+@pytest.mark.parametrize("short", [True, False])
+def test_latches_open_in_the_restart_and_alignment_follows_the_release(latency, short):
+    timing = loop.loop_timing({"latency": latency}, 10, 4, short)
+    edges = timing["edges"]
+    # fast and boost fall at the restart edge, ahead of the latches
+    assert edges[loop.RESTART_EDGE] < timing["latch_open"] < timing["release"]
+    assert timing["release"] == pytest.approx(edges[loop.RELEASE_EDGE] + loop.T_SETUP / 2)
+    assert timing["align"] >= timing["release"] + latency + loop.ALIGN_MARGIN
+    phase = (timing["align"] - edges[loop.RELEASE_EDGE]) / loop.T_SETUP
+    assert phase % 1 == pytest.approx(0.75)
+    # the inverter's delay is read on a slow edge after a slow one
+    known = list(edges).index(timing["known"])
+    assert known > loop.RELEASE_EDGE and timing["align"] - timing["known"] == pytest.approx(0.75 * loop.T_SETUP)
+    assert timing["first"] - timing["align"] == pytest.approx(loop.T_REF / 2 if short else loop.T_REF)
+
+
+def test_setup_keeps_the_earlier_logic_alignment():
+    # Edge RELEASE_EDGE falls where the earlier logic's edge 7 did, so for a given latency the
+    # transistor runs align where they aligned before, and the settling run too.
+    old_edges = loop.T_FIRST + loop.T_SETUP * np.arange(24)
+    assert loop.setup_edges()[loop.RELEASE_EDGE] == pytest.approx(old_edges[7])
+    for latency in (3.5e-9, 4.2e-9, 5.9e-9):
+        for short, old_index in ((True, 7), (False, 10)):
+            earliest = old_edges[old_index] + loop.T_SETUP / 2 + latency + loop.ALIGN_MARGIN
+            old_align = loop.T_FIRST + (np.ceil((earliest - loop.T_FIRST) / loop.T_SETUP - 0.75)
+                                        + 0.75) * loop.T_SETUP
+            assert loop.loop_timing({"latency": latency}, 10, 4, short)["align"] == pytest.approx(old_align)
+
+
+def test_alignment_beyond_the_setup_edges_fails():
+    with pytest.raises(loop.LoopError, match="beyond the set-up edges"):
+        loop.loop_timing({"latency": 40e-9}, 10, 4, False)
+
+
+def test_setup_pulses_are_high_for_half_their_own_period():
+    edges = loop.setup_edges()
+    stop = edges[loop.RELEASE_EDGE + 3] + 0.75 * loop.T_SETUP
+    points = np.array([float(value) for value in loop.setup_pwl(edges, stop, 1.2).split()]).reshape(-1, 2)
+    rises = points[1::4, 0] + loop.REF_EDGE / 2
+    falls = points[3::4, 0] + loop.REF_EDGE / 2
+    assert rises == pytest.approx(edges[:loop.RELEASE_EDGE + 4])
+    assert falls - rises == pytest.approx(np.diff(edges[:loop.RELEASE_EDGE + 5]) / 2)
+    assert points[-1, 0] < stop and points[-1, 1] == 0.0
+
+
+def test_release_away_from_its_edge_fails():
+    timing = loop.loop_timing({"latency": 4.2e-9}, 10, 4, True)
+    loop.check_release(timing["release"] + 120e-12, timing)
+    # one set-up edge lost or gained by the logic
+    with pytest.raises(loop.LoopError, match="released the divider"):
+        loop.check_release(timing["release"] + loop.T_SETUP, timing)
+    with pytest.raises(loop.LoopError, match="released the divider"):
+        loop.check_release(timing["release"] - loop.T_SETUP / 2 - loop.T_START / 2, timing)
 
 
 # ----------------------------------------------------------------------------
