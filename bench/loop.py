@@ -38,13 +38,12 @@ ALIGN_MARGIN = 1.0e-9     # alignment stop after the expected first fb edge
 REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
 
 # Set-up edges. The start write is read at edge 4 and acted on at edge 5. A preset start that
-# finds en low runs bc_seq's boost and class-C steps (BOOST_CYCLES + CLASS_C_CYCLES) first, then
-# restarts the divider and releases it on the falling edge after the restart's second edge.
-# Up to that edge the reference runs at T_START, which the kit inverter still passes at full
-# count at ss (0.06 to 0.76 V swing at 1.14 V), because the latches keep the logic's lines from
-# the analog side. From it on the set-up runs at T_SETUP, so that the reference inverter settles
-# before the edge on which its delay is measured, and edge RELEASE_EDGE falls at 16 ns, where the
-# earlier logic's edge 7 fell, which keeps the alignment and the runs' length unchanged.
+# finds en low first runs bc_seq's boost and class-C steps (BOOST_CYCLES + CLASS_C_CYCLES), and
+# its restart then releases the divider on the falling edge after RELEASE_EDGE. Edges up to
+# RELEASE_EDGE come every T_START, which the kit inverter still passes at ss, while the latches
+# keep fast and boost from the analog side. Later edges come every T_SETUP, so that the
+# inverter's delay is read after a settled low phase, and RELEASE_EDGE falls at 16 ns, where
+# edge 7 of 2 ns set-up cycles fell, which keeps the alignment and the runs' length.
 PRESET_START_CYCLES = 64
 START_EDGE = 5
 RESTART_EDGE = START_EDGE + PRESET_START_CYCLES
