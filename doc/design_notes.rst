@@ -1157,3 +1157,29 @@ longest. The model's own runs take about 50 s of it and are not shortened. The 1
 records of 2^16 cycles, because the jitter from 10 kHz is read in segments of 2^15 cycles and the
 lowest tone, at 0.1 MHz, needs 2^16 cycles to sit on its own bin; the four take 16 s. The drift
 run's 2.4 million cycles set its ramp rate, which is the test itself, and take about 30 s.
+
+17. Loop bench after the boosted preset start
+=============================================
+
+The loop bench starts the logic from its presets through the register bus. A preset start that
+finds en low now runs the sequencer's 32 boost and 32 class-C cycles before its restart, so the
+divider is released on the falling edge after set-up edge 70 instead of edge 6. The bench's
+set-up reference now runs at 0.2 ns up to edge 70 and at 2 ns from it, so edge 70 falls at 16 ns,
+where edge 7 fell before, and the alignment and the length of every run are unchanged. The
+latches that hold the logic's lines at their preset levels open 0.5 ns after edge 70, after fast
+and boost have fallen, so the analog side never sees them. The bench stops with an error when the
+release is more than 0.5 ns from its expected time.
+
+The kit inverter that drives ref, loaded by the BBPD and Cw_ref, passes every 0.2 ns edge. It
+swings 0.06 to 0.76 V at ss (1.14 V, 125 C) in a separate ngspice deck of the inverter and the
+bbpd block, and 0.05 to 0.91 V at tt in the loop bench's transistor runs (build run of bench loop
+at tt, commit 4d86cec), both on the schematic. Its delay on the fast edges is 70 ps at ss against
+87.5 ps after a settled low phase, so the reference inverter's delay is read on a 2 ns edge.
+
+17.1 The model's probe run ended before the restart
+---------------------------------------------------
+The model's phase-step case ends its probe run 64 cycles plus the response's length after the
+preset load. With boost and class C ahead of the restart, the loop bench's 8-cycle response
+stopped with "the divider did not restart after the preset load" (build run of bench loop at tt,
+commit deecc2f). The bench now asks for a response 64 cycles longer and uses its first 8 cycles.
+The case's own probe run is still sized for a restart without boost and class C.
