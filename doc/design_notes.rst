@@ -824,6 +824,7 @@ settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd
 16. Logic repairs for start-up, relock and lock
 ===============================================
 
+
 The logic was changed for fast, the preset start, the relock rule, the search's stop, the DAC
 gain and the lock test. The figures below are model figures from build runs of the rtl bench and
 cases-only runs of the model, with the logic of commit 4b786c0. At ss and ff they use the plant
@@ -893,6 +894,283 @@ A 20 by 20 um sg13_lv_nmos capacitor at 0.5 V draws 0.8 nA at ss and 125 C and 1
 and 1.14 V, so 20 pF of it would drop tens of mV across the filter's resistor. The capacitor is
 MIM. Only the tail device's own gate current (0.06 nA at ss and 125 C, 0.47 nA at ff, 125 C and
 1.14 V, with 0.2 V on its drain) crosses the resistor, which moves the gate by 2 mV at most.
+
+16.3 The filter resistor's noise and the estimator
+--------------------------------------------------
+Above the filter's pole the resistor's thermal current into the capacitor sets the gate noise, at
+sqrt(4kT/R) / (2 pi f C). It falls below the diode's flicker only when R C squared is large, so
+both elements are large. At ss and 125 C the gate noise at 100 kHz is about 4.6 nV/rtHz from the
+resistors, against 17.6 nV/rtHz from the two-finger diode unfiltered and 39 nV/rtHz from the old
+4 um diode. The estimator fits each device as white plus flicker noise from ``.noise`` at 10 and
+100 kHz. The resistors' noise, white but filtered, falls as 1/f^4 in phase noise, and the fit reads
+it as flicker and extrapolates it as 1/f^3, which overstates it by about 10 dB at 100 kHz and
+20 dB at 1 MHz. The four resistors (XRF1 to XRF4) are nevertheless the largest flicker term of the
+estimate at ss and tt. The estimate by source before and after the change is listed in the
+following table, in dBc/Hz at the oscillation frequency, with the corner in kHz.
+
+=================================== ========= ========= ========= ========= ========= =========
+Figure                              ss before ss after  tt before tt after  ff before ff after
+=================================== ========= ========= ========= ========= ========= =========
+L(100 kHz), all sources             -84.10    -90.55    -88.34    -93.12    -94.33    -96.02
+L(1 MHz), all sources               -111.08   -113.37   -114.07   -115.10   -116.82   -116.54
+L(1 MHz) referred to 4.0 GHz        -110.50   -112.79   -113.78   -114.81   -116.85   -116.58
+Tail mirror, L(100 kHz)             -84.60    -102.14   -89.18    -104.17   -97.04    -105.55
+Filter resistors, L(100 kHz)                  -93.82              -97.45              -105.52
+Tail mirror, L(1 MHz)               -114.43   -126.37   -118.63   -126.13   -124.27   -125.90
+Filter resistors, L(1 MHz)                    -123.82             -127.45             -135.52
+1/f^3 corner                        795.9     113.1     438.0     68.7      94.0      14.4
+=================================== ========= ========= ========= ========= ========= =========
+
+The tail mirror's rows hold XMD and XMT. At ff the white term rose by 15 %, because the swing is
+5 % lower, so L(1 MHz) is 0.3 dB higher there.
+
+16.4 Band and DAC steps with the filter
+---------------------------------------
+An RC filter tried on the first core sagged after every tail movement, because the tail device's
+gate-drain capacitance kicked the filtered node (section 4.2). With 20 pF on the gate the kick is
+small. The tailstep bench (bench/tailstep.py) steps coarse 8 to 12 and then vfine by 128 codes at
+ss and -40 C, with fast held high and held low. With fast high the gate moves by at most 0.25 mV
+and is within 0.11 mV of its value before the step after the search's 8-cycle settle (64 ns).
+With fast low it moves by the same amount and returns as slowly as the filter's 105 us time
+constant allows, and the frequency counted in the 24 ns after the settle differs from the
+bypassed run's by 1.8 kHz after the band step and 8.9 kHz after the DAC step. The release of fast
+steps the gate by 0.29 mV, which the filter returns over its time constant. With the bias block
+enabled at 5 ns and fast high, the gate settles within 0.5 mV of the diode 262 ns later. The
+filter's pole is 1.52 kHz with fast low and 15.6 MHz with fast high.
+
+16.5 The loop model and the drift with the quieter core
+-------------------------------------------------------
+The model bench fits the new estimate at each corner. Its ss figures moved from the CI run of
+commit a932ce5 to the build run of commit 92e7096 as listed in the following table. The cold
+starts at ss still stall in the slow tracking gear of section 15.10.
+
+=================================== ================ ================
+Figure at ss                        Commit a932ce5   Commit 92e7096
+=================================== ================ ================
+Flicker corner of the estimate, kHz 796              113
+Jitter, ps rms                      1.044            0.230
+Jitter-transfer bandwidth, MHz      0.272            0.750
+Jitter-transfer peaking, dB         2.57             1.63
+Limit-cycle spur, dBc               -39.9            -56.4
+False losses of lock                1                0
+Cold starts not locked within 32 us 9 of 16          15 of 16
+Failed assertions                   9                9
+=================================== ================ ================
+
+At tt the model gives 0.135 ps, 1.365 MHz, 0.88 dB and a lock time of 15.56 us, and at ff 0.104 ps,
+1.642 MHz, 0.89 dB and 15.86 us. Because the tail now follows the bias block's PTAT current, the
+drift bench's frequency change from -40 to 125 C at tt grew from -1.36 MHz (CI run of commit
+a932ce5) to -4.97 MHz (build run of commit 92e7096), well inside the 40 MHz fine span.
+
+16. Phase noise through the core's ports
+========================================
+
+The logic was changed for fast, the preset start, the relock rule, the search's stop, the DAC
+gain and the lock test. The figures below are model figures from build runs of the rtl bench and
+cases-only runs of the model, with the logic of commit 4b786c0. At ss and ff they use the plant
+parameters that ``signoff sim`` model runs fitted on the netlists of commit aa301c7, and at tt the
+plant's built-in tt parameters.
+
+16.1 The gain count's margin at ss
+----------------------------------
+DAC_GAIN was 16777 divided by the larger count difference, about 7.8 counts in the steeper half.
+Each count may read one count off, so the difference may read up to one count under the DCO's own,
+and the tracking step then grows by up to 1/7. DAC_GAIN now divides by one count more than the
+measured difference, which keeps the ratio at or above its value with exact counts, and the preset
+still uses the measured difference. The rtl cases (commit 68a8715) force each half one count under
+the lower whole count of the plant's own difference (6 for 7.89), or one over the upper. The ratio
+of prop step to tracking step at the steepest code is then 136.2 low and 189.2 high on the rtl
+bench's tt plant, where the old divisor gives 113.5 low, and 129.1 and 179.3 on the ff fit. On the
+ss fit it is 115.5 and 160.4, because that fit's prop step (5.47 kHz) was taken at 3.745 GHz, and
+exact counts would give about 126 there (estimate). Referred to 4.0 GHz, where a fixed capacitance
+moves the frequency 1.22 times as far, the low ss figure is about 141. A tracking step lowered to
+35.3 Hz met 128 on the ss fit (137.5), but the ss model's jitter-transfer measurement then stopped
+on a lowest tone of -2.0 dB, so the step stays at 42 Hz until the model's prop step is fitted at 4.0
+GHz.
+
+16.2 A decision-sum limit cannot sit above the locked noise
+-----------------------------------------------------------
+In the model the locked loop's decisions lean one way for long stretches, because the integral
+follows the DCO's flicker. The sums over 256 locked cycles have a median of 44 and 52 at tt (seeds
+1 and 2) and 96 at ss (seed 1), with 95th percentiles of 134 to 256, so the ss settling run's 96
+is typical of a locked loop at ss. The limit was chosen by lock time instead. Over the 16 cold
+starts of the lock-time case and the two long locked runs, no limit, 96, 64 and 48 gave worst lock
+times of 16.17, 16.17, 16.68 and 19.15 us at tt and mean lock times of 19.49, 19.81, 20.65 and
+21.47 us at ss, with no false loss at either corner. 64 was taken. The rtl case slew_lock drives
+the settling run's 20 early and 44 late decisions a window into the logic, which passes every
+window test but is not declared locked.
+
+16.3 A long hold in lock ends in a stall
+----------------------------------------
+Under hold the DCO runs on a frozen integral and its phase wanders. After 1000 held cycles on the
+rtl bench's plant the tracking gear did not lock within its 800-cycle timeout, so the divider and
+the acquisition gear restarted and lock returned 1455 cycles after the release, without a search.
+The lock timeout now starts again at the release, so the stall comes only after a whole timeout.
+
+16. Tail mirror and its gate filter
+===================================
+
+The regulator's noise reaches the core through VDCO, through vb (0.65 of VDCO by the bias block's
+divider) and through vfine (half of VDCO at mid-code), and the vb and vfine terms have opposite
+signs. Summed with their signs they give -130.1 dBc/Hz at 1 MHz at tt, against -121.4 and
+-118.8 dBc/Hz for the regulator's vb and vfine paths counted alone. At ss the core's own VDCO sensitivity falls to about
++1 MHz/V, after a 4 MHz dip that recovers within 35 ns, so the port run steps VDCO by 50 mV and
+judges its settling against a 25 kHz floor.
+
+16. The model fitted at the lock point
+======================================
+
+The model's DCO is fitted in the band nearest 4.0 GHz at the VDCO of the trim code that the ldo
+bench chooses, and the prop step and the pushing enter the plant as shares of the tank's
+capacitance. The figures below come from ``signoff sim`` runs of the model bench at the corner
+named, on schematics, at the commits named.
+
+16.1 Pushing fitted 60 mV from the lock point
+---------------------------------------------
+At coarse 8, medium 8 and the corner's vdco of 0.92 V the ss core read -57.8 MHz/V of pushing and
+a prop step of 10.94 kHz at 3.744 GHz. At the trimmed VDCO (vtrim 5, 0.9825 V) in the band nearest
+4.0 GHz (coarse 3, medium 9) it reads -1.04 MHz/V and 12.35 kHz, so vref's slow settling no longer
+moves the ss DCO by about 100 Hz a cycle. The fits at the lock point are listed below (commit
+8dd56f4 at ss and tt, 1350f8d at ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - VDCO
+     - vtrim
+     - Prop step at 4.0 GHz
+     - Pushing at 4.0 GHz
+   * - ss
+     - coarse 3, medium 9
+     - 0.9825 V
+     - 5
+     - 12.30 kHz
+     - -1.03 MHz/V
+   * - tt
+     - coarse 6, medium 2
+     - 0.9887 V
+     - 4
+     - 14.03 kHz
+     - -0.79 MHz/V
+   * - ff
+     - coarse 8, medium 11
+     - 0.9867 V
+     - 2
+     - 14.11 kHz
+     - -1.86 MHz/V
+
+16.2 One DAC pole led the transistors
+-------------------------------------
+The AC pole at code 256 follows the MSB's short path. A bit further down the R-2R ladder reaches
+vfine later, because each series rppd and its substrate capacitance form a section of a delay
+line. Steps of single bits on the DAC bench with the fine varactor as load read 1.36, 2.57, 3.99,
+5.48 and 6.86 ns of delay for bits 8, 6, 4, 2 and 0 at ss, each ahead of a 6.4 to 6.7 MHz pole,
+and 1.19 to 6.04 ns at tt. The plant now gives every bit its own delay and pole, interpolated for
+the odd bits. On the step from code 315 to 293 the bits' paths give cycle means of 0.037, 0.276
+and 0.483 at ss against 0.042, 0.266 and 0.473 simulated, where the AC pole alone gave 0.148,
+0.386 and 0.558.
+
+16.3 One delay for every bit stalled the ss acquisition
+-------------------------------------------------------
+A first plant gave every bit the 4.37 ns delay fitted to the step on bits 1 to 4. At ss the
+acquisition gear then rang at ±9 codes about code 258, where the MSB toggles, never passed its
+settle test and restarted every 460 cycles, so 15 of the 16 cold starts did not lock (commit
+be32549). With its own delay on each bit, 12 of the 16 ss cold starts lock in 15.5 to 21.6 us.
+
+16.4 The acquisition still restarts at some ss codes
+----------------------------------------------------
+Four of the 16 ss cold starts (seed 1 at +4.29 MHz, seed 2 at +2.86 MHz, seed 4 at +2.86 and
++4.29 MHz) do not settle within 32 us (commit 8dd56f4). In seed 1 at +4.29 MHz the acquisition
+gear holds the phase at -5.8 ps with 3.9 ps rms and no frequency error about DAC code 220, where
+bits 5 to 7 carry with different delays, yet its settle test does not pass, and the logic restarts
+every 455 cycles. The acquisition's settle test, or its gains, must allow for the DAC's delays.
+
+16.5 The divider's delay after a restart
+----------------------------------------
+The divider's delay from the counted tank crossing to fb, fitted on an ideal tank whose frequency
+steps from 3.9 to 4.1 GHz, is 1.050 ns at ss, 0.799 ns at tt and 0.578 ns at ff. Every restart
+of the divider therefore puts fb about that much late, 628 ps at ss in one run, and the
+acquisition must first pull it in. Without the delay the ss cold starts locked sooner (worst
+24.5 against 26.4 us, in cases-only runs with the first plant's single DAC pole on the parameters
+of the ss run of commit be32549).
+
+16.6 A forced phase step missed by a picosecond
+-----------------------------------------------
+The phase-step harness moved the DCO's phase at the nominal 4.0 GHz, while the acquisition after a
+preset start ran 7.3 MHz fast, so fb landed 1.09 ps off the asked phase. The step now moves the
+phase at the DCO's frequency over the last cycle and lands within 0.4 ps. The harness also loads
+the DAC-gain register that the transistor run writes, and its step now shows on the first traced
+edge. With the reset value instead of 9.4 codes a MHz, the late-minus-early response at ss was
+15 to 20 % smaller.
+
+16.7 Tones against the linearised loop
+--------------------------------------
+The linearised loop (section 5 of the architecture, with the model's own sigma at the BBPD, prop
+step, integral ratio, one cycle of delay and bit 0's path through the DAC) and the tones on the
+reference agree within 25 % except for the ss bandwidth (0.358 against 0.487 MHz) and the
+peaking at tt (0.62 against 1.20 dB) and ff (0.51 against 0.81 dB). At ss the error at the BBPD is dominated by slow flicker wander
+(decisions' lag-1 correlation 0.70), so its density at the threshold is 2.1 to 2.2 times that of
+a Gaussian of the same sigma. A gain taken from that density gives 0.65 MHz, so the tones lie
+between the two linear estimates. At tt the tones near the peak scatter by about 0.5 dB from one
+to the next (0.46, 0.46, 1.08, 0.59 and 0.29 dB from 0.1 to 0.4 MHz, two seeds), and the peaking
+is their largest, while the linear curve is smooth. The same holds at ff.
+
+16.8 Run time of the model bench
+--------------------------------
+The fits at the lock point add a trim run, three 12 ns band runs, the DAC's step run, two start
+runs and the divider run, and drop the two 35 ns bank runs. Their costs and the cuts that pay for
+them are listed below, from the runs of section 16.1 and build runs at ss of the same commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Seconds of one simulator
+     - Effect on the figures
+   * - base, prop and push, 15 to 25 ns after a kick instead of 25 to 35 ns after a thermal start
+     - 14 to 19 each
+     - base 74 kHz lower and prop step 0.7 % lower at ss
+   * - three band runs, 6 to 12 ns after a kick, in place of two 35 ns bank runs
+     - 5 to 11 each
+     - the bank shares come from the band runs (overlap and coarse step within 0.05 %, section 15.1)
+   * - DAC steps, six DACs in one run at a 100 ps maximum step instead of 20 ps
+     - 21 to 22
+     - every printed delay, pole and cycle mean unchanged at ss
+   * - start without boost, 40 ns
+     - 20 to 27
+     - none, the ss, tt and ff cores start within 7.3 ns
+   * - divider, 34 ns on an ideal tank
+     - 23 to 25
+     - none, four fb edges fix the delay within 1 ps
+
+The bench took 481, 516 and 499 CPU-seconds at ss, tt and ff at a load of about eight, against
+385 at ss for the head it started from at a load of about three. The phase-noise run (77 to
+121 s), the drift bench's two runs (40 to 46 s each) and the fine ramp (42 to 53 s) remain the
+longest. The model's own runs take about 50 s of it and are not shortened. The 16 cold starts of
+4000 cycles (1.6 times the 20 us limit) take 2 s. Each long run needs 6000 cycles to lock and two
+records of 2^16 cycles, because the jitter from 10 kHz is read in segments of 2^15 cycles and the
+lowest tone, at 0.1 MHz, needs 2^16 cycles to sit on its own bin; the four take 16 s. The drift
+run's 2.4 million cycles set its ramp rate, which is the test itself, and take about 30 s.
+
+17. Loop bench after the boosted preset start
+=============================================
+
+The loop bench starts the logic from its presets through the register bus. A preset start that
+finds en low now runs the sequencer's 32 boost and 32 class-C cycles before its restart, so the
+divider is released on the falling edge after set-up edge 70 instead of edge 6. The bench's
+set-up reference now runs at 0.2 ns up to edge 70 and at 2 ns from it, so edge 70 falls at 16 ns,
+where edge 7 fell before, and the alignment and the length of every run are unchanged. The
+latches that hold the logic's lines at their preset levels open 0.5 ns after edge 70, after fast
+and boost have fallen, so the analog side never sees them. The bench stops with an error when the
+release is more than 0.5 ns from its expected time.
+
+The kit inverter that drives ref, loaded by the BBPD and Cw_ref, passes every 0.2 ns edge. It
+swings 0.06 to 0.76 V at ss (1.14 V, 125 C) in a separate ngspice deck of the inverter and the
+bbpd block, and 0.05 to 0.91 V at tt in the loop bench's transistor runs (build run of bench loop
+at tt, commit 4d86cec), both on the schematic. Its delay on the fast edges is 70 ps at ss against
+87.5 ps after a settled low phase, so the reference inverter's delay is read on a 2 ns edge.
 
 16.3 The filter resistor's noise and the estimator
 --------------------------------------------------
@@ -1280,3 +1558,11 @@ With the planted DAC filter fault (capacitor ten times too large) the bit steps 
 0.758 to 0.765 MHz at ss with the same delays, and on those fits all 16 ss cold starts miss lock
 and lock is not held through the drift run (cases-only build run on the ss fits of commit
 8dd56f4), so the fault stays caught.
+
+17.1 The model's probe run ended before the restart
+---------------------------------------------------
+The model's phase-step case ends its probe run 64 cycles plus the response's length after the
+preset load. With boost and class C ahead of the restart, the loop bench's 8-cycle response
+stopped with "the divider did not restart after the preset load" (build run of bench loop at tt,
+commit deecc2f). The bench now asks for a response 64 cycles longer and uses its first 8 cycles.
+The case's own probe run is still sized for a restart without boost and class C.
