@@ -791,7 +791,7 @@ loop's step in the loop bench (code 315 to 293, bits 1 to 4) crosses the R-2R la
 with the fine varactor as its load, against 0.148, 0.387 and 0.559 for the fitted 6.55 MHz pole,
 and the transistor loop's late-minus-early response follows the DAC (0.046, 0.269, 0.473). This
 is why the model leads the transistors at ss (model_error_pct 27.3 %). The DAC fit must take its
-pole from a step on the middle bits, which section 16.2 does.
+pole from a step on the middle bits, which section 20.2 does.
 
 15.10 The slow corner's tracking gear
 -------------------------------------
@@ -824,7 +824,6 @@ settled phase of -7.86 ps (build runs of the loop bench on a copy of commit adbd
 16. Logic repairs for start-up, relock and lock
 ===============================================
 
-
 The logic was changed for fast, the preset start, the relock rule, the search's stop, the DAC
 gain and the lock test. The figures below are model figures from build runs of the rtl bench and
 cases-only runs of the model, with the logic of commit 4b786c0. At ss and ff they use the plant
@@ -867,7 +866,7 @@ rtl bench's plant the tracking gear did not lock within its 800-cycle timeout, s
 the acquisition gear restarted and lock returned 1455 cycles after the release, without a search.
 The lock timeout now starts again at the release, so the stall comes only after a whole timeout.
 
-16. Tail mirror and its gate filter
+17. Tail mirror and its gate filter
 ===================================
 
 The tail mirror's diode is two fingers of the tail device (10 by 0.5 um each), so the mirror is 22,
@@ -877,7 +876,7 @@ below come from ``signoff sim`` build runs at commit 92e7096 (schematic), from d
 phase-noise estimator of bench/pnoise.py on the same netlist and corner headers (schematic
 estimate), and from operating points of the core and the bias block.
 
-16.1 The matched diode lowered the tail current
+17.1 The matched diode lowered the tail current
 -----------------------------------------------
 At 100 uA the two-finger diode sits 20 mV below the 4 um diode at 20 uA, because the narrow device
 has a higher threshold, so the old mirror ran near 121 instead of 110. With the bias block's ibias
@@ -888,14 +887,14 @@ temperature than before. The dcostart bench's settled swing at -40 and 125 C rea
 0.803 V at tt against 0.496 and 0.758 V before, and 0.282 and 0.543 V at ss against 0.332 and
 0.525 V.
 
-16.2 A MOS filter capacitor leaks
+17.2 A MOS filter capacitor leaks
 ---------------------------------
 A 20 by 20 um sg13_lv_nmos capacitor at 0.5 V draws 0.8 nA at ss and 125 C and 15 nA at ff, 125 C
 and 1.14 V, so 20 pF of it would drop tens of mV across the filter's resistor. The capacitor is
 MIM. Only the tail device's own gate current (0.06 nA at ss and 125 C, 0.47 nA at ff, 125 C and
 1.14 V, with 0.2 V on its drain) crosses the resistor, which moves the gate by 2 mV at most.
 
-16.3 The filter resistor's noise and the estimator
+17.3 The filter resistor's noise and the estimator
 --------------------------------------------------
 Above the filter's pole the resistor's thermal current into the capacitor sets the gate noise, at
 sqrt(4kT/R) / (2 pi f C). It falls below the diode's flicker only when R C squared is large, so
@@ -924,7 +923,7 @@ Filter resistors, L(1 MHz)                    -123.82             -127.45       
 The tail mirror's rows hold XMD and XMT. At ff the white term rose by 15 %, because the swing is
 5 % lower, so L(1 MHz) is 0.3 dB higher there.
 
-16.4 Band and DAC steps with the filter
+17.4 Band and DAC steps with the filter
 ---------------------------------------
 An RC filter tried on the first core sagged after every tail movement, because the tail device's
 gate-drain capacitance kicked the filtered node (section 4.2). With 20 pF on the gate the kick is
@@ -938,7 +937,7 @@ steps the gate by 0.29 mV, which the filter returns over its time constant. With
 enabled at 5 ns and fast high, the gate settles within 0.5 mV of the diode 262 ns later. The
 filter's pole is 1.52 kHz with fast low and 15.6 MHz with fast high.
 
-16.5 The loop model and the drift with the quieter core
+17.5 The loop model and the drift with the quieter core
 -------------------------------------------------------
 The model bench fits the new estimate at each corner. Its ss figures moved from the CI run of
 commit a932ce5 to the build run of commit 92e7096 as listed in the following table. The cold
@@ -962,291 +961,14 @@ At tt the model gives 0.135 ps, 1.365 MHz, 0.88 dB and a lock time of 15.56 us, 
 drift bench's frequency change from -40 to 125 C at tt grew from -1.36 MHz (CI run of commit
 a932ce5) to -4.97 MHz (build run of commit 92e7096), well inside the 40 MHz fine span.
 
-16. Phase noise through the core's ports
-========================================
-
-The logic was changed for fast, the preset start, the relock rule, the search's stop, the DAC
-gain and the lock test. The figures below are model figures from build runs of the rtl bench and
-cases-only runs of the model, with the logic of commit 4b786c0. At ss and ff they use the plant
-parameters that ``signoff sim`` model runs fitted on the netlists of commit aa301c7, and at tt the
-plant's built-in tt parameters.
-
-16.1 The gain count's margin at ss
-----------------------------------
-DAC_GAIN was 16777 divided by the larger count difference, about 7.8 counts in the steeper half.
-Each count may read one count off, so the difference may read up to one count under the DCO's own,
-and the tracking step then grows by up to 1/7. DAC_GAIN now divides by one count more than the
-measured difference, which keeps the ratio at or above its value with exact counts, and the preset
-still uses the measured difference. The rtl cases (commit 68a8715) force each half one count under
-the lower whole count of the plant's own difference (6 for 7.89), or one over the upper. The ratio
-of prop step to tracking step at the steepest code is then 136.2 low and 189.2 high on the rtl
-bench's tt plant, where the old divisor gives 113.5 low, and 129.1 and 179.3 on the ff fit. On the
-ss fit it is 115.5 and 160.4, because that fit's prop step (5.47 kHz) was taken at 3.745 GHz, and
-exact counts would give about 126 there (estimate). Referred to 4.0 GHz, where a fixed capacitance
-moves the frequency 1.22 times as far, the low ss figure is about 141. A tracking step lowered to
-35.3 Hz met 128 on the ss fit (137.5), but the ss model's jitter-transfer measurement then stopped
-on a lowest tone of -2.0 dB, so the step stays at 42 Hz until the model's prop step is fitted at 4.0
-GHz.
-
-16.2 A decision-sum limit cannot sit above the locked noise
------------------------------------------------------------
-In the model the locked loop's decisions lean one way for long stretches, because the integral
-follows the DCO's flicker. The sums over 256 locked cycles have a median of 44 and 52 at tt (seeds
-1 and 2) and 96 at ss (seed 1), with 95th percentiles of 134 to 256, so the ss settling run's 96
-is typical of a locked loop at ss. The limit was chosen by lock time instead. Over the 16 cold
-starts of the lock-time case and the two long locked runs, no limit, 96, 64 and 48 gave worst lock
-times of 16.17, 16.17, 16.68 and 19.15 us at tt and mean lock times of 19.49, 19.81, 20.65 and
-21.47 us at ss, with no false loss at either corner. 64 was taken. The rtl case slew_lock drives
-the settling run's 20 early and 44 late decisions a window into the logic, which passes every
-window test but is not declared locked.
-
-16.3 A long hold in lock ends in a stall
-----------------------------------------
-Under hold the DCO runs on a frozen integral and its phase wanders. After 1000 held cycles on the
-rtl bench's plant the tracking gear did not lock within its 800-cycle timeout, so the divider and
-the acquisition gear restarted and lock returned 1455 cycles after the release, without a search.
-The lock timeout now starts again at the release, so the stall comes only after a whole timeout.
-
-16. Tail mirror and its gate filter
-===================================
-
-The regulator's noise reaches the core through VDCO, through vb (0.65 of VDCO by the bias block's
-divider) and through vfine (half of VDCO at mid-code), and the vb and vfine terms have opposite
-signs. Summed with their signs they give -130.1 dBc/Hz at 1 MHz at tt, against -121.4 and
--118.8 dBc/Hz for the regulator's vb and vfine paths counted alone. At ss the core's own VDCO sensitivity falls to about
-+1 MHz/V, after a 4 MHz dip that recovers within 35 ns, so the port run steps VDCO by 50 mV and
-judges its settling against a 25 kHz floor.
-
-16. The model fitted at the lock point
-======================================
-
-The model's DCO is fitted in the band nearest 4.0 GHz at the VDCO of the trim code that the ldo
-bench chooses, and the prop step and the pushing enter the plant as shares of the tank's
-capacitance. The figures below come from ``signoff sim`` runs of the model bench at the corner
-named, on schematics, at the commits named.
-
-16.1 Pushing fitted 60 mV from the lock point
----------------------------------------------
-At coarse 8, medium 8 and the corner's vdco of 0.92 V the ss core read -57.8 MHz/V of pushing and
-a prop step of 10.94 kHz at 3.744 GHz. At the trimmed VDCO (vtrim 5, 0.9825 V) in the band nearest
-4.0 GHz (coarse 3, medium 9) it reads -1.04 MHz/V and 12.35 kHz, so vref's slow settling no longer
-moves the ss DCO by about 100 Hz a cycle. The fits at the lock point are listed below (commit
-8dd56f4 at ss and tt, 1350f8d at ff).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Band
-     - VDCO
-     - vtrim
-     - Prop step at 4.0 GHz
-     - Pushing at 4.0 GHz
-   * - ss
-     - coarse 3, medium 9
-     - 0.9825 V
-     - 5
-     - 12.30 kHz
-     - -1.03 MHz/V
-   * - tt
-     - coarse 6, medium 2
-     - 0.9887 V
-     - 4
-     - 14.03 kHz
-     - -0.79 MHz/V
-   * - ff
-     - coarse 8, medium 11
-     - 0.9867 V
-     - 2
-     - 14.11 kHz
-     - -1.86 MHz/V
-
-16.2 One DAC pole led the transistors
--------------------------------------
-The AC pole at code 256 follows the MSB's short path. A bit further down the R-2R ladder reaches
-vfine later, because each series rppd and its substrate capacitance form a section of a delay
-line. Steps of single bits on the DAC bench with the fine varactor as load read 1.36, 2.57, 3.99,
-5.48 and 6.86 ns of delay for bits 8, 6, 4, 2 and 0 at ss, each ahead of a 6.4 to 6.7 MHz pole,
-and 1.19 to 6.04 ns at tt. The plant now gives every bit its own delay and pole, interpolated for
-the odd bits. On the step from code 315 to 293 the bits' paths give cycle means of 0.037, 0.276
-and 0.483 at ss against 0.042, 0.266 and 0.473 simulated, where the AC pole alone gave 0.148,
-0.386 and 0.558.
-
-16.3 One delay for every bit stalled the ss acquisition
--------------------------------------------------------
-A first plant gave every bit the 4.37 ns delay fitted to the step on bits 1 to 4. At ss the
-acquisition gear then rang at ±9 codes about code 258, where the MSB toggles, never passed its
-settle test and restarted every 460 cycles, so 15 of the 16 cold starts did not lock (commit
-be32549). With its own delay on each bit, 12 of the 16 ss cold starts lock in 15.5 to 21.6 us.
-
-16.4 The acquisition still restarts at some ss codes
-----------------------------------------------------
-Four of the 16 ss cold starts (seed 1 at +4.29 MHz, seed 2 at +2.86 MHz, seed 4 at +2.86 and
-+4.29 MHz) do not settle within 32 us (commit 8dd56f4). In seed 1 at +4.29 MHz the acquisition
-gear holds the phase at -5.8 ps with 3.9 ps rms and no frequency error about DAC code 220, where
-bits 5 to 7 carry with different delays, yet its settle test does not pass, and the logic restarts
-every 455 cycles. The acquisition's settle test, or its gains, must allow for the DAC's delays.
-
-16.5 The divider's delay after a restart
-----------------------------------------
-The divider's delay from the counted tank crossing to fb, fitted on an ideal tank whose frequency
-steps from 3.9 to 4.1 GHz, is 1.050 ns at ss, 0.799 ns at tt and 0.578 ns at ff. Every restart
-of the divider therefore puts fb about that much late, 628 ps at ss in one run, and the
-acquisition must first pull it in. Without the delay the ss cold starts locked sooner (worst
-24.5 against 26.4 us, in cases-only runs with the first plant's single DAC pole on the parameters
-of the ss run of commit be32549).
-
-16.6 A forced phase step missed by a picosecond
------------------------------------------------
-The phase-step harness moved the DCO's phase at the nominal 4.0 GHz, while the acquisition after a
-preset start ran 7.3 MHz fast, so fb landed 1.09 ps off the asked phase. The step now moves the
-phase at the DCO's frequency over the last cycle and lands within 0.4 ps. The harness also loads
-the DAC-gain register that the transistor run writes, and its step now shows on the first traced
-edge. With the reset value instead of 9.4 codes a MHz, the late-minus-early response at ss was
-15 to 20 % smaller.
-
-16.7 Tones against the linearised loop
---------------------------------------
-The linearised loop (section 5 of the architecture, with the model's own sigma at the BBPD, prop
-step, integral ratio, one cycle of delay and bit 0's path through the DAC) and the tones on the
-reference agree within 25 % except for the ss bandwidth (0.358 against 0.487 MHz) and the
-peaking at tt (0.62 against 1.20 dB) and ff (0.51 against 0.81 dB). At ss the error at the BBPD is dominated by slow flicker wander
-(decisions' lag-1 correlation 0.70), so its density at the threshold is 2.1 to 2.2 times that of
-a Gaussian of the same sigma. A gain taken from that density gives 0.65 MHz, so the tones lie
-between the two linear estimates. At tt the tones near the peak scatter by about 0.5 dB from one
-to the next (0.46, 0.46, 1.08, 0.59 and 0.29 dB from 0.1 to 0.4 MHz, two seeds), and the peaking
-is their largest, while the linear curve is smooth. The same holds at ff.
-
-16.8 Run time of the model bench
---------------------------------
-The fits at the lock point add a trim run, three 12 ns band runs, the DAC's step run, two start
-runs and the divider run, and drop the two 35 ns bank runs. Their costs and the cuts that pay for
-them are listed below, from the runs of section 16.1 and build runs at ss of the same commits.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Seconds of one simulator
-     - Effect on the figures
-   * - base, prop and push, 15 to 25 ns after a kick instead of 25 to 35 ns after a thermal start
-     - 14 to 19 each
-     - base 74 kHz lower and prop step 0.7 % lower at ss
-   * - three band runs, 6 to 12 ns after a kick, in place of two 35 ns bank runs
-     - 5 to 11 each
-     - the bank shares come from the band runs (overlap and coarse step within 0.05 %, section 15.1)
-   * - DAC steps, six DACs in one run at a 100 ps maximum step instead of 20 ps
-     - 21 to 22
-     - every printed delay, pole and cycle mean unchanged at ss
-   * - start without boost, 40 ns
-     - 20 to 27
-     - none, the ss, tt and ff cores start within 7.3 ns
-   * - divider, 34 ns on an ideal tank
-     - 23 to 25
-     - none, four fb edges fix the delay within 1 ps
-
-The bench took 481, 516 and 499 CPU-seconds at ss, tt and ff at a load of about eight, against
-385 at ss for the head it started from at a load of about three. The phase-noise run (77 to
-121 s), the drift bench's two runs (40 to 46 s each) and the fine ramp (42 to 53 s) remain the
-longest. The model's own runs take about 50 s of it and are not shortened. The 16 cold starts of
-4000 cycles (1.6 times the 20 us limit) take 2 s. Each long run needs 6000 cycles to lock and two
-records of 2^16 cycles, because the jitter from 10 kHz is read in segments of 2^15 cycles and the
-lowest tone, at 0.1 MHz, needs 2^16 cycles to sit on its own bin; the four take 16 s. The drift
-run's 2.4 million cycles set its ramp rate, which is the test itself, and take about 30 s.
-
-17. Loop bench after the boosted preset start
-=============================================
-
-The loop bench starts the logic from its presets through the register bus. A preset start that
-finds en low now runs the sequencer's 32 boost and 32 class-C cycles before its restart, so the
-divider is released on the falling edge after set-up edge 70 instead of edge 6. The bench's
-set-up reference now runs at 0.2 ns up to edge 70 and at 2 ns from it, so edge 70 falls at 16 ns,
-where edge 7 fell before, and the alignment and the length of every run are unchanged. The
-latches that hold the logic's lines at their preset levels open 0.5 ns after edge 70, after fast
-and boost have fallen, so the analog side never sees them. The bench stops with an error when the
-release is more than 0.5 ns from its expected time.
-
-The kit inverter that drives ref, loaded by the BBPD and Cw_ref, passes every 0.2 ns edge. It
-swings 0.06 to 0.76 V at ss (1.14 V, 125 C) in a separate ngspice deck of the inverter and the
-bbpd block, and 0.05 to 0.91 V at tt in the loop bench's transistor runs (build run of bench loop
-at tt, commit 4d86cec), both on the schematic. Its delay on the fast edges is 70 ps at ss against
-87.5 ps after a settled low phase, so the reference inverter's delay is read on a 2 ns edge.
-
-16.3 The filter resistor's noise and the estimator
---------------------------------------------------
-Above the filter's pole the resistor's thermal current into the capacitor sets the gate noise, at
-sqrt(4kT/R) / (2 pi f C). It falls below the diode's flicker only when R C squared is large, so
-both elements are large. At ss and 125 C the gate noise at 100 kHz is about 4.6 nV/rtHz from the
-resistors, against 17.6 nV/rtHz from the two-finger diode unfiltered and 39 nV/rtHz from the old
-4 um diode. The estimator fits each device as white plus flicker noise from ``.noise`` at 10 and
-100 kHz. The resistors' noise, white but filtered, falls as 1/f^4 in phase noise, and the fit reads
-it as flicker and extrapolates it as 1/f^3, which overstates it by about 10 dB at 100 kHz and
-20 dB at 1 MHz. The four resistors (XRF1 to XRF4) are nevertheless the largest flicker term of the
-estimate at ss and tt. The estimate by source before and after the change is listed in the
-following table, in dBc/Hz at the oscillation frequency, with the corner in kHz.
-
-=================================== ========= ========= ========= ========= ========= =========
-Figure                              ss before ss after  tt before tt after  ff before ff after
-=================================== ========= ========= ========= ========= ========= =========
-L(100 kHz), all sources             -84.10    -90.55    -88.34    -93.12    -94.33    -96.02
-L(1 MHz), all sources               -111.08   -113.37   -114.07   -115.10   -116.82   -116.54
-L(1 MHz) referred to 4.0 GHz        -110.50   -112.79   -113.78   -114.81   -116.85   -116.58
-Tail mirror, L(100 kHz)             -84.60    -102.14   -89.18    -104.17   -97.04    -105.55
-Filter resistors, L(100 kHz)                  -93.82              -97.45              -105.52
-Tail mirror, L(1 MHz)               -114.43   -126.37   -118.63   -126.13   -124.27   -125.90
-Filter resistors, L(1 MHz)                    -123.82             -127.45             -135.52
-1/f^3 corner                        795.9     113.1     438.0     68.7      94.0      14.4
-=================================== ========= ========= ========= ========= ========= =========
-
-The tail mirror's rows hold XMD and XMT. At ff the white term rose by 15 %, because the swing is
-5 % lower, so L(1 MHz) is 0.3 dB higher there.
-
-16.4 Band and DAC steps with the filter
----------------------------------------
-An RC filter tried on the first core sagged after every tail movement, because the tail device's
-gate-drain capacitance kicked the filtered node (section 4.2). With 20 pF on the gate the kick is
-small. The tailstep bench (bench/tailstep.py) steps coarse 8 to 12 and then vfine by 128 codes at
-ss and -40 C, with fast held high and held low. With fast high the gate moves by at most 0.25 mV
-and is within 0.11 mV of its value before the step after the search's 8-cycle settle (64 ns).
-With fast low it moves by the same amount and returns as slowly as the filter's 105 us time
-constant allows, and the frequency counted in the 24 ns after the settle differs from the
-bypassed run's by 1.8 kHz after the band step and 8.9 kHz after the DAC step. The release of fast
-steps the gate by 0.29 mV, which the filter returns over its time constant. With the bias block
-enabled at 5 ns and fast high, the gate settles within 0.5 mV of the diode 262 ns later. The
-filter's pole is 1.52 kHz with fast low and 15.6 MHz with fast high.
-
-16.5 The loop model and the drift with the quieter core
--------------------------------------------------------
-The model bench fits the new estimate at each corner. Its ss figures moved from the CI run of
-commit a932ce5 to the build run of commit 92e7096 as listed in the following table. The cold
-starts at ss still stall in the slow tracking gear of section 15.10.
-
-=================================== ================ ================
-Figure at ss                        Commit a932ce5   Commit 92e7096
-=================================== ================ ================
-Flicker corner of the estimate, kHz 796              113
-Jitter, ps rms                      1.044            0.230
-Jitter-transfer bandwidth, MHz      0.272            0.750
-Jitter-transfer peaking, dB         2.57             1.63
-Limit-cycle spur, dBc               -39.9            -56.4
-False losses of lock                1                0
-Cold starts not locked within 32 us 9 of 16          15 of 16
-Failed assertions                   9                9
-=================================== ================ ================
-
-At tt the model gives 0.135 ps, 1.365 MHz, 0.88 dB and a lock time of 15.56 us, and at ff 0.104 ps,
-1.642 MHz, 0.89 dB and 15.86 us. Because the tail now follows the bias block's PTAT current, the
-drift bench's frequency change from -40 to 125 C at tt grew from -1.36 MHz (CI run of commit
-a932ce5) to -4.97 MHz (build run of commit 92e7096), well inside the 40 MHz fine span.
-
-16. Third cut of the run time
+18. Third cut of the run time
 =============================
 
 The loop bench's settling start and the bbpd bench were cut. The figures below come from
 ``signoff sim`` build runs of the bench and corner named, on a machine shared with other runs at
 a load of six to ten on eight cores, so their CPU times read higher than on an idle machine.
 
-16.1 A tracking-gear start at ss slewed through its lock windows
+18.1 A tracking-gear start at ss slewed through its lock windows
 ----------------------------------------------------------------
 Started in the tracking gear with fb at the BBPD bench's threshold (-5.79 ps), the ss settling run
 was declared locked at edge 257, but the mean phase error of its four lock windows moved from
@@ -1261,7 +983,7 @@ locked at edge 385, against 548 (build runs of commit 5a7a034). Those two corner
 tracking gear. Note that this start sits at the BBPD bench's threshold, so at tt and ff it settles
 only the 0.1 to 2 ps between that threshold and the deck's lock point.
 
-16.2 The settling run stopped on a tiny time step after shorter fits
+18.2 The settling run stopped on a tiny time step after shorter fits
 --------------------------------------------------------------------
 With the whole-top fit runs cut from 32 to 26 ns and the core-alone band runs read 6 to 12 ns after
 a kick, the ss settling run from the acquisition start stopped with "timestep too small" (6.25e-22
@@ -1275,7 +997,7 @@ is not found, the fit and band runs keep their lengths, with which the settling 
 every corner. The failing deck rerun with itl4 raised from 10 to 40 stopped at the same time point
 after the same 83075 time points, so the failure is not the transient iteration limit.
 
-16. Phase noise through the core's ports
+19. Phase noise through the core's ports
 ========================================
 
 The phase-noise estimate now counts the bias block, the DAC and the regulator. The core's
@@ -1298,7 +1020,7 @@ vfine      +61.6 MHz/V     +53.1 MHz/V     +66.4 MHz/V
 VDCO       +9.6 MHz/V      +1.3 MHz/V      +22.1 MHz/V
 =========  ==============  ==============  ==============
 
-16.1 The tail reference sets the phase noise
+19.1 The tail reference sets the phase noise
 --------------------------------------------
 The bias block's ibias output carries about 10 pA/sqrt(Hz) at 100 kHz and 6.7 pA/sqrt(Hz) at
 1 MHz at tt. The tail mirror copies it 110 times into the pair, and the swing's load turns the
@@ -1326,7 +1048,7 @@ before it reaches the tail's gate (the quiet tail mirror of the architecture's b
 inside the core slows the ibias step, and the port run then fails on its settling check until the
 filter is bypassed for the step or its transfer is taken into the sum.
 
-16.2 The regulator's paths nearly cancel
+19.2 The regulator's paths nearly cancel
 ----------------------------------------
 The regulator's noise reaches the core through VDCO, through vb (0.65 of VDCO by the bias block's
 divider) and through vfine (half of VDCO at mid-code), and the vb and vfine terms have opposite
@@ -1335,7 +1057,7 @@ signs. Summed with their signs they give -130.1 dBc/Hz at 1 MHz at tt, against -
 +1 MHz/V, after a 4 MHz dip that recovers within 35 ns, so the port run steps VDCO by 50 mV and
 judges its settling against a 25 kHz floor.
 
-16.3 The tail gate filter in the estimate
+19.3 The tail gate filter in the estimate
 -----------------------------------------
 In lock the core's fast port is low, and the tail gate (tg) sits behind its 4 MOhm and 20 pF filter,
 so the bias block's ibias noise reaches the tail only through it. The kicked run, the frozen points
@@ -1382,7 +1104,7 @@ core and ports         -91.2 / -113.0    -87.9 / -111.5    -93.4 / -114.1
 
 The ss estimate is -111.5 dBc/Hz at 1 MHz against the -104 dBc/Hz limit, and the 1/f^3 corner of the
 sum is 58, 166 and 20 kHz at tt, ss and ff. The ibias sensitivity is -0.170, -0.168 and -0.134
-MHz/uA, about a seventh of section 16's, as the tail mirror's ratio fell from 110 to 22.
+MHz/uA, about a seventh of the unfiltered figure, as the tail mirror's ratio fell from 110 to 22.
 
 The frozen points read each device's low-frequency noise at 10 and 100 kHz and extend it as 1/f,
 which overstates noise that falls faster behind the filter. By that fit the four filter resistors
@@ -1410,7 +1132,7 @@ magnitude against a 5.39 kHz prop step, the slow ss tracking gear of section 15.
 the long locked runs, whose log does not name them. Lock holds through the drift case and a 1 MHz
 step raises loss of lock at every corner. The spur figures are detection limits.
 
-16. The model fitted at the lock point
+20. The model fitted at the lock point
 ======================================
 
 The model's DCO is fitted in the band nearest 4.0 GHz at the VDCO of the trim code that the ldo
@@ -1418,7 +1140,7 @@ bench chooses, and the prop step and the pushing enter the plant as shares of th
 capacitance. The figures below come from ``signoff sim`` runs of the model bench at the corner
 named, on schematics, at the commits named.
 
-16.1 Pushing fitted 60 mV from the lock point
+20.1 Pushing fitted 60 mV from the lock point
 ---------------------------------------------
 At coarse 8, medium 8 and the corner's vdco of 0.92 V the ss core read -57.8 MHz/V of pushing and
 a prop step of 10.94 kHz at 3.744 GHz. At the trimmed VDCO (vtrim 5, 0.9825 V) in the band nearest
@@ -1454,7 +1176,7 @@ moves the ss DCO by about 100 Hz a cycle. The fits at the lock point are listed 
      - 14.11 kHz
      - -1.86 MHz/V
 
-16.2 One DAC pole led the transistors
+20.2 One DAC pole led the transistors
 -------------------------------------
 The AC pole at code 256 follows the MSB's short path. A bit further down the R-2R ladder reaches
 vfine later, because each series rppd and its substrate capacitance form a section of a delay
@@ -1470,14 +1192,14 @@ transistors, and model_error_pct falls from 27.3 to 1.4 % (build run of bench lo
 in the first cycle after the step is 130 and 69 kHz larger than the transistors' (build runs of
 bench loop, commits c9c3c48 and a62044a).
 
-16.3 One delay for every bit stalled the ss acquisition
+20.3 One delay for every bit stalled the ss acquisition
 -------------------------------------------------------
 A first plant gave every bit the 4.37 ns delay fitted to the step on bits 1 to 4. At ss the
 acquisition gear then rang at ±9 codes about code 258, where the MSB toggles, never passed its
 settle test and restarted every 460 cycles, so 15 of the 16 cold starts did not lock (commit
 be32549). With its own delay on each bit, 12 of the 16 ss cold starts lock in 15.5 to 21.6 us.
 
-16.4 The acquisition still restarts at some ss codes
+20.4 The acquisition still restarts at some ss codes
 ----------------------------------------------------
 Four of the 16 ss cold starts (seed 1 at +4.29 MHz, seed 2 at +2.86 MHz, seed 4 at +2.86 and
 +4.29 MHz) do not settle within 32 us (commit 8dd56f4). In seed 1 at +4.29 MHz the acquisition
@@ -1485,7 +1207,7 @@ gear holds the phase at -5.8 ps with 3.9 ps rms and no frequency error about DAC
 bits 5 to 7 carry with different delays, yet its settle test does not pass, and the logic restarts
 every 455 cycles. The acquisition's settle test, or its gains, must allow for the DAC's delays.
 
-16.5 The divider's delay after a restart
+20.5 The divider's delay after a restart
 ----------------------------------------
 The divider's delay from the counted tank crossing to fb, fitted on an ideal tank whose frequency
 steps from 3.9 to 4.1 GHz, is 1.050 ns at ss, 0.799 ns at tt and 0.578 ns at ff. Every restart
@@ -1494,7 +1216,7 @@ acquisition must first pull it in. Without the delay the ss cold starts locked s
 24.5 against 26.4 us, in cases-only runs with the first plant's single DAC pole on the parameters
 of the ss run of commit be32549).
 
-16.6 A forced phase step missed by a picosecond
+20.6 A forced phase step missed by a picosecond
 -----------------------------------------------
 The phase-step harness moved the DCO's phase at the nominal 4.0 GHz, while the acquisition after a
 preset start ran 7.3 MHz fast, so fb landed 1.09 ps off the asked phase. The step now moves the
@@ -1503,7 +1225,7 @@ the DAC-gain register that the transistor run writes, and its step now shows on 
 edge. With the reset value instead of 9.4 codes a MHz, the late-minus-early response at ss was
 15 to 20 % smaller.
 
-16.7 Tones against the linearised loop
+20.7 Tones against the linearised loop
 --------------------------------------
 The linearised loop (section 5 of the architecture, with the model's own sigma at the BBPD, prop
 step, integral ratio, one cycle of delay and bit 0's path through the DAC) and the tones on the
@@ -1515,11 +1237,11 @@ between the two linear estimates. At tt the tones near the peak scatter by about
 to the next (0.46, 0.46, 1.08, 0.59 and 0.29 dB from 0.1 to 0.4 MHz, two seeds), and the peaking
 is their largest, while the linear curve is smooth. The same holds at ff.
 
-16.8 Run time of the model bench
+20.8 Run time of the model bench
 --------------------------------
 The fits at the lock point add a trim run, three 12 ns band runs, the DAC's step run, two start
 runs and the divider run, and drop the two 35 ns bank runs. Their costs and the cuts that pay for
-them are listed below, from the runs of section 16.1 and build runs at ss of the same commits.
+them are listed below, from the runs of section 20.1 and build runs at ss of the same commits.
 
 .. list-table::
    :header-rows: 1
@@ -1552,14 +1274,32 @@ records of 2^16 cycles, because the jitter from 10 kHz is read in segments of 2^
 lowest tone, at 0.1 MHz, needs 2^16 cycles to sit on its own bin; the four take 16 s. The drift
 run's 2.4 million cycles set its ramp rate, which is the test itself, and take about 30 s.
 
-16.9 The DAC filter fault with the bit paths
+20.9 The DAC filter fault with the bit paths
 --------------------------------------------
 With the planted DAC filter fault (capacitor ten times too large) the bit steps read poles of
 0.758 to 0.765 MHz at ss with the same delays, and on those fits all 16 ss cold starts miss lock
 and lock is not held through the drift run (cases-only build run on the ss fits of commit
 8dd56f4), so the fault stays caught.
 
-17.1 The model's probe run ended before the restart
+21. Loop bench after the boosted preset start
+=============================================
+
+The loop bench starts the logic from its presets through the register bus. A preset start that
+finds en low now runs the sequencer's 32 boost and 32 class-C cycles before its restart, so the
+divider is released on the falling edge after set-up edge 70 instead of edge 6. The bench's
+set-up reference now runs at 0.2 ns up to edge 70 and at 2 ns from it, so edge 70 falls at 16 ns,
+where edge 7 fell before, and the alignment and the length of every run are unchanged. The
+latches that hold the logic's lines at their preset levels open 0.5 ns after edge 70, after fast
+and boost have fallen, so the analog side never sees them. The bench stops with an error when the
+release is more than 0.5 ns from its expected time.
+
+The kit inverter that drives ref, loaded by the BBPD and Cw_ref, passes every 0.2 ns edge. It
+swings 0.06 to 0.76 V at ss (1.14 V, 125 C) in a separate ngspice deck of the inverter and the
+bbpd block, and 0.05 to 0.91 V at tt in the loop bench's transistor runs (build run of bench loop
+at tt, commit 4d86cec), both on the schematic. Its delay on the fast edges is 70 ps at ss against
+87.5 ps after a settled low phase, so the reference inverter's delay is read on a 2 ns edge.
+
+21.1 The model's probe run ended before the restart
 ---------------------------------------------------
 The model's phase-step case ends its probe run 64 cycles plus the response's length after the
 preset load. With boost and class C ahead of the restart, the loop bench's 8-cycle response
