@@ -294,3 +294,113 @@ are listed in the following table.
        died.
      - Bench loop, figure locked, defined in the README's section 5.1; its figures by corner are
        in the README's section 2.
+
+4. Findings of the review of the logic and model landing
+========================================================
+
+A fourth review read the logic, the model and every analog netlist and bench after the logic and
+model landed, by reading, hand arithmetic and two short ngspice decks, and a fifth read the plan's
+revision 3 that followed. Their findings, their state and the runs that cover them are listed in
+the following table. Findings U1, U2 and U11 belong to the clock path's own rail and the class-C
+bias held over process, supply and temperature, which are not built yet, so no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - div2's CMOS stages, div16 and the BBPD run on raw VDD, so 20 mV moves fb by 30 to 47 ps
+       and 10 MHz ripple sits on the BBPD as a pattern far above its random error.
+     - blocker
+     - A second regulated rail for the clock path and fb retimed beside the BBPD.
+     - Not covered yet. No run has been made, because the rail and the retimer are not built.
+   * - U2
+     - The fixed class-C gate bias and the PTAT tail let the swing fall to 0.12 V a side at ss
+       and -40 C and the stress reach 1.66 V at ff, 125 C and 1.14 V.
+     - blocker
+     - vb from a replica of a pair finger, and a tail reference flat over temperature.
+     - Not covered yet. The present figures are in signoff/pending (slow_cold_tank,
+       dco_stress_fast_hot).
+   * - U3
+     - The tail mirror copies a small diode 110 times with no filter, so its flicker noise sets
+       the slow corner's close-in noise and collapses the bang-bang gain.
+     - serious
+     - The diode is two of the tail's own fingers (a ratio of 22) on 130 uA, and the tail gate
+       has a 4 MOhm and 20 pF filter that fast bypasses from en through the last calibration
+       count.
+     - Bench model, phase-noise estimate by source (@U3_RUN@). Bench tailstep at ss and -40 C,
+       rows tail_gate_enable and tail_count_error.
+   * - U4
+     - The phase-noise estimate runs the core on ideal ibias, vb, vfine and VDCO.
+     - serious
+     - Each port's noise, simulated on its own block, times the core's measured sensitivity to
+       that port, with the tail filter's transfer on the ibias port.
+     - Bench model, phase noise by source with every port (@U4_RUN@).
+   * - U5
+     - The model's DCO was fitted at coarse 8 and medium 8 and the corner's vdco, with a fixed
+       prop step in hertz, so at 4.0 GHz its prop step was 1.22 times too small at ss.
+     - serious
+     - The DCO is fitted in the band nearest 4.0 GHz at the trimmed VDCO, and prop and pushing
+       enter as shares of the tank's capacitance.
+     - Bench model prints every parameter with its band, VDCO and run. Row model_agreement at
+       every corner (bench loop).
+   * - U6
+     - A preset start from idle skipped the boosted start, so the core did not start at ss and
+       -40 C.
+     - serious
+     - Every start that finds en low passes through boost and the class-C hand-over.
+     - rtl bench case preset_boost, on a plant whose core starts only on boost.
+   * - U7
+     - The relock bit was never cleared, so a second loss of lock, however late, failed the
+       calibration, and hold in lock left the lock timeout running.
+     - serious
+     - The relock bit clears after the relocked loop holds lock for one imbalance block, and
+       the lock timeout restarts at lock and while hold is set.
+     - rtl bench cases relock_twice and hold_in_lock.
+   * - U8
+     - A stop or start written during the search left it counting a held divider and loaded a
+       wrong DAC_GAIN.
+     - serious
+     - The search returns to idle at once, and DAC_GAIN is loaded only when a search completes.
+     - rtl bench case stop_in_search.
+   * - U9
+     - A gain count one off could take the ss prop-to-integral ratio below 128.
+     - serious
+     - DAC_GAIN is divided by one count more than the measured difference.
+     - rtl bench gain-count cases at both ends. With a count one low the ratio is 136.2 on the
+       bench's tt plant and 129.1 on the ff fit, and 115.5 on the ss fit taken at 3.745 GHz
+       (signoff/pending, logic_t7_ratio). The model prints the ratio at the lock code.
+   * - U10
+     - CI took 294 core-minutes, which a two-core machine could not finish in 120 minutes.
+     - blocker
+     - Every bench prints its own CPU time, the loop bench starts in the tracking gear at tt and
+       ff, the DAC fault is caught by the DAC bench, and the model bench's fits are shorter.
+     - .ci/run prints each bench's CPU time at each corner (@U10_RUN@). Still over budget, listed
+       as ci_time in signoff/pending.
+   * - U11
+     - The coil's Q does not follow temperature.
+     - minor
+     - The crossings run once with a temperature coefficient on the coil.
+     - Not covered yet. No run has been made.
+   * - U12
+     - The lock detector's spread test could not fail in the tracking gear, so a slewing loop
+       was declared locked.
+     - minor
+     - Lock also needs the decisions of the four lock windows to sum to at most 64 either way,
+       a limit chosen from the model's cold starts and long locked runs at tt and ss.
+     - rtl bench case slew_lock. Bench loop prints the settling run's lock windows at ss.
+   * - U13
+     - Two decks and the run helper reached the kit through a fixed install path.
+     - minor
+     - Every deck names the standard cells through the kit's sourcepath under PDK_ROOT, and a
+       missing PDK_ROOT is an error.
+     - pytest tests/test_spicerun.py.
+
+Of the review of revision 3, V3 is covered by the rtl bench case fast_held and the tailstep
+bench, and V5 by the CPU times that .ci/run prints. V1, V2 and V4 belong to the clock path's rail
+and the replica bias, and no run covers them yet.
