@@ -1170,11 +1170,11 @@ latches that hold the logic's lines at their preset levels open 0.5 ns after edg
 and boost have fallen, so the analog side never sees them. The bench stops with an error when the
 release is more than 0.5 ns from its expected time.
 
-The kit inverter that drives ref, loaded by the BBPD and Cw_ref, passes every 0.2 ns edge. It
-swings 0.06 to 0.76 V at ss (1.14 V, 125 C) in a separate ngspice deck of the inverter and the
-bbpd block, and 0.05 to 0.91 V at tt in the loop bench's transistor runs (build run of bench loop
-at tt, commit 4d86cec), both on the schematic. Its delay on the fast edges is 70 ps at ss against
-87.5 ps after a settled low phase, so the reference inverter's delay is read on a 2 ns edge.
+The kit inverter that drives ref, loaded by the BBPD and Cw_ref, passes every 0.2 ns edge. In the
+loop bench's transistor runs it swings 0.11 to 0.76 V at ss (1.14 V, 125 C) and 0.05 to 0.91 V at
+tt, and its delay is 67.7 ps on the fast edges at ss against 85.2 ps after a settled low phase,
+so the reference inverter's delay is read on a 2 ns edge (build runs of bench loop at tt, commit
+4d86cec, and at ss, commit 9f0210d, schematic).
 
 17.1 The model's probe run ended before the restart
 ---------------------------------------------------
