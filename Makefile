@@ -16,6 +16,7 @@ BENCH_bbpd     := bbpd
 BENCH_dac      := dac
 BENCH_div      := div
 BENCH_buf      := buf
+BENCH_tailstep := tailstep
 
 .PHONY: all requirements loop loop-steps loop-full loop-behav block cosim lint synth test signoff clean model
 
@@ -50,7 +51,7 @@ model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 block:
-	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco dcostart drift ldo bbpd dac div buf"; exit 2; }
+	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco dcostart drift ldo bbpd dac div buf tailstep"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH_$(BLOCK)) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

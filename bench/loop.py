@@ -75,6 +75,8 @@ AVERAGE = 16              # DAC codes averaged for one integral estimate
 # The lock detector allows the integral 64/256 LSB. The 16-cycle means of the
 # modulated DAC code add up to 1/16 LSB each way.
 SPREAD_BAND = 64 / 256 + 2 / AVERAGE
+# early minus late decisions over the four windows, bc_lockdet's BALANCE_LIMIT
+BALANCE_LIMIT = 64
 
 # transistor run
 RUN_CYCLES = 10           # realigned reference cycles
@@ -908,7 +910,10 @@ def settle_figures(waves, timing, vdd):
         raise LoopError("settling run ended %d edges after lock, expected %d" % (ref.size - end, AFTER_LOCK))
     held = bool(asserted.size) and bool(np.all(lock[end:]))
     tracking = bool(np.all(gears[start:end] == GEAR_TRACKING))
-    locked = measure.judge_lock(windows, WINDOWS, SPREAD_BAND) and held and tracking
+    balance = sum(window["early"] - window["late"] for window in windows)
+    log("settling run, early minus late decisions over the lock windows: %+d (limit %d either way)"
+        % (balance, BALANCE_LIMIT))
+    locked = measure.judge_lock(windows, WINDOWS, SPREAD_BAND, BALANCE_LIMIT) and held and tracking
     log("settling run: logic's lock output %s, windows in the tracking gear %s"
         % ("asserted at edge %d and held to the end" % end if held else
            "not asserted and held" if not asserted.size else "asserted at edge %d but dropped" % end,

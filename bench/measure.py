@@ -208,9 +208,12 @@ def lock_window(decisions, codes, fb_edges, ref_edges, period, average):
             "spread": integral_spread(codes, average), "fb_count": count, "cycles": int(ref_edges.size)}
 
 
-def judge_lock(windows, count, band):
-    """Lock: COUNT windows, each with both decision signs, a spread within BAND and an exact count."""
+def judge_lock(windows, count, band, balance):
+    """Lock: COUNT windows, each with both decision signs, a spread within BAND and an exact count,
+    and early minus late decisions over all of them within BALANCE either way."""
     if len(windows) != count:
         raise MeasureError("lock needs %d windows, have %d" % (count, len(windows)))
-    return all(window["early"] > 0 and window["late"] > 0 and window["spread"] <= band
-               and window["fb_count"] == window["cycles"] for window in windows)
+    total = sum(window["early"] - window["late"] for window in windows)
+    return abs(total) <= balance and all(
+        window["early"] > 0 and window["late"] > 0 and window["spread"] <= band
+        and window["fb_count"] == window["cycles"] for window in windows)

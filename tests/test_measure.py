@@ -194,16 +194,31 @@ def test_garbled_decisions_fail():
 
 def test_lock_needs_every_window():
     good = lock_window(*locked_window(), T_REF, 16)
-    assert judge_lock([good] * 4, 4, 0.375)
+    assert judge_lock([good] * 4, 4, 0.375, 64)
     one_sided = dict(good, early=64, late=0)
-    assert not judge_lock([good, good, one_sided, good], 4, 0.375)
-    assert not judge_lock([one_sided, good, good, good], 4, 0.375)
+    assert not judge_lock([good, good, one_sided, good], 4, 0.375, 64)
+    assert not judge_lock([one_sided, good, good, good], 4, 0.375, 64)
     moving = dict(good, spread=0.5)
-    assert not judge_lock([good, good, good, moving], 4, 0.375)
+    assert not judge_lock([good, good, good, moving], 4, 0.375, 64)
     slipped = dict(good, fb_count=63)
-    assert not judge_lock([slipped, good, good, good], 4, 0.375)
+    assert not judge_lock([slipped, good, good, good], 4, 0.375, 64)
     with pytest.raises(MeasureError):
-        judge_lock([good] * 3, 4, 0.375)
+        judge_lock([good] * 3, 4, 0.375, 64)
+
+
+def test_lock_needs_balanced_decisions():
+    good = lock_window(*locked_window(), T_REF, 16)
+    slewing = dict(good, early=20, late=44, cycles=64, fb_count=64)
+    assert not judge_lock([slewing] * 4, 4, 0.375, 64)
+    assert not judge_lock([dict(slewing, early=44, late=20)] * 4, 4, 0.375, 64)
+    # 40 late over the four windows passes, 65 either way does not
+    mixed = [dict(slewing, early=22, late=42), dict(slewing, early=42, late=22),
+             dict(slewing, early=27, late=37), dict(slewing, early=37, late=27)]
+    assert judge_lock(mixed, 4, 0.375, 64)
+    edge = [dict(slewing, early=16, late=48), dict(slewing, early=32, late=32),
+            dict(slewing, early=32, late=32), dict(slewing, early=31, late=33)]
+    assert judge_lock(edge, 4, 0.375, 34) and not judge_lock(edge, 4, 0.375, 33)
+    assert judge_lock([dict(e, early=e["late"], late=e["early"]) for e in edge], 4, 0.375, 34)
 
 
 # ----------------------------------------------------------------------------

@@ -153,7 +153,8 @@ Python packages of `requirements.txt` first:
     make loop CORNER=tt     # the main job: the closed loop at the typical corner, two-run form
     make test               # lints and synthesises the logic and runs the measurement tests
 
-`make block BLOCK=dco|dcostart|drift|ldo|bbpd|dac|div|buf CORNER=tt|ss|ff` runs one block bench,
+`make block BLOCK=dco|dcostart|drift|ldo|bbpd|dac|div|buf|tailstep CORNER=tt|ss|ff` runs one block
+bench,
 `make model CORNER=ff` runs the block fits and the real-number model at a corner, `make rtl` runs
 the logic's self-checking bench and reset test, `make loop-full CORNER=...` settles the whole
 transistor deck outside CI, `make loop-steps` repeats the loop's transistor run at 200 and 400
@@ -193,14 +194,17 @@ the time, at the deck's own operating point. The reference is realigned once fb'
 known, so that fb starts 100 ps late. The phase-domain fb moves by a few tens of ps when the deck
 stops for the realignment (+46 ps at tt, -9 ps at ss), so a two-cycle probe run of the same deck
 measures the move first and the reference is placed to make up for it. The logic then shifts gear on
-its own settle tests, and the run ends 8 cycles after the logic asserts lock, or at 1600 cycles. A
-start in the tracking gear with fb at the BBPD threshold locked at edge 257 at tt, but did not lock
-within 800 edges at ss, where the CI run's acquisition start had settled 0.3 codes (28 kHz) below
-the code that the deck's operating point gives, so the run still starts in the acquisition gear.
+its own settle tests, and the run ends 8 cycles after the logic asserts lock, or at 1600 cycles.
+At tt and ff the run starts in the tracking gear with fb at the BBPD's threshold, where the phase
+holds from the first lock windows. At ss that start was declared locked by the former lock
+detector while its window means slewed from -5.9 to -11.2 ps, so the ss run still starts in the
+acquisition gear with fb 100 ps late (design notes, section 18.1).
 
 The transistor run starts from the settled bands, integral code and phase error with every block as
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
-from one state. Each plays the logic's writes on a 2 ns set-up reference, realigns the reference
+from one state. Each plays the logic's writes on a set-up reference of 0.2 ns edges through the
+preset start's 64 cycles of boost and class-C hand-over, which every start from idle passes
+through, and of 2 ns edges after the divider's release, realigns the reference
 once fb's first edge is known, so that the first realigned edge falls 27.5 to 35.5 ns after the
 start, and stops half a period after its tenth realigned edge. The settling run keeps a set-up
 10 ns longer, because its deck stopped at tt on a vanishing time step with the shorter one. At the
@@ -223,7 +227,10 @@ each meet all of the following, and the logic holds lock to the end of the run:
 - the integral spread stays within 0.375 LSB, taken over the 16-cycle means of the modulated DAC
   code (the detector's own band of 64/256 LSB plus the means' 1/16 LSB either way),
 - exactly 64 fb rising edges fall in the window,
-- the logic is in the tracking gear throughout.
+- the logic is in the tracking gear throughout,
+
+and the early minus the late decisions over the four windows stay within 64 either way, the lock
+detector's own balance limit, so a loop that still slews is not called locked.
 
 ### 5.2 Figures
 
