@@ -67,13 +67,32 @@ def read_log(folder):
     return seconds
 
 
+def benches_and_rows(config):
+    """Declared bench names, and the benches that a [[spec]] row of CONFIG or of a file that it
+    includes (paths from the project's root) takes a figure from."""
+    text = tomllib.loads(Path(config).read_text())
+    benches = [bench["name"] for bench in text.get("bench", [])]
+    rows = list(text.get("spec", []))
+    includes = text.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        if not Path(include).is_file():
+            raise CpuTimeError("%s includes a missing file: %s" % (config, include))
+        rows += tomllib.loads(Path(include).read_text()).get("spec", [])
+    used = {row["figure"].split(".")[0] for row in rows if "figure" in row}
+    return benches, used
+
+
 def report(config, out):
     """Print every bench's CPU time at each of its run points, and each fault's. Returns the
-    number of runs whose time could not be read."""
-    benches = [bench["name"] for bench in tomllib.loads(Path(config).read_text()).get("bench", [])]
+    number of runs whose time could not be read. A bench that no row uses is not run by
+    signoff, and is printed as such."""
+    benches, used = benches_and_rows(config)
     spec = Path(out) / "spec"
     failures = 0
     for bench in benches:
+        if bench not in used:
+            print("ci: bench %s not run: no row uses it" % bench)
+            continue
         points = sorted(path for path in (spec / bench).glob("*") if path.is_dir())
         if not points:
             print("ci: error: bench %s left no run folder under %s" % (bench, spec))

@@ -862,15 +862,37 @@ def noise_tasks(env, folder):
     other phases, and the flicker corner then moved by 8 % at tt.
     """
     import pnoise
-    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn")}
+    return {"pn": lambda: pnoise.estimate(env, Path(folder) / "pn"),
+            "pn ports": lambda: pnoise.port_sensitivities(env, Path(folder) / "pn", pnoise.SETTING)}
 
 
-def fit_noise(env, result, report):
+def fit_noise(env, folder, results, report):
+    """White and flicker terms of the core and its ports' noise together.
+
+    The slope of vfine is read from the fine ramp at mid-scale, so only ibias, VDCO
+    and vb are stepped in a run of their own. The ramp runs in the lock band and
+    the estimate at its own codes, so the slope is carried over as a fixed
+    capacitance, which moves the frequency as f cubed.
+    """
+    import pnoise
+    sensitivities, _ = results["pn ports"]
+    _, _, (volts, mhz), _ = results["dco fine"]
+    vfine = env["SIGNOFF_VDCO"] / 2
+    ramp_hz = float(np.interp(vfine, volts, mhz)) * 1e6
+    scale = (results["pn"]["f0_hz"] / ramp_hz) ** 3
+    sensitivities = dict(sensitivities, vfine=pnoise.fine_sensitivity(volts, mhz, vfine) * scale)
+    noise = pnoise.port_noise(env, Path(folder) / "pn", pnoise.SETTING, sensitivities)
+    result = pnoise.with_ports(results["pn"], sensitivities, noise)
     f0 = result["f0_hz"]
     white = result["white_fm"] / f0 ** 2
-    report("pn estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz, 1/f^3 corner %.3g Hz (%s)"
-           % (result["pn_1mhz_dbc"], f0 / 1e9, result["corner_hz"], result["view"]))
-    source = "phase-noise estimate (impulse sensitivity and .noise), an estimate, %s" % result["view"]
+    report("pn estimate: %.2f dBc/Hz at 1 MHz from %.4f GHz with the ports (core alone %.2f), 1/f^3 corner "
+           "%.3g Hz (%s); vfine slope from the fine ramp at %.4f GHz, scaled by %.3f"
+           % (result["pn_1mhz_dbc"], f0 / 1e9, result["core_pn_1mhz_dbc"], result["corner_hz"],
+              result["view"], ramp_hz / 1e9, scale))
+    for line in pnoise.port_lines(result):
+        report("pn " + line)
+    source = ("phase-noise estimate (impulse sensitivity and .noise, with the bias, DAC and regulator noise "
+              "through the core's ports), an estimate, %s" % result["view"])
     return ({"dco_white_c_s": white, "dco_flicker_corner_hz": max(result["corner_hz"], 0.0)},
             {"dco_white_c_s": source, "dco_flicker_corner_hz": source})
 
@@ -880,7 +902,7 @@ def fit_noise(env, result, report):
 # ----------------------------------------------------------------------------
 # Longest first among the runs that are ready, so that no worker waits alone
 # on a long run at the end
-ORDER = ["trim", "pn", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine", "dac steps",
+ORDER = ["trim", "pn", "pn ports", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine", "dac steps",
          "dco drift -40", "dco drift +125", "start plain", "div", "bbpd", "start boost",
          "dco base", "dco prop", "dco push"]
 
@@ -960,7 +982,7 @@ def fit_results(env, folder, results, report):
              fit_dco(env, results, report, results["trimmed"], results["band"]),
              fit_div(results, report, results["dco base"][1])]
     if "pn" in results:
-        parts.append(fit_noise(env, results["pn"], report))
+        parts.append(fit_noise(env, folder, results, report))
     for values, origins in parts:
         params.update(values)
         sources.update(origins)

@@ -15,6 +15,22 @@ deck = "bench/dac.sp"
 [[bench]]
 name = "loop"
 command = "python3 bench/loop.py"
+
+[[bench]]
+name = "bbpd"
+deck = "bench/bbpd.sp"
+
+[[spec]]
+name = "dac_pole"
+figure = "dac.pole_mhz"
+max = 10
+"""
+
+LIMITS = """
+[[spec]]
+name = "lock"
+figure = "loop.locked"
+min = 1
 """
 
 
@@ -45,9 +61,11 @@ def test_folder_without_a_log_is_an_error(tmp_path):
         cpu_time.read_log(tmp_path)
 
 
-def test_report_counts_every_unread_run(tmp_path, capsys):
+def test_report_counts_every_unread_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text(LIMITS)
     config = tmp_path / "config.toml"
-    config.write_text(CONFIG)
+    config.write_text('include = "limits.toml"\n' + CONFIG)
     out = tmp_path / "out"
     write(out / "spec" / "dac" / "tt", "run.log", "cpu_s = 6.0\n")
     write(out / "spec" / "dac" / "ss", "run.log", "no time here\n")
@@ -58,6 +76,15 @@ def test_report_counts_every_unread_run(tmp_path, capsys):
     assert "bench dac has no total, 1 of its runs unread" in printed
     assert "bench loop left no run folder" in printed
     assert "fault slip, bench dac at ff: 5.5 CPU-s" in printed
+    assert "bench bbpd not run: no row uses it" in printed
+
+
+def test_missing_include_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n' + CONFIG)
+    with pytest.raises(cpu_time.CpuTimeError, match="includes a missing file"):
+        cpu_time.report(config, tmp_path / "out")
 
 
 def test_command_time_is_printed_with_its_exit_code(capfd):

@@ -324,14 +324,14 @@ module bc_rtl_tb;
   // --------------------------------------------------------------------------
   // Plant helpers
   // --------------------------------------------------------------------------
-  // DCO frequency at a code with the DAC and the regulator settled, from the
-  // plant's own curve
+  // DCO frequency at a code with the DAC and the regulator settled and the
+  // prop varactor at its low level, from the plant's own curve
   function automatic real plant_frequency(logic [3:0] coarse_code, logic [3:0] medium_code, int dac_code);
     real share, vdco;
     share = plant.params.dac_offset + plant.params.dac_gain * real'(dac_code) / 512.0;
     vdco  = plant.params.ldo_vdco_v
           * (1.0 + plant.params.vtrim_step * (real'(dut.vtrim) - plant.params.vtrim_mid));
-    return dco_frequency(plant.params, coarse_code, medium_code, share, vdco)
+    return dco_frequency(plant.params, coarse_code, medium_code, share, vdco, 0.0)
          + plant.params.fshift_hz;
   endfunction
 
