@@ -1306,3 +1306,35 @@ preset load. With boost and class C ahead of the restart, the loop bench's 8-cyc
 stopped with "the divider did not restart after the preset load" (build run of bench loop at tt,
 commit deecc2f). The bench now asks for a response 64 cycles longer and uses its first 8 cycles.
 The case's own probe run is still sized for a restart without boost and class C.
+
+22. Integration of the restart, tail, noise and fit repairs
+===========================================================
+
+The repairs of sections 16 to 21 were built apart and joined in one tree. The first clean-clone
+run of `.ci/run` on the joined tree (commit 7c16031) ended SIGNOFF FAIL on three faults of the
+join, each mended before the next run.
+
+22.1 The ports' noise fell out of the fit
+-----------------------------------------
+The lock-point fits and the ports' phase noise both rewrote `model/fit.py`, and the join kept the
+fits' version of its noise stage, so the model ran on the core's own noise alone. The joined
+tree's model bench printed -113.37 dBc/Hz at ss with no port lines. The stage was put back, and
+because the fine ramp now runs in the band nearest 4.0 GHz while the estimate runs at coarse 8 and
+medium 8, the vfine slope is carried over as a fixed capacitance, scaled by the cube of the two
+frequencies (0.904, 0.815 and 1.009 at tt, ss and ff). With the ports, the ss model's cold starts
+left 4 of 16 unsettled where the run without them had settled all 16 within 24.95 us (build runs
+of bench model at commit 6380183 and CI run of commit 7c16031).
+
+22.2 The rtl bench did not build
+--------------------------------
+The plant's DCO equation gained the prop level as an argument, and the rtl testbench's helper,
+written at the same time against the older equation, did not pass it. Verilator stopped, so the
+rtl rows had no value and the planted count fault could catch nothing. The helper now passes the
+prop varactor's low level.
+
+22.3 A bench with no row
+------------------------
+The bbpd bench is declared but no row takes a figure from it, so signoff does not run it, and the
+CPU report of `.ci/run` counted its missing folder as an error. The report now reads the rows of
+the configuration and its locked limits and prints such a bench as not run. The bbpd bench's rows
+come with the clock path's own rail.
