@@ -547,7 +547,8 @@ def _dac_steps_deck(env):
     ])
 
 
-def _columns(path, least):
+def _table(path, least, width=2):
+    """Every column of a wrdata file of at least LEAST rows and WIDTH columns, all finite."""
     path = Path(path)
     if not path.is_file():
         raise FitError("simulation output missing: %s" % path)
@@ -555,8 +556,14 @@ def _columns(path, least):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise FitError("%s: %s" % (path, error)) from None
-    if data.shape[0] < least or data.shape[1] < 2 or not np.all(np.isfinite(data)):
-        raise FitError("%s holds %d rows, %d expected" % (path, data.shape[0], least))
+    if data.shape[0] < least or data.shape[1] < width or not np.all(np.isfinite(data)):
+        raise FitError("%s holds %d rows of %d columns, %d of %d expected"
+                       % (path, data.shape[0], data.shape[1], least, width))
+    return data
+
+
+def _columns(path, least):
+    data = _table(path, least)
     return data[:, 0], data[:, 1]
 
 
@@ -612,15 +619,9 @@ def dac_tasks(env, folder):
 
 
 def _step_columns(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FitError("simulation output missing: %s" % path)
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise FitError("%s: %s" % (path, error)) from None
-    if data.shape[1] != 2 * len(DAC_STEPS) or data.shape[0] < 200 or not np.all(np.isfinite(data)):
-        raise FitError("%s is garbled" % path)
+    data = _table(path, 200, 2 * len(DAC_STEPS))
+    if data.shape[1] != 2 * len(DAC_STEPS):
+        raise FitError("%s holds %d columns, %d expected" % (path, data.shape[1], 2 * len(DAC_STEPS)))
     return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(DAC_STEPS)}
 
 

@@ -238,3 +238,27 @@ def test_a_code_step_is_the_weighted_sum_of_its_bits():
     assert code_step_means([slow] * 9, 315, 293, 6) == pytest.approx(step_means(4e-9, 1 / (2 * np.pi * 6e6), 8e-9, 6))
     with pytest.raises(FitError):
         code_step_means(paths, 300, 300, 6)
+
+
+def test_simulation_tables_are_checked(tmp_path):
+    from model.fit import DAC_STEPS, FitError, _columns, _step_columns
+    good = tmp_path / "good.txt"
+    good.write_text("".join("%g %g\n" % (index, 2.0 * index) for index in range(5)))
+    time, value = _columns(good, 5)
+    assert list(value) == [0.0, 2.0, 4.0, 6.0, 8.0]
+    with pytest.raises(FitError, match="5 rows of 2 columns, 6 of 2 expected"):
+        _columns(good, 6)
+    with pytest.raises(FitError, match="missing"):
+        _columns(tmp_path / "none.txt", 1)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1\n1 nan\n")
+    with pytest.raises(FitError):
+        _columns(garbled, 2)
+    wide = 2 * len(DAC_STEPS)
+    steps = tmp_path / "steps.txt"
+    steps.write_text("".join(" ".join(["%g" % index] * (wide + 2)) + "\n" for index in range(200)))
+    with pytest.raises(FitError, match="columns"):
+        _step_columns(steps)
+    steps.write_text("".join(" ".join(["%g" % index] * wide) + "\n" for index in range(200)))
+    time, columns = _step_columns(steps)
+    assert sorted(columns) == sorted(DAC_STEPS) and len(time) == 200

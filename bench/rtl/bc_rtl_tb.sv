@@ -187,6 +187,21 @@ module bc_rtl_tb;
     addr <= ADDR_STATUS;
   endtask
 
+  // preset start in gear 0, with the divider's release and the filter's start
+  task automatic preset_start_timed(output longint release_cycle, output real release_ps,
+                                    output longint gear_cycle);
+    fork
+      write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
+      begin
+        @(negedge div_rst);
+        release_cycle = plant.cycle;
+        release_ps    = $realtime - last_ref_ps;
+        wait (gear == 3'd0);
+        gear_cycle = plant.cycle;
+      end
+    join
+  endtask
+
   task automatic cycles(input int count);
     repeat (count) @(posedge ref_clk);
   endtask
@@ -723,16 +738,7 @@ module bc_rtl_tb;
     // With vgood high a preset start releases the divider on the falling
     // edge two cycles after the write, and the filter takes its first
     // decision three cycles after it.
-    fork
-      write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
-      begin
-        @(negedge div_rst);
-        release_cycle = plant.cycle;
-        release_ps    = $realtime - last_ref_ps;
-        wait (gear == 3'd0);
-        gear_cycle = plant.cycle;
-      end
-    join
+    preset_start_timed(release_cycle, release_ps, gear_cycle);
     cycles(2);
     note($sformatf("preset start: write at cycle %0d, divider released %.0f ps into cycle %0d, gear 0 from cycle %0d",
                    write_cycle, release_ps, release_cycle, gear_cycle));
@@ -778,16 +784,7 @@ module bc_rtl_tb;
     // runs boost and class C and releases the divider 66 cycles after it.
     force dut.vgood = 1'b1;
     cycles(3);
-    fork
-      write(ADDR_CONTROL, 16'h1a00 | CONTROL_START | CONTROL_PRESET | CONTROL_GEAR_FIXED);
-      begin
-        @(negedge div_rst);
-        release_cycle = plant.cycle;
-        release_ps    = $realtime - last_ref_ps;
-        wait (gear == 3'd0);
-        gear_cycle = plant.cycle;
-      end
-    join
+    preset_start_timed(release_cycle, release_ps, gear_cycle);
     release dut.vgood;
     note($sformatf("preset start from idle: write at cycle %0d, divider released %.0f ps into cycle %0d, gear 0 from cycle %0d",
                    write_cycle, release_ps, release_cycle, gear_cycle));
