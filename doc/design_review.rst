@@ -333,22 +333,27 @@ bias held over process, supply and temperature, which are not built yet, so no r
      - The diode is two of the tail's own fingers (a ratio of 22) on 130 uA, and the tail gate
        has a 4 MOhm and 20 pF filter that fast bypasses from en through the last calibration
        count.
-     - Bench model, phase-noise estimate by source (@U3_RUN@). Bench tailstep at ss and -40 C,
-       rows tail_gate_enable and tail_count_error.
+     - Bench model, phase-noise estimate by source: the tail's share at 100 kHz from the
+       carrier fell from -84.6 to -102.1 dBc/Hz at ss (build runs of the estimate before and after
+       commit 92e7096), and the 1/f^3 corner of the sum is 60, 178 and 21 kHz at tt, ss and ff
+       (CI run of commit 6380183). Bench tailstep at ss and -40 C, rows tail_gate_enable and
+       tail_count_error.
    * - U4
      - The phase-noise estimate runs the core on ideal ibias, vb, vfine and VDCO.
      - serious
      - Each port's noise, simulated on its own block, times the core's measured sensitivity to
        that port, with the tail filter's transfer on the ibias port.
-     - Bench model, phase noise by source with every port (@U4_RUN@).
+     - Bench model, phase noise by source with every port: -113.1, -111.6 and -114.2 dBc/Hz at
+       1 MHz referred to 4.0 GHz at tt, ss and ff, the core alone -114.8, -112.8 and -116.6
+       (CI run of commit 6380183).
    * - U5
      - The model's DCO was fitted at coarse 8 and medium 8 and the corner's vdco, with a fixed
        prop step in hertz, so at 4.0 GHz its prop step was 1.22 times too small at ss.
      - serious
      - The DCO is fitted in the band nearest 4.0 GHz at the trimmed VDCO, and prop and pushing
        enter as shares of the tank's capacitance.
-     - Bench model prints every parameter with its band, VDCO and run. Row model_agreement at
-       every corner (bench loop).
+     - Bench model prints every parameter with its band, VDCO and run. Row model_agreement: 7.4,
+       7.6 and 12.0 % at tt, ss and ff (CI run of commit 6380183, bench loop).
    * - U6
      - A preset start from idle skipped the boosted start, so the core did not start at ss and
        -40 C.
@@ -374,14 +379,16 @@ bias held over process, supply and temperature, which are not built yet, so no r
      - DAC_GAIN is divided by one count more than the measured difference.
      - rtl bench gain-count cases at both ends. With a count one low the ratio is 136.2 on the
        bench's tt plant and 129.1 on the ff fit, and 115.5 on the ss fit taken at 3.745 GHz
-       (signoff/pending, logic_t7_ratio). The model prints the ratio at the lock code.
+       (signoff/pending, logic_t7_ratio). At the lock code the model prints 206.2, 166.2 and
+       198.4 at tt, ss and ff (CI run of commit 6380183).
    * - U10
      - CI took 294 core-minutes, which a two-core machine could not finish in 120 minutes.
      - blocker
      - Every bench prints its own CPU time, the loop bench starts in the tracking gear at tt and
        ff, the DAC fault is caught by the DAC bench, and the model bench's fits are shorter.
-     - .ci/run prints each bench's CPU time at each corner (@U10_RUN@). Still over budget, listed
-       as ci_time in signoff/pending.
+     - .ci/run prints each bench's CPU time at each corner. The CI run of commit 6380183 took 1372 s and
+       136.8 core-minutes, within the 140 of today's benches. The loop and model benches are
+       over their shares (signoff/pending, loop_bench_time and model_bench_time).
    * - U11
      - The coil's Q does not follow temperature.
      - minor
@@ -393,7 +400,8 @@ bias held over process, supply and temperature, which are not built yet, so no r
      - minor
      - Lock also needs the decisions of the four lock windows to sum to at most 64 either way,
        a limit chosen from the model's cold starts and long locked runs at tt and ss.
-     - rtl bench case slew_lock. Bench loop prints the settling run's lock windows at ss.
+     - rtl bench case slew_lock. Bench loop judges the settling run by the same balance: at ss
+       its four lock windows held 108 early and 148 late decisions (CI run of commit 6380183).
    * - U13
      - Two decks and the run helper reached the kit through a fixed install path.
      - minor

@@ -38,7 +38,7 @@ schematics with junction areas and estimated wire loads, model figures from the 
 around the real logic, fitted to those schematics at the same corner, and settling figures from the
 loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that corner. No
 figure comes from an extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on
-a clean clone of commit a932ce5, and those marked build from `signoff sim` runs of the named bench
+a clean clone of commit 6380183, and those marked build from `signoff sim` runs of the named bench
 at that corner during the build. A figure that misses its limit or its budget in the
 architecture is marked with an asterisk, and every row not met or not built yet is listed in
 `signoff/pending`.
@@ -46,60 +46,87 @@ architecture is marked with an asterisk, and every row not met or not built yet 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
 | DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.408 | 3.670 | schematic | CI, dco |
-| DCO highest frequency, GHz | 4.10 min | 4.417 | 4.283 | 4.566 | schematic | CI, dco |
-| Band overlap, % of a step | 25 min | 41.2 | 43.3 | 37.2 | schematic | CI, dco |
-| Band overlap over five mismatch samples, % | 25 min | 40.3 to 41.8 | | | schematic | CI, dco |
-| Device stress in the core, V | 1.5 max | 1.295 | 1.194 | 1.413 | schematic | CI, dco |
-| Prop step per decision, kHz | 5 to 9 | 6.60 | 5.47 | 6.55 | schematic | CI, dco |
-| Fine span near 4.0 GHz, MHz | 40 min | 45.62 | 42.21 | 49.33 | schematic | CI, dco |
-| DAC step at the steepest code, kHz | 160 max | 131.9 | 117.4 | 145.0 | schematic | CI, dco |
-| Fine span in medium steps | 3 min | 8.04 | 6.93 | 9.49 | schematic | CI, dco |
-| DCO power from VDCO, mW | | 2.73 | 2.37 | 3.20 | schematic | CI, dco |
-| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -1.36 | | | schematic | CI, drift |
-| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.79 / 6.75 | 10.97 / 9.37 | 5.78 / 5.27 | schematic | CI, dcostart |
+| DCO highest frequency, GHz | 4.10 min | 4.417 | 4.282 | 4.565 | schematic | CI, dco |
+| Band overlap, % of a step | 25 min | 41.2 | 43.4 | 37.3 | schematic | CI, dco |
+| Band overlap over five mismatch samples, % | 25 min | 40.7 to 42.2 | | | schematic | CI, dco |
+| Device stress in the core, V | 1.5 max | 1.288 | 1.201 | 1.395 | schematic | CI, dco |
+| Prop step per decision, kHz | 5 to 9 | 6.68 | 5.40 | 6.81 | schematic | CI, dco |
+| Fine span near 4.0 GHz, MHz | 40 min | 45.52 | 41.73 | 49.60 | schematic | CI, dco |
+| DAC step at the steepest code, kHz | 160 max | 132.2 | 116.2 | 148.0 | schematic | CI, dco |
+| Fine span in medium steps | 3 min | 8.09 | 6.92 | 9.61 | schematic | CI, dco |
+| DCO power from VDCO, mW | | 2.69 | 2.44 | 3.05 | schematic | CI, dco |
+| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -4.97 | | | schematic | CI, drift |
+| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 8.82 / 6.49 | 13.9 / 9.1 | 6.27 / 5.03 | schematic | CI, dcostart |
+| Tail gate within 0.5 mV from en, fast high, ns | 1000 max | | 253 at -40 C | | schematic | CI, tailstep |
+| Search count moved by the tail filter, kHz | 200 max | | 8.9 at -40 C | | schematic | CI, tailstep |
 | DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | CI, dac |
 | DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | CI, dac |
-| vtrim code chosen, VDCO trimmed, V | 0.97 to 1.00* | 4, 0.989 | 5, 0.983 | 2, 0.987 | schematic | CI, ldo |
+| vtrim code chosen, VDCO trimmed, V | 0.97 to 1.00 | 4, 0.989 | 5, 0.982 | 2, 0.987 | schematic | CI, ldo |
 | VDCO under load, V | 0.92 to 1.08 | 0.988 | 0.981 | 0.986 | schematic | CI, ldo |
 | VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.990 (0.987 at -40 C) | 0.987 | schematic | CI, ldo |
-| LDO PSRR at 100 kHz / 10 MHz, dB | 40* / 20 | 45.3 / 28.7 | 32.2* / 23.0 | 45.3 / 29.9 | schematic | CI, ldo |
-| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 25.3 / 22.1 | schematic | CI, ldo |
+| LDO PSRR at 100 kHz / 10 MHz, dB | 40* / 20 | 45.1 / 28.4 | 31.8* / 22.5 | 45.2 / 29.8 | schematic | CI, ldo |
+| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 25.0 / 21.5 | schematic | CI, ldo |
 | vb over VDCO without / with boost | 0.63 to 0.67 / 0.78 to 0.82 | 0.650 / 0.798 | 0.650 / 0.799 | 0.650 / 0.798 | schematic | CI, ldo |
+| ibias into the tail mirror, uA | | 133.0 | 150.2 | 126.4 | schematic | CI, ldo |
 | Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | CI, div |
-| Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 46.0 to 51.2 | 52.3 to 52.6 | schematic | CI, buf |
-| Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 51.8 | 23.4 | schematic | CI, buf |
+| Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 47.9 to 51.9 | 52.3 to 52.6 | schematic | CI, buf |
+| Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 50.9 | 23.4 | schematic | CI, buf |
 | BBPD decision threshold, ps | 5* | -15.0* | -23.2* | -9.5* | schematic | build, bbpd |
-| DCO phase noise at 1 MHz, coarse 8 and medium 8, referred to 4.0 GHz, dBc/Hz | -104 at ss, extracted | -113.8 | -110.5 | -116.9 | schematic estimate | CI, model |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.182 | 1.044 | 0.103 | model estimate | CI, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.05 | 0.27* | 1.59 | model | CI, model |
-| Jitter-transfer peaking, dB | 2 max | 1.32 | 2.57* | 0.84 | model | CI, model |
-| Largest limit-cycle spur, dBc | -40 max | -59.0 | -39.9* | -66.6 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.11 | 32.0* (9 not settled) | 14.82 | model | CI, model |
+| DCO phase noise at 1 MHz with the ports, coarse 8 and medium 8, referred to 4.0 GHz, dBc/Hz | -104 at ss, extracted | -113.1 | -111.6 | -114.2 | schematic estimate | CI, model |
+| The same, the core's own devices alone, dBc/Hz | | -114.8 | -112.8 | -116.6 | schematic estimate | CI, model |
+| 1/f^3 corner of the sum, kHz | 200 max | 60 | 178 | 21 | schematic estimate | CI, model |
+| Model band, VDCO, V | | c6 m2, 0.989 | c3 m8, 0.982 | c9 m1, 0.987 | schematic | CI, model |
+| Prop step and pushing at 4.0 GHz, kHz and MHz/V | | 14.22, -2.17 | 11.97, -1.16 | 14.94, -5.26 | schematic | CI, model |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.177 | 0.297 | 0.138 | model estimate | CI, model |
+| Jitter-transfer bandwidth, tones / linearised, MHz | 0.5 to 2 | 1.063 / 1.319 | 0.744 / 0.748 | 1.516 / 1.680 | model | CI, model |
+| Jitter-transfer peaking, tones / linearised, dB | 2 max | 0.95 / 0.56 | 1.18 / 1.10 | 0.87 / 0.48 | model | CI, model |
+| Prop-to-integral ratio at the lock code | 128 min | 206.2 | 166.2 | 198.4 | model | CI, model |
+| Largest limit-cycle spur, dBc | -40 max | -61.1 | -53.0 | -64.8 | model, detection limit | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.47 | 32.0* (4 not settled) | 16.49 | model | CI, model |
 | Lock held through -40 to 125 C and back | 1 | 1 | 1 | 1 | model | CI, model |
-| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 1* | 0 | model | CI, model |
+| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
-| Model assertions failed | 0 | 0 | 9* | 1* | model | CI, model |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 548) | 1 (edge 834) | 1 (edge 689) | settling | CI, loop |
-| Settled phase error, fb minus ref, ps | | -8.85 | -5.38 | -6.25 | settling | CI, loop |
+| Model assertions failed | 0 | 0 | 1* | 1* | model | CI, model |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 322) | 1 (edge 753) | 1 (edge 258) | settling | CI, loop |
+| Settled phase error, fb minus ref, ps | | -5.13 | -9.63 | -6.02 | settling | CI, loop |
 | DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
-| DCO shift after a forced late / early edge of 50 ps, kHz | | +825 / -416 | +747 / -218 | +834 / -444 | schematic, transistor run | CI, loop |
+| DCO shift after a forced late / early edge of 50 ps, kHz | | +854 / -407 | +707 / -360 | +1043 / -364 | schematic, transistor run | CI, loop |
 | Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 11.28 | 9.07 | 13.84 | schematic, transistor run | CI, loop |
-| clk_out duty cycle, %, and swing, V | | 53.92, 1.287 | 53.31, 1.116 | 52.48, 1.354 | schematic, transistor run | CI, loop |
-| Model against transistors, phase-step response, % | 20 max | 7.6 | 27.3* | 10.0 | model and transistor run | CI, loop |
-| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 11, 0 | | | logic around the model | CI, rtl |
+| Power from 1.2 V in lock, mW | 36 max at tt | 11.34 | 9.31 | 13.74 | schematic, transistor run | CI, loop |
+| clk_out duty cycle, %, and swing, V | | 53.92, 1.288 | 53.92, 1.114 | 52.52, 1.354 | schematic, transistor run | CI, loop |
+| Model against transistors, phase-step response, % | 20 max | 7.4 | 7.6 | 12.0 | model and transistor run | CI, loop |
+| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 | | | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
 impulse sensitivity function and `.noise`), never from a noiseless transient. The phase noise is
-the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0 GHz.
-The planted faults were both caught in that run: the DAC filter capacitor ten times too large by
-row model_drift_lock at every corner, and the count taken on ref's rising edge by row rtl_failures.
+the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0
+GHz, with the bias block's, the DAC's and the regulator's noise added through the core's measured
+sensitivity to each port and, on ibias, through the tail gate's filter. The planted faults were both
+caught in that run: the DAC filter capacitor ten times too large by row dac_pole at every corner,
+and the count taken on ref's rising edge by row rtl_failures.
 
-That CI run took 3055 s of wall time and 293.8 core-minutes on eight cores, of which the sign-off
-took 3006 s (benches 2564 s, planted faults 440 s), over the aim of about 45 minutes and 200
-core-minutes. The loop bench (35 to 40 minutes a corner under CI's load, 13 to 15 of them in its
-fits) sets the benches' time. The run of commit a638353, before the second cut of the benches
-(design notes, section 15), took 3379 s and 342 core-minutes.
+That CI run took 1372 s of wall time and 136.8 core-minutes on eight cores, of which the sign-off
+took 1342 s and 136.3 core-minutes. Every bench prints its own CPU time as it ends, and `.ci/run`
+lists them. The following table gives each bench's CPU time in that run against its share of the
+200 core-minutes that the finished specification may use.
+
+| Bench | tt | ss | ff | Other points | All runs, CPU-minutes | Share |
+|---|---|---|---|---|---|---|
+| loop | 19.3 | 23.1 | 19.0 | | 61.4* | 45 |
+| model | 10.8 | 10.4 | 11.2 | | 32.3* | 24 |
+| dco | 3.4 | 3.4 | 3.4 | five mismatch samples 4.5 | 14.8 | 20 |
+| tailstep | | | | ss at -40 C 8.8 | 8.8 | |
+| div | 2.3 | 2.2 | 2.4 | | 6.9 | |
+| buf | 1.1 | 1.0 | 1.2 | | 3.3 | |
+| ldo, dac | 0.2 | 0.2 | 0.2 | four crossings 0.4 | 1.0 | |
+| dcostart, drift | 1.6 (drift) | | | six starts 1.6 | 3.2 | 8 |
+| rtl | 2.1 | | | | 2.1 | 2 |
+| faults | | | | rtl 1.8, dac 0.3 | 2.2 | 12 |
+
+The ldo, dac, bbpd, div and buf benches share 27 core-minutes, and tailstep, which came with the
+tail filter, counts against the same share. The loop and model benches are over their shares.
+Earlier runs took longer: 3055 s and 293.8 core-minutes (commit a932ce5) and 3379 s and 342
+core-minutes (commit a638353).
 
 `make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
 transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
