@@ -187,6 +187,14 @@ module bc_rtl_tb;
     addr <= ADDR_STATUS;
   endtask
 
+  // cold start from reset, waiting up to 8000 cycles for lock
+  task automatic cold_start_lock(output longint lock_cycle);
+    reset_logic();
+    write(ADDR_CONTROL, start_control | CONTROL_START);
+    wait_lock(8000, lock_cycle);
+    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+  endtask
+
   // preset start in gear 0, with the divider's release and the filter's start
   task automatic preset_start_timed(output longint release_cycle, output real release_ps,
                                     output longint gear_cycle);
@@ -439,10 +447,7 @@ module bc_rtl_tb;
     logic [15:0] status;
     int          lost_after = -1;
 
-    reset_logic();
-    write(ADDR_CONTROL, start_control | CONTROL_START);
-    wait_lock(8000, lock_cycle);
-    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    cold_start_lock(lock_cycle);
     if (lock_cycle < 0) return;
     cycles(512);
     check(lock && lock_losses == 0, "lock not held for 512 cycles before the step");
@@ -475,10 +480,7 @@ module bc_rtl_tb;
 
     skew_fb = 1'b1;
     skew_ps = 2.5;
-    reset_logic();
-    write(ADDR_CONTROL, start_control | CONTROL_START);
-    wait_lock(8000, lock_cycle);
-    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    cold_start_lock(lock_cycle);
     cycles(2048);
     note($sformatf("in tracking fb reached the logic after ref's edge %0d times, before it %0d times",
                    fb_after_ref, fb_before_ref));
@@ -953,10 +955,7 @@ module bc_rtl_tb;
     logic [15:0] status;
     real         steps [2] = '{1.0e6, 0.0};
 
-    reset_logic();
-    write(ADDR_CONTROL, start_control | CONTROL_START);
-    wait_lock(8000, lock_cycle);
-    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    cold_start_lock(lock_cycle);
     if (lock_cycle < 0) return;
     cycles(512);
 
@@ -996,10 +995,7 @@ module bc_rtl_tb;
     logic [8:0]  held_dac;
     bit          searched = 1'b0;
 
-    reset_logic();
-    write(ADDR_CONTROL, start_control | CONTROL_START);
-    wait_lock(8000, lock_cycle);
-    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    cold_start_lock(lock_cycle);
     if (lock_cycle < 0) return;
     cycles(300);
     check(dut.seq.cycle == '0, $sformatf("lock timeout at %0d in lock", dut.seq.cycle));
@@ -1184,10 +1180,7 @@ module bc_rtl_tb;
     longint lock_cycle, balanced_cycle, relock_cycle = -1;
     int     good_windows = 0;
 
-    reset_logic();
-    write(ADDR_CONTROL, start_control | CONTROL_START);
-    wait_lock(8000, lock_cycle);
-    check(lock_cycle >= 0, "no lock within 8000 cycles of the start");
+    cold_start_lock(lock_cycle);
     if (lock_cycle < 0) return;
     cycles(512);
     write(ADDR_CONTROL, start_control | CONTROL_HOLD);
