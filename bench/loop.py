@@ -1175,16 +1175,11 @@ def model_responses(executable, params_file, state, settled_error, cycles, folde
                    "gear": GEAR_ACQUISITION, "ptrim": PTRIM, "phase_s": settled_error}
     # Each traced frequency is the mean over the cycle that ends at its edge, so the cycle
     # that starts at the forced edge is the one after it.
-    # The harness ends its probe run 64 cycles after the preset load plus the response's
-    # length, and a preset start from idle spends PRESET_START_CYCLES in boost and class C
-    # before the restart, so the response is asked that much longer and cut.
     length = cycles + MODEL_LEAD
     results = {}
     for name, step in (("late", FORCED_EDGE), ("early", -FORCED_EDGE)):
-        result = cases.phase_step_response(params_file, model_state, step, length + PRESET_START_CYCLES,
-                                           folder / name, executable=executable)
-        results[name] = {key: value[:length] if isinstance(value, np.ndarray) else value
-                         for key, value in result.items()}
+        results[name] = cases.phase_step_response(params_file, model_state, step, length, folder / name,
+                                                  executable=executable)
     forced = forced_index(results["late"]["phase_error_s"], results["early"]["phase_error_s"])
     responses = {}
     for name, result in results.items():

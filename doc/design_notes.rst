@@ -1305,7 +1305,10 @@ The model's phase-step case ends its probe run 64 cycles plus the response's len
 preset load. With boost and class C ahead of the restart, the loop bench's 8-cycle response
 stopped with "the divider did not restart after the preset load" (build run of bench loop at tt,
 commit deecc2f). The bench now asks for a response 64 cycles longer and uses its first 8 cycles.
-The case's own probe run is still sized for a restart without boost and class C.
+The case's own probe run now runs 64 cycles longer for the boost and class C ahead of the
+restart, and the bench asks for its own length again. The model's traces at tt and every figure
+of the loop bench were unchanged by that repair (build run of bench loop at tt on the tree after
+commit afb74cd, against the CI run of commit 6380183).
 
 22. Integration of the restart, tail, noise and fit repairs
 ===========================================================

@@ -35,6 +35,7 @@ RESET_CYCLES = 4
 START_CYCLE = 8
 LOCK_RUN = 4000                 # cold start, 32 us
 LOCKED_FROM = 6000              # lock must be held from here in the long runs
+PRESET_START_CYCLES = 64        # boost and class C before a preset start from idle restarts
 RECORD = 2 ** 16                # jitter-transfer record
 LONG_RUN = LOCKED_FROM + 2 * RECORD
 JITTER_SEGMENT = 2 ** 15
@@ -374,7 +375,8 @@ def phase_step_response(params_file, state, step_s, cycles, folder, executable=N
         (load + 4, ADDR_CONTROL, control_word(start=True, preset_mode=True, gear=state["gear"],
                                               ptrim=state["ptrim"], vtrim=vtrim)),
     ]
-    total = load + 64 + cycles
+    # A preset start from idle runs boost and class C before the divider restarts
+    total = load + 64 + PRESET_START_CYCLES + cycles
     setup = Setup(executable, folder, params, ("phase-step response",))
     first = _run(setup, "phase_probe", total, seed, writes=writes, trace_from=load)
 

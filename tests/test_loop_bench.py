@@ -84,6 +84,8 @@ def seq_cycles(name):
 
 def test_preset_start_cycles_are_the_sequencer_boost_and_class_c():
     assert loop.PRESET_START_CYCLES == seq_cycles("BOOST_CYCLES") + seq_cycles("CLASS_C_CYCLES")
+    from model import cases
+    assert cases.PRESET_START_CYCLES == loop.PRESET_START_CYCLES
     assert loop.RELEASE_EDGE - loop.RESTART_EDGE == seq_cycles("RESTART_CYCLES") - 1
 
 
