@@ -387,7 +387,8 @@ bias held over process, supply and temperature, which are not built yet, so no r
      - Every bench prints its own CPU time, the loop bench starts in the tracking gear at tt and
        ff, the DAC fault is caught by the DAC bench, and the model bench's fits are shorter.
      - .ci/run prints each bench's CPU time at each corner. The CI run of commit 6380183 took 1372 s and
-       136.8 core-minutes, within the 140 of today's benches. The loop and model benches are
+       136.8 core-minutes, and that of commit 390f3ea, with the same figures, 1640 s and 165.9,
+       against about 140 for today's benches (signoff/pending, ci_time). The loop and model benches are
        over their shares (signoff/pending, loop_bench_time and model_bench_time).
    * - U11
      - The coil's Q does not follow temperature.

@@ -125,8 +125,11 @@ lists them. The following table gives each bench's CPU time in that run against 
 
 The ldo, dac, bbpd, div and buf benches share 27 core-minutes, and tailstep, which came with the
 tail filter, counts against the same share. The loop and model benches are over their shares.
-Earlier runs took longer: 3055 s and 293.8 core-minutes (commit a932ce5) and 3379 s and 342
-core-minutes (commit a638353).
+A second clean-clone run, of commit 390f3ea, printed exactly the same figures but took 1640 s and
+165.9 core-minutes, with every bench about 20 % slower (loop 79.0, model 39.9, dco 17.3 CPU-minutes),
+so a bench's CPU time on this machine moves by that much from run to run, and the whole run can
+exceed the 140 core-minutes that today's benches may use. Earlier runs took longer: 3055 s and
+293.8 core-minutes (commit a932ce5) and 3379 s and 342 core-minutes (commit a638353).
 
 `make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
 transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
