@@ -1,7 +1,7 @@
 * ============================================================================
 * bbpd.spice : bang-bang phase detector, StrongARM sampler and retiming
 * ============================================================================
-.subckt bbpd VDD VSS ref fb early
+.subckt bbpd VDDC VSS ref fb early
 
 * Delayed fb and its complement
 * fb is compared with its own complement, not with a mid-rail level, because a
@@ -12,43 +12,43 @@
 * with the MOS corner, which cuts the offset's spread over corners by a third.
 XRin   fb   fbr  VSS rppd w=0.5u l=8u                                                   $ 4 k, 12 ps with the gate load
 XMan   fba  fbr  VSS VSS sg13_lv_nmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ light load behind XRin
-XMap   fba  fbr  VDD VDD sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 1.5 times XMan
+XMap   fba  fbr  VDDC VDDC sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 1.5 times XMan
 XMbn   fbd  fba  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ chain delay trims the offset
-XMbp   fbd  fba  VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ trim point of the offset
+XMbp   fbd  fba  VDDC VDDC sg13_lv_pmos w=0.6u  l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ trim point of the offset
 XMcn   fbb  fbd  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p  as=0.17p  pd=1.68u ps=1.68u $ crossing half a stage later
-XMcp   fbb  fbd  VDD VDD sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u $ 1.5 times XMcn
+XMcp   fbb  fbd  VDDC VDDC sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2.18u ps=2.18u $ 1.5 times XMcn
 
 * Clock buffer
 * ref is buffered so that the sampler's aperture delay is matched by gate
 * delays of the fb chain, which then track it over corners.
 XMqn   refb ref  VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ fast edge into XMkn
-XMqp   refb ref  VDD VDD sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMqn
+XMqp   refb ref  VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMqn
 XMkn   clk  refb VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ drives 7 um of clock gates
-XMkp   clk  refb VDD VDD sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMkn
+XMkp   clk  refb VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMkn
 
 * StrongARM sampler
 XMtail tail clk  VSS  VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ steep turn-on, short aperture
 XMinf  dfb  fbd  tail VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ 22 mV pair sigma on a 50 mV/ps crossing
 XMinb  dfbb fbb  tail VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ matched to XMinf
-XMsh   dfb  VDD  dfbb VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeps a path once either input falls
+XMsh   dfb  VDDC  dfbb VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ keeps a path once either input falls
 XMnf   lfb  lfbb dfb  VSS sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ latch gain on about 5 fF
 XMnb   lfbb lfb  dfbb VSS sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ matched to XMnf
-XMpf   lfb  lfbb VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ restores the losing side
-XMpb   lfbb lfb  VDD  VDD sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ matched to XMpf
+XMpf   lfb  lfbb VDDC  VDDC sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ restores the losing side
+XMpb   lfbb lfb  VDDC  VDDC sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ matched to XMpf
 
 * Precharge while ref is low
 * The internal nodes dfb and dfbb get no reset of their own. They charge to a
 * threshold below VDD through the latch, which shortens the aperture.
-XMrf   lfb  clk  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ resets well within 4 ns
-XMrb   lfbb clk  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ matched to XMrf
+XMrf   lfb  clk  VDDC  VDDC sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ resets well within 4 ns
+XMrb   lfbb clk  VDDC  VDDC sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ matched to XMrf
 
 * SR latch, holds the decision through precharge
-XMsa1  hit  lfb  VDD  VDD sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ light, equal load on lfb and lfbb
-XMsa2  hit  miss VDD  VDD sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ the kit flop's width
+XMsa1  hit  lfb  VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ light, equal load on lfb and lfbb
+XMsa2  hit  miss VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ the kit flop's width
 XMsa3  hit  lfb  sna  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ settles in 100 ps, 4 ns allowed
 XMsa4  sna  miss VSS  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ as XMsa3
-XMsb1  miss lfbb VDD  VDD sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa1
-XMsb2  miss hit  VDD  VDD sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa2
+XMsb1  miss lfbb VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa1
+XMsb2  miss hit  VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa2
 XMsb3  miss lfbb snb  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa3
 XMsb4  snb  hit  VSS  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa4
 
@@ -58,13 +58,13 @@ XMsb4  snb  hit  VSS  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.
 * gate load moved the pin's edge by 1.9 ps with the last decision.
 XMt1   sta  miss VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ 4 ns to settle, minimum size
 XMt2   ta   clk  sta  VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ as XMt1
-XMt3   ta   miss VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ as XMt1
+XMt3   ta   miss VDDC  VDDC sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ as XMt1
 XMt4   tb   clk  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ clears tb while ref is high
-XMt5   tb   ta   stb  VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ stacked pull-up, twice the NMOS
-XMt6   stb  clk  VDD  VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ as XMt5
+XMt5   tb   ta   stb  VDDC sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ stacked pull-up, twice the NMOS
+XMt6   stb  clk  VDDC  VDDC sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ as XMt5
 XMt7   early tb  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 20 fF load in 0.2 ns
-XMt8   early clk stc  VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stacked pull-up, twice XMt7
-XMt9   stc  tb  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as XMt8
+XMt8   early clk stc  VDDC sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ stacked pull-up, twice XMt7
+XMt9   stc  tb  VDDC  VDDC sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ as XMt8
 
 * Wire loads
 Cw_ref   ref   VSS 3f

@@ -2,7 +2,7 @@
 * div2.spice : CML divide-by-2 off the tank, CMOS outputs
 * ============================================================================
 
-.subckt div2 VDD VSS tp tn ck ckb
+.subckt div2 VDD VDDC VSS tp tn ck ckb
 
 * ----------------------------------------------------------------------------
 * Clock preamplifier
@@ -64,19 +64,19 @@ XRB2   VDD   bn    VSS        rppd         w=1u l=4u                       $ 1.1
 XCKB   bp    cp               cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
 XRKB   cp    xp    VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
 XMKB1  xp    cp    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at 2.35 GHz, ss
-XMKB2  xp    cp    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
+XMKB2  xp    cp    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
 XMKB3  yp    xp    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at ss and -40 C, where the first stage sits near both thresholds
-XMKB4  yp    xp    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
+XMKB4  yp    xp    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
 XMKB5  ck    yp    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ full swing into div16 at ss
-XMKB6  ck    yp    VDD   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ full swing into div16 at ss
+XMKB6  ck    yp    VDDC  VDDC sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ full swing into div16 at ss
 XCK    bn    cn               cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
 XRK    cn    xn    VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
 XMK1   xn    cn    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at 2.35 GHz, ss
-XMK2   xn    cn    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
+XMK2   xn    cn    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
 XMK3   yn    xn    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ as XMKB3
-XMK4   yn    xn    VDD   VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ as XMKB4
+XMK4   yn    xn    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ as XMKB4
 XMK5   ckb   yn    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ as XMKB5
-XMK6   ckb   yn    VDD   VDD  sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ as XMKB6
+XMK6   ckb   yn    VDDC  VDDC sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ as XMKB6
 
 * wire loads
 Cw_tp        tp    VSS        1f

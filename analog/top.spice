@@ -46,6 +46,8 @@ Xb_rst    rst_b    div_rst  VDD VSS sg13g2_buf_1
 * ----------------------------------------------------------------------------
 Xbias  VDD VDCO VSS en_b fast_b boost_b vtrim2_b vtrim1_b vtrim0_b vref vb ibias bias
 Xldo   VDD VDCO VSS vref en_b vgood ldo
+* clock path's own rail from the same vref
+Xldoc  VDD VDDC VSS vref en_b vgoodc ldo
 
 * ----------------------------------------------------------------------------
 * Oscillator and fine DAC
@@ -58,14 +60,14 @@ Xdac   VDCO VSS d8_b d7_b d6_b d5_b d4_b d3_b d2_b d1_b d0_b vfine dac
 * ----------------------------------------------------------------------------
 * Feedback path and detector
 * ----------------------------------------------------------------------------
-Xdiv2  VDD VSS tp tn ck ckb div2
-Xdiv16 VDD VSS ck ckb rst_b gate_b q3 q2 q1 q0 fb div16
-Xbbpd  VDD VSS ref fb early bbpd
+Xdiv2  VDD VDDC VSS tp tn ck ckb div2
+Xdiv16 VDDC VSS ck ckb rst_b gate_b q3 q2 q1 q0 fb div16
+Xbbpd  VDDC VSS ref fb early bbpd
 
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
-Xout   VDD VSS tp tn clk_out outbuf
+Xout   VDD VDDC VSS tp tn clk_out outbuf
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks

@@ -15,11 +15,12 @@ bbpd bench : decisions, offset, resolution time and power
 .param skew1  = -40p
 .param skew2  = 1p
 .param skew3  = -1p
-.csparam vsup = {vdd}
+.param vddc = 1.0
+.csparam vsup = {vddc}
 
 * Supplies
 * The DUT has its own source so that power_mw excludes the drivers and the load.
-Vdut  vdd  0 {vdd}
+Vdut  vddc 0 {vddc}
 Vdrv  vdrv 0 {vdd}
 
 * Reference
@@ -42,7 +43,7 @@ Vfb   sfb  0 PWL(0 {vdd}
 Xifb  fb   sfb  vdrv 0 sg13g2_inv_1
 
 * Device under test
-Xdut  vdd 0 ref fb early bbpd
+Xdut  vddc 0 ref fb early bbpd
 
 * Loads as in the top level
 * fb also clocks the logic's wrap counter, and early enters the logic through

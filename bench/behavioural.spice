@@ -67,7 +67,7 @@ Rpair tp tn 1g
 * ----------------------------------------------------------------------------
 * div2_phase : halves the frequency offset
 * ----------------------------------------------------------------------------
-.subckt div2_phase VDD VSS tp tn ck ckb
+.subckt div2_phase VDD VDDC VSS tp tn ck ckb
 Bck   ck  VSS V =  0.5 * V(tp,tn)
 Bckb  ckb VSS V = -0.5 * V(tp,tn)
 .ends div2_phase
@@ -81,7 +81,7 @@ Bckb  ckb VSS V = -0.5 * V(tp,tn)
 * passed the falling half of the cycle before it, so the release gives no
 * runt pulse. q[3:0] only matter to the band search, which reads them while
 * the divider is gated, and they are held low here.
-.subckt div16_phase VDD VSS ck ckb rst gate q3 q2 q1 q0 fb
+.subckt div16_phase VDDC VSS ck ckb rst gate q3 q2 q1 q0 fb
 Brun  run VSS V = 0.25 * (1 - tanh((V(rst,VSS) - 0.5 * {vdd}) / 0.05))
 +                      * (1 + tanh((V(gate,VSS) - 0.5 * {vdd}) / 0.05))
 Gacc  VSS phase cur = V(run,VSS) * (0.5 * {fnom} + 1e6 * V(ck,VSS)) / 16 * 1n
@@ -94,7 +94,7 @@ Sclear phase VSS rst VSS clear
 Bshape fbi VSS V = 0.5 * {vdd} * (1 + tanh(20 * sin(6.283185307179586
 +     * (V(phase,VSS) - {div_latency} * {fnom} / 32))))
 +     * 0.5 * (1 + tanh(40 * (V(phase,VSS) - {div_latency} * {fnom} / 32 + 0.4)))
-Xout  fb fbi VDD VSS sg13g2_buf_1
+Xout  fb fbi VDDC VSS sg13g2_buf_1
 
 Rq3   q3 VSS 1k
 Rq2   q2 VSS 1k
@@ -107,7 +107,7 @@ Cckb  ckb VSS 5f
 * ----------------------------------------------------------------------------
 * outbuf_phase : clk_out held low, the settling run reports nothing from it
 * ----------------------------------------------------------------------------
-.subckt outbuf_phase VDD VSS tp tn out
+.subckt outbuf_phase VDD VDDC VSS tp tn out
 Rout  out VSS 1k
 .ends outbuf_phase
 

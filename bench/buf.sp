@@ -8,11 +8,15 @@ buf bench: output buffer on the DCO tank in three bands
 .param cband = 8
 .param mband = 8
 
+* clock rail, the regulated VDDC
+.param vddc = 1.0
+
 * ----------------------------------------------------------------------------
 * Supplies and controls
 * ----------------------------------------------------------------------------
 Vdd    vdd    0 {vdd}
 Vbuf   vddb   0 {vdd}
+Vbufc  vddbc  0 {vddc}
 Vdco   vdco   0 {vdco}
 Vone   one    0 {vdd}
 Vzero  zero   0 0
@@ -45,8 +49,8 @@ Xcoil tp tn vdco coil
 * ----------------------------------------------------------------------------
 * Output buffer, div2 and their loads as in the top level
 * ----------------------------------------------------------------------------
-X2   vdd   0 tp tn ck ckb div2
-Xout vddb  0 tp tn clk_out outbuf
+X2   vdd   vddbc 0 tp tn ck ckb div2
+Xout vddb  vddbc 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Cw_tp  tp  0 6f
 Cw_tn  tn  0 6f

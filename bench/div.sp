@@ -8,12 +8,16 @@ div bench: div2 and div16 on the DCO tank in three bands
 .param cband = 8
 .param mband = 8
 
+* clock rail, the regulated VDDC
+.param vddc = 1.0
+
 * ----------------------------------------------------------------------------
 * Supplies and controls
 * ----------------------------------------------------------------------------
 Vdd    vdd    0 {vdd}
 Vdiv2  vdd2   0 {vdd}
-Vdiv16 vdd16  0 {vdd}
+Vdiv2c vdd2c  0 {vddc}
+Vdiv16 vdd16  0 {vddc}
 Vdco   vdco   0 {vdco}
 Vone   one    0 {vdd}
 Vzero  zero   0 0
@@ -53,16 +57,16 @@ Xcoil tp tn vdco coil
 * ----------------------------------------------------------------------------
 * Dividers, output buffer and their loads as in the top level
 * ----------------------------------------------------------------------------
-X2   vdd2  0 tp tn ck ckb div2
+X2   vdd2  vdd2c 0 tp tn ck ckb div2
 X16  vdd16 0 ck ckb rst gate q3 q2 q1 q0 fb div16
-Xout vdd   0 tp tn clk_out outbuf
+Xout vdd   vdd16 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Cw_tp  tp  0 6f
 Cw_tn  tn  0 6f
 Cw_fb  fb  0 8f
 
 * detector with ref low, and the logic's inputs
-Xbbpd vdd 0 zero fb early bbpd
+Xbbpd vdd16 0 zero fb early bbpd
 XLF   fb_l fb vdd 0 sg13g2_inv_1
 XL3   q3_l q3 vdd 0 sg13g2_inv_1
 XL2   q2_l q2 vdd 0 sg13g2_inv_1

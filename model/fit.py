@@ -37,6 +37,7 @@ DIV_SWITCH = 20e-9
 DIV_STOP = 34e-9
 DIV_STEP = 5e-12
 DIV_RATIO = 32
+VDDC = 1.0        # clock rail of div16 and the bbpd, regulated
 # DAC steps: every other bit alone from code 341 (101010101), and a step on
 # bits 1 to 4 as in the loop bench's ss response, which checks the bits' sum
 DAC_STEPS = {"bit8": (85, 341), "bit6": (277, 341), "bit4": (325, 341), "bit2": (337, 341), "bit0": (340, 341),
@@ -428,11 +429,12 @@ def _div_deck(env, vdco, side_amplitude):
         "Vrst rst_in 0 PWL(0 %g %g %g %g 0)" % (vdd, DIV_RELEASE, vdd, DIV_RELEASE + 40e-12),
         "Xb_gate gate gate_in vdd 0 sg13g2_buf_1",
         "Xb_rst rst rst_in vdd 0 sg13g2_buf_1",
-        "Xdiv2 vdd 0 tp tn ck ckb div2",
-        "Xdiv16 vdd 0 ck ckb rst gate q3 q2 q1 q0 fb div16",
+        "Vddc vddc 0 %g" % VDDC,
+        "Xdiv2 vdd vddc 0 tp tn ck ckb div2",
+        "Xdiv16 vddc 0 ck ckb rst gate q3 q2 q1 q0 fb div16",
         "* the detector and the logic's inputs as loads",
         "Vref ref 0 0",
-        "Xbbpd vdd 0 ref fb early bbpd",
+        "Xbbpd vddc 0 ref fb early bbpd",
         "Cw_fb fb 0 8f",
         "Cw_early early 0 10f",
         *["Cq%d q%d 0 3f" % (bit, bit) for bit in range(4)],
@@ -707,7 +709,7 @@ def _bbpd_deck(env, skews, step):
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
-        "Vdut vdd 0 %g" % vdd,
+        "Vdut vddc 0 %g" % VDDC,
         "Vdrv vdrv 0 %g" % vdd,
         "* ref and fb enter through kit inverters, so the sources are inverted. The",
         "* sources' 1 kohm and 20 fF round their corners, because close breakpoints of",
@@ -720,7 +722,7 @@ def _bbpd_deck(env, skews, step):
         "Rfb vfb sfb 1k",
         "Cfb sfb 0 20f",
         "Xifb fb sfb vdrv 0 sg13g2_inv_1",
-        "Xdut vdd 0 ref fb early bbpd",
+        "Xdut vddc 0 ref fb early bbpd",
         "* the logic's input flop",
         "Xiclk clk sref vdrv 0 sg13g2_inv_1",
         "Xload q clk early vdrv vdrv 0 sg13g2_dfrbpq_1",
