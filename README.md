@@ -15,11 +15,13 @@ closed around a real-number model of the analog blocks for cold start, jitter an
 ## 1 Block diagram
 
 ```
- VDD 1.2 V: bias, ldo, bbpd, div2, div16, outbuf       VDCO 1.0 V: dco_core, coil centre tap, dac
+ VDD 1.2 V: bias, both ldo instances, the CML stages of div2 and outbuf
+ VDCO 1.0 V: dco_core, coil centre tap, dac
+ VDDC 1.0 V: div2's CMOS stages, div16 and its fb retimer, bbpd, outbuf's CMOS chain
 
    [bias]--vref-->[ldo]--VDCO-->[dco_core]<------------[coil, pi model, 1.5 nH, Q 10]
-     | vb, ibias    ^ en  vgood     | tp/tn
-     | ^ vtrim      |               +---->[outbuf]--------------------------> clk_out, 150 fF
+     | vb, ibias  | ^ en  vgood     | tp/tn
+     | ^ vtrim    +->[ldo]--VDDC    +---->[outbuf]--------------------------> clk_out, 150 fF
      +--------------|-------------->|---->[div2, CML]--2 GHz-->[div16, TSPC]--+--> fb, 125 MHz
                     |                                                   q[3:0]|
  ref_clk 125 MHz ---+--> [logic: sequencer, search, PI filter, delta-sigma,   |
