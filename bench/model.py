@@ -74,6 +74,8 @@ def model_figures(executable, params, header, folder, corner, view):
     worst, worst_case, lock_failures, unsettled = cases.lock_time(setup, stage)
     stage("long locked runs")
     locked = cases.locked_runs(setup, stage)
+    stage("supply ripple run")
+    ripple = cases.ripple_run(setup, stage)
     drift_held, drift_failures = None, 0
     if "dco_drift_hz_per_k" in params:
         stage("temperature drift runs")
@@ -103,6 +105,15 @@ def model_figures(executable, params, header, folder, corner, view):
         if not locked["spur_found"]:
             print("no limit-cycle or modulator tone stands above the noise, so lc_spur_dbc is the detection limit")
         print("lc_spur_dbc = %.1f" % locked["spur_dbc"])
+    if ripple is None or ripple["jitter_s"] is None:
+        print("the ripple run was not %s, so jitter_ripple_ps is not measured"
+              % ("run" if ripple is None else "locked in tracking"))
+    else:
+        print("rms jitter with %g mV pp at %g MHz on VDD is an estimate from the same noise, with the ripple "
+              "acting on fb's delay through the divider's fitted supply slope (%.3f ps pp on fb); the DCO's own "
+              "ripple through the regulator and its pushing is not in it" % (
+                  cases.SUPPLY_RIPPLE_V * 1e3, cases.SUPPLY_RIPPLE_HZ / 1e6, ripple["swing_s"] * 1e12))
+        print("jitter_ripple_ps = %.4f" % (ripple["jitter_s"] * 1e12))
     print("worst cold-start lock is run %s" % worst_case)
     if unsettled:
         print("%d of %d cold starts did not settle and hold lock within %d cycles, so lock_time_us "
@@ -120,7 +131,8 @@ def model_figures(executable, params, header, folder, corner, view):
         print("the step run was not locked when the step came, so step_loss_raised is not measured")
     else:
         print("step_loss_raised = %d" % step_raised)
-    print("assertion_failures = %d" % (lock_failures + locked["failures"] + drift_failures))
+    ripple_failures = ripple["failures"] if ripple else 0
+    print("assertion_failures = %d" % (lock_failures + locked["failures"] + drift_failures + ripple_failures))
 
 
 if __name__ == "__main__":

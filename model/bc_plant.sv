@@ -165,6 +165,11 @@ module bc_plant (
     return params.dac_offset + params.dac_gain * sum / 512.0;
   endfunction
 
+  // The ripple's delay is taken at the edge's own time, where the fit reads it
+  function automatic real fb_edge_at(real crossing_s);
+    return crossing_s + fb_delay_at(params, crossing_s + params.div_delay_s);
+  endfunction
+
   // --------------------------------------------------------------------------
   // One reference window
   // --------------------------------------------------------------------------
@@ -224,12 +229,12 @@ module bc_plant (
     running_divider = div_gate && !div_rst;
     if (div_rst) begin
       if (divider_count % 16 >= 8) begin
-        post(start_s + params.div_delay_s, EVENT_FB, 0);
-        remember_fb(start_s + params.div_delay_s, 1'b0);
+        post(fb_edge_at(start_s), EVENT_FB, 0);
+        remember_fb(fb_edge_at(start_s), 1'b0);
       end
       divider_count = 0;
     end
-    post(start_s + params.div_delay_s, EVENT_Q, int'(divider_count % 16));
+    post(fb_edge_at(start_s), EVENT_Q, int'(divider_count % 16));
 
     for (int piece = 0; piece < SUBSTEPS; piece++) begin
       real piece_start_s = start_s + piece * substep_s;
@@ -277,8 +282,8 @@ module bc_plant (
           if (divider_count % 8 == 0) begin
             real crossing_s = piece_start_s
                             + (2.0 * real'(crossing) - phase_before) / (dco_phase - phase_before) * substep_s;
-            post(crossing_s + params.div_delay_s, EVENT_FB, (divider_count % 16 == 8) ? 1 : 0);
-            remember_fb(crossing_s + params.div_delay_s, divider_count % 16 == 8);
+            post(fb_edge_at(crossing_s), EVENT_FB, (divider_count % 16 == 8) ? 1 : 0);
+            remember_fb(fb_edge_at(crossing_s), divider_count % 16 == 8);
           end
         end
       end

@@ -57,6 +57,9 @@ package bc_plant_pkg;
     real    bbpd_delay_s;
 
     real    div_delay_s;
+    real    div_supply_hz;           // frequency of the slope's fit
+    real    div_supply_s_per_v;      // fb delay per volt of VDD, peak, at div_supply_hz
+    real    div_supply_phase_rad;    // of the delay against VDD's ripple
 
     real    ldo_vdco_v;
     real    ldo_tau_s;
@@ -82,6 +85,7 @@ package bc_plant_pkg;
     longint stimulus_start;
     int     stimulus_bins;
     longint stimulus_bin [STIMULUS_TONES];
+    real    supply_ripple_v;         // peak-to-peak on VDD at div_supply_hz
   } plant_params_t;
 
   function automatic plant_params_t default_params();
@@ -137,6 +141,11 @@ package bc_plant_pkg;
 
     p.div_delay_s = 0.0;
 
+    // not fitted: no supply slope on fb
+    p.div_supply_hz        = 10.0e6;
+    p.div_supply_s_per_v   = 0.0;
+    p.div_supply_phase_rad = 0.0;
+
     p.ldo_vdco_v      = 0.988727;
     p.ldo_tau_s       = 2e-08;
     p.ldo_vgood_share = 0.961278;
@@ -162,6 +171,7 @@ package bc_plant_pkg;
     p.stimulus_start       = 0;
     p.stimulus_bins        = 0;
     for (int tone = 0; tone < STIMULUS_TONES; tone++) p.stimulus_bin[tone] = 0;
+    p.supply_ripple_v      = 0.0;
     return p;
   endfunction
 
@@ -229,6 +239,9 @@ package bc_plant_pkg;
         "bbpd_meta_s":           p.bbpd_meta_s           = value;
         "bbpd_delay_s":          p.bbpd_delay_s          = value;
         "div_delay_s":           p.div_delay_s           = value;
+        "div_supply_hz":         p.div_supply_hz         = value;
+        "div_supply_s_per_v":    p.div_supply_s_per_v    = value;
+        "div_supply_phase_rad":  p.div_supply_phase_rad  = value;
         "ldo_vdco_v":            p.ldo_vdco_v            = value;
         "ldo_tau_s":             p.ldo_tau_s             = value;
         "ldo_droop_v_per_s":     p.ldo_droop_v_per_s     = value;
@@ -249,14 +262,15 @@ package bc_plant_pkg;
         "stimulus_amplitude_s":  p.stimulus_amplitude_s  = value;
         "stimulus_length":       p.stimulus_length       = longint'(value);
         "stimulus_start":        p.stimulus_start        = longint'(value);
+        "supply_ripple_v":       p.supply_ripple_v       = value;
         default: $fatal(1, "bc_plant: %s: unknown parameter %s", file, name);
       endcase
     end
     $fclose(fd);
     if (p.f_ref_hz <= 0.0 || p.dco_f_hz <= 0.0 || p.ldo_tau_s <= 0.0
         || p.vref_tau_fast_s <= 0.0 || p.vref_tau_slow_s <= 0.0 || p.stimulus_length < 1
-        || p.ldo_droop_v_per_s < 0.0)
-      $fatal(1, "bc_plant: %s: a frequency, time constant or length is not positive", file);
+        || p.ldo_droop_v_per_s < 0.0 || p.div_supply_hz <= 0.0 || p.supply_ripple_v < 0.0)
+      $fatal(1, "bc_plant: %s: a frequency, time constant, length or ripple is not positive", file);
     if (p.dco_ref_coarse < 0 || p.dco_ref_coarse > 15 || p.dco_ref_medium < 0 || p.dco_ref_medium > 15)
       $fatal(1, "bc_plant: %s: reference band outside the banks' codes", file);
     for (int place = 0; place < DAC_BITS; place++)
@@ -350,6 +364,12 @@ package bc_plant_pkg;
     if (share > 2.0) share = 2.0;
     if (share > 1.0) share = 2.0 - share;
     return p.temp_low_c + share * (p.temp_high_c - p.temp_low_c);
+  endfunction
+
+  // fb's delay with VDD's ripple, a sine from time zero
+  function automatic real fb_delay_at(plant_params_t p, real when_s);
+    return p.div_delay_s + p.div_supply_s_per_v * p.supply_ripple_v / 2.0
+                           * $sin(2.0 * PI * p.div_supply_hz * when_s + p.div_supply_phase_rad);
   endfunction
 
   // Tones on exact bins of a stimulus_length record, with Schroeder phases

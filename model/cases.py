@@ -52,6 +52,8 @@ STEP_WATCH = 20_000
 STEP_HZ = 1e6
 SWEEP_POINTS = 4
 SEEDS = (1, 2, 3, 4)
+SUPPLY_RIPPLE_V = 0.02          # peak-to-peak on VDD
+SUPPLY_RIPPLE_HZ = 10e6
 
 # Settled: phase error within this of its final mean and frequency error, as a
 # 32-cycle mean, within this of zero, from then to the end of the run
@@ -257,6 +259,48 @@ def locked_runs(setup, report):
                % (len(bins), STIMULUS_AMPLITUDE * 1e15, STIMULUS_LOW / 1e6, STIMULUS_HIGH / 1e6, len(gains)))
         report("  " + ", ".join("%.3g MHz %.2f dB" % (f / 1e6, 20 * np.log10(abs(g)))
                                 for f, g in zip(frequencies, gain)))
+    return result
+
+
+def ripple_run(setup, report, seed=TRANSFER_SEEDS[0]):
+    """Jitter of the locked loop with VDD's ripple on fb's delay alone.
+
+    The run shares every noise draw with the first long locked run, so the two
+    differ by the ripple's term only. Returns a dict with jitter_s (None when
+    the run is not locked in tracking from LOCKED_FROM to the end), sigma_s at the
+    BBPD, the delay's swing, the losses of lock after the first lock and the
+    assertion failures; None when the divider's supply slope was not fitted.
+    """
+    params = setup.params
+    if "div_supply_s_per_v" not in params:
+        report("ripple run: the divider's supply slope was not fitted, so it is not run")
+        return None
+    if params.get("div_supply_hz") != SUPPLY_RIPPLE_HZ:
+        raise CaseError("the divider's supply slope was fitted at %r Hz, not at the ripple's %g Hz"
+                        % (params.get("div_supply_hz"), SUPPLY_RIPPLE_HZ))
+    run = _run(setup, "ripple_s%d" % seed, LONG_RUN, seed, {"supply_ripple_v": SUPPLY_RIPPLE_V},
+               trace_from=LOCKED_FROM)
+    swing = 2 * abs(params["div_supply_s_per_v"]) * SUPPLY_RIPPLE_V / 2
+    first_lock = next((cycle for cycle, level in run.lock_events if level == 1), None)
+    losses = [cycle for cycle, level in run.lock_events if level == 0 and first_lock is not None and cycle > first_lock]
+    result = {"jitter_s": None, "sigma_s": None, "swing_s": swing, "losses": len(losses),
+              "failures": run.failures}
+    held = held_lock_cycle(run)
+    if held is None or held > LOCKED_FROM or np.any(run.trace["gear"] != GEAR_TRACKING):
+        report("ripple run seed %d: not locked in tracking from cycle %d to the end (lock events %s), so it is "
+               "not measured" % (seed, LOCKED_FROM, run.lock_events[:6]))
+        return result
+    output = run.trace["output_error_s"]
+    result["jitter_s"] = spectrum.jitter_rms(output, RATE, JITTER_LOW, JITTER_HIGH, JITTER_SEGMENT)
+    result["sigma_s"] = float(np.std(run.trace["phase_error_s"]))
+    report("ripple run seed %d: %g mV pp at %g MHz on VDD moves fb by %.3f ps pp (%.1f ps/V at %+.1f degrees); "
+           "output jitter %.1f fs rms over %d cycles, fb minus ref %.1f fs rms, losses of lock at %s, %d assertion "
+           "failures" % (seed, SUPPLY_RIPPLE_V * 1e3, SUPPLY_RIPPLE_HZ / 1e6, swing * 1e12,
+                         params["div_supply_s_per_v"] * 1e12, np.degrees(params.get("div_supply_phase_rad", 0.0)),
+                         result["jitter_s"] * 1e15, output.size, result["sigma_s"] * 1e15, losses[:6] or "none",
+                         run.failures))
+    for message in run.assertions[:3]:
+        report("  " + message)
     return result
 
 

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 import dco  # noqa: E402
 import drift  # noqa: E402
 import spicerun  # noqa: E402
+from model.cases import SUPPLY_RIPPLE_HZ, SUPPLY_RIPPLE_V  # noqa: E402
 from model.spectrum import step_means  # noqa: E402
 
 FINE_POINTS = 9
@@ -37,7 +38,13 @@ DIV_SWITCH = 20e-9
 DIV_STOP = 34e-9
 DIV_STEP = 5e-12
 DIV_RATIO = 32
-VDDC = 1.0        # clock rail of div16 and the bbpd, regulated
+VDDC = 1.0        # clock rail of the bbpd run
+# VDD ripple on the divider: fb's edges are read over two ripple periods
+RIPPLE_HZ = SUPPLY_RIPPLE_HZ
+RIPPLE_PP = SUPPLY_RIPPLE_V
+RIPPLE_FROM = 10e-9
+RIPPLE_STOP = RIPPLE_FROM + 2 / RIPPLE_HZ + 1e-9
+RIPPLE_STEP = 16e-12        # the slope within 1 % of that at 10 ps steps, in 0.6 of their time
 # DAC steps: every other bit alone from code 341 (101010101), and a step on
 # bits 1 to 4 as in the loop bench's ss response, which checks the bits' sum
 DAC_STEPS = {"bit8": (85, 341), "bit6": (277, 341), "bit4": (325, 341), "bit2": (337, 341), "bit0": (340, 341),
@@ -150,15 +157,16 @@ def first_order_tau(time, value, start, final):
 # ----------------------------------------------------------------------------
 # Regulator trim
 # ----------------------------------------------------------------------------
-def _regulator_lines(env, trim_code, en_source, fast):
-    """Bias block and regulator under the DCO and DAC load, as on the ldo bench."""
+def _regulator_lines(env, trim_code, en_source, fast, supply=None):
+    """Bias block and regulator under the DCO and DAC load, as on the ldo bench.
+    SUPPLY is the VDD source's value, the corner's VDD when None."""
     vdd = env["SIGNOFF_VDD"]
     trim = [(trim_code >> bit) & 1 for bit in (2, 1, 0)]
     return [
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
-        "Vdd vdd 0 %g" % vdd,
+        "Vdd vdd 0 %s" % (supply or "%g" % vdd),
         "Vdrv vdrv 0 %g" % vdd,
         "Ven en_in 0 %s" % en_source,
         "Vfast fast_in 0 %g" % (vdd if fast else 0.0),
@@ -412,24 +420,52 @@ def divider_delay(fb_edges, phase=tank_phase, ratio=DIV_RATIO):
     return float(best)
 
 
-def _div_deck(env, vdco, side_amplitude):
+def tone_fit(times, values, frequency):
+    """Amplitude and phase of VALUES = drift + amplitude sin(2 pi f t + phase) by least
+    squares, with the rms residual and the drift's change over the span. The drift
+    is a parabola, because the regulators still settle slowly during the run."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size != values.size or times.size < 8 or not np.all(np.isfinite(values)):
+        raise FitError("the tone fit needs eight or more matching finite points")
+    span = times[-1] - times[0]
+    if span * frequency < 1.5:
+        raise FitError("the points span %.2f periods of %.3g Hz, too few for its tone" % (span * frequency, frequency))
+    angle = 2 * np.pi * frequency * times
+    middle = (times - (times[0] + times[-1]) / 2) / span
+    matrix = np.column_stack((np.ones_like(times), middle, middle ** 2, np.cos(angle), np.sin(angle)))
+    solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = float(np.std(values - matrix @ solution))
+    _, drift, _, cosine, sine = solution
+    return float(np.hypot(sine, cosine)), float(np.arctan2(cosine, sine)), residual, float(drift)
+
+
+def supply_delay(fb_edges, tank_hz, frequency=RIPPLE_HZ, ratio=DIV_RATIO):
+    """Amplitude (s) and phase (rad) at FREQUENCY of the delay of fb's rising edges
+    from a steady tank at TANK_HZ, with the residual and drift of tone_fit.
+
+    Each edge is read against its own tank crossing, RATIO cycles after the last,
+    so only the delay's changes are found.
+    """
+    edges = np.asarray(fb_edges, dtype=float)
+    if edges.size < 8 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise FitError("the supply's delay needs eight or more rising fb edges")
+    counts = np.round((edges - edges[0]) * tank_hz / ratio)
+    if np.any(np.diff(counts) != 1):
+        raise FitError("fb edges are not %d tank cycles apart" % ratio)
+    return tone_fit(edges, edges - edges[0] - counts * ratio / tank_hz, frequency)
+
+
+def _divider_lines(env, vdco, side_amplitude, phase, stop, step):
+    """div2 and div16 on an ideal tank of PHASE cycles, loaded by the bbpd."""
     vdd = env["SIGNOFF_VDD"]
-    phase = "(%g * time + %g * max(time - %g, 0))" % (DIV_F_LOW, DIV_F_HIGH - DIV_F_LOW, DIV_SWITCH)
-    return "\n".join([
-        "model fit : divider delay on an ideal tank at %s" % env["SIGNOFF_CORNER"],
-        ".include %s" % env["SIGNOFF_HEADER"],
-        ".include %s" % env["SIGNOFF_NETLIST"],
-        spicerun.STDCELL_INCLUDE,
-        ".options method=trap",
-        "Vdd vdd 0 %g" % vdd,
-        "* tank at the fitted swing about VDCO, its frequency stepped at %g ns" % (DIV_SWITCH * 1e9),
+    return [
         "Btp tp 0 V = %g + %g * sin(2 * pi * %s)" % (vdco, side_amplitude, phase),
         "Btn tn 0 V = %g - %g * sin(2 * pi * %s)" % (vdco, side_amplitude, phase),
         "Vgate gate_in 0 %g" % vdd,
         "Vrst rst_in 0 PWL(0 %g %g %g %g 0)" % (vdd, DIV_RELEASE, vdd, DIV_RELEASE + 40e-12),
         "Xb_gate gate gate_in vdd 0 sg13g2_buf_1",
         "Xb_rst rst rst_in vdd 0 sg13g2_buf_1",
-        "Vddc vddc 0 %g" % VDDC,
         "Xdiv2 vdd vddc 0 tp tn ck ckb div2",
         "Xdiv16 vddc 0 ck ckb rst gate q3 q2 q1 q0 fb div16",
         "* the detector and the logic's inputs as loads",
@@ -438,35 +474,131 @@ def _div_deck(env, vdco, side_amplitude):
         "Cw_fb fb 0 8f",
         "Cw_early early 0 10f",
         *["Cq%d q%d 0 3f" % (bit, bit) for bit in range(4)],
+        ".options method=trap",
         ".control",
         "set num_threads=1",
-        "tran %g %g 0 %g" % (DIV_STEP, DIV_STOP, DIV_STEP),
-        "wrdata div.txt v(fb)",
+        "tran %g %g 0 %g" % (step, stop, step),
+        "wrdata div.txt v(fb) v(vddc) i(vclock)",
         ".endc",
         ".end",
         "",
-    ])
+    ]
+
+
+def _div_deck(env, vdco, side_amplitude):
+    vdd = env["SIGNOFF_VDD"]
+    phase = "(%g * time + %g * max(time - %g, 0))" % (DIV_F_LOW, DIV_F_HIGH - DIV_F_LOW, DIV_SWITCH)
+    return "\n".join([
+        "model fit : divider delay on an ideal tank at %s" % env["SIGNOFF_CORNER"],
+        ".include %s" % env["SIGNOFF_HEADER"],
+        ".include %s" % env["SIGNOFF_NETLIST"],
+        spicerun.STDCELL_INCLUDE,
+        "Vdd vdd 0 %g" % vdd,
+        "* the clock rail at VDCO's level, as its own regulator gives it from the same vref",
+        "Vclock vddc 0 %g" % vdco,
+        "* tank at the fitted swing about VDCO, its frequency stepped at %g ns" % (DIV_SWITCH * 1e9),
+        *_divider_lines(env, vdco, side_amplitude, phase, DIV_STOP, DIV_STEP)])
+
+
+def _ripple_deck(env, vdco, side_amplitude, trim_code, load):
+    """The divider deck on the bias block, the VDCO regulator under its load and
+    the clock path's own instance (vddl, sensed into vddc), as in the top level,
+    with VDD's ripple. LOAD (A) is the clock path's mean current."""
+    vdd = env["SIGNOFF_VDD"]
+    supply = "DC %g SIN(%g %g %g)" % (vdd, vdd, RIPPLE_PP / 2, RIPPLE_HZ)
+    return "\n".join([
+        "model fit : divider delay under supply ripple on an ideal tank at %s" % env["SIGNOFF_CORNER"],
+        *_regulator_lines(env, trim_code, "%g" % vdd, False, supply),
+        "Xldoc vdd vddl 0 vref en vgoodc ldo",
+        "Vclock vddc vddl 0",
+        "* The clock rail's regulator takes a few hundred ns to answer a load step",
+        "* at its light load, so the operating point carries the clock path's mean",
+        "* current, which the dividers take over as they start.",
+        "Iload vddl 0 PWL(0 %g %g 0)" % (load, DIV_RELEASE),
+        "* From zero the operating point met a singular matrix at the clock rail's",
+        "* regulator, so it starts at VDCO's level.",
+        ".nodeset v(vddc)=%g" % vdco,
+        "* tank at the fitted swing about VDCO, %g GHz" % (TARGET_HZ / 1e9),
+        *_divider_lines(env, vdco, side_amplitude, "(%g * time)" % TARGET_HZ, RIPPLE_STOP, RIPPLE_STEP)])
+
+
+def _div_waves(path):
+    """fb's rising edges through half of the clock rail after the divider's release,
+    and the time, the rail and the current it gives the clock path."""
+    data = _table(path, 1000, 6)
+    if data.shape[1] != 6:
+        raise FitError("%s holds %d columns, 6 expected" % (path, data.shape[1]))
+    time, fb, rail, current = data[:, 0], data[:, 1], data[:, 3], -data[:, 5]
+    edges = _rising(time, fb - rail / 2, 0.0)
+    return edges[edges > DIV_RELEASE], time, rail, current
+
+
+def clock_load(time, current, switch=DIV_SWITCH, low=DIV_F_LOW, high=DIV_F_HIGH, target=TARGET_HZ):
+    """The clock path's mean current at TARGET, from its means on the tank's two
+    frequencies, after the release and after the step."""
+    def mean(start, stop):
+        inside = (time > start) & (time < stop)
+        if np.count_nonzero(inside) < 100:
+            raise FitError("too few points from %g to %g s for the clock path's current" % (start, stop))
+        return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    before = mean(DIV_RELEASE + 4e-9, switch)
+    after = mean(switch + 2e-9, time[-1])
+    load = before + (after - before) * (target - low) / (high - low)
+    if not 0 < load < 0.1:
+        raise FitError("the clock path draws %.3g A from its rail" % load)
+    return load
 
 
 def div_tasks(env, folder, trimmed, amplitude):
     def run():
         name = "div"
         spicerun.run(_div_deck(env, trimmed, amplitude / 2), Path(folder) / name, name)
-        time, fb = _columns(Path(folder) / name / "div.txt", 1000)
-        edges = _rising(time, fb, env["SIGNOFF_VDD"] / 2)
-        return edges[edges > DIV_RELEASE]
+        edges, time, _, current = _div_waves(Path(folder) / name / "div.txt")
+        return edges, clock_load(time, current)
     return {"div": run}
 
 
+def ripple_tasks(env, folder, trimmed, amplitude, trim_code, load):
+    def run():
+        name = "div_ripple"
+        spicerun.run(_ripple_deck(env, trimmed, amplitude / 2, trim_code, load), Path(folder) / name, name)
+        return _div_waves(Path(folder) / name / "div.txt")
+    return {"div ripple": run}
+
+
 def fit_div(results, report, amplitude):
-    edges = results["div"]
+    edges, load = results["div"]
     delay = divider_delay(edges)
     report("div run: %d fb edges on an ideal tank of %.3f V pk a side stepped from %.2f to %.2f GHz, "
-           "delay %.1f ps from the counted crossing" % (edges.size, amplitude / 2, DIV_F_LOW / 1e9,
-                                                       DIV_F_HIGH / 1e9, delay * 1e12))
-    return ({"div_delay_s": delay},
+           "delay %.1f ps from the counted crossing, %.3f mA from the clock rail at %.1f GHz"
+           % (edges.size, amplitude / 2, DIV_F_LOW / 1e9, DIV_F_HIGH / 1e9, delay * 1e12, load * 1e3,
+              TARGET_HZ / 1e9))
+
+    edges, time, rail, current = results["div ripple"]
+    edges = edges[edges > RIPPLE_FROM]
+    moved, phase, residual, drift = supply_delay(edges, TARGET_HZ)
+    slope = moved / (RIPPLE_PP / 2)
+    late = time > RIPPLE_FROM
+    rail_moved, rail_phase, _, rail_drift = tone_fit(time[late], rail[late], RIPPLE_HZ)
+    report("div ripple run: %d fb edges from %.1f to %.1f ns on an ideal %.1f GHz tank with %g mV pp at %g MHz on "
+           "VDD: the delay moves %.3f ps pk (%.3f ps pp, %.1f ps/V) at %+.1f degrees from VDD's ripple, drifts "
+           "%+.3f ps over the run and leaves %.3f ps rms" % (
+               edges.size, edges[0] * 1e9, edges[-1] * 1e9, TARGET_HZ / 1e9, RIPPLE_PP * 1e3, RIPPLE_HZ / 1e6,
+               moved * 1e12, 2 * moved * 1e12, slope * 1e12, np.degrees(phase), drift * 1e12, residual * 1e12))
+    report("div ripple run: the clock rail sits at %.4f V, drifts %+.3f mV, moves %.4f mV pk at %+.1f degrees and "
+           "gives the clock path %.3f mA against %.3f mA carried at the operating point" % (
+               float(np.mean(rail[late])), rail_drift * 1e3, rail_moved * 1e3, np.degrees(rail_phase),
+               float(np.mean(current[late])) * 1e3, results["div"][1] * 1e3))
+    rail_text = "on the bias block, the VDCO regulator under its load and the clock path's own instance"
+    ripple_source = ("div2 and div16 on an ideal %.1f GHz tank, loaded by the bbpd, %s, %g mV pp at %g MHz on "
+                     "VDD, fb's rising edges from %g ns" % (TARGET_HZ / 1e9, rail_text, RIPPLE_PP * 1e3,
+                                                           RIPPLE_HZ / 1e6, RIPPLE_FROM * 1e9))
+    return ({"div_delay_s": delay, "div_supply_hz": RIPPLE_HZ, "div_supply_s_per_v": slope,
+             "div_supply_phase_rad": phase},
             {"div_delay_s": "div2 and div16 on an ideal tank at the base run's swing and the trimmed VDCO, "
-                            "loaded by the bbpd"})
+                            "loaded by the bbpd, the clock rail held at the trimmed VDCO",
+             "div_supply_hz": ripple_source, "div_supply_s_per_v": ripple_source,
+             "div_supply_phase_rad": ripple_source})
 
 
 # ----------------------------------------------------------------------------
@@ -905,7 +1037,7 @@ def fit_noise(env, folder, results, report):
 # ----------------------------------------------------------------------------
 # Longest first among the runs that are ready, so that no worker waits alone
 # on a long run at the end
-ORDER = ["trim", "pn", "pn ports", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine", "dac steps",
+ORDER = ["div ripple", "trim", "pn", "pn ports", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine", "dac steps",
          "dco drift -40", "dco drift +125", "start plain", "div", "bbpd", "start boost",
          "dco base", "dco prop", "dco push"]
 
@@ -934,8 +1066,13 @@ def fit_stages(env, folder, noise=True):
     def after_base(results):
         return div_tasks(env, folder, results["trimmed"], results["dco base"][1])
 
+    def after_div(results):
+        return ripple_tasks(env, folder, results["trimmed"], results["dco base"][1], results["trim code"],
+                            results["div"][1])
+
     return [((), lambda results: first), (("trim",), after_trim),
-            (tuple("dco " + name for name in BAND_RUNS), after_band), (("dco base",), after_base)]
+            (tuple("dco " + name for name in BAND_RUNS), after_band), (("dco base",), after_base),
+            (("div",), after_div)]
 
 
 def run_stages(stages, workers, report, extra=None):

@@ -33,13 +33,14 @@ PARAMETERS = [
     "dac_gain", "dac_offset",
     *["dac_bit_pole_hz_%d" % bit for bit in range(9)], *["dac_bit_delay_s_%d" % bit for bit in range(9)],
     "bbpd_threshold_s", "bbpd_noise_s", "bbpd_meta_s", "bbpd_delay_s",
-    "div_delay_s",
+    "div_delay_s", "div_supply_hz", "div_supply_s_per_v", "div_supply_phase_rad",
     "ldo_vdco_v", "ldo_tau_s", "ldo_droop_v_per_s", "ldo_vgood_share", "vref_tau_fast_s", "vref_tau_slow_s",
     "vtrim_step", "vtrim_mid",
     "fshift_hz", "step_hz", "step_cycle", "phase_step_s", "phase_step_cycle",
     "temp_low_c", "temp_high_c", "temp_ramp_start", "temp_ramp_cycles",
     "stimulus_amplitude_s", "stimulus_length", "stimulus_start",
     *["stimulus_bin_%d" % index for index in range(32)],
+    "supply_ripple_v",
 ]
 
 

@@ -262,3 +262,78 @@ def test_simulation_tables_are_checked(tmp_path):
     steps.write_text("".join(" ".join(["%g" % index] * wide) + "\n" for index in range(200)))
     time, columns = _step_columns(steps)
     assert sorted(columns) == sorted(DAC_STEPS) and len(time) == 200
+
+
+# ----------------------------------------------------------------------------
+# Divider delay under supply ripple
+# ----------------------------------------------------------------------------
+def rippled_edges(amplitude, phase, count=30, tank=4e9, frequency=10e6, offset=7.3e-9, drift=0.0):
+    """fb's rising edges 32 tank cycles apart, each moved by the delay at its own time."""
+    nominal = offset + np.arange(count) * 32 / tank
+    edges = nominal.copy()
+    for _ in range(4):
+        edges = nominal + drift * (edges - nominal[0]) + amplitude * np.sin(2 * np.pi * frequency * edges + phase)
+    return edges
+
+
+@pytest.mark.parametrize("amplitude, phase", [(2.5e-12, 0.0), (0.4e-12, 2.1), (6e-12, -1.3)])
+def test_supply_delay_known_answer(amplitude, phase):
+    from model.fit import supply_delay
+    moved, found, residual, drift = supply_delay(rippled_edges(amplitude, phase), 4e9)
+    assert moved == pytest.approx(amplitude, rel=1e-3)
+    assert math.remainder(found - phase, 2 * math.pi) == pytest.approx(0.0, abs=1e-3)
+    assert residual < 1e-15 and abs(drift) < 1e-15
+
+
+def test_supply_delay_beside_a_slow_drift():
+    from model.fit import supply_delay
+    edges = rippled_edges(1.5e-12, 0.8, drift=2e-5)
+    moved, found, _, drift = supply_delay(edges, 4e9)
+    assert moved == pytest.approx(1.5e-12, rel=0.01)
+    assert found == pytest.approx(0.8, abs=0.01)
+    assert drift == pytest.approx(2e-5 * (edges[-1] - edges[0]), rel=0.01)
+
+
+def test_supply_delay_from_garbled_edges_fails():
+    from model.fit import supply_delay
+    edges = rippled_edges(1e-12, 0.0)
+    with pytest.raises(FitError):
+        supply_delay(edges[:7], 4e9)
+    with pytest.raises(FitError):
+        supply_delay(np.delete(edges, 5), 4e9)
+    with pytest.raises(FitError):
+        supply_delay(edges[:15], 4e9)
+    with pytest.raises(FitError):
+        supply_delay(np.r_[edges[:-1], np.nan], 4e9)
+
+
+def test_tone_fit_of_a_sampled_rail():
+    from model.fit import tone_fit
+    time = np.linspace(40e-9, 240e-9, 2001)
+    rail = 0.99 + 1.2e-3 * np.sin(2 * np.pi * 10e6 * time - 0.6)
+    amplitude, phase, residual, _ = tone_fit(time, rail, 10e6)
+    assert amplitude == pytest.approx(1.2e-3, rel=1e-6)
+    assert phase == pytest.approx(-0.6, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_clock_load_at_the_target_frequency():
+    from model.fit import DIV_SWITCH, clock_load
+    time = np.linspace(0, 34e-9, 6801)
+    current = np.where(time < DIV_SWITCH, 3.9e-4, 4.1e-4) * (1 + 0.5 * np.sin(2 * np.pi * 2e9 * time))
+    assert clock_load(time, current) == pytest.approx(4.0e-4, rel=2e-3)
+    with pytest.raises(FitError):
+        clock_load(time, -current)
+
+
+def test_divider_waves_are_checked(tmp_path):
+    from model.fit import _div_waves
+    path = tmp_path / "div.txt"
+    path.write_text("".join("%g 0.5 %g 1.0\n" % (index * 1e-11, index * 1e-11) for index in range(1200)))
+    with pytest.raises(FitError, match="columns"):
+        _div_waves(path)
+    path.write_text("".join("%g %g %g 1.0 %g -2e-4\n" % (t, 1.0 if (t % 8e-9) > 4e-9 else 0.0, t, t)
+                            for t in np.arange(1200) * 2e-11))
+    edges, time, rail, current = _div_waves(path)
+    assert edges == pytest.approx([4.01e-9, 12.01e-9, 20.01e-9], abs=2e-11)
+    assert np.all(current == 2e-4) and np.all(rail == 1.0)

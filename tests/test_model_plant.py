@@ -1,6 +1,8 @@
 # ============================================================================
 # test_model_plant.py : params files, traces and settling of the model runs
 # ============================================================================
+import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -171,3 +173,52 @@ def test_drift_and_step_runs_without_lock(never_locks):
     held, failures = cases.drift_run(never_locks, lambda text: None)
     assert held == 0 and failures == 0
     assert cases.step_run(never_locks, lambda text: None) is None
+
+
+# ----------------------------------------------------------------------------
+# Supply ripple on fb
+# ----------------------------------------------------------------------------
+def test_ripple_parameters_round_trip(tmp_path):
+    values = {"div_supply_hz": 10e6, "div_supply_s_per_v": 3.1e-10, "div_supply_phase_rad": -0.4,
+              "supply_ripple_v": 0.02}
+    plant.write_params(tmp_path / "p.txt", values)
+    assert plant.read_params(tmp_path / "p.txt") == pytest.approx(values)
+
+
+def test_ripple_run_without_a_slope_or_lock(never_locks):
+    assert cases.ripple_run(never_locks, lambda text: None) is None
+    setup = cases.Setup(never_locks.executable, never_locks.folder,
+                        dict(never_locks.params, div_supply_s_per_v=2e-10, div_supply_hz=10e6), ())
+    result = cases.ripple_run(setup, lambda text: None)
+    assert result["jitter_s"] is None and result["failures"] == 0
+    assert result["swing_s"] == pytest.approx(2 * 2e-10 * 0.01)
+    setup.params["div_supply_hz"] = 1e6
+    with pytest.raises(cases.CaseError):
+        cases.ripple_run(setup, lambda text: None)
+
+
+@pytest.fixture(scope="module")
+def harness(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator not on PATH")
+    return plant.build(tmp_path_factory.mktemp("harness"), jobs=2)
+
+
+def test_fb_moves_with_the_ripple_through_the_slope(harness, tmp_path):
+    """With the loop held after lock and no noise, fb minus ref is a line plus
+    the ripple's delay, so its tone is the slope times the ripple."""
+    from model.fit import tone_fit
+    slope, phase = 3.0e-10, 0.9
+    params = dict(cases.NOISELESS, div_supply_hz=10e6, div_supply_s_per_v=slope, div_supply_phase_rad=phase,
+                  supply_ripple_v=0.02)
+    hold_at, cycles = 5000, 7000
+    writes = cases.cold_start(params) + [(hold_at, cases.ADDR_CONTROL,
+                                          cases.control_word(hold=True, vtrim=cases.trim_code(params)))]
+    run = plant.run(harness, tmp_path, "held", params, cycles, writes=writes, trace_from=hold_at + 200)
+    held = run.trace["phase_error_s"]
+    assert np.all(held != 0)
+    time = run.trace["cycle"] / cases.RATE
+    amplitude, found, residual, _ = tone_fit(time, held, 10e6)
+    assert amplitude == pytest.approx(slope * 0.01, rel=0.02)
+    assert math.remainder(found - phase, 2 * math.pi) == pytest.approx(0.0, abs=0.02)
+    assert residual < 0.05 * slope * 0.01
