@@ -1341,3 +1341,92 @@ The bbpd bench is declared but no row takes a figure from it, so signoff does no
 CPU report of `.ci/run` counted its missing folder as an error. The report now reads the rows of
 the configuration and its locked limits and prints such a bench as not run. The bbpd bench's rows
 come with the clock path's own rail.
+
+23. fb's supply slope in the model
+==================================
+
+div2's CML stages stay on VDD, while its CMOS stages, div16 and the BBPD run on VDDC from the clock
+path's own regulator. The model bench fits how fb's delay follows 20 mV pp at 10 MHz on VDD from a
+run of its own. div2 and div16 are driven from an ideal 4.0 GHz tank at the base run's swing about
+the trimmed VDCO and are loaded by the BBPD, on the bias block, the VDCO regulator under its 3.2 mA
+load and the clock path's own ldo instance, all from the netlist. Each rising fb edge from 10 to 210
+ns is read against its own tank crossing, 32 cycles after the last, and the delay's amplitude and
+phase at 10 MHz are fitted by least squares beside a slow parabolic drift. The plant then moves
+every fb edge by the fitted slope times the ripple at the edge's own time, with the parameters
+listed below.
+
+============================ ==================================================================
+Parameter                    Meaning
+============================ ==================================================================
+``div_supply_hz``            frequency of the fit, which is also the plant's ripple frequency
+``div_supply_s_per_v``       peak delay per volt of peak ripple on VDD
+``div_supply_phase_rad``     phase of the delay against VDD's ripple
+``supply_ripple_v``          peak-to-peak ripple on VDD in a run, 0 unless a case sets it
+============================ ==================================================================
+
+The ripple case runs the locked loop with 20 mV pp at 10 MHz on VDD and the same seeded noise as the
+jitter case, and reports ``model.jitter_ripple_ps``, an estimate. It includes fb's delay term alone.
+The DCO's own ripple through the regulator and its pushing, the BBPD's threshold on its rail and the
+output buffer are left to the supply bench.
+
+The figures at tt are listed below (bench model at tt, commit 2cc2459, on the schematic netlists of
+commit 28acdcf; the jitter figures are model estimates).
+
+=============================================== ============================
+Figure                                          tt
+=============================================== ============================
+Slope of fb's delay on VDD at 10 MHz            407.2 ps/V
+fb's delay swing for 20 mV pp                   8.145 ps pp
+Phase of the delay against VDD                  +179.5 degrees
+Fit residual over 25 edges                      0.049 ps rms
+Ripple left on VDDC                             0.019 mV pk
+Jitter without ripple (``jitter_ps``)           0.177 ps rms
+Jitter with ripple (``jitter_ripple_ps``)       0.890 ps rms
+fb minus ref at the BBPD, without and with      0.20 and 3.04 ps rms
+Linearised bandwidth, without and with          1.32 and 0.15 MHz
+Time of the ripple run, one thread              81.5 s
+CPU time of the model bench                     698.1 s
+=============================================== ============================
+
+The linearised bandwidth with ripple comes from a cases-only build run on the fits of the same run.
+The delay falls as VDD rises. The clock rail carries 54 dB less ripple than VDD, so the swing on fb
+comes through the parts that stay on VDD, and which of them carries it (div2's CML stages, or the
+reset and gate buffers of the top level) was not separated. The tone itself barely reaches the
+output (a noiseless run with ripple gives 49 fs rms, as without it). The jitter rises because the 8
+ps pattern at the BBPD lowers its gain and with it the loop's bandwidth, so the DCO's own noise is
+less suppressed, and nearly all of the rise lies below 5 MHz. With seed 2 the same case gives 0.977
+ps (cases-only build runs on the fits of the run above).
+
+23.1 A singular matrix at the clock rail's start
+-------------------------------------------------
+The first deck's operating point met a singular matrix at the zero node of the clock path's
+regulator. gmin stepping recovered it, but the fit treats the warning as a failed run. The deck sets
+the clock rail's initial guess to the trimmed VDCO, and the warning is gone with the operating point
+unchanged (0.9903 V).
+
+23.2 The clock rail droops as the dividers start
+------------------------------------------------
+At its operating point the clock rail carries no current. When the dividers start, VDDC fell by 0.1
+mV/ns and was still falling after 240 ns, 13 mV in all, and fb's delay drifted by 40 ps, which
+buried the tone (2.7 ps rms of residual). The regulator answers a load step at this light load only
+in a few hundred ns. The deck therefore draws the clock path's mean current from the rail at its
+operating point and ramps it off as the dividers start (0.242 mA at tt, taken from the stepped tank
+run between its two frequencies). The rail then drifts by 1.6 mV over the run and the delay by 4.8
+ps, which the parabola takes up, and the residual is 0.05 ps rms.
+
+23.3 Time step of the ripple run
+--------------------------------
+With 5 ps steps the 240 ns run took about five minutes on one thread. In a 36 ns run fb's edge
+spacings at 5 and 10 ps agreed within 0.04 ps, and the slope at 10, 12.5, 16 and 20 ps steps was
+402.4, 402.6, 406.6 and 417.8 ps/V in 115, 102, 70 and 56 CPU-s (build runs of the ripple deck at tt
+on the netlists of commit 28acdcf, with the machine shared). The run uses 16 ps, so the slope lies
+within 1 % of the 10 ps figure. Note that the ideal tank is computed exactly at every step, so the
+coarse step touches only the dividers' own edges.
+
+23.4 The other decks keep an ideal clock rail
+---------------------------------------------
+The real rail costs 75 % more CPU per simulated ns than an ideal source (16.5 against 9.5 s for 12
+ns at 5 ps steps), and the stepped-tank run would need the same preload. The divider's stepped-tank
+run therefore keeps an ideal source, now at the trimmed VDCO's level (0.9887 V at tt) instead of 1.0
+V, because the clock rail sits 3 mV from VDCO and fb's delay moves about 3 ps per mV of VDDC. The
+BBPD deck keeps 1.0 V, because the loop bench takes its threshold from the same run at its own trim.

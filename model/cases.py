@@ -301,6 +301,9 @@ def ripple_run(setup, report, seed=TRANSFER_SEEDS[0]):
                          run.failures))
     for message in run.assertions[:3]:
         report("  " + message)
+    linear = linear_transfer(params, result["sigma_s"], run.gains)
+    report("ripple run seed %d: linearised loop from sigma %.1f fs at the BBPD: bandwidth %.3f MHz, peaking %.2f dB"
+           % (seed, result["sigma_s"] * 1e15, linear["bandwidth_hz"] / 1e6, linear["peaking_db"]))
     return result
 
 
