@@ -1430,3 +1430,10 @@ ns at 5 ps steps), and the stepped-tank run would need the same preload. The div
 run therefore keeps an ideal source, now at the trimmed VDCO's level (0.9887 V at tt) instead of 1.0
 V, because the clock rail sits 3 mV from VDCO and fb's delay moves about 3 ps per mV of VDDC. The
 BBPD deck keeps 1.0 V, because the loop bench takes its threshold from the same run at its own trim.
+
+23.5 No fb edge at ss
+---------------------
+At ss the model bench stops in the divider's stepped-tank run, because fb never toggles there on the
+netlists of commit 28acdcf, with the clock rail held at the trimmed VDCO (0.982 V) or at 1.0 V, and
+the ripple run finds no fb edge either (build run of bench model at ss, commit 2cc2459, and a
+rerun of its stepped-tank deck at 1.0 V). The slope therefore has no ss figure yet.

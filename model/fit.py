@@ -1037,8 +1037,8 @@ def fit_noise(env, folder, results, report):
 # ----------------------------------------------------------------------------
 # Longest first among the runs that are ready, so that no worker waits alone
 # on a long run at the end
-ORDER = ["div ripple", "trim", "pn", "pn ports", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15", "dco fine", "dac steps",
-         "dco drift -40", "dco drift +125", "start plain", "div", "bbpd", "start boost",
+ORDER = ["div ripple", "trim", "pn", "pn ports", "dco band_c8_m8", "dco band_c12_m8", "dco band_c8_m15",
+         "dco fine", "dac steps", "dco drift -40", "dco drift +125", "start plain", "div", "bbpd", "start boost",
          "dco base", "dco prop", "dco push"]
 
 
