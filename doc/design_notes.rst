@@ -1390,12 +1390,13 @@ CPU time of the model bench                     698.1 s
 
 The linearised bandwidth with ripple comes from a cases-only build run on the fits of the same run.
 The delay falls as VDD rises. The clock rail carries 54 dB less ripple than VDD, so the swing on fb
-comes through the parts that stay on VDD, and which of them carries it (div2's CML stages, or the
-reset and gate buffers of the top level) was not separated. The tone itself barely reaches the
-output (a noiseless run with ripple gives 49 fs rms, as without it). The jitter rises because the 8
-ps pattern at the BBPD lowers its gain and with it the loop's bandwidth, so the DCO's own noise is
-less suppressed, and nearly all of the rise lies below 5 MHz. With seed 2 the same case gives 0.977
-ps (cases-only build runs on the fits of the run above).
+comes through div2's own VDD port. With that port alone fed from a clean 1.2 V source the swing
+falls to 0.23 ps pp, while clean reset and gate buffers change nothing (build runs of the bench
+run's ripple deck at tt, commit 2cc2459). The tone itself barely reaches the output (a noiseless run
+with ripple gives 49 fs rms, as without it). The jitter rises because the 8 ps pattern at the BBPD
+lowers its gain and with it the loop's bandwidth, so the DCO's own noise is less suppressed, and
+nearly all of the rise lies below 5 MHz. With seed 2 the same case gives 0.977 ps (cases-only build
+runs on the fits of the run above).
 
 23.1 A singular matrix at the clock rail's start
 -------------------------------------------------
