@@ -18,6 +18,7 @@ import spicerun  # noqa: E402
 from model.cases import SUPPLY_RIPPLE_HZ, SUPPLY_RIPPLE_V  # noqa: E402
 from model.spectrum import step_means  # noqa: E402
 
+TOP = ROOT / "analog" / "top.spice"
 FINE_POINTS = 9
 PUSH_STEP = 0.02            # VDCO step of the pushing run, V
 TARGET_HZ = 4.0e9           # the DCO is fitted in the band nearest this
@@ -500,16 +501,33 @@ def _div_deck(env, vdco, side_amplitude):
         *_divider_lines(env, vdco, side_amplitude, phase, DIV_STOP, DIV_STEP)])
 
 
+# Top-level nets of the clock path's regulator and this deck's names for them
+CLOCK_RAIL_NETS = {"vdd": "vdd", "vddc": "vddl", "vss": "0", "vref": "vref", "en_b": "en", "vgoodc": "vgoodc"}
+
+
+def clock_regulator_line(top_text):
+    """The top level's instance of the clock path's regulator (Xldoc), on this deck's nets."""
+    found = [line.split() for line in top_text.splitlines() if line.split()[:1] == ["Xldoc"]]
+    if len(found) != 1:
+        raise FitError("the top level holds %d instances Xldoc, one expected" % len(found))
+    *nets, cell = found[0][1:]
+    unknown = [net for net in nets if net.lower() not in CLOCK_RAIL_NETS]
+    if unknown or "=" in cell:
+        raise FitError("the top level's Xldoc uses nets or parameters this deck does not drive: %s"
+                       % " ".join(unknown or [cell]))
+    return "Xldoc %s %s" % (" ".join(CLOCK_RAIL_NETS[net.lower()] for net in nets), cell)
+
+
 def _ripple_deck(env, vdco, side_amplitude, trim_code, load):
     """The divider deck on the bias block, the VDCO regulator under its load and
-    the clock path's own instance (vddl, sensed into vddc), as in the top level,
-    with VDD's ripple. LOAD (A) is the clock path's mean current."""
+    the clock path's own instance as the top level places it (vddl, sensed into
+    vddc), with VDD's ripple. LOAD (A) is the clock path's mean current."""
     vdd = env["SIGNOFF_VDD"]
     supply = "DC %g SIN(%g %g %g)" % (vdd, vdd, RIPPLE_PP / 2, RIPPLE_HZ)
     return "\n".join([
         "model fit : divider delay under supply ripple on an ideal tank at %s" % env["SIGNOFF_CORNER"],
         *_regulator_lines(env, trim_code, "%g" % vdd, False, supply),
-        "Xldoc vdd vddl 0 vref en vgoodc ldo",
+        clock_regulator_line(TOP.read_text()),
         "Vclock vddc vddl 0",
         "* The clock rail's regulator takes a few hundred ns to answer a load step",
         "* at its light load, so the operating point carries the clock path's mean",

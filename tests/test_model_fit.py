@@ -337,3 +337,14 @@ def test_divider_waves_are_checked(tmp_path):
     edges, time, rail, current = _div_waves(path)
     assert edges == pytest.approx([4.01e-9, 12.01e-9, 20.01e-9], abs=2e-11)
     assert np.all(current == 2e-4) and np.all(rail == 1.0)
+
+
+def test_clock_regulator_follows_the_top_level():
+    from model.fit import clock_regulator_line
+    top = "* supply\nXldo   VDD VDCO VSS vref en_b vgood ldo\nXldoc  VDD VDDC VSS vref en_b vgoodc ldo\n"
+    assert clock_regulator_line(top) == "Xldoc vdd vddl 0 vref en vgoodc ldo"
+    assert clock_regulator_line(top.replace("vgoodc ldo", "vgoodc ldo_clock")).endswith("vgoodc ldo_clock")
+    for broken in (top.replace("Xldoc", "Xldo2"), top + top.splitlines()[2] + "\n",
+                   top.replace("VDDC VSS vref", "VDDC VSS vrefc"), top.replace("vgoodc ldo", "vgoodc ldo m=2")):
+        with pytest.raises(FitError):
+            clock_regulator_line(broken)
