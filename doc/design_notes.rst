@@ -1398,6 +1398,9 @@ lowers its gain and with it the loop's bandwidth, so the DCO's own noise is less
 nearly all of the rise lies below 5 MHz. With seed 2 the same case gives 0.977 ps (cases-only build
 runs on the fits of the run above).
 
+A rerun of bench model at tt at commit 57b9e7a gave every figure above unchanged, with the ripple
+run at 97.6 s and the bench at 660.9 CPU-s on the shared machine.
+
 23.1 A singular matrix at the clock rail's start
 -------------------------------------------------
 The first deck's operating point met a singular matrix at the zero node of the clock path's
