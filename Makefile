@@ -8,15 +8,17 @@ PYTHON  ?= python3
 STEPS   ?= 50
 
 # make block BLOCK=div runs bench div, BLOCK=buf bench buf
-BENCH_dco      := dco
-BENCH_dcostart := dcostart
-BENCH_drift    := drift
-BENCH_ldo      := ldo
-BENCH_bbpd     := bbpd
-BENCH_dac      := dac
-BENCH_div      := div
-BENCH_buf      := buf
-BENCH_tailstep := tailstep
+BENCH_dco       := dco
+BENCH_dcostart  := dcostart
+BENCH_drift     := drift
+BENCH_ldo       := ldo
+BENCH_bbpd      := bbpd
+BENCH_dac       := dac
+BENCH_div       := div
+BENCH_buf       := buf
+BENCH_bufripple := bufripple
+BENCH_ldoc      := ldoc
+BENCH_tailstep  := tailstep
 
 .PHONY: all requirements loop loop-steps loop-full loop-behav block cosim lint synth test signoff clean model
 
@@ -51,7 +53,7 @@ model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 block:
-	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco dcostart drift ldo bbpd dac div buf tailstep"; exit 2; }
+	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco dcostart drift ldo ldoc bbpd dac div buf bufripple tailstep"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH_$(BLOCK)) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

@@ -10,7 +10,7 @@
 * fb so that one input is always on while the latch regenerates.
 * The resistor carries part of the chain's delay because it does not slow
 * with the MOS corner, which cuts the offset's spread over corners by a third.
-XRin   fb   fbr  VSS rppd w=0.5u l=8u                                                   $ 4 k, 12 ps with the gate load
+XRin   fb   fbr  VSS rppd w=0.5u l=28u                                                  $ 14 k, brings the threshold toward zero at the pins
 XMan   fba  fbr  VSS VSS sg13_lv_nmos w=0.2u  l=0.13u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ light load behind XRin
 XMap   fba  fbr  VDDC VDDC sg13_lv_pmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 1.5 times XMan
 XMbn   fbd  fba  VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ chain delay trims the offset
@@ -20,9 +20,15 @@ XMcp   fbb  fbd  VDDC VDDC sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2
 
 * Clock buffer
 * ref is buffered so that the sampler's aperture delay is matched by gate
-* delays of the fb chain, which then track it over corners.
-XMqn   refb ref  VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ fast edge into XMkn
-XMqp   refb ref  VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMqn
+* delays of the fb chain, which then track it over corners. Its first two
+* stages match the fb pin's own driver on VDDC, whose edge is slower than the
+* 1.2 V reference's, so that the threshold sits near zero at the pins.
+XMun   refs ref  VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ ref pin load as before
+XMup   refs ref  VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMun
+XMvn   refd refs VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ second matching delay
+XMvp   refd refs VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMvn
+XMqn   refb refd VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ fast edge into XMkn
+XMqp   refb refd VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMqn
 XMkn   clk  refb VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ drives 7 um of clock gates
 XMkp   clk  refb VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMkn
 
@@ -68,6 +74,8 @@ XMt9   stc  tb  VDDC  VDDC sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.
 
 * Wire loads
 Cw_ref   ref   VSS 3f
+Cw_refs  refs  VSS 1f
+Cw_refd  refd  VSS 1f
 Cw_refb  refb  VSS 1f
 Cw_clk   clk   VSS 3f
 Cw_fb    fb    VSS 1f

@@ -44,9 +44,12 @@ Cw_op    op    VSS 3f
 * ----------------------------------------------------------------------------
 * CML to CMOS
 * ----------------------------------------------------------------------------
+* The CMOS stages stay on VDD, and VDDC is left unused. On a 1.0 V rail the
+* self-biased stage and the chain stop toggling in the highest band at tt and
+* below 4 GHz at ss, because the lv devices sit near threshold there.
 XC1  on  in  cap_cmim w=12u l=12u                                                                $ 0.2 pF, keeps 90 % of the swing at in
 XM5  x1  in  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ drives a copy of itself, fanout one
-XM6  x1  in  VDDC VDDC sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ ratio 2.7 puts the trip point near mid-rail
+XM6  x1  in  VDD  VDD  sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ ratio 2.7 puts the trip point near mid-rail
 XR5  x1  in  VSS rppd w=0.5u l=40u                                                               $ 21 kohm, biases in at the trip point
 Cw_in   in   VSS 1f
 Cw_x1   x1   VSS 1f
@@ -55,13 +58,13 @@ Cw_x1   x1   VSS 1f
 * Tapered inverter chain
 * ----------------------------------------------------------------------------
 XM7  x2  x1  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ copy of XM5, gain before the taper
-XM8  x2  x1  VDDC VDDC sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ copy of XM6, same trip point
+XM8  x2  x1  VDD  VDD  sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ copy of XM6, same trip point
 XM9  x3  x2  VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u       $ taper 1.7
-XM10 x3  x2  VDDC VDDC sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u         $ taper 1.7
+XM10 x3  x2  VDD  VDD  sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u         $ taper 1.7
 XM11 x4  x3  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u         $ taper 1.7
-XM12 x4  x3  VDDC VDDC sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u      $ ratio 2.5 trims the duty cycle at ss
+XM12 x4  x3  VDD  VDD  sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u      $ ratio 2.5 trims the duty cycle at ss
 XM13 out x4  VSS VSS sg13_lv_nmos w=13u l=0.13u ng=8 ad=2.47p as=2.958p pd=16.04u ps=19.89u      $ 50 ps edges on 150 fF at ss
-XM14 out x4  VDDC VDDC sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u       $ centres the duty cycle between ss at 4.3 GHz and tt
+XM14 out x4  VDD  VDD  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u       $ centres the duty cycle between ss at 4.3 GHz and tt
 Cw_x2   x2   VSS 1.5f
 Cw_x3   x3   VSS 1.5f
 Cw_x4   x4   VSS 1.5f

@@ -1,0 +1,126 @@
+bufripple bench : clk_out delay modulation from ripple on VDD
+* ============================================================================
+* buf_ripple.sp : output buffer's supply sensitivity on the IP's rails
+* ============================================================================
+.include sg13g2_stdcell.spice
+
+.param ripple = 20m
+.param fripple = 10meg
+.param ftank = 4g
+.param swing = 0.26
+.param iclock = 0.23m
+.csparam fclock = {ftank}
+.csparam vsup = {vdd}
+.csparam tripple = {1/fripple}
+.csparam fripple_hz = {fripple}
+
+* ----------------------------------------------------------------------------
+* Supplies, bias and both regulators
+* ----------------------------------------------------------------------------
+* The ripple starts at its crest, so VDD has no step in value or slope at the
+* operating point.
+Vdd    vdd    0 SIN({vdd} {ripple/2} {fripple} 0 0 90)
+Vzero  zero   0 0
+
+* en, fast, boost and the trim code as the logic's VDD buffers hold them in
+* operation, code 4
+Xbias  vdd vdco 0 vdd zero zero vdd zero zero vref vb ibias bias
+Xldo   vdd vdco 0 vref vdd vgood ldo
+Xldoc  vdd vddc 0 vref vdd vgoodc ldo
+
+* DCO core and DAC on VDCO, as on the ldo bench
+Bload  vdco 0 I = 3.2m * tanh(v(vdco) / 0.1)
+Cload  vdco 0 20p
+Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
++ ad=3.8p as=6.8p pd=20.76u ps=41.36u
+Cvb_load vb 0 50f
+
+* ----------------------------------------------------------------------------
+* Ideal tank
+* ----------------------------------------------------------------------------
+* The tank's phase is fixed, so only the buffer's own delay moves clk_out.
+* 0.26 V a side is the least swing that the core gives in any band.
+Vtp    tp  0 SIN({vdco} {swing} {ftank})
+Vtn    tn  0 SIN({vdco} {-swing} {ftank})
+
+* ----------------------------------------------------------------------------
+* Output buffer and the clock path on VDDC
+* ----------------------------------------------------------------------------
+* The CMOS stages of the buffer stay on VDD, so the clock path loads VDDC
+* only as its mean current, 0.23 mA at tt from div2's CMOS stages (0.13 mA),
+* div16 and the detector (0.10 mA) in a run with them on this tank.
+Xout   vdd vddc 0 tp tn clk_out outbuf
+Cspine clk_out 0 150f
+Bclock vddc 0 I = {iclock} * tanh(v(vddc) / 0.1)
+
+* trtol 40 keeps every step at the 5 ps maximum
+.options method=trap trtol=40
+.control
+set num_threads=1
+let fail = 0
+
+* ----------------------------------------------------------------------------
+* One ripple period after the coupling capacitors settle
+* ----------------------------------------------------------------------------
+* clk_out's rising edges are read against the tank's own rising zero
+* crossings, at half the nominal VDD.
+let tstart = 10n
+let tstop = tstart + tripple
+let tend = tstop + 0.5n
+tran 5p $&tend 0 5p
+
+let vrail = -1
+meas tran vrail avg v(vddc) from=$&tstart to=$&tstop > /dev/null
+let vmid = vsup/2
+let edges = floor(tripple*fclock)
+let delays = 0*vector(edges)
+let first = -1
+meas tran first when v(clk_out)=$&vmid rise=1 td=$&tstart > /dev/null
+if vrail < 0 | first < 0
+  echo "bufripple: VDDC or the first clk_out edge missing"
+  let fail = 1
+else
+  let lag = first - tstart
+  let n = 0
+  while n < edges
+    let count = n + 1
+    let tr = -1
+    meas tran tr when v(clk_out)=$&vmid rise=$&count td=$&tstart > /dev/null
+    if tr < 0
+      let fail = 1
+    end
+    let delays[n] = tr - tstart - n/fclock
+    let n = n + 1
+  end
+end
+
+if fail = 0
+  * Whole-cycle slips would show as a step of one tank period
+  let clk_ripple_pp_ps = 1e12*(vecmax(delays) - vecmin(delays))
+
+  * 10 MHz part alone, from one whole ripple period
+  let phase = 2*pi*fripple_hz*(tstart + vector(edges)/fclock)
+  let moved = delays - mean(delays)
+  let quad = 2*mean(moved*sin(phase))
+  let inph = 2*mean(moved*cos(phase))
+  let clk_ripple_tone_pp_ps = 2e12*sqrt(quad*quad + inph*inph)
+  let vddc_v = vrail
+  let delay_ps = 1e12*mean(delays)
+  let ripple_in = -1
+  let ripple_lo = -1
+  let ripple_hi = -1
+  meas tran ripple_hi max v(vddc) from=$&tstart to=$&tstop > /dev/null
+  meas tran ripple_lo min v(vddc) from=$&tstart to=$&tstop > /dev/null
+  let vddc_ripple_mv = 1e3*(ripple_hi - ripple_lo)
+  print clk_ripple_pp_ps clk_ripple_tone_pp_ps vddc_v vddc_ripple_mv delay_ps
+  if clk_ripple_pp_ps > 100
+    echo "bufripple: clk_out slipped by a whole cycle"
+  end
+else
+  echo "bufripple: a clk_out edge is missing, no figures"
+end
+
+* CPU time of this run
+shell python3 $ROOT/bench/cpu_time.py deck
+.endc
+.end
