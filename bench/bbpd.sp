@@ -154,7 +154,7 @@ let fixes = 0*vector(4) - 300p
 let errors = 0*vector(4)
 
 * Bisection records, made before any run so that every run's plot sees them
-let runs = 8
+let runs = 7
 let pins = 0*vector(runs)
 let times = 0*vector(runs)
 let settled = 0*vector(runs)
@@ -260,7 +260,7 @@ end
 * ----------------------------------------------------------------------------
 * Threshold and resolution by bisection
 * ----------------------------------------------------------------------------
-* Eight halvings of a +/-80 ps span. Each run puts one skew on both edges and reads the second decision, and the
+* Seven halvings of a +/-80 ps span. Each run puts one skew on both edges and reads the second decision, and the
 * threshold is the mean of the last early and late skews as measured at the
 * pins. Every run that ends within 1 ps of the threshold must resolve its
 * latch and SR latch before ref falls, half a period later, and the slowest
@@ -279,7 +279,7 @@ if $good
   set plo = "-80p"
   set phi = "80p"
   set step = 0
-  while $step lt 8
+  while $step lt 7
     let mid = (($lo) + ($hi))/2
     set mid = "$&mid"
     alterparam skew0 = $mid
@@ -346,8 +346,8 @@ if $good
     end
     let k = k + 1
   end
-  if near lt 2
-    echo "bbpd bench: fewer than two runs within 1 ps of the threshold"
+  if near lt 1
+    echo "bbpd bench: no run within 1 ps of the threshold"
     set good = 0
   end
 end

@@ -53,7 +53,7 @@ Xout   vdd vddc 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Bclock vddc 0 I = {iclock} * tanh(v(vddc) / 0.1)
 
-* trtol 40 keeps every step at the 5 ps maximum
+* trtol 40 keeps every step at the maximum, 40 steps a tank cycle
 .options method=trap trtol=40
 .control
 set num_threads=1
@@ -67,7 +67,7 @@ let fail = 0
 let tstart = 10n
 let tstop = tstart + tripple
 let tend = tstop + 0.5n
-tran 5p $&tend 0 5p
+tran 6.25p $&tend 0 6.25p
 
 let vrail = -1
 meas tran vrail avg v(vddc) from=$&tstart to=$&tstop > /dev/null
