@@ -42,11 +42,18 @@ Cw_on    on    VSS 3f
 Cw_op    op    VSS 3f
 
 * ----------------------------------------------------------------------------
+* Standing load on VDDC
+* ----------------------------------------------------------------------------
+* The CMOS stages stay on VDD, because on a 1.0 V rail the self-biased stage
+* and the chain stop toggling in the highest band at tt and below 4 GHz at
+* ss. The clock path then draws only 0.23 mA from VDDC, where the regulator's
+* pass device sits in weak inversion and its start overshoots and its load
+* step rings at ss. This resistor holds about 1 mA on VDDC instead.
+XRL  VDDC  VSS  VSS  rppd  w=4u l=12u                                                            $ about 1 kohm, 0.25 mA per um of width
+
+* ----------------------------------------------------------------------------
 * CML to CMOS
 * ----------------------------------------------------------------------------
-* The CMOS stages stay on VDD, and VDDC is left unused. On a 1.0 V rail the
-* self-biased stage and the chain stop toggling in the highest band at tt and
-* below 4 GHz at ss, because the lv devices sit near threshold there.
 XC1  on  in  cap_cmim w=12u l=12u                                                                $ 0.2 pF, keeps 90 % of the swing at in
 XM5  x1  in  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ drives a copy of itself, fanout one
 XM6  x1  in  VDD  VDD  sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ ratio 2.7 puts the trip point near mid-rail

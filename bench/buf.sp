@@ -160,12 +160,16 @@ foreach band 0 8 15
       let fall_mid_ps = fall
       let out_mid_ghz = out_ghz
       print duty_mid_pct rise_mid_ps fall_mid_ps out_mid_ghz
+      * VDDC's current comes from VDD through its regulator, so it is counted
+      * at VDD
       let isupply = 1
+      let irail = 1
       let tstart = trise[0]
       let tstop = trise[4]
       meas tran isupply avg i(vbuf) from=$&tstart to=$&tstop > /dev/null
-      if isupply < 0
-        let power_mw = -1e3*isupply*vsup
+      meas tran irail avg i(vbufc) from=$&tstart to=$&tstop > /dev/null
+      if isupply < 0 and irail < 0
+        let power_mw = -1e3*(isupply + irail)*vsup
         print power_mw
       else
         echo "buf: supply current missing"

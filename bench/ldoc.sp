@@ -45,12 +45,16 @@ Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 Cvb_load vb 0 50f
 
 * Clock path on VDDC
-* Its mean current, on from the start as a worst case, steps up from a tenth
-* to the whole in 1 ns at tstep, as when the DCO starts. Its 4 GHz content
-* is left to the regulator's 1.9 nF. The tanh lets the sink fall away below
-* 0.2 V, so that the cold start does not pull VDDC negative.
+* Its mean current, 0.23 mA at tt in the bufripple bench's first run, is on
+* from the start as a worst case and steps up from a tenth to the whole in
+* 1 ns at tstep, as when the DCO starts. Its 4 GHz content is left to the
+* regulator's 1.9 nF. The tanh lets the sink fall away below 0.2 V, so that
+* the cold start does not pull VDDC negative. The output buffer, with no tank
+* swing, adds its standing load.
 Vclock lclock 0 PWL(0 {ilight} {tstep} {ilight} {tstep+1n} {iclock})
 Bclock vddc 0 I = v(lclock) * tanh(v(vddc) / 0.1)
+Xout   vdd vddc 0 vdco vdco clk_out outbuf
+Cspine clk_out 0 150f
 
 .options method=trap
 .control
