@@ -30,8 +30,8 @@ XR2   VDD   o1p   VSS        rppd         w=1u   l=4u                           
 XMT2  tail2 nbias VSS   VSS  sg13_lv_nmos w=24u  l=0.3u ng=4 ad=4.08p  as=5.44p  pd=26.04u ps=35.36u $ 12 times XMREF
 XM3   on    o1p   tail2 VSS  sg13_lv_nmos w=16u  l=0.13u ng=4 ad=2.72p as=3.4p   pd=18.04u ps=22.72u $ drives 20 fF through XC1
 XM4   op    o1n   tail2 VSS  sg13_lv_nmos w=16u  l=0.13u ng=4 ad=2.72p as=3.4p   pd=18.04u ps=22.72u $ matches XM3
-XR3   VDD   on    VSS        rppd         w=1u   l=2u                                                $ 0.64 kohm, 30 ps pole
-XR4   VDD   op    VSS        rppd         w=1u   l=2u                                                $ matches XR3
+XR3   VDD   on    VSS        rppd         w=1u   l=3u                                                $ 0.96 kohm, 0.7 V pp a side at ss and -40 C
+XR4   VDD   op    VSS        rppd         w=1u   l=3u                                                $ matches XR3
 Cw_gip   gip   VSS 1f
 Cw_gin   gin   VSS 1f
 Cw_tail1 tail1 VSS 2f
@@ -54,24 +54,33 @@ XRL  VDDC  VSS  VSS  rppd  w=4u l=12u                                           
 * ----------------------------------------------------------------------------
 * CML to CMOS
 * ----------------------------------------------------------------------------
+* Two self-biased stages, each AC-coupled and biased at its own trip point,
+* because at ss and -40 C one stage leaves the swing short of the rails and
+* the DC-coupled chain behind it let the duty cycle collapse above 3.4 GHz.
 XC1  on  in  cap_cmim w=12u l=12u                                                                $ 0.2 pF, keeps 90 % of the swing at in
-XM5  x1  in  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ drives a copy of itself, fanout one
-XM6  x1  in  VDD  VDD  sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ ratio 2.7 puts the trip point near mid-rail
+XM5  x1  in  VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u          $ drives x1b and XR5
+XM6  x1  in  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u         $ ratio 2.7 puts the trip point near mid-rail
 XR5  x1  in  VSS rppd w=0.5u l=40u                                                               $ 21 kohm, biases in at the trip point
-Cw_in   in   VSS 1f
-Cw_x1   x1   VSS 1f
+XM15 x1b x1  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u          $ near full swing into XC2 at ss and -40 C
+XM16 x1b x1  VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u         $ ratio 2.5 with XM15
+XC2  x1b c2  cap_cmim w=10u l=10u                                                                $ 0.15 pF into 18 um of gate
+XM7  x2  c2  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u         $ second self-biased stage
+XM8  x2  c2  VDD VDD sg13_lv_pmos w=12u l=0.13u ng=8 ad=2.28p as=2.73p pd=15.04u ps=18.64u       $ ratio 2 in the wider chain
+XR6  x2  c2  VSS rppd w=0.5u l=40u                                                               $ 21 kohm, biases c2 at the trip point
+Cw_in   in   VSS 1.5f
+Cw_x1   x1   VSS 1.5f
+Cw_x1b  x1b  VSS 1.5f
+Cw_c2   c2   VSS 1.5f
 
 * ----------------------------------------------------------------------------
 * Tapered inverter chain
 * ----------------------------------------------------------------------------
-XM7  x2  x1  VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u          $ copy of XM5, gain before the taper
-XM8  x2  x1  VDD  VDD  sg13_lv_pmos w=5.4u l=0.13u ng=2 ad=1.026p as=1.836p pd=6.16u ps=12.16u     $ copy of XM6, same trip point
-XM9  x3  x2  VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.665p as=1.19p pd=4.26u ps=8.36u       $ taper 1.7
-XM10 x3  x2  VDD  VDD  sg13_lv_pmos w=9u l=0.13u ng=2 ad=1.71p as=3.06p pd=9.76u ps=19.36u         $ taper 1.7
-XM11 x4  x3  VSS VSS sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u         $ taper 1.7
-XM12 x4  x3  VDD  VDD  sg13_lv_pmos w=15u l=0.13u ng=4 ad=2.85p as=3.975p pd=16.52u ps=24.62u      $ ratio 2.5 trims the duty cycle at ss
-XM13 out x4  VSS VSS sg13_lv_nmos w=13u l=0.13u ng=8 ad=2.47p as=2.958p pd=16.04u ps=19.89u      $ 50 ps edges on 150 fF at ss
-XM14 out x4  VDD  VDD  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35.04u ps=43.64u       $ centres the duty cycle between ss at 4.3 GHz and tt
+XM9  x3  x2  VSS VSS sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u       $ taper 1.7
+XM10 x3  x2  VDD VDD sg13_lv_pmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u      $ taper 1.7
+XM11 x4  x3  VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u       $ taper 1.6
+XM12 x4  x3  VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u      $ taper 1.6
+XM13 out x4  VSS VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u     $ ratio 1.7 centres the duty cycle at ss and -40 C
+XM14 out x4  VDD VDD sg13_lv_pmos w=48u l=0.13u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u      $ 30 ps edges on 150 fF at ss
 Cw_x2   x2   VSS 1.5f
 Cw_x3   x3   VSS 1.5f
 Cw_x4   x4   VSS 1.5f

@@ -17,6 +17,7 @@ buf bench: output buffer on the DCO tank in three bands
 Vdd    vdd    0 {vdd}
 Vbuf   vddb   0 {vdd}
 Vbufc  vddbc  0 {vddc}
+Vdivc  vdddc  0 {vddc}
 Vdco   vdco   0 {vdco}
 Vone   one    0 {vdd}
 Vzero  zero   0 0
@@ -49,7 +50,7 @@ Xcoil tp tn vdco coil
 * ----------------------------------------------------------------------------
 * Output buffer, div2 and their loads as in the top level
 * ----------------------------------------------------------------------------
-X2   vdd   vddbc 0 tp tn ck ckb div2
+X2   vdd   vdddc 0 tp tn ck ckb div2
 Xout vddb  vddbc 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Cw_tp  tp  0 6f
