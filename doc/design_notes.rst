@@ -1341,3 +1341,175 @@ The bbpd bench is declared but no row takes a figure from it, so signoff does no
 CPU report of `.ci/run` counted its missing folder as an error. The report now reads the rows of
 the configuration and its locked limits and prints such a bench as not run. The bbpd bench's rows
 come with the clock path's own rail.
+
+23. Detector, output buffer and regulator on the clock rail
+===========================================================
+
+The detector runs on VDDC and has rows of its own. The output buffer's CMOS stages stay on VDD,
+because they stop toggling on a 1.0 V rail, and its supply figure is therefore unmet. The VDDC
+regulator has its own bench and meets its rows once about 1 mA is held on the rail. Every figure
+below is from a schematic run of the bench named, and "build run" marks one made outside CI.
+
+23.1 Detector bench
+-------------------
+The bbpd bench (bench/bbpd.sp) drives fb from a kit flop on VDDC through an inverter of div16's
+fb driver size, ref from a kit inverter on 1.2 V, and loads the pins with the top level's wires,
+the logic's input buffer on fb and early and the logic's flop that samples early. A pin skew is
+fb's crossing of half VDDC less ref's crossing of half VDD. A calibration run cancels the flop's
+clock-to-Q delay, a decision run checks fb 40 ps early and late, and seven halvings of a +/-80 ps
+span find the threshold. The resolution time is the slowest, over the runs within 1 ps of the
+threshold, from ref's edge to a latch split of 0.9 VDDC, and every such run must have set its SR
+latch before ref falls. The rows and the figures of commit 0c9c253 are listed in the following
+table.
+
++--------------------------+-------+-------+-------+-------------+-----------------+
+| Figure                   | tt    | ss    | ff    | ss, -40 C   | Row             |
++==========================+=======+=======+=======+=============+=================+
+| resolve_time_ps          | 893   | 927   | 689   | 1846        | 4000 at most    |
++--------------------------+-------+-------+-------+-------------+-----------------+
+| decide_40ps_ok           | 1     | 1     | 1     | 1           | 1               |
++--------------------------+-------+-------+-------+-------------+-----------------+
+| early_read_ok            | 1     | 1     | 1     | 1           | 1               |
++--------------------------+-------+-------+-------+-------------+-----------------+
+| threshold_ps             | -13.1 | -0.6  | -14.4 | -15.9       | printed only    |
++--------------------------+-------+-------+-------+-------------+-----------------+
+
+The slow-cold column is a build run at commit 4abe62a, whose detector and bench differ from
+commit 0c9c253 only by an eighth halving. At that crossing the logic's 1.2 V input buffer and flop
+read early's 1.0 V level as the detector decided, in every run. The bench took 67, 58 and
+53 CPU-seconds at tt, ss and ff.
+
+23.2 The detector's threshold at the real pins
+----------------------------------------------
+With fb from a flop and driver on VDDC, the threshold sat at -47.8 ps at tt, so fb 40 ps early
+read as late (build run of the bench of section 23.1 on the detector of commit 28acdcf). The driver's edge on 1.0 V is slower than
+that of the 1.2 V kit inverter that the bench used before, and fb took 158 ps from its pin to the
+sampler's input against 93 ps from ref's pin to the sampler's clock. Two inverters of the clock
+buffer's size were added ahead of the clock buffer, which moved the threshold to +36.6 ps, and
+the fb input resistor was lengthened from 8 to 28 um, which brought it to -12.8 ps at tt,
+-0.3 ps at ss and -14.1 ps at ff (build runs, commit 4abe62a). The previous bench, with fb from a
+1.2 V kit inverter and ref read at 0.5 V, had printed -8.24 ps at tt and -16.60 ps at ss, with a
+resolution time of 1181 and 1282 ps (build runs, commit 28acdcf).
+
+23.3 Run time of the detector bench
+-----------------------------------
+The previous bench took 278 and 291 CPU-seconds at tt and ss, because every run stepped at 1 ps.
+The bench now steps at up to 50 ps with a grid of breakpoints every 4 ps from 600 ps before each
+ref rising edge to 300 ps after it, so the flop's clock edge and the sampling instant stay on
+a fine grid. With a grid of +/-400 ps the calibration missed by 0.83 ps at tt and 1.35 ps at ss,
+because the flop's clock edge fell outside it in one pass, and a 20 ps step with no grid missed by
+2.2 ps. The flop's clock-to-Q delay is first taken as 300 ps, so that the first pass lands inside
+the grid. With the bufripple and ldoc benches the new rows take about 5.4 CPU-minutes over the
+three corners (commits 0c9c253, 5d6e125 and 0522c9d).
+
+23.4 The output buffer on a 1.0 V rail
+--------------------------------------
+With its CML-to-CMOS stage and chain on VDDC at 1.0 V, the buffer gave no clk_out edge in the
+highest and middle bands at tt, and 55.72 % duty and a 73.5 ps rise in the lowest (build run of
+bench buf at tt, commit 28acdcf). The self-biased converter and each inverter gain less than one
+at 4.3 GHz near mid-rail on 1.0 V, so the signal never reaches the rails and the duty cycle
+collapses along the chain. The following attempts were made on an ideal tank of 0.26 V a side
+(build runs), and none holds the highest band at ss.
+
++----------------------------------------------------------+------------------------------------+
+| Attempt on VDDC at 1.0 V                                 | Result                             |
++==========================================================+====================================+
+| P/N ratio 1.8, first stages 1.5 to 3 times wider         | tt and ff pass, ss fails at 4.3 GHz|
++----------------------------------------------------------+------------------------------------+
+| Chain of 3/6, 3/6, 6/12, 12/24, 24/48 um, ideal input    | passes at ss, 125 C and -40 C      |
++----------------------------------------------------------+------------------------------------+
+| The same chain behind the self-biased converter          | fails at tt 4.45 GHz and ss        |
++----------------------------------------------------------+------------------------------------+
+| Converter and one inverter on VDD, AC-coupled,           | tt, ff and ss at 3.5 GHz pass, ss  |
+| self-biased chain on VDDC                                | fails at 4.3 GHz, 125 C and -40 C  |
++----------------------------------------------------------+------------------------------------+
+
+The CMOS stages were therefore returned to VDD. There the first buffer gave no clk_out edge in any
+band at the slow-cold crossing (ss, -40 C; build run of bench buf, commit 4abe62a), where the
+core's tank swings only about 0.1 V a side (slow_cold_tank), and on an ideal tank of 0.26 V a
+side it failed above 3.4 GHz with 71.6 % duty at 3.4 GHz, in the same collapse (build runs). Its
+CML stage now swings 0.7 V pp a side at that crossing (0.96 kohm loads), the converter drives a
+second inverter that is AC-coupled into a second self-biased stage, and the chain is wider with a
+P/N ratio of 2. On the ideal tank this holds 53.7 % duty up to 3.76 GHz at the crossing but
+59.7 % at 4.3 GHz (build runs). The buf bench's figures before (CI run of commit 6380183, the
+same buffer but for the standing load) and after (commit 5d6e125) are listed in the following
+table.
+
++-------------------------------+---------------------+---------------------+------------------+
+| Figure                        | Before, tt/ss/ff    | After, tt/ss/ff     | Row              |
++===============================+=====================+=====================+==================+
+| duty_min_pct, %               | 53.4/47.9/52.3      | 49.72/50.20/49.47   | 45 at least      |
++-------------------------------+---------------------+---------------------+------------------+
+| duty_max_pct, %               | 54.3/51.9/52.6      | 49.93/50.62/49.62   | 55 at most       |
++-------------------------------+---------------------+---------------------+------------------+
+| rise_max_ps, ps               | 32.2/50.9/23.4      | 22.7/31.6/16.6      | 40, 60 at ss     |
++-------------------------------+---------------------+---------------------+------------------+
+
+The bench's power, the buffer's with its standing load counted at VDD, is 7.26, 5.75 and 9.00 mW
+at tt, ss and ff (commit 5d6e125), against 6.07 and 4.58 mW at tt and ss for the first buffer,
+which also counted div2's VDDC current of about 0.16 mW (commit 0522c9d). The buffer alone
+therefore takes about 6.1 mW at tt against the 5 mW budget. The highest band's duty cycle at ss,
+which read 47.86 % and was still falling (buf_duty_settle), now reads 50.62 %, and over four
+cycles from 18, 22, 26 and 28 ns it reads 50.65, 50.62, 50.61 and 50.61 % (build run, commit
+5d6e125).
+
+23.5 Supply ripple at clk_out
+-----------------------------
+The bufripple bench (bench/buf_ripple.sp) drives the buffer from an ideal 4.0 GHz tank of 0.26 V
+a side and puts 20 mV pp at 10 MHz on VDD, with the bias block, both regulators, the DCO's load
+on VDCO and the clock path's mean current on VDDC. clk_out's rising edges are read against the
+tank's zero crossings over one ripple period. With the CMOS stages on VDD, which is also how they
+ran before this change, the modulation is far over the 2.0 ps row, as listed below.
+
++------------------------------------------+-------+-------+------+
+| Buffer, run                              | tt    | ss    | ff   |
++==========================================+=======+=======+======+
+| first buffer, commit 0522c9d, ps pp      | 6.58  | 12.61 | 4.92 |
++------------------------------------------+-------+-------+------+
+| present buffer, commit 5d6e125, ps pp    | 6.81  | 8.65  | 4.87 |
++------------------------------------------+-------+-------+------+
+
+The first run at tt, with div2, div16 and the detector on the ideal tank in place of their mean
+current, gave 6.40 ps (build run of an early form of the bench, buffer of commit 28acdcf with its VDDC pin
+on VDD). Two supply
+steps of 10 mV on an ideal 4.0 GHz tank split the first buffer's slope as follows (build runs).
+
++--------+-----------------------------+----------------------------------+
+| Corner | CML stages, ps per 10 mV    | CMOS stages, ps per 10 mV        |
++========+=============================+==================================+
+| tt     | -0.62                       | -2.46                            |
++--------+-----------------------------+----------------------------------+
+| ss     | -1.85                       | -3.56                            |
++--------+-----------------------------+----------------------------------+
+
+The CML term alone takes 3.7 ps pp at ss. Feeding the CML tail reference from VDDC moved the
+whole slope at ss from -5.31 to -4.42 ps per 10 mV and was not kept, and moving the CML stages'
+loads and bias onto VDDC stopped the buffer at ss and 4.3 GHz. Meeting the row needs the CMOS
+stages on a regulated rail with more headroom than 1.0 V, or a converter that works on 1.0 V at
+ss and -40 C.
+
+23.6 The VDDC regulator under the clock path
+--------------------------------------------
+The ldoc bench (bench/ldoc.sp) starts the bias block and both regulators from en, with the DCO's
+load on VDCO and the clock path's mean current of 0.25 mA on VDDC, then steps that current up
+from a tenth of it in 1 ns at 2 us. Its figures before (commit 4abe62a) and after (commits 0522c9d
+and 5d6e125, equal) the standing load below are listed in the following table.
+
++------------------------------+---------------------+---------------------+----------------+
+| Figure                       | Before, tt/ss/ff    | After, tt/ss/ff     | Row            |
++==============================+=====================+=====================+================+
+| vddc_1us_v, V                | 1.071/1.093/1.044   | 0.989/0.980/1.010   | 0.92 to 1.08   |
++------------------------------+---------------------+---------------------+----------------+
+| step_ring_pct, %             | 1.6/40.9/7.7        | 0.09/1.5/0.12       | 20 at most     |
++------------------------------+---------------------+---------------------+----------------+
+| step_dip_mv, mV              | 136/178/37          | 5.2/8.2/3.3         | printed only   |
++------------------------------+---------------------+---------------------+----------------+
+
+With 0.23 mA on VDDC the pass device sits in weak inversion and its output pole falls near
+0.5 MHz at ss (hand estimate), so the start overshoot drains slowly and the load step rings. A sweep of the load
+at ss gave 1.088 V and 1.8 % at 0.5 mA, 1.078 V and 6.1 % at 1 mA and 1.058 V and 1.4 % at 2 mA
+(build runs), so the rail needs about 1 mA. A 1 kohm standing load inside the ldo subcircuit met
+both rows but took the VDCO regulator's rejection at 10 MHz from 28.4 to 25.4 dB at tt and to
+19.2 dB at ss, under the 20 dB row (build runs of bench ldo), and was removed. The resistor now
+sits in the output buffer on its VDDC pin, which the buffer's CMOS stages no longer use, and costs
+about 1.2 mW from VDD.
