@@ -58,8 +58,8 @@ XRL  VDDC  VSS  VSS  rppd  w=4u l=12u                                           
 * because at ss and -40 C one stage leaves the swing short of the rails and
 * the DC-coupled chain behind it let the duty cycle collapse above 3.4 GHz.
 XC1  on  in  cap_cmim w=12u l=12u                                                                $ 0.2 pF, keeps 90 % of the swing at in
-XM5  x1  in  VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u          $ drives x1b and XR5
-XM6  x1  in  VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u         $ ratio 2.7 puts the trip point near mid-rail
+XM5  x1  in  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u          $ as wide as XM15, so x1b's edges keep up at ss and -40 C
+XM6  x1  in  VDD VDD sg13_lv_pmos w=11u l=0.13u ng=2 ad=2.09p as=3.74p pd=11.76u ps=23.36u       $ ratio 2.75 puts the trip point near mid-rail
 XR5  x1  in  VSS rppd w=0.5u l=40u                                                               $ 21 kohm, biases in at the trip point
 XM15 x1b x1  VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u          $ near full swing into XC2 at ss and -40 C
 XM16 x1b x1  VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u         $ ratio 2.5 with XM15
@@ -79,7 +79,7 @@ XM9  x3  x2  VSS VSS sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u
 XM10 x3  x2  VDD VDD sg13_lv_pmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u      $ taper 1.7
 XM11 x4  x3  VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u       $ taper 1.6
 XM12 x4  x3  VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u      $ taper 1.6
-XM13 out x4  VSS VSS sg13_lv_nmos w=28u l=0.13u ng=16 ad=5.32p as=5.845p pd=34.08u ps=38.18u     $ ratio 1.7 centres the duty cycle at ss and -40 C
+XM13 out x4  VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u     $ ratio 1.5 centres the duty cycle at ss and -40 C
 XM14 out x4  VDD VDD sg13_lv_pmos w=48u l=0.13u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u      $ 30 ps edges on 150 fF at ss
 Cw_x2   x2   VSS 1.5f
 Cw_x3   x3   VSS 1.5f
