@@ -1400,7 +1400,7 @@ a fine grid. With a grid of +/-400 ps the calibration missed by 0.83 ps at tt an
 because the flop's clock edge fell outside it in one pass, and a 20 ps step with no grid missed by
 2.2 ps. The flop's clock-to-Q delay is first taken as 300 ps, so that the first pass lands inside
 the grid. With the bufripple and ldoc benches the new rows take about 5.4 CPU-minutes over the
-three corners (commits 0c9c253, 5d6e125 and 0522c9d).
+three corners (commits 0c9c253, b6fcb87 and 0522c9d).
 
 23.4 The output buffer on a 1.0 V rail
 --------------------------------------
@@ -1429,29 +1429,32 @@ band at the slow-cold crossing (ss, -40 C; build run of bench buf, commit 4abe62
 core's tank swings only about 0.1 V a side (slow_cold_tank), and on an ideal tank of 0.26 V a
 side it failed above 3.4 GHz with 71.6 % duty at 3.4 GHz, in the same collapse (build runs). Its
 CML stage now swings 0.7 V pp a side at that crossing (0.96 kohm loads), the converter drives a
-second inverter that is AC-coupled into a second self-biased stage, and the chain is wider with a
-P/N ratio of 2. On the ideal tank this holds 53.7 % duty up to 3.76 GHz at the crossing but
-59.7 % at 4.3 GHz (build runs). The buf bench's figures before (CI run of commit 6380183, the
-same buffer but for the standing load) and after (commit 5d6e125) are listed in the following
-table.
+second inverter of its own width that is AC-coupled into a second self-biased stage, and the
+chain is wider, with a P/N ratio of 2 and of 1.5 at the output. On the ideal tank this holds
+51.9 % duty at 3.76 GHz and 54.5 % at 4.3 GHz at the crossing (build runs). A first cut with a
+narrower converter (3/8 um) and a 28 um output NMOS gave 53.7 and 59.7 % there (commit 5d6e125).
+On the core at the crossing the buffer now gives 52.25 % in the highest band (4.28 GHz), 50.85 %
+in the middle band and no edge in the lowest, whose tank decays (build run, commit b6fcb87). The
+buf bench's figures before (CI run of commit 6380183, the same buffer but for the standing load)
+and after (commit b6fcb87) are listed in the following table.
 
 +-------------------------------+---------------------+---------------------+------------------+
 | Figure                        | Before, tt/ss/ff    | After, tt/ss/ff     | Row              |
 +===============================+=====================+=====================+==================+
-| duty_min_pct, %               | 53.4/47.9/52.3      | 49.72/50.20/49.47   | 45 at least      |
+| duty_min_pct, %               | 53.4/47.9/52.3      | 48.87/48.93/48.80   | 45 at least      |
 +-------------------------------+---------------------+---------------------+------------------+
-| duty_max_pct, %               | 54.3/51.9/52.6      | 49.93/50.62/49.62   | 55 at most       |
+| duty_max_pct, %               | 54.3/51.9/52.6      | 48.89/48.99/48.82   | 55 at most       |
 +-------------------------------+---------------------+---------------------+------------------+
-| rise_max_ps, ps               | 32.2/50.9/23.4      | 22.7/31.6/16.6      | 40, 60 at ss     |
+| rise_max_ps, ps               | 32.2/50.9/23.4      | 23.1/32.1/16.8      | 40, 60 at ss     |
 +-------------------------------+---------------------+---------------------+------------------+
 
-The bench's power, the buffer's with its standing load counted at VDD, is 7.26, 5.75 and 9.00 mW
-at tt, ss and ff (commit 5d6e125), against 6.07 and 4.58 mW at tt and ss for the first buffer,
+The bench's power, the buffer's with its standing load counted at VDD, is 7.38, 5.84 and 9.15 mW
+at tt, ss and ff (commit b6fcb87), against 6.07 and 4.58 mW at tt and ss for the first buffer,
 which also counted div2's VDDC current of about 0.16 mW (commit 0522c9d). The buffer alone
-therefore takes about 6.1 mW at tt against the 5 mW budget. The highest band's duty cycle at ss,
-which read 47.86 % and was still falling (buf_duty_settle), now reads 50.62 %, and over four
-cycles from 18, 22, 26 and 28 ns it reads 50.65, 50.62, 50.61 and 50.61 % (build run, commit
-5d6e125).
+therefore takes about 6.2 mW at tt against the 5 mW budget. The highest band's duty cycle at ss,
+which read 47.86 % and was still falling (buf_duty_settle), now reads 48.93 %, and over four
+cycles from 18, 22, 26 and 28 ns it reads 48.95, 48.93, 48.92 and 48.93 % (build run, commit
+b6fcb87).
 
 23.5 Supply ripple at clk_out
 -----------------------------
@@ -1466,7 +1469,7 @@ ran before this change, the modulation is far over the 2.0 ps row, as listed bel
 +==========================================+=======+=======+======+
 | first buffer, commit 0522c9d, ps pp      | 6.58  | 12.61 | 4.92 |
 +------------------------------------------+-------+-------+------+
-| present buffer, commit 5d6e125, ps pp    | 6.81  | 8.65  | 4.87 |
+| present buffer, commit b6fcb87, ps pp    | 6.93  | 8.53  | 4.83 |
 +------------------------------------------+-------+-------+------+
 
 The first run at tt, with div2, div16 and the detector on the ideal tank in place of their mean
@@ -1493,7 +1496,7 @@ ss and -40 C.
 The ldoc bench (bench/ldoc.sp) starts the bias block and both regulators from en, with the DCO's
 load on VDCO and the clock path's mean current of 0.25 mA on VDDC, then steps that current up
 from a tenth of it in 1 ns at 2 us. Its figures before (commit 4abe62a) and after (commits 0522c9d
-and 5d6e125, equal) the standing load below are listed in the following table.
+and b6fcb87, equal) the standing load below are listed in the following table.
 
 +------------------------------+---------------------+---------------------+----------------+
 | Figure                       | Before, tt/ss/ff    | After, tt/ss/ff     | Row            |
