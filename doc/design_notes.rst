@@ -1399,7 +1399,7 @@ ref rising edge to 300 ps after it, so the flop's clock edge and the sampling in
 a fine grid. With a grid of +/-400 ps the calibration missed by 0.83 ps at tt and 1.35 ps at ss,
 because the flop's clock edge fell outside it in one pass, and a 20 ps step with no grid missed by
 2.2 ps. The flop's clock-to-Q delay is first taken as 300 ps, so that the first pass lands inside
-the grid. With the bufripple and ldoc benches the new rows take about 5.4 CPU-minutes over the
+the grid. With the bufripple and ldoc benches the new rows take about 4.9 CPU-minutes over the
 three corners (commits 0c9c253, b6fcb87 and 0522c9d).
 
 23.4 The output buffer on a 1.0 V rail
