@@ -21,8 +21,8 @@ XMcp   fbb  fbd  VDDC VDDC sg13_lv_pmos w=0.75u l=0.13u ad=0.255p as=0.255p pd=2
 * Clock buffer
 * ref is buffered so that the sampler's aperture delay is matched by gate
 * delays of the fb chain, which then track it over corners. Its first two
-* stages match the fb pin's own driver on VDDC, whose edge is slower than the
-* 1.2 V reference's, so that the threshold sits near zero at the pins.
+* stages and the longer XRin make up for fb's slower edge from the divider's
+* driver on VDDC, against ref's from the 1.2 V logic.
 XMun   refs ref  VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ ref pin load as before
 XMup   refs ref  VDDC VDDC sg13_lv_pmos w=2.25u l=0.13u ad=0.765p as=0.765p pd=5.18u ps=5.18u $ 1.5 times XMun
 XMvn   refd refs VSS VSS sg13_lv_nmos w=1.5u  l=0.13u ad=0.51p  as=0.51p  pd=3.68u ps=3.68u $ second matching delay

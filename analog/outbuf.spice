@@ -80,7 +80,7 @@ XM10 x3  x2  VDD VDD sg13_lv_pmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08
 XM11 x4  x3  VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.04p as=3.64p pd=19.04u ps=23.64u       $ taper 1.6
 XM12 x4  x3  VDD VDD sg13_lv_pmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u      $ taper 1.6
 XM13 out x4  VSS VSS sg13_lv_nmos w=32u l=0.13u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u      $ ratio 1.5 centres the duty cycle at ss and -40 C
-XM14 out x4  VDD VDD sg13_lv_pmos w=48u l=0.13u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u      $ 30 ps edges on 150 fF at ss
+XM14 out x4  VDD VDD sg13_lv_pmos w=48u l=0.13u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u      $ 32 ps rise on 150 fF at ss
 Cw_x2   x2   VSS 1.5f
 Cw_x3   x3   VSS 1.5f
 Cw_x4   x4   VSS 1.5f

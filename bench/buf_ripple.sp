@@ -39,16 +39,17 @@ Cvb_load vb 0 50f
 * Ideal tank
 * ----------------------------------------------------------------------------
 * The tank's phase is fixed, so only the buffer's own delay moves clk_out.
-* 0.26 V a side is the least swing that the core gives in any band.
+* 0.26 V a side is the low end of the swing that the first loop's core gave.
 Vtp    tp  0 SIN({vdco} {swing} {ftank})
 Vtn    tn  0 SIN({vdco} {-swing} {ftank})
 
 * ----------------------------------------------------------------------------
 * Output buffer and the clock path on VDDC
 * ----------------------------------------------------------------------------
-* The CMOS stages of the buffer stay on VDD, so the clock path loads VDDC
-* only as its mean current, 0.23 mA at tt from div2's CMOS stages (0.13 mA),
-* div16 and the detector (0.10 mA) in a run with them on this tank.
+* The CMOS stages of the buffer stay on VDD, so VDDC carries the buffer's
+* standing load and the clock path's mean current, 0.23 mA at tt from div2's
+* CMOS stages (0.13 mA), div16 and the detector (0.10 mA) in a run with them
+* on this tank.
 Xout   vdd vddc 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Bclock vddc 0 I = {iclock} * tanh(v(vddc) / 0.1)
