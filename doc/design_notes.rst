@@ -1365,17 +1365,19 @@ table.
 +--------------------------+-------+-------+-------+-------------+-----------------+
 | Figure                   | tt    | ss    | ff    | ss, -40 C   | Row             |
 +==========================+=======+=======+=======+=============+=================+
-| resolve_time_ps          | 893   | 927   | 689   | 1846        | 4000 at most    |
+| resolve_time_ps          | 893   | 927   | 689   | 1351        | 4000 at most    |
 +--------------------------+-------+-------+-------+-------------+-----------------+
 | decide_40ps_ok           | 1     | 1     | 1     | 1           | 1               |
 +--------------------------+-------+-------+-------+-------------+-----------------+
 | early_read_ok            | 1     | 1     | 1     | 1           | 1               |
 +--------------------------+-------+-------+-------+-------------+-----------------+
-| threshold_ps             | -13.1 | -0.6  | -14.4 | -15.9       | printed only    |
+| threshold_ps             | -13.1 | -0.6  | -14.4 | -15.6       | printed only    |
 +--------------------------+-------+-------+-------+-------------+-----------------+
 
-The slow-cold column is a build run at commit 4abe62a, whose detector and bench differ from
-commit 0c9c253 only by an eighth halving. At that crossing the logic's 1.2 V input buffer and flop
+The slow-cold column is a build run at commit f93184a, whose detector and bench differ from
+commit 0c9c253 only in comments. With an eighth halving, whose last run lands nearer the
+threshold, the same crossing gave 1846 ps and -15.9 ps (build run, commit 4abe62a). At that
+crossing the logic's 1.2 V input buffer and flop
 read early's 1.0 V level as the detector decided, in every run. The bench took 67, 58 and
 53 CPU-seconds at tt, ss and ff.
 
