@@ -16,7 +16,7 @@ ldoc bench : clock-rail regulator start-up and load step under the clock path
 Vdd       vdd       0 {vdd}
 Vdd_logic vdd_logic 0 {vdd}
 
-* en rises at 10 ns, fast falls 1.0 us and boost 1.5 us after it
+* en rises at 10 ns, fast falls 1.0 us and boost 1.5 us after it, trim code 4
 Ven    en_in    0 PWL(0 0 10n 0 10.04n {vdd})
 Vfast  fast_in  0 PWL(0 {vdd} 1.01u {vdd} 1.01004u 0)
 Vboost boost_in 0 PWL(0 {vdd} 1.51u {vdd} 1.51004u 0)
@@ -45,9 +45,9 @@ Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 Cvb_load vb 0 50f
 
 * Clock path on VDDC
-* Its mean current, 0.23 mA at tt in the bufripple bench's first run, is on
-* from the start as a worst case and steps up from a tenth to the whole in
-* 1 ns at tstep, as when the DCO starts. Its 4 GHz content is left to the
+* A tenth of its mean current (0.23 mA at tt in the bufripple bench's first
+* run) is on from the start, and the sink steps to the whole in 1 ns at
+* tstep, as when the DCO starts. Its 4 GHz content is left to the
 * regulator's 1.9 nF. The tanh lets the sink fall away below 0.2 V, so that
 * the cold start does not pull VDDC negative. The output buffer, with no tank
 * swing, adds its standing load.
