@@ -17,6 +17,7 @@ buf bench: output buffer on the DCO tank in three bands
 Vdd    vdd    0 {vdd}
 Vbuf   vddb   0 {vdd}
 Vbufc  vddbc  0 {vddc}
+Vdivc  vdddc  0 {vddc}
 Vdco   vdco   0 {vdco}
 Vone   one    0 {vdd}
 Vzero  zero   0 0
@@ -49,7 +50,7 @@ Xcoil tp tn vdco coil
 * ----------------------------------------------------------------------------
 * Output buffer, div2 and their loads as in the top level
 * ----------------------------------------------------------------------------
-X2   vdd   vddbc 0 tp tn ck ckb div2
+X2   vdd   vdddc 0 tp tn ck ckb div2
 Xout vddb  vddbc 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Cw_tp  tp  0 6f
@@ -160,12 +161,16 @@ foreach band 0 8 15
       let fall_mid_ps = fall
       let out_mid_ghz = out_ghz
       print duty_mid_pct rise_mid_ps fall_mid_ps out_mid_ghz
+      * VDDC's current comes from VDD through its regulator, so it is counted
+      * at VDD
       let isupply = 1
+      let irail = 1
       let tstart = trise[0]
       let tstop = trise[4]
       meas tran isupply avg i(vbuf) from=$&tstart to=$&tstop > /dev/null
-      if isupply < 0
-        let power_mw = -1e3*isupply*vsup
+      meas tran irail avg i(vbufc) from=$&tstart to=$&tstop > /dev/null
+      if isupply < 0 and irail < 0
+        let power_mw = -1e3*(isupply + irail)*vsup
         print power_mw
       else
         echo "buf: supply current missing"
