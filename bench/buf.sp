@@ -84,10 +84,12 @@ foreach band 0 8 15
   alterparam mband = $band
   reset
   tran 5p 24n 0 5p
+  * clk_out swings on VDDC, so its levels are read against that rail
   let vsup = v(vddb)[0]
-  let vmid = 0.5*vsup
-  let vlow = 0.2*vsup
-  let vhigh = 0.8*vsup
+  let vrail = v(vddbc)[0]
+  let vmid = 0.5*vrail
+  let vlow = 0.2*vrail
+  let vhigh = 0.8*vrail
   let tw = 22n
 
   let trise = vector(5)

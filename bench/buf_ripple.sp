@@ -10,7 +10,6 @@ bufripple bench : clk_out delay modulation from ripple on VDD
 .param swing = 0.26
 .param iclock = 0.23m
 .csparam fclock = {ftank}
-.csparam vsup = {vdd}
 .csparam tripple = {1/fripple}
 .csparam fripple_hz = {fripple}
 
@@ -46,13 +45,22 @@ Vtn    tn  0 SIN({vdco} {-swing} {ftank})
 * ----------------------------------------------------------------------------
 * Output buffer and the clock path on VDDC
 * ----------------------------------------------------------------------------
-* The CMOS stages of the buffer stay on VDD, so VDDC carries the buffer's
-* standing load and the clock path's mean current, 0.23 mA at tt from div2's
-* CMOS stages (0.13 mA), div16 and the detector (0.10 mA) in a run with them
-* on this tank.
-Xout   vdd vddc 0 tp tn clk_out outbuf
+* VDDC carries the buffer's CMOS stages and the clock path's mean current,
+* 0.23 mA at tt from div2's CMOS stages (0.13 mA), div16 and the detector
+* (0.10 mA) in a run with them on this tank.
+Xout   vdd vddc_buf 0 tp tn clk_out outbuf
+Vbuf   vddc vddc_buf 0
 Cspine clk_out 0 150f
 Bclock vddc 0 I = {iclock} * tanh(v(vddc) / 0.1)
+
+* The buffer draws more from VDDC running than at the operating point, and
+* the regulator takes about 100 ns to follow such a step at ss, which would
+* read as a drift of clk_out. A first short run measures the difference and
+* this sink holds it on the rail at the operating point, ramping off over the
+* first nanosecond as the buffer starts.
+.param ipre = 0
+Vpre   lpre 0 PWL(0 1 1n 0)
+Bpre   vddc 0 I = {ipre} * v(lpre)
 
 * trtol 40 keeps every step at the maximum, 40 steps a tank cycle
 .options method=trap trtol=40
@@ -64,15 +72,33 @@ let fail = 0
 * One ripple period after the coupling capacitors settle
 * ----------------------------------------------------------------------------
 * clk_out's rising edges are read against the tank's own rising zero
-* crossings, at half the nominal VDD.
-let tstart = 10n
+* crossings, at half of VDDC's mean level. Without ripple, clk_out's delay still
+* falls by 2.6 ps over the 20 ns after 10 ns at ss as the buffer's bias nodes
+* settle, so the period starts at 40 ns.
+let tstart = 40n
 let tstop = tstart + tripple
 let tend = tstop + 0.5n
+
+* Buffer's current on VDDC, at the operating point and running
+let ibuf_op = -1
+let ibuf_run = -1
+let istep = 0
+tran 6.25p 10n 0 6.25p
+meas tran ibuf_op find i(vbuf) at=0 > /dev/null
+meas tran ibuf_run avg i(vbuf) from=6n to=10n > /dev/null
+if ibuf_op < 0 | ibuf_run < 0
+  echo "bufripple: the buffer's current on VDDC is missing"
+  let fail = 1
+end
+let istep = ibuf_run - ibuf_op
+alterparam ipre = $&istep
+reset
+
 tran 6.25p $&tend 0 6.25p
 
 let vrail = -1
 meas tran vrail avg v(vddc) from=$&tstart to=$&tstop > /dev/null
-let vmid = vsup/2
+let vmid = vrail/2
 let edges = floor(tripple*fclock)
 let delays = 0*vector(edges)
 let first = -1
@@ -113,7 +139,12 @@ if fail = 0
   meas tran ripple_hi max v(vddc) from=$&tstart to=$&tstop > /dev/null
   meas tran ripple_lo min v(vddc) from=$&tstart to=$&tstop > /dev/null
   let vddc_ripple_mv = 1e3*(ripple_hi - ripple_lo)
+  let ibuf = -1
+  meas tran ibuf avg i(vbuf) from=$&tstart to=$&tstop > /dev/null
+  let buf_vddc_ma = 1e3*ibuf
+  let buf_step_ma = 1e3*istep
   print clk_ripple_pp_ps clk_ripple_tone_pp_ps vddc_v vddc_ripple_mv delay_ps
+  print buf_vddc_ma buf_step_ma
   if clk_ripple_pp_ps > 100
     echo "bufripple: clk_out slipped by a whole cycle"
   end

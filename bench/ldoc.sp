@@ -5,6 +5,7 @@ ldoc bench : clock-rail regulator start-up and load step under the clock path
 .include sg13g2_stdcell.spice
 
 .param iclock = 0.25m
+.param ibuffer = 2.6m
 .param ilight = {0.1*iclock}
 .param tstep  = 2u
 .param code   = 4
@@ -45,13 +46,15 @@ Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 Cvb_load vb 0 50f
 
 * Clock path on VDDC
-* A tenth of its mean current (0.23 mA at tt in the bufripple bench's first
-* run) is on from the start, and the sink steps to the whole in 1 ns at
-* tstep, as when the DCO starts. Its 4 GHz content is left to the
-* regulator's 1.9 nF. The tanh lets the sink fall away below 0.2 V, so that
-* the cold start does not pull VDDC negative. The output buffer, with no tank
-* swing, adds its standing load.
-Vclock lclock 0 PWL(0 {ilight} {tstep} {ilight} {tstep+1n} {iclock})
+* A tenth of the dividers' and detector's mean current (0.23 mA at tt in the
+* bufripple bench's first run) is on from the start. The output buffer, with
+* no tank swing, draws its resting current itself, and ibuffer is what it
+* draws more once clk_out runs at 4.0 GHz (2.64 mA at tt, 2.26 at ss and 2.48
+* at ff on the bufripple bench). The sink steps to both in 1 ns at tstep, as
+* when the DCO starts, and its 4 GHz content is left to the regulator's
+* 1.9 nF. The tanh lets the sink fall away below 0.2 V, so that the cold
+* start does not pull VDDC negative.
+Vclock lclock 0 PWL(0 {ilight} {tstep} {ilight} {tstep+1n} {iclock+ibuffer})
 Bclock vddc 0 I = v(lclock) * tanh(v(vddc) / 0.1)
 Xout   vdd vddc 0 vdco vdco clk_out outbuf
 Cspine clk_out 0 150f
