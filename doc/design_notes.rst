@@ -1618,3 +1618,156 @@ both rows but took the VDCO regulator's rejection at 10 MHz from 28.4 to 25.4 dB
 19.2 dB at ss, under the 20 dB row (build runs of bench ldo), and was removed. The resistor now
 sits in the output buffer on its VDDC pin, which the buffer's CMOS stages no longer use, and costs
 about 1.2 mW from VDD.
+
+25. Output buffer's CMOS stages on the clock rail
+=================================================
+
+The output buffer's converter and inverter chain run on VDDC. Its second CML pair's load resistors
+and the tail reference run on VDDC as well, and only the first pair's loads and its input bias stay
+on VDD. The converter on ``on`` is a class-AB stage whose NMOS and PMOS gates are AC-coupled on
+their own and held just above threshold by replica diodes, with a copy on ``op`` that keeps the CML
+pair's loads equal. Its output is AC-coupled into a self-biased inverter, so the tapered chain
+behind it (6/12, 6/12, 10/20, 16/32, 26/52 and 40/64 um) starts from its own trip point. The 1 mA
+standing load is gone, because the buffer itself draws 4 to 5 mA from VDDC while clk_out runs. Every
+figure below is from a schematic run, and "build run" marks one made outside CI.
+
+25.1 Attempts on the supply figure
+----------------------------------
+The row asks for 2.0 ps pp at clk_out for 20 mV pp at 10 MHz on VDD. The two attempts are listed
+in the following table (bench bufripple).
+
++-------------------------------------------------------------+-------+-------+-------+---------+
+| Attempt                                                     | tt    | ss    | ff    | Commit  |
++=============================================================+=======+=======+=======+=========+
+| 1: CML stages and CMOS stages on VDD, ps pp                 | 6.93  | 8.53  | 4.83  | b6fcb87 |
++-------------------------------------------------------------+-------+-------+-------+---------+
+| 2: CMOS stages, second CML pair's loads and tail reference  | 1.01  | 1.55  | 0.62  | 86b7dc8 |
+| on VDDC, ps pp                                              |       |       |       |         |
++-------------------------------------------------------------+-------+-------+-------+---------+
+
+Attempt 1 missed because the CMOS chain's delay followed raw VDD (-2.46 and -3.56 ps per 10 mV
+at tt and ss) and the CML tail current followed it through a resistor from VDD (section 24.5).
+Attempt 2 meets the row at every corner, so no third attempt was made. The 10 MHz part alone
+(``clk_ripple_tone_pp_ps``) is 1.02, 1.49 and 0.67 ps. VDDC sits at 0.987, 0.969 and 1.009 V
+in the run, and the buffer draws 4.79, 4.06 and 5.37 mA from it. The bench took 39.9, 37.3 and
+43.3 CPU-seconds.
+
+25.2 A converter for the 1.0 V rail
+-----------------------------------
+A self-biased inverter on 0.98 V passed the CML swing (0.44 V pp a side) with a gain near one at
+4.3 GHz at ss, and every inverter behind it did the same, so the swing never reached the rails
+(x1 0.24 to 0.74 V, build runs on an ideal 0.26 V tank at ss, 125 C). With each gate of the
+converter AC-coupled and replica-biased, x1 swings from about 0.05 to 0.85 V, but its level is set
+by the two devices' strengths and sat 0.04 to 0.1 V below the chain's trip point, so the chain's
+duty cycle collapsed within three stages. A weak cross-coupled pair between the converter and its
+copy on ``op`` made it worse (build runs). The AC-coupled, self-biased first inverter centres the
+chain, and one stage of taper 1 followed by a taper of 1.6 keeps the duty cycle within 49 to 52 %
+in the three bands at tt, ss and ff (section 25.5).
+
+25.3 Where the ripple enters
+----------------------------
+The first cut of attempt 2 kept both CML pairs' loads and the input bias on VDD and gave 2.18 ps
+at ss. Runs at ss with one of the buffer's two supply pins on an ideal DC source and the other on
+its real rail split the figure as listed below (build runs of the bufripple deck of commit 86b7dc8
+with crossings read at half of VDD). The tail reference is on VDDC in every row, and the tails are
+0.3 um long except in attempt 2.
+
++--------------------------------------------------------+----------+-----------+-------+
+| CML supply arrangement at ss, ps pp                    | VDD only | VDDC only | Both  |
++========================================================+==========+===========+=======+
+| both pairs' loads and the input bias on VDD            | 2.12     | 0.80      | 2.18  |
++--------------------------------------------------------+----------+-----------+-------+
+| second pair's loads on VDDC (attempt 2)                | 0.80     | 1.08      | 1.54  |
++--------------------------------------------------------+----------+-----------+-------+
+| both pairs' loads on VDDC, first pair's at 0.6 kohm    | 0.89     |           | 2.20  |
++--------------------------------------------------------+----------+-----------+-------+
+| second pair's loads and the input bias on VDDC         |          | 1.44      | 1.77  |
++--------------------------------------------------------+----------+-----------+-------+
+| both pairs' loads and the input bias on VDDC           |          |           | 1.74  |
++--------------------------------------------------------+----------+-----------+-------+
+
+With the second pair's loads on VDD, the CML output's common mode carries the whole ripple, and
+the converter's coupling networks (corners near 70 and 110 MHz, hand estimate) pass about a tenth
+of it to the gates at 10 MHz. Moving those loads to VDDC removed most of that path, and the
+remaining VDD term is about what the first pair's input bias gives alone (0.89 ps with nothing else
+on VDD). With that bias on VDDC as well the buffer draws nothing from VDD. The longer tails (0.6
+um) took the figure from 1.60 to 1.54 ps. Whatever runs on VDDC meets VDDC's own ripple, which
+grows with the rail's load (section 25.7), so moving more of the CML stage onto VDDC made the
+figure worse.
+
+25.4 Bench changes
+------------------
+The buffer draws 2.3 to 2.6 mA more from VDDC while clk_out runs than at the operating point, and
+the regulator takes about 100 ns to follow such a step at ss. In the first run VDDC fell from 0.975
+to 0.922 V over the first 80 ns and clk_out moved by 21.6 ps (build run at ss). The bufripple
+bench now measures the step in a 10 ns run and holds it on the rail at the operating point with a
+sink that ramps off over the first nanosecond. Without ripple, clk_out's delay still fell by 2.6 ps
+between 10 and 30 ns at ss as the buffer's bias nodes settled (build run), so the ripple period
+now starts at 40 ns. clk_out swings on VDDC, so the buf bench reads its 20-80 % edges and its duty
+cycle against VDDC's level, and the bufripple bench reads its crossings at half of VDDC's mean.
+The ldoc bench steps that extra current (2.6 mA, as measured at tt) onto the rail with the
+dividers' share, as when the DCO starts.
+
+25.5 Rows and power
+-------------------
+The buf rows at commit 86b7dc8 are listed in the following table (bench buf, three bands on the
+core).
+
++-------------------------------+-------------+-------------+-------------+------------------+
+| Figure                        | tt          | ss          | ff          | Row              |
++===============================+=============+=============+=============+==================+
+| duty_min_pct, %               | 49.39       | 49.31       | 49.30       | 45 at least      |
++-------------------------------+-------------+-------------+-------------+------------------+
+| duty_max_pct, %               | 49.48       | 51.81       | 49.58       | 55 at most       |
++-------------------------------+-------------+-------------+-------------+------------------+
+| rise_max_ps, ps               | 26.5        | 33.3        | 20.6        | 40, 60 at ss     |
++-------------------------------+-------------+-------------+-------------+------------------+
+| power_mw, mW                  | 6.69        | 5.47        | 7.99        | printed only     |
++-------------------------------+-------------+-------------+-------------+------------------+
+
+The power counts the buffer's VDD and VDDC currents at VDD. At tt the buffer therefore takes
+6.69 mW against 7.38 mW for attempt 1 and the 5 mW budget. The highest band's duty cycle at ss
+reads 51.35, 51.81, 52.03 and 52.10 % over four cycles from 18, 22, 26 and 28 ns (build runs), so
+it settles near 52.2 %. The ldoc rows at the same commit are listed below.
+
++------------------------------+-------------+-------------+-------------+----------------+
+| Figure                       | tt          | ss          | ff          | Row            |
++==============================+=============+=============+=============+================+
+| vddc_1us_v, V                | 0.989       | 0.977       | 1.011       | 0.92 to 1.08   |
++------------------------------+-------------+-------------+-------------+----------------+
+| step_ring_pct, %             | 1.91        | 0.85        | 2.86        | 20 at most     |
++------------------------------+-------------+-------------+-------------+----------------+
+| step_dip_mv, mV              | 48.2        | 73.8        | 30.8        | printed only   |
++------------------------------+-------------+-------------+-------------+----------------+
+
+The dip is about nine times that of attempt 1, because the step now carries the buffer's 2.6 mA.
+
+25.6 Slow-cold crossing
+-----------------------
+At ss and -40 C the buffer now gives clk_out in all three bands on the core, with 60.11 % duty
+in the highest band (4.28 GHz), 50.88 % in the middle band and 49.60 % in the lowest, and 32.4 ps
+rises (build run of bench buf, commit 86b7dc8). Attempt 1 gave 52.25 and 50.85 % and no edge in
+the lowest band. On 0.98 V at -40 C the chain runs at its speed limit at 4.3 GHz, so a small drift
+of the converter's bias (x1 from 51.6 to 49.0 % over 20 ns) grows along the DC-coupled stages into
+a pulse-width error of 10 % or more. On an ideal 0.26 V tank at 4.3 GHz clk_out's duty cycle
+wandered between 16 and 79 % with edges missing, and a quarter more width in the NMOS or the PMOS
+devices of the chain's last two inner stages did not hold it (build runs).
+
+25.7 The clock rail's ripple under the buffer's load
+----------------------------------------------------
+VDDC's ripple at 10 MHz grows with its load, because the pass device's output resistance falls with
+its current while its gate follows VDD. For 20 mV pp at 10 MHz on VDD, with the bias block, both
+regulators and a DC sink on VDDC, the rail's ripple was as listed below (build runs, 300 to 400 ns).
+
++--------------------+---------+---------+---------+---------+
+| Load on VDDC       | 0.25 mA | 1 mA    | 2 mA    | 3.5 mA  |
++====================+=========+=========+=========+=========+
+| tt, mV pp          | 0.056   | 0.226   | 0.469   | 0.838   |
++--------------------+---------+---------+---------+---------+
+| ss, mV pp          | 0.081   | 0.242   | 0.595   | 1.292   |
++--------------------+---------+---------+---------+---------+
+
+With the buffer's 4 to 5 mA on VDDC the rail carries over ten times the ripple that the dividers
+alone leave on it, and fb's delay moved about 3 ps per mV of VDDC on the dividers of
+section 23.4. Benches that put only the dividers' and detector's current on VDDC therefore
+understate fb's ripple in the top level.
