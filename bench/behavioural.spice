@@ -102,6 +102,10 @@ Rq1   q1 VSS 1k
 Rq0   q0 VSS 1k
 Cck   ck  VSS 5f
 Cckb  ckb VSS 5f
+
+* The clock rail's regulator sees the dividers' mean current, 0.24 mA at tt,
+* because a lightly loaded rail rings on its load steps.
+Rvddc VDDC VSS 4.1k
 .ends div16_phase
 
 * ----------------------------------------------------------------------------
@@ -109,6 +113,8 @@ Cckb  ckb VSS 5f
 * ----------------------------------------------------------------------------
 .subckt outbuf_phase VDD VDDC VSS tp tn out
 Rout  out VSS 1k
+* the buffer's standing load on the clock rail, as in outbuf
+XRL   VDDC VSS VSS rppd w=4u l=12u
 .ends outbuf_phase
 
 * ----------------------------------------------------------------------------

@@ -847,12 +847,12 @@ def _bbpd_deck(env, skews, step):
     vdd = env["SIGNOFF_VDD"]
     edge = 40e-12
     start = 1e-9
-    points = ["0 %g" % vdd]
+    points = ["0 %g" % VDDC]
     for cycle, skew in enumerate(skews):
         centre = start + cycle * REF_PERIOD + skew
-        points += ["%.12g %g" % (centre - edge / 2, vdd), "%.12g 0" % (centre + edge / 2),
+        points += ["%.12g %g" % (centre - edge / 2, VDDC), "%.12g 0" % (centre + edge / 2),
                    "%.12g 0" % (centre + REF_PERIOD / 2 - edge / 2),
-                   "%.12g %g" % (centre + REF_PERIOD / 2 + edge / 2, vdd)]
+                   "%.12g %g" % (centre + REF_PERIOD / 2 + edge / 2, VDDC)]
     stop = start + len(skews) * REF_PERIOD
     return "\n".join([
         "model fit : BBPD decision threshold at %s" % env["SIGNOFF_CORNER"],
@@ -861,7 +861,9 @@ def _bbpd_deck(env, skews, step):
         spicerun.STDCELL_INCLUDE,
         "Vdut vddc 0 %g" % VDDC,
         "Vdrv vdrv 0 %g" % vdd,
-        "* ref and fb enter through kit inverters, so the sources are inverted. The",
+        "Vdrvc vdrvc 0 %g" % VDDC,
+        "* ref and fb enter through kit inverters, so the sources are inverted. fb's",
+        "* driver sits on the clock rail, as div16's output does. The",
         "* sources' 1 kohm and 20 fF round their corners, because close breakpoints of",
         "* the two sources stopped the run with a time step too small.",
         "Vref vref 0 PULSE(%g 0 %g %g %g %g %g)" % (vdd, start - edge / 2, edge, edge, REF_PERIOD / 2 - edge, REF_PERIOD),
@@ -871,7 +873,7 @@ def _bbpd_deck(env, skews, step):
         "Vfb vfb 0 PWL(%s)" % " ".join(points),
         "Rfb vfb sfb 1k",
         "Cfb sfb 0 20f",
-        "Xifb fb sfb vdrv 0 sg13g2_inv_1",
+        "Xifb fb sfb vdrvc 0 sg13g2_inv_1",
         "Xdut vddc 0 ref fb early bbpd",
         "* the logic's input flop",
         "Xiclk clk sref vdrv 0 sg13g2_inv_1",
@@ -942,7 +944,7 @@ def fit_bbpd(env, result, report):
     report("bbpd run: threshold %.2f ps within +-%.2f ps, from %d skews at the pins of %.1f to %.1f ps"
            % (threshold * 1e12, spacing / 2 * 1e12, len(skews), skews.min() * 1e12, skews.max() * 1e12))
     return ({"bbpd_threshold_s": threshold},
-            {"bbpd_threshold_s": "bbpd with kit-inverter drivers and its flop load, skews read at its pins"})
+            {"bbpd_threshold_s": "bbpd with kit-inverter drivers, fb's on the clock rail, and its flop load, skews read at its pins"})
 
 
 # ----------------------------------------------------------------------------
