@@ -1726,7 +1726,9 @@ core).
 +-------------------------------+-------------+-------------+-------------+------------------+
 
 The power counts the buffer's VDD and VDDC currents at VDD. At tt the buffer therefore takes
-6.69 mW against 7.38 mW for attempt 1 and the 5 mW budget. The highest band's duty cycle at ss
+6.69 mW against 7.38 mW for attempt 1 and the 5 mW budget. Turning the converter's copy on ``op``
+into bare gate loads saved 0.14 mW at tt and took the ss figure of section 25.1 to 1.60 ps (build
+runs), so the copy stays. The highest band's duty cycle at ss
 reads 51.35, 51.81, 52.03 and 52.10 % over four cycles from 18, 22, 26 and 28 ns (build runs), so
 it settles near 52.2 %. The ldoc rows at the same commit are listed below.
 
@@ -1744,14 +1746,18 @@ The dip is about nine times that of attempt 1, because the step now carries the 
 
 25.6 Slow-cold crossing
 -----------------------
-At ss and -40 C the buffer now gives clk_out in all three bands on the core, with 60.11 % duty
-in the highest band (4.28 GHz), 50.88 % in the middle band and 49.60 % in the lowest, and 32.4 ps
-rises (build run of bench buf, commit 86b7dc8). Attempt 1 gave 52.25 and 50.85 % and no edge in
-the lowest band. On 0.98 V at -40 C the chain runs at its speed limit at 4.3 GHz, so a small drift
-of the converter's bias (x1 from 51.6 to 49.0 % over 20 ns) grows along the DC-coupled stages into
-a pulse-width error of 10 % or more. On an ideal 0.26 V tank at 4.3 GHz clk_out's duty cycle
-wandered between 16 and 79 % with edges missing, and a quarter more width in the NMOS or the PMOS
-devices of the chain's last two inner stages did not hold it (build runs).
+At ss and -40 C the buffer now gives clk_out in all three bands on the core, with 60.11 % duty in
+the highest band (4.28 GHz), 50.88 % in the middle band and 49.60 % in the lowest, and 32.4 ps rises
+(build run of bench buf, commit 86b7dc8). Read over four cycles from 18, 22, 30 and 36 ns the
+highest band gives 55.96, 60.11, 63.25 and 63.94 %, so it settles near 64 % (build runs). Attempt 1
+gave 52.25 and 50.85 % and no edge in the lowest band. On the 1.0 V rail at -40 C the chain runs at
+its speed limit at 4.3 GHz, so a small drift of the converter's bias grows along the DC-coupled
+stages into a pulse-width error of 10 % or more. On an ideal 0.26 V tank at 4.3 GHz and 0.98 V, x1's
+duty cycle drifted from 51.6 to 49.0 % over 20 ns while clk_out's wandered between 16 and 79 % with
+edges missing, and a quarter more width in the NMOS or the PMOS devices of the chain's last two
+inner stages did not hold it (build runs). On the core, a 52 um output NMOS in place of 40 um gave
+60.94 % from 30 ns, and with a 32 um NMOS in the stage before it as well clk_out lost its edges
+(build runs at ss and -40 C, highest band).
 
 25.7 The clock rail's ripple under the buffer's load
 ----------------------------------------------------
