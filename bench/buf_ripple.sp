@@ -139,12 +139,16 @@ if fail = 0
   meas tran ripple_hi max v(vddc) from=$&tstart to=$&tstop > /dev/null
   meas tran ripple_lo min v(vddc) from=$&tstart to=$&tstop > /dev/null
   let vddc_ripple_mv = 1e3*(ripple_hi - ripple_lo)
+  print clk_ripple_pp_ps clk_ripple_tone_pp_ps vddc_v vddc_ripple_mv delay_ps
   let ibuf = -1
   meas tran ibuf avg i(vbuf) from=$&tstart to=$&tstop > /dev/null
-  let buf_vddc_ma = 1e3*ibuf
-  let buf_step_ma = 1e3*istep
-  print clk_ripple_pp_ps clk_ripple_tone_pp_ps vddc_v vddc_ripple_mv delay_ps
-  print buf_vddc_ma buf_step_ma
+  if ibuf > 0
+    let buf_vddc_ma = 1e3*ibuf
+    let buf_step_ma = 1e3*istep
+    print buf_vddc_ma buf_step_ma
+  else
+    echo "bufripple: the buffer's current on VDDC is missing"
+  end
   if clk_ripple_pp_ps > 100
     echo "bufripple: clk_out slipped by a whole cycle"
   end
