@@ -1776,4 +1776,6 @@ regulators and a DC sink on VDDC, the rail's ripple was as listed below (build r
 With the buffer's 4 to 5 mA on VDDC the rail carries over ten times the ripple that the dividers
 alone leave on it, and fb's delay moved about 3 ps per mV of VDDC on the dividers of
 section 23.4. Benches that put only the dividers' and detector's current on VDDC therefore
-understate fb's ripple in the top level.
+understate fb's ripple in the top level. A further 1 nF MOS capacitor on VDDC inside the buffer took
+the ss figure of section 25.1 to 4.66 ps, because the rail was then still settling in the ripple
+period (its mean fell to 0.958 V, build run), and it was not kept.
