@@ -60,23 +60,39 @@ XMB6   sb2   ckp   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.0
 XRB1   VDD   bp    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
 XRB2   VDD   bn    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
 
-* CML to CMOS, a self-biased inverter and two more stages
-XCKB   bp    cp               cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
-XRKB   cp    xp    VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
-XMKB1  xp    cp    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at 2.35 GHz, ss
-XMKB2  xp    cp    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
-XMKB3  yp    xp    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at ss and -40 C, where the first stage sits near both thresholds
-XMKB4  yp    xp    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
-XMKB5  ck    yp    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ full swing into div16 at ss
-XMKB6  ck    yp    VDDC  VDDC sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ full swing into div16 at ss
-XCK    bn    cn               cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
-XRK    cn    xn    VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
-XMK1   xn    cn    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ gain at 2.35 GHz, ss
-XMK2   xn    cn    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ trip point near mid-supply
-XMK3   yn    xn    VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ as XMKB3
-XMK4   yn    xn    VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ as XMKB4
-XMK5   ckb   yn    VSS   VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ as XMKB5
-XMK6   ckb   yn    VDDC  VDDC sg13_lv_pmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ as XMKB6
+* CML to CMOS
+* A self-biased inverter on 0.97 V sits below both thresholds at ss and
+* -40 C and gave no clock there. Each input device is therefore AC-coupled on
+* its own and biased one threshold from its rail by a replica diode, so the
+* stage switches in class AB at every corner.
+XCCBN  bp    cpn              cap_cmim     w=7u l=7u                       $ 73 fF, 0.9 of the swing reaches the gate
+XRKBN  cpn   vbn   VSS        rppd         w=0.5u l=30u                    $ 16 kohm, bias corner far below 2 GHz
+XCCBP  bp    cpp              cap_cmim     w=7u l=7u                       $ as XCCBN
+XRKBP  cpp   vbp   VSS        rppd         w=0.5u l=30u                    $ as XRKBN
+XMKB1  xp    cpn   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ full swing at 2.35 GHz, ss
+XMKB2  xp    cpp   VDDC  VDDC sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p   as=1.36p   pd=8.68u  ps=8.68u   $ twice XMKB1 for the slower hole
+XMKB3  yp    xp    VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ fanout 1.5
+XMKB4  yp    xp    VDDC  VDDC sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p   as=1.36p   pd=8.68u  ps=8.68u   $ fanout 1.5
+XMKB5  ck    yp    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ drives div16's gate and cki stage
+XMKB6  ck    yp    VDDC  VDDC sg13_lv_pmos w=6u   l=0.13u ng=1 ad=2.04p   as=2.04p   pd=12.68u ps=12.68u  $ drives div16's gate and cki stage
+XCCN   bn    cnn              cap_cmim     w=7u l=7u                       $ as XCCBN
+XRKNN  cnn   vbn   VSS        rppd         w=0.5u l=30u                    $ as XRKBN
+XCCP   bn    cnp              cap_cmim     w=7u l=7u                       $ as XCCBN
+XRKNP  cnp   vbp   VSS        rppd         w=0.5u l=30u                    $ as XRKBN
+XMK1   xn    cnn   VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ as XMKB1
+XMK2   xn    cnp   VDDC  VDDC sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p   as=1.36p   pd=8.68u  ps=8.68u   $ as XMKB2
+XMK3   yn    xn    VSS   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ as XMKB3
+XMK4   yn    xn    VDDC  VDDC sg13_lv_pmos w=4u   l=0.13u ng=1 ad=1.36p   as=1.36p   pd=8.68u  ps=8.68u   $ as XMKB4
+XMK5   ckb   yn    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u   $ as XMKB5
+XMK6   ckb   yn    VDDC  VDDC sg13_lv_pmos w=6u   l=0.13u ng=1 ad=2.04p   as=2.04p   pd=12.68u ps=12.68u  $ as XMKB6
+
+* converter gate biases
+XRBN   VDDC  vbn   VSS        rppd         w=0.5u l=40u                    $ about 20 uA into XMBN
+XMBN   vbn   vbn   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ half of XMKB1, just above threshold
+XCBN   VSS   vbn   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vbn
+XRBP   vbp   VSS   VSS        rppd         w=0.5u l=40u                    $ about 20 uA out of XMBP
+XMBP   vbp   vbp   VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ half of XMKB2, just above threshold
+XCBP   VDDC  vbp   VDDC  VDDC sg13_lv_pmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vbp
 
 * wire loads
 Cw_tp        tp    VSS        1f
@@ -87,6 +103,8 @@ Cw_bp        bp    VSS        1.5f
 Cw_bn        bn    VSS        1.5f
 Cw_xp        xp    VSS        1f
 Cw_xn        xn    VSS        1f
+Cw_vbn       vbn   VSS        1f
+Cw_vbp       vbp   VSS        1f
 Cw_yp        yp    VSS        1f
 Cw_yn        yn    VSS        1f
 Cw_gip       gip   VSS        1f

@@ -1,6 +1,6 @@
-div bench: div2 and div16 on the DCO tank in three bands
+div bench: div2 and div16 on the DCO tank in three bands and on an ideal tank, on the regulated rails
 * ============================================================================
-* div.sp : divider chain on the DCO tank in three bands
+* div.sp : divider chain on the DCO tank and on an ideal tank
 * ============================================================================
 .include sg13g2_stdcell.spice
 
@@ -8,19 +8,34 @@ div bench: div2 and div16 on the DCO tank in three bands
 .param cband = 8
 .param mband = 8
 
-* clock rail, the regulated VDDC
-.param vddc = 1.0
+* Tank: 1 the DCO core and coil, 0 an ideal sine at the core's swing
+.param tank = 0
+.param tank_side = 0.26
+.param tank_ghz = 4.0
+
+* Loads of the ideal tank's run, from the middle band's run
+.param core_ma = 2.7
+.param vddc_ma = 0
+
+* Supply ripple in the ideal tank's run, 20 mV pp at 10 MHz
+.param ripple = 0.01
+
+* crossing = 1 runs the retimer's timing on the ideal tank alone
+.param crossing = 0
+
+* The ideal tank's run is 212 ns long, so it takes 10 ps steps (25 a tank
+* cycle).
+.param ideal_step = 10p
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
 * ----------------------------------------------------------------------------
-Vdd    vdd    0 {vdd}
-Vdiv2  vdd2   0 {vdd}
-Vdiv2c vdd2c  0 {vddc}
-Vdiv16 vdd16  0 {vddc}
-Vdco   vdco   0 {vdco}
+Vdd    vdd    0 SIN({vdd} {ripple*(1 - tank)} 10meg)
+Vdiv2  vdd    vdd2 0
 Vone   one    0 {vdd}
 Vzero  zero   0 0
+Vflag  flag   0 {crossing}
+Vstep  stepv  0 {ideal_step}
 
 * bank codes, static
 Vc3 coarse3 0 {vdd*floor(cband/8)}
@@ -40,33 +55,52 @@ Xb_rst  rst  rst_in  vdd 0 sg13g2_buf_1
 Xb_gate gate gate_in vdd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* Oscillator at the corner's vdco
+* Bias and both regulators, as in the top level
 * ----------------------------------------------------------------------------
-* bias in its class-C state, DAC at mid-code
 Xbias vdd vdco 0 one zero zero one zero zero vref vb ibias bias
-Xdac  vdco 0 one zero zero zero zero zero zero zero zero vfine dac
-Xdco  tp tn vdco 0 vb ibias vfine zero zero one
-+     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 zero dco_core
-Xcoil tp tn vdco coil
+Xldo  vdd vdco 0 vref one vgood ldo
+Xldoc vdd vddc 0 vref one vgoodc ldo
+Vload vddc vddcl 0
 
+* The clock path's average current is drawn from VDDC until the dividers
+* start, because the regulator would otherwise settle from its unloaded
+* operating point for longer than the ripple run lasts.
+Ipre  vddc 0 PWL(0 {vddc_ma*1m} 1n {vddc_ma*1m} 2n 0)
+
+* ----------------------------------------------------------------------------
+* Tank
+* ----------------------------------------------------------------------------
+Xdac  vdco 0 one zero zero zero zero zero zero zero zero vfine dac
+.if (tank == 1)
+* DCO core and coil on VDCO, bias in its class-C state, DAC at mid-code
+Vcore vdco vdcoc 0
+Xdco  tp tn vdcoc 0 vb ibias vfine zero zero one
++     coarse3 coarse2 coarse1 coarse0 medium3 medium2 medium1 medium0 zero dco_core
+Xcoil tp tn vdcoc coil
 * The tank starts from a 40 mV differential initial condition, because a
 * balanced operating point never leaves its equilibrium in a noiseless run.
 * A 0.1 V step stalled the fine varactor's model at ss and -40 C.
 .ic v(tp)={vdco + 0.02} v(tn)={vdco - 0.02}
+.else
+* ideal tank about VDCO, the core replaced by its measured current
+Icore vdco 0 {core_ma*1m}
+Btp   tp 0 V = v(vdco) + tank_side*sin(2*pi*tank_ghz*1e9*time)
+Btn   tn 0 V = v(vdco) - tank_side*sin(2*pi*tank_ghz*1e9*time)
+.endif
 
 * ----------------------------------------------------------------------------
 * Dividers, output buffer and their loads as in the top level
 * ----------------------------------------------------------------------------
-X2   vdd2  vdd2c 0 tp tn ck ckb div2
-X16  vdd16 0 ck ckb rst gate q3 q2 q1 q0 fb div16
-Xout vdd   vdd16 0 tp tn clk_out outbuf
+X2   vdd2  vddcl 0 tp tn ck ckb div2
+X16  vddcl 0 ck ckb rst gate q3 q2 q1 q0 fb div16
+Xout vdd   vddcl 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
 Cw_tp  tp  0 6f
 Cw_tn  tn  0 6f
 Cw_fb  fb  0 8f
 
 * detector with ref low, and the logic's inputs
-Xbbpd vdd16 0 zero fb early bbpd
+Xbbpd vddcl 0 zero fb early bbpd
 XLF   fb_l fb vdd 0 sg13g2_inv_1
 XL3   q3_l q3 vdd 0 sg13g2_inv_1
 XL2   q2_l q2 vdd 0 sg13g2_inv_1
@@ -80,13 +114,30 @@ set num_threads=1
 let fail = 0
 let ratio_min = 1e9
 let ratio_max = -1e9
+let tank_side_v = -1
+let core_load_ma = -1
+let vddc_load_ma = -1
+let crossing = 0
+let ideal_step = 10p
+
+* ----------------------------------------------------------------------------
+* Mode
+* ----------------------------------------------------------------------------
+op
+let crossing = v(flag)
+let ideal_step = v(stepv)
+if crossing > 0.5
+  echo "div: retimer timing alone on the ideal tank"
+else
 
 * ----------------------------------------------------------------------------
 * Ratio in each band
 * ----------------------------------------------------------------------------
 * band codes: coarse and medium 0 (highest), 8 (middle), 15 (lowest)
-* Each run stops about 1.5 ns after its third fb edge at ss. The middle band
-* goes on to the hold check, with the gate shut at 25 ns.
+* The ratio is read over one fb period, and each run stops about 1.5 ns after
+* its second fb edge at ss. The middle band goes on to the hold check, with
+* the gate shut at 25 ns.
+alterparam tank = 1
 foreach band 0 8 15
   alterparam cband = $band
   alterparam mband = $band
@@ -97,31 +148,33 @@ foreach band 0 8 15
   end
   reset
   if $band = 0
-    tran 5p 22n 0 5p
+    tran 5p 19n 0 5p
   end
   if $band = 8
     tran 5p 32.5n 0 5p
   end
   if $band = 15
-    tran 5p 27n 0 5p
+    tran 5p 23n 0 5p
   end
-  let vmid = 0.5*v(vdd)[0]
-  let vlow = 0.2*v(vdd)[0]
-  let vhigh = 0.8*v(vdd)[0]
+  let vrail = v(vddcl)[0]
+  let vmid = 0.5*vrail
+  let vlow = 0.2*vrail
+  let vhigh = 0.8*vrail
+  let vrst = 0.5*v(vdd)[0]
   let vtank = v(tp) - v(tn)
 
   * fb edges after the reset and the tank's start
   let tf1 = -1
-  let tf3 = -1
+  let tf2 = -1
   meas tran tf1 when v(fb)=$&vmid rise=1 from=2n > /dev/null
-  meas tran tf3 when v(fb)=$&vmid rise=3 from=2n > /dev/null
-  echo "div: band $band, fb rises at $&tf1 and $&tf3 s"
-  if $band = 8 and tf3 > 25n
-    echo "div: third fb edge after the gate shut"
-    let tf3 = -1
+  meas tran tf2 when v(fb)=$&vmid rise=2 from=2n > /dev/null
+  echo "div: band $band, fb rises at $&tf1 and $&tf2 s"
+  if $band = 8 and tf2 > 25n
+    echo "div: second fb edge after the gate shut"
+    let tf2 = -1
   end
   let bandok = 1
-  if tf1 < 0 or tf3 < 0
+  if tf1 < 0 or tf2 < 0
     echo "div: fb edges missing in band $band"
     let bandok = 0
   end
@@ -131,7 +184,7 @@ foreach band 0 8 15
   let tb = -1
   if bandok = 1
     meas tran ta when vtank=0 rise=1 from=$&tf1 > /dev/null
-    meas tran tb when vtank=0 rise=61 from=$&tf1 > /dev/null
+    meas tran tb when vtank=0 rise=31 from=$&tf1 > /dev/null
     if ta < 0 or tb < 0
       echo "div: tank crossings missing in band $band"
       let bandok = 0
@@ -140,17 +193,17 @@ foreach band 0 8 15
   if bandok = 0
     let fail = 1
   else
-    let tank_period = (tb - ta)/60
+    let tank_period = (tb - ta)/30
     let tank_ghz = 1e-9/tank_period
 
     * The ratio is rounded only when it lies within 0.05 of an integer, because
     * a 5 ps step leaves about 1 ps of interpolation error on each fb edge.
-    let ratio = (tf3 - tf1)/2/tank_period
+    let ratio = (tf2 - tf1)/tank_period
     if abs(ratio - floor(ratio + 0.5)) < 0.05
       let ratio = floor(ratio + 0.5)
     end
     let swing = -1
-    meas tran swing pp v(tp) from=$&tf1 to=$&tf3 > /dev/null
+    meas tran swing pp v(tp) from=$&tf1 to=$&tf2 > /dev/null
     if swing < 0
       echo "div: tank swing missing in band $band"
       let fail = 1
@@ -166,6 +219,7 @@ foreach band 0 8 15
       let ratio_mid = ratio
       let tank_mid_ghz = tank_ghz
       let swing_mid_v = swing_v
+      let tank_side_v = swing_v
       print ratio_mid tank_mid_ghz swing_mid_v
     end
     if $band = 15
@@ -183,43 +237,45 @@ foreach band 0 8 15
   end
 
   if $band = 8 and fail = 0
-    * supply power over the two fb periods
+    * supply power and the loads of the ideal tank's run, over one fb period
     let i2 = 0
-    let i16 = 0
-    meas tran i2 avg i(vdiv2) from=$&tf1 to=$&tf3 > /dev/null
-    meas tran i16 avg i(vdiv16) from=$&tf1 to=$&tf3 > /dev/null
-    if i2 = 0 or i16 = 0
+    let ic = 0
+    let icore = 0
+    meas tran i2 avg i(vdiv2) from=$&tf1 to=$&tf2 > /dev/null
+    meas tran ic avg i(vload) from=$&tf1 to=$&tf2 > /dev/null
+    meas tran icore avg i(vcore) from=$&tf1 to=$&tf2 > /dev/null
+    if i2 = 0 or ic = 0 or icore = 0
       echo "div: supply current missing"
       let fail = 1
     else
-      let div2_power_mw = -i2*v(vdd2)[0]*1e3
-      let div16_power_mw = -i16*v(vdd16)[0]*1e3
-      print div2_power_mw div16_power_mw
+      let div2_power_mw = i2*v(vdd)[0]*1e3
+      let vddc_ma = ic*1e3
+      let core_ma = icore*1e3
+      let vddc_load_ma = vddc_ma
+      let core_load_ma = core_ma
+      let vddc_v = vrail
+      print div2_power_mw vddc_ma core_ma vddc_v
     end
 
-    * tank edge to fb edge, traced back through the ripple chain
-    let tc3 = -1
-    let tc2 = -1
-    let tc1 = -1
+    * tank edge to fb edge, traced back through the retimer's clock
+    let tcd = -1
     let tc0 = -1
     let tcb = -1
     let tct = -1
     let vbd = v(x2.bp) - v(x2.bn)
-    meas tran tc3 when v(x16.o2)=$&vmid rise=last from=0 to=$&tf3 > /dev/null
-    meas tran tc2 when v(x16.o1)=$&vmid rise=last from=0 to=$&tc3 > /dev/null
-    meas tran tc1 when v(x16.o0)=$&vmid rise=last from=0 to=$&tc2 > /dev/null
-    meas tran tc0 when v(x16.cki)=$&vmid rise=last from=0 to=$&tc1 > /dev/null
+    meas tran tcd when v(x16.ckd)=$&vmid rise=last from=0 to=$&tf2 > /dev/null
+    meas tran tc0 when v(x16.cki)=$&vmid rise=last from=0 to=$&tcd > /dev/null
     meas tran tcb when vbd=0 cross=last from=0 to=$&tc0 > /dev/null
     meas tran tct when vtank=0 cross=last from=0 to=$&tcb > /dev/null
     if tct < 0
       echo "div: edge trace failed"
       let fail = 1
     else
-      let fb_delay_ps = (tf3 - tct)*1e12
+      let fb_delay_ps = (tf2 - tct)*1e12
       print fb_delay_ps
     end
 
-    * count held while the gate is shut
+    * count held while the gate is shut, and fb on o3 (q3 is o3's complement)
     let qhold = 1
     let qcode = 0
     let weight = 1
@@ -245,13 +301,24 @@ foreach band 0 8 15
       end
       let weight = 2*weight
     end
+    let fa = -99
+    let fbl = -99
+    meas tran fa find v(fb) at=26.5n > /dev/null
+    meas tran fbl find v(fb) at=32n > /dev/null
+    let fb_gate_ok = 1
+    if fa < -50 or fbl < -50
+      let fb_gate_ok = 0
+    end
+    if (fa > vmid) ne (qcode ge 8) or (fbl > vmid) ne (qcode ge 8)
+      let fb_gate_ok = 0
+    end
 
     * The count must equal the gated clock edges from the one that first
     * moves o0, because an edge that meets the release of rst may or may not
     * count.
     let trel = -1
     let tfirst = -1
-    meas tran trel when v(rst)=$&vmid fall=1 > /dev/null
+    meas tran trel when v(rst)=$&vrst fall=1 > /dev/null
     meas tran tfirst when v(x16.o0)=$&vmid fall=1 from=$&trel > /dev/null
     let tcount = tfirst - 300p
     let nsample = length(time)
@@ -271,7 +338,7 @@ foreach band 0 8 15
     end
     let q_hold_ok = qhold
     echo "div: gated edges $&nedge, count read $&qcode"
-    print q_hold_ok q_count_ok
+    print q_hold_ok q_count_ok fb_gate_ok
   end
 end
 
@@ -280,6 +347,35 @@ if fail = 0
 else
   echo "div: a measurement failed, no ratio_min or ratio_max"
 end
+end
+
+* ----------------------------------------------------------------------------
+* Ideal tank: retimer timing and fb's delay under supply ripple
+* ----------------------------------------------------------------------------
+* The core is replaced by its measured current and the tank by a sine at the
+* middle band's swing, so that fb's edges are read against an exact phase.
+* Edges are written out for bench/div_timing.py.
+alterparam tank = 0
+if tank_side_v > 0
+  alterparam tank_side = $&tank_side_v
+end
+if core_load_ma > 0
+  alterparam core_ma = $&core_load_ma
+end
+if vddc_load_ma > 0
+  alterparam vddc_ma = $&vddc_load_ma
+end
+alterparam tgate = 1
+if crossing > 0.5
+  alterparam ripple = 0
+end
+reset
+if crossing > 0.5
+  tran $&ideal_step 30n 0 $&ideal_step
+else
+  tran $&ideal_step 212n 0 $&ideal_step
+end
+wrdata div_ideal.txt v(flag) v(vddcl) v(fb) v(x16.o3n) v(x16.o1) v(x16.r2n) v(x16.o0) v(x16.r1n) v(x16.ckd) v(ck)
 
 * CPU time of this run
 shell python3 $ROOT/bench/cpu_time.py deck
