@@ -14,10 +14,10 @@ XMG2   gate  ck    gm    VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p   as=0.1
 XMG3   gm    rst   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ overrides the master pass gate at ss
 XMG4   gmb   gm    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u   $ minimum
 XMG5   gmb   gm    VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u   $ minimum
-XMG6   gmb   ck    gs    VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u   $ slave, open while ck is high
-XMG7   gmb   ckb   gs    VDDC sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u   $ slave, open while ck is high
-XMG8   gl    gs    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u   $ minimum
-XMG9   gl    gs    VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u   $ minimum
+XMG6   gmb   ck    gs    VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ slave, open while ck is high
+XMG7   gmb   ckb   gs    VDDC sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ slave, open while ck is high
+XMG8   gl    gs    VSS   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ gl settles within ck's high phase at ss
+XMG9   gl    gs    VDDC  VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ gl settles within ck's high phase at ss
 XMG10  cki   ckb   mg    VSS  sg13_lv_nmos w=8u    l=0.13u ng=1 ad=2.72p   as=2.72p   pd=16.68u ps=16.68u $ stacked pull-down, full cki swing at ss on 0.97 V
 XMG11  mg    gl    VSS   VSS  sg13_lv_nmos w=8u    l=0.13u ng=1 ad=2.72p   as=2.72p   pd=16.68u ps=16.68u $ stacked pull-down, full cki swing at ss on 0.97 V
 XMG12  cki   ckb   VDDC  VDDC sg13_lv_pmos w=8u    l=0.13u ng=1 ad=2.72p   as=2.72p   pd=16.68u ps=16.68u $ drives stage 0 and the retimer's clock buffer
@@ -122,8 +122,8 @@ XR1N6  ry1   rst   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p   as=0.
 * after the last at ff.
 XRI1N  r1n   r1    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ minimum
 XRI1P  r1n   r1    VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ minimum
-XMD1N  ckm   cki   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ clock delay, light load on cki
-XMD1P  ckm   cki   VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ clock delay, light load on cki
+XMD1N  ckm   cki   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ clock delay
+XMD1P  ckm   cki   VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u   $ clock delay
 XMD2N  ckd   ckm   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ drives the flop's three clock gates
 XMD2P  ckd   ckm   VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ drives the flop's three clock gates
 XR0P1  ra0   r1n   VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ as stage 0's first size, one ck period

@@ -11,6 +11,8 @@ from measure import MeasureError, crossings, read_wrdata
 
 WAVES = "div_ideal.txt"
 NAMES = ("flag", "vddc", "fb", "o3n", "o1", "r2n", "o0", "r1n", "ckd", "ck")
+FLAT = "div_flat.txt"
+FLAT_NAMES = ("vddc", "fb", "ck")
 
 # Each retiming flop: its data and its clock
 HOPS = (("o1", "o3n", "o1"), ("o0", "r2n", "o0"), ("ck", "r1n", "ckd"))
@@ -66,29 +68,39 @@ def retimer_slack(waves, start=SETTLE):
 # ----------------------------------------------------------------------------
 # fb delay against the ideal tank
 # ----------------------------------------------------------------------------
-def ripple_modulation(edges, period=FB_PERIOD, ripple_hz=RIPPLE_HZ):
-    """Peak-to-peak of fb's delay at the ripple frequency, and of the delay itself.
+def ripple_modulation(edges, flat_edges, ripple_hz=RIPPLE_HZ):
+    """Peak-to-peak of the edges' delay at the ripple frequency, and of the delay itself.
 
-    The delay is each edge's offset from a grid of PERIOD. The tone is fitted
-    by least squares with an offset and a slope, which take up the regulators'
-    slow settling.
+    The delay is each edge's offset from the same edge of the run without
+    ripple. The tone is fitted by least squares with an offset and a slope.
     """
     edges = np.asarray(edges, dtype=float)
+    flat_edges = np.asarray(flat_edges, dtype=float)
     if edges.size < 8 or np.any(np.diff(edges) <= 0):
-        raise MeasureError("the delay modulation needs eight or more rising fb edges in order")
-    cycles = np.round((edges - edges[0]) / period)
-    if np.any(np.diff(cycles) != 1):
-        raise MeasureError("fb edges are not one period apart")
-    delay = edges - edges[0] - cycles * period
+        raise MeasureError("the delay modulation needs eight or more rising edges in order")
+    if flat_edges.shape != edges.shape:
+        raise MeasureError("%d edges with ripple against %d without" % (edges.size, flat_edges.size))
+    delay = edges - flat_edges
+    if np.any(np.abs(delay) > 0.1 * np.min(np.diff(edges))):
+        raise MeasureError("the runs with and without ripple do not share their edges")
     span = edges[-1] - edges[0]
     if span * ripple_hz < 1.9:
-        raise MeasureError("fb edges span %.2f ripple periods, two are needed" % (span * ripple_hz))
+        raise MeasureError("edges span %.2f ripple periods, two are needed" % (span * ripple_hz))
     phase = 2 * np.pi * ripple_hz * edges
     basis = np.column_stack([np.ones_like(edges), edges - edges[0], np.cos(phase), np.sin(phase)])
     fit, *_ = np.linalg.lstsq(basis, delay, rcond=None)
     tone_pp = 2 * float(np.hypot(fit[2], fit[3]))
-    residual = delay - basis[:, :2] @ fit[:2]
-    return tone_pp, float(residual.max() - residual.min())
+    return tone_pp, float(delay.max() - delay.min())
+
+
+def nearest(candidates, edges):
+    """The candidate edge nearest to each of EDGES."""
+    candidates = np.asarray(candidates, dtype=float)
+    if candidates.size < 2:
+        raise MeasureError("no edges to match")
+    index = np.clip(np.searchsorted(candidates, edges), 1, candidates.size - 1)
+    left, right = candidates[index - 1], candidates[index]
+    return np.where(np.abs(edges - left) <= np.abs(right - edges), left, right)
 
 
 def tone_amplitude(time, value, tone_hz=RIPPLE_HZ):
@@ -117,17 +129,22 @@ def main(folder):
 
     if waves["flag"][0] > 0.5:
         return 0
+    flat = read_wrdata(Path(folder) / FLAT, FLAT_NAMES)
     level = 0.5 * float(np.mean(waves["vddc"]))
     edges = crossings(waves["time"], waves["fb"], level, "rise", RIPPLE_START)
-    if edges.size < RIPPLE_EDGES:
-        raise MeasureError("%d fb edges after %g ns, %d needed" % (edges.size, RIPPLE_START * 1e9, RIPPLE_EDGES))
-    edges = edges[:RIPPLE_EDGES]
-    tone_pp, spread_pp = ripple_modulation(edges)
+    flat_edges = crossings(flat["time"], flat["fb"], level, "rise", RIPPLE_START)
+    if min(edges.size, flat_edges.size) < RIPPLE_EDGES:
+        raise MeasureError("fewer than %d fb edges after %g ns" % (RIPPLE_EDGES, RIPPLE_START * 1e9))
+    edges, flat_edges = edges[:RIPPLE_EDGES], flat_edges[:RIPPLE_EDGES]
+    tone_pp, spread_pp = ripple_modulation(edges, flat_edges)
+
     ck_edges = crossings(waves["time"], waves["ck"], level, "rise", edges[0])
     ck_edges = ck_edges[ck_edges <= edges[-1]]
-    ck_pp, _ = ripple_modulation(ck_edges, period=2 / TANK_HZ)
+    ck_pp, _ = ripple_modulation(ck_edges, nearest(crossings(flat["time"], flat["ck"], level, "rise"), ck_edges))
+
     window = (waves["time"] >= edges[0]) & (waves["time"] <= edges[-1])
-    vddc_pp = tone_amplitude(waves["time"][window], waves["vddc"][window])
+    vddc_flat = np.interp(waves["time"][window], flat["time"], flat["vddc"])
+    vddc_pp = tone_amplitude(waves["time"][window], waves["vddc"][window] - vddc_flat)
     print("fb_ripple_pp_ps = %.3f" % (tone_pp * 1e12))
     print("fb_delay_spread_ps = %.3f" % (spread_pp * 1e12))
     print("ck_ripple_pp_ps = %.3f" % (ck_pp * 1e12))
