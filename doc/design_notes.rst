@@ -1341,3 +1341,144 @@ The bbpd bench is declared but no row takes a figure from it, so signoff does no
 CPU report of `.ci/run` counted its missing folder as an error. The report now reads the rows of
 the configuration and its locked limits and prints such a bench as not run. The bbpd bench's rows
 come with the clock path's own rail.
+
+23. Clock path on VDDC and fb retimed on div2's clock
+=====================================================
+
+The clock path runs on VDDC, the second ldo instance of the top level, fed from the same vref as
+VDCO. Its level is the ldo's own 1.00 V at vtrim 4 (0.990 V at tt and 0.975 V at ss on the div
+bench), because the 140 mV dropout at 1.14 V leaves no room above 1.0 V. The ldo netlist is
+therefore unchanged, and the stages were made to work at that level. The rail of each stage is
+given in the following table.
+
+==================================================  =======  =================================================
+Stage                                               Rail     Reason
+==================================================  =======  =================================================
+div2 preamplifier and CML latches                   VDD      no clock at ss on 0.97 V as drawn (section 23.8)
+div2 CML-to-CMOS converter, three stages            VDDC     sets ck's edge
+div16, its gate synchroniser and the fb retimer     VDDC     sets fb's edge
+bbpd                                                VDDC     samples fb
+outbuf CML stages                                   VDD      unchanged
+outbuf CMOS chain                                   VDDC     unchanged
+==================================================  =======  =================================================
+
+fb is retimed down the chain inside div16. o3 is sampled on o1, that flop's output on o0, and
+that one's on cki delayed by two inverters (ckd), so each flop samples a signal launched by the
+next slower clock from the same cki edge, and fb's edge carries one flop's delay from ck. Every
+flop reads high in reset like o3, and fb is taken from r0 while the gate is open and from o3 while
+it is shut or in reset. The logic counts an fb edge for every pass of q through 8, and a change of
+o3 that the stopped retimer has not yet passed on would otherwise be lost when the gate shuts. A
+consensus term (r0 and o3) keeps fb free of a glitch while gl changes. fb's first rising edge
+after the release of div_rst now comes on the 15th cki edge instead of the 8th, 3.5 ns later at
+4.0 GHz; q[3:0] and the gate and reset behaviour are unchanged.
+
+The div bench (bench/div.sp) now runs the dividers behind the bias block and both ldo instances.
+The band runs keep the DCO core on VDCO. A second part replaces the core by a resistor drawing
+its measured current and the tank by a sine at the middle band's swing about VDCO, puts 20 mV pp
+at 10 MHz on VDD, and writes the retimer's nodes and fb for bench/div_timing.py, which reads the
+retimer's margins and fb's delay modulation. With `crossing = 1` the bench runs that part alone
+for 30 ns, which the two crossing rows use.
+
+23.1 fb's delay under supply ripple
+-----------------------------------
+The following table gives fb's delay modulation for 20 mV pp at 10 MHz on VDD, with ck's share
+and the ripple left on VDDC. The figures before the change come from build runs of a ripple deck
+on the netlists of commit 28acdcf with fb on raw VDD (ideal 4.0 GHz tank at 0.28 V a side, VDCO
+from the ldo loaded with 2.7 mA, 24 to 25 fb edges over 200 ns against the tank's phase). The
+figures after it come from the div bench at commit 6bab5e8 (ideal tank, 25 fb edges, each edge
+against the same edge of a run without ripple, tone fitted at 10 MHz). All are schematic.
+
+======  ==============  ==============  ===========  ===============
+Corner  fb before (ps)  fb after (ps)   ck (ps)      VDDC (mV pp)
+======  ==============  ==============  ===========  ===============
+tt      31.9            2.94            2.97         2.30
+ss      49.4            6.69            5.10         0.25
+ff      not run         2.16            3.53         0.50
+======  ==============  ==============  ===========  ===============
+
+Before the change, ck alone moved 10.0 ps at tt and 10.2 ps at ss. The 1 ps row is not met
+(section 23.8).
+
+23.2 Retimer margins
+--------------------
+The following table gives each retiming flop's smallest margin, the distance of its data's change
+from the clock edge after it (setup side) and before it (hold side), on the ideal 4.0 GHz tank
+(div bench at commit 6bab5e8, schematic). The row judges the smallest of them at 100 ps.
+
+====================  ===============  ==============  ===============  ==============
+Condition             on o1 (ps)       on o0 (ps)      on ckd (ps)      worst (ps)
+====================  ===============  ==============  ===============  ==============
+tt                    1400 / 530       561 / 383       271 / 171        171
+ss                    1247 / 671       465 / 462       212 / 213        212
+ff                    1534 / 398       657 / 295       320 / 133        133
+ss, -40 C             1114 / 743       431 / 502       197 / 232        197
+ff, 125 C, 1.14 V     1594 / 360       688 / 265       333 / 121        121
+====================  ===============  ==============  ===============  ==============
+
+The hop onto ckd is the tightest at every corner. Its clock delay centres the data's change at
+the slow-cold crossing and sets the hold side at the fast-hot one.
+
+23.3 The converter gave no clock on VDDC at ss
+----------------------------------------------
+On 0.97 V the self-biased CML-to-CMOS inverters had a gain below one at 2 GHz at ss and 125 C
+(xp swung 0.35 to 0.72 V for 0.46 V pp at its input) and sat below both thresholds at ss and
+-40 C, so ck stayed high (build runs on an ideal tank, netlists between commits 28acdcf and ccc45a9).
+Doubling them cured 125 C but not -40 C.
+Each input device of the first stage is now AC-coupled on its own and biased one threshold from
+its rail by a replica diode, so the stage switches in class AB at every corner, and the two later
+stages are doubled.
+
+23.4 Stage 0 and the retimer at ss
+----------------------------------
+On VDDC stage 0 did not toggle at 2 GHz at ss, and with stage 0 doubled cki reached only 0.75 V.
+Stage 0 was doubled and the clock gate's four devices made four times wider. A flop on o0 at
+twice its size then slowed o0 so far at ss and -40 C that the counter dropped two counts in 16
+(fb every 9 ns), so that flop keeps stage 0's first size and the last flop's clock was delayed
+instead. Without the delay its setup side was 49 ps at ss and -40 C. A faster first delay
+inverter later raised the fast-hot hold side from 104 to 121 ps at a cost of 25 ps of setup side
+at the slow-cold crossing (build runs on an ideal tank, netlists between commits 28acdcf and
+6bab5e8).
+
+23.5 The gated count read one short at ss
+-----------------------------------------
+With the wider clock gate, the minimum-size gl driver no longer settled within ck's high phase at
+ss, so gl fell during a low phase and cut the last cki pulse to a runt that stage 0 did not count.
+The bench counted 44 gated edges against a count of 11. The gl driver and the slave's pass gate
+were made larger, and the bench reads 43 edges and 11.
+
+23.6 The ripple run read the regulator's settling
+-------------------------------------------------
+The VDDC regulator starts from an operating point without the clock path's switching current and
+drooped about 25 mV over 150 ns with a slow ring, which a tone fitted to fb's edges read as 22 ps
+at tt. The clock path's average current is now drawn by a resistor until the dividers start, and
+every fb edge is read against the same edge of a second run without ripple, which shares the
+settling. With the subtraction the edges' spread equals the fitted tone to within 0.04 ps at tt.
+
+23.7 The band ratios read 31.86 to 32.05
+----------------------------------------
+With the real rail the fb period over one period drifted by up to 14 ps while VDDC settled, so a
+ratio read from the fb period gave 32.05 at tt and 31.86 at ss. Tracing each fb edge back to the
+latch crossing that clocked it gave 30 in the lowest band at ss, where the converter's delay
+most likely exceeded a period during the core's start. The ratio is now the count of tank cycles between the
+two fb edges, read in a window moved by half a tank period when an fb edge lies within a quarter
+period of a tank crossing, and it reads 32 in every band.
+
+23.8 fb's ripple row is not met
+-------------------------------
+Two terms set fb's modulation. div2's preamplifier and latches run on VDD, and their bias
+currents follow it, so ck moves 2.97 ps at tt, 5.10 ps at ss and 3.53 ps at ff. The ripple left
+on VDDC (2.30 mV at tt) moves the clock path's CMOS delay at about 2.4 ps/mV: with div2 wholly on VDDC at tt, fb
+moved 5.30 ps for 2.22 mV, and the same div2 gives no clock at ss. The two terms partly cancel
+at tt. Biasing the CML stages from VDDC cut ck's share at tt from 2.98 to 2.27 ps but raised fb's
+from 3.26 to 5.50 ps, because it removed the cancellation (build runs of the ideal tank's part at
+tt on the netlists between commits ccc45a9 and 6bab5e8). Meeting 1 ps needs the
+CML stages' delay off VDD and either VDDC's 10 MHz ripple below about 0.4 mV or a clock path slope
+below about 0.45 ps/mV.
+
+23.9 Bench time
+---------------
+The div bench took 382, 376 and 424 CPU-seconds at tt, ss and ff and 22 s for each crossing,
+20.4 CPU-minutes in all (commit 6bab5e8), against 6.9 CPU-minutes for the three corners before
+and an aim of about 9.9. The ideal tank's
+two 212 ns runs take about 200 s a corner at 10 ps steps, and the band runs with both regulators
+and the core take most of the rest.
