@@ -87,7 +87,7 @@ XMK5   ckb   yn    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.0
 XMK6   ckb   yn    VDDC  VDDC sg13_lv_pmos w=6u   l=0.13u ng=1 ad=2.04p   as=2.04p   pd=12.68u ps=12.68u  $ as XMKB6
 
 * converter gate biases
-XRBN   VDDC  vbn   VSS        rppd         w=0.5u l=40u                    $ 15 to 18 uA into XMBN over the corners
+XRBN   VDDC  vbn   VSS        rppd         w=0.5u l=40u                    $ about 14 to 21 uA into XMBN over the corners
 XMBN   vbn   vbn   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ half of XMKB1, just above threshold
 XCBN   VSS   vbn   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vbn
 XRBP   vbp   VSS   VSS        rppd         w=0.5u l=40u                    $ as XRBN, out of XMBP
