@@ -1369,8 +1369,11 @@ flop reads high in reset like o3, and fb is taken from r0 while the gate is open
 it is shut or in reset. The logic counts an fb edge for every pass of q through 8, and a change of
 o3 that the stopped retimer has not yet passed on would otherwise be lost when the gate shuts. A
 consensus term (r0 and o3) keeps fb free of a glitch while gl changes. fb's first rising edge
-after the release of div_rst now comes on the 15th cki edge instead of the 8th, 3.5 ns later at
-4.0 GHz; q[3:0] and the gate and reset behaviour are unchanged.
+after the release of div_rst now comes on the 15th cki edge instead of the 8th, 8.60 ns after the
+release instead of 5.31 ns at tt on an ideal 4.0 GHz tank (build runs on the netlists of commits
+28acdcf and 400d629 with VDDC at 0.99 V, schematic). The logic releases the divider on ref's
+falling edge so that this edge lands near ref's next rising edge, which it now misses by about
+4.6 ns. q[3:0] and the gate and reset behaviour are unchanged.
 
 The div bench (bench/div.sp) now runs the dividers behind the bias block and both ldo instances.
 The band runs keep the DCO core on VDCO. A second part replaces the core by a resistor drawing
