@@ -140,14 +140,6 @@ if crossing > 0.5
   echo "div: retimer timing alone on the ideal tank"
 end
 if crossing > -0.5 and crossing < 0.5
-
-* ----------------------------------------------------------------------------
-* Ratio in each band
-* ----------------------------------------------------------------------------
-* band codes: coarse and medium 0 (highest), 8 (middle), 15 (lowest)
-* The ratio is read over one fb period, and each run stops about 1.5 ns after
-* its second fb edge at ss. The middle band goes on to the hold check, with
-* the gate shut at 25 ns.
   * The clock path's current on the ideal tank sets the first band's preload.
   alterparam tgate = 1
   alterparam ripple = 0
@@ -168,6 +160,13 @@ if crossing > -0.5 and crossing < 0.5
   end
   alterparam ripple = 0.01
 
+* ----------------------------------------------------------------------------
+* Ratio in each band
+* ----------------------------------------------------------------------------
+* band codes: coarse and medium 0 (highest), 8 (middle), 15 (lowest)
+* The ratio is read over one fb period, and each run stops about 1.5 ns after
+* its second fb edge at ss. The middle band goes on to the hold check, with
+* the gate shut at 25 ns.
   alterparam tank = 1
   foreach band 0 8 15
     alterparam cband = $band
