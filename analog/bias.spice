@@ -99,47 +99,86 @@ XM20 fast_n fast VDD VDD sg13_lv_pmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * ----------------------------------------------------------------------------
-* Class-C gate bias off VDCO
+* Tail reference, vref across an rppd
 * ----------------------------------------------------------------------------
-* 0.65 VDCO, or 0.80 VDCO with XR6 shorted: the class-C pair needs its
-* gate near 0.8 V at the current peaks with the tail above triode
-XR5 VDCO vb_tap VSS rppd w=0.5u l=62u
-XR6 vb_tap vb VSS rppd w=0.5u l=72u
-XR7 vb VSS VSS rppd w=0.5u l=250u
-* Boost switch, a PMOS with 0.8 VDCO of gate drive from an inverter on VDCO.
-* 1.1 kohm at ss and -40 C against the 36 kohm of XR6.
-XM13 vb_tap boost_n vb VDCO sg13_lv_pmos w=8u l=0.13u ng=2
-+ ad=1.36p as=2.72p pd=9.36u ps=18.72u
-XM21 boost_n boost VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-+ ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM22 boost_n boost VDCO VDCO sg13_lv_pmos w=1u l=0.13u
+* rppd moves by 170 ppm/K, so ibias is flat over temperature and follows
+* the resistor's process spread of 10 %
+
+* Amplifier, 8 uA from the beta multiplier
+XM15 amp_tail gate_n VSS VSS sg13_lv_nmos w=8u l=2u
++ ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* weak inversion, 16 um2 on vref leaks little across its filter
+XM23 amp_mirror ref_sense amp_tail VSS sg13_lv_nmos w=8u l=2u
++ ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM24 ref_gate vref amp_tail VSS sg13_lv_nmos w=8u l=2u
++ ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XM25 amp_mirror amp_mirror VDD VDD sg13_lv_pmos w=16u l=2u ng=2
++ ad=3.04p as=5.44p pd=17.52u ps=34.88u
+XM26 ref_gate amp_mirror VDD VDD sg13_lv_pmos w=16u l=2u ng=2
++ ad=3.04p as=5.44p pd=17.52u ps=34.88u
+* dominant pole, held to the mirror's source
+XC2 ref_gate VDCO cap_cmim w=20u l=20u
+* holds the mirror off while en is low
+XM27 ref_gate en VDCO VDCO sg13_lv_pmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 4 pF, pole near 1 MHz against the divider
-XM14 VSS vb VSS VSS sg13_lv_nmos w=20u l=20u
-+ ad=6.8p as=6.8p pd=40.68u ps=40.68u
+
+* 20 uA at vref
+XM16 ref_sense ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
++ ad=3.04p as=5.44p pd=17.52u ps=34.88u
+XR5 ref_sense VSS VSS rppd w=0.5u l=52.65u
+* 6.5 times XM16 into the core's diode of two tail fingers, 2.7 mA of
+* tail at every corner and temperature
+XM17 ibias ref_gate VDCO VDCO sg13_lv_pmos w=104u l=1u ng=8
++ ad=19.76p as=22.88p pd=108.8u ps=128.4u
 
 * ----------------------------------------------------------------------------
-* ibias, 130 uA out of VDCO
+* Class-C gate bias from a replica of one pair finger
 * ----------------------------------------------------------------------------
-* copy of XM1
-XM15 mirror gate_n VSS VSS sg13_lv_nmos w=20u l=2u ng=2
-+ ad=3.8p as=6.8p pd=20.76u ps=41.44u
-XM16 mirror mirror VDCO VDCO sg13_lv_pmos w=8u l=2u
-+ ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* 6.5 times XM16 into the core's diode of two tail fingers, 2.7 mA of
-* tail at tt
-XM17 ibias mirror VDCO VDCO sg13_lv_pmos w=52u l=2u ng=4
-+ ad=9.88p as=14.3p pd=53.04u ps=80.24u
+* The finger stands on a copy of the tail's target voltage, so vb follows
+* the pair's threshold over process and temperature
+
+* 2 uA copies, turned onto VDD, so that the boosted vb keeps its headroom
+* at ss and -40 C with VDCO at 0.92 V
+XM28 copy_n ref_gate VDCO VDCO sg13_lv_pmos w=1.6u l=1u
++ ad=0.544p as=0.544p pd=3.88u ps=3.88u
+XM29 copy_n copy_n VSS VSS sg13_lv_nmos w=2u l=2u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM30 copy_p copy_n VSS VSS sg13_lv_nmos w=2u l=2u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM31 copy_p copy_p VDD VDD sg13_lv_pmos w=2u l=2u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 6.4 uA, 1.6 uA a finger, half the threshold current of 3.1 uA a finger
+XM32 vb copy_p VDD VDD sg13_lv_pmos w=6.4u l=2u
++ ad=2.176p as=2.176p pd=13.48u ps=13.48u
+
+* Boost offset, 150 mV, shorted outside boost. The switch's well sits on
+* vb, so that it has no body effect.
+XR6 vb replica_gate VSS rppd w=0.5u l=45u
+XM13 vb boost replica_gate vb sg13_lv_pmos w=20u l=0.13u ng=4
++ ad=3.4p as=4.76p pd=23.4u ps=30.52u
+
+* Replica: four copies of one pair finger, same width, length and body, at
+* the same current a finger. One alone would take 200 ns to lift the core's
+* 2.5 pF of gate load by the boost offset.
+XM33 replica_gate replica_gate replica_source VSS sg13_lv_nmos w=16u l=0.13u ng=4
++ ad=3.04p as=3.12p pd=17.52u ps=18.2u
+* Tail target, 0.28 V: 26 uA from vref into a ratio of rppd, so it is
+* flat, and 10 kOhm keeps vb's time constant near 45 ns
+XM34 replica_source ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
++ ad=3.04p as=5.44p pd=17.52u ps=34.88u
+XR7 replica_source VSS VSS rppd w=0.5u l=19.5u
 
 * Wire loads
-Cw_gate_p  gate_p  VSS 3fF
-Cw_gate_n  gate_n  VSS 3fF
-Cw_vbe     vbe     VSS 3fF
-Cw_vref    vref    VSS 5fF
-Cw_vb      vb      VSS 5fF
-Cw_ibias   ibias   VSS 10fF
-Cw_mirror  mirror  VSS 2fF
-Cw_fast_n  fast_n  VSS 2fF
-Cw_boost_n boost_n VSS 2fF
-Cw_ref_top ref_top VSS 5fF
+Cw_gate_p         gate_p         VSS 3fF
+Cw_gate_n         gate_n         VSS 3fF
+Cw_vbe            vbe            VSS 3fF
+Cw_vref           vref           VSS 5fF
+Cw_vb             vb             VSS 5fF
+Cw_ibias          ibias          VSS 10fF
+Cw_ref_gate       ref_gate       VSS 2fF
+Cw_ref_sense      ref_sense      VSS 2fF
+Cw_replica_gate   replica_gate   VSS 2fF
+Cw_replica_source replica_source VSS 2fF
+Cw_fast_n         fast_n         VSS 2fF
+Cw_ref_top        ref_top        VSS 5fF
 .ends bias

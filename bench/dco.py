@@ -22,6 +22,7 @@ STEP           = 5e-12   # fixed maximum step for every frequency run
 T_STOP         = 35e-9   # thermal start, as in the other benches' runs
 T_SETTLE       = 25e-9   # measurement window starts here
 LOAD           = 43e-15  # div2 18 fF, outbuf 19 fF and 6 fF of wire, each tank side
+LOAD_LENGTH    = 17.4e-6 # rppd of 1 um by this, 4.56 kOhm: div2's 105 uS and outbuf's 114 uS
 IBIAS          = 130e-6
 VB_RATIO       = 0.65    # class-C gate bias, share of vdco
 VB_BOOST_RATIO = 0.80    # start-up gate bias, share of vdco
@@ -53,9 +54,9 @@ class Window:
     stop: float
 
 
-# Band edges and fmin are read 6 to 12 ns after the kick, where the overlap
-# and the coarse step agree with a 20 to 30 ns window within 0.05 %, but the
-# swing still overshoots by up to 7 %. The prop step, fmax, the stress, the
+# Band edges are read 6 to 12 ns after the kick, where the overlap and the
+# coarse step agree with a 20 to 30 ns window within 0.05 %, but the swing
+# still overshoots by up to 7 %. The prop step, fmin, fmax, the stress, the
 # swing and the power wait until 15 ns, where the prop step reads 0.5 % and
 # the stress 3 mV from settled.
 THERMAL = Window(kick=False, settle=T_SETTLE, stop=T_STOP)
@@ -94,11 +95,26 @@ FAST_RAMP = Ramp(True, 12e-9, 20e-9, 80e-9, 84e-9, 92e-9, 12)
 
 # Start-up run: the core starts on the boosted gate bias with the tail
 # filter bypassed, as in the start sequence. Every corner starts within
-# 11 ns, so a 30 ns run settles and a slow start is run again for the whole
-# 520 ns, past the 500 ns limit.
+# 14 ns, so the start is judged in the first 30 ns, and a slow start is run
+# again with boost held for the whole 520 ns, past the 500 ns limit.
 START_STOPS = (30e-9, 520e-9)
 START_HOLD  = 15e-9  # settled swing after the start, else the run is too short
 START_SHARE = 0.9    # of the final amplitude
+
+# Hand-over: boost falls at the end of the start-up run, and the class-C
+# swing is read from the envelope of the next 50 ns. vb settles with a time
+# constant near 45 ns, so the slope is taken from 20 ns after the release.
+HANDOVER_LENGTH = 50e-9
+HANDOVER_SLOPE  = 20e-9  # slope fit from here after the release
+HANDOVER_SWING  = 30e-9  # swing read from here after the release
+
+# Swing of the lowest, middle and highest bands, from these runs
+SWING_RUNS = {"low": "fmin", "mid": "prop_low", "high": "fmax"}
+
+
+def swing_settings(vdco):
+    """Settings of the three swing runs, the fine varactor at its own end of each band."""
+    return {"fmin": Setting(15, 15, vfine=0.0), "prop_low": Setting(8, 8), "fmax": Setting(0, 0, vfine=vdco)}
 
 BANK_BITS   = 4
 LEVEL_NODES = {0: "bit_low", 1: "bit_high"}
@@ -202,8 +218,11 @@ def core_nodes(setting):
     return ["tp", "tn", "vdco", "0", "vb", "ibias", "vfine"] + [name for name, _ in core_bits(setting)]
 
 
-def bias_lines(env, boost):
-    """The bias block on its own supplies, its controls through kit buffers."""
+def bias_lines(env, boost, release=None):
+    """The bias block on its own supplies, its controls through kit buffers.
+
+    With RELEASE, boost is high from the start and falls at RELEASE seconds.
+    """
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     ports, _ = subckt_lines(netlist, "bias")
     vdd = env["SIGNOFF_VDD"]
@@ -224,19 +243,25 @@ def bias_lines(env, boost):
         *level_drivers(vdd, "vdrv"),
     ]
     nodes.update({name: LEVEL_NODES[level] for name, level in levels.items()})
+    if release is not None:
+        # The driver's input carries the inverted level, as in bit_driver
+        lines += ["Vboost_in boost_in 0 PWL(0 0 %g 0 %g %g)" % (release, release + 40e-12, vdd),
+                  "Xdrv_boost boost boost_in vdrv 0 sg13g2_inv_1"]
+        nodes["boost"] = "boost"
     lines.append("Xbias %s bias" % " ".join(nodes[port.lower()] for port in ports))
     lines.append("Cw_vref vref 0 5f")
     return lines
 
 
 def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=False, sweep=SLOW_RAMP,
-             settle=None):
+             settle=None, release=None):
     """Deck of one DCO run, whose core starts from thermal noise unless KICK.
 
     The gate bias and tail reference come from the bias block when the
     netlist holds one, and from ideal sources otherwise. With RAMP, vfine is
     held at 0, ramped to vdco and held there at the times of SWEEP. With
-    BOOST, the bias block holds its start-up gate bias for the whole run.
+    BOOST, the bias block holds its start-up gate bias for the whole run, or
+    until RELEASE when that is given.
     With KICK, the tank starts from a set swing instead of thermal noise.
     The power is averaged from SETTLE, 10 ns before STOP when None.
     """
@@ -264,7 +289,7 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=
         "",
     ]
     if with_bias:
-        lines += bias_lines(env, boost)
+        lines += bias_lines(env, boost, release)
     else:
         ratio = VB_BOOST_RATIO if boost else VB_RATIO
         lines += ["* Ideal gate bias and tail reference",
@@ -290,6 +315,8 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=
         "Xcoil tp tn vdco coil",
         "Cload_p tp 0 %g" % LOAD,
         "Cload_n tn 0 %g" % LOAD,
+        "XRload_p tp vdco 0 rppd w=1u l=%g" % LOAD_LENGTH,
+        "XRload_n tn vdco 0 rppd w=1u l=%g" % LOAD_LENGTH,
         "",
         *(["* Start from a set swing", "Ikick tn tp PULSE(0 %g 0 10p 10p 90p 1)" % KICK_PULSE] if kick else
           ["* Thermal start", "Ithermal tn tp PULSE(0 %g 0 10p 10p 90p 1)" % THERMAL_PULSE]),
@@ -434,14 +461,14 @@ def bench_nodes(ports, body, setting):
 # Runs
 # ----------------------------------------------------------------------------
 def run_core(setting, env, folder, name, ramp=False, boost=False, stop=None, kick=False, settle=None,
-             sweep=SLOW_RAMP):
+             sweep=SLOW_RAMP, release=None):
     """One run, returning the waves, the core's devices and its power in mW."""
     ports, body = subckt_lines(Path(env["SIGNOFF_NETLIST"]).read_text(), "dco_core")
     device_nodes = bench_nodes(ports, body, setting)
     save = sorted({node for _, nodes in device_nodes for node in nodes if node != "0"})
     stop = stop or (sweep.stop if ramp else T_STOP)
     settle = stop - (T_STOP - T_SETTLE) if settle is None else settle
-    deck = dco_deck(setting, env, save, ramp, boost, stop, kick, sweep, settle)
+    deck = dco_deck(setting, env, save, ramp, boost, stop, kick, sweep, settle, release)
     log = spicerun.run(deck, Path(folder) / name, name)
     power = -spicerun.measured(log, "idco") * env["SIGNOFF_VDCO"] * 1e3
     waves = read_raw(Path(folder) / name / "dco.raw")
@@ -496,20 +523,49 @@ def fine_curve(coarse, medium, env, folder, name="fine_curve", sweep=SLOW_RAMP):
     return low, high, (volts, values / 1e6), worst
 
 
+def envelope(time, signal, start, stop):
+    """Cycle-peak times and values of SIGNAL between START and STOP."""
+    found = crossings(time, signal, start, stop)
+    if len(found) < 12:
+        raise spicerun.SpiceError("only %d cycles between %g and %g s" % (len(found), start, stop))
+    peaks = np.array([np.max(signal[(time >= first) & (time < second)])
+                      for first, second in zip(found[:-1], found[1:])])
+    return (found[:-1] + found[1:]) / 2, peaks
+
+
+def handover(time, signal, release):
+    """Swing a side and the envelope's slope in % a 10 ns after boost falls at RELEASE."""
+    if time[-1] < release + HANDOVER_SWING + 10e-9:
+        raise spicerun.SpiceError("hand-over run ends at %g s, too soon after %g s" % (time[-1], release))
+    centres, peaks = envelope(time, signal, release + HANDOVER_SLOPE, time[-1])
+    swing = float(np.mean(peaks[centres >= release + HANDOVER_SWING])) / 2
+    if swing < MIN_AMPLITUDE / 2:
+        raise spicerun.SpiceError("no class-C oscillation after the hand-over: %.3f V a side" % swing)
+    slope = np.polyfit(centres, peaks, 1)[0]
+    return swing, float(slope * 10e-9 / np.mean(peaks) * 100)
+
+
 def start_up(env, folder, name="start"):
-    """Time for the core to reach 90 % of its swing on the boosted gate bias."""
+    """Time for the core to reach 90 % of its swing on the boosted gate bias,
+    that swing, and the swing and slope after the hand-over to class C.
+
+    Boost falls at the end of each start-up run, which goes on for the
+    hand-over. A start too slow for the short run is run again for longer.
+    """
     for stop in START_STOPS:
-        waves, device_nodes, _ = run_core(Setting(8, 8, fast=1), env, folder, name, boost=True, stop=stop)
+        waves, device_nodes, _ = run_core(Setting(8, 8, fast=1), env, folder, name, boost=True,
+                                          stop=stop + HANDOVER_LENGTH, release=stop)
         differential = waves["v(tp)"] - waves["v(tn)"]
+        before = waves["time"] <= stop
         try:
-            when, amplitude = start_time(waves["time"], differential)
+            when, amplitude = start_time(waves["time"][before], differential[before])
         except spicerun.SpiceError as error:
             if stop == START_STOPS[-1]:
                 raise
             print("start-up run of %g ns too short: %s" % (stop * 1e9, error))
             continue
         if when <= stop - START_HOLD:
-            return when, amplitude
+            return when, amplitude, handover(waves["time"], differential, stop)
         print("start-up run of %g ns too short: 90 %% at %.2f ns" % (stop * 1e9, when * 1e9))
     raise spicerun.SpiceError("no settled swing %g ns after the start within %g ns"
                               % (START_HOLD * 1e9, START_STOPS[-1] * 1e9))
@@ -671,8 +727,8 @@ def main():
         "coarse_low_top": Setting(8, 0),
         "coarse_high_bottom": Setting(7, 15),
         "coarse_high_top": Setting(7, 0),
-        "fmin": Setting(15, 15, vfine=low),
-        "fmax": Setting(0, 0, vfine=high),
+        "fmin": swing_settings(vdco)["fmin"],
+        "fmax": swing_settings(vdco)["fmax"],
         "medium_low_top": Setting(8, 8, vfine=high),
         "medium_high_bottom": Setting(8, 7, vfine=low),
         "medium_high_top": Setting(8, 7, vfine=high),
@@ -684,7 +740,7 @@ def main():
     # curve's band, whose neighbour can lie within 0.2 MHz as near 4.0 GHz,
     # so outside a sample they wait for the long window as the prop step does.
     sample = os.environ.get("SIGNOFF_SEED", "")
-    settled = ("coarse_low_top", "coarse_high_bottom", "coarse_high_top", "fmax", "prop_low", "prop_high")
+    settled = ("coarse_low_top", "coarse_high_bottom", "coarse_high_top", "fmin", "fmax", "prop_low", "prop_high")
     windows = {key: SETTLED if key in settled and not sample else EDGE for key in runs}
     if sample:
         print("mismatch sample %s: band-edge runs only" % sample)
@@ -741,6 +797,8 @@ def main():
     print("unit_coff_ff = %.3f" % units[False][0])
     print("unit_q = %.1f" % units[True][1])
     print("amplitude_v = %.3f" % results["prop_low"]["amplitude_v"])
+    for name, key in SWING_RUNS.items():
+        print("swing_%s_v = %.4f" % (name, results[key]["amplitude_v"] / 2))
     print("power_mw = %.3f" % results["prop_low"]["power_mw"])
     for key in runs:
         print("run %s, %g to %g ns: %.2f MHz, %.3f V pk, stress %.3f V on %s" % (
@@ -758,16 +816,40 @@ def main_start():
     print("dco start-up at corner %s, %g C, schematic netlist %s" % (
         env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], env["SIGNOFF_NETLIST"]))
     print("boosted gate bias from the bias block, tank started from thermal noise, no kick")
-    when, amplitude = start_up(env, Path(env["SIGNOFF_DIR"]))
-    print("start-up run done at %.0f s" % (monotonic() - started))
+    when, amplitude, (swing, slope) = start_up(env, Path(env["SIGNOFF_DIR"]))
+    print("start-up and hand-over run done at %.0f s" % (monotonic() - started))
     print("start_ns = %.2f" % (when * 1e9))
     print("start_amplitude_v = %.3f" % amplitude)
+    print("handover_swing_v = %.4f" % swing)
+    print("handover_slope_pct = %.2f" % slope)
+
+
+def main_swing():
+    started = monotonic()
+    env = spicerun.corner_env()
+    folder = Path(env["SIGNOFF_DIR"])
+    print("dco swing at corner %s, %g C, VDD %g V, VDCO %g V, schematic netlist %s" % (
+        env["SIGNOFF_CORNER"], env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"], env["SIGNOFF_VDCO"],
+        env["SIGNOFF_NETLIST"]))
+    print("gate bias and tail reference from the bias block, tank started from a 0.3 pC kick")
+    settings = swing_settings(env["SIGNOFF_VDCO"])
+    tasks = {key: partial(simulate, setting, env, folder, key, SETTLED) for key, setting in settings.items()}
+    results = run_queue(tasks, JOBS)
+    for band, key in SWING_RUNS.items():
+        print("swing_%s_v = %.4f" % (band, results[key]["amplitude_v"] / 2))
+    print("vstress_v = %.3f" % max(result["vstress_v"] for result in results.values()))
+    for key, result in results.items():
+        print("run %s: %.2f MHz, %.3f V pk, stress %.3f V on %s" % (
+            key, result["freq_ghz"] * 1e3, result["amplitude_v"], result["vstress_v"], result["vstress_device"]))
+    print("swing runs done at %.0f s" % (monotonic() - started))
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:] == ["start"]:
             main_start()
+        elif sys.argv[1:] == ["swing"]:
+            main_swing()
         else:
             main()
     except spicerun.SpiceError as error:

@@ -95,6 +95,8 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
         "* div2 and outbuf inputs, the logic's vgood input and top-level wires",
         "Cload_p tp 0 %g" % dco.LOAD,
         "Cload_n tn 0 %g" % dco.LOAD,
+        "XRload_p tp vdco 0 rppd w=1u l=%g" % dco.LOAD_LENGTH,
+        "XRload_n tn vdco 0 rppd w=1u l=%g" % dco.LOAD_LENGTH,
         "Cvgood vgood 0 3f",
         "Cw_vfine vfine 0 5f",
         "Cw_vb vb 0 5f",

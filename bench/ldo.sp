@@ -63,6 +63,18 @@ Xibias_load ibias_load ibias_load 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 * gate wiring of the DCO pair on vb
 Cvb_load vb 0 50f
 
+* ----------------------------------------------------------------------------
+* Threshold of one pair finger
+* ----------------------------------------------------------------------------
+* A pair finger stands on the bias block's tail target and carries the
+* constant-current threshold, 100 nA times W/L. Its gate is the threshold
+* that vb must sit below.
+Etarget  finger_source 0 xbias.replica_source 0 1
+Ifinger  finger_supply finger_gate 3.077u
+Vfinger  finger_supply 0 {vdd}
+Xfinger  finger_gate finger_gate finger_source 0 sg13_lv_nmos w=4u l=0.13u
++ ad=0.76p as=0.78p pd=4.38u ps=4.55u
+
 .options method=trap
 .control
 set num_threads=1
@@ -132,6 +144,8 @@ let raw_tgood = 1e9
 let raw_vref = 1e9
 let raw_vb = 1e9
 let raw_vb_boost = 1e9
+let raw_threshold = 1e9
+let raw_target = 1e9
 let raw_vdco_boost = 1e9
 let raw_ibias = 1e9
 let raw_i_ldo = 1e9
@@ -144,6 +158,8 @@ meas tran raw_tgood       when v(vgood)=0.6      rise=1
 meas tran raw_vref        avg  v(vref)           from=3.0u to=3.5u
 meas tran raw_vb          avg  v(vb)             from=3.0u to=3.5u
 meas tran raw_vb_boost    avg  v(vb)             from=1.2u to=1.5u
+meas tran raw_threshold   avg  v(finger_gate)    from=3.0u to=3.5u
+meas tran raw_target      avg  v(finger_source)  from=3.0u to=3.5u
 meas tran raw_vdco_boost  avg  v(vdco)           from=1.2u to=1.5u
 meas tran raw_ibias       avg  i(Vsense_ibias)   from=3.0u to=3.5u
 meas tran raw_i_ldo       avg  i(Vdd_ldo)        from=3.0u to=3.5u
@@ -189,6 +205,25 @@ if raw_vb_boost < 1e8 & raw_vdco_boost < 1e8
   echo "vb_boost_ratio = $&vb_boost_ratio"
 else
   echo "vb_boost_ratio: measure failed"
+end
+
+* Boost is judged as the offset above the tracking vb, and the tracking vb
+* as its distance below the finger's threshold on the same tail target
+if raw_vb_boost < 1e8 & raw_vb < 1e8
+  let vb_boost_offset_v = raw_vb_boost - raw_vb
+  echo "vb_boost_offset_v = $&vb_boost_offset_v"
+else
+  echo "vb_boost_offset_v: measure failed"
+end
+if raw_threshold < 1e8 & raw_target < 1e8 & raw_vb < 1e8
+  let vb_below_threshold_v = raw_threshold - raw_vb
+  let finger_threshold_v = raw_threshold - raw_target
+  let tail_target_v = raw_target
+  echo "vb_below_threshold_v = $&vb_below_threshold_v"
+  echo "finger_threshold_v = $&finger_threshold_v"
+  echo "tail_target_v = $&tail_target_v"
+else
+  echo "vb_below_threshold_v: measure failed"
 end
 if raw_ibias < 1e8
   let ibias_ua = raw_ibias * 1e6

@@ -204,32 +204,33 @@ def growing_tank(stop, rise):
 
 
 def start_with_rise(monkeypatch, tmp_path, rise):
-    """Start-up time and the run lengths asked for, on a tank growing with time constant RISE."""
-    stops = []
+    """Start-up time and the release times asked for, on a tank growing with time constant RISE."""
+    releases = []
 
-    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
-        stops.append(stop)
+    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None, release=None):
+        assert stop == release + dco.HANDOVER_LENGTH
+        releases.append(release)
         return growing_tank(stop, rise), [], 0.0
 
     monkeypatch.setattr(dco, "run_core", fake_run)
-    when, _ = dco.start_up({}, tmp_path)
-    return when, stops
+    when, _, _ = dco.start_up({}, tmp_path)
+    return when, releases
 
 
 def test_a_slow_start_is_run_again_for_longer(monkeypatch, tmp_path):
-    when, stops = start_with_rise(monkeypatch, tmp_path, 8e-9)
-    assert stops == list(dco.START_STOPS)
+    when, releases = start_with_rise(monkeypatch, tmp_path, 8e-9)
+    assert releases == list(dco.START_STOPS)
     assert when == pytest.approx(8e-9 * np.log(10), abs=0.3e-9)
 
 
 def test_a_fast_start_needs_one_short_run(monkeypatch, tmp_path):
-    when, stops = start_with_rise(monkeypatch, tmp_path, 2e-9)
-    assert stops == [dco.START_STOPS[0]]
+    when, releases = start_with_rise(monkeypatch, tmp_path, 2e-9)
+    assert releases == [dco.START_STOPS[0]]
     assert when == pytest.approx(2e-9 * np.log(10), abs=0.3e-9)
 
 
 def test_a_tank_that_never_starts_fails(monkeypatch, tmp_path):
-    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None):
+    def fake_run(setting, env, folder, name, ramp=False, boost=False, stop=None, release=None):
         time = np.arange(0.0, stop, STEP)
         value = 1e-3 * np.sin(2 * np.pi * 4e9 * time)
         return {"time": time, "v(tp)": value, "v(tn)": -value}, [], 0.0
@@ -316,3 +317,36 @@ def test_only_a_kicked_deck_has_the_kick(tmp_path):
 def test_the_power_window_follows_the_settle_time(tmp_path):
     lines = deck_lines(tmp_path, kick=True, stop=25e-9, settle=15e-9)
     assert "meas tran idco avg i(Vdco) from=1.5e-08 to=2.5e-08" in lines
+
+
+def hand_over_tank(release, stop, decay):
+    """Tank at 0.5 V pk differential until RELEASE, then decaying with time constant DECAY."""
+    time = np.arange(0.0, stop, STEP)
+    envelope = np.where(time < release, 0.5, 0.5 * np.exp(-(time - release) / decay))
+    return time, envelope * np.sin(2 * np.pi * 4e9 * time)
+
+
+def test_a_held_swing_has_no_slope():
+    time, value = hand_over_tank(30e-9, 80e-9, np.inf)
+    swing, slope = dco.handover(time, value, 30e-9)
+    assert swing == pytest.approx(0.25, rel=5e-3)
+    assert slope == pytest.approx(0.0, abs=0.01)
+
+
+def test_a_decaying_swing_has_its_slope():
+    time, value = hand_over_tank(30e-9, 80e-9, 200e-9)
+    swing, slope = dco.handover(time, value, 30e-9)
+    assert swing == pytest.approx(0.25 * np.exp(-40e-9 / 200e-9), rel=0.02)
+    assert slope == pytest.approx(-100 * 10e-9 / 200e-9, rel=0.1)
+
+
+def test_a_dead_hand_over_fails():
+    time, value = hand_over_tank(30e-9, 80e-9, 2e-9)
+    with pytest.raises(spicerun.SpiceError):
+        dco.handover(time, value, 30e-9)
+
+
+def test_the_deck_loads_each_tank_side_to_vdco(tmp_path):
+    lines = deck_lines(tmp_path)
+    assert "XRload_p tp vdco 0 rppd w=1u l=%g" % dco.LOAD_LENGTH in lines
+    assert "XRload_n tn vdco 0 rppd w=1u l=%g" % dco.LOAD_LENGTH in lines
