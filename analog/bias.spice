@@ -137,36 +137,56 @@ XM17 ibias ref_gate VDCO VDCO sg13_lv_pmos w=104u l=1u ng=8
 * The finger stands on a copy of the tail's target voltage, so vb follows
 * the pair's threshold over process and temperature
 
-* 2 uA copies, turned onto VDD, so that the boosted vb keeps its headroom
-* at ss and -40 C with VDCO at 0.92 V
-XM28 copy_n ref_gate VDCO VDCO sg13_lv_pmos w=1.6u l=1u
-+ ad=0.544p as=0.544p pd=3.88u ps=3.88u
-XM29 copy_n copy_n VSS VSS sg13_lv_nmos w=2u l=2u
+* Copies turned onto VDD, so that the boosted vb keeps its headroom at ss
+* and -40 C with VDCO at 0.92 V. Each mirror repeats one finger width.
+* 10 uA, one finger of XM16
+XM28 copy_n ref_gate VDCO VDCO sg13_lv_pmos w=8u l=1u
++ ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 2 uA a finger
+XM29 copy_n copy_n VSS VSS sg13_lv_nmos w=10u l=2u ng=5
++ ad=1.36p as=2.04p pd=9.36u ps=12.72u
+XM30 copy_p_drain copy_n VSS VSS sg13_lv_nmos w=2u l=2u
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM30 copy_p copy_n VSS VSS sg13_lv_nmos w=2u l=2u
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 300 mV brings XM30's drain near XM29's, as its drain-induced barrier
+* lowering moved the copy by 13 to 17 % in weak inversion
+XRC copy_p copy_p_drain VSS rppd w=0.5u l=288u
 XM31 copy_p copy_p VDD VDD sg13_lv_pmos w=2u l=2u
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* 6.4 uA, 1.6 uA a finger, half the threshold current of 3.1 uA a finger
-XM32 vb copy_p VDD VDD sg13_lv_pmos w=6.4u l=2u
-+ ad=2.176p as=2.176p pd=13.48u ps=13.48u
+* 12 uA, 1.5 uA a replica finger, half the threshold current of 3.1 uA
+XM32 vb_replica copy_p VDD VDD sg13_lv_pmos w=12u l=2u ng=6
++ ad=2.04p as=2.72p pd=15.36u ps=19.72u
 
 * Boost offset, 150 mV, shorted outside boost. The switch's well sits on
-* vb, so that it has no body effect.
-XR6 vb replica_gate VSS rppd w=0.5u l=45u
-XM13 vb boost replica_gate vb sg13_lv_pmos w=20u l=0.13u ng=4
+* vb_replica, so that it has no body effect.
+XR6 vb_replica replica_gate VSS rppd w=0.5u l=25.6u
+XM13 vb_replica boost replica_gate vb_replica sg13_lv_pmos w=20u l=0.13u ng=4
 + ad=3.4p as=4.76p pd=23.4u ps=30.52u
 
-* Replica: four copies of one pair finger, same width, length and body, at
-* the same current a finger. One alone would take 200 ns to lift the core's
-* 2.5 pF of gate load by the boost offset.
-XM33 replica_gate replica_gate replica_source VSS sg13_lv_nmos w=16u l=0.13u ng=4
-+ ad=3.04p as=3.12p pd=17.52u ps=18.2u
-* Tail target, 0.28 V: 26 uA from vref into a ratio of rppd, so it is
-* flat, and 10 kOhm keeps vb's time constant near 45 ns
+* vb filter, 4 MOhm and 2.5 pF, bypassed while fast is high. The mirrors put
+* about 90 nV/rtHz at 1 MHz on vb_replica, and the pair turns each volt of
+* vb into 60 to 80 MHz. The core's gate leakage drops 2 mV at most here.
+XR8  vb_replica vb_1 VSS rppd w=0.5u l=1923u
+XR9  vb_1       vb_2 VSS rppd w=0.5u l=1923u
+XR10 vb_2       vb_3 VSS rppd w=0.5u l=1923u
+XR11 vb_3       vb   VSS rppd w=0.5u l=1923u
+XC4 vb VSS cap_cmim w=41u l=41u
+XM37 vb_replica fast   vb VSS sg13_lv_nmos w=2u l=0.13u
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM38 vb_replica fast_n vb VDD sg13_lv_pmos w=4u l=0.13u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* The 12 uA would take 70 ns to lift the filter and the core's gates by
+* the offset, so boost's own edges step vb by about 150 mV at 1.2 V of VDD
+* and the replica then sets it
+XC3 boost vb cap_cmim w=22u l=22u
+
+* Replica: eight copies of one pair finger, same width, length and body, at
+* the same current a finger, so that vb charges its filter within 0.4 us
+XM33 replica_gate replica_gate replica_source VSS sg13_lv_nmos w=32u l=0.13u ng=8
++ ad=6.08p as=6.24p pd=35.04u ps=36.4u
+* Tail target, 0.28 V: 32 uA from vref into a ratio of rppd, so it is flat
 XM34 replica_source ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
 + ad=3.04p as=5.44p pd=17.52u ps=34.88u
-XR7 replica_source VSS VSS rppd w=0.5u l=19.5u
+XR7 replica_source VSS VSS rppd w=0.5u l=16.3u
 
 * Wire loads
 Cw_gate_p         gate_p         VSS 3fF
@@ -174,6 +194,10 @@ Cw_gate_n         gate_n         VSS 3fF
 Cw_vbe            vbe            VSS 3fF
 Cw_vref           vref           VSS 5fF
 Cw_vb             vb             VSS 5fF
+Cw_vb_replica     vb_replica     VSS 2fF
+Cw_vb_1           vb_1           VSS 1fF
+Cw_vb_2           vb_2           VSS 1fF
+Cw_vb_3           vb_3           VSS 1fF
 Cw_ibias          ibias          VSS 10fF
 Cw_ref_gate       ref_gate       VSS 2fF
 Cw_ref_sense      ref_sense      VSS 2fF

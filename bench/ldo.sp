@@ -22,10 +22,12 @@ Vdd_logic vdd_logic 0 DC {vdd} AC 1
 * ----------------------------------------------------------------------------
 * Controls through kit buffers
 * ----------------------------------------------------------------------------
-* en rises at 10 ns, fast falls 1.0 us and boost 1.5 us after it
+* en rises at 10 ns, boost is high from 1.0 to 1.5 us after it and fast
+* falls at 2.0 us, in the order of the start sequence, where fast is high
+* until the band search ends
 Ven    en_in    0 PWL(0 {en0} 10n {en0} 10.04n {vdd})
-Vfast  fast_in  0 PWL(0 {fast0} 1.01u {fast0} 1.01004u 0)
-Vboost boost_in 0 PWL(0 {boost0} 1.51u {boost0} 1.51004u 0)
+Vfast  fast_in  0 PWL(0 {fast0} 2.01u {fast0} 2.01004u 0)
+Vboost boost_in 0 PWL(0 0 1.01u 0 1.01004u {boost0} 1.51u {boost0} 1.51004u 0)
 Vtrim2 trim2_in 0 {vdd*floor(code/4)}
 Vtrim1 trim1_in 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 Vtrim0 trim0_in 0 {vdd*(code - 2*floor(code/2))}
@@ -60,8 +62,9 @@ Vsense_ibias ibias ibias_load 0
 Xibias_load ibias_load ibias_load 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 + ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
-* gate wiring of the DCO pair on vb
-Cvb_load vb 0 50f
+* the DCO pair's gates and coupling capacitors on vb, through 5 kOhm
+Rvb_load vb vb_load 5k
+Cvb_load vb_load 0 2.5p
 
 * ----------------------------------------------------------------------------
 * Threshold of one pair finger
@@ -157,10 +160,10 @@ meas tran raw_vsupply     find v(vdd_ldo)        at=1u
 meas tran raw_tgood       when v(vgood)=0.6      rise=1
 meas tran raw_vref        avg  v(vref)           from=3.0u to=3.5u
 meas tran raw_vb          avg  v(vb)             from=3.0u to=3.5u
-meas tran raw_vb_boost    avg  v(vb)             from=1.2u to=1.5u
+meas tran raw_vb_boost    avg  v(vb)             from=1.3u to=1.5u
 meas tran raw_threshold   avg  v(finger_gate)    from=3.0u to=3.5u
 meas tran raw_target      avg  v(finger_source)  from=3.0u to=3.5u
-meas tran raw_vdco_boost  avg  v(vdco)           from=1.2u to=1.5u
+meas tran raw_vdco_boost  avg  v(vdco)           from=1.3u to=1.5u
 meas tran raw_ibias       avg  i(Vsense_ibias)   from=3.0u to=3.5u
 meas tran raw_i_ldo       avg  i(Vdd_ldo)        from=3.0u to=3.5u
 meas tran raw_i_bias      avg  i(Vdd_bias)       from=3.0u to=3.5u
