@@ -267,6 +267,8 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=
     """
     # trtol 40 keeps every step at the 5 ps maximum. Steps cut by the error
     # estimate would change trap's 1300 ppm frequency error between runs (R7).
+    # rshunt keeps the tail filter's 1 MOhm nodes from a singular first
+    # operating-point iteration, which a tt run met.
     vdco = env["SIGNOFF_VDCO"]
     vdd = env["SIGNOFF_VDD"]
     # A missing netlist still fails, at ngspice's .include
@@ -281,7 +283,7 @@ def dco_deck(setting, env, save_nodes, ramp=False, boost=False, stop=None, kick=
         ".include %s" % env["SIGNOFF_HEADER"],
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
-        ".options method=trap trtol=40",
+        ".options method=trap trtol=40 rshunt=1e12",
         "",
         "* Supplies",
         "Vdco vdco 0 %g" % vdco,

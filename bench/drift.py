@@ -72,7 +72,7 @@ def drift_deck(env, temperature, vtrim, save_nodes, trim_search=False, kick=Fals
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
         ".temp %g" % temperature,
-        ".options method=trap trtol=40",
+        ".options method=trap trtol=40 rshunt=1e12",
         "",
         "* Supply, and control bits through the output stage of the logic's buffers",
         "Vdd vdd 0 %g" % vdd,

@@ -96,8 +96,9 @@ def enable_deck(env, save):
     lines[bias[0]:bias[0]] = dco.bit_driver("en", 0, vdd, "vdrv")
     control_source(lines, "en", 0, ENABLE)
     # With en low the diode, filter and tail gate have no DC path, so the
-    # operating point needs a shunt. 1 TOhm draws under 1 pA.
-    lines.insert(lines.index(".options method=trap trtol=40") + 1, ".options rshunt=1e12")
+    # operating point needs the dco deck's 1 TOhm shunt, which draws under 1 pA
+    if not any(line.startswith(".options") and "rshunt=" in line for line in lines):
+        raise spicerun.SpiceError("the dco deck has no rshunt option")
     lines[0] = "tailstep bench : bias block enabled with the tail filter bypassed at %s" % env["SIGNOFF_CORNER"]
     return "\n".join(lines)
 

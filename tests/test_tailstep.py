@@ -37,7 +37,7 @@ def test_enable_deck_raises_en_with_fast_high(tmp_path):
     assert bias[0].split()[4] == "en"
     assert "Ven_in en_in 0 PWL(0 1.14 5e-09 1.14 5.04e-09 0)" in lines
     assert "Vfast_in fast_in 0 0" in lines
-    assert ".options rshunt=1e12" in lines
+    assert ".options method=trap trtol=40 rshunt=1e12" in lines
 
 
 def test_filter_deck_ends_in_an_ac_run(tmp_path):
