@@ -126,8 +126,8 @@ XM27 ref_gate en VDCO VDCO sg13_lv_pmos w=1u l=0.13u
 XM16 ref_sense ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
 + ad=3.04p as=5.44p pd=17.52u ps=34.88u
 XR5 ref_sense VSS VSS rppd w=0.5u l=52.65u
-* 6.5 times XM16 into the core's diode of two tail fingers, 2.7 mA of
-* tail at every corner and temperature
+* 6.5 times XM16 into the core's diode of two tail fingers, 2.9 mA of
+* tail at tt
 XM17 ibias ref_gate VDCO VDCO sg13_lv_pmos w=104u l=1u ng=8
 + ad=19.76p as=22.88p pd=108.8u ps=128.4u
 
@@ -164,7 +164,7 @@ XM13 vb_replica boost replica_gate vb_replica sg13_lv_pmos w=20u l=0.13u ng=4
 
 * vb filter, 4 MOhm and 2.5 pF, bypassed while fast is high. The mirrors put
 * about 90 nV/rtHz at 1 MHz on vb_replica, and the pair turns each volt of
-* vb into 60 to 80 MHz. The core's gate leakage drops 2 mV at most here.
+* vb into 60 to 80 MHz.
 XR8  vb_replica vb_1 VSS rppd w=0.5u l=1923u
 XR9  vb_1       vb_2 VSS rppd w=0.5u l=1923u
 XR10 vb_2       vb_3 VSS rppd w=0.5u l=1923u

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
-* 200 um: start-up gain above 1 at ss with vb at 0.65 VDCO, boost speeds it
+* 200 um: holds the oscillation at ss on the replica's vb, boost speeds the start
 XM1 tp gp tail VSS sg13_lv_nmos w=200u l=0.13u ng=50
 + ad=38p as=39.2p pd=219u ps=227.6u
 XM2 tn gn tail VSS sg13_lv_nmos w=200u l=0.13u ng=50
