@@ -1341,3 +1341,224 @@ The bbpd bench is declared but no row takes a figure from it, so signoff does no
 CPU report of `.ci/run` counted its missing folder as an error. The report now reads the rows of
 the configuration and its locked limits and prints such a bench as not run. The bbpd bench's rows
 come with the clock path's own rail.
+
+23. Class-C bias held over process, supply and temperature
+==========================================================
+
+The class-C gate bias vb comes from a replica of the pair. Eight copies of one pair finger (4 by
+0.13 um, body on VSS, as in the pair's 50 fingers) carry 1.5 uA each, half the finger's
+constant-current threshold of 100 nA times W/L, and stand on a copy of the tail's target voltage,
+about 0.28 V. vb therefore sits a fixed distance below the pair's threshold above the tail and
+follows it over process and temperature. Boost adds about 150 mV to the replica's vb through a
+resistor that is shorted outside boost. The core's tail reference is vref forced across an rppd by a small
+amplifier, 20 uA mirrored 6.5 times into the core's two-finger diode, so it is flat over
+temperature and follows the rppd's process spread. The quiet tail (two-finger diode, 4 MOhm
+and 20 pF, bypassed by fast) is unchanged. vb passes a 4 MOhm and 2.5 pF filter that fast also
+bypasses. The figures below are schematic results of ``signoff sim`` build runs of the bench named,
+at commit 79082ab for the ldo bench and 3acaa5e for the others.
+
+The bias block's levels on the ldo bench are listed in the following table.
+
+======================================  ========  ========  ========  ==========  =================
+Figure                                  tt        ss        ff        ss, -40 C   ff, 125 C, 1.14 V
+======================================  ========  ========  ========  ==========  =================
+vb, V                                   0.674     0.645     0.680     0.762       0.554
+vb below the finger's threshold, mV     20.1      29.2      12.7      21.7        19.5
+Boost offset, mV                        147.2     138.9     156.8     129.1       153.2
+Finger threshold above the target, V    0.418     0.404     0.411     0.516       0.294
+Tail target, V                          0.276     0.271     0.281     0.268       0.279
+ibias, uA                               129.9     115.0     145.5     119.2       141.8
+Bias block power, mW                    0.414     0.399     0.447     0.315       0.519
+======================================  ========  ========  ========  ==========  =================
+
+23.1 Why a replica
+------------------
+An amplitude loop needs a peak detector on the tank, which loads it at 4 GHz and whose noise
+reaches the tail, and its loop must settle before every band-search count, because the tail moves
+the frequency. A digital tail code needs the same detector and a calibration step ahead of the band
+search, and each code step moves the frequency by the tail's pushing. The replica is open-loop,
+adds nothing to the tank, costs no sequence time and keeps the tail filter quiet. It holds the
+conduction angle only as well as the finger matches the pair, so it copies the pair's finger and
+body, and it does not correct the tail current's process spread.
+
+23.2 The vb rows
+----------------
+The rows ldo_vb and ldo_vb_boost judged vb as a share of VDCO (0.63 to 0.67, and 0.78 to 0.82 with
+boost), which a tracking vb no longer keeps. They now judge the two quantities that the replica
+sets, each within a band of 35 to 40 mV, no wider than the 40 mV that the ratio rows allowed: vb
+between 0 and 35 mV below a pair finger's threshold read in the same deck on the bias block's tail
+target, and the boost offset between 125 and 165 mV. Both hold at every corner and at ss and -40 C
+(ldo_vb_slow_cold, ldo_vb_boost_slow_cold). The boost offset's spread comes from the two mirrors
+that turn the reference onto VDD.
+
+23.3 Swing and stress
+---------------------
+The swing a side in the lowest, middle and highest bands (coarse and medium 15 with vfine at 0, 8
+at mid-scale, 0 with vfine at VDCO) is listed in the following table against the 25 % band around
+tt, with the largest device stress. The corners run at their own vdco on the dco bench, the
+crossings at 0.97 V (swing) and 1.00 V (stress) on the dcoswing bench.
+
+=============================  ===============  ===============  ===============  ==========
+Run                            Lowest, V        Middle, V        Highest, V       Stress, V
+=============================  ===============  ===============  ===============  ==========
+tt, 1.00 V                     0.2164           0.2590           0.3432           1.274
+ss, 0.92 V                     0.1373 (-36.6%)  0.1877 (-27.5%)  0.2709 (-21.1%)  1.175
+ff, 1.08 V                     0.2884 (+33.3%)  0.3338 (+28.9%)  0.4335 (+26.3%)  1.417
+ss, -40 C                      0.1740 (-19.6%)  0.2121 (-18.1%)  0.2820 (-17.8%)  1.224
+ff, 125 C, 1.14 V              0.2584 (+19.4%)  0.3078 (+18.8%)  0.4139 (+20.6%)  1.332
+=============================  ===============  ===============  ===============  ==========
+
+The stress holds at every corner and crossing, and the fast-hot crossing that read 1.66 to 1.71 V
+now reads 1.332 V. The swing holds at both crossings but not at the ss and ff corners. There the
+process and the temperature push the same way (the slow corner is hot, the fast one cold). On an
+ideal 130 uA tail the middle band swings 0.227 to 0.240 V at ss and 0.291 to 0.303 V at ff for vb
+from 0.62 to 0.68 V, 1.27 times as much at ff (own runs of the dco bench's deck on ideal sources,
+without the inputs' conductance). The rppd's own 10 % spread adds to it, because its wcs corner
+lowers the current at ss. A tail
+reference with a process-sensing share (about 12 % more current at ss and 5 % less at ff than
+vref across an rppd gives) is needed to meet the corners, and is not built.
+
+23.4 Hand-over to class C
+-------------------------
+The dcostart bench releases boost at the end of its 30 ns start-up run and reads the swing and
+the slope of its envelope over the next 50 ns, with the tail filter bypassed as in the sequence.
+The figures are listed in the following table.
+
+=============  ==========  ==========  ==============  ==============
+Corner         Start, ns   Start, V    Swing, V        Slope, %/10 ns
+=============  ==========  ==========  ==============  ==============
+tt, -40 C      7.03        0.579       0.2629          +0.21
+tt, 125 C      9.31        0.540       0.2472          +0.17
+ss, -40 C      8.07        0.461       0.2067          +0.21
+ss, 125 C      12.56       0.416       0.1856          +0.15
+ff, -40 C      5.78        0.732       0.3354          +0.17
+ff, 125 C      7.23        0.697       0.3239          +0.16
+=============  ==========  ==========  ==============  ==============
+
+Start is the time to 90 % of the boosted swing and its pk differential amplitude, swing is a side.
+The rows dco_handover_swing (0.15 V or more) and dco_handover_slope (-2 %/10 ns or more) judge them.
+The dcostart bench's six runs took 37 to 48 CPU-seconds each and the dcoswing bench's four runs 44
+to 53 (build runs on a shared machine), 7.5 CPU-minutes together against 1.6 for the six start runs
+before.
+The 1 us run after the hand-over was run once per corner outside CI, with a script that calls the
+dco bench's deck on the dcostart bench's header and netlist of commit 3acaa5e (coarse and medium 8,
+boost released at 30 ns, fast high). Its swing a side is listed in the following table, each value
+the mean of the cycle peaks over 50 ns.
+
+==================  ===========  ===========  ===========  ===========  ==============
+Run                 30 to 80 ns  100 to 150   300 to 350   950 to 1000  Slope, %/10 ns
+==================  ===========  ===========  ===========  ===========  ==============
+tt, 27 C            0.2582       0.2587       0.2591       0.2595       +0.001
+ss, -40 C, 0.92 V   0.2071       0.2078       0.2082       0.2086       +0.002
+ff, 125 C, 1.08 V   0.3242       0.3248       0.3254       0.3258       +0.001
+==================  ===========  ===========  ===========  ===========  ==============
+
+The times count from the release, and the slope is fitted over the last 500 ns. Each run took
+about 10 CPU-minutes.
+
+23.5 Tank load, fine span and drift
+-----------------------------------
+The dco bench's tank now carries div2's and outbuf's input conductance as well as their
+capacitance, as a 4.56 kOhm rppd from each tank side to VDCO (105 and 114 uS). The fine span is
+46.16, 43.36 and 48.94 MHz at tt, ss and ff (dco bench), against the 40 MHz row. The drift bench's frequency
+change from -40 to 125 C at tt is +17.3 MHz (3.8619 to 3.8792 GHz at coarse 8, medium 8 and DAC code
+256, build run at commit 951d52f), against -4.97 MHz with the PTAT tail (commit 92e7096). The tail
+current no longer rises with temperature, and with the core's pushing of -1.19 MHz/uA on ibias
+(section 19) that rise had lowered the frequency at 125 C. The drift stays inside half the fine
+span at tt, which a search that parks the DAC at mid-code leaves on either side.
+
+23.6 The coil's temperature coefficient
+---------------------------------------
+The coil keeps the specification's Q of 10 at every temperature. The two crossings were run once
+outside CI on a copy of the coil whose two series resistors carry a temperature coefficient of
+0.35 % a kelvin about 27 C, so Q is about 13 at -40 C and 7.5 at 125 C. The following table gives
+the swing a side at a VDCO of 0.97 V and the stress at 1.00 V (dcoswing bench), and the phase-noise
+estimate of bench/pnoise.py at coarse and medium 8 and 0.97 V, as the model bench runs it, referred
+to 4.0 GHz. The plain coil's swing and stress are those of section 23.3, and the estimates come from
+runs at commit 8ff8476 (schematic, the phase noise an estimate).
+
+==============================  ============  ============  ============  ============
+Figure                          ss, -40 C     ss, -40 C     ff, 125 C     ff, 125 C
+                                plain coil    0.35 %/K      plain coil    0.35 %/K
+==============================  ============  ============  ============  ============
+Swing, lowest band, V           0.1740        0.2392        0.2584        0.1661
+Swing, middle band, V           0.2121        0.2833        0.3078        0.2168
+Swing, highest band, V          0.2820        0.3716        0.4139        0.3044
+Stress, V                       1.224         1.295         1.332         1.246
+Phase noise at 1 MHz, dBc/Hz    -113.65       -116.10       -108.92       -109.67
+1/f^3 corner, kHz               48.5          29.6          1277.5        69.6
+==============================  ============  ============  ============  ============
+
+With the coefficient the slow-cold swing rises by 30 to 37 % and the fast-hot swing falls by 26 to
+36 %, so the two crossings trade places and both stay within 25 % of tt (+10.5 % and -23.2 % in the
+lowest band). In the plain fast-hot estimate the tail filter's last resistor (XRF4) reads
+-111.7 dBc/Hz at 1 MHz and sets the 1.28 MHz corner, while with the coefficient it reads -130.6,
+a difference that the coil's resistance does not explain. That corner is therefore not trusted, and
+the fit of these resistors is an open item of the estimator.
+
+23.7 Failures met on the way
+----------------------------
+A boost current steered into vb and drawn back off the replica's gate needs a sink that never
+exceeds the source. At tt the sink drew 23.8 uA against the source's 21.4 uA, the finger starved
+and vb fell to 0.28 V, and with the sink set 40 % short the offset spread from 77 to 213 mV over
+the corners and crossings. The offset now comes from the replica's own current through a resistor
+that is shorted outside boost.
+
+One finger at 2 uA charged vb slowly. At ss and -40 C vb reached 0.71 V only 1.1 us after en,
+and the 150 mV boost step into the core's 2.5 pF of gate load took about 200 ns of the 256 ns boost
+state. Eight fingers and a capacitor from boost onto vb, which steps vb by the offset on boost's
+own edges, now set it within the state.
+
+The amplifier that forces vref across the rppd first had a 2 by 4 um load for its 8 uA. At 125 C
+its operating point settled with the sensed node at 0.92 V and 630 uA of ibias, and the ldo bench
+read vb at 1.09 V. The load is now 16 by 2 um.
+
+The mirrors that feed the replica put 89 nV/rtHz at 1 MHz on vb at tt (100 nV at ss), against
+12 nV for the old divider, and the pair turns vb into frequency at 60 to 80 MHz/V, so vb alone
+would have set the phase noise. Behind the bypassed 4 MOhm and 2.5 pF it carries 13 nV/rtHz at
+100 kHz and 1.9 nV/rtHz at 1 MHz (``.noise`` of the bias block on the core's diode and 2.5 pF, tt,
+commit 79082ab, schematic). With the filter, eight fingers instead of one let vb charge within
+0.4 us of en.
+
+The NMOS mirror that turns the copy onto VDD sat 0.3 V apart in drain voltage, and drain-induced
+barrier lowering moved its copy by 13 to 17 % in weak inversion, so a resistor now sets its drain
+near the diode's.
+
+A tt run of the dco bench stopped on a singular first operating-point iteration at a tail filter
+node, which ngspice recovered from but the bench does not accept. The dco and drift decks now carry
+a 1 TOhm shunt on every node, as the tailstep bench already did.
+
+23.8 The replica's length fault
+-------------------------------
+The second circuit fault draws the replica's fingers at 0.5 um instead of 0.13 um. In this kit the
+longer finger has the lower threshold, so vb falls 122.5, 141.6 and 109.4 mV below the pair
+finger's threshold at tt, ss and ff, and the ldo bench's row ldo_vb (at most 35 mV) fails at every
+corner (``signoff sim`` of the ldo bench on a patched copy of commit 79082ab).
+
+23.9 The loop model at ss
+-------------------------
+The model bench at ss (build run at commit 951d52f) is compared with the CI run of commit 6380183
+in the following table.
+
+=======================================  ================  ================
+Figure at ss                             Commit 6380183    Commit 951d52f
+=======================================  ================  ================
+Phase noise at 1 MHz with the ports      -112.14 dBc/Hz    -111.05 dBc/Hz
+The core's own devices                   -113.37 dBc/Hz    -111.64 dBc/Hz
+1/f^3 corner of the sum                  178 kHz           79.6 kHz
+Integrated jitter, ps rms                0.297             0.275
+Jitter-transfer bandwidth, tones, MHz    0.744             0.764
+Jitter-transfer peaking, tones, dB       1.18              1.42
+Largest limit-cycle spur, dBc            -53.0             -55.1
+Cold starts not locked within 32 us      4 of 16           2 of 16
+Failed assertions                        1                 3
+Drift fitted from -40 to 125 C           (not listed)      19.5 MHz, lock held
+=======================================  ================  ================
+
+The phase noise is read at about 3.75 GHz from the carrier, a schematic estimate. The core's own
+noise rose because the tail at ss and 125 C is now 115 uA where the PTAT tail gave 150 uA. One
+failed assertion is a cold start's tracking entry (a mean frequency error of 9.68 kHz against a
+7.34 kHz prop step), and the bench counts the other two in its long locked runs without naming
+them. Note that the estimate's
+kicked and frozen runs take the core's ibias from an ideal 130 uA and its port steps from ideal
+levels at 0.65 VDCO, while its kicked run, the port noise and the fits use the bias block itself.
