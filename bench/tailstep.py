@@ -32,9 +32,10 @@ DAC_CODES     = 512
 RELEASE       = 60e-9
 RELEASE_STOP  = 160e-9
 
-# en rises with fast high, and the gate must settle before the DCO start
+# en rises with fast high, and the gate must settle before the DCO start.
+# ibias follows vref, which starts about 0.3 us after en at ss and -40 C.
 ENABLE        = 5e-9
-ENABLE_STOP   = 400e-9
+ENABLE_STOP   = 800e-9
 ENABLE_BAND   = 0.5e-3
 
 
@@ -87,10 +88,15 @@ def enable_deck(env, save):
     if len(bias) != 1:
         raise spicerun.SpiceError("the dco deck has no single bias block")
     words = lines[bias[0]].split()
-    # en is the bias block's fourth port
+    # en is the bias block's fourth port and fast its fifth. The sequence
+    # raises one fast for the core and the bias block, whose vref filter it
+    # shorts, and ibias follows vref.
     if words[4] != dco.LEVEL_NODES[1]:
         raise spicerun.SpiceError("the bias block's en is not on the high level: %s" % lines[bias[0]])
+    if words[5] != dco.LEVEL_NODES[0]:
+        raise spicerun.SpiceError("the bias block's fast is not on the low level: %s" % lines[bias[0]])
     words[4] = "en"
+    words[5] = dco.LEVEL_NODES[1]
     lines[bias[0]] = " ".join(words)
     vdd = lines_vdd(lines)
     lines[bias[0]:bias[0]] = dco.bit_driver("en", 0, vdd, "vdrv")

@@ -35,6 +35,7 @@ def test_enable_deck_raises_en_with_fast_high(tmp_path):
     lines = tailstep.enable_deck(bench_env(tmp_path), ["tp"]).split("\n")
     bias = [line for line in lines if line.startswith("Xbias ")]
     assert bias[0].split()[4] == "en"
+    assert bias[0].split()[5] == "bit_high"
     assert "Ven_in en_in 0 PWL(0 1.14 5e-09 1.14 5.04e-09 0)" in lines
     assert "Vfast_in fast_in 0 0" in lines
     assert ".options method=trap trtol=40 rshunt=1e12" in lines
