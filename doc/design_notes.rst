@@ -1528,6 +1528,13 @@ A tt run of the dco bench stopped on a singular first operating-point iteration 
 node, which ngspice recovered from but the bench does not accept. The dco and drift decks now carry
 a 1 TOhm shunt on every node, as the tailstep bench already did.
 
+The tailstep bench's enable run held the bias block's fast low, so vref charged through its 1 MOhm
+filter, and ibias, which now follows vref, had not started 1.1 us after en. The run now raises the
+bias block's fast with en, as the start sequence does, and lasts 800 ns. At ss and -40 C the tail
+gate then settles within 0.5 mV of the diode 639.8 ns after en, against 262 ns with the PTAT
+reference, inside the row's 1000 ns, and the largest count error is 54.8 kHz (build run of the
+tailstep bench at commit 7572a68, 8.9 CPU-minutes).
+
 23.8 The replica's length fault
 -------------------------------
 The second circuit fault draws the replica's fingers at 0.5 um instead of 0.13 um. In this kit the
