@@ -53,7 +53,9 @@ SETUP_EDGES = RELEASE_EDGE + 18
 # fits
 FIT_STOP = 32e-9
 FIT_SETTLE = 20e-9        # frequency window starts here
-FIT_RELEASE = 18e-9       # divider reset released in the fit runs
+# The retimed fb's first edge comes about 9 ns after the divider's release, so
+# the release sits early enough for two fb edges before the fit runs stop.
+FIT_RELEASE = 10e-9       # divider reset released in the fit runs
 FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 
 # settling run
