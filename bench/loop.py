@@ -61,6 +61,10 @@ FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 # settling run
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
 SETTLE_MAX_STEP = 500e-12
+# The settling deck at ss has stopped on a time step too small deep into the run,
+# at a point that another step sequence passes, so a run that stops so is made
+# once more with this maximum step.
+SETTLE_RETRY_STEP = 320e-12
 PROBE_CYCLES = 2          # realigned cycles of the probe run
 # Settling start by corner: "tracking" starts in the tracking gear with fb at the
 # BBPD's threshold, "acquisition" in the acquisition gear with fb START_ERROR late.
@@ -594,7 +598,8 @@ def setup_pwl(edges, stop, vdd):
     return " ".join("%.15g %.15g" % point for point in points)
 
 
-def loop_deck(env, library, state, fits, timing, target_error, force, phase_domain):
+def loop_deck(env, library, state, fits, timing, target_error, force, phase_domain,
+              max_step=SETTLE_MAX_STEP):
     """Loop deck. The reference is realigned on fb's first edge so that fb lags it by
     TARGET_ERROR, and FORCE moves the realigned edge timing["forced_at"] earlier."""
     vdd = env["SIGNOFF_VDD"]
@@ -615,7 +620,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
             ".include %s" % BEHAVIOURAL,
         ]
         options = ".options method=trap xtrtol=7"
-        tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], SETTLE_MAX_STEP)
+        tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], max_step)
         finish = [
             "* ends %d cycles after the logic asserts lock, or at the cycle limit" % AFTER_LOCK,
             "delete all",
@@ -759,7 +764,8 @@ def check_release(release, timing):
                         % (release, timing["release"], RELEASE_EDGE))
 
 
-def loop_run(env, library, state, fits, timing, target_error, force, phase_domain, gear, fixed, folder):
+def loop_run(env, library, state, fits, timing, target_error, force, phase_domain, gear, fixed, folder,
+             max_step=SETTLE_MAX_STEP):
     """One loop run in FOLDER; waves and the alignment it made."""
     folder.mkdir(parents=True, exist_ok=True)
     writes = preset_writes(state, gear, fixed)
@@ -774,8 +780,8 @@ def loop_run(env, library, state, fits, timing, target_error, force, phase_domai
         netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
         (folder / "cells_phase_domain.spice").write_text(netlist_without(netlist, PHASE_DOMAIN_CELLS))
         (folder / "phase_domain_top.spice").write_text(phase_domain_top(netlist))
-    text = spicerun.run(loop_deck(env, library, state, fits, timing, target_error, force, phase_domain),
-                        folder, "run", check=False)
+    text = spicerun.run(loop_deck(env, library, state, fits, timing, target_error, force, phase_domain,
+                                  max_step), folder, "run", check=False)
     check_log(text, folder / "run.sp")
     alignment = {key: spicerun.measured(text, "align_" + key)
                  for key in ("release", "fb_first", "inverter", "first_edge")}
@@ -857,8 +863,16 @@ def settling_run(env, library, fits, threshold, folder):
         raise LoopError("the realignment moved fb by %.1f ps" % (moved * 1e12))
     log("settling run: the realignment moves the phase-domain fb by %+.2f ps in a %d-cycle probe run,"
         " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (start_error - moved) * 1e12))
-    waves, alignment = loop_run(env, library, state, fits, timing, start_error - moved, 0.0, True,
-                                gear, False, folder / "settle")
+    try:
+        waves, alignment = loop_run(env, library, state, fits, timing, start_error - moved, 0.0, True,
+                                    gear, False, folder / "settle")
+    except LoopError as error:
+        if "Timestep too small" not in (folder / "settle" / "run.log").read_text(errors="replace"):
+            raise
+        log("settling run: stopped on a time step too small (%s), so it is run again with a %g ps"
+            " maximum step" % (error, SETTLE_RETRY_STEP * 1e12))
+        waves, alignment = loop_run(env, library, state, fits, timing, start_error - moved, 0.0, True,
+                                    gear, False, folder / "settle_retry", SETTLE_RETRY_STEP)
     log("settling run: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
         % (alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
     return state, settle_figures(waves, timing, vdd)
