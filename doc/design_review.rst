@@ -301,8 +301,7 @@ are listed in the following table.
 A fourth review read the logic, the model and every analog netlist and bench after the logic and
 model landed, by reading, hand arithmetic and two short ngspice decks, and a fifth read the plan's
 revision 3 that followed. Their findings, their state and the runs that cover them are listed in
-the following table. Findings U1, U2 and U11 belong to the clock path's own rail and the class-C
-bias held over process, supply and temperature, which are not built yet, so no run covers them.
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -317,15 +316,25 @@ bias held over process, supply and temperature, which are not built yet, so no r
      - div2's CMOS stages, div16 and the BBPD run on raw VDD, so 20 mV moves fb by 30 to 47 ps
        and 10 MHz ripple sits on the BBPD as a pattern far above its random error.
      - blocker
-     - A second regulated rail for the clock path and fb retimed beside the BBPD.
-     - Not covered yet. No run has been made, because the rail and the retimer are not built.
+     - A second ldo instance gives VDDC for div2's converter, div16 with its retimer, the BBPD
+       and outbuf's CMOS chain, and fb is retimed inside div16 down the chain to ck. The model
+       carries fb's delay slope on VDD.
+     - Bench div, row div_fb_ripple: fb moves 31.9 and 49.4 ps pp at tt and ss for 20 mV pp at
+       10 MHz on VDD before (build runs) and 2.94, 6.69 and 2.16 ps at tt, ss and ff after
+       (div bench at commit 6bab5e8), against 1 ps, so the row stays pending. Bench bufripple,
+       row buf_clk_ripple: 1.01, 1.55 and 0.62 ps at clk_out against 2.0 (commit 86b7dc8). Bench
+       model, row jitter_ripple at tt. Bench bbpd, rows bbpd_resolve, bbpd_decide and
+       bbpd_early_read.
    * - U2
      - The fixed class-C gate bias and the PTAT tail let the swing fall to 0.12 V a side at ss
        and -40 C and the stress reach 1.66 V at ff, 125 C and 1.14 V.
      - blocker
-     - vb from a replica of a pair finger, and a tail reference flat over temperature.
-     - Not covered yet. The present figures are in signoff/pending (slow_cold_tank,
-       dco_stress_fast_hot).
+     - vb from replica fingers of the pair on a copy of the tail's target voltage, boost as an
+       offset above it, and the tail reference from vref across an rppd.
+     - Bench ldo, rows ldo_vb and ldo_vb_boost at every corner and at ss and -40 C. Bench
+       dcoswing, swing and stress rows at ss and -40 C and at ff, 125 C and 1.14 V, all met
+       (build runs at commit 3acaa5e). Bench dco, swing rows at the corners, unmet at ss and ff
+       (signoff/pending). Bench dcostart, rows dco_handover_swing and dco_handover_slope.
    * - U3
      - The tail mirror copies a small diode 110 times with no filter, so its flicker noise sets
        the slow corner's close-in noise and collapses the bang-bang gain.
@@ -394,7 +403,9 @@ bias held over process, supply and temperature, which are not built yet, so no r
      - The coil's Q does not follow temperature.
      - minor
      - The crossings run once with a temperature coefficient on the coil.
-     - Not covered yet. No run has been made.
+     - Runs outside CI at commit 8ff8476 with 0.35 % a kelvin on the coil's resistors, recorded
+       in the design notes (section 27): swing, stress and pn at ss and -40 C and at ff, 125 C
+       and 1.14 V beside the plain coil's.
    * - U12
      - The lock detector's spread test could not fail in the tracking gear, so a slewing loop
        was declared locked.
@@ -410,6 +421,8 @@ bias held over process, supply and temperature, which are not built yet, so no r
        missing PDK_ROOT is an error.
      - pytest tests/test_spicerun.py.
 
-Of the review of revision 3, V3 is covered by the rtl bench case fast_held and the tailstep
-bench, and V5 by the CPU times that .ci/run prints. V1, V2 and V4 belong to the clock path's rail
-and the replica bias, and no run covers them yet.
+Of the review of revision 3, V1 is covered by the div bench's retimer slack rows at every corner
+and at the two crossings, V2 by the div and buf benches at ss and by the div bench's timing run at
+ss and -40 C, V3 by the rtl bench case fast_held and the tailstep bench, V4 by the restated ldo
+rows, and V5 by the dcostart bench's short hand-over rows, the 1 us runs recorded outside CI, and
+the CPU times that .ci/run prints.
