@@ -58,11 +58,13 @@ TEMP_LOW = -40.0
 TEMP_HIGH = 125.0
 DAC_CODES = 512
 REF_PERIOD = 8e-9
-BBPD_CYCLES = 8
+BBPD_CYCLES = 16
 BBPD_STEPS = ("4p", "3p", "1.5p")
-# Source skews; the drivers' unequal loads and their RC move the pin skews
-# about 26 ps earlier at tt, and the pins are what the fit reads.
-BBPD_SKEWS = np.linspace(10e-12, 34e-12, BBPD_CYCLES)
+# Source skews; the drivers' unequal loads and their RC move the pin skews by
+# a few ps, and the pins are what the fit reads. With fb's driver on the clock
+# rail the threshold at the pins moves by over 20 ps across the corners, so the
+# skews span 64 ps in 4.3 ps steps.
+BBPD_SKEWS = np.linspace(-24e-12, 40e-12, BBPD_CYCLES)
 LDO_FAST_STOP = 2.5e-6
 LDO_EN_TIME = 10e-9
 LDO_LOAD = 3.2e-3           # DCO core and DAC from VDCO, as on the ldo bench
