@@ -142,21 +142,33 @@ XR0N6  ry0   rst   VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p   as=0.
 * The logic counts an fb edge for every pass of q through 8, so a change of
 * o3 that the stopped retimer has not passed on reaches fb when the gate
 * shuts. The term r0 and o3 keeps fb free of a glitch while gl changes.
-* fb = not((gl and r0) or (gln and o3) or (r0 and o3))
+* fb = not((gl and r0) or (gln and o3) or (r0 and o3)), built as NAND gates
+* of the complements, so that fb's rising edge comes through one PMOS. As a
+* complex gate with three PMOS in series, fb rose 420 ps after r0 fell at tt
+* and moved 2.9 ps per mV of VDDC, because r0 holds its low level dynamically
+* near 0.2 V while ckd is low.
 XRIGN  gln   gl    VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u ng=1 ad=0.17p   as=0.17p   pd=1.68u  ps=1.68u  $ minimum
 XRIGP  gln   gl    VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ minimum
-XMFN1  fb    gl    f1    VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ r0's path, drives the bbpd input, wire and logic
-XMFN2  f1    r0    VSS   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ r0's path
-XMFN3  fb    gln   f2    VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ o3's path, static in lock
-XMFN4  f2    o3    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ o3's path, static in lock
-XMFN5  fb    r0    f3    VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ consensus term
-XMFN6  f3    o3    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ consensus term
-XMFP1  f4    gl    VDDC  VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's rising edge
-XMFP2  f4    r0    VDDC  VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's rising edge
-XMFP3  f5    gln   f4    VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's rising edge
-XMFP4  f5    o3    f4    VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's rising edge
-XMFP5  fb    r0    f5    VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's rising edge
-XMFP6  fb    o3    f5    VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's rising edge
+XRI0N  r0n   r0    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ switches fully from r0's 0.2 V low
+XRI0P  r0n   r0    VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ switches fully from r0's 0.2 V low
+XMSN1  sr    gl    ns1   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ r0's path
+XMSN2  ns1   r0n   VSS   VSS  sg13_lv_nmos w=2u    l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u  $ r0's path
+XMSP1  sr    gl    VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ r0's path
+XMSP2  sr    r0n   VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ r0's path
+XMON1  so    gln   no1   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ o3's path, static in lock
+XMON2  no1   o3n   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ o3's path, static in lock
+XMOP1  so    gln   VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ o3's path, static in lock
+XMOP2  so    o3n   VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ o3's path, static in lock
+XMCN1  sc    r0n   nc1   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ consensus term
+XMCN2  nc1   o3n   VSS   VSS  sg13_lv_nmos w=1u    l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u  $ consensus term
+XMCP1  sc    r0n   VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ consensus term
+XMCP2  sc    o3n   VDDC  VDDC sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p  as=0.255p  pd=2.18u  ps=2.18u  $ consensus term
+XMFN1  fb    sr    nf1   VSS  sg13_lv_nmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's falling edge
+XMFN2  nf1   so    nf2   VSS  sg13_lv_nmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's falling edge
+XMFN3  nf2   sc    VSS   VSS  sg13_lv_nmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ three in series on fb's falling edge
+XMFP1  fb    sr    VDDC  VDDC sg13_lv_pmos w=3u    l=0.13u ng=1 ad=1.02p   as=1.02p   pd=6.68u  ps=6.68u  $ drives the bbpd input, wire and logic
+XMFP2  fb    so    VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ o3's path, static in lock
+XMFP3  fb    sc    VDDC  VDDC sg13_lv_pmos w=1.5u  l=0.13u ng=1 ad=0.51p   as=0.51p   pd=3.68u  ps=3.68u  $ consensus term
 
 * wire loads
 Cw_gm        gm    VSS        0.5f
@@ -178,4 +190,8 @@ Cw_r1n       r1n   VSS        1f
 Cw_ckd       ckd   VSS        1f
 Cw_r0        r0    VSS        1f
 Cw_gln       gln   VSS        0.5f
+Cw_r0n       r0n   VSS        0.5f
+Cw_sr        sr    VSS        0.5f
+Cw_so        so    VSS        0.5f
+Cw_sc        sc    VSS        0.5f
 .ends div16

@@ -19,7 +19,7 @@ XRIN   gin   vcm   VSS        rppd         w=0.5u l=40u                    $ mat
 XRC1   VDD   vcm   VSS        rppd         w=0.5u l=20u                    $ vcm at 0.75 VDD
 XRC2   vcm   VSS   VSS        rppd         w=0.5u l=60u                    $ vcm at 0.75 VDD
 XCVC   VSS   vcm   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vcm against the pair
-XRREF  VDD   nbias VSS        rppd         w=0.5u l=12u                    $ 80 uA reference at ss
+XRREF  VDDC  nbias VSS        rppd         w=0.5u l=8u                     $ 80 uA reference at ss, off the regulated rail
 XMREF  nbias nbias VSS   VSS  sg13_lv_nmos w=2u   l=0.3u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u
 XMTL   ntail nbias VSS   VSS  sg13_lv_nmos w=16u  l=0.3u ng=2 ad=3.04p   as=5.44p   pd=17.52u ps=34.72u  $ 8 times XMREF, 0.5 to 0.8 mA
 XMIP   clkn  gip   ntail VSS  sg13_lv_nmos w=8u   l=0.13u ng=2 ad=1.52p  as=2.72p   pd=9.52u  ps=18.72u  $ switches fully with 0.15 V a side at ss
@@ -28,17 +28,21 @@ XRLP   VDD   clkp  VSS        rppd         w=1u   l=4u                     $ 1.2
 XRLN   VDD   clkn  VSS        rppd         w=1u   l=4u                     $ matches XRLP
 
 * latch clocks, biased near threshold by a replica of one clock device
+* clkp's common mode follows VDD through XRLP, so the coupling's corner sits
+* at 420 MHz, where only 2.4 % of VDD's 10 MHz ripple reaches the clock gates.
 XCKP   clkp  ckp              cap_cmim     w=7u   l=7u                     $ 75 fF into 14 fF of clock gates
 XCKN   clkn  ckn              cap_cmim     w=7u   l=7u                     $ matches XCKP
-XRKP   ckp   vck   VSS        rppd         w=0.5u l=40u                    $ 20 kohm, 2 ns against XCKP
-XRKN   ckn   vck   VSS        rppd         w=0.5u l=40u                    $ matches XRKP
-XRVK   VDD   vck   VSS        rppd         w=0.5u l=10u                    $ 110 uA into the replica at ss
+XRKP   ckp   vck   VSS        rppd         w=0.5u l=10u                    $ 5 kohm, 0.5 ns against XCKP
+XRKN   ckn   vck   VSS        rppd         w=0.5u l=10u                    $ matches XRKP
+XRVK   VDDC  vck   VSS        rppd         w=0.5u l=7u                     $ 110 uA into the replica at ss, off the regulated rail
 XMVK   vck   vck   VSS   VSS  sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p  pd=5.48u  ps=5.48u   $ 0.4 of a clock device
 XCVK   VSS   vck   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vck
 
 * ----------------------------------------------------------------------------
 * Divider latches
 * ----------------------------------------------------------------------------
+* The loads sit on VDDC, because with them on VDD the latches' delay moved
+* ck by 2.8 ps pp at tt for 20 mV pp at 10 MHz on VDD.
 
 * master latch, tracks while tp is high
 XMA1   an    bn    sa1   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ track speed at 4.7 GHz, ss
@@ -47,8 +51,8 @@ XMA3   an    ap    sa2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.0
 XMA4   ap    an    sa2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ hold gain above 1 at ss, 125 C
 XMA5   sa1   ckp   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
 XMA6   sa2   ckn   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
-XRA1   VDD   ap    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
-XRA2   VDD   an    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
+XRA1   VDDC  ap    VSS        rppd         w=1u l=5.2u                     $ 1.43 kohm, 0.34 V pp a side at ss
+XRA2   VDDC  an    VSS        rppd         w=1u l=5.2u                     $ matches XRA1
 
 * slave latch, tracks while tn is high
 XMB1   bn    ap    sb1   VSS  sg13_lv_nmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ track speed at 4.7 GHz, ss
@@ -57,8 +61,8 @@ XMB3   bn    bp    sb2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.0
 XMB4   bp    bn    sb2   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ hold gain above 1 at ss, 125 C
 XMB5   sb1   ckn   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
 XMB6   sb2   ckp   VSS   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2 ad=1.14p   as=2.04p   pd=6.76u  ps=13.36u  $ latch current at ss and -40 C
-XRB1   VDD   bp    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
-XRB2   VDD   bn    VSS        rppd         w=1u l=4u                       $ 1.1 kohm, 0.4 V pp a side at ss
+XRB1   VDDC  bp    VSS        rppd         w=1u l=5.2u                     $ as XRA1
+XRB2   VDDC  bn    VSS        rppd         w=1u l=5.2u                     $ as XRA1
 
 * CML to CMOS
 * A self-biased inverter on 0.97 V sits below both thresholds at ss and

@@ -67,7 +67,10 @@ Xbbpd  VDDC VSS ref fb early bbpd
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
-Xout   VDD VDDC VSS tp tn clk_out outbuf
+* The buffer's CMOS stages draw 4 to 5 mA at 4 GHz, which on VDDC raised the
+* clock rail's 10 MHz ripple about twentyfold, so they get a third regulator.
+Xldoo  VDD VDDO VSS vref en_b vgoodo ldo
+Xout   VDD VDDO VSS tp tn clk_out outbuf
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads between blocks

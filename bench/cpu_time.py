@@ -31,8 +31,8 @@ def run(command):
     return code
 
 
-def deck():
-    """Print the CPU time of the ngspice process that runs this script through its shell command."""
+def deck_seconds():
+    """CPU seconds of the ngspice process that runs this script through its shell command."""
     tick = os.sysconf("SC_CLK_TCK")
     pid = os.getppid()
     while pid > 1:
@@ -41,10 +41,21 @@ def deck():
         rest = fields[fields.rindex(")") + 2:].split()
         if name == "ngspice":
             # utime and stime are fields 14 and 15 of the stat line, 12 and 13 after the name
-            print("\n%s = %.2f" % (FIGURE, (int(rest[11]) + int(rest[12])) / tick), flush=True)
-            return 0
+            return (int(rest[11]) + int(rest[12])) / tick
         pid = int(rest[1])
     raise CpuTimeError("not started by ngspice")
+
+
+def deck():
+    """Print the CPU time of the ngspice process that runs this script."""
+    print("\n%s = %.2f" % (FIGURE, deck_seconds()), flush=True)
+    return 0
+
+
+def stage(name):
+    """Print the name of a finished stage and the deck's CPU time so far."""
+    print("\nstage %s done at %.1f CPU-seconds" % (" ".join(name), deck_seconds()), flush=True)
+    return 0
 
 
 # ----------------------------------------------------------------------------
@@ -131,9 +142,11 @@ def main(arguments):
         return run(arguments[1:])
     if arguments == ["deck"]:
         return deck()
+    if len(arguments) > 1 and arguments[0] == "stage":
+        return stage(arguments[1:])
     if len(arguments) == 3 and arguments[0] == "report":
         return 1 if report(arguments[1], arguments[2]) else 0
-    raise CpuTimeError("usage: cpu_time.py run COMMAND... | deck | report CONFIG FOLDER")
+    raise CpuTimeError("usage: cpu_time.py run COMMAND... | deck | stage NAME... | report CONFIG FOLDER")
 
 
 if __name__ == "__main__":

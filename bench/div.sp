@@ -14,10 +14,10 @@ div bench: div2 and div16 on the DCO tank in three bands and on an ideal tank, o
 .param tank_ghz = 4.0
 
 * Loads of the ideal tank's run, from the middle band's run, and the clock
-* path's current from the last run, as resistors so that the operating point
-* converges on the low supply
+* path's running current less its resting current from the last run, as
+* resistors so that the operating point converges on the low supply
 .param core_ohm = 370
-.param vddc_ohm = 760
+.param vddc_ohm = 2500
 .param vddc_v = 0.99
 
 * Supply ripple in the ideal tank's run, 20 mV pp at 10 MHz
@@ -26,8 +26,8 @@ div bench: div2 and div16 on the DCO tank in three bands and on an ideal tank, o
 * crossing = 1 runs the retimer's timing on the ideal tank alone
 .param crossing = 0
 
-* The ideal tank's two runs are 212 ns long each, so they take 10 ps steps
-* (25 a tank cycle). At tt, 5 ps steps read fb's tone 6 % lower.
+* The ideal tank's run is 222 ns long, so it takes 10 ps steps (25 a tank
+* cycle). At tt, 5 ps steps read fb's tone 6 % lower.
 .param ideal_step = 10p
 
 * ----------------------------------------------------------------------------
@@ -65,10 +65,10 @@ Xldo  vdd vdco 0 vref one vgood ldo
 Xldoc vdd vddc 0 vref one vgoodc ldo
 Vload vddc vddcl 0
 
-* The clock path's average current is drawn from VDDC until the dividers
-* start, because the regulator would otherwise settle from its unloaded
-* operating point for longer than a run lasts. Without it, VDDC drooped about
-* 10 mV over the first fb periods.
+* What the clock path draws more while it runs than at its operating point is
+* drawn from VDDC until the dividers start, because the regulator would
+* otherwise settle for longer than a run lasts. With the whole running current
+* preloaded, VDDC rose 11 mV over 120 ns at ss.
 Rpre  vddc vpre {vddc_ohm}
 Vpre  vpre 0 PWL(0 0 1n 0 5n {vddc_v})
 
@@ -88,7 +88,11 @@ Xcoil tp tn vdcoc coil
 .ic v(tp)={vdco + 0.02} v(tn)={vdco - 0.02}
 .else
 * ideal tank about VDCO, the core replaced by a resistor drawing its current
+* and ibias loaded by a diode like the core's tail mirror. With ibias open,
+* the bias block's operating point once settled with vref at 0.36 V at tt.
 Rcore vdco 0 {core_ohm}
+Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
++ ad=3.8p as=6.8p pd=20.76u ps=41.36u
 Btp   tp 0 V = v(vdco) + tank_side*sin(2*pi*tank_ghz*1e9*time)
 Btn   tn 0 V = v(vdco) - tank_side*sin(2*pi*tank_ghz*1e9*time)
 .endif
@@ -98,8 +102,14 @@ Btn   tn 0 V = v(vdco) - tank_side*sin(2*pi*tank_ghz*1e9*time)
 * ----------------------------------------------------------------------------
 X2   vdd2  vddcl 0 tp tn ck ckb div2
 X16  vddcl 0 ck ckb rst gate q3 q2 q1 q0 fb div16
-Xout vdd   vddcl 0 tp tn clk_out outbuf
+
+* The output buffer runs on its own regulator, so on the ideal tank it is
+* left out.
+.if (tank == 1)
+Xldoo vdd vddo 0 vref one vgoodo ldo
+Xout vdd vddo 0 tp tn clk_out outbuf
 Cspine clk_out 0 150f
+.endif
 Cw_tp  tp  0 6f
 Cw_tn  tn  0 6f
 Cw_fb  fb  0 8f
@@ -140,25 +150,6 @@ if crossing > 0.5
   echo "div: retimer timing alone on the ideal tank"
 end
 if crossing > -0.5 and crossing < 0.5
-  * The clock path's current on the ideal tank sets the first band's preload.
-  alterparam tgate = 1
-  alterparam ripple = 0
-  reset
-  tran $&ideal_step 20n 0 $&ideal_step
-  let iload = 0
-  let vrail_avg = 0
-  meas tran iload avg i(vload) from=12n to=20n > /dev/null
-  meas tran vrail_avg avg v(vddcl) from=12n to=20n > /dev/null
-  if iload > 0 and vrail_avg > 0
-    let ideal_load_ohm = vrail_avg/iload
-    let ideal_load_v = vrail_avg
-    alterparam vddc_ohm = $&ideal_load_ohm
-    alterparam vddc_v = $&ideal_load_v
-  else
-    echo "div: no clock path current on the ideal tank"
-    let fail = 1
-  end
-  alterparam ripple = 0.01
 
 * ----------------------------------------------------------------------------
 * Ratio in each band
@@ -186,6 +177,7 @@ if crossing > -0.5 and crossing < 0.5
     if $band = 15
       tran 5p 23n 0 5p
     end
+    shell python3 $ROOT/bench/cpu_time.py stage band $band
     let vrail = v(vddcl)[0]
     let vmid = 0.5*vrail
     let vlow = 0.2*vrail
@@ -286,16 +278,25 @@ if crossing > -0.5 and crossing < 0.5
       end
     end
 
-    * clock path's current, preloaded in the next band's run
+    * clock path's current above its resting current, preloaded in the next
+    * run, the middle band's in the ideal tank's
     if bandok = 1
       let iload = 0
       let vrail_avg = 0
+      let irest = i(vload)[0]
       meas tran iload avg i(vload) from=$&tf1 to=$&tf2 > /dev/null
       meas tran vrail_avg avg v(vddcl) from=$&tf1 to=$&tf2 > /dev/null
-      if iload > 0 and vrail_avg > 0
-        let vddc_load_ohm = vrail_avg/iload
+      if iload > irest and irest > 0 and vrail_avg > 0
+        let vddc_load_ohm = vrail_avg/(iload - irest)
         alterparam vddc_ohm = $&vddc_load_ohm
         alterparam vddc_v = $&vrail_avg
+        if $band = 8
+          let ideal_load_ohm = vddc_load_ohm
+          let ideal_load_v = vrail_avg
+        end
+      else
+        echo "div: no running current on VDDC in band $band"
+        let fail = 1
       end
     end
 
@@ -439,19 +440,10 @@ if crossing > -0.5
   if crossing > 0.5
     tran $&ideal_step 30n 0 $&ideal_step
   else
-    tran $&ideal_step 212n 0 $&ideal_step
+    tran $&ideal_step 222n 0 $&ideal_step
   end
+  shell python3 $ROOT/bench/cpu_time.py stage ideal tank
   wrdata div_ideal.txt v(flag) v(vddcl) v(fb) v(x16.o3n) v(x16.o1) v(x16.r2n) v(x16.o0) v(x16.r1n) v(x16.ckd) v(ck)
-
-  * The same run without the ripple, whose edges are subtracted, because the
-  * regulators' settling from their operating point moves fb by as much as
-  * the ripple does.
-  if crossing < 0.5
-    alterparam ripple = 0
-    reset
-    tran $&ideal_step 212n 0 $&ideal_step
-    wrdata div_flat.txt v(vddcl) v(fb) v(ck)
-  end
 end
 
 * CPU time of this run

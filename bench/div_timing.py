@@ -11,17 +11,16 @@ from measure import MeasureError, crossings, read_wrdata
 
 WAVES = "div_ideal.txt"
 NAMES = ("flag", "vddc", "fb", "o3n", "o1", "r2n", "o0", "r1n", "ckd", "ck")
-FLAT = "div_flat.txt"
-FLAT_NAMES = ("vddc", "fb", "ck")
 
 # Each retiming flop: its data and its clock
 HOPS = (("o1", "o3n", "o1"), ("o0", "r2n", "o0"), ("ck", "r1n", "ckd"))
 
 TANK_HZ = 4.0e9
 FB_PERIOD = 32 / TANK_HZ
+CK_PERIOD = 2 / TANK_HZ
 RIPPLE_HZ = 10e6
-RIPPLE_START = 9e-9
-RIPPLE_EDGES = 25          # two ripple periods of fb edges
+RIPPLE_START = 2e-9
+RIPPLE_EDGES = 25          # two ripple periods of fb edges, after the first
 SETTLE = 2e-9              # after the divider's release
 
 
@@ -68,51 +67,44 @@ def retimer_slack(waves, start=SETTLE):
 # ----------------------------------------------------------------------------
 # fb delay against the ideal tank
 # ----------------------------------------------------------------------------
-def ripple_modulation(edges, flat_edges, ripple_hz=RIPPLE_HZ):
-    """Peak-to-peak of the edges' delay at the ripple frequency, and of the delay itself.
+def tone_fit(time, value, tone_hz=RIPPLE_HZ):
+    """Peak-to-peak of VALUE's component at TONE_HZ and the fit's rms residual.
 
-    The delay is each edge's offset from the same edge of the run without
-    ripple. The tone is fitted by least squares with an offset and a slope.
+    The regulators still settle slowly during the run, so a parabola is fitted
+    beside the tone.
     """
-    edges = np.asarray(edges, dtype=float)
-    flat_edges = np.asarray(flat_edges, dtype=float)
-    if edges.size < 8 or np.any(np.diff(edges) <= 0):
-        raise MeasureError("the delay modulation needs eight or more rising edges in order")
-    if flat_edges.shape != edges.shape:
-        raise MeasureError("%d edges with ripple against %d without" % (edges.size, flat_edges.size))
-    delay = edges - flat_edges
-    if np.any(np.abs(delay) > 0.1 * np.min(np.diff(edges))):
-        raise MeasureError("the runs with and without ripple do not share their edges")
-    span = edges[-1] - edges[0]
-    if span * ripple_hz < 1.9:
-        raise MeasureError("edges span %.2f ripple periods, two are needed" % (span * ripple_hz))
-    phase = 2 * np.pi * ripple_hz * edges
-    basis = np.column_stack([np.ones_like(edges), edges - edges[0], np.cos(phase), np.sin(phase)])
-    fit, *_ = np.linalg.lstsq(basis, delay, rcond=None)
-    tone_pp = 2 * float(np.hypot(fit[2], fit[3]))
-    return tone_pp, float(delay.max() - delay.min())
-
-
-def nearest(candidates, edges):
-    """The candidate edge nearest to each of EDGES."""
-    candidates = np.asarray(candidates, dtype=float)
-    if candidates.size < 2:
-        raise MeasureError("no edges to match")
-    index = np.clip(np.searchsorted(candidates, edges), 1, candidates.size - 1)
-    left, right = candidates[index - 1], candidates[index]
-    return np.where(np.abs(edges - left) <= np.abs(right - edges), left, right)
-
-
-def tone_amplitude(time, value, tone_hz=RIPPLE_HZ):
-    """Peak-to-peak of VALUE's component at TONE_HZ, fitted with an offset and a slope."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.size < 8 or time.shape != value.shape:
         raise MeasureError("the tone fit needs eight or more samples")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the tone fit was given a value that is not finite")
+    span = time[-1] - time[0]
+    if span * tone_hz < 1.9:
+        raise MeasureError("samples span %.2f ripple periods, two are needed" % (span * tone_hz))
     phase = 2 * np.pi * tone_hz * time
-    basis = np.column_stack([np.ones_like(time), time - time[0], np.cos(phase), np.sin(phase)])
+    middle = (time - 0.5 * (time[0] + time[-1])) / span
+    basis = np.column_stack([np.ones_like(time), middle, middle ** 2, np.cos(phase), np.sin(phase)])
     fit, *_ = np.linalg.lstsq(basis, value, rcond=None)
-    return 2 * float(np.hypot(fit[2], fit[3]))
+    residual = float(np.std(value - basis @ fit))
+    return 2 * float(np.hypot(fit[3], fit[4])), residual
+
+
+def grid_delay(edges, period):
+    """Each edge's offset from a grid of PERIOD through the first edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the delay modulation needs eight or more rising edges in order")
+    counts = np.round((edges - edges[0]) / period)
+    if np.any(np.diff(counts) != 1):
+        raise MeasureError("edges are not one period of %.4g s apart" % period)
+    return edges - edges[0] - counts * period
+
+
+def ripple_modulation(edges, period, ripple_hz=RIPPLE_HZ):
+    """Peak-to-peak at the ripple frequency of the edges' delay from the ideal tank's grid,
+    and the fit's rms residual."""
+    return tone_fit(edges, grid_delay(edges, period), ripple_hz)
 
 
 # ----------------------------------------------------------------------------
@@ -129,24 +121,22 @@ def main(folder):
 
     if waves["flag"][0] > 0.5:
         return 0
-    flat = read_wrdata(Path(folder) / FLAT, FLAT_NAMES)
     level = 0.5 * float(np.mean(waves["vddc"]))
+    # The first fb edge after the release lands a few ps off the others, so
+    # it is skipped.
     edges = crossings(waves["time"], waves["fb"], level, "rise", RIPPLE_START)
-    flat_edges = crossings(flat["time"], flat["fb"], level, "rise", RIPPLE_START)
-    if min(edges.size, flat_edges.size) < RIPPLE_EDGES:
-        raise MeasureError("fewer than %d fb edges after %g ns" % (RIPPLE_EDGES, RIPPLE_START * 1e9))
-    edges, flat_edges = edges[:RIPPLE_EDGES], flat_edges[:RIPPLE_EDGES]
-    tone_pp, spread_pp = ripple_modulation(edges, flat_edges)
+    if edges.size < RIPPLE_EDGES + 1:
+        raise MeasureError("fewer than %d fb edges after %g ns" % (RIPPLE_EDGES + 1, RIPPLE_START * 1e9))
+    edges = edges[1:RIPPLE_EDGES + 1]
+    tone_pp, residual = ripple_modulation(edges, FB_PERIOD)
 
     ck_edges = crossings(waves["time"], waves["ck"], level, "rise", edges[0])
-    ck_edges = ck_edges[ck_edges <= edges[-1]]
-    ck_pp, _ = ripple_modulation(ck_edges, nearest(crossings(flat["time"], flat["ck"], level, "rise"), ck_edges))
+    ck_pp, _ = ripple_modulation(ck_edges[ck_edges <= edges[-1]], CK_PERIOD)
 
     window = (waves["time"] >= edges[0]) & (waves["time"] <= edges[-1])
-    vddc_flat = np.interp(waves["time"][window], flat["time"], flat["vddc"])
-    vddc_pp = tone_amplitude(waves["time"][window], waves["vddc"][window] - vddc_flat)
+    vddc_pp, _ = tone_fit(waves["time"][window], waves["vddc"][window])
     print("fb_ripple_pp_ps = %.3f" % (tone_pp * 1e12))
-    print("fb_delay_spread_ps = %.3f" % (spread_pp * 1e12))
+    print("fb_fit_residual_ps = %.3f" % (residual * 1e12))
     print("ck_ripple_pp_ps = %.3f" % (ck_pp * 1e12))
     print("vddc_ripple_mv = %.3f" % (vddc_pp * 1e3))
     return 0

@@ -4,7 +4,7 @@ ldoc bench : clock-rail regulator start-up and load step under the clock path
 * ============================================================================
 .include sg13g2_stdcell.spice
 
-.param iclock = 0.25m
+.param iclock = 1.5m
 .param ibuffer = 2.6m
 .param ilight = {0.1*iclock}
 .param tstep  = 2u
@@ -45,18 +45,22 @@ Xibias_load ibias ibias 0 0 sg13_lv_nmos w=20u l=0.5u ng=2
 + ad=3.8p as=6.8p pd=20.76u ps=41.36u
 Cvb_load vb 0 50f
 
-* Clock path on VDDC
-* A tenth of the dividers' and detector's mean current (0.23 mA at tt in the
-* bufripple bench's first run) is on from the start. The output buffer, with
-* no tank swing, draws its resting current itself, and ibuffer is what it
-* draws more once clk_out runs at 4.0 GHz (2.64 mA at tt, 2.26 at ss and 2.48
-* at ff on the bufripple bench). The sink steps to both in 1 ns at tstep, as
-* when the DCO starts, and its 4 GHz content is left to the regulator's
-* 1.9 nF. The tanh lets the sink fall away below 0.2 V, so that the cold
-* start does not pull VDDC negative.
-Vclock lclock 0 PWL(0 {ilight} {tstep} {ilight} {tstep+1n} {iclock+ibuffer})
+* Clock path on VDDC, output buffer on its own regulator
+* A tenth of the clock path's running current (1.49 mA at tt, 1.25 at ss and
+* 1.77 at ff in the div bench's middle band, with div2's latches on VDDC) is
+* on from the start, and the sink steps to the whole in 1 ns at tstep, as
+* when the DCO starts.
+* Its 4 GHz content is left to the regulator's 1.9 nF. The output buffer, with
+* no tank swing, draws its resting current from VDDO itself, and ibuffer is
+* what it draws more once clk_out runs at 4.0 GHz (2.64 mA at tt, 2.26 at ss
+* and 2.48 at ff on the bufripple bench). The tanh lets each sink fall away
+* below 0.2 V, so that the cold start does not pull its rail negative.
+Vclock lclock 0 PWL(0 {ilight} {tstep} {ilight} {tstep+1n} {iclock})
 Bclock vddc 0 I = v(lclock) * tanh(v(vddc) / 0.1)
-Xout   vdd vddc 0 vdco vdco clk_out outbuf
+Xldoo  vdd vddo 0 vref en vgoodo ldo
+Vbuf   lbuf 0 PWL(0 0 {tstep} 0 {tstep+1n} {ibuffer})
+Bbuf   vddo 0 I = v(lbuf) * tanh(v(vddo) / 0.1)
+Xout   vdd vddo 0 vdco vdco clk_out outbuf
 Cspine clk_out 0 150f
 
 .options method=trap

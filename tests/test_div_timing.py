@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from div_timing import (FB_PERIOD, FLAT_NAMES, NAMES, RIPPLE_HZ, hop_margins, main, retimer_slack, ripple_modulation,
-                        tone_amplitude)
+from div_timing import (FB_PERIOD, NAMES, RIPPLE_HZ, grid_delay, hop_margins, main, retimer_slack, ripple_modulation,
+                        tone_fit)
 from measure import MeasureError
 
 STEP = 1e-12
@@ -62,48 +62,49 @@ def grid(count=25, start=10e-9):
 def test_tone_on_the_edges():
     edges = grid()
     moved = edges + 0.4e-12 * np.sin(2 * np.pi * RIPPLE_HZ * edges + 0.3)
-    tone_pp, spread_pp = ripple_modulation(moved, edges)
+    tone_pp, residual = ripple_modulation(moved, FB_PERIOD)
     assert tone_pp == pytest.approx(0.8e-12, rel=1e-6)
-    assert spread_pp == pytest.approx(0.8e-12, rel=0.05)
+    assert residual < 1e-16
 
 
-def test_settling_common_to_both_runs_cancels():
+def test_settling_beside_the_tone_is_fitted():
     edges = grid()
-    settling = 15e-12 * np.exp(-(edges - edges[0]) / 60e-9)
+    settling = 15e-12 * np.exp(-(edges - edges[0]) / 300e-9)
     moved = edges + settling + 0.2e-12 * np.cos(2 * np.pi * RIPPLE_HZ * edges)
-    tone_pp, _ = ripple_modulation(moved, edges + settling)
-    assert tone_pp == pytest.approx(0.4e-12, rel=1e-6)
+    tone_pp, residual = ripple_modulation(moved, FB_PERIOD)
+    assert tone_pp == pytest.approx(0.4e-12, abs=0.01e-12)
+    assert residual < 0.01e-12
 
 
 def test_slow_drift_is_not_the_tone():
     edges = grid()
     moved = edges + 3e-12 * (edges - edges[0]) / (edges[-1] - edges[0])
-    tone_pp, _ = ripple_modulation(moved, edges)
+    tone_pp, _ = ripple_modulation(moved, FB_PERIOD)
     assert tone_pp < 1e-15
 
 
-def test_unequal_edge_counts_are_an_error():
-    edges = grid()
-    with pytest.raises(MeasureError):
-        ripple_modulation(edges, edges[:-1])
+def test_delay_from_the_grid():
+    edges = grid(count=10) + 2e-12 * np.arange(10)
+    assert grid_delay(edges, FB_PERIOD) == pytest.approx(2e-12 * np.arange(10), abs=1e-18)
 
 
-def test_edges_of_other_cycles_are_an_error():
-    edges = grid()
+def test_missing_edge_is_an_error():
+    edges = np.delete(grid(), 5)
     with pytest.raises(MeasureError):
-        ripple_modulation(edges, edges + 2e-9)
+        ripple_modulation(edges, FB_PERIOD)
 
 
 def test_one_ripple_period_is_too_short():
     edges = grid(count=13)
     with pytest.raises(MeasureError):
-        ripple_modulation(edges, edges)
+        ripple_modulation(edges, FB_PERIOD)
 
 
 def test_supply_tone():
     time = np.arange(0.0, 200e-9, 5e-12)
     value = 0.97 + 1.5e-3 * np.cos(2 * np.pi * RIPPLE_HZ * time) + 2e-6 * time / 1e-9
-    assert tone_amplitude(time, value) == pytest.approx(3e-3, rel=1e-3)
+    tone_pp, _ = tone_fit(time, value)
+    assert tone_pp == pytest.approx(3e-3, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -135,34 +136,32 @@ def test_crossing_run_prints_slack_alone(tmp_path, capsys):
     assert "fb_ripple_pp_ps" not in printed
 
 
-def test_ripple_run_prints_fb_and_ck_figures(tmp_path, capsys):
-    time = np.arange(0.0, 212e-9, 2e-12)
+def ripple_columns(time, flag, shift):
     ck = 500e-12
-    shift = 0.3e-12 * np.sin(2 * np.pi * RIPPLE_HZ * time)
-    columns = {"flag": np.zeros_like(time), "vddc": 1.0 + 1e-3 * np.sin(2 * np.pi * RIPPLE_HZ * time),
-               "fb": 0.5 + 0.5 * np.sin(2 * np.pi * (time - shift) / (16 * ck)), "o3n": square(time, 16 * ck, 300e-12),
-               "o1": square(time, 4 * ck, 0.0), "r2n": square(time, 16 * ck, 150e-12),
-               "o0": square(time, 2 * ck, 0.0), "r1n": square(time, 16 * ck, 350e-12),
-               "ckd": square(time, ck, 0.0), "ck": 0.5 + 0.5 * np.sin(2 * np.pi * time / ck)}
+    return {"flag": np.full_like(time, flag), "vddc": 1.0 + 1e-3 * np.sin(2 * np.pi * RIPPLE_HZ * time),
+            "fb": 0.5 + 0.5 * np.sin(2 * np.pi * (time - shift) / (16 * ck)), "o3n": square(time, 16 * ck, 300e-12),
+            "o1": square(time, 4 * ck, 0.0), "r2n": square(time, 16 * ck, 150e-12),
+            "o0": square(time, 2 * ck, 0.0), "r1n": square(time, 16 * ck, 350e-12),
+            "ckd": square(time, ck, 0.0), "ck": 0.5 + 0.5 * np.sin(2 * np.pi * time / ck)}
+
+
+def test_ripple_run_prints_fb_and_ck_figures(tmp_path, capsys):
+    time = np.arange(0.0, 222e-9, 2e-12)
+    shift = 0.3e-12 * np.sin(2 * np.pi * RIPPLE_HZ * time) + 5e-12 * time / 222e-9
+    columns = ripple_columns(time, 0.0, shift)
     table = np.column_stack([part for name in NAMES for part in (time, columns[name])])
     np.savetxt(tmp_path / "div_ideal.txt", table)
-    flat = {"vddc": np.ones_like(time), "fb": 0.5 + 0.5 * np.sin(2 * np.pi * time / (16 * ck)), "ck": columns["ck"]}
-    table = np.column_stack([part for name in FLAT_NAMES for part in (time, flat[name])])
-    np.savetxt(tmp_path / "div_flat.txt", table)
     assert main(tmp_path) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["fb_ripple_pp_ps"]) == pytest.approx(0.6, abs=0.02)
+    assert float(printed["fb_fit_residual_ps"]) < 0.02
     assert float(printed["ck_ripple_pp_ps"]) < 0.02
     assert float(printed["vddc_ripple_mv"]) == pytest.approx(2.0, rel=0.01)
 
 
-def test_missing_flat_run_is_an_error(tmp_path):
-    time = np.arange(0.0, 30e-9, 2e-12)
-    ck = 500e-12
-    columns = {"flag": np.zeros_like(time), "vddc": np.ones_like(time), "fb": square(time, 16 * ck, 400e-12),
-               "o3n": square(time, 16 * ck, 300e-12), "o1": square(time, 4 * ck, 0.0),
-               "r2n": square(time, 16 * ck, 150e-12), "o0": square(time, 2 * ck, 0.0),
-               "r1n": square(time, 16 * ck, 350e-12), "ckd": square(time, ck, 0.0), "ck": square(time, ck, 0.0)}
+def test_short_ripple_run_is_an_error(tmp_path):
+    time = np.arange(0.0, 100e-9, 2e-12)
+    columns = ripple_columns(time, 0.0, 0.0)
     table = np.column_stack([part for name in NAMES for part in (time, columns[name])])
     np.savetxt(tmp_path / "div_ideal.txt", table)
     with pytest.raises(MeasureError):
