@@ -1923,3 +1923,172 @@ The div bench took 382, 376 and 424 CPU-seconds at tt, ss and ff and 22 s for ea
 and an aim of about 9.9. The ideal tank's
 two 212 ns runs take about 200 s a corner at 10 ps steps, and the band runs with both regulators
 and the core take most of the rest.
+
+27. fb's supply figure and the div bench's time
+===============================================
+
+fb's delay modulation for 20 mV pp at 10 MHz on VDD now meets the 1 ps row at every corner. Three
+changes carry it. The output buffer's CMOS chain draws its 4 to 5 mA from a third ldo instance
+(VDDO) off the same vref, so the clock rail carries only the clock path. div2's latch loads, its
+tail reference and its latch-clock replica run from VDDC, and only the preamplifier and its input
+bias stay on VDD. fb is driven by NAND gates of the complements of r0, o3 and gl, so that its
+rising edge comes through one PMOS. The rails are listed in the following table.
+
+==================================================  =======  =================================================
+Stage                                               Rail     Reason
+==================================================  =======  =================================================
+div2 preamplifier and its input bias                VDD      headroom for 0.6 V pp a side
+div2 tail reference, latch-clock replica            VDDC     tail current off VDD
+div2 latch loads (1.43 kohm)                        VDDC     latch delay off VDD
+div2 converter, div16, retimer, bbpd                VDDC     unchanged
+outbuf CML stages                                   VDD      unchanged
+outbuf CMOS chain and second pair's loads           VDDO     own regulator, 4 to 5 mA at 4 GHz
+==================================================  =======  =================================================
+
+Every figure below is from a schematic run. "Build run" marks a run made outside CI, and the
+decks named d2 and d3 hold div2 alone, or div2, div16 and the detector, on an ideal tank with
+VDD or VDDC from an ideal source.
+
+27.1 Attempts on the supply figure
+----------------------------------
+The row asks for 1 ps pp at every corner (bench div, ideal 4.0 GHz tank, bias block and
+regulators in place). The attempts are listed in the following table.
+
++--------------------------------------------------------------+-------+-------+-------+---------+
+| Attempt, fb ripple in ps pp                                  | tt    | ss    | ff    | Commit  |
++==============================================================+=======+=======+=======+=========+
+| 1: retimed fb, clock path on VDDC, div2's CML on VDD         | 2.94  | 6.69  | 2.16  | 6bab5e8 |
++--------------------------------------------------------------+-------+-------+-------+---------+
+| 1 after the merge, buffer's CMOS chain on VDDC (build runs)  | 11.7  | 13.8  |       | 349afa1 |
++--------------------------------------------------------------+-------+-------+-------+---------+
+| 2: buffer on VDDO, div2's latch loads, reference and replica | 1.20  | 1.38  |       | none    |
+| on VDDC, latch-clock coupling at 5 kohm (build runs)         |       |       |       |         |
++--------------------------------------------------------------+-------+-------+-------+---------+
+| 3: as 2, fb from NAND gates of the complements               | 0.68  | 0.82  | 0.58  | 5e2b33f |
++--------------------------------------------------------------+-------+-------+-------+---------+
+
+The run after the merge is a 130 ns build run of the ideal tank's part with the whole running
+current preloaded, read with a parabola beside the tone, so it overstates the settled figure.
+It shows what the buffer did to the rail, which carried 3.37 mV pp at tt and 1.83 mV at ss under
+5.23 and 4.37 mA. Attempt 2 was not committed, and its figures are build runs of bench div on its
+netlists, read from the second fb edge at tt (1.20 ps) and from the first at ss (1.38 ps). No ff
+run was made. Attempt 2 missed because fb's
+output gate moved 2.9 ps per mV of VDDC (section 27.4) against 0.39 and 0.43 mV pp left on VDDC.
+In attempt 3 ck moves 0.09, 0.28 and 0.10 ps, and VDDC carries 0.39, 0.43 and 0.44 mV pp.
+The tone fit's rms residual is 0.03, 0.13 and 0.02 ps.
+
+27.2 The clock rail's ripple at tt
+----------------------------------
+Attempt 1 left 2.30 mV pp on VDDC at tt and 0.25 mV at ss. In divrail's bench the first output
+buffer's CMOS chain sat on VDDC, which then carried 1.40 mA at tt and 0.65 mA at ss (div bench,
+commit 6bab5e8). The pass device's output resistance falls with its current while its gate
+follows VDD (section 25.7), and the buffer's own current moves with VDD through its CML stages,
+by 24.5 uA pp at tt for the present buffer (build run). With the buffer on VDDO and div2 as at
+commit 349afa1, VDDC carried 0.13 mV pp at tt under 0.60 mA (build run). The rail's 0.39 to 0.44 mV
+in attempt 3 comes from its larger load, 1.25 to 1.77 mA with the latches on it, and stays under
+what the clock path's slope can take.
+
+27.3 div2's terms on VDD
+------------------------
+d2 build runs at tt, with VDDC ideal and 20 mV pp at 10 MHz on VDD, put ck's movement in the
+latch loads. With the tail reference and replica already on VDDC, ck moved as listed below.
+
++--------------------------------------------------------------+----------+----------+---------------+
+| Supply of the latches' and preamplifier's parts, ck ps pp    | tt       | ss       | ss, -40 C     |
++==============================================================+==========+==========+===============+
+| all on VDD                                                   | 2.82     | 3.20     |               |
++--------------------------------------------------------------+----------+----------+---------------+
+| preamplifier loads on a clean supply                         | 2.92     |          |               |
++--------------------------------------------------------------+----------+----------+---------------+
+| latch loads on a clean supply                                | 0.63     |          |               |
++--------------------------------------------------------------+----------+----------+---------------+
+| latch loads on VDDC, 1.1 kohm                                | 0.60     | 5.78     |               |
++--------------------------------------------------------------+----------+----------+---------------+
+| latch loads on VDDC, 1.43 kohm                               | 0.51     | 1.33     | 1.21          |
++--------------------------------------------------------------+----------+----------+---------------+
+| as above, latch-clock coupling at 5 kohm (kept)              |          | 0.86     | 0.76          |
++--------------------------------------------------------------+----------+----------+---------------+
+
+With 1.1 kohm on 0.975 V at ss the latches swung 0.26 V pp a side and ck lost edges, and
+1.43 kohm restores 0.34 V pp. The rest at ss is clkp's common mode, which follows VDD through the
+preamplifier's loads and reaches the latch clocks through their AC coupling (0.29 ps with those
+loads on a clean supply). A 5 kohm bias resistor moves the coupling's corner from 106 to 420 MHz.
+Lowering the converter's coupling resistors as well (16 to 5.3 kohm) stopped the divider at ss.
+Splitting each latch load between VDD and VDDC gave 1.49 ps at tt and 3.22 ps at ss.
+
+27.4 The clock path's slope on VDDC
+-----------------------------------
+d3 build runs with 2 mV pp at 10 MHz on an ideal VDDC and a clean VDD read each stage's edge as
+listed below (ps pp).
+
++------------------------------+-------+-------+-------+-------+-------------------+
+| Corner and fb gate           | ck    | cki   | ckd   | r0    | fb                |
++==============================+=======+=======+=======+=======+===================+
+| tt, complex gate             | 0.92  | 1.40  | 1.98  | 2.25  | 5.88              |
++------------------------------+-------+-------+-------+-------+-------------------+
+| tt, NAND gates               | 0.92  | 1.40  | 1.98  | 2.13  | 3.56              |
++------------------------------+-------+-------+-------+-------+-------------------+
+| ss, NAND gates               | 1.36  | 0.63  | 1.15  | 1.55  | 3.21              |
++------------------------------+-------+-------+-------+-------+-------------------+
+
+The output gate carried more than half of the slope. The last retiming flop holds r0 low
+dynamically while ckd is low, and r0 drifts up to about 0.2 V, so the three PMOS in series rose
+fb 420 ps after r0 fell at tt. Two inverters behind that gate left fb at 5.95 ps. As NAND gates
+of the complements (r0 through an inverter), fb rises through one PMOS, and the slope fell from
+2.9 to 1.8 ps per mV at tt. The converter's replica bias is not the term: xp moved 0.12 ps.
+
+27.5 Bench changes
+------------------
+The bench reads one rippled run of 222 ns on the ideal tank and fits each fb edge's delay from the
+tank's grid with a parabola beside the 10 MHz tone, from the second fb edge after the release,
+whose first edge lands a few ps off the others. The second run without ripple is gone. The
+preload on VDDC is now the clock path's running current less its resting current, taken from
+each band's run, because a preload of the whole current left VDDC rising 11 mV over 120 ns at ss
+(build run). The preload run is gone, and the middle band's figure loads the ideal tank's run.
+The output buffer runs on its own ldo instance in the band runs and is left out on the ideal
+tank. ibias is loaded with a diode as the core's tail mirror loads it, because with it open the
+bias block once settled with vref at 0.36 V and both rails at 0.65 V (build run at tt). Each
+stage prints its CPU time.
+
+27.6 Retimer, ratio and gate checks
+-----------------------------------
+Every ratio reads 32 and the gate and count checks pass at tt, ss and ff (bench div, commit
+5e2b33f). The retimer's margins are listed in the following table, each the smaller of the setup
+and hold sides, in ps (same runs, ideal 4.0 GHz tank).
+
+====================  ===============  ==============  ===============  ==============
+Condition             on o1 (ps)       on o0 (ps)      on ckd (ps)      worst (ps)
+====================  ===============  ==============  ===============  ==============
+tt                    1468 / 521       560 / 388       270 / 173        173
+ss                    1320 / 660       462 / 469       209 / 218        209
+ff                    1598 / 397       658 / 297       320 / 134        134
+ss, -40 C             1249 / 744       422 / 514       188 / 241        188
+ff, 125 C, 1.14 V     1639 / 349       691 / 263       334 / 120        120
+====================  ===============  ==============  ===============  ==============
+
+27.7 The clock-rail regulator under its new load
+------------------------------------------------
+The ldoc bench now steps VDDC's sink from a tenth of the clock path's running current to 1.5 mA
+and puts the buffer's step on VDDO. Its figures are listed below (bench ldoc, commit 5e2b33f).
+
++------------------------------+-------------+-------------+-------------+----------------+
+| Figure                       | tt          | ss          | ff          | Row            |
++==============================+=============+=============+=============+================+
+| vddc_1us_v, V                | 1.034       | 1.067       | 1.003       | 0.92 to 1.08   |
++------------------------------+-------------+-------------+-------------+----------------+
+| step_ring_pct, %             | 0.93        | 3.55        | 0.01        | 20 at most     |
++------------------------------+-------------+-------------+-------------+----------------+
+| step_dip_mv, mV              | 31.4        | 211.7       | 33.7        | printed only   |
++------------------------------+-------------+-------------+-------------+----------------+
+
+At ss the pass device carries only 0.15 mA before the step and sits in weak inversion, so VDDC
+falls for 289 ns before the loop catches it. The clock path's latches and converter draw most of
+their current at rest, so the real step at the DCO's start is far smaller than the bench's.
+The ldo netlist is unchanged, so the VDCO regulator's rows are as before.
+
+27.8 Bench time
+---------------
+The div bench took 290.6, 255.5 and 294.1 CPU-seconds at tt, ss and ff and 21.8 and 21.3 for the two crossings,
+14.7 CPU-minutes in all (commit 5e2b33f), against 20.4 for attempt 1 and an aim of about 9.9.
+The band runs take 130 to 140 s a corner at 5 ps steps with the core, the bias block and three
+regulators, and the ideal tank's single 222 ns run takes about 155 s at 10 ps steps.
