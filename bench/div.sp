@@ -26,9 +26,11 @@ div bench: div2 and div16 on the DCO tank in three bands and on an ideal tank, o
 * crossing = 1 runs the retimer's timing on the ideal tank alone
 .param crossing = 0
 
-* The ideal tank's run is 222 ns long, so it takes 10 ps steps (25 a tank
-* cycle). At tt, 5 ps steps read fb's tone 6 % lower.
-.param ideal_step = 10p
+* The ideal tank's run is 222 ns long, so it takes 16 ps steps (15.6 a tank
+* cycle). At tt and ff they read fb's tone 2 % lower than 10 ps steps, and at
+* tt 5 ps steps read it 6 % lower than 10 ps. The run stops 10 ps past a
+* whole step, because a stop on one left two samples at one printed time.
+.param ideal_step = 16p
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -75,8 +77,8 @@ Vpre  vpre 0 PWL(0 0 1n 0 5n {vddc_v})
 * ----------------------------------------------------------------------------
 * Tank
 * ----------------------------------------------------------------------------
-Xdac  vdco 0 one zero zero zero zero zero zero zero zero vfine dac
 .if (tank == 1)
+Xdac  vdco 0 one zero zero zero zero zero zero zero zero vfine dac
 * DCO core and coil on VDCO, bias in its class-C state, DAC at mid-code
 Vcore vdco vdcoc 0
 Xdco  tp tn vdcoc 0 vb ibias vfine zero zero one
@@ -135,7 +137,7 @@ let vddc_load_ohm = -1
 let ideal_load_ohm = -1
 let ideal_load_v = -1
 let crossing = -1
-let ideal_step = 10p
+let ideal_step = 16p
 
 * ----------------------------------------------------------------------------
 * Mode
@@ -156,7 +158,9 @@ if crossing > -0.5 and crossing < 0.5
 * ----------------------------------------------------------------------------
 * band codes: coarse and medium 0 (highest), 8 (middle), 15 (lowest)
 * The ratio is read over one fb period, and each run stops about 1.5 ns after
-* its second fb edge at ss. The middle band goes on to the hold check, with
+* its second fb edge at ss. The runs take 10 ps steps, which count the same
+* cycles as 5 ps steps but read the tank 0.2 to 0.3 % slower and its swing
+* 0.6 % smaller (printed only). The middle band goes on to the hold check, with
 * the gate shut at 25 ns.
   alterparam tank = 1
   foreach band 0 8 15
@@ -169,13 +173,13 @@ if crossing > -0.5 and crossing < 0.5
     end
     reset
     if $band = 0
-      tran 5p 19n 0 5p
+      tran 10p 19n 0 10p
     end
     if $band = 8
-      tran 5p 32.5n 0 5p
+      tran 10p 32.5n 0 10p
     end
     if $band = 15
-      tran 5p 23n 0 5p
+      tran 10p 23n 0 10p
     end
     shell python3 $ROOT/bench/cpu_time.py stage band $band
     let vrail = v(vddcl)[0]
@@ -440,7 +444,7 @@ if crossing > -0.5
   if crossing > 0.5
     tran $&ideal_step 30n 0 $&ideal_step
   else
-    tran $&ideal_step 222n 0 $&ideal_step
+    tran $&ideal_step 222.01n 0 $&ideal_step
   end
   shell python3 $ROOT/bench/cpu_time.py stage ideal tank
   wrdata div_ideal.txt v(flag) v(vddcl) v(fb) v(x16.o3n) v(x16.o1) v(x16.r2n) v(x16.o0) v(x16.r1n) v(x16.ckd) v(ck)
