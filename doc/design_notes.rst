@@ -1964,7 +1964,7 @@ regulators in place). The attempts are listed in the following table.
 | 2: buffer on VDDO, div2's latch loads, reference and replica | 1.20  | 1.38  |       | none    |
 | on VDDC, latch-clock coupling at 5 kohm (build runs)         |       |       |       |         |
 +--------------------------------------------------------------+-------+-------+-------+---------+
-| 3: as 2, fb from NAND gates of the complements               | 0.68  | 0.82  | 0.58  | 5e2b33f |
+| 3: as 2, fb from NAND gates of the complements               | 0.67  | 0.81  | 0.57  | 50002e8 |
 +--------------------------------------------------------------+-------+-------+-------+---------+
 
 The run after the merge is a 130 ns build run of the ideal tank's part with the whole running
@@ -1972,10 +1972,11 @@ current preloaded, read with a parabola beside the tone, so it overstates the se
 It shows what the buffer did to the rail, which carried 3.37 mV pp at tt and 1.83 mV at ss under
 5.23 and 4.37 mA. Attempt 2 was not committed, and its figures are build runs of bench div on its
 netlists, read from the second fb edge at tt (1.20 ps) and from the first at ss (1.38 ps). No ff
-run was made. Attempt 2 missed because fb's
-output gate moved 2.9 ps per mV of VDDC (section 27.4) against 0.39 and 0.43 mV pp left on VDDC.
-In attempt 3 ck moves 0.09, 0.28 and 0.10 ps, and VDDC carries 0.39, 0.43 and 0.44 mV pp.
-The tone fit's rms residual is 0.03, 0.13 and 0.02 ps.
+run was made. Attempt 2 missed because fb's output gate moved 2.9 ps per mV of VDDC (section
+27.4) against 0.39 and 0.43 mV pp left on VDDC.
+In attempt 3 ck moves 0.09, 0.29 and 0.09 ps, and VDDC carries 0.39, 0.43 and 0.44 mV pp.
+The tone fit's rms residual is 0.03, 0.13 and 0.02 ps. The same netlists on the bench of commit
+5e2b33f, with 10 ps steps on the ideal tank, gave 0.68, 0.82 and 0.58 ps.
 
 27.2 The clock rail's ripple at tt
 ----------------------------------
@@ -1985,8 +1986,8 @@ commit 6bab5e8). The pass device's output resistance falls with its current whil
 follows VDD (section 25.7), and the buffer's own current moves with VDD through its CML stages,
 by 24.5 uA pp at tt for the present buffer (build run). With the buffer on VDDO and div2 as at
 commit 349afa1, VDDC carried 0.13 mV pp at tt under 0.60 mA (build run). The rail's 0.39 to 0.44 mV
-in attempt 3 comes from its larger load, 1.25 to 1.77 mA with the latches on it, and stays under
-what the clock path's slope can take.
+in attempt 3 comes from its larger load, 1.25 to 1.77 mA with the latches on it. With the slope
+of section 27.4 it leaves fb within the row.
 
 27.3 div2's terms on VDD
 ------------------------
@@ -2046,24 +2047,28 @@ preload on VDDC is now the clock path's running current less its resting current
 each band's run, because a preload of the whole current left VDDC rising 11 mV over 120 ns at ss
 (build run). The preload run is gone, and the middle band's figure loads the ideal tank's run.
 The output buffer runs on its own ldo instance in the band runs and is left out on the ideal
-tank. ibias is loaded with a diode as the core's tail mirror loads it, because with it open the
-bias block once settled with vref at 0.36 V and both rails at 0.65 V (build run at tt). Each
-stage prints its CPU time.
+tank, as is the DAC, which only sets the core's vfine. The ideal tank's run takes 16 ps steps,
+which read fb's tone 2 % lower than 10 ps steps at tt and ff (0.667 against 0.682 ps and 0.571
+against 0.583 ps, build runs on the netlists of commit 5e2b33f), and the band runs take 10 ps
+steps, which count the same cycles as 5 ps steps. On the ideal tank the bias block's ibias output
+is loaded with a diode, as the core's tail mirror loads it, because with it open the bias block
+once settled with vref at 0.36 V and both rails at 0.65 V (build run at tt). Each stage prints
+its CPU time.
 
 27.6 Retimer, ratio and gate checks
 -----------------------------------
 Every ratio reads 32 and the gate and count checks pass at tt, ss and ff (bench div, commit
-5e2b33f). The retimer's margins are listed in the following table, each the smaller of the setup
-and hold sides, in ps (same runs, ideal 4.0 GHz tank).
+50002e8). The retimer's margins, setup side and hold side as in section 26.2, are listed in the
+following table (same runs, ideal 4.0 GHz tank). The row judges the smallest at 100 ps.
 
 ====================  ===============  ==============  ===============  ==============
 Condition             on o1 (ps)       on o0 (ps)      on ckd (ps)      worst (ps)
 ====================  ===============  ==============  ===============  ==============
-tt                    1468 / 521       560 / 388       270 / 173        173
-ss                    1320 / 660       462 / 469       209 / 218        209
-ff                    1598 / 397       658 / 297       320 / 134        134
-ss, -40 C             1249 / 744       422 / 514       188 / 241        188
-ff, 125 C, 1.14 V     1639 / 349       691 / 263       334 / 120        120
+tt                    1467 / 522       559 / 388       270 / 173        173
+ss                    1320 / 660       462 / 469       208 / 218        208
+ff                    1597 / 397       657 / 298       320 / 135        135
+ss, -40 C             1248 / 745       422 / 514       188 / 241        188
+ff, 125 C, 1.14 V     1638 / 350       689 / 263       333 / 121        121
 ====================  ===============  ==============  ===============  ==============
 
 27.7 The clock-rail regulator under its new load
@@ -2084,11 +2089,12 @@ and puts the buffer's step on VDDO. Its figures are listed below (bench ldoc, co
 At ss the pass device carries only 0.15 mA before the step and sits in weak inversion, so VDDC
 falls for 289 ns before the loop catches it. The clock path's latches and converter draw most of
 their current at rest, so the real step at the DCO's start is far smaller than the bench's.
-The ldo netlist is unchanged, so the VDCO regulator's rows are as before.
+The ldo netlist is unchanged, and the ldo bench was not rerun.
 
 27.8 Bench time
 ---------------
-The div bench took 290.6, 255.5 and 294.1 CPU-seconds at tt, ss and ff and 21.8 and 21.3 for the two crossings,
-14.7 CPU-minutes in all (commit 5e2b33f), against 20.4 for attempt 1 and an aim of about 9.9.
-The band runs take 130 to 140 s a corner at 5 ps steps with the core, the bias block and three
-regulators, and the ideal tank's single 222 ns run takes about 155 s at 10 ps steps.
+The div bench took 183.1, 171.1 and 181.9 CPU-seconds at tt, ss and ff and 14.4 and 12.9 s for the
+two crossings, 9.4 CPU-minutes in all (commit 50002e8), against 20.4 for attempt 1 and an aim
+of about 9.9. At 10 ps steps on the ideal tank and 5 ps in the bands (commit 5e2b33f) it took
+14.7 CPU-minutes. The band runs with the core, the bias block and three regulators take about
+100 s a corner, and the ideal tank's single 222 ns run about 80 s.
