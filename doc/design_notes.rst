@@ -2089,7 +2089,8 @@ and puts the buffer's step on VDDO. Its figures are listed below (bench ldoc, co
 At ss the pass device carries only 0.15 mA before the step and sits in weak inversion, so VDDC
 falls for 289 ns before the loop catches it. The clock path's latches and converter draw most of
 their current at rest, so the real step at the DCO's start is far smaller than the bench's.
-The ldo netlist is unchanged, and the ldo bench was not rerun.
+The ldo netlist is unchanged. The ldo bench gives 28.4 and 22.5 dB of rejection at 10 MHz at tt
+and ss against the 20 dB row, and VDCO at 0.988 and 0.981 V (bench ldo, commit 993e9ca).
 
 27.8 Bench time
 ---------------
