@@ -1924,7 +1924,7 @@ and an aim of about 9.9. The ideal tank's
 two 212 ns runs take about 200 s a corner at 10 ps steps, and the band runs with both regulators
 and the core take most of the rest.
 
-27. fb's supply figure and the div bench's time
+28. fb's supply figure and the div bench's time
 ===============================================
 
 fb's delay modulation for 20 mV pp at 10 MHz on VDD now meets the 1 ps row at every corner. Three
@@ -1949,7 +1949,7 @@ Every figure below is from a schematic run. "Build run" marks a run made outside
 decks named d2 and d3 hold div2 alone, or div2, div16 and the detector, on an ideal tank with
 VDD or VDDC from an ideal source.
 
-27.1 Attempts on the supply figure
+28.1 Attempts on the supply figure
 ----------------------------------
 The row asks for 1 ps pp at every corner (bench div, ideal 4.0 GHz tank, bias block and
 regulators in place). The attempts are listed in the following table.
@@ -1972,13 +1972,13 @@ current preloaded, read with a parabola beside the tone, so it overstates the se
 It shows what the buffer did to the rail, which carried 3.37 mV pp at tt and 1.83 mV at ss under
 5.23 and 4.37 mA. Attempt 2 was not committed, and its figures are build runs of bench div on its
 netlists, read from the second fb edge at tt (1.20 ps) and from the first at ss (1.38 ps). No ff
-run was made. Attempt 2 missed because fb's output gate moved 2.9 ps per mV of VDDC (section
-27.4) against 0.39 and 0.43 mV pp left on VDDC.
+run was made. Attempt 2 missed because fb's output gate moved 2.9 ps per mV of VDDC (see
+section 28.4) against 0.39 and 0.43 mV pp left on VDDC.
 In attempt 3 ck moves 0.09, 0.29 and 0.09 ps, and VDDC carries 0.39, 0.43 and 0.44 mV pp.
 The tone fit's rms residual is 0.03, 0.13 and 0.02 ps. The same netlists on the bench of commit
 5e2b33f, with 10 ps steps on the ideal tank, gave 0.68, 0.82 and 0.58 ps.
 
-27.2 The clock rail's ripple at tt
+28.2 The clock rail's ripple at tt
 ----------------------------------
 Attempt 1 left 2.30 mV pp on VDDC at tt and 0.25 mV at ss. In divrail's bench the first output
 buffer's CMOS chain sat on VDDC, which then carried 1.40 mA at tt and 0.65 mA at ss (div bench,
@@ -1987,9 +1987,9 @@ follows VDD (section 25.7), and the buffer's own current moves with VDD through 
 by 24.5 uA pp at tt for the present buffer (build run). With the buffer on VDDO and div2 as at
 commit 349afa1, VDDC carried 0.13 mV pp at tt under 0.60 mA (build run). The rail's 0.39 to 0.44 mV
 in attempt 3 comes from its larger load, 1.25 to 1.77 mA with the latches on it. With the slope
-of section 27.4 it leaves fb within the row.
+of section 28.4 it leaves fb within the row.
 
-27.3 div2's terms on VDD
+28.3 div2's terms on VDD
 ------------------------
 d2 build runs at tt, with VDDC ideal and 20 mV pp at 10 MHz on VDD, put ck's movement in the
 latch loads. With the tail reference and replica already on VDDC, ck moved as listed below.
@@ -2017,7 +2017,7 @@ loads on a clean supply). A 5 kohm bias resistor moves the coupling's corner fro
 Lowering the converter's coupling resistors as well (16 to 5.3 kohm) stopped the divider at ss.
 Splitting each latch load between VDD and VDDC gave 1.49 ps at tt and 3.22 ps at ss.
 
-27.4 The clock path's slope on VDDC
+28.4 The clock path's slope on VDDC
 -----------------------------------
 d3 build runs with 2 mV pp at 10 MHz on an ideal VDDC and a clean VDD read each stage's edge as
 listed below (ps pp).
@@ -2038,7 +2038,7 @@ fb 420 ps after r0 fell at tt. Two inverters behind that gate left fb at 5.95 ps
 of the complements (r0 through an inverter), fb rises through one PMOS, and the slope fell from
 2.9 to 1.8 ps per mV at tt. The converter's replica bias is not the term: xp moved 0.12 ps.
 
-27.5 Bench changes
+28.5 Bench changes
 ------------------
 The bench reads one rippled run of 222 ns on the ideal tank and fits each fb edge's delay from the
 tank's grid with a parabola beside the 10 MHz tone, from the second fb edge after the release,
@@ -2055,7 +2055,7 @@ is loaded with a diode, as the core's tail mirror loads it, because with it open
 once settled with vref at 0.36 V and both rails at 0.65 V (build run at tt). Each stage prints
 its CPU time.
 
-27.6 Retimer, ratio and gate checks
+28.6 Retimer, ratio and gate checks
 -----------------------------------
 Every ratio reads 32 and the gate and count checks pass at tt, ss and ff (bench div, commit
 50002e8). The retimer's margins, setup side and hold side as in section 26.2, are listed in the
@@ -2071,7 +2071,7 @@ ss, -40 C             1248 / 745       422 / 514       188 / 241        188
 ff, 125 C, 1.14 V     1638 / 350       689 / 263       333 / 121        121
 ====================  ===============  ==============  ===============  ==============
 
-27.7 The clock-rail regulator under its new load
+28.7 The clock-rail regulator under its new load
 ------------------------------------------------
 The ldoc bench now steps VDDC's sink from a tenth of the clock path's running current to 1.5 mA
 and puts the buffer's step on VDDO. Its figures are listed below (bench ldoc, commit 5e2b33f).
@@ -2092,7 +2092,7 @@ their current at rest, so the real step at the DCO's start is far smaller than t
 The ldo netlist is unchanged. The ldo bench gives 28.4 and 22.5 dB of rejection at 10 MHz at tt
 and ss against the 20 dB row, and VDCO at 0.988 and 0.981 V (bench ldo, commit 993e9ca).
 
-27.8 Bench time
+28.8 Bench time
 ---------------
 The div bench took 183.1, 171.1 and 181.9 CPU-seconds at tt, ss and ff and 14.4 and 12.9 s for the
 two crossings, 9.4 CPU-minutes in all (commit 50002e8), against 20.4 for attempt 1 and an aim
