@@ -103,9 +103,10 @@ Rq0   q0 VSS 1k
 Cck   ck  VSS 5f
 Cckb  ckb VSS 5f
 
-* The clock rail's regulator sees the dividers' mean current, 0.24 mA at tt,
-* because a lightly loaded rail rings on its load steps.
-Rvddc VDDC VSS 4.1k
+* The clock rail's regulator sees the clock path's mean current, div2's latches
+* and converter and div16, 1.49 mA at tt, because a lightly loaded rail rings on
+* its load steps.
+Rvddc VDDC VSS 665
 .ends div16_phase
 
 * ----------------------------------------------------------------------------
@@ -113,8 +114,8 @@ Rvddc VDDC VSS 4.1k
 * ----------------------------------------------------------------------------
 .subckt outbuf_phase VDD VDDC VSS tp tn out
 Rout  out VSS 1k
-* the buffer's running current on the clock rail, 4.8 mA at tt, 4.1 at ss
-* and 5.4 at ff, as its CMOS chain draws it at 4 GHz
+* the buffer's running current on its own rail, 4.8 mA at tt, 4.1 at ss and
+* 5.4 at ff, as its CMOS chain draws it at 4 GHz
 Rvddc VDDC VSS 206
 .ends outbuf_phase
 
