@@ -2327,3 +2327,45 @@ two crossings, 9.4 CPU-minutes in all (commit 50002e8), against 20.4 for attempt
 of about 9.9. At 10 ps steps on the ideal tank and 5 ps in the bands (commit 5e2b33f) it took
 14.7 CPU-minutes. The band runs with the core, the bias block and three regulators take about
 100 s a corner, and the ideal tank's single 222 ns run about 80 s.
+
+29. Loop bench on the clock path's rails
+========================================
+
+The loop bench was run at one corner at a time while the clock path's rails were joined. Each
+failure met is listed below with its cause and the fix, where one was found. All runs are build
+runs of bench loop, schematic, with the settling run's DCO and dividers in the phase domain.
+
+29.1 The BBPD's threshold fitted on a 1.2 V fb driver
+-----------------------------------------------------
+At tt (commit 28acdcf) the settling run placed the reference for a threshold of 0.16 ps, while the
+detector on VDDC decided about -48 ps, so the tracking gear slewed for 6 us and the deck then
+stopped on a time step too small. The model's BBPD run drove fb from a kit inverter on VDD. fb's
+driver now sits on the clock rail, as div16's does, and the run at commit a6d15c5 locked at edge
+514 with the settled phase at 2.55 ps, a transistor-run power of 14.57 mW and a model error of
+7.8 %.
+
+29.2 Two fb edges in the fit runs
+---------------------------------
+The retimer puts fb's first edge about 9 ns after the divider's release (section 26), so the
+loop bench's 32 ns fit runs saw one fb edge and the model's divider run three. The fit runs now
+release the divider at 10 ns instead of 18 ns, and the model's divider run stops at 44 ns instead
+of 34 ns (commit 38ba097).
+
+29.3 Threshold outside the BBPD fit's skews
+-------------------------------------------
+At ff (commit 8e53529) every decision of the fit's eight skews, 11.3 to 35.3 ps at the pins, read
+late. The skews now span -24 to 40 ps at the source in sixteen cycles (commit 839ea05).
+
+29.4 No lock at ss and ff
+-------------------------
+At ff (commit 839ea05) the tracking gear held fb within -16 to -9.6 ps of ref, but its decisions
+then ran all late for over 300 cycles while the phase moved by 14 fs a cycle, the prop step's own
+slew, so the lock detector's decision balance never passed. A loss of lock at 6.5 us restarted
+the divider and the bench stopped on a missing fb edge. At ss (commit 8e53529) the settling deck
+stopped on a time step too small in the bias block's pnp at 1.33 us, and again at 11.1 us when it
+was run once more with a 320 ps maximum step, after the phase had slewed from 0 to 88 ps late
+under all-late decisions. A decision that stays on one side while the phase crosses back over the
+point where it last changed points at a threshold that moves faster than the tracking gear can
+follow, or at a fault of the bench. Neither has been shown, and the rows stand in signoff/pending.
+The bias block alone at ss, from its operating point with fast falling at 100 ns, holds vb, ibias,
+vref and VDCO within 0.05 mV over 2 us (own deck at commit 595d4e8).
