@@ -48,15 +48,24 @@ XMpb   lfbb lfb  VDDC  VDDC sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.6
 XMrf   lfb  clk  VDDC  VDDC sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ resets well within 4 ns
 XMrb   lfbb clk  VDDC  VDDC sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ matched to XMrf
 
-* SR latch, holds the decision through precharge
-XMsa1  hit  lfb  VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ light, equal load on lfb and lfbb
-XMsa2  hit  miss VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ the kit flop's width
-XMsa3  hit  lfb  sna  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ settles in 100 ps, 4 ns allowed
-XMsa4  sna  miss VSS  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ as XMsa3
-XMsb1  miss lfbb VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa1
-XMsb2  miss hit  VDDC  VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa2
-XMsb3  miss lfbb snb  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa3
-XMsb4  snb  hit  VSS  VSS sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa4
+* Inverters on the sampler's outputs
+* The SR latch's gate load changes with its state, which gave the sampler a
+* memory of the last decision, about 3 ps of hysteresis at ff. lfb and lfbb
+* therefore drive it through inverters, whose outputs reset every cycle.
+XMia1  sa   lfb  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ light, equal load on lfb and lfbb
+XMia2  sa   lfb  VDDC VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ 1.4 times XMia1
+XMib1  sb   lfbb VSS  VSS  sg13_lv_nmos w=0.3u  l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ matched to XMia1
+XMib2  sb   lfbb VDDC VDDC sg13_lv_pmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMia2
+
+* SR latch of NOR gates, holds the decision through precharge
+XMsa1  pa   sb   VDDC VDDC sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u $ series pair, twice the NMOS
+XMsa2  hit  miss pa   VDDC sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u $ as XMsa1
+XMsa3  hit  sb   VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ settles in 100 ps, 4 ns allowed
+XMsa4  hit  miss VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ as XMsa3
+XMsb1  pb   sa   VDDC VDDC sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u $ matched to XMsa1
+XMsb2  miss hit  pb   VDDC sg13_lv_pmos w=0.84u l=0.13u ad=0.286p as=0.286p pd=2.36u ps=2.36u $ matched to XMsa2
+XMsb3  miss sa   VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa3
+XMsb4  miss hit  VSS  VSS  sg13_lv_nmos w=0.42u l=0.13u ad=0.143p as=0.143p pd=1.52u ps=1.52u $ matched to XMsa4
 
 * Retiming flop on ref's falling edge
 * A TSPC flop of complementary type, so each stage inverts and early = hit.
@@ -88,6 +97,8 @@ Cw_dfb   dfb   VSS 0.5f
 Cw_dfbb  dfbb  VSS 0.5f
 Cw_lfb   lfb   VSS 1f
 Cw_lfbb  lfbb  VSS 1f
+Cw_sa    sa    VSS 0.5f
+Cw_sb    sb    VSS 0.5f
 Cw_hit   hit   VSS 1f
 Cw_miss  miss  VSS 1.5f
 Cw_ta    ta    VSS 0.5f
