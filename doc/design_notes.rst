@@ -2369,3 +2369,17 @@ point where it last changed points at a threshold that moves faster than the tra
 follow, or at a fault of the bench. Neither has been shown, and the rows stand in signoff/pending.
 The bias block alone at ss, from its operating point with fast falling at 100 ns, holds vb, ibias,
 vref and VDCO within 0.05 mV over 2 us (own deck at commit 595d4e8).
+
+29.5 Hysteresis of the BBPD on VDDC
+-----------------------------------
+A sweep of the skew at the detector's pins, 40 ps up over 160 reference cycles and back, on the
+ff netlists of commit 839ea05 (the model's BBPD deck, own runs), flipped the decision at -0.08 ps
+going up and at -3.32 ps coming down, so the detector kept about 3 ps of memory of its last
+decisions. Precharging the sampler's internal nodes as well moved the threshold but left the
+hysteresis at 3.5 ps. The SR latch's NAND inputs loaded lfb and lfbb with a gate capacitance that
+changes with the latch's state, so the latch is now of NOR gates behind two small inverters whose
+outputs reset every cycle, and the same sweep flips at -1.57 and -2.10 ps, within two cycles of
+the sweep (commit of this section). A tracking gear that slews 14 fs a cycle crosses 3 ps of
+hysteresis in over 200 cycles, longer than a lock window, which is what the settling runs of
+section 29.4 show. Whether the loop now locks at ss and ff is given by the CI run named in
+signoff/pending.
