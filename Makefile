@@ -10,6 +10,7 @@ STEPS   ?= 50
 # make block BLOCK=div runs bench div, BLOCK=buf bench buf
 BENCH_dco       := dco
 BENCH_dcostart  := dcostart
+BENCH_dcoswing  := dcoswing
 BENCH_drift     := drift
 BENCH_ldo       := ldo
 BENCH_bbpd      := bbpd
@@ -53,7 +54,7 @@ model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 block:
-	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco dcostart drift ldo ldoc bbpd dac div buf bufripple tailstep"; exit 2; }
+	@test -n "$(BENCH_$(BLOCK))" || { echo "unknown BLOCK $(BLOCK): dco dcostart dcoswing drift ldo ldoc bbpd dac div buf bufripple tailstep"; exit 2; }
 	signoff sim $(CONFIG) $(BENCH_$(BLOCK)) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

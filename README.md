@@ -4,7 +4,9 @@ bracedclock is a 4.0 GHz integer-N bang-bang digital PLL with its own LDO, the g
 generator of an SoC in IHP SG13G2 1.2 V CMOS. A 125 MHz reference is multiplied by 32 into a
 150 fF clock spine. The DCO is a class-C LC oscillator behind its own regulator, and the fine DAC's
 reference, the class-C gate bias and the prop levels are all referred to the regulated VDCO, so the
-1.2 V supply reaches the tank only through the LDO. Every analog block is a hand-written
+1.2 V supply reaches the tank only through the LDO. The clock path has rails of its own from the
+same reference: VDDC for the dividers and the detector, with fb retimed on the 2 GHz clock, and
+VDDO for the output buffer. Every analog block is a hand-written
 transistor-level SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim
 capacitors. The logic calibrates the loop itself: it starts the regulator and the DCO, searches
 the coarse and medium banks against the reference, measures the fine DAC's gain, presets the
@@ -15,13 +17,15 @@ closed around a real-number model of the analog blocks for cold start, jitter an
 ## 1 Block diagram
 
 ```
- VDD 1.2 V: bias, both ldo instances, the CML stages of div2 and outbuf
+ VDD 1.2 V: bias, the three ldo instances, div2's preamplifier, outbuf's first CML pair
  VDCO 1.0 V: dco_core, coil centre tap, dac
- VDDC 1.0 V: div2's CMOS stages, div16 and its fb retimer, bbpd, outbuf's CMOS chain
+ VDDC 1.0 V: div2's latches and converter, div16 and its fb retimer, bbpd
+ VDDO 1.0 V: outbuf's second CML pair, converter and CMOS chain
 
    [bias]--vref-->[ldo]--VDCO-->[dco_core]<------------[coil, pi model, 1.5 nH, Q 10]
      | vb, ibias  | ^ en  vgood     | tp/tn
-     | ^ vtrim    +->[ldo]--VDDC    +---->[outbuf]--------------------------> clk_out, 150 fF
+     | ^ vtrim    +->[ldo]--VDDC    |
+     |            +->[ldo]--VDDO    +---->[outbuf]--------------------------> clk_out, 150 fF
      +--------------|-------------->|---->[div2, CML]--2 GHz-->[div16, TSPC]--+--> fb, 125 MHz
                     |                                                   q[3:0]|
  ref_clk 125 MHz ---+--> [logic: sequencer, search, PI filter, delta-sigma,   |
@@ -185,8 +189,8 @@ Python packages of `requirements.txt` first:
     make loop CORNER=tt     # the main job: the closed loop at the typical corner, two-run form
     make test               # lints and synthesises the logic and runs the measurement tests
 
-`make block BLOCK=dco|dcostart|drift|ldo|bbpd|dac|div|buf|tailstep CORNER=tt|ss|ff` runs one block
-bench,
+`make block BLOCK=dco|dcostart|dcoswing|drift|ldo|ldoc|bbpd|dac|div|buf|bufripple|tailstep
+CORNER=tt|ss|ff` runs one block bench,
 `make model CORNER=ff` runs the block fits and the real-number model at a corner, `make rtl` runs
 the logic's self-checking bench and reset test, `make loop-full CORNER=...` settles the whole
 transistor deck outside CI, `make loop-steps` repeats the loop's transistor run at 200 and 400
