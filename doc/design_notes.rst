@@ -2381,5 +2381,8 @@ changes with the latch's state, so the latch is now of NOR gates behind two smal
 outputs reset every cycle, and the same sweep flips at -1.57 and -2.10 ps, within two cycles of
 the sweep (commit of this section). A tracking gear that slews 14 fs a cycle crosses 3 ps of
 hysteresis in over 200 cycles, longer than a lock window, which is what the settling runs of
-section 29.4 show. Whether the loop now locks at ss and ff is given by the CI run named in
-signoff/pending.
+section 29.4 show. The clean-clone CI run of commit 79a58af, which has this change, still stopped
+the loop bench's settling run at tt, ss and ff on a missing fb edge after losses of lock, so a
+second cause remains. The same run found no second fb edge in the div bench's highest band at ss
+and none at ff, where the helper's runs before the replica bias was joined gave a ratio of 32.
+Both stand in signoff/pending.
