@@ -40,76 +40,82 @@ closed around a real-number model of the analog blocks for cold start, jitter an
 ## 2 Results
 
 The following table lists the figures measured so far. Schematic figures come from transistor
-schematics with junction areas and estimated wire loads, model figures from the real-number model
-around the real logic, fitted to those schematics at the same corner, and settling figures from the
-loop bench's settling run, whose DCO and dividers are phase-domain models fitted at that corner. No
-figure comes from an extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on
-a clean clone of commit 6380183, and those marked build from `signoff sim` runs of the named bench
-at that corner during the build. A figure that misses its limit or its budget in the
-architecture is marked with an asterisk, and every row not met or not built yet is listed in
-`signoff/pending`.
+schematics with junction areas and estimated wire loads, and model figures from the real-number
+model around the real logic, fitted to those schematics at the same corner. No figure comes from an
+extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on a clean clone of
+commit 79a58af, and those marked CI 6380183 from the earlier run of that commit, before the clock
+path's rails and the replica bias; in the run of 79a58af the loop bench stopped in its settling run
+at every corner, so its figures are the earlier run's. A figure that misses its limit is marked
+with an asterisk, and every row not met or not built yet is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.408 | 3.670 | schematic | CI, dco |
-| DCO highest frequency, GHz | 4.10 min | 4.417 | 4.282 | 4.565 | schematic | CI, dco |
-| Band overlap, % of a step | 25 min | 41.2 | 43.4 | 37.3 | schematic | CI, dco |
-| Band overlap over five mismatch samples, % | 25 min | 40.7 to 42.2 | | | schematic | CI, dco |
-| Device stress in the core, V | 1.5 max | 1.288 | 1.201 | 1.395 | schematic | CI, dco |
-| Prop step per decision, kHz | 5 to 9 | 6.68 | 5.40 | 6.81 | schematic | CI, dco |
-| Fine span near 4.0 GHz, MHz | 40 min | 45.52 | 41.73 | 49.60 | schematic | CI, dco |
-| DAC step at the steepest code, kHz | 160 max | 132.2 | 116.2 | 148.0 | schematic | CI, dco |
-| Fine span in medium steps | 3 min | 8.09 | 6.92 | 9.61 | schematic | CI, dco |
-| DCO power from VDCO, mW | | 2.69 | 2.44 | 3.05 | schematic | CI, dco |
-| DCO drift from -40 to 125 C behind LDO and bias, MHz | | -4.97 | | | schematic | CI, drift |
-| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 8.82 / 6.49 | 13.9 / 9.1 | 6.27 / 5.03 | schematic | CI, dcostart |
-| Tail gate within 0.5 mV from en, fast high, ns | 1000 max | | 253 at -40 C | | schematic | CI, tailstep |
-| Search count moved by the tail filter, kHz | 200 max | | 8.9 at -40 C | | schematic | CI, tailstep |
+| DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.412 | 3.669 | schematic | CI, dco |
+| DCO highest frequency, GHz | 4.10 min | 4.414 | 4.281 | 4.565 | schematic | CI, dco |
+| Band overlap, % of a step | 25 min | 41.3 | 43.4 | 37.3 | schematic | CI, dco |
+| Band overlap over five mismatch samples, % | 25 min | 40.5 to 41.7 | | | schematic | CI, dco |
+| Device stress in the core, V | 1.5 max | 1.274 | 1.175 | 1.417 | schematic | CI, dco |
+| Swing a side, lowest / middle / highest band, V | within 25 % of tt | 0.216 / 0.259 / 0.343 | 0.137* / 0.188* / 0.271 | 0.288* / 0.334* / 0.434* | schematic | CI, dco |
+| Swing a side at ss -40 C, VDCO 0.97 V, V | within 25 % of tt | | 0.174 / 0.212 / 0.282 | | schematic | CI, dcoswing |
+| Swing a side at ff 125 C 1.14 V, VDCO 0.97 V, V | within 25 % of tt | | | 0.258 / 0.308 / 0.414 | schematic | CI, dcoswing |
+| Stress at the crossings, VDCO 1.00 V, V | 1.5 max | | 1.224 at -40 C | 1.332 at 125 C, 1.14 V | schematic | CI, dcoswing |
+| Swing 50 ns after boost is released, -40 / 125 C, V | 0.15 min | 0.263 / 0.247 | 0.207 / 0.186 | 0.335 / 0.324 | schematic | CI, dcostart |
+| Prop step per decision, kHz | 5 to 9 | 6.95 | 5.98 | 6.47 | schematic | CI, dco |
+| Fine span near 4.0 GHz, MHz | 40 min | 46.16 | 43.36 | 48.94 | schematic | CI, dco |
+| DAC step at the steepest code, kHz | 160 max | 134.2 | 123.7 | 144.4 | schematic | CI, dco |
+| Fine span in medium steps | 3 min | 8.20 | 7.25 | 9.45 | schematic | CI, dco |
+| DCO drift from -40 to 125 C behind LDO and bias, MHz | | +17.3 | | | schematic | CI, drift |
+| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.03 / 9.31 | 8.07 / 12.56 | 5.78 / 7.23 | schematic | CI, dcostart |
+| Tail gate within 0.5 mV from en, fast high, ns | 1000 max | | 640 at -40 C | | schematic | CI, tailstep |
+| Search count moved by the tail filter, kHz | 200 max | | 54.8 at -40 C | | schematic | CI, tailstep |
+| vb below a pair finger's threshold, mV | 0 to 35 | 20.1 | 29.2 (21.7 at -40 C) | 12.7 | schematic | CI, ldo |
+| Boost offset above vb, mV | 125 to 165 | 147.2 | 138.9 (129.1 at -40 C) | 156.8 | schematic | CI, ldo |
 | DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | CI, dac |
 | DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | CI, dac |
-| vtrim code chosen, VDCO trimmed, V | 0.97 to 1.00 | 4, 0.989 | 5, 0.982 | 2, 0.987 | schematic | CI, ldo |
-| VDCO under load, V | 0.92 to 1.08 | 0.988 | 0.981 | 0.986 | schematic | CI, ldo |
+| VDCO trimmed, V | 0.97 to 1.00 | 0.989 | 0.982 | 0.987 | schematic | CI, ldo |
 | VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.990 (0.987 at -40 C) | 0.987 | schematic | CI, ldo |
-| LDO PSRR at 100 kHz / 10 MHz, dB | 40* / 20 | 45.1 / 28.4 | 31.8* / 22.5 | 45.2 / 29.8 | schematic | CI, ldo |
-| LDO PSRR at 10 MHz on 1.14 V, -40 / 125 C, dB | 20 | | | 25.0 / 21.5 | schematic | CI, ldo |
-| vb over VDCO without / with boost | 0.63 to 0.67 / 0.78 to 0.82 | 0.650 / 0.798 | 0.650 / 0.799 | 0.650 / 0.798 | schematic | CI, ldo |
-| ibias into the tail mirror, uA | | 133.0 | 150.2 | 126.4 | schematic | CI, ldo |
-| Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | CI, div |
-| Output duty cycle over three bands, % | 45 to 55 | 53.4 to 54.3 | 47.9 to 51.9 | 52.3 to 52.6 | schematic | CI, buf |
-| Output 20-80 % rise, ps | 40 (60 at ss) | 32.2 | 50.9 | 23.4 | schematic | CI, buf |
-| BBPD decision threshold, ps | 5* | -15.0* | -23.2* | -9.5* | schematic | build, bbpd |
-| DCO phase noise at 1 MHz with the ports, coarse 8 and medium 8, referred to 4.0 GHz, dBc/Hz | -104 at ss, extracted | -113.1 | -111.6 | -114.2 | schematic estimate | CI, model |
-| The same, the core's own devices alone, dBc/Hz | | -114.8 | -112.8 | -116.6 | schematic estimate | CI, model |
-| 1/f^3 corner of the sum, kHz | 200 max | 60 | 178 | 21 | schematic estimate | CI, model |
-| Model band, VDCO, V | | c6 m2, 0.989 | c3 m8, 0.982 | c9 m1, 0.987 | schematic | CI, model |
-| Prop step and pushing at 4.0 GHz, kHz and MHz/V | | 14.22, -2.17 | 11.97, -1.16 | 14.94, -5.26 | schematic | CI, model |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.177 | 0.297 | 0.138 | model estimate | CI, model |
-| Jitter-transfer bandwidth, tones / linearised, MHz | 0.5 to 2 | 1.063 / 1.319 | 0.744 / 0.748 | 1.516 / 1.680 | model | CI, model |
-| Jitter-transfer peaking, tones / linearised, dB | 2 max | 0.95 / 0.56 | 1.18 / 1.10 | 0.87 / 0.48 | model | CI, model |
-| Prop-to-integral ratio at the lock code | 128 min | 206.2 | 166.2 | 198.4 | model | CI, model |
-| Largest limit-cycle spur, dBc | -40 max | -61.1 | -53.0 | -64.8 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.47 | 32.0* (4 not settled) | 16.49 | model | CI, model |
+| LDO PSRR at 10 MHz, dB | 20 min | 28.3 | 22.5 | 29.6 (24.8 / 21.7 at 1.14 V, -40 / 125 C) | schematic | CI, ldo |
+| VDDC 1.0 us after enable, V, and ring after a load step, % | 0.92 to 1.08, 20 max | 1.035, 0.94 | 1.067, 3.56 | 1.004, 0.02 | schematic | CI, ldoc |
+| Divider ratio in the lowest, middle and highest bands | 32 | 32 | no edge in the highest band* | no edge in the highest band* | schematic | CI, div |
+| fb's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 1 max | 0.655 | * | * | schematic | CI, div |
+| Retimer's worst slack, ps | | 173.1 | 188.0 at -40 C | 120.9 at 125 C, 1.14 V | schematic | CI, div |
+| clk_out's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 2 max | 0.93 | 1.54 | 0.59 | schematic | CI, bufripple |
+| Output duty cycle over three bands, % | 45 to 55 | 49.4 to 49.5 | 49.1 to 51.0 | 49.3 to 49.6 | schematic | CI, buf |
+| Output 20-80 % rise, ps | 40 (60 at ss) | 26.5 | 33.3 | 20.6 | schematic | CI, buf |
+| BBPD time to resolve 1 ps, ps | 4000 max | 866 | 1446 | 641 | schematic | CI, bbpd |
+| BBPD decision threshold, ps | 5* | -14.4* | -1.9 | -15.6* | schematic | CI, bbpd |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.185 | 0.275 | 0.140 | model estimate | CI, model |
+| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.411 | 0.494 | 0.352 | model estimate | CI, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.092 | 0.771 | 1.154 | model | CI, model |
+| Jitter-transfer peaking, dB | 2 max | 0.82 | 1.23 | 0.87 | model | CI, model |
+| Largest limit-cycle spur, dBc | -40 max | -60.9 | -55.1 | -63.3 | model, detection limit | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.58 | 32.0* | 17.13 | model | CI, model |
 | Lock held through -40 to 125 C and back | 1 | 1 | 1 | 1 | model | CI, model |
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
-| Model assertions failed | 0 | 0 | 1* | 1* | model | CI, model |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 322) | 1 (edge 753) | 1 (edge 258) | settling | CI, loop |
-| Settled phase error, fb minus ref, ps | | -5.13 | -9.63 | -6.02 | settling | CI, loop |
-| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
-| DCO shift after a forced late / early edge of 50 ps, kHz | | +854 / -407 | +707 / -360 | +1043 / -364 | schematic, transistor run | CI, loop |
-| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 11.34 | 9.31 | 13.74 | schematic, transistor run | CI, loop |
-| clk_out duty cycle, %, and swing, V | | 53.92, 1.288 | 53.92, 1.114 | 52.52, 1.354 | schematic, transistor run | CI, loop |
-| Model against transistors, phase-step response, % | 20 max | 7.4 | 7.6 | 12.0 | model and transistor run | CI, loop |
+| Model assertions failed | 0 | 0 | 0 | 0 | model | CI, model |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 322) | 1 (edge 753) | 1 (edge 258) | settling | CI 6380183, loop |
+| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI 6380183, loop |
+| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI 6380183, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 11.34 | 9.31 | 13.74 | schematic, transistor run | CI 6380183, loop |
+| Model against transistors, phase-step response, % | 20 max | 7.4 | 7.6 | 12.0 | model and transistor run | CI 6380183, loop |
 | Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 | | | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
 impulse sensitivity function and `.noise`), never from a noiseless transient. The phase noise is
 the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0
 GHz, with the bias block's, the DAC's and the regulator's noise added through the core's measured
-sensitivity to each port and, on ibias, through the tail gate's filter. The planted faults were both
-caught in that run: the DAC filter capacitor ten times too large by row dac_pole at every corner,
+sensitivity to each port and, on ibias, through the tail gate's filter. The three planted faults were
+caught in the CI run of commit 79a58af: the DAC filter capacitor ten times too large by row dac_pole
+at every corner, the replica finger of the class-C bias drawn at the wrong length by row ldo_vb,
 and the count taken on ref's rising edge by row rtl_failures.
+
+The CI run of commit 79a58af took 1594 s of wall time and 147.8 core-minutes on eight cores and
+ended SIGNOFF FAIL on rows that the pending list did not yet name (the loop bench at every corner
+and the div bench's highest band at ss and ff), which are now listed. Its benches took, in
+CPU-minutes over all their runs: loop 69.1, model 29.6, div 10.3, dco 9.7, tailstep 8.5, dcostart
+3.6, buf 2.6, bufripple 2.3, bbpd 2.2, dcoswing 2.2, rtl 1.6, drift 1.2, ldo 0.7, ldoc 0.5 and
+dac 0.3. The table below is that of the earlier run.
 
 That CI run took 1372 s of wall time and 136.8 core-minutes on eight cores, of which the sign-off
 took 1342 s and 136.3 core-minutes. Every bench prints its own CPU time as it ends, and `.ci/run`
