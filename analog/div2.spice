@@ -91,10 +91,14 @@ XMK5   ckb   yn    VSS   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 ad=1.02p   as=1.0
 XMK6   ckb   yn    VDDC  VDDC sg13_lv_pmos w=6u   l=0.13u ng=1 ad=2.04p   as=2.04p   pd=12.68u ps=12.68u  $ as XMKB6
 
 * converter gate biases
-XRBN   VDDC  vbn   VSS        rppd         w=0.5u l=40u                    $ about 14 to 21 uA into XMBN over the corners
+* At ss and 125 C in the highest band the latch outputs rise and fall
+* unequally, and with 18 uA in the replica the first stage slewed so slowly
+* that ckb's high pulse ended at 0.73 V and cki stopped. Twice the current
+* gives the first stage the overdrive to follow.
+XRBN   VDDC  vbn   VSS        rppd         w=0.5u l=20u                    $ about 28 to 42 uA into XMBN, for the slew at ss and 125 C
 XMBN   vbn   vbn   VSS   VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 ad=0.34p   as=0.34p   pd=2.68u  ps=2.68u   $ half of XMKB1, just above threshold
 XCBN   VSS   vbn   VSS   VSS  sg13_lv_nmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vbn
-XRBP   vbp   VSS   VSS        rppd         w=0.5u l=40u                    $ as XRBN, out of XMBP
+XRBP   vbp   VSS   VSS        rppd         w=0.5u l=20u                    $ as XRBN, out of XMBP
 XMBP   vbp   vbp   VDDC  VDDC sg13_lv_pmos w=2u   l=0.13u ng=1 ad=0.68p   as=0.68p   pd=4.68u  ps=4.68u   $ half of XMKB2, just above threshold
 XCBP   VDDC  vbp   VDDC  VDDC sg13_lv_pmos w=10u  l=5u  ng=1 ad=3.4p    as=3.4p    pd=20.68u ps=20.68u  $ 0.7 pF, holds vbp
 

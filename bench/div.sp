@@ -124,8 +124,9 @@ XL2   q2_l q2 vdd 0 sg13g2_inv_1
 XL1   q1_l q1 vdd 0 sg13g2_inv_1
 XL0   q0_l q0 vdd 0 sg13g2_inv_1
 
-* trtol 40 keeps every step at the maximum
-.options method=trap trtol=40
+* At trtol 40 the highest band's run at ff stopped on a time step too small
+* in the core's fine varactor 0.9 ns after the divider's release.
+.options method=trap
 .control
 set num_threads=1
 let fail = 0
@@ -171,16 +172,17 @@ if crossing > -0.5 and crossing < 0.5
     else
       alterparam tgate = 100n
     end
-    reset
     if $band = 0
-      tran 10p 19n 0 10p
+      set tstop = 19n
     end
     if $band = 8
-      tran 10p 32.5n 0 10p
+      set tstop = 32.5n
     end
     if $band = 15
-      tran 10p 23n 0 10p
+      set tstop = 23n
     end
+    reset
+    tran 10p $tstop 0 10p
     shell python3 $ROOT/bench/cpu_time.py stage band $band
     let vrail = v(vddcl)[0]
     let vmid = 0.5*vrail

@@ -2386,3 +2386,24 @@ the loop bench's settling run at tt, ss and ff on a missing fb edge after losses
 second cause remains. The same run found no second fb edge in the div bench's highest band at ss
 and none at ff, where the helper's runs before the replica bias was joined gave a ratio of 32.
 Both stand in signoff/pending.
+
+29.6 No second fb edge in the highest band at ss and ff
+-------------------------------------------------------
+At ss (125 C, 1.14 V) the div bench's highest band (4.27 GHz at the tank) gave one fb edge. A
+rerun of its deck with the converter's nodes saved showed ckb's high level at only 0.73 to 0.78 V,
+so the clock gate's cki stopped low at 0.14 V, ckd stopped switching 16 ns into the run and the
+retimer's last flop held. The latch outputs there rise about 57 ps ahead of their complement's
+fall, so each single-ended converter sees a 62 % duty, and its first stage, biased from 18 uA in
+its replica, slewed too slowly to follow (xn 0.09 to 0.85 V in triangles). ckb, which carries
+div16's 16 um clock gate, lost its short high pulse first. Larger converter stages made it worse
+(xn's swing fell to 0.10 to 0.74 V), and weak cross-coupled inverters between xn and xp latched
+the converter. Twice the replica current (XRBN and XRBP at 20 um) gives the first stage the
+overdrive to follow: fb rose at 9.77, 17.25 and 24.74 ns. The div bench at ss now gives a ratio
+of 32, 0.86 ps of fb ripple and 209.7 ps of retiming slack, and VDDC's current at tt rose from
+1.484 to 1.538 mA (build runs of bench div at tt, ss and ff with this change).
+
+At ff (-40 C, 1.26 V) the same band's run stopped 0.9 ns after the divider's release on a time
+step too small in the core's fine varactor, at trtol 40. At the default trtol it runs, with a
+ratio of 32, 0.563 ps of fb ripple and 133.8 ps of slack. ngspice's ``option trtol`` between
+runs did not take effect, so the div bench now runs at the default trtol throughout, 242
+CPU-seconds at ff against 201 in the CI run of commit 79a58af.
