@@ -68,9 +68,18 @@ SETTLE_RETRY_STEP = 320e-12
 PROBE_CYCLES = 2          # realigned cycles of the probe run
 # Settling start by corner: "tracking" starts in the tracking gear with fb at the
 # BBPD's threshold, "acquisition" in the acquisition gear with fb START_ERROR late.
-# LOOP_SETTLE_START overrides it.
-SETTLE_STARTS = {"tt": "tracking", "ss": "acquisition", "ff": "tracking"}
+# LOOP_SETTLE_START overrides it. The tracking start leans on the preset code, which
+# missed 4.0 GHz by about 23 kHz at tt where the modulator dithers across bits 0 to 4,
+# and the tracking gear then ran past the logic's 800-cycle lock timeout.
+SETTLE_STARTS = {"tt": "acquisition", "ss": "acquisition", "ff": "acquisition"}
 START_ERROR = 100e-12     # fb late at the first realigned edge, acquisition start
+# At tt with div2's converter bias doubled, gmin and source stepping failed on the whole top
+# level, whose converter stages sit at their switching points at DC, and the transient op
+# stopped with vref 0.36 V short of its 1 Mohm filter's end (VDCO 0.64 V, no oscillation).
+# The rails' nodeset and a 10 Gohm shunt on every node (rshunt) let gmin stepping finish;
+# at 1 Tohm it still failed in two of the four fit runs.
+NODESET = ["* start from the regulated rails",
+           ".nodeset v(x1.vdco)=1.0 v(x1.vddc)=1.0 v(x1.vddo)=1.0"]
 AFTER_LOCK = 8            # cycles run on after the logic asserts lock
 GUARD_STEP = 20e-12       # breakpoint spacing around each reference edge
 GUARD_SPAN = 120e-12
@@ -333,6 +342,7 @@ def logic_lines(env, library, state, bus, latch_open):
         "+  en fast boost vt2 vt1 vt0 c3 c2 c1 c0 m3 m2 m1 m0 prop pt1 pt0",
         "+  d8 d7 d6 d5 d4 d3 d2 d1 d0 gate drst bracedclock",
         "Cspine clk_out 0 150f",
+        *NODESET,
         "Cq3 q3 0 2f",
         "Cq2 q2 0 2f",
         "Cq1 q1 0 2f",
@@ -365,7 +375,7 @@ def fit_deck(env, coarse, medium, code, vtrim, prop):
         ".include %s" % env["SIGNOFF_NETLIST"],
         spicerun.STDCELL_INCLUDE,
         ".include %s" % TOP,
-        ".options method=trap trtol=40",
+        ".options method=trap trtol=40 rshunt=1e10",
         "",
         "* Supplies, fixed codes and an idle reference",
         "Vdd VDD 0 %g" % vdd,
@@ -377,6 +387,7 @@ def fit_deck(env, coarse, medium, code, vtrim, prop):
         "+  en fast boost vt2 vt1 vt0 c3 c2 c1 c0 m3 m2 m1 m0 prop pt1 pt0",
         "+  d8 d7 d6 d5 d4 d3 d2 d1 d0 gate drst bracedclock",
         "Cspine clk_out 0 150f",
+        *NODESET,
         "Cq3 q3 0 2f",
         "Cq2 q2 0 2f",
         "Cq1 q1 0 2f",
@@ -619,7 +630,10 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
             ".param div_latency=%.9g" % fits["latency"],
             ".include %s" % BEHAVIOURAL,
         ]
-        options = ".options method=trap xtrtol=7"
+        # reltol 1e-4: at the default 1e-3 the BBPD's ref-to-clk delay in this deck came out
+        # 9 to 13 ps long and moved by 3.7 ps from cycle to cycle with the logic's events, which
+        # hid the detector's input below about 3 ps (design notes, section 29.6)
+        options = ".options method=trap xtrtol=7 reltol=1e-4 rshunt=1e10"
         tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], max_step)
         finish = [
             "* ends %d cycles after the logic asserts lock, or at the cycle limit" % AFTER_LOCK,
@@ -656,7 +670,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         parameters = []
         # xtrtol keeps the XSPICE bridges from tightening the step control, so that this run
         # takes the fits' fixed step and reads the tank with the same integration error
-        options = ".options method=trap trtol=40 xtrtol=40"
+        options = ".options method=trap trtol=40 xtrtol=40 rshunt=1e10"
         tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], STEP)
         finish = [
             "* ends half a period after the last realigned edge",

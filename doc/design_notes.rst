@@ -2407,3 +2407,36 @@ step too small in the core's fine varactor, at trtol 40. At the default trtol it
 ratio of 32, 0.563 ps of fb ripple and 133.8 ps of slack. ngspice's ``option trtol`` between
 runs did not take effect, so the div bench now runs at the default trtol throughout, 242
 CPU-seconds at ff against 201 in the CI run of commit 79a58af.
+
+29.7 The settling deck's integration error at the BBPD
+------------------------------------------------------
+The settling run's stop at tt in the CI run of commit 79a58af was traced on its own deck, run
+again for 1 us with the BBPD's internal nodes saved. At the deck's tolerances (trap, xtrtol 7,
+reltol 1e-3) the detector's delay from the ref pin to its internal clock read 191.1 to 194.8 ps
+and moved by up to 3.7 ps from cycle to cycle with the logic's events at each reference edge,
+against 181.6 to 182.2 ps at reltol 1e-4 in the same deck. xtrtol 1 read 181.8 to 183.0 ps and
+xtrtol 3 184.7 to 186.2 ps. The error made the decisions run two early and one late while fb's
+lag fell from +1.8 to -3.2 ps, so the tracking gear could not see the phase, and it also gave the
+probe run's realignment move of -29.15 ps, which reads +1.48 ps at reltol 1e-4. The phase-domain
+deck now runs at reltol 1e-4.
+
+With it, the tt run from the tracking start decided on the phase (its threshold about 1.2 ps
+early), but the preset code left the DCO about 23 kHz fast, where the modulator dithers between
+codes 335 and 336 across bits 0 to 4. The tracking gear's integral, about 45 Hz a cycle, turned
+the phase round only at -11.9 ps after 550 edges, and the logic's 800-cycle lock timeout
+restarted the divider at 6.47 us, where the bench stopped on the missing fb edge, as in CI.
+Every corner now starts in the acquisition gear with fb 100 ps late, as ss did. The first runs
+(build runs of bench loop with this change) locked at edge 722 at ss (settled phase 4.30 ps) and
+721 at ff (-3.06 ps, -3.22 to -2.89 ps over the last 64 edges).
+
+29.8 The whole top level's operating point
+------------------------------------------
+With div2's converter bias doubled (section 29.6), gmin and source stepping failed on the loop
+bench's whole-top fit runs at tt, and the transient op stopped with vref at 0.36 V, short of the
+end of its 1 Mohm filter. The rails then sat at 0.64 V and the tank did not start, so the fit
+found no divider edge. At DC the converter's first stage sits at its switching point, which
+leaves Newton's method a high-gain chain. The same deck with the old replica current converged.
+The loop bench's decks now nodeset the three rails and put 10 Gohm from every node to ground
+(rshunt), with which gmin stepping finished in every fit run. At 1 Tohm it still failed in two
+of the four fit runs at tt. The ldoc, buf, drift and dco benches at tt, which hold div2 as well,
+converged unchanged (build runs).
