@@ -233,14 +233,16 @@ drive only those models are behavioural in this run. The bench plays its registe
 XSPICE d_source: the preset bands, the integral preset, the DAC gain and a start in preset mode in
 the acquisition gear. The integral preset puts the phase-domain DCO on 4.0 GHz, with prop high half
 the time, at the deck's own operating point. The reference is realigned once fb's first edge is
-known, so that fb starts 100 ps late. The phase-domain fb moves by a few tens of ps when the deck
-stops for the realignment (+46 ps at tt, -9 ps at ss), so a two-cycle probe run of the same deck
-measures the move first and the reference is placed to make up for it. The logic then shifts gear on
-its own settle tests, and the run ends 8 cycles after the logic asserts lock, or at 1600 cycles.
-At tt and ff the run starts in the tracking gear with fb at the BBPD's threshold, where the phase
-holds from the first lock windows. At ss that start was declared locked by the former lock
-detector while its window means slewed from -5.9 to -11.2 ps, so the ss run still starts in the
-acquisition gear with fb 100 ps late (design notes, section 18.1).
+known, so that fb starts 100 ps late. The phase-domain fb moves by a few ps when the deck stops for
+the realignment (+0.5 ps at tt, +4.8 ps at ss in build runs), so a two-cycle probe run of the same
+deck measures the move first and the reference is placed to make up for it. The logic then shifts
+gear on its own settle tests, and the run ends 8 cycles after the logic asserts lock, or at 1600
+cycles. Every corner starts in the acquisition gear, because the preset code alone missed 4.0 GHz
+by about 23 kHz at tt and the tracking gear then ran into the logic's lock timeout (design notes,
+section 29.7). The deck runs at reltol 1e-4: at the default the BBPD's internal clock edge moved by
+up to 3.7 ps from cycle to cycle with the logic's events, which hid the detector's input. Every
+deck of the bench sets the three rails as nodesets and a 10 Gohm shunt on every node, so that the
+whole top level's operating point converges (section 29.8).
 
 The transistor run starts from the settled bands, integral code and phase error with every block as
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
