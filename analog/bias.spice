@@ -101,8 +101,8 @@ XM20 fast_n fast VDD VDD sg13_lv_pmos w=1u l=0.13u
 * ----------------------------------------------------------------------------
 * Tail reference, vref across an rppd
 * ----------------------------------------------------------------------------
-* rppd moves by 170 ppm/K, so ibias is flat over temperature and follows
-* the resistor's process spread of 10 %
+* rppd moves by 170 ppm/K, so the current through XR5 is flat over
+* temperature and follows the resistor's process spread of 10 %
 
 * Amplifier, 8 uA from the beta multiplier
 XM15 amp_tail gate_n VSS VSS sg13_lv_nmos w=8u l=2u
@@ -126,9 +126,33 @@ XM27 ref_gate en VDCO VDCO sg13_lv_pmos w=1u l=0.13u
 XM16 ref_sense ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
 + ad=3.04p as=5.44p pd=17.52u ps=34.88u
 XR5 ref_sense VSS VSS rppd w=0.5u l=52.65u
-* 6.5 times XM16 into the core's diode of two tail fingers, 2.9 mA of
-* tail at tt
-XM17 ibias ref_gate VDCO VDCO sg13_lv_pmos w=104u l=1u ng=8
+
+* Process-sensing share
+* On one tail current the core swings about 1.6 times as much in its lowest
+* band at ff and -40 C as at ss and 125 C, because its switches and pair
+* follow the mobility. The tail therefore takes a copy of XM16's current
+* less that of an NMOS held at vref, which carries about 0.7 of its tt
+* current at ss and 1.5 times it at ff. ibias is 133 uA at ss and 101 uA at
+* ff against 130 uA at tt.
+* 20 uA, a copy of XM16
+XM40 share ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
++ ad=3.04p as=5.44p pd=17.52u ps=34.88u
+* 9.3 uA at tt, narrow and 1 um long to draw little current at vref
+XM42 share vref VSS VSS sg13_lv_nmos w=0.72u l=1u
++ ad=0.245p as=0.245p pd=2.12u ps=2.12u
+* 10.7 uA difference, turned onto VDCO
+XM41 share share VSS VSS sg13_lv_nmos w=4u l=2u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM43 tail_ref share VSS VSS sg13_lv_nmos w=4u l=2u
++ ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XM44 tail_ref tail_ref VDCO VDCO sg13_lv_pmos w=8.6u l=1u
++ ad=2.92p as=2.92p pd=17.88u ps=17.88u
+* holds the tail's mirror off while en is low
+XM45 tail_ref en VDCO VDCO sg13_lv_pmos w=1u l=0.13u
++ ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 12.1 times XM44 into the core's diode of two tail fingers, 130 uA and
+* 2.9 mA of tail at tt
+XM17 ibias tail_ref VDCO VDCO sg13_lv_pmos w=104u l=1u ng=8
 + ad=19.76p as=22.88p pd=108.8u ps=128.4u
 
 * ----------------------------------------------------------------------------
@@ -201,6 +225,8 @@ Cw_vb_3           vb_3           VSS 1fF
 Cw_ibias          ibias          VSS 10fF
 Cw_ref_gate       ref_gate       VSS 2fF
 Cw_ref_sense      ref_sense      VSS 2fF
+Cw_share          share          VSS 2fF
+Cw_tail_ref       tail_ref       VSS 2fF
 Cw_replica_gate   replica_gate   VSS 2fF
 Cw_replica_source replica_source VSS 2fF
 Cw_fast_n         fast_n         VSS 2fF
