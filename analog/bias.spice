@@ -128,30 +128,30 @@ XM16 ref_sense ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
 XR5 ref_sense VSS VSS rppd w=0.5u l=52.65u
 
 * Process-sensing share
-* On one tail current the core swings about 1.6 times as much in its lowest
+* On one tail current the core swings about 1.5 times as much in its lowest
 * band at ff and -40 C as at ss and 125 C, because its switches and pair
 * follow the mobility. The tail therefore takes a copy of XM16's current
 * less that of an NMOS held at vref, which carries about 0.7 of its tt
-* current at ss and 1.5 times it at ff. ibias is 133 uA at ss and 101 uA at
-* ff against 130 uA at tt.
+* current at ss and 1.5 times it at ff. ibias is 149 uA at ss and 118 uA at
+* ff against 147 uA at tt.
 * 20 uA, a copy of XM16
 XM40 share ref_gate VDCO VDCO sg13_lv_pmos w=16u l=1u ng=2
 + ad=3.04p as=5.44p pd=17.52u ps=34.88u
-* 9.3 uA at tt, narrow and 1 um long to draw little current at vref
-XM42 share vref VSS VSS sg13_lv_nmos w=0.72u l=1u
-+ ad=0.245p as=0.245p pd=2.12u ps=2.12u
-* 10.7 uA difference, turned onto VDCO
+* 9 uA at tt, narrow and 1 um long to draw little current at vref
+XM42 share vref VSS VSS sg13_lv_nmos w=0.69u l=1u
++ ad=0.235p as=0.235p pd=2.06u ps=2.06u
+* 11 uA difference, turned onto VDCO
 XM41 share share VSS VSS sg13_lv_nmos w=4u l=2u
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM43 tail_ref share VSS VSS sg13_lv_nmos w=4u l=2u
 + ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM44 tail_ref tail_ref VDCO VDCO sg13_lv_pmos w=8.6u l=1u
-+ ad=2.92p as=2.92p pd=17.88u ps=17.88u
+XM44 tail_ref tail_ref VDCO VDCO sg13_lv_pmos w=7.8u l=1u
++ ad=2.65p as=2.65p pd=16.28u ps=16.28u
 * holds the tail's mirror off while en is low
 XM45 tail_ref en VDCO VDCO sg13_lv_pmos w=1u l=0.13u
 + ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 12.1 times XM44 into the core's diode of two tail fingers, 130 uA and
-* 2.9 mA of tail at tt
+* 13.3 times XM44 into the core's diode of two tail fingers, 147 uA and
+* 3.2 mA of tail at tt
 XM17 ibias tail_ref VDCO VDCO sg13_lv_pmos w=104u l=1u ng=8
 + ad=19.76p as=22.88p pd=108.8u ps=128.4u
 
