@@ -2386,3 +2386,153 @@ the loop bench's settling run at tt, ss and ff on a missing fb edge after losses
 second cause remains. The same run found no second fb edge in the div bench's highest band at ss
 and none at ff, where the helper's runs before the replica bias was joined gave a ratio of 32.
 Both stand in signoff/pending.
+
+30. Tail current with a process-sensing share
+=============================================
+
+The core's tail reference now takes a process-sensing share. A copy of XM16's current (vref across
+the rppd, 20 uA) feeds a node from which an NMOS with its gate on vref (0.69 by 1 um) draws about
+9 uA at tt. The difference, 11 uA at tt, is turned onto VDCO by a pair of 4 by 2 um NMOS and a
+7.8 um PMOS diode, which XM17 copies 13.3 times into the core's diode. The NMOS draws about 0.7 of
+its tt current at the slow corners and 1.5 times it at the fast ones, so ibias rises at ss and falls
+at ff. The replica, the tail target and the copies onto VDD still take their currents from XM16's
+gate, so vb is unchanged. ibias is 146.6, 152.9 and 121.4 uA at tt, ss and ff and 160.4 uA at ss and
+-40 C (ldo bench, commit 193c8ce, schematic), against 129.9, 115.0 and 145.5 uA and 119.2 uA before.
+
+30.1 Choice of the share
+------------------------
+A tail trim set at start-up from the tank's amplitude needs a peak detector on the tank, a
+comparator, a calibration step ahead of the band search and logic to run it, and each trim step
+moves the frequency by the tail's pushing. An amplitude loop keeps the detector and adds a loop
+that must settle before every search count (section 27.1). The share is open-loop, adds nothing to
+the tank or to the start sequence, and sits behind the tail gate's filter, so it was built.
+
+The current that each run needs was measured first on copies of the bias block of commit 79d757a
+whose XM17 was widened or narrowed, with the dcoswing bench's script at the corner's own vdco and at
+the crossings' 0.97 V (own runs, schematic). The swing a side is listed in the following table
+against the scale of the old ibias, whose values at scale 1 are those of section 27.3.
+
+=================  =====  ==========  ==========  ===========
+Run                Scale  Lowest, V   Middle, V   Highest, V
+=================  =====  ==========  ==========  ===========
+ss                 1.2    0.1770      0.2284      0.3233
+ss                 1.4    0.1964      0.2494      0.3514
+ff                 0.75   0.2114      0.2477      0.3214
+ss, -40 C          1.1    0.1935      0.2343      0.3108
+ss, -40 C          1.3    0.2213      0.2659      0.3526
+ff, 125 C, 1.14 V  0.8    0.1987      0.2427      0.3320
+=================  =====  ==========  ==========  ===========
+
+The lowest band at ss meets its row from about 1.13 times the old current, and every band at ff
+from 0.94 times down to about 0.6, while the crossings meet anywhere from about 0.93 to 1.4 (ss,
+-40 C) and 0.7 to 1.04 (ff, 125 C). The needed current therefore follows the process and hardly the
+temperature, and it must rise from ff to ss where the rppd made it fall by a quarter. An NMOS at a
+fixed gate voltage gives such a share when it is long. Its current at a gate of 0.55 V and a drain
+of 0.5 V, as a share of its tt current, is listed in the following table (W 1 um, own DC runs).
+
+==========  ======  ======  =========  =================
+Length, um  ss      ff      ss, -40 C  ff, 125 C, 1.14 V
+==========  ======  ======  =========  =================
+0.13        0.953   1.254   0.280      2.523
+0.5         0.712   1.455   0.671      1.205
+1           0.688   1.526   0.663      1.208
+2           0.681   1.533   0.741      1.124
+==========  ======  ======  =========  =================
+
+The short device follows the temperature, the long ones the process. The share is a difference,
+so the fast corner's 1.5 moves ibias further than the slow corner's 0.7. The sensor's width sets
+how far, and it was chosen so that the lowest band at ss and the highest band at ff sit about
+equally far below tt.
+
+30.2 Swing, stress and the other dco rows
+-----------------------------------------
+The swing a side and the largest device stress are listed in the following table (schematic,
+commit 193c8ce). The corners run at their own vdco on the dco bench, the crossings on the dcoswing
+bench at 0.97 V for the swing and 1.00 V for the stress. The percentages are taken against tt.
+
+=================  ===============  ===============  ===============  ==========
+Run                Lowest, V        Middle, V        Highest, V       Stress, V
+=================  ===============  ===============  ===============  ==========
+tt, 1.00 V         0.2503           0.2968           0.3929           1.310
+ss, 0.92 V         0.2055 (-17.9%)  0.2596 (-12.5%)  0.3651 (-7.1%)   1.219
+ff, 1.08 V         0.2216 (-11.5%)  0.2590 (-12.7%)  0.3360 (-14.5%)  1.343
+ss, -40 C          0.2510 (+0.3%)   0.3000 (+1.1%)   0.3981 (+1.3%)   1.318
+ff, 125 C, 1.14 V  0.2669 (+6.6%)   0.3174 (+6.9%)   0.4260 (+8.4%)   1.345
+=================  ===============  ===============  ===============  ==========
+
+The tt swing rose by 14.5 to 15.7 %, so the nine swing rows were recomputed as 25 % around
+the tt values of the dco bench at commit f05c652, which carries the same netlists. The dco bench's
+other figures are listed in the following table (dco bench, commit 193c8ce).
+
+=========================  =======  =======  =======
+Figure                     tt       ss       ff
+=========================  =======  =======  =======
+fmin, GHz                  3.5249   3.4033   3.6736
+fmax, GHz                  4.4135   4.2784   4.5637
+Overlap, %                 41.3     43.3     37.7
+Fine span, MHz             45.22    41.73    51.03
+DAC step, kHz              130.1    114.9    154.8
+Prop step, kHz             6.31     5.21     7.83
+Core power, mW             2.986    2.683    2.685
+=========================  =======  =======  =======
+
+The mismatch samples of the overlap were not rerun. The dcostart bench starts the core within 6.21
+to 8.85 ns at tt, ss and ff and at -40 and 125 C, and 30 to 50 ns after the hand-over it swings
+0.2565 to 0.3412 V a side with envelope slopes of +0.11 to +0.21 %/10 ns (commit 193c8ce). The
+vb rows are unchanged: vb sits 20.1, 29.2, 12.7 and 21.7 mV below the finger's threshold at tt,
+ss, ff and ss at -40 C, and boost adds 147.2, 139.0, 156.8 and 129.5 mV (ldo bench, commit
+193c8ce). The bias block draws 0.471 mW at tt (0.476 at ss, 0.457 at ff) against 0.414 mW before,
+of which about 0.02 mW is the larger ibias and the rest the share's 31 uA.
+
+30.3 The DAC step at ff and the prop step at ss
+-----------------------------------------------
+The first cut kept ibias at 130 uA at tt (commit b5f7eae). Its swing met every row, the lowest band
+at ss 18.2 % and the highest band at ff 18.0 % below tt, but ff then swung only 0.2165 V a side in
+the middle band. The fine varactor is steeper on a smaller swing, and the DAC step read 163.0 kHz
+at ff against the 160 kHz row (dco bench at ff, commit b5f7eae). The prop step falls as the swing
+rises, so the ss swing must not rise far either (5.52 kHz at ss then, against 5 kHz). The share
+sets the ratio of the ss swing to the ff swing and the whole current sets their level, so the share
+was weakened (0.69 instead of 0.72 um) until the two middle-band swings matched, and the whole
+current was raised by 13 % (XM44 7.8 instead of 8.6 um). The steps on the way are listed in the
+following table (own runs of the dco bench's script).
+
+==========  ============  ============  ==============  ==============
+Sensor, um  XM44, um      ibias tt, uA  DAC step ff     Prop step ss
+==========  ============  ============  ==============  ==============
+0.72        8.6           130.1         163.0 kHz       5.52 kHz
+0.72        8.2           135.9         160.9 kHz
+0.72        7.9           140.7         158.3 kHz
+0.72        7.6           145.8         157.2 kHz       5.20 kHz
+0.69        7.8           147.3         154.8 kHz       5.21 kHz
+==========  ============  ============  ==============  ==============
+
+
+30.4 Tail filter, drift and the rppd's own spread
+-------------------------------------------------
+With the tail filter in place at ss and -40 C, the tail gate settles within 0.5 mV of the diode
+706.1 ns after en (639.8 ns before) and the largest count error after a band or DAC step is
+121.4 kHz (54.8 kHz before), against rows of 1000 ns and 200 kHz (tailstep bench, commit 193c8ce).
+The drift bench reads +14.81 MHz from -40 to 125 C at tt (3.8598 to 3.8746 GHz, commit 193c8ce)
+against +17.3 MHz before, inside half the 45.22 MHz fine span.
+
+The share takes a difference of an rppd current and a transistor current, so it also enlarges
+the rppd's own spread. The locked corners pair the slow process with the high rppd and the fast
+with the low, but on a part whose rppd lies at the other end, ibias moves much further than it did.
+The bias block's operating point with the passives of the opposite corner is listed in the
+following table (own DC runs on the core's diode at the bench's vdco, commit 193c8ce).
+
+======================  =================  =================  =================
+Run                     Own rppd, uA       Other rppd, uA     Other rppd before
+======================  =================  =================  =================
+tt, high rppd           147.3              127.1 (-13.7%)     117.0 (-10.0%)
+tt, low rppd            147.3              172.4 (+17.0%)     146.2 (+12.5%)
+ss, low rppd            148.7              192.5 (+29.5%)     142.0 (+25.4%)
+ff, high rppd           118.2              72.2 (-38.9%)      120.3 (-19.6%)
+ff, 125 C, high rppd    151.1              107.2 (-29.1%)     116.6 (-20.6%)
+======================  =================  =================  =================
+
+The percentages are taken against the same process on its own corner's rppd, and the last column
+gives the same for the reference without the share. A fast part with a high rppd would carry 39 %
+less tail current than at ff, against 20 % before. A sensor whose current also scales as one
+over the rppd, for example an NMOS degenerated by an rppd with its gate on a flat voltage near its
+zero-temperature-coefficient point, is expected to leave ibias with about the rppd's own spread, and is not built.
