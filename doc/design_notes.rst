@@ -2497,13 +2497,14 @@ Prop step, kHz             6.31     5.21     7.83
 Core power, mW             2.986    2.683    2.685
 =========================  =======  =======  =======
 
-The mismatch samples of the overlap were not rerun. The dcostart bench starts the core within 6.21
-to 8.85 ns at tt, ss and ff and at -40 and 125 C, and 30 to 50 ns after the hand-over it swings
-0.2565 to 0.3412 V a side with envelope slopes of +0.11 to +0.21 %/10 ns (commit 193c8ce). The
-vb rows are unchanged: vb sits 20.1, 29.2, 12.7 and 21.7 mV below the finger's threshold at tt,
-ss, ff and ss at -40 C, and boost adds 147.2, 139.0, 156.8 and 129.5 mV (ldo bench, commit
-193c8ce). The bias block draws 0.471 mW at tt (0.476 at ss, 0.457 at ff) against 0.414 mW before,
-of which about 0.02 mW is the larger ibias and the rest the share's 31 uA.
+Five mismatch samples of the overlap at tt read 41.2 to 42.1 % (seeds 1 to 5, own runs of the dco
+bench's script on the kit's mismatch sections, commit 937f581). The dcostart bench starts the core
+within 6.21 to 8.85 ns at tt, ss and ff and at -40 and 125 C, and 30 to 50 ns after the hand-over it
+swings 0.2565 to 0.3412 V a side with envelope slopes of +0.11 to +0.21 %/10 ns (commit 193c8ce).
+The vb rows are unchanged: vb sits 20.1, 29.2, 12.7 and 21.7 mV below the finger's threshold at tt,
+ss, ff and ss at -40 C, and boost adds 147.2, 139.0, 156.8 and 129.5 mV (ldo bench, commit 193c8ce).
+The bias block draws 0.471 mW at tt (0.476 at ss, 0.457 at ff) against 0.414 mW before, of which
+about 0.02 mW is the larger ibias and the rest the share's 31 uA.
 
 30.3 The DAC step at ff and the prop step at ss
 -----------------------------------------------
