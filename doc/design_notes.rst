@@ -2462,8 +2462,8 @@ Length, um  ss      ff      ss, -40 C  ff, 125 C, 1.14 V
 
 The short device follows the temperature, the long ones the process. The share is a difference,
 so the fast corner's 1.5 moves ibias further than the slow corner's 0.7. The sensor's width sets
-how far, and it was chosen so that the lowest band at ss and the highest band at ff sit about
-equally far below tt.
+how far. It was first set so that the lowest band at ss and the highest band at ff sat equally far
+below tt, and then narrowed slightly for the reason given in section 30.3.
 
 30.2 Swing, stress and the other dco rows
 -----------------------------------------
