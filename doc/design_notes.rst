@@ -2597,8 +2597,8 @@ ibias also follows VDCO more than it did. From 0.97 to 1.03 V at tt it moves fro
 sits a PMOS diode below VDCO. Over the trim's 0.97 to 1.00 V that is 1.3 % of ibias. The tail
 gate's filter removes it above its pole near 1.5 kHz, while below the pole it adds about 75 MHz/V
 to the DCO's pushing through the tail (-1.19 MHz/uA on ibias, section 27.5), which the loop
-tracks. A cascode on XM43 with its gate on vref halved the slope in a DC trial but moved ibias at
-the corners by up to 11 %, and is not built.
+tracks. A cascode on XM43 with its gate on vref cut the slope to 0.4 of it in a DC trial but moved
+ibias at the corners by up to 11 %, and is not built.
 
 30.5 Divider and output buffer on the new swing
 -----------------------------------------------
