@@ -24,11 +24,11 @@ XRB2 gn vb VSS rppd w=0.5u l=9.6u
 * ----------------------------------------------------------------------------
 * Tail source
 * ----------------------------------------------------------------------------
-* Diode of two tail fingers, a mirror of 22 from 130 uA. It has five
+* Diode of two tail fingers, a mirror of 22 from 147 uA. It has five
 * times the area of a 4 um diode, so 7 dB less flicker before the filter.
 XMD ibias ibias VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2
 + ad=3.8p as=6.8p pd=20.76u ps=41.36u
-* 2.7 mA at tt, 0.55 V pk differential at coarse 8 and medium 8, R4
+* 3.2 mA at tt, 0.59 V pk differential at coarse 8 and medium 8, R4
 XMT tail tg VSS VSS sg13_lv_nmos w=440u l=0.5u ng=44
 + ad=83.6p as=86.6p pd=456.7u ps=477.3u
 

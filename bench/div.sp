@@ -347,13 +347,16 @@ if crossing > -0.5 and crossing < 0.5
       end
 
       * count held while the gate is shut, and fb on o3 (q3 is o3's complement)
+      * The count is read 3.5 ns after the gate shuts: at ss and 125 C gl fell
+      * 0.9 ns after gate, and the last count's ripple reached q2 0.86 ns after
+      * the last cki edge, 26.57 ns into the run.
       let qhold = 1
       let qcode = 0
       let weight = 1
       foreach bit 0 1 2 3
         let qa = -99
         let qb = -99
-        meas tran qa find v(q$bit) at=26.5n > /dev/null
+        meas tran qa find v(q$bit) at=28.5n > /dev/null
         meas tran qb find v(q$bit) at=32n > /dev/null
         if qa < -50 or qb < -50
           let qhold = 0
@@ -374,7 +377,7 @@ if crossing > -0.5 and crossing < 0.5
       end
       let fa = -99
       let fbl = -99
-      meas tran fa find v(fb) at=26.5n > /dev/null
+      meas tran fa find v(fb) at=28.5n > /dev/null
       meas tran fbl find v(fb) at=32n > /dev/null
       let fb_gate_ok = 1
       if fa < -50 or fbl < -50
@@ -396,7 +399,7 @@ if crossing > -0.5 and crossing < 0.5
       let ckhigh = v(x16.cki) gt vmid
       let ckrise = (ckhigh[1,nsample-1] - ckhigh[0,nsample-2]) gt 0
       let tsample = time[1,nsample-1]
-      let counted = (tsample gt tcount) * (tsample lt 26.5n)
+      let counted = (tsample gt tcount) * (tsample lt 28.5n)
       let nedge = floor(mean(ckrise*counted)*(nsample - 1) + 0.5)
       let q_count_ok = 0
       if trel < 0 or tfirst < 0

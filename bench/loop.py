@@ -76,8 +76,9 @@ START_ERROR = 100e-12     # fb late at the first realigned edge, acquisition sta
 # At tt with div2's converter bias doubled, gmin and source stepping failed on the whole top
 # level, whose converter stages sit at their switching points at DC, and the transient op
 # stopped with vref 0.36 V short of its 1 Mohm filter's end (VDCO 0.64 V, no oscillation).
-# The rails' nodeset and a 10 Gohm shunt on every node (rshunt) let gmin stepping finish;
-# at 1 Tohm it still failed in two of the four fit runs.
+# The rails' nodeset and, in the decks with the transistor core and dividers, a 10 Gohm shunt
+# on every node (rshunt) let gmin stepping finish; at 1 Tohm it still failed in two of the four
+# fit runs. The phase-domain deck converges without the shunt, which slowed it 2.5 times at ss.
 NODESET = ["* start from the regulated rails",
            ".nodeset v(x1.vdco)=1.0 v(x1.vddc)=1.0 v(x1.vddo)=1.0"]
 AFTER_LOCK = 8            # cycles run on after the logic asserts lock
@@ -633,7 +634,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         # reltol 1e-4: at the default 1e-3 the BBPD's ref-to-clk delay in this deck came out
         # 9 to 13 ps long and moved by 3.7 ps from cycle to cycle with the logic's events, which
         # hid the detector's input below about 3 ps (design notes, section 29.6)
-        options = ".options method=trap xtrtol=7 reltol=1e-4 rshunt=1e10"
+        options = ".options method=trap xtrtol=7 reltol=1e-4"
         tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], max_step)
         finish = [
             "* ends %d cycles after the logic asserts lock, or at the cycle limit" % AFTER_LOCK,

@@ -2384,7 +2384,7 @@ hysteresis in over 200 cycles, longer than a lock window, which is what the sett
 section 29.4 show. The clean-clone CI run of commit 79a58af, which has this change, still stopped
 the loop bench's settling run at tt, ss and ff on a missing fb edge after losses of lock, so a
 second cause remains. The same run found no second fb edge in the div bench's highest band at ss
-and none at ff, where the helper's runs before the replica bias was joined gave a ratio of 32.
+and none at ff, where build runs before the replica bias was joined gave a ratio of 32.
 Both stand in signoff/pending.
 
 29.6 No second fb edge in the highest band at ss and ff
@@ -2436,10 +2436,31 @@ bench's whole-top fit runs at tt, and the transient op stopped with vref at 0.36
 end of its 1 Mohm filter. The rails then sat at 0.64 V and the tank did not start, so the fit
 found no divider edge. At DC the converter's first stage sits at its switching point, which
 leaves Newton's method a high-gain chain. The same deck with the old replica current converged.
-The loop bench's decks now nodeset the three rails and put 10 Gohm from every node to ground
-(rshunt), with which gmin stepping finished in every fit run. At 1 Tohm it still failed in two
-of the four fit runs at tt. The ldoc, buf, drift and dco benches at tt, which hold div2 as well,
+The loop bench's decks now nodeset the three rails, and those with the transistor core and
+dividers put 10 Gohm from every node to ground (rshunt), with which gmin stepping finished in every
+fit run. At 1 Tohm it still failed in two of the four fit runs at tt. The phase-domain settling
+deck converges without the shunt, which slowed it about 2.5 times at ss, and with it that deck
+stopped at ss on a time step too small in the bias block's pnp at 3.86 us. The ldoc, buf, drift and dco benches at tt, which hold div2 as well,
 converged unchanged (build runs).
+
+
+29.9 The output buffer at ss and -40 C
+--------------------------------------
+In the highest band at ss and -40 C clk_out swings only from 0.37 to 1.10 V at 85 % duty, so the
+buf bench finds no 20 % crossing there (own run of the bench's deck for that band alone, at the
+head with the tail's process-sensing share; a build run with the former bias block gave no
+edge either). x1 to x3 swing from rail to rail, x4 reaches 0.93 V and x6 0.84 V, so the chain's
+last stages on VDDO lose their swing at 4.28 GHz there. Twice and three times the converter's
+replica current gave 94 % duty and no low crossing at all, so that change was not kept. The
+buffer meets its rows at tt, ss and ff, and the slow-cold crossing is listed in signoff/pending.
+
+29.10 The div bench's count read
+--------------------------------
+With the converter's bias doubled the div bench at ss read a count of 8 after 44 gated cki edges,
+and q did not hold between 26.5 and 32 ns. The count was right: the gate shuts at 25 ns, gl fell
+at 26.0 ns, one cki edge later than with the former bias, and the last count's ripple reached q2
+at 26.57 ns, after the read. The count and fb are now read at 28.5 ns, and the div bench at ss
+gives a count equal to its 44 edges modulo 16, a held q and fb on o3 (build run).
 
 30. Tail current with a process-sensing share
 =============================================
@@ -2610,4 +2631,5 @@ div bench gives a ratio of 32 in all three bands at tt, ss and ff, fb ripple of 
 bench's run at ss the gated count read 8 after 44 gated edges and its q bits did not hold, and in
 the buf bench's run at ss and -40 C the highest band gave no clk_out edge. Neither figure has a
 row. Both runs read the same with the bias block of commit 79d757a in place of the new one (own
-reruns of the two decks), so neither comes from the tail's share.
+reruns of the two decks), so neither comes from the tail's share. Section 29.10 moves the
+count's read past the gate's ripple, and section 29.9 gives the buffer at ss and -40 C.

@@ -241,8 +241,9 @@ cycles. Every corner starts in the acquisition gear, because the preset code alo
 by about 23 kHz at tt and the tracking gear then ran into the logic's lock timeout (design notes,
 section 29.7). The deck runs at reltol 1e-4: at the default the BBPD's internal clock edge moved by
 up to 3.7 ps from cycle to cycle with the logic's events, which hid the detector's input. Every
-deck of the bench sets the three rails as nodesets and a 10 Gohm shunt on every node, so that the
-whole top level's operating point converges (section 29.8).
+deck of the bench sets the three rails as nodesets, and the decks with the transistor core and
+dividers put a 10 Gohm shunt on every node, so that the whole top level's operating point
+converges (section 29.8).
 
 The transistor run starts from the settled bands, integral code and phase error with every block as
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
