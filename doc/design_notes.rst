@@ -2451,8 +2451,13 @@ buf bench finds no 20 % crossing there (own run of the bench's deck for that ban
 head with the tail's process-sensing share; a build run with the former bias block gave no
 edge either). x1 to x3 swing from rail to rail, x4 reaches 0.93 V and x6 0.84 V, so the chain's
 last stages on VDDO lose their swing at 4.28 GHz there. Twice and three times the converter's
-replica current gave 94 % duty and no low crossing at all, so that change was not kept. The
-buffer meets its rows at tt, ss and ff, and the slow-cold crossing is listed in signoff/pending.
+replica current gave 94 % duty and no low crossing at all, so that change was not kept. Biasing
+x2in from x6 instead of x2 through the same 16 kOhm, so that the chain's own output sets its trip
+point, gave 50.3 % duty and a full swing in the same run (47.8 % through 48 kOhm). That closes a
+loop of five inversions with a high small-signal gain around one RC pole, which would ring as an
+oscillator whenever the tank does not drive it, so it is not built; a duty-cycle corrector with
+its own slow integrator is the way to take it. The buffer meets its rows at tt, ss and ff, and
+the slow-cold crossing is listed in signoff/pending.
 
 29.10 The div bench's count read
 --------------------------------
