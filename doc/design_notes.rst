@@ -2467,6 +2467,15 @@ at 26.0 ns, one cki edge later than with the former bias, and the last count's r
 at 26.57 ns, after the read. The count and fb are now read at 28.5 ns, and the div bench at ss
 gives a count equal to its 44 edges modulo 16, a held q and fb on o3 (build run).
 
+
+29.11 The estimator's ideal tail
+--------------------------------
+The dco bench's ideal-bias runs and the phase-noise estimator's port runs drive ibias from an
+ideal 130 uA source. Set to the 147 uA that the bias block now gives at tt, the model bench at ss
+stopped in the clean-clone CI run of commit 69c0d32, because the core's response to the vdco
+port step still moved by 55.6 % of the step (26.2 kHz) at the end of its window. The ideal tail
+stays at 130 uA, so those runs read the core about 12 % below its tail at tt.
+
 30. Tail current with a process-sensing share
 =============================================
 
