@@ -2476,6 +2476,18 @@ stopped in the clean-clone CI run of commit 69c0d32, because the core's response
 port step still moved by 55.6 % of the step (26.2 kHz) at the end of its window. The ideal tail
 stays at 130 uA, so those runs read the core about 12 % below its tail at tt.
 
+
+29.12 The model's drift run at ff
+---------------------------------
+After the tail reference gained its process-sensing share (section 30), the model's drift run at
+ff (lock at -40 C, a ramp to 125 C and back over 2.4 million cycles, 11.85 MHz of drift at
+71.8 kHz/K) lost lock at cycle 2 248 400 on the way back and locked again 1768 cycles later, so
+row model_drift_lock reads 0 there (clean-clone CI runs of commits 69c0d32 and 26bed52). tt and
+ss hold lock through the same run, and a build run of the model bench at ff before the share
+(commit ca71be5) held it as well. The fitted fine curve at ff now flattens above 7/8 of VDCO
+(19.84 to 20.22 MHz from mid-scale). The cause has not been established, and the row stands in
+signoff/pending.
+
 30. Tail current with a process-sensing share
 =============================================
 

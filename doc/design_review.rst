@@ -320,21 +320,23 @@ the following table.
        and outbuf's CMOS chain, and fb is retimed inside div16 down the chain to ck. The model
        carries fb's delay slope on VDD.
      - Bench div, row div_fb_ripple: fb moves 31.9 and 49.4 ps pp at tt and ss for 20 mV pp at
-       10 MHz on VDD before (build runs) and 2.94, 6.69 and 2.16 ps at tt, ss and ff after
-       (div bench at commit 6bab5e8), against 1 ps, so the row stays pending. Bench bufripple,
-       row buf_clk_ripple: 1.01, 1.55 and 0.62 ps at clk_out against 2.0 (commit 86b7dc8). Bench
-       model, row jitter_ripple at tt. Bench bbpd, rows bbpd_resolve, bbpd_decide and
-       bbpd_early_read.
+       10 MHz on VDD before (build runs) and 0.685, 0.946 and 0.556 ps at tt, ss and ff after,
+       with rows div_retime_slack at every corner and both crossings (CI run of commit 26bed52).
+       Bench bufripple, row buf_clk_ripple: 0.93, 1.54 and 0.60 ps at clk_out against 2.0 (same
+       run). Bench model, row jitter_ripple at tt. Bench bbpd, rows bbpd_resolve, bbpd_decide and
+       bbpd_early_read. Bench loop: lock at tt, ss and ff on the new rails (same run).
    * - U2
      - The fixed class-C gate bias and the PTAT tail let the swing fall to 0.12 V a side at ss
        and -40 C and the stress reach 1.66 V at ff, 125 C and 1.14 V.
      - blocker
      - vb from replica fingers of the pair on a copy of the tail's target voltage, boost as an
-       offset above it, and the tail reference from vref across an rppd.
+       offset above it, and the tail reference from vref across an rppd less the current of a
+       long NMOS held at vref, a share that follows process.
      - Bench ldo, rows ldo_vb and ldo_vb_boost at every corner and at ss and -40 C. Bench
-       dcoswing, swing and stress rows at ss and -40 C and at ff, 125 C and 1.14 V, all met
-       (build runs at commit 3acaa5e). Bench dco, swing rows at the corners, unmet at ss and ff
-       (signoff/pending). Bench dcostart, rows dco_handover_swing and dco_handover_slope.
+       dcoswing, swing and stress rows at ss and -40 C and at ff, 125 C and 1.14 V. Bench dco,
+       swing rows at tt, ss and ff, met since the tail reference's process-sensing share
+       (design notes, section 30). Bench dcostart, rows dco_handover_swing and
+       dco_handover_slope. All met in the CI run of commit 26bed52.
    * - U3
      - The tail mirror copies a small diode 110 times with no filter, so its flicker noise sets
        the slow corner's close-in noise and collapses the bang-bang gain.

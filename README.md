@@ -43,105 +43,99 @@ The following table lists the figures measured so far. Schematic figures come fr
 schematics with junction areas and estimated wire loads, and model figures from the real-number
 model around the real logic, fitted to those schematics at the same corner. No figure comes from an
 extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on a clean clone of
-commit 79a58af, and those marked CI 6380183 from the earlier run of that commit, before the clock
-path's rails and the replica bias; in the run of 79a58af the loop bench stopped in its settling run
-at every corner, so its figures are the earlier run's. A figure that misses its limit is marked
-with an asterisk, and every row not met or not built yet is listed in `signoff/pending`.
+commit 26bed52. A figure that misses its limit is marked with an asterisk, and every row not met
+or not built yet is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| DCO lowest frequency, GHz | 3.90 max | 3.528 | 3.412 | 3.669 | schematic | CI, dco |
-| DCO highest frequency, GHz | 4.10 min | 4.414 | 4.281 | 4.565 | schematic | CI, dco |
-| Band overlap, % of a step | 25 min | 41.3 | 43.4 | 37.3 | schematic | CI, dco |
-| Band overlap over five mismatch samples, % | 25 min | 40.5 to 41.7 | | | schematic | CI, dco |
-| Device stress in the core, V | 1.5 max | 1.274 | 1.175 | 1.417 | schematic | CI, dco |
-| Swing a side, lowest / middle / highest band, V | within 25 % of tt | 0.216 / 0.259 / 0.343 | 0.137* / 0.188* / 0.271 | 0.288* / 0.334* / 0.434* | schematic | CI, dco |
-| Swing a side at ss -40 C, VDCO 0.97 V, V | within 25 % of tt | | 0.174 / 0.212 / 0.282 | | schematic | CI, dcoswing |
-| Swing a side at ff 125 C 1.14 V, VDCO 0.97 V, V | within 25 % of tt | | | 0.258 / 0.308 / 0.414 | schematic | CI, dcoswing |
-| Stress at the crossings, VDCO 1.00 V, V | 1.5 max | | 1.224 at -40 C | 1.332 at 125 C, 1.14 V | schematic | CI, dcoswing |
-| Swing 50 ns after boost is released, -40 / 125 C, V | 0.15 min | 0.263 / 0.247 | 0.207 / 0.186 | 0.335 / 0.324 | schematic | CI, dcostart |
-| Prop step per decision, kHz | 5 to 9 | 6.95 | 5.98 | 6.47 | schematic | CI, dco |
-| Fine span near 4.0 GHz, MHz | 40 min | 46.16 | 43.36 | 48.94 | schematic | CI, dco |
-| DAC step at the steepest code, kHz | 160 max | 134.2 | 123.7 | 144.4 | schematic | CI, dco |
-| Fine span in medium steps | 3 min | 8.20 | 7.25 | 9.45 | schematic | CI, dco |
-| DCO drift from -40 to 125 C behind LDO and bias, MHz | | +17.3 | | | schematic | CI, drift |
-| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 7.03 / 9.31 | 8.07 / 12.56 | 5.78 / 7.23 | schematic | CI, dcostart |
-| Tail gate within 0.5 mV from en, fast high, ns | 1000 max | | 640 at -40 C | | schematic | CI, tailstep |
-| Search count moved by the tail filter, kHz | 200 max | | 54.8 at -40 C | | schematic | CI, tailstep |
+| DCO lowest frequency, GHz | 3.90 max | 3.525 | 3.403 | 3.674 | schematic | CI, dco |
+| DCO highest frequency, GHz | 4.10 min | 4.413 | 4.278 | 4.564 | schematic | CI, dco |
+| Band overlap, % of a step | 25 min | 41.3 | 43.3 | 37.7 | schematic | CI, dco |
+| Band overlap over five mismatch samples, % | 25 min | 41.2 to 42.1 |  |  | schematic | CI, dco |
+| Device stress in the core, V | 1.5 max | 1.310 | 1.219 | 1.343 | schematic | CI, dco |
+| Swing a side, lowest / middle / highest band, V | within 25 % of tt | 0.250 / 0.297 / 0.393 | 0.205 / 0.260 / 0.365 | 0.222 / 0.259 / 0.336 | schematic | CI, dco |
+| Swing a side at ss -40 C, VDCO 0.97 V, V | within 25 % of tt |  | 0.251 / 0.300 / 0.398 |  | schematic | CI, dcoswing |
+| Swing a side at ff 125 C 1.14 V, VDCO 0.97 V, V | within 25 % of tt |  |  | 0.267 / 0.317 / 0.426 | schematic | CI, dcoswing |
+| Stress at the crossings, VDCO 1.00 V, V | 1.5 max |  | 1.318 at -40 C | 1.345 at 125 C, 1.14 V | schematic | CI, dcoswing |
+| Swing 50 ns after boost is released, -40 / 125 C, V | 0.15 min | 0.289 / 0.296 | 0.285 / 0.257 | 0.260 / 0.341 | schematic | CI, dcostart |
+| Prop step per decision, kHz | 5 to 9 | 6.31 | 5.21 | 7.83 | schematic | CI, dco |
+| Fine span near 4.0 GHz, MHz | 40 min | 45.22 | 41.73 | 51.03 | schematic | CI, dco |
+| DAC step at the steepest code, kHz | 160 max | 130.1 | 114.9 | 154.8 | schematic | CI, dco |
+| Fine span in medium steps | 3 min | 7.96 | 6.85 | 10.05 | schematic | CI, dco |
+| DCO drift from -40 to 125 C behind LDO and bias, MHz |  | +14.81 |  |  | schematic | CI, drift |
+| DCO start from the boosted bias, -40 / 125 C, ns | 500 max | 6.52 / 8.03 | 6.21 / 8.85 | 7.01 / 6.99 | schematic | CI, dcostart |
+| Tail gate within 0.5 mV from en, fast high, ns | 1000 max |  | 706 at -40 C |  | schematic | CI, tailstep |
+| Search count moved by the tail filter, kHz | 200 max |  | 121.4 at -40 C |  | schematic | CI, tailstep |
 | vb below a pair finger's threshold, mV | 0 to 35 | 20.1 | 29.2 (21.7 at -40 C) | 12.7 | schematic | CI, ldo |
-| Boost offset above vb, mV | 125 to 165 | 147.2 | 138.9 (129.1 at -40 C) | 156.8 | schematic | CI, ldo |
+| Boost offset above vb, mV | 125 to 165 | 147.2 | 139.0 (129.5 at -40 C) | 156.8 | schematic | CI, ldo |
 | DAC filter pole, MHz | 6 to 10 | 7.90 | 6.55 | 9.54 | schematic | CI, dac |
 | DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | CI, dac |
 | VDCO trimmed, V | 0.97 to 1.00 | 0.989 | 0.982 | 0.987 | schematic | CI, ldo |
-| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.990 (0.987 at -40 C) | 0.987 | schematic | CI, ldo |
-| LDO PSRR at 10 MHz, dB | 20 min | 28.3 | 22.5 | 29.6 (24.8 / 21.7 at 1.14 V, -40 / 125 C) | schematic | CI, ldo |
-| VDDC 1.0 us after enable, V, and ring after a load step, % | 0.92 to 1.08, 20 max | 1.035, 0.94 | 1.067, 3.56 | 1.004, 0.02 | schematic | CI, ldoc |
-| Divider ratio in the lowest, middle and highest bands | 32 | 32 | no edge in the highest band* | no edge in the highest band* | schematic | CI, div |
-| fb's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 1 max | 0.655 | * | * | schematic | CI, div |
-| Retimer's worst slack, ps | | 173.1 | 188.0 at -40 C | 120.9 at 125 C, 1.14 V | schematic | CI, div |
-| clk_out's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 2 max | 0.93 | 1.54 | 0.59 | schematic | CI, bufripple |
-| Output duty cycle over three bands, % | 45 to 55 | 49.4 to 49.5 | 49.1 to 51.0 | 49.3 to 49.6 | schematic | CI, buf |
-| Output 20-80 % rise, ps | 40 (60 at ss) | 26.5 | 33.3 | 20.6 | schematic | CI, buf |
+| VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.989 (0.986 at -40 C) | 0.987 | schematic | CI, ldo |
+| LDO PSRR at 10 MHz, dB | 20 min | 28.1 | 22.3 | 29.5 (24.7 / 21.5 at 1.14 V, -40 / 125 C) | schematic | CI, ldo |
+| VDDC 1.0 us after enable, V, and ring after a load step, % | 0.92 to 1.08, 20 max | 1.035, 0.95 | 1.067, 3.56 | 1.005, 0.01 | schematic | CI, ldoc |
+| Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | CI, div |
+| fb's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 1 max | 0.685 | 0.946 | 0.556 | schematic | CI, div |
+| Retimer's worst slack, ps | 100 min | 172.9 | 210.2 (190.4 at -40 C) | 133.6 (120.7 at 125 C, 1.14 V) | schematic | CI, div |
+| clk_out's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 2 max | 0.93 | 1.54 | 0.60 | schematic | CI, bufripple |
+| Output duty cycle over three bands, % | 45 to 55 | 49.4 to 49.5 | 49.4 to 52.1 | 49.3 to 49.6 | schematic | CI, buf |
+| Output 20-80 % rise, ps | 40 (60 at ss) | 26.5 | 33.4 | 20.6 | schematic | CI, buf |
 | BBPD time to resolve 1 ps, ps | 4000 max | 866 | 1446 | 641 | schematic | CI, bbpd |
-| BBPD decision threshold, ps | 5* | -14.4* | -1.9 | -15.6* | schematic | CI, bbpd |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.185 | 0.275 | 0.140 | model estimate | CI, model |
-| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.411 | 0.494 | 0.352 | model estimate | CI, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.092 | 0.771 | 1.154 | model | CI, model |
-| Jitter-transfer peaking, dB | 2 max | 0.82 | 1.23 | 0.87 | model | CI, model |
-| Largest limit-cycle spur, dBc | -40 max | -60.9 | -55.1 | -63.3 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.58 | 32.0* | 17.13 | model | CI, model |
-| Lock held through -40 to 125 C and back | 1 | 1 | 1 | 1 | model | CI, model |
+| BBPD decision threshold, ps | 5 max, budget | -14.4* | -1.9 | -15.6* | schematic | CI, bbpd |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.166 | 0.221 | 0.153 | model estimate | CI, model |
+| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.393 | 0.474 | 0.355 | model estimate | CI, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.189 | 0.867 | 1.435 | model | CI, model |
+| Jitter-transfer peaking, dB | 2 max | 1.30 | 1.27 | 0.56 | model | CI, model |
+| Largest limit-cycle spur, dBc | -40 max | -61.8 | -57.5 | -63.8 | model, detection limit | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 16.64 | 32.00* | 17.41 | model | CI, model |
+| Lock held through -40 to 125 C and back | 1 | 1 | 1 | 0* | model | CI, model |
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
 | Model assertions failed | 0 | 0 | 0 | 0 | model | CI, model |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 322) | 1 (edge 753) | 1 (edge 258) | settling | CI 6380183, loop |
-| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI 6380183, loop |
-| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI 6380183, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 11.34 | 9.31 | 13.74 | schematic, transistor run | CI 6380183, loop |
-| Model against transistors, phase-step response, % | 20 max | 7.4 | 7.6 | 12.0 | model and transistor run | CI 6380183, loop |
-| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 | | | logic around the model | CI, rtl |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 894) | 1 (edge 767) | 1 (edge 687) | settling | CI, loop |
+| Settled phase error at the pins, ps |  | -1.62 | 4.64 | -3.37 | settling | CI, loop |
+| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
+| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 13.34 | 10.17 | 16.50 | schematic, transistor run | CI, loop |
+| Model against transistors, phase-step response, % | 20 max | 3.4 | 38.8* | 4.1 | model and transistor run | CI, loop |
+| Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 |  |  | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
 impulse sensitivity function and `.noise`), never from a noiseless transient. The phase noise is
 the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0
 GHz, with the bias block's, the DAC's and the regulator's noise added through the core's measured
 sensitivity to each port and, on ibias, through the tail gate's filter. The three planted faults were
-caught in the CI run of commit 79a58af: the DAC filter capacitor ten times too large by row dac_pole
+caught in the CI run of commit 26bed52: the DAC filter capacitor ten times too large by row dac_pole
 at every corner, the replica finger of the class-C bias drawn at the wrong length by row ldo_vb,
 and the count taken on ref's rising edge by row rtl_failures.
 
-The CI run of commit 79a58af took 1594 s of wall time and 147.8 core-minutes on eight cores and
-ended SIGNOFF FAIL on rows that the pending list did not yet name (the loop bench at every corner
-and the div bench's highest band at ss and ff), which are now listed. Its benches took, in
-CPU-minutes over all their runs: loop 69.1, model 29.6, div 10.3, dco 9.7, tailstep 8.5, dcostart
-3.6, buf 2.6, bufripple 2.3, bbpd 2.2, dcoswing 2.2, rtl 1.6, drift 1.2, ldo 0.7, ldoc 0.5 and
-dac 0.3. The table below is that of the earlier run.
-
-That CI run took 1372 s of wall time and 136.8 core-minutes on eight cores, of which the sign-off
-took 1342 s and 136.3 core-minutes. Every bench prints its own CPU time as it ends, and `.ci/run`
-lists them. The following table gives each bench's CPU time in that run against its share of the
-200 core-minutes that the finished specification may use.
+That CI run took 1949 s of wall time and 189.1 core-minutes on eight cores, of which the sign-off
+took 1899 s and 188.3 core-minutes, and ended SIGNOFF FAIL on row model_drift_lock at ff, which the
+pending list did not yet name and now does. Every bench prints its own CPU time as it ends, and
+`.ci/run` lists them. The following table gives each bench's CPU time in that run against its
+share of the 200 core-minutes that the finished specification may use.
 
 | Bench | tt | ss | ff | Other points | All runs, CPU-minutes | Share |
 |---|---|---|---|---|---|---|
-| loop | 19.3 | 23.1 | 19.0 | | 61.4* | 45 |
-| model | 10.8 | 10.4 | 11.2 | | 32.3* | 24 |
-| dco | 3.4 | 3.4 | 3.4 | five mismatch samples 4.5 | 14.8 | 20 |
-| tailstep | | | | ss at -40 C 8.8 | 8.8 | |
-| div | 2.3 | 2.2 | 2.4 | | 6.9 | |
-| buf | 1.1 | 1.0 | 1.2 | | 3.3 | |
-| ldo, dac | 0.2 | 0.2 | 0.2 | four crossings 0.4 | 1.0 | |
-| dcostart, drift | 1.6 (drift) | | | six starts 1.6 | 3.2 | 8 |
-| rtl | 2.1 | | | | 2.1 | 2 |
-| faults | | | | rtl 1.8, dac 0.3 | 2.2 | 12 |
+| loop | 34.1 | 31.7 | 32.8 | | 98.6* | 45 |
+| model | 11.0 | 10.7 | 11.2 | | 32.9* | 24 |
+| dco | 2.5 | 2.4 | 2.5 | five mismatch samples 3.1 | 10.6 | 20 |
+| dcostart, dcoswing, drift | 1.4 (drift) | | | six starts 4.0, four crossings 2.6 | 8.1 | 8* |
+| tailstep | | | | ss at -40 C 10.2 | 10.2 | |
+| div | 4.8 | 4.2 | 4.5 | two crossings 0.6 | 14.1 | |
+| buf, bufripple | 1.9 | 1.7 | 2.0 | | 5.5 | |
+| bbpd | 0.8 | 0.9 | 0.9 | | 2.5 | |
+| ldo, ldoc, dac | 0.4 | 0.4 | 0.4 | three crossings 0.4 | 1.5 | |
+| rtl | 1.7 | | | | 1.7 | 2 |
+| faults | | | | rtl 1.6, dac 0.3, ldo 0.4 | 2.3 | 12 |
 
-The ldo, dac, bbpd, div and buf benches share 27 core-minutes, and tailstep, which came with the
-tail filter, counts against the same share. The loop and model benches are over their shares.
-A second clean-clone run, of commit 390f3ea, printed exactly the same figures but took 1640 s and
-165.9 core-minutes, with every bench about 20 % slower (loop 79.0, model 39.9, dco 17.3 CPU-minutes),
-so a bench's CPU time on this machine moves by that much from run to run, and the whole run can
-exceed the 140 core-minutes that today's benches may use. Earlier runs took longer: 3055 s and
-293.8 core-minutes (commit a932ce5) and 3379 s and 342 core-minutes (commit a638353).
+The ldo, ldoc, dac, bbpd, div, buf and bufripple benches share 27 core-minutes, and tailstep,
+which came with the tail filter, counts against the same share. The loop and model benches are
+over their shares: the loop bench's settling deck now runs at reltol 1e-4 and starts in the
+acquisition gear at every corner (section 5). Earlier clean-clone runs took 1594 s and 147.8
+core-minutes (commit 79a58af, loop bench stopped at every corner), 1372 s and 136.8 (commit
+6380183) and 1640 s and 165.9 (commit 390f3ea, the same figures with every bench about 20 %
+slower), so a bench's CPU time on this machine moves by that much from run to run.
 
 `make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
 transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
