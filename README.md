@@ -111,7 +111,9 @@ and the count taken on ref's rising edge by row rtl_failures.
 
 That CI run took 1949 s of wall time and 189.1 core-minutes on eight cores, of which the sign-off
 took 1899 s and 188.3 core-minutes, and ended SIGNOFF FAIL on row model_drift_lock at ff, which the
-pending list did not yet name and now does. Every bench prints its own CPU time as it ends, and
+pending list did not yet name and now does. The clean-clone run of commit 6f560c8, which adds that
+row and documents, printed the same figures and ended SIGNOFF OPEN in 1888 s and 191.0
+core-minutes. Every bench prints its own CPU time as it ends, and
 `.ci/run` lists them. The following table gives each bench's CPU time in that run against its
 share of the 200 core-minutes that the finished specification may use.
 
