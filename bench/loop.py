@@ -633,7 +633,7 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
         ]
         # reltol 1e-4: at the default 1e-3 the BBPD's ref-to-clk delay in this deck came out
         # 9 to 13 ps long and moved by 3.7 ps from cycle to cycle with the logic's events, which
-        # hid the detector's input below about 3 ps (design notes, section 29.6)
+        # hid the detector's input below about 3 ps (design notes, section 29.7)
         options = ".options method=trap xtrtol=7 reltol=1e-4"
         tran = ".tran %g %.15g 0 %g" % (STEP, timing["stop"], max_step)
         finish = [
