@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
@@ -71,7 +73,8 @@ def model_figures(executable, params, header, folder, corner, view):
     # Model runs
     setup = cases.Setup(executable, folder / "runs", params, tuple(header))
     stage("cold-start lock runs")
-    worst, worst_case, lock_failures, unsettled = cases.lock_time(setup, stage)
+    restarts = []
+    worst, worst_case, lock_failures, unsettled = cases.lock_time(setup, stage, restarts)
     stage("long locked runs")
     locked = cases.locked_runs(setup, stage)
     stage("supply ripple run")
@@ -114,6 +117,15 @@ def model_figures(executable, params, header, folder, corner, view):
               "ripple through the regulator and its pushing is not in it" % (
                   cases.SUPPLY_RIPPLE_V * 1e3, cases.SUPPLY_RIPPLE_HZ / 1e6, ripple["swing_s"] * 1e12))
         print("jitter_ripple_ps = %.4f" % (ripple["jitter_s"] * 1e12))
+    if not restarts:
+        print("no cold start restarted the divider, so first_fb_error_ps is not measured")
+    else:
+        model_first = float(np.mean(restarts))
+        print("fb's first rising edge after a divider restart: %.1f ps on average over the cold starts' %d restarts "
+              "(%.1f to %.1f ps), the model; %.1f ps, the transistors (the div fit run referred to 4.0 GHz)"
+              % (model_first * 1e12, len(restarts), min(restarts) * 1e12, max(restarts) * 1e12,
+                 params["div_first_fb_s"] * 1e12))
+        print("first_fb_error_ps = %.1f" % ((model_first - params["div_first_fb_s"]) * 1e12))
     print("worst cold-start lock is run %s" % worst_case)
     if unsettled:
         print("%d of %d cold starts did not settle and hold lock within %d cycles, so lock_time_us "

@@ -203,6 +203,22 @@ module bc_model_tb;
     end
 
   // --------------------------------------------------------------------------
+  // fb's first rising edge after each divider release
+  // --------------------------------------------------------------------------
+  realtime    release_time;
+  logic [2:0] release_phase;
+
+  initial forever begin
+    @(negedge div_rst);
+    release_time  = $realtime;
+    release_phase = logic_top.phase;
+    @(posedge fb or posedge div_rst);
+    if (!div_rst)
+      $display("first fb %.1f ps after a release in phase %0d at cycle %0d", $realtime - release_time,
+               release_phase, plant.cycle);
+  end
+
+  // --------------------------------------------------------------------------
   // Trace, lock events and the end of the run
   // --------------------------------------------------------------------------
   logic lock_seen;

@@ -68,6 +68,10 @@ module bc_plant (
   real        dco_start_s;
   longint     divider_count;
   longint     div2_edge;        // last div2 edge counted, in DCO cycles over two
+  longint     open_count;       // counter when the gate last opened
+  logic       divider_running;
+  logic       fb_level;         // last level posted on fb
+  longint     lag_edges;        // retimer's lag behind the counter, in div2 edges
   real        fb_edge_time  [FB_HISTORY];
   logic       fb_edge_level [FB_HISTORY];
   int         fb_edges;
@@ -170,6 +174,14 @@ module bc_plant (
     return crossing_s + fb_delay_at(params, crossing_s + params.div_delay_s);
   endfunction
 
+  function automatic void set_fb(real crossing_s, logic level);
+    if (level != fb_level) begin
+      post(fb_edge_at(crossing_s), EVENT_FB, int'(level));
+      remember_fb(fb_edge_at(crossing_s), level);
+      fb_level = level;
+    end
+  endfunction
+
   // --------------------------------------------------------------------------
   // One reference window
   // --------------------------------------------------------------------------
@@ -226,14 +238,13 @@ module bc_plant (
       bit_alpha[place]  = $exp(-substep_s * 2.0 * PI * params.dac_bit_pole_hz[place]);
       bit_weight[place] = (1.0 - bit_alpha[place]) / (-$ln(bit_alpha[place]));
     end
+    // fb follows the counter through the retimer while the gate is open, and
+    // the counter itself at once while the gate is shut or in reset
     running_divider = div_gate && !div_rst;
-    if (div_rst) begin
-      if (divider_count % 16 >= 8) begin
-        post(fb_edge_at(start_s), EVENT_FB, 0);
-        remember_fb(fb_edge_at(start_s), 1'b0);
-      end
-      divider_count = 0;
-    end
+    if (div_rst) divider_count = 0;
+    if (!running_divider) set_fb(start_s, divider_count % 16 >= 8);
+    if (running_divider && !divider_running) open_count = divider_count;
+    divider_running = running_divider;
     post(fb_edge_at(start_s), EVENT_Q, int'(divider_count % 16));
 
     for (int piece = 0; piece < SUBSTEPS; piece++) begin
@@ -278,13 +289,12 @@ module bc_plant (
         count_start = div2_edge;
         div2_edge   = count_stop;
         for (longint crossing = count_start + 1; crossing <= count_stop; crossing++) begin
+          longint retimed;
           divider_count++;
-          if (divider_count % 8 == 0) begin
-            real crossing_s = piece_start_s
-                            + (2.0 * real'(crossing) - phase_before) / (dco_phase - phase_before) * substep_s;
-            post(fb_edge_at(crossing_s), EVENT_FB, (divider_count % 16 == 8) ? 1 : 0);
-            remember_fb(fb_edge_at(crossing_s), divider_count % 16 == 8);
-          end
+          retimed = divider_count - lag_edges > open_count ? divider_count - lag_edges : open_count;
+          if ((retimed % 16 >= 8) != fb_level)
+            set_fb(piece_start_s + (2.0 * real'(crossing) - phase_before) / (dco_phase - phase_before) * substep_s,
+                   retimed % 16 >= 8);
         end
       end
     end
@@ -375,6 +385,10 @@ module bc_plant (
     dco_start_s   = 0.0;
     divider_count = 0;
     div2_edge     = 0;
+    open_count    = 0;
+    divider_running = 1'b0;
+    fb_level      = 1'b0;
+    lag_edges     = longint'(retime_edges(params));
     fb_edges      = 0;
     events        = 0;
     ref_edge_s    = 0.0;

@@ -56,7 +56,8 @@ package bc_plant_pkg;
     real    bbpd_meta_s;
     real    bbpd_delay_s;
 
-    real    div_delay_s;
+    real    div_delay_s;             // counted div2 edge to fb's edge
+    real    div_first_fb_s;          // release to fb's first rising edge at 4.0 GHz, transistors
     real    div_supply_hz;           // frequency of the slope's fit
     real    div_supply_s_per_v;      // fb delay per volt of VDD, peak, at div_supply_hz
     real    div_supply_phase_rad;    // of the delay against VDD's ripple
@@ -139,7 +140,9 @@ package bc_plant_pkg;
     p.bbpd_meta_s      = 1.0e-15;
     p.bbpd_delay_s     = 100.0e-12;
 
-    p.div_delay_s = 0.0;
+    // divider: the model bench's div run at tt
+    p.div_delay_s    = 0.705e-9;
+    p.div_first_fb_s = 8.6e-9;
 
     // not fitted: no supply slope on fb
     p.div_supply_hz        = 10.0e6;
@@ -173,6 +176,14 @@ package bc_plant_pkg;
     for (int tone = 0; tone < STIMULUS_TONES; tone++) p.stimulus_bin[tone] = 0;
     p.supply_ripple_v      = 0.0;
     return p;
+  endfunction
+
+  // div2 edges by which the retimed fb follows the counter. The release's own
+  // synchroniser adds to the retimer's pipeline, and div16 restarts on the
+  // first whole ck pulse after the release, so the fit's first edge, less the
+  // delay from its clock edge, is rounded up to whole div2 periods.
+  function automatic int retime_edges(plant_params_t p);
+    return int'($ceil((p.div_first_fb_s - p.div_delay_s) * 16.0 * p.f_ref_hz - 1.0e-6)) - 8;
   endfunction
 
   // --------------------------------------------------------------------------
@@ -239,6 +250,7 @@ package bc_plant_pkg;
         "bbpd_meta_s":           p.bbpd_meta_s           = value;
         "bbpd_delay_s":          p.bbpd_delay_s          = value;
         "div_delay_s":           p.div_delay_s           = value;
+        "div_first_fb_s":        p.div_first_fb_s        = value;
         "div_supply_hz":         p.div_supply_hz         = value;
         "div_supply_s_per_v":    p.div_supply_s_per_v    = value;
         "div_supply_phase_rad":  p.div_supply_phase_rad  = value;
@@ -273,6 +285,9 @@ package bc_plant_pkg;
       $fatal(1, "bc_plant: %s: a frequency, time constant, length or ripple is not positive", file);
     if (p.dco_ref_coarse < 0 || p.dco_ref_coarse > 15 || p.dco_ref_medium < 0 || p.dco_ref_medium > 15)
       $fatal(1, "bc_plant: %s: reference band outside the banks' codes", file);
+    if (retime_edges(p) < 0)
+      $fatal(1, "bc_plant: %s: fb's first edge %.3g s after a release comes before the counter's eighth",
+             file, p.div_first_fb_s);
     for (int place = 0; place < DAC_BITS; place++)
       if (p.dac_bit_pole_hz[place] <= 0.0 || p.dac_bit_delay_s[place] < 0.0
           || p.dac_bit_delay_s[place] > (DAC_HISTORY - 2) / 2.0 / p.f_ref_hz)

@@ -26,6 +26,7 @@ VTRIM_SHIFT = 10
 PTRIM_RESET = 1
 VTRIM_RESET = 4
 GEAR_TRACKING = 4
+PHASE_RESTART = 3               # CONTROL's phase field in the divider restart
 
 # ----------------------------------------------------------------------------
 # Run lengths, in reference cycles
@@ -154,12 +155,13 @@ def medium_step_hz(params):
     return params["dco_f_hz"] * params["dco_medium_rel"] / 2
 
 
-def lock_time(setup, report):
+def lock_time(setup, report, restarts=None):
     """Worst cold-start lock time (s) over seeds and the DCO swept across one medium step.
 
     A run that does not settle within LOCK_RUN cycles counts as LOCK_RUN cycles.
     Returns the worst time, its run's name, the assertion failures and the
-    number of runs that did not settle.
+    number of runs that did not settle. RESTARTS, when given, is extended by the
+    time from each divider restart's release to fb's first rising edge (s).
     """
     step = medium_step_hz(setup.params)
     worst, worst_case, failures, unsettled = 0.0, None, 0, 0
@@ -169,6 +171,8 @@ def lock_time(setup, report):
             name = "lock_s%d_p%d" % (seed, point)
             run = _run(setup, name, LOCK_RUN, seed, {"fshift_hz": shift}, trace_from=0)
             failures += run.failures
+            if restarts is not None:
+                restarts.extend(delay for phase, _, delay in run.first_fb if phase == PHASE_RESTART)
             settled = settle_cycle(run.trace)
             locked = held_lock_cycle(run)
             if settled is None or locked is None:

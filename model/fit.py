@@ -35,6 +35,8 @@ START_PLAIN_STOP = 40e-9
 DIV_F_LOW = 3.9e9
 DIV_F_HIGH = 4.1e9
 DIV_RELEASE = 2e-9
+DIV_RELEASE_EDGE = 40e-12
+DIV_RELEASE_PIN = DIV_RELEASE + DIV_RELEASE_EDGE / 2   # rst's source at half swing
 DIV_SWITCH = 20e-9
 DIV_STOP = 44e-9           # four fb edges after the retimer's 9 ns first-edge delay
 DIV_STEP = 5e-12
@@ -466,7 +468,7 @@ def _divider_lines(env, vdco, side_amplitude, phase, stop, step):
         "Btp tp 0 V = %g + %g * sin(2 * pi * %s)" % (vdco, side_amplitude, phase),
         "Btn tn 0 V = %g - %g * sin(2 * pi * %s)" % (vdco, side_amplitude, phase),
         "Vgate gate_in 0 %g" % vdd,
-        "Vrst rst_in 0 PWL(0 %g %g %g %g 0)" % (vdd, DIV_RELEASE, vdd, DIV_RELEASE + 40e-12),
+        "Vrst rst_in 0 PWL(0 %g %g %g %g 0)" % (vdd, DIV_RELEASE, vdd, DIV_RELEASE + DIV_RELEASE_EDGE),
         "Xb_gate gate gate_in vdd 0 sg13g2_buf_1",
         "Xb_rst rst rst_in vdd 0 sg13g2_buf_1",
         "Xdiv2 vdd vddc 0 tp tn ck ckb div2",
@@ -586,13 +588,30 @@ def ripple_tasks(env, folder, trimmed, amplitude, trim_code, load):
     return {"div ripple": run}
 
 
+def first_fb_time(edges, delay, release=DIV_RELEASE_PIN, switch=DIV_SWITCH, tank_hz=DIV_F_LOW, target=TARGET_HZ):
+    """Release-to-first-fb time at TARGET from the first rising fb edge on a tank of TANK_HZ.
+    The tank cycles from the release to the clock edge behind fb are kept, and the delay
+    from that edge to fb is not scaled."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise FitError("no fb edge after the divider's release")
+    first = float(edges[0])
+    if not release < first - delay < switch:
+        raise FitError("fb's first edge at %.4g s does not come between the release at %.4g s and the tank's "
+                       "step at %.4g s" % (first, release, switch))
+    return delay + (first - delay - release) * tank_hz / target
+
+
 def fit_div(results, report, amplitude):
     edges, load = results["div"]
     delay = divider_delay(edges)
+    first_fb = first_fb_time(edges, delay)
     report("div run: %d fb edges on an ideal tank of %.3f V pk a side stepped from %.2f to %.2f GHz, "
            "delay %.1f ps from the counted crossing, %.3f mA from the clock rail at %.1f GHz"
            % (edges.size, amplitude / 2, DIV_F_LOW / 1e9, DIV_F_HIGH / 1e9, delay * 1e12, load * 1e3,
               TARGET_HZ / 1e9))
+    report("div run: fb's first rising edge %.1f ps after the release of rst at %.2f GHz, %.1f ps at %.1f GHz"
+           % ((edges[0] - DIV_RELEASE_PIN) * 1e12, DIV_F_LOW / 1e9, first_fb * 1e12, TARGET_HZ / 1e9))
 
     edges, time, rail, current = results["div ripple"]
     edges = edges[edges > RIPPLE_FROM]
@@ -613,10 +632,13 @@ def fit_div(results, report, amplitude):
     ripple_source = ("div2 and div16 on an ideal %.1f GHz tank, loaded by the bbpd, %s, %g mV pp at %g MHz on "
                      "VDD, fb's rising edges from %g ns" % (TARGET_HZ / 1e9, rail_text, RIPPLE_PP * 1e3,
                                                            RIPPLE_HZ / 1e6, RIPPLE_FROM * 1e9))
-    return ({"div_delay_s": delay, "div_supply_hz": RIPPLE_HZ, "div_supply_s_per_v": slope,
-             "div_supply_phase_rad": phase},
-            {"div_delay_s": "div2 and div16 on an ideal tank at the base run's swing and the trimmed VDCO, "
-                            "loaded by the bbpd, the clock rail held at the trimmed VDCO",
+    div_source = ("div2 and div16 on an ideal tank at the base run's swing and the trimmed VDCO, "
+                  "loaded by the bbpd, the clock rail held at the trimmed VDCO")
+    return ({"div_delay_s": delay, "div_first_fb_s": first_fb, "div_supply_hz": RIPPLE_HZ,
+             "div_supply_s_per_v": slope, "div_supply_phase_rad": phase},
+            {"div_delay_s": div_source,
+             "div_first_fb_s": div_source + ", rst released through a kit buffer, referred to %.1f GHz"
+                               % (TARGET_HZ / 1e9),
              "div_supply_hz": ripple_source, "div_supply_s_per_v": ripple_source,
              "div_supply_phase_rad": ripple_source})
 

@@ -5,7 +5,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +33,7 @@ PARAMETERS = [
     "dac_gain", "dac_offset",
     *["dac_bit_pole_hz_%d" % bit for bit in range(9)], *["dac_bit_delay_s_%d" % bit for bit in range(9)],
     "bbpd_threshold_s", "bbpd_noise_s", "bbpd_meta_s", "bbpd_delay_s",
-    "div_delay_s", "div_supply_hz", "div_supply_s_per_v", "div_supply_phase_rad",
+    "div_delay_s", "div_first_fb_s", "div_supply_hz", "div_supply_s_per_v", "div_supply_phase_rad",
     "ldo_vdco_v", "ldo_tau_s", "ldo_droop_v_per_s", "ldo_vgood_share", "vref_tau_fast_s", "vref_tau_slow_s",
     "vtrim_step", "vtrim_mid",
     "fshift_hz", "step_hz", "step_cycle", "phase_step_s", "phase_step_cycle",
@@ -137,6 +137,7 @@ class Run:
     trace: dict            # column name -> array
     log: str
     gains: dict            # loop gains at the end: tracking integral step, prop half step, DAC code step
+    first_fb: list = field(default_factory=list)  # (phase, cycle, seconds), divider release to fb's first rise
 
 
 def write_script(path, writes):
@@ -200,7 +201,19 @@ def run(executable, folder, name, params, cycles, seed=1, writes=(), trace_from=
     events = [(int(cycle), int(level)) for level, cycle in re.findall(r"^lock (\d) at cycle (\d+)$", log, re.MULTILINE)]
     assertions = re.findall(r"^assertion \w+ failed.*$", log, re.MULTILINE)
     trace = read_trace(trace_file) if trace_from is not None else {}
-    return Run(int(finished.group(1)), int(failures.group(1)), events, assertions, trace, log, loop_gains(log))
+    return Run(int(finished.group(1)), int(failures.group(1)), events, assertions, trace, log, loop_gains(log),
+               first_fb_delays(log))
+
+
+def first_fb_delays(log):
+    """(phase, cycle, seconds) of each 'first fb' line of a run log; a garbled one raises."""
+    delays = []
+    for line in re.findall(r"^first fb .*$", log, re.MULTILINE):
+        found = re.fullmatch(r"first fb (\d+\.\d) ps after a release in phase (\d) at cycle (\d+)", line)
+        if not found:
+            raise PlantError("run log holds a garbled first fb line: %s" % line)
+        delays.append((int(found.group(2)), int(found.group(3)), float(found.group(1)) * 1e-12))
+    return delays
 
 
 GAIN_LINES = {"tracking_integral": r"^tracking integral step (\d+)$",

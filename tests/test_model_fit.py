@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 from model.fit import (FitError, band_fit, bank_shares, bit_paths, code_step_means,  # noqa: E402
                        cycle_means, dac_line, decision_threshold, delay_and_pole, divider_delay, fine_offsets,
-                       first_order_tau, pole_frequency, start_fit, tank_phase, trim_choice)
+                       first_fb_time, first_order_tau, pole_frequency, start_fit, tank_phase, trim_choice)
 from model.spectrum import step_means  # noqa: E402
 
 
@@ -184,6 +184,21 @@ def test_divider_delay_from_garbled_edges_fails():
         divider_delay(np.delete(edges, 2))
     with pytest.raises(FitError):
         divider_delay(np.r_[edges[:-1], np.nan])
+
+
+def test_first_fb_time_referred_to_the_target():
+    # 30 cycles of a 3.9 GHz tank from the release, then 0.7 ns from the clock edge
+    release, delay = 2.02e-9, 0.7e-9
+    edges = [release + 30 / 3.9e9 + delay, 20e-9]
+    expected = delay + 30 / 4.0e9
+    assert first_fb_time(edges, delay, release, 18e-9, 3.9e9, 4.0e9) == pytest.approx(expected, abs=1e-15)
+    assert first_fb_time(edges, delay, release, 18e-9, 4.0e9, 3.9e9) > first_fb_time(edges, delay, release, 18e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [np.nan], [2.5e-9], [19e-9]])
+def test_first_fb_time_without_a_first_edge_in_the_window_fails(edges):
+    with pytest.raises(FitError):
+        first_fb_time(edges, 0.7e-9, 2.02e-9, 18e-9)
 
 
 # ----------------------------------------------------------------------------

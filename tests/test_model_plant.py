@@ -128,6 +128,16 @@ def test_loop_gains_from_a_run_log():
             plant.loop_gains(broken)
 
 
+def test_first_fb_delays_from_a_run_log():
+    log = ("first fb 8612.4 ps after a release in phase 2 at cycle 310\n"
+           "first fb 8433.0 ps after a release in phase 3 at cycle 1406\ncycles 2000\n")
+    assert plant.first_fb_delays(log) == [(2, 310, pytest.approx(8612.4e-12)), (3, 1406, pytest.approx(8433.0e-12))]
+    assert plant.first_fb_delays("cycles 10\n") == []
+    for broken in (log.replace("8433.0", "x"), log.replace("phase 3", "phase"), log.replace(" ps after", " after")):
+        with pytest.raises(plant.PlantError):
+            plant.first_fb_delays(broken)
+
+
 def test_trim_code_of_the_runs():
     assert cases.trim_code({}) == cases.VTRIM_RESET
     assert cases.cold_start({"vtrim_mid": 6})[0][2] >> cases.VTRIM_SHIFT == 6
