@@ -32,23 +32,25 @@ WORKERS = int(os.environ.get("LOOP_WORKERS", "2"))   # ngspice runs at once
 
 # reference
 T_FIRST = 2e-9            # first rising edge
-T_START = 0.2e-9          # period of the set-up cycles up to the divider release
-T_SETUP = 2e-9            # period of the set-up cycles from the release
+T_START = 0.2e-9          # period of the set-up cycles up to the restart's second cycle
+T_SETUP = 2e-9            # period of the set-up cycles from there
 ALIGN_MARGIN = 1.0e-9     # alignment stop after the expected first fb edge
 REF_EDGE = 30e-12         # reference source edge, ahead of the kit inverter
 
 # Set-up edges. The start write is read at edge 4 and acted on at edge 5. A preset start that
 # finds en low first runs bc_seq's boost and class-C steps (BOOST_CYCLES + CLASS_C_CYCLES), and
-# its restart then releases the divider on the falling edge after RELEASE_EDGE. Edges up to
-# RELEASE_EDGE come every T_START, which the kit inverter still passes at ss, while the latches
-# keep fast and boost from the analog side. Later edges come every T_SETUP, so that the
-# inverter's delay is read after a settled low phase, and RELEASE_EDGE falls at 16 ns, where
-# edge 7 of 2 ns set-up cycles fell, which keeps the alignment and the runs' length.
+# its three-cycle restart then releases the divider on RELEASE_EDGE, the rising edge that starts
+# its last cycle. Edges up to SLOW_EDGE, the restart's second, come every T_START, which the kit
+# inverter still passes at ss, while the latches keep fast and boost from the analog side. Later
+# edges come every T_SETUP, so that the inverter's delay is read after a settled low phase, and
+# SLOW_EDGE falls at 16 ns, where edge 7 of 2 ns set-up cycles fell, which keeps the alignment
+# grid and the runs' length.
 PRESET_START_CYCLES = 64
 START_EDGE = 5
 RESTART_EDGE = START_EDGE + PRESET_START_CYCLES
-RELEASE_EDGE = RESTART_EDGE + 1
-SETUP_EDGES = RELEASE_EDGE + 18
+SLOW_EDGE = RESTART_EDGE + 1
+RELEASE_EDGE = RESTART_EDGE + 2
+SETUP_EDGES = SLOW_EDGE + 18
 
 # fits
 FIT_STOP = 32e-9
@@ -515,18 +517,18 @@ def preset_code(fits, vdco):
 def setup_edges():
     """Rising edges of the set-up reference."""
     index = np.arange(SETUP_EDGES)
-    return (T_FIRST + T_START * np.minimum(index, RELEASE_EDGE)
-            + T_SETUP * np.maximum(index - RELEASE_EDGE, 0))
+    return (T_FIRST + T_START * np.minimum(index, SLOW_EDGE)
+            + T_SETUP * np.maximum(index - SLOW_EDGE, 0))
 
 
 def loop_timing(fits, cycles, forced_at=None, short=False):
     """Set-up edges, divider release, latch opening, alignment stop and end of a loop run.
     SHORT cuts the set-up's margins for the transistor runs."""
     edges = setup_edges()
-    release = edges[RELEASE_EDGE] + T_SETUP / 2
+    release = edges[RELEASE_EDGE]
     # The latches open in the restart, after fast and boost have fallen and ahead of the
     # release, so that no line but the divider's moves at the release.
-    latch_open = edges[RELEASE_EDGE] + T_SETUP / 4
+    latch_open = edges[SLOW_EDGE] + T_SETUP / 4
     # The control section finds the release. The settling run places its alignment as if the
     # release came three set-up cycles late, with which its deck has run at every corner.
     latest = release + (0 if short else 3 * T_SETUP)
@@ -534,7 +536,7 @@ def loop_timing(fits, cycles, forced_at=None, short=False):
     # one takes over a quarter period ahead of its first edge, which is at FIRST or within
     # a period after it.
     earliest = latest + fits["latency"] + ALIGN_MARGIN
-    anchor = edges[RELEASE_EDGE]
+    anchor = edges[SLOW_EDGE]
     align = anchor + (np.ceil((earliest - anchor) / T_SETUP - 0.75) + 0.75) * T_SETUP
     if align + T_SETUP / 4 > edges[-1]:
         raise LoopError("the alignment at %.4g s falls beyond the set-up edges" % align)
@@ -772,10 +774,10 @@ def check_log(text, deck):
 
 
 def check_release(release, timing):
-    """A divider release away from the falling edge after RELEASE_EDGE means that the logic
-    took another path or lost a set-up edge, so the alignment does not hold."""
+    """A divider release away from RELEASE_EDGE means that the logic took another path or
+    lost a set-up edge, so the alignment does not hold."""
     if abs(release - timing["release"]) > T_SETUP / 4:
-        raise LoopError("the logic released the divider at %.4g s, expected %.4g s after set-up edge %d"
+        raise LoopError("the logic released the divider at %.4g s, expected %.4g s at set-up edge %d"
                         % (release, timing["release"], RELEASE_EDGE))
 
 

@@ -60,7 +60,7 @@ module bc_seq (
   localparam logic [10:0] SHORT_CYCLES       = 11'd64;
   localparam logic [10:0] BOOST_CYCLES       = 11'd32;
   localparam logic [10:0] CLASS_C_CYCLES     = 11'd32;
-  localparam logic [10:0] RESTART_CYCLES     = 11'd2;
+  localparam logic [10:0] RESTART_CYCLES     = 11'd3;
   localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
   localparam logic [10:0] GEAR_CYCLES        = 11'd128;
   localparam logic [10:0] LOCK_CYCLES        = 11'd800;
@@ -98,6 +98,8 @@ module bc_seq (
   logic        early_last;
   logic        div_gate_early;
   logic        div_rst_early;
+  logic        div_rst_falling;
+  logic        restart_hold;
 
   // regulator good, from the analog side
   always_ff @(posedge clk) begin
@@ -232,8 +234,8 @@ module bc_seq (
             end
           end
 
-          // divider held for a cycle, then released on ref's falling edge
-          // so that its first fb edge comes with the next rising edge
+          // divider held for a cycle and released on the rising edge that
+          // starts the restart's last cycle (see the outputs below)
           STATE_RESTART: begin
             cycle <= cycle + 11'd1;
             if (cycle == RESTART_CYCLES - 11'd1) begin
@@ -337,17 +339,31 @@ module bc_seq (
     endcase
   end
 
-  // The divider is released on ref's falling edge, so that its first fb edge,
-  // eight 2 GHz cycles later, lands near ref's next rising edge.
+  // The search gates and resets the divider on ref's falling edges.
   always_ff @(negedge clk) begin
     if (!rst_n) begin
-      div_rst  <= 1'b1;
-      div_gate <= 1'b0;
+      div_rst_falling <= 1'b1;
+      div_gate        <= 1'b0;
     end else begin
-      div_rst  <= div_rst_early;
-      div_gate <= div_gate_early;
+      div_rst_falling <= div_rst_early;
+      div_gate        <= div_gate_early;
     end
   end
+
+  // The retimed fb rises about 8.6 ns after the divider's release (15 div2
+  // edges and the retimer's delay), so the restart holds the reset half a
+  // cycle past its falling edge and releases it on ref's rising edge one
+  // cycle before the gears start. fb's first edge then lands a few hundred
+  // ps after the rising edge that starts them. The gate opens half a cycle
+  // before the release, which div16's reset keeps from its clock.
+  always_ff @(posedge clk) begin
+    if (!rst_n)
+      restart_hold <= 1'b0;
+    else
+      restart_hold <= state == STATE_RESTART && cycle == '0;
+  end
+
+  assign div_rst = div_rst_falling || restart_hold;
 
   assign en             = state != STATE_IDLE;
   // The vref filter and the tail gate filter stay bypassed from en through

@@ -89,12 +89,13 @@ def test_preset_start_cycles_are_the_sequencer_boost_and_class_c():
     assert loop.RELEASE_EDGE - loop.RESTART_EDGE == seq_cycles("RESTART_CYCLES") - 1
 
 
-def test_setup_edges_are_fast_up_to_the_release():
+def test_setup_edges_are_fast_up_to_the_restart_second_cycle():
     edges = loop.setup_edges()
     assert edges.size == loop.SETUP_EDGES and edges[0] == loop.T_FIRST
+    assert loop.RESTART_EDGE < loop.SLOW_EDGE < loop.RELEASE_EDGE
     gaps = np.diff(edges)
-    assert gaps[:loop.RELEASE_EDGE] == pytest.approx(loop.T_START)
-    assert gaps[loop.RELEASE_EDGE:] == pytest.approx(loop.T_SETUP)
+    assert gaps[:loop.SLOW_EDGE] == pytest.approx(loop.T_START)
+    assert gaps[loop.SLOW_EDGE:] == pytest.approx(loop.T_SETUP)
 
 
 @pytest.mark.parametrize("latency", [3.5e-9, 4.2e-9, 5.9e-9])
@@ -104,7 +105,7 @@ def test_latches_open_in_the_restart_and_alignment_follows_the_release(latency, 
     edges = timing["edges"]
     # fast and boost fall at the restart edge, ahead of the latches
     assert edges[loop.RESTART_EDGE] < timing["latch_open"] < timing["release"]
-    assert timing["release"] == pytest.approx(edges[loop.RELEASE_EDGE] + loop.T_SETUP / 2)
+    assert timing["release"] == pytest.approx(edges[loop.RELEASE_EDGE])
     assert timing["align"] >= timing["release"] + latency + loop.ALIGN_MARGIN
     phase = (timing["align"] - edges[loop.RELEASE_EDGE]) / loop.T_SETUP
     assert phase % 1 == pytest.approx(0.75)
@@ -114,14 +115,14 @@ def test_latches_open_in_the_restart_and_alignment_follows_the_release(latency, 
     assert timing["first"] - timing["align"] == pytest.approx(loop.T_REF / 2 if short else loop.T_REF)
 
 
-def test_setup_keeps_the_earlier_logic_alignment():
-    # Edge RELEASE_EDGE falls where the earlier logic's edge 7 did, so for a given latency the
-    # transistor runs align where they aligned before, and the settling run too.
+def test_setup_keeps_the_earlier_logic_alignment_grid():
+    # Edge SLOW_EDGE falls where the earlier logic's edge 7 did and the release comes on the
+    # next edge, so for a given latency the runs align on the same grid as before.
     old_edges = loop.T_FIRST + loop.T_SETUP * np.arange(24)
-    assert loop.setup_edges()[loop.RELEASE_EDGE] == pytest.approx(old_edges[7])
-    for latency in (3.5e-9, 4.2e-9, 5.9e-9):
-        for short, old_index in ((True, 7), (False, 10)):
-            earliest = old_edges[old_index] + loop.T_SETUP / 2 + latency + loop.ALIGN_MARGIN
+    assert loop.setup_edges()[loop.SLOW_EDGE] == pytest.approx(old_edges[7])
+    for latency in (3.5e-9, 8.2e-9, 8.6e-9):
+        for short, old_index in ((True, 8), (False, 11)):
+            earliest = old_edges[old_index] + latency + loop.ALIGN_MARGIN
             old_align = loop.T_FIRST + (np.ceil((earliest - loop.T_FIRST) / loop.T_SETUP - 0.75)
                                         + 0.75) * loop.T_SETUP
             assert loop.loop_timing({"latency": latency}, 10, 4, short)["align"] == pytest.approx(old_align)
@@ -151,6 +152,9 @@ def test_release_away_from_its_edge_fails():
         loop.check_release(timing["release"] + loop.T_SETUP, timing)
     with pytest.raises(loop.LoopError, match="released the divider"):
         loop.check_release(timing["release"] - loop.T_SETUP / 2 - loop.T_START / 2, timing)
+    # the falling edge before it, where the restart of two cycles released the divider
+    with pytest.raises(loop.LoopError, match="released the divider"):
+        loop.check_release(timing["release"] - loop.T_SETUP / 2, timing)
 
 
 # ----------------------------------------------------------------------------

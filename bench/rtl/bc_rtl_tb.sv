@@ -737,16 +737,16 @@ module bc_rtl_tb;
     check(gear == 3'd0 && coarse == 4'd10 && medium_bank == 4'd5, "preset start not in gear 0 on the presets");
     check(!div_rst && div_gate, "divider not running after a preset start");
 
-    // With vgood high a preset start releases the divider on the falling
-    // edge two cycles after the write, and the filter takes its first
-    // decision three cycles after it.
+    // With vgood high a preset start releases the divider on the rising
+    // edge three cycles after the write, and the filter takes its first
+    // decision four cycles after it.
     preset_start_timed(release_cycle, release_ps, gear_cycle);
     cycles(2);
     note($sformatf("preset start: write at cycle %0d, divider released %.0f ps into cycle %0d, gear 0 from cycle %0d",
                    write_cycle, release_ps, release_cycle, gear_cycle));
-    check(release_cycle == write_cycle + 2 && release_ps > 3000.0 && release_ps < 5000.0,
-          "divider not released on the falling edge two cycles after the start write");
-    check(gear_cycle == write_cycle + 3, "filter not running three cycles after the start write");
+    check(release_cycle == write_cycle + 3 && (release_ps < 1.0 || release_ps > 7999.0),
+          "divider not released on the rising edge three cycles after the start write");
+    check(gear_cycle == write_cycle + 4, "filter not running four cycles after the start write");
 
     // writes while running wait for idle
     write(ADDR_PRESET, 16'h0033);
@@ -783,16 +783,16 @@ module bc_rtl_tb;
     check(!value[3], "vgood timeout not cleared by a write of one");
 
     // With vgood high, as in the transistor loop, a preset start from idle
-    // runs boost and class C and releases the divider 66 cycles after it.
+    // runs boost and class C and releases the divider 67 cycles after it.
     force dut.vgood = 1'b1;
     cycles(3);
     preset_start_timed(release_cycle, release_ps, gear_cycle);
     release dut.vgood;
     note($sformatf("preset start from idle: write at cycle %0d, divider released %.0f ps into cycle %0d, gear 0 from cycle %0d",
                    write_cycle, release_ps, release_cycle, gear_cycle));
-    check(release_cycle == write_cycle + 66 && release_ps > 3000.0 && release_ps < 5000.0,
-          "divider not released on the falling edge 66 cycles after a preset start from idle");
-    check(gear_cycle == write_cycle + 67, "filter not running 67 cycles after a preset start from idle");
+    check(release_cycle == write_cycle + 67 && (release_ps < 1.0 || release_ps > 7999.0),
+          "divider not released on the rising edge 67 cycles after a preset start from idle");
+    check(gear_cycle == write_cycle + 68, "filter not running 68 cycles after a preset start from idle");
   endtask
 
   // Start directly in the acquisition gear from presets, as the transistor
