@@ -2659,3 +2659,93 @@ the buf bench's run at ss and -40 C the highest band gave no clk_out edge. Neith
 row. Both runs read the same with the bias block of commit 79d757a in place of the new one (own
 reruns of the two decks), so neither comes from the tail's share. Section 29.10 moves the
 count's read past the gate's ripple, and section 29.9 gives the buffer at ss and -40 C.
+
+31. fb's first edge after a divider release
+===========================================
+
+Since fb is retimed on div2's clock (section 26), its first rising edge after the release of
+div_rst comes about seven div2 edges later than the counter's, 8.1 to 8.8 ns after the release.
+The logic released the divider on ref's falling edge, which put that edge 3.2 to 3.9 ns ahead of
+ref's following rising edge, so every restart, after the band search and after each stall,
+handed the acquisition gear a phase error that its slew could not take out in 192 cycles. The
+model never met this. Its plant posted fb's first edge at the counter's eighth div2 edge plus the
+fitted delay from the clock edge, 4.7 ns after the release and 0.7 ns after ref's rising edge at
+tt, and the loop bench realigns the reference on fb's first edge, so no transistor run met the
+real restart either.
+
+31.1 The restart in the model
+-----------------------------
+The model bench's div run now also reads the time from rst's release (its source at half swing) to
+fb's first rising edge, 8.290, 8.461 and 8.417 ns on the 3.9 GHz part of its tank at tt, ss and
+ff, and refers it to 4.0 GHz as the plant's div_first_fb_s (8.100, 8.269 and 8.222 ns). The plant
+rounds it, less the fitted delay, up to whole div2 periods, lets fb follow the counter by that
+many edges less eight while the gate is open, and lets it follow the counter at once while the
+gate is shut or in reset, as the retimer does, so that every count of the search is unchanged.
+The harness prints each release's time to fb's first edge, and row model_first_fb judges the mean
+over the cold starts' divider restarts against the fit run. div16 restarts on the first whole ck
+pulse after its release (section 7.7), so the time moves by a 2 GHz period with the DCO's phase at
+the release. The loop bench's whole-top fit runs read 8.401 to 8.461 ns at tt from rst_b (build run
+at commit 244d41b), about one such period from the div run.
+
+With the falling-edge release still in the logic, the model bench at tt (build run, commit
+ccd575d) put fb's first edge 7.77 to 8.19 ns after its 64 divider restarts (model_first_fb
+-128.3 ps), and none of its 16 cold starts settled and held lock within 32 us, against 16.64 us
+before (CI run of commit 26bed52).
+
+31.2 Release on the rising edge
+-------------------------------
+The restart now lasts three cycles. Its first cycle asserts div_rst from the falling-edge flop as
+before, a rising-edge flop holds it through the second, and the divider is released on the rising
+edge that starts the third, one cycle before the gears. fb's first edge then lands just after the
+rising edge that starts the gears, where the plan put it. The search's gate and reset keep the
+falling-edge flop, so its counts are unchanged. On the div bench's ideal 4.0 GHz tank (its
+crossing part, build runs at commit 244d41b) fb's first edge comes the following time after the
+release of rst. The release's phase can take up to a 2 GHz period off each figure.
+
+=================================  ================
+Corner                             First fb, ns
+=================================  ================
+tt                                 8.558
+ss                                 8.744
+ff                                 8.148
+ss, -40 C                          8.797
+ff, 125 C, 1.14 V                  8.125
+=================================  ================
+
+The model bench's build runs at commit 244d41b give the figures in the following table, beside
+those of the CI run of commit 26bed52 with the falling-edge release and the earlier plant.
+
+=======================================  ========================  ========================
+Figure                                   Before, tt / ss / ff      After, tt / ss / ff
+=======================================  ========================  ========================
+Lock time, worst of 16, us               16.64 / 32.00 / 17.41     17.37 / 32.00 / 17.30
+model_first_fb, ps                       (no row)                  -62.6 / -285.3 / +59.8
+Failed assertions                        0 / 0 / 0                 0 / 2 / 0
+=======================================  ========================  ========================
+
+At ss the four starts that do not lock all have the DCO shifted by +4.310 MHz. Their acquisition
+gear does not pass its settle test within 384 cycles near DAC code 225 to 244, so the logic
+restarts it twice and reruns the search, as in section 20.4.
+
+31.3 Tracking entry at ss
+-------------------------
+Two cold starts at ss (seed 2 at +2.873 MHz and seed 3 at +1.437 MHz) now enter the tracking gear
+with a 32-cycle mean frequency error of 6.32 and 6.68 kHz against the 6.05 kHz prop half step, so
+the harness's assertion tracking_entry fails twice. The mean carries the modulator's dither and
+the DCO's noise, which move it by about 12 kHz either way from cycle to cycle. Own runs of the
+harness on the fits of the same build runs, seeds 1 to 40 with the four DCO shifts each, give the
+failures in the following table for the logic and plant of commit 244d41b and for those of
+commit d2fb45b, the falling-edge release with the earlier plant.
+
+======  ==================  ==================
+Corner  Commit d2fb45b      Commit 244d41b
+======  ==================  ==================
+tt      1 of 160            3 of 160
+ss      9 of 160            10 of 160
+ff      0 of 160            1 of 160
+======  ==================  ==================
+
+The rate is about the same before and after, and the CI's four seeds now draw two of these
+failures at ss rather than none. A settle test of gear 3 that also bounds the decisions of its
+last two windows together by the settle band gave 5, 14 and 2 of 160, so it is not built. The row
+stands in signoff/pending.

@@ -422,6 +422,12 @@ the following table.
      - Every deck names the standard cells through the kit's sourcepath under PDK_ROOT, and a
        missing PDK_ROOT is an error.
      - pytest tests/test_spicerun.py.
+   * - U14
+     - The retimed fb rose 3.4 ns ahead of ref after every restart, while the model put it 0.7 ns
+       late.
+     - major
+     - Release on ref's rising edge, and the model's restart fitted from the div run.
+     - Bench model, rows model_first_fb and lock_time.
 
 Of the review of revision 3, V1 is covered by the div bench's retimer slack rows at every corner
 and at the two crossings, V2 by the div and buf benches at ss and by the div bench's timing run at

@@ -87,11 +87,12 @@ or not built yet is listed in `signoff/pending`.
 | Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.189 | 0.867 | 1.435 | model | CI, model |
 | Jitter-transfer peaking, dB | 2 max | 1.30 | 1.27 | 0.56 | model | CI, model |
 | Largest limit-cycle spur, dBc | -40 max | -61.8 | -57.5 | -63.8 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 16.64 | 32.00* | 17.41 | model | CI, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 | model | build, model, commit 244d41b |
+| First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | build, model, commit 244d41b |
 | Lock held through -40 to 125 C and back | 1 | 1 | 1 | 0* | model | CI, model |
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
-| Model assertions failed | 0 | 0 | 0 | 0 | model | CI, model |
+| Model assertions failed | 0 | 0 | 2* | 0 | model | build, model, commit 244d41b |
 | Loop locked, lock detector's rules, settling run | 1 | 1 (edge 894) | 1 (edge 767) | 1 (edge 687) | settling | CI, loop |
 | Settled phase error at the pins, ps |  | -1.62 | 4.64 | -3.37 | settling | CI, loop |
 | DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
@@ -245,8 +246,8 @@ The transistor run starts from the settled bands, integral code and phase error 
 transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten reference cycles start
 from one state. Each plays the logic's writes on a set-up reference of 0.2 ns edges through the
 preset start's 64 cycles of boost and class-C hand-over, which every start from idle passes
-through, and of 2 ns edges after the divider's release, realigns the reference
-once fb's first edge is known, so that the first realigned edge falls 27.5 to 35.5 ns after the
+through, and of 2 ns edges from the restart's second cycle, which releases the divider on the
+next edge, realigns the reference once fb's first edge is known, so that the first realigned edge falls 27.5 to 35.5 ns after the
 start, and stops half a period after its tenth realigned edge. The settling run keeps a set-up
 10 ns longer, because its deck stopped at tt on a vanishing time step with the shorter one. At the
 fifth realigned edge one sees the reference 50 ps early (a late fb edge) and the other 50 ps late.
@@ -397,7 +398,7 @@ captured on ref's falling edge.
 | 16777 divided by the larger count difference of the two halves, 256 to 384 and 128 to 256, for the preset, and by one count more for DAC_GAIN | 34 |
 | Medium code moved by up to three steps so that the target sits nearest the middle of the counts at 128 and 384, then a new check count of 128 at DAC 256 when it moved | 2 to 4, and 139 |
 | Integral preset of 256 + (2048 minus check count) x (16777 / count difference) x 500 / 2^16, and DAC_GAIN loaded | 2 |
-| Divider restart, released on ref's falling edge | 2 |
+| Divider restart, held for a cycle and released on ref's rising edge | 3 |
 | Acquisition gear, opened by a slew with eight times its proportional step and the integral held until the decisions first change sign (192 cycles at most), then to its settle test, or 384 cycles | |
 | Gears 1 to 3 to their settle tests, or 128 cycles each | |
 | Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises, and their decisions sum to at most 64 either way | 256 at least |
@@ -448,8 +449,10 @@ suits.
 
 Every start that finds en low runs the DCO start of section 7.2, a preset start included, because
 a core that was off may not start without boost. With vgood high for two cycles before the CONTROL
-write, en, fast and boost are high from the next cycle, and the divider is released on the falling
-edge 66 cycles after the write. With en already high it is released on the falling edge two cycles
-after the write. fb's first edge comes with the next rising edge, and the filter acts on its first
-decision one cycle later, in the slew of section 7.2 when the gear is 0. With vgood low, the
-regulator start of section 7.2 runs first.
+write, en, fast and boost are high from the next cycle, and the divider is released on the rising
+edge 67 cycles after the write. With en already high it is released on the rising edge three
+cycles after the write. The retimed fb rises 8.1 to 8.8 ns after the release over the corners and
+crossings, so its first edge lands up to 0.8 ns after the next rising edge, or up to a 2 GHz period
+earlier with the DCO's phase at the release. The filter acts on its first decision one cycle later,
+in the slew of section 7.2 when the gear is 0. With vgood low, the regulator start of section 7.2
+runs first.
