@@ -72,13 +72,13 @@ or not built yet is listed in `signoff/pending`.
 | DAC DNL, LSB | 0.5 max | 0.048 | 0.138 | 0.164 | schematic | CI, dac |
 | VDCO trimmed, V | 0.97 to 1.00 | 0.989 | 0.982 | 0.987 | schematic | CI, ldo |
 | VDCO 1.0 us after enable, V | 0.92 to 1.08 | 0.989 | 0.989 (0.986 at -40 C) | 0.987 | schematic | CI, ldo |
-| LDO PSRR at 10 MHz, dB | 20 min | 28.1 | 22.3 | 29.5 (24.7 / 21.5 at 1.14 V, -40 / 125 C) | schematic | CI, ldo |
+| LDO PSRR at 10 MHz at the vtrim code nearest 0.985 V, dB | 20 min | 28.1 | 22.3 | 29.5 (24.7 / 21.5 at 1.14 V, -40 / 125 C, and under 20* at 1.14 V, 125 C with vtrim 4) | schematic | CI, ldo |
 | VDDC 1.0 us after enable, V, and ring after a load step, % | 0.92 to 1.08, 20 max | 1.035, 0.95 | 1.067, 3.56 | 1.005, 0.01 | schematic | CI, ldoc |
 | Divider ratio in the lowest, middle and highest bands | 32 | 32 | 32 | 32 | schematic | CI, div |
 | fb's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 1 max | 0.685 | 0.946 | 0.556 | schematic | CI, div |
 | Retimer's worst slack, ps | 100 min | 172.9 | 210.2 (190.4 at -40 C) | 133.6 (120.7 at 125 C, 1.14 V) | schematic | CI, div |
 | clk_out's delay modulation for 20 mV pp at 10 MHz on VDD, ps pp | 2 max | 0.93 | 1.54 | 0.60 | schematic | CI, bufripple |
-| Output duty cycle over three bands, % | 45 to 55 | 49.4 to 49.5 | 49.4 to 52.1 | 49.3 to 49.6 | schematic | CI, buf |
+| Output duty cycle over three bands, % | 45 to 55 | 49.4 to 49.5 | 49.4 to 52.1 (outside the limit* at -40 C near 4.0 GHz and in the highest band) | 49.3 to 49.6 | schematic | CI, buf |
 | Output 20-80 % rise, ps | 40 (60 at ss) | 26.5 | 33.4 | 20.6 | schematic | CI, buf |
 | BBPD time to resolve 1 ps, ps | 4000 max | 866 | 1446 | 641 | schematic | CI, bbpd |
 | BBPD decision threshold, ps | 5 max, budget | -14.4* | -1.9 | -15.6* | schematic | CI, bbpd |
@@ -89,7 +89,7 @@ or not built yet is listed in `signoff/pending`.
 | Largest limit-cycle spur, dBc | -40 max | -61.8 | -57.5 | -63.8 | model, detection limit | CI, model |
 | Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 | model | build, model, commit 244d41b |
 | First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | build, model, commit 244d41b |
-| Lock held through -40 to 125 C and back | 1 | 1 | 1 | 0* | model | CI, model |
+| Lock made at -40 C held through a ramp to 125 C and back | 1 | 1 | 1 | 0* | model | CI, model |
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
 | Model assertions failed | 0 | 0 | 2* | 0 | model | build, model, commit 244d41b |
@@ -349,7 +349,7 @@ The fields are listed in the following table. Every field not named here reads 0
 | CONTROL | 4 | gear_fixed | keeps the gear of a preset start without the acquisition slew, and stops the gear and lock timeouts |
 | CONTROL | 7:5 | gear | gear of a preset start: 0 acquisition, 1 to 3 intermediate, 4 tracking |
 | CONTROL | 9:8 | ptrim | prop step of 0.5, 1, 1.5 or 2 times nominal, with the tracking integral step scaled alike |
-| CONTROL | 12:10 | vtrim | VDCO trim, about 1 % a step |
+| CONTROL | 12:10 | vtrim | VDCO trim, about 1 % a step, set for each part to the code that brings VDCO nearest 0.985 V |
 | CONTROL | 15:13 | phase | read only: 0 idle, 1 regulator or DCO start, 2 band search, 3 divider restart, 4 gears, 5 tracking, 6 locked, 7 failed |
 | PRESET | 3:0 | coarse | coarse code while idle and for a preset start |
 | PRESET | 7:4 | medium | medium code while idle and for a preset start |
@@ -378,6 +378,11 @@ tracking divides it by four and keeps at least 16 units, which is one LSB of the
 fraction bits. The tracking integral step is the tracking step times (ptrim + 1) times DAC_GAIN
 divided by 2^13, at least one unit. The prop output follows the decisions in every gear, so the
 tracking gear takes over the proportional term without a frequency step.
+
+VDCO is trimmed on each part to the vtrim code that brings it nearest 0.985 V, which lies within
+0.97 to 1.00 V at every corner (the ldo bench's trim). The reset code 4 is not that code on every
+part. Codes that leave VDCO below 0.97 V are not supported, because the divider stops or miscounts at
+the slow corner there.
 
 ### 7.2 Calibration from cold
 
@@ -420,8 +425,10 @@ The steeper half sets the DAC gain so that the tracking step stays small enough 
 varactor's curve is steepest. Each count may read one count off, so DAC_GAIN takes one count more
 than the measured difference, and the tracking step's ratio to the prop step stays at or above its
 value with exact counts. The fine curve need not be centred on code 256, so the medium code is
-moved until the target lies nearest the middle of the counted fine range, which leaves the DAC room
-for the temperature drift on both sides. No bank code changes while lock is asserted.
+moved until the target lies nearest the middle of the counted fine range. No bank code changes
+while lock is asserted, so the fine range alone must follow the DCO's drift with temperature. At
+the slow corner it does not cover the whole range. A part calibrated hot at ss and cooled to
+-40 C no longer reaches 4.0 GHz within the rail guard, so it loses lock and reruns the band search.
 
 fast is high from the cycle that raises en through the end of the search's last count, and from the
 start of every rerun search through its last count. It shorts vref's filter and bypasses the tail
@@ -430,11 +437,12 @@ A stop or a start written during the search returns the search to idle at once.
 
 ### 7.3 Write sequences
 
-After rst_n is released, a bench starts from cold and calibrates with one write.
+After rst_n is released, a bench starts from cold and calibrates with one write. In this section
+vtrim is the part's trim code of section 7.1.
 
 | Cycle | Address | Data | Effect |
 |---|---|---|---|
-| 0 | 0 CONTROL | 0x1101 | start from cold with vtrim 4 and ptrim 1 |
+| 0 | 0 CONTROL | 0x0101 + 1024 x vtrim | start from cold with the part's vtrim and ptrim 1 |
 
 A bench that starts directly in the acquisition gear from presets plays the following writes on
 consecutive rising edges of ref_clk. The DAC_GAIN write may be left out when the reset value
@@ -445,7 +453,7 @@ suits.
 | 0 | 1 PRESET | 16 x medium + coarse | banks show the presets from cycle 1 |
 | 1 | 2 INTEGRAL | 128 x integral code | DAC shows the integer part from cycle 2 |
 | 2 | 5 DAC_GAIN | 256 x 10^6 / (DAC gain in Hz per LSB at the steepest code) | gains of every gear |
-| 3 | 0 CONTROL | 0x1105 | preset start in gear 0 with vtrim 4 and ptrim 1; add 0x0010 to keep the gear, or gear x 32 for another gear |
+| 3 | 0 CONTROL | 0x0105 + 1024 x vtrim | preset start in gear 0 with the part's vtrim and ptrim 1; add 0x0010 to keep the gear, or gear x 32 for another gear |
 
 Every start that finds en low runs the DCO start of section 7.2, a preset start included, because
 a core that was off may not start without boost. With vgood high for two cycles before the CONTROL
