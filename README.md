@@ -247,8 +247,9 @@ transistors (`analog/top.spice`), the acquisition gear held. Two runs of ten ref
 from one state. Each plays the logic's writes on a set-up reference of 0.2 ns edges through the
 preset start's 64 cycles of boost and class-C hand-over, which every start from idle passes
 through, and of 2 ns edges from the restart's second cycle, which releases the divider on the
-next edge, realigns the reference once fb's first edge is known, so that the first realigned edge falls 27.5 to 35.5 ns after the
-start, and stops half a period after its tenth realigned edge. The settling run keeps a set-up
+next edge, realigns the reference once fb's first edge is known, so that the first realigned edge
+falls within a reference period after an alignment stop 1 ns past the expected first fb edge (34.45
+ns after the start at tt in a build run at commit 244d41b), and stops half a period after its tenth realigned edge. The settling run keeps a set-up
 10 ns longer, because its deck stopped at tt on a vanishing time step with the shorter one. At the
 fifth realigned edge one sees the reference 50 ps early (a late fb edge) and the other 50 ps late.
 The step is 50 ps rather than 20 ps because the phase-domain fb edge meets the BBPD's threshold 10
