@@ -141,8 +141,8 @@ package bc_plant_pkg;
     p.bbpd_delay_s     = 100.0e-12;
 
     // divider: the model bench's div run at tt
-    p.div_delay_s    = 0.705e-9;
-    p.div_first_fb_s = 8.6e-9;
+    p.div_delay_s    = 0.7046e-9;
+    p.div_first_fb_s = 8.1001e-9;
 
     // not fitted: no supply slope on fb
     p.div_supply_hz        = 10.0e6;
