@@ -43,7 +43,7 @@ The following table lists the figures measured so far. Schematic figures come fr
 schematics with junction areas and estimated wire loads, and model figures from the real-number
 model around the real logic, fitted to those schematics at the same corner. No figure comes from an
 extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on a clean clone of
-commit 26bed52. A figure that misses its limit is marked with an asterisk, and every row not met
+commit 26bed52, and those marked CI f648d22 from the same run of commit f648d22. A figure that misses its limit is marked with an asterisk, and every row not met
 or not built yet is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
@@ -82,23 +82,23 @@ or not built yet is listed in `signoff/pending`.
 | Output 20-80 % rise, ps | 40 (60 at ss) | 26.5 | 33.4 | 20.6 | schematic | CI, buf |
 | BBPD time to resolve 1 ps, ps | 4000 max | 866 | 1446 | 641 | schematic | CI, bbpd |
 | BBPD decision threshold, ps | 5 max, budget | -14.4* | -1.9 | -15.6* | schematic | CI, bbpd |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.166 | 0.221 | 0.153 | model estimate | CI, model |
-| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.393 | 0.474 | 0.355 | model estimate | CI, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.189 | 0.867 | 1.435 | model | CI, model |
-| Jitter-transfer peaking, dB | 2 max | 1.30 | 1.27 | 0.56 | model | CI, model |
-| Largest limit-cycle spur, dBc | -40 max | -61.8 | -57.5 | -63.8 | model, detection limit | CI, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 | model | build, model, commit 244d41b |
-| First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | build, model, commit 244d41b |
-| Lock made at -40 C held through a ramp to 125 C and back | 1 | 1 | 1 | 0* | model | CI, model |
-| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI, model |
-| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI, model |
-| Model assertions failed | 0 | 0 | 2* | 0 | model | build, model, commit 244d41b |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 894) | 1 (edge 767) | 1 (edge 687) | settling | CI, loop |
-| Settled phase error at the pins, ps |  | -1.62 | 4.64 | -3.37 | settling | CI, loop |
-| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI, loop |
-| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 13.34 | 10.17 | 16.50 | schematic, transistor run | CI, loop |
-| Model against transistors, phase-step response, % | 20 max | 3.4 | 38.8* | 4.1 | model and transistor run | CI, loop |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.166 | 0.221 | 0.153 | model estimate | CI f648d22, model |
+| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.393 | 0.475 | 0.357 | model estimate | CI f648d22, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.224 | 0.802 | 1.542 | model | CI f648d22, model |
+| Jitter-transfer peaking, dB | 2 max | 1.15 | 0.74 | 0.86 | model | CI f648d22, model |
+| Largest limit-cycle spur, dBc | -40 max | -62.0 | -57.1 | -64.1 | model, detection limit | CI f648d22, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 | model | CI f648d22, model |
+| First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | CI f648d22, model |
+| Lock made at -40 C held through a ramp to 125 C and back | 1 | 1 | 1 | 0* | model | CI f648d22, model |
+| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI f648d22, model |
+| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI f648d22, model |
+| Model assertions failed | 0 | 0 | 2* | 0 | model | CI f648d22, model |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 784) | 1 (edge 750) | 1 (edge 734) | settling | CI f648d22, loop |
+| Settled phase error at the pins, ps |  | -1.68 | 4.79 | -3.22 | settling | CI f648d22, loop |
+| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI f648d22, loop |
+| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI f648d22, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 13.39 | 10.21 | 16.54 | schematic, transistor run | CI f648d22, loop |
+| Model against transistors, phase-step response, % | 20 max | 3.4 | 39.0* | 4.3 | model and transistor run | CI f648d22, loop |
 | Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 |  |  | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
@@ -106,36 +106,36 @@ impulse sensitivity function and `.noise`), never from a noiseless transient. Th
 the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0
 GHz, with the bias block's, the DAC's and the regulator's noise added through the core's measured
 sensitivity to each port and, on ibias, through the tail gate's filter. The three planted faults were
-caught in the CI run of commit 26bed52: the DAC filter capacitor ten times too large by row dac_pole
+caught in the CI run of commit f648d22: the DAC filter capacitor ten times too large by row dac_pole
 at every corner, the replica finger of the class-C bias drawn at the wrong length by row ldo_vb,
 and the count taken on ref's rising edge by row rtl_failures.
 
-That CI run took 1949 s of wall time and 189.1 core-minutes on eight cores, of which the sign-off
-took 1899 s and 188.3 core-minutes, and ended SIGNOFF FAIL on row model_drift_lock at ff, which the
-pending list did not yet name and now does. The clean-clone run of commit 6f560c8, which adds that
-row and documents, printed the same figures and ended SIGNOFF OPEN in 1888 s and 191.0
-core-minutes. Every bench prints its own CPU time as it ends, and
-`.ci/run` lists them. The following table gives each bench's CPU time in that run against its
-share of the 200 core-minutes that the finished specification may use.
+The clean-clone run of `.ci/run` of commit f648d22 took 2459 s of wall time and 183.6
+core-minutes on eight cores, of which the sign-off took 2412 s and 182.8 core-minutes, and ended
+SIGNOFF OPEN. The run of commit 26bed52 took 1949 s and 189.1 core-minutes. Every bench prints its
+own CPU time as it ends, and `.ci/run` lists them. The following table gives each bench's CPU time
+in the run of commit f648d22 against its share of the 200 core-minutes that the finished
+specification may use.
 
 | Bench | tt | ss | ff | Other points | All runs, CPU-minutes | Share |
 |---|---|---|---|---|---|---|
-| loop | 34.1 | 31.7 | 32.8 | | 98.6* | 45 |
-| model | 11.0 | 10.7 | 11.2 | | 32.9* | 24 |
-| dco | 2.5 | 2.4 | 2.5 | five mismatch samples 3.1 | 10.6 | 20 |
-| dcostart, dcoswing, drift | 1.4 (drift) | | | six starts 4.0, four crossings 2.6 | 8.1 | 8* |
-| tailstep | | | | ss at -40 C 10.2 | 10.2 | |
-| div | 4.8 | 4.2 | 4.5 | two crossings 0.6 | 14.1 | |
-| buf, bufripple | 1.9 | 1.7 | 2.0 | | 5.5 | |
-| bbpd | 0.8 | 0.9 | 0.9 | | 2.5 | |
+| loop | 42.6 | 27.1 | 28.8 | | 98.6* | 45 |
+| model | 10.5 | 10.3 | 10.6 | | 31.4* | 24 |
+| dco | 2.5 | 2.4 | 2.5 | five mismatch samples 3.1 | 10.5 | 20 |
+| dcostart, dcoswing, drift | 1.2 (drift) | | | six starts 4.1, four crossings 2.4 | 7.7 | 8 |
+| tailstep | | | | ss at -40 C 9.2 | 9.2 | |
+| div | 4.0 | 3.6 | 4.1 | two crossings 0.5 | 12.1 | |
+| buf, bufripple | 1.8 | 1.7 | 1.8 | | 5.2 | |
+| bbpd | 0.8 | 0.8 | 0.8 | | 2.3 | |
 | ldo, ldoc, dac | 0.4 | 0.4 | 0.4 | three crossings 0.4 | 1.5 | |
-| rtl | 1.7 | | | | 1.7 | 2 |
-| faults | | | | rtl 1.6, dac 0.3, ldo 0.4 | 2.3 | 12 |
+| rtl | 1.6 | | | | 1.6 | 2 |
+| faults | | | | rtl 1.6, dac 0.3, ldo 0.4 | 2.4 | 12 |
 
 The ldo, ldoc, dac, bbpd, div, buf and bufripple benches share 27 core-minutes, and tailstep,
 which came with the tail filter, counts against the same share. The loop and model benches are
 over their shares: the loop bench's settling deck now runs at reltol 1e-4 and starts in the
-acquisition gear at every corner (section 5). Earlier clean-clone runs took 1594 s and 147.8
+acquisition gear at every corner (section 5), and at tt it stopped on a time step too small and ran
+again with the 320 ps maximum step. Earlier clean-clone runs took 1594 s and 147.8
 core-minutes (commit 79a58af, loop bench stopped at every corner), 1372 s and 136.8 (commit
 6380183) and 1640 s and 165.9 (commit 390f3ea, the same figures with every bench about 20 %
 slower), so a bench's CPU time on this machine moves by that much from run to run.
