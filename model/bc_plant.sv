@@ -175,9 +175,11 @@ module bc_plant (
   endfunction
 
   function automatic void set_fb(real crossing_s, logic level);
+    real edge_s;
     if (level != fb_level) begin
-      post(fb_edge_at(crossing_s), EVENT_FB, int'(level));
-      remember_fb(fb_edge_at(crossing_s), level);
+      edge_s = fb_edge_at(crossing_s);
+      post(edge_s, EVENT_FB, int'(level));
+      remember_fb(edge_s, level);
       fb_level = level;
     end
   endfunction
