@@ -2677,18 +2677,18 @@ real restart either.
 -----------------------------
 The model bench's div run now also reads the time from rst's release (its source at half swing) to
 fb's first rising edge, 8.290, 8.461 and 8.417 ns on the 3.9 GHz part of its tank at tt, ss and
-ff, and refers it to 4.0 GHz as the plant's div_first_fb_s (8.100, 8.269 and 8.222 ns). The plant
+ff (schematic, build runs of the model bench at commit 244d41b), and refers it to 4.0 GHz as the plant's div_first_fb_s (8.100, 8.269 and 8.222 ns). The plant
 rounds it, less the fitted delay, up to whole div2 periods, lets fb follow the counter by that
 many edges less eight while the gate is open, and lets it follow the counter at once while the
 gate is shut or in reset, as the retimer does, so that every count of the search is unchanged.
 The harness prints each release's time to fb's first edge, and row model_first_fb judges the mean
 over the cold starts' divider restarts against the fit run. div16 restarts on the first whole ck
 pulse after its release (section 7.7), so the time moves by a 2 GHz period with the DCO's phase at
-the release. The loop bench's whole-top fit runs read 8.401 to 8.461 ns at tt from rst_b (build run
-at commit 244d41b), about one such period from the div run.
+the release. The loop bench's whole-top fit runs read 8.401 to 8.461 ns at tt from rst_b (schematic,
+build run at commit 244d41b), about one such period from the div run.
 
-With the falling-edge release still in the logic, the model bench at tt (build run, commit
-ccd575d) put fb's first edge 7.77 to 8.19 ns after its 64 divider restarts (model_first_fb
+With the falling-edge release still in the logic, the model bench at tt (model, build run,
+commit ccd575d) put fb's first edge 7.77 to 8.19 ns after its 64 divider restarts (model_first_fb
 -128.3 ps), and none of its 16 cold starts settled and held lock within 32 us, against 16.64 us
 before (CI run of commit 26bed52).
 
@@ -2699,7 +2699,7 @@ before, a rising-edge flop holds it through the second, and the divider is relea
 edge that starts the third, one cycle before the gears. fb's first edge then lands just after the
 rising edge that starts the gears, where the plan put it. The search's gate and reset keep the
 falling-edge flop, so its counts are unchanged. On the div bench's ideal 4.0 GHz tank (its
-crossing part, build runs at commit 244d41b) fb's first edge comes the following time after the
+crossing part, schematic, build runs at commit 244d41b) fb's first edge comes the following time after the
 release of rst. The release's phase can take up to a 2 GHz period off each figure.
 
 =================================  ================
@@ -2712,7 +2712,7 @@ ss, -40 C                          8.797
 ff, 125 C, 1.14 V                  8.125
 =================================  ================
 
-The model bench's build runs at commit 244d41b give the figures in the following table, beside
+The model bench's build runs at commit 244d41b give the model figures in the following table, beside
 those of the CI run of commit 26bed52 with the falling-edge release and the earlier plant.
 
 =======================================  ========================  ========================
@@ -2732,7 +2732,7 @@ restarts it twice and reruns the search, as in section 20.4.
 Two cold starts at ss (seed 2 at +2.873 MHz and seed 3 at +1.437 MHz) now enter the tracking gear
 with a 32-cycle mean frequency error of 6.32 and 6.68 kHz against the 6.05 kHz prop half step, so
 the harness's assertion tracking_entry fails twice. The mean carries the modulator's dither and
-the DCO's noise, which move it by about 12 kHz either way from cycle to cycle. Own runs of the
+the DCO's noise, which move it by about 12 kHz either way from cycle to cycle. Own model runs of the
 harness on the fits of the same build runs, seeds 1 to 40 with the four DCO shifts each, give the
 failures in the following table for the logic and plant of commit 244d41b and for those of
 commit d2fb45b, the falling-edge release with the earlier plant.
@@ -2749,3 +2749,11 @@ The rate is about the same before and after, and the CI's four seeds now draw tw
 failures at ss rather than none. A settle test of gear 3 that also bounds the decisions of its
 last two windows together by the settle band gave 5, 14 and 2 of 160, so it is not built. The row
 stands in signoff/pending.
+
+31.4 The loop bench's settling deck at tt
+-----------------------------------------
+With the release one set-up cycle later, the loop bench's settling deck at tt stopped on a time
+step too small at 3.95 us, at the bias block's PNP, and its retry with the 320 ps maximum step
+locked at edge 784 (build run at commit 244d41b and CI run of commit f648d22). The deck's
+existing retry is the fix. It took the bench from 34.1 to 42.6 CPU-minutes at tt, which stands
+in signoff/pending as loop_bench_time.

@@ -249,7 +249,7 @@ preset start's 64 cycles of boost and class-C hand-over, which every start from 
 through, and of 2 ns edges from the restart's second cycle, which releases the divider on the
 next edge, realigns the reference once fb's first edge is known, so that the first realigned edge
 falls within a reference period after an alignment stop 1 ns past the expected first fb edge (34.45
-ns after the start at tt in a build run at commit 244d41b), and stops half a period after its tenth realigned edge. The settling run keeps a set-up
+ns after the start at tt, schematic, CI run of commit f648d22), and stops half a period after its tenth realigned edge. The settling run keeps a set-up
 10 ns longer, because its deck stopped at tt on a vanishing time step with the shorter one. At the
 fifth realigned edge one sees the reference 50 ps early (a late fb edge) and the other 50 ps late.
 The step is 50 ps rather than 20 ps because the phase-domain fb edge meets the BBPD's threshold 10
@@ -461,7 +461,8 @@ a core that was off may not start without boost. With vgood high for two cycles 
 write, en, fast and boost are high from the next cycle, and the divider is released on the rising
 edge 67 cycles after the write. With en already high it is released on the rising edge three
 cycles after the write. The retimed fb rises 8.1 to 8.8 ns after the release over the corners and
-crossings, so its first edge lands up to 0.8 ns after the next rising edge, or up to a 2 GHz period
+crossings (schematic, the div bench's ideal tank and the model bench's div run, build runs at
+commit 244d41b, design notes section 31), so its first edge lands up to 0.8 ns after the next rising edge, or up to a 2 GHz period
 earlier with the DCO's phase at the release. The filter acts on its first decision one cycle later,
 in the slew of section 7.2 when the gear is 0. With vgood low, the regulator start of section 7.2
 runs first.
