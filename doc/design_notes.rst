@@ -2747,8 +2747,8 @@ ff      0 of 160            1 of 160
 
 The rate is about the same before and after, and the CI's four seeds now draw two of these
 failures at ss rather than none. A settle test of gear 3 that also bounds the decisions of its
-last two windows together by the settle band gave 5, 14 and 2 of 160, so it is not built. The row
-stands in signoff/pending.
+last two windows together by the settle band gave 5, 14 and 2 of 160, so it is not built. Section
+32 gives the cause and the change to the hand-over.
 
 31.4 The loop bench's settling deck at tt
 -----------------------------------------
@@ -2757,3 +2757,78 @@ step too small at 3.95 us, at the bias block's PNP, and its retry with the 320 p
 locked at edge 784 (build run at commit 244d41b and CI run of commit f648d22). The deck's
 existing retry is the fix. It took the bench from 34.1 to 42.6 CPU-minutes at tt, which stands
 in signoff/pending as loop_bench_time.
+
+32. Hand-over to the tracking gear
+==================================
+The harness's assertion tracking_entry asks that the tracking gear start with a mean frequency
+error, over the 32 cycles up to its first edge, within half its prop step (6.05 kHz at ss, 6.7
+kHz at tt, 8.3 kHz at ff). Gear 3 handed over on its settle test or its timeout, and neither
+looks at that mean. Own model runs of the harness on the plant fitted by the model bench's build
+runs at commit 73de963, 4000-cycle cold starts with the four DCO shifts of the lock-time row,
+give the counts below.
+
+32.1 Cause
+----------
+In the locked tracking gear of seeds 1 to 40 the same 32-cycle mean lies over half the prop step
+in 12.2 % of the cycles at ss, 4.2 % at tt and 0.8 % at ff, with 3.9, 3.3 and 3.0 kHz rms (logic
+of commit 73de963). The DCO's white frequency noise, fitted at ss as 3.19e-19 s^2/s, gives 4.5 kHz
+rms over 256 ns before the loop corrects any of it. So the mean at any one cycle is noise more
+than a settled or unsettled integral, and a settle test that reads only the decisions' balance
+and sign changes hands over at a draw: 3.5 kHz rms at ss over the 130 entries of seeds 1 to 40,
+and 10 of them over the bound. About a third of the entries came from gear 3's 128-cycle
+timeout and carried more than half the failures.
+
+32.2 Fix
+--------
+The mean frequency over 32 cycles is the phase's movement over them, and a change of decision
+marks the phase at the BBPD's threshold. Gear 3 now hands over, once it has settled or timed out,
+only on a decision that changes sign when the decision 31 before it also changed sign and the 31
+decisions between sum to at most 5 either way (the filter's returned), or at its 256th cycle.
+The logic has 40 more flops for this. The span and the band were chosen from the runs in the
+following table, counts of cold starts with a failed assertion.
+
+================================================  ==================  ==================
+Hand-over                                         Seeds 1 to 40,      Seeds 41 to 200,
+                                                  tt / ss / ff        tt / ss / ff
+                                                  of 160              of 640
+================================================  ==================  ==================
+Settle test or timeout (commit 73de963)           3 / 10 / 1          10 / 25 / 2
+Gear 3's two last windows bounded together        5 / 14 / 2          not run
+Returned, span 29, band 3                         1 / 1 / 0           4 / 14 / 1
+Returned, span 30, band 3                         0 / 2 / 0           not run
+Returned, span 31, band 3                         1 / 1 / 0           2 / 3 / 0
+Returned, span 32, band 3                         1 / 0 / 0           3 / 12 / 0
+Returned, span 31, band 1                         0 / 4 / 0           2 / 7 / 0
+Returned, span 31, band 5 (built)                 0 / 1 / 0           3 / 1 / 0
+Returned, span 31, band 3, bound 512 cycles       1 / 1 / 0           2 / 2 / 0
+Returned, span 31, band 3, two changes in a row   2 / 3 / 0           not run
+Returned twice within four cycles                 not run             2 / 12 / 0
+================================================  ==================  ==================
+
+A span of 31 did best, and bands of 3 and 5 are equal within these counts. Band 5 was taken on
+the total over seeds 1 to 200 (5 against 7 of 2400). Seeds 201 to 400, never tuned on, gave the
+following counts of 800 each.
+
+=========================  ==================
+Logic                      tt / ss / ff
+=========================  ==================
+Commit 73de963             13 / 41 / 1
+Built                      1 / 5 / 0
+=========================  ==================
+
+The entries' mean error fell from 3.5 to 2.6 kHz rms at ss, 2.7 to 2.4 at tt and 2.9 to 2.8 at ff
+(seeds 1 to 40). Lock times did not move by more than the wait: the worst of the four fixed seeds
+went from 17.37 to 17.96 us at tt and 17.30 to 17.41 us at ff, 99 % of the cold starts of seeds
+41 to 200 locked within 18.26 us at tt and 17.74 us at ff against 18.26 and 17.78 before, and the
+unlocked starts at ss were 4 of the fixed 16 as before, 31 of 160 against 32, and 166 of 800 as
+before.
+
+32.3 What stays
+---------------
+Each change of decision places the phase against a reference edge with 100 fs rms of jitter, so
+the measured return carries about 141 fs rms, 2.2 kHz rms on the 32-cycle mean at 4.0 GHz. Against
+the 6.05 kHz bound at ss that leaves about 0.6 % of entries over even when the decisions show an
+exact return, and the built logic's 5 of 800 at ss sits there. No hand-over chosen from the
+decisions alone can reach zero at ss, and the row model_assertions stays in signoff/pending with
+the built logic's figure, after three attempts: the two-window settle test, the return test and
+two returns within four cycles.

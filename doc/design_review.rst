@@ -428,6 +428,11 @@ the following table.
      - major
      - Release on ref's rising edge, and the model's restart fitted from the div run.
      - Bench model, rows model_first_fb and lock_time.
+   * - U15
+     - Gear 3 handed over to tracking blind to the 32-cycle mean frequency error.
+     - minor
+     - Hand-over waits for a decision showing the phase returned over 31 decisions.
+     - Bench model, row model_assertions (pending).
 
 Of the review of revision 3, V1 is covered by the div bench's retimer slack rows at every corner
 and at the two crossings, V2 by the div and buf benches at ss and by the div bench's timing run at

@@ -26,7 +26,8 @@ module bc_filter (
   output logic [16:0] level,
   output logic [20:0] dac_value,
   output logic        prop,
-  output logic        settled
+  output logic        settled,
+  output logic        returned
 );
 
   localparam logic [2:0]  GEAR_TRACK       = 3'd4;
@@ -34,6 +35,8 @@ module bc_filter (
   localparam logic [24:0] PROPORTIONAL_MIN = 25'd16;
   localparam int unsigned SETTLE_WINDOW    = 16;
   localparam int unsigned SETTLE_PASSES    = 3;
+  localparam int unsigned RETURN_SPAN      = 31;     // decisions between the two changes, see below
+  localparam logic [5:0]  RETURN_BAND      = 6'd5;    // largest decision sum over the span
 
   logic [24:0] integral;
   logic        tracking;
@@ -210,6 +213,42 @@ module bc_filter (
             passes <= passes + 2'd1;
         end
       end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Phase return
+  // ---------------------------------------------------------------------------
+  // The mean frequency over a span is the phase's movement over it. A change
+  // of decision marks the phase at the BBPD's threshold, to within the
+  // reference's jitter, so a change now and one RETURN_SPAN decisions ago,
+  // with the decisions between them balanced, show that the phase came back
+  // to where it was and the mean frequency over the span is near zero. The
+  // tracking gear's entry is judged on the mean over the 32 cycles up to its
+  // first edge, a cycle after this decision. In the model a span of 31 took
+  // fewer entries over half the prop step than 29, 30 or 32, and bands of 3
+  // and 5 did equally well, where 1 waited too long (design notes, section
+  // 32). The 100 fs of reference jitter at each end leaves about 2.2 kHz rms
+  // on the measured mean at 4.0 GHz.
+  logic [RETURN_SPAN:0] history;
+  logic signed [6:0]    span_sum;
+  logic signed [6:0]    return_sum;
+  logic [6:0]           return_magnitude;
+
+  assign return_sum       = span_sum + (early ? -7'sd1 : 7'sd1);
+  assign return_magnitude = return_sum < 0 ? 7'(-return_sum) : 7'(return_sum);
+  assign returned         = early != history[0]
+                            && history[RETURN_SPAN - 1] != history[RETURN_SPAN]
+                            && return_magnitude <= {1'b0, RETURN_BAND};
+
+  // span_sum holds the last RETURN_SPAN - 1 decisions
+  always_ff @(posedge clk) begin
+    if (!rst_n) begin
+      history  <= '0;
+      span_sum <= 7'(RETURN_SPAN - 1);
+    end else begin
+      history  <= {history[RETURN_SPAN - 1:0], early};
+      span_sum <= return_sum - (history[RETURN_SPAN - 2] ? -7'sd1 : 7'sd1);
     end
   end
 

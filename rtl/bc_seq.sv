@@ -25,6 +25,7 @@ module bc_seq (
   input  logic       search_div_gate,
   input  logic       search_div_rst,
   input  logic       settled,
+  input  logic       returned,
   input  logic       lock,
   input  logic       lock_lost_event,
   input  logic       lock_block_held,
@@ -63,6 +64,7 @@ module bc_seq (
   localparam logic [10:0] RESTART_CYCLES     = 11'd3;
   localparam logic [10:0] ACQUISITION_CYCLES = 11'd384;
   localparam logic [10:0] GEAR_CYCLES        = 11'd128;
+  localparam logic [10:0] HANDOVER_CYCLES    = 11'd256;  // gear 3's time to its hand-over, at most 128 past its timeout
   localparam logic [10:0] LOCK_CYCLES        = 11'd800;
   localparam logic [10:0] SLEW_CYCLES        = 11'd192;
 
@@ -100,6 +102,8 @@ module bc_seq (
   logic        div_rst_early;
   logic        div_rst_falling;
   logic        restart_hold;
+  logic        handover_due;
+  logic        handover;
 
   // regulator good, from the analog side
   always_ff @(posedge clk) begin
@@ -114,6 +118,13 @@ module bc_seq (
   // being declared.
   assign gear_timeout = gear_in_hand == 3'd0 ? cycle == ACQUISITION_CYCLES - 11'd1
                                              : cycle == GEAR_CYCLES - 11'd1;
+  // The last intermediate gear hands over to tracking once it has settled or
+  // reached its timeout, and then only on a decision that shows the phase
+  // returned over the last 32 cycles (the filter's returned), so that the
+  // tracking gear starts with its mean frequency error below half its prop
+  // step. A loop that shows no return by HANDOVER_CYCLES hands over anyway.
+  assign handover     = (handover_due || settled || gear_timeout)
+                        && (returned || cycle == HANDOVER_CYCLES - 11'd1);
   assign stalled      = !hold && !gear_fixed
                         && ((state == STATE_GEARS && gear_in_hand == 3'd0 && gear_timeout && !settled && !slew)
                             || (state == STATE_TRACK && !lock && cycle == LOCK_CYCLES - 11'd1));
@@ -127,6 +138,7 @@ module bc_seq (
     if (!rst_n) begin
       state              <= STATE_IDLE;
       cycle              <= '0;
+      handover_due       <= 1'b0;
       gear_in_hand       <= '0;
       relocked           <= 1'b0;
       restarts           <= '0;
@@ -237,7 +249,8 @@ module bc_seq (
           // divider held for a cycle and released on the rising edge that
           // starts the restart's last cycle (see the outputs below)
           STATE_RESTART: begin
-            cycle <= cycle + 11'd1;
+            cycle        <= cycle + 11'd1;
+            handover_due <= 1'b0;
             if (cycle == RESTART_CYCLES - 11'd1) begin
               cycle      <= '0;
               slew       <= gear_in_hand == 3'd0 && !gear_fixed;
@@ -263,11 +276,18 @@ module bc_seq (
             end
             if (!hold && !gear_fixed && !slew) begin
               cycle <= cycle + 11'd1;
-              if (settled || gear_timeout) begin
+              if (gear_in_hand == GEAR_TRACK - 3'd1) begin
+                if (settled || gear_timeout)
+                  handover_due <= 1'b1;
+                if (handover) begin
+                  cycle        <= '0;
+                  handover_due <= 1'b0;
+                  gear_in_hand <= GEAR_TRACK;
+                  state        <= STATE_TRACK;
+                end
+              end else if (settled || gear_timeout) begin
                 cycle        <= '0;
                 gear_in_hand <= gear_in_hand + 3'd1;
-                if (gear_in_hand == GEAR_TRACK - 3'd1)
-                  state <= STATE_TRACK;
               end
             end
           end

@@ -79,6 +79,7 @@ module bc_top (
   logic [16:0] level;
   logic [20:0] dac_value;
   logic        settled;
+  logic        returned;
   logic [8:0]  park_code;
   logic [7:0]  wraps;
   logic        lock_lost_event;
@@ -145,6 +146,7 @@ module bc_top (
     .search_div_gate     (search_div_gate),
     .search_div_rst      (search_div_rst),
     .settled             (settled),
+    .returned            (returned),
     .lock                (lock),
     .lock_lost_event     (lock_lost_event),
     .lock_block_held     (lock_block_held),
@@ -213,7 +215,8 @@ module bc_top (
     .level             (level),
     .dac_value         (dac_value),
     .prop              (prop),
-    .settled           (settled)
+    .settled           (settled),
+    .returned          (returned)
   );
 
   // DAC parked on the search's code while it counts

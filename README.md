@@ -406,11 +406,16 @@ captured on ref's falling edge.
 | Integral preset of 256 + (2048 minus check count) x (16777 / count difference) x 500 / 2^16, and DAC_GAIN loaded | 2 |
 | Divider restart, held for a cycle and released on ref's rising edge | 3 |
 | Acquisition gear, opened by a slew with eight times its proportional step and the integral held until the decisions first change sign (192 cycles at most), then to its settle test, or 384 cycles | |
-| Gears 1 to 3 to their settle tests, or 128 cycles each | |
+| Gears 1 and 2 to their settle tests, or 128 cycles each | |
+| Gear 3 to its settle test, or 128 cycles, then to the first decision that shows the phase returned over the last 32 cycles, or its 256th cycle | |
 | Tracking gear until four 64-cycle windows in a row have both decision signs, an integral spread within the band and exactly 64 fb rises, and their decisions sum to at most 64 either way | 256 at least |
 
 A settle test passes when three 16-cycle windows in a row each hold at least two sign changes of
-the decisions and a decision sum within the settle band. Calibration fails, with STATUS bit 1 and
+the decisions and a decision sum within the settle band. The phase has returned when the decision
+changes sign now and also changed sign 31 decisions earlier, and the 31 decisions from then to now
+sum to at most 5 either way. Gear 3 hands over to the tracking gear only on such a decision, so
+that the tracking gear starts with its 32-cycle mean frequency error within half its prop step.
+Calibration fails, with STATUS bit 1 and
 the logic held, when a bank's nearest code falls outside 0 to 15, when the DAC gain count is not
 positive, or when the preset leaves the DAC's range. While locked, a window without exactly 64 fb
 rises, an integral code within the rail guard, or a decision imbalance over a block drops lock and
