@@ -2823,6 +2823,12 @@ went from 17.37 to 17.96 us at tt and 17.30 to 17.41 us at ff, 99 % of the cold 
 unlocked starts at ss were 4 of the fixed 16 as before, 31 of 160 against 32, and 166 of 800 as
 before.
 
+The loop bench's settling deck has no DCO noise, and its loop holds a limit cycle in which no
+return shows, so there gear 3 reaches its 128-cycle timeout and then hands over at its 256th
+cycle. Lock came at edge 1006 at ss and 862 at ff against 750 and 734 before, with the settled
+phase at 4.74 and -3.18 ps and the model's step response 39.0 and 4.3 % off the transistors'
+(schematic, build runs of the loop bench at commit 44f459b), as before.
+
 32.3 What stays
 ---------------
 Each change of decision places the phase against a reference edge with 100 fs rms of jitter, so
