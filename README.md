@@ -87,7 +87,7 @@ or not built yet is listed in `signoff/pending`.
 | Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.224 | 0.802 | 1.542 | model | CI f648d22, model |
 | Jitter-transfer peaking, dB | 2 max | 1.15 | 0.74 | 0.86 | model | CI f648d22, model |
 | Largest limit-cycle spur, dBc | -40 max | -62.0 | -57.1 | -64.1 | model, detection limit | CI f648d22, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 | model | CI f648d22, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 (over 20* at 125 C) | model | CI f648d22, model |
 | First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | CI f648d22, model |
 | Lock made at -40 C held through a ramp to 125 C and back | 1 | 1 | 1 | 0* | model | CI f648d22, model |
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI f648d22, model |
