@@ -43,7 +43,9 @@ The following table lists the figures measured so far. Schematic figures come fr
 schematics with junction areas and estimated wire loads, and model figures from the real-number
 model around the real logic, fitted to those schematics at the same corner. No figure comes from an
 extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on a clean clone of
-commit 26bed52, and those marked CI f648d22 from the same run of commit f648d22. A figure that misses its limit is marked with an asterisk, and every row not met
+commit 26bed52, and those marked CI f648d22 or CI c72c6b9 from the same run of those commits. In
+the run of commit c72c6b9 the loop bench at tt ran past its time-out, so its tt cells come from the
+run of commit f648d22, with the earlier hand-over to the tracking gear. A figure that misses its limit is marked with an asterisk, and every row not met
 or not built yet is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
@@ -82,23 +84,23 @@ or not built yet is listed in `signoff/pending`.
 | Output 20-80 % rise, ps | 40 (60 at ss) | 26.5 | 33.4 | 20.6 | schematic | CI, buf |
 | BBPD time to resolve 1 ps, ps | 4000 max | 866 | 1446 | 641 | schematic | CI, bbpd |
 | BBPD decision threshold, ps | 5 max, budget | -14.4* | -1.9 | -15.6* | schematic | CI, bbpd |
-| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.166 | 0.221 | 0.153 | model estimate | CI f648d22, model |
-| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.393 | 0.475 | 0.357 | model estimate | CI f648d22, model |
-| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.224 | 0.802 | 1.542 | model | CI f648d22, model |
-| Jitter-transfer peaking, dB | 2 max | 1.15 | 0.74 | 0.86 | model | CI f648d22, model |
-| Largest limit-cycle spur, dBc | -40 max | -62.0 | -57.1 | -64.1 | model, detection limit | CI f648d22, model |
-| Lock time from cold start, worst of 16, us | 20 max | 17.37 | 32.00* | 17.30 (over 20* at 125 C) | model | CI f648d22, model |
-| First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | CI f648d22, model |
-| Lock made at -40 C held through a ramp to 125 C and back | 1 | 1 | 1 | 0* | model | CI f648d22, model |
-| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI f648d22, model |
-| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI f648d22, model |
-| Model assertions failed | 0 | 0 | 2* | 0 | model | CI f648d22, model |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 784) | 1 (edge 750) | 1 (edge 734) | settling | CI f648d22, loop |
-| Settled phase error at the pins, ps |  | -1.68 | 4.79 | -3.22 | settling | CI f648d22, loop |
-| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI f648d22, loop |
-| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI f648d22, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 13.39 | 10.21 | 16.54 | schematic, transistor run | CI f648d22, loop |
-| Model against transistors, phase-step response, % | 20 max | 3.4 | 39.0* | 4.3 | model and transistor run | CI f648d22, loop |
+| Integrated jitter, 10 kHz to 62.5 MHz, ps rms | 1.5 at tt | 0.166 | 0.221 | 0.152 | model estimate | CI c72c6b9, model |
+| The same with 20 mV pp at 10 MHz on VDD acting on fb, ps rms | 1.5 at tt | 0.393 | 0.474 | 0.356 | model estimate | CI c72c6b9, model |
+| Jitter-transfer bandwidth, MHz | 0.5 to 2 | 1.155 | 0.813 | 1.478 | model | CI c72c6b9, model |
+| Jitter-transfer peaking, dB | 2 max | 0.69 | 0.78 | 0.64 | model | CI c72c6b9, model |
+| Largest limit-cycle spur, dBc | -40 max | -61.7 | -57.4 | -64.0 | model, detection limit | CI c72c6b9, model |
+| Lock time from cold start, worst of 16, us | 20 max | 17.96 | 32.00* | 17.41 (over 20* at 125 C) | model | CI c72c6b9, model |
+| First fb edge after a divider restart, model less transistors, ps | -500 to 500 | -62.6 | -285.3 | +59.8 | model and schematic | CI c72c6b9, model |
+| Lock made at -40 C held through a ramp to 125 C and back | 1 | 1 | 1 | 0* | model | CI c72c6b9, model |
+| False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI c72c6b9, model |
+| Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI c72c6b9, model |
+| Model assertions failed | 0 | 0 | 1* | 0 | model | CI c72c6b9, model |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 784, CI f648d22) | 1 (edge 1006) | 1 (edge 862) | settling | CI c72c6b9, loop |
+| Settled phase error at the pins, ps |  | -1.68 (CI f648d22) | 4.74 | -3.18 | settling | CI c72c6b9, loop |
+| DCO cycles per fb period | 32 | 32 (CI f648d22) | 32 | 32 | schematic, transistor run | CI c72c6b9, loop |
+| Correction sign (1 = right) | 1 | 1 (CI f648d22) | 1 | 1 | schematic, transistor run | CI c72c6b9, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 13.39 (CI f648d22) | 10.21 | 16.54 | schematic, transistor run | CI c72c6b9, loop |
+| Model against transistors, phase-step response, % | 20 max | 3.4 (CI f648d22) | 39.0* | 4.3 | model and transistor run | CI c72c6b9, loop |
 | Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 |  |  | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
@@ -110,9 +112,13 @@ caught in the CI run of commit f648d22: the DAC filter capacitor ten times too l
 at every corner, the replica finger of the class-C bias drawn at the wrong length by row ldo_vb,
 and the count taken on ref's rising edge by row rtl_failures.
 
-The clean-clone run of `.ci/run` of commit f648d22 took 2459 s of wall time and 183.6
-core-minutes on eight cores, of which the sign-off took 2412 s and 182.8 core-minutes, and ended
-SIGNOFF OPEN. The run of commit 26bed52 took 1949 s and 189.1 core-minutes. Every bench prints its
+The clean-clone run of `.ci/run` of commit c72c6b9 passed its tests and ended SIGNOFF FAIL after
+4107 s and 292.3 core-minutes, because the loop bench at tt and the tailstep bench at ss and -40 C
+ran past their time-outs. That host ran every bench at about 2.3 times its CPU time in the run of
+commit f648d22 (dco at tt 5.7 against 2.5 CPU-minutes), so every time-out is now tripled, and no
+whole run has been made since. The clean-clone run of commit f648d22 took 2459 s of wall time and
+183.6 core-minutes on eight cores, of which the sign-off took 2412 s and 182.8 core-minutes, and
+ended SIGNOFF OPEN. The run of commit 26bed52 took 1949 s and 189.1 core-minutes. Every bench prints its
 own CPU time as it ends, and `.ci/run` lists them. The following table gives each bench's CPU time
 in the run of commit f648d22 against its share of the 200 core-minutes that the finished
 specification may use.
