@@ -227,7 +227,7 @@ module bc_filter (
   // tracking gear's entry is judged on the mean over the 32 cycles up to its
   // first edge, a cycle after this decision. In the model a span of 31 took
   // fewer entries over half the prop step than 29, 30 or 32, and bands of 3
-  // and 5 did equally well, where 1 waited too long (design notes, section
+  // and 5 did equally well, where 1 gave more (design notes, section
   // 32). The 100 fs of reference jitter at each end leaves about 2.2 kHz rms
   // on the measured mean at 4.0 GHz.
   logic [RETURN_SPAN:0] history;
