@@ -2784,8 +2784,9 @@ The mean frequency over 32 cycles is the phase's movement over them, and a chang
 marks the phase at the BBPD's threshold. Gear 3 now hands over, once it has settled or timed out,
 only on a decision that changes sign when the decision 31 before it also changed sign and the 31
 decisions between sum to at most 5 either way (the filter's returned), or at its 256th cycle.
-The logic has 40 more flops for this. The span and the band were chosen from the runs in the
-following table, counts of cold starts with a failed assertion.
+The logic has 39 more flops for this, and the settle test reads its last decision from the same
+history. The span and the band were chosen from the runs in the following table, counts of cold
+starts with a failed assertion.
 
 ================================================  ==================  ==================
 Hand-over                                         Seeds 1 to 40,      Seeds 41 to 200,

@@ -175,13 +175,15 @@ module bc_filter (
   logic signed [5:0] decision_sum_next;
   logic [5:0]        sum_magnitude;
   logic [1:0]        passes;
-  logic              early_last;
   logic              window_pass;
+  // decisions of the last RETURN_SPAN + 1 cycles, history[0] the last; the
+  // settle test and the phase return below share it
+  logic [RETURN_SPAN:0] history;
 
   always_comb begin
     decision_sum_next = decision_sum + (early ? -6'sd1 : 6'sd1);
     sign_changes_next = sign_changes;
-    if (early != early_last && window_cycle != 4'd0)
+    if (early != history[0] && window_cycle != 4'd0)
       sign_changes_next = sign_changes + 5'd1;
     sum_magnitude = decision_sum_next < 0 ? 6'(-decision_sum_next) : 6'(decision_sum_next);
     window_pass   = sign_changes_next >= 5'd2 && sum_magnitude <= {2'b00, settle_band};
@@ -195,9 +197,7 @@ module bc_filter (
       sign_changes <= '0;
       decision_sum <= '0;
       passes       <= '0;
-      early_last   <= early;
     end else begin
-      early_last   <= early;
       window_cycle <= window_cycle + 4'd1;
       sign_changes <= sign_changes_next;
       decision_sum <= decision_sum_next;
@@ -230,7 +230,6 @@ module bc_filter (
   // and 5 did equally well, where 1 gave more (design notes, section
   // 32). The 100 fs of reference jitter at each end leaves about 2.2 kHz rms
   // on the measured mean at 4.0 GHz.
-  logic [RETURN_SPAN:0] history;
   logic signed [6:0]    span_sum;
   logic signed [6:0]    return_sum;
   logic [6:0]           return_magnitude;
