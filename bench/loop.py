@@ -62,11 +62,14 @@ FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 
 # settling run
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
-SETTLE_MAX_STEP = 500e-12
-# The settling deck at ss has stopped on a time step too small deep into the run,
-# at a point that another step sequence passes, so a run that stops so is made
-# once more with this maximum step.
-SETTLE_RETRY_STEP = 320e-12
+SETTLE_MAX_STEP = 500e-12   # the settling run's probe run
+# Maximum steps of the settling deck, tried in turn. The deck can stop on a time step too small
+# at the bias block's PNP deep into the run, at a point that moves with the step sequence, so a
+# run that stops so is made again at the next step. At tt with the phase-return hand-over the
+# deck stopped so at 3.95 us at 500 ps, 4.19 us at 400 ps and 7.56 us at 320 ps, and locked at
+# 7.21 us at 450 ps (design notes, section 31.4).
+SETTLE_STEPS = {"tt": (450e-12, 600e-12, 320e-12), "ss": (500e-12, 320e-12, 450e-12),
+                "ff": (500e-12, 320e-12, 450e-12)}
 PROBE_CYCLES = 2          # realigned cycles of the probe run
 # Settling start by corner: "tracking" starts in the tracking gear with fb at the
 # BBPD's threshold, "acquisition" in the acquisition gear with fb START_ERROR late.
@@ -643,12 +646,17 @@ def loop_deck(env, library, state, fits, timing, target_error, force, phase_doma
             "delete all",
             "stop when v(lock) > %g" % (vdd / 2),
             "resume",
+            "* a transient that stopped on an error before lock is not resumed, since a resume",
+            "* would start the run again from its first point",
             "let now = time[length(time) - 1]",
+            "let lock_now = v(lock)[length(time) - 1]",
             "if now < %.15g" % (timing["stop"] - T_REF),
-            "  delete all",
-            "  let end_time = now + %.15g" % (AFTER_LOCK * T_REF),
-            "  stop when time = $&end_time",
-            "  resume",
+            "  if lock_now > %g" % (vdd / 2),
+            "    delete all",
+            "    let end_time = now + %.15g" % (AFTER_LOCK * T_REF),
+            "    stop when time = $&end_time",
+            "    resume",
+            "  end",
             "end",
             "write run.raw v(ref) v(fb) v(early) v(dcode) v(lock) v(gear) v(bank) v(x1.vdco)"
             " v(x1.xdco.dev)",
@@ -843,6 +851,24 @@ def settle_start(corner, threshold):
     raise LoopError("unknown settling start %r" % start)
 
 
+def run_with_steps(steps, folder, run):
+    """RUN(run_folder, max_step) at each maximum step of STEPS in turn, in FOLDER/settle and then
+    FOLDER/settle_retry1 and on, until one ends. Only a stop on a time step too small moves on
+    to the next step; any other failure, or a stop at the last step, fails."""
+    for attempt, max_step in enumerate(steps):
+        run_folder = folder / ("settle" if attempt == 0 else "settle_retry%d" % attempt)
+        log("settling run: %g ps maximum step" % (max_step * 1e12))
+        try:
+            return run(run_folder, max_step)
+        except LoopError as error:
+            log_file = run_folder / "run.log"
+            stopped = log_file.is_file() and "Timestep too small" in log_file.read_text(errors="replace")
+            if not stopped or attempt == len(steps) - 1:
+                raise
+            log("settling run: stopped on a time step too small (%s), so it is run again" % error)
+    raise LoopError("no maximum step to run the settling deck with")
+
+
 def settling_run(env, library, fits, threshold, folder):
     """Settling run from the preset, with the preset code put on 4.0 GHz at the deck's own
     operating point, from the corner's start (settle_start)."""
@@ -880,16 +906,12 @@ def settling_run(env, library, fits, threshold, folder):
         raise LoopError("the realignment moved fb by %.1f ps" % (moved * 1e12))
     log("settling run: the realignment moves the phase-domain fb by %+.2f ps in a %d-cycle probe run,"
         " so the reference is placed for %.2f ps" % (moved * 1e12, PROBE_CYCLES, (start_error - moved) * 1e12))
-    try:
-        waves, alignment = loop_run(env, library, state, fits, timing, start_error - moved, 0.0, True,
-                                    gear, False, folder / "settle")
-    except LoopError as error:
-        if "Timestep too small" not in (folder / "settle" / "run.log").read_text(errors="replace"):
-            raise
-        log("settling run: stopped on a time step too small (%s), so it is run again with a %g ps"
-            " maximum step" % (error, SETTLE_RETRY_STEP * 1e12))
-        waves, alignment = loop_run(env, library, state, fits, timing, start_error - moved, 0.0, True,
-                                    gear, False, folder / "settle_retry", SETTLE_RETRY_STEP)
+    if env["SIGNOFF_CORNER"] not in SETTLE_STEPS:
+        raise LoopError("no settling steps for corner %r" % env["SIGNOFF_CORNER"])
+    waves, alignment = run_with_steps(
+        SETTLE_STEPS[env["SIGNOFF_CORNER"]], folder,
+        lambda run_folder, max_step: loop_run(env, library, state, fits, timing, start_error - moved, 0.0,
+                                              True, gear, False, run_folder, max_step))
     log("settling run: first fb edge %.4f ns, reference inverter %.1f ps, first realigned edge %.4f ns"
         % (alignment["fb_first"] * 1e9, alignment["inverter"] * 1e12, alignment["first_edge"] * 1e9))
     return state, settle_figures(waves, timing, vdd)

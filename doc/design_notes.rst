@@ -2758,6 +2758,18 @@ locked at edge 784 (build run at commit 244d41b and CI run of commit f648d22). T
 existing retry is the fix. It took the bench from 34.1 to 42.6 CPU-minutes at tt, which stands
 in signoff/pending as loop_bench_time.
 
+With the phase-return hand-over (section 32) the deck runs longer before lock, and at tt its
+500 ps run stopped so at 3.95 us and its 320 ps retry at 7.56 us, both at the same PNP (build
+run of bench loop at commit 5080583). Each stopped run also cost about twice its length, because
+the control section's resume after the stop started the transient again from its first point,
+with the realigned reference already in place, and ran it on to 64 ns past the stop. Copies of that settling deck, each run alone, stopped at 4.19 us with a
+400 ps step, at 3.95 us at 500 ps with itl4 40 and at 3.64 us at 500 ps with gmin 1e-11, and
+locked at 7.21 us (edge 896) at 450 ps in 43 CPU-minutes. The stop follows the step sequence,
+not a place in the loop's history, and the same deck stops at the same point on every run. The
+deck now resumes only a run that has reached lock, and the settling run tries its corner's
+maximum steps in turn, 450, 600 and 320 ps at tt and 500, 320 and 450 ps at ss and ff, failing
+only when the last one stops too. The cause at the PNP has not been established.
+
 32. Hand-over to the tracking gear
 ==================================
 The harness's assertion tracking_entry asks that the tracking gear start with a mean frequency

@@ -198,6 +198,47 @@ def test_a_stop_is_no_failure_but_a_lost_run_is():
         loop.check_log(stop + "Error: no such vector\n", "deck")
 
 
+def step_runs(tmp_path, outcomes):
+    """A settling run that, at its Nth maximum step, stops on a time step too small ("stop"),
+    fails otherwise ("fail") or ends ("end")."""
+    steps_seen = []
+
+    def run(run_folder, max_step):
+        steps_seen.append((run_folder.name, max_step))
+        run_folder.mkdir(parents=True)
+        outcome = outcomes[len(steps_seen) - 1]
+        if outcome == "stop":
+            (run_folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 3.9e-06\n")
+            raise loop.LoopError("the transient failed to converge")
+        if outcome == "fail":
+            (run_folder / "run.log").write_text("Error: no such vector\n")
+            raise loop.LoopError("no such vector")
+        return "waves", "alignment"
+    return steps_seen, run
+
+
+def test_a_settling_run_stopped_on_its_time_step_runs_again_at_the_next_step(tmp_path):
+    steps_seen, run = step_runs(tmp_path, ["stop", "end"])
+    assert loop.run_with_steps((320e-12, 450e-12, 500e-12), tmp_path, run) == ("waves", "alignment")
+    assert steps_seen == [("settle", 320e-12), ("settle_retry1", 450e-12)]
+
+
+def test_a_settling_run_that_fails_otherwise_or_stops_at_its_last_step_fails(tmp_path):
+    _, run = step_runs(tmp_path / "a", ["fail", "end"])
+    with pytest.raises(loop.LoopError):
+        loop.run_with_steps((320e-12, 450e-12), tmp_path / "a", run)
+    _, run = step_runs(tmp_path / "b", ["stop", "stop"])
+    with pytest.raises(loop.LoopError):
+        loop.run_with_steps((320e-12, 450e-12), tmp_path / "b", run)
+    with pytest.raises(loop.LoopError):
+        loop.run_with_steps((), tmp_path / "c", run)
+
+
+def test_every_loop_corner_has_settling_steps():
+    assert set(loop.SETTLE_STEPS) == {"tt", "ss", "ff"}
+    assert all(steps and all(step > 0 for step in steps) for steps in loop.SETTLE_STEPS.values())
+
+
 # ----------------------------------------------------------------------------
 # Model against transistors
 # ----------------------------------------------------------------------------

@@ -140,8 +140,8 @@ specification may use.
 The ldo, ldoc, dac, bbpd, div, buf and bufripple benches share 27 core-minutes, and tailstep,
 which came with the tail filter, counts against the same share. The loop and model benches are
 over their shares: the loop bench's settling deck now runs at reltol 1e-4 and starts in the
-acquisition gear at every corner (section 5), and at tt it stopped on a time step too small and ran
-again with the 320 ps maximum step. Earlier clean-clone runs took 1594 s and 147.8
+acquisition gear at every corner (section 5), and at tt it has stopped on a time step too small and
+run again at another maximum step. Earlier clean-clone runs took 1594 s and 147.8
 core-minutes (commit 79a58af, loop bench stopped at every corner), 1372 s and 136.8 (commit
 6380183) and 1640 s and 165.9 (commit 390f3ea, the same figures with every bench about 20 %
 slower), so a bench's CPU time on this machine moves by that much from run to run.
@@ -243,7 +243,11 @@ gear on its own settle tests, and the run ends 8 cycles after the logic asserts 
 cycles. Every corner starts in the acquisition gear, because the preset code alone missed 4.0 GHz
 by about 23 kHz at tt and the tracking gear then ran into the logic's lock timeout (design notes,
 section 29.7). The deck runs at reltol 1e-4: at the default the BBPD's internal clock edge moved by
-up to 3.7 ps from cycle to cycle with the logic's events, which hid the detector's input. Every
+up to 3.7 ps from cycle to cycle with the logic's events, which hid the detector's input. It can
+stop on a time step too small at the bias block's PNP, at a point that moves with the step
+sequence, so the settling run tries its corner's maximum steps in turn (450, 600 and 320 ps at tt,
+500, 320 and 450 ps at ss and ff) and fails when the last one stops too (design notes, section
+31.4). Every
 deck of the bench sets the three rails as nodesets, and the decks with the transistor core and
 dividers put a 10 Gohm shunt on every node, so that the whole top level's operating point
 converges (section 29.8).
