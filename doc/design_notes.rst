@@ -2768,7 +2768,12 @@ locked at 7.21 us (edge 896) at 450 ps in 43 CPU-minutes. The stop follows the s
 not a place in the loop's history, and the same deck stops at the same point on every run. The
 deck now resumes only a run that has reached lock, and the settling run tries its corner's
 maximum steps in turn, 450, 600 and 320 ps at tt and 500, 320 and 450 ps at ss and ff, failing
-only when the last one stops too. The cause at the PNP has not been established.
+only when the last one stops too. A copy of the 500 ps deck that saved the bias block's nodes
+stopped at the same point, 3.947 us. Over its last 3 ns those nodes, vref, vb and ibias held
+within 10 uV, and ref and fb had crossed mid-rail at the same time point 608 ps before the stop,
+sooner than the 866 ps in which the BBPD resolves a 1 ps input at tt (bbpd bench). The PNP that
+ngspice names was therefore not moving.
+A near-metastable decision of the BBPD is the likely trigger, but this has not been shown.
 
 32. Hand-over to the tracking gear
 ==================================
