@@ -2763,12 +2763,12 @@ With the phase-return hand-over (section 32) the deck runs longer before lock, a
 run of bench loop at commit 5080583). Each stopped run also cost about twice its length, because
 the control section's resume after the stop started the transient again from its first point,
 with the realigned reference already in place, and ran it on to 64 ns past the stop. Copies of that settling deck, each run alone, stopped at 4.19 us with a
-400 ps step, at 3.95 us at 500 ps with itl4 40 and at 3.64 us at 500 ps with gmin 1e-11, and
-locked at 7.21 us (edge 896) at 450 ps in 43 CPU-minutes. The stop follows the step sequence,
+400 ps step, at 8.55 us before lock at 600 ps, at 3.95 us at 500 ps with itl4 40 and at 3.64 us
+at 500 ps with gmin 1e-11, and locked at 7.21 us (edge 896) at 450 ps in 43 CPU-minutes. The stop follows the step sequence,
 not a place in the loop's history, and the same deck stops at the same point on every run. The
 deck now resumes only a run that has reached lock, and the settling run tries its corner's
-maximum steps in turn, 450, 600 and 320 ps at tt and 500, 320 and 450 ps at ss and ff, failing
-only when the last one stops too. A copy of the 500 ps deck that saved the bias block's nodes
+maximum steps in turn, 450, 550 and 380 ps at tt and 500, 320 and 450 ps at ss and ff, failing
+only when the last one stops too. The 550 and 380 ps decks at tt have not been run through. A copy of the 500 ps deck that saved the bias block's nodes
 stopped at the same point, 3.947 us. Over its last 3 ns those nodes, vref, vb and ibias held
 within 10 uV, and ref and fb had crossed mid-rail at the same time point 608 ps before the stop,
 sooner than the 866 ps in which the BBPD resolves a 1 ps input at tt (bbpd bench). The PNP that
