@@ -2845,7 +2845,9 @@ The loop bench's settling deck has no DCO noise, and its loop holds a limit cycl
 return shows, so there gear 3 reaches its 128-cycle timeout and then hands over at its 256th
 cycle. Lock came at edge 1006 at ss and 862 at ff against 750 and 734 before, with the settled
 phase at 4.74 and -3.18 ps and the model's step response 39.0 and 4.3 % off the transistors'
-(schematic, build runs of the loop bench at commit 44f459b), as before.
+(schematic, build runs of the loop bench at commit 44f459b), as before. At tt it came at edge 896
+against 784, with the settled phase at -1.63 ps against -1.68 and the model 3.4 % off as before
+(CI run of commit 608e293, with the 450 ps deck of section 31.4).
 
 32.3 What stays
 ---------------

@@ -43,10 +43,9 @@ The following table lists the figures measured so far. Schematic figures come fr
 schematics with junction areas and estimated wire loads, and model figures from the real-number
 model around the real logic, fitted to those schematics at the same corner. No figure comes from an
 extracted layout. Figures marked CI come from the sign-off run of `.ci/run` on a clean clone of
-commit 26bed52, and those marked CI f648d22 or CI c72c6b9 from the same run of those commits. In
-the run of commit c72c6b9 the loop bench at tt ran past its time-out, so its tt cells come from the
-run of commit f648d22, with the earlier hand-over to the tracking gear. A figure that misses its limit is marked with an asterisk, and every row not met
-or not built yet is listed in `signoff/pending`.
+commit 26bed52, and those marked CI f648d22, CI c72c6b9 or CI 608e293 from the same run of those
+commits. A figure that misses its limit is marked with an asterisk, and every row not met or not
+built yet is listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
@@ -95,12 +94,12 @@ or not built yet is listed in `signoff/pending`.
 | False losses of lock in 10^5 locked cycles or more | 0 | 0 | 0 | 0 | model | CI c72c6b9, model |
 | Loss of lock raised by a 1 MHz step | 1 | 1 | 1 | 1 | model | CI c72c6b9, model |
 | Model assertions failed | 0 | 0 | 1* | 0 | model | CI c72c6b9, model |
-| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 784, CI f648d22) | 1 (edge 1006) | 1 (edge 862) | settling | CI c72c6b9, loop |
-| Settled phase error at the pins, ps |  | -1.68 (CI f648d22) | 4.74 | -3.18 | settling | CI c72c6b9, loop |
-| DCO cycles per fb period | 32 | 32 (CI f648d22) | 32 | 32 | schematic, transistor run | CI c72c6b9, loop |
-| Correction sign (1 = right) | 1 | 1 (CI f648d22) | 1 | 1 | schematic, transistor run | CI c72c6b9, loop |
-| Power from 1.2 V in lock, mW | 36 max at tt | 13.39 (CI f648d22) | 10.21 | 16.54 | schematic, transistor run | CI c72c6b9, loop |
-| Model against transistors, phase-step response, % | 20 max | 3.4 (CI f648d22) | 39.0* | 4.3 | model and transistor run | CI c72c6b9, loop |
+| Loop locked, lock detector's rules, settling run | 1 | 1 (edge 896) | 1 (edge 1006) | 1 (edge 862) | settling | CI 608e293, loop |
+| Settled phase error at the pins, ps |  | -1.63 | 4.74 | -3.18 | settling | CI 608e293, loop |
+| DCO cycles per fb period | 32 | 32 | 32 | 32 | schematic, transistor run | CI 608e293, loop |
+| Correction sign (1 = right) | 1 | 1 | 1 | 1 | schematic, transistor run | CI 608e293, loop |
+| Power from 1.2 V in lock, mW | 36 max at tt | 13.39 | 10.21 | 16.54 | schematic, transistor run | CI 608e293, loop |
+| Model against transistors, phase-step response, % | 20 max | 3.4 | 39.0* | 4.3 | model and transistor run | CI 608e293, loop |
 | Logic failures, cases, unknown outputs after reset | 0, 5 min, 0 | 0, 19, 0 |  |  | logic around the model | CI, rtl |
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise (the
@@ -108,43 +107,42 @@ impulse sensitivity function and `.noise`), never from a noiseless transient. Th
 the model bench's estimate at coarse 8 and medium 8, referred from that band's frequency to 4.0
 GHz, with the bias block's, the DAC's and the regulator's noise added through the core's measured
 sensitivity to each port and, on ibias, through the tail gate's filter. The three planted faults were
-caught in the CI run of commit f648d22: the DAC filter capacitor ten times too large by row dac_pole
+caught in the CI run of commit 608e293: the DAC filter capacitor ten times too large by row dac_pole
 at every corner, the replica finger of the class-C bias drawn at the wrong length by row ldo_vb,
 and the count taken on ref's rising edge by row rtl_failures.
 
-The clean-clone run of `.ci/run` of commit c72c6b9 passed its tests and ended SIGNOFF FAIL after
-4107 s and 292.3 core-minutes, because the loop bench at tt and the tailstep bench at ss and -40 C
-ran past their time-outs. That host ran every bench at about 2.3 times its CPU time in the run of
-commit f648d22 (dco at tt 5.7 against 2.5 CPU-minutes), so every time-out is now tripled, and no
-whole run has been made since. The clean-clone run of commit f648d22 took 2459 s of wall time and
-183.6 core-minutes on eight cores, of which the sign-off took 2412 s and 182.8 core-minutes, and
-ended SIGNOFF OPEN. The run of commit 26bed52 took 1949 s and 189.1 core-minutes. Every bench prints its
-own CPU time as it ends, and `.ci/run` lists them. The following table gives each bench's CPU time
-in the run of commit f648d22 against its share of the 200 core-minutes that the finished
-specification may use.
+The clean-clone run of `.ci/run` of commit 608e293 passed its 311 tests and ended SIGNOFF OPEN
+after 5353 s of wall time and 552.0 core-minutes on eight cores, of which the sign-off took 5230 s
+and 549.9 core-minutes. That host ran the benches at 3.3 to 3.4 times their CPU time in the run of
+commit f648d22 (dco at tt 8.6 against 2.5 CPU-minutes, the bench unchanged), which took 2459 s and
+183.6 core-minutes. The loop bench at tt is the longest path, 82 minutes of wall time. Every bench
+prints its own CPU time as it ends, and `.ci/run` lists them. The following table gives each
+bench's CPU time in the run of commit 608e293 against its share of the 200 core-minutes that the
+finished specification may use.
 
 | Bench | tt | ss | ff | Other points | All runs, CPU-minutes | Share |
 |---|---|---|---|---|---|---|
-| loop | 42.6 | 27.1 | 28.8 | | 98.6* | 45 |
-| model | 10.5 | 10.3 | 10.6 | | 31.4* | 24 |
-| dco | 2.5 | 2.4 | 2.5 | five mismatch samples 3.1 | 10.5 | 20 |
-| dcostart, dcoswing, drift | 1.2 (drift) | | | six starts 4.1, four crossings 2.4 | 7.7 | 8 |
-| tailstep | | | | ss at -40 C 9.2 | 9.2 | |
-| div | 4.0 | 3.6 | 4.1 | two crossings 0.5 | 12.1 | |
-| buf, bufripple | 1.8 | 1.7 | 1.8 | | 5.2 | |
-| bbpd | 0.8 | 0.8 | 0.8 | | 2.3 | |
-| ldo, ldoc, dac | 0.4 | 0.4 | 0.4 | three crossings 0.4 | 1.5 | |
-| rtl | 1.6 | | | | 1.6 | 2 |
-| faults | | | | rtl 1.6, dac 0.3, ldo 0.4 | 2.4 | 12 |
+| loop | 93.3 | 93.1 | 89.1 | | 275.5* | 45 |
+| model | 34.2 | 32.9 | 34.3 | | 101.5* | 24 |
+| dco | 8.6 | 8.2 | 8.7 | five mismatch samples 11.0 | 36.5* | 20 |
+| dcostart, dcoswing, drift | 4.1 (drift) | | | six starts 13.5, four crossings 8.0 | 25.6* | 8 |
+| tailstep | | | | ss at -40 C 31.7 | 31.7 | |
+| div | 13.3 | 11.7 | 13.4 | two crossings 1.7 | 40.1 | |
+| buf, bufripple | 5.9 | 5.5 | 6.1 | | 17.4 | |
+| bbpd | 2.2 | 2.2 | 2.1 | | 6.5 | |
+| ldo, ldoc, dac | 1.2 | 1.1 | 1.0 | three crossings 1.1 | 4.3 | |
+| rtl | 4.6 | | | | 4.6* | 2 |
+| faults | | | | rtl 3.2, dac 0.6, ldo 0.9 | 4.7 | 12 |
 
 The ldo, ldoc, dac, bbpd, div, buf and bufripple benches share 27 core-minutes, and tailstep,
-which came with the tail filter, counts against the same share. The loop and model benches are
-over their shares: the loop bench's settling deck now runs at reltol 1e-4 and starts in the
-acquisition gear at every corner (section 5), and at tt it has stopped on a time step too small and
-run again at another maximum step. Earlier clean-clone runs took 1594 s and 147.8
-core-minutes (commit 79a58af, loop bench stopped at every corner), 1372 s and 136.8 (commit
-6380183) and 1640 s and 165.9 (commit 390f3ea, the same figures with every bench about 20 %
-slower), so a bench's CPU time on this machine moves by that much from run to run.
+which came with the tail filter, counts against the same share; in the run of commit 608e293 they
+took 100.0 together. The loop and model benches are over their shares: the loop bench's settling
+deck runs at reltol 1e-4 and starts in the acquisition gear at every corner (section 5), and gear 3
+waits for a phase return that the noiseless deck never shows. Earlier clean-clone runs took 1594 s
+and 147.8 core-minutes (commit 79a58af, loop bench stopped at every corner), 1372 s and 136.8
+(commit 6380183) and 1640 s and 165.9 (commit 390f3ea, the same figures with every bench about
+20 % slower), so a bench's CPU time on this machine moves from run to run, by 3.4 times between
+the runs of commits f648d22 and 608e293.
 
 `make loop-full` ran once at each corner at commit 10c6ac3, outside CI. It runs the whole
 transistor deck for 48 cycles in the acquisition gear from fb 20 ps late, then forces fb 50 ps late
