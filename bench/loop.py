@@ -64,11 +64,11 @@ FIT_CODES = (256, 384)    # DAC codes of the fine-gain runs
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "1600"))
 SETTLE_MAX_STEP = 500e-12   # the settling run's probe run
 # Maximum steps of the settling deck, tried in turn. The deck can stop on a time step too small
-# at the bias block's PNP deep into the run, at a point that moves with the step sequence, so a
-# run that stops so is made again at the next step. At tt with the phase-return hand-over the
-# deck stopped so at 3.95 us at 500 ps, 4.19 us at 400 ps, 7.56 us at 320 ps and 8.55 us at
-# 600 ps, and locked at 7.21 us at 450 ps; its retries at 550 and 380 ps have not been run
-# through (design notes, section 31.4).
+# deep into the run, with ngspice naming the bias block's PNP, at a point that moves with the
+# step sequence, so a run that stops so is made again at the next step. At tt with the
+# phase-return hand-over the deck stopped so at 3.95 us at 500 ps, 4.19 us at 400 ps, 7.56 us at
+# 320 ps and 8.55 us at 600 ps, and locked at 7.21 us at 450 ps; its retries at 550 and 380 ps
+# have not been run through (design notes, section 31.4).
 SETTLE_STEPS = {"tt": (450e-12, 550e-12, 380e-12), "ss": (500e-12, 320e-12, 450e-12),
                 "ff": (500e-12, 320e-12, 450e-12)}
 PROBE_CYCLES = 2          # realigned cycles of the probe run
