@@ -242,8 +242,8 @@ cycles. Every corner starts in the acquisition gear, because the preset code alo
 by about 23 kHz at tt and the tracking gear then ran into the logic's lock timeout (design notes,
 section 29.7). The deck runs at reltol 1e-4: at the default the BBPD's internal clock edge moved by
 up to 3.7 ps from cycle to cycle with the logic's events, which hid the detector's input. It can
-stop on a time step too small at the bias block's PNP, at a point that moves with the step
-sequence, so the settling run tries its corner's maximum steps in turn (450, 550 and 380 ps at tt,
+stop on a time step too small, with ngspice naming the bias block's PNP, at a point that moves
+with the step sequence, so the settling run tries its corner's maximum steps in turn (450, 550 and 380 ps at tt,
 500, 320 and 450 ps at ss and ff) and fails when the last one stops too (design notes, section
 31.4). Every
 deck of the bench sets the three rails as nodesets, and the decks with the transistor core and
