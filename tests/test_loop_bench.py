@@ -198,7 +198,7 @@ def test_a_stop_is_no_failure_but_a_lost_run_is():
         loop.check_log(stop + "Error: no such vector\n", "deck")
 
 
-def step_runs(tmp_path, outcomes):
+def step_runs(outcomes):
     """A settling run that, at its Nth maximum step, stops on a time step too small ("stop"),
     fails otherwise ("fail") or ends ("end")."""
     steps_seen = []
@@ -218,16 +218,16 @@ def step_runs(tmp_path, outcomes):
 
 
 def test_a_settling_run_stopped_on_its_time_step_runs_again_at_the_next_step(tmp_path):
-    steps_seen, run = step_runs(tmp_path, ["stop", "end"])
+    steps_seen, run = step_runs(["stop", "end"])
     assert loop.run_with_steps((320e-12, 450e-12, 500e-12), tmp_path, run) == ("waves", "alignment")
     assert steps_seen == [("settle", 320e-12), ("settle_retry1", 450e-12)]
 
 
 def test_a_settling_run_that_fails_otherwise_or_stops_at_its_last_step_fails(tmp_path):
-    _, run = step_runs(tmp_path / "a", ["fail", "end"])
+    _, run = step_runs(["fail", "end"])
     with pytest.raises(loop.LoopError):
         loop.run_with_steps((320e-12, 450e-12), tmp_path / "a", run)
-    _, run = step_runs(tmp_path / "b", ["stop", "stop"])
+    _, run = step_runs(["stop", "stop"])
     with pytest.raises(loop.LoopError):
         loop.run_with_steps((320e-12, 450e-12), tmp_path / "b", run)
     with pytest.raises(loop.LoopError):
